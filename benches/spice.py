@@ -1,0 +1,127 @@
+"""ngspice runs for the benches, at a corner given by signoff or by name."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "cahringcdr.toml"
+LIMITS = ROOT / "signoff" / "cahringcdr.limits.toml"
+PARENTS = ["hogge_pd", "la", "vco", "demux_1to4", "lane"]
+DONE = "bench_run_complete"
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"unable to open|undefined parameter|too (few|many) parameters|can't find|could not find", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def leaf_cells():
+    return tomllib.loads(CONFIG.read_text())["library"]["cells"]
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def parameters(name=None):
+    """vdd, temp and the corner parameters, as signoff sets them or as the locked corner gives them."""
+    if "SIGNOFF_VDD" in os.environ:
+        found = {"vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+        for key in ("rscale", "cscale", "wire"):
+            found[key] = float(os.environ[f"SIGNOFF_{key.upper()}"])
+        return found
+    corner = corners()[name or corner_name()]
+    return {"vdd": corner["vdd"], "temp": corner["temp"], **corner["params"]}
+
+
+def header(name=None, **changes):
+    """Models, temperature and parameters. Under signoff its own header is read, so that its corner is the one run."""
+    if "SIGNOFF_HEADER" in os.environ and name is None:
+        text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    else:
+        corner = corners()[name or corner_name()]
+        root = os.environ.get("PDK_ROOT", "/opt/pdk")
+        lines = [f".include {root}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm", f".temp {corner['temp']}",
+                 f".param vdd={corner['vdd']}", *(f".param {key}={value}" for key, value in corner["params"].items())]
+        text = "\n".join(lines) + "\n"
+    return text + "".join(f".param {key}={value}\n" for key, value in changes.items())
+
+
+def netlist(behavioural=()):
+    """Include lines for the leaf cells (signoff's copy where it gives one) and the parents.
+
+    Blocks named in behavioural come from benches/behavioural/ instead; that serves bring-up only, never signoff.
+    """
+    behavioural = set(behavioural)
+    if behavioural and "SIGNOFF_NETLIST" in os.environ:
+        raise SimulationError("behavioural blocks are for bring-up, and signoff simulates the transistors")
+    stand_in = ROOT / "benches" / "behavioural"
+    if "SIGNOFF_NETLIST" in os.environ:
+        lines = [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    else:
+        lines = [f'.include "{(stand_in if cell in behavioural else ROOT / "circuits") / (cell + ".sp")}"' for cell in leaf_cells()]
+    for cell in PARENTS:
+        folder = stand_in if cell in behavioural else ROOT / "circuits"
+        if (folder / (cell + ".sp")).exists():
+            lines.append(f'.include "{folder / (cell + ".sp")}"')
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return os.environ["SPICE_USERINIT_DIR"]
+    folder = ROOT / "build" / "spiceinit"
+    folder.mkdir(parents=True, exist_ok=True)
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {root}/asap7/models/osdi/bsimcmg.osdi\n")
+    return str(folder)
+
+
+def run(body, folder, name, minutes=30):
+    """Run a deck body (circuit and a .control block that ends the run) and return the log.
+
+    The .control block must end with 'echo bench_run_complete', because ngspice can abort a run on ASAP7 and still exit 0.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(f"* {name}\n{body}\n.end\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(), OMP_NUM_THREADS="1")
+    with open(log, "w") as out:
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                  env=environment, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{deck}: ngspice ran past {minutes} minutes") from None
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or ERRORS.search(text) or DONE not in text:
+        bad = ERRORS.search(text)
+        raise SimulationError(f"{deck}: ngspice failed (exit {done.returncode}" + (f", '{bad[0]}'" if bad else "") +
+                              (", run not complete" if DONE not in text else "") + f"); see {log}")
+    return text
+
+
+def values(text):
+    """{name: value} of the 'name = number' lines that meas and print wrote. Failed measures are left out."""
+    found = {}
+    for name, number in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|at|from|targ)", text):
+        found[name.lower()] = float(number)
+    return found
+
+
+def read_table(path):
+    """Columns of a wrdata file (time and value pairs), as one time column and the value columns."""
+    import numpy
+    data = numpy.loadtxt(path)
+    if data.ndim != 2 or data.shape[0] < 2:
+        raise SimulationError(f"{path}: no waveform")
+    return data[:, 0], data[:, 1::2]
