@@ -81,7 +81,13 @@ def spiceinit():
     folder = ROOT / "build" / "spiceinit"
     folder.mkdir(parents=True, exist_ok=True)
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {root}/asap7/models/osdi/bsimcmg.osdi\n")
+    text = f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {root}/asap7/models/osdi/bsimcmg.osdi\n"
+    path = folder / ".spiceinit"
+    if not path.exists() or path.read_text() != text:
+        # runs in parallel read this file, so it is replaced whole, never rewritten in place
+        spare = folder / f".spiceinit.{os.getpid()}"
+        spare.write_text(text)
+        spare.replace(path)
     return str(folder)
 
 
