@@ -30,7 +30,7 @@ CHECKED = 127
 TAIL = 48
 PILOT = 3.0e-9
 RESET_RELEASE = 0.6e-9
-STEP = "0.5p"
+STEP = "1p"
 SAVES = [f"v(din{i})" for i in range(8)] + ["v(clk_word)", "v(xlane.cp)", "v(xlane.cn)", "v(xlane.ckp)",
                                             "v(xlane.ckn)", "v(xlane.vctrl)", "i(vdd)"]
 
@@ -55,7 +55,7 @@ def front_end_deck(code, bits, behavioural):
             "vckn clock_source_n 0 pulse({vdd} {vdd-0.3} 0 20p 20p 105p 250p)\n"
             "rckp clock_source_p ckp 50\nrckn clock_source_n ckn 50\n"
             "xpd lp ln ckp ckn b3 b4 b5 b6 b7 b8 errp errn refp refn d3p d3n d4p d4n vdd 0 hogge_pd\n"
-            f".control\nsave v(cp) v(cn) v(lp) v(ln)\ntran {STEP} {stop}\n"
+            f".control\nsave v(cp) v(cn) v(lp) v(ln)\ntran {STEP} {stop} 0 {STEP}\n"
             "wrdata pulse.txt v(cp)-v(cn) v(lp)-v(ln)\n"
             f"echo {spice.DONE}\n.endc\n")
 
@@ -84,7 +84,7 @@ def lane_deck(code, band, state, bits, neighbours, start, stop, behavioural):
             "fup fdn enable div_reset din0 din1 din2 din3 din4 din5 din6 din7 clk_word vdd 0 lane\n" +
             "".join(f"cload{i} din{i} 0 1f\n" for i in range(8)) + "cload_word clk_word 0 2f\n" +
             "".join(f".ic v({node})={volts:.6f}\n" for node, volts in state.items()) +
-            f".control\nsave {' '.join(SAVES)}\ntran {STEP} {stop}\nwrdata lane.txt {' '.join(SAVES)}\n"
+            f".control\nsave {' '.join(SAVES)}\ntran {STEP} {stop} 0 {STEP}\nwrdata lane.txt {' '.join(SAVES)}\n"
             f"echo {spice.DONE}\n.endc\n")
 
 
@@ -102,12 +102,13 @@ def initial_state(vctrl, behavioural):
                  "xlane.xlf.zeron": 0.35 - half, "xlane.xlf.common": 0.35}
     else:
         import loop_filter
-        state = {f"xlane.{node}": volts for node, volts in loop_filter.filter_state(vctrl).items()}
+        ports = {"xlf.outp": "fp", "xlf.outn": "fn"}
+        state = {f"xlane.{ports.get(node, node)}": volts for node, volts in loop_filter.filter_state(vctrl).items()}
     if "vco" in behavioural:
         state["xlane.xvco.phase"] = 0.0
     else:
         import vco
-        state |= {f"xlane.xvco.{node}": volts for node, volts in vco.ring_state().items()}
+        state |= vco.ring_nodes("xlane.xvco")
     return state
 
 

@@ -12,7 +12,8 @@ LIMITS = ROOT / "signoff" / "cahringcdr.limits.toml"
 PARENTS = ["hogge_pd", "la", "vco", "demux_1to4", "lane"]
 DONE = "bench_run_complete"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                    r"unable to open|undefined parameter|too (few|many) parameters|can't find|could not find", re.I | re.M)
+                    r"unable to open|undefined parameter|too (few|many) parameters|can't find|could not find|"
+                    r"ic on non-existent node", re.I | re.M)
 
 
 class SimulationError(RuntimeError):

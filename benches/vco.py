@@ -1,0 +1,418 @@
+import argparse
+import csv
+import os
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+BANDS = 32
+WINDOW = (0.25, 0.45)
+MIDDLE = 0.35
+TARGET_HZ = 4.0e9
+COVER_HZ = (3.6e9, 4.4e9)
+BANDS_A_RUN = 8
+WORKERS = 4
+STEP = 2e-12
+START = 0.3e-9
+SETTLE = 0.25e-9
+MEASURE = 1.0e-9
+EDGE = 10e-12
+TUNE_STEP = 0.5e-12
+TUNE_MEASURE = 1.5e-9
+KVCO_HZ_PER_V = 0.95e9
+SOURCE_OHMS = 1000
+CHANGES = {}
+
+# ring state at a rising crossing of I, volts below vdd, from a running ring at tt (band 16, 0.35 V)
+RING_BELOW_VDD = {"ph4p": 0.350, "ph4n": 0.080, "ph2p": 0.353, "ph2n": 0.058,
+                  "ip": 0.205, "in": 0.205, "qp": 0.396, "qn": 0.031}
+RING_PORTS = ("ip", "in", "qp", "qn")
+
+
+def base_folder():
+    return Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "vco"))
+
+
+def ring_state(vdd=None):
+    """Voltages of the ring's nodes, named inside the vco, that start it oscillating at t = 0 from .ic lines.
+
+    ip, in, qp and qn are the vco's ports. Fewer nodes (the four internal ones alone) also start the ring, but
+    then the operating point failed for a few bands and corners.
+    """
+    if vdd is None:
+        vdd = spice.parameters()["vdd"]
+    return {node: round(vdd - below, 4) for node, below in RING_BELOW_VDD.items()}
+
+
+def ring_nodes(instance, vdd=None):
+    """ring_state() under the flattened names of a vco instance (for example xlane.xvco), whose ports connect to
+    nets of the same names in its parent."""
+    parent = instance.rpartition(".")[0]
+    return {(f"{parent}.{node}" if parent else node) if node in RING_PORTS else f"{instance}.{node}": volts
+            for node, volts in ring_state(vdd).items()}
+
+
+def rising_period(time, signal, settle, stop=numpy.inf):
+    """Mean period between the rising zero crossings from settle to stop, interpolated between samples."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise ValueError("no waveform")
+    rising = numpy.nonzero((signal[:-1] < 0) & (signal[1:] >= 0) & (time[:-1] >= settle) & (time[1:] <= stop))[0]
+    if rising.size < 3:
+        raise ValueError(f"{rising.size} rising crossings from {settle:g} s to {stop:g} s, the ring is not oscillating")
+    fraction = -signal[rising] / (signal[rising + 1] - signal[rising])
+    crossings = time[rising] + fraction * (time[rising + 1] - time[rising])
+    return (crossings[-1] - crossings[0]) / (crossings.size - 1)
+
+
+def widest_hole(ranges, low=COVER_HZ[0], high=COVER_HZ[1]):
+    """Widest span of [low, high] that none of the (f1, f2) ranges reaches."""
+    spans = sorted((min(pair), max(pair)) for pair in ranges)
+    widest, reached = 0.0, low
+    for start, stop in spans:
+        if start > reached:
+            widest = max(widest, min(start, high) - reached)
+        reached = max(reached, stop)
+        if reached >= high:
+            break
+    return max(widest, high - reached, 0.0)
+
+
+def band_steps(frequencies):
+    """Percent steps between neighbouring bands."""
+    return [100 * (upper / lower - 1) for lower, upper in zip(frequencies, frequencies[1:])]
+
+
+def nearest_band(frequencies, target_hz=TARGET_HZ):
+    """Band whose frequency is nearest the target, the lower band on a tie."""
+    if len(frequencies) == 0:
+        raise ValueError("no band frequencies")
+    errors = [abs(frequency - target_hz) for frequency in frequencies]
+    return errors.index(min(errors))
+
+
+def windows(count, measure=MEASURE):
+    """(start, measured from, stop) of each case of a run that steps through count cases."""
+    found, start = [], 0.0
+    for index in range(count):
+        settle = START if index == 0 else SETTLE
+        found.append((start, start + settle, start + settle + measure))
+        start += settle + measure
+    return found
+
+
+def stepped(levels, times):
+    """PWL text of a source that holds each level from its start time, with real edges."""
+    points = [f"0 {levels[0]}"]
+    for level, previous, start in zip(levels[1:], levels, times[1:]):
+        if level != previous:
+            points.append(f"{start:.6g} {previous} {start + EDGE:.6g} {level}")
+    points.append(f"{times[-1] + 1e-9:.6g} {levels[-1]}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def copy(cases, measure=MEASURE, full_divider=False, supplies=False):
+    """One loaded ring that steps through the (band, vctrl) cases: I into the clock buffer and four latches, Q into
+    the CMOS converter and a divider. The ring starts from ring_state() and needs no kick.
+
+    The sweep loads the converter with the divider's input inverter alone, which is the whole of the divider's
+    load on that net, because the divider's own switching would double the sweep's run time.
+    """
+    starts = [start for start, _, _ in windows(len(cases), measure)]
+
+    # ammeters from vdd, because a separate supply source for each block left the operating point singular
+    if supplies:
+        rails = {"ring": "vdd_ring", "buffer": "vdd_buffer", "converter": "vdd_converter"}
+        text = "".join(f"v{net} vdd {net} 0\n" for net in rails.values())
+    else:
+        rails = {"ring": "vdd", "buffer": "vdd", "converter": "vdd"}
+        text = ""
+    if full_divider:
+        text += "xdivider qclk 0 c2 c2b vdd 0 divider\n"
+    else:
+        text += ("Ndivider_p dck qclk vdd vdd pmos_lvt nfin=2\nNdivider_n dck qclk 0 0 nmos_lvt nfin=2\n"
+                 "cdivider dck 0 {0.6f*wire*cscale}\n")
+
+    # controls and bias
+    text += f"vctrl drive 0 {stepped([vctrl for _, vctrl in cases], starts)}\nrctrl drive vctrl {SOURCE_OHMS}\n"
+    for bit in range(5):
+        levels = ["{vdd}" if band >> bit & 1 else "0" for band, _ in cases]
+        text += f"vband{bit} drive{bit} 0 {stepped(levels, starts)}\nrband{bit} drive{bit} band{bit} {SOURCE_OHMS}\n"
+    text += "".join(f"ibias{n} vdd b{n} 20u\n" for n in range(10))
+
+    # ring and its loads
+    text += f"""cctrl vctrl 0 {{0.2f*40*wire*cscale}}
+xvco vctrl band0 band1 band2 band3 band4 b0 b1 b2 b3 ip in qp qn {rails['ring']} 0 vco
+xckb ip in b4 ckp ckn {rails['buffer']} 0 clock_buffer
+xl1 dp dn ckp ckn b5 l1p l1n vdd 0 hogge_latch
+xl2 dp dn ckn ckp b6 l2p l2n vdd 0 hogge_latch
+xl3 dp dn ckn ckp b7 l3p l3n vdd 0 hogge_latch
+xl4 dp dn ckp ckn b8 l4p l4n vdd 0 hogge_latch
+xqc qp qn b9 qclk {rails['converter']} 0 clock_to_cmos
+cip ip 0 {{0.2f*20*wire*cscale}}
+cin in 0 {{0.2f*20*wire*cscale}}
+cqp qp 0 {{0.2f*20*wire*cscale}}
+cqn qn 0 {{0.2f*20*wire*cscale}}
+cckp ckp 0 {{0.2f*40*wire*cscale}}
+cckn ckn 0 {{0.2f*40*wire*cscale}}
+cqclk qclk 0 {{0.2f*10*wire*cscale}}
+"""
+
+    vdd = CHANGES.get("vdd", spice.parameters()["vdd"])
+    text += "".join(f".ic v({node})={volts}\n" for node, volts in ring_nodes("xvco", vdd).items())
+    return text
+
+
+def corner_header():
+    """The corner's header with the entries of CHANGES put in place of its own."""
+    text = spice.header()
+    for key, value in CHANGES.items():
+        line = f".temp {value}" if key == "temp" else f".param {key}={value}"
+        pattern = r"(?m)^\.temp .*$" if key == "temp" else rf"(?m)^\.param {key}=.*$"
+        text, count = re.subn(pattern, line, text)
+        if count == 0:
+            text += line + "\n"
+    return text
+
+
+def deck(cases, step=STEP, measure=MEASURE, full_divider=False, supplies=False, saves=("v(ip)-v(in)",),
+         behavioural=()):
+    """Deck of one loaded ring stepping through the cases, writing the saved vectors."""
+    stop = windows(len(cases), measure)[-1][2]
+    body = corner_header() + spice.netlist(behavioural)
+    body += "vdd vdd 0 {vdd}\nvdp dp 0 {vdd}\nvdn dn 0 {vdd-0.3}\n"
+    body += copy(cases, measure, full_divider, supplies)
+    return body + f".control\ntran {step:g} {stop:g}\nwrdata rings.txt {' '.join(saves)}\necho {spice.DONE}\n.endc"
+
+
+def simulate(cases, place, step=STEP, measure=MEASURE, full_divider=False, behavioural=()):
+    """Frequencies in Hz of the cases, stepped through by one ring in one run."""
+    place = Path(place)
+    spice.run(deck(cases, step, measure, full_divider, behavioural=behavioural), place, place.name)
+    time, columns = spice.read_table(place / "rings.txt")
+    found = []
+    for index, (_, start, stop) in enumerate(windows(len(cases), measure)):
+        try:
+            found.append(1.0 / rising_period(time, columns[:, 0], start, stop))
+        except ValueError as problem:
+            raise spice.SimulationError(f"{place}: case {index} {cases[index]}: {problem}") from None
+    return found
+
+
+def _batch(job):
+    return simulate(*job)
+
+
+def sweep(cases, prefix):
+    """Frequencies of many cases, BANDS_A_RUN cases a run, the runs spread over up to WORKERS processes."""
+    os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
+    jobs = [(cases[start:start + BANDS_A_RUN], base_folder() / f"{prefix}{start // BANDS_A_RUN}")
+            for start in range(0, len(cases), BANDS_A_RUN)]
+    if WORKERS == 1:
+        return [frequency for job in jobs for frequency in _batch(job)]
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        return [frequency for batch in pool.map(_batch, jobs) for frequency in batch]
+
+
+def band_frequencies():
+    """Each band's frequency at both ends of the control window.
+
+    A run holds vctrl and steps through neighbouring bands, so that only the low band bits switch between cases.
+    """
+    cases = [(band, vctrl) for vctrl in WINDOW for band in range(BANDS)]
+    found = dict(zip(cases, sweep(cases, "ends")))
+    return [(found[band, WINDOW[0]], found[band, WINDOW[1]]) for band in range(BANDS)]
+
+
+def middle_band(target_hz=TARGET_HZ, folder=None, behavioural=()):
+    """Band nearest the target at the window's middle, found by a binary search as the sequencer makes it."""
+    place = Path(folder or base_folder() / "band")
+    os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
+    measured = {}
+
+    def frequency(band):
+        if band not in measured:
+            measured[band] = simulate([(band, MIDDLE)], place / f"band{band}", behavioural=behavioural)[0]
+        return measured[band]
+
+    low, high = 0, BANDS - 1
+    while low < high:
+        middle = (low + high + 1) // 2
+        if frequency(middle) <= target_hz:
+            low = middle
+        else:
+            high = middle - 1
+    candidates = [band for band in (low, low + 1) if band < BANDS]
+    return min(candidates, key=lambda band: (abs(frequency(band) - target_hz), band))
+
+
+def tune(band, target_hz=TARGET_HZ, tolerance_ppm=200, folder=None, behavioural=(), limit=6):
+    """Control voltage that sets the loaded ring, with its whole divider, to the target at a band.
+
+    Each run holds one vctrl from the operating point on, so that vctrl has no step to settle from. The runs use the lane's 0.5 ps step, because the ring runs about 0.03 % faster at 0.5 ps than at 2 ps.
+    The second run follows the nominal KVCO and the later ones the secant of the two nearest points.
+    """
+    place = Path(folder or base_folder() / f"tune{band}")
+    os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
+    points = []
+
+    def measure(vctrl):
+        frequency = simulate([(band, vctrl)], place / f"run{len(points)}", TUNE_STEP, TUNE_MEASURE, True, behavioural)[0]
+        points.append((vctrl, frequency))
+        return abs(frequency / target_hz - 1) * 1e6 <= tolerance_ppm
+
+    done = measure(MIDDLE)
+    while not done and len(points) <= limit:
+        ranked = sorted(points, key=lambda point: abs(point[1] - target_hz))
+        if len(points) == 1:
+            vctrl = MIDDLE + (target_hz - points[0][1]) / KVCO_HZ_PER_V
+        else:
+            (v1, f1), (v2, f2) = ranked[:2]
+            vctrl = v1 + (target_hz - f1) * (v2 - v1) / (f2 - f1)
+        vctrl = round(min(max(vctrl, WINDOW[0]), WINDOW[1]), 6)
+        if any(abs(vctrl - tried) < 1e-6 for tried, _ in points):
+            raise ValueError(f"band {band} does not reach {target_hz / 1e9:g} GHz inside the window, "
+                             f"nearest {ranked[0][1] / 1e9:.4f} GHz at {ranked[0][0]:.4f} V")
+        done = measure(vctrl)
+    if not done:
+        raise ValueError(f"band {band}: no control voltage within {tolerance_ppm} ppm after {len(points)} runs")
+    vctrl, frequency = points[-1]
+    (place / "tune.txt").write_text(f"band {band}\nvctrl {vctrl:.6f}\nfrequency_hz {frequency:.6e}\n"
+                                    f"runs {len(points)}\n")
+    return vctrl
+
+
+DRIFT = ((0.70, 25), (0.665, 25), (0.735, 25), (0.70, 0), (0.70, 100), (0.665, 100), (0.735, 0))
+
+
+def drift(band, vctrl, target_hz=TARGET_HZ, folder=None):
+    """A locked band against supply and temperature: the frequency at the locked vctrl, and the vctrl that the
+    loop needs for the target, from the window's ends and the locked point."""
+    place = Path(folder or base_folder() / f"drift{band}")
+    os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
+    rows = []
+    for vdd, temp in DRIFT:
+        CHANGES.update(vdd=vdd, temp=temp)
+        try:
+            points = sorted((level, simulate([(band, level)], place / f"v{vdd}_t{temp}_{level}")[0])
+                            for level in sorted({WINDOW[0], vctrl, WINDOW[1]}))
+        finally:
+            CHANGES.pop("vdd")
+            CHANGES.pop("temp")
+        levels, frequencies = zip(*points)
+        needed = float(numpy.interp(target_hz, frequencies, levels, left=numpy.nan, right=numpy.nan))
+        rows.append({"vdd": vdd, "temp": temp, "f_locked_ghz": dict(points)[vctrl] / 1e9,
+                     "f_low_ghz": frequencies[0] / 1e9, "f_high_ghz": frequencies[-1] / 1e9, "vctrl_needed": needed})
+    return rows
+
+
+CLOCK_SAVES = ("v(ip)", "v(in)", "v(qp)", "v(qn)", "v(ckp)", "v(ckn)", "v(qclk)", "i(vvdd_ring)", "i(vvdd_buffer)",
+               "i(vvdd_converter)")
+
+
+def duty(time, signal, level, start):
+    """Fraction of the whole periods from the first rising crossing after start that signal spends above level."""
+    rising = measure.crossings(time, signal, level, "rising")
+    falling = measure.crossings(time, signal, level, "falling")
+    rising = rising[rising >= start]
+    falling = falling[(falling > rising[0]) & (falling < rising[-1])]
+    return float(numpy.sum(falling - rising[:falling.size]) / (rising[-1] - rising[0]))
+
+
+def clocks(band, vctrl, folder=None, behavioural=(), step=1e-12, length=2.0e-9):
+    """Levels, duty and phase of the clocks around the ring, with the whole divider, at one band and vctrl."""
+    place = Path(folder or base_folder() / f"clocks{band}")
+    os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
+    body = deck([(band, vctrl)], step, length, True, True, CLOCK_SAVES, behavioural)
+    spice.run(body, place, place.name)
+    time, columns = spice.read_table(place / "rings.txt")
+    wave = dict(zip(CLOCK_SAVES, columns.T))
+    start = START
+    inside = time >= start
+    vdd = spice.parameters()["vdd"]
+    clock = wave["v(ckp)"] - wave["v(ckn)"]
+    rising = measure.crossings(time, clock, 0.0, "rising")
+    rising = rising[rising >= start]
+    period = (rising[-1] - rising[0]) / (rising.size - 1)
+    i_rising = measure.crossings(time, wave["v(ip)"] - wave["v(in)"], 0.0, "rising")
+    q_rising = measure.crossings(time, wave["v(qp)"] - wave["v(qn)"], 0.0, "rising")
+    i_rising = i_rising[i_rising >= start]
+    lags = [(q_rising[q_rising > edge][0] - edge) for edge in i_rising[:-1]]
+    whole = (time >= rising[0]) & (time <= rising[-1])
+    figures = {"frequency_ghz": 1e-9 / period}
+    for net in ("ckp", "ckn", "qclk", "ip", "qp"):
+        trace = wave[f"v({net})"][inside]
+        figures[f"{net}_high_v"] = float(trace.max())
+        figures[f"{net}_low_v"] = float(trace.min())
+        figures[f"{net}_swing_v"] = float(trace.max() - trace.min())
+    figures["ck_duty_error_pct"] = 100 * (duty(time, clock, 0.0, start) - 0.5)
+    middle = 0.5 * (figures["ckp_high_v"] + figures["ckp_low_v"])
+    figures["ckp_duty_error_pct"] = 100 * (duty(time, wave["v(ckp)"], middle, start) - 0.5)
+    figures["qclk_duty_error_pct"] = 100 * (duty(time, wave["v(qclk)"], 0.5 * vdd, start) - 0.5)
+    figures["i_to_q_lag_ps"] = 1e12 * float(numpy.mean(lags))
+    figures["i_to_q_lag_period"] = float(numpy.mean(lags)) / period
+    for rail in ("ring", "buffer", "converter"):
+        current = wave[f"i(vvdd_{rail})"]
+        figures[f"{rail}_ma"] = 1e3 * float(numpy.trapezoid(current[whole], time[whole]) / (rising[-1] - rising[0]))
+    return figures
+
+
+def main():
+    global WORKERS
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--wire", type=float, default=None, help="wire-load factor in place of the corner's")
+    parser.add_argument("--out", default=None)
+    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--drift", default=None, help="band,vctrl: a locked band against supply and temperature")
+    parser.add_argument("--clocks", default=None, help="band,vctrl: clock levels, duty and currents in place of the sweep")
+    args = parser.parse_args()
+    if args.corner and "SIGNOFF_HEADER" not in os.environ:
+        os.environ["SIGNOFF_CORNER"] = args.corner
+    if args.wire is not None:
+        CHANGES["wire"] = args.wire
+    if args.out and "SIGNOFF_DIR" not in os.environ:
+        os.environ["SIGNOFF_DIR"] = str(Path(args.out).resolve())
+    WORKERS = args.workers
+    if args.drift:
+        band, vctrl = args.drift.split(",")
+        print("vdd temp f_locked_ghz f_low_ghz f_high_ghz vctrl_needed")
+        for row in drift(int(band), float(vctrl)):
+            print(" ".join(f"{value:.4f}" for value in row.values()))
+        return
+    if args.clocks:
+        band, vctrl = args.clocks.split(",")
+        for name, value in clocks(int(band), float(vctrl)).items():
+            print(f"{name} = {value:.4f}")
+        return
+
+    ends = band_frequencies()
+    place = base_folder()
+    place.mkdir(parents=True, exist_ok=True)
+    with open(place / "vco_bands.csv", "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["band", f"f_hz_at_{WINDOW[0]}_v", f"f_hz_at_{WINDOW[1]}_v"])
+        for band, (low, high) in enumerate(ends):
+            writer.writerow([band, f"{low:.6e}", f"{high:.6e}"])
+    every = [frequency for pair in ends for frequency in pair]
+    lows = [low for low, _ in ends]
+    steps = band_steps(lows) + band_steps([high for _, high in ends])
+    tuning = [100 * (high / low - 1) for low, high in ends]
+    print(f"f_low_ghz = {min(every) / 1e9:.4f}")
+    print(f"f_high_ghz = {max(every) / 1e9:.4f}")
+    print(f"hole_mhz = {widest_hole(ends) / 1e6:.2f}")
+    print(f"band_step_max_pct = {max(steps):.3f}")
+    print(f"band_step_min_pct = {min(steps):.3f}")
+    print(f"tuning_min_pct = {min(tuning):.3f}")
+
+
+if __name__ == "__main__":
+    main()

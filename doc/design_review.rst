@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases
+through it by reading and by small loop and budget calculations, and no circuit was simulated for the review.
+A second reading of the plan and the specification added cases S1 to S4. Each row gives the failing case,
+its severity, the fix in the design and the run that covers it, and says plainly where that run does not
+exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pump of matched NMOS and PMOS mirrors, with the 2:1 ratio crossing the two, misses the static
+       phase error. A pair's 10 mV at ss is 5 to 12% of a current, and the worst of 16 seeds moved the
+       sampling edge by 9 to 18 ps against 12.5 ps.
+     - serious
+     - Identical NMOS unit legs steered into a differential filter, the ratio set by leg count, the legs
+       and the common-mode sources rotated on clk_word. The common-mode sources are cascoded by their swap
+       switches, because the source on the high side lost its headroom at the window ends.
+     - pdcp bench (rows phase_error, phase_error_wire2), 16 seeds at the window's middle and both ends
+   * - R2
+     - A fixed pump current cannot hold the loop over the spread of KVCO and the passives. The bandwidth
+       reaches 11 MHz at ss and the peaking 2.4 dB at ff.
+     - serious
+     - icp[2:0] chosen from the measured KVCO. The unit current is a fraction of vdd across a resistor of
+       R's kind, so I·R holds over rscale (25.5, 25.6 and 27.1 mV at tt, ss and ff).
+     - model bench rows bandwidth_low, bandwidth_high and peaking: not built yet, listed in signoff/pending
+   * - R3
+     - Bands set by ideal R and C cannot cover 3.6 to 4.4 GHz, because their spread is 0.69 to 1.56 times
+       typical.
+     - serious
+     - The ring's delay is set by devices (symmetric PMOS loads under a replica loop, MOS band varactors).
+       A share of the tail current follows the oxide, which cancels the kit's MOS capacitance spread.
+     - vco bench (rows vco_low, vco_high, vco_hole and their doubled-wire rows) at every corner
+   * - R4
+     - A hand-off that allows a count of 401 leaves 0.5% of offset, which a linear detector pulls in only by
+       slipping cycles for 12 to 37 µs.
+     - serious
+     - The frequency pump bisects until a double window reads exactly 800.
+     - model bench row lock_time: not built yet, listed in signoff/pending
+   * - R5
+     - CMOS dividers fed straight from the CML clock never toggle at ss.
+     - serious
+     - clock_to_cmos between Q and the divider chain.
+     - divider bench at 5.2 GHz (rows divider_toggle_first, divider_toggle_second, divider_toggle_word,
+       divider_swing) at ss and ff; the lane
+   * - R6
+     - Two branch divider chains start in unrelated states, and three power-ups in four scramble the bit
+       order.
+     - serious
+     - One chain for both branches, with div_reset released by a flop on each divider's own clock.
+     - divider_reset bench (rows divider_reset_order, divider_reset_seen); the lane compares all eight din
+       bits under one alignment
+   * - R7
+     - Q lies a quarter of the way into one branch's window, so a first demultiplexer flop can sample
+       17.5 ps from its data edge at ss.
+     - moderate
+     - Each stage takes the divider edge with the larger margin, and the timing is tabled. Both branches'
+       first stages still sample at one instant, which leaves 40 ps at ss against the 60 ps asked for.
+     - benches/demux_timing.py at ss and ff with doubled wire loads; the 60 ps margin is not met and is
+       listed in signoff/pending
+   * - R8
+     - The sequence pumped the control voltage while the filter was still held.
+     - moderate
+     - The hold is released before the frequency pump.
+     - logic bench: not built yet, listed in signoff/pending
+   * - R9
+     - The binary band search never measured band 0, and ties had no rule.
+     - minor
+     - A sixth window at either end, ties to the lower band, and a reason code outside the bands.
+     - logic bench: not built yet, listed in signoff/pending
+   * - R10
+     - The offset budget counted one pair, against four in the data path.
+     - minor
+     - Every pair is counted, and 100 mVppd at ss is the design target.
+     - model's voltage budget: not built yet
+   * - R11
+     - The phase budget had no clock duty term.
+     - minor
+     - A 2 ps duty term and a duty error under 2% at the latch clocks.
+     - vco bench clocks() (duty error 0.94% at tt, 1.97% at ff, on ckp about its own middle)
