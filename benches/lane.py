@@ -31,6 +31,11 @@ TAIL = 48
 PILOT = 3.0e-9
 RESET_RELEASE = 0.6e-9
 STEP = "1p"
+DEFAULT_CODE = 3
+FEEDBACK_BITS = 160
+SHIFT = 0.15
+SETTLE = 1.0e-9
+ROTATION = 6.0e-9
 SAVES = [f"v(din{i})" for i in range(8)] + ["v(clk_word)", "v(xlane.cp)", "v(xlane.cn)", "v(xlane.ckp)",
                                             "v(xlane.ckn)", "v(xlane.vctrl)", "i(vdd)"]
 
@@ -125,40 +130,33 @@ def choose(arguments, folder, behavioural):
     return code, band, vctrl
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--corner", help="a locked corner, when signoff does not give one")
-    parser.add_argument("--out", default="build/lane/tt")
-    parser.add_argument("--code", type=int)
-    parser.add_argument("--band", type=int)
-    parser.add_argument("--vctrl", type=float)
-    parser.add_argument("--behavioural", default="", help="bring-up only: blocks taken from benches/behavioural")
-    arguments = parser.parse_args()
-    if arguments.corner and "SIGNOFF_HEADER" not in os.environ:
-        os.environ["SIGNOFF_CORNER"] = arguments.corner
-    behavioural = [name for name in arguments.behavioural.split(",") if name]
-    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.out).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+def aligned_start(folder, code, band, state, count, centre, behavioural):
+    """Transmitter start that puts the middle of every bit at the latch inputs on a latch clock edge.
 
-    code, band, vctrl = choose(arguments, folder, behavioural)
-    state = initial_state(vctrl, behavioural)
-    centre, swing = pulse_centre(code, folder / "pulse", behavioural)
-
-    sent = transmitter.prbs7(PREAMBLE + CHECKED + TAIL)
-    next_bits, fext_bits = transmitter.aggressors(len(sent))
-    idle = [0] * len(sent)
-
-    pilot_time, pilot = run_lane(folder / "pilot", code, band, state, idle, (next_bits, fext_bits), PILOT + 1e-9, PILOT, behavioural)
-    edges = measure.crossings(pilot_time, pilot["v(xlane.ckp)"] - pilot["v(xlane.ckn)"], 0.0, "both")
+    A pilot run of the lane with the transmitter idle gives the clock edges, and the lane run is the same deck up
+    to the pilot's end, because the transmitter starts only after it.
+    """
+    next_bits, fext_bits = transmitter.aggressors(count)
+    time, wave = run_lane(folder / "pilot", code, band, state, [0] * count, (next_bits, fext_bits), PILOT + 1e-9, PILOT, behavioural)
+    edges = measure.crossings(time, wave["v(xlane.ckp)"] - wave["v(xlane.ckn)"], 0.0, "both")
     edges = edges[edges > PILOT - 1.2e-9]
     if len(edges) < 6:
         raise spice.SimulationError("the latch clock did not run in the pilot")
     half, first = numpy.polyfit(numpy.arange(len(edges)), edges, 1)
-    count = int(numpy.ceil((PILOT + centre - first) / half))
-    start = first + count * half - centre
+    steps = int(numpy.ceil((PILOT + centre - first) / half))
+    return first + steps * half - centre, half
+
+
+def prbs(folder, code, band, vctrl, behavioural):
+    """PRBS7 through the channel with both aggressors: bit errors, the CTLE-output eye and the energy."""
+    state = initial_state(vctrl, behavioural)
+    centre, swing = pulse_centre(code, folder / "pulse", behavioural)
+    sent = transmitter.prbs7(PREAMBLE + CHECKED + TAIL)
+    neighbours = transmitter.aggressors(len(sent))
+    start, half = aligned_start(folder, code, band, state, len(sent), centre, behavioural)
 
     stop = start + len(sent) * UI + 1.5e-9
-    time, wave = run_lane(folder / "run", code, band, state, sent, (next_bits, fext_bits), start, stop, behavioural)
+    time, wave = run_lane(folder / "run", code, band, state, sent, neighbours, start, stop, behavioural)
 
     vdd = spice.parameters()["vdd"]
     din = numpy.column_stack([wave[f"v(din{i})"] for i in range(8)])
@@ -177,14 +175,61 @@ def main():
               "half_period_ps": half * 1e12, "pulse_centre_ps": centre * 1e12, "limited_swing_v": swing,
               "alignment": int(alignment), "marginal_samples": len(marginal), "bit_errors": int(errors),
               "bits_checked": int(checked), "eye_height_mv": eye.height_mv, "eye_width_ui": eye.width_ui,
-              "energy_pj": energy, "vctrl_mean": float(numpy.mean(wave["v(xlane.vctrl)"][time > start]))}
+              "eye_phase_ps": eye.phase * 1e12, "energy_pj": energy,
+              "vctrl_mean": float(numpy.mean(wave["v(xlane.vctrl)"][time > start]))}
     (folder / "lane.json").write_text(json.dumps(report, indent=1) + "\n")
+    return {"bit_errors": errors, "bits_checked": checked, "eye_height_mv": eye.height_mv,
+            "eye_width_ui": eye.width_ui, "energy_pj": energy}
 
-    print(f"bit_errors = {errors}")
-    print(f"bits_checked = {checked}")
-    print(f"eye_height_mv = {eye.height_mv:.3f}")
-    print(f"eye_width_ui = {eye.width_ui:.4f}")
-    print(f"energy_pj = {energy:.4f}")
+
+def feedback(folder, code, band, vctrl, behavioural):
+    """The loop's sign: runs whose data start 0.15 UI early and late, and the move of vctrl that each causes.
+
+    Data that arrive early leave the clock sampling late, so the error pulses lengthen and vctrl must rise; data
+    that arrive late must lower it. Each move is the mean of vctrl over one whole rotation cycle of the pump
+    (three clk_word cycles) less its value when the first bit reaches the latches.
+    """
+    state = initial_state(vctrl, behavioural)
+    centre, _ = pulse_centre(code, folder / "pulse", behavioural)
+    sent = transmitter.prbs7(FEEDBACK_BITS)
+    neighbours = transmitter.aggressors(len(sent))
+    start, _ = aligned_start(folder, code, band, state, len(sent), centre, behavioural)
+    moves = {}
+    for name, shift in (("early", -SHIFT * UI), ("late", SHIFT * UI)):
+        launch = start + shift
+        arrival = launch + centre
+        stop = arrival + SETTLE + ROTATION
+        time, wave = run_lane(folder / name, code, band, state, sent, neighbours, launch, stop, behavioural)
+        control = wave["v(xlane.vctrl)"]
+        before = float(numpy.interp(arrival, time, control))
+        inside = (time >= arrival + SETTLE) & (time <= stop)
+        moves[name] = float(numpy.trapezoid(control[inside], time[inside]) / (time[inside][-1] - time[inside][0])) - before
+    (folder / "feedback.json").write_text(json.dumps({"band": band, "vctrl": vctrl, "shift_ui": SHIFT, **moves}, indent=1) + "\n")
+    return {"early_mv": 1e3 * moves["early"], "late_mv": -1e3 * moves["late"]}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", help="a locked corner, when signoff does not give one")
+    parser.add_argument("--out", default="build/lane/tt")
+    parser.add_argument("--code", type=int)
+    parser.add_argument("--band", type=int)
+    parser.add_argument("--vctrl", type=float)
+    parser.add_argument("--feedback", action="store_true", help="the loop's sign, from runs started early and late")
+    parser.add_argument("--behavioural", default="", help="bring-up only: blocks taken from benches/behavioural")
+    arguments = parser.parse_args()
+    if arguments.corner and "SIGNOFF_HEADER" not in os.environ:
+        os.environ["SIGNOFF_CORNER"] = arguments.corner
+    if arguments.feedback and arguments.code is None:
+        arguments.code = DEFAULT_CODE
+    behavioural = [name for name in arguments.behavioural.split(",") if name]
+    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    code, band, vctrl = choose(arguments, folder, behavioural)
+    figures = (feedback if arguments.feedback else prbs)(folder, code, band, vctrl, behavioural)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

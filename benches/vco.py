@@ -119,6 +119,20 @@ def stepped(levels, times):
     return "pwl(" + " ".join(points) + ")"
 
 
+# bias block outputs as the lane wires them: latches L1 to L4, the ring, the clock buffer and the converter
+LANE_BIAS = {3: "b5", 4: "b6", 5: "b7", 6: "b8", 11: "b0", 12: "b1", 13: "b2", 14: "b3", 15: "b4", 16: "b9"}
+
+
+def bias_block():
+    """The bias block from a 20 uA reference, as in the lane, because its output currents set the ring's tail
+    current and so its frequency. Outputs that feed other blocks in the lane end in a 6-fin diode, as there."""
+    pins = [LANE_BIAS.get(out, f"spare{out}") for out in range(19)]
+    text = "vreference reference 0 {vdd}\niref reference iref 20u\n"
+    text += f"xbias iref {' '.join(pins)} vdd 0 bias\n"
+    text += "".join(f"Nspare{out} spare{out} spare{out} 0 0 nmos_lvt nfin=6\n" for out in range(19) if out not in LANE_BIAS)
+    return text
+
+
 def copy(cases, measure=MEASURE, full_divider=False, supplies=False):
     """One loaded ring that steps through the (band, vctrl) cases: I into the clock buffer and four latches, Q into
     the CMOS converter and a divider. The ring starts from ring_state() and needs no kick.
@@ -146,7 +160,7 @@ def copy(cases, measure=MEASURE, full_divider=False, supplies=False):
     for bit in range(5):
         levels = ["{vdd}" if band >> bit & 1 else "0" for band, _ in cases]
         text += f"vband{bit} drive{bit} 0 {stepped(levels, starts)}\nrband{bit} drive{bit} band{bit} {SOURCE_OHMS}\n"
-    text += "".join(f"ibias{n} vdd b{n} 20u\n" for n in range(10))
+    text += bias_block()
 
     # ring and its loads
     text += f"""cctrl vctrl 0 {{0.2f*40*wire*cscale}}

@@ -86,3 +86,35 @@ exist yet.
      - minor
      - A 2 ps duty term and a duty error under 2% at the latch clocks.
      - vco bench clocks() (duty error 0.94% at tt, 1.97% at ff, on ckp about its own middle)
+   * - S1
+     - A band locked near the edge of its tuning has little left for supply and temperature drift. At tt and
+       band 16 the ring moves -1.47% at 0.665 V, +1.22% at 0.735 V and +1.56% at 100 C with vctrl held,
+       and a lock above about 0.341 V runs out of the window when the supply drops 5%, by up to 0.7%.
+     - serious
+     - Not fixed yet. Each band tunes 3.3 to 6.8% over the window, about ±2.35% at tt. Covering the drift
+       beyond the search error takes a 288-fin vctrl varactor (7.1% a band), which raises KVCO to about
+       1.4 GHz/V, or a regulated ring supply.
+     - vco bench drift runs (doc/notes/vco-ring.md); open, listed in signoff/pending
+   * - S2
+     - A loop whose pump outputs reach the filter crossed passes every row, because a 25 ns lane run that
+       starts at the eye centre stays inside the eye while the error grows.
+     - serious
+     - The feedback bench starts the transistor lane with its data 0.15 UI early and late and requires
+       vctrl to move towards the centre in both, and a planted fault crosses the pump outputs.
+     - feedback bench (rows loop_sign_early and loop_sign_late) and fault pump_outputs_crossed
+   * - S3
+     - The band search clocks the logic from the ring divided by eight, so a slow die can run clk_word at
+       533 to 581 MHz during the search, above its 500 MHz sign-off.
+     - moderate
+     - The divider chain is specified and benched at 5.2 GHz, above the top band at every corner (4.96 GHz
+       at ff). The logic's flow must be constrained at the top band's clk_word (620 MHz at ff, 1.61 ns),
+       with the half-cycle din paths.
+     - divider bench at 5.2 GHz; the logic and its flow are not built yet, listed in signoff/pending
+   * - S4
+     - Nothing controls the common mode of the differential filter, so mismatch between the common-mode
+       sources and the legs walks it out of the pump's compliance in tens of microseconds.
+     - serious
+     - Common-mode feedback on the two swapped sources, against 0.58 of vdd. It is stable and settles in
+       2.5 to 6 µs at tt and 6 to 10 µs at ss, but its gain is low, so the common mode sits at 0.34 V at
+       transition density 1 and 0.48 V at 1/8, where one side leaves its headroom at the window ends.
+     - benches/pump_cm.py at tt and ss; the density case is open, listed in signoff/pending
