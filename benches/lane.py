@@ -183,29 +183,29 @@ def prbs(folder, code, band, vctrl, behavioural):
 
 
 def feedback(folder, code, band, vctrl, behavioural):
-    """The loop's sign: runs whose data start 0.15 UI early and late, and the move of vctrl that each causes.
+    """The loop's sign: runs whose data start 0.15 UI early and late against one started at the eye centre.
 
     Data that arrive early leave the clock sampling late, so the error pulses lengthen and vctrl must rise; data
-    that arrive late must lower it. Each move is the mean of vctrl over one whole rotation cycle of the pump
-    (three clk_word cycles) less its value when the first bit reaches the latches.
+    that arrive late must lower it. Each run's vctrl is averaged over one whole rotation cycle of the pump (three
+    clk_word cycles), in the same window for all three, because the ripple of the rotation and of the pump's
+    pulses is larger than the move within the first few nanoseconds.
     """
     state = initial_state(vctrl, behavioural)
     centre, _ = pulse_centre(code, folder / "pulse", behavioural)
     sent = transmitter.prbs7(FEEDBACK_BITS)
     neighbours = transmitter.aggressors(len(sent))
     start, _ = aligned_start(folder, code, band, state, len(sent), centre, behavioural)
-    moves = {}
-    for name, shift in (("early", -SHIFT * UI), ("late", SHIFT * UI)):
-        launch = start + shift
-        arrival = launch + centre
-        stop = arrival + SETTLE + ROTATION
-        time, wave = run_lane(folder / name, code, band, state, sent, neighbours, launch, stop, behavioural)
-        control = wave["v(xlane.vctrl)"]
-        before = float(numpy.interp(arrival, time, control))
-        inside = (time >= arrival + SETTLE) & (time <= stop)
-        moves[name] = float(numpy.trapezoid(control[inside], time[inside]) / (time[inside][-1] - time[inside][0])) - before
-    (folder / "feedback.json").write_text(json.dumps({"band": band, "vctrl": vctrl, "shift_ui": SHIFT, **moves}, indent=1) + "\n")
-    return {"early_mv": 1e3 * moves["early"], "late_mv": -1e3 * moves["late"]}
+    opens = start + SHIFT * UI + centre + SETTLE
+    window = (opens, opens + ROTATION)
+    means = {}
+    for name, shift in (("centre", 0.0), ("early", -SHIFT * UI), ("late", SHIFT * UI)):
+        time, wave = run_lane(folder / name, code, band, state, sent, neighbours, start + shift, window[1], behavioural)
+        inside = (time >= window[0]) & (time <= window[1])
+        means[name] = float(numpy.trapezoid(wave["v(xlane.vctrl)"][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    moves = {"early_mv": 1e3 * (means["early"] - means["centre"]), "late_mv": 1e3 * (means["centre"] - means["late"])}
+    (folder / "feedback.json").write_text(json.dumps({"band": band, "vctrl": vctrl, "shift_ui": SHIFT, "window_ns": [w * 1e9 for w in window],
+                                                      "mean_v": means, **moves}, indent=1) + "\n")
+    return moves
 
 
 def main():

@@ -21,7 +21,36 @@ transistors, and the logic builds the 16-bit word at 500 MHz.
                                                                                                                 500 MHz
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure is from transistors (ngspice on the schematic, ASAP7 BSIM-CMG models). The lane and pdcp figures
+come from a run of `signoff run signoff/cahringcdr.toml`. The vco figures come from `benches/vco.py --corner C
+--wire W` run by hand at each point, because the vco bench of that sign-off run failed on a cell missing from its
+list (bias), which is now listed. The lane carries 32 preamble bits and 127
+checked PRBS7 bits at 8 Gb/s through the channel with both aggressors sending, with the loop closed. A run of
+127 bits shows that the lane works, and says nothing about a low error rate. The model is not built yet, so no
+figure here comes from it.
+
+| Figure | tt | ss | ff | ss, wire = 2 | Limit | Bench |
+|---|---|---|---|---|---|---|
+| bit errors / bits checked | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 | lane |
+| eye height at the CTLE output, mVppd | 379 | 405 | 304 | 405 | at least 70 (ss) | lane |
+| eye width at the CTLE output, UI | 0.92 | 0.94 | 0.91 | 0.94 | at least 0.5 (ss) | lane |
+| energy, pJ/bit | 1.50 | 1.22 | 1.77 | 1.23 | at most 3 (tt) | lane |
+| static phase error, worst of 16 seeds, UI | 0.047 | 0.059 | 0.035 | 0.060 | at most 0.1 | pdcp |
+| lowest band, GHz | 3.34 | 3.24 | 3.28 | 3.02 | at most 3.6 | vco |
+| highest band, GHz | 4.82 | 4.45 | 5.00 | 4.05 | at least 4.4 | vco |
+| widest hole in 3.6 to 4.4 GHz, MHz | 0 | 0 | 0 | 349 | 0 | vco |
+
+The lane used CTLE code 0 at tt and ff and code 2 at ss, and band 16 at tt and ff, 22 at ss and 31 at ss with
+doubled wire loads. With doubled wire loads the pdcp figures are 0.044 UI at tt and 0.037 UI at ff, and the vco
+bench reaches 4.49 GHz at tt and 4.76 GHz at ff. The top band misses 4.4 GHz at ss with doubled wire loads, and
+that row stays open in signoff/pending with every other figure not yet met or not yet built (the model, the
+training code, the logic and its flow).
+
+![Eye at the CTLE output, tt](doc/eye_ctle_tt.png)
+
+The eye plot is written by benches/lane.py (measure.eye_plot) in the tt run of the lane bench.
 
 ## Running
 
@@ -32,7 +61,7 @@ Two commands do all the set-up on a fresh machine (a Python environment in build
 
 `make lane` runs the block benches that choose the CTLE code, the band and the control voltage, then the
 transistor lane, and prints bit_errors, bits_checked, eye_height_mv, eye_width_ui and energy_pj. Its run
-folder is build/lane/tt. It takes about CPU_MINUTES CPU minutes.
+folder is build/lane/tt. It takes about 27 CPU minutes on one core.
 
 ## Sign-off
 

@@ -8,7 +8,27 @@ exists.
 
 ## Lane
 
-LANE_TABLE
+From the lane bench of a `signoff run signoff/cahringcdr.toml`: 32 preamble and 127 checked PRBS7 bits at
+8 Gb/s through the channel with both aggressors, loop closed, every block of the data path and the loop on
+transistors. The 127 bits show that the lane works and prove no error rate. Energy is taken from the slice's
+supply over the checked bits, clock buffers and the bias block included, the 20 µA bench reference excluded.
+
+| Figure | tt | ss | ff | ss, wire = 2 | Limit |
+|---|---|---|---|---|---|
+| bit errors / bits checked | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 |
+| eye height at the CTLE output, mVppd | 379 | 405 | 304 | 405 | at least 70 at ss |
+| eye width at the CTLE output, UI | 0.92 | 0.94 | 0.91 | 0.94 | at least 0.5 at ss |
+| energy, pJ/bit | 1.50 | 1.22 | 1.77 | 1.23 | at most 3 at tt |
+| CTLE code, band, vctrl (V) | 0, 16, 0.359 | 2, 22, 0.339 | 0, 16, 0.342 | 2, 31, 0.351 | |
+
+The CTLE code is the one whose transistor pulse response (channel, rx_term, ctle, aggressors quiet) has the
+largest peak-distortion eye at the CTLE output, ties to the lower code (benches/ctle_search.py). The band is
+found by a binary search at vctrl = 0.35 V as the sequencer does it, and vctrl by bisection on the loaded VCO
+bench to 4 GHz within 200 ppm (benches/vco.py). The filter starts at the state that gives that vctrl
+(benches/loop_filter.py), the ring from the levels of a running ring, and div_reset is released at 0.6 ns. A
+pilot run with the transmitter idle gives the latch clock edges, and the transmitter starts so that the middle
+of every bit at the latch inputs (the mean of the two crossings of an isolated pulse at the limiting
+amplifier's output) falls on a clock edge.
 
 ## Ports of the lane
 
