@@ -37,7 +37,7 @@ SHIFT = 0.15
 SETTLE = 1.0e-9
 ROTATION = 6.0e-9
 SAVES = [f"v(din{i})" for i in range(8)] + ["v(clk_word)", "v(xlane.cp)", "v(xlane.cn)", "v(xlane.ckp)",
-                                            "v(xlane.ckn)", "v(xlane.vctrl)", "i(vdd)"]
+                                            "v(xlane.ckn)", "v(xlane.vctrl)", "v(xlane.fp)", "v(xlane.fn)", "i(vdd)"]
 
 
 def controls(code, band, icp=4, hold=0, enable=1):
@@ -185,10 +185,13 @@ def prbs(folder, code, band, vctrl, behavioural):
 def feedback(folder, code, band, vctrl, behavioural):
     """The loop's sign: runs whose data start 0.15 UI early and late against one started at the eye centre.
 
-    Data that arrive early leave the clock sampling late, so the error pulses lengthen and vctrl must rise; data
-    that arrive late must lower it. Each run's vctrl is averaged over one whole rotation cycle of the pump (three
-    clk_word cycles), in the same window for all three, because the ripple of the rotation and of the pump's
-    pulses is larger than the move within the first few nanoseconds.
+    Data that arrive early leave the clock sampling late, so the error pulses lengthen and the pump must raise
+    the filter's differential voltage, which the buffer turns into a higher vctrl; data that arrive late must
+    lower it. The differential voltage is taken at the filter, because the buffer's own pole (about 25 MHz)
+    holds vctrl back for the first few nanoseconds, and the buffer's sign is checked apart, by filter_state,
+    which requires vctrl to rise with it. Each run's voltage is averaged over one whole rotation cycle of the
+    pump (three clk_word cycles), in the same window for all three, because the ripple of the rotation and of
+    the pump's pulses is larger than the move within the first few nanoseconds.
     """
     state = initial_state(vctrl, behavioural)
     centre, _ = pulse_centre(code, folder / "pulse", behavioural)
@@ -201,7 +204,8 @@ def feedback(folder, code, band, vctrl, behavioural):
     for name, shift in (("centre", 0.0), ("early", -SHIFT * UI), ("late", SHIFT * UI)):
         time, wave = run_lane(folder / name, code, band, state, sent, neighbours, start + shift, window[1], behavioural)
         inside = (time >= window[0]) & (time <= window[1])
-        means[name] = float(numpy.trapezoid(wave["v(xlane.vctrl)"][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+        control = wave["v(xlane.fp)"] - wave["v(xlane.fn)"]
+        means[name] = float(numpy.trapezoid(control[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
     moves = {"early_mv": 1e3 * (means["early"] - means["centre"]), "late_mv": 1e3 * (means["centre"] - means["late"])}
     (folder / "feedback.json").write_text(json.dumps({"band": band, "vctrl": vctrl, "shift_ui": SHIFT, "window_ns": [w * 1e9 for w in window],
                                                       "mean_v": means, **moves}, indent=1) + "\n")

@@ -100,7 +100,7 @@ exist yet.
        starts at the eye centre stays inside the eye while the error grows.
      - serious
      - The feedback bench starts the transistor lane with its data 0.15 UI early and late and requires
-       vctrl to move towards the centre in both, and a planted fault crosses the pump outputs.
+       the control voltage to move towards the centre in both, and a planted fault crosses the pump outputs.
      - feedback bench (rows loop_sign_early and loop_sign_late) and fault pump_outputs_crossed
    * - S3
      - The band search clocks the logic from the ring divided by eight, so a slow die can run clk_word at

@@ -18,4 +18,9 @@ time for early, centred and late data.
 ## Fix
 
 The bench now runs the lane three times, started at the eye centre, 0.15 UI early and 0.15 UI late, and
-compares the means of vctrl over the same whole rotation cycle in each.
+compares the means of the filter's differential voltage over the same whole rotation cycle in each. vctrl is
+not used there, because the buffer between the filter and vctrl has a pole near 25 MHz (an AC run of the
+loop_filter at tt gives -2.8 dB and -58 degrees at 32 MHz), so vctrl lags the filter by about 6 ns and had moved
+by only 0.01 mV in the probed runs. The buffer's sign is checked apart: filter_state() fails unless vctrl rises
+with the differential voltage. The buffer's pole also costs the loop about 9 degrees of phase at 4 MHz, which
+the model must carry.
