@@ -9,6 +9,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+from hogge import prbs7  # noqa: E402
 
 FOLDER = spice.ROOT / "build" / "demux"
 PERIOD = 250e-12
@@ -22,15 +23,6 @@ CHECK_FROM = 3.8e-9
 CELLS = ["divider", "demux_1to2"]
 NODES = ["qclk", "c2", "c1", "clk_word", "d3", "d4", "xdm3.even", "xdm3.odd", "xdm4.even", "xdm4.odd",
          *[f"din{bit}" for bit in range(8)]]
-
-
-def prbs7(count, seed=0x7F):
-    state, bits = seed, []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
 
 
 def pwl(times, levels, stop):

@@ -23,10 +23,8 @@ transistors, and the logic builds the 16-bit word at 500 MHz.
 
 ## Results
 
-Every figure is from transistors (ngspice on the schematic, ASAP7 BSIM-CMG models). The lane and pdcp figures
-come from a run of `signoff run signoff/cahringcdr.toml`. The vco figures come from `benches/vco.py --corner C
---wire W` run by hand at each point, because the vco bench of that sign-off run failed on a cell missing from its
-list (bias), which is now listed. The lane carries 32 preamble bits and 127
+Every figure is from transistors (ngspice on the schematic, ASAP7 BSIM-CMG models) and comes from one run of
+`signoff run signoff/cahringcdr.toml`, by the bench named beside it. The lane carries 32 preamble bits and 127
 checked PRBS7 bits at 8 Gb/s through the channel with both aggressors sending, with the loop closed. A run of
 127 bits shows that the lane works, and says nothing about a low error rate. The model is not built yet, so no
 figure here comes from it.
@@ -41,6 +39,10 @@ figure here comes from it.
 | lowest band, GHz | 3.34 | 3.24 | 3.28 | 3.02 | at most 3.6 | vco |
 | highest band, GHz | 4.82 | 4.45 | 5.00 | 4.05 | at least 4.4 | vco |
 | widest hole in 3.6 to 4.4 GHz, MHz | 0 | 0 | 0 | 349 | 0 | vco |
+
+The feedback bench starts the lane at tt with its data 0.15 UI early and late against a run at the eye centre.
+Over one pump rotation the filter's differential voltage rose 1.06 mV for early data and fell 1.04 mV for late
+data, so the loop pulls the sampling edge back towards the centre from both sides.
 
 The lane used CTLE code 0 at tt and ff and code 2 at ss, and band 16 at tt and ff, 22 at ss and 31 at ss with
 doubled wire loads. With doubled wire loads the pdcp figures are 0.044 UI at tt and 0.037 UI at ff, and the vco

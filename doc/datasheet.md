@@ -64,7 +64,7 @@ hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.264 
 | hogge_xor | rise and fall within 1.5 ps, 0.8 mA | 3.13 ps, skew under 0.01 ps, 0.77 mA | hogge.py xor |
 | charge_pump | 10 µA unit at icp = 4, 0.3 mA with its buffer | 9.81 µA, I·R 25.5 mV, 0.17 mA | pdcp.py |
 | loop_filter | R 2.6 kΩ, C1 90 pF, C2 3 pF a side | as budgeted, buffer gain 0.89 to 1.00 | loop_filter.py |
-| vco (4 x vco_stage) | 3.6 to 4.4 GHz, steps ≤ 1.9%, tuning ≥ 2.5%, 4.0 mA | 3.36 to 4.85 GHz, 0.87 to 1.25%, ≥ 3.98%, 3.88 mA | vco.py |
+| vco (4 x vco_stage) | 3.6 to 4.4 GHz, steps ≤ 1.9%, tuning ≥ 2.5%, 4.0 mA | 3.34 to 4.82 GHz, 0.87 to 1.25%, ≥ 3.98%, 3.88 mA | vco.py |
 | clock_buffer | 0.3 V swing, duty error < 2%, 3.5 mA | 0.342 V, 0.94%, 2.73 mA | vco.py clocks |
 | clock_to_cmos | Q to CMOS at the top band at ss, 0.3 mA | rail to rail at 4.53 GHz (ss), 0.087 mA | vco.py clocks |
 | cml_to_cmos | 4 Gb/s, duty error within 5% | 0.42%, 14.5 ps, 0.095 mA | hogge.py converter |
@@ -74,16 +74,18 @@ hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.264 
 
 ## VCO bands
 
-From the vco bench (every band at both ends of the window, the ring loaded as in the lane).
+From the vco bench of the same sign-off run (every band at both ends of the window, the ring loaded as in the
+lane and biased from the bias block).
 
-| Figure | tt | ss | ff | tt, wire = 2 | Limit |
-|---|---|---|---|---|---|
-| f_low_ghz | 3.361 | 3.302 | 3.259 | 3.198 | at most 3.6 |
-| f_high_ghz | 4.848 | 4.532 | 4.963 | 4.517 | at least 4.4 |
-| hole_mhz | 0 | 0 | 0 | 0 | 0 |
-| band step, % | 0.87 to 1.25 | 0.78 to 1.06 | 0.98 to 1.47 | 0.83 to 1.17 | at most 1.9, rising |
-| tuning over the window, % | 3.98 to 5.52 | 3.25 to 4.32 | 4.70 to 6.82 | 3.78 to 5.13 | at least 2.5 |
-| KVCO at band 16, GHz/V | 0.91 | 0.70 | 1.08 | 0.81 | |
+| Figure | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | Limit |
+|---|---|---|---|---|---|---|---|
+| f_low_ghz | 3.340 | 3.240 | 3.282 | 3.178 | 3.023 | 3.176 | at most 3.6 |
+| f_high_ghz | 4.818 | 4.450 | 4.997 | 4.489 | 4.051 | 4.755 | at least 4.4 |
+| hole_mhz | 0 | 0 | 0 | 0 | 349 | 0 | 0 |
+| band step, % | 0.87 to 1.25 | 0.78 to 1.06 | 0.98 to 1.47 | 0.83 to 1.17 | 0.73 to 0.97 | 0.95 to 1.40 | at most 1.9, rising |
+| least tuning over the window, % | 3.98 | 3.27 | 4.69 | 3.78 | 3.05 | 4.53 | at least 2.5 |
+
+The top band misses 4.4 GHz at ss with doubled wire loads, and leaves 4.05 to 4.4 GHz uncovered there.
 
 ## Static phase error
 
@@ -96,7 +98,9 @@ phase from the eye centre.
 | tt | 0.047 | 0.034 | 0.1 |
 | ss | 0.059 | 0.035 | 0.1 |
 | ff | 0.035 | 0.025 | 0.1 |
+| tt, wire = 2 | 0.044 | 0.030 | 0.1 |
 | ss, wire = 2 | 0.060 | 0.034 | 0.1 |
+| ff, wire = 2 | 0.037 | 0.027 | 0.1 |
 
 ## Demultiplexer timing
 
