@@ -8,8 +8,10 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import measure  # noqa: E402
 import spice  # noqa: E402
-from hogge import prbs7  # noqa: E402
+from channel.transmitter import BLOCK_SEED, prbs7  # noqa: E402
 
 FOLDER = spice.ROOT / "build" / "demux"
 PERIOD = 250e-12
@@ -20,6 +22,7 @@ START = 0.4e-9
 RELEASE = 0.38e-9
 STOP = 9e-9
 CHECK_FROM = 3.8e-9
+WIRE = 2
 CELLS = ["divider", "demux_1to2"]
 NODES = ["qclk", "c2", "c1", "clk_word", "d3", "d4", "xdm3.even", "xdm3.odd", "xdm4.even", "xdm4.odd",
          *[f"din{bit}" for bit in range(8)]]
@@ -55,7 +58,7 @@ def deck(bits):
     count = int(STOP / PERIOD) + 1
     rising = [n * PERIOD for n in range(count)]
     even, odd = bits[0::2][:count], bits[1::2][:count]
-    lines = [spice.header(None if "SIGNOFF_HEADER" in os.environ else corner_name, wire=2), cells(),
+    lines = [spice.header(None if "SIGNOFF_HEADER" in os.environ else corner_name, wire=WIRE), cells(),
              "vsupply vdd 0 {vdd}", "vchain vdd_chain 0 {vdd}", "vdemux vdd_demux 0 {vdd}",
              f"vclock q_source 0 pulse(0 {{vdd}} {QUARTER - EDGE / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
              stand_in("qconv", "q_source", "qclk"),
@@ -79,17 +82,12 @@ def deck(bits):
     return "\n".join(lines)
 
 
-def crossings(time, signal, level):
-    above = signal > level
-    index = numpy.nonzero(above[1:] != above[:-1])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index]), above[index + 1]
-
-
 def margins(clock_edges, data_edges, window):
     """Worst distance from each clock edge back to the data edge before it (setup) and on to the one after it (hold).
 
     Data edges are folded onto their bit period, so that a bit boundary without a transition still counts."""
+    if len(clock_edges) == 0 or len(data_edges) == 0:
+        raise ValueError(f"{len(clock_edges)} clock and {len(data_edges)} data edges, both are needed")
     phase = numpy.mod(data_edges, window)
     centre = numpy.angle(numpy.mean(numpy.exp(2j * numpy.pi * phase / window))) * window / (2 * numpy.pi)
     spread = numpy.mod(phase - centre + window / 2, window) - window / 2
@@ -100,11 +98,13 @@ def margins(clock_edges, data_edges, window):
 
 
 def analyse(folder, bits, vdd):
-    data = numpy.loadtxt(folder / "waves.txt", skiprows=1)
+    data = numpy.loadtxt(folder / "waves.txt", skiprows=1, ndmin=2)
+    if data.shape[1] != len(NODES) + 3:
+        raise ValueError(f"{folder / 'waves.txt'}: {data.shape[1]} columns, {len(NODES) + 3} expected")
     time = data[:, 0]
     wave = {node: data[:, column + 1] for column, node in enumerate(NODES)}
     window = time >= CHECK_FROM
-    edges = {node: crossings(time[window], wave[node][window], vdd / 2) for node in NODES}
+    edges = {node: measure.clock_edges(time[window], wave[node][window], vdd / 2) for node in NODES}
     figures, rows = {}, []
 
     def stage(label, clock, inputs, span):
@@ -127,12 +127,8 @@ def analyse(folder, bits, vdd):
     for when in edges["clk_word"][0][edges["clk_word"][0] < time[-1] - 0.3e-9]:
         sample = numpy.searchsorted(time, when + 0.1e-9)
         words.append([int(wave[f"din{bit}"][sample] > vdd / 2) for bit in range(8)])
-    found = {}
-    for offset in range(len(bits) - 8 * (len(words) + 1)):
-        errors = sum(word[bit] != bits[offset + 8 * index + bit] for index, word in enumerate(words) for bit in range(8))
-        found[offset] = errors
-    best = min(found, key=found.get)
-    figures["bit_errors"], figures["bits_checked"] = found[best], 8 * len(words)
+    errors, checked, _ = measure.compare_bits(bits, words, 0, len(bits))
+    figures["bit_errors"], figures["bits_checked"] = errors, checked
 
     # supply current over whole word clock periods
     word_rise = edges["clk_word"][0][edges["clk_word"][1]]
@@ -142,11 +138,18 @@ def analyse(folder, bits, vdd):
     return figures, rows
 
 
+def run_folder(corner):
+    """$SIGNOFF_DIR under signoff, else a folder under build/demux named by corner and the bench's wire factor."""
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"])
+    return FOLDER / f"{corner}_wire{WIRE:g}"
+
+
 def run(corner):
     global corner_name
     corner_name = corner
-    folder = FOLDER / corner
-    bits = prbs7(int(2 * STOP / PERIOD) + 16)
+    folder = run_folder(corner)
+    bits = prbs7(int(2 * STOP / PERIOD) + 16, BLOCK_SEED)
     spice.run(deck(bits), folder, "demux_timing", minutes=10)
     vdd = spice.parameters(corner)["vdd"]
     return analyse(folder, bits, vdd)
@@ -163,7 +166,7 @@ def main():
         figures, rows = run(corner)
         table = ["| Stage | Clock | Setup (ps) | Hold (ps) |", "|---|---|---|---|"]
         table += [f"| {label} | {clock} | {setup:.1f} | {hold:.1f} |" for label, clock, setup, hold in rows]
-        (FOLDER / corner / "timing.md").write_text("\n".join(table) + "\n")
+        (run_folder(corner) / "timing.md").write_text("\n".join(table) + "\n")
         for name, value in figures.items():
             print(f"{name} = {value:.4g}")
 

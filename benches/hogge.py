@@ -1,14 +1,17 @@
 """Benches of the Hogge detector blocks: latch, XOR, the detector and the CML-to-CMOS converter."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+from channel.transmitter import BLOCK_SEED, prbs7  # noqa: E402
 
 FOLDER = spice.ROOT / "build" / "hogge"
 UI = 125e-12
@@ -70,13 +73,21 @@ def supply_and_bias(biases):
     return "\n".join(lines) + "\n"
 
 
+def run_folder(corner):
+    """$SIGNOFF_DIR under signoff, else a folder under build/hogge named by corner and wire."""
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"])
+    wire = CHANGES.get("wire", spice.parameters(corner)["wire"])
+    return FOLDER / f"{corner}_wire{float(wire):g}"
+
+
 def simulate(corner, circuit, columns, stop, name, step=0.5e-12):
     body = (spice.header(corner, **CHANGES) + circuit + ".control\n"
             f"tran {step * 1e12:.2f}p {stop * 1e12:.1f}p 0 {step * 1e12:.2f}p\n"
             f"wrdata {name}.txt {' '.join(columns)}\n"
             "meas tran supply_current avg i(vsupply_dut)\n"
             f"echo {spice.DONE}\n.endc\n")
-    folder = FOLDER / (corner + "".join(f"_{key}{value}" for key, value in CHANGES.items()))
+    folder = run_folder(corner)
     log = spice.run(body, folder, name)
     time, table = spice.read_table(folder / f"{name}.txt")
     return time, table, spice.values(log)
@@ -99,32 +110,45 @@ def latch(corner, shape="pulse", edge=EDGE):
                "Croute_p qp 0 {2f*wire*cscale}\nCroute_n qn 0 {2f*wire*cscale}\n")
     time, table, found = simulate(corner, circuit, ["v(dp)-v(dn)", "v(ckp)-v(ckn)", "v(qp)-v(qn)", "v(qp)", "v(qn)"],
                                   stop, f"latch_{shape}_{round(edge * 1e12)}")
-    data, clocked, output = table[:, 0], table[:, 1], table[:, 2]
+    result = latch_timing(time, table[:, 0], table[:, 1], table[:, 2], [when for when, _ in edges], f"latch {corner}")
+    settled = time > rise[2]
+    swing = float(numpy.max(table[settled, 3]) - numpy.min(table[settled, 3]))
+    result.update({"swing_v": swing, "supply_ma": -1e3 * found["supply_current"]})
+    return result
+
+
+def latch_timing(time, data, clocked, output, launches, name="latch"):
+    """D-to-Q of the data edges that reach an open latch and CK-to-Q of those that wait for it to open.
+
+    The latch is open while clocked is positive. launches are the nominal data edge times, each of which must
+    have a measured data edge within half a UI.
+    """
     clock_rise = measure.crossings(time, clocked, 0.0, "rising")
     out = measure.crossings(time, output, 0.0, "both")
+    data_edges = measure.crossings(time, data, 0.0, "both")
 
-    def nearest(moments, when):
-        """The output edge nearest to when, which may lead it when the clock edge is slow."""
+    def nearest(moments, when, what):
+        """The edge nearest to when, which may lead it when the clock edge is slow."""
         near = moments[abs(moments - when) < UI / 2]
         if near.size == 0:
-            raise spice.SimulationError(f"latch {corner}: no output edge near {when * 1e12:.1f} ps")
+            raise spice.SimulationError(f"{name}: no {what} edge near {when * 1e12:.1f} ps")
         return near[numpy.argmin(abs(near - when))]
 
     d_to_q, ck_to_q = [], []
-    data_edges = measure.crossings(time, data, 0.0, "both")
-    for when, _ in edges:
-        measured = data_edges[numpy.argmin(abs(data_edges - when))]
+    for when in launches:
+        measured = nearest(data_edges, when, "data")
         if numpy.interp(measured, time, clocked) > 0:
-            d_to_q.append(nearest(out, measured) - measured)
+            d_to_q.append(nearest(out, measured, "output") - measured)
         else:
-            opening = clock_rise[clock_rise > measured][0]
-            ck_to_q.append(nearest(out, opening) - opening)
-    settled = time > rise[2]
-    swing = float(numpy.max(table[settled, 3]) - numpy.min(table[settled, 3]))
+            opening = clock_rise[clock_rise > measured]
+            if opening.size == 0:
+                raise spice.SimulationError(f"{name}: the latch never opens after {measured * 1e12:.1f} ps")
+            ck_to_q.append(nearest(out, opening[0], "output") - opening[0])
+    if not d_to_q or not ck_to_q:
+        raise spice.SimulationError(f"{name}: {len(d_to_q)} D-to-Q and {len(ck_to_q)} CK-to-Q edges, both are needed")
     return {"d_to_q_ps": 1e12 * numpy.mean(d_to_q), "ck_to_q_ps": 1e12 * numpy.mean(ck_to_q),
             "d_to_q_spread_ps": 1e12 * numpy.ptp(d_to_q), "ck_to_q_spread_ps": 1e12 * numpy.ptp(ck_to_q),
-            "latch_skew_ps": 1e12 * (numpy.mean(ck_to_q) - numpy.mean(d_to_q)), "swing_v": swing,
-            "supply_ma": -1e3 * found["supply_current"]}
+            "latch_skew_ps": 1e12 * (numpy.mean(ck_to_q) - numpy.mean(d_to_q))}
 
 
 def transparent_driver(name, source_plus, source_minus, plus, minus, high, low):
@@ -161,35 +185,35 @@ def xor(corner):
                "Vsupply_dut vdd_dut 0 {vdd}\nXxor ap an bp bn bias yp yn vdd_dut 0 hogge_xor\n" +
                "Croute_yp yp 0 {2f*wire*cscale}\nCroute_yn yn 0 {2f*wire*cscale}\n" + pump_load("yp", "yn"))
     time, table, found = simulate(corner, circuit, ["v(ap)-v(an)", "v(bp)-v(bn)", "v(yp)-v(yn)", "v(yp)"], stop, "xor")
-    inputs = {"a": measure.crossings(time, table[:, 0], 0.0, "both"), "b": measure.crossings(time, table[:, 1], 0.0, "both")}
-    output = measure.crossings(time, table[:, 2], 0.0, "both")
+    result = xor_timing(time, table[:, 0], table[:, 1], table[:, 2], step / 2, f"xor {corner}")
+    settled = time > start
+    result.update({"swing_v": float(numpy.ptp(table[settled, 3])), "supply_ma": -1e3 * found["supply_current"]})
+    return result
+
+
+def xor_timing(time, a, b, output, limit, name="xor"):
+    """Delay from every edge of each input to the next output edge, which must follow within limit, by input
+    and output direction, with the rise-fall and a-b skews."""
+    inputs = {"a": measure.crossings(time, a, 0.0, "both"), "b": measure.crossings(time, b, 0.0, "both")}
+    edges = measure.crossings(time, output, 0.0, "both")
     delays = {}
-    for name in "ab":
-        for when in inputs[name]:
-            later = output[output > when]
-            if later.size == 0 or later[0] - when > step / 2:
-                raise spice.SimulationError(f"xor {corner}: no output edge after input {name} at {when * 1e12:.1f} ps")
-            direction = "rise" if numpy.interp(later[0] + 5e-12, time, table[:, 2]) > 0 else "fall"
-            delays.setdefault(f"{name}_{direction}", []).append(later[0] - when)
+    for input_name in "ab":
+        for when in inputs[input_name]:
+            later = edges[edges > when]
+            if later.size == 0 or later[0] - when > limit:
+                raise spice.SimulationError(f"{name}: no output edge after input {input_name} at {when * 1e12:.1f} ps")
+            direction = "rise" if numpy.interp(later[0] + 5e-12, time, output) > 0 else "fall"
+            delays.setdefault(f"{input_name}_{direction}", []).append(later[0] - when)
+    missing = {"a_rise", "a_fall", "b_rise", "b_fall"} - set(delays)
+    if missing:
+        raise spice.SimulationError(f"{name}: no {', '.join(sorted(missing))} edge")
     result = {f"delay_{key}_ps": 1e12 * numpy.mean(value) for key, value in sorted(delays.items())}
     rise = numpy.mean(delays["a_rise"] + delays["b_rise"])
     fall = numpy.mean(delays["a_fall"] + delays["b_fall"])
     from_a = numpy.mean(delays["a_rise"] + delays["a_fall"])
     from_b = numpy.mean(delays["b_rise"] + delays["b_fall"])
-    settled = time > start
-    result.update({"xor_skew_ps": 1e12 * (rise - fall), "input_skew_ps": 1e12 * (from_a - from_b),
-                   "swing_v": float(numpy.ptp(table[settled, 3])), "supply_ma": -1e3 * found["supply_current"]})
+    result.update({"xor_skew_ps": 1e12 * (rise - fall), "input_skew_ps": 1e12 * (from_a - from_b)})
     return result
-
-
-def prbs7(count, seed=0x7F):
-    """x^7 + x^6 + 1 sequence."""
-    state, bits = seed, []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
 
 
 def high_time(time, signal, start, stop):
@@ -205,7 +229,7 @@ def detector_deck(corner, phase, shape="pulse", lead=12):
     """hogge_pd with a PRBS7 stream whose transitions sit phase after the midpoint between clock edges."""
     vdd = spice.parameters(corner)["vdd"]
     high, low = vdd, vdd - SWING
-    bits = [0, 1] * (lead // 2) + prbs7(2 * 127 + 8)
+    bits = [0, 1] * (lead // 2) + prbs7(2 * 127 + 8, BLOCK_SEED)
     first = FIRST_RISE + UI / 2 + phase
     edges = [(first + index * UI, bit) for index, bit in enumerate(bits)]
     stop = first + len(bits) * UI
@@ -267,7 +291,7 @@ def converter(corner):
     vdd = spice.parameters(corner)["vdd"]
     high, low = vdd, vdd - SWING
     bit = 2 * UI
-    bits = [0, 1] * 8 + prbs7(127)
+    bits = [0, 1] * 8 + prbs7(127, BLOCK_SEED)
     edges = [(200e-12 + index * bit, value) for index, value in enumerate(bits)]
     stop = 200e-12 + len(bits) * bit
     circuit = (own_cells("hogge_latch", "cml_to_cmos") + supply_and_bias(["bias"]) +

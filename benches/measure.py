@@ -95,7 +95,7 @@ def frequency(time, value, level, start, minimum_cycles=2):
 # word capture
 
 def clock_edges(time, clock, threshold):
-    """Times of both edges of a clock in order, and whether each is rising."""
+    """Times of both edges of a clock (or any signal) in order, and whether each is rising."""
     rising = crossings(time, clock, threshold, "rising")
     falling = crossings(time, clock, threshold, "falling")
     edges = np.concatenate((rising, falling))

@@ -15,6 +15,8 @@ START = 200e-12
 VICTIM_SEED = 0x7F
 NEXT_SEED = 0x33
 FEXT_SEED = 0x5B
+# block benches: the victim's sequence from its eighth bit on, after the run of seven ones
+BLOCK_SEED = 0x01
 
 
 def prbs7(count, seed=VICTIM_SEED):

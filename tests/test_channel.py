@@ -91,10 +91,16 @@ def test_mixed_mode_agrees_with_scikit_rf(lines):
     assert numpy.all(numpy.abs(network.s[:, 1, 3]) < 0.1 * numpy.abs(network.s[:, 1, 0]))
 
 
-def test_crosstalk_is_weak_but_present(lines):
+def test_crosstalk_as_documented(lines):
     figures = generate.summary(lines)
-    for drive in ("next", "fext"):
-        assert 0.005 < figures[f"{drive}_step_fraction"] < 0.05
+
+    # doc/channel.md: step crosstalk 1.9% and 1.4% of the aggressor's 0.45 V step, pulse peaks 8.5 and 6.8 mV
+    assert figures["next_step_fraction"] == pytest.approx(0.019, rel=0.1)
+    assert figures["fext_step_fraction"] == pytest.approx(0.014, rel=0.1)
+    assert figures["next_pulse_peak_v"] == pytest.approx(8.5e-3, rel=0.05)
+    assert figures["fext_pulse_peak_v"] == pytest.approx(6.8e-3, rel=0.05)
+    assert figures["next_4ghz_db"] == pytest.approx(-32.4, abs=0.3)
+    assert figures["fext_4ghz_db"] == pytest.approx(-38.1, abs=0.3)
     assert 90 < figures["board_zdiff_ohm"] < 110 and 90 < figures["package_zdiff_ohm"] < 110
 
 

@@ -7,18 +7,14 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
+from channel import transmitter  # noqa: E402
 
 UI = 125e-12
 VDD = 0.7
 
 
-def prbs7(count, state=0x7F):
-    bits = np.empty(count, dtype=int)
-    for n in range(count):
-        feedback = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | feedback) & 0x7F
-        bits[n] = feedback
-    return bits
+def prbs7(count):
+    return np.array(transmitter.prbs7(count))
 
 
 def uneven_time(stop, step, seed=1):
@@ -176,14 +172,6 @@ def received(offset, count, sent=SENT):
     return bits.reshape(count, 8)
 
 
-def test_prbs7_pattern():
-    bits = prbs7(254)
-    assert np.array_equal(bits[:127], bits[127:])
-    assert np.count_nonzero(bits[:127]) == 64
-    runs = np.diff(np.flatnonzero(np.diff(np.concatenate(([2], bits[:127], [2])))))
-    assert runs.max() == 7
-
-
 def test_compare_aligned_words():
     assert measure.compare_bits(SENT, received(29, 21), 32, 127) == (0, 127, 29)
 
@@ -194,8 +182,11 @@ def test_compare_one_edge_late():
 
 
 def test_compare_swapped_din_bits():
-    words = received(29, 21)[:, [0, 1, 5, 3, 4, 2, 6, 7]]
-    assert measure.compare_bits(SENT, words, 32, 127).bit_errors > 10
+    words = received(29, 21)
+    swapped = words[:, [0, 1, 5, 3, 4, 2, 6, 7]]
+    differing = np.count_nonzero((swapped != words).reshape(-1)[32 - 29:32 - 29 + 127])
+    assert differing > 0
+    assert measure.compare_bits(SENT, swapped, 32, 127) == (differing, 127, 29)
 
 
 def test_compare_rising_edge_words_shifted():

@@ -1,0 +1,1 @@
+"""Behavioural model of the lane: block parameters, eye, loop, acquisition and plant."""

@@ -1,0 +1,152 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import demux_timing  # noqa: E402
+
+VDD = 0.7
+PERIOD = demux_timing.PERIOD
+BITS = demux_timing.prbs7(88, demux_timing.BLOCK_SEED)
+
+# clock delays and data phases of the synthetic chain, in ps
+CLOCK_DELAY = 20
+DIVIDER_DELAY = 40
+PHASES = {"d4": 55, "d3": 180, "xdm4.even": 300, "xdm4.odd": 50, "xdm3.even": 320, "xdm3.odd": 70,
+          **{f"din{bit}": 650 if bit % 2 == 0 else 720 for bit in range(8)}}
+SPANS = {"d4": 250, "d3": 250, "xdm4.even": 500, "xdm4.odd": 500, "xdm3.even": 500, "xdm3.odd": 500,
+         **{f"din{bit}": 1000 for bit in range(8)}}
+# figures that follow: qclk rises at 82.5 ps, c2 moves at 122.5, c1 at 162.5 and clk_word at 202.5 (mod their periods)
+EXPECTED = {"l4_first_setup_ps": 67.5, "l4_first_hold_ps": 182.5, "l3_first_setup_ps": 192.5, "l3_first_hold_ps": 57.5,
+            "l4_second_setup_ps": 112.5, "l4_second_hold_ps": 137.5, "l3_second_setup_ps": 92.5,
+            "l3_second_hold_ps": 157.5, "word_setup_ps": 482.5, "word_hold_ps": 447.5, "word_centre_error_ps": 17.5,
+            "c2c_delay_ps": 20, "divider_delay_ps": 40, "chain_current_ma": 1.2, "demux_current_ma": 0.45}
+
+
+def cmos(time, moments, levels):
+    """levels[0] before moments[0] and levels[k + 1] after moments[k], with ramps of EDGE where the level changes."""
+    corners_t, corners_v = [0.0], [levels[0] * VDD]
+    for when, before, after in zip(moments, levels[:-1], levels[1:]):
+        if after != before:
+            corners_t += [when - demux_timing.EDGE / 2, when + demux_timing.EDGE / 2]
+            corners_v += [before * VDD, after * VDD]
+    corners_t.append(time[-1])
+    corners_v.append(levels[-1] * VDD)
+    return np.interp(time, corners_t, corners_v)
+
+
+def divide(time, moments):
+    """A divider output that toggles at each of the moments."""
+    return cmos(time, moments, np.arange(len(moments) + 1) % 2)
+
+
+def waves(phases=PHASES, alignment=3, flips=(), step=1e-12):
+    """Columns of waves.txt for a chain with the delays above, din carrying BITS from alignment on."""
+    time = np.arange(0, demux_timing.STOP + step / 2, step)
+    count = int(demux_timing.STOP / PERIOD) + 1
+    rising_q = 1e-12 * (62.5 + CLOCK_DELAY) + PERIOD * np.arange(count)
+    delay = 1e-12 * DIVIDER_DELAY
+    c2_moves = rising_q + delay
+    c1_moves = c2_moves[0::2] + delay
+    word_moves = c1_moves[0::2] + delay
+    wave = {"qclk": divide(time, np.sort(np.concatenate((rising_q, rising_q + PERIOD / 2)))),
+            "c2": divide(time, c2_moves), "c1": divide(time, c1_moves), "clk_word": divide(time, word_moves)}
+
+    serial = {"d4": BITS[0::2], "d3": BITS[1::2], "xdm4.even": BITS[0::4], "xdm4.odd": BITS[2::4],
+              "xdm3.even": BITS[1::4], "xdm3.odd": BITS[3::4]}
+    for node, bits in serial.items():
+        span = 1e-12 * SPANS[node]
+        wave[node] = cmos(time, 1e-12 * phases[node] + span * np.arange(len(bits) - 1), bits)
+    words = int(demux_timing.STOP / 1e-9)
+    for bit in range(8):
+        levels = [0] + [BITS[alignment + 8 * word + bit] ^ ((word, bit) in flips) for word in range(words)]
+        wave[f"din{bit}"] = cmos(time, 1e-12 * phases[f"din{bit}"] + 1e-9 * np.arange(words), levels)
+
+    chain = -1.2e-3 + 0.3e-3 * np.sin(2 * np.pi * time / 1e-9)
+    demux = np.full(time.size, -0.45e-3)
+    return np.column_stack([time] + [wave[node] for node in demux_timing.NODES] + [chain, demux])
+
+
+def analyse(folder, columns):
+    header = "time " + " ".join(f"v({node})" for node in demux_timing.NODES) + " i(vchain) i(vdemux)"
+    np.savetxt(folder / "waves.txt", columns, header=header, comments="")
+    return demux_timing.analyse(folder, BITS, VDD)
+
+
+# margins
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margins_take_latest_data_and_earliest_clock(order):
+    cycles = np.arange(20)
+    clock = (1e-12 * np.where(cycles % 2, 104, 100) + PERIOD * cycles)[::order]
+    data = (1e-12 * np.where(cycles % 3, 30, 20) + PERIOD * cycles)[::order]
+    setup, hold = demux_timing.margins(clock, data, PERIOD)
+    assert 1e12 * setup == pytest.approx(70, abs=0.01)
+    assert 1e12 * hold == pytest.approx(166, abs=0.01)
+
+
+def test_margins_of_data_edges_around_the_period_boundary():
+    cycles = np.arange(20)
+    data = 1e-12 * np.where(cycles % 2, 248, 253) + PERIOD * cycles
+    setup, hold = demux_timing.margins(1e-12 * 100 + PERIOD * cycles, data, PERIOD)
+    assert 1e12 * setup == pytest.approx(97, abs=0.01)
+    assert 1e12 * hold == pytest.approx(148, abs=0.01)
+
+
+def test_margins_need_edges():
+    with pytest.raises(ValueError):
+        demux_timing.margins(np.array([1e-9]), np.array([]), PERIOD)
+    with pytest.raises(ValueError):
+        demux_timing.margins(np.array([]), np.array([1e-9]), PERIOD)
+
+
+# whole analysis
+
+def close(name, value):
+    return pytest.approx(value, abs=0.1 if name.endswith("_ps") else 0.002)
+
+
+def test_figures_of_a_known_chain(tmp_path):
+    figures, rows = analyse(tmp_path, waves())
+    for name, value in EXPECTED.items():
+        assert figures[name] == close(name, value), name
+    assert (figures["bit_errors"], figures["bits_checked"]) == (0, 40)
+    assert rows[0] == ("l4_first", "c2", pytest.approx(67.5, abs=0.1), pytest.approx(182.5, abs=0.1))
+
+
+@pytest.mark.parametrize("swap", ["xdm4", "xdm3", "din"])
+def test_worst_input_in_either_order(tmp_path, swap):
+    phases = dict(PHASES)
+    if swap == "din":
+        for bit in range(0, 8, 2):
+            phases[f"din{bit}"], phases[f"din{bit + 1}"] = phases[f"din{bit + 1}"], phases[f"din{bit}"]
+    else:
+        phases[f"{swap}.even"], phases[f"{swap}.odd"] = phases[f"{swap}.odd"], phases[f"{swap}.even"]
+    figures, _ = analyse(tmp_path, waves(phases))
+    for name, value in EXPECTED.items():
+        assert figures[name] == close(name, value), name
+
+
+def test_word_errors_counted(tmp_path):
+    figures, _ = analyse(tmp_path, waves(flips={(5, 3)}))
+    assert (figures["bit_errors"], figures["bits_checked"]) == (1, 40)
+    figures, _ = analyse(tmp_path, waves(flips={(word, bit) for word in range(9) for bit in range(8)}))
+    assert figures["bit_errors"] > 10
+
+
+def test_garbled_or_missing_waves_fail(tmp_path):
+    columns = waves()
+    with pytest.raises(OSError):
+        demux_timing.analyse(tmp_path, BITS, VDD)
+    with pytest.raises(ValueError):
+        analyse(tmp_path, columns[:, :-1])
+    stuck = columns.copy()
+    stuck[:, 1 + demux_timing.NODES.index("c2")] = 0.0
+    with pytest.raises(ValueError):
+        analyse(tmp_path, stuck)
+    columns[4500, 5] = np.nan
+    with pytest.raises(ValueError):
+        analyse(tmp_path, columns)
