@@ -1,0 +1,144 @@
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import plant  # noqa: E402
+from training import host  # noqa: E402
+
+DESIGN = ROOT / "tests" / "cases" / "parameters_design.json"
+HZ_PER_COUNT = plant.DIVISION * plant.REFERENCE_HZ / plant.WINDOWS[0]
+
+
+@pytest.fixture(scope="module")
+def data():
+    return json.loads(DESIGN.read_text())
+
+
+@pytest.fixture(scope="module")
+def build_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("library")
+
+
+@pytest.fixture(scope="module")
+def design_run(tmp_path_factory, build_folder):
+    return host.train(DESIGN, tmp_path_factory.mktemp("design"), build_folder=build_folder)
+
+
+def test_locks_within_the_limit(design_run):
+    result = design_run
+    assert result["locked"] and not result["cal_fail"] and result["reason"] == 0 and result["returned"] == 0
+    assert result["band"] == 16
+    assert abs(result["frequency_hz"] - 4e9) < 100e3
+    steps = result["steps_us"]
+    print("lock budget (us):", {state: round(steps[state], 2) for state in
+                                ("reset", "band search", "kvco", "frequency pump", "pull-in")},
+          f"lock check {result['lock_us'] - sum(steps[s] for s in ('reset', 'band search', 'kvco', 'frequency pump', 'pull-in')):.2f}",
+          f"lock {result['lock_us']:.2f}, sweep {result['sweep_us']:.2f}")
+    assert result["lock_us"] < 20.0
+    assert result["sweep_us"] > 8 * host.SWEEP_WORDS * 2e-3
+
+
+def test_hand_off_starts_at_the_worst_residual(design_run):
+    offsets = [values for time, name, *values in design_run["plant"].events if name == "hand-off"]
+    assert len(offsets) == 1
+    before, after = offsets[0]
+    assert abs(before) < plant.WORST_RESIDUAL_HZ
+    assert abs(after) == pytest.approx(plant.WORST_RESIDUAL_HZ, rel=1e-6)
+
+
+def test_trace_has_one_line_a_register_call(tmp_path, build_folder, monkeypatch):
+    calls = []
+    for name in ("read", "write", "wait"):
+        original = getattr(plant.Plant, name)
+
+        def counted(self, *arguments, original=original, name=name):
+            calls.append(name)
+            return original(self, *arguments)
+        monkeypatch.setattr(plant.Plant, name, counted)
+    result = host.train(DESIGN, tmp_path, build_folder=build_folder, sweep_words=64)
+    lines = result["trace"].read_text().splitlines()
+    assert len(lines) == len(calls) > 100
+    for line, name in zip(lines, calls):
+        time_us, operation, address, value = line.split()
+        assert operation == name and 0 <= int(address) < 8 and 0 <= int(value) <= 0xFFFFFFFF
+        assert math.isfinite(float(time_us))
+    times = [float(line.split()[0]) for line in lines]
+    assert times == sorted(times)
+
+
+def test_target_above_the_top_band_fails(data, tmp_path, build_folder):
+    top = data["vco"]["frequency_hz"][31][2]
+    result = host.train(data, tmp_path, target_hz=1.03 * top, build_folder=build_folder)
+    assert result["cal_fail"] and not result["locked"]
+    assert result["reason"] == result["returned"] == 1
+
+
+def test_target_below_the_bottom_band_fails(data, tmp_path, build_folder):
+    bottom = data["vco"]["frequency_hz"][0][0]
+    result = host.train(data, tmp_path, target_hz=0.97 * bottom, build_folder=build_folder)
+    assert result["cal_fail"] and not result["locked"]
+    assert result["reason"] == result["returned"] == 2
+
+
+def with_middle_counts(data, counts):
+    """Bands whose middle frequencies read exact counts of a normal window, with the same relative tuning."""
+    changed = copy.deepcopy(data)
+    for band, count in counts.items():
+        low, middle, high = changed["vco"]["frequency_hz"][band]
+        frequency = count * HZ_PER_COUNT
+        changed["vco"]["frequency_hz"][band] = [low / middle * frequency, frequency, high / middle * frequency]
+    return changed
+
+
+@pytest.mark.parametrize("counts, expected", [({16: 560, 17: 566}, 16), ({16: 560, 17: 565}, 17),
+                                              ({16: 561, 17: 566}, 16)])
+def test_band_tie_goes_to_the_lower_band(data, tmp_path, build_folder, counts, expected):
+    result = host.train(with_middle_counts(data, counts), tmp_path, build_folder=build_folder, sweep_words=64)
+    assert result["target_count"] == 563
+    assert result["band"] == expected
+
+
+def test_time_out_ends_in_cal_fail(tmp_path, build_folder):
+    result = host.train(DESIGN, tmp_path, timeout_scale=1, build_folder=build_folder)
+    assert result["cal_fail"] and result["reason"] == 8 + plant.BAND_SEARCH
+
+
+def test_sweep_keeps_the_middle_of_the_widest_clean_run(tmp_path, build_folder):
+    open_codes = {0, 1, 3, 4, 5, 6}
+    result = host.train(DESIGN, tmp_path, build_folder=build_folder, sweep_words=512,
+                        eye_height=lambda parameters, code: 0.1 if code in open_codes else 0.01)
+    assert result["locked"] and result["code"] == 4
+
+
+def test_error_probability_falls_as_the_eye_opens():
+    budget = 37.5e-3
+    rates = [plant.bit_error_probability(height, budget) for height in (-0.01, 0.0, 0.02, 0.037, 0.0375, 0.1)]
+    assert rates[0] == rates[1] == 0.25
+    assert rates[1] > rates[2] > rates[3] > 0
+    assert rates[4] == rates[5] == 0.0
+
+
+@pytest.mark.parametrize("garble", ["nan", "missing band", "missing pump"])
+def test_garbled_parameters_fail(data, tmp_path, build_folder, garble):
+    broken = copy.deepcopy(data)
+    if garble == "nan":
+        broken["vco"]["frequency_hz"][7][1] = float("nan")
+    elif garble == "missing band":
+        del broken["vco"]["frequency_hz"][12]
+    else:
+        del broken["pump"]["current_a"]
+    with pytest.raises(ValueError):
+        host.train(broken, tmp_path, build_folder=build_folder)
+    assert not (tmp_path / "trace.txt").exists()
+
+
+def test_icp_table_is_the_pump_design(build_folder):
+    currents = host.icp_currents(host.load(build_folder))
+    assert currents == pytest.approx([4.3e-6 * (8 + code) / 8 for code in range(8)])

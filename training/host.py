@@ -1,0 +1,143 @@
+"""ctypes host that runs the C training code against the register-level model of the lane."""
+
+import ctypes
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from model import parameters as parameters_module  # noqa: E402
+from model import plant as plant_module  # noqa: E402
+
+SOURCES = [ROOT / "training" / "training.c", ROOT / "training" / "training.h"]
+LIBRARY = "libtraining.so"
+COMMAND = ["gcc", "-std=c11", "-O2", "-Wall", "-Wextra", "-Werror", "-shared", "-fPIC"]
+DEFAULT_BUILD = ROOT / "build" / "training"
+NOMINAL_PRODUCT = 5.0e3
+TIMEOUT_SCALE = 8
+SWEEP_WORDS = 2048
+
+READ = ctypes.CFUNCTYPE(ctypes.c_uint16, ctypes.c_uint8)
+WRITE = ctypes.CFUNCTYPE(None, ctypes.c_uint8, ctypes.c_uint16)
+WAIT = ctypes.CFUNCTYPE(None, ctypes.c_uint32)
+
+
+class Bus(ctypes.Structure):
+    _fields_ = [("read", READ), ("write", WRITE), ("wait", WAIT)]
+
+
+def build(folder=DEFAULT_BUILD):
+    """Path of the library in folder, compiled when it is missing or older than its sources."""
+    folder = Path(folder)
+    library = folder / LIBRARY
+    if not library.exists() or library.stat().st_mtime < max(source.stat().st_mtime for source in SOURCES):
+        folder.mkdir(parents=True, exist_ok=True)
+        command = COMMAND + ["-o", str(library), str(SOURCES[0]), "-lm"]
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise RuntimeError(f"{' '.join(command)} failed:\n{done.stderr}")
+    return library
+
+
+def load(folder=DEFAULT_BUILD):
+    library = ctypes.CDLL(str(build(folder)))
+    library.training_run.argtypes = [ctypes.POINTER(Bus), ctypes.c_uint16, ctypes.c_uint16, ctypes.c_uint32]
+    library.training_run.restype = ctypes.c_int
+    return library
+
+
+def icp_currents(library):
+    """The C code's table of unit currents, in amperes, by icp code."""
+    return list((ctypes.c_double * 8).in_dll(library, "training_icp_current_a"))
+
+
+def _parameters(given):
+    if isinstance(given, parameters_module.Parameters):
+        return parameters_module.Parameters.from_dict(parameters_module._plain(given.to_dict()))
+    if isinstance(given, dict):
+        return parameters_module.Parameters.from_dict(given)
+    return parameters_module.load(given)
+
+
+def _first(events, kind, after=0.0, test=None):
+    for time, name, *values in events:
+        if name == kind and time >= after and (test is None or test(values)):
+            return time
+    return None
+
+
+def train(parameters, folder, target_hz=4e9, seed=1, timeout_scale=TIMEOUT_SCALE, sweep_words=SWEEP_WORDS,
+          eye_height=None, handoff="worst", build_folder=None):
+    """Runs the training code on the model at a corner's parameters and writes folder/trace.txt.
+
+    lock_us runs from the soft reset to the lock detector's pass at the default CTLE code 3, and sweep_us over
+    the CTLE sweep. The plant is returned under "plant" for plots and checks.
+    """
+    parameters = _parameters(parameters)
+    if not (math.isfinite(target_hz) and target_hz > 0):
+        raise ValueError(f"target_hz must be a positive frequency, not {target_hz!r}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    library = load(build_folder or folder / "build")
+    lane = plant_module.Plant(parameters, target_hz, seed, eye_height=eye_height, handoff=handoff)
+
+    # the callbacks keep Python errors for after the run, since they cannot cross the C code
+    errors = []
+
+    def guarded(function, fallback):
+        def call(*arguments):
+            if errors:
+                return fallback
+            try:
+                return function(*arguments)
+            except Exception as error:  # noqa: BLE001
+                errors.append(error)
+                return fallback
+        return call
+
+    bus = Bus(READ(guarded(lane.read, plant_module.STATUS_WRITABLE)), WRITE(guarded(lane.write, None)),
+              WAIT(guarded(lane.wait, None)))
+    target = plant_module.target_count(target_hz)
+    reason = library.training_run(ctypes.byref(bus), target, timeout_scale, sweep_words)
+    trace = folder / "trace.txt"
+    lane.write_trace(trace)
+    lane.write_log(folder / "log.txt")
+    if errors:
+        raise errors[0]
+
+    registers = lane.registers
+    status = lane._status()
+    reset = _first(lane.events, "soft reset")
+    locked = _first(lane.events, "locked", test=lambda values: values[0] == plant_module.DEFAULTS[plant_module.CTLE])
+    sweep_start = _first(lane.events, "state", test=lambda values: values[0] == "ctle sweep")
+    sweep_end = _first(lane.events, "state", after=sweep_start or math.inf, test=lambda values: values[0] != "ctle sweep")
+    steps = {}
+    states = [(time, values[0]) for time, name, *values in lane.events if name == "state"]
+    for (time, state), (following, _) in zip(states, states[1:] + [(lane.loop.time, None)]):
+        steps[state] = steps.get(state, 0.0) + 1e6 * (following - time)
+    return {
+        "band": registers[plant_module.BAND], "icp": registers[plant_module.ICP], "code": registers[plant_module.CTLE],
+        "vctrl_v": lane.loop.vctrl, "frequency_hz": lane.loop.frequency(),
+        "locked": bool(status & plant_module.LOCKED), "cal_fail": bool(status & plant_module.CAL_FAIL),
+        "reason": (status & plant_module.REASON_MASK) >> plant_module.REASON_SHIFT, "returned": reason,
+        "lock_us": None if locked is None else 1e6 * (locked - reset),
+        "sweep_us": None if sweep_start is None or sweep_end is None else 1e6 * (sweep_end - sweep_start),
+        "steps_us": steps, "target_count": target, "trace": trace, "log": folder / "log.txt", "plant": lane,
+        "icp_currents_a": icp_currents(library),
+    }
+
+
+if __name__ == "__main__":
+    import argparse
+    parser = argparse.ArgumentParser(description="run the training code on the model at a parameter file")
+    parser.add_argument("parameters")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--target-hz", type=float, default=4e9)
+    arguments = parser.parse_args()
+    result = train(arguments.parameters, arguments.out, arguments.target_hz)
+    for key, value in result.items():
+        if key != "plant":
+            print(f"{key} = {value}")

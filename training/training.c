@@ -1,0 +1,367 @@
+#include "training.h"
+
+#include <math.h>
+#include <stdlib.h>
+
+/* pump unit current of each icp code, (8 + n)/8 of 4.3 uA as circuits/generate_pump.py sizes it */
+const double training_icp_current_a[8] = {
+    4.3000e-6, 4.8375e-6, 5.3750e-6, 5.9125e-6, 6.4500e-6, 6.9875e-6, 7.5250e-6, 8.0625e-6
+};
+
+/* I * KVCO of the loop's design point, 10 uA at 0.5 GHz/V */
+const double training_nominal_product = 5.0e3;
+
+#define BANDS 32
+#define CODES 8
+#define REFERENCE_HZ 156.25e6
+#define WINDOW_CYCLES 176.0
+#define DOUBLE_CYCLES 352.0
+#define DIVISION 8.0
+
+/* hold low and high sit at 0.38 and 0.61 of a nominal 0.7 V supply */
+#define HOLD_SPAN_V 0.161
+
+/* nominal filter for the first pump estimate only, the bisection corrects it */
+#define FILTER_CAPACITANCE_F 93e-12
+#define BUFFER_GAIN 0.93
+#define WORD_S 2e-9
+
+#define EDGE_COUNTS 6
+#define BAND_SETTLE_WORDS 16
+#define HOLD_SETTLE_WORDS 32
+#define PUMP_SETTLE_WORDS 16
+#define POLL_WORDS 16
+#define PULL_IN_WORDS 200
+#define CODE_SETTLE_WORDS 64
+#define MAX_POLLS 8192
+#define PUMP_TRIES 12
+#define RATE_TOLERANCE 0.25
+#define MAX_PULSE_WORDS 8192
+
+struct lane {
+    const struct training_bus *bus;
+    uint16_t control;
+    enum training_state state;
+};
+
+static int fail(struct lane *lane, int reason)
+{
+    lane->bus->write(REG_STATUS, (uint16_t)(STATE_FAILED | STATUS_CAL_FAIL | ((unsigned)reason << STATUS_REASON_SHIFT)));
+    return reason;
+}
+
+static int check(struct lane *lane)
+{
+    uint16_t status = lane->bus->read(REG_STATUS);
+    if (status & STATUS_CAL_FAIL)
+        return (status & STATUS_REASON_MASK) >> STATUS_REASON_SHIFT;
+    return 0;
+}
+
+static void enter(struct lane *lane, enum training_state state)
+{
+    lane->state = state;
+    lane->bus->write(REG_STATUS, (uint16_t)state);
+}
+
+static void set_control(struct lane *lane, uint16_t value)
+{
+    lane->control = value;
+    lane->bus->write(REG_CONTROL, value);
+}
+
+/* polls until the status bit rises, or the logic or the poll limit ends the step */
+static int poll(struct lane *lane, uint16_t bit)
+{
+    for (int k = 0; k < MAX_POLLS; ++k) {
+        lane->bus->wait(POLL_WORDS);
+        uint16_t status = lane->bus->read(REG_STATUS);
+        if (status & STATUS_CAL_FAIL)
+            return (status & STATUS_REASON_MASK) >> STATUS_REASON_SHIFT;
+        if (status & bit)
+            return 0;
+    }
+    return fail(lane, REASON_TIMEOUT + lane->state);
+}
+
+static int measure(struct lane *lane, unsigned length, int *count)
+{
+    lane->control = (uint16_t)((lane->control & ~CONTROL_LENGTH_MASK) | CONTROL_LENGTH(length));
+    lane->bus->write(REG_CONTROL, (uint16_t)(lane->control | CONTROL_FD_START));
+    int result = poll(lane, STATUS_FD_DONE);
+    if (result)
+        return result;
+    *count = lane->bus->read(REG_FD_COUNT);
+    return 0;
+}
+
+static void pulse(struct lane *lane, long words)
+{
+    uint16_t pump = words > 0 ? CONTROL_FUP : CONTROL_FDN;
+    unsigned long length = (unsigned long)labs(words);
+    if (length > MAX_PULSE_WORDS)
+        length = MAX_PULSE_WORDS;
+
+    /* the write that ends the pulse takes one word itself */
+    lane->bus->write(REG_CONTROL, (uint16_t)(lane->control | pump));
+    if (length > 1)
+        lane->bus->wait((uint32_t)(length - 1));
+    lane->bus->write(REG_CONTROL, lane->control);
+}
+
+/* reset */
+static int reset(struct lane *lane, uint16_t timeout_scale)
+{
+    lane->bus->write(REG_CONTROL, CONTROL_SOFT_RESET);
+    lane->bus->write(REG_TIMEOUTS, timeout_scale);
+    enter(lane, STATE_RESET);
+    set_control(lane, CONTROL_MANUAL | CONTROL_HOLD(HOLD_MIDDLE));
+    lane->bus->write(REG_CONTROL, (uint16_t)(lane->control | CONTROL_DIV_RESET));
+    lane->bus->wait(HOLD_SETTLE_WORDS);
+    return check(lane);
+}
+
+/* band search */
+static int band_search(struct lane *lane, int target, int *found, int *middle_count)
+{
+    int full[BANDS];
+    int band = 0;
+    int result;
+
+    enter(lane, STATE_BAND_SEARCH);
+    for (int k = 0; k < BANDS; ++k)
+        full[k] = -1;
+
+    /* binary, with quarter windows for the first three steps */
+    for (int step = 0; step < 5; ++step) {
+        int probe = band | (16 >> step);
+        int count;
+        lane->bus->write(REG_BAND, (uint16_t)probe);
+        lane->bus->wait(BAND_SETTLE_WORDS);
+        if (step < 3) {
+            if ((result = measure(lane, WINDOW_QUARTER, &count)))
+                return result;
+            count *= 4;
+        } else {
+            if ((result = measure(lane, WINDOW_NORMAL, &count)))
+                return result;
+            full[probe] = count;
+        }
+        if (count <= target)
+            band = probe;
+    }
+
+    /* a sixth window where a candidate has no full reading, band 0 at the bottom end among them */
+    int missing = -1;
+    if (full[band] < 0)
+        missing = band;
+    else if (band < BANDS - 1 && full[band + 1] < 0)
+        missing = band + 1;
+    if (missing >= 0) {
+        lane->bus->write(REG_BAND, (uint16_t)missing);
+        lane->bus->wait(BAND_SETTLE_WORDS);
+        if ((result = measure(lane, WINDOW_NORMAL, &full[missing])))
+            return result;
+    }
+
+    /* nearest band, ties to the lower */
+    if (band < BANDS - 1 && abs(full[band + 1] - target) < abs(full[band] - target))
+        ++band;
+    if (band == BANDS - 1 && full[band] + EDGE_COUNTS < target)
+        return fail(lane, REASON_ABOVE_TOP_BAND);
+    if (band == 0 && full[band] > target + EDGE_COUNTS)
+        return fail(lane, REASON_BELOW_BOTTOM_BAND);
+
+    lane->bus->write(REG_BAND, (uint16_t)band);
+    lane->bus->wait(BAND_SETTLE_WORDS);
+    *found = band;
+    *middle_count = full[band];
+    return check(lane);
+}
+
+/* kvco at hold low and high, and the icp code */
+static int kvco(struct lane *lane, int band, int target, double *kvco_hz_per_v, int *icp)
+{
+    int low, high, result;
+
+    enter(lane, STATE_KVCO);
+    set_control(lane, CONTROL_MANUAL | CONTROL_HOLD(HOLD_LOW));
+    lane->bus->wait(HOLD_SETTLE_WORDS);
+    if ((result = measure(lane, WINDOW_NORMAL, &low)))
+        return result;
+    set_control(lane, CONTROL_MANUAL | CONTROL_HOLD(HOLD_HIGH));
+    lane->bus->wait(HOLD_SETTLE_WORDS);
+    if ((result = measure(lane, WINDOW_NORMAL, &high)))
+        return result;
+
+    if (high <= low)
+        return fail(lane, REASON_KVCO_NOT_POSITIVE);
+    if (target > high)
+        return fail(lane, band == BANDS - 1 ? REASON_ABOVE_TOP_BAND : REASON_OUTSIDE_TUNING);
+    if (target < low)
+        return fail(lane, band == 0 ? REASON_BELOW_BOTTOM_BAND : REASON_OUTSIDE_TUNING);
+
+    double hz_per_count = DIVISION * REFERENCE_HZ / WINDOW_CYCLES;
+    *kvco_hz_per_v = (high - low) * hz_per_count / HOLD_SPAN_V;
+
+    /* I * KVCO nearest the nominal product, ties to the lower code */
+    int best = 0;
+    for (int code = 1; code < CODES; ++code) {
+        double distance = fabs(training_icp_current_a[code] * *kvco_hz_per_v - training_nominal_product);
+        if (distance < fabs(training_icp_current_a[best] * *kvco_hz_per_v - training_nominal_product))
+            best = code;
+    }
+    lane->bus->write(REG_ICP, (uint16_t)best);
+    *icp = best;
+    return check(lane);
+}
+
+/* Bisection of the interval that the readings leave for the frequency error, in counts of a double window.
+   A reading r bounds the error to (r - 1, r + 1), a pulse moves the interval by its length times the pump
+   rate, widened by the rate's tolerance, and the next pulse aims at the interval's middle.
+   The pump starts from the middle hold, whose count the band search has read, because it lies within half
+   a band step of the target and the hold high would take a pulse of over a microsecond. */
+static int frequency_pump(struct lane *lane, int target, int start_count, double kvco_hz_per_v, int icp)
+{
+    double hz_per_double = DIVISION * REFERENCE_HZ / DOUBLE_CYCLES;
+    double rate = BUFFER_GAIN * training_icp_current_a[icp] * kvco_hz_per_v * WORD_S / FILTER_CAPACITANCE_F / hz_per_double;
+    double reading = 2.0 * (start_count - target);
+    double low = reading - 2.0, high = reading + 2.0;
+    double moved = 0.0;
+    int result;
+
+    enter(lane, STATE_FREQUENCY_PUMP);
+    set_control(lane, CONTROL_MANUAL | CONTROL_HOLD(HOLD_MIDDLE));
+    lane->bus->wait(HOLD_SETTLE_WORDS);
+    set_control(lane, CONTROL_MANUAL | CONTROL_HOLD(HOLD_RELEASE));
+    lane->bus->wait(HOLD_SETTLE_WORDS);
+
+    for (int attempt = 0; attempt < PUMP_TRIES; ++attempt) {
+        double middle = 0.5 * (low + high);
+        long words = lround(-middle / rate);
+        if (words != 0) {
+            double shift = words * rate;
+            pulse(lane, words);
+            lane->bus->wait(PUMP_SETTLE_WORDS);
+            low += shift - fabs(shift) * RATE_TOLERANCE;
+            high += shift + fabs(shift) * RATE_TOLERANCE;
+            moved += shift;
+        }
+
+        /* normal windows while the error may exceed a normal count, then double windows */
+        int count;
+        int length = (low > -4.0 && high < 4.0) ? WINDOW_DOUBLE : WINDOW_NORMAL;
+        if ((result = measure(lane, (unsigned)length, &count)))
+            return result;
+        double previous = reading;
+        reading = length == WINDOW_DOUBLE ? count - 2.0 * target : 2.0 * (count - target);
+        double spread = length == WINDOW_DOUBLE ? 1.0 : 2.0;
+        if (length == WINDOW_DOUBLE && reading == 0)
+            return check(lane);
+
+        /* a large move rescales the pump rate */
+        if (fabs(moved) >= 2.0 && fabs(reading - previous) >= 4.0 && (reading - previous) * moved > 0) {
+            double ratio = (reading - previous) / moved;
+            rate *= ratio < 0.25 ? 0.25 : ratio > 4.0 ? 4.0 : ratio;
+        }
+        moved = 0.0;
+
+        /* a reading outside the interval means the rate was off, and it alone is kept */
+        if (reading + spread <= low || reading - spread >= high) {
+            low = reading - spread;
+            high = reading + spread;
+        } else {
+            low = low > reading - spread ? low : reading - spread;
+            high = high < reading + spread ? high : reading + spread;
+        }
+    }
+    return fail(lane, REASON_PUMP_NOT_EXACT);
+}
+
+/* hand-off and lock check */
+static int hand_off(struct lane *lane)
+{
+    enter(lane, STATE_PULL_IN);
+    set_control(lane, CONTROL_MANUAL | CONTROL_HOLD(HOLD_RELEASE) | CONTROL_ENABLE);
+    lane->bus->wait(PULL_IN_WORDS);
+    return check(lane);
+}
+
+static int lock_check(struct lane *lane)
+{
+    enter(lane, STATE_LOCK_CHECK);
+    lane->bus->write(REG_CONTROL, (uint16_t)(lane->control | CONTROL_LOCK_CHECK));
+    return poll(lane, STATUS_LOCKED);
+}
+
+/* CTLE sweep: fewest errors, then the widest run of such codes, then the code nearest its middle */
+static int sweep(struct lane *lane, uint32_t words, int *chosen)
+{
+    unsigned errors[CODES];
+    int result;
+
+    enter(lane, STATE_SWEEP);
+    for (int code = 0; code < CODES; ++code) {
+        lane->bus->write(REG_CTLE, (uint16_t)code);
+        lane->bus->wait(CODE_SETTLE_WORDS);
+        lane->bus->write(REG_PRBS_ERRORS, 0);
+        lane->bus->wait(words);
+        errors[code] = lane->bus->read(REG_PRBS_ERRORS);
+        if ((result = check(lane)))
+            return result;
+    }
+
+    unsigned fewest = errors[0];
+    for (int code = 1; code < CODES; ++code)
+        if (errors[code] < fewest)
+            fewest = errors[code];
+
+    int best = -1, best_run = 0, best_margin = 0;
+    for (int code = 0; code < CODES; ++code) {
+        if (errors[code] != fewest)
+            continue;
+        int left = 0, right = 0;
+        while (code - left - 1 >= 0 && errors[code - left - 1] == fewest)
+            ++left;
+        while (code + right + 1 < CODES && errors[code + right + 1] == fewest)
+            ++right;
+        int run = left + right + 1;
+        int margin = left < right ? left : right;
+        if (best < 0 || run > best_run || (run == best_run && margin > best_margin)) {
+            best = code;
+            best_run = run;
+            best_margin = margin;
+        }
+    }
+    lane->bus->write(REG_CTLE, (uint16_t)best);
+    lane->bus->wait(CODE_SETTLE_WORDS);
+    *chosen = best;
+    return 0;
+}
+
+int training_run(const struct training_bus *bus, uint16_t target_count, uint16_t timeout_scale,
+                 uint32_t sweep_words)
+{
+    struct lane lane = {bus, 0, STATE_IDLE};
+    int band, icp, middle_count, code, result;
+    double kvco_hz_per_v;
+
+    if ((result = reset(&lane, timeout_scale)))
+        return result;
+    if ((result = band_search(&lane, target_count, &band, &middle_count)))
+        return result;
+    if ((result = kvco(&lane, band, target_count, &kvco_hz_per_v, &icp)))
+        return result;
+    if ((result = frequency_pump(&lane, target_count, middle_count, kvco_hz_per_v, icp)))
+        return result;
+    if ((result = hand_off(&lane)))
+        return result;
+    if ((result = lock_check(&lane)))
+        return result;
+    if ((result = sweep(&lane, sweep_words, &code)))
+        return result;
+    if ((result = lock_check(&lane)))
+        return result;
+    enter(&lane, STATE_DONE);
+    return 0;
+}
