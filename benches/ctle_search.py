@@ -7,6 +7,7 @@ in the front-end benches, and the aggressors stay quiet.
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -33,12 +34,12 @@ def pulse_deck(code, channel=transmitter.CHANNEL):
             f"echo {spice.DONE}\n.endc\n")
 
 
-def pulse_response(code, corner="tt", folder=None, channel=transmitter.CHANNEL):
+def pulse_response(code, corner=None, folder=None, channel=transmitter.CHANNEL):
     """Differential CTLE output for one 1-UI pulse on zeros, less its baseline and halved to a +-1 symbol.
 
     Time is taken from the launch of the pulse at the transmitter.
     """
-    folder = Path(folder or frontend.FOLDER / (corner or spice.corner_name()) / "pulse" / f"code{code}")
+    folder = Path(folder or frontend.default_folder(corner) / "pulse" / f"code{code}")
     spice.run(spice.header(corner) + pulse_deck(code, channel), folder, "pulse")
     time, columns = spice.read_table(folder / "pulse.txt")
     launch = transmitter.START + LEAD * UI
@@ -78,26 +79,31 @@ def peak_distortion(time, pulse, step=0.5e-12):
     return best
 
 
-def best_code(corner="tt", codes=frontend.CODES, channel=transmitter.CHANNEL, folder=None):
+def best_code(corner=None, codes=frontend.CODES, channel=transmitter.CHANNEL, folder=None, jobs=None):
     """Return (code, responses): the code with the largest peak-distortion eye, lowest code on a tie.
 
     responses[code] holds time and pulse (arrays, seconds and volts for a +-1 symbol) and the eye figures of
-    peak_distortion (phase_ps, eye_mv, main_mv, post1_mv, pre1_mv).
+    peak_distortion (phase_ps, eye_mv, main_mv, post1_mv, pre1_mv). The codes run side by side, jobs at once.
     """
-    responses = {}
-    for code in codes:
-        place = Path(folder) / f"code{code}" if folder else None
-        time, pulse = pulse_response(code, corner, place, channel=channel)
-        responses[code] = {"time": time, "pulse": pulse, **peak_distortion(time, pulse)}
+    folder = Path(folder or frontend.default_folder(corner) / "pulse")
+
+    def one(code):
+        time, pulse = pulse_response(code, corner, folder / f"code{code}", channel=channel)
+        return code, {"time": time, "pulse": pulse, **peak_distortion(time, pulse)}
+
+    with ThreadPoolExecutor(max_workers=jobs or spice.pool_size()) as pool:
+        responses = dict(pool.map(one, codes))
     code = max(responses, key=lambda key: (round(responses[key]["eye_mv"], 3), -key))
     return code, responses
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", help="a locked corner, when signoff does not give one")
+    parser.add_argument("--out", help="run folder, in place of the one under build/")
+    parser.add_argument("--jobs", type=int, help="ngspice runs at once, spice.pool_size() unless given")
     options = parser.parse_args()
-    code, responses = best_code(options.corner)
+    code, responses = best_code(options.corner, folder=options.out, jobs=options.jobs)
     for key, row in responses.items():
         print(f"code={key} " + " ".join(f"{name}={row[name]:.1f}" for name in ("eye_mv", "main_mv", "post1_mv", "pre1_mv", "phase_ps")))
     print(f"best_code={code}")

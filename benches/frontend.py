@@ -12,13 +12,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
 from channel import transmitter  # noqa: E402
 
-FOLDER = spice.ROOT / "build" / "frontend"
 CELLS = ["rx_term", "ctle", "la_stage", "la", "bias", "hogge_latch"]
 CODES = range(8)
 UI = 125e-12
 EDGE = 25e-12
 COMMON_MODE = 0.5
 PEAK_FREQUENCY = 4e9
+
+
+def default_folder(corner=None):
+    """$SIGNOFF_DIR under signoff, else a folder under build/ named by corner and wire."""
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"]) / "frontend"
+    wire = spice.parameters(corner)["wire"]
+    return spice.ROOT / "build" / "frontend" / f"{corner or spice.corner_name()}_wire{wire:g}"
 
 
 def cells():
@@ -91,13 +98,13 @@ def bandwidth(frequency, gain):
     return float(numpy.interp(gain[0] - 3, [gain[k], gain[k - 1]], [frequency[k], frequency[k - 1]]))
 
 
-def ac(corner, common=COMMON_MODE):
+def ac(corner=None, common=COMMON_MODE, folder=None):
     rows = []
     for code in CODES:
-        folder = FOLDER / corner / "ac"
-        text = spice.run(spice.header(corner) + ac_deck(code, common), folder, f"ac{code}")
+        place = Path(folder or default_folder(corner)) / "ac" / f"code{code}"
+        text = spice.run(spice.header(corner) + ac_deck(code, common), place, "ac")
         found = spice.values(text)
-        data = numpy.loadtxt(folder / "ac.txt")
+        data = numpy.loadtxt(place / "ac.txt")
         frequency = data[:, 0]
         pad, ctle, middle, limited = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
         ctle_gain = ctle - pad
@@ -123,8 +130,8 @@ def transient_deck(code, bits):
             f"echo {spice.DONE}\n.endc\n")
 
 
-def transient(corner, code=3, count=60):
-    folder = FOLDER / corner / "tran"
+def transient(corner=None, code=3, count=60, folder=None):
+    folder = Path(folder or default_folder(corner)) / "tran"
     bits = transmitter.prbs7(count)
     text = spice.run(spice.header(corner) + transient_deck(code, bits), folder, f"tran{code}")
     found = spice.values(text)
@@ -150,9 +157,9 @@ def bias_deck():
             f"echo {spice.DONE}\n.endc\n")
 
 
-def bias(corner):
+def bias(corner=None, folder=None):
     """Supply current without the bench reference, and every output's current over the bias pin window."""
-    folder = FOLDER / corner / "bias"
+    folder = Path(folder or default_folder(corner)) / "bias"
     text = spice.run(spice.header(corner) + bias_deck(), folder, "bias")
     found = spice.values(text)
     data = numpy.loadtxt(folder / "bias.txt")
@@ -164,17 +171,18 @@ def bias(corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["ac", "tran", "bias"])
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", help="a locked corner, when signoff does not give one")
+    parser.add_argument("--out", help="run folder, in place of the one under build/")
     parser.add_argument("--code", type=int, default=3)
     parser.add_argument("--common-mode", type=float, default=COMMON_MODE)
     options = parser.parse_args()
     if options.bench == "ac":
-        for row in ac(options.corner, options.common_mode):
+        for row in ac(options.corner, options.common_mode, options.out):
             print(" ".join(f"{key}={value:.3f}" if isinstance(value, float) else f"{key}={value}" for key, value in row.items()))
     elif options.bench == "tran":
-        print(" ".join(f"{key}={value:.3f}" for key, value in transient(options.corner, options.code).items()))
+        print(" ".join(f"{key}={value:.3f}" for key, value in transient(options.corner, options.code, folder=options.out).items()))
     else:
-        result = bias(options.corner)
+        result = bias(options.corner, options.out)
         print(f"supply_ua={result['supply_ua']:.1f} iref_v={result['iref_v']:.3f}")
         for volts in (0.25, 0.30, 0.35, 0.40, 0.45):
             row = result["current_ua"][numpy.argmin(abs(result["pin_v"] - volts))]

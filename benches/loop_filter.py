@@ -1,6 +1,7 @@
 """Buffer relation and held state of the loop filter, and the filter state that gives a wanted vctrl."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -9,15 +10,27 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
-FOLDER = spice.ROOT / "build" / "loop_filter"
 COMMON_MODE = 0.58
 SPAN = 0.16
 POINTS = 65
-VCO_LOAD = "8f"
+AC_RANGE_HZ = (1e4, 1e9)
+AC_POINTS_A_DECADE = 20
+BIAS_HENRY = "1meg"
+
+# the ring's varactors on vctrl are device capacitance, so this load does not follow cscale; the wire is as in the lane
+VCO_LOAD = "Cvco vctrl 0 60f\nCwire vctrl 0 {0.2f*40*wire*cscale}\n"
 
 
 def own_cell():
-    return spice.netlist() if "SIGNOFF_NETLIST" in __import__("os").environ else f'.include "{spice.ROOT / "circuits" / "loop_filter.sp"}"\n'
+    return spice.netlist() if "SIGNOFF_NETLIST" in os.environ else f'.include "{spice.ROOT / "circuits" / "loop_filter.sp"}"\n'
+
+
+def default_folder(corner=None, wire=None):
+    """$SIGNOFF_DIR under signoff, else a folder under build/ named by corner and wire."""
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"]) / "loop_filter"
+    wire = spice.parameters(corner)["wire"] if wire is None else wire
+    return spice.ROOT / "build" / "loop_filter" / f"{corner or spice.corner_name()}_wire{wire:g}"
 
 
 def common_mode(vdd):
@@ -25,27 +38,28 @@ def common_mode(vdd):
     return vdd * COMMON_MODE
 
 
-def relation(corner=None, wire=None):
+def relation(corner=None, wire=None, folder=None):
     """vctrl against outp - outn at the filter's common mode, from a DC sweep."""
     vdd = spice.parameters(corner)["vdd"]
     body = (spice.header(corner, **({"wire": wire} if wire else {})) + own_cell() +
             "Vsupply vdd 0 {vdd}\nIbias vdd bias 20u\nVhold0 hold0 0 0\nVhold1 hold1 0 0\n"
             f"Vcommon common 0 {common_mode(vdd):.5f}\nVdifference difference 0 0\n"
             "Eplus outp common difference 0 0.5\nEminus outn common difference 0 -0.5\n"
-            f"xlf outp outn hold0 hold1 bias vctrl vdd 0 loop_filter\nCvco vctrl 0 {VCO_LOAD}\n"
+            "xlf outp outn hold0 hold1 bias vctrl vdd 0 loop_filter\n" + VCO_LOAD +
             ".control\n"
             f"dc vdifference {-SPAN:.4f} {SPAN:.4f} {2 * SPAN / (POINTS - 1):.6f}\n"
             "wrdata relation.txt v(vctrl)\n"
             f"echo {spice.DONE}\n.endc\n")
-    folder = FOLDER / ((corner or spice.corner_name()) + (f"_wire{wire:g}" if wire else ""))
+    folder = Path(folder or default_folder(corner, wire))
     spice.run(body, folder, "relation")
     difference, columns = spice.read_table(folder / "relation.txt")
     return difference, columns[:, 0]
 
 
-def filter_state(vctrl, corner=None, wire=None):
-    """Initial voltages of the filter capacitor nodes, inside instance xlf, for a wanted vctrl."""
-    difference, control = relation(corner, wire)
+def filter_state(vctrl, corner=None, wire=None, folder=None, instance="xlf", ports=("outp", "outn")):
+    """.ic voltages of a loop_filter instance for a wanted vctrl: its C1 nodes by their names inside the instance,
+    and its outp and outn by the names of the nets (ports) that they connect to in the instance's parent."""
+    difference, control = relation(corner, wire, folder)
     if not numpy.all(numpy.diff(control) > 0):
         raise spice.SimulationError("vctrl is not monotonic in the filter's differential voltage")
     if not control[0] <= vctrl <= control[-1]:
@@ -53,30 +67,82 @@ def filter_state(vctrl, corner=None, wire=None):
     wanted = float(numpy.interp(vctrl, control, difference))
     common = common_mode(spice.parameters(corner)["vdd"])
     plus, minus = common + wanted / 2, common - wanted / 2
-    return {"xlf.integral_p": plus, "xlf.integral_n": minus, "xlf.outp": plus, "xlf.outn": minus}
+    parent = instance.rpartition(".")[0]
+    outside = [f"{parent}.{net}" if parent else net for net in ports]
+    return {f"{instance}.integral_p": plus, f"{instance}.integral_n": minus, outside[0]: plus, outside[1]: minus}
 
 
-def held(corner=None):
+def held(corner=None, folder=None):
     """vctrl at the operating point with the filter held at hold codes 1, 2 and 3."""
     steps = "".join(f"alter vhold0 dc={'{vdd}' if code & 1 else 0}\nalter vhold1 dc={'{vdd}' if code & 2 else 0}\n"
                     f"op\nlet hold{code} = v(vctrl)\nprint hold{code}\n" for code in (1, 2, 3))
     vdd = spice.parameters(corner)["vdd"]
     body = (spice.header(corner) + own_cell() +
             "Vsupply vdd 0 {vdd}\nIbias vdd bias 20u\nVhold0 hold0 0 0\nVhold1 hold1 0 0\n"
-            f"xlf outp outn hold0 hold1 bias vctrl vdd 0 loop_filter\nCvco vctrl 0 {VCO_LOAD}\n"
+            "xlf outp outn hold0 hold1 bias vctrl vdd 0 loop_filter\n" + VCO_LOAD +
             ".control\n" + steps.replace("{vdd}", f"{vdd}") + f"echo {spice.DONE}\n.endc\n")
-    log = spice.run(body, FOLDER / (corner or spice.corner_name()), "held")
+    log = spice.run(body, folder or default_folder(corner), "held")
     found = spice.values(log)
     if any(f"hold{code}" not in found for code in (1, 2, 3)):
         raise spice.SimulationError("held vctrl not measured")
     return found
 
 
+def ac_deck(corner=None):
+    """Unit AC current pushed into outp and pulled from outn, with the filter released.
+
+    Inductors hold both sides at the common mode for the operating point, as the pump's common-mode feedback
+    does, because the off hold switches leak enough to pull a side well away from it through a resistor. At the
+    lowest frequency they are still 60 Gohm.
+    """
+    vdd = spice.parameters(corner)["vdd"]
+    decades = numpy.log10(AC_RANGE_HZ[1] / AC_RANGE_HZ[0])
+    return (spice.header(corner) + own_cell() +
+            "Vsupply vdd 0 {vdd}\nIbias vdd bias 20u\nVhold0 hold0 0 0\nVhold1 hold1 0 0\n"
+            f"Vcommon common 0 {common_mode(vdd):.5f}\n"
+            f"Lbias_p common outp {BIAS_HENRY}\nLbias_n common outn {BIAS_HENRY}\n"
+            "Iinject outn outp dc 0 ac 1\n"
+            "xlf outp outn hold0 hold1 bias vctrl vdd 0 loop_filter\n" + VCO_LOAD +
+            ".control\nop\nprint v(vctrl)\n"
+            f"ac dec {AC_POINTS_A_DECADE} {AC_RANGE_HZ[0]:g} {AC_RANGE_HZ[1]:g}\n"
+            "let zr = real(v(vctrl))\nlet zi = imag(v(vctrl))\n"
+            "let dr = real(v(outp)-v(outn))\nlet di = imag(v(outp)-v(outn))\n"
+            "wrdata ac.txt zr zi dr di\n"
+            f"echo {spice.DONE}\n.endc\n"), round(decades * AC_POINTS_A_DECADE) + 1
+
+
+def read_ac(path, points=None):
+    """(frequency, vctrl over the current, outp - outn over the current) from the AC run's wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"{path}: no AC output")
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: garbled AC output ({error})") from None
+    if data.shape[1] != 8 or data.shape[0] < 2 or (points and data.shape[0] != points) or not numpy.all(numpy.isfinite(data)):
+        raise spice.SimulationError(f"{path}: AC output of {data.shape} is not the four columns of the run")
+    frequency = data[:, 0]
+    if not numpy.all(numpy.diff(frequency) > 0) or numpy.any(data[:, 2::2] != frequency[:, None]):
+        raise spice.SimulationError(f"{path}: AC frequencies are not one rising sweep")
+    return frequency, data[:, 1] + 1j * data[:, 3], data[:, 5] + 1j * data[:, 7]
+
+
+def transimpedance(corner=None, folder=None):
+    """(frequency, vctrl over the differential current, filter voltage over it), complex, from the AC run."""
+    folder = Path(folder or default_folder(corner))
+    body, points = ac_deck(corner)
+    spice.run(body, folder, "ac")
+    return read_ac(folder / "ac.txt", points)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
+    parser.add_argument("--out", help="run folder, in place of the one under build/")
     arguments = parser.parse_args()
-    difference, control = relation(arguments.corner)
+    folder = Path(arguments.out) if arguments.out else None
+    difference, control = relation(arguments.corner, folder=folder)
     gain = numpy.gradient(control, difference)
     middle = numpy.argmin(abs(difference))
     window = (control >= 0.25) & (control <= 0.45)
@@ -84,17 +150,13 @@ def main():
     print(f"gain_middle = {gain[middle]:.4f}")
     print(f"gain_min_window = {gain[window].min():.4f}")
     print(f"gain_max_window = {gain[window].max():.4f}")
-    levels = held(arguments.corner)
+    levels = held(arguments.corner, folder)
     for code in (1, 2, 3):
         print(f"held_{code}_v = {levels[f'hold{code}']:.4f}")
     for vctrl in (0.25, 0.35, 0.45):
-        state = filter_state(vctrl, arguments.corner)
+        state = filter_state(vctrl, arguments.corner, folder=folder)
         print(f"state_{int(vctrl * 100)} = " + " ".join(f"{node}={volts:.4f}" for node, volts in state.items()))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    spice.entry(main)

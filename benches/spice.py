@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -26,6 +27,25 @@ def corners():
 
 def leaf_cells():
     return tomllib.loads(CONFIG.read_text())["library"]["cells"]
+
+
+def pool_size():
+    """Workers for a bench's own pool: $CAHRINGCDR_JOBS, else a quarter of the cores, because signoff runs benches side by side."""
+    if "CAHRINGCDR_JOBS" in os.environ:
+        count = int(os.environ["CAHRINGCDR_JOBS"])
+        if count < 1:
+            raise ValueError(f"CAHRINGCDR_JOBS must be at least 1, not {count}")
+        return count
+    return max(1, (os.cpu_count() or 1) // 4)
+
+
+def entry(main):
+    """Run a bench's main, turning a failed simulation or a bad value into a message on stderr and exit status 1."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
 
 
 def corner_name():

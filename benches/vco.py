@@ -3,7 +3,7 @@ import csv
 import os
 import re
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -18,7 +18,6 @@ MIDDLE = 0.35
 TARGET_HZ = 4.0e9
 COVER_HZ = (3.6e9, 4.4e9)
 BANDS_A_RUN = 8
-WORKERS = 4
 STEP = 2e-12
 START = 0.3e-9
 SETTLE = 0.25e-9
@@ -37,7 +36,11 @@ RING_PORTS = ("ip", "in", "qp", "qn")
 
 
 def base_folder():
-    return Path(os.environ.get("SIGNOFF_DIR", spice.ROOT / "build" / "vco"))
+    """$SIGNOFF_DIR under signoff, else a folder under build/ named by corner and wire."""
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"])
+    wire = CHANGES.get("wire", spice.parameters()["wire"])
+    return spice.ROOT / "build" / "vco" / f"{spice.corner_name()}_wire{float(wire):g}"
 
 
 def ring_state(vdd=None):
@@ -221,29 +224,33 @@ def simulate(cases, place, step=STEP, measure=MEASURE, full_divider=False, behav
     return found
 
 
-def _batch(job):
-    return simulate(*job)
+def sweep(cases, folder, workers=None, pool=None):
+    """Frequencies of many cases, BANDS_A_RUN cases a run, each run in its own subfolder of folder.
 
-
-def sweep(cases, prefix):
-    """Frequencies of many cases, BANDS_A_RUN cases a run, the runs spread over up to WORKERS processes."""
+    The runs go to pool (an executor shared with other benches) if one is given, else to a pool of workers threads.
+    """
     os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
-    jobs = [(cases[start:start + BANDS_A_RUN], base_folder() / f"{prefix}{start // BANDS_A_RUN}")
-            for start in range(0, len(cases), BANDS_A_RUN)]
-    if WORKERS == 1:
-        return [frequency for job in jobs for frequency in _batch(job)]
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        return [frequency for batch in pool.map(_batch, jobs) for frequency in batch]
+    folder = Path(folder)
+    batches = [cases[start:start + BANDS_A_RUN] for start in range(0, len(cases), BANDS_A_RUN)]
+    places = [folder / f"run{index}" for index in range(len(batches))]
+    if pool is not None:
+        futures = [pool.submit(simulate, batch, place) for batch, place in zip(batches, places)]
+        return [frequency for future in futures for frequency in future.result()]
+    workers = workers or spice.pool_size()
+    if workers == 1:
+        return [frequency for batch, place in zip(batches, places) for frequency in simulate(batch, place)]
+    with ThreadPoolExecutor(max_workers=workers) as own:
+        return [frequency for found in own.map(simulate, batches, places) for frequency in found]
 
 
-def band_frequencies():
-    """Each band's frequency at both ends of the control window.
+def band_frequencies(levels=WINDOW, folder=None, workers=None, pool=None):
+    """Each band's frequency at every control voltage of levels, as one tuple a band.
 
     A run holds vctrl and steps through neighbouring bands, so that only the low band bits switch between cases.
     """
-    cases = [(band, vctrl) for vctrl in WINDOW for band in range(BANDS)]
-    found = dict(zip(cases, sweep(cases, "ends")))
-    return [(found[band, WINDOW[0]], found[band, WINDOW[1]]) for band in range(BANDS)]
+    cases = [(band, vctrl) for vctrl in levels for band in range(BANDS)]
+    found = dict(zip(cases, sweep(cases, Path(folder or base_folder() / "bands"), workers, pool)))
+    return [tuple(found[band, vctrl] for vctrl in levels) for band in range(BANDS)]
 
 
 def middle_band(target_hz=TARGET_HZ, folder=None, behavioural=()):
@@ -380,12 +387,11 @@ def clocks(band, vctrl, folder=None, behavioural=(), step=1e-12, length=2.0e-9):
 
 
 def main():
-    global WORKERS
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
     parser.add_argument("--wire", type=float, default=None, help="wire-load factor in place of the corner's")
     parser.add_argument("--out", default=None)
-    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--workers", type=int, default=None, help="ngspice runs at once, spice.pool_size() unless given")
     parser.add_argument("--drift", default=None, help="band,vctrl: a locked band against supply and temperature")
     parser.add_argument("--clocks", default=None, help="band,vctrl: clock levels, duty and currents in place of the sweep")
     args = parser.parse_args()
@@ -395,7 +401,6 @@ def main():
         CHANGES["wire"] = args.wire
     if args.out and "SIGNOFF_DIR" not in os.environ:
         os.environ["SIGNOFF_DIR"] = str(Path(args.out).resolve())
-    WORKERS = args.workers
     if args.drift:
         band, vctrl = args.drift.split(",")
         print("vdd temp f_locked_ghz f_low_ghz f_high_ghz vctrl_needed")
@@ -408,7 +413,7 @@ def main():
             print(f"{name} = {value:.4f}")
         return
 
-    ends = band_frequencies()
+    ends = band_frequencies(workers=args.workers)
     place = base_folder()
     place.mkdir(parents=True, exist_ok=True)
     with open(place / "vco_bands.csv", "w", newline="") as handle:

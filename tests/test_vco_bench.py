@@ -106,3 +106,193 @@ def test_ring_nodes_put_the_ports_in_the_parent():
     assert nodes["xlane.ip"] == pytest.approx(0.495)
     assert "xlane.xvco.ip" not in nodes
     assert set(vco.ring_nodes("xvco", 0.7)) >= {"xvco.ph2n", "qn"}
+
+
+# band search, tuning and drift against a stand-in for the simulator
+
+TARGET = vco.TARGET_HZ
+
+
+class Ring:
+    """Stands in for vco.simulate: frequency(band, vctrl) for every case, and the cases in the order run."""
+
+    def __init__(self, frequency):
+        self.frequency = frequency
+        self.cases = []
+
+    def __call__(self, cases, place, *options, **named):
+        self.cases += list(cases)
+        return [self.frequency(band, vctrl) for band, vctrl in cases]
+
+
+@pytest.fixture
+def ring(monkeypatch, tmp_path):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+
+    def install(frequency):
+        stand_in = Ring(frequency)
+        monkeypatch.setattr(vco, "simulate", stand_in)
+        return stand_in
+
+    return install
+
+
+def ladder(band_0_hz, step_hz=25e6, kvco=0.95e9):
+    return lambda band, vctrl: band_0_hz + step_hz * band + kvco * (vctrl - vco.MIDDLE)
+
+
+@pytest.mark.parametrize("band_0_hz, expected", [(3.62e9, 15), (3.605e9, 16)])
+def test_middle_band_takes_the_nearer_neighbour(ring, tmp_path, band_0_hz, expected):
+    stand_in = ring(ladder(band_0_hz))
+    assert vco.middle_band(folder=tmp_path) == expected
+    assert [band for band, _ in stand_in.cases] == [16, 8, 12, 14, 15]
+    assert {vctrl for _, vctrl in stand_in.cases} == {vco.MIDDLE}
+
+
+def test_middle_band_tie_goes_to_the_lower(ring, tmp_path):
+    ring(ladder(3.6125e9))
+    assert vco.middle_band(folder=tmp_path) == 15
+
+
+@pytest.mark.parametrize("band_0_hz, expected, probes", [(4.1e9, 0, [16, 8, 4, 2, 1, 0]),
+                                                         (3.0e9, 31, [16, 24, 28, 30, 31])])
+def test_middle_band_outside_the_bands(ring, tmp_path, band_0_hz, expected, probes):
+    stand_in = ring(ladder(band_0_hz))
+    assert vco.middle_band(folder=tmp_path) == expected
+    assert [band for band, _ in stand_in.cases] == probes
+
+
+def test_middle_band_fails_with_the_simulation(ring, tmp_path):
+    def frequency(band, vctrl):
+        if band == 24:
+            raise vco.spice.SimulationError("ring stopped")
+        return 3.6e9 + 25e6 * band
+
+    ring(frequency)
+    with pytest.raises(vco.spice.SimulationError):
+        vco.middle_band(folder=tmp_path)
+
+
+def line(middle_hz, kvco, curvature=0.0):
+    return lambda band, vctrl: middle_hz + kvco * (vctrl - vco.MIDDLE) + curvature * (vctrl - vco.MIDDLE) ** 2
+
+
+@pytest.mark.parametrize("kvco, runs", [(0.95e9, 2), (1.9e9, 3), (0.475e9, 3)])
+def test_tune_reaches_the_root(ring, tmp_path, kvco, runs):
+    stand_in = ring(line(3.97e9, kvco))
+    vctrl = vco.tune(16, folder=tmp_path)
+    assert vctrl == pytest.approx(vco.MIDDLE + 0.03e9 / kvco, abs=2e-6)
+    assert len(stand_in.cases) == runs
+    assert stand_in.cases[1][1] == pytest.approx(vco.MIDDLE + 0.03e9 / vco.KVCO_HZ_PER_V, abs=1e-6)
+    assert f"vctrl {vctrl:.6f}" in (tmp_path / "tune.txt").read_text()
+
+
+@pytest.mark.parametrize("middle_hz, curvature, root", [(3.9e9, -4e9, 0.406351), (4.1e9, 4e9, 0.293649)])
+def test_tune_of_a_curved_band(ring, tmp_path, middle_hz, curvature, root):
+    frequency = line(middle_hz, 2e9, curvature)
+    ring(frequency)
+    vctrl = vco.tune(16, folder=tmp_path)
+    assert abs(frequency(16, vctrl) / TARGET - 1) <= 200e-6
+    assert vctrl == pytest.approx(root, abs=0.4e-3)
+
+
+@pytest.mark.parametrize("error_ppm, runs", [(150, 1), (-150, 1), (250, 2), (-250, 2)])
+def test_tune_tolerance_is_200_ppm(ring, tmp_path, error_ppm, runs):
+    stand_in = ring(line(TARGET * (1 + 1e-6 * error_ppm), 0.95e9))
+    vco.tune(16, folder=tmp_path)
+    assert len(stand_in.cases) == runs
+
+
+@pytest.mark.parametrize("middle_hz, end", [(3.7e9, 0.45), (4.3e9, 0.25)])
+def test_tune_fails_when_the_window_misses_the_target(ring, tmp_path, middle_hz, end):
+    stand_in = ring(line(middle_hz, 0.95e9))
+    with pytest.raises(ValueError, match="does not reach"):
+        vco.tune(16, folder=tmp_path)
+    assert stand_in.cases[-1][1] == end
+    assert not (tmp_path / "tune.txt").exists()
+
+
+def test_tune_gives_up_after_its_limit(ring, tmp_path):
+    ring(line(3.9e9, 0.5e9, -4e9))
+    with pytest.raises(ValueError, match="no control voltage"):
+        vco.tune(16, folder=tmp_path, limit=1)
+
+
+@pytest.mark.xfail(strict=True, raises=ZeroDivisionError,
+                   reason="tune divides by zero when two runs read the same frequency (a band that vctrl does not "
+                          "move) instead of reporting that the band does not reach the target")
+def test_tune_of_a_band_that_vctrl_does_not_move(ring, tmp_path):
+    ring(line(3.9e9, 0.0))
+    with pytest.raises(ValueError, match="does not reach"):
+        vco.tune(16, folder=tmp_path)
+
+
+def supply_ring(kvco=1.0e9):
+    """3.95 GHz at 0.35 V, 0.5 GHz/V of supply and -0.4 MHz/degree, read from vco.CHANGES as simulate would."""
+    def frequency(band, vctrl):
+        vdd, temp = vco.CHANGES["vdd"], vco.CHANGES["temp"]
+        return 3.95e9 + kvco * (vctrl - vco.MIDDLE) + 0.5e9 * (vdd - 0.7) - 0.4e6 * (temp - 25)
+    return frequency
+
+
+def test_drift_rows(ring, tmp_path):
+    frequency = supply_ring()
+    stand_in = ring(frequency)
+    rows = vco.drift(16, 0.40, folder=tmp_path)
+    assert [(row["vdd"], row["temp"]) for row in rows] == list(vco.DRIFT)
+    assert len(stand_in.cases) == 3 * len(vco.DRIFT)
+    for row in rows:
+        shift = 0.5e9 * (row["vdd"] - 0.7) - 0.4e6 * (row["temp"] - 25)
+        assert row["vctrl_needed"] == pytest.approx(0.40 - shift / 1e9, abs=1e-9)
+        assert row["f_locked_ghz"] == pytest.approx((4e9 + shift) / 1e9, abs=1e-9)
+        assert row["f_low_ghz"] == pytest.approx((3.85e9 + shift) / 1e9, abs=1e-9)
+        assert row["f_high_ghz"] == pytest.approx((4.05e9 + shift) / 1e9, abs=1e-9)
+    assert rows[1]["vctrl_needed"] > 0.40 > rows[2]["vctrl_needed"]
+    assert vco.CHANGES == {}
+
+
+def test_drift_interpolates_between_the_three_points(ring, tmp_path):
+    # 0.25 V: 3.8 GHz, 0.30 V: 4.1 GHz, 0.45 V: 4.2 GHz, at every supply and temperature
+    ring(lambda band, vctrl: float(numpy.interp(vctrl, [0.25, 0.30, 0.45], [3.8e9, 4.1e9, 4.2e9])))
+    rows = vco.drift(16, 0.30, folder=tmp_path)
+    assert rows[0]["vctrl_needed"] == pytest.approx(0.25 + 0.05 * 2 / 3, abs=1e-9)
+    rows = vco.drift(16, 0.30, target_hz=4.15e9, folder=tmp_path)
+    assert rows[0]["vctrl_needed"] == pytest.approx(0.375, abs=1e-9)
+
+
+@pytest.mark.parametrize("target_hz", [3.7e9, 4.2e9])
+def test_drift_marks_a_target_outside_the_window(ring, tmp_path, target_hz):
+    ring(supply_ring())
+    rows = vco.drift(16, 0.40, target_hz=target_hz, folder=tmp_path)
+    assert all(numpy.isnan(row["vctrl_needed"]) for row in rows)
+
+
+def test_drift_restores_the_corner_after_a_failure(ring, tmp_path):
+    def frequency(band, vctrl):
+        if vco.CHANGES["temp"] == 100:
+            raise vco.spice.SimulationError("ring stopped")
+        return 4e9
+
+    ring(frequency)
+    with pytest.raises(vco.spice.SimulationError):
+        vco.drift(16, 0.40, folder=tmp_path)
+    assert vco.CHANGES == {}
+
+
+@pytest.mark.xfail(strict=True, reason="drift interpolates without checking that frequency rises with vctrl, so a "
+                                       "ring whose frequency falls with vctrl reads as a target outside the window "
+                                       "(vctrl_needed NaN) instead of failing")
+def test_drift_rejects_a_falling_band(ring, tmp_path):
+    ring(supply_ring(kvco=-1.0e9))
+    with pytest.raises(ValueError):
+        vco.drift(16, 0.30, folder=tmp_path)
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_band_frequencies_keep_each_band_with_its_own(ring, tmp_path, workers):
+    stand_in = ring(lambda band, vctrl: 3.5e9 + 30e6 * band + 1e9 * vctrl)
+    found = vco.band_frequencies(folder=tmp_path, workers=workers)
+    assert len(found) == vco.BANDS
+    for band, (low, high) in enumerate(found):
+        assert (low, high) == pytest.approx((3.75e9 + 30e6 * band, 3.95e9 + 30e6 * band), abs=1)
+    assert sorted(stand_in.cases) == sorted((band, vctrl) for band in range(vco.BANDS) for vctrl in vco.WINDOW)

@@ -1,0 +1,276 @@
+"""Block figures of the model at one corner, from ngspice runs through the corner's header and netlist.
+
+run(folder, jobs) writes folder/parameters.json and returns the Parameters. Under signoff the corner is the one in
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST; by hand SIGNOFF_CORNER names a locked corner.
+"""
+
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+from scipy import optimize
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+import frontend  # noqa: E402
+import loop_filter  # noqa: E402
+import spice  # noqa: E402
+import vco  # noqa: E402
+from channel import transmitter  # noqa: E402
+from model import parameters  # noqa: E402
+
+UI = transmitter.UI
+VCTRL = (0.25, 0.35, 0.45)
+HOLD_CODES = {"low": 1, "middle": 2, "high": 3}
+
+# pulse runs: the aggressors' pulses first and the victim's last, GAP UI apart, because the crosstalk pulses are
+# small beside the victim's tail
+ORDER = ("next", "fext", "victim")
+LEAD = 4
+GAP = 20
+RECORD_START = -1 * UI
+RECORD_LENGTH = 20 * UI
+GRID = 1e-12
+# at tt a 2 ps maximum step moved the victim pulses of codes 0 and 7 by up to 2 % of their peaks from 1 ps runs,
+# and 1.5 ps by up to 0.9 %
+PULSE_STEP = 1e-12
+PULSE_MAX_STEP = 1e-12
+
+
+# pulses
+def launches(lead=LEAD, gap=GAP):
+    """Launch time of each pulse in the run: the start of its one-UI bit at the transmitter."""
+    return {which: transmitter.START + (lead + index * gap) * UI for index, which in enumerate(ORDER)}
+
+
+def pulse_bits(lead=LEAD, gap=GAP):
+    """Bit patterns of the three transmitters, a single one on each at its own place."""
+    count = lead + len(ORDER) * gap
+    patterns = {}
+    for index, which in enumerate(ORDER):
+        bits = [0] * count
+        bits[lead + index * gap] = 1
+        patterns[which] = bits
+    return patterns
+
+
+def pulse_deck(code, step=PULSE_STEP, max_step=PULSE_MAX_STEP, lead=LEAD, gap=GAP, channel=transmitter.CHANNEL):
+    bits = pulse_bits(lead, gap)
+
+    # a run that ended on a bit boundary stalled with a time step too small at its last point
+    stop = launches(lead, gap)["victim"] + RECORD_START + RECORD_LENGTH + UI / 2
+    source = transmitter.deck(bits["victim"], bits["next"], bits["fext"], channel=Path(channel).resolve())
+    return (spice.header() + frontend.front_end(code, source) +
+            f".control\nsave v(cp) v(cn)\ntran {step * 1e12:g}p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p\n"
+            "wrdata pulses.txt v(cp)-v(cn)\n"
+            f"echo {spice.DONE}\n.endc\n")
+
+
+def read_wave(path):
+    """(time, values) of a one-vector wrdata file; a missing, garbled or short file is a SimulationError."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise spice.SimulationError(f"{path}: no waveform written")
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: garbled waveform ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 or not numpy.all(numpy.isfinite(data)):
+        raise spice.SimulationError(f"{path}: waveform of shape {data.shape} is not one finite vector")
+    if numpy.any(numpy.diff(data[:, 0]) < 0):
+        raise spice.SimulationError(f"{path}: time runs backwards")
+    return data[:, 0], data[:, 1]
+
+
+def extract(time, values, launch, start=RECORD_START, length=RECORD_LENGTH, step=GRID):
+    """The pulse of a 0-1-0 bit launched at launch, for a +-1 symbol, on a uniform grid from launch + start.
+
+    The baseline is the mean over the UI before the record starts; the pulse is half the move from it.
+    """
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    count = int(round(length / step))
+    opens, closes = launch + start - UI, launch + start + count * step
+    if time.ndim != 1 or time.shape != values.shape or time[0] > opens or time[-1] < closes:
+        raise ValueError(f"the waveform from {time[0]:g} to {time[-1]:g} s does not hold {opens:g} to {closes:g} s")
+    before = numpy.linspace(opens, launch + start, 126)
+    baseline = numpy.mean(numpy.interp(before, time, values))
+    grid = launch + start + step * numpy.arange(count)
+    return (numpy.interp(grid, time, values) - baseline) / 2
+
+
+def pulse_set(code, folder, step=PULSE_STEP, max_step=PULSE_MAX_STEP, lead=LEAD, gap=GAP):
+    """{"victim", "next", "fext"} pulses of one CTLE code at the CTLE output, from one run."""
+    folder = Path(folder)
+    spice.run(pulse_deck(code, step, max_step, lead, gap), folder, "pulses")
+    time, values = read_wave(folder / "pulses.txt")
+    return {which: extract(time, values, launch) for which, launch in launches(lead, gap).items()}
+
+
+# filter
+def fit_filter(frequency, transimpedance, filter_voltage, upper_hz=None):
+    """Fit R, C1, C2, buffer gain and buffer pole of parameters.transimpedance to an AC run.
+
+    transimpedance is vctrl and filter_voltage is outp - outn, each over the differential current, complex. vctrl
+    alone can't separate the buffer gain from the capacitors' scale (g, C1, C2 and 1/R all times k give the same
+    vctrl), so R, C1 and C2 are fitted to the filter voltage and the buffer to vctrl over it, each by least squares
+    on log magnitude and phase. The buffer's phase lag grows faster than one pole's beyond about 45 degrees, so its
+    fit stops where the lag reaches 45 degrees unless upper_hz is given.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    measured = numpy.asarray(transimpedance, dtype=complex)
+    filtered = numpy.asarray(filter_voltage, dtype=complex)
+    if (frequency.ndim != 1 or measured.shape != frequency.shape or filtered.shape != frequency.shape
+            or frequency.size < 8 or not numpy.all(numpy.isfinite(measured)) or not numpy.all(numpy.isfinite(filtered))
+            or numpy.any(measured == 0) or numpy.any(filtered == 0) or numpy.any(frequency <= 0)
+            or numpy.any(numpy.diff(frequency) <= 0)):
+        raise ValueError("frequency, transimpedance and filter voltage must be matching finite nonzero 1-d arrays")
+
+    def fitted(residual, start):
+        found = optimize.least_squares(residual, numpy.log(start), method="lm", xtol=1e-12, ftol=1e-12, max_nfev=5000)
+        if not found.success:
+            raise ValueError(f"filter fit failed: {found.message}")
+        errors = residual(found.x)
+        return numpy.exp(found.x), float(numpy.sqrt(numpy.mean(errors ** 2)))
+
+    def split(errors):
+        return numpy.concatenate([errors.real, errors.imag])
+
+    # filter, from the integrator at the bottom, C2 at the top and R on the plateau
+    omega = 2 * numpy.pi * frequency
+    total = 2 / (omega[0] * abs(filtered[0]))
+    c2 = min(2 / (omega[-1] * abs(filtered[-1])), total / 4)
+    r = numpy.min(abs(filtered)) / 2 * total / (total - c2)
+    (r, c1, c2), filter_error = fitted(
+        lambda logs: split(numpy.log(parameters.transimpedance(frequency, *numpy.exp(logs), 1.0, numpy.inf) / filtered)),
+        [r, total - c2, c2])
+
+    # buffer, up to 45 degrees of lag
+    buffer = measured / filtered
+    sign = numpy.sign(buffer[0].real)
+    lagging = numpy.nonzero(abs(numpy.angle(sign * buffer)) > numpy.pi / 4)[0]
+    upper = upper_hz or (frequency[lagging[0]] if lagging.size else frequency[-1])
+    inside = frequency <= upper
+    if inside.sum() < 4:
+        raise ValueError(f"{inside.sum()} points up to {upper:g} Hz, too few to fit the buffer")
+    (gain, pole), buffer_error = fitted(
+        lambda logs: split(numpy.log(sign * numpy.exp(logs[0]) / (1 + 1j * frequency[inside] / numpy.exp(logs[1])) / buffer[inside])),
+        [abs(buffer[0]), upper])
+    zero, third = 1 / (2 * numpy.pi * r * c1), (c1 + c2) / (2 * numpy.pi * r * c1 * c2)
+    for name, value in (("zero", zero), ("third pole", third), ("buffer pole", pole)):
+        if not frequency[0] < value < frequency[-1]:
+            raise ValueError(f"the fitted {name} at {value:.4g} Hz lies outside the run's {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2), "buffer_gain": float(sign * gain),
+            "buffer_pole_hz": float(pole), "filter_rms_log_error": filter_error, "buffer_rms_log_error": buffer_error,
+            "buffer_fit_upper_hz": float(upper)}
+
+
+def hold_levels(found):
+    """{"low", "middle", "high"} vctrl from loop_filter.held's hold1, hold2 and hold3."""
+    return {level: float(found[f"hold{code}"]) for level, code in HOLD_CODES.items()}
+
+
+# pump
+def pump(folder, jobs):
+    import pdcp
+    current, kpd = pdcp.detector_gain(folder, codes=range(parameters.CODES), jobs=jobs)
+    current, kpd = [float(value) for value in current], [float(value) for value in kpd]
+    if len(current) != parameters.CODES or len(kpd) != parameters.CODES:
+        raise spice.SimulationError("pdcp.detector_gain did not give one current and one gain a code")
+    return {"codes": list(range(parameters.CODES)), "current_a": current, "kpd_a_per_rad": kpd}
+
+
+class Clock:
+    """Wall and ngspice CPU seconds of each part, from the process's reaped children, written to path as they end."""
+
+    def __init__(self, path, jobs):
+        self.path, self.jobs, self.parts = Path(path), jobs, {}
+
+    def __call__(self, name, work, *arguments, **options):
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu, wall = usage.ru_utime + usage.ru_stime, time.monotonic()
+        try:
+            return work(*arguments, **options)
+        finally:
+            usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.parts[name] = {"cpu_s": round(usage.ru_utime + usage.ru_stime - cpu, 2),
+                                "wall_s": round(time.monotonic() - wall, 2)}
+            self.path.write_text(json.dumps({"jobs": self.jobs, "parts": self.parts}, indent=1) + "\n")
+
+
+def run(folder, jobs=None):
+    """Characterise the corner into folder/parameters.json and return the Parameters.
+
+    The parts run one after another, so that each one's CPU time can be told apart, and the runs inside a part
+    side by side in one pool of jobs workers.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    jobs = jobs or spice.pool_size()
+    os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
+    clock = Clock(folder / "timing.json", jobs)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+
+        def pulses():
+            futures = [pool.submit(pulse_set, code, folder / "pulses" / f"code{code}") for code in range(parameters.CODES)]
+            return [{"code": code, **{which: values[which] for which in parameters.PULSES}}
+                    for code, values in enumerate(future.result() for future in futures)]
+
+        def filter_and_hold():
+            ac = pool.submit(loop_filter.transimpedance, None, folder / "filter")
+            held = pool.submit(loop_filter.held, None, folder / "hold")
+            return ac.result(), hold_levels(held.result())
+
+        codes = clock("pulses", pulses)
+        bands = clock("vco", vco.band_frequencies, VCTRL, folder / "vco", pool=pool)
+        (frequency, transimpedance, filter_voltage), hold = clock("filter_and_hold", filter_and_hold)
+    fitted = fit_filter(frequency, transimpedance, filter_voltage)
+    (folder / "filter_fit.json").write_text(json.dumps(fitted, indent=1) + "\n")
+    pumped = clock("pump", pump, folder / "pump", jobs)
+
+    corner = spice.parameters()
+    found = parameters.Parameters(
+        corner={"name": spice.corner_name(), **{key: corner[key] for key in parameters.CORNER_KEYS}},
+        ui_s=UI,
+        pulses={"step_s": GRID, "start_s": RECORD_START, "codes": codes},
+        vco={"vctrl_v": list(VCTRL), "frequency_hz": [list(row) for row in bands]},
+        hold_v=hold,
+        pump=pumped,
+        filter={**{key: fitted[key] for key in parameters.FILTER_KEYS},
+                "ac": {"frequency_hz": frequency, "re_ohm": transimpedance.real, "im_ohm": transimpedance.imag,
+                       "filter_re_ohm": filter_voltage.real, "filter_im_ohm": filter_voltage.imag}})
+    found.save(folder / "parameters.json")
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", help="a locked corner, when signoff does not give one")
+    parser.add_argument("--out", help="run folder, in place of build/characterise/<corner>_wire<wire>")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once, spice.pool_size() unless given")
+    arguments = parser.parse_args()
+    if arguments.corner and "SIGNOFF_HEADER" not in os.environ:
+        os.environ["SIGNOFF_CORNER"] = arguments.corner
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "characterise"
+    elif arguments.out:
+        folder = Path(arguments.out)
+    else:
+        folder = ROOT / "build" / "characterise" / f"{spice.corner_name()}_wire{spice.parameters()['wire']:g}"
+    found = run(folder, arguments.jobs)
+    print(f"parameters = {folder / 'parameters.json'}")
+    print(f"band_low_ghz = {min(min(row) for row in found.vco['frequency_hz']) / 1e9:.4f}")
+    print(f"band_high_ghz = {max(max(row) for row in found.vco['frequency_hz']) / 1e9:.4f}")
+    for code in (0, 7):
+        print(f"main_cursor_code{code}_mv = {1e3 * max(found.pulse(code)[1]):.2f}")
+
+
+if __name__ == "__main__":
+    spice.entry(main)

@@ -1,0 +1,177 @@
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import characterise, parameters  # noqa: E402
+
+import spice  # noqa: E402
+
+UI = characterise.UI
+DESIGN = {"r_ohm": 2.6e3, "c1_f": 90e-12, "c2_f": 3e-12, "buffer_gain": 1.0, "buffer_pole_hz": 25e6}
+
+
+def synthetic(values, frequency=numpy.logspace(4, 9, 101)):
+    both = parameters.transimpedance(frequency, **values)
+    alone = parameters.transimpedance(frequency, values["r_ohm"], values["c1_f"], values["c2_f"], 1.0, numpy.inf)
+    return frequency, both, alone
+
+
+@pytest.mark.parametrize("values", [DESIGN,
+                                    {"r_ohm": 4.1e3, "c1_f": 60e-12, "c2_f": 2.2e-12, "buffer_gain": 0.93, "buffer_pole_hz": 40e6},
+                                    {"r_ohm": 1.9e3, "c1_f": 120e-12, "c2_f": 5e-12, "buffer_gain": 1.5, "buffer_pole_hz": 18e6}])
+def test_fit_returns_known_filter(values):
+    found = characterise.fit_filter(*synthetic(values))
+    for key, value in values.items():
+        assert found[key] == pytest.approx(value, rel=0.02), key
+    assert found["filter_rms_log_error"] < 1e-6
+    assert found["buffer_rms_log_error"] < 1e-6
+
+
+def test_fit_follows_c1_at_a_tenth():
+    found = characterise.fit_filter(*synthetic({**DESIGN, "c1_f": 9e-12}))
+    assert found["c1_f"] == pytest.approx(9e-12, rel=0.02)
+    assert found["c2_f"] == pytest.approx(3e-12, rel=0.02)
+    assert found["r_ohm"] == pytest.approx(2.6e3, rel=0.02)
+
+
+def test_fit_tells_gain_from_capacitor_scale():
+    # the same vctrl from a filter twice as large behind a buffer of twice the gain
+    frequency, both, _ = synthetic(DESIGN)
+    _, other, alone = synthetic({"r_ohm": 1.3e3, "c1_f": 180e-12, "c2_f": 6e-12, "buffer_gain": 2.0, "buffer_pole_hz": 25e6})
+    assert numpy.allclose(both, other)
+    found = characterise.fit_filter(frequency, other, alone)
+    assert found["buffer_gain"] == pytest.approx(2.0, rel=0.02)
+    assert found["c1_f"] == pytest.approx(180e-12, rel=0.02)
+
+
+def test_fit_with_an_inverting_buffer_keeps_the_sign():
+    frequency, both, alone = synthetic(DESIGN)
+    assert characterise.fit_filter(frequency, -both, alone)["buffer_gain"] == pytest.approx(-1.0, rel=0.02)
+
+
+def test_fit_of_bad_input_fails():
+    frequency, both, alone = synthetic(DESIGN)
+    with pytest.raises(ValueError):
+        characterise.fit_filter(frequency, both[:-1], alone)
+    with pytest.raises(ValueError):
+        characterise.fit_filter(frequency, numpy.where(frequency > 1e6, numpy.nan, both), alone)
+    with pytest.raises(ValueError):
+        characterise.fit_filter(frequency[frequency > 2e8], both[frequency > 2e8], alone[frequency > 2e8])
+
+
+def pulse_run(main=0.1, peak_after=300e-12, baseline=-0.25):
+    """A 0-1-0 response on an uneven time grid: a raised-cosine bump of 2 x main on a baseline."""
+    time = numpy.cumsum(numpy.tile([0.4e-12, 1.1e-12, 0.7e-12], 3000))
+    launch = 1.2e-9
+    x = (time - launch - peak_after) / UI
+    bump = numpy.where(abs(x) < 1, 0.5 * (1 + numpy.cos(numpy.pi * x)), 0.0)
+    return time, baseline + 2 * main * bump, launch
+
+
+def test_extract_halves_and_removes_the_baseline():
+    time, values, launch = pulse_run(main=0.1)
+    found = characterise.extract(time, values, launch, start=-UI, length=10 * UI)
+    assert found.max() == pytest.approx(0.1, rel=1e-3)
+    assert abs(found[:100]).max() < 1e-9
+    assert found.size == 1250
+
+
+def test_extract_keeps_the_time_origin_at_the_launch():
+    for peak_after in (200e-12, 450e-12):
+        time, values, launch = pulse_run(peak_after=peak_after)
+        found = characterise.extract(time, values, launch, start=-UI, length=10 * UI)
+        assert -UI + 1e-12 * numpy.argmax(found) == pytest.approx(peak_after, abs=1e-12)
+        found = characterise.extract(time, values, launch, start=0.0, length=10 * UI)
+        assert 1e-12 * numpy.argmax(found) == pytest.approx(peak_after, abs=1e-12)
+
+
+def test_extract_of_a_short_run_fails():
+    time, values, launch = pulse_run()
+    with pytest.raises(ValueError):
+        characterise.extract(time, values, launch, start=-UI, length=60 * UI)
+    with pytest.raises(ValueError):
+        characterise.extract(time[:-1], values, launch)
+
+
+def test_launches_follow_the_bits():
+    bits = characterise.pulse_bits()
+    for which, launch in characterise.launches().items():
+        index = bits[which].index(1)
+        assert sum(bits[which]) == 1
+        assert launch == pytest.approx(characterise.transmitter.START + index * UI)
+    assert characterise.launches()["victim"] > characterise.launches()["fext"] > characterise.launches()["next"]
+
+
+def test_read_wave_of_a_good_file(tmp_path):
+    path = tmp_path / "pulses.txt"
+    path.write_text("".join(f" {k * 1e-12:.6e} {0.01 * k:.6e}\n" for k in range(20)))
+    time, values = characterise.read_wave(path)
+    assert values[10] == pytest.approx(0.1)
+    assert time[19] == pytest.approx(19e-12)
+
+
+def test_read_wave_of_a_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        characterise.read_wave(tmp_path / "none.txt")
+    path = tmp_path / "pulses.txt"
+    for text in ("", "0 0.1\n", "0 0.1\n1e-12 nan\n", "0 0.1\n1e-12 ab\n", "0 0.1 0 0.2\n1e-12 0.1 1e-12 0.2\n",
+                 "0 0.1\n2e-12 0.2\n1e-12 0.3\n", "0 0.1\n1e-12\n"):
+        path.write_text(text)
+        with pytest.raises(spice.SimulationError):
+            characterise.read_wave(path)
+
+
+def stand_in_pdcp(monkeypatch, currents, gains):
+    module = type(sys)("pdcp")
+    calls = []
+
+    def detector_gain(folder, codes=range(8), jobs=None):
+        calls.append((Path(folder), list(codes), jobs))
+        return currents, gains
+
+    module.detector_gain = detector_gain
+    monkeypatch.setitem(sys.modules, "pdcp", module)
+    return calls
+
+
+def test_pump_takes_both_lists_from_the_detector_bench(monkeypatch, tmp_path):
+    currents = [2e-6 * (code + 1) for code in range(8)]
+    calls = stand_in_pdcp(monkeypatch, currents, [value / numpy.pi for value in currents])
+    found = characterise.pump(tmp_path / "pump", 3)
+    assert calls == [(tmp_path / "pump", list(range(8)), 3)]
+    assert found["current_a"][7] == pytest.approx(16e-6)
+    assert found["kpd_a_per_rad"][0] == pytest.approx(2e-6 / numpy.pi)
+
+
+def test_pump_with_a_missing_code_fails(monkeypatch, tmp_path):
+    stand_in_pdcp(monkeypatch, [1e-6] * 7, [1e-6] * 8)
+    with pytest.raises(spice.SimulationError):
+        characterise.pump(tmp_path, 2)
+
+
+def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):
+    design = parameters.load(ROOT / "tests" / "cases" / "parameters_design.json")
+    codes = design.pulses["codes"]
+    monkeypatch.setattr(characterise, "pulse_set", lambda code, folder: {which: numpy.array(codes[code][which]) for which in parameters.PULSES})
+    monkeypatch.setattr(characterise.vco, "band_frequencies", lambda levels, folder, pool=None: design.vco["frequency_hz"])
+    frequency, both, alone = synthetic(DESIGN)
+    monkeypatch.setattr(characterise.loop_filter, "transimpedance", lambda corner, folder: (frequency, both, alone))
+    monkeypatch.setattr(characterise.loop_filter, "held", lambda corner, folder: {"hold1": 0.26, "hold2": 0.35, "hold3": 0.44})
+    stand_in_pdcp(monkeypatch, design.pump["current_a"], design.pump["kpd_a_per_rad"])
+    found = characterise.run(tmp_path, 2)
+    again = parameters.load(tmp_path / "parameters.json")
+    assert again.hold_v == {"low": 0.26, "middle": 0.35, "high": 0.44}
+    assert again.filter_values()["c1_f"] == pytest.approx(90e-12, rel=0.02)
+    assert again.pulse(5, "next")[1] == pytest.approx(design.pulse(5, "next")[1])
+    assert again.pulses["start_s"] == pytest.approx(-UI)
+    assert found.frequency(20, 0.4) == pytest.approx(design.frequency(20, 0.4))
+    assert set(json_parts(tmp_path)) == {"pulses", "vco", "filter_and_hold", "pump"}
+
+
+def json_parts(folder):
+    import json
+    return json.loads((folder / "timing.json").read_text())["parts"]
