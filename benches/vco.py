@@ -297,6 +297,9 @@ def tune(band, target_hz=TARGET_HZ, tolerance_ppm=200, folder=None, behavioural=
             vctrl = MIDDLE + (target_hz - points[0][1]) / KVCO_HZ_PER_V
         else:
             (v1, f1), (v2, f2) = ranked[:2]
+            if f2 == f1:
+                raise ValueError(f"band {band} does not move with vctrl ({f1 / 1e9:.4f} GHz at {v1:.4f} and {v2:.4f} V), "
+                                 f"so it does not reach {target_hz / 1e9:g} GHz")
             vctrl = v1 + (target_hz - f1) * (v2 - v1) / (f2 - f1)
         vctrl = round(min(max(vctrl, WINDOW[0]), WINDOW[1]), 6)
         if any(abs(vctrl - tried) < 1e-6 for tried, _ in points):
@@ -329,6 +332,8 @@ def drift(band, vctrl, target_hz=TARGET_HZ, folder=None):
             CHANGES.pop("vdd")
             CHANGES.pop("temp")
         levels, frequencies = zip(*points)
+        if not numpy.all(numpy.diff(frequencies) > 0):
+            raise ValueError(f"band {band} at {vdd} V and {temp} C: frequency does not rise with vctrl")
         needed = float(numpy.interp(target_hz, frequencies, levels, left=numpy.nan, right=numpy.nan))
         rows.append({"vdd": vdd, "temp": temp, "f_locked_ghz": dict(points)[vctrl] / 1e9,
                      "f_low_ghz": frequencies[0] / 1e9, "f_high_ghz": frequencies[-1] / 1e9, "vctrl_needed": needed})

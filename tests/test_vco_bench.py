@@ -218,9 +218,6 @@ def test_tune_gives_up_after_its_limit(ring, tmp_path):
         vco.tune(16, folder=tmp_path, limit=1)
 
 
-@pytest.mark.xfail(strict=True, raises=ZeroDivisionError,
-                   reason="tune divides by zero when two runs read the same frequency (a band that vctrl does not "
-                          "move) instead of reporting that the band does not reach the target")
 def test_tune_of_a_band_that_vctrl_does_not_move(ring, tmp_path):
     ring(line(3.9e9, 0.0))
     with pytest.raises(ValueError, match="does not reach"):
@@ -279,9 +276,6 @@ def test_drift_restores_the_corner_after_a_failure(ring, tmp_path):
     assert vco.CHANGES == {}
 
 
-@pytest.mark.xfail(strict=True, reason="drift interpolates without checking that frequency rises with vctrl, so a "
-                                       "ring whose frequency falls with vctrl reads as a target outside the window "
-                                       "(vctrl_needed NaN) instead of failing")
 def test_drift_rejects_a_falling_band(ring, tmp_path):
     ring(supply_ring(kvco=-1.0e9))
     with pytest.raises(ValueError):
