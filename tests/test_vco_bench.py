@@ -268,7 +268,7 @@ def test_drift_restores_the_corner_after_a_failure(ring, tmp_path):
     def frequency(band, vctrl):
         if vco.CHANGES["temp"] == 100:
             raise vco.spice.SimulationError("ring stopped")
-        return 4e9
+        return 4e9 + 1e9 * (vctrl - vco.MIDDLE)
 
     ring(frequency)
     with pytest.raises(vco.spice.SimulationError):
