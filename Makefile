@@ -2,10 +2,12 @@ BASE_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy control scikit-rf cocotb matplotlib pytest
+CORNERS := tt ss ff
+TRAINING := build/training/libtraining.so
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 
-.PHONY: setup lane test signoff ci tables channel sweeps corners-crossed clean
+.PHONY: setup training lane model test signoff ci tables channel blocks clean
 
 setup: $(VENV)/.done
 
@@ -15,13 +17,22 @@ $(VENV)/.done:
 	$(VENV)/bin/pip install --quiet $(PACKAGES)
 	touch $@
 
-lane: setup
+training: $(TRAINING)
+
+$(TRAINING): training/training.c training/training.h
+	mkdir -p $(dir $@)
+	gcc -std=c11 -O2 -Wall -Wextra -Werror -shared -fPIC -o $@ training/training.c
+
+lane: setup training
 	$(PYTHON) benches/lane.py --corner tt --out build/lane/tt
 
-test: setup
+model: setup training
+	$(PYTHON) benches/model_bench.py --corner tt --out build/model/tt
+
+test: setup training
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup training
 	signoff run signoff/cahringcdr.toml
 
 ci:
@@ -33,8 +44,22 @@ tables: setup
 channel: setup
 	$(PYTHON) channel/generate.py
 
-sweeps: setup
-	$(PYTHON) benches/sweeps.py --out runs/sweeps
+# block benches behind the datasheet's block figures, each corner in its own folder under build/blocks
+blocks: setup
+	for corner in $(CORNERS); do \
+	  $(PYTHON) benches/frontend.py ac --corner $$corner --out build/blocks/frontend_ac/$$corner && \
+	  $(PYTHON) benches/frontend.py tran --corner $$corner --out build/blocks/frontend_tran/$$corner && \
+	  $(PYTHON) benches/frontend.py bias --corner $$corner --out build/blocks/frontend_bias/$$corner && \
+	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/hogge.py latch --corner $$corner && \
+	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/hogge.py xor --corner $$corner && \
+	  SIGNOFF_CORNER=$$corner $(PYTHON) benches/hogge.py converter --corner $$corner && \
+	  $(PYTHON) benches/loop_filter.py --corner $$corner && \
+	  $(PYTHON) benches/pump_cm.py --corner $$corner && \
+	  $(PYTHON) benches/vco.py --corner $$corner --out build/blocks/vco/$$corner && \
+	  signoff sim signoff/cahringcdr.toml pdcp --corner $$corner && \
+	  signoff sim signoff/cahringcdr.toml divider --corner $$corner || exit 1; \
+	done
+	$(PYTHON) benches/demux_timing.py --corner tt --corner ss --corner ff
 
 clean:
 	rm -rf build

@@ -1,15 +1,29 @@
-"""Static phase error of the Hogge detector and rotating charge pump, over mismatch seeds and the control window.
+"""Static phase error and gain of the Hogge detector and rotating charge pump, clocked by the ring and clock buffer.
 
-Each run holds the filter nodes at one window point and integrates the pump's net charge over three clk_word cycles
-(6 ns, one whole rotation) after a 0.6 ns start, with a 1 ps step, an 8 ps maximum step, Gear integration and a
-relative tolerance of 3e-3. A run that stalls with a time step too small is run again with a 4 ps maximum step, and so are the runs after it.
-Every seed gets one run at each window point with the data at the eye centre. The charge is linear in the data phase
-over a few ps and its slope changes by under 1 % across the window, so the slope is taken once, from the drawn
-circuit at the window's middle at -4 and +4 ps, and each seed's zero-charge phase is its charge over that slope.
-That is 16 x 3 + 2 = 50 runs a corner, about 6 CPU seconds each at an 8 ps step and 8 at 4 ps.
+The ring (vco with its stages, fed by the bias block as in the lane) runs at the band nearest 4 GHz with vctrl held
+at the window point, and the clock buffer drives the four latches. A pilot run with the data idle gives the latch
+clock edges, and every run after it places the centre of each bit on one of those edges, so the data stay
+synchronous with the ring. The filter nodes are held by ideal sources at the window point and the closed-loop
+common mode, and the pump's charge into them is integrated over three clk_word cycles (48 ring UIs, one whole
+rotation), with a 1 ps step, a 4 ps maximum step, Gear integration and a relative tolerance of 3e-3. A run that
+stalls with a time step too small is run again with a 3 ps maximum step.
+
+The ring's simulated period depends on the time steps (127.2 ps at an 8 ps maximum step, 125.4 ps at 2 ps, tt), and
+the data's switching changes the steps, so the pilot places the data only to within some ps. Each run measures
+the offset of its own data crossings from the middle of its own latch clock edges, and the phase error is taken
+against that offset.
+
+The common mode is the one at which the pump's common-mode charge vanishes, as the closed loop settles, found from
+two held levels, and its spread is the move that a 3 sigma offset of the common-mode feedback pairs gives. At each
+end of the window the seeds run on the side of that spread that the drawn circuit finds worse.
+
+The charge is linear in the data phase over a few ps and its slope changes by under 1 % across the window, so the
+slope is taken once, from the drawn circuit at the window's middle at -4 and +4 ps, and each seed's zero-charge
+phase is its charge over that slope.
 """
 
 import argparse
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,12 +33,15 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_filter  # noqa: E402
+import measure  # noqa: E402
+import pump_cm  # noqa: E402
 import spice  # noqa: E402
+import vco  # noqa: E402
 
-FOLDER = spice.ROOT / "build" / "pdcp"
 UI = 125e-12
 CLOCK_PERIOD = 2 * UI
-WORD_PERIOD = 16 * UI
+WORD_BITS = 16
+ROTATION_WORDS = 3
 EDGE = 25e-12
 SOURCE_OHMS = 50
 SWING = 0.3
@@ -32,17 +49,35 @@ SEEDS = 16
 DEVICE_SIGMA = 0.010 / numpy.sqrt(2)
 RUNS = [1, 2, 3, 1, 2, 3, 2, 2]
 WINDOW = {"low": 0.25, "middle": 0.35, "high": 0.45}
-ENDS = ("low", "high")
 PROBE_PS = (-4.0, 4.0)
-CLOCK_RISE = 100e-12
-WORD_RISE = 0.5e-9
-ROTATION_WORDS = 3
-START = WORD_RISE + 0.1e-9
-STOP = START + ROTATION_WORDS * WORD_PERIOD
+DATA_START = 0.5e-9
+START = 1.2e-9
+PILOT_STOP = START + (ROTATION_WORDS * WORD_BITS + 8) * UI * 1.06
 STEP = 1e-12
-MAX_STEP = 8e-12
-RETRY_STEP = 4e-12
-stalled = []
+MAX_STEP = 4e-12
+RETRY_STEP = 3e-12
+VCTRL_OHMS = 1000
+CM_PROBE = 0.02
+
+# design table of the pump: code n gives (8 + n)/8 of 4.3 uA, for I*KVCO = 5 uA*GHz/V
+UNIT_A = 4.3e-6
+PRODUCT_A_HZ_PER_V = 5.0e3
+CODES = range(8)
+
+# lane bias outputs: latches L1 to L4, the XORs, the pump, the ring's four stages, the clock buffer, the converter
+BIAS_PINS = {3: "bias0", 4: "bias1", 5: "bias2", 6: "bias3", 7: "bias4", 8: "bias5", 9: "bias_pump",
+             11: "bias_ring0", 12: "bias_ring1", 13: "bias_ring2", 14: "bias_ring3", 15: "bias_buffer", 16: "bias_converter"}
+
+
+def design_current(code):
+    return UNIT_A * (8 + code) / 8
+
+
+def chosen_code(kvco_hz_per_v):
+    """icp code whose design current brings I*KVCO nearest the nominal product, by ratio."""
+    if not kvco_hz_per_v > 0:
+        raise ValueError(f"KVCO must be positive, not {kvco_hz_per_v}")
+    return min(CODES, key=lambda code: abs(numpy.log(design_current(code) * kvco_hz_per_v / PRODUCT_A_HZ_PER_V)))
 
 
 def pattern():
@@ -51,10 +86,83 @@ def pattern():
     for run in RUNS:
         bits += [level] * run
         level = 1 - level
-    if len(bits) != 16 or sum(bits[k] != bits[k - 1] for k in range(16)) != 8:
+    if len(bits) != WORD_BITS or sum(bits[k] != bits[k - 1] for k in range(WORD_BITS)) != 8:
         raise ValueError("pattern must be 16 bits with eight transitions")
     return bits
 
+
+# arithmetic
+
+def zero_charge_phase(charge, rate, half_period, offset=0.0):
+    """Phase from the eye centre, in UI, at which the net charge would vanish, from the charge at a measured data
+    offset (s, positive for late data) and its slope in C/s (negative, since a later data edge lowers vctrl)."""
+    return (offset - charge / rate) / half_period
+
+
+def slope(charges, shifts):
+    """Change of net charge with data shift, which must be negative (a later data edge lowers vctrl)."""
+    value = (charges[1] - charges[0]) / (shifts[1] - shifts[0])
+    if not value < 0:
+        raise spice.SimulationError(f"net charge does not fall as the data moves later (slope {value:.3g})")
+    return value
+
+
+def gain_per_radian(charges, shifts, window_s, clock_period):
+    """Mean differential current per radian of the clock, positive when early data raise vctrl.
+
+    charges are the net charges (into outp less into outn) at the data offsets in shifts. The differential current of the
+    filter's transimpedance is pushed into outp and pulled from outn, so it is half the net current.
+    """
+    rate = slope(charges, shifts)
+    return -rate / 2 / window_s * clock_period / (2 * numpy.pi)
+
+
+def worst(errors):
+    """(point, seed, error) of the largest magnitude in {point: [error of each seed]}."""
+    found = None
+    for point, values in errors.items():
+        for seed, error in enumerate(values):
+            if not numpy.isfinite(error):
+                raise ValueError(f"phase error of seed {seed} at {point} is not finite")
+            if found is None or abs(error) > abs(found[2]):
+                found = (point, seed, error)
+    if found is None:
+        raise ValueError("no phase errors")
+    return found
+
+
+def settled_common(levels, charges):
+    """Common mode at which the common-mode charge (into outp plus into outn) vanishes, from two held levels."""
+    rate = (charges[1] - charges[0]) / (levels[1] - levels[0])
+    if not rate < 0:
+        raise spice.SimulationError(f"common-mode charge does not fall as the common mode rises (slope {rate:.3g})")
+    return levels[0] - charges[0] / rate, rate
+
+
+def alignment(time_s, clock, data, start, stop):
+    """Mean and spread (s) of the data crossings' offsets from the middle of the latch clock edges around them,
+    over the crossings from start to stop, positive for late data."""
+    edges = measure.crossings(time_s, clock, 0.0, "both")
+    found = measure.crossings(time_s, data, 0.0, "both")
+    found = found[(found > start) & (found < stop)]
+    if found.size < 4 or edges.size < 2:
+        raise spice.SimulationError(f"{found.size} data crossings and {edges.size} clock edges in the window")
+    after = numpy.searchsorted(edges, found)
+    if after.min() < 1 or after.max() >= edges.size:
+        raise spice.SimulationError("data crossings outside the latch clock edges")
+    offsets = found - 0.5 * (edges[after - 1] + edges[after])
+    return float(numpy.mean(offsets)), float(numpy.ptp(offsets))
+
+
+def charges_from(log, name):
+    """(into outp, into outn) in coulombs from a run's log."""
+    found = spice.values(log)
+    if "charge_p" not in found or "charge_n" not in found:
+        raise spice.SimulationError(f"{name}: charge not measured")
+    return found["charge_p"], found["charge_n"]
+
+
+# circuit
 
 def subcircuits(text):
     """{name: text} of every .subckt block in a netlist text."""
@@ -70,32 +178,46 @@ def cells():
     for path in re.findall(r'^\.include\s+"?([^"\n]+)"?', spice.netlist(), re.M):
         if Path(path).exists():
             found.update(subcircuits(Path(path).read_text()))
-    for name in ("hogge_pd", "hogge_latch", "hogge_xor", "charge_pump"):
+    for name in ("hogge_pd", "hogge_latch", "hogge_xor", "charge_pump", "vco", "vco_stage", "clock_buffer", "bias"):
         if name not in found:
             raise spice.SimulationError(f"cell {name} is not in the netlist")
     return found
 
 
-def mismatched(text, name, generator):
-    """Copy of a subcircuit renamed to name, with a drawn delvtrand on every device line."""
+def mismatched(text, name, generator, shifts=None):
+    """Copy of a subcircuit renamed to name, with a drawn delvtrand on every device line (generator) or on the
+    devices named in shifts."""
     lines = text.split("\n")
     lines[0] = re.sub(r"(?i)^(\.subckt\s+)\S+", lambda match: match.group(1) + name, lines[0])
     for index, line in enumerate(lines):
-        if re.match(r"(?i)^N\S*\s", line):
-            device, _, comment = line.partition("$")
+        device = re.match(r"(?i)^(N\S*)\s", line)
+        if not device:
+            continue
+        if generator is not None:
             shift = generator.normal(0.0, DEVICE_SIGMA)
-            lines[index] = f"{device.rstrip()} delvtrand={shift:.6f}" + (f" ${comment}" if comment else "")
+        elif shifts and device.group(1) in shifts:
+            shift = shifts[device.group(1)]
+        else:
+            continue
+        body, _, comment = line.partition("$")
+        lines[index] = f"{body.rstrip()} delvtrand={shift:.6f}" + (f" ${comment}" if comment else "")
     return "\n".join(lines)
 
 
-def circuit(seed):
-    """The detector and the pump with seed's mismatch; seed None keeps the devices as drawn."""
+def cmfb_offset(volts):
+    """Threshold shifts that give both common-mode feedback pairs an input offset of volts."""
+    return {"Ncmfb_sense_p": volts / 2, "Ncmfb_sense_n": volts / 2,
+            "Ncmfb_reference_p": -volts / 2, "Ncmfb_reference_n": -volts / 2}
+
+
+def circuit(seed, offset=0.0):
+    """The detector and the pump with seed's mismatch; seed None keeps them as drawn, less a common-mode feedback
+    offset."""
     found = cells()
     generator = numpy.random.default_rng(seed) if seed is not None else None
 
-    def copy(cell, name):
-        return mismatched(found[cell], name, generator) if generator else re.sub(
-            r"(?i)^(\.subckt\s+)\S+", lambda match: match.group(1) + name, found[cell], count=1)
+    def copy(cell, name, shifts=None):
+        return mismatched(found[cell], name, generator, shifts)
 
     parent = found["hogge_pd"]
     parts = []
@@ -106,142 +228,380 @@ def circuit(seed):
     if len(parts) != 6:
         raise spice.SimulationError("hogge_pd should hold four latches and two XORs")
     parts.append(parent)
-    parts.append(copy("charge_pump", "charge_pump_drawn"))
+    parts.append(copy("charge_pump", "charge_pump_drawn", cmfb_offset(offset) if offset else None))
     return "\n".join(parts) + "\n"
 
 
-def data_source(vdd, shift):
-    """Repeating 16-bit pattern through 50 ohm, crossings half a UI from the clock edges plus shift."""
+def pwl(points):
+    return "pwl(" + " ".join(f"{when * 1e12:.3f}p {value:.4f}" for when, value in points) + ")"
+
+
+def data_source(vdd, edges, shift):
+    """Repeating pattern through 50 ohm, each bit centred on one latch clock edge, plus shift.
+
+    edges None holds the data idle, as the pilot needs. The pattern starts with the first edge after START, so its
+    words line up with the word clock.
+    """
     high, low = vdd, vdd - SWING
     bits = pattern()
-    first = CLOCK_RISE + UI / 2 + shift
-    points_p, points_n = [(0.0, low if not bits[-1] else high)], [(0.0, high if not bits[-1] else low)]
-    level = bits[-1]
-    count = int((STOP + WORD_PERIOD) / UI)
-    for index in range(count):
-        bit = bits[index % 16]
-        if bit != level:
-            when = first + index * UI
-            points_p += [(when - EDGE / 2, high if level else low), (when + EDGE / 2, high if bit else low)]
-            points_n += [(when - EDGE / 2, low if level else high), (when + EDGE / 2, low if bit else high)]
-            level = bit
-
-    def text(points):
-        return " ".join(f"{when * 1e12:.3f}p {value:.4f}" for when, value in points)
-
-    return (f"Vdata_p data_source_p 0 pwl({text(points_p)})\nRdata_p data_source_p dp {SOURCE_OHMS}\n"
-            f"Vdata_n data_source_n 0 pwl({text(points_n)})\nRdata_n data_source_n dn {SOURCE_OHMS}\n")
-
-
-def clock_sources(vdd):
-    """4 GHz CML clock and the 500 MHz CMOS word clock, both through a source resistance."""
-    high, low = vdd, vdd - SWING
-    start = CLOCK_RISE - EDGE / 2
-    width = CLOCK_PERIOD / 2 - EDGE
-    word_width = WORD_PERIOD / 2 - 20e-12
-    return (f"Vclock_p clock_source_p 0 pulse({low:.4f} {high:.4f} {start * 1e12:.3f}p {EDGE * 1e12:.1f}p {EDGE * 1e12:.1f}p "
-            f"{width * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.1f}p)\nRclock_p clock_source_p ckp {SOURCE_OHMS}\n"
-            f"Vclock_n clock_source_n 0 pulse({high:.4f} {low:.4f} {start * 1e12:.3f}p {EDGE * 1e12:.1f}p {EDGE * 1e12:.1f}p "
-            f"{width * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.1f}p)\nRclock_n clock_source_n ckn {SOURCE_OHMS}\n"
-            f"Vword word_source 0 pulse(0 {vdd:.4f} {WORD_RISE * 1e12 - 10:.1f}p 20p 20p {word_width * 1e12:.1f}p "
-            f"{WORD_PERIOD * 1e12:.1f}p)\nRword word_source clk 200\n")
+    if edges is None:
+        levels = [(0.0, high)]
+    else:
+        first = int(numpy.searchsorted(edges, START))
+        begin = max(1, int(numpy.searchsorted(edges, DATA_START)))
+        level = bits[(begin - 1 - first) % WORD_BITS]
+        levels = [(0.0, high if level else low)]
+        for index in range(begin, len(edges)):
+            bit = bits[(index - first) % WORD_BITS]
+            if bit != level:
+                when = 0.5 * (edges[index - 1] + edges[index]) + shift
+                levels += [(when - EDGE / 2, high if level else low), (when + EDGE / 2, high if bit else low)]
+                level = bit
+    points_p = levels
+    points_n = [(when, high + low - value) for when, value in levels]
+    return (f"Vdata_p data_source_p 0 {pwl(points_p)}\nRdata_p data_source_p dp {SOURCE_OHMS}\n"
+            f"Vdata_n data_source_n 0 {pwl(points_n)}\nRdata_n data_source_n dn {SOURCE_OHMS}\n")
 
 
-def filter_voltages(corner=None, wire=None):
-    """outp and outn for each window point, from the buffer relation of the loop filter at the corner."""
-    found = {}
-    for point, vctrl in WINDOW.items():
-        state = loop_filter.filter_state(vctrl, corner, wire)
-        found[point] = (state["xlf.outp"], state["xlf.outn"])
-    return found
+def word_clock(vdd, edges):
+    """500 MHz CMOS word clock through 200 ohm, rising half a UI before every 16th latch clock edge from START, as
+    the divider chain would; a nominal 2 ns clock for the pilot."""
+    if edges is None:
+        return (f"Vword word_source 0 pulse(0 {vdd:.4f} {START * 1e12 - UI * 0.5e12:.1f}p 20p 20p 980p 2000p)\n"
+                "Rword word_source clk 200\n")
+    first = int(numpy.searchsorted(edges, START))
+    points = [(0.0, 0.0)]
+    for index in range(first % WORD_BITS, len(edges) - WORD_BITS // 2, WORD_BITS):
+        rise = edges[index] - UI / 2
+        fall = edges[index + WORD_BITS // 2] - UI / 2
+        if rise > 20e-12:
+            points += [(rise - 10e-12, 0.0), (rise + 10e-12, vdd), (fall - 10e-12, vdd), (fall + 10e-12, 0.0)]
+    return f"Vword word_source 0 {pwl(points)}\nRword word_source clk 200\n"
 
 
-def deck(seed, point, shift, held, corner=None, wire=None, max_step=MAX_STEP):
-    vdd = spice.parameters(corner)["vdd"]
-    plus, minus = held[point]
-    ic = [f"v(xcp.role0)={vdd}", "v(xcp.role1)=0", "v(xcp.role2)=0", f"v(xcp.role_bar0)=0", f"v(xcp.role_bar1)={vdd}",
-          f"v(xcp.role_bar2)={vdd}", "v(xcp.ring0_s1)=0", f"v(xcp.ring1_s1)={vdd}", f"v(xcp.ring2_s1)={vdd}"]
-    return (spice.header(corner, **({"wire": wire} if wire else {})) + circuit(seed) +
-            "Vsupply vdd 0 {vdd}\n" + "".join(f"Ibias{k} vdd bias{k} 20u\n" for k in range(7)) +
-            data_source(vdd, shift) + clock_sources(vdd) +
+def bias_block():
+    pins = [BIAS_PINS.get(out, f"spare{out}") for out in range(19)]
+    text = "Vreference reference 0 {vdd}\nIreference reference iref 20u\n"
+    text += f"xbias iref {' '.join(pins)} vdd 0 bias\n"
+    return text + "".join(f"Nspare{out} spare{out} spare{out} 0 0 nmos_lvt nfin=6\n" for out in range(19) if out not in BIAS_PINS)
+
+
+def header(wire=None):
+    return spice.header(**({"wire": wire} if wire else {}))
+
+
+def deck(setup, seed, point, shift, held, edges, stop, code, offset=0.0, max_step=MAX_STEP, pilot=False):
+    """One run: ring, clock buffer, detector and pump, the filter nodes held at (outp, outn)."""
+    vdd = spice.parameters()["vdd"]
+    plus, minus = held
+    band = setup["band"]
+    role = {"xcp.role0": vdd, "xcp.role1": 0, "xcp.role2": 0, "xcp.role_bar0": 0, "xcp.role_bar1": vdd,
+            "xcp.role_bar2": vdd, "xcp.ring0_s1": 0, "xcp.ring1_s1": vdd, "xcp.ring2_s1": vdd}
+    state = {**vco.ring_nodes("xvco", vdd), **role}
+    controls = {f"band{bit}": band >> bit & 1 for bit in range(5)} | {f"icp{bit}": code >> bit & 1 for bit in range(3)}
+    if pilot:
+        control = f"wrdata clock.txt v(ckp)-v(ckn)\n"
+    else:
+        opens, closes = setup["window"][point]
+        control = (f"meas tran charge_p integ i(vhold_p) from={opens * 1e12:.3f}p to={closes * 1e12:.3f}p\n"
+                   f"meas tran charge_n integ i(vhold_n) from={opens * 1e12:.3f}p to={closes * 1e12:.3f}p\n"
+                   "wrdata align.txt v(ckp)-v(ckn) v(dp)-v(dn)\n")
+    return (header(setup["wire"]) + spice.netlist() + circuit(seed, offset) +
+            "Vsupply vdd 0 {vdd}\n" + bias_block() +
+            "".join(f"V{name} {name} 0 {{{'vdd' if level else 0}}}\n" for name, level in controls.items()) +
+            f"Vcontrol control_source 0 {WINDOW[point]:.4f}\nRcontrol control_source vctrl {VCTRL_OHMS}\n"
+            "xvco vctrl band0 band1 band2 band3 band4 bias_ring0 bias_ring1 bias_ring2 bias_ring3 ip in qp qn vdd 0 vco\n"
+            "xckb ip in bias_buffer ckp ckn vdd 0 clock_buffer\n"
+            "xqc qp qn bias_converter qclk vdd 0 clock_to_cmos\n"
+            "Ndivider_p divider_input qclk vdd vdd pmos_lvt nfin=2\nNdivider_n divider_input qclk 0 0 nmos_lvt nfin=2\n"
+            "Cdivider divider_input 0 {0.6f*wire*cscale}\n" +
+            data_source(vdd, None if pilot else edges, shift) + word_clock(vdd, None if pilot else edges) +
             f"Vhold_p outp 0 {plus:.5f}\nVhold_n outn 0 {minus:.5f}\n"
-            "Venable enable 0 {vdd}\nVfup fup 0 0\nVfdn fdn 0 0\nVicp0 icp0 0 0\nVicp1 icp1 0 0\nVicp2 icp2 0 {vdd}\n"
+            "Venable enable 0 {vdd}\nVfup fup 0 0\nVfdn fdn 0 0\n"
             "xpd dp dn ckp ckn bias0 bias1 bias2 bias3 bias4 bias5 errp errn refp refn d3p d3n d4p d4n vdd 0 hogge_pd_drawn\n"
-            "xcp errp errn refp refn fup fdn enable icp0 icp1 icp2 clk bias6 outp outn vdd 0 charge_pump_drawn\n"
-            "Cd3p d3p 0 2f\nCd3n d3n 0 2f\nCd4p d4p 0 2f\nCd4n d4n 0 2f\n"
-            ".ic " + " ".join(ic) + "\n"
+            "xcp errp errn refp refn fup fdn enable icp0 icp1 icp2 clk bias_pump outp outn vdd 0 charge_pump_drawn\n"
+            # route as in the lane
+            "Cvctrl vctrl 0 {0.2f*40*wire*cscale}\nCip ip 0 {0.2f*20*wire*cscale}\nCin in 0 {0.2f*20*wire*cscale}\n"
+            "Cqp qp 0 {0.2f*20*wire*cscale}\nCqn qn 0 {0.2f*20*wire*cscale}\nCqclk qclk 0 {0.2f*10*wire*cscale}\n"
+            "Cckp ckp 0 {0.2f*40*wire*cscale}\nCckn ckn 0 {0.2f*40*wire*cscale}\n"
+            "Cdp dp 0 {0.2f*30*wire*cscale}\nCdn dn 0 {0.2f*30*wire*cscale}\n"
+            "Cerrp errp 0 {0.2f*20*wire*cscale}\nCerrn errn 0 {0.2f*20*wire*cscale}\n"
+            "Crefp refp 0 {0.2f*20*wire*cscale}\nCrefn refn 0 {0.2f*20*wire*cscale}\n"
+            "Cd3p d3p 0 {0.2f*20*wire*cscale}\nCd3n d3n 0 {0.2f*20*wire*cscale}\n"
+            "Cd4p d4p 0 {0.2f*20*wire*cscale}\nCd4n d4n 0 {0.2f*20*wire*cscale}\n"
+            ".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in state.items()) + "\n"
             ".option method=gear reltol=3e-3\n"
             ".control\n"
-            f"tran {STEP * 1e12:.2f}p {STOP * 1e12:.1f}p 0 {max_step * 1e12:.2f}p\n"
-            f"meas tran charge_p integ i(vhold_p) from={START * 1e12:.1f}p to={STOP * 1e12:.1f}p\n"
-            f"meas tran charge_n integ i(vhold_n) from={START * 1e12:.1f}p to={STOP * 1e12:.1f}p\n"
+            f"tran {STEP * 1e12:.2f}p {stop * 1e12:.1f}p 0 {max_step * 1e12:.2f}p\n" + control +
             f"echo {spice.DONE}\n.endc\n")
 
 
-def net_charge(seed, point, shift, held, corner=None, wire=None):
-    """Charge that raises vctrl (taken from outn less that taken from outp) over whole rotation cycles, in coulombs."""
-    name = f"seed{'drawn' if seed is None else seed}_{point}_{shift * 1e12:+.1f}ps"
-    folder = FOLDER / ((corner or spice.corner_name()) + (f"_wire{wire:g}" if wire else ""))
+def simulate(folder, name, *arguments, **options):
+    """Run a deck, once more at a finer maximum step if gear stalls on a clk edge."""
     try:
-        if stalled:
-            raise spice.SimulationError("timestep too small in an earlier run")
-        log = spice.run(deck(seed, point, shift, held, corner, wire), folder, name)
+        return spice.run(deck(*arguments, **options), folder, name)
     except spice.SimulationError as error:
-        # gear at an 8 ps maximum step can stall on a clk edge (every run at ff), and a 4 ps step gets past it
+        # gear can stall on a clk edge, and a finer maximum step gets past it
         if "timestep too small" not in str(error).lower():
             raise
-        stalled.append(name)
-        log = spice.run(deck(seed, point, shift, held, corner, wire, RETRY_STEP), folder, name + "_fine")
-    found = spice.values(log)
-    if "charge_p" not in found or "charge_n" not in found:
-        raise spice.SimulationError(f"{name}: charge not measured")
-    return found["charge_p"] - found["charge_n"]
+        return spice.run(deck(*arguments, **options, max_step=RETRY_STEP), folder, name + "_fine")
 
 
-def slope(charges, shifts):
-    """Change of net charge with data shift, which must be negative (a later data edge lowers vctrl)."""
-    value = (charges[1] - charges[0]) / (shifts[1] - shifts[0])
-    if not value < 0:
-        raise spice.SimulationError(f"net charge does not fall as the data moves later (slope {value:.3g})")
-    return value
+# setup
+
+def ring_setup(folder, wire=None):
+    """Band nearest 4 GHz at the window's middle and KVCO there, from the vco bench's loaded ring."""
+    if wire:
+        vco.CHANGES["wire"] = wire
+    band = vco.middle_band(folder=Path(folder) / "band")
+    low, high = vco.simulate([(band, WINDOW["low"]), (band, WINDOW["high"])], Path(folder) / "kvco")
+    kvco = (high - low) / (WINDOW["high"] - WINDOW["low"])
+    if not kvco > 0:
+        raise spice.SimulationError(f"band {band}: the ring does not speed up with vctrl")
+    return {"band": band, "kvco_hz_per_v": kvco, "wire": wire}
+
+
+def differences(folder, wire=None):
+    """outp - outn that gives each window point's vctrl through the filter's buffer."""
+    difference, control = loop_filter.relation(wire=wire, folder=Path(folder) / "filter")
+    if not numpy.all(numpy.diff(control) > 0):
+        raise spice.SimulationError("vctrl is not monotonic in the filter's differential voltage")
+    found = {}
+    for point, vctrl in WINDOW.items():
+        if not control[0] <= vctrl <= control[-1]:
+            raise ValueError(f"vctrl {vctrl} V is outside {control[0]:.3f} to {control[-1]:.3f} V")
+        found[point] = float(numpy.interp(vctrl, control, difference))
+    return found
+
+
+def held(common, difference):
+    return common + difference / 2, common - difference / 2
+
+
+def latch_edges(folder, setup, point, code):
+    """Latch clock edges (both directions of ckp - ckn) of a pilot run with the data idle."""
+    place = Path(folder) / f"pilot_{point}"
+    vdd = spice.parameters()["vdd"]
+    simulate(place, "pilot", setup, None, point, 0.0, (vdd * 0.58, vdd * 0.58), None, PILOT_STOP, code, pilot=True)
+    time_s, columns = spice.read_table(place / "clock.txt")
+    edges = measure.crossings(time_s, columns[:, 0], 0.0, "both")
+    edges = edges[edges > DATA_START - 2 * UI]
+    first = int(numpy.searchsorted(edges, START))
+    if first == 0 or len(edges) < first + ROTATION_WORDS * WORD_BITS + 7:
+        raise spice.SimulationError(f"{place}: the latch clock gave {len(edges)} edges, too few for a whole rotation")
+    half = numpy.diff(edges[first:first + ROTATION_WORDS * WORD_BITS + 6])
+    if numpy.ptp(half) > 0.2 * numpy.mean(half):
+        raise spice.SimulationError(f"{place}: latch clock half periods from {half.min() * 1e12:.1f} to {half.max() * 1e12:.1f} ps")
+    return edges
+
+
+def timing(edges):
+    """(start, stop, mean half period) of the integration over 48 latch clock edges.
+
+    The window opens three quarters of the way from the fifth to the sixth edge after START, in the middle of the
+    pattern's first run of three bits, where no error or reference pulse is on, so a clock that drifts a few ps
+    from the pilot's cuts no pulse.
+    """
+    first = int(numpy.searchsorted(edges, START)) + 4
+    last = first + ROTATION_WORDS * WORD_BITS
+    half = (edges[last] - edges[first]) / (last - first)
+    return float(edges[first] + 0.75 * half), float(edges[last] + 0.75 * half), float(half)
+
+
+def pool(jobs):
+    return ThreadPoolExecutor(max_workers=jobs or spice.pool_size())
+
+
+def charge_runs(folder, setup, cases, edges, code, jobs):
+    """(net charge, common charge, data offset) of (name, seed, point, shift, held, offset) cases, or of cases
+    that end in their own icp code.
+
+    The data offset is measured in the run itself, because the ring's edges move by up to tens of ps from the
+    pilot's once the data switch the latches and the time steps change.
+    """
+    def one(case):
+        name, seed, point, shift, levels, offset, *own = case
+        place = Path(folder) / name
+        plus, minus = charges_from(simulate(place, name, setup, seed, point, shift, levels, edges[point],
+                                            setup["stop_run"][point], own[0] if own else code, offset), name)
+        time_s, columns = spice.read_table(place / "align.txt")
+        mean, spread = alignment(time_s, columns[:, 0], columns[:, 1], *setup["window"][point])
+        if spread > 0.2 * setup["half"][point]:
+            raise spice.SimulationError(f"{name}: data offsets spread over {spread * 1e12:.1f} ps in the window")
+        return plus - minus, plus + minus, mean
+
+    with pool(jobs) as workers:
+        return list(workers.map(one, cases))
+
+
+def prepare(folder, setup, points, code, jobs):
+    """Pilot edges and integration windows for the window points."""
+    with pool(jobs) as workers:
+        found = dict(zip(points, workers.map(lambda point: latch_edges(folder, setup, point, code), points)))
+    setup["stop_run"], setup["half"], setup["window"] = {}, {}, {}
+    for point, edges in found.items():
+        start, stop, half = timing(edges)
+        setup["stop_run"][point] = stop + 30e-12
+        setup["half"][point] = half
+        setup["window"][point] = (start, stop)
+    return found
+
+
+# detector gain, for the characterisation
+
+def unit_currents(folder, codes=CODES, wire=None):
+    """Unit current of each code: half of the current that the two error legs sink from outn once errp goes high,
+    from short runs with the rotation set in its first state and the filter nodes at the common mode.
+
+    The rotation's flip-flops leave the operating point singular, so each code gets a 100 ps run from .ic in place
+    of an op.
+    """
+    vdd = spice.parameters()["vdd"]
+    common = vdd * loop_filter.COMMON_MODE
+    low = vdd - SWING
+    steps = ""
+    for code in codes:
+        steps += "".join(f"alter vicp{bit} dc={vdd if code >> bit & 1 else 0}\n" for bit in range(3))
+        steps += ("tran 1p 100p\nmeas tran idle avg i(vhold_n) from=20p to=40p\n"
+                  f"meas tran active avg i(vhold_n) from=80p to=100p\nlet unit{code} = (idle - active) / 2\nprint unit{code}\n")
+    role = {"xcp.role0": vdd, "xcp.role1": 0, "xcp.role2": 0, "xcp.role_bar0": 0, "xcp.role_bar1": vdd,
+            "xcp.role_bar2": vdd, "xcp.ring0_s1": 0, "xcp.ring1_s1": vdd, "xcp.ring2_s1": vdd}
+    body = (header(wire) + spice.netlist() + "Vsupply vdd 0 {vdd}\nIbias vdd bias 20u\n"
+            f"Vhold_p outp 0 {common:.5f}\nVhold_n outn 0 {common:.5f}\n"
+            "Venable enable 0 {vdd}\nVfup fup 0 0\nVfdn fdn 0 0\nVicp0 icp0 0 0\nVicp1 icp1 0 0\nVicp2 icp2 0 0\n"
+            f"Verr errp 0 pwl(0 {low} 45p {low} 55p {vdd})\nVerrb errn 0 pwl(0 {vdd} 45p {vdd} 55p {low})\n"
+            f"Vref refp 0 {low}\nVrefb refn 0 {vdd}\nVclk clk 0 0\n"
+            "xcp errp errn refp refn fup fdn enable icp0 icp1 icp2 clk bias outp outn vdd 0 charge_pump\n"
+            ".ic " + " ".join(f"v({node})={volts}" for node, volts in role.items()) + "\n"
+            ".control\n" + steps + f"echo {spice.DONE}\n.endc\n")
+    found = spice.values(spice.run(body, folder, "unit_currents"))
+    currents = []
+    for code in codes:
+        if f"unit{code}" not in found:
+            raise spice.SimulationError(f"unit current of code {code} not measured")
+        currents.append(found[f"unit{code}"])
+    if not all(value > 0 for value in currents):
+        raise spice.SimulationError(f"unit currents {currents} are not all positive")
+    return currents
+
+
+def detector_gain(folder, codes=CODES, jobs=None, reference=3, setup=None):
+    """(current_a, kpd_a_per_rad) over the codes, at the window's middle on the ring's clock.
+
+    kpd is the mean differential current into the filter (half of outp's less outn's) per radian of the clock,
+    from the drawn circuit with the data shifted by PROBE_PS, positive when early data raise vctrl. It is
+    measured at the reference code and carried to the others in proportion to their unit currents, because the
+    detector's pulses steer every code's legs alike (at tt, each code measured on its own gave a gain over its
+    unit current within 1.5% of code 3's). setup ({"band", "kvco_hz_per_v"}) skips the band search
+    where the caller has the bands already.
+    """
+    folder = Path(folder)
+    codes = list(codes)
+    if reference not in codes:
+        raise ValueError(f"reference code {reference} is not among the codes {codes}")
+    setup = dict(setup) if setup else ring_setup(folder)
+    difference = differences(folder)
+    common = spice.parameters()["vdd"] * loop_filter.COMMON_MODE
+    edges = prepare(folder, setup, ["middle"], reference, jobs)
+    currents = unit_currents(folder / "unit", codes)
+    shifts = [shift * 1e-12 for shift in PROBE_PS]
+    levels = held(common, difference["middle"])
+    cases = [(f"gain{reference}_{shift * 1e12:+.0f}ps", None, "middle", shift, levels, 0.0, reference) for shift in shifts]
+    found = charge_runs(folder, setup, cases, edges, None, jobs)
+    start, stop = setup["window"]["middle"]
+    gain = gain_per_radian([net for net, _, _ in found], [offset for _, _, offset in found], stop - start,
+                           2 * setup["half"]["middle"])
+    unit = currents[codes.index(reference)]
+    return currents, [gain * current / unit for current in currents]
+
+
+# phase error
+
+def phase_error(folder, seeds=SEEDS, jobs=None, wire=None):
+    """Worst zero-charge phase over the seeds at the window's middle and ends, at the closed-loop common mode and
+    the ends also at its spread."""
+    folder = Path(folder)
+    setup = ring_setup(folder, wire)
+    code = chosen_code(setup["kvco_hz_per_v"])
+    difference = differences(folder, wire)
+    edges = prepare(folder, setup, list(WINDOW), code, jobs)
+    vdd = spice.parameters()["vdd"]
+
+    # closed-loop common mode and its spread from the common-mode feedback pairs' offset
+    reference = vdd * loop_filter.COMMON_MODE
+    probes = [reference, reference + CM_PROBE]
+    cases = [(f"common{index}", None, "middle", 0.0, held(level, difference["middle"]), 0.0) for index, level in enumerate(probes)]
+    common_charges = [common for _, common, _ in charge_runs(folder, setup, cases, edges, code, jobs)]
+    common, common_rate = settled_common(probes, common_charges)
+    offset = pump_cm.CMFB_OFFSET_3SIGMA
+    _, shifted, _ = charge_runs(folder, setup, [("common_offset", None, "middle", 0.0, held(common, difference["middle"]), offset)],
+                             edges, code, jobs)[0]
+    spread = abs(shifted / common_rate)
+
+    # the drawn circuit picks the worse common mode of the spread at each end, where the seeds then run
+    shifts = [shift * 1e-12 for shift in PROBE_PS]
+    cases = [(f"probe{shift * 1e12:+.0f}ps", None, "middle", shift, held(common, difference["middle"]), 0.0) for shift in shifts]
+    cases += [(f"drawn_{end}_{sign}", None, end, 0.0, held(common + side * spread, difference[end]), 0.0)
+              for end in ("low", "high") for sign, side in (("up", 1), ("down", -1))]
+    found = charge_runs(folder, setup, cases, edges, code, jobs)
+    drawn = [net for net, _, _ in found]
+    cases_drawn = cases
+    rate = slope(drawn[:len(shifts)], [offset for _, _, offset in found[:len(shifts)]])
+    points = {"middle": ("middle", common)}
+    for index, end in enumerate(("low", "high")):
+        up, down = (abs(zero_charge_phase(net, rate, setup["half"][end], offset)) for net, _, offset in found[2 + 2 * index:4 + 2 * index])
+        points[end] = (end, common + (spread if up >= down else -spread))
+    cases = [(f"seed{seed}_{name}", seed, point, 0.0, held(level, difference[point]), 0.0)
+             for seed in range(seeds) for name, (point, level) in points.items()]
+    found_seeds = charge_runs(folder, setup, cases, edges, code, jobs)
+    errors, rows = {name: [] for name in points}, []
+    for (name, seed, point, _, _, _), (charge, _, measured) in zip(cases, found_seeds):
+        label = name.split("_", 1)[1]
+        error = zero_charge_phase(charge, rate, setup["half"][point], measured)
+        errors[label].append(error)
+        rows.append(f"{seed:4d} {label:>6s} {charge * 1e15:9.4f} {measured * 1e12:+7.2f} {error:+9.5f}")
+    drawn_rows = [f"# drawn {name}: {net * 1e15:.4f} fC at {offset * 1e12:+.2f} ps"
+                  for (name, *_), (net, _, offset) in zip(cases_drawn, found)]
+    table = [f"# band {setup['band']}, KVCO {setup['kvco_hz_per_v'] / 1e9:.3f} GHz/V, icp {code}", *drawn_rows,
+             f"# common mode {common:.4f} V, spread {spread * 1e3:.1f} mV at {offset * 1e3:.1f} mV of feedback offset",
+             f"# half period {setup['half']['middle'] * 1e12:.2f} ps, slope {rate * 1e3:.4f} fC/ps",
+             "# seed point net charge (fC), data offset (ps), zero-charge phase from eye centre (UI)", *rows]
+    (folder / "seeds.txt").write_text("\n".join(table) + "\n")
+    return {"errors": errors, "code": code, "common": common, "spread": spread, "setup": setup, "points": points}
 
 
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="a locked corner, when signoff does not give one")
+    parser.add_argument("--wire", type=float, help="wire-load factor in place of the corner's")
     parser.add_argument("--seeds", type=int, default=SEEDS)
-    parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--corner")
-    parser.add_argument("--wire", type=float)
+    parser.add_argument("--jobs", type=int)
+    parser.add_argument("--gain", action="store_true", help="detector gain over the icp codes in place of the phase error")
     arguments = parser.parse_args()
-    corner, wire = arguments.corner, arguments.wire
-    held = filter_voltages(corner, wire)
-    shifts = [shift * 1e-12 for shift in PROBE_PS]
-    probes = [(None, "middle", shift) for shift in shifts]
-    cases = [(seed, point, 0.0) for seed in range(arguments.seeds) for point in WINDOW]
-    with ThreadPoolExecutor(max_workers=min(arguments.jobs, 4)) as pool:
-        charges = list(pool.map(lambda job: net_charge(*job, held, corner, wire), probes + cases))
-    rate = slope(charges[:len(probes)], shifts)
-    measured = charges[len(probes):]
-    rows, errors = [], {point: [] for point in WINDOW}
-    for (seed, point, _), charge in zip(cases, measured):
-        error = -charge / rate / UI
-        errors[point].append(error)
-        rows.append(f"{seed:4d} {point:>7s} {charge * 1e15:9.4f} {error:+9.5f}")
-    name = (corner or spice.corner_name()) + (f"_wire{wire:g}" if wire else "")
-    table = FOLDER / f"seeds_{name}.txt"
-    table.parent.mkdir(parents=True, exist_ok=True)
-    table.write_text("# seed point net charge (fC) at the eye centre, zero-charge phase from eye centre (UI)\n"
-                     + f"# slope {rate * 1e3:.4f} fC/ps\n"
-                     + "\n".join(rows) + "\n")
-    worst = max(abs(error) for values in errors.values() for error in values)
-    print(f"phase_error_ui = {worst:.5f}")
-    print(f"phase_error_middle_ui = {max(abs(error) for error in errors['middle']):.5f}")
-    print(f"phase_error_ends_ui = {max(abs(error) for point in ENDS for error in errors[point]):.5f}")
+    if arguments.corner and "SIGNOFF_HEADER" not in os.environ:
+        os.environ["SIGNOFF_CORNER"] = arguments.corner
+    wire = arguments.wire if arguments.wire is not None else spice.parameters()["wire"]
+    name = "gain" if arguments.gain else "pdcp"
+    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / name / f"{spice.corner_name()}_wire{wire:g}")
+    folder.mkdir(parents=True, exist_ok=True)
+    started = os.times()
+    if arguments.gain:
+        currents, gains = detector_gain(folder, jobs=arguments.jobs)
+        for code, (current, gain) in enumerate(zip(currents, gains)):
+            print(f"current_{code}_ua = {current * 1e6:.4f}")
+            print(f"kpd_{code}_ua_per_rad = {gain * 1e6:.4f}")
+    else:
+        found = phase_error(folder, arguments.seeds, arguments.jobs, arguments.wire)
+        point, seed, error = worst(found["errors"])
+        print(f"phase_error_ui = {abs(error):.5f}")
+        print(f"phase_error_middle_ui = {max(abs(value) for value in found['errors']['middle']):.5f}")
+        print(f"phase_error_ends_ui = {max(abs(value) for name, values in found['errors'].items() if name != 'middle' for value in values):.5f}")
+        print(f"icp_code = {found['code']}")
+        print(f"common_mode_v = {found['common']:.4f}")
+        print(f"common_spread_mv = {found['spread'] * 1e3:.2f}")
+    children = os.times()
+    print(f"cpu_minutes = {(children.children_user + children.children_system - started.children_user - started.children_system) / 60:.2f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    spice.entry(main)

@@ -1,16 +1,20 @@
 """Common mode of the pump and filter after the hold is released, at low, nominal and high transition density.
 
 The detector's pulses are stood in for by CML pulse trains through the XOR's 500 ohm load and 2 fF of route, slowed
-eightfold (a 1 ns bit, an error pulse
-of 0.5 ns and a reference pulse of 1 ns per transition) so that a 5 ps maximum step resolves them while the pump sees
-the same average currents as at 8 Gb/s. clk runs at 500 MHz, so rotation and swapping are real. The filter is held at
-code 2 for 0.1 us and released, and each run lasts 1.2 us, about 700 CPU seconds. An 8 ps step stalls on a clk
-edge after some tens of ns. The common mode after the
-release is fitted with one exponential, which gives its time constant, final value and settling to 2 mV. Common-mode source a carries a 5 mV threshold shift, about
-10 % of its current, in every run.
+eightfold (a 1 ns bit, an error pulse of 0.5 ns and a reference pulse of 1 ns per transition), so that a 5 ps
+maximum step resolves them while the pump sees the same average currents as at 8 Gb/s. clk runs at 500 MHz, so
+rotation and swapping are real. The pump runs icp code 2, the one chosen at tt, and vctrl carries the ring's
+varactors. The filter is held at code 2 for 0.1 us and released, and each run lasts 1.2 us, about 19 CPU minutes.
+An 8 ps step stalls on a clk edge after some tens of ns. The common mode after the release is fitted with one
+exponential, which gives its time constant, final value and settling to 2 mV. Common-mode source a carries a 5 mV
+threshold shift, about 10 % of its current, in every run.
+
+CMFB_OFFSET_3SIGMA is the common-mode feedback pairs' offset that benches/pdcp.py applies for the spread of the
+closed-loop common mode.
 """
 
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,7 +25,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_filter  # noqa: E402
 import spice  # noqa: E402
 
-FOLDER = spice.ROOT / "build" / "pump_cm"
 BIT = 1e-9
 EDGE = 40e-12
 RELEASE = 0.1e-6
@@ -34,10 +37,17 @@ SOURCE_SHIFT = 0.005
 SWING = 0.35
 SOURCE_OHMS = 500
 ROUTE = "2f"
+ICP_CODE = 2
+
+# 10 mV sigma a pair, averaged over the two pairs that sense outp and outn
+CMFB_OFFSET_3SIGMA = 3 * 0.010 / numpy.sqrt(2)
+
+# the ring's varactors are device capacitance and do not follow cscale, the route to the ring does
+VCO_LOAD = "Cvco vctrl 0 60f\nCroute_vctrl vctrl 0 {0.2f*40*wire*cscale}\n"
 
 
 def cells():
-    if "SIGNOFF_NETLIST" in __import__("os").environ:
+    if "SIGNOFF_NETLIST" in os.environ:
         return spice.netlist()
     return "".join(f'.include "{spice.ROOT / "circuits" / (cell + ".sp")}"\n' for cell in ("charge_pump", "loop_filter"))
 
@@ -45,8 +55,8 @@ def cells():
 def mismatched_pump():
     """The pump cell renamed, with common-mode source a shifted."""
     text = (spice.ROOT / "circuits" / "charge_pump.sp").read_text()
-    if "SIGNOFF_NETLIST" in __import__("os").environ:
-        text = Path(__import__("os").environ["SIGNOFF_NETLIST"]).read_text()
+    if "SIGNOFF_NETLIST" in os.environ:
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         start = text.lower().index(".subckt charge_pump")
         text = text[start:text.lower().index(".ends", start) + 5]
     text = text.replace(".subckt charge_pump ", ".subckt charge_pump_shifted ", 1)
@@ -101,11 +111,12 @@ def deck(case, state, corner):
     return (spice.header(corner) + cells() + mismatched_pump() + "".join(sources) +
             "Vsupply vdd 0 {vdd}\nIbias_pump vdd bias_pump 20u\nIbias_filter vdd bias_filter 20u\n"
             "Vclk clk_source 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)\nRclk clk_source clk 200\n"
-            "Venable enable 0 {vdd}\nVfup fup 0 0\nVfdn fdn 0 0\nVicp0 icp0 0 0\nVicp1 icp1 0 0\nVicp2 icp2 0 {vdd}\n"
+            "Venable enable 0 {vdd}\nVfup fup 0 0\nVfdn fdn 0 0\n" +
+            "".join(f"Vicp{bit} icp{bit} 0 {'{vdd}' if ICP_CODE >> bit & 1 else 0}\n" for bit in range(3)) +
             f"Vhold1 hold1_source 0 pwl(0 {vdd} {RELEASE * 1e6:.3f}u {vdd} {RELEASE * 1e6 + 0.001:.3f}u 0)\nRhold1 hold1_source hold1 100\n"
             "Vhold0 hold0 0 0\n"
             "xcp errp errn refp refn fup fdn enable icp0 icp1 icp2 clk bias_pump outp outn vdd 0 charge_pump_shifted\n"
-            "xlf outp outn hold0 hold1 bias_filter vctrl vdd 0 loop_filter\nCvco vctrl 0 8f\n"
+            "xlf outp outn hold0 hold1 bias_filter vctrl vdd 0 loop_filter\n" + VCO_LOAD +
             f".ic {ic}\n.option method=gear\n"
             ".control\n"
             f"tran {STEP * 1e12:.0f}p {STOP * 1e6:.2f}u 0 {MAX_STEP * 1e12:.0f}p\n"
@@ -128,8 +139,8 @@ def settling(time, common):
     return final, amplitude, tau, residual
 
 
-def measure(case, state, corner):
-    folder = FOLDER / (corner or spice.corner_name()) / case
+def measure(case, state, corner, base):
+    folder = Path(base) / case
     spice.run(deck(case, state, corner), folder, "common")
     time, columns = spice.read_table(folder / "common.txt")
     common = (columns[:, 0] + columns[:, 1]) / 2
@@ -148,21 +159,22 @@ def measure(case, state, corner):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
+    parser.add_argument("--jobs", type=int)
     arguments = parser.parse_args()
-    state = loop_filter.filter_state(0.35, arguments.corner)
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        results = dict(zip(DENSITIES, pool.map(lambda case: measure(case, state, arguments.corner), DENSITIES)))
+    corner = None if "SIGNOFF_HEADER" in os.environ else arguments.corner
+    wire = spice.parameters(corner)["wire"]
+    base = Path(os.environ.get("SIGNOFF_DIR") or
+                spice.ROOT / "build" / "pump_cm" / f"{corner or spice.corner_name()}_wire{wire:g}")
+    state = loop_filter.filter_state(0.35, corner, folder=base / "filter")
+    with ThreadPoolExecutor(max_workers=arguments.jobs or spice.pool_size()) as pool:
+        results = dict(zip(DENSITIES, pool.map(lambda case: measure(case, state, corner, base), DENSITIES)))
     for case, found in results.items():
         for name, value in found.items():
             print(f"{name}_{case} = {value:.4f}")
-    held = loop_filter.common_mode(spice.parameters(arguments.corner)["vdd"])
+    held = loop_filter.common_mode(spice.parameters(corner)["vdd"])
     print(f"cm_drift_mv = {max(abs(found['cm_final_v'] - held) for found in results.values()) * 1e3:.4f}")
     print(f"cm_settle_us = {max(found['cm_settle_us'] for found in results.values()):.4f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    spice.entry(main)

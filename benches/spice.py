@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -40,12 +41,22 @@ def pool_size():
 
 
 def entry(main):
-    """Run a bench's main, turning a failed simulation or a bad value into a message on stderr and exit status 1."""
+    """Run a bench's main, turning a failed simulation or a bad value into a message on stderr and exit status 1.
+
+    A bench that ends well prints its CPU minutes, its own and its ngspice runs', as the figure cpu_minutes.
+    """
     try:
         main()
     except (SimulationError, ValueError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def corner_name():

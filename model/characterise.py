@@ -67,7 +67,7 @@ def pulse_deck(code, step=PULSE_STEP, max_step=PULSE_MAX_STEP, lead=LEAD, gap=GA
     # a run that ended on a bit boundary stalled with a time step too small at its last point
     stop = launches(lead, gap)["victim"] + RECORD_START + RECORD_LENGTH + UI / 2
     source = transmitter.deck(bits["victim"], bits["next"], bits["fext"], channel=Path(channel).resolve())
-    return (spice.header() + frontend.front_end(code, source) +
+    return (spice.header() + frontend.front_end(code, source) + ".options klu\n" +
             f".control\nsave v(cp) v(cn)\ntran {step * 1e12:g}p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p\n"
             "wrdata pulses.txt v(cp)-v(cn)\n"
             f"echo {spice.DONE}\n.endc\n")
@@ -178,9 +178,14 @@ def hold_levels(found):
 
 
 # pump
-def pump(folder, jobs):
+def pump(folder, jobs, bands):
+    """Unit currents and detector gains of the codes, on the ring at the band nearest 4 GHz at the window's middle."""
     import pdcp
-    current, kpd = pdcp.detector_gain(folder, codes=range(parameters.CODES), jobs=jobs)
+    middle = [row[VCTRL.index(vco.MIDDLE)] for row in bands]
+    band = vco.nearest_band(middle)
+    low, high = bands[band][0], bands[band][-1]
+    setup = {"band": band, "kvco_hz_per_v": (high - low) / (VCTRL[-1] - VCTRL[0]), "wire": None}
+    current, kpd = pdcp.detector_gain(folder, codes=range(parameters.CODES), jobs=jobs, setup=setup)
     current, kpd = [float(value) for value in current], [float(value) for value in kpd]
     if len(current) != parameters.CODES or len(kpd) != parameters.CODES:
         raise spice.SimulationError("pdcp.detector_gain did not give one current and one gain a code")
@@ -233,7 +238,7 @@ def run(folder, jobs=None):
         (frequency, transimpedance, filter_voltage), hold = clock("filter_and_hold", filter_and_hold)
     fitted = fit_filter(frequency, transimpedance, filter_voltage)
     (folder / "filter_fit.json").write_text(json.dumps(fitted, indent=1) + "\n")
-    pumped = clock("pump", pump, folder / "pump", jobs)
+    pumped = clock("pump", pump, folder / "pump", jobs, bands)
 
     corner = spice.parameters()
     found = parameters.Parameters(

@@ -125,12 +125,16 @@ def test_read_wave_of_a_missing_or_garbled_file_fails(tmp_path):
             characterise.read_wave(path)
 
 
+# bands 30 MHz apart at the middle, 4.01 GHz at band 17 and 3.98 GHz at band 16, each tuning 0.8 GHz/V
+BANDS = [(3.43e9 + 30e6 * band - 80e6, 3.50e9 + 30e6 * band, 3.43e9 + 30e6 * band + 80e6) for band in range(32)]
+
+
 def stand_in_pdcp(monkeypatch, currents, gains):
     module = type(sys)("pdcp")
     calls = []
 
-    def detector_gain(folder, codes=range(8), jobs=None):
-        calls.append((Path(folder), list(codes), jobs))
+    def detector_gain(folder, codes=range(8), jobs=None, setup=None):
+        calls.append((Path(folder), list(codes), jobs, setup))
         return currents, gains
 
     module.detector_gain = detector_gain
@@ -141,8 +145,8 @@ def stand_in_pdcp(monkeypatch, currents, gains):
 def test_pump_takes_both_lists_from_the_detector_bench(monkeypatch, tmp_path):
     currents = [2e-6 * (code + 1) for code in range(8)]
     calls = stand_in_pdcp(monkeypatch, currents, [value / numpy.pi for value in currents])
-    found = characterise.pump(tmp_path / "pump", 3)
-    assert calls == [(tmp_path / "pump", list(range(8)), 3)]
+    found = characterise.pump(tmp_path / "pump", 3, BANDS)
+    assert calls == [(tmp_path / "pump", list(range(8)), 3, {"band": 17, "kvco_hz_per_v": pytest.approx(0.8e9), "wire": None})]
     assert found["current_a"][7] == pytest.approx(16e-6)
     assert found["kpd_a_per_rad"][0] == pytest.approx(2e-6 / numpy.pi)
 
@@ -150,7 +154,7 @@ def test_pump_takes_both_lists_from_the_detector_bench(monkeypatch, tmp_path):
 def test_pump_with_a_missing_code_fails(monkeypatch, tmp_path):
     stand_in_pdcp(monkeypatch, [1e-6] * 7, [1e-6] * 8)
     with pytest.raises(spice.SimulationError):
-        characterise.pump(tmp_path, 2)
+        characterise.pump(tmp_path, 2, BANDS)
 
 
 def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):

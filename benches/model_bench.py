@@ -1,0 +1,81 @@
+"""The model bench: block simulations at the corner, then the model and the training code on them.
+
+Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR; by hand, --corner names a
+locked corner. Only figures are printed on stdout.
+"""
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import spice  # noqa: E402
+from model import characterise, eye, loop  # noqa: E402
+from training import host  # noqa: E402
+
+TARGET_HZ = 4.0e9
+JITTER_HZ = 10e6
+DESIGN_R_OHM = 2.6e3
+
+
+def icp_product_error(parameters, trained):
+    """Distance of the chosen code's Icp*R*KVCO, which sets the loop gain, from its nominal value, in percent.
+
+    The unit current is a voltage across a resistor of R's kind, so Icp*R holds over rscale while Icp alone moves
+    by 20%. R is the fitted filter resistor of the corner, and the nominal product was set at R = 2.6 kohm.
+    """
+    kvco = parameters.kvco_hz_per_v(trained["band"], trained["vctrl_v"])
+    current = parameters.pump["current_a"][trained["icp"]]
+    resistance = parameters.filter["r_ohm"] / DESIGN_R_OHM
+    return 100.0 * abs(current * resistance * kvco / host.NOMINAL_PRODUCT - 1.0)
+
+
+def figures(parameters, trained):
+    """The model's rows at the code, band, icp and control voltage that the training chose."""
+    transfer = loop.Loop(parameters, trained["icp"], trained["band"], trained["vctrl_v"])
+    opening = eye.peak_distortion(parameters, trained["code"])
+    bathtub = eye.bathtub(parameters, trained["code"])
+    return {"bandwidth_mhz": transfer.bandwidth_hz() / 1e6,
+            "peaking_db": transfer.peaking_db(),
+            "lock_us": trained["lock_us"],
+            "sweep_us": trained["sweep_us"],
+            "jtol_uipp": transfer.jitter_tolerance_uipp(JITTER_HZ, bathtub.width_estimate_ui / 2),
+            "xtalk_loss_pct": eye.crosstalk_loss_pct(parameters, trained["code"]),
+            "icp_product_error_pct": icp_product_error(parameters, trained),
+            "eye_height_model_mv": opening.height_mv,
+            "eye_width_model_ui": opening.width_ui,
+            "code": trained["code"], "band": trained["band"], "icp": trained["icp"]}
+
+
+def prepare(folder, jobs=None):
+    """Characterisation and training at the corner: the parameters and the training's result."""
+    parameters = characterise.run(folder / "characterise", jobs)
+    trained = host.train(parameters, folder / "training", target_hz=TARGET_HZ)
+    if trained["cal_fail"] or not trained["locked"]:
+        raise spice.SimulationError(f"training did not lock on the model: reason {trained['reason']}")
+    return parameters, trained
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", help="a locked corner, when signoff does not give one")
+    parser.add_argument("--out", help="run folder when signoff does not give one")
+    arguments = parser.parse_args()
+    if arguments.corner and "SIGNOFF_HEADER" not in os.environ:
+        os.environ["SIGNOFF_CORNER"] = arguments.corner
+    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.out or spice.ROOT / "build" / "model" / spice.corner_name())
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    parameters, trained = prepare(folder)
+    found = figures(parameters, trained)
+    (folder / "model.json").write_text(json.dumps(found | {"corner": spice.corner_name()}, indent=1) + "\n")
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    spice.entry(main)

@@ -123,3 +123,52 @@ Both branches' first stages sample at the same instant, the edge of c2 that foll
 The logic is not built yet. Its flow must be constrained at the highest clk_word that any selectable band gives,
 the top band divided by eight (4.96 GHz at ff, so 620 MHz and 1.61 ns), with the half-cycle din paths, because
 the band search runs the sequencer and the frequency detector on clk_word.
+
+## Registers
+
+The registers are 16 bits wide and are reached over a synchronous bus on clk_word, one word-clock cycle an
+access. The training code (training/training.c) reaches them only through the read, write and wait functions of
+its host, and the model's register plant (model/plant.py) defines their behaviour, which the logic must
+reproduce so that the training's register trace replays on it.
+
+| Address | Register | Reset | Fields |
+|---|---|---|---|
+| 0x0 | control | 0x0000 | 0 soft_reset (self-clearing), 1 div_reset (self-clearing, stops clk_word for 4 reference cycles), 2 start (acquisition by the sequencer), 3 manual, 5:4 hold (0 released, 1 low, 2 middle, 3 high), 6 enable, 7 fup, 8 fdn, 9 fd_start (self-clearing), 11:10 fd_length (0 and 3: 176, 1: 44, 2: 352 reference cycles), 12 lock_check (self-clearing) |
+| 0x1 | ctle | 0x0003 | 2:0 CTLE code |
+| 0x2 | band | 0x0010 | 4:0 VCO band |
+| 0x3 | icp | 0x0004 | 2:0 pump current code |
+| 0x4 | status | 0x0000 | 3:0 state, 4 locked, 5 cal_fail, 9:6 reason, 10 fd_busy, 11 fd_done (cleared by fd_start), 12 prbs_sync, 13 lock_busy |
+| 0x5 | fd_count | 0x0000 | clk_word rising edges counted over the last window, valid two reference cycles after it ends |
+| 0x6 | prbs_errors | 0x0000 | saturating bit-error count of the PRBS7 checker, cleared by any write |
+| 0x7 | timeouts | 0x0008 | time-out scale: a step's limit is its base times 64 reference cycles times this value over 8 |
+
+While manual is 0 the lane sees hold middle, enable 0 and no frequency pump. state, cal_fail and reason can be
+written, and a write of state restarts that step's time-out. The PRBS7 checker synchronises on an error-free
+word and loses sync on a word with four or more errors.
+
+## Acquisition
+
+The frequency detector counts clk_word against the 156.25 MHz bench reference. A window of 176 reference cycles
+(1.1264 µs) reads 563 at 4 GHz, so one count is 0.178% of frequency, under a quarter of the smallest band step
+that the vco bench measures at any corner (0.73%, ss with doubled wire loads). The training code runs these
+steps, each under its time-out:
+
+| State | Step | Time-out base (409.6 ns units) | What it does |
+|---|---|---|---|
+| 1 | reset | 2 | soft reset and div_reset, CTLE code 3 |
+| 2 | band search | 16 | filter held at the middle, binary search over the bands with quarter windows for the first three steps, a sixth window where a neighbour lacks a full reading, nearest band to the target count, ties to the lower band |
+| 3 | kvco | 8 | one window each at hold low and hold high, KVCO from the two counts, and the icp code whose current times KVCO is nearest the nominal product |
+| 4 | frequency pump | 32 | hold released, then fup or fdn pulses that bisect the remaining frequency error until a double window reads exactly twice the target count |
+| 5 | pull-in | 4 | enable hands the pump to the phase detector, and the loop pulls in the residual under one count of a double window |
+| 6 | lock check | 12 | two windows within two counts of the target and the PRBS7 checker in sync with 512 error-free words |
+| 7 | ctle sweep | 256 | every code with the aggressors active, its error count over 2048 words, the code with the fewest errors in the widest run of such codes kept, ties to the lower code, and lock checked again |
+
+| Reason | Meaning |
+|---|---|
+| 0 | none |
+| 1 | target above the top band |
+| 2 | target below the bottom band |
+| 3 | target outside the chosen band's tuning between hold low and hold high |
+| 4 | KVCO not positive |
+| 5 | frequency pump ended without an exact reading |
+| 8 + state | time-out of that step (9 reset to 15 ctle sweep) |
