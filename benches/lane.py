@@ -249,8 +249,9 @@ def feedback(folder, settings, parameters, behavioural):
     moves["move_mv_per_ui"] = (moves["early_mv"] + moves["late_mv"]) / (2 * SHIFT)
     if parameters is not None:
         from model import loop
-        # the step starts when the shifted data first reach the latches, a settle time before the window
-        predicted = loop.predicted_move_mv(parameters, settings.icp, SHIFT, (SETTLE, SETTLE + ROTATION)) / SHIFT
+        # the window from the start of bit 0 at the latches, with the detector's charge at the bits' transitions
+        opens = SHIFT * UI + SETTLE + UI / 2
+        predicted = loop.pattern_move_mv(parameters, settings.icp, SHIFT, sent, UI, (opens, opens + ROTATION)) / SHIFT
         moves["model_mv_per_ui"] = predicted
         moves["move_error_pct"] = 100.0 * abs(moves["move_mv_per_ui"] / predicted - 1.0)
     (folder / "feedback.json").write_text(json.dumps({**settings._asdict(), "shift_ui": SHIFT,

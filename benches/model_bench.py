@@ -72,7 +72,12 @@ def main():
 
     parameters, trained = prepare(folder)
     found = figures(parameters, trained)
-    (folder / "model.json").write_text(json.dumps(found | {"corner": spice.corner_name()}, indent=1) + "\n")
+    corner = spice.corner_name()
+    eye.bathtub_plot(folder / "bathtub.png", eye.bathtub(parameters, trained["code"]),
+                     f"CTLE output, model on block runs, {corner}, code {trained['code']}")
+    loop.transfer_plot(folder / "jitter_transfer.png", loop.Loop(parameters, trained["icp"], trained["band"], trained["vctrl_v"]),
+                       f"jitter transfer, model on block runs, {corner}, icp {trained['icp']}, band {trained['band']}")
+    (folder / "model.json").write_text(json.dumps(found | {"corner": corner}, indent=1) + "\n")
     for name, value in found.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -584,7 +584,6 @@ def main():
     name = "gain" if arguments.gain else "pdcp"
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / name / f"{spice.corner_name()}_wire{wire:g}")
     folder.mkdir(parents=True, exist_ok=True)
-    started = os.times()
     if arguments.gain:
         currents, gains = detector_gain(folder, jobs=arguments.jobs)
         for code, (current, gain) in enumerate(zip(currents, gains)):
@@ -599,8 +598,6 @@ def main():
         print(f"icp_code = {found['code']}")
         print(f"common_mode_v = {found['common']:.4f}")
         print(f"common_spread_mv = {found['spread'] * 1e3:.2f}")
-    children = os.times()
-    print(f"cpu_minutes = {(children.children_user + children.children_system - started.children_user - started.children_system) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -31,7 +31,8 @@ exist yet.
      - serious
      - icp[2:0] chosen from the measured KVCO. The unit current is a fraction of vdd across a resistor of
        R's kind, so I·R holds over rscale (25.5, 25.6 and 27.1 mV at tt, ss and ff).
-     - model bench rows bandwidth_low, bandwidth_high and peaking: not built yet, listed in signoff/pending
+     - model bench rows bandwidth_low, bandwidth_high and peaking at tt, ss and ff, on the detector gain,
+       KVCO and filter that the bench measures at the corner
    * - R3
      - Bands set by ideal R and C cannot cover 3.6 to 4.4 GHz, because their spread is 0.69 to 1.56 times
        typical.
@@ -44,7 +45,8 @@ exist yet.
        slipping cycles for 12 to 37 µs.
      - serious
      - The frequency pump bisects until a double window reads exactly 800.
-     - model bench row lock_time: not built yet, listed in signoff/pending
+     - model bench row lock_time at tt, ss and ff: the training code on the model, its detector wrapping at
+       half a UI and its hand-off at a residual of one count of a double window
    * - R5
      - CMOS dividers fed straight from the CML clock never toggle at ss.
      - serious
@@ -70,17 +72,20 @@ exist yet.
      - The sequence pumped the control voltage while the filter was still held.
      - moderate
      - The hold is released before the frequency pump.
-     - logic bench: not built yet, listed in signoff/pending
+     - the training code on the model's register plant (training/training.c, tests/test_training.py); the
+       logic bench is not built yet, listed in signoff/pending
    * - R9
      - The binary band search never measured band 0, and ties had no rule.
      - minor
      - A sixth window at either end, ties to the lower band, and a reason code outside the bands.
-     - logic bench: not built yet, listed in signoff/pending
+     - the training code on the model (tests/test_training.py: ties, targets above and below the bands); the
+       logic bench is not built yet, listed in signoff/pending
    * - R10
      - The offset budget counted one pair, against four in the data path.
      - minor
      - Every pair is counted, and 100 mVppd at ss is the design target.
-     - model's voltage budget: not built yet
+     - the model bench gives the eye width at the 37.5 mVppd opening of the offset budget beside the width at
+       zero opening (model/eye.py)
    * - R11
      - The phase budget had no clock duty term.
      - minor
@@ -118,3 +123,66 @@ exist yet.
        2.5 to 6 µs at tt and 6 to 10 µs at ss, but its gain is low, so the common mode sits at 0.34 V at
        transition density 1 and 0.48 V at 1/8, where one side leaves its headroom at the window ends.
      - benches/pump_cm.py at tt and ss; the density case is open, listed in signoff/pending
+
+Review of the first lane
+------------------------
+
+The first lane, with every block on transistors and closed at tt, ss and ff, was read from its netlists,
+benches and run folders, with one run of the loaded ring at ss and loop arithmetic from the netlist values
+and the measured KVCO. One lane run at tt with the pump's enable held low gave the same bits and eye as the
+closed loop, which showed that a 26 ns run does not see the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The lane run lasts about one loop time constant and starts at the eye centre, so its PRBS rows pass with
+       the pump disabled, and the loop-sign rows pass a pump at a quarter of its gain. The lane ran icp 4,
+       which the loop would never choose.
+     - serious
+     - The lane and the feedback bench run the band, CTLE code and icp that the training code chooses on the
+       model at the corner. The feedback bench prints the filter's move per UI of data offset beside the
+       model's prediction from the same bench's block runs, with the detector's charge placed at the
+       transitions of the bits that the lane sends.
+     - feedback bench, row loop_gain_agree (within 20%) at tt, beside loop_sign_early and loop_sign_late
+   * - R13
+     - pdcp clocked the latches from a 25 ps trapezoid, while the ring and clock buffer give about 61 ps at
+       ss. On the ring's clock the single-stage buffer gave 10.5 mV/ps at the crossing at ss, and one seed
+       missed 0.1 UI (+0.144 UI at the middle, +0.168 UI at the low end).
+     - serious
+     - pdcp is clocked by the ring and the clock buffer, as in the lane. The buffer has two stages in the same
+       3.5 mA, and the latch clock reaches 19.5 mV/ps at ss (doc/notes/clock_buffer_two_stage.md).
+     - pdcp bench, rows phase_error and phase_error_wire2 at tt, ss and ff
+   * - R14
+     - pdcp held the filter at the reference common mode with ideal sources, while closed-loop the common mode
+       sits higher, with about 21 mV more at 3 sigma of the common-mode pairs' offset, where the high-side
+       source has little headroom at the window top.
+     - serious
+     - pdcp finds the closed-loop common mode (where the pump's common-mode charge vanishes) and its spread
+       from a 3 sigma offset of the feedback pairs, and runs the seeds at each window end on the side of that
+       spread that the drawn circuit finds worse. At ss both sides gave the same charge within 0.02 fC, so the
+       filter buffer kept its gain.
+     - pdcp bench at every corner (doc/notes/pdcp_ring_clock.md)
+   * - R15
+     - KVCO spans 0.70 to 1.08 GHz/V, so only icp codes 2 and 3 served, 33 to 50% apart, and icp = 0 turned off
+       the common-mode feedback and the cascode bias.
+     - moderate
+     - Code n gives (8 + n)/8 of a 4.3 µA unit, so the best code holds Icp·R·KVCO within 7.9% at tt, 12.3% at
+       ss and 11.9% at ff for any KVCO from 0.6 to 1.2 GHz/V, and a base branch keeps the common-mode feedback
+       biased at icp = 0 (doc/notes/pump_unit_current.md).
+     - model bench, row icp_product (within 15%) at tt, ss and ff, beside bandwidth_low, bandwidth_high and
+       peaking
+   * - R16
+     - pdcp and loop_filter wrote under build/ by corner alone, so the nominal and doubled-wire runs of one
+       corner read each other's files, and pools of up to 24 ngspice runs started beside four lanes.
+     - serious (verification)
+     - Every bench writes only inside its own run folder ($SIGNOFF_DIR under signoff), each bench's pool takes
+       a quarter of the cores, and independent runs go side by side. The lane's tail, pilot and solver were
+       cut from 31.3 to 17.5 CPU minutes at tt with the same figures (doc/notes/lane_run_length.md).
+     - doc/bench_minutes.md, each bench's CPU minutes and the CI's wall time

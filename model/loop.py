@@ -223,6 +223,42 @@ def predicted_move_mv(parameters, icp_code, offset_ui, window):
     return 1e3 * filter_step_move(parameters, current, window)
 
 
+def step_voltage(parameters, current_a, time_s):
+    """Differential filter voltage at times after a differential current starts at 0, and zero before it."""
+    values = parameters.filter_values()
+    r, c1, c2 = values["r_ohm"], values["c1_f"], values["c2_f"]
+    total = c1 + c2
+    tau = r * c1 * c2 / total
+    elapsed = numpy.clip(numpy.asarray(time_s, dtype=float), 0.0, None)
+    return 2 * current_a * (elapsed / total + r * (c1 / total) ** 2 * (1 - numpy.exp(-elapsed / tau)))
+
+
+def pattern_move_mv(parameters, icp_code, offset_ui, bits, ui, window, points=4001):
+    """Mean filter move in mV over window for data offset_ui early, with the detector's charge at the pattern's
+    transitions.
+
+    Bit k occupies k*ui to (k + 1)*ui at the latches, and the line idles low before bit 0. A transition into bit k
+    drives 2 * kpd * pi * offset_ui for that UI, so a pattern of transition density 1/2 averages the detector gain
+    kpd * pi * offset_ui that predicted_move_mv assumes from time 0. A run whose first bits are sparse in
+    transitions therefore moves less early in the window.
+    """
+    levels = numpy.asarray(bits)
+    if levels.ndim != 1 or levels.size == 0 or not numpy.all((levels == 0) | (levels == 1)):
+        raise ValueError("bits must be a non-empty sequence of 0 and 1")
+    if not (numpy.isfinite(offset_ui) and ui > 0):
+        raise ValueError("offset must be finite and the UI positive")
+    start, stop = (float(edge) for edge in window)
+    if not (numpy.isfinite(start) and numpy.isfinite(stop) and start < stop):
+        raise ValueError(f"window must run forward, not {window!r}")
+    current = 2 * parameters.kpd(icp_code) * numpy.pi * offset_ui
+    previous = numpy.concatenate(([0], levels[:-1]))
+    grid = numpy.linspace(start, stop, points)
+    volts = numpy.zeros_like(grid)
+    for k in numpy.flatnonzero(levels != previous):
+        volts += step_voltage(parameters, current, grid - k * ui) - step_voltage(parameters, current, grid - (k + 1) * ui)
+    return 1e3 * float(numpy.mean(volts))
+
+
 # plot
 
 def transfer_plot(path, loop, caption):

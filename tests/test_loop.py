@@ -166,3 +166,33 @@ def test_measured_impedance_refuses_to_extrapolate():
     impedance = loop.measured_impedance(design())
     with pytest.raises(ValueError):
         impedance(1e3)
+
+
+def test_pattern_move_of_density_one_half_is_the_mean_gain():
+    parameters = design()
+    bits = [0, 0, 1, 1] * 200
+    window = (40e-9, 46e-9)
+    steady = loop.predicted_move_mv(parameters, 3, 0.15, window)
+    found = loop.pattern_move_mv(parameters, 3, 0.15, bits, 125e-12, window)
+    assert found == pytest.approx(steady, rel=0.01)
+    assert loop.pattern_move_mv(parameters, 3, -0.15, bits, 125e-12, window) == pytest.approx(-found)
+
+
+def test_pattern_move_without_transitions_is_zero_and_a_late_start_moves_less():
+    parameters = design()
+    window = (1e-9, 7e-9)
+    assert loop.pattern_move_mv(parameters, 3, 0.15, [0] * 80, 125e-12, window) == 0.0
+    early = loop.pattern_move_mv(parameters, 3, 0.15, [0, 0, 1, 1] * 20, 125e-12, window)
+    late = loop.pattern_move_mv(parameters, 3, 0.15, [0] * 16 + [0, 0, 1, 1] * 16, 125e-12, window)
+    assert 0 < late < early
+    # one transition in: the charge 2 kpd pi offset x UI sits on the capacitors as a ramp step, plus R's share
+    single = loop.pattern_move_mv(parameters, 3, 0.15, [1] * 80, 125e-12, (60e-9, 60.001e-9))
+    charge = 2 * parameters.kpd(3) * np.pi * 0.15 * 125e-12
+    values = parameters.filter_values()
+    assert single == pytest.approx(1e3 * 2 * charge / (values["c1_f"] + values["c2_f"]), rel=0.02)
+
+
+@pytest.mark.parametrize("bits", [[], [0, 2, 1], [[0, 1]]])
+def test_pattern_move_of_garbled_bits_fails(bits):
+    with pytest.raises(ValueError):
+        loop.pattern_move_mv(design(), 3, 0.15, bits, 125e-12, (1e-9, 7e-9))

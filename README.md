@@ -61,9 +61,14 @@ Two commands do all the set-up on a fresh machine (a Python environment in build
     make lane    # the lane at the typical corner, transistors, PRBS7 through the channel
     make test    # the unit tests
 
-`make lane` runs the block benches that choose the CTLE code, the band and the control voltage, then the
-transistor lane, and prints bit_errors, bits_checked, eye_height_mv, eye_width_ui and energy_pj. Its run
-folder is build/lane/tt. It takes about 27 CPU minutes on one core.
+`make lane` characterises the blocks at tt on transistors (the CTLE pulse responses of every code with both
+crosstalk pulses, every band at three control voltages, the detector and pump gain on the ring's clock, and
+an AC run of the loop filter), runs the C training code on the model built from them, tunes the loaded VCO
+bench to 4 GHz at the band that the training chose, and then runs the transistor lane on the training's CTLE
+code, band and icp. It prints bit_errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj and the model's
+agreement with the transistor eye (height_error_pct, width_error_pct). Its run folder is build/lane/tt, and it
+takes about 37 CPU minutes, in two ngspice runs at a time. `make model` runs the model bench alone at tt, and
+`make blocks` reruns the block benches behind the datasheet's block figures.
 
 ## Sign-off
 
@@ -81,6 +86,8 @@ up, runs the tests and the sign-off, and prints signoff/pending.
 | ASAP7 models (PDK_ROOT/asap7) | devices at tt, ss and ff |
 | numpy, scipy | benches, measurements, channel |
 | scikit-rf | the channel's S-parameters and its pulse check |
-| control, cocotb | the model and the logic benches (installed, not used yet) |
+| control | the model's loop transfer |
+| cocotb | the logic bench (installed, not used yet) |
 | matplotlib | plots in doc/ |
 | pytest | unit tests |
+| gcc | the C training code, built into build/training/libtraining.so |

@@ -10,7 +10,7 @@ The replica first ran at half the tail current and set the mid-swing level. The 
 
 ## Starting the ring
 
-The balanced operating point of the ring is stable, so a ring that starts from it never oscillates. A deck of eight loaded rings with initial conditions on the ring failed its operating point at tt for bands 20 to 23 ("timestep too small", trouble at the control node), and a 20 ps current pulse across the I output started the rings instead. With one ring a deck, initial conditions on all eight ring nodes start the ring at full swing from t = 0, with no kick source. They are the levels of a running ring at a rising crossing of I (tt, band 16, 0.35 V), and benches/vco.py gives them as ring_state(), or as ring_nodes() under the flattened names of an instance.
+ngspice keeps a symmetric operating point symmetric, so a simulated ring that starts from its balanced point does not oscillate, although a kick of 30 aC starts it within 0.5 ns at ss and a real ring starts from noise. A deck of eight loaded rings with initial conditions on the ring failed its operating point at tt for bands 20 to 23 ("timestep too small", trouble at the control node), and a 20 ps current pulse across the I output started the rings instead. With one ring a deck, initial conditions on all eight ring nodes start the ring at full swing from t = 0, with no kick source. They are the levels of a running ring at a rising crossing of I (tt, band 16, 0.35 V), and benches/vco.py gives them as ring_state(), or as ring_nodes() under the flattened names of an instance.
 
 | Node of the vco | Initial condition |
 |---|---|
