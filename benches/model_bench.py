@@ -34,14 +34,19 @@ def icp_product_error(parameters, trained):
 
 
 def figures(parameters, trained):
-    """The model's rows at the code, band, icp and control voltage that the training chose."""
+    """The model's rows at the code, band, icp and control voltage that the training chose.
+
+    A training that ended in cal_fail gives no lock or sweep time, so those rows go without a figure and fail,
+    while the loop's rows are still taken at the band and icp that it had chosen by then.
+    """
     transfer = loop.Loop(parameters, trained["icp"], trained["band"], trained["vctrl_v"])
     opening = eye.peak_distortion(parameters, trained["code"])
     bathtub = eye.bathtub(parameters, trained["code"])
+    locked = trained["locked"] and not trained["cal_fail"]
     return {"bandwidth_mhz": transfer.bandwidth_hz() / 1e6,
             "peaking_db": transfer.peaking_db(),
-            "lock_us": trained["lock_us"],
-            "sweep_us": trained["sweep_us"],
+            **({"lock_us": trained["lock_us"], "sweep_us": trained["sweep_us"]} if locked else {}),
+            "training_reason": trained["reason"],
             "jtol_uipp": transfer.jitter_tolerance_uipp(JITTER_HZ, bathtub.width_estimate_ui / 2),
             "xtalk_loss_pct": eye.crosstalk_loss_pct(parameters, trained["code"]),
             "icp_product_error_pct": icp_product_error(parameters, trained),
@@ -50,11 +55,11 @@ def figures(parameters, trained):
             "code": trained["code"], "band": trained["band"], "icp": trained["icp"]}
 
 
-def prepare(folder, jobs=None):
+def prepare(folder, jobs=None, must_lock=True):
     """Characterisation and training at the corner: the parameters and the training's result."""
     parameters = characterise.run(folder / "characterise", jobs)
     trained = host.train(parameters, folder / "training", target_hz=TARGET_HZ)
-    if trained["cal_fail"] or not trained["locked"]:
+    if must_lock and (trained["cal_fail"] or not trained["locked"]):
         raise spice.SimulationError(f"training did not lock on the model: reason {trained['reason']}")
     return parameters, trained
 
@@ -70,7 +75,7 @@ def main():
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    parameters, trained = prepare(folder)
+    parameters, trained = prepare(folder, must_lock=False)
     found = figures(parameters, trained)
     corner = spice.corner_name()
     eye.bathtub_plot(folder / "bathtub.png", eye.bathtub(parameters, trained["code"]),
