@@ -21,7 +21,7 @@ training: $(TRAINING)
 
 $(TRAINING): training/training.c training/training.h
 	mkdir -p $(dir $@)
-	gcc -std=c11 -O2 -Wall -Wextra -Werror -shared -fPIC -o $@ training/training.c
+	gcc -std=c11 -O2 -Wall -Wextra -Werror -shared -fPIC -o $@ training/training.c -lm
 
 lane: setup training
 	$(PYTHON) benches/lane.py --corner tt --out build/lane/tt
@@ -44,7 +44,7 @@ tables: setup
 channel: setup
 	$(PYTHON) channel/generate.py
 
-# block benches behind the datasheet's block figures, each corner in its own folder under build/blocks
+# block benches behind the datasheet's block figures; the clock runs take the band and vctrl of each corner's lane
 blocks: setup
 	for corner in $(CORNERS); do \
 	  $(PYTHON) benches/frontend.py ac --corner $$corner --out build/blocks/frontend_ac/$$corner && \
@@ -60,6 +60,9 @@ blocks: setup
 	  signoff sim signoff/cahringcdr.toml divider --corner $$corner || exit 1; \
 	done
 	$(PYTHON) benches/demux_timing.py --corner tt --corner ss --corner ff
+	$(PYTHON) benches/vco.py --corner tt --clocks 16,0.3407 --out build/blocks/clocks/tt
+	$(PYTHON) benches/vco.py --corner ss --clocks 22,0.3302 --out build/blocks/clocks/ss
+	$(PYTHON) benches/vco.py --corner ff --clocks 15,0.3640 --out build/blocks/clocks/ff
 
 clean:
 	rm -rf build

@@ -23,36 +23,44 @@ transistors, and the logic builds the 16-bit word at 500 MHz.
 
 ## Results
 
-Every figure is from transistors (ngspice on the schematic, ASAP7 BSIM-CMG models) and comes from one run of
-`signoff run signoff/cahringcdr.toml`, by the bench named beside it. The lane carries 32 preamble bits and 127
-checked PRBS7 bits at 8 Gb/s through the channel with both aggressors sending, with the loop closed. A run of
-127 bits shows that the lane works, and says nothing about a low error rate. The model is not built yet, so no
-figure here comes from it.
+Every figure comes from the sign-off run of `bash .ci/run` (`signoff run signoff/cahringcdr.toml`), by the bench
+named beside it, and says whether it comes from transistors (ngspice on the schematic, ASAP7 BSIM-CMG models)
+or from the model (model/, on the block simulations that the same bench made at that corner). The lane carries
+32 preamble bits and 127 checked PRBS7 bits at 8 Gb/s through the channel with both aggressors sending, with the
+loop closed, on the CTLE code, band and icp that the C training code chose on the model. A run of 127 bits
+shows that the lane works, and says nothing about a low error rate. Error rates and the jitter tolerance from
+the model are estimates that assume 1 ps rms of random jitter and 2 mV rms of noise.
 
-| Figure | tt | ss | ff | ss, wire = 2 | Limit | Bench |
-|---|---|---|---|---|---|---|
-| bit errors / bits checked | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 | lane |
-| eye height at the CTLE output, mVppd | 379 | 405 | 304 | 405 | at least 70 (ss) | lane |
-| eye width at the CTLE output, UI | 0.92 | 0.94 | 0.91 | 0.94 | at least 0.5 (ss) | lane |
-| energy, pJ/bit | 1.50 | 1.22 | 1.77 | 1.23 | at most 3 (tt) | lane |
-| static phase error, worst of 16 seeds, UI | 0.047 | 0.059 | 0.035 | 0.060 | at most 0.1 | pdcp |
-| lowest band, GHz | 3.34 | 3.24 | 3.28 | 3.02 | at most 3.6 | vco |
-| highest band, GHz | 4.82 | 4.45 | 5.00 | 4.05 | at least 4.4 | vco |
-| widest hole in 3.6 to 4.4 GHz, MHz | 0 | 0 | 0 | 349 | 0 | vco |
+| Figure | From | tt | ss | ff | ss, wire = 2 | Limit | Bench |
+|---|---|---|---|---|---|---|---|
+| bit errors / bits checked | transistors | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 | lane |
+| eye height at the CTLE output, mVppd | transistors | 385 | 388 | 280 | 388 | at least 70 (ss) | lane |
+| eye width at the CTLE output, UI | transistors | 0.94 | 0.95 | 0.93 | 0.95 | at least 0.5 (ss) | lane |
+| model against transistors, eye height / width, % | both | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | 2.8 / 2.0 | at most 20 | lane |
+| energy, pJ/bit | transistors | 1.53 | 1.25 | 1.80 | 1.26 | at most 3 (tt) | lane |
+| static phase error, worst of 16 seeds, UI | transistors | 0.061 | 0.068 | 0.059 | 0.080 | at most 0.1 | pdcp |
+| jitter-transfer bandwidth, MHz | model | 6.68 | 6.65 | 6.88 | | 3 to 8 | model |
+| jitter peaking, dB | model | 1.21 | 1.04 | 1.53 | | at most 2 | model |
+| lock time, reset to checker pass, µs | model | 15.1 | 13.6 | 17.2 | | at most 20 | model |
+| jitter tolerance at 10 MHz, UIpp, estimate | model | 0.64 | 0.63 | 0.60 | | at least 0.3 (stretch) | model |
+| eye-height loss to the aggressors, % | model | 9.9 | 11.2 | 12.3 | | at most 25 (stretch) | model |
+| lowest band, GHz | transistors | 3.34 | 3.24 | 3.28 | 3.02 | at most 3.6 | vco |
+| highest band, GHz | transistors | 4.82 | 4.45 | 5.00 | 4.05 | at least 4.4 | vco |
 
-The feedback bench starts the lane at tt with its data 0.15 UI early and late against a run at the eye centre.
-Over one pump rotation the filter's differential voltage rose 1.06 mV for early data and fell 1.04 mV for late
-data, so the loop pulls the sampling edge back towards the centre from both sides.
+The feedback bench (transistors) starts the lane at tt with its data 0.15 UI early and late against a run at
+the eye centre, at the training's icp. The filter's differential voltage moved 3.55 mV per UI of offset towards
+the centre from both sides, against 4.15 mV per UI that the model predicts from the same bench's block runs.
 
-The lane used CTLE code 0 at tt and ff and code 2 at ss, and band 16 at tt and ff, 22 at ss and 31 at ss with
-doubled wire loads. With doubled wire loads the pdcp figures are 0.044 UI at tt and 0.037 UI at ff, and the vco
-bench reaches 4.49 GHz at tt and 4.76 GHz at ff. The top band misses 4.4 GHz at ss with doubled wire loads, and
-that row stays open in signoff/pending with every other figure not yet met or not yet built (the model, the
-training code, the logic and its flow).
+Not met: the top band misses 4.4 GHz at ss with doubled wire loads, and the logic, its bench and its flow are
+not built. Every open item, with its reason, is in signoff/pending, which `bash .ci/run` prints.
 
-![Eye at the CTLE output, tt](doc/eye_ctle_tt.png)
+![Eye at the CTLE output, tt, transistors](doc/eye_ctle_tt.png)
 
-The eye plot is written by benches/lane.py (measure.eye_plot) in the tt run of the lane bench.
+![Training on the model at tt](doc/training_trace.png)
+
+The eye plot is written by benches/lane.py (measure.eye_plot) in the tt run of the lane bench, and the training
+trace by training/plot_trace.py from that run's register trace. doc/bench_minutes.md gives each bench's CPU
+minutes and the CI's wall time.
 
 ## Running
 

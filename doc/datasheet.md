@@ -1,34 +1,67 @@
 # cahringcdr datasheet
 
 cahringcdr receives 8 Gb/s NRZ from the pads and delivers eight retimed bits (din[7:0]) at 1 Gb/s with the
-500 MHz word clock clk_word. Every figure below is from ngspice on the schematic with transistors (ASAP7
-BSIM-CMG models, ideal resistors and capacitors scaled by rscale and cscale, wire loads scaled by wire), and
-names the bench that made it. No figure here comes from the model, which is not built yet, and no layout
-exists.
+500 MHz word clock clk_word. Figures marked transistors are from ngspice on the schematic (ASAP7 BSIM-CMG
+models, ideal resistors and capacitors scaled by rscale and cscale, wire loads scaled by wire). Figures marked
+model are from the Python model (model/) on the block simulations that the same bench made at that corner
+(model/characterise.py). Each figure names the bench that made it. No layout exists.
 
 ## Lane
 
-From the lane bench of a `signoff run signoff/cahringcdr.toml`: 32 preamble and 127 checked PRBS7 bits at
-8 Gb/s through the channel with both aggressors, loop closed, every block of the data path and the loop on
-transistors. The 127 bits show that the lane works and prove no error rate. Energy is taken from the slice's
-supply over the checked bits, clock buffers and the bias block included, the 20 µA bench reference excluded.
+From the lane bench of the sign-off run of `bash .ci/run` (transistors): 32 preamble and 127 checked PRBS7
+bits at 8 Gb/s through the channel with both aggressors, loop closed, every block of the data path and the
+loop on transistors. The 127 bits show that the lane works and prove no error rate. Energy is taken from the
+slice's supply over the checked bits, clock buffers and the bias block included, the 20 µA bench reference
+excluded. The model's eye is built by superposition of the characterised pulses for the same bits, victim and
+aggressors, and measured by the same eye measurement (benches/measure.py).
 
 | Figure | tt | ss | ff | ss, wire = 2 | Limit |
 |---|---|---|---|---|---|
 | bit errors / bits checked | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 |
-| eye height at the CTLE output, mVppd | 379 | 405 | 304 | 405 | at least 70 at ss |
-| eye width at the CTLE output, UI | 0.92 | 0.94 | 0.91 | 0.94 | at least 0.5 at ss |
-| energy, pJ/bit | 1.50 | 1.22 | 1.77 | 1.23 | at most 3 at tt |
-| CTLE code, band, vctrl (V) | 0, 16, 0.359 | 2, 22, 0.339 | 0, 16, 0.342 | 2, 31, 0.351 | |
+| eye height at the CTLE output, mVppd, transistors | 385 | 388 | 280 | 388 | at least 70 at ss |
+| eye width at the CTLE output, UI, transistors | 0.94 | 0.95 | 0.93 | 0.95 | at least 0.5 at ss |
+| eye height, mVppd, model of the same bits | 380 | 377 | 281 | 377 | |
+| eye width, UI, model of the same bits | 0.97 | 0.97 | 0.94 | 0.97 | |
+| model against transistors, height / width, % | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | 2.8 / 2.0 | at most 20 / 20 |
+| energy, pJ/bit | 1.53 | 1.25 | 1.80 | 1.26 | at most 3 at tt |
+| CTLE code, band, icp, vctrl (V) | 3, 16, 3, 0.341 | 3, 22, 4, 0.330 | 3, 15, 1, 0.364 | 3, 31, 5, 0.343 | |
 
-The CTLE code is the one whose transistor pulse response (channel, rx_term, ctle, aggressors quiet) has the
-largest peak-distortion eye at the CTLE output, ties to the lower code (benches/ctle_search.py). The band is
-found by a binary search at vctrl = 0.35 V as the sequencer does it, and vctrl by bisection on the loaded VCO
-bench to 4 GHz within 200 ppm (benches/vco.py). The filter starts at the state that gives that vctrl
-(benches/loop_filter.py), the ring from the levels of a running ring, and div_reset is released at 0.6 ns. A
-pilot run with the transmitter idle gives the latch clock edges, and the transmitter starts so that the middle
-of every bit at the latch inputs (the mean of the two crossings of an isolated pulse at the limiting
-amplifier's output) falls on a clock edge.
+The CTLE code, the band and icp are the ones that the training code (training/training.c) chooses on the model
+at the corner, from the block simulations of the same bench run. vctrl is found by bisection on the loaded VCO
+bench to 4 GHz within 200 ppm at that band (benches/vco.py). The filter starts at the state that gives that
+vctrl (benches/loop_filter.py), the ring from the levels of a running ring, and div_reset is released at
+0.6 ns. A 1.5 ns pilot run with the transmitter idle gives the latch clock edges, and the transmitter starts
+so that the middle of every bit at the latch inputs (the mean of the two crossings of an isolated pulse at the
+limiting amplifier's output) falls on a clock edge. Every CTLE code keeps the model's eye open with the
+aggressors at every corner, so the training's sweep keeps the middle of the run of clean codes, code 3.
+
+## Loop and acquisition
+
+From the model bench (model, on the block simulations of the same bench run at the corner): the closed-loop
+jitter transfer at the band, icp and vctrl that the training chose, with the detector and pump gain measured on
+the ring's clock (pdcp.detector_gain), the local KVCO of that band and the filter fitted to an AC run of
+loop_filter with its buffer. The lock time runs from reset to the checker's pass at the default CTLE code 3, on
+the model's acquisition, whose detector wraps at half a UI and whose hand-off starts at the worst residual that
+the frequency pump leaves. Error rates and the jitter tolerance are estimates that assume 1 ps rms of random
+jitter and 2 mV rms of noise at the CTLE output.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| jitter-transfer bandwidth, MHz | 6.68 | 6.65 | 6.88 | 3 to 8 |
+| jitter peaking, dB | 1.21 | 1.04 | 1.53 | at most 2 |
+| lock time, µs | 15.1 | 13.6 | 17.2 | at most 20 |
+| CTLE code sweep, µs | 34.0 | 34.0 | 34.0 | reported |
+| sinusoidal jitter tolerance at 10 MHz, UIpp, estimate | 0.64 | 0.63 | 0.60 | at least 0.3 (stretch) |
+| eye-height loss to the aggressors, % | 9.9 | 11.2 | 12.3 | at most 25 (stretch) |
+| Icp·R·KVCO from its nominal value, % | 5.4 | 2.4 | 3.1 | at most 15 |
+
+The feedback bench (transistors) starts the lane at tt with its data 0.15 UI early and late against a run at
+the eye centre, at the training's icp. Over one pump rotation the filter's differential voltage rose 0.54 mV
+for early data and fell 0.53 mV for late data, 3.55 mV per UI of offset. The model predicts 4.15 mV per UI from
+the same bench's block runs, with the detector's charge placed at the transitions of the bits sent, so the
+transistor loop gain is 14.5% below the model's, within the 20% that the model's loop rows allow.
+
+![Training trace](training_trace.png)
 
 ## Ports of the lane
 
@@ -62,10 +95,10 @@ hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.264 
 | la_stage | 6 dB, 8 GHz, 0.3 V swing, 1.5 mA | 6.9 dB, 28 GHz for two stages, 0.378 V, 1.51 mA | frontend.py ac, tran |
 | hogge_latch | CK-to-Q and D-to-Q within 30 ps and 3 ps of each other, 0.8 mA | 5.6 and 5.2 ps, skew 0.47 ps, 0.78 mA | hogge.py latch |
 | hogge_xor | rise and fall within 1.5 ps, 0.8 mA | 3.13 ps, skew under 0.01 ps, 0.77 mA | hogge.py xor |
-| charge_pump | 10 µA unit at icp = 4, 0.3 mA with its buffer | 9.81 µA, I·R 25.5 mV, 0.17 mA | pdcp.py |
-| loop_filter | R 2.6 kΩ, C1 90 pF, C2 3 pF a side | as budgeted, buffer gain 0.89 to 1.00 | loop_filter.py |
+| charge_pump | unit (8 + n)/8 of 4.3 µA at icp = n, I·R held over rscale | 4.33 to 7.67 µA over codes 0 to 7, detector gain 0.965 to 0.991 of I/2π per side | pdcp.py unit_currents, detector_gain |
+| loop_filter | R 2.6 kΩ, C1 90 pF, C2 3 pF a side | fitted to its AC run: 2.60 kΩ, 90.0 pF, 3.00 pF, buffer gain 0.976 with a pole at 26.0 MHz | model/characterise.py fit_filter |
 | vco (4 x vco_stage) | 3.6 to 4.4 GHz, steps ≤ 1.9%, tuning ≥ 2.5%, 4.0 mA | 3.34 to 4.82 GHz, 0.87 to 1.25%, ≥ 3.98%, 3.88 mA | vco.py |
-| clock_buffer | 0.3 V swing, duty error < 2%, 3.5 mA | 0.342 V, 0.94%, 2.73 mA | vco.py clocks |
+| clock_buffer | 0.3 V swing, duty error < 2%, 3.5 mA | two stages, 0.316 V a side (0.310 at ss, 0.280 at ff), differential duty error under 0.01%, 3.10 mA | vco.py clocks |
 | clock_to_cmos | Q to CMOS at the top band at ss, 0.3 mA | rail to rail at 4.53 GHz (ss), 0.087 mA | vco.py clocks |
 | cml_to_cmos | 4 Gb/s, duty error within 5% | 0.42%, 14.5 ps, 0.095 mA | hogge.py converter |
 | divider (x3) | 4 GHz to 500 MHz, 1.5 mA for the chain | toggles at 5.2 GHz at ss and ff, 0.064 mA | divider_toggle.sp |
