@@ -31,23 +31,13 @@ def leaf_cells():
 
 
 def pool_size():
-    """Workers for a bench's own pool: $CAHRINGCDR_JOBS, else a quarter of the cores while the machine is busy,
-    because signoff runs benches side by side, and up to half of them while it is idle (a planted fault's rerun).
-
-    The count decides only how many runs go at once, never what a run computes.
-    """
+    """Workers for a bench's own pool: $CAHRINGCDR_JOBS, else a quarter of the cores, because signoff runs benches side by side."""
     if "CAHRINGCDR_JOBS" in os.environ:
         count = int(os.environ["CAHRINGCDR_JOBS"])
         if count < 1:
             raise ValueError(f"CAHRINGCDR_JOBS must be at least 1, not {count}")
         return count
-    cores = os.cpu_count() or 1
-    return share(cores, os.getloadavg()[0])
-
-
-def share(cores, load):
-    """A quarter of the cores, or the idle ones up to half of the cores, whichever is more."""
-    return max(1, cores // 4, min(cores // 2, cores - int(round(load))))
+    return max(1, (os.cpu_count() or 1) // 4)
 
 
 def entry(main):

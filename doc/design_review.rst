@@ -150,7 +150,8 @@ closed loop, which showed that a 26 ns run does not see the loop.
        model at the corner. The feedback bench prints the filter's move per UI of data offset beside the
        model's prediction from the same bench's block runs, with the detector's charge placed at the
        transitions of the bits that the lane sends.
-     - feedback bench, row loop_gain_agree (within 20%) at tt, beside loop_sign_early and loop_sign_late
+     - feedback bench, row loop_gain_agree (within 20%) at tt, beside loop_sign_early and loop_sign_late: 3.55 mV
+       per UI on transistors against 4.15 mV per UI from the model, 14.5% apart (doc/notes/feedback_prediction.md)
    * - R13
      - pdcp clocked the latches from a 25 ps trapezoid, while the ring and clock buffer give about 61 ps at
        ss. On the ring's clock the single-stage buffer gave 10.5 mV/ps at the crossing at ss, and one seed
@@ -158,7 +159,8 @@ closed loop, which showed that a 26 ns run does not see the loop.
      - serious
      - pdcp is clocked by the ring and the clock buffer, as in the lane. The buffer has two stages in the same
        3.5 mA, and the latch clock reaches 19.5 mV/ps at ss (doc/notes/clock_buffer_two_stage.md).
-     - pdcp bench, rows phase_error and phase_error_wire2 at tt, ss and ff
+     - pdcp bench, rows phase_error and phase_error_wire2 at tt, ss and ff (0.059 to 0.080 UI, worst at ss with
+       doubled wire loads)
    * - R14
      - pdcp held the filter at the reference common mode with ideal sources, while closed-loop the common mode
        sits higher, with about 21 mV more at 3 sigma of the common-mode pairs' offset, where the high-side
@@ -176,14 +178,13 @@ closed loop, which showed that a 26 ns run does not see the loop.
      - Code n gives (8 + n)/8 of a 4.3 µA unit, so the best code holds Icp·R·KVCO within 7.9% at tt, 12.3% at
        ss and 11.9% at ff for any KVCO from 0.6 to 1.2 GHz/V, and a base branch keeps the common-mode feedback
        biased at icp = 0 (doc/notes/pump_unit_current.md).
-     - model bench, row icp_product (within 15%) at tt, ss and ff, beside bandwidth_low, bandwidth_high and
-       peaking
+     - model bench, row icp_product (within 15%) at tt, ss and ff (5.4, 2.4 and 3.1%), beside bandwidth_low,
+       bandwidth_high and peaking
    * - R16
      - pdcp and loop_filter wrote under build/ by corner alone, so the nominal and doubled-wire runs of one
        corner read each other's files, and pools of up to 24 ngspice runs started beside four lanes.
      - serious (verification)
      - Every bench writes only inside its own run folder ($SIGNOFF_DIR under signoff), each bench's pool takes
-       a quarter of the cores while the machine is busy and up to half while it is idle, and independent
-       runs go side by side. The lane's tail, pilot and solver were
+       a quarter of the cores, and independent runs go side by side. The lane's tail, pilot and solver were
        cut from 31.3 to 17.5 CPU minutes at tt with the same figures (doc/notes/lane_run_length.md).
      - doc/bench_minutes.md, each bench's CPU minutes and the CI's wall time

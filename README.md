@@ -23,8 +23,8 @@ transistors, and the logic builds the 16-bit word at 500 MHz.
 
 ## Results
 
-Every figure comes from the sign-off run of `bash .ci/run` (`signoff run signoff/cahringcdr.toml`), by the bench
-named beside it, and says whether it comes from transistors (ngspice on the schematic, ASAP7 BSIM-CMG models)
+Every figure comes from the sign-off run of `bash .ci/run` (`signoff run signoff/cahringcdr.toml`) on a clean
+clone of commit d196242, by the bench named beside it, and says whether it comes from transistors (ngspice on the schematic, ASAP7 BSIM-CMG models)
 or from the model (model/, on the block simulations that the same bench made at that corner). The lane carries
 32 preamble bits and 127 checked PRBS7 bits at 8 Gb/s through the channel with both aggressors sending, with the
 loop closed, on the CTLE code, band and icp that the C training code chose on the model. A run of 127 bits
@@ -44,15 +44,15 @@ the model are estimates that assume 1 ps rms of random jitter and 2 mV rms of no
 | lock time, reset to checker pass, µs | model | 15.1 | 13.6 | 17.2 | | at most 20 | model |
 | jitter tolerance at 10 MHz, UIpp, estimate | model | 0.64 | 0.63 | 0.60 | | at least 0.3 (stretch) | model |
 | eye-height loss to the aggressors, % | model | 9.9 | 11.2 | 12.3 | | at most 25 (stretch) | model |
-| lowest band, GHz | transistors | 3.34 | 3.24 | 3.28 | 3.02 | at most 3.6 | vco |
-| highest band, GHz | transistors | 4.82 | 4.45 | 5.00 | 4.05 | at least 4.4 | vco |
+| lowest band, GHz | transistors | 3.35 | 3.25 | 3.30 | 3.03 | at most 3.6 | vco |
+| highest band, GHz | transistors | 4.84 | 4.46 | 5.03 | 4.06 | at least 4.4 | vco |
 
 The feedback bench (transistors) starts the lane at tt with its data 0.15 UI early and late against a run at
 the eye centre, at the training's icp. The filter's differential voltage moved 3.55 mV per UI of offset towards
 the centre from both sides, against 4.15 mV per UI that the model predicts from the same bench's block runs.
 
-Not met: the top band misses 4.4 GHz at ss with doubled wire loads, and the logic, its bench and its flow are
-not built. Every open item, with its reason, is in signoff/pending, which `bash .ci/run` prints.
+Not met: the top band misses 4.4 GHz at ss with doubled wire loads, the logic, its bench and its flow are not
+built, and the CI run took 70 minutes on 8 cores against the 60 that it must end within. Every open item, with its reason, is in signoff/pending, which `bash .ci/run` prints.
 
 ![Eye at the CTLE output, tt, transistors](doc/eye_ctle_tt.png)
 

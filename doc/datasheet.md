@@ -8,7 +8,7 @@ model are from the Python model (model/) on the block simulations that the same 
 
 ## Lane
 
-From the lane bench of the sign-off run of `bash .ci/run` (transistors): 32 preamble and 127 checked PRBS7
+From the lane bench of the sign-off run of `bash .ci/run` on a clean clone of commit d196242 (transistors): 32 preamble and 127 checked PRBS7
 bits at 8 Gb/s through the channel with both aggressors, loop closed, every block of the data path and the
 loop on transistors. The 127 bits show that the lane works and prove no error rate. Energy is taken from the
 slice's supply over the checked bits, clock buffers and the bias block included, the 20 µA bench reference
@@ -34,6 +34,11 @@ vctrl (benches/loop_filter.py), the ring from the levels of a running ring, and 
 so that the middle of every bit at the latch inputs (the mean of the two crossings of an isolated pulse at the
 limiting amplifier's output) falls on a clock edge. Every CTLE code keeps the model's eye open with the
 aggressors at every corner, so the training's sweep keeps the middle of the run of clean codes, code 3.
+
+![Eye at the CTLE output, ss, transistors](eye_ctle_ss.png) ![Eye of the same bits, ss, model](eye_model_ss.png)
+
+Both eyes are from the ss run of the lane bench in the sign-off run, the first from the transistor lane and the
+second from the model's superposition of the same bits (benches/lane.py, measure.eye_plot).
 
 ## Loop and acquisition
 
@@ -61,6 +66,11 @@ for early data and fell 0.53 mV for late data, 3.55 mV per UI of offset. The mod
 the same bench's block runs, with the detector's charge placed at the transitions of the bits sent, so the
 transistor loop gain is 14.5% below the model's, within the 20% that the model's loop rows allow.
 
+![Bathtub at tt, model](bathtub_tt.png) ![Jitter transfer at tt, model](jitter_transfer_tt.png)
+
+The bathtub and the jitter transfer are from the tt run of the model bench in the sign-off run
+(benches/model_bench.py), and the training trace from the tt run of the lane bench (training/plot_trace.py).
+
 ![Training trace](training_trace.png)
 
 ## Ports of the lane
@@ -71,7 +81,7 @@ transistor loop gain is 14.5% below the model's, within the 20% that the model's
 | iref | in | 20 µA into the pin | bias reference |
 | code0 to code2 | in | CMOS | CTLE code, peaking rises with the code |
 | band0 to band4 | in | CMOS | VCO band, frequency rises with the code |
-| icp0 to icp2 | in | CMOS | pump current, n/4 of the 10 µA unit (code 4 nominal) |
+| icp0 to icp2 | in | CMOS | pump current, (8 + n)/8 of a 4.3 µA unit for code n, chosen by the training |
 | hold0, hold1 | in | CMOS | 0 releases the filter; 1, 2, 3 hold vctrl at 0.38, 0.50, 0.61 of vdd |
 | fup, fdn | in | CMOS | frequency pump up and down while enable is low |
 | enable | in | CMOS | hands the pump to the phase detector |
@@ -83,7 +93,7 @@ transistor loop gain is 14.5% below the model's, within the 20% that the model's
 ## Control window
 
 vctrl is single-ended and its window is 0.25 V to 0.45 V at every corner. Frequency rises with vctrl. The pump
-stays balanced over the window (pdcp bench), every band tunes at least 3.25% over it (vco bench), and the
+stays balanced over the window (pdcp bench), every band tunes at least 3.06% over it (vco bench, ss with doubled wire loads), and the
 hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.264 to 0.443 V).
 
 ## Blocks
@@ -107,33 +117,37 @@ hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.264 
 
 ## VCO bands
 
-From the vco bench of the same sign-off run (every band at both ends of the window, the ring loaded as in the
-lane and biased from the bias block).
+From the vco bench of the sign-off run (transistors, every band at both ends of the window, the ring loaded as in
+the lane with the two-stage clock buffer and biased from the bias block).
 
 | Figure | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | Limit |
 |---|---|---|---|---|---|---|---|
-| f_low_ghz | 3.340 | 3.240 | 3.282 | 3.178 | 3.023 | 3.176 | at most 3.6 |
-| f_high_ghz | 4.818 | 4.450 | 4.997 | 4.489 | 4.051 | 4.755 | at least 4.4 |
-| hole_mhz | 0 | 0 | 0 | 0 | 349 | 0 | 0 |
-| band step, % | 0.87 to 1.25 | 0.78 to 1.06 | 0.98 to 1.47 | 0.83 to 1.17 | 0.73 to 0.97 | 0.95 to 1.40 | at most 1.9, rising |
-| least tuning over the window, % | 3.98 | 3.27 | 4.69 | 3.78 | 3.05 | 4.53 | at least 2.5 |
+| f_low_ghz | 3.353 | 3.246 | 3.297 | 3.189 | 3.027 | 3.190 | at most 3.6 |
+| f_high_ghz | 4.844 | 4.460 | 5.032 | 4.510 | 4.059 | 4.786 | at least 4.4 |
+| hole_mhz | 0 | 0 | 0 | 0 | 342 | 0 | 0 |
+| band step, % | 0.88 to 1.26 | 0.78 to 1.07 | 0.99 to 1.48 | 0.83 to 1.17 | 0.73 to 0.97 | 0.95 to 1.41 | at most 1.9, rising |
+| least tuning over the window, % | 4.00 | 3.28 | 4.72 | 3.80 | 3.06 | 4.55 | at least 2.5 |
 
-The top band misses 4.4 GHz at ss with doubled wire loads, and leaves 4.05 to 4.4 GHz uncovered there.
+The top band misses 4.4 GHz at ss with doubled wire loads, and leaves 4.06 to 4.4 GHz uncovered there.
 
 ## Static phase error
 
-From the pdcp bench: hogge_pd into the charge pump, 16 fixed seeds of delvtrand at 10 mV sigma a device pair,
-whole rotation cycles, at vctrl of 0.25, 0.35 and 0.45 V. The figure is the worst distance of the zero-charge
-phase from the eye centre.
+From the pdcp bench of the sign-off run (transistors): hogge_pd clocked by the ring and the clock buffer as in
+the lane, into the charge pump at the icp that the measured KVCO selects, 16 fixed seeds of delvtrand at 10 mV
+sigma a device pair, one whole rotation cycle (three clk_word cycles), at vctrl of 0.25, 0.35 and 0.45 V. The
+filter nodes are held at the closed-loop common mode (where the pump's common-mode charge vanishes), and at each
+window end on the worse side of its spread from a 3 sigma offset of the common-mode feedback pairs. The figure is
+the worst distance of the zero-charge phase from the eye centre, each run's phase taken against its own clock
+edges.
 
-| Corner | Worst of 16 seeds (UI) | Worst at the middle (UI) | Limit |
-|---|---|---|---|
-| tt | 0.047 | 0.034 | 0.1 |
-| ss | 0.059 | 0.035 | 0.1 |
-| ff | 0.035 | 0.025 | 0.1 |
-| tt, wire = 2 | 0.044 | 0.030 | 0.1 |
-| ss, wire = 2 | 0.060 | 0.034 | 0.1 |
-| ff, wire = 2 | 0.037 | 0.027 | 0.1 |
+| Corner | Worst of 16 seeds (UI) | Worst at the middle (UI) | icp | Common mode (V) | Spread (mV) | Limit |
+|---|---|---|---|---|---|---|
+| tt | 0.061 | 0.045 | 2 | 0.417 | 20.5 | 0.1 |
+| ss | 0.068 | 0.048 | 4 | 0.409 | 19.9 | 0.1 |
+| ff | 0.059 | 0.043 | 1 | 0.433 | 20.7 | 0.1 |
+| tt, wire = 2 | 0.062 | 0.046 | 2 | 0.417 | 20.4 | 0.1 |
+| ss, wire = 2 | 0.080 | 0.059 | 4 | 0.410 | 19.7 | 0.1 |
+| ff, wire = 2 | 0.064 | 0.047 | 1 | 0.433 | 20.7 | 0.1 |
 
 ## Demultiplexer timing
 
