@@ -279,13 +279,6 @@ def word_clock(vdd, edges):
     return f"Vword word_source 0 {pwl(points)}\nRword word_source clk 200\n"
 
 
-def bias_block():
-    pins = [BIAS_PINS.get(out, f"spare{out}") for out in range(19)]
-    text = "Vreference reference 0 {vdd}\nIreference reference iref 20u\n"
-    text += f"xbias iref {' '.join(pins)} vdd 0 bias\n"
-    return text + "".join(f"Nspare{out} spare{out} spare{out} 0 0 nmos_lvt nfin=6\n" for out in range(19) if out not in BIAS_PINS)
-
-
 def header(wire=None):
     return spice.header(**({"wire": wire} if wire else {}))
 
@@ -307,7 +300,7 @@ def deck(setup, seed, point, shift, held, edges, stop, code, offset=0.0, max_ste
                    f"meas tran charge_n integ i(vhold_n) from={opens * 1e12:.3f}p to={closes * 1e12:.3f}p\n"
                    "wrdata align.txt v(ckp)-v(ckn) v(dp)-v(dn)\n")
     return (header(setup["wire"]) + spice.netlist() + circuit(seed, offset) +
-            "Vsupply vdd 0 {vdd}\n" + bias_block() +
+            "Vsupply vdd 0 {vdd}\n" + vco.bias_block(BIAS_PINS) +
             "".join(f"V{name} {name} 0 {{{'vdd' if level else 0}}}\n" for name, level in controls.items()) +
             f"Vcontrol control_source 0 {WINDOW[point]:.4f}\nRcontrol control_source vctrl {VCTRL_OHMS}\n"
             "xvco vctrl band0 band1 band2 band3 band4 bias_ring0 bias_ring1 bias_ring2 bias_ring3 ip in qp qn vdd 0 vco\n"
