@@ -3,7 +3,7 @@
 Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR; by hand, --corner names a
 locked corner. Only figures are printed on stdout.
 
-Steps: block simulations at the corner and the training code on the model (benches/model.py), which choose the
+Steps: block simulations at the corner and the training code on the model (benches/model_bench.py), which choose the
 CTLE code, the band and icp; the control voltage that sets the loaded VCO bench to 4 GHz within 200 ppm at that
 band (vco); the filter state that gives that control voltage (loop_filter); a pilot run of the lane with the
 transmitter idle to find the latch clock edges; and the lane run itself with the transmitter's start placed so
@@ -171,8 +171,7 @@ def agreement(parameters, settings, sent, neighbours, transistor, folder):
     """The model's eye of the same bits, by superposition of the characterised pulses, against the transistors."""
     from model import eye
     built = eye.superposition_eye(parameters, settings.code, sent, *neighbours, first_bit=PREAMBLE, bit_count=CHECKED)
-    begin = eye.peak_distortion(parameters, settings.code, False).phase_s - UI / 2 + PREAMBLE * UI
-    measure.eye_plot(folder / "eye_model.png", built.time_s, built.volts, UI, begin, begin + CHECKED * UI,
+    measure.eye_plot(folder / "eye_model.png", built.time_s, built.volts, UI, built.begin_s, built.begin_s + CHECKED * UI,
                      f"CTLE output, model by superposition, {spice.corner_name()}, {CHECKED} PRBS7 bits", built.profile)
     return {"height_error_pct": 100.0 * abs(built.height_mv / transistor.height_mv - 1.0),
             "width_error_pct": 100.0 * abs(built.width_ui / transistor.width_ui - 1.0),
@@ -250,8 +249,9 @@ def feedback(folder, settings, parameters, behavioural):
     if parameters is not None:
         from model import loop
         # the window from the start of bit 0 at the latches, with the detector's charge at the bits' transitions
-        opens = SHIFT * UI + SETTLE + UI / 2
-        predicted = loop.pattern_move_mv(parameters, settings.icp, SHIFT, sent, UI, (opens, opens + ROTATION)) / SHIFT
+        after_bit0 = SHIFT * UI + SETTLE + UI / 2
+        predicted = loop.pattern_move_mv(parameters, settings.icp, SHIFT, sent, UI,
+                                         (after_bit0, after_bit0 + ROTATION)) / SHIFT
         moves["model_mv_per_ui"] = predicted
         moves["move_error_pct"] = 100.0 * abs(moves["move_mv_per_ui"] / predicted - 1.0)
     (folder / "feedback.json").write_text(json.dumps({**settings._asdict(), "shift_ui": SHIFT,
@@ -278,9 +278,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     settings, parameters, _ = choose(arguments, folder)
-    figures = (feedback if arguments.feedback else prbs)(folder, settings, parameters, behavioural)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return (feedback if arguments.feedback else prbs)(folder, settings, parameters, behavioural)
 
 
 if __name__ == "__main__":

@@ -33,15 +33,14 @@ def icp_product_error(parameters, trained):
     return 100.0 * abs(current * resistance * kvco / host.NOMINAL_PRODUCT - 1.0)
 
 
-def figures(parameters, trained):
-    """The model's rows at the code, band, icp and control voltage that the training chose.
+def figures(parameters, trained, transfer, bathtub):
+    """The model's rows at the code, band, icp and control voltage that the training chose, from its loop
+    transfer and bathtub there.
 
     A training that ended in cal_fail gives no lock or sweep time, so those rows go without a figure and fail,
     while the loop's rows are still taken at the band and icp that it had chosen by then.
     """
-    transfer = loop.Loop(parameters, trained["icp"], trained["band"], trained["vctrl_v"])
     opening = eye.peak_distortion(parameters, trained["code"])
-    bathtub = eye.bathtub(parameters, trained["code"])
     locked = trained["locked"] and not trained["cal_fail"]
     return {"bandwidth_mhz": transfer.bandwidth_hz() / 1e6,
             "peaking_db": transfer.peaking_db(),
@@ -76,15 +75,15 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     parameters, trained = prepare(folder, must_lock=False)
-    found = figures(parameters, trained)
+    transfer = loop.Loop(parameters, trained["icp"], trained["band"], trained["vctrl_v"])
+    bathtub = eye.bathtub(parameters, trained["code"])
+    found = figures(parameters, trained, transfer, bathtub)
     corner = spice.corner_name()
-    eye.bathtub_plot(folder / "bathtub.png", eye.bathtub(parameters, trained["code"]),
-                     f"CTLE output, model on block runs, {corner}, code {trained['code']}")
-    loop.transfer_plot(folder / "jitter_transfer.png", loop.Loop(parameters, trained["icp"], trained["band"], trained["vctrl_v"]),
+    eye.bathtub_plot(folder / "bathtub.png", bathtub, f"CTLE output, model on block runs, {corner}, code {trained['code']}")
+    loop.transfer_plot(folder / "jitter_transfer.png", transfer,
                        f"jitter transfer, model on block runs, {corner}, icp {trained['icp']}, band {trained['band']}")
     (folder / "model.json").write_text(json.dumps(found | {"corner": corner}, indent=1) + "\n")
-    for name, value in found.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return found
 
 
 if __name__ == "__main__":

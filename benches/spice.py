@@ -43,13 +43,16 @@ def pool_size():
 def entry(main):
     """Run a bench's main, turning a failed simulation or a bad value into a message on stderr and exit status 1.
 
-    A bench that ends well prints its CPU minutes, its own and its ngspice runs', as the figure cpu_minutes.
+    The figures that main returns, if any, are printed as "name = value", and a bench that ends well prints its
+    CPU minutes, its own and its ngspice runs', as the figure cpu_minutes.
     """
     try:
-        main()
+        figures = main() or {}
     except (SimulationError, ValueError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 

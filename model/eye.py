@@ -51,6 +51,7 @@ class SuperposedEye(NamedTuple):
     profile: measure.EyeProfile
     time_s: numpy.ndarray
     volts: numpy.ndarray
+    begin_s: float
 
 
 # pulse checks
@@ -311,7 +312,8 @@ def superposition_eye(parameters, code, bits, next_bits=None, fext_bits=None, ui
     """Eye of the superposed waveform over bits first_bit to first_bit + bit_count - 1, by measure.eye_profile.
 
     The window starts half a UI before the best phase of the victim's own eye, as the lane's window does from
-    the pulse centre. The waveform is returned with the eye, for plots against the transistor run.
+    the pulse centre. The waveform and the window's start are returned with the eye, for plots against the
+    transistor run.
     """
     time, volts = superposition(parameters, code, bits, next_bits, fext_bits, ui, next_offset_s, fext_offset_s,
                                 start_s)
@@ -322,7 +324,7 @@ def superposition_eye(parameters, code, bits, next_bits=None, fext_bits=None, ui
     centre = peak_distortion(parameters, code, False).phase_s
     begin = start_s + centre - ui / 2 + first_bit * ui
     profile = measure.eye_profile(time, volts, ui, begin, begin + count * ui, bits=list(bits), resolution=resolution)
-    return SuperposedEye(profile.height_mv, profile.width_ui, profile, time, volts)
+    return SuperposedEye(profile.height_mv, profile.width_ui, profile, time, volts, begin)
 
 
 # plots
