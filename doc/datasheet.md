@@ -108,7 +108,7 @@ hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.264 
 | charge_pump | unit (8 + n)/8 of 4.3 µA at icp = n, I·R held over rscale | 4.33 to 7.67 µA over codes 0 to 7, detector gain 0.965 to 0.991 of I/2π per side | pdcp.py unit_currents, detector_gain |
 | loop_filter | R 2.6 kΩ, C1 90 pF, C2 3 pF a side | fitted to its AC run: 2.60 kΩ, 90.0 pF, 3.00 pF, buffer gain 0.976 with a pole at 26.0 MHz | model/characterise.py fit_filter |
 | vco (4 x vco_stage) | 3.6 to 4.4 GHz, steps ≤ 1.9%, tuning ≥ 2.5%, 4.0 mA | 3.34 to 4.82 GHz, 0.87 to 1.25%, ≥ 3.98%, 3.88 mA | vco.py |
-| clock_buffer | 0.3 V swing, duty error < 2%, 3.5 mA | two stages, 0.316 V a side (0.310 at ss, 0.280 at ff), differential duty error under 0.01%, 3.10 mA | vco.py clocks |
+| clock_buffer | 0.3 V swing, duty error < 2%, 3.5 mA | two stages, 0.316 V a side (0.310 at ss, 0.280 at ff), differential duty error under 0.01%, 3.10 mA | vco.py clocks, by hand at each corner's lane band and vctrl (make blocks) |
 | clock_to_cmos | Q to CMOS at the top band at ss, 0.3 mA | rail to rail at 4.53 GHz (ss), 0.087 mA | vco.py clocks |
 | cml_to_cmos | 4 Gb/s, duty error within 5% | 0.42%, 14.5 ps, 0.095 mA | hogge.py converter |
 | divider (x3) | 4 GHz to 500 MHz, 1.5 mA for the chain | toggles at 5.2 GHz at ss and ff, 0.064 mA | divider_toggle.sp |
