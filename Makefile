@@ -7,7 +7,7 @@ TRAINING := build/training/libtraining.so
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 
-.PHONY: setup training lane model test signoff ci tables channel blocks clean
+.PHONY: setup training lane model test signoff ci tables channel blocks pdcp-seeds clean
 
 setup: $(VENV)/.done
 
@@ -63,6 +63,10 @@ blocks: setup
 	$(PYTHON) benches/vco.py --corner tt --clocks 16,0.3407 --out build/blocks/clocks/tt
 	$(PYTHON) benches/vco.py --corner ss --clocks 22,0.3302 --out build/blocks/clocks/ss
 	$(PYTHON) benches/vco.py --corner ff --clocks 15,0.3640 --out build/blocks/clocks/ff
+
+# the longer mismatch sweep of pdcp, 16 seeds at the six points, into doc/pdcp_seeds.md (about 200 CPU minutes)
+pdcp-seeds: setup
+	$(PYTHON) benches/pdcp_sweep.py --source "run by make pdcp-seeds at commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

@@ -49,6 +49,7 @@ def figures(parameters, trained, transfer, bathtub):
             "jtol_uipp": transfer.jitter_tolerance_uipp(JITTER_HZ, bathtub.width_estimate_ui / 2),
             "xtalk_loss_pct": eye.crosstalk_loss_pct(parameters, trained["code"]),
             "icp_product_error_pct": icp_product_error(parameters, trained),
+            "kpd_ratio": loop.detector_gain_ratio(parameters, trained["icp"]),
             "eye_height_model_mv": opening.height_mv,
             "eye_width_model_ui": opening.width_ui,
             "code": trained["code"], "band": trained["band"], "icp": trained["icp"]}

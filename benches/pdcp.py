@@ -20,6 +20,10 @@ end of the window the seeds run on the side of that spread that the drawn circui
 The charge is linear in the data phase over a few ps and its slope changes by under 1 % across the window, so the
 slope is taken once, from the drawn circuit at the window's middle at -4 and +4 ps, and each seed's zero-charge
 phase is its charge over that slope.
+
+The sign-off run is the short fixed-seed mismatch run: SEEDS seeds at each window point, judged on the worst seed
+and on the mean plus three standard deviations of the seeds at each point. The longer sweep (make pdcp-seeds,
+benches/pdcp_sweep.py) runs 16 seeds at the six corners and wire loads and keeps its results in doc/pdcp_seeds.md.
 """
 
 import argparse
@@ -45,7 +49,7 @@ ROTATION_WORDS = 3
 EDGE = 25e-12
 SOURCE_OHMS = 50
 SWING = 0.3
-SEEDS = 16
+SEEDS = 8
 DEVICE_SIGMA = 0.010 / numpy.sqrt(2)
 RUNS = [1, 2, 3, 1, 2, 3, 2, 2]
 WINDOW = {"low": 0.25, "middle": 0.35, "high": 0.45}
@@ -126,6 +130,24 @@ def worst(errors):
                 raise ValueError(f"phase error of seed {seed} at {point} is not finite")
             if found is None or abs(error) > abs(found[2]):
                 found = (point, seed, error)
+    if found is None:
+        raise ValueError("no phase errors")
+    return found
+
+
+def three_sigma(errors):
+    """(point, |mean| + 3 standard deviations) of the point where that bound is largest, over {point: [errors]}.
+
+    The standard deviation is the sample's (n - 1), so at least three seeds a point are needed.
+    """
+    found = None
+    for point, values in errors.items():
+        values = numpy.asarray(values, dtype=float)
+        if values.ndim != 1 or values.size < 3 or not numpy.all(numpy.isfinite(values)):
+            raise ValueError(f"{point}: three sigma needs three or more finite phase errors, not {values.tolist()}")
+        bound = float(abs(values.mean()) + 3 * values.std(ddof=1))
+        if found is None or bound > found[1]:
+            found = (point, bound)
     if found is None:
         raise ValueError("no phase errors")
     return found
@@ -570,12 +592,14 @@ def main():
     parser.add_argument("--seeds", type=int, default=SEEDS)
     parser.add_argument("--jobs", type=int)
     parser.add_argument("--gain", action="store_true", help="detector gain over the icp codes in place of the phase error")
+    parser.add_argument("--out", help="run folder when signoff does not give one")
     arguments = parser.parse_args()
     if arguments.corner and "SIGNOFF_HEADER" not in os.environ:
         os.environ["SIGNOFF_CORNER"] = arguments.corner
     wire = arguments.wire if arguments.wire is not None else spice.parameters()["wire"]
     name = "gain" if arguments.gain else "pdcp"
-    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / name / f"{spice.corner_name()}_wire{wire:g}")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.out or
+                  spice.ROOT / "build" / name / f"{spice.corner_name()}_wire{wire:g}")
     folder.mkdir(parents=True, exist_ok=True)
     if arguments.gain:
         currents, gains = detector_gain(folder, jobs=arguments.jobs)
@@ -586,6 +610,7 @@ def main():
         found = phase_error(folder, arguments.seeds, arguments.jobs, arguments.wire)
         point, seed, error = worst(found["errors"])
         print(f"phase_error_ui = {abs(error):.5f}")
+        print(f"phase_error_3sigma_ui = {three_sigma(found['errors'])[1]:.5f}")
         print(f"phase_error_middle_ui = {max(abs(value) for value in found['errors']['middle']):.5f}")
         print(f"phase_error_ends_ui = {max(abs(value) for name, values in found['errors'].items() if name != 'middle' for value in values):.5f}")
         print(f"icp_code = {found['code']}")

@@ -40,6 +40,11 @@ RECORD_LENGTH = 20 * UI
 GRID = 1e-12
 # at tt a 2 ps maximum step moved the victim pulses of codes 0 and 7 by up to 2 % of their peaks from 1 ps runs,
 # and 1.5 ps by up to 0.9 %
+# The latch loads' bias nodes start with no path to ground, and the singular first matrix sent some codes' operating
+# points through source stepping, each step a fresh factorisation of the channel ladder: code 0 at tt took 133 s in
+# place of 31. 1 Tohm from every node to ground (rshunt) lets the first step factor, gave 43 s, and moved the pulse
+# by at most 22 uV of its 460 mV.
+SHUNT = "rshunt=1e12"
 PULSE_STEP = 1e-12
 PULSE_MAX_STEP = 1e-12
 
@@ -67,7 +72,7 @@ def pulse_deck(code, step=PULSE_STEP, max_step=PULSE_MAX_STEP, lead=LEAD, gap=GA
     # a run that ended on a bit boundary stalled with a time step too small at its last point
     stop = launches(lead, gap)["victim"] + RECORD_START + RECORD_LENGTH + UI / 2
     source = transmitter.deck(bits["victim"], bits["next"], bits["fext"], channel=Path(channel).resolve())
-    return (spice.header() + frontend.front_end(code, source) + ".options klu\n" +
+    return (spice.header() + frontend.front_end(code, source) + f".options klu {SHUNT}\n" +
             f".control\nsave v(cp) v(cn)\ntran {step * 1e12:g}p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p\n"
             "wrdata pulses.txt v(cp)-v(cn)\n"
             f"echo {spice.DONE}\n.endc\n")
@@ -214,7 +219,8 @@ def run(folder, jobs=None):
     """Characterise the corner into folder/parameters.json and return the Parameters.
 
     The parts run one after another, so that each one's CPU time can be told apart, and the runs inside a part
-    side by side in one pool of jobs workers.
+    side by side in one pool of jobs workers. The pump's part comes right after the bands that it needs, so that a
+    detector or pump that drives the filter the wrong way stops the run before the pulses.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -233,12 +239,12 @@ def run(folder, jobs=None):
             held = pool.submit(loop_filter.held, None, folder / "hold")
             return ac.result(), hold_levels(held.result())
 
-        codes = clock("pulses", pulses)
         bands = clock("vco", vco.band_frequencies, VCTRL, folder / "vco", pool=pool)
+        pumped = clock("pump", pump, folder / "pump", jobs, bands)
+        codes = clock("pulses", pulses)
         (frequency, transimpedance, filter_voltage), hold = clock("filter_and_hold", filter_and_hold)
     fitted = fit_filter(frequency, transimpedance, filter_voltage)
     (folder / "filter_fit.json").write_text(json.dumps(fitted, indent=1) + "\n")
-    pumped = clock("pump", pump, folder / "pump", jobs, bands)
 
     corner = spice.parameters()
     found = parameters.Parameters(

@@ -212,6 +212,23 @@ def filter_step_move(parameters, current_a, window):
     return float(2 * current_a * (ramp + lag) / (stop - start))
 
 
+def detector_gain_ratio(parameters, icp_code, density=0.5):
+    """Measured detector and pump gain over the Hogge detector's ideal one at the code's unit current.
+
+    Each data transition gives an error pulse that lengthens by one second for each second of early data, while the
+    reference pulse stays half a UI, so the mean differential current is Icp times the transitions per second times
+    the time shift. A radian of the clock of period 2 UI shifts the data by 2 UI / (2 pi), and transitions come at
+    density / UI a second, so the ideal gain is Icp * density * 2 / (2 pi): Icp / (2 pi) at density 1/2.
+    """
+    current = parameters.current(icp_code)
+    gain = parameters.kpd(icp_code)
+    if not (numpy.isfinite(current) and current > 0 and numpy.isfinite(gain)):
+        raise ValueError(f"icp code {icp_code}: unit current {current!r} and gain {gain!r} must be finite, the current positive")
+    if not 0 < density <= 1:
+        raise ValueError(f"transition density must lie in (0, 1], not {density!r}")
+    return float(gain / (current * density * 2 / (2 * numpy.pi)))
+
+
 def predicted_move_mv(parameters, icp_code, offset_ui, window):
     """Filter move in mV that the feedback bench should see for data offset_ui early (negative for late).
 

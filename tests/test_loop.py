@@ -196,3 +196,39 @@ def test_pattern_move_without_transitions_is_zero_and_a_late_start_moves_less():
 def test_pattern_move_of_garbled_bits_fails(bits):
     with pytest.raises(ValueError):
         loop.pattern_move_mv(design(), 3, 0.15, bits, 125e-12, (1e-9, 7e-9))
+
+
+# detector gain against the ideal Hogge detector
+
+class _Pump:
+    def __init__(self, current, gain):
+        self.values = (current, gain)
+
+    def current(self, code):
+        return self.values[0]
+
+    def kpd(self, code):
+        return self.values[1]
+
+
+def test_detector_gain_ratio_of_an_ideal_detector_is_one():
+    assert loop.detector_gain_ratio(_Pump(6e-6, 6e-6 / (2 * np.pi)), 3) == pytest.approx(1.0)
+    # at density 1 the ideal gain doubles, so the same measured gain is half of it
+    assert loop.detector_gain_ratio(_Pump(6e-6, 6e-6 / (2 * np.pi)), 3, density=1.0) == pytest.approx(0.5)
+
+
+def test_detector_gain_ratio_catches_a_factor_of_two_and_a_sign():
+    assert loop.detector_gain_ratio(_Pump(6e-6, 6e-6 / np.pi), 3) == pytest.approx(2.0)
+    assert loop.detector_gain_ratio(_Pump(6e-6, -6e-6 / (2 * np.pi)), 3) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("current, gain", [(0.0, 1e-6), (-6e-6, 1e-6), (float("nan"), 1e-6), (6e-6, float("inf"))])
+def test_detector_gain_ratio_of_garbled_values_fails(current, gain):
+    with pytest.raises(ValueError):
+        loop.detector_gain_ratio(_Pump(current, gain), 3)
+
+
+def test_detector_gain_ratio_of_the_design_case():
+    case = design()
+    ratio = loop.detector_gain_ratio(case, 3)
+    assert ratio == pytest.approx(case.kpd(3) * 2 * np.pi / case.current(3))

@@ -88,6 +88,29 @@ def test_worst_rejects_missing_and_garbled():
         pdcp.worst({"middle": [0.01, float("nan")]})
 
 
+def test_three_sigma_known_numbers():
+    # mean -0.02, sample standard deviation 0.01: the bound is 0.02 + 0.03
+    point, bound = pdcp.three_sigma({"middle": [-0.03, -0.02, -0.01]})
+    assert (point, bound) == ("middle", pytest.approx(0.05))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_three_sigma_takes_the_larger_point_in_either_order(order):
+    # high: |0.01| + 3 * 0.02 = 0.07 beats middle: |-0.03| + 3 * 0.01 = 0.06, although middle's mean is larger
+    errors = {"middle": [-0.04, -0.03, -0.02], "high": [-0.01, 0.01, 0.03]}
+    point, bound = pdcp.three_sigma(dict(list(errors.items())[::order]))
+    assert (point, bound) == ("high", pytest.approx(0.07))
+
+
+def test_three_sigma_rejects_short_and_garbled():
+    with pytest.raises(ValueError):
+        pdcp.three_sigma({"middle": [0.01, 0.02]})
+    with pytest.raises(ValueError):
+        pdcp.three_sigma({"middle": [0.01, float("nan"), 0.02]})
+    with pytest.raises(ValueError):
+        pdcp.three_sigma({})
+
+
 def test_gain_of_an_ideal_detector_is_current_over_two_pi():
     # 24 transitions over 48 UI, each error pulse 1 ps shorter per ps of later data, two legs sinking from outn
     current, transitions, window = 5e-6, 24, 48 * pdcp.UI
