@@ -54,6 +54,24 @@ def front_end(code, source):
             + latch_load())
 
 
+def front_end_copy(code, suffix):
+    """Another code's ctle, la and four latch inputs, fed by ideal copies of rx_term's outputs tp and tn, so that one
+    run through the channel gives every code's pulses while only front_end's ctle loads the termination."""
+    lines = [f"etp{suffix} tp{suffix} 0 tp 0 1\netn{suffix} tn{suffix} 0 tn 0 1\n"]
+    lines += [f"vcode{bit}{suffix} code{bit}{suffix} 0 {{{'vdd' if code >> bit & 1 else 0}}}\n" for bit in range(3)]
+    lines.append(f"ibias0{suffix} vdd b0{suffix} 20u\nibias1{suffix} vdd b1{suffix} 20u\nibias2{suffix} vdd b2{suffix} 20u\n"
+                 f"xctle{suffix} tp{suffix} tn{suffix} code0{suffix} code1{suffix} code2{suffix} b0{suffix} cp{suffix} cn{suffix} vdd 0 ctle\n"
+                 f"xla{suffix} cp{suffix} cn{suffix} b1{suffix} b2{suffix} lp{suffix} ln{suffix} vdd 0 la\n"
+                 f"ccp{suffix} cp{suffix} 0 {{0.2f*15*wire*cscale}}\nccn{suffix} cn{suffix} 0 {{0.2f*15*wire*cscale}}\n"
+                 f"clp{suffix} lp{suffix} 0 {{0.2f*30*wire*cscale}}\ncln{suffix} ln{suffix} 0 {{0.2f*30*wire*cscale}}\n")
+    for index in range(4):
+        clocks = "clock_high clock_low" if index % 2 == 0 else "clock_low clock_high"
+        lines.append(f"ilatch{index}{suffix} vdd latch_bias{index}{suffix} 20u\n"
+                     f"xlatch{index}{suffix} lp{suffix} ln{suffix} {clocks} latch_bias{index}{suffix} "
+                     f"q{index}p{suffix} q{index}n{suffix} vdd 0 hogge_latch\n")
+    return "".join(lines)
+
+
 def latch_load():
     """Four hogge_latch data inputs on the la output, two tracking and two holding, clocks and bias from the bench."""
     lines = ["vclock_high clock_high 0 {vdd}\nvclock_low clock_low 0 {vdd-0.3}\n"]

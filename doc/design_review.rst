@@ -105,8 +105,13 @@ exist yet.
        starts at the eye centre stays inside the eye while the error grows.
      - serious
      - The feedback bench starts the transistor lane with its data 0.15 UI early and late and requires
-       the control voltage to move towards the centre in both, and a planted fault crosses the pump outputs.
-     - feedback bench (rows loop_sign_early and loop_sign_late) and fault pump_outputs_crossed
+       the control voltage to move towards the centre in both. A planted fault that crossed the pump's
+       outputs in the lane's netlist failed loop_sign_early in every CI run up to d196242. It now swaps the
+       pins in the pump's own subcircuit and fails the model bench's detector_gain row, whose
+       characterisation refuses a detector and pump gain of the wrong sign before the pulse runs, because
+       the feedback bench's rerun took 14.7 minutes of CI (doc/notes/ci_wall_time.md).
+     - feedback bench (rows loop_sign_early and loop_sign_late), model bench (row detector_gain) and
+       fault pump_pins_crossed
    * - S3
      - The band search clocks the logic from the ring divided by eight, so a slow die can run clk_word at
        533 to 581 MHz during the search, above its 500 MHz sign-off.

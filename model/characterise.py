@@ -45,6 +45,8 @@ GRID = 1e-12
 # place of 31. 1 Tohm from every node to ground (rshunt) lets the first step factor, gave 43 s, and moved the pulse
 # by at most 22 uV of its 460 mV.
 SHUNT = "rshunt=1e12"
+# the code whose ctle loads the termination in the pulse run, in the middle so that the copies' errors stay small
+PULSE_CODES = (3, 0, 1, 2, 4, 5, 6, 7)
 PULSE_STEP = 1e-12
 PULSE_MAX_STEP = 1e-12
 
@@ -66,20 +68,30 @@ def pulse_bits(lead=LEAD, gap=GAP):
     return patterns
 
 
-def pulse_deck(code, step=PULSE_STEP, max_step=PULSE_MAX_STEP, lead=LEAD, gap=GAP, channel=transmitter.CHANNEL):
+def pulse_deck(codes, step=PULSE_STEP, max_step=PULSE_MAX_STEP, lead=LEAD, gap=GAP, channel=transmitter.CHANNEL):
+    """One run through the channel for the codes: the first code's front end loads the termination as in the lane,
+    and every other code's ctle, la and latch load hangs on ideal copies of the termination's outputs. At tt the
+    copies' pulses stayed within 0.12 % of the victim's peak and 0.5 % of the crosstalk pulses' peaks from runs of
+    each code on its own, with code 3 loading the termination."""
     bits = pulse_bits(lead, gap)
+    codes = list(codes)
 
     # a run that ended on a bit boundary stalled with a time step too small at its last point
     stop = launches(lead, gap)["victim"] + RECORD_START + RECORD_LENGTH + UI / 2
     source = transmitter.deck(bits["victim"], bits["next"], bits["fext"], channel=Path(channel).resolve())
-    return (spice.header() + frontend.front_end(code, source) + f".options klu {SHUNT}\n" +
-            f".control\nsave v(cp) v(cn)\ntran {step * 1e12:g}p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p\n"
-            "wrdata pulses.txt v(cp)-v(cn)\n"
+    outputs = [("cp", "cn")] + [(f"cp_code{code}", f"cn_code{code}") for code in codes[1:]]
+    return (spice.header() + frontend.front_end(codes[0], source) +
+            "".join(frontend.front_end_copy(code, f"_code{code}") for code in codes[1:]) +
+            f".options klu {SHUNT}\n" +
+            ".control\nsave " + " ".join(f"v({p}) v({n})" for p, n in outputs) + "\n"
+            f"tran {step * 1e12:g}p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p\n"
+            "wrdata pulses.txt " + " ".join(f"v({p})-v({n})" for p, n in outputs) + "\n"
             f"echo {spice.DONE}\n.endc\n")
 
 
-def read_wave(path):
-    """(time, values) of a one-vector wrdata file; a missing, garbled or short file is a SimulationError."""
+def read_waves(path, count):
+    """(time, values) of a wrdata file of count vectors, values one column a vector; a missing, garbled or short
+    file, or one with another count of vectors or with time columns that disagree, is a SimulationError."""
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
         raise spice.SimulationError(f"{path}: no waveform written")
@@ -87,11 +99,13 @@ def read_wave(path):
         data = numpy.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise spice.SimulationError(f"{path}: garbled waveform ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 or not numpy.all(numpy.isfinite(data)):
-        raise spice.SimulationError(f"{path}: waveform of shape {data.shape} is not one finite vector")
+    if data.shape[0] < 2 or data.shape[1] != 2 * count or not numpy.all(numpy.isfinite(data)):
+        raise spice.SimulationError(f"{path}: waveform of shape {data.shape} is not {count} finite vectors")
+    if numpy.any(data[:, 2::2] != data[:, :1]):
+        raise spice.SimulationError(f"{path}: the vectors' time columns disagree")
     if numpy.any(numpy.diff(data[:, 0]) < 0):
         raise spice.SimulationError(f"{path}: time runs backwards")
-    return data[:, 0], data[:, 1]
+    return data[:, 0], data[:, 1::2]
 
 
 def extract(time, values, launch, start=RECORD_START, length=RECORD_LENGTH, step=GRID):
@@ -111,12 +125,14 @@ def extract(time, values, launch, start=RECORD_START, length=RECORD_LENGTH, step
     return (numpy.interp(grid, time, values) - baseline) / 2
 
 
-def pulse_set(code, folder, step=PULSE_STEP, max_step=PULSE_MAX_STEP, lead=LEAD, gap=GAP):
-    """{"victim", "next", "fext"} pulses of one CTLE code at the CTLE output, from one run."""
+def pulse_sets(codes, folder, step=PULSE_STEP, max_step=PULSE_MAX_STEP, lead=LEAD, gap=GAP):
+    """{code: {"victim", "next", "fext"} pulses} at the CTLE output, every code from one run."""
     folder = Path(folder)
-    spice.run(pulse_deck(code, step, max_step, lead, gap), folder, "pulses")
-    time, values = read_wave(folder / "pulses.txt")
-    return {which: extract(time, values, launch) for which, launch in launches(lead, gap).items()}
+    codes = list(codes)
+    spice.run(pulse_deck(codes, step, max_step, lead, gap), folder, "pulses")
+    time, columns = read_waves(folder / "pulses.txt", len(codes))
+    return {code: {which: extract(time, columns[:, index], launch) for which, launch in launches(lead, gap).items()}
+            for index, code in enumerate(codes)}
 
 
 # filter
@@ -230,9 +246,9 @@ def run(folder, jobs=None):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
 
         def pulses():
-            futures = [pool.submit(pulse_set, code, folder / "pulses" / f"code{code}") for code in range(parameters.CODES)]
-            return [{"code": code, **{which: values[which] for which in parameters.PULSES}}
-                    for code, values in enumerate(future.result() for future in futures)]
+            found = pulse_sets(PULSE_CODES, folder / "pulses")
+            return [{"code": code, **{which: found[code][which] for which in parameters.PULSES}}
+                    for code in range(parameters.CODES)]
 
         def filter_and_hold():
             ac = pool.submit(loop_filter.transimpedance, None, folder / "filter")

@@ -106,23 +106,46 @@ def test_launches_follow_the_bits():
     assert characterise.launches()["victim"] > characterise.launches()["fext"] > characterise.launches()["next"]
 
 
-def test_read_wave_of_a_good_file(tmp_path):
+def test_read_waves_of_a_good_file(tmp_path):
     path = tmp_path / "pulses.txt"
-    path.write_text("".join(f" {k * 1e-12:.6e} {0.01 * k:.6e}\n" for k in range(20)))
-    time, values = characterise.read_wave(path)
-    assert values[10] == pytest.approx(0.1)
+    path.write_text("".join(f" {k * 1e-12:.6e} {0.01 * k:.6e} {k * 1e-12:.6e} {-0.02 * k:.6e}\n" for k in range(20)))
+    time, values = characterise.read_waves(path, 2)
+    assert values[10, 0] == pytest.approx(0.1)
+    assert values[10, 1] == pytest.approx(-0.2)
     assert time[19] == pytest.approx(19e-12)
 
 
-def test_read_wave_of_a_missing_or_garbled_file_fails(tmp_path):
+def test_read_waves_of_a_missing_or_garbled_file_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
-        characterise.read_wave(tmp_path / "none.txt")
+        characterise.read_waves(tmp_path / "none.txt", 1)
     path = tmp_path / "pulses.txt"
     for text in ("", "0 0.1\n", "0 0.1\n1e-12 nan\n", "0 0.1\n1e-12 ab\n", "0 0.1 0 0.2\n1e-12 0.1 1e-12 0.2\n",
                  "0 0.1\n2e-12 0.2\n1e-12 0.3\n", "0 0.1\n1e-12\n"):
         path.write_text(text)
         with pytest.raises(spice.SimulationError):
-            characterise.read_wave(path)
+            characterise.read_waves(path, 1)
+    # two vectors whose time columns disagree
+    path.write_text("0 0.1 0 0.2\n1e-12 0.1 2e-12 0.2\n")
+    with pytest.raises(spice.SimulationError):
+        characterise.read_waves(path, 2)
+
+
+def test_pulse_sets_reads_each_code_from_its_own_column(monkeypatch, tmp_path):
+    # each code's victim pulse is a one-UI bit of height code + 1 mV, seen in its own column
+    launch = characterise.launches()["victim"]
+    time = numpy.arange(0.0, launch + 25 * UI, 1e-12)
+    codes = characterise.PULSE_CODES
+
+    def run(deck, folder, name):
+        columns = [numpy.where((time >= launch) & (time < launch + UI), 2e-3 * (code + 1), 0.0) for code in codes]
+        numpy.savetxt(Path(folder) / "pulses.txt", numpy.column_stack([part for column in columns for part in (time, column)]))
+        return ""
+
+    monkeypatch.setattr(characterise.spice, "run", run)
+    found = characterise.pulse_sets(codes, tmp_path)
+    for code in codes:
+        assert max(found[code]["victim"]) == pytest.approx(1e-3 * (code + 1))
+    assert sorted(found) == list(range(8))
 
 
 # bands 30 MHz apart at the middle, 4.01 GHz at band 17 and 3.98 GHz at band 16, each tuning 0.8 GHz/V
@@ -160,7 +183,7 @@ def test_pump_with_a_missing_code_fails(monkeypatch, tmp_path):
 def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):
     design = parameters.load(ROOT / "tests" / "cases" / "parameters_design.json")
     codes = design.pulses["codes"]
-    monkeypatch.setattr(characterise, "pulse_set", lambda code, folder: {which: numpy.array(codes[code][which]) for which in parameters.PULSES})
+    monkeypatch.setattr(characterise, "pulse_sets", lambda chosen, folder: {code: {which: numpy.array(codes[code][which]) for which in parameters.PULSES} for code in chosen})
     monkeypatch.setattr(characterise.vco, "band_frequencies", lambda levels, folder, pool=None: design.vco["frequency_hz"])
     frequency, both, alone = synthetic(DESIGN)
     monkeypatch.setattr(characterise.loop_filter, "transimpedance", lambda corner, folder: (frequency, both, alone))
@@ -179,3 +202,18 @@ def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):
 def json_parts(folder):
     import json
     return json.loads((folder / "timing.json").read_text())["parts"]
+
+
+def test_pulse_deck_carries_every_code_once(monkeypatch):
+    monkeypatch.setattr(characterise.spice, "header", lambda **changes: "* header\n")
+    text = characterise.pulse_deck(characterise.PULSE_CODES)
+    # the first code on the termination, the others on copies of its outputs
+    assert "xctle tp tn code0 code1 code2 b0 cp cn vdd_ctle 0 ctle" in text
+    for code in characterise.PULSE_CODES[1:]:
+        assert f"xctle_code{code} tp_code{code} tn_code{code}" in text
+        assert f"etp_code{code} tp_code{code} 0 tp 0 1" in text
+    first = characterise.PULSE_CODES[0]
+    assert "".join(f"vcode{bit} code{bit} 0 {{{'vdd' if first >> bit & 1 else 0}}}\n" for bit in range(3)) in text
+    wrdata = next(line for line in text.splitlines() if line.startswith("wrdata"))
+    assert len(wrdata.split()) == 2 + len(characterise.PULSE_CODES)
+    assert sorted(characterise.PULSE_CODES) == list(range(8))

@@ -1,0 +1,44 @@
+# CI wall time
+
+## What failed
+
+The sign-off run of `bash .ci/run` on a clean clone of d196242 took 70 minutes on 8 cores, 55 for the
+specification's benches side by side and 15 for the two planted faults after them, and the landing run of
+642cedd took 87 minutes (5231 s). CI must end within 60.
+
+## Cause
+
+The benches took 426 CPU minutes, and signoff ran eight bench points at a time, each with two ngspice runs, so
+the wall time followed the CPU time (doc/bench_minutes.md of that run).
+
+- pdcp ran 16 seeds at each of the window's three points at six corners and wire loads: 60 runs on the ring's
+  clock at each point, 30 to 38 CPU minutes a point and 205 in all.
+- Every characterisation (four lanes, three model points and the feedback bench) ran the channel once for each
+  of the eight CTLE codes. One code at each corner left the operating point singular on a latch load's bias
+  node, and its operating point went through source stepping with a fresh factorisation of the channel ladder at
+  each step: code 0 at tt took 133 CPU seconds in place of 31.
+- The crossed-pump fault sat on the feedback bench's loop_sign_early row, so the fault phase reran a whole
+  characterisation, training and three transistor lanes: 14.7 minutes after the main run.
+
+Tried and not taken: the eight seeds of one window point as copies of the detector and pump in one run on one
+ring, each behind its own clock buffer on ideal copies of the ring's outputs. It gave the single runs' phase
+errors within 0.0004 UI at tt, but took 200 CPU seconds against 232 for eight runs, because the copies, not
+the ring, carry most of the run's devices and time steps.
+
+## Fix
+
+- pdcp runs the short fixed-seed mismatch run that the specification asks of CI, 8 seeds at each point, and is
+  held to 0.1 UI both on its worst seed (the locked rows) and on the mean plus three standard deviations of the
+  seeds at each point (rows phase_error_3sigma and phase_error_3sigma_wire2 of the project's own). In the CI run
+  of d196242 the 3 sigma bound of its first 8 seeds lay above the worst of its 16 seeds at every one of the 18
+  points and corners. `make pdcp-seeds` runs 16 seeds at the six corners and wire loads and keeps its results in
+  doc/pdcp_seeds.md.
+- One pulse run carries all eight codes: code 3's front end loads the termination as in the lane, and the other
+  codes' CTLE, limiting amplifier and latch load hang on ideal copies of the termination's outputs. At tt the
+  copies' pulses stayed within 0.12 % of the victim's peak and 0.5 % of the crosstalk pulses' peaks from the
+  runs of each code on its own, and the run took 92 CPU seconds against about 300 for the eight.
+- The pulse run shunts every node to ground with 1 Tohm (rshunt), which lets the operating point's first step
+  factor: code 0 at tt took 43 s in place of 133 and moved by at most 22 µV of its 460 mV.
+- The crossed-pump fault now swaps the pump's output pins in its own subcircuit, and fails the model bench's
+  detector_gain row: the characterisation measures the detector and pump right after the bands and refuses a
+  gain of the wrong sign, so the fault's runs stop before the pulses. The feedback bench keeps its rows.
