@@ -62,14 +62,15 @@ def ring_nodes(instance, vdd=None):
             for node, volts in ring_state(vdd).items()}
 
 
-def rising_period(time, signal, settle, stop=numpy.inf):
-    """Mean period between the rising zero crossings from settle to stop, interpolated between samples."""
+def rising_period(time, signal, settle, stop=numpy.inf, least=3):
+    """Mean period between the rising zero crossings from settle to stop, interpolated between samples; fewer than
+    least crossings fail."""
     time = numpy.asarray(time, dtype=float)
     signal = numpy.asarray(signal, dtype=float)
     if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
         raise ValueError("no waveform")
     rising = numpy.nonzero((signal[:-1] < 0) & (signal[1:] >= 0) & (time[:-1] >= settle) & (time[1:] <= stop))[0]
-    if rising.size < 3:
+    if rising.size < max(least, 2):
         raise ValueError(f"{rising.size} rising crossings from {settle:g} s to {stop:g} s, the ring is not oscillating")
     fraction = -signal[rising] / (signal[rising + 1] - signal[rising])
     crossings = time[rising] + fraction * (time[rising + 1] - time[rising])
@@ -102,11 +103,11 @@ def nearest_band(frequencies, target_hz=TARGET_HZ):
     return errors.index(min(errors))
 
 
-def windows(count, measure=MEASURE):
+def windows(count, measure=MEASURE, settle_each=SETTLE):
     """(start, measured from, stop) of each case of a run that steps through count cases."""
     found, start = [], 0.0
     for index in range(count):
-        settle = START if index == 0 else SETTLE
+        settle = START if index == 0 else settle_each
         found.append((start, start + settle, start + settle + measure))
         start += settle + measure
     return found
@@ -137,14 +138,14 @@ def bias_block(connected=LANE_BIAS):
     return text
 
 
-def copy(cases, measure=MEASURE, full_divider=False, supplies=False):
+def copy(cases, measure=MEASURE, full_divider=False, supplies=False, settle=SETTLE):
     """One loaded ring that steps through the (band, vctrl) cases: I into the clock buffer and four latches, Q into
     the CMOS converter and a divider. The ring starts from ring_state() and needs no kick.
 
     The sweep loads the converter with the divider's input inverter alone, which is the whole of the divider's
     load on that net, because the divider's own switching would double the sweep's run time.
     """
-    starts = [start for start, _, _ in windows(len(cases), measure)]
+    starts = [start for start, _, _ in windows(len(cases), measure, settle)]
 
     # ammeters from vdd, because a separate supply source for each block left the operating point singular
     if supplies:
@@ -202,55 +203,64 @@ def corner_header():
 
 
 def deck(cases, step=STEP, measure=MEASURE, full_divider=False, supplies=False, saves=("v(ip)-v(in)",),
-         behavioural=()):
+         behavioural=(), settle=SETTLE):
     """Deck of one loaded ring stepping through the cases, writing the saved vectors."""
-    stop = windows(len(cases), measure)[-1][2]
+    stop = windows(len(cases), measure, settle)[-1][2]
     body = corner_header() + spice.netlist(behavioural)
     body += "vdd vdd 0 {vdd}\nvdp dp 0 {vdd}\nvdn dn 0 {vdd-0.3}\n"
-    body += copy(cases, measure, full_divider, supplies)
+    body += copy(cases, measure, full_divider, supplies, settle)
     return body + f".control\ntran {step:g} {stop:g}\nwrdata rings.txt {' '.join(saves)}\necho {spice.DONE}\n.endc"
 
 
-def simulate(cases, place, step=STEP, measure=MEASURE, full_divider=False, behavioural=()):
-    """Frequencies in Hz of the cases, stepped through by one ring in one run."""
+def simulate(cases, place, step=STEP, measure=MEASURE, full_divider=False, behavioural=(), settle=SETTLE, least=3):
+    """Frequencies in Hz of the cases, stepped through by one ring in one run, each from at least least rising
+    crossings."""
     place = Path(place)
-    spice.run(deck(cases, step, measure, full_divider, behavioural=behavioural), place, place.name)
+    spice.run(deck(cases, step, measure, full_divider, behavioural=behavioural, settle=settle), place, place.name)
     time, columns = spice.read_table(place / "rings.txt")
     found = []
-    for index, (_, start, stop) in enumerate(windows(len(cases), measure)):
+    for index, (_, start, stop) in enumerate(windows(len(cases), measure, settle)):
         try:
-            found.append(1.0 / rising_period(time, columns[:, 0], start, stop))
+            found.append(1.0 / rising_period(time, columns[:, 0], start, stop, least))
         except ValueError as problem:
             raise spice.SimulationError(f"{place}: case {index} {cases[index]}: {problem}") from None
     return found
 
 
-def sweep(cases, folder, workers=None, pool=None):
+def sweep(cases, folder, workers=None, pool=None, timing=None):
     """Frequencies of many cases, BANDS_A_RUN cases a run, each run in its own subfolder of folder.
 
     The runs go to pool (an executor shared with other benches) if one is given, else to a pool of workers threads.
+    timing ({"measure", "settle", "least"}) replaces the cases' measured window, their settling time after the
+    first and the rising crossings that a period needs, which are MEASURE, SETTLE and 3 unless given.
     """
     os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
     folder = Path(folder)
     batches = [cases[start:start + BANDS_A_RUN] for start in range(0, len(cases), BANDS_A_RUN)]
     places = [folder / f"run{index}" for index in range(len(batches))]
+    timing = timing or {}
+
+    def one(batch, place):
+        return simulate(batch, place, measure=timing.get("measure", MEASURE), settle=timing.get("settle", SETTLE),
+                        least=timing.get("least", 3))
+
     if pool is not None:
-        futures = [pool.submit(simulate, batch, place) for batch, place in zip(batches, places)]
+        futures = [pool.submit(one, batch, place) for batch, place in zip(batches, places)]
         return [frequency for future in futures for frequency in future.result()]
     workers = workers or spice.pool_size()
     if workers == 1:
-        return [frequency for batch, place in zip(batches, places) for frequency in simulate(batch, place)]
+        return [frequency for batch, place in zip(batches, places) for frequency in one(batch, place)]
     with ThreadPoolExecutor(max_workers=workers) as own:
-        return [frequency for found in own.map(simulate, batches, places) for frequency in found]
+        return [frequency for found in own.map(one, batches, places) for frequency in found]
 
 
-def band_frequencies(levels=WINDOW, folder=None, workers=None, pool=None):
+def band_frequencies(levels=WINDOW, folder=None, workers=None, pool=None, timing=None):
     """Each band's frequency at every control voltage of levels, as one tuple a band.
 
     A run holds vctrl and steps through neighbouring bands, so that only the low band bits switch between cases.
     """
     cases = [(band, vctrl) for vctrl in levels for band in range(BANDS)]
-    found = dict(zip(cases, sweep(cases, Path(folder or base_folder() / "bands"), workers, pool)))
+    found = dict(zip(cases, sweep(cases, Path(folder or base_folder() / "bands"), workers, pool, timing)))
     return [tuple(found[band, vctrl] for vctrl in levels) for band in range(BANDS)]
 
 

@@ -29,6 +29,10 @@ from model import parameters  # noqa: E402
 UI = transmitter.UI
 VCTRL = (0.25, 0.35, 0.45)
 HOLD_CODES = {"low": 1, "middle": 2, "high": 3}
+# Band runs: 0.75 ns measured after 0.15 ns of settling, two rising crossings or more (one period of a ring down to
+# 2.67 GHz). On the band runs of the CI run of d196242 at tt, ss, ff and ss with doubled wire loads, these windows
+# gave every case within 0.008 % of the vco bench's 1 ns after 0.25 ns, for 0.9 ns a case in place of 1.25.
+VCO_TIMING = {"measure": 0.75e-9, "settle": 0.15e-9, "least": 2}
 
 # pulse runs: the aggressors' pulses first and the victim's last, GAP UI apart, because the crosstalk pulses are
 # small beside the victim's tail
@@ -255,7 +259,7 @@ def run(folder, jobs=None):
             held = pool.submit(loop_filter.held, None, folder / "hold")
             return ac.result(), hold_levels(held.result())
 
-        bands = clock("vco", vco.band_frequencies, VCTRL, folder / "vco", pool=pool)
+        bands = clock("vco", vco.band_frequencies, VCTRL, folder / "vco", pool=pool, timing=VCO_TIMING)
         pumped = clock("pump", pump, folder / "pump", jobs, bands)
         codes = clock("pulses", pulses)
         (frequency, transimpedance, filter_voltage), hold = clock("filter_and_hold", filter_and_hold)

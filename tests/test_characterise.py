@@ -184,7 +184,7 @@ def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):
     design = parameters.load(ROOT / "tests" / "cases" / "parameters_design.json")
     codes = design.pulses["codes"]
     monkeypatch.setattr(characterise, "pulse_sets", lambda chosen, folder: {code: {which: numpy.array(codes[code][which]) for which in parameters.PULSES} for code in chosen})
-    monkeypatch.setattr(characterise.vco, "band_frequencies", lambda levels, folder, pool=None: design.vco["frequency_hz"])
+    monkeypatch.setattr(characterise.vco, "band_frequencies", lambda levels, folder, pool=None, timing=None: design.vco["frequency_hz"])
     frequency, both, alone = synthetic(DESIGN)
     monkeypatch.setattr(characterise.loop_filter, "transimpedance", lambda corner, folder: (frequency, both, alone))
     monkeypatch.setattr(characterise.loop_filter, "held", lambda corner, folder: {"hold1": 0.26, "hold2": 0.35, "hold3": 0.44})

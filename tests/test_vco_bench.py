@@ -290,3 +290,34 @@ def test_band_frequencies_keep_each_band_with_its_own(ring, tmp_path, workers):
     for band, (low, high) in enumerate(found):
         assert (low, high) == pytest.approx((3.75e9 + 30e6 * band, 3.95e9 + 30e6 * band), abs=1)
     assert sorted(stand_in.cases) == sorted((band, vctrl) for band in range(vco.BANDS) for vctrl in vco.WINDOW)
+
+
+def test_windows_take_their_own_settling_and_measure():
+    found = vco.windows(3, 0.75e-9, 0.15e-9)
+    assert found[0] == pytest.approx((0, vco.START, vco.START + 0.75e-9))
+    assert found[1] == pytest.approx((vco.START + 0.75e-9, vco.START + 0.9e-9, vco.START + 1.65e-9))
+
+
+def test_period_from_two_crossings_only_when_allowed():
+    time = numpy.arange(0, 1e-9, 1e-12)
+    signal = numpy.sin(2 * numpy.pi * 3.0e9 * time + 0.3)
+    # 0.2 to 0.7 ns holds two rising crossings of a 3 GHz ring
+    assert vco.rising_period(time, signal, 0.2e-9, 0.7e-9, least=2) == pytest.approx(1 / 3.0e9, rel=1e-3)
+    with pytest.raises(ValueError):
+        vco.rising_period(time, signal, 0.2e-9, 0.7e-9)
+    with pytest.raises(ValueError):
+        vco.rising_period(time, signal, 0.2e-9, 0.45e-9, least=1)
+
+
+def test_sweep_hands_its_timing_to_every_run(monkeypatch, tmp_path):
+    seen = []
+
+    def simulate(cases, place, measure, settle, least):
+        seen.append((len(cases), measure, settle, least))
+        return [4e9] * len(cases)
+
+    monkeypatch.setattr(vco, "simulate", simulate)
+    found = vco.sweep([(band, 0.35) for band in range(10)], tmp_path, workers=1,
+                      timing={"measure": 0.75e-9, "settle": 0.15e-9, "least": 2})
+    assert found == [4e9] * 10
+    assert seen == [(8, 0.75e-9, 0.15e-9, 2), (2, 0.75e-9, 0.15e-9, 2)]
