@@ -39,6 +39,26 @@ the ring, carry most of the run's devices and time steps.
   runs of each code on its own, and the run took 92 CPU seconds against about 300 for the eight.
 - The pulse run shunts every node to ground with 1 Tohm (rshunt), which lets the operating point's first step
   factor: code 0 at tt took 43 s in place of 133 and moved by at most 22 µV of its 460 mV.
+- The characterisation's band runs measure each case for 0.75 ns after 0.15 ns of settling, from two rising
+  crossings or more, in place of the vco bench's 1 ns after 0.25 ns: 0.9 ns a case in place of 1.25. On the band
+  runs of the CI run of d196242 at tt, ss, ff and ss with doubled wire loads, the shorter windows read every case
+  within 0.008 % of the longer ones.
 - The crossed-pump fault now swaps the pump's output pins in its own subcircuit, and fails the model bench's
   detector_gain row: the characterisation measures the detector and pump right after the bands and refuses a
   gain of the wrong sign, so the fault's runs stop before the pulses. The feedback bench keeps its rows.
+
+## What moved
+
+By hand at tt, ss and ff on the model bench (benches/model_bench.py, transistor block runs, model and training),
+the one-run pulses gave every printed figure of the earlier runs to its last digit. The shorter band runs moved
+the band frequencies by under 0.008 %, and that moved two of the training's choices:
+
+- At tt the lock time went from 15.1 to 17.5 µs (limit 20). The two register traces part at the status polls
+  during the frequency pump and hand-off; the cause within those steps was not traced.
+- At ff the training chose icp 2 in place of 1. Icp·R·KVCO moved from 3.1 % to 13.5 % off its nominal value
+  (limit 15) and the jitter-transfer bandwidth from 6.88 to 7.64 MHz (limit 8).
+
+Both come from the training's counts: its KVCO is the count difference between the hold levels over a 176-cycle
+window, one count in about 25, divided by the nominal hold span, so a change of one count moves the estimate by
+about 4 % and can move icp across a code boundary at ff. The model and its rows take what the training chose, so
+the rows report the training's accuracy as it is.
