@@ -38,15 +38,18 @@ def figures(parameters, trained, transfer, bathtub):
     transfer and bathtub there.
 
     A training that ended in cal_fail gives no lock or sweep time, so those rows go without a figure and fail,
-    while the loop's rows are still taken at the band and icp that it had chosen by then.
+    while the loop's rows are still taken at the band and icp that it had chosen by then. transfer None (a detector
+    and pump gain that is not positive, so no loop to model) leaves out the loop's rows in the same way.
     """
     opening = eye.peak_distortion(parameters, trained["code"])
     locked = trained["locked"] and not trained["cal_fail"]
-    return {"bandwidth_mhz": transfer.bandwidth_hz() / 1e6,
-            "peaking_db": transfer.peaking_db(),
+    loop_rows = {} if transfer is None else {
+        "bandwidth_mhz": transfer.bandwidth_hz() / 1e6,
+        "peaking_db": transfer.peaking_db(),
+        "jtol_uipp": transfer.jitter_tolerance_uipp(JITTER_HZ, bathtub.width_estimate_ui / 2)}
+    return {**loop_rows,
             **({"lock_us": trained["lock_us"], "sweep_us": trained["sweep_us"]} if locked else {}),
             "training_reason": trained["reason"],
-            "jtol_uipp": transfer.jitter_tolerance_uipp(JITTER_HZ, bathtub.width_estimate_ui / 2),
             "xtalk_loss_pct": eye.crosstalk_loss_pct(parameters, trained["code"]),
             "icp_product_error_pct": icp_product_error(parameters, trained),
             "kpd_ratio": loop.detector_gain_ratio(parameters, trained["icp"]),
@@ -76,13 +79,16 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     parameters, trained = prepare(folder, must_lock=False)
-    transfer = loop.Loop(parameters, trained["icp"], trained["band"], trained["vctrl_v"])
+    transfer = None
+    if parameters.kpd(trained["icp"]) > 0:
+        transfer = loop.Loop(parameters, trained["icp"], trained["band"], trained["vctrl_v"])
     bathtub = eye.bathtub(parameters, trained["code"])
     found = figures(parameters, trained, transfer, bathtub)
     corner = spice.corner_name()
     eye.bathtub_plot(folder / "bathtub.png", bathtub, f"CTLE output, model on block runs, {corner}, code {trained['code']}")
-    loop.transfer_plot(folder / "jitter_transfer.png", transfer,
-                       f"jitter transfer, model on block runs, {corner}, icp {trained['icp']}, band {trained['band']}")
+    if transfer is not None:
+        loop.transfer_plot(folder / "jitter_transfer.png", transfer,
+                           f"jitter transfer, model on block runs, {corner}, icp {trained['icp']}, band {trained['band']}")
     (folder / "model.json").write_text(json.dumps(found | {"corner": corner}, indent=1) + "\n")
     return found
 

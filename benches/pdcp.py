@@ -115,9 +115,12 @@ def gain_per_radian(charges, shifts, window_s, clock_period):
     """Mean differential current per radian of the clock, positive when early data raise vctrl.
 
     charges are the net charges (into outp less into outn) at the data offsets in shifts. The differential current of the
-    filter's transimpedance is pushed into outp and pulled from outn, so it is half the net current.
+    filter's transimpedance is pushed into outp and pulled from outn, so it is half the net current. A detector or
+    pump that drives the filter the wrong way gives a negative gain, which the model bench's detector_gain row judges.
     """
-    rate = slope(charges, shifts)
+    if shifts[1] == shifts[0]:
+        raise ValueError("the two data shifts must differ")
+    rate = (charges[1] - charges[0]) / (shifts[1] - shifts[0])
     return -rate / 2 / window_s * clock_period / (2 * numpy.pi)
 
 

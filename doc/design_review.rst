@@ -107,9 +107,9 @@ exist yet.
      - The feedback bench starts the transistor lane with its data 0.15 UI early and late and requires
        the control voltage to move towards the centre in both. A planted fault that crossed the pump's
        outputs in the lane's netlist failed loop_sign_early in every CI run up to d196242. It now swaps the
-       pins in the pump's own subcircuit and fails the model bench's detector_gain row, whose
-       characterisation refuses a detector and pump gain of the wrong sign before the pulse runs, because
-       the feedback bench's rerun took 14.7 minutes of CI (doc/notes/ci_wall_time.md).
+       pins in the pump's own subcircuit and fails the model bench's detector_gain row, the measured gain
+       over the ideal Hogge detector's (negative for a crossed pump), because the feedback bench's rerun
+       took 14.7 minutes of CI (doc/notes/ci_wall_time.md).
      - feedback bench (rows loop_sign_early and loop_sign_late), model bench (row detector_gain) and
        fault pump_pins_crossed
    * - S3

@@ -239,8 +239,8 @@ def run(folder, jobs=None):
     """Characterise the corner into folder/parameters.json and return the Parameters.
 
     The parts run one after another, so that each one's CPU time can be told apart, and the runs inside a part
-    side by side in one pool of jobs workers. The pump's part comes right after the bands that it needs, so that a
-    detector or pump that drives the filter the wrong way stops the run before the pulses.
+    side by side in one pool of jobs workers. The pulse run and the band runs share a part, because the pulses are
+    one long run that would leave the other workers idle.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -249,19 +249,21 @@ def run(folder, jobs=None):
     clock = Clock(folder / "timing.json", jobs)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
 
-        def pulses():
-            found = pulse_sets(PULSE_CODES, folder / "pulses")
-            return [{"code": code, **{which: found[code][which] for which in parameters.PULSES}}
-                    for code in range(parameters.CODES)]
+        def pulses_and_bands():
+            # the one pulse run takes a worker while the band runs share the rest, and then all of them
+            pulsed = pool.submit(pulse_sets, PULSE_CODES, folder / "pulses")
+            bands = vco.band_frequencies(VCTRL, folder / "vco", pool=pool, timing=VCO_TIMING)
+            found = pulsed.result()
+            return bands, [{"code": code, **{which: found[code][which] for which in parameters.PULSES}}
+                           for code in range(parameters.CODES)]
 
         def filter_and_hold():
             ac = pool.submit(loop_filter.transimpedance, None, folder / "filter")
             held = pool.submit(loop_filter.held, None, folder / "hold")
             return ac.result(), hold_levels(held.result())
 
-        bands = clock("vco", vco.band_frequencies, VCTRL, folder / "vco", pool=pool, timing=VCO_TIMING)
+        bands, codes = clock("pulses_and_bands", pulses_and_bands)
         pumped = clock("pump", pump, folder / "pump", jobs, bands)
-        codes = clock("pulses", pulses)
         (frequency, transimpedance, filter_voltage), hold = clock("filter_and_hold", filter_and_hold)
     fitted = fit_filter(frequency, transimpedance, filter_voltage)
     (folder / "filter_fit.json").write_text(json.dumps(fitted, indent=1) + "\n")

@@ -196,7 +196,7 @@ def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):
     assert again.pulse(5, "next")[1] == pytest.approx(design.pulse(5, "next")[1])
     assert again.pulses["start_s"] == pytest.approx(-UI)
     assert found.frequency(20, 0.4) == pytest.approx(design.frequency(20, 0.4))
-    assert set(json_parts(tmp_path)) == {"pulses", "vco", "filter_and_hold", "pump"}
+    assert set(json_parts(tmp_path)) == {"pulses_and_bands", "filter_and_hold", "pump"}
 
 
 def json_parts(folder):

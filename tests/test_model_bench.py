@@ -76,3 +76,13 @@ class _Transfer:
 
 class _Bathtub:
     width_estimate_ui = 0.5
+
+
+def test_figures_without_a_loop_keep_the_detector_gain_and_leave_out_the_loop_rows():
+    # a crossed pump: the gain is negative, so there is no loop to model and the ratio fails its row
+    case = design()
+    case.pump["kpd_a_per_rad"] = [-value for value in case.pump["kpd_a_per_rad"]]
+    failed = trained(case) | {"cal_fail": True, "locked": False, "reason": 14}
+    found = model_bench.figures(case, failed, None, _Bathtub())
+    assert found["kpd_ratio"] < 0
+    assert not {"bandwidth_mhz", "peaking_db", "jtol_uipp", "lock_us"} & set(found)

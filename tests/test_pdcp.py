@@ -123,8 +123,10 @@ def test_gain_of_an_ideal_detector_is_current_over_two_pi():
 def test_gain_known_numbers():
     gain = pdcp.gain_per_radian((2e-15, -2e-15), (-4e-12, 4e-12), 6e-9, 250e-12)
     assert gain == pytest.approx(5e-4 / 2 / 6e-9 * 250e-12 / (2 * np.pi))
-    with pytest.raises(spice.SimulationError):
-        pdcp.gain_per_radian((-2e-15, 2e-15), (-4e-12, 4e-12), 6e-9, 250e-12)
+    # charge that rises with later data, as from a crossed pump, gives the same gain with the other sign
+    assert pdcp.gain_per_radian((-2e-15, 2e-15), (-4e-12, 4e-12), 6e-9, 250e-12) == pytest.approx(-gain)
+    with pytest.raises(ValueError):
+        pdcp.gain_per_radian((-2e-15, 2e-15), (4e-12, 4e-12), 6e-9, 250e-12)
 
 
 def test_settled_common_mode():

@@ -44,8 +44,10 @@ the ring, carry most of the run's devices and time steps.
   runs of the CI run of d196242 at tt, ss, ff and ss with doubled wire loads, the shorter windows read every case
   within 0.008 % of the longer ones.
 - The crossed-pump fault now swaps the pump's output pins in its own subcircuit, and fails the model bench's
-  detector_gain row: the characterisation measures the detector and pump right after the bands and refuses a
-  gain of the wrong sign, so the fault's runs stop before the pulses. The feedback bench keeps its rows.
+  detector_gain row, the detector and pump gain over the ideal Hogge detector's at the pump's unit current. The
+  feedback bench keeps its rows.
+- The feedback bench's rows come first among the project's own, so that signoff starts it before the divider
+  decks rather than after them.
 
 ## What moved
 
@@ -62,3 +64,17 @@ Both come from the training's counts: its KVCO is the count difference between t
 window, one count in about 25, divided by the nominal hold span, so a change of one count moves the estimate by
 about 4 % and can move icp across a code boundary at ff. The model and its rows take what the training chose, so
 the rows report the training's accuracy as it is.
+
+## The CI run of a0a942a
+
+The sign-off run of `bash .ci/run` on a clean clone of a0a942a (8 cores, HOME empty) took 64 minutes: 54 for
+the specification's benches and 9 for the faults. The benches printed 385 CPU minutes in all, against 426 in
+the run of d196242, while the same work cost more CPU time on the machine that day: the vco bench, which did
+not change, took 5.0 to 6.0 CPU minutes a point against 4.1 to 4.6. The feedback bench started 34 minutes into
+the run, after the divider decks, and ended it, 3 minutes after the last lane.
+
+The run failed one check: signoff counted the crossed-pump fault as not caught. The characterisation then
+raised an error on a detector and pump gain of the wrong sign, so the model bench gave no figure, and signoff
+requires the row to go from a pass to a fail, not to an error. The characterisation now records the signed
+gain, the model bench prints the ratio (negative for a crossed pump) and leaves out the rows of a loop that
+it cannot model, and the training, on a negative gain, ends in cal_fail with reason 14.
