@@ -183,7 +183,8 @@ closed loop, which showed that a 26 ns run does not see the loop.
      - Code n gives (8 + n)/8 of a 4.3 µA unit, so the best code holds Icp·R·KVCO within 7.9% at tt, 12.3% at
        ss and 11.9% at ff for any KVCO from 0.6 to 1.2 GHz/V, and a base branch keeps the common-mode feedback
        biased at icp = 0 (doc/notes/pump_unit_current.md).
-     - model bench, row icp_product (within 15%) at tt, ss and ff (5.4, 2.4 and 3.1%), beside bandwidth_low,
+     - model bench, row icp_product (within 15%) at tt, ss and ff (5.4, 2.4 and 13.5% in the CI run of
+       61a178b, where the training chose icp 2 at ff; 3.1% with icp 1 at d196242), beside bandwidth_low,
        bandwidth_high and peaking
    * - R16
      - pdcp and loop_filter wrote under build/ by corner alone, so the nominal and doubled-wire runs of one
@@ -192,4 +193,5 @@ closed loop, which showed that a 26 ns run does not see the loop.
      - Every bench writes only inside its own run folder ($SIGNOFF_DIR under signoff), each bench's pool takes
        a quarter of the cores, and independent runs go side by side. The lane's tail, pilot and solver were
        cut from 31.3 to 17.5 CPU minutes at tt with the same figures (doc/notes/lane_run_length.md).
-     - doc/bench_minutes.md, each bench's CPU minutes and the CI's wall time
+     - doc/bench_minutes.md, each bench's CPU minutes and the CI's wall time: 62 minutes for the CI run of
+       61a178b, over the 60 it must end within (signoff/pending, doc/notes/ci_wall_time.md)

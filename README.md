@@ -24,7 +24,7 @@ transistors, and the logic builds the 16-bit word at 500 MHz.
 ## Results
 
 Every figure comes from the sign-off run of `bash .ci/run` (`signoff run signoff/cahringcdr.toml`) on a clean
-clone of commit d196242, by the bench named beside it, and says whether it comes from transistors (ngspice on the schematic, ASAP7 BSIM-CMG models)
+clone of commit 61a178b, by the bench named beside it, and says whether it comes from transistors (ngspice on the schematic, ASAP7 BSIM-CMG models)
 or from the model (model/, on the block simulations that the same bench made at that corner). The lane carries
 32 preamble bits and 127 checked PRBS7 bits at 8 Gb/s through the channel with both aggressors sending, with the
 loop closed, on the CTLE code, band and icp that the C training code chose on the model. A run of 127 bits
@@ -38,12 +38,14 @@ the model are estimates that assume 1 ps rms of random jitter and 2 mV rms of no
 | eye width at the CTLE output, UI | transistors | 0.94 | 0.95 | 0.93 | 0.95 | at least 0.5 (ss) | lane |
 | model against transistors, eye height / width, % | both | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | 2.8 / 2.0 | at most 20 | lane |
 | energy, pJ/bit | transistors | 1.53 | 1.25 | 1.80 | 1.26 | at most 3 (tt) | lane |
-| static phase error, worst of 16 seeds, UI | transistors | 0.061 | 0.068 | 0.059 | 0.080 | at most 0.1 | pdcp |
-| jitter-transfer bandwidth, MHz | model | 6.68 | 6.65 | 6.88 | | 3 to 8 | model |
-| jitter peaking, dB | model | 1.21 | 1.04 | 1.53 | | at most 2 | model |
-| lock time, reset to checker pass, µs | model | 15.1 | 13.6 | 17.2 | | at most 20 | model |
+| static phase error, worst of 8 seeds, UI | transistors | 0.061 | 0.068 | 0.059 | 0.080 | at most 0.1 | pdcp |
+| static phase error, mean's magnitude plus 3 sigma of the 8 seeds, UI | transistors | 0.075 | 0.081 | 0.073 | 0.092 | at most 0.1 | pdcp |
+| jitter-transfer bandwidth, MHz | model | 6.68 | 6.66 | 7.64 | | 3 to 8 | model |
+| jitter peaking, dB | model | 1.21 | 1.04 | 1.44 | | at most 2 | model |
+| lock time, reset to checker pass, µs | model | 17.5 | 13.6 | 16.4 | | at most 20 | model |
 | jitter tolerance at 10 MHz, UIpp, estimate | model | 0.64 | 0.63 | 0.60 | | at least 0.3 (stretch) | model |
 | eye-height loss to the aggressors, % | model | 9.9 | 11.2 | 12.3 | | at most 25 (stretch) | model |
+| detector and pump gain over the ideal Icp/2π | model | 0.98 | 0.99 | 1.05 | | 0.8 to 1.2 (tt) | model |
 | lowest band, GHz | transistors | 3.35 | 3.25 | 3.30 | 3.03 | at most 3.6 | vco |
 | highest band, GHz | transistors | 4.84 | 4.46 | 5.03 | 4.06 | at least 4.4 | vco |
 
@@ -52,7 +54,8 @@ the eye centre, at the training's icp. The filter's differential voltage moved 3
 the centre from both sides, against 4.15 mV per UI that the model predicts from the same bench's block runs.
 
 Not met: the top band misses 4.4 GHz at ss with doubled wire loads, the logic, its bench and its flow are not
-built, and the CI run took 70 minutes on 8 cores against the 60 that it must end within. Every open item, with its reason, is in signoff/pending, which `bash .ci/run` prints.
+built, and the CI run took 62 minutes on 8 cores against the 60 that it must end within. Every open item, with
+its reason, is in signoff/pending, which `bash .ci/run` prints.
 
 ![Eye at the CTLE output, tt, transistors](doc/eye_ctle_tt.png)
 
@@ -75,7 +78,7 @@ an AC run of the loop filter), runs the C training code on the model built from 
 bench to 4 GHz at the band that the training chose, and then runs the transistor lane on the training's CTLE
 code, band and icp. It prints bit_errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj and the model's
 agreement with the transistor eye (height_error_pct, width_error_pct). Its run folder is build/lane/tt, and it
-takes about 37 CPU minutes, in two ngspice runs at a time. `make model` runs the model bench alone at tt, and
+takes about 31 CPU minutes, in two ngspice runs at a time. `make model` runs the model bench alone at tt, and
 `make blocks` reruns the block benches behind the datasheet's block figures.
 
 ## Sign-off

@@ -8,7 +8,7 @@ model are from the Python model (model/) on the block simulations that the same 
 
 ## Lane
 
-From the lane bench of the sign-off run of `bash .ci/run` on a clean clone of commit d196242 (transistors): 32 preamble and 127 checked PRBS7
+From the lane bench of the sign-off run of `bash .ci/run` on a clean clone of commit 61a178b (transistors): 32 preamble and 127 checked PRBS7
 bits at 8 Gb/s through the channel with both aggressors, loop closed, every block of the data path and the
 loop on transistors. The 127 bits show that the lane works and prove no error rate. Energy is taken from the
 slice's supply over the checked bits, clock buffers and the bias block included, the 20 µA bench reference
@@ -24,7 +24,7 @@ aggressors, and measured by the same eye measurement (benches/measure.py).
 | eye width, UI, model of the same bits | 0.97 | 0.97 | 0.94 | 0.97 | |
 | model against transistors, height / width, % | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | 2.8 / 2.0 | at most 20 / 20 |
 | energy, pJ/bit | 1.53 | 1.25 | 1.80 | 1.26 | at most 3 at tt |
-| CTLE code, band, icp, vctrl (V) | 3, 16, 3, 0.341 | 3, 22, 4, 0.330 | 3, 15, 1, 0.364 | 3, 31, 5, 0.343 | |
+| CTLE code, band, icp, vctrl (V) | 3, 16, 3, 0.341 | 3, 22, 4, 0.330 | 3, 15, 2, 0.364 | 3, 31, 5, 0.343 | |
 
 The CTLE code, the band and icp are the ones that the training code (training/training.c) chooses on the model
 at the corner, from the block simulations of the same bench run. vctrl is found by bisection on the loaded VCO
@@ -52,13 +52,21 @@ jitter and 2 mV rms of noise at the CTLE output.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| jitter-transfer bandwidth, MHz | 6.68 | 6.65 | 6.88 | 3 to 8 |
-| jitter peaking, dB | 1.21 | 1.04 | 1.53 | at most 2 |
-| lock time, µs | 15.1 | 13.6 | 17.2 | at most 20 |
+| jitter-transfer bandwidth, MHz | 6.68 | 6.66 | 7.64 | 3 to 8 |
+| jitter peaking, dB | 1.21 | 1.04 | 1.44 | at most 2 |
+| lock time, µs | 17.5 | 13.6 | 16.4 | at most 20 |
 | CTLE code sweep, µs | 34.0 | 34.0 | 34.0 | reported |
 | sinusoidal jitter tolerance at 10 MHz, UIpp, estimate | 0.64 | 0.63 | 0.60 | at least 0.3 (stretch) |
 | eye-height loss to the aggressors, % | 9.9 | 11.2 | 12.3 | at most 25 (stretch) |
-| Icp·R·KVCO from its nominal value, % | 5.4 | 2.4 | 3.1 | at most 15 |
+| Icp·R·KVCO from its nominal value, % | 5.4 | 2.4 | 13.5 | at most 15 |
+| detector and pump gain over the ideal Icp/2π at the training's icp | 0.978 | 0.991 | 1.051 | 0.8 to 1.2 at tt |
+
+At ff the training chose icp 2, where code 1 holds Icp·R·KVCO within 3.1% (the CI run of d196242 chose 1 on
+band runs 0.008% apart): the training's KVCO is a count difference between the hold levels over a 176-cycle
+window, about 25 counts at ff, over the nominal hold span, so one count moves it by about 4% and can move icp
+across a code boundary (doc/notes/ci_wall_time.md). The detector gain ratio is the measured gain over
+Icp/(2π), the ideal Hogge detector's at transition density 1/2 with the pump's own unit current
+(model/loop.py detector_gain_ratio).
 
 The feedback bench (transistors) starts the lane at tt with its data 0.15 UI early and late against a run at
 the eye centre, at the training's icp. Over one pump rotation the filter's differential voltage rose 0.54 mV
@@ -105,7 +113,7 @@ hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.264 
 | la_stage | 6 dB, 8 GHz, 0.3 V swing, 1.5 mA | 6.9 dB, 28 GHz for two stages, 0.378 V, 1.51 mA | frontend.py ac, tran |
 | hogge_latch | CK-to-Q and D-to-Q within 30 ps and 3 ps of each other, 0.8 mA | 5.6 and 5.2 ps, skew 0.47 ps, 0.78 mA | hogge.py latch |
 | hogge_xor | rise and fall within 1.5 ps, 0.8 mA | 3.13 ps, skew under 0.01 ps, 0.77 mA | hogge.py xor |
-| charge_pump | unit (8 + n)/8 of 4.3 µA at icp = n, I·R held over rscale | 4.33 to 7.67 µA over codes 0 to 7, detector gain 0.965 to 0.991 of I/2π per side | pdcp.py unit_currents, detector_gain |
+| charge_pump | unit (8 + n)/8 of 4.3 µA at icp = n, I·R held over rscale | 4.33 to 7.67 µA over codes 0 to 7, detector gain 0.978 of I/2π at the training's icp 3 | pdcp.py unit_currents, detector_gain, model/loop.py detector_gain_ratio |
 | loop_filter | R 2.6 kΩ, C1 90 pF, C2 3 pF a side | fitted to its AC run: 2.60 kΩ, 90.0 pF, 3.00 pF, buffer gain 0.976 with a pole at 26.0 MHz | model/characterise.py fit_filter |
 | vco (4 x vco_stage) | 3.6 to 4.4 GHz, steps ≤ 1.9%, tuning ≥ 2.5%, 4.0 mA | 3.34 to 4.82 GHz, 0.87 to 1.25%, ≥ 3.98%, 3.88 mA | vco.py |
 | clock_buffer | 0.3 V swing, duty error < 2%, 3.5 mA | two stages, 0.316 V a side (0.310 at ss, 0.280 at ff), differential duty error under 0.01%, 3.10 mA | vco.py clocks, by hand at each corner's lane band and vctrl (make blocks) |
@@ -133,21 +141,25 @@ The top band misses 4.4 GHz at ss with doubled wire loads, and leaves 4.06 to 4.
 ## Static phase error
 
 From the pdcp bench of the sign-off run (transistors): hogge_pd clocked by the ring and the clock buffer as in
-the lane, into the charge pump at the icp that the measured KVCO selects, 16 fixed seeds of delvtrand at 10 mV
-sigma a device pair, one whole rotation cycle (three clk_word cycles), at vctrl of 0.25, 0.35 and 0.45 V. The
-filter nodes are held at the closed-loop common mode (where the pump's common-mode charge vanishes), and at each
-window end on the worse side of its spread from a 3 sigma offset of the common-mode feedback pairs. The figure is
-the worst distance of the zero-charge phase from the eye centre, each run's phase taken against its own clock
-edges.
+the lane, into the charge pump at the icp that the bench's measured KVCO selects (pdcp.chosen_code), 8 fixed
+seeds of delvtrand at 10 mV sigma a device pair, one whole rotation cycle (three clk_word cycles), at vctrl of
+0.25, 0.35 and 0.45 V. The filter nodes are held at the closed-loop common mode (where the pump's common-mode
+charge vanishes), and at each window end on the worse side of its spread from a 3 sigma offset of the
+common-mode feedback pairs. The figure is the distance of the zero-charge phase from the eye centre, each run's
+phase taken against its own clock edges: the worst seed, and the largest over the window points of the mean's
+magnitude plus three standard deviations of the seeds.
 
-| Corner | Worst of 16 seeds (UI) | Worst at the middle (UI) | icp | Common mode (V) | Spread (mV) | Limit |
-|---|---|---|---|---|---|---|
-| tt | 0.061 | 0.045 | 2 | 0.417 | 20.5 | 0.1 |
-| ss | 0.068 | 0.048 | 4 | 0.409 | 19.9 | 0.1 |
-| ff | 0.059 | 0.043 | 1 | 0.433 | 20.7 | 0.1 |
-| tt, wire = 2 | 0.062 | 0.046 | 2 | 0.417 | 20.4 | 0.1 |
-| ss, wire = 2 | 0.080 | 0.059 | 4 | 0.410 | 19.7 | 0.1 |
-| ff, wire = 2 | 0.064 | 0.047 | 1 | 0.433 | 20.7 | 0.1 |
+| Corner | Worst of 8 seeds (UI) | Mean plus 3 sigma (UI) | Worst at the middle (UI) | icp | Common mode (V) | Spread (mV) | Limit |
+|---|---|---|---|---|---|---|---|
+| tt | 0.061 | 0.075 | 0.045 | 2 | 0.417 | 20.5 | 0.1 |
+| ss | 0.068 | 0.081 | 0.048 | 4 | 0.409 | 19.9 | 0.1 |
+| ff | 0.059 | 0.073 | 0.043 | 1 | 0.433 | 20.7 | 0.1 |
+| tt, wire = 2 | 0.062 | 0.075 | 0.046 | 2 | 0.417 | 20.4 | 0.1 |
+| ss, wire = 2 | 0.080 | 0.092 | 0.059 | 4 | 0.410 | 19.7 | 0.1 |
+| ff, wire = 2 | 0.064 | 0.084 | 0.047 | 1 | 0.433 | 20.7 | 0.1 |
+
+The longer sweep, 16 seeds at the same six points (`make pdcp-seeds`, doc/pdcp_seeds.md, run at 5c42d9d, whose
+phase-error runs are those of 61a178b), gave the same worst seeds and a mean plus 3 sigma of 0.059 to 0.087 UI.
 
 ## Demultiplexer timing
 

@@ -78,3 +78,15 @@ raised an error on a detector and pump gain of the wrong sign, so the model benc
 requires the row to go from a pass to a fail, not to an error. The characterisation now records the signed
 gain, the model bench prints the ratio (negative for a crossed pump) and leaves out the rows of a loop that
 it cannot model, and the training, on a negative gain, ends in cal_fail with reason 14.
+
+## The CI run of 61a178b
+
+The same run on a clean clone of 61a178b passed every check that is not on the pending list and caught both
+faults: pump_pins_crossed gave a detector gain ratio of -114556 at tt (the crossed pins leave the unit current
+near zero and the gain negative), and loop_filter_c1_tenth 11.3 to 13.9 dB of peaking. It took 62 minutes: 54
+for the benches, 7 for the faults and under 2 for the set-up and tests. The benches printed 393 CPU minutes, 163
+of them pdcp's and 130 the lane's (doc/bench_minutes.md). The feedback bench started 30 minutes into the run, before the
+divider decks now, and ended 3 minutes before the last lane. That lane, at ss with doubled wire loads, ended the
+benches: it starts when the model's first points end, 16 minutes in, and its runs one after another took 38
+minutes beside the others. The time is still over the 60
+that CI must end within, and stays on the pending list as ci_wall_time.
