@@ -64,22 +64,23 @@ def front_end_copy(code, suffix):
                  f"xla{suffix} cp{suffix} cn{suffix} b1{suffix} b2{suffix} lp{suffix} ln{suffix} vdd 0 la\n"
                  f"ccp{suffix} cp{suffix} 0 {{0.2f*15*wire*cscale}}\nccn{suffix} cn{suffix} 0 {{0.2f*15*wire*cscale}}\n"
                  f"clp{suffix} lp{suffix} 0 {{0.2f*30*wire*cscale}}\ncln{suffix} ln{suffix} 0 {{0.2f*30*wire*cscale}}\n")
-    for index in range(4):
-        clocks = "clock_high clock_low" if index % 2 == 0 else "clock_low clock_high"
-        lines.append(f"ilatch{index}{suffix} vdd latch_bias{index}{suffix} 20u\n"
-                     f"xlatch{index}{suffix} lp{suffix} ln{suffix} {clocks} latch_bias{index}{suffix} "
-                     f"q{index}p{suffix} q{index}n{suffix} vdd 0 hogge_latch\n")
-    return "".join(lines)
+    return "".join(lines) + latch_inputs(suffix)
 
 
 def latch_load():
     """Four hogge_latch data inputs on the la output, two tracking and two holding, clocks and bias from the bench."""
-    lines = ["vclock_high clock_high 0 {vdd}\nvclock_low clock_low 0 {vdd-0.3}\n"]
+    return "vclock_high clock_high 0 {vdd}\nvclock_low clock_low 0 {vdd-0.3}\n" + latch_inputs("")
+
+
+def latch_inputs(suffix):
+    """The four latches of latch_load on lp and ln with suffix, on its bench clocks."""
+    lines = []
     for index in range(4):
         track = index % 2 == 0
         clocks = "clock_high clock_low" if track else "clock_low clock_high"
-        lines.append(f"ilatch{index} vdd latch_bias{index} 20u\n"
-                     f"xlatch{index} lp ln {clocks} latch_bias{index} q{index}p q{index}n vdd 0 hogge_latch\n")
+        lines.append(f"ilatch{index}{suffix} vdd latch_bias{index}{suffix} 20u\n"
+                     f"xlatch{index}{suffix} lp{suffix} ln{suffix} {clocks} latch_bias{index}{suffix} "
+                     f"q{index}p{suffix} q{index}n{suffix} vdd 0 hogge_latch\n")
     return "".join(lines)
 
 

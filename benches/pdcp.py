@@ -103,9 +103,16 @@ def zero_charge_phase(charge, rate, half_period, offset=0.0):
     return (offset - charge / rate) / half_period
 
 
+def charge_rate(charges, shifts):
+    """Change of net charge with data shift, in C/s, from two runs."""
+    if shifts[1] == shifts[0]:
+        raise ValueError("the two data shifts must differ")
+    return (charges[1] - charges[0]) / (shifts[1] - shifts[0])
+
+
 def slope(charges, shifts):
     """Change of net charge with data shift, which must be negative (a later data edge lowers vctrl)."""
-    value = (charges[1] - charges[0]) / (shifts[1] - shifts[0])
+    value = charge_rate(charges, shifts)
     if not value < 0:
         raise spice.SimulationError(f"net charge does not fall as the data moves later (slope {value:.3g})")
     return value
@@ -118,10 +125,7 @@ def gain_per_radian(charges, shifts, window_s, clock_period):
     filter's transimpedance is pushed into outp and pulled from outn, so it is half the net current. A detector or
     pump that drives the filter the wrong way gives a negative gain, which the model bench's detector_gain row judges.
     """
-    if shifts[1] == shifts[0]:
-        raise ValueError("the two data shifts must differ")
-    rate = (charges[1] - charges[0]) / (shifts[1] - shifts[0])
-    return -rate / 2 / window_s * clock_period / (2 * numpy.pi)
+    return -charge_rate(charges, shifts) / 2 / window_s * clock_period / (2 * numpy.pi)
 
 
 def worst(errors):

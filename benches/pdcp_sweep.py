@@ -5,7 +5,6 @@ The sign-off run holds pdcp to pdcp.SEEDS seeds; this sweep, run by `make pdcp-s
 """
 
 import argparse
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
 from pdcp import SEEDS as SHORT  # noqa: E402
 
 SEEDS = 16
@@ -20,16 +20,11 @@ POINTS = [(corner, wire) for wire in (1.0, 2.0) for corner in ("tt", "ss", "ff")
 FIGURES = ("phase_error_ui", "phase_error_3sigma_ui", "phase_error_middle_ui", "phase_error_ends_ui", "icp_code",
            "common_mode_v", "cpu_minutes")
 LIMIT_UI = 0.1
-LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 def parse(text):
     """{name: float} of the "name = number" lines of a pdcp run; a named figure that is missing or garbled fails."""
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
+    found = spice.values(text)
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise ValueError(f"pdcp printed no {', '.join(missing)}")
