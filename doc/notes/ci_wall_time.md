@@ -90,3 +90,6 @@ divider decks now, and ended 3 minutes before the last lane. That lane, at ss wi
 benches: it starts when the model's first points end, 16 minutes in, and its runs one after another took 38
 minutes beside the others. The time is still over the 60
 that CI must end within, and stays on the pending list as ci_wall_time.
+
+The same run on a clean clone of b5daaf8, whose benches write the same decks, took 58 minutes, with both faults
+caught. The two runs put the wall time at the 60-minute limit, and it stays on the pending list.
