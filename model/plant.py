@@ -1,19 +1,23 @@
-"""The lane at its registers, as the training code sees it: logic of the receiver around the acquisition model."""
+"""The lane around the logic: the analog side and the data (Lane), the clocks' instants (Schedule) and the bus of
+the training code (Plant), which drives the logic's cycle model edge by edge."""
 
 import math
 
 import numpy
 
+from channel import transmitter
 from model import acquisition
+from model import parameters as parameters_module
 
 REFERENCE_HZ = 156.25e6
 DIVISION = 8
 WORD_BITS = 16
 
 # registers
-CONTROL, CTLE, BAND, ICP, STATUS, FD_COUNT, PRBS_ERRORS, TIMEOUTS = range(8)
-NAMES = ("control", "ctle", "band", "icp", "status", "fd_count", "prbs_errors", "timeouts")
-DEFAULTS = {CONTROL: 0x0000, CTLE: 3, BAND: 16, ICP: 4, STATUS: 0, FD_COUNT: 0, PRBS_ERRORS: 0, TIMEOUTS: 8}
+CONTROL, CTLE, BAND, ICP, STATUS, FD_COUNT, PRBS_ERRORS, TIMEOUTS, TARGET = range(9)
+NAMES = ("control", "ctle", "band", "icp", "status", "fd_count", "prbs_errors", "timeouts", "target")
+DEFAULTS = {CONTROL: 0x0000, CTLE: 3, BAND: 16, ICP: 4, STATUS: 0, FD_COUNT: 0, PRBS_ERRORS: 0, TIMEOUTS: 8,
+            TARGET: 563}
 
 # control fields
 SOFT_RESET = 1 << 0
@@ -50,23 +54,25 @@ REASONS.update({8 + state: f"time-out in {STATES[state]}" for state in range(RES
 
 # frequency detector windows in reference cycles, by the length field
 WINDOWS = {0: 176, 1: 44, 2: 352, 3: 176}
-SYNCHRONISER_CYCLES = 2
-DIV_RESET_CYCLES = 4
 
-# step time-outs in units of 64 reference cycles (409.6 ns), scaled by timeouts / 8
-TIMEOUT_UNIT_CYCLES = 64
-TIMEOUT_BASE = {RESET: 2, BAND_SEARCH: 16, KVCO: 8, FREQUENCY_PUMP: 32, PULL_IN: 4, LOCK_CHECKING: 12, SWEEP: 256}
-
-# lock detector and checker
-LOCK_COUNTS = 2
-LOCK_WORDS = 512
-SYNC_LOSS_ERRORS = 4
 SAMPLING_LIMIT_UI = 0.3
 
 # one count of a double window at the VCO, the residual that an exact double reading still allows
 WORST_RESIDUAL_HZ = DIVISION * REFERENCE_HZ / WINDOWS[2]
 
-LOG_INTERVAL_S = 4e-9
+# schedule, in femtoseconds
+FS = 1e-15
+REFERENCE_PERIOD_FS = 6_400_000
+RESET_RELEASE_FS = 20_000_000
+PROGRAM_START_FS = 40_000_000
+MAX_STEP_FS = 1_250_000
+MERGE_FS = 2_000
+HALF_CYCLES = DIVISION // 2
+
+LOG_INTERVAL_FS = 4_000_000
+PINS = ("code", "band", "icp", "hold", "enable", "fup", "fdn", "div_reset")
+LANE_KEYS = ("corner", "ui_s", "vco", "hold_v", "pump", "filter")
+DATA_SEED = 0x7F
 
 
 def target_count(target_hz, length=0):
@@ -75,7 +81,7 @@ def target_count(target_hz, length=0):
 
 
 def bit_error_probability(height_v, offset_v):
-    """Bit error probability of the checker at a CTLE code whose eye (with aggressors) is height_v high.
+    """Bit error probability of the data at a CTLE code whose eye (with aggressors) is height_v high.
 
     An eye above the offset budget is taken as error-free. Below it the rate rises as the eye shuts, from 1/256
     to a quarter, so that the sweep can rank erroring codes.
@@ -85,275 +91,321 @@ def bit_error_probability(height_v, offset_v):
     return 0.25 * min(1.0, max(1 / 64, (offset_v - height_v) / offset_v))
 
 
-class Plant:
-    """Registers 0x0 to 0x7 on clk_word, driven by read, write and wait, each recorded with the model time."""
+def lane_parameters(data):
+    """Parameters from a characterisation, or from a corner file that leaves out the pulses.
 
-    def __init__(self, parameters, target_hz=4e9, seed=1, eye_height=None, handoff="worst", lock_target=None):
+    Without pulses the eye cannot be computed, so such a file carries the eye heights by code instead, and a
+    placeholder pulse section only lets the rest go through the usual checks.
+    """
+    if isinstance(data, parameters_module.Parameters):
+        data = parameters_module._plain(data.to_dict())
+    if not isinstance(data, dict):
+        raise ValueError("parameters must be a JSON object")
+    if data.get("pulses") is not None:
+        return parameters_module.Parameters.from_dict(data)
+    placeholder = {"step_s": 1.0, "start_s": 0.0,
+                   "codes": [{"code": code, **{which: [0.0, 0.0] for which in parameters_module.PULSES}}
+                             for code in range(parameters_module.CODES)]}
+    checked = parameters_module.validate(parameters_module._plain({**data, "pulses": placeholder}))
+    return parameters_module.Parameters(pulses=None, **{key: checked[key] for key in LANE_KEYS})
+
+
+def eye_heights(parameters):
+    """Eye height in volts of each CTLE code, peak distortion with both aggressors."""
+    from model import eye
+    return [1e-3 * eye.peak_distortion(parameters, code).height_mv for code in range(parameters_module.CODES)]
+
+
+class Analog(acquisition.Acquisition):
+    """The acquisition model with the filter stepped through its modes, since the steps between the clocks'
+    instants have no common length and a matrix exponential for each would dominate the run."""
+
+    def _discrete(self, dt):
+        key = round(dt / FS)
+        found = self._steps.get(key)
+        if found is not None:
+            return found
+        if "modes" not in self.__dict__:
+            a, b = self._matrices()
+            values, vectors = numpy.linalg.eig(a)
+            inverse = numpy.linalg.inv(vectors)
+            projections = [numpy.real(numpy.outer(vectors[:, k], inverse[k])) for k in range(3)]
+            self.modes = [(float(numpy.real(values[k])), projections[k].ravel().tolist(), (projections[k] @ b).tolist())
+                          for k in range(3)]
+        (value0, projection0, forced0), (value1, projection1, forced1), (value2, projection2, forced2) = self.modes
+        decay0, decay1, decay2 = math.exp(value0 * dt), math.exp(value1 * dt), math.exp(value2 * dt)
+        integral0, integral1, integral2 = (dt if abs(value * dt) < 1e-12 else math.expm1(value * dt) / value
+                                           for value in (value0, value1, value2))
+        flat = [decay0 * projection0[k] + decay1 * projection1[k] + decay2 * projection2[k] for k in range(9)]
+        found = ([flat[0:3], flat[3:6], flat[6:9]],
+                 [integral0 * forced0[k] + integral1 * forced1[k] + integral2 * forced2[k] for k in range(3)])
+        if len(self._steps) > 4096:
+            self._steps.clear()
+        self._steps[key] = found
+        return found
+
+
+class Event:
+    """One instant of the schedule: a rise or a fall of clk_word and/or a rise of clk_ref.
+
+    byte is the demultiplexer's output at a clk_word edge (bit 0 the earliest), None otherwise.
+    """
+
+    __slots__ = ("time_fs", "rise", "fall", "reference", "rst_n", "byte")
+
+    def __init__(self, time_fs, rise, fall, reference, byte):
+        self.time_fs = time_fs
+        self.rise = rise
+        self.fall = fall
+        self.reference = reference
+        self.rst_n = time_fs >= RESET_RELEASE_FS
+        self.byte = byte
+
+    def __repr__(self):
+        kinds = [name for name in ("rise", "fall", "reference") if getattr(self, name)]
+        return f"Event({self.time_fs} fs, {'+'.join(kinds)}, byte={self.byte})"
+
+
+class Lane:
+    """The analog side and the data at the logic's pins: VCO, filter, pump and Hogge loop, and the PRBS7 data
+    with errors from the CTLE code's eye and the sampling phase."""
+
+    def __init__(self, parameters, target_hz=4e9, seed=1, heights_v=None, handoff="worst"):
         if handoff not in ("worst", "pumped"):
             raise ValueError(f"handoff must be 'worst' or 'pumped', not {handoff!r}")
+        from model.eye import OFFSET_BUDGET_V
         self.parameters = parameters
         self.target_hz = float(target_hz)
         self.handoff = handoff
-        self.lock_target = target_count(self.target_hz) if lock_target is None else int(lock_target)
         self.random = numpy.random.default_rng(seed)
 
-        if eye_height is None:
-            from model import eye
-            offset_v = eye.OFFSET_BUDGET_V
-            heights = [1e-3 * eye.peak_distortion(parameters, code).height_mv for code in range(8)]
-        else:
-            from model.eye import OFFSET_BUDGET_V as offset_v
-            heights = [float(eye_height(parameters, code)) for code in range(8)]
-        if not all(math.isfinite(height) for height in heights):
-            raise ValueError(f"eye heights must be finite, not {heights}")
+        heights = eye_heights(parameters) if heights_v is None else [float(height) for height in heights_v]
+        if len(heights) != parameters_module.CODES or not all(math.isfinite(height) for height in heights):
+            raise ValueError(f"eye heights must be {parameters_module.CODES} finite values, not {heights}")
         self.eye_heights_v = heights
-        self.error_probability = [bit_error_probability(height, offset_v) for height in heights]
+        self.error_probability = [bit_error_probability(height, OFFSET_BUDGET_V) for height in heights]
 
-        self.loop = acquisition.Acquisition(parameters, self.target_hz)
+        self.loop = Analog(parameters, self.target_hz)
         self.loop.phase = float(self.random.uniform(-math.pi / 2, math.pi / 2))
-        self.loop.cycles = float(self.random.uniform(0, DIVISION))
-        self.trace = []
-        self.log = []
+        self.time_fs = 0
+        self.code = 3
+        self.pins = {"code": 3, "band": 16, "icp": 4, "hold": 2, "enable": 0, "fup": 0, "fdn": 0, "div_reset": 0}
         self.events = []
-        self._last_log = -math.inf
-        self._reset()
 
-    # reset
-    def _reset(self):
-        self.registers = dict(DEFAULTS)
-        self.word_origin = self.loop.cycles
-        self.clock_stopped_until = None
-        self.window = None
-        self.window_done_at = None
-        self.window_count = 0
-        self.lock_running = False
-        self.lock_passes = []
-        self.sync = False
-        self.clean_words = 0
-        self.words_seen = self._words()
-        self.state_since = self.loop.time
-        self._apply_lane()
+        # clk_word: half cycles of the word clock counted from the divider's release
+        self.origin = 0.0
+        self.boundaries = 0
+        self.level = 0
+        self.stopped = False
 
-    # clk_word
-    def _words(self):
-        """clk_word rising edges since the divider chain was last released."""
-        if self.clock_stopped_until is not None:
-            return 0
-        return max(0, math.floor((self.loop.cycles - self.word_origin) / DIVISION))
+        # data: one period of PRBS7, read a byte at a time from any offset
+        period = transmitter.prbs7(127, DATA_SEED)
+        self.bytes = [sum(period[(start + bit) % 127] << bit for bit in range(8)) for start in range(127)]
+        self.position = 0
 
-    def word_period(self):
-        return DIVISION / self.loop.frequency()
+    # pins from the logic
+    def apply(self, pins):
+        changed = {name: int(pins[name]) for name in PINS if int(pins[name]) != self.pins[name]}
+        if not changed:
+            return
+        self.pins.update(changed)
+        loop = self.loop
+        if "enable" in changed and self.pins["enable"]:
+            self._hand_off()
+        loop.band, loop.icp, self.code = self.pins["band"], self.pins["icp"], self.pins["code"]
+        loop.hold, loop.enable = self.pins["hold"], bool(self.pins["enable"])
+        loop.fup, loop.fdn = bool(self.pins["fup"]), bool(self.pins["fdn"])
+        if "div_reset" in changed:
+            if self.pins["div_reset"]:
+                self.stopped = True
+            else:
+                self.stopped = False
+                self.origin = loop.cycles
+                self.boundaries = 0
 
-    # lane pins from the registers
-    def _apply_lane(self):
-        control = self.registers[CONTROL]
-        self.loop.band = self.registers[BAND] & 0x1F
-        self.loop.icp = self.registers[ICP] & 0x7
-        if control & MANUAL:
-            hold, enable, fup, fdn = (control & HOLD_MASK) >> HOLD_SHIFT, bool(control & ENABLE), \
-                bool(control & FUP), bool(control & FDN)
-        else:
-            hold, enable, fup, fdn = 2, False, False, False
-        if enable and not self.loop.enable:
-            self._hand_off(hold)
-        self.loop.hold, self.loop.enable, self.loop.fup, self.loop.fdn = hold, enable, fup, fdn
-
-    def _hand_off(self, hold):
+    def _hand_off(self):
         """Start of the Hogge loop, moved to the worst residual that an exact double reading allows."""
         offset = self.loop.frequency_offset()
-        if self.handoff == "worst" and hold == 0:
+        self.loop.band = self.pins["band"]
+        if self.handoff == "worst" and self.pins["hold"] == 0:
             self.loop.set_frequency(self.target_hz + math.copysign(WORST_RESIDUAL_HZ, offset if offset else 1.0))
-        self.events.append((self.loop.time, "hand-off", offset, self.loop.frequency_offset()))
+        self.events.append((self.time_fs * FS, "hand-off", offset, self.loop.frequency_offset()))
 
-    # time
-    def _next_reference_edge(self, time):
-        return math.ceil(time * REFERENCE_HZ - 1e-6) / REFERENCE_HZ
+    # analog time
+    def advance(self, time_fs):
+        while self.time_fs < time_fs:
+            step = min(MAX_STEP_FS, time_fs - self.time_fs)
+            self.loop.step(step * FS)
+            self.time_fs += step
+            self.loop.time = self.time_fs * FS
 
-    def _advance(self, duration):
-        end = self.loop.time + duration
-        while end - self.loop.time > 1e-16:
-            step = min(acquisition.TIME_STEP_S, end - self.loop.time)
-            for moment in self._pending():
-                if moment > self.loop.time + 1e-16:
-                    step = min(step, moment - self.loop.time)
-            self.loop.step(step)
-            self._events()
+    def word_edge(self):
+        """(instant in fs, boundary) of the next clk_word edge on the present frequency, None while held.
 
-    def _pending(self):
-        moments = []
-        if self.window is not None:
-            moments += [self.window[0], self.window[1]]
-        if self.window_done_at is not None:
-            moments.append(self.window_done_at)
-        if self.clock_stopped_until is not None:
-            moments.append(self.clock_stopped_until)
-        return moments
+        Boundaries are every four VCO cycles, a rise at every second one, and a fall only where the clock is high.
+        """
+        if self.stopped:
+            return None
+        boundary = self.boundaries + 1
+        if boundary % 2 and not self.level:
+            boundary += 1
+        remaining = self.origin + HALF_CYCLES * boundary - self.loop.cycles
+        return self.time_fs + max(1, round(remaining / self.loop.frequency() / FS)), boundary
 
-    def _events(self):
-        now = self.loop.time + 1e-15
+    def clock_edge(self, boundary):
+        """The clock crosses boundary at the present instant: its level and the byte on din.
 
-        # divider release
-        if self.clock_stopped_until is not None and now >= self.clock_stopped_until:
-            self.clock_stopped_until = None
-            self.word_origin = self.loop.cycles
-            self.words_seen = 0
+        The count keeps what the step gave, a small fraction of a cycle off the boundary, so that the rounding of
+        each instant to the femtosecond does not add up from edge to edge.
+        """
+        self.boundaries = boundary
+        self.level = 1 - boundary % 2
+        return self.byte()
 
-        # frequency detector window
-        if self.window is not None:
-            start, end, start_words = self.window
-            if start_words is None and now >= start:
-                self.window = (start, end, self._words())
-            elif start_words is not None and now >= end:
-                self.window_count = min(0xFFFF, self._words() - start_words)
-                self.window = None
-                self.window_done_at = end + SYNCHRONISER_CYCLES / REFERENCE_HZ
-        if self.window_done_at is not None and now >= self.window_done_at:
-            self.window_done_at = None
-            self.registers[FD_COUNT] = self.window_count
-            self.registers[STATUS] |= FD_DONE
-            if self.lock_running:
-                self._lock_window(self.window_count)
+    # data
+    def byte(self):
+        value = self.bytes[self.position]
+        self.position = (self.position + 8) % 127
+        phase_ui = abs(acquisition.wrap(self.loop.phase)) / math.pi
+        probability = 0.5 if phase_ui > SAMPLING_LIMIT_UI else self.error_probability[self.code]
+        if probability > 0:
+            flips = self.random.random(8) < probability
+            value ^= int(numpy.packbits(flips, bitorder="little")[0])
+        return value
 
-        self._checker()
-        self._watchdog()
-        if self.loop.time - self._last_log >= LOG_INTERVAL_S - 1e-15:
-            self._record()
 
-    def _checker(self):
-        words = self._words()
-        for _ in range(max(0, words - self.words_seen)):
-            phase_ui = abs(acquisition.wrap(self.loop.phase)) / math.pi
-            probability = 0.5 if phase_ui > SAMPLING_LIMIT_UI else self.error_probability[self.registers[CTLE] & 7]
-            errors = int(self.random.binomial(WORD_BITS, probability)) if probability > 0 else 0
-            self.registers[PRBS_ERRORS] = min(0xFFFF, self.registers[PRBS_ERRORS] + errors)
-            if errors == 0:
-                self.sync = True
-                self.clean_words += 1
-            else:
-                self.clean_words = 0
-                if errors >= SYNC_LOSS_ERRORS:
-                    self.sync = False
-            if not self.sync:
-                self.registers[STATUS] &= ~LOCKED
-        self.words_seen = words
+class Schedule:
+    """Instants of clk_ref and clk_word in integer femtoseconds, with the lane advanced to each."""
 
-    def _lock_window(self, count):
-        self.lock_passes = (self.lock_passes + [abs(count - self.lock_target) <= LOCK_COUNTS])[-2:]
-        if self.lock_passes == [True, True] and self.sync and self.clean_words >= LOCK_WORDS:
-            self.registers[STATUS] |= LOCKED
-            self.registers[STATUS] &= ~LOCK_BUSY
-            self.lock_running = False
-            self.events.append((self.loop.time, "locked", self.registers[CTLE], count))
+    def __init__(self, lane):
+        self.lane = lane
+        self.references = 0
+
+    def next(self):
+        lane = self.lane
+        while True:
+            reference_fs = (self.references + 1) * REFERENCE_PERIOD_FS
+            word = lane.word_edge()
+            time_fs = reference_fs if word is None else min(reference_fs, word[0])
+            if time_fs - lane.time_fs > MAX_STEP_FS:
+                lane.advance(lane.time_fs + MAX_STEP_FS)
+                continue
+            break
+
+        # A word edge within 2 ps of a reference edge is moved onto it, so that a testbench can drive and sample
+        # 1 ps after every instant before the next one comes.
+        reference = word is None or word[0] >= reference_fs - MERGE_FS
+        if word is not None and abs(word[0] - reference_fs) <= MERGE_FS:
+            time_fs = reference_fs
+            clock = True
         else:
-            self._start_window(0)
+            clock = word is not None and not reference
+        lane.advance(time_fs)
+        if reference:
+            self.references += 1
+        byte = None
+        rise = fall = False
+        if clock:
+            byte = lane.clock_edge(word[1])
+            rise, fall = word[1] % 2 == 0, word[1] % 2 == 1
+        return Event(time_fs, rise, fall, reference, byte)
 
-    def _watchdog(self):
-        status = self.registers[STATUS]
-        state = status & STATE_MASK
-        if state not in TIMEOUT_BASE or status & CAL_FAIL:
-            return
-        scale = max(1, self.registers[TIMEOUTS]) / 8
-        limit = TIMEOUT_BASE[state] * TIMEOUT_UNIT_CYCLES / REFERENCE_HZ * scale
-        if self.loop.time - self.state_since > limit:
-            self.registers[STATUS] = (status & ~(STATE_MASK | REASON_MASK)) | FAILED | CAL_FAIL \
-                | ((8 + state) << REASON_SHIFT)
-            self.lock_running = False
-            self.registers[STATUS] &= ~LOCK_BUSY
-            self.events.append((self.loop.time, "time-out", STATES[state], limit))
 
-    def _start_window(self, length):
-        start = self._next_reference_edge(self.loop.time)
-        self.window = (start, start + WINDOWS[length] / REFERENCE_HZ, None)
-        self.window_done_at = None
-        self.registers[STATUS] = (self.registers[STATUS] & ~FD_DONE) | FD_BUSY
+class Plant:
+    """The bus of the training code on the logic's cycle model: read, write and wait, each on clk_word's rises."""
 
-    def _record(self):
-        self._last_log = self.loop.time
-        status = self.registers[STATUS]
-        self.log.append((1e6 * self.loop.time, self.loop.band, self.registers[FD_COUNT], self.loop.vctrl,
-                         status & STATE_MASK, int(bool(status & LOCKED)), self.loop.frequency()))
+    def __init__(self, lane, logic):
+        self.lane = lane
+        self.logic = logic
+        self.schedule = Schedule(lane)
+        self.trace = []
+        self.log = []
+        self.events = lane.events
+        self.din_fall = 0
+        self.pending = None
+        self.fd_count = 0
+        self.state = 0
+        self.locked = 0
+        self._logged_fs = -LOG_INTERVAL_FS
+        self.outputs = logic.outputs()
+        lane.apply(self.outputs)
+        while True:
+            event = self._next_rise()
+            if event.time_fs > PROGRAM_START_FS:
+                self.pending = event
+                break
+            self._process(event)
 
-    def _wait_words(self, count):
-        """Advance by count clk_word cycles, or by the divider's stop if the chain is held."""
-        if self.clock_stopped_until is not None:
-            self._advance(max(0.0, self.clock_stopped_until - self.loop.time))
-        goal = self._words() + count
-        while self._words() < goal:
-            remaining = (self.word_origin + DIVISION * goal - self.loop.cycles) / self.loop.frequency()
-            self._advance(max(1e-13, min(acquisition.TIME_STEP_S, remaining + 1e-13)))
+    @property
+    def time_s(self):
+        return self.lane.time_fs * FS
+
+    def _next_rise(self):
+        """Runs the events up to the next rise of clk_word, which is returned unprocessed."""
+        while True:
+            event = self.schedule.next()
+            if event.rise:
+                return event
+            self._process(event)
+
+    def _process(self, event, request=None):
+        if event.fall:
+            self.din_fall = event.byte
+        data = None
+        if event.rise or event.reference:
+            data = self.logic.edge(event.rise, event.reference, event.rst_n, self.din_fall,
+                                   event.byte if event.rise else 0, request)
+            self.outputs = self.logic.outputs()
+            self.lane.apply(self.outputs)
+            if self.outputs["locked"] and not self.locked:
+                self.events.append((event.time_fs * FS, "locked", self.lane.code))
+            self.locked = int(self.outputs["locked"])
+        if event.time_fs - self._logged_fs >= LOG_INTERVAL_FS:
+            self._record(event.time_fs)
+        return data
+
+    def _edge(self, request=None):
+        event = self.pending or self._next_rise()
+        self.pending = None
+        return event.time_fs, self._process(event, request)
+
+    def _record(self, time_fs):
+        self._logged_fs = time_fs
+        self.log.append((time_fs * FS * 1e6, self.lane.pins["band"], self.fd_count, self.lane.loop.vctrl,
+                         self.state, self.locked, self.lane.loop.frequency()))
 
     # bus
-    def _status(self):
-        status = self.registers[STATUS] & ~(FD_BUSY | PRBS_SYNC | LOCK_BUSY)
-        if self.window is not None or self.window_done_at is not None:
-            status |= FD_BUSY
-        if self.sync:
-            status |= PRBS_SYNC
-        if self.lock_running:
-            status |= LOCK_BUSY
-        return status
-
     def read(self, address):
-        time_us = 1e6 * self.loop.time
-        self._wait_words(1)
-        if address == STATUS:
-            value = self._status()
-        elif 0 <= address < 8:
-            value = self.registers[address]
-        else:
-            value = 0
-        self.trace.append((time_us, "read", address, value))
+        time_fs, value = self._edge(("read", int(address)))
+        value = int(value) & 0xFFFF
+        if address == FD_COUNT:
+            self.fd_count = value
+        elif address == STATUS:
+            self.state = value & STATE_MASK
+        self.trace.append((time_fs * FS * 1e6, "read", int(address), value))
         return value
 
     def write(self, address, value):
-        time_us = 1e6 * self.loop.time
-        value &= 0xFFFF
-        self.trace.append((time_us, "write", address, value))
-        self._wait_words(1)
-        if address == CONTROL:
-            self._write_control(value)
-        elif address == CTLE:
-            self.registers[CTLE] = value & 0x7
-        elif address == BAND:
-            self.registers[BAND] = value & 0x1F
-        elif address == ICP:
-            self.registers[ICP] = value & 0x7
+        value = int(value) & 0xFFFF
+        time_fs, _ = self._edge(("write", int(address), value))
+        self.trace.append((time_fs * FS * 1e6, "write", int(address), value))
+        if address == CONTROL and value & SOFT_RESET:
+            self.events.append((time_fs * FS, "soft reset", 0, 0))
         elif address == STATUS:
-            kept = self.registers[STATUS] & ~STATUS_WRITABLE
-            self.registers[STATUS] = kept | (value & STATUS_WRITABLE)
-            self.state_since = self.loop.time
-            self.events.append((self.loop.time, "state", STATES[value & STATE_MASK] if (value & STATE_MASK) < 10
-                                else value & STATE_MASK, value))
-        elif address == PRBS_ERRORS:
-            self.registers[PRBS_ERRORS] = 0
-        elif address == TIMEOUTS:
-            self.registers[TIMEOUTS] = value
-        self._apply_lane()
-
-    def _write_control(self, value):
-        if value & SOFT_RESET:
-            self._reset()
-            self.events.append((self.loop.time, "soft reset", 0, 0))
-            return
-        if value & START:
-            raise NotImplementedError("the plant has no autonomous sequencer: the training code runs each step")
-        self.registers[CONTROL] = value & CONTROL_STORED
-        if value & DIV_RESET:
-            self.clock_stopped_until = self._next_reference_edge(self.loop.time) + DIV_RESET_CYCLES / REFERENCE_HZ
-            self.window = None
-            self.window_done_at = None
-        if value & FD_START:
-            self._start_window((value & LENGTH_MASK) >> LENGTH_SHIFT)
-        if value & LOCK_CHECK:
-            self.lock_running = True
-            self.lock_passes = []
-            self.registers[STATUS] &= ~LOCKED
-            self._start_window(0)
+            self.state = value & STATE_MASK
+            self.events.append((time_fs * FS, "state", STATES[self.state] if self.state < len(STATES) else self.state,
+                                value))
 
     def wait(self, word_cycles):
-        time_us = 1e6 * self.loop.time
-        self.trace.append((time_us, "wait", 0, int(word_cycles)))
-        self._wait_words(int(word_cycles))
+        word_cycles = int(word_cycles)
+        start_fs = (self.pending or self._peek()).time_fs
+        self.trace.append((start_fs * FS * 1e6, "wait", 0, word_cycles))
+        for _ in range(word_cycles):
+            self._edge()
+
+    def _peek(self):
+        self.pending = self._next_rise()
+        return self.pending
 
     def write_log(self, path):
         with open(path, "w") as handle:
@@ -364,4 +416,18 @@ class Plant:
     def write_trace(self, path):
         with open(path, "w") as handle:
             for time_us, operation, address, value in self.trace:
-                handle.write(f"{time_us:.4f} {operation} {address} {value}\n")
+                handle.write(f"{time_us:.6f} {operation} {address} {value}\n")
+
+
+def read_trace(path):
+    """(operation, address, value) of each line of a trace that the Plant wrote."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if len(fields) != 4 or fields[1] not in ("read", "write", "wait"):
+                raise ValueError(f"{path}:{number}: not a trace line: {line.strip()!r}")
+            rows.append((fields[1], int(fields[2]), int(fields[3])))
+    if not rows:
+        raise ValueError(f"{path}: empty trace")
+    return rows

@@ -67,10 +67,30 @@ def test_trace_has_one_line_a_register_call(tmp_path, build_folder, monkeypatch)
     assert len(lines) == len(calls) > 100
     for line, name in zip(lines, calls):
         time_us, operation, address, value = line.split()
-        assert operation == name and 0 <= int(address) < 8 and 0 <= int(value) <= 0xFFFFFFFF
+        assert operation == name and 0 <= int(address) <= plant.TARGET and 0 <= int(value) <= 0xFFFFFFFF
         assert math.isfinite(float(time_us))
     times = [float(line.split()[0]) for line in lines]
     assert times == sorted(times)
+
+
+def test_reset_step_writes_the_target_and_the_replay_inputs(design_run):
+    trace = plant.read_trace(design_run["trace"])
+    assert ("write", plant.TARGET, 563) in trace[:4]
+    replay = json.loads((design_run["trace"].parent / "replay.json").read_text())
+    assert Path(replay["parameters"]) == DESIGN.resolve()
+    assert replay["seed"] == 1 and replay["target_count"] == 563 and replay["handoff"] == "worst"
+    assert len(replay["eye_height_v"]) == 8
+    assert replay["words"] == sum(value if operation == "wait" else 1 for operation, _, value in trace)
+
+
+def test_corner_file_without_pulses_trains_the_same(data, design_run, tmp_path, build_folder):
+    heights = plant.eye_heights(host.lane_inputs(DESIGN)[0])
+    corner = {key: data[key] for key in plant.LANE_KEYS} | {"eye_height_v": heights}
+    result = host.train(corner, tmp_path, build_folder=build_folder)
+    assert result["trace"].read_text() == design_run["trace"].read_text()
+    del corner["eye_height_v"]
+    with pytest.raises(ValueError):
+        host.train(corner, tmp_path / "no_heights", build_folder=build_folder)
 
 
 def test_target_above_the_top_band_fails(data, tmp_path, build_folder):

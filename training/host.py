@@ -1,6 +1,7 @@
-"""ctypes host that runs the C training code against the register-level model of the lane."""
+"""ctypes host that runs the C training code on the logic's cycle model and the lane around it."""
 
 import ctypes
+import json
 import math
 import subprocess
 import sys
@@ -54,12 +55,38 @@ def icp_currents(library):
     return list((ctypes.c_double * 8).in_dll(library, "training_icp_current_a"))
 
 
-def _parameters(given):
+def lane_inputs(given, eye_height=None):
+    """(parameters, eye heights in volts by code, source path or None) from a path, a dict or Parameters.
+
+    A corner file without pulses must carry eye_height_v, and eye_height(parameters, code) overrides both.
+    """
+    source = None
     if isinstance(given, parameters_module.Parameters):
-        return parameters_module.Parameters.from_dict(parameters_module._plain(given.to_dict()))
-    if isinstance(given, dict):
-        return parameters_module.Parameters.from_dict(given)
-    return parameters_module.load(given)
+        data = parameters_module._plain(given.to_dict())
+    elif isinstance(given, dict):
+        data = given
+    else:
+        source = Path(given).resolve()
+        try:
+            data = json.loads(source.read_text())
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{source}: not JSON ({error})") from None
+    parameters = plant_module.lane_parameters(data)
+    if eye_height is not None:
+        heights = [float(eye_height(parameters, code)) for code in range(parameters_module.CODES)]
+    elif isinstance(data.get("eye_height_v"), list):
+        heights = [float(height) for height in data["eye_height_v"]]
+    elif parameters.pulses is None:
+        raise ValueError("parameters without pulses must carry eye_height_v")
+    else:
+        heights = plant_module.eye_heights(parameters)
+    return parameters, heights, source
+
+
+def lane_data(parameters, heights):
+    """The corner-file form of a lane's inputs: everything but the pulses, and the eye height of each code."""
+    data = parameters_module._plain(parameters.to_dict())
+    return {key: data[key] for key in plant_module.LANE_KEYS} | {"eye_height_v": list(heights)}
 
 
 def _first(events, kind, after=0.0, test=None):
@@ -71,18 +98,21 @@ def _first(events, kind, after=0.0, test=None):
 
 def train(parameters, folder, target_hz=4e9, seed=1, timeout_scale=TIMEOUT_SCALE, sweep_words=SWEEP_WORDS,
           eye_height=None, handoff="worst", build_folder=None):
-    """Runs the training code on the model at a corner's parameters and writes folder/trace.txt.
+    """Runs the training code on the logic's model and the lane at a corner's parameters, and writes
+    folder/trace.txt, folder/log.txt and folder/replay.json.
 
     lock_us runs from the soft reset to the lock detector's pass at the default CTLE code 3, and sweep_us over
     the CTLE sweep. The plant is returned under "plant" for plots and checks.
     """
-    parameters = _parameters(parameters)
+    parameters, heights, source = lane_inputs(parameters, eye_height)
     if not (math.isfinite(target_hz) and target_hz > 0):
         raise ValueError(f"target_hz must be a positive frequency, not {target_hz!r}")
+    from model import logic as logic_module
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     library = load(build_folder or folder / "build")
-    lane = plant_module.Plant(parameters, target_hz, seed, eye_height=eye_height, handoff=handoff)
+    lane = plant_module.Lane(parameters, target_hz, seed, heights, handoff)
+    plant = plant_module.Plant(lane, logic_module.Logic())
 
     # the callbacks keep Python errors for after the run, since they cannot cross the C code
     errors = []
@@ -98,34 +128,45 @@ def train(parameters, folder, target_hz=4e9, seed=1, timeout_scale=TIMEOUT_SCALE
                 return fallback
         return call
 
-    bus = Bus(READ(guarded(lane.read, plant_module.STATUS_WRITABLE)), WRITE(guarded(lane.write, None)),
-              WAIT(guarded(lane.wait, None)))
+    bus = Bus(READ(guarded(plant.read, plant_module.STATUS_WRITABLE)), WRITE(guarded(plant.write, None)),
+              WAIT(guarded(plant.wait, None)))
     target = plant_module.target_count(target_hz)
     reason = library.training_run(ctypes.byref(bus), target, timeout_scale, sweep_words)
+    if not errors:
+        status = guarded(plant.read, 0)(plant_module.STATUS)
     trace = folder / "trace.txt"
-    lane.write_trace(trace)
-    lane.write_log(folder / "log.txt")
+    plant.write_trace(trace)
+    plant.write_log(folder / "log.txt")
     if errors:
         raise errors[0]
 
-    registers = lane.registers
-    status = lane._status()
-    reset = _first(lane.events, "soft reset")
-    locked = _first(lane.events, "locked", test=lambda values: values[0] == plant_module.DEFAULTS[plant_module.CTLE])
-    sweep_start = _first(lane.events, "state", test=lambda values: values[0] == "ctle sweep")
-    sweep_end = _first(lane.events, "state", after=sweep_start or math.inf, test=lambda values: values[0] != "ctle sweep")
+    # what a replay needs
+    if source is None:
+        source = folder / "lane_parameters.json"
+        source.write_text(json.dumps(lane_data(parameters, heights), indent=1) + "\n")
+    replay = {"parameters": str(source), "eye_height_v": heights, "seed": seed, "target_hz": target_hz,
+              "target_count": target, "handoff": handoff, "timeout_scale": timeout_scale, "sweep_words": sweep_words,
+              "words": sum(value if operation == "wait" else 1 for _, operation, _, value in plant.trace)}
+    (folder / "replay.json").write_text(json.dumps(replay, indent=1) + "\n")
+
+    pins = plant.outputs
+    events = plant.events
+    reset = _first(events, "soft reset")
+    locked = _first(events, "locked", test=lambda values: values[0] == plant_module.DEFAULTS[plant_module.CTLE])
+    sweep_start = _first(events, "state", test=lambda values: values[0] == "ctle sweep")
+    sweep_end = _first(events, "state", after=sweep_start or math.inf, test=lambda values: values[0] != "ctle sweep")
     steps = {}
-    states = [(time, values[0]) for time, name, *values in lane.events if name == "state"]
-    for (time, state), (following, _) in zip(states, states[1:] + [(lane.loop.time, None)]):
+    states = [(time, values[0]) for time, name, *values in events if name == "state"]
+    for (time, state), (following, _) in zip(states, states[1:] + [(plant.time_s, None)]):
         steps[state] = steps.get(state, 0.0) + 1e6 * (following - time)
     return {
-        "band": registers[plant_module.BAND], "icp": registers[plant_module.ICP], "code": registers[plant_module.CTLE],
+        "band": int(pins["band"]), "icp": int(pins["icp"]), "code": int(pins["code"]),
         "vctrl_v": lane.loop.vctrl, "frequency_hz": lane.loop.frequency(),
         "locked": bool(status & plant_module.LOCKED), "cal_fail": bool(status & plant_module.CAL_FAIL),
         "reason": (status & plant_module.REASON_MASK) >> plant_module.REASON_SHIFT, "returned": reason,
         "lock_us": None if locked is None else 1e6 * (locked - reset),
         "sweep_us": None if sweep_start is None or sweep_end is None else 1e6 * (sweep_end - sweep_start),
-        "steps_us": steps, "target_count": target, "trace": trace, "log": folder / "log.txt", "plant": lane,
+        "steps_us": steps, "target_count": target, "trace": trace, "log": folder / "log.txt", "plant": plant,
         "icp_currents_a": icp_currents(library),
     }
 

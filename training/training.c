@@ -110,10 +110,11 @@ static void pulse(struct lane *lane, long words)
 }
 
 /* reset */
-static int reset(struct lane *lane, uint16_t timeout_scale)
+static int reset(struct lane *lane, uint16_t target, uint16_t timeout_scale)
 {
     lane->bus->write(REG_CONTROL, CONTROL_SOFT_RESET);
     lane->bus->write(REG_TIMEOUTS, timeout_scale);
+    lane->bus->write(REG_TARGET, target);
     enter(lane, STATE_RESET);
     set_control(lane, CONTROL_MANUAL | CONTROL_HOLD(HOLD_MIDDLE));
     lane->bus->write(REG_CONTROL, (uint16_t)(lane->control | CONTROL_DIV_RESET));
@@ -346,7 +347,7 @@ int training_run(const struct training_bus *bus, uint16_t target_count, uint16_t
     int band, icp, middle_count, code, result;
     double kvco_hz_per_v;
 
-    if ((result = reset(&lane, timeout_scale)))
+    if ((result = reset(&lane, target_count, timeout_scale)))
         return result;
     if ((result = band_search(&lane, target_count, &band, &middle_count)))
         return result;

@@ -12,6 +12,7 @@
 #define REG_FD_COUNT 0x5
 #define REG_PRBS_ERRORS 0x6
 #define REG_TIMEOUTS 0x7
+#define REG_TARGET 0x8
 
 /* control */
 #define CONTROL_SOFT_RESET (1u << 0)

@@ -1,0 +1,217 @@
+"""The logic bench: the RTL under cocotb on Icarus with the lane's model in the loop.
+
+It works in $SIGNOFF_DIR, or in --out by hand, and prints failures, cases, unknown_outputs and trace_mismatches.
+"""
+
+import argparse
+import concurrent.futures
+import importlib.util
+import json
+import multiprocessing
+import os
+import shutil
+import sys
+import traceback
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TB = ROOT / "tb"
+for path in (ROOT / "benches", ROOT, TB):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+import spice  # noqa: E402
+from model import plant  # noqa: E402
+from training import host  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+CASES = ("lock_tt", "lock_ss", "lock_ff", "cal_fail", "reset", "replay")
+TOP = "logic_top"
+TOOLS = ("iverilog", "vvp")
+MAX_WORKERS = 2
+TARGET_HZ = 4e9
+BAND_SWEEP_WORDS = 64
+
+# the unreachable target: 3 % above the top band's highest tuning point, in counts of a normal window
+ABOVE_TOP = 1.03
+
+
+def corner_file(corner):
+    return ROOT / "tests" / "cases" / f"logic_{corner}.json"
+
+
+def sources():
+    return [TB / "logic_top.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+
+
+def check_inputs():
+    """Raises SimulationError for a missing tool or input, which no case could stand in for."""
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if missing:
+        raise spice.SimulationError(f"not on PATH: {', '.join(missing)}")
+    for corner in CORNERS:
+        path = corner_file(corner)
+        if not path.exists():
+            raise spice.SimulationError(f"missing corner input {path}")
+        data = json.loads(path.read_text())
+        if data.get("generator") != "tb/make_corners.py":
+            raise spice.SimulationError(f"{path} was not written by tb/make_corners.py")
+        host.lane_inputs(path)
+    if importlib.util.find_spec("cocotb_tools") is None:
+        raise spice.SimulationError("cocotb is not installed")
+    for path in (ROOT / "rtl" / "cdr_logic.sv", ROOT / "model" / "logic.py"):
+        if not path.exists():
+            raise spice.SimulationError(f"missing {path.relative_to(ROOT)}")
+
+
+# checks
+def judge(case, outcome, expected=None):
+    """(check, passed) pairs of one case from what its simulation found; outcome None for a case that did not run.
+
+    expected holds the lock cases' band and the replay's training result.
+    """
+    expected = expected or {}
+    if outcome is None:
+        return [("ran", False)]
+    checks = [("ran", True)]
+    if case.startswith("lock"):
+        checks += [("state done", outcome.get("state") == plant.DONE), ("locked", outcome.get("locked") == 1),
+                   ("no cal_fail", outcome.get("cal_fail") == 0),
+                   ("band of the training", outcome.get("band") == expected.get("band", -1)),
+                   ("known pins", outcome.get("unknown_bits", 1) == 0)]
+    elif case == "cal_fail":
+        checks += [("state failed", outcome.get("state") == plant.FAILED), ("cal_fail", outcome.get("cal_fail") == 1),
+                   ("reason above the top band", outcome.get("reason") == 1),
+                   ("not locked", outcome.get("locked") == 0),
+                   ("known pins", outcome.get("unknown_bits", 1) == 0)]
+    elif case == "reset":
+        checks += [("known outputs", outcome.get("unknown_bits", 1) == 0)]
+    elif case == "replay":
+        checks += [("training locked on the model", bool(expected.get("locked"))),
+                   ("whole trace", outcome.get("completed") is True
+                    and outcome.get("reads") == outcome.get("trace_reads")),
+                   ("reads match", outcome.get("mismatches", 1) == 0),
+                   ("known pins", outcome.get("unknown_bits", 1) == 0)]
+    else:
+        raise ValueError(f"unknown case {case!r}")
+    return checks
+
+
+def figures(judged, outcomes):
+    """The printed figures from the checks and outcomes of every case. A figure whose case did not run is left out,
+    so that its row fails rather than pass on a zero."""
+    found = {"failures": sum(not passed for checks in judged.values() for _, passed in checks),
+             "cases": len(judged)}
+    if outcomes.get("reset") is not None:
+        found["unknown_outputs"] = int(outcomes["reset"]["unknown_bits"])
+    if outcomes.get("replay") is not None:
+        found["trace_mismatches"] = int(outcomes["replay"]["mismatches"])
+    return found
+
+
+# one case in the simulator
+def simulate(folder, name, job):
+    """Runs one case, returning its outcome or None when it wrote none (a crash or a failed check inside)."""
+    from cocotb_tools.runner import get_runner
+    case_folder = folder / name
+    if case_folder.exists():
+        shutil.rmtree(case_folder)
+    case_folder.mkdir(parents=True)
+    result = case_folder / "result.json"
+    job = {**job, "result": str(result)}
+    (case_folder / "job.json").write_text(json.dumps(job, indent=1) + "\n")
+    runner = get_runner("icarus")
+    runner.test(test_module="test_logic", hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=folder / "sim_build",
+                test_dir=case_folder, testcase="logic_case", seed=1,
+                extra_env={"LOGIC_JOB": str(case_folder / "job.json"), "COCOTB_LOG_LEVEL": "WARNING",
+                           "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"},
+                results_xml=str(case_folder / "results.xml"), log_file=case_folder / "sim.log")
+    return json.loads(result.read_text()) if result.exists() else None
+
+
+def train(folder, corner, sweep_words=None):
+    arguments = {} if sweep_words is None else {"sweep_words": sweep_words}
+    result = host.train(corner_file(corner), folder / f"training_{corner}", target_hz=TARGET_HZ,
+                        build_folder=folder / "training_build", **arguments)
+    kept = {key: result[key] for key in ("band", "icp", "locked", "cal_fail", "reason")}
+    return kept | {"trace": str(result["trace"])}
+
+
+def _attempt(log, function, *arguments):
+    try:
+        return function(*arguments)
+    except Exception:  # noqa: BLE001
+        log.append(traceback.format_exc())
+        return None
+
+
+def chain(folder, kind):
+    """One worker's share: (outcomes, expected, errors) by case."""
+    errors = []
+    outcomes, expected = {}, {}
+    tt = {"corner": str(corner_file("tt"))}
+    if kind == "tt":
+        trained = _attempt(errors, train, folder, "tt")
+        expected["replay"] = expected["lock_tt"] = trained
+        if trained is not None:
+            replay = {"case": "replay", "replay": str(Path(trained["trace"]).parent / "replay.json")}
+            outcomes["replay"] = _attempt(errors, simulate, folder, "replay", replay)
+        outcomes["lock_tt"] = _attempt(errors, simulate, folder, "lock_tt", {"case": "lock"} | tt)
+    elif kind in ("ss", "ff"):
+        name = f"lock_{kind}"
+        expected[name] = _attempt(errors, train, folder, kind, BAND_SWEEP_WORDS)
+        outcomes[name] = _attempt(errors, simulate, folder, name, {"case": "lock", "corner": str(corner_file(kind))})
+    elif kind == "cal_fail":
+        top_hz = max(json.loads(corner_file("tt").read_text())["vco"]["frequency_hz"][-1])
+        target = round(ABOVE_TOP * top_hz / plant.DIVISION * plant.WINDOWS[0] / plant.REFERENCE_HZ)
+        job = {"case": "cal_fail", "target_register": target} | tt
+        outcomes["cal_fail"] = _attempt(errors, simulate, folder, "cal_fail", job)
+    elif kind == "reset":
+        outcomes["reset"] = _attempt(errors, simulate, folder, "reset", {"case": "reset"} | tt)
+    return outcomes, expected, errors
+
+
+def build(folder):
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "sim_build", timescale=("1ns", "1fs"),
+                 always=True, log_file=folder / "build.log")
+
+
+def run(folder, workers=MAX_WORKERS):
+    """Every case in folder: (checks by case, outcomes by case)."""
+    outcomes, expected, errors = {}, {}, []
+    built = _attempt(errors, build, folder) is not None or (folder / "sim_build" / "sim.vvp").exists()
+    if built:
+        context = multiprocessing.get_context("fork")
+        with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+            for found, wanted, logged in pool.map(chain, [folder] * 5, ["tt", "ss", "ff", "cal_fail", "reset"]):
+                outcomes.update(found)
+                expected.update(wanted)
+                errors += logged
+    judged = {case: judge(case, outcomes.get(case), expected.get(case)) for case in CASES}
+    (folder / "errors.log").write_text("\n".join(errors))
+    summary = {case: {"checks": [[name, passed] for name, passed in judged[case]], "outcome": outcomes.get(case),
+                      "expected": expected.get(case)} for case in CASES}
+    (folder / "logic_bench.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
+    for case in CASES:
+        failed = [name for name, passed in judged[case] if not passed]
+        if failed:
+            print(f"{case}: failed {', '.join(failed)}", file=sys.stderr)
+    if errors:
+        print(f"{len(errors)} errors, see {folder / 'errors.log'}", file=sys.stderr)
+    return judged, outcomes
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--out", help="run folder when signoff does not give one")
+    arguments = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.out or ROOT / "build" / "logic_bench").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    check_inputs()
+    judged, outcomes = run(folder, min(MAX_WORKERS, spice.pool_size()))
+    return figures(judged, outcomes)
+
+
+if __name__ == "__main__":
+    spice.entry(main)

@@ -1,0 +1,648 @@
+module sequencer #(
+    parameter int BAND_SETTLE_WORDS = 16,
+    parameter int HOLD_SETTLE_WORDS = 32,
+    parameter int PUMP_SETTLE_WORDS = 16,
+    parameter int PULL_IN_WORDS = 200,
+    parameter int EDGE_COUNTS = 6,
+    parameter int PUMP_TRIES = 12,
+    parameter int MAX_PULSE_WORDS = 8192,
+    // readings beyond this many double counts are first taken with normal windows
+    parameter int FAR_COUNTS = 6,
+    // twice training.c's nominal I x KVCO (5e3) in units of (8 + icp) x (high - low) counts, from its icp table
+    // (4.3 uA x (8 + icp) / 8), HOLD_SPAN_V and the normal window: 2 x 5e3 x 8 x 0.161 / (4.3e-6 x 7.102e6) = 421.7.
+    // It is taken up to 422, so that the integer compare picks the same code as the C code's.
+    parameter int ICP_PRODUCT = 422,
+    // training.c's first pump estimate in words per double count, times 16 and (8 + icp) x (high - low), from
+    // FILTER_CAPACITANCE_F, HOLD_SPAN_V, BUFFER_GAIN, WORD_S and the icp table:
+    // 16 x 8 x 93e-12 x 0.161 / (2 x 0.93 x 4.3e-6 x 2e-9) = 119814
+    parameter int PUMP_WORDS = 119814
+) (
+    input  logic        clk, reset,
+    input  logic        start,
+    input  logic [15:0] target,
+    input  logic        cal_fail,
+    output logic        fd_request,
+    output logic [1:0]  fd_length,
+    input  logic        fd_done,
+    input  logic [15:0] fd_count,
+    output logic        lock_request,
+    input  logic        locked,
+    output logic        status_write,
+    output logic [3:0]  state,
+    output logic        fail,
+    output logic [3:0]  reason,
+    output logic        band_write, output logic [4:0] band_value,
+    output logic        icp_write,  output logic [2:0] icp_value,
+    output logic [1:0]  hold,
+    output logic        enable, fup, fdn,
+    output logic        busy);
+
+    localparam logic [3:0] STATE_RESET = 4'd1, STATE_BAND_SEARCH = 4'd2, STATE_KVCO = 4'd3,
+                           STATE_FREQUENCY_PUMP = 4'd4, STATE_PULL_IN = 4'd5, STATE_LOCK_CHECK = 4'd6,
+                           STATE_DONE = 4'd8, STATE_FAILED = 4'd9;
+    localparam logic [3:0] REASON_ABOVE_TOP_BAND = 4'd1, REASON_BELOW_BOTTOM_BAND = 4'd2,
+                           REASON_OUTSIDE_TUNING = 4'd3, REASON_KVCO_NOT_POSITIVE = 4'd4,
+                           REASON_PUMP_NOT_EXACT = 4'd5;
+    localparam logic [1:0] HOLD_RELEASE = 2'd0, HOLD_LOW = 2'd1, HOLD_MIDDLE = 2'd2, HOLD_HIGH = 2'd3;
+    localparam logic [1:0] WINDOW_NORMAL = 2'd0, WINDOW_QUARTER = 2'd1, WINDOW_DOUBLE = 2'd2;
+
+    // the widths below hold for ICP_PRODUCT and PUMP_WORDS up to 4 times their values above
+    localparam int POSITION_BITS = 20;
+    localparam int GOAL_BITS = POSITION_BITS + 2;
+    localparam logic signed [18:0] READING_LIMIT = 19'sd255;
+    localparam int DIVIDE_BITS = 32;
+    localparam logic [5:0] MULTIPLY_STEPS = 6'd8;
+    // Edges between a request and the landing of its own window, beyond the window's count: the toggle and the
+    // gate each cross two flops, so this is at least 4, while a window counted from before the request gives 1 or less.
+    localparam logic [16:0] OWN_WINDOW_EDGES = 17'd4;
+
+    typedef enum logic [5:0] {
+        IDLE, WAIT, MEASURE, MULTIPLY, DIVIDE,
+        RESET_ENTER,
+        BAND_ENTER, BAND_PROBE, BAND_MEASURE, BAND_RESULT, BAND_MISSING, BAND_MISSING_MEASURE, BAND_FILL,
+        BAND_SIZE, BAND_PICK, BAND_EDGE, BAND_CHOOSE,
+        KVCO_ENTER, KVCO_LOW_MEASURE, KVCO_LOW, KVCO_HIGH_MEASURE, KVCO_COMPARE, KVCO_CHECK,
+        ICP_DISTANCE, ICP_SEARCH, ICP_WRITE,
+        PUMP_ENTER, PUMP_RELEASE, PUMP_START, PUMP_READ, PUMP_CHECK, PUMP_BRACKET, PUMP_SPAN, PUMP_AIM,
+        PUMP_PROPORTIONAL, PUMP_SECANT_DIVIDE, PUMP_SECANT, PUMP_LIMIT, PUMP_MOVE, PUMP_STEP, PUMP_PULSE,
+        PUMP_WINDOW,
+        HAND_OFF, LOCK_ENTER, LOCK_WAIT, DONE, FAILED
+    } step_t;
+
+    step_t step, resume;
+    logic [15:0] wait_count;
+    logic [1:0] window_length;
+    logic requested, outstanding;
+    logic [15:0] request_age;
+    logic [15:0] count;
+    logic cal_fail_last;
+
+    // band search
+    logic [2:0] search_step;
+    logic [4:0] band;
+    logic [4:0] probe_three, probe_four;
+    logic [15:0] count_three, count_four;
+    logic [15:0] lower_count, upper_count;
+    logic missing_upper;
+    logic [15:0] lower_size, upper_size;
+    logic [4:0] chosen;
+    logic [15:0] chosen_count;
+    logic above_top, below_bottom;
+    logic [15:0] middle_count;
+
+    // kvco and icp
+    logic [15:0] low_count, span_counts;
+    logic not_positive, above_tuning, below_tuning;
+    logic [2:0] code, best_code;
+    logic [19:0] product, best_product;
+    logic [20:0] distance, best_distance;
+
+    // shift-add multiplier and restoring divider, sharing dividend and divisor
+    logic [DIVIDE_BITS-1:0] dividend, divisor, remainder;
+    logic [7:0] multiplier;
+    logic [5:0] divide_count;
+
+    // frequency pump: positions in words of pulse, readings in double counts, rate in words per count x 16
+    logic signed [POSITION_BITS-1:0] position, lower_position, upper_position, bracket_span;
+    logic signed [GOAL_BITS-1:0] goal, move;
+    logic signed [18:0] difference;
+    logic exact;
+    logic signed [9:0] reading, lower_reading, upper_reading;
+    logic has_lower, has_upper;
+    logic [15:0] rate;
+    logic [3:0] tries;
+    logic double_window;
+    logic [13:0] pulse_count, pulse_length;
+
+    // own window
+    logic own_window;
+    assign own_window = {1'b0, fd_count} + OWN_WINDOW_EDGES <= {1'b0, request_age};
+
+    // band search lookups
+    logic [4:0] band_above;
+    logic lower_known, upper_known;
+    logic [15:0] lower_lookup, upper_lookup;
+    logic [17:0] probe_value;
+
+    assign band_above = band + 5'd1;
+    assign lower_known = band == probe_three || band == probe_four;
+    assign upper_known = band == 5'd31 || band_above == probe_three || band_above == probe_four;
+    assign lower_lookup = band == probe_four ? count_four : count_three;
+    assign upper_lookup = band_above == probe_four ? count_four : count_three;
+    assign probe_value = search_step < 3'd3 ? {count, 2'b00} : {2'b00, count};
+
+    function automatic logic [15:0] magnitude(input logic [15:0] left, input logic [15:0] right);
+        return left >= right ? left - right : right - left;
+    endfunction
+
+    // icp: distance of 2 x (8 + code) x (high - low) from the nominal product
+    logic [20:0] doubled_product, product_distance;
+    assign doubled_product = {product, 1'b0};
+    assign product_distance = doubled_product >= 21'(ICP_PRODUCT) ? doubled_product - 21'(ICP_PRODUCT)
+                                                                  : 21'(ICP_PRODUCT) - doubled_product;
+
+    // pump readings, clamped
+    logic signed [18:0] wide_reading;
+    logic signed [9:0] clamped_reading;
+    logic exact_count;
+    assign wide_reading = double_window ? $signed({3'b000, count}) - $signed({2'b00, target, 1'b0})
+                                        : $signed({2'b00, count, 1'b0}) - $signed({2'b00, target, 1'b0});
+    assign clamped_reading = difference > READING_LIMIT ? 10'(READING_LIMIT)
+                           : difference < -READING_LIMIT ? 10'(-READING_LIMIT) : 10'(difference);
+    assign exact_count = double_window && count == {target[14:0], 1'b0} && !target[15];
+
+    // pump aim: proportional from one side, regula falsi between two
+    logic [7:0] reading_size, lower_size_reading;
+    logic [9:0] reading_gap;
+    logic [19:0] proportional;
+    logic signed [POSITION_BITS-1:0] secant_goal;
+    logic [13:0] pulse_words;
+    localparam logic signed [GOAL_BITS-1:0] MAX_MOVE = GOAL_BITS'(MAX_PULSE_WORDS);
+
+    assign reading_size = reading < 0 ? 8'(-reading) : 8'(reading);
+    assign lower_size_reading = 8'(-lower_reading);
+    assign reading_gap = 10'(upper_reading - lower_reading);
+    // (reading_size x rate + 8) >> 4, the multiplier having started from 8
+    assign proportional = dividend[23:4];
+    assign secant_goal = lower_position + $signed({1'b0, dividend[POSITION_BITS-2:0]});
+    assign pulse_words = move > MAX_MOVE ? 14'(MAX_PULSE_WORDS) : move < -MAX_MOVE ? 14'(MAX_PULSE_WORDS)
+                       : move < 0 ? 14'(-move) : 14'(move);
+
+    // restoring divider step
+    logic [DIVIDE_BITS:0] trial;
+    assign trial = {remainder, dividend[DIVIDE_BITS-1]} - {1'b0, divisor};
+
+    function automatic logic [15:0] saturate(input logic [DIVIDE_BITS-1:0] value);
+        if (value > 32'hFFFF) return 16'hFFFF;
+        if (value == 0) return 16'd1;
+        return value[15:0];
+    endfunction
+
+    // a time-out, or software, ends the run with the pins idle
+    logic stop;
+    assign stop = cal_fail && !cal_fail_last && step != IDLE;
+
+    always_ff @(posedge clk) begin
+        fd_request <= 1'b0;
+        lock_request <= 1'b0;
+        status_write <= 1'b0;
+        band_write <= 1'b0;
+        icp_write <= 1'b0;
+        cal_fail_last <= cal_fail;
+        if (fd_done) outstanding <= 1'b0;
+
+        case (step)
+            IDLE: ;
+
+            WAIT: begin
+                wait_count <= wait_count - 16'd1;
+                if (wait_count <= 16'd1) step <= resume;
+            end
+
+            // One window at a time, since the detector cannot queue a second request. A landing is taken only
+            // if its window was counted after the request, because a window of software or of the lock
+            // detector that was running at the request can land first.
+            MEASURE: begin
+                if (request_age != 16'hFFFF) request_age <= request_age + 16'd1;
+                if (!requested) begin
+                    if (!outstanding) begin
+                        fd_request <= 1'b1;
+                        fd_length <= window_length;
+                        outstanding <= 1'b1;
+                        requested <= 1'b1;
+                        request_age <= '0;
+                    end
+                end else if (fd_done && own_window) begin
+                    count <= fd_count;
+                    requested <= 1'b0;
+                    step <= resume;
+                end
+            end
+
+            MULTIPLY: begin
+                if (multiplier[0]) dividend <= dividend + divisor;
+                divisor <= {divisor[DIVIDE_BITS-2:0], 1'b0};
+                multiplier <= {1'b0, multiplier[7:1]};
+                divide_count <= divide_count - 6'd1;
+                if (divide_count == 6'd1) step <= resume;
+            end
+
+            DIVIDE: begin
+                if (trial[DIVIDE_BITS]) begin
+                    remainder <= {remainder[DIVIDE_BITS-2:0], dividend[DIVIDE_BITS-1]};
+                    dividend <= {dividend[DIVIDE_BITS-2:0], 1'b0};
+                end else begin
+                    remainder <= trial[DIVIDE_BITS-1:0];
+                    dividend <= {dividend[DIVIDE_BITS-2:0], 1'b1};
+                end
+                divide_count <= divide_count - 6'd1;
+                if (divide_count == 6'd1) step <= resume;
+            end
+
+            // reset
+            RESET_ENTER: begin
+                status_write <= 1'b1;
+                state <= STATE_RESET;
+                fail <= 1'b0;
+                reason <= '0;
+                hold <= HOLD_MIDDLE;
+                wait_count <= 16'(HOLD_SETTLE_WORDS);
+                step <= WAIT;
+                resume <= BAND_ENTER;
+            end
+
+            // band search
+            BAND_ENTER: begin
+                status_write <= 1'b1;
+                state <= STATE_BAND_SEARCH;
+                search_step <= '0;
+                band <= '0;
+                step <= BAND_PROBE;
+            end
+            BAND_PROBE: begin
+                band_write <= 1'b1;
+                band_value <= band | (5'd16 >> search_step);
+                window_length <= search_step < 3'd3 ? WINDOW_QUARTER : WINDOW_NORMAL;
+                wait_count <= 16'(BAND_SETTLE_WORDS);
+                step <= WAIT;
+                resume <= BAND_MEASURE;
+            end
+            BAND_MEASURE: begin
+                step <= MEASURE;
+                resume <= BAND_RESULT;
+            end
+            BAND_RESULT: begin
+                if (search_step == 3'd3) begin
+                    probe_three <= band_value;
+                    count_three <= count;
+                end
+                if (search_step == 3'd4) begin
+                    probe_four <= band_value;
+                    count_four <= count;
+                end
+                if (probe_value <= {2'b00, target}) band <= band_value;
+                search_step <= search_step + 3'd1;
+                if (search_step == 3'd4) step <= BAND_MISSING;
+                else step <= BAND_PROBE;
+            end
+            BAND_MISSING: begin
+                lower_count <= lower_lookup;
+                upper_count <= upper_lookup;
+                missing_upper <= lower_known;
+                if (!lower_known || !upper_known) begin
+                    band_write <= 1'b1;
+                    band_value <= lower_known ? band_above : band;
+                    window_length <= WINDOW_NORMAL;
+                    wait_count <= 16'(BAND_SETTLE_WORDS);
+                    step <= WAIT;
+                    resume <= BAND_MISSING_MEASURE;
+                end else begin
+                    step <= BAND_SIZE;
+                end
+            end
+            BAND_MISSING_MEASURE: begin
+                step <= MEASURE;
+                resume <= BAND_FILL;
+            end
+            BAND_FILL: begin
+                if (missing_upper) upper_count <= count;
+                else lower_count <= count;
+                step <= BAND_SIZE;
+            end
+            BAND_SIZE: begin
+                lower_size <= magnitude(lower_count, target);
+                upper_size <= magnitude(upper_count, target);
+                step <= BAND_PICK;
+            end
+            // nearest the target, ties to the lower band
+            BAND_PICK: begin
+                if (band != 5'd31 && upper_size < lower_size) begin
+                    chosen <= band_above;
+                    chosen_count <= upper_count;
+                end else begin
+                    chosen <= band;
+                    chosen_count <= lower_count;
+                end
+                step <= BAND_EDGE;
+            end
+            BAND_EDGE: begin
+                above_top <= chosen == 5'd31 && {1'b0, chosen_count} + 17'(EDGE_COUNTS) < {1'b0, target};
+                below_bottom <= chosen == 5'd0 && {1'b0, chosen_count} > {1'b0, target} + 17'(EDGE_COUNTS);
+                step <= BAND_CHOOSE;
+            end
+            BAND_CHOOSE: begin
+                if (above_top) begin
+                    reason <= REASON_ABOVE_TOP_BAND;
+                    step <= FAILED;
+                end else if (below_bottom) begin
+                    reason <= REASON_BELOW_BOTTOM_BAND;
+                    step <= FAILED;
+                end else begin
+                    band <= chosen;
+                    middle_count <= chosen_count;
+                    band_write <= 1'b1;
+                    band_value <= chosen;
+                    wait_count <= 16'(BAND_SETTLE_WORDS);
+                    step <= WAIT;
+                    resume <= KVCO_ENTER;
+                end
+            end
+
+            // kvco at hold low and high
+            KVCO_ENTER: begin
+                status_write <= 1'b1;
+                state <= STATE_KVCO;
+                hold <= HOLD_LOW;
+                window_length <= WINDOW_NORMAL;
+                wait_count <= 16'(HOLD_SETTLE_WORDS);
+                step <= WAIT;
+                resume <= KVCO_LOW_MEASURE;
+            end
+            KVCO_LOW_MEASURE: begin
+                step <= MEASURE;
+                resume <= KVCO_LOW;
+            end
+            KVCO_LOW: begin
+                low_count <= count;
+                hold <= HOLD_HIGH;
+                wait_count <= 16'(HOLD_SETTLE_WORDS);
+                step <= WAIT;
+                resume <= KVCO_HIGH_MEASURE;
+            end
+            KVCO_HIGH_MEASURE: begin
+                step <= MEASURE;
+                resume <= KVCO_COMPARE;
+            end
+            KVCO_COMPARE: begin
+                not_positive <= count <= low_count;
+                above_tuning <= target > count;
+                below_tuning <= target < low_count;
+                span_counts <= count - low_count;
+                step <= KVCO_CHECK;
+            end
+            KVCO_CHECK: begin
+                if (not_positive || above_tuning || below_tuning) begin
+                    step <= FAILED;
+                    if (not_positive) reason <= REASON_KVCO_NOT_POSITIVE;
+                    else if (above_tuning)
+                        reason <= band == 5'd31 ? REASON_ABOVE_TOP_BAND : REASON_OUTSIDE_TUNING;
+                    else reason <= band == 5'd0 ? REASON_BELOW_BOTTOM_BAND : REASON_OUTSIDE_TUNING;
+                end else begin
+                    product <= {1'b0, span_counts, 3'b000};
+                    code <= '0;
+                    step <= ICP_DISTANCE;
+                end
+            end
+
+            // I x KVCO nearest the nominal product, ties to the lower code
+            ICP_DISTANCE: begin
+                distance <= product_distance;
+                step <= ICP_SEARCH;
+            end
+            ICP_SEARCH: begin
+                if (code == 3'd0 || distance < best_distance) begin
+                    best_code <= code;
+                    best_distance <= distance;
+                    best_product <= product;
+                end
+                product <= product + {4'd0, span_counts};
+                code <= code + 3'd1;
+                if (code == 3'd7) step <= ICP_WRITE;
+                else step <= ICP_DISTANCE;
+            end
+            ICP_WRITE: begin
+                icp_write <= 1'b1;
+                icp_value <= best_code;
+                dividend <= DIVIDE_BITS'(PUMP_WORDS);
+                divisor <= {12'd0, best_product};
+                remainder <= '0;
+                divide_count <= 6'(DIVIDE_BITS);
+                step <= DIVIDE;
+                resume <= PUMP_ENTER;
+            end
+
+            // frequency pump from the middle hold, released before the first pulse
+            PUMP_ENTER: begin
+                rate <= saturate(dividend);
+                status_write <= 1'b1;
+                state <= STATE_FREQUENCY_PUMP;
+                hold <= HOLD_MIDDLE;
+                wait_count <= 16'(HOLD_SETTLE_WORDS);
+                step <= WAIT;
+                resume <= PUMP_RELEASE;
+            end
+            PUMP_RELEASE: begin
+                hold <= HOLD_RELEASE;
+                wait_count <= 16'(HOLD_SETTLE_WORDS);
+                step <= WAIT;
+                resume <= PUMP_START;
+            end
+            // the band search's middle reading is the first, taken as a normal window
+            PUMP_START: begin
+                count <= middle_count;
+                double_window <= 1'b0;
+                position <= '0;
+                has_lower <= 1'b0;
+                has_upper <= 1'b0;
+                tries <= '0;
+                step <= PUMP_READ;
+            end
+            PUMP_READ: begin
+                difference <= wide_reading;
+                exact <= exact_count;
+                step <= PUMP_CHECK;
+            end
+            PUMP_CHECK: begin
+                reading <= clamped_reading;
+                if (exact) begin
+                    step <= HAND_OFF;
+                end else if (tries >= 4'(PUMP_TRIES)) begin
+                    reason <= REASON_PUMP_NOT_EXACT;
+                    step <= FAILED;
+                end else begin
+                    step <= PUMP_BRACKET;
+                end
+            end
+
+            // a nonzero reading bounds the root on one side, exactly, in words of pulse
+            PUMP_BRACKET: begin
+                if (reading < 0) begin
+                    lower_position <= position;
+                    lower_reading <= reading;
+                    has_lower <= 1'b1;
+                    if (has_upper && upper_position <= position) has_upper <= 1'b0;
+                end
+                if (reading > 0) begin
+                    upper_position <= position;
+                    upper_reading <= reading;
+                    has_upper <= 1'b1;
+                    if (has_lower && lower_position >= position) has_lower <= 1'b0;
+                end
+                step <= PUMP_SPAN;
+            end
+            PUMP_SPAN: begin
+                bracket_span <= upper_position - lower_position;
+                step <= PUMP_AIM;
+            end
+            PUMP_AIM: begin
+                divide_count <= MULTIPLY_STEPS;
+                if (has_lower && has_upper) begin
+                    if (bracket_span < 2) begin
+                        goal <= GOAL_BITS'(position);
+                        step <= PUMP_MOVE;
+                    end else begin
+                        dividend <= DIVIDE_BITS'(reading_gap >> 1);
+                        divisor <= DIVIDE_BITS'(bracket_span[POSITION_BITS-2:0]);
+                        multiplier <= lower_size_reading;
+                        step <= MULTIPLY;
+                        resume <= PUMP_SECANT_DIVIDE;
+                    end
+                end else begin
+                    dividend <= DIVIDE_BITS'(8);
+                    divisor <= DIVIDE_BITS'(rate);
+                    multiplier <= reading_size;
+                    step <= MULTIPLY;
+                    resume <= PUMP_PROPORTIONAL;
+                end
+            end
+            PUMP_PROPORTIONAL: begin
+                goal <= reading > 0 ? GOAL_BITS'(position) - $signed({2'b00, proportional})
+                                    : GOAL_BITS'(position) + $signed({2'b00, proportional});
+                step <= PUMP_MOVE;
+            end
+            PUMP_SECANT_DIVIDE: begin
+                divisor <= DIVIDE_BITS'(reading_gap);
+                remainder <= '0;
+                divide_count <= 6'(DIVIDE_BITS);
+                step <= DIVIDE;
+                resume <= PUMP_SECANT;
+            end
+            PUMP_SECANT: begin
+                goal <= GOAL_BITS'(secant_goal);
+                step <= PUMP_LIMIT;
+            end
+            PUMP_LIMIT: begin
+                if (goal <= GOAL_BITS'(lower_position)) goal <= GOAL_BITS'(lower_position + 1);
+                else if (goal >= GOAL_BITS'(upper_position)) goal <= GOAL_BITS'(upper_position - 1);
+                step <= PUMP_MOVE;
+            end
+            PUMP_MOVE: begin
+                move <= goal - GOAL_BITS'(position);
+                step <= PUMP_STEP;
+            end
+            PUMP_STEP: begin
+                double_window <= (has_lower && has_upper)
+                                 || (reading <= 10'(FAR_COUNTS) && reading >= -10'(FAR_COUNTS));
+                if (pulse_words != 0) begin
+                    fup <= move > 0;
+                    fdn <= move < 0;
+                    pulse_count <= pulse_words;
+                    pulse_length <= pulse_words;
+                    step <= PUMP_PULSE;
+                end else begin
+                    step <= PUMP_WINDOW;
+                end
+            end
+            PUMP_PULSE: begin
+                pulse_count <= pulse_count - 14'd1;
+                if (pulse_count == 14'd1) begin
+                    fup <= 1'b0;
+                    fdn <= 1'b0;
+                    position <= fdn ? position - POSITION_BITS'(pulse_length)
+                                    : position + POSITION_BITS'(pulse_length);
+                    wait_count <= 16'(PUMP_SETTLE_WORDS);
+                    step <= WAIT;
+                    resume <= PUMP_WINDOW;
+                end
+            end
+            PUMP_WINDOW: begin
+                window_length <= double_window ? WINDOW_DOUBLE : WINDOW_NORMAL;
+                tries <= tries + 4'd1;
+                step <= MEASURE;
+                resume <= PUMP_READ;
+            end
+
+            // hand-off and lock check
+            HAND_OFF: begin
+                status_write <= 1'b1;
+                state <= STATE_PULL_IN;
+                hold <= HOLD_RELEASE;
+                enable <= 1'b1;
+                wait_count <= 16'(PULL_IN_WORDS);
+                step <= WAIT;
+                resume <= LOCK_ENTER;
+            end
+            LOCK_ENTER: begin
+                status_write <= 1'b1;
+                state <= STATE_LOCK_CHECK;
+                lock_request <= 1'b1;
+                // locked clears one edge after the request, so it is read from the third edge on
+                wait_count <= 16'd2;
+                step <= WAIT;
+                resume <= LOCK_WAIT;
+            end
+            LOCK_WAIT: begin
+                if (locked) begin
+                    status_write <= 1'b1;
+                    state <= STATE_DONE;
+                    busy <= 1'b0;
+                    step <= DONE;
+                end
+            end
+            DONE: ;
+
+            FAILED: begin
+                status_write <= 1'b1;
+                state <= STATE_FAILED;
+                fail <= 1'b1;
+                hold <= HOLD_MIDDLE;
+                enable <= 1'b0;
+                busy <= 1'b0;
+                step <= IDLE;
+            end
+
+            default: step <= IDLE;
+        endcase
+
+        // A reset, a start or a stop takes the control flops only. The data flops have no reset, which keeps the
+        // reset's fan-out small, because every run writes them before it reads them.
+        if (reset) begin
+            step <= IDLE;
+            requested <= 1'b0;
+            outstanding <= 1'b0;
+            cal_fail_last <= 1'b0;
+            fd_request <= 1'b0;
+            lock_request <= 1'b0;
+            status_write <= 1'b0;
+            band_write <= 1'b0;
+            icp_write <= 1'b0;
+            fd_length <= WINDOW_NORMAL;
+            state <= '0;
+            fail <= 1'b0;
+            reason <= '0;
+            band_value <= 5'd16;
+            icp_value <= 3'd4;
+            hold <= HOLD_MIDDLE;
+            enable <= 1'b0;
+            fup <= 1'b0;
+            fdn <= 1'b0;
+            busy <= 1'b0;
+        end else if (start || stop) begin
+            if (start) step <= RESET_ENTER;
+            else step <= IDLE;
+            requested <= 1'b0;
+            outstanding <= outstanding && !fd_done;
+            fd_request <= 1'b0;
+            lock_request <= 1'b0;
+            status_write <= 1'b0;
+            band_write <= 1'b0;
+            icp_write <= 1'b0;
+            hold <= HOLD_MIDDLE;
+            enable <= 1'b0;
+            fup <= 1'b0;
+            fdn <= 1'b0;
+            busy <= start;
+        end
+    end
+
+endmodule

@@ -1,0 +1,120 @@
+"""cocotb cases of the logic bench, each described by the JSON file that LOGIC_JOB names, with the lane in the loop.
+
+A case writes what it found to the job's result file, and the bench judges it there.
+"""
+
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+import cocotb
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import harness  # noqa: E402
+from harness import plant  # noqa: E402
+from training import host  # noqa: E402
+
+POLL_WORDS = 16
+POLLS = 1200
+IDLE_POLLS = 30
+RESET_RUN_FS = 1_500_000_000
+
+
+def sequencer_program(outcome, target=None):
+    """Starts the sequencer (manual clear) and polls status until it ends in done or failed."""
+    if target is not None:
+        yield ("write", plant.TARGET, target)
+    yield ("write", plant.CONTROL, plant.START)
+    outcome["polls"] = 0
+    for _ in range(POLLS):
+        for _ in range(POLL_WORDS):
+            yield None
+        status = yield ("read", plant.STATUS)
+        outcome["polls"] += 1
+        if status & plant.STATE_MASK in (plant.DONE, plant.FAILED):
+            break
+        # a sequencer that never left idle will not
+        if status & plant.STATE_MASK == plant.IDLE and outcome["polls"] >= IDLE_POLLS:
+            break
+    outcome["band"] = yield ("read", plant.BAND)
+    outcome["status"] = yield ("read", plant.STATUS)
+
+
+def reset_program():
+    """Clocks stopped and restarted by div_reset, then a window and a lock check, so that every domain runs."""
+    manual = plant.MANUAL | (2 << plant.HOLD_SHIFT)
+    yield ("write", plant.CONTROL, manual | plant.DIV_RESET)
+    for _ in range(64):
+        yield None
+    yield ("write", plant.CONTROL, manual | plant.FD_START | (1 << plant.LENGTH_SHIFT))
+    for _ in range(200):
+        yield None
+    yield ("write", plant.CONTROL, manual | plant.LOCK_CHECK)
+    for address in range(plant.TARGET + 1):
+        yield ("read", address)
+
+
+def replay_program(rows, outcome):
+    """The training's bus calls in order, counting the reads whose data differ from the trace."""
+    outcome.update(reads=0, mismatches=0, first_mismatches=[])
+    for index, (operation, address, value) in enumerate(rows):
+        if operation == "read":
+            found = yield ("read", address)
+            outcome["reads"] += 1
+            if found != value:
+                outcome["mismatches"] += 1
+                if len(outcome["first_mismatches"]) < 10:
+                    outcome["first_mismatches"].append({"line": index + 1, "address": address, "trace": value,
+                                                        "rtl": found})
+        elif operation == "write":
+            yield ("write", address, value)
+        else:
+            for _ in range(value):
+                yield None
+    outcome["completed"] = True
+
+
+def status_fields(status):
+    return {"state": status & plant.STATE_MASK, "locked": int(bool(status & plant.LOCKED)),
+            "cal_fail": int(bool(status & plant.CAL_FAIL)),
+            "reason": (status & plant.REASON_MASK) >> plant.REASON_SHIFT}
+
+
+def lane_for(job):
+    if job["case"] == "replay":
+        replay = json.loads(Path(job["replay"]).read_text())
+        parameters, _, _ = host.lane_inputs(replay["parameters"])
+        return plant.Lane(parameters, replay["target_hz"], replay["seed"], replay["eye_height_v"], replay["handoff"])
+    parameters, heights, _ = host.lane_inputs(job["corner"])
+    return plant.Lane(parameters, job.get("target_hz", 4e9), job.get("seed", 1), heights)
+
+
+@cocotb.test()
+async def logic_case(dut):
+    started = time.process_time()
+    job = json.loads(Path(os.environ["LOGIC_JOB"]).read_text())
+    lane = lane_for(job)
+    bench = harness.Harness(dut, lane, check_unknown=job["case"] == "reset")
+    outcome = {"case": job["case"]}
+    await bench.start()
+
+    if job["case"] in ("lock", "cal_fail"):
+        await bench.run(sequencer_program(outcome, job.get("target_register")))
+        outcome.update(status_fields(outcome.get("status", 0)))
+    elif job["case"] == "reset":
+        await bench.run(reset_program(), end_fs=RESET_RUN_FS)
+    elif job["case"] == "replay":
+        rows = plant.read_trace(Path(job["replay"]).parent / "trace.txt")
+        await bench.run(replay_program(rows, outcome))
+        outcome["trace_reads"] = sum(operation == "read" for operation, _, _ in rows)
+    else:
+        raise ValueError(f"unknown case {job['case']!r}")
+
+    outcome["unknown"] = {name: sorted(bits) for name, bits in bench.unknown.items()}
+    outcome["unknown_bits"] = sum(len(bits) for bits in bench.unknown.values())
+    outcome["events"] = bench.events
+    outcome["end_us"] = bench.time_fs * 1e-9
+    outcome["cpu_s"] = time.process_time() - started
+    Path(job["result"]).write_text(json.dumps(outcome, indent=1) + "\n")

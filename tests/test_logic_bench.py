@@ -1,0 +1,215 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic_bench  # noqa: E402
+import spice  # noqa: E402
+from channel import transmitter  # noqa: E402
+from model import acquisition, plant  # noqa: E402
+from training import host  # noqa: E402
+
+DESIGN = ROOT / "tests" / "cases" / "parameters_design.json"
+PASSING = {
+    "lock_tt": {"state": 8, "locked": 1, "cal_fail": 0, "band": 16, "unknown_bits": 0},
+    "lock_ss": {"state": 8, "locked": 1, "cal_fail": 0, "band": 22, "unknown_bits": 0},
+    "lock_ff": {"state": 8, "locked": 1, "cal_fail": 0, "band": 15, "unknown_bits": 0},
+    "cal_fail": {"state": 9, "locked": 0, "cal_fail": 1, "reason": 1, "unknown_bits": 0},
+    "reset": {"unknown_bits": 0},
+    "replay": {"completed": True, "reads": 900, "trace_reads": 900, "mismatches": 0, "unknown_bits": 0},
+}
+EXPECTED = {"lock_tt": {"band": 16}, "lock_ss": {"band": 22}, "lock_ff": {"band": 15}, "replay": {"locked": True}}
+
+
+def judged(outcomes):
+    return {case: logic_bench.judge(case, outcomes.get(case), EXPECTED.get(case)) for case in logic_bench.CASES}
+
+
+@pytest.fixture
+def lane():
+    parameters, heights, _ = host.lane_inputs(DESIGN)
+    return plant.Lane(parameters, 4e9, 1, heights)
+
+
+def held_at(lane, frequency_hz):
+    lane.loop.frequency = lambda vctrl=None: frequency_hz
+    return lane
+
+
+# figures
+def test_passing_cases_give_no_failures():
+    outcomes = {case: dict(found) for case, found in PASSING.items()}
+    assert logic_bench.figures(judged(outcomes), outcomes) == {"failures": 0, "cases": 6, "unknown_outputs": 0,
+                                                               "trace_mismatches": 0}
+
+
+def test_every_failed_check_counts():
+    outcomes = {case: dict(found) for case, found in PASSING.items()}
+    outcomes["lock_ss"]["band"] = 21
+    outcomes["cal_fail"].update(reason=9, state=9)
+    outcomes["replay"].update(mismatches=7)
+    outcomes["reset"]["unknown_bits"] = 3
+    found = logic_bench.figures(judged(outcomes), outcomes)
+    assert found == {"failures": 4, "cases": 6, "unknown_outputs": 3, "trace_mismatches": 7}
+
+
+def test_a_case_that_did_not_run_fails_and_leaves_its_figure_out():
+    outcomes = {case: dict(found) for case, found in PASSING.items()}
+    outcomes["reset"] = None
+    del outcomes["replay"]
+    found = logic_bench.figures(judged(outcomes), outcomes)
+    assert found == {"failures": 2, "cases": 6}
+
+
+def test_a_lock_without_the_training_band_fails():
+    checks = dict(logic_bench.judge("lock_tt", PASSING["lock_tt"], None))
+    assert not checks["band of the training"] and checks["locked"]
+
+
+# inputs
+def test_missing_corner_input_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_bench, "corner_file", lambda corner: tmp_path / f"logic_{corner}.json")
+    with pytest.raises(spice.SimulationError):
+        logic_bench.check_inputs()
+
+
+def test_corner_input_from_elsewhere_fails(tmp_path, monkeypatch):
+    data = json.loads(logic_bench.corner_file("tt").read_text())
+    del data["generator"]
+    (tmp_path / "logic_tt.json").write_text(json.dumps(data))
+    monkeypatch.setattr(logic_bench, "corner_file", lambda corner: tmp_path / f"logic_{corner}.json")
+    with pytest.raises(spice.SimulationError):
+        logic_bench.check_inputs()
+
+
+def test_missing_simulator_fails(monkeypatch):
+    monkeypatch.setattr(logic_bench.shutil, "which", lambda tool: None if tool == "iverilog" else "/bin/true")
+    with pytest.raises(spice.SimulationError, match="iverilog"):
+        logic_bench.check_inputs()
+
+
+def test_corner_inputs_carry_the_lane_and_eye_heights():
+    for corner in logic_bench.CORNERS:
+        data = json.loads(logic_bench.corner_file(corner).read_text())
+        assert data["generator"] == "tb/make_corners.py" and data["corner"]["name"] == corner
+        assert "pulses" not in data and len(data["eye_height_v"]) == 8
+        assert all(0 < height < 1 for height in data["eye_height_v"])
+
+
+def test_garbled_trace_fails(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("0.1 read 4 0\n0.2 poke 4 0\n")
+    with pytest.raises(ValueError):
+        plant.read_trace(path)
+    path.write_text("")
+    with pytest.raises(ValueError):
+        plant.read_trace(path)
+
+
+# schedule
+def events_until(schedule, end_fs):
+    """Events up to the first at or after end_fs, which is included."""
+    found = [schedule.next()]
+    while found[-1].time_fs < end_fs:
+        found.append(schedule.next())
+    return found
+
+
+def test_word_edges_at_a_known_frequency(lane):
+    frequency = 4.1e9
+    events = events_until(plant.Schedule(held_at(lane, frequency)), 20_000_000)
+    rises = [event.time_fs for event in events if event.rise]
+    falls = [event.time_fs for event in events if event.fall]
+    references = [event.time_fs for event in events if event.reference]
+    assert rises[:4] == [round(8 * k / frequency / plant.FS) for k in range(1, 5)]
+    assert falls[:3] == [round((8 * k - 4) / frequency / plant.FS) for k in range(2, 5)]
+    assert references == [6_400_000, 12_800_000, 19_200_000]
+    times = [event.time_fs for event in events]
+    assert times == sorted(set(times))
+    assert all(event.rst_n == (event.time_fs >= 20_000_000) for event in events)
+
+
+@pytest.mark.parametrize("offset_fs, merged", [(0, True), (1_500, True), (-1_500, True), (3_000, False)])
+def test_coincident_edges_are_one_event(lane, offset_fs, merged):
+    # the fourth rise lands offset_fs after the first reference edge
+    frequency = 32 / ((6_400_000 + offset_fs) * plant.FS)
+    events = events_until(plant.Schedule(held_at(lane, frequency)), 7_500_000)
+    near = [event for event in events if abs(event.time_fs - 6_400_000) <= 5_000]
+    if merged:
+        assert len(near) == 1 and near[0].rise and near[0].reference and near[0].time_fs == 6_400_000
+    else:
+        assert len(near) == 2 and near[0].reference and near[1].rise and not near[1].reference
+        assert near[1].time_fs == 6_403_000
+
+
+def test_no_word_edge_while_div_reset_is_high(lane):
+    frequency = 4e9
+    schedule = plant.Schedule(held_at(lane, frequency))
+    events = events_until(schedule, 12_800_000)
+    assert events[-1].reference and events[-1].time_fs == 12_800_000
+    lane.apply(lane.pins | {"div_reset": 1})
+    held = events_until(schedule, 38_400_000)
+    assert all(event.reference and not (event.rise or event.fall) for event in held)
+    assert [event.time_fs for event in held] == [19_200_000, 25_600_000, 32_000_000, 38_400_000]
+    lane.apply(lane.pins | {"div_reset": 0})
+    released = events_until(schedule, 45_000_000)
+    words = [event for event in released if event.rise or event.fall]
+    # the clock stopped high, so it falls 4 cycles after the release and rises at 8
+    assert words[0].fall and words[0].time_fs == 38_400_000 + round(4 / frequency / plant.FS)
+    assert words[1].rise and words[1].time_fs == 38_400_000 + round(8 / frequency / plant.FS)
+
+
+def test_word_edges_follow_the_vco_cycles(lane):
+    # a pumped VCO: every rise sits at a multiple of 8 cycles from the start, whatever the frequency did
+    lane.apply(lane.pins | {"hold": 0, "fup": 1})
+    schedule = plant.Schedule(lane)
+    for event in events_until(schedule, 200_000_000):
+        if event.rise:
+            assert lane.loop.cycles == pytest.approx(8 * round(lane.loop.cycles / 8), abs=1e-4)
+    assert lane.loop.frequency() > 4.0e9 * 1.001
+
+
+# data
+def test_open_eye_gives_the_prbs_continued(lane):
+    lane.loop.phase = 0.0
+    bits = []
+    for _ in range(40):
+        byte = lane.byte()
+        bits += [(byte >> bit) & 1 for bit in range(8)]
+    assert bits == transmitter.prbs7(320, 0x7F)
+
+
+def test_sampling_beyond_the_limit_flips_bits(lane):
+    lane.loop.phase = 0.45 * math.pi
+    bits = []
+    for _ in range(100):
+        byte = lane.byte()
+        bits += [(byte >> bit) & 1 for bit in range(8)]
+    flipped = sum(a != b for a, b in zip(bits, transmitter.prbs7(800, 0x7F)))
+    assert 300 < flipped < 500
+
+
+def test_same_seed_same_words():
+    parameters, heights, _ = host.lane_inputs(DESIGN)
+    runs = []
+    for heights in ([0.0] * 8, [0.0] * 8, [1.0] * 8):
+        lane = plant.Lane(parameters, 4e9, 5, heights)
+        lane.loop.phase = 0.0
+        runs.append([lane.byte() for _ in range(64)])
+    assert runs[0] == runs[1] != runs[2]
+
+
+def test_modal_filter_step_matches_the_exponential():
+    parameters, _, _ = host.lane_inputs(DESIGN)
+    fast, exact = plant.Analog(parameters), acquisition.Acquisition(parameters)
+    for dt in (3e-13, 1e-9, 6.4e-9):
+        for fast_part, exact_part in zip(fast._discrete(dt), exact._discrete(dt)):
+            scale = numpy.max(numpy.abs(exact_part))
+            assert numpy.max(numpy.abs(numpy.subtract(fast_part, exact_part))) < 1e-9 * scale

@@ -1,0 +1,147 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "tb" / "sequencer"
+# the runner hands this process's path to the simulator's Python
+sys.path[:0] = [str(ROOT), str(BENCH)]
+
+from cocotb_tools.runner import get_results, get_runner  # noqa: E402
+
+SOURCE = ROOT / "rtl" / "sequencer.sv"
+DESIGN = ROOT / "tests" / "cases" / "parameters_design.json"
+PUMP_TIMEOUT_US = 32 * 64 * 6.4e-3
+
+# more parameter files for the lock case (separated by os.pathsep) and other seeds, by hand
+EXTRA = [Path(path).resolve() for path in os.environ.get("SEQUENCER_PARAMETER_FILES", "").split(os.pathsep) if path]
+SEEDS = [int(seed) for seed in os.environ.get("SEQUENCER_SEEDS", "1,2,3").split(",")]
+
+LOCKS = [(f"lock_design_{seed}", DESIGN, seed) for seed in SEEDS] \
+    + [(f"lock_{path.parent.parent.name or path.stem}_{index}_{seed}", path, seed)
+       for index, path in enumerate(EXTRA) for seed in SEEDS]
+EDGES = [("above_top_band", 700, 1), ("below_bottom_band", 440, 2)]
+TIMEOUTS = [("watchdog_in_pump", {"bases": {"4": 2}}), ("timeout_mid_pulse", {"forced_timeout_words": 20})]
+# a lock window still running at start lands this many word edges after the sequencer's first request
+FOREIGN = [("foreign_window_1", 1), ("foreign_window_4", 4)]
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+@pytest.fixture(scope="module")
+def regression(tmp_path_factory):
+    """Every case in one simulator run: name -> (passed, result)."""
+    tool("iverilog")
+    folder = tmp_path_factory.mktemp("sequencer")
+    cases = [{"name": name, "kind": "lock", "parameters": str(path), "options": {"seed": seed}}
+             for name, path, seed in LOCKS]
+    cases += [{"name": name, "kind": "edge_failure", "parameters": str(DESIGN),
+               "options": {"target": target, "expected_reason": reason}} for name, target, reason in EDGES]
+    cases += [{"name": name, "kind": "pump_timeout", "parameters": str(DESIGN), "options": options}
+              for name, options in TIMEOUTS]
+    cases += [{"name": name, "kind": "lock", "parameters": str(DESIGN),
+               "options": {"seed": 1, "foreign_landing_words": words}} for name, words in FOREIGN]
+    for case in cases:
+        case["result"] = str(folder / f"{case['name']}.json")
+    (folder / "cases.json").write_text(json.dumps(cases, indent=1))
+
+    runner = get_runner("icarus")
+    runner.build(sources=[SOURCE], hdl_toplevel="sequencer", build_dir=folder / "build", timescale=("1ps", "1ps"))
+    xml = folder / "results.xml"
+    # under pytest the runner exits when a case fails, and each case's test below reports its own
+    try:
+        runner.test(test_module="sequencer_tb", hdl_toplevel="sequencer", build_dir=folder / "build", test_dir=folder,
+                    results_xml=str(xml), extra_env={"SEQUENCER_CASES": str(folder / "cases.json")})
+    except SystemExit:
+        pass
+    assert get_results(xml)[0] == len(cases)
+
+    outcome = {}
+    for element in ElementTree.parse(xml).getroot().iter("testcase"):
+        name = element.get("name").rsplit("/", 1)[-1]
+        passed = element.find("failure") is None and element.find("error") is None
+        outcome[name] = passed
+    results = {}
+    for case in cases:
+        matches = [passed for name, passed in outcome.items() if name.endswith(case["name"])]
+        assert len(matches) == 1, (case["name"], sorted(outcome))
+        path = Path(case["result"])
+        results[case["name"]] = (matches[0], json.loads(path.read_text()) if path.exists() else None)
+    return results
+
+
+def outcome(regression, name):
+    passed, result = regression[name]
+    assert result is not None, f"{name} wrote no result"
+    return passed, result
+
+
+@pytest.mark.parametrize("name", [name for name, _, _ in LOCKS])
+def test_locks_on_the_nearest_band(regression, name):
+    passed, result = outcome(regression, name)
+    print(f"{name}: band {result['band']} (nearest {result['expected_band']}), icp {result['icp']}, "
+          f"lock {result['end_us']:.2f} us, steps (us) {result['steps_us']}")
+    assert passed
+    assert result["state"] == 8 and not result["cal_fail"] and result["locked"]
+    assert result["band"] == result["expected_band"] and result["icp"] == result["expected_icp"]
+    assert result["steps_us"]["4"] < 0.8 * PUMP_TIMEOUT_US
+    assert abs(result["frequency_hz"] - 4e9) < 1e6
+
+
+@pytest.mark.parametrize("name", [name for name, _ in FOREIGN])
+def test_window_counted_before_the_request_is_not_taken(regression, name):
+    passed, result = outcome(regression, name)
+    assert passed
+    foreign = [index for index, window in enumerate(result["windows"]) if window[0] == "foreign"]
+    assert foreign == [0], result["windows"][:3]
+    # the second probe follows the sequencer's own quarter window at band 16, not the foreign count
+    owner, length, _, band, count = result["windows"][1]
+    assert (owner, length, band) == ("sequencer", 1, 16)
+    assert result["band_writes"][1] == (24 if 4 * count <= result["target"] else 8)
+    assert result["states"] == [1, 2, 3, 4, 5, 6, 8]
+    assert result["band"] == result["expected_band"] and result["icp"] == result["expected_icp"]
+
+
+@pytest.mark.parametrize("name, target, reason", EDGES)
+def test_target_beyond_the_bands_fails_with_its_reason(regression, name, target, reason):
+    passed, result = outcome(regression, name)
+    assert passed
+    assert result["target"] == target and result["reason"] == reason and result["states"] == [1, 2, 9]
+    assert result["band_writes"][-1] == (31 if reason == 1 else 0)
+
+
+@pytest.mark.parametrize("name", [name for name, _ in TIMEOUTS])
+def test_pump_timeout_leaves_the_pins_idle(regression, name):
+    passed, result = outcome(regression, name)
+    assert passed
+    assert result["reason"] == 12 and result["activity_after_timeout"] == 0
+    assert result["pins_after_timeout"] and all(pins == [2, 0, 0, 0, 0] for pins in result["pins_after_timeout"])
+
+
+def test_timeout_mid_pulse_cuts_the_pulse(regression):
+    _, result = outcome(regression, "timeout_mid_pulse")
+    assert result["timeout_pins"][2] or result["timeout_pins"][3]
+
+
+def test_lint_is_clean():
+    done = subprocess.run([tool("verilator"), "--lint-only", "-Wall", str(SOURCE)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+
+def test_synthesis_has_no_latches(tmp_path):
+    done = subprocess.run([tool("yosys"), "-p", f"read_slang {SOURCE}; synth -top sequencer; stat"],
+                          capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr
+    statistics = done.stdout.split("Printing statistics")[-1]
+    assert "$_SDFF" in statistics and "LATCH" not in statistics.upper()
