@@ -7,7 +7,7 @@ TRAINING := build/training/libtraining.so
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 
-.PHONY: setup training lane model test signoff ci tables channel blocks pdcp-seeds clean
+.PHONY: setup training lane model logic test signoff ci tables channel blocks pdcp-seeds crossed-corners logic-corners clean
 
 setup: $(VENV)/.done
 
@@ -28,6 +28,9 @@ lane: setup training
 
 model: setup training
 	$(PYTHON) benches/model_bench.py --corner tt --out build/model/tt
+
+logic: setup
+	$(PYTHON) benches/logic_bench.py --out build/logic
 
 test: setup training
 	$(PYTHON) -m pytest -q tests
@@ -67,6 +70,17 @@ blocks: setup
 # the longer mismatch sweep of pdcp, 16 seeds at the six points, into doc/pdcp_seeds.md (about 200 CPU minutes)
 pdcp-seeds: setup
 	$(PYTHON) benches/pdcp_sweep.py --source "run by make pdcp-seeds at commit $$(git rev-parse --short HEAD)"
+
+# the logic bench's corner inputs, from the model bench's characterisation at each corner (about 35 CPU minutes)
+logic-corners: setup training
+	for corner in $(CORNERS); do \
+	  $(PYTHON) benches/model_bench.py --corner $$corner --out build/model/$$corner && \
+	  $(PYTHON) tb/make_corners.py build/model/$$corner/characterise tests/cases/logic_$$corner.json || exit 1; \
+	done
+
+# block benches at the crossed corners, outside CI, into doc/crossed_corners.md (about 130 CPU minutes)
+crossed-corners: setup
+	$(PYTHON) benches/crossed_corners.py --out build/crossed
 
 clean:
 	rm -rf build
