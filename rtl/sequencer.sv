@@ -50,10 +50,11 @@ module sequencer #(
     localparam int POSITION_BITS = 20;
     localparam int GOAL_BITS = POSITION_BITS + 2;
     localparam logic signed [18:0] READING_LIMIT = 19'sd255;
-    localparam int DIVIDE_BITS = 32;
+    localparam int DIVIDE_BITS = 28;
+    localparam int DIVISOR_BITS = 20;
     localparam logic [5:0] MULTIPLY_STEPS = 6'd8;
-    // Edges between a request and the landing of its own window, beyond the window's count: the toggle and the
-    // gate each cross two flops, so this is at least 4, while a window counted from before the request gives 1 or less.
+    // A window counted after its request lands at least 4 edges more than its count after the request, because the
+    // toggle and the gate each cross two flops. A window counted from before the request gives 1 or less.
     localparam logic [16:0] OWN_WINDOW_EDGES = 17'd4;
 
     typedef enum logic [5:0] {
@@ -97,8 +98,9 @@ module sequencer #(
     logic [19:0] product, best_product;
     logic [20:0] distance, best_distance;
 
-    // shift-add multiplier and restoring divider, sharing dividend and divisor
-    logic [DIVIDE_BITS-1:0] dividend, divisor, remainder;
+    // shift-add multiplier and restoring divider, sharing dividend
+    logic [DIVIDE_BITS-1:0] dividend, multiplicand;
+    logic [DIVISOR_BITS-1:0] divisor, remainder;
     logic [7:0] multiplier;
     logic [5:0] divide_count;
 
@@ -169,11 +171,11 @@ module sequencer #(
                        : move < 0 ? 14'(-move) : 14'(move);
 
     // restoring divider step
-    logic [DIVIDE_BITS:0] trial;
+    logic [DIVISOR_BITS:0] trial;
     assign trial = {remainder, dividend[DIVIDE_BITS-1]} - {1'b0, divisor};
 
     function automatic logic [15:0] saturate(input logic [DIVIDE_BITS-1:0] value);
-        if (value > 32'hFFFF) return 16'hFFFF;
+        if (value[DIVIDE_BITS-1:16] != 0) return 16'hFFFF;
         if (value == 0) return 16'd1;
         return value[15:0];
     endfunction
@@ -220,19 +222,19 @@ module sequencer #(
             end
 
             MULTIPLY: begin
-                if (multiplier[0]) dividend <= dividend + divisor;
-                divisor <= {divisor[DIVIDE_BITS-2:0], 1'b0};
+                if (multiplier[0]) dividend <= dividend + multiplicand;
+                multiplicand <= {multiplicand[DIVIDE_BITS-2:0], 1'b0};
                 multiplier <= {1'b0, multiplier[7:1]};
                 divide_count <= divide_count - 6'd1;
                 if (divide_count == 6'd1) step <= resume;
             end
 
             DIVIDE: begin
-                if (trial[DIVIDE_BITS]) begin
-                    remainder <= {remainder[DIVIDE_BITS-2:0], dividend[DIVIDE_BITS-1]};
+                if (trial[DIVISOR_BITS]) begin
+                    remainder <= {remainder[DIVISOR_BITS-2:0], dividend[DIVIDE_BITS-1]};
                     dividend <= {dividend[DIVIDE_BITS-2:0], 1'b0};
                 end else begin
-                    remainder <= trial[DIVIDE_BITS-1:0];
+                    remainder <= trial[DIVISOR_BITS-1:0];
                     dividend <= {dividend[DIVIDE_BITS-2:0], 1'b1};
                 end
                 divide_count <= divide_count - 6'd1;
@@ -414,7 +416,7 @@ module sequencer #(
                 icp_write <= 1'b1;
                 icp_value <= best_code;
                 dividend <= DIVIDE_BITS'(PUMP_WORDS);
-                divisor <= {12'd0, best_product};
+                divisor <= best_product;
                 remainder <= '0;
                 divide_count <= 6'(DIVIDE_BITS);
                 step <= DIVIDE;
@@ -492,14 +494,14 @@ module sequencer #(
                         step <= PUMP_MOVE;
                     end else begin
                         dividend <= DIVIDE_BITS'(reading_gap >> 1);
-                        divisor <= DIVIDE_BITS'(bracket_span[POSITION_BITS-2:0]);
+                        multiplicand <= DIVIDE_BITS'(bracket_span[POSITION_BITS-2:0]);
                         multiplier <= lower_size_reading;
                         step <= MULTIPLY;
                         resume <= PUMP_SECANT_DIVIDE;
                     end
                 end else begin
                     dividend <= DIVIDE_BITS'(8);
-                    divisor <= DIVIDE_BITS'(rate);
+                    multiplicand <= DIVIDE_BITS'(rate);
                     multiplier <= reading_size;
                     step <= MULTIPLY;
                     resume <= PUMP_PROPORTIONAL;
@@ -511,7 +513,7 @@ module sequencer #(
                 step <= PUMP_MOVE;
             end
             PUMP_SECANT_DIVIDE: begin
-                divisor <= DIVIDE_BITS'(reading_gap);
+                divisor <= DIVISOR_BITS'(reading_gap);
                 remainder <= '0;
                 divide_count <= 6'(DIVIDE_BITS);
                 step <= DIVIDE;
