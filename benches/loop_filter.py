@@ -18,7 +18,7 @@ AC_POINTS_A_DECADE = 20
 BIAS_HENRY = "1meg"
 
 # the ring's varactors on vctrl are device capacitance, so this load does not follow cscale; the wire is as in the lane
-VCO_LOAD = "Cvco vctrl 0 60f\nCwire vctrl 0 {0.2f*40*wire*cscale}\n"
+VCO_LOAD = "Cvco vctrl 0 180f\nCwire vctrl 0 {0.2f*40*wire*cscale}\n"
 
 
 def own_cell():

@@ -18,14 +18,14 @@ from training import host  # noqa: E402
 
 TARGET_HZ = 4.0e9
 JITTER_HZ = 10e6
-DESIGN_R_OHM = 2.6e3
+DESIGN_R_OHM = 2.6e3 / 3
 
 
 def icp_product_error(parameters, trained):
     """Distance of the chosen code's Icp*R*KVCO, which sets the loop gain, from its nominal value, in percent.
 
     The unit current is a voltage across a resistor of R's kind, so Icp*R holds over rscale while Icp alone moves
-    by 20%. R is the fitted filter resistor of the corner, and the nominal product was set at R = 2.6 kohm.
+    by 20%. R is the fitted filter resistor of the corner, and the nominal product was set at R = 867 ohm.
     """
     kvco = parameters.kvco_hz_per_v(trained["band"], trained["vctrl_v"])
     current = parameters.pump["current_a"][trained["icp"]]

@@ -21,11 +21,11 @@ BANDS_A_RUN = 8
 STEP = 2e-12
 START = 0.3e-9
 SETTLE = 0.25e-9
-MEASURE = 1.0e-9
+MEASURE = 1.2e-9
 EDGE = 10e-12
 TUNE_STEP = 0.5e-12
 TUNE_MEASURE = 1.5e-9
-KVCO_HZ_PER_V = 0.95e9
+KVCO_HZ_PER_V = 2.7e9
 SOURCE_OHMS = 1000
 CHANGES = {}
 
@@ -138,7 +138,7 @@ def bias_block(connected=LANE_BIAS):
     return text
 
 
-def copy(cases, measure=MEASURE, full_divider=False, supplies=False, settle=SETTLE):
+def copy(cases, measure=MEASURE, full_divider=False, supplies=False, settle=SETTLE, vdd=None):
     """One loaded ring that steps through the (band, vctrl) cases: I into the clock buffer and four latches, Q into
     the CMOS converter and a divider. The ring starts from ring_state() and needs no kick.
 
@@ -185,15 +185,15 @@ cckn ckn 0 {{0.2f*40*wire*cscale}}
 cqclk qclk 0 {{0.2f*10*wire*cscale}}
 """
 
-    vdd = CHANGES.get("vdd", spice.parameters()["vdd"])
+    vdd = vdd or CHANGES.get("vdd", spice.parameters()["vdd"])
     text += "".join(f".ic v({node})={volts}\n" for node, volts in ring_nodes("xvco", vdd).items())
     return text
 
 
-def corner_header():
-    """The corner's header with the entries of CHANGES put in place of its own."""
+def corner_header(changes=None):
+    """The corner's header with the entries of CHANGES, and then of changes, put in place of its own."""
     text = spice.header()
-    for key, value in CHANGES.items():
+    for key, value in (CHANGES | (changes or {})).items():
         line = f".temp {value}" if key == "temp" else f".param {key}={value}"
         pattern = r"(?m)^\.temp .*$" if key == "temp" else rf"(?m)^\.param {key}=.*$"
         text, count = re.subn(pattern, line, text)
@@ -203,20 +203,22 @@ def corner_header():
 
 
 def deck(cases, step=STEP, measure=MEASURE, full_divider=False, supplies=False, saves=("v(ip)-v(in)",),
-         behavioural=(), settle=SETTLE):
+         behavioural=(), settle=SETTLE, changes=None):
     """Deck of one loaded ring stepping through the cases, writing the saved vectors."""
     stop = windows(len(cases), measure, settle)[-1][2]
-    body = corner_header() + spice.netlist(behavioural)
+    body = corner_header(changes) + spice.netlist(behavioural)
     body += "vdd vdd 0 {vdd}\nvdp dp 0 {vdd}\nvdn dn 0 {vdd-0.3}\n"
-    body += copy(cases, measure, full_divider, supplies, settle)
+    body += copy(cases, measure, full_divider, supplies, settle, (changes or {}).get("vdd"))
     return body + f".control\ntran {step:g} {stop:g}\nwrdata rings.txt {' '.join(saves)}\necho {spice.DONE}\n.endc"
 
 
-def simulate(cases, place, step=STEP, measure=MEASURE, full_divider=False, behavioural=(), settle=SETTLE, least=3):
+def simulate(cases, place, step=STEP, measure=MEASURE, full_divider=False, behavioural=(), settle=SETTLE, least=3,
+             changes=None):
     """Frequencies in Hz of the cases, stepped through by one ring in one run, each from at least least rising
-    crossings."""
+    crossings. changes ({"vdd", "temp"}) moves this run's supply and temperature from the corner's."""
     place = Path(place)
-    spice.run(deck(cases, step, measure, full_divider, behavioural=behavioural, settle=settle), place, place.name)
+    spice.run(deck(cases, step, measure, full_divider, behavioural=behavioural, settle=settle, changes=changes),
+              place, place.name)
     time, columns = spice.read_table(place / "rings.txt")
     found = []
     for index, (_, start, stop) in enumerate(windows(len(cases), measure, settle)):
@@ -351,6 +353,160 @@ def drift(band, vctrl, target_hz=TARGET_HZ, folder=None):
     return rows
 
 
+# supply and temperature box of the drift margins, each end at the corner's own process
+BOX = ((0.665, 0), (0.665, 100), (0.735, 0), (0.735, 100))
+BOX_REACH = 5
+BOX_TIMING = {"measure": 0.75e-9, "settle": 0.15e-9, "least": 2}
+# the training keeps the top or bottom band for a target up to 6 counts of 589 beyond it
+EDGE_FRACTION = 6 / 589
+
+
+def box_bands(ends, target_hz=TARGET_HZ, reach=BOX_REACH):
+    """Bands within reach of the one nearest the target at the window's middle, from each band's frequencies at
+    the window's ends.
+
+    The middle is taken two thirds of the way up in log frequency, because the varactor flattens towards the top
+    of the window (0.68 at tt on the 576-fin ring).
+    """
+    centre = nearest_band([low ** (1 / 3) * high ** (2 / 3) for low, high in ends], target_hz)
+    return list(range(max(centre - reach, 0), min(centre + reach, BANDS - 1) + 1))
+
+
+def searched(cases, target_hz=TARGET_HZ):
+    """(band, middle frequencies below, at and above it) of the band that the search keeps among the measured
+    (band, vctrl) cases, which needs a measured neighbour on each side, except beyond the top or bottom band, where
+    the search's edge tolerance stands in for the neighbour."""
+    middles = sorted((band, hz) for (band, vctrl), hz in cases.items() if vctrl == MIDDLE)
+    if not middles:
+        raise ValueError("no band measured at the window's middle")
+    bands, hz = zip(*middles)
+    if list(bands) != list(range(bands[0], bands[-1] + 1)) or not numpy.all(numpy.diff(hz) > 0):
+        raise ValueError(f"middle frequencies of bands {bands[0]} to {bands[-1]} do not rise band by band")
+    index = nearest_band(hz, target_hz)
+    below = hz[index - 1] if index > 0 else None
+    above = hz[index + 1] if index < len(bands) - 1 else None
+    # past the outermost band the search keeps it for any target within its edge tolerance
+    if below is None and bands[index] == 0:
+        below = hz[index] * (1 - 2 * EDGE_FRACTION)
+    if above is None and bands[index] == BANDS - 1:
+        above = hz[index] * (1 + 2 * EDGE_FRACTION)
+    if below is None or above is None:
+        raise ValueError(f"band {bands[index]}, nearest {target_hz / 1e9:g} GHz, has no measured neighbour on one side")
+    return bands[index], (below, hz[index], above)
+
+
+def box_frequencies(bands, folder=None, workers=None, pool=None, timing=BOX_TIMING, target_hz=TARGET_HZ):
+    """{(vdd, temp): {(band, vctrl): Hz}} at the four ends of the box: the bands at the window's middle, and then
+    the band that the search keeps at any end at both ends of the window.
+
+    An end whose nearest band is the outermost measured one gets up to BOX_REACH more bands beyond it, twice at
+    most, because the middle of an asymmetric tuning curve is not where the window's ends put it.
+    """
+    folder = Path(folder or base_folder() / "drift_box")
+    os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
+
+    def one(end, cases, name):
+        vdd, temp = end
+        found = simulate(cases, folder / f"{name}_v{vdd:g}_t{temp:g}", measure=timing["measure"],
+                         settle=timing["settle"], least=timing["least"], changes={"vdd": vdd, "temp": temp})
+        return dict(zip(cases, found))
+
+    def each(jobs):
+        if pool is not None:
+            return [future.result() for future in [pool.submit(one, *job) for job in jobs]]
+        with ThreadPoolExecutor(max_workers=workers or spice.pool_size()) as own:
+            return list(own.map(lambda job: one(*job), jobs))
+
+    middles = dict(zip(BOX, each([(end, [(band, MIDDLE) for band in bands], "search") for end in BOX])))
+    for attempt in range(2):
+        jobs = []
+        for end, found in middles.items():
+            measured = sorted(band for band, _ in found)
+            index = nearest_band([found[band, MIDDLE] for band in measured], target_hz)
+            if index == 0 and measured[0] > 0:
+                more = range(max(measured[0] - BOX_REACH, 0), measured[0])
+            elif index == len(measured) - 1 and measured[-1] < BANDS - 1:
+                more = range(measured[-1] + 1, min(measured[-1] + BOX_REACH, BANDS - 1) + 1)
+            else:
+                continue
+            jobs.append((end, [(band, MIDDLE) for band in more], f"search{attempt + 1}"))
+        for (end, _, _), found in zip(jobs, each(jobs)):
+            middles[end].update(found)
+    kept = sorted({searched(found, target_hz)[0] for found in middles.values()})
+    ends = each([(end, [(band, level) for level in WINDOW for band in kept], "lock") for end in BOX])
+    return {end: {**middles[end], **tuning} for end, tuning in zip(BOX, ends)}
+
+
+def box_margins(found, target_hz=TARGET_HZ):
+    """Lock margins between every two ends of the box, as rows, in percent of the locked frequency.
+
+    At the end where it locks, the band is the one nearest the target at the window's middle, and the target sits
+    halfway to the next band's middle frequency above or below, the worst error that the search leaves. With the
+    band held, the margin at another end is the frequency left between the lock and the window's end that the
+    drift runs towards, negative when the window no longer reaches it.
+    """
+    if set(found) != set(BOX):
+        raise ValueError(f"box ends {sorted(found)} are not {sorted(BOX)}")
+    for end, cases in found.items():
+        values = numpy.array(list(cases.values()), dtype=float)
+        if values.size == 0 or not numpy.all(numpy.isfinite(values) & (values > 0)):
+            raise ValueError(f"box end {end}: no frequencies, or frequencies that are not positive")
+
+    def frequency(end, band, vctrl):
+        if (band, vctrl) not in found[end]:
+            raise ValueError(f"box end {end}: band {band} at {vctrl} V was not measured")
+        return found[end][band, vctrl]
+
+    locks = {}
+    for end, cases in found.items():
+        try:
+            band, (lower, middle, upper) = searched(cases, target_hz)
+        except ValueError as problem:
+            raise ValueError(f"box end {end}: {problem}") from None
+        for side in WINDOW:
+            frequency(end, band, side)
+        locks[end] = (band, 0.5 * (lower + middle), 0.5 * (middle + upper))
+
+    rows = []
+    for start, (band, below, above) in locks.items():
+        for stop in BOX:
+            if stop == start:
+                continue
+            low, high = frequency(stop, band, WINDOW[0]), frequency(stop, band, WINDOW[1])
+            if high <= low:
+                raise ValueError(f"box end {stop}: band {band} does not rise with vctrl")
+            bottom, top = 100 * (1 - low / below), 100 * (high / above - 1)
+            rows.append({"from": start, "to": stop, "band": band, "bottom_pct": bottom, "top_pct": top,
+                         "margin_pct": min(bottom, top)})
+    return rows
+
+
+def box_figures(rows):
+    """Worst margins: temperature moved at a held supply, supply moved at a held temperature, and any move."""
+    groups = {"drift_margin_temperature_pct": [row for row in rows if row["from"][0] == row["to"][0]],
+              "drift_margin_supply_pct": [row for row in rows if row["from"][1] == row["to"][1]],
+              "drift_margin_pct": rows}
+    for name, chosen, count in zip(groups, groups.values(), (4, 4, 12)):
+        if len(chosen) != count:
+            raise ValueError(f"{name}: {len(chosen)} moves between the box's ends, not {count}")
+    return {name: min(row["margin_pct"] for row in chosen) for name, chosen in groups.items()}
+
+
+def write_box(found, rows, folder):
+    with open(Path(folder) / "drift_box.csv", "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["vdd", "temp", "band", "vctrl", "f_hz"])
+        for end, cases in found.items():
+            for (band, vctrl), hz in sorted(cases.items()):
+                writer.writerow([*end, band, vctrl, f"{hz:.6e}"])
+    with open(Path(folder) / "drift_margins.csv", "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["from_vdd", "from_temp", "to_vdd", "to_temp", "band", "bottom_pct", "top_pct", "margin_pct"])
+        for row in rows:
+            writer.writerow([*row["from"], *row["to"], row["band"], f"{row['bottom_pct']:.4f}", f"{row['top_pct']:.4f}",
+                             f"{row['margin_pct']:.4f}"])
+
+
 CLOCK_SAVES = ("v(ip)", "v(in)", "v(qp)", "v(qn)", "v(ckp)", "v(ckn)", "v(qclk)", "i(vvdd_ring)", "i(vvdd_buffer)",
                "i(vvdd_converter)")
 
@@ -410,6 +566,7 @@ def main():
     parser.add_argument("--workers", type=int, default=None, help="ngspice runs at once, spice.pool_size() unless given")
     parser.add_argument("--drift", default=None, help="band,vctrl: a locked band against supply and temperature")
     parser.add_argument("--clocks", default=None, help="band,vctrl: clock levels, duty and currents in place of the sweep")
+    parser.add_argument("--box", default=None, help="first,last: the drift margins of these bands in place of the sweep")
     args = parser.parse_args()
     if args.corner and "SIGNOFF_HEADER" not in os.environ:
         os.environ["SIGNOFF_CORNER"] = args.corner
@@ -427,6 +584,19 @@ def main():
         band, vctrl = args.clocks.split(",")
         for name, value in clocks(int(band), float(vctrl)).items():
             print(f"{name} = {value:.4f}")
+        return
+
+    if args.box:
+        first, last = (int(band) for band in args.box.split(","))
+        found = box_frequencies(list(range(first, last + 1)), workers=args.workers)
+        rows = box_margins(found)
+        place = base_folder()
+        place.mkdir(parents=True, exist_ok=True)
+        write_box(found, rows, place)
+        for row in rows:
+            print(*row["from"], *row["to"], row["band"], f"{row['bottom_pct']:.3f} {row['top_pct']:.3f}")
+        for name, value in box_figures(rows).items():
+            print(f"{name} = {value:.3f}")
         return
 
     ends = band_frequencies(workers=args.workers)
@@ -447,6 +617,12 @@ def main():
     print(f"band_step_max_pct = {max(steps):.3f}")
     print(f"band_step_min_pct = {min(steps):.3f}")
     print(f"tuning_min_pct = {min(tuning):.3f}")
+
+    found = box_frequencies(box_bands(ends), workers=args.workers)
+    rows = box_margins(found)
+    write_box(found, rows, place)
+    for name, value in box_figures(rows).items():
+        print(f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":

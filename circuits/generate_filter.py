@@ -4,8 +4,14 @@ from pathlib import Path
 COMMON = 0.58
 GAIN = 0.93
 HOLD = {"low": 0.38, "middle": 0.50, "high": 0.61}
-LADDER = 3500
-SWITCH = 30
+# KVCO over that of the loop's design point (0.5 GHz/V): R falls and C1, C2, the ladder's conductance and the hold
+# switches rise by this factor, so that Icp R KVCO, the zero, the third pole and the hold settling stay put
+SCALE = 3.0
+R_ZERO = 2.6e3 / SCALE
+C_INTEGRAL = 90e-12 * SCALE
+C_RIPPLE = 3e-12 * SCALE
+LADDER = 3500 / SCALE
+SWITCH = 30 / SCALE
 W = "Cwire_{n} {n} vss {{0.15f*wire*cscale}} $ local wire load"
 out = []
 add = out.append
@@ -16,9 +22,9 @@ add(".subckt loop_filter outp outn hold0 hold1 bias vctrl vdd vss")
 add("")
 add("* filters")
 for side in "pn":
-    add(f"Rzero_{side} out{side} integral_{side} {{2.6k*rscale}} $ zero at 0.68 MHz with C1, f_ugb 4 MHz at 10 uA and 0.5 GHz/V")
-    add(f"Cintegral_{side} integral_{side} vss {{90p*cscale}} $ C1/C2 = 30 for 70 degrees of phase margin")
-    add(f"Cripple_{side} out{side} vss {{3p*cscale}} $ C2, third pole near 21 MHz")
+    add(f"Rzero_{side} out{side} integral_{side} {{{R_ZERO:.1f}*rscale}} $ zero at 0.68 MHz with C1, f_ugb 4 MHz at 10 uA and {0.5 * SCALE:g} GHz/V")
+    add(f"Cintegral_{side} integral_{side} vss {{{C_INTEGRAL * 1e12:g}p*cscale}} $ C1/C2 = 30 for 70 degrees of phase margin")
+    add(f"Cripple_{side} out{side} vss {{{C_RIPPLE * 1e12:g}p*cscale}} $ C2, third pole near 21 MHz")
 wire(["integral_p", "integral_n"])
 add("")
 add("* buffer reference, half of vdd")
@@ -62,21 +68,21 @@ nor("hold_middle", "hold0", "hold_bar1")
 nor("hold_high", "hold_bar0", "hold_bar1")
 nor("released", "hold0", "hold1")
 add("")
-add(f"* hold ladder, {LADDER / 1000:g} kohm, on only while held")
+add(f"* hold ladder, {LADDER / 1000:.3g} kohm, on only while held")
 offset = {state: (fraction - 0.5) / GAIN / 2 for state, fraction in HOLD.items()}
 taps = [("tap_low_upper", COMMON - offset["low"], "outn of the low hold"),
         ("tap_high_upper", COMMON + offset["high"], "outp of the high hold"),
         ("tap_middle", COMMON, "the middle hold and the common mode"),
         ("tap_high_lower", COMMON - offset["high"], "outn of the high hold"),
         ("tap_low_lower", COMMON + offset["low"], "outp of the low hold")]
-add("Nladder_on_p ladder_top released vdd vdd pmos_slvt nfin=32 $ about 30 ohm at vsg 0.7 V, counted in the top resistor")
+add(f"Nladder_on_p ladder_top released vdd vdd pmos_slvt nfin={round(32 * SCALE)} $ about {SWITCH:.0f} ohm at vsg 0.7 V, counted in the top resistor")
 above, level = "ladder_top", 1.0
 for name, fraction, use in taps:
     ohms = (level - fraction) * LADDER - (SWITCH if above == "ladder_top" else 0)
     add(f"Rladder_{name} {above} {name} {{{ohms:.1f}*rscale}} $ puts {name} at {fraction:.4f} of vdd, {use}")
     above, level = name, fraction
 add(f"Rladder_bottom {above} ladder_bottom {{{level * LADDER - SWITCH:.1f}*rscale}} $ rest of the ladder less the bottom switch")
-add("Nladder_on_n ladder_bottom released_bar vss vss nmos_slvt nfin=16 $ about 30 ohm at vgs 0.7 V, matches the top switch")
+add(f"Nladder_on_n ladder_bottom released_bar vss vss nmos_slvt nfin={round(16 * SCALE)} $ about {SWITCH:.0f} ohm at vgs 0.7 V, matches the top switch")
 wire(["ladder_top", "ladder_bottom"] + [name for name, _, _ in taps])
 add("")
 add(f"* hold switches on the C1 nodes, vctrl at {HOLD['low']:g}, {HOLD['middle']:g} and {HOLD['high']:g} of vdd with a buffer gain of {GAIN:g}")
@@ -84,8 +90,8 @@ pairs = {"p": {"hold_low": "tap_low_lower", "hold_middle": "tap_middle", "hold_h
          "n": {"hold_low": "tap_low_upper", "hold_middle": "tap_middle", "hold_high": "tap_high_lower"}}
 for side, table in pairs.items():
     for state, tap in table.items():
-        add(f"N{state}_{side}_pass_p integral_{side} {state}_bar {tap} vdd pmos_slvt nfin=24 $ about 100 ohm with the nmos, settles C1 in tens of ns")
-        add(f"N{state}_{side}_pass_n integral_{side} {state} {tap} vss nmos_slvt nfin=12 $ completes the pass gate near the ladder's middle")
+        add(f"N{state}_{side}_pass_p integral_{side} {state}_bar {tap} vdd pmos_slvt nfin={round(24 * SCALE)} $ about {100 / SCALE:.0f} ohm with the nmos, settles C1 in tens of ns")
+        add(f"N{state}_{side}_pass_n integral_{side} {state} {tap} vss nmos_slvt nfin={round(12 * SCALE)} $ completes the pass gate near the ladder's middle")
 add("")
 add("* wire")
 for n in nets:

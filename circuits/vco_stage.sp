@@ -37,12 +37,12 @@ Namp_out vbp amp_mirror vdd vdd pmos_lvt nfin=2 $ matched to Namp_load
 Nvbp_cap vdd vbp vdd vdd pmos_lvt nfin=64 $ about 3 fF, dominant pole of the replica loop
 
 * control varactors
-Ntune_p vctrl outp vctrl vss nmos_slvt nfin=192 $ channel forms across the vctrl window
-Ntune_n vctrl outn vctrl vss nmos_slvt nfin=192 $ matched to Ntune_p
+Ntune_p vctrl outp vctrl vss nmos_slvt nfin=576 $ channel forms across the vctrl window, wide enough for the supply and temperature drift
+Ntune_n vctrl outn vctrl vss nmos_slvt nfin=576 $ matched to Ntune_p
 
 * fixed capacitance
-Nfix_p vss outp vss vss nmos_slvt nfin=560 $ inverted gate, sets the ring near 4 GHz
-Nfix_n vss outn vss vss nmos_slvt nfin=560 $ matched to Nfix_p
+Nfix_p vss outp vss vss nmos_slvt nfin=401 $ inverted gate, sets the ring near 4 GHz and the top band at ff below 5.2 GHz
+Nfix_n vss outn vss vss nmos_slvt nfin=401 $ matched to Nfix_p
 
 * band varactors, off when the bit is high
 Nband0_p band0 outp band0 vss nmos_slvt nfin=20 $ one step of band capacitance

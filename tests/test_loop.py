@@ -107,7 +107,9 @@ def test_transfer_plot(tmp_path):
 
 def test_filter_step_move_against_simulation():
     corner = design()
-    side = control.tf([R * C1, 1.0], [R * C1 * C2, C1 + C2, 0.0])
+    values = corner.filter_values()
+    r, c1, c2 = values["r_ohm"], values["c1_f"], values["c2_f"]
+    side = control.tf([r * c1, 1.0], [r * c1 * c2, c1 + c2, 0.0])
     time = np.linspace(0, 20e-9, 20001)
     _, volts = control.forced_response(side, time, np.full(time.size, 2e-6))
     window = (time >= 4e-9) & (time <= 16e-9)
@@ -118,8 +120,9 @@ def test_filter_step_move_against_simulation():
 def test_filter_step_move_long_window_is_the_ramp():
     # long after tau the side stands at I (t / (C1 + C2) + R (C1 / (C1 + C2))^2)
     corner = design()
-    total = C1 + C2
-    expected = 2 * 1e-6 * (150e-9 / total + R * (C1 / total) ** 2)
+    values = corner.filter_values()
+    r, c1, total = values["r_ohm"], values["c1_f"], values["c1_f"] + values["c2_f"]
+    expected = 2 * 1e-6 * (150e-9 / total + r * (c1 / total) ** 2)
     assert loop.filter_step_move(corner, 1e-6, (100e-9, 200e-9)) == pytest.approx(expected, rel=1e-6)
 
 

@@ -71,5 +71,5 @@ def test_ac_deck_injects_into_outp_and_loads_vctrl():
     body, points = loop_filter.ac_deck("tt")
     assert points == 101
     assert "Iinject outn outp dc 0 ac 1" in body
-    assert "Cvco vctrl 0 60f" in body
+    assert "Cvco vctrl 0 180f" in body
     assert "ac dec 20 10000 1e+09" in body

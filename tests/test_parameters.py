@@ -30,7 +30,7 @@ def test_design_file_loads_with_its_values():
     assert found.frequency(0, 0.35) == pytest.approx(3.3e9)
     assert found.frequency(31, 0.35) == pytest.approx(4.8e9)
     assert found.kpd(4) == pytest.approx(found.current(4) / math.pi)
-    assert found.filter_values()["c1_f"] == pytest.approx(90e-12)
+    assert found.filter_values()["c1_f"] == pytest.approx(270e-12)
     time, values = found.pulse(3, "victim")
     assert values.max() == pytest.approx(0.2, rel=1e-3)
     assert time[1] - time[0] == pytest.approx(1e-12)
@@ -82,7 +82,7 @@ def test_a_band_that_flattens_stays_monotonic():
 def test_design_kvco_matches_the_tuning():
     found = parameters.load(DESIGN)
     middle = found.frequency(16, 0.35)
-    assert found.kvco_hz_per_v(16, 0.35) == pytest.approx(0.04 * middle / 0.2, rel=1e-6)
+    assert found.kvco_hz_per_v(16, 0.35) == pytest.approx(0.12 * middle / 0.2, rel=1e-6)
 
 
 def test_pulses_keep_their_time_origin():

@@ -177,7 +177,7 @@ def line(middle_hz, kvco, curvature=0.0):
     return lambda band, vctrl: middle_hz + kvco * (vctrl - vco.MIDDLE) + curvature * (vctrl - vco.MIDDLE) ** 2
 
 
-@pytest.mark.parametrize("kvco, runs", [(0.95e9, 2), (1.9e9, 3), (0.475e9, 3)])
+@pytest.mark.parametrize("kvco, runs", [(2.7e9, 2), (5.4e9, 3), (1.35e9, 3)])
 def test_tune_reaches_the_root(ring, tmp_path, kvco, runs):
     stand_in = ring(line(3.97e9, kvco))
     vctrl = vco.tune(16, folder=tmp_path)
@@ -198,7 +198,7 @@ def test_tune_of_a_curved_band(ring, tmp_path, middle_hz, curvature, root):
 
 @pytest.mark.parametrize("error_ppm, runs", [(150, 1), (-150, 1), (250, 2), (-250, 2)])
 def test_tune_tolerance_is_200_ppm(ring, tmp_path, error_ppm, runs):
-    stand_in = ring(line(TARGET * (1 + 1e-6 * error_ppm), 0.95e9))
+    stand_in = ring(line(TARGET * (1 + 1e-6 * error_ppm), vco.KVCO_HZ_PER_V))
     vco.tune(16, folder=tmp_path)
     assert len(stand_in.cases) == runs
 
@@ -321,3 +321,194 @@ def test_sweep_hands_its_timing_to_every_run(monkeypatch, tmp_path):
                       timing={"measure": 0.75e-9, "settle": 0.15e-9, "least": 2})
     assert found == [4e9] * 10
     assert seen == [(8, 0.75e-9, 0.15e-9, 2), (2, 0.75e-9, 0.15e-9, 2)]
+
+
+# drift margins over the supply and temperature box
+
+def box_ring(shift, kvco=1.0e9, step_hz=40e6):
+    """Bands 40 MHz apart, band 16 at 4.0 GHz at the window's middle at every end before shift(vdd, temp) in Hz."""
+    def frequency(band, vctrl, vdd, temp):
+        return 4.0e9 + step_hz * (band - 16) + kvco * (vctrl - vco.MIDDLE) + shift(vdd, temp)
+    return frequency
+
+
+def box_found(frequency, bands=range(13, 20)):
+    cases = [(band, vctrl) for band in bands for vctrl in (vco.WINDOW[0], vco.MIDDLE, vco.WINDOW[1])]
+    return {end: {case: frequency(*case, *end) for case in cases} for end in vco.BOX}
+
+
+def test_search_keeps_the_nearest_band_with_its_neighbours():
+    cases = {(band, vco.MIDDLE): 3.9e9 + 40e6 * band for band in range(0, 6)}
+    cases[2, vco.WINDOW[0]] = 1.0e9
+    assert vco.searched(cases) == (2, (3.94e9, 3.98e9, 4.02e9))
+    assert vco.searched(cases, target_hz=4.07e9)[0] == 4
+    with pytest.raises(ValueError, match="neighbour"):
+        vco.searched(cases, target_hz=4.11e9)
+    with pytest.raises(ValueError):
+        vco.searched({})
+
+
+@pytest.mark.parametrize("bands, target_hz, kept", [(range(0, 6), 3.8e9, 0), (range(26, 32), 4.15e9, 31)])
+def test_search_past_the_outermost_band_takes_the_edge_tolerance(bands, target_hz, kept):
+    cases = {(band, vco.MIDDLE): 3.9e9 + 40e6 * (band - bands[0]) for band in bands}
+    found, (below, middle, above) = vco.searched(cases, target_hz=target_hz)
+    assert found == kept and middle == cases[kept, vco.MIDDLE]
+    # 6 counts of 589 either way past the edge, a half step on the side with a neighbour
+    if kept == 0:
+        assert below == pytest.approx(middle * (1 - 12 / 589)) and above == cases[1, vco.MIDDLE]
+    else:
+        assert above == pytest.approx(middle * (1 + 12 / 589)) and below == cases[30, vco.MIDDLE]
+
+
+def test_box_bands_centre_on_the_target():
+    ends = [(3.5e9 * 1.01 ** band, 3.5e9 * 1.01 ** band * 1.09) for band in range(vco.BANDS)]
+    # two thirds of the way up, band 8 runs at 4.014 GHz and band 7 at 3.974 (the geometric mean would give band 9)
+    assert vco.box_bands(ends) == list(range(3, 14))
+    assert vco.box_bands(ends, reach=3) == list(range(5, 12))
+    assert vco.box_bands(ends, target_hz=3.975e9) == list(range(2, 13))
+    assert vco.box_bands(ends, target_hz=5.2e9) == list(range(26, 32))
+
+
+def test_no_drift_leaves_the_tuning_less_half_a_step():
+    # 1 GHz/V gives 100 MHz from the middle to each end, and half a step takes 20 MHz of it
+    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: 0.0)))
+    assert len(rows) == 12
+    for row in rows:
+        assert row["band"] == 16
+        assert row["top_pct"] == pytest.approx(100 * (4.1e9 / 4.02e9 - 1))
+        assert row["bottom_pct"] == pytest.approx(100 * (1 - 3.9e9 / 3.98e9))
+
+
+def test_a_known_supply_drift_gives_a_known_margin():
+    # 0.5 GHz/V of supply, 35 MHz between the supply ends, so every end keeps band 16
+    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: 0.5e9 * (vdd - 0.7))))
+    figures = vco.box_figures(rows)
+    assert {row["band"] for row in rows} == {16}
+    # locked high (4.0175 GHz) at the top of the search error, 4.0375 GHz, and 4.0825 GHz at 0.45 V at the low supply
+    assert figures["drift_margin_supply_pct"] == pytest.approx(100 * (4.0825e9 / 4.0375e9 - 1), abs=1e-9)
+    assert figures["drift_margin_pct"] == figures["drift_margin_supply_pct"]
+    assert figures["drift_margin_temperature_pct"] == pytest.approx(100 * (4.1175e9 / 4.0375e9 - 1), abs=1e-9)
+
+
+def test_the_search_follows_the_end_where_it_locks():
+    # 50 MHz higher when hot: the hot ends keep band 15 (3.96 + 0.05 GHz) and the cold ones band 16
+    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: 0.5e6 * temp)))
+    assert {row["band"] for row in rows if row["from"][1] == 100} == {15}
+    assert {row["band"] for row in rows if row["from"][1] == 0} == {16}
+    hot_to_cold = [row for row in rows if row["from"] == (0.665, 100) and row["to"] == (0.665, 0)][0]
+    # band 15 locked at 4.03 GHz at its top search error, 3.96 + 0.1 GHz at 0.45 V when cold
+    assert hot_to_cold["top_pct"] == pytest.approx(100 * (4.06e9 / 4.03e9 - 1))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_is_taken_in_either_order(order):
+    # temperature moves 1.0% at the low supply and 1.5% at the high one, supply 2% at 0 C and 2.5% at 100 C
+    table = {(0.665, 0): 0.0, (0.665, 100): 0.010, (0.735, 0): 0.020, (0.735, 100): 0.035}
+    shift = {end: order * 4.0e9 * value for end, value in table.items()}
+    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: shift[vdd, temp], kvco=1.2e9, step_hz=100e6)))
+    figures = vco.box_figures(rows)
+    by_move = {(row["from"], row["to"]): row["margin_pct"] for row in rows}
+    temperature = [by_move[(vdd, 0), (vdd, 100)] for vdd in (0.665, 0.735)]
+    temperature += [by_move[(vdd, 100), (vdd, 0)] for vdd in (0.665, 0.735)]
+    supply = [by_move[(0.665, temp), (0.735, temp)] for temp in (0, 100)]
+    supply += [by_move[(0.735, temp), (0.665, temp)] for temp in (0, 100)]
+    assert figures["drift_margin_temperature_pct"] == min(temperature)
+    assert figures["drift_margin_supply_pct"] == min(supply)
+    assert figures["drift_margin_pct"] == min(by_move.values())
+    assert len(set(figures.values())) == 3
+    worst = min(by_move, key=by_move.get)
+    assert worst == (((0.665, 0), (0.735, 100)) if order == 1 else ((0.735, 100), (0.665, 0)))
+    if order == 1:
+        # band 16 locked at 3.95 GHz, the bottom of its search error, and 4.02 GHz at 0.25 V when hot and high
+        assert figures["drift_margin_pct"] == pytest.approx(100 * (1 - 4.02e9 / 3.95e9))
+
+
+def test_lost_lock_is_negative():
+    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: 1.5e9 * (vdd - 0.7), kvco=0.5e9)))
+    assert vco.box_figures(rows)["drift_margin_supply_pct"] < -1
+
+
+def test_box_with_an_end_missing_fails():
+    found = box_found(box_ring(lambda vdd, temp: 0.0))
+    del found[0.735, 100]
+    with pytest.raises(ValueError):
+        vco.box_margins(found)
+
+
+@pytest.mark.parametrize("garble", ["nan", "zero", "drop", "falling", "edge"])
+def test_garbled_box_fails(garble):
+    found = box_found(box_ring(lambda vdd, temp: 0.0))
+    cases = found[0.665, 0]
+    if garble == "nan":
+        cases[16, vco.WINDOW[1]] = float("nan")
+    elif garble == "zero":
+        cases[15, vco.MIDDLE] = 0.0
+    elif garble == "drop":
+        del cases[16, vco.WINDOW[0]]
+    elif garble == "falling":
+        cases[17, vco.MIDDLE] = 3.9e9
+    else:
+        # the target nearest the outermost measured band, which has no neighbour above
+        found = box_found(box_ring(lambda vdd, temp: 0.0), bands=range(10, 17))
+        found[0.665, 0][16, vco.MIDDLE] = 3.999e9
+        found[0.665, 0][15, vco.MIDDLE] = 3.9e9
+    with pytest.raises(ValueError):
+        vco.box_margins(found)
+
+
+def test_box_figures_need_every_move():
+    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: 0.0)))
+    with pytest.raises(ValueError):
+        vco.box_figures(rows[1:])
+
+
+def test_box_frequencies_run_each_end_at_its_supply_and_temperature(monkeypatch, tmp_path):
+    seen = []
+
+    def simulate(cases, place, measure, settle, least, changes):
+        seen.append((Path(place).name, changes["vdd"], changes["temp"], measure, least, list(cases)))
+        # 40 MHz bands, 20 MHz more for every 0.01 V of supply: each supply end keeps its own band
+        return [3.36e9 + 40e6 * band + 2e9 * (changes["vdd"] - 0.7) + 1e4 * changes["temp"] + 1e9 * (vctrl - vco.MIDDLE)
+                for band, vctrl in cases]
+
+    monkeypatch.setattr(vco, "simulate", simulate)
+    found = vco.box_frequencies(list(range(10, 21)), tmp_path, workers=2)
+    assert sorted(entry[1:3] for entry in seen) == sorted(vco.BOX + vco.BOX)
+    assert all(entry[3] == vco.BOX_TIMING["measure"] and entry[4] == 2 for entry in seen)
+    searches = [entry for entry in seen if entry[0].startswith("search")]
+    locks = [entry for entry in seen if entry[0].startswith("lock")]
+    assert len(searches) == len(locks) == 4
+    assert all(entry[5] == [(band, vco.MIDDLE) for band in range(10, 21)] for entry in searches)
+    # 0.665 V keeps band 18 (4.01 GHz), 0.735 V band 14 (3.99 GHz)
+    assert all(sorted(entry[5]) == sorted((band, level) for band in (14, 18) for level in vco.WINDOW) for entry in locks)
+    assert found[0.735, 100][14, vco.WINDOW[1]] == pytest.approx(3.36e9 + 560e6 + 70e6 + 1e6 + 1e8)
+    assert found[0.665, 0][20, vco.MIDDLE] == pytest.approx(3.36e9 + 800e6 - 70e6)
+    assert vco.CHANGES == {}
+
+
+def test_box_frequencies_fail_with_the_simulation(monkeypatch, tmp_path):
+    def simulate(cases, place, **named):
+        if named["changes"]["temp"] == 100:
+            raise vco.spice.SimulationError("ring stopped")
+        return [4e9 + 40e6 * (band - 16) for band, _ in cases]
+
+    monkeypatch.setattr(vco, "simulate", simulate)
+    with pytest.raises(vco.spice.SimulationError):
+        vco.box_frequencies([15, 16, 17], tmp_path, workers=1)
+
+
+def test_box_frequencies_reach_beyond_an_outermost_band(monkeypatch, tmp_path):
+    seen = []
+
+    def simulate(cases, place, **named):
+        seen.append((Path(place).name, list(cases)))
+        # 0.735 V runs 200 MHz fast, so 4 GHz lies past the measured bands 15 to 17 there
+        return [4e9 + 40e6 * (band - 16) + (200e6 if named["changes"]["vdd"] == 0.735 else 0) for band, _ in cases]
+
+    monkeypatch.setattr(vco, "simulate", simulate)
+    found = vco.box_frequencies([15, 16, 17], tmp_path, workers=1)
+    extra = [cases for name, cases in seen if name.startswith("search1")]
+    assert sorted(extra) == [[(band, vco.MIDDLE) for band in range(15 - vco.BOX_REACH, 15)]] * 2
+    assert not [name for name, _ in seen if name.startswith("search2")]
+    assert vco.searched(found[0.735, 0])[0] == 11
+    assert (11, vco.WINDOW[1]) in found[0.665, 100]

@@ -17,7 +17,7 @@ SOURCES = [ROOT / "training" / "training.c", ROOT / "training" / "training.h"]
 LIBRARY = "libtraining.so"
 COMMAND = ["gcc", "-std=c11", "-O2", "-Wall", "-Wextra", "-Werror", "-shared", "-fPIC"]
 DEFAULT_BUILD = ROOT / "build" / "training"
-NOMINAL_PRODUCT = 5.0e3
+NOMINAL_PRODUCT = 15.0e3
 TIMEOUT_SCALE = 8
 SWEEP_WORDS = 2048
 

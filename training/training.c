@@ -8,21 +8,21 @@ const double training_icp_current_a[8] = {
     4.3000e-6, 4.8375e-6, 5.3750e-6, 5.9125e-6, 6.4500e-6, 6.9875e-6, 7.5250e-6, 8.0625e-6
 };
 
-/* I * KVCO of the loop's design point, 10 uA at 0.5 GHz/V */
-const double training_nominal_product = 5.0e3;
+/* I * KVCO of the loop's design point, 10 uA at 1.5 GHz/V */
+const double training_nominal_product = 15.0e3;
 
 #define BANDS 32
 #define CODES 8
 #define REFERENCE_HZ 156.25e6
-#define WINDOW_CYCLES 176.0
-#define DOUBLE_CYCLES 352.0
+#define WINDOW_CYCLES 184.0
+#define DOUBLE_CYCLES 368.0
 #define DIVISION 8.0
 
 /* hold low and high sit at 0.38 and 0.61 of a nominal 0.7 V supply */
 #define HOLD_SPAN_V 0.161
 
 /* nominal filter for the first pump estimate only, the bisection corrects it */
-#define FILTER_CAPACITANCE_F 93e-12
+#define FILTER_CAPACITANCE_F 279e-12
 #define BUFFER_GAIN 0.93
 #define WORD_S 2e-9
 

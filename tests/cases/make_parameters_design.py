@@ -18,10 +18,10 @@ LENGTH = 32 * UI
 MAIN_DELAY = 600e-12
 NEXT_DELAY = 225e-12
 CROSSTALK = 0.02
-FILTER = {"r_ohm": 2.6e3, "c1_f": 90e-12, "c2_f": 3e-12, "buffer_gain": 1.0, "buffer_pole_hz": 25e6}
+FILTER = {"r_ohm": 2.6e3 / 3, "c1_f": 270e-12, "c2_f": 9e-12, "buffer_gain": 1.0, "buffer_pole_hz": 25e6}
 VCTRL = [0.25, 0.35, 0.45]
 BAND_RANGE = (3.3e9, 4.8e9)
-TUNING = 0.02
+TUNING = 0.06
 PUMP_UNIT = 4e-6
 PUMP_STEP = 1.5e-6
 
@@ -50,7 +50,7 @@ def design():
                       "next": numpy.round(CROSSTALK * shape(time, NEXT_DELAY, taps), 8),
                       "fext": numpy.round(CROSSTALK * shape(time, MAIN_DELAY, taps), 8)})
 
-    # bands in equal ratio at the window's middle, each tuning +-2 % over the window
+    # bands in equal ratio at the window's middle, each tuning +-6 % over the window
     middle = BAND_RANGE[0] * (BAND_RANGE[1] / BAND_RANGE[0]) ** (numpy.arange(parameters.BANDS) / (parameters.BANDS - 1))
     bands = [[f * (1 - TUNING), f, f * (1 + TUNING)] for f in middle]
 
@@ -63,7 +63,7 @@ def design():
         ui_s=UI,
         pulses={"step_s": STEP, "start_s": 0.0, "codes": codes},
         vco={"vctrl_v": VCTRL, "frequency_hz": bands},
-        hold_v={"low": 0.25, "middle": 0.35, "high": 0.45},
+        hold_v={"low": 0.38 * 0.7, "middle": 0.35, "high": 0.61 * 0.7},
         pump={"codes": list(range(parameters.CODES)), "current_a": current, "kpd_a_per_rad": current / numpy.pi},
         filter={**FILTER, "ac": {"frequency_hz": frequency, "re_ohm": impedance.real, "im_ohm": impedance.imag,
                                  "filter_re_ohm": alone.real, "filter_im_ohm": alone.imag}})

@@ -29,19 +29,21 @@ The ports carry the parent's net names once flattened (xlane.ip, not xlane.xvco.
 
 ## The vco bench
 
-One ring a deck, loaded as in the lane (clock buffer into four latches, Q into clock_to_cmos and the divider's input inverter), holds vctrl and steps through eight neighbouring bands. The band bits switch through 1 kOhm with 10 ps edges, each band gets 0.25 ns to settle and is measured over the following 1.0 ns, and the time step is 2 ps. The measured span must hold three rising crossings of the slowest band (3.2 GHz with doubled wire loads), and 0.9 ns missed one at ss and ff. The frequencies agree within 0.003% with separate 2.5 ns runs of each band started by a kick, and a 1 ps step raises them by 0.02%. The bench costs 2.3 to 2.7 CPU minutes a corner, in eight runs, on a machine loaded to about 9 on 8 cores.
+One ring a deck, loaded as in the lane (clock buffer into four latches, Q into clock_to_cmos and the divider's input inverter), holds vctrl and steps through eight neighbouring bands. The band bits switch through 1 kOhm with 10 ps edges, each band gets 0.25 ns to settle and is measured over the following 1.2 ns, and the time step is 2 ps. The measured span must hold three rising crossings of the slowest band, which runs at 2.86 GHz at ss with doubled wire loads since the control varactor was widened (doc/notes/vco_drift.md). With the first ring's 1.0 ns, the frequencies agreed within 0.003% with separate 2.5 ns runs of each band started by a kick, and a 1 ps step raised them by 0.02%. The bench then measures the drift margins over the supply and temperature box (doc/notes/vco_drift.md), which costs about as much as the band sweep.
 
-| Figure (vco bench, transistors, schematic) | tt | ss | ff | tt, wire = 2 | Limit |
+| Figure (vco bench, transistors, schematic) | tt | ss | ff | ss, wire = 2 | Limit |
 |---|---|---|---|---|---|
-| f_low_ghz | 3.361 | 3.302 | 3.259 | 3.198 | at most 3.6 |
-| f_high_ghz | 4.848 | 4.532 | 4.963 | 4.517 | at least 4.4 |
-| hole_mhz | 0 | 0 | 0 | 0 | 0 |
-| band step, % | 0.87 to 1.25 | 0.78 to 1.06 | 0.98 to 1.47 | 0.83 to 1.17 | at most 1.9, rising |
-| tuning over the window, % | 3.98 to 5.52 | 3.25 to 4.32 | 4.70 to 6.82 | 3.78 to 5.15 | at least 2.5 |
-| KVCO at band 16, GHz/V | 0.91 | 0.70 | 1.08 | 0.81 | |
-| bands that reach 4 GHz | 15 to 18 | 19 to 22 | 15 to 19 | 20 to 24 | |
+| f_low_ghz | 3.141 | 3.051 | 3.076 | 2.856 | at most 3.6 |
+| f_high_ghz | 4.914 | 4.458 | 5.183 | 4.056 | at least 4.4 |
+| hole_mhz | 0 | 0 | 0 | 344 | 0 |
+| band step, % | 0.82 to 1.27 | 0.74 to 1.07 | 0.92 to 1.52 | 0.69 to 0.97 | at most 1.9, rising |
+| tuning over the window, % | 12.1 to 17.0 | 9.8 to 13.1 | 14.5 to 21.3 | 9.2 to 11.9 | at least 2.5 |
+| KVCO at band 16, GHz/V | 2.57 | 1.95 | 3.12 | 1.67 | |
+| bands that reach 4 GHz | 14 to 26 | 21 to 31 | 12 to 25 | 30 and 31 | |
 
-The lane takes its band from middle_band(), a binary search at 0.35 V as the sequencer makes it, and its control voltage from tune(), which runs the loaded ring with the whole first divider at the lane's 0.5 ps step and stops within 200 ppm.
+The first ring (192 varactor fins, 560 fixed fins) gave f_high_ghz of 4.848, 4.532 and 4.963 GHz at tt, ss and ff, tuning of 3.98 to 5.52% at tt, and KVCO at band 16 of 0.91, 0.70 and 1.08 GHz/V. The rows of this table come from the runs in build/a1 that doc/notes/vco_drift.md lists.
+
+The lane takes its band from middle_band(), a binary search at 0.35 V as the sequencer makes it, and its control voltage from tune(), which runs the loaded ring with the whole first divider at the lane's 0.5 ps step and stops within 200 ppm. The table below comes from the first ring and has not been rerun on the wider varactor.
 
 | Corner | Band | vctrl, V | Frequency, GHz | Runs (band search, tune) | CPU, s |
 |---|---|---|---|---|---|
@@ -50,7 +52,7 @@ The lane takes its band from middle_band(), a binary search at 0.35 V as the seq
 
 ## Clocks around the ring
 
-Measured by clocks() in benches/vco.py on one loaded ring with the whole first divider, 1 ps step, transistors, schematic. At tt and ss the band is the one that middle_band() finds for 4 GHz and the vctrl is the one that tune() returns. The top band at the top of the window at ss is the fastest clock that clock_to_cmos must convert.
+Measured by clocks() in benches/vco.py on the first ring (192 varactor fins) loaded with the whole first divider, 1 ps step, transistors, schematic. At tt and ss the band is the one that middle_band() finds for 4 GHz and the vctrl is the one that tune() returns. The top band at the top of the window at ss is the fastest clock that clock_to_cmos must convert.
 
 | Figure | tt, band 16, 0.3339 V | ss, band 20, 0.3409 V | ss, band 31, 0.45 V | ff, band 20, 0.35 V |
 |---|---|---|---|---|
@@ -70,7 +72,7 @@ The Q phase lags I by 0.244 of a period rather than a quarter, 1.4 ps short of 6
 
 ## Drift of a locked band
 
-The band is locked at tt (band 16, 0.3339 V for 4 GHz), and supply and temperature then move with the band held. The figures come from drift() in benches/vco.py at tt models, 2 ps step, transistors, schematic.
+The first ring was locked at tt (band 16, 0.3339 V for 4 GHz), and supply and temperature then moved with the band held. The figures come from drift() in benches/vco.py at tt models, 2 ps step, transistors, schematic.
 
 | vdd, V | Temperature, C | f at the locked vctrl, GHz | Change, % | vctrl for 4 GHz, V |
 |---|---|---|---|---|
@@ -82,6 +84,4 @@ The band is locked at tt (band 16, 0.3339 V for 4 GHz), and supply and temperatu
 | 0.665 | 100 | 4.001 | +0.05 | 0.333 |
 | 0.735 | 0 | 4.046 | +1.18 | 0.295 |
 
-The control voltage for 4 GHz is interpolated between the locked point and the window's ends. Every case stays inside the window, but a supply 5% low takes this locked point to 10 mV below the window's top, because the supply pushes the ring at about 1.5 GHz/V, more than its KVCO, and the tuning flattens towards the top of the window at low supply. The band search keeps the band nearest 4 GHz at 0.35 V, so a lock can sit up to half a band step (about 20 mV) above the middle. At tt every lock above about 0.341 V runs out of window for that 5% drop, which it misses by up to 0.7%. The drifts towards higher frequency (supply high, hot) leave at least 0.7% in hand at the bottom of the window for every lock.
-
-The supply drop can be held at any locked point with a control varactor of 288 fins in place of 192 and the fixed capacitor cut from 560 to 500 fins to keep the bands where they are. Band 16 then tunes 7.1% over the window at tt (4.6% now), and 2.0% from the middle to the top at 0.665 V (1.4% now), which covers the half step and the 1.47% drop. KVCO rises to about 1.4 GHz/V at tt (0.91 now) and about 1.6 GHz/V at ff, and icp[2:0] would have to cover that 1.5 times wider KVCO with I·KVCO still within ±12%. A regulated ring supply would instead remove the largest term. Neither change is made here. These two figures come from a copy of vco_stage with the changed sizes on the vco bench at tt, transistors, schematic.
+The supply pushes the ring at about 1.5 GHz/V, more than the first ring's KVCO, and a band of the first ring tuned about 2.3% either side of the window's middle, so a lock near the top of its search error ran out of the window when the supply dropped 5%. Over the whole box of 0.665 to 0.735 V and 0 to 100 C, with the worst search error, the first ring lost the lock by up to 1.46% for temperature, 3.43% for supply and 5.28% for both at tt. The control varactor now has 576 fins, which holds the temperature and supply moves at tt and ff and brings the supply move at ss to the window's end. The vco bench prints the margins at every corner, and doc/notes/vco_drift.md gives the design, the figures and what the whole box would need.
