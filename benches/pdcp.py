@@ -14,8 +14,12 @@ the offset of its own data crossings from the middle of its own latch clock edge
 against that offset.
 
 The common mode is the one at which the pump's common-mode charge vanishes, as the closed loop settles, found from
-two held levels, and its spread is the move that a 3 sigma offset of the common-mode feedback pairs gives. At each
-end of the window the seeds run on the side of that spread that the drawn circuit finds worse.
+two held levels 2 mV apart. The feedback's gain is high, so its 3 sigma offset (pairs, load and tails) moves the
+common mode by that offset, and every held level runs with its pairs at the offset that balances them there: a
+level held away from that balance saturates the feedback, which the closed loop never does. At each end of the
+window the seeds run on the side of that spread that the drawn circuit finds worse. A seed's own mismatch in the
+feedback's pairs, tails and load would leave it saturated at the held level, so those devices stay drawn and the
+pairs take the whole offset.
 
 The charge is linear in the data phase over a few ps and its slope changes by under 1 % across the window, so the
 slope is taken once, from the drawn circuit at the window's middle at -4 and +4 ps, and each seed's zero-charge
@@ -56,16 +60,17 @@ WINDOW = {"low": 0.25, "middle": 0.35, "high": 0.45}
 PROBE_PS = (-4.0, 4.0)
 DATA_START = 0.5e-9
 START = 1.2e-9
-PILOT_STOP = START + (ROTATION_WORDS * WORD_BITS + 8) * UI * 1.06
+# the window's ends move the ring by up to 12% from 4 GHz, so the pilot runs long enough for a ring 20% slow
+PILOT_STOP = START + (ROTATION_WORDS * WORD_BITS + 8) * UI * 1.25
 STEP = 1e-12
 MAX_STEP = 4e-12
 RETRY_STEP = 3e-12
 VCTRL_OHMS = 1000
-CM_PROBE = 0.02
+CM_PROBE = 0.002
 
-# design table of the pump: code n gives (8 + n)/8 of 4.3 uA, for I*KVCO = 5 uA*GHz/V
+# design table of the pump: code n gives (8 + n)/8 of 4.3 uA, for I*KVCO = 15 uA*GHz/V
 UNIT_A = 4.3e-6
-PRODUCT_A_HZ_PER_V = 5.0e3
+PRODUCT_A_HZ_PER_V = 15.0e3
 CODES = range(8)
 
 # lane bias outputs: latches L1 to L4, the XORs, the pump, the ring's four stages, the clock buffer, the converter
@@ -214,8 +219,8 @@ def cells():
 
 
 def mismatched(text, name, generator, shifts=None):
-    """Copy of a subcircuit renamed to name, with a drawn delvtrand on every device line (generator) or on the
-    devices named in shifts."""
+    """Copy of a subcircuit renamed to name, with a drawn delvtrand on every device line (generator) and the
+    devices named in shifts set to their own shift."""
     lines = text.split("\n")
     lines[0] = re.sub(r"(?i)^(\.subckt\s+)\S+", lambda match: match.group(1) + name, lines[0])
     for index, line in enumerate(lines):
@@ -224,9 +229,9 @@ def mismatched(text, name, generator, shifts=None):
             continue
         if generator is not None:
             shift = generator.normal(0.0, DEVICE_SIGMA)
-        elif shifts and device.group(1) in shifts:
+        if shifts and device.group(1) in shifts:
             shift = shifts[device.group(1)]
-        else:
+        elif generator is None:
             continue
         body, _, comment = line.partition("$")
         lines[index] = f"{body.rstrip()} delvtrand={shift:.6f}" + (f" ${comment}" if comment else "")
@@ -234,14 +239,22 @@ def mismatched(text, name, generator, shifts=None):
 
 
 def cmfb_offset(volts):
-    """Threshold shifts that give both common-mode feedback pairs an input offset of volts."""
-    return {"Ncmfb_sense_p": volts / 2, "Ncmfb_sense_n": volts / 2,
-            "Ncmfb_reference_p": -volts / 2, "Ncmfb_reference_n": -volts / 2}
+    """Threshold shifts that give both common-mode feedback pairs the input offset that moves the settled common
+    mode by volts.
+
+    A positive delvtrand lowers an nmos threshold in these models, so a sense device shifted by +v/2 against its
+    reference's -v/2 settles the common mode v lower (held pump runs at tt). The sense devices therefore take
+    -volts/2.
+    """
+    pairs = {"Ncmfb_sense_p": -volts / 2, "Ncmfb_sense_n": -volts / 2,
+             "Ncmfb_reference_p": volts / 2, "Ncmfb_reference_n": volts / 2}
+    # the load and tails move the level too, so a seed keeps them drawn and the pairs carry the whole offset
+    return pairs | {name: 0.0 for name in ("Ncmfb_tail_p", "Ncmfb_tail_n", "Ncmfb_diode", "Ncmfb_mirror")}
 
 
 def circuit(seed, offset=0.0):
-    """The detector and the pump with seed's mismatch; seed None keeps them as drawn, less a common-mode feedback
-    offset."""
+    """The detector and the pump with seed's mismatch, and the common-mode feedback pairs at an input offset of
+    offset; seed None keeps the rest as drawn."""
     found = cells()
     generator = numpy.random.default_rng(seed) if seed is not None else None
 
@@ -257,7 +270,8 @@ def circuit(seed, offset=0.0):
     if len(parts) != 6:
         raise spice.SimulationError("hogge_pd should hold four latches and two XORs")
     parts.append(parent)
-    parts.append(copy("charge_pump", "charge_pump_drawn", cmfb_offset(offset) if offset else None))
+    shifts = cmfb_offset(offset) if offset or seed is not None else None
+    parts.append(copy("charge_pump", "charge_pump_drawn", shifts))
     return "\n".join(parts) + "\n"
 
 
@@ -554,27 +568,30 @@ def phase_error(folder, seeds=SEEDS, jobs=None, wire=None):
     probes = [reference, reference + CM_PROBE]
     cases = [(f"common{index}", None, "middle", 0.0, held(level, difference["middle"]), 0.0) for index, level in enumerate(probes)]
     common_charges = [common for _, common, _ in charge_runs(folder, setup, cases, edges, code, jobs)]
-    common, common_rate = settled_common(probes, common_charges)
+    common, _ = settled_common(probes, common_charges)
+
+    # the feedback's gain is high, so its pairs' offset moves the common mode by that offset; a held level is
+    # run with the matching offset in the pairs, since any other leaves the feedback saturated
     offset = pump_cm.CMFB_OFFSET_3SIGMA
-    _, shifted, _ = charge_runs(folder, setup, [("common_offset", None, "middle", 0.0, held(common, difference["middle"]), offset)],
-                             edges, code, jobs)[0]
-    spread = abs(shifted / common_rate)
+    spread = offset
 
     # the drawn circuit picks the worse common mode of the spread at each end, where the seeds then run
     shifts = [shift * 1e-12 for shift in PROBE_PS]
     cases = [(f"probe{shift * 1e12:+.0f}ps", None, "middle", shift, held(common, difference["middle"]), 0.0) for shift in shifts]
-    cases += [(f"drawn_{end}_{sign}", None, end, 0.0, held(common + side * spread, difference[end]), 0.0)
+    cases += [(f"drawn_{end}_{sign}", None, end, 0.0, held(common + side * spread, difference[end]), side * offset)
               for end in ("low", "high") for sign, side in (("up", 1), ("down", -1))]
     found = charge_runs(folder, setup, cases, edges, code, jobs)
     drawn = [net for net, _, _ in found]
     cases_drawn = cases
     rate = slope(drawn[:len(shifts)], [offset for _, _, offset in found[:len(shifts)]])
-    points = {"middle": ("middle", common)}
+    points = {"middle": ("middle", common, 0.0)}
     for index, end in enumerate(("low", "high")):
-        up, down = (abs(zero_charge_phase(net, rate, setup["half"][end], offset)) for net, _, offset in found[2 + 2 * index:4 + 2 * index])
-        points[end] = (end, common + (spread if up >= down else -spread))
-    cases = [(f"seed{seed}_{name}", seed, point, 0.0, held(level, difference[point]), 0.0)
-             for seed in range(seeds) for name, (point, level) in points.items()]
+        up, down = (abs(zero_charge_phase(net, rate, setup["half"][end], measured))
+                    for net, _, measured in found[2 + 2 * index:4 + 2 * index])
+        side = 1 if up >= down else -1
+        points[end] = (end, common + side * spread, side * offset)
+    cases = [(f"seed{seed}_{name}", seed, point, 0.0, held(level, difference[point]), pairs)
+             for seed in range(seeds) for name, (point, level, pairs) in points.items()]
     found_seeds = charge_runs(folder, setup, cases, edges, code, jobs)
     errors, rows = {name: [] for name in points}, []
     for (name, seed, point, _, _, _), (charge, _, measured) in zip(cases, found_seeds):

@@ -1,19 +1,24 @@
-"""Common mode of the pump and filter after the hold is released, at low, nominal and high transition density.
+"""Common mode of the pump and filter: its level over transition density and the control window, the pump's
+compliance against it, and its settling and drift after the hold is released.
 
 The detector's pulses are stood in for by CML pulse trains through the XOR's 500 ohm load and 2 fF of route, slowed
-eightfold (a 1 ns bit, an error pulse of 0.5 ns and a reference pulse of 1 ns per transition), so that a 5 ps
-maximum step resolves them while the pump sees the same average currents as at 8 Gb/s. clk runs at 500 MHz, so
-rotation and swapping are real. The pump runs icp code 2, the one chosen at tt, and vctrl carries the ring's
-varactors. The filter is held at code 2 for 0.1 us and released, and each run lasts 1.2 us, about 19 CPU minutes.
-An 8 ps step stalls on a clk edge after some tens of ns. The common mode after the release is fitted with one
-exponential, which gives its time constant, final value and settling to 2 mV. Common-mode source a carries a 5 mV
-threshold shift, about 10 % of its current, in every run.
+eightfold (a 1 ns bit, an error pulse of 0.5 ns and a reference pulse of 1 ns per transition), so that the pump sees
+the same average currents as at 8 Gb/s. clk runs at 500 MHz, so rotation and swapping are real. The pump runs icp
+code 2, the one chosen at tt, and common-mode source a carries a 5 mV threshold shift, about 10 % of its current.
 
-CMFB_OFFSET_3SIGMA is the common-mode feedback pairs' offset that benches/pdcp.py applies for the spread of the
-closed-loop common mode.
+The level is found without waiting for the loop. Each density and window point is one run with the filter nodes
+held at 0.58 of vdd and the differential of that point, over whole pattern and rotation periods, which gives the
+pump's net common-mode current there. A DC sweep of the same point with the legs dumping gives the common-mode
+sources' current against the common mode, and the level is where that current equals the one the legs sink. The
+compliance of each side comes from a slow differential ramp with the legs held in one role and clk stopped. The
+settling and the drift come from one run of the pump on the filter, held at the middle code and released.
+
+CMFB_OFFSET_3SIGMA is the common-mode feedback's offset that benches/pdcp.py applies for the spread of the
+closed-loop common mode. It counts the input pairs, the load mirror and the tails.
 """
 
 import argparse
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,38 +32,56 @@ import spice  # noqa: E402
 
 BIT = 1e-9
 EDGE = 40e-12
-RELEASE = 0.1e-6
-STOP = 1.2e-6
+FIRST_PULSE = 2e-9
+SWAPS = 4e-9
+WINDOW_START = 3e-9
 STEP = 1e-12
 MAX_STEP = 5e-12
-TOLERANCE = 0.002
-DENSITIES = {"eighth": 8, "half": 2, "full": 1}
+DENSITIES = {"eighth": 8, "quarter": 4, "half": 2, "full": 1}
+POINTS = {"low": 0.25, "middle": 0.35, "high": 0.45}
 SOURCE_SHIFT = 0.005
 SWING = 0.35
 SOURCE_OHMS = 500
 ROUTE = "2f"
 ICP_CODE = 2
+COMMON_SPAN = 0.16
+COMMON_POINTS = 321
 
-# 10 mV sigma a pair, averaged over the two pairs that sense outp and outn
-CMFB_OFFSET_3SIGMA = 3 * 0.010 / numpy.sqrt(2)
+# the loss of one side's current that sets its compliance, worth 0.01 UI of static phase at the window's ends
+COMPLIANCE_LOSS = 0.02
+RAMP = 0.3
+RAMP_TIME = 300e-9
+
+# closed-loop run, released from the middle hold code
+RELEASE = 0.02e-6
+STOP = 0.16e-6
+CLOSED_DENSITY = "full"
+TOLERANCE = 0.002
+DRIFT_SPAN = 0.06e-6
+
+# 10 mV sigma a pair. The two input pairs average, and the load mirror and the tails reach the level through
+# 0.87 and 0.57 of their threshold difference (held runs at tt, the tails' at the window's high end)
+PAIR_SIGMA = 0.010
+LOAD_GAIN = 0.87
+TAIL_GAIN = 0.57
+CMFB_OFFSET_3SIGMA = 3 * PAIR_SIGMA * numpy.sqrt(0.5 + LOAD_GAIN ** 2 + TAIL_GAIN ** 2)
 
 # the ring's varactors are device capacitance and do not follow cscale, the route to the ring does
-VCO_LOAD = "Cvco vctrl 0 60f\nCroute_vctrl vctrl 0 {0.2f*40*wire*cscale}\n"
+VCO_LOAD = "Cvco vctrl 0 180f\nCroute_vctrl vctrl 0 {0.2f*40*wire*cscale}\n"
+SUPPLIES = "Vsupply vdd 0 {vdd}\nIbias_pump vdd bias_pump 20u\n"
+# a current source into a node that nothing else touches stops ngspice with a segmentation fault
+FILTER_BIAS = "Ibias_filter vdd bias_filter 20u\n"
+PUMP = "xcp errp errn refp refn fup fdn enable icp0 icp1 icp2 clk bias_pump outp outn vdd 0 charge_pump_shifted\n"
 
 
-def cells():
-    if "SIGNOFF_NETLIST" in os.environ:
-        return spice.netlist()
-    return "".join(f'.include "{spice.ROOT / "circuits" / (cell + ".sp")}"\n' for cell in ("charge_pump", "loop_filter"))
-
-
-def mismatched_pump():
+def pump_cell():
     """The pump cell renamed, with common-mode source a shifted."""
-    text = (spice.ROOT / "circuits" / "charge_pump.sp").read_text()
     if "SIGNOFF_NETLIST" in os.environ:
         text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        start = text.lower().index(".subckt charge_pump")
-        text = text[start:text.lower().index(".ends", start) + 5]
+    else:
+        text = (spice.ROOT / "circuits" / "charge_pump.sp").read_text()
+    start = text.lower().index(".subckt charge_pump ")
+    text = text[start:text.lower().index(".ends", start) + 5]
     text = text.replace(".subckt charge_pump ", ".subckt charge_pump_shifted ", 1)
     lines = []
     for line in text.split("\n"):
@@ -71,10 +94,30 @@ def mismatched_pump():
     return "\n".join(lines) + "\n"
 
 
+def filter_cell(path=None):
+    if "SIGNOFF_NETLIST" in os.environ:
+        return spice.netlist()
+    return f'.include "{Path(path).resolve() if path else spice.ROOT / "circuits" / "loop_filter.sp"}"\n'
+
+
+def controls(vdd, code=ICP_CODE):
+    return ("Venable enable 0 {vdd}\nVfup fup 0 0\nVfdn fdn 0 0\n" +
+            "".join(f"Vicp{bit} icp{bit} 0 {'{vdd}' if code >> bit & 1 else 0}\n" for bit in range(3)))
+
+
+def ring_state(vdd):
+    return {"xcp.role0": vdd, "xcp.role1": 0, "xcp.role2": 0, "xcp.role_bar0": 0, "xcp.role_bar1": vdd,
+            "xcp.role_bar2": vdd, "xcp.ring0_s1": 0, "xcp.ring1_s1": vdd, "xcp.ring2_s1": vdd}
+
+
+def initial(levels):
+    return ".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in levels.items()) + "\n"
+
+
 def pulses(every, stop):
     """Error and reference intervals for one transition every `every` bits."""
     error, reference = [], []
-    start = 0.05e-6
+    start = FIRST_PULSE
     while start < stop:
         error.append((start, start + BIT / 2))
         reference.append((start + BIT / 2, start + 1.5 * BIT))
@@ -96,84 +139,267 @@ def pwl(intervals, high, low, stop):
     return " ".join(f"{when * 1e9:.4f}n {value:.4f}" for when, value in points)
 
 
-def deck(case, state, corner):
-    vdd = spice.parameters(corner)["vdd"]
+def detector(vdd, every, stop):
+    """errp, errn, refp and refn through the XOR's load, one transition every `every` bits."""
     high, low = vdd, vdd - SWING
-    error, reference = pulses(DENSITIES[case], STOP)
-    sources = []
+    error, reference = pulses(every, stop)
+    text = ""
     for name, intervals in (("err", error), ("ref", reference)):
         for side, first, second in (("p", high, low), ("n", low, high)):
-            sources.append(f"V{name}_{side} {name}_source_{side} 0 pwl({pwl(intervals, first, second, STOP)})\n"
-                           f"R{name}_{side} {name}_source_{side} {name}{side} {SOURCE_OHMS}\nC{name}_{side} {name}{side} 0 {ROUTE}\n")
-    ring = {"xcp.role0": vdd, "xcp.role1": 0, "xcp.role2": 0, "xcp.role_bar0": 0, "xcp.role_bar1": vdd, "xcp.role_bar2": vdd,
-            "xcp.ring0_s1": 0, "xcp.ring1_s1": vdd, "xcp.ring2_s1": vdd}
-    ic = " ".join(f"v({node})={volts:.5f}" for node, volts in {**state, **ring}.items())
-    return (spice.header(corner) + cells() + mismatched_pump() + "".join(sources) +
-            "Vsupply vdd 0 {vdd}\nIbias_pump vdd bias_pump 20u\nIbias_filter vdd bias_filter 20u\n"
-            "Vclk clk_source 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)\nRclk clk_source clk 200\n"
-            "Venable enable 0 {vdd}\nVfup fup 0 0\nVfdn fdn 0 0\n" +
-            "".join(f"Vicp{bit} icp{bit} 0 {'{vdd}' if ICP_CODE >> bit & 1 else 0}\n" for bit in range(3)) +
-            f"Vhold1 hold1_source 0 pwl(0 {vdd} {RELEASE * 1e6:.3f}u {vdd} {RELEASE * 1e6 + 0.001:.3f}u 0)\nRhold1 hold1_source hold1 100\n"
-            "Vhold0 hold0 0 0\n"
-            "xcp errp errn refp refn fup fdn enable icp0 icp1 icp2 clk bias_pump outp outn vdd 0 charge_pump_shifted\n"
-            "xlf outp outn hold0 hold1 bias_filter vctrl vdd 0 loop_filter\n" + VCO_LOAD +
-            f".ic {ic}\n.option method=gear\n"
-            ".control\n"
-            f"tran {STEP * 1e12:.0f}p {STOP * 1e6:.2f}u 0 {MAX_STEP * 1e12:.0f}p\n"
-            "wrdata common.txt v(outp) v(outn) v(vctrl)\n"
+            text += (f"V{name}_{side} {name}_source_{side} 0 pwl({pwl(intervals, first, second, stop)})\n"
+                     f"R{name}_{side} {name}_source_{side} {name}{side} {SOURCE_OHMS}\nC{name}_{side} {name}{side} 0 {ROUTE}\n")
+    return text
+
+
+def static_detector(vdd, role):
+    """The detector's outputs held, so that every leg dumps, or the error legs sink from outn."""
+    high, low = vdd, vdd - SWING
+    error = role == "error"
+    return "".join(f"V{name} {name} 0 {level:.4f}\n" for name, level in
+                   (("errp", high if error else low), ("errn", low if error else high), ("refp", low), ("refn", high)))
+
+
+def window(every):
+    """Length of the held run's average: whole pattern periods and two whole clk periods, so that each
+    common-mode source spends the same time on either side."""
+    pattern, swaps = round(every * BIT * 1e12), round(SWAPS * 1e12)
+    return pattern * swaps // math.gcd(pattern, swaps) * 1e-12
+
+
+# held runs
+
+def held_deck(every, common, difference, corner):
+    vdd = spice.parameters(corner)["vdd"]
+    stop = WINDOW_START + window(every)
+    return (spice.header(corner) + pump_cell() + detector(vdd, every, stop + 1e-9) + SUPPLIES +
+            "Vclk clk_source 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)\nRclk clk_source clk 200\n" + controls(vdd) +
+            f"Vheld_p outp 0 {common + difference / 2:.5f}\nVheld_n outn 0 {common - difference / 2:.5f}\n" + PUMP +
+            initial(ring_state(vdd)) + ".option method=gear\n.control\n"
+            f"tran {STEP * 1e12:.0f}p {stop * 1e9:.3f}n 0 {MAX_STEP * 1e12:.0f}p\n"
+            f"meas tran charge_p integ i(vheld_p) from={WINDOW_START * 1e9:.3f}n to={stop * 1e9:.3f}n\n"
+            f"meas tran charge_n integ i(vheld_n) from={WINDOW_START * 1e9:.3f}n to={stop * 1e9:.3f}n\n"
             f"echo {spice.DONE}\n.endc\n")
 
 
-def settling(time, common):
-    """Final value, time constant and amplitude of one exponential fitted to the common mode after the release."""
-    from scipy.optimize import curve_fit
-    after = time > RELEASE + 10e-9
-    elapsed = time[after] - RELEASE
-
-    def model(t, final, amplitude, tau):
-        return final + amplitude * numpy.exp(-t / tau)
-
-    guess = (common[after][-1], common[after][0] - common[after][-1], 0.5e-6)
-    (final, amplitude, tau), _ = curve_fit(model, elapsed, common[after], p0=guess, maxfev=20000)
-    residual = common[after] - model(elapsed, final, amplitude, tau)
-    return final, amplitude, tau, residual
+def net_current(log, every):
+    """Average current the pump drives into outp and outn together, from a held run's log."""
+    found = spice.values(log)
+    if "charge_p" not in found or "charge_n" not in found:
+        raise spice.SimulationError("held run: charge not measured")
+    return (found["charge_p"] + found["charge_n"]) / window(every)
 
 
-def measure(case, state, corner, base):
-    folder = Path(base) / case
-    spice.run(deck(case, state, corner), folder, "common")
-    time, columns = spice.read_table(folder / "common.txt")
-    common = (columns[:, 0] + columns[:, 1]) / 2
-    difference = columns[:, 0] - columns[:, 1]
-    final, amplitude, tau, residual = settling(time, common)
-    if not 0 < tau < 20e-6:
-        raise spice.SimulationError(f"{case}: common mode does not settle (fitted time constant {tau:.3g} s)")
-    settle = tau * numpy.log(abs(amplitude) / TOLERANCE) if abs(amplitude) > TOLERANCE else 0.0
-    last = time > STOP - 0.3e-6
-    slope = numpy.polyfit(time[last], common[last], 1)[0]
-    return {"cm_final_v": final, "cm_tau_us": tau * 1e6, "cm_settle_us": settle * 1e6,
-            "cm_drift_mv_per_us": slope * 1e-6 * 1e3, "cm_residual_mv": (residual.max() - residual.min()) * 1e3,
-            "difference_drift_mv_per_us": (numpy.polyfit(time[last], difference[last], 1)[0]) * 1e-6 * 1e3}
+def source_deck(difference, corner):
+    vdd = spice.parameters(corner)["vdd"]
+    common = loop_filter.common_mode(vdd)
+    low = common - COMMON_SPAN / 2
+    return (spice.header(corner) + pump_cell() + static_detector(vdd, "dump") + SUPPLIES + "Vclk clk 0 0\n" +
+            controls(vdd) + f"Vcommon common 0 {common:.5f}\n"
+            f"Eplus plus 0 common 0 1\nVheld_p plus outp {difference / 2:.5f}\n"
+            f"Eminus minus 0 common 0 1\nVheld_n minus outn {-difference / 2:.5f}\n" + PUMP +
+            ".control\n"
+            f"dc vcommon {low:.5f} {low + COMMON_SPAN:.5f} {COMMON_SPAN / (COMMON_POINTS - 1):.6f}\n"
+            "wrdata sources.txt i(vheld_p) i(vheld_n)\n"
+            f"echo {spice.DONE}\n.endc\n")
+
+
+def sources(difference, corner, folder):
+    """Common mode and the sources' current into both sides, from a DC sweep with every leg dumping."""
+    spice.run(source_deck(difference, corner), folder, "sources")
+    common, columns = spice.read_table(Path(folder) / "sources.txt")
+    return common, -(columns[:, 0] + columns[:, 1])
+
+
+def balance(common, current, sink):
+    """Common mode at which the sources' current (falling with the common mode) equals the legs' sink."""
+    if numpy.any(numpy.diff(current) > 1e-9) or not current[0] > current[-1]:
+        raise spice.SimulationError("common-mode source current does not fall as the common mode rises")
+    if not current[-1] <= sink <= current[0]:
+        raise spice.SimulationError(f"legs sink {sink * 1e6:.2f} uA, outside the sources' {current[-1] * 1e6:.2f} "
+                                    f"to {current[0] * 1e6:.2f} uA")
+    return float(numpy.interp(sink, current[::-1], common[::-1]))
+
+
+# compliance
+
+def ramp_deck(role, corner):
+    vdd = spice.parameters(corner)["vdd"]
+    common = loop_filter.common_mode(vdd)
+    start = 20e-9
+    return (spice.header(corner) + pump_cell() + static_detector(vdd, role) + SUPPLIES + "Vclk clk 0 0\n" +
+            controls(vdd) +
+            f"Vdifference difference 0 pwl(0 0 {start * 1e9:.1f}n 0 {(start + RAMP_TIME) * 1e9:.1f}n {RAMP})\n"
+            f"Eplus plus 0 difference 0 0.5\nVheld_p outp plus {common:.5f}\n"
+            f"Eminus minus 0 difference 0 -0.5\nVheld_n outn minus {common:.5f}\n" + PUMP +
+            initial(ring_state(vdd)) + ".control\n"
+            f"tran 0.1n {(start + RAMP_TIME) * 1e9:.1f}n 0 1n\n"
+            "wrdata ramp.txt v(difference) i(vheld_p) i(vheld_n)\n"
+            f"echo {spice.DONE}\n.endc\n")
+
+
+def ramp(role, corner, folder):
+    """Differential voltage and the pump's current out of outp and out of outn, with outp rising."""
+    spice.run(ramp_deck(role, corner), folder, "ramp")
+    time, columns = spice.read_table(Path(folder) / "ramp.txt")
+    keep = time > 19e-9
+    return columns[keep, 0], columns[keep, 1], columns[keep, 2]
+
+
+def limits(common, difference, dumped, erring):
+    """(lowest, highest) side voltage within COMPLIANCE_LOSS.
+
+    Low side: the error legs' current out of outn, the difference of the two roles, against its value at zero
+    differential. High side: the ratio of the sources' current into outp to theirs into outn at the mirrored
+    voltage, against that ratio at zero differential, which holds the shift of source a.
+    """
+    plus_dump, minus_dump = dumped
+    _, minus_error = erring
+    legs = minus_dump - minus_error
+    rising = difference >= 0
+    difference, legs, plus_dump, minus_dump = difference[rising], legs[rising], plus_dump[rising], minus_dump[rising]
+    if difference.size < 10 or difference[0] > 0.01:
+        raise spice.SimulationError("compliance ramp does not start at zero differential")
+    if not legs[0] > 0 or not numpy.all(minus_dump > 0):
+        raise spice.SimulationError(f"error legs sink {legs[0] * 1e6:.3f} uA from outn, or outn's sources are off")
+    lost = numpy.where(legs < (1 - COMPLIANCE_LOSS) * legs[0])[0]
+    ratio = plus_dump / minus_dump
+    faded = numpy.where(ratio < (1 - COMPLIANCE_LOSS) * ratio[0])[0]
+    if not lost.size or not faded.size:
+        raise spice.SimulationError(f"the ramp to {difference[-1]:.2f} V does not reach the compliance of both sides")
+    return common - difference[lost[0]] / 2, common + difference[faded[0]] / 2
+
+
+# closed loop
+
+def closed_deck(state, corner, every, filter_path=None):
+    vdd = spice.parameters(corner)["vdd"]
+    return (spice.header(corner) + pump_cell() + filter_cell(filter_path) + detector(vdd, every, STOP) + SUPPLIES + FILTER_BIAS +
+            "Vclk clk_source 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)\nRclk clk_source clk 200\n" + controls(vdd) +
+            f"Vhold1 hold1_source 0 pwl(0 {vdd} {RELEASE * 1e9:.3f}n {vdd} {RELEASE * 1e9 + 1:.3f}n 0)\n"
+            "Rhold1 hold1_source hold1 100\nVhold0 hold0 0 0\n" + PUMP +
+            "xlf outp outn hold0 hold1 bias_filter vctrl vdd 0 loop_filter\n" + VCO_LOAD +
+            initial({**state, **ring_state(vdd)}) + ".option method=gear\n.control\n"
+            f"tran {STEP * 1e12:.0f}p {STOP * 1e6:.3f}u 0 {MAX_STEP * 1e12:.0f}p\n"
+            "wrdata common.txt v(outp) v(outn)\n"
+            f"echo {spice.DONE}\n.endc\n")
+
+
+def settling(time, common, release=RELEASE, span=DRIFT_SPAN, tolerance=TOLERANCE):
+    """(final level, settling time after release, drift) of the common mode.
+
+    The final level is the mean over the last span and the drift its slope there, by a straight-line fit. The
+    settling time is the last moment the common mode lies outside the tolerance of the line, which must leave
+    that span clear.
+    """
+    time, common = numpy.asarray(time, float), numpy.asarray(common, float)
+    if time.size < 20 or not numpy.all(numpy.isfinite(common)) or time[-1] - span <= release:
+        raise spice.SimulationError("common-mode run too short or not finite")
+    last = time >= time[-1] - span
+    if last.sum() < 10:
+        raise spice.SimulationError("too few points in the drift span")
+    slope, offset = numpy.polyfit(time[last], common[last], 1)
+    final = float(numpy.mean(common[last]))
+    after = time > release
+    outside = numpy.where(numpy.abs(common[after] - (slope * time[after] + offset)) > tolerance)[0]
+    settle = float(time[after][outside[-1]] - release) if outside.size else 0.0
+    if settle > time[-1] - span - release:
+        raise spice.SimulationError(f"common mode still outside {tolerance * 1e3:.0f} mV in the drift span")
+    return final, settle, float(slope)
+
+
+# bench
+
+def run_held(case, point, difference, corner, base):
+    every = DENSITIES[case]
+    folder = Path(base) / f"held_{case}_{point}"
+    return net_current(spice.run(held_deck(every, loop_filter.common_mode(spice.parameters(corner)["vdd"]),
+                                           difference, corner), folder, "held"), every)
+
+
+def levels(corner, base, differences, jobs):
+    """{(case, point): common-mode level}, with the differential of each point."""
+    vdd = spice.parameters(corner)["vdd"]
+    held_at = loop_filter.common_mode(vdd)
+    keys = [(case, point) for case in DENSITIES for point in POINTS]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        curves = dict(zip(POINTS, pool.map(lambda point: sources(differences[point], corner, Path(base) / f"sources_{point}"), POINTS)))
+        nets = dict(zip(keys, pool.map(lambda key: run_held(*key, differences[key[1]], corner, base), keys)))
+    found = {}
+    for (case, point), net in nets.items():
+        common, current = curves[point]
+        sink = float(numpy.interp(held_at, common, current)) - net
+        found[case, point] = balance(common, current, sink)
+    return found
+
+
+def headroom(found, differences, low_limit, high_limit):
+    """Least margin of either side to its compliance over the densities at the window's ends."""
+    margins = []
+    for (case, point), common in found.items():
+        if point == "middle":
+            continue
+        half = abs(differences[point]) / 2
+        margins += [high_limit - (common + half), (common - half) - low_limit]
+    if not margins:
+        raise ValueError("no window ends")
+    return min(margins)
+
+
+def differences_at(corner, folder):
+    difference, control = loop_filter.relation(corner, folder=folder)
+    if not numpy.all(numpy.diff(control) > 0):
+        raise spice.SimulationError("vctrl is not monotonic in the filter's differential voltage")
+    return {point: float(numpy.interp(vctrl, control, difference)) for point, vctrl in POINTS.items()}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
     parser.add_argument("--jobs", type=int)
+    parser.add_argument("--filter", help="a netlist of loop_filter in place of circuits/loop_filter.sp (not under signoff)")
+    parser.add_argument("--out")
     arguments = parser.parse_args()
     corner = None if "SIGNOFF_HEADER" in os.environ else arguments.corner
     wire = spice.parameters(corner)["wire"]
-    base = Path(os.environ.get("SIGNOFF_DIR") or
+    base = Path(os.environ.get("SIGNOFF_DIR") or arguments.out or
                 spice.ROOT / "build" / "pump_cm" / f"{corner or spice.corner_name()}_wire{wire:g}")
-    state = loop_filter.filter_state(0.35, corner, folder=base / "filter")
-    with ThreadPoolExecutor(max_workers=arguments.jobs or spice.pool_size()) as pool:
-        results = dict(zip(DENSITIES, pool.map(lambda case: measure(case, state, corner, base), DENSITIES)))
-    for case, found in results.items():
-        for name, value in found.items():
-            print(f"{name}_{case} = {value:.4f}")
-    held = loop_filter.common_mode(spice.parameters(corner)["vdd"])
-    print(f"cm_drift_mv = {max(abs(found['cm_final_v'] - held) for found in results.values()) * 1e3:.4f}")
-    print(f"cm_settle_us = {max(found['cm_settle_us'] for found in results.values()):.4f}")
+    jobs = arguments.jobs or spice.pool_size()
+    vdd = spice.parameters(corner)["vdd"]
+    held_at = loop_filter.common_mode(vdd)
+
+    differences = differences_at(corner, base / "filter")
+    state = loop_filter.filter_state(POINTS["middle"], corner, folder=base / "filter")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        closed = pool.submit(lambda: spice.run(closed_deck(state, corner, DENSITIES[CLOSED_DENSITY], arguments.filter),
+                                               base / "closed", "common"))
+        ramps = list(pool.map(lambda role: ramp(role, corner, base / f"ramp_{role}"), ("dump", "error")))
+        found = levels(corner, base, differences, max(1, jobs - 1))
+        closed.result()
+    difference = ramps[0][0]
+    low_limit, high_limit = limits(held_at, difference, ramps[0][1:], ramps[1][1:])
+    time, columns = spice.read_table(base / "closed" / "common.txt")
+    final, settle, slope = settling(time, (columns[:, 0] + columns[:, 1]) / 2)
+
+    for (case, point), common in found.items():
+        print(f"cm_{case}_{point}_v = {common:.4f}")
+    for point, value in differences.items():
+        print(f"difference_{point}_v = {value:.4f}")
+    print(f"compliance_low_v = {low_limit:.4f}")
+    print(f"compliance_high_v = {high_limit:.4f}")
+    print(f"cm_closed_v = {final:.4f}")
+    return figures(found, differences, (low_limit, high_limit), held_at, (final, settle, slope))
+
+
+def figures(found, differences, compliance, held_at, closed):
+    """The bench's figures from the levels, the window's differentials, the compliance and the closed-loop run."""
+    final, settle, slope = closed
+    levels_found = list(found.values())
+    return {"cm_spread_mv": (max(levels_found) - min(levels_found)) * 1e3,
+            "cm_error_mv": max(abs(level - held_at) for level in levels_found) * 1e3,
+            "closed_error_mv": abs(final - found[CLOSED_DENSITY, "middle"]) * 1e3,
+            "headroom_min_mv": headroom(found, differences, *compliance) * 1e3,
+            "settle_us": settle * 1e6,
+            "drift_mv_per_us": abs(slope) * 1e-3}
 
 
 if __name__ == "__main__":

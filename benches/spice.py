@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -120,7 +121,7 @@ def spiceinit():
     path = folder / ".spiceinit"
     if not path.exists() or path.read_text() != text:
         # runs in parallel read this file, so it is replaced whole, never rewritten in place
-        spare = folder / f".spiceinit.{os.getpid()}"
+        spare = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
         spare.write_text(text)
         spare.replace(path)
     return str(folder)

@@ -10,6 +10,8 @@ UNIT_KOHM = 71.0
 MASTER_UA = 0.3 / UNIT_KOHM * 1e3
 MASTER_FINS = 8
 STEER_FINS = 1
+CMFB_MIRROR_FINS = 4
+CMFB_CAP = "0.2p"
 W = "Cwire_{n} {n} vss {{0.15f*wire*cscale}} $ local wire load"
 out = []
 add = out.append
@@ -147,16 +149,19 @@ for k in range(3):
     wire(f"leg{k}_tail", f"leg{k}_gate_n", f"leg{k}_gate_p", f"leg{k}_gate_dump")
 
 add("")
-add("* common-mode feedback, tails scale with the unit current")
+add("* common-mode feedback, an amplifier with a mirror load whose output drives the common-mode sources")
+add("* the legs sink 0.25 to 2 units from the filter over transition densities 1/8 to 1, so the sources' gate")
+add("* moves by about 80 mV while the amplifier's gain of about 20 holds the common mode within 6 mV")
 add(f"Ncmfb_tail_p cmfb_tail_p unit_gate vss vss nmos_lvt nfin={SOURCE_FINS // 2} $ half a unit current")
 add(f"Ncmfb_tail_n cmfb_tail_n unit_gate vss vss nmos_lvt nfin={SOURCE_FINS // 2} $ half a unit current")
-add("Ncmfb_sense_p vdd outp cmfb_tail_p vss nmos_slvt nfin=2 $ a quarter of a unit at balance, slvt keeps the tail near 0.2 V under a 0.39 V common mode")
+add("Ncmfb_sense_p cmfb_mirror outp cmfb_tail_p vss nmos_slvt nfin=2 $ a quarter of a unit at balance, slvt keeps the tail near 0.2 V under a 0.41 V common mode")
 add("Ncmfb_reference_p cm_gate cm_reference cmfb_tail_p vss nmos_slvt nfin=2 $ matched to Ncmfb_sense_p")
-add("Ncmfb_sense_n vdd outn cmfb_tail_n vss nmos_slvt nfin=2 $ matched to Ncmfb_sense_p")
+add("Ncmfb_sense_n cmfb_mirror outn cmfb_tail_n vss nmos_slvt nfin=2 $ matched to Ncmfb_sense_p")
 add("Ncmfb_reference_n cm_gate cm_reference cmfb_tail_n vss nmos_slvt nfin=2 $ matched to Ncmfb_sense_p")
-add("Ncmfb_diode cm_gate cm_gate vdd vdd pmos_lvt nfin=4 $ half a unit current at balance")
-add("Ccm_gate cm_gate vdd {0.2p*cscale} $ keeps the cmfb pole apart from the filter's")
-wire("cmfb_tail_p", "cmfb_tail_n", "cm_gate")
+add(f"Ncmfb_diode cmfb_mirror cmfb_mirror vdd vdd pmos_lvt nfin={CMFB_MIRROR_FINS} $ half a unit from the sense devices, a common mode above the reference raises cm_gate")
+add(f"Ncmfb_mirror cm_gate cmfb_mirror vdd vdd pmos_lvt nfin={CMFB_MIRROR_FINS} $ matched to Ncmfb_diode")
+add(f"Ccm_gate cm_gate vdd {{{CMFB_CAP}*cscale}} $ with the source gates, no overshoot on the filter or on one with 2.5 times its C and R/2.5")
+wire("cmfb_tail_p", "cmfb_tail_n", "cmfb_mirror", "cm_gate")
 add("")
 add("* cascode bias, the on level of the swap gates")
 add(f"Ncascode_sink cascode unit_gate vss vss nmos_lvt nfin={SOURCE_FINS // 2} $ half a unit current")
@@ -169,7 +174,7 @@ add("Nswap_low_n swap_on_low clk_bar cascode vss nmos_slvt nfin=4 $ matched to N
 wire("cascode", "swap_on_high", "swap_on_low")
 add("")
 add("* common-mode sources, each on outp for one half of every clk cycle and on outn for the other")
-add("Ncm_source_a cm_a cm_gate vdd vdd pmos_lvt nfin=6 $ 1.5 times the diode, 1.2 units total at balance (less vsd than the diode), three at the limit")
+add("Ncm_source_a cm_a cm_gate vdd vdd pmos_lvt nfin=6 $ 0.25 to 2 units with source b, up to about six with cm_gate at its low limit")
 add("Ncm_source_b cm_b cm_gate vdd vdd pmos_lvt nfin=6 $ matched to Ncm_source_a")
 add("Ncm_a_to_p outp swap_on_high cm_a vdd pmos_lvt nfin=10 $ swap switch and cascode, 0.75 uA a fin, outp may rise to vdd - 0.21 V")
 add("Ncm_a_to_n outn swap_on_low cm_a vdd pmos_lvt nfin=10 $ matched swap cascode")

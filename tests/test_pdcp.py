@@ -7,7 +7,6 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import pdcp  # noqa: E402
-import pump_cm  # noqa: E402
 import spice  # noqa: E402
 
 
@@ -42,22 +41,24 @@ def test_missing_cell_fails(monkeypatch):
         pdcp.cells()
 
 
-@pytest.mark.parametrize("every, error_fraction, reference_fraction", [(8, 1 / 16, 1 / 8), (2, 1 / 4, 1 / 2), (1, 1 / 2, 1.0)])
-def test_pump_cm_pulse_duty(every, error_fraction, reference_fraction):
-    stop = 2e-6
-    error, reference = pump_cm.pulses(every, stop)
-    span = stop - 0.05e-6
-    assert sum(end - begin for begin, end in error) / span == pytest.approx(error_fraction, rel=0.02)
-    assert sum(end - begin for begin, end in reference) / span == pytest.approx(reference_fraction, rel=0.02)
+def test_named_shifts_override_the_drawn_mismatch_and_keep_the_rest():
+    cell = (".subckt cell a b vdd vss\nNfirst a b vss vss nmos_lvt nfin=2\nNsense a b vss vss nmos_lvt nfin=2\n"
+            "Nlast a b vss vss nmos_lvt nfin=2\n.ends")
+    plain = pdcp.mismatched(cell, "copy", np.random.default_rng(3)).split("\n")
+    shifted = pdcp.mismatched(cell, "copy", np.random.default_rng(3), {"Nsense": 0.0105}).split("\n")
+    assert shifted[1] == plain[1] and shifted[3] == plain[3]
+    assert shifted[2].endswith("delvtrand=0.010500") and shifted[2] != plain[2]
 
 
-def test_settling_fit_recovers_time_constant():
-    time = np.linspace(0, pump_cm.STOP, 4000)
-    common = 0.41 + 0.03 * np.exp(-(time - pump_cm.RELEASE) / 0.4e-6)
-    final, amplitude, tau, residual = pump_cm.settling(time, common)
-    assert final == pytest.approx(0.41, abs=1e-4)
-    assert tau == pytest.approx(0.4e-6, rel=0.01)
-    assert np.ptp(residual) < 1e-4
+def test_feedback_offset_splits_between_sense_and_reference():
+    # a raised common mode needs the sense devices' thresholds raised, which is a negative delvtrand here
+    shifts = pdcp.cmfb_offset(0.02)
+    assert shifts["Ncmfb_sense_p"] == shifts["Ncmfb_sense_n"] == pytest.approx(-0.01)
+    assert shifts["Ncmfb_reference_p"] == shifts["Ncmfb_reference_n"] == pytest.approx(0.01)
+    lowered = pdcp.cmfb_offset(-0.02)
+    assert lowered["Ncmfb_sense_p"] == pytest.approx(0.01) and lowered["Ncmfb_reference_n"] == pytest.approx(-0.01)
+    for name in ("Ncmfb_tail_p", "Ncmfb_tail_n", "Ncmfb_diode", "Ncmfb_mirror"):
+        assert shifts[name] == 0.0
 
 
 def test_zero_charge_phase_in_ui_of_half_the_clock_period():
@@ -152,10 +153,10 @@ def test_unit_currents_missing_output_fails(monkeypatch, tmp_path):
 
 
 def test_chosen_code_holds_the_product():
-    assert pdcp.chosen_code(1.2e9) == 0
-    assert pdcp.chosen_code(0.6e9) == 7
-    assert pdcp.chosen_code(0.9e9) == 2
-    for kvco in np.linspace(0.6e9, 1.2e9, 61):
+    assert pdcp.chosen_code(3.6e9) == 0
+    assert pdcp.chosen_code(1.8e9) == 7
+    assert pdcp.chosen_code(2.7e9) == 2
+    for kvco in np.linspace(1.8e9, 3.6e9, 61):
         product = pdcp.design_current(pdcp.chosen_code(kvco)) * kvco
         assert abs(product / pdcp.PRODUCT_A_HZ_PER_V - 1) < 0.07
 

@@ -10,38 +10,188 @@ import pump_cm  # noqa: E402
 import spice  # noqa: E402
 
 
-def test_offset_spread_is_three_sigma_of_two_pairs():
-    assert pump_cm.CMFB_OFFSET_3SIGMA == pytest.approx(0.0212, abs=1e-4)
+def test_offset_spread_is_three_sigma_of_pairs_load_and_tails():
+    # 7.07 mV from the two pairs, 8.7 from the load and 5.7 from the tails, in quadrature
+    assert pump_cm.CMFB_OFFSET_3SIGMA == pytest.approx(0.0377, abs=2e-4)
+    assert pump_cm.CMFB_OFFSET_3SIGMA > 3 * pump_cm.PAIR_SIGMA
 
 
-def test_deck_loads_vctrl_with_the_ring_and_runs_the_chosen_code():
-    text = pump_cm.deck("half", {"xlf.outp": 0.45, "xlf.outn": 0.36}, "tt")
-    assert "Cvco vctrl 0 60f" in text
-    assert "Cvco vctrl 0 8f" not in text
+def test_closed_deck_loads_vctrl_with_the_ring_and_runs_the_chosen_code():
+    text = pump_cm.closed_deck({"xlf.outp": 0.45, "xlf.outn": 0.36}, "tt", 1)
+    assert "Cvco vctrl 0 180f" in text
     levels = {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("Vicp")}
     assert levels == {"Vicp0": "0", "Vicp1": "{vdd}", "Vicp2": "0"}
     assert "delvtrand=0.005" in text
+    assert "Ibias_filter" in text
 
 
-def test_measure_writes_only_under_its_folder(monkeypatch, tmp_path):
+def test_held_deck_holds_both_sides_and_measures_whole_periods():
+    text = pump_cm.held_deck(8, 0.406, 0.1, "tt")
+    assert "Vheld_p outp 0 0.45600" in text and "Vheld_n outn 0 0.35600" in text
+    assert "from=3.000n to=11.000n" in text
+    assert "Ibias_filter" not in text
+
+
+def test_window_holds_whole_patterns_and_clk_periods():
+    assert pump_cm.window(8) == pytest.approx(8e-9)
+    assert pump_cm.window(1) == pytest.approx(4e-9)
+    assert pump_cm.window(3) == pytest.approx(12e-9)
+
+
+def test_pulses_give_one_error_and_reference_per_transition():
+    error, reference = pump_cm.pulses(8, 19e-9)
+    assert len(error) == 3 and len(reference) == 3
+    assert error[0] == pytest.approx((2e-9, 2.5e-9))
+    assert reference[0] == pytest.approx((2.5e-9, 3.5e-9))
+    _, merged = pump_cm.pulses(1, 6e-9)
+    assert len(merged) == 1
+
+
+def exponential(tau, amplitude=0.02, final=0.41):
+    time = np.linspace(0, pump_cm.STOP, 4001)
+    elapsed = np.clip(time - pump_cm.RELEASE, 0, None)
+    return time, final + amplitude * np.exp(-elapsed / tau)
+
+
+@pytest.mark.parametrize("tau", [6e-9, 12e-9])
+@pytest.mark.parametrize("amplitude", [0.02, -0.02])
+def test_settling_of_a_known_exponential(tau, amplitude):
+    final, settle, slope = pump_cm.settling(*exponential(tau, amplitude))
+    assert settle == pytest.approx(tau * np.log(abs(amplitude) / pump_cm.TOLERANCE), rel=0.03)
+    assert final == pytest.approx(0.41, abs=1e-5)
+    assert abs(slope) < 1e3
+
+
+@pytest.mark.parametrize("rate", [2e3, -2e3, 5e3])
+def test_drift_of_a_known_ramp(rate):
+    time = np.linspace(0, pump_cm.STOP, 4001)
+    final, settle, slope = pump_cm.settling(time, 0.40 + rate * time)
+    assert slope == pytest.approx(rate, rel=1e-6)
+    assert settle == 0.0
+    assert final == pytest.approx(0.40 + rate * (pump_cm.STOP - pump_cm.DRIFT_SPAN / 2), abs=1e-6)
+
+
+def test_settling_that_never_ends_fails():
+    time = np.linspace(0, pump_cm.STOP, 4001)
+    ringing = 0.41 + 0.01 * np.sin(2 * np.pi * time / 20e-9)
+    with pytest.raises(spice.SimulationError):
+        pump_cm.settling(time, ringing)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short"])
+def test_garbled_common_mode_fails(bad):
+    time, common = exponential(10e-9)
+    if bad == "nan":
+        common[100] = np.nan
+    else:
+        time, common = time[:10], common[:10]
+    with pytest.raises(spice.SimulationError):
+        pump_cm.settling(time, common)
+
+
+def test_balance_of_a_known_source_curve():
+    common = np.linspace(0.376, 0.436, 241)
+    current = 5e-6 * np.exp(-(common - 0.406) / 0.004)
+    assert pump_cm.balance(common, current, 5e-6) == pytest.approx(0.406, abs=1e-5)
+    assert pump_cm.balance(common, current, 5e-6 * np.e) == pytest.approx(0.402, abs=1e-4)
+
+
+def test_balance_out_of_range_or_rising_fails():
+    common = np.linspace(0.376, 0.436, 241)
+    current = 5e-6 * np.exp(-(common - 0.406) / 0.004)
+    with pytest.raises(spice.SimulationError):
+        pump_cm.balance(common, current, 1.0)
+    with pytest.raises(spice.SimulationError):
+        pump_cm.balance(common, current[::-1], 5e-6)
+
+
+def ramps(low_knee, high_knee):
+    """Synthetic compliance ramps: legs lose current once outn falls below low_knee, the sources into outp
+    once it rises above high_knee, and source a runs 10 % above b."""
+    difference = np.linspace(0, 0.3, 301)
+    common = 0.406
+    outn, outp = common - difference / 2, common + difference / 2
+    legs = 10e-6 * (1 - 0.5 * np.clip(low_knee - outn, 0, None))
+    plus = 3.3e-6 * (1 - 0.5 * np.clip(outp - high_knee, 0, None))
+    minus = np.full_like(difference, 3.0e-6)
+    return common, difference, (plus, minus), (plus, minus - legs)
+
+
+def test_limits_find_known_knees_and_ignore_the_source_shift():
+    common, difference, dumped, erring = ramps(0.33, 0.47)
+    low, high = pump_cm.limits(common, difference, dumped, erring)
+    assert low == pytest.approx(0.33 - 0.04, abs=1.5e-3)
+    assert high == pytest.approx(0.47 + 0.04, abs=1.5e-3)
+
+
+def test_limits_that_the_ramp_does_not_reach_fail():
+    common, difference, dumped, erring = ramps(0.0, 0.47)
+    with pytest.raises(spice.SimulationError):
+        pump_cm.limits(common, difference, dumped, erring)
+
+
+DIFFERENCES = {"low": -0.1, "middle": 0.0, "high": 0.12}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_and_spread_take_the_worst_in_either_order(order):
+    found = {("eighth", "low"): 0.420, ("eighth", "middle"): 0.418, ("eighth", "high"): 0.419,
+             ("full", "low"): 0.390, ("full", "middle"): 0.392, ("full", "high"): 0.391}
+    found = dict(list(found.items())[::order])
+    out = pump_cm.figures(found, DIFFERENCES, (0.35, 0.48), 0.406, (0.3925, 0.1e-6, 1e3))
+    # high side of (eighth, high) is 0.479, 1 mV from 0.48; low side of (full, high) is 0.331, 19 mV under 0.35
+    assert out["headroom_min_mv"] == pytest.approx(-19.0, abs=1e-6)
+    assert out["cm_spread_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert out["cm_error_mv"] == pytest.approx(16.0, abs=1e-6)
+    assert out["closed_error_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert out["settle_us"] == pytest.approx(0.1)
+    assert out["drift_mv_per_us"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_takes_the_high_side_when_it_is_worse(order):
+    found = {("half", "low"): 0.40, ("half", "high"): 0.43}
+    found = dict(list(found.items())[::order])
+    assert pump_cm.headroom(found, DIFFERENCES, 0.30, 0.48) == pytest.approx(0.48 - 0.49)
+
+
+def test_net_current_reads_both_charges_and_fails_without_them():
+    log = "charge_p            =  4.0e-14 from=  3e-09 to=  1.1e-08\ncharge_n            =  -2.0e-14 from=  3e-09 to=  1.1e-08\n"
+    assert pump_cm.net_current(log, 8) == pytest.approx(2.5e-6)
+    with pytest.raises(spice.SimulationError):
+        pump_cm.net_current(log.splitlines()[0], 8)
+    with pytest.raises(spice.SimulationError):
+        pump_cm.net_current("charge_p = failed\n", 8)
+
+
+def test_held_run_writes_only_under_its_folder(monkeypatch, tmp_path):
     written = []
 
     def run(body, folder, name, minutes=30):
         written.append(Path(folder))
-        time = np.linspace(0, pump_cm.STOP, 3000)
-        common = 0.42 + 0.02 * np.exp(-np.clip(time - pump_cm.RELEASE, 0, None) / 0.3e-6)
-        columns = np.column_stack([time, common + 0.01, time, common - 0.01, time, np.full_like(time, 0.35)])
-        np.savetxt(Path(folder) / "common.txt", columns)
-        return spice.DONE
+        return "charge_p = 1e-14 from= 3e-09 to= 1.1e-08\ncharge_n = 1e-14 from= 3e-09 to= 1.1e-08\n"
 
-    monkeypatch.setattr(spice, "run", lambda body, folder, name, minutes=30: (Path(folder).mkdir(parents=True, exist_ok=True), run(body, folder, name))[1])
-    found = pump_cm.measure("half", {}, "tt", tmp_path / "run")
-    assert all(tmp_path in folder.parents for folder in written)
-    assert found["cm_final_v"] == pytest.approx(0.42, abs=1e-3)
-    assert found["cm_tau_us"] == pytest.approx(0.3, rel=0.02)
+    monkeypatch.setattr(spice, "run", run)
+    assert pump_cm.run_held("eighth", "low", -0.1, "tt", tmp_path / "run") == pytest.approx(2.5e-6)
+    assert written and all(tmp_path in folder.parents for folder in written)
 
 
 def test_missing_waveform_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", lambda body, folder, name, minutes=30: spice.DONE)
     with pytest.raises((spice.SimulationError, OSError)):
-        pump_cm.measure("half", {}, "tt", tmp_path)
+        pump_cm.sources(0.0, "tt", tmp_path)
+    with pytest.raises((spice.SimulationError, OSError)):
+        pump_cm.ramp("dump", "tt", tmp_path)
+
+
+@pytest.mark.parametrize("every, error_fraction, reference_fraction", [(8, 1 / 16, 1 / 8), (2, 1 / 4, 1 / 2), (1, 1 / 2, 1.0)])
+def test_pulse_duty_over_a_held_window(every, error_fraction, reference_fraction):
+    start = pump_cm.WINDOW_START
+    stop = start + 4 * pump_cm.window(every)
+    error, reference = pump_cm.pulses(every, stop + 2e-9)
+
+    def inside(intervals):
+        return sum(max(0.0, min(end, stop) - max(begin, start)) for begin, end in intervals) / (stop - start)
+
+    assert inside(error) == pytest.approx(error_fraction, rel=1e-6)
+    assert inside(reference) == pytest.approx(reference_fraction, rel=1e-6)
