@@ -76,7 +76,7 @@ def judge(case, outcome, expected=None):
     if case.startswith("lock"):
         checks += [("state done", outcome.get("state") == plant.DONE), ("locked", outcome.get("locked") == 1),
                    ("no cal_fail", outcome.get("cal_fail") == 0),
-                   ("band of the training", outcome.get("band") == expected.get("band", -1)),
+                   ("band nearest the target within a count", near_band(outcome.get("band"), expected.get("band_counts"))),
                    ("known pins", outcome.get("unknown_bits", 1) == 0)]
     elif case == "cal_fail":
         checks += [("state failed", outcome.get("state") == plant.FAILED), ("cal_fail", outcome.get("cal_fail") == 1),
@@ -94,6 +94,26 @@ def judge(case, outcome, expected=None):
     else:
         raise ValueError(f"unknown case {case!r}")
     return checks
+
+
+def near_band(band, counts, target=None):
+    """Whether band's count at the middle hold lies within one count of the nearest band's distance from the
+    target. The frequency detector reads each band to within a count, so two bands about as far from the target
+    either side may each be kept, and the training code and the sequencer, whose windows start at other
+    moments, may keep different ones."""
+    target = plant.target_count(TARGET_HZ) if target is None else target
+    if band is None or not counts or not 0 <= band < len(counts):
+        return False
+    distances = [abs(count - target) for count in counts]
+    return distances[band] <= min(distances) + 1.0
+
+
+def band_counts(corner):
+    """Count of a normal window at the middle hold for every band of the corner's parameters."""
+    parameters, _, _ = host.lane_inputs(corner_file(corner))
+    middle = float(parameters.hold_v["middle"])
+    return [float(parameters.frequency(band, middle)) / plant.DIVISION * plant.WINDOWS[0] / plant.REFERENCE_HZ
+            for band in range(len(parameters.vco["frequency_hz"]))]
 
 
 def figures(judged, outcomes):
@@ -133,7 +153,7 @@ def train(folder, corner, sweep_words=None):
     result = host.train(corner_file(corner), folder / f"training_{corner}", target_hz=TARGET_HZ,
                         build_folder=folder / "training_build", **arguments)
     kept = {key: result[key] for key in ("band", "icp", "locked", "cal_fail", "reason")}
-    return kept | {"trace": str(result["trace"])}
+    return kept | {"trace": str(result["trace"]), "band_counts": band_counts(corner)}
 
 
 def _attempt(log, function, *arguments):

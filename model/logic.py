@@ -8,7 +8,7 @@ from channel.transmitter import prbs7
 CONTROL, CTLE, BAND, ICP, STATUS, FD_COUNT, PRBS_ERRORS, TIMEOUTS, TARGET = range(9)
 NAMES = ("control", "ctle", "band", "icp", "status", "fd_count", "prbs_errors", "timeouts", "target")
 DEFAULTS = {CONTROL: 0x0000, CTLE: 3, BAND: 16, ICP: 4, STATUS: 0, FD_COUNT: 0, PRBS_ERRORS: 0, TIMEOUTS: 8,
-            TARGET: 563}
+            TARGET: 589}
 
 # control fields
 SOFT_RESET = 1 << 0
@@ -37,7 +37,7 @@ STATUS_WRITABLE = STATE_MASK | CAL_FAIL | REASON_MASK
 FAILED = 9
 
 # frequency detector windows in reference cycles, by the length field
-WINDOWS = (176, 44, 352, 176)
+WINDOWS = (184, 46, 368, 184)
 
 # watchdog: ticks of 64 reference cycles, bases by state
 TICK_CYCLES = 64

@@ -17,7 +17,7 @@ WORD_BITS = 16
 CONTROL, CTLE, BAND, ICP, STATUS, FD_COUNT, PRBS_ERRORS, TIMEOUTS, TARGET = range(9)
 NAMES = ("control", "ctle", "band", "icp", "status", "fd_count", "prbs_errors", "timeouts", "target")
 DEFAULTS = {CONTROL: 0x0000, CTLE: 3, BAND: 16, ICP: 4, STATUS: 0, FD_COUNT: 0, PRBS_ERRORS: 0, TIMEOUTS: 8,
-            TARGET: 563}
+            TARGET: 589}
 
 # control fields
 SOFT_RESET = 1 << 0
@@ -53,7 +53,7 @@ REASONS = {0: "none", 1: "target above the top band", 2: "target below the botto
 REASONS.update({8 + state: f"time-out in {STATES[state]}" for state in range(RESET, SWEEP + 1)})
 
 # frequency detector windows in reference cycles, by the length field
-WINDOWS = {0: 176, 1: 44, 2: 352, 3: 176}
+WINDOWS = {0: 184, 1: 46, 2: 368, 3: 184}
 
 SAMPLING_LIMIT_UI = 0.3
 

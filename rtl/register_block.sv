@@ -93,14 +93,14 @@ module register_block (
             band <= 5'd16;
             icp <= 3'd4;
             timeouts <= 16'd8;
-            target <= 16'd563;
+            target <= 16'd589;
         end else if (soft_reset) begin
             control <= '0;
             code <= 3'd3;
             band <= 5'd16;
             icp <= 3'd4;
             timeouts <= 16'd8;
-            target <= 16'd563;
+            target <= 16'd589;
         end else begin
             if (control_write) control <= bus_wdata & CONTROL_STORED;
             if (write && bus_address == CTLE) code <= bus_wdata[2:0];

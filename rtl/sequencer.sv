@@ -8,14 +8,15 @@ module sequencer #(
     parameter int MAX_PULSE_WORDS = 8192,
     // readings beyond this many double counts are first taken with normal windows
     parameter int FAR_COUNTS = 6,
-    // twice training.c's nominal I x KVCO (5e3) in units of (8 + icp) x (high - low) counts, from its icp table
-    // (4.3 uA x (8 + icp) / 8), HOLD_SPAN_V and the normal window: 2 x 5e3 x 8 x 0.161 / (4.3e-6 x 7.102e6) = 421.7.
-    // It is taken up to 422, so that the integer compare picks the same code as the C code's.
-    parameter int ICP_PRODUCT = 422,
+    // twice training.c's nominal I x KVCO (15e3) in units of (8 + icp) x (high - low) counts, from its icp table
+    // (4.3 uA x (8 + icp) / 8), HOLD_SPAN_V and the normal window: 2 x 15e3 x 8 x 0.161 / (4.3e-6 x 6.793e6) = 1322.75.
+    // It is taken up to 1323, so that the integer compare ties only where the C code's real compare picks the lower
+    // code, which the strict compare below keeps.
+    parameter int ICP_PRODUCT = 1323,
     // training.c's first pump estimate in words per double count, times 16 and (8 + icp) x (high - low), from
     // FILTER_CAPACITANCE_F, HOLD_SPAN_V, BUFFER_GAIN, WORD_S and the icp table:
-    // 16 x 8 x 93e-12 x 0.161 / (2 x 0.93 x 4.3e-6 x 2e-9) = 119814
-    parameter int PUMP_WORDS = 119814
+    // 16 x 8 x 279e-12 x 0.161 / (2 x 0.93 x 4.3e-6 x 2e-9) = 359442
+    parameter int PUMP_WORDS = 359442
 ) (
     input  logic        clk, reset,
     input  logic        start,
@@ -46,7 +47,7 @@ module sequencer #(
     localparam logic [1:0] HOLD_RELEASE = 2'd0, HOLD_LOW = 2'd1, HOLD_MIDDLE = 2'd2, HOLD_HIGH = 2'd3;
     localparam logic [1:0] WINDOW_NORMAL = 2'd0, WINDOW_QUARTER = 2'd1, WINDOW_DOUBLE = 2'd2;
 
-    // the widths below hold for ICP_PRODUCT and PUMP_WORDS up to 4 times their values above
+    // the widths below hold for ICP_PRODUCT up to 1688 and PUMP_WORDS up to 479256
     localparam int POSITION_BITS = 20;
     localparam int GOAL_BITS = POSITION_BITS + 2;
     localparam logic signed [18:0] READING_LIMIT = 19'sd255;

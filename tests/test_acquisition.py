@@ -104,8 +104,8 @@ def test_worst_residual_pulls_in(design, sign):
 
 
 def test_worst_residual_is_one_count_of_a_double_window():
-    assert plant.WORST_RESIDUAL_HZ == pytest.approx(4e9 / (4e9 / 8 * 352 / 156.25e6))
-    assert plant.WORST_RESIDUAL_HZ == pytest.approx(3.551e6, rel=1e-3)
+    assert plant.WORST_RESIDUAL_HZ == pytest.approx(4e9 / (4e9 / 8 * 368 / 156.25e6))
+    assert plant.WORST_RESIDUAL_HZ == pytest.approx(3.397e6, rel=1e-3)
 
 
 def test_large_offset_slips_cycles(design):

@@ -176,7 +176,7 @@ def test_window_count(word_ps, length):
     bench.write(logic.CONTROL, logic.FD_START | length << logic.LENGTH_SHIFT)
     assert bench.model.frequency_word.busy
     bench.until(lambda: bench.model.frequency_word.done)
-    cycles = {0: 176, 1: 44, 2: 352, 3: 176}[length]
+    cycles = {0: 184, 1: 46, 2: 368, 3: 184}[length]
     count = bench.read(logic.FD_COUNT)
     assert abs(count - cycles * REFERENCE_PS / word_ps) <= 1
     status = bench.read(logic.STATUS)
@@ -254,7 +254,7 @@ def test_length_change_does_not_alter_a_running_window(bench):
     bench.write(logic.CONTROL, fd_start(1))
     assert bench.model.frequency_word.length == 1 and bench.model.frequency_reference.gate
     landings = run_to_idle(bench)
-    assert bench.windows() == [352, 44]
+    assert bench.windows() == [368, 46]
     assert len(landings) == 1 and abs(landings[0] - expected_count(1)) <= 1
 
 
@@ -277,7 +277,7 @@ def test_requests_between_soft_resets_do_not_cancel(bench, running):
     for request in (logic.SOFT_RESET, fd_start(1), logic.SOFT_RESET, fd_start(1)):
         bench.write(logic.CONTROL, request)
     landings = run_to_idle(bench)
-    assert bench.windows()[-1] == 44
+    assert bench.windows()[-1] == 46
     assert len(landings) == 1 and abs(landings[0] - expected_count(1)) <= 1
     assert not bench.read(logic.STATUS) & logic.FD_BUSY
 
@@ -287,7 +287,7 @@ def test_soft_reset_before_the_window_drops_it(bench):
     bench.write(logic.CONTROL, logic.SOFT_RESET)
     assert not bench.model.frequency_reference.gate
     assert run_to_idle(bench) == []
-    assert bench.windows() == [44]
+    assert bench.windows() == [46]
     assert bench.read(logic.FD_COUNT) == 0
     assert not bench.read(logic.STATUS) & (logic.FD_DONE | logic.FD_BUSY)
 
@@ -328,7 +328,7 @@ def test_lock_detector_locks_and_loses_lock(bench):
     bench.write(logic.CONTROL, logic.LOCK_CHECK)
     assert bench.model.lock.running
     edges = bench.until(lambda: not bench.model.lock.running)
-    assert 2 * 563 < edges < 3 * 563 + 20
+    assert 2 * 589 < edges < 3 * 589 + 20
     assert bench.read(logic.STATUS) & logic.LOCKED
     start = bench.position + 16 * 5
     bench.flips = {start, start + 1}
@@ -338,9 +338,9 @@ def test_lock_detector_locks_and_loses_lock(bench):
 
 def test_lock_detector_keeps_trying_outside_the_tolerance(bench):
     clean_stream(bench)
-    bench.write(logic.TARGET, 567)
+    bench.write(logic.TARGET, 593)
     bench.write(logic.CONTROL, logic.LOCK_CHECK)
-    bench.words(4 * 570)
+    bench.words(4 * 596)
     assert bench.model.lock.running and not bench.model.lock.locked
     assert bench.read(logic.STATUS) & logic.LOCK_BUSY
 
@@ -350,7 +350,7 @@ def test_defaults_and_masks(bench):
     clean_stream(bench)
     reads = [bench.read(address) for address in range(16)]
     reads[logic.STATUS] &= ~logic.PRBS_SYNC
-    assert reads == [0, 3, 16, 4, 0, 0, 0, 8, 563] + [0] * 7
+    assert reads == [0, 3, 16, 4, 0, 0, 0, 8, 589] + [0] * 7
     for address in range(16):
         bench.write(address, 0xFFFF & ~logic.SOFT_RESET if address == logic.CONTROL else 0xFFFF)
     reads = [bench.read(address) for address in range(16)]
@@ -387,7 +387,7 @@ def test_soft_reset(bench):
     assert bench.read(logic.PRBS_ERRORS) == 0
     assert bench.read(logic.STATUS) & ~logic.PRBS_SYNC == 0
     addresses = (logic.CONTROL, logic.CTLE, logic.BAND, logic.ICP, logic.FD_COUNT, logic.TIMEOUTS, logic.TARGET)
-    assert [bench.read(address) for address in addresses] == [0, 3, 16, 4, 0, 8, 563]
+    assert [bench.read(address) for address in addresses] == [0, 3, 16, 4, 0, 8, 589]
     outputs = bench.model.outputs()
     assert (outputs["hold"], outputs["enable"], outputs["code"], outputs["band"]) == (2, 0, 3, 16)
 

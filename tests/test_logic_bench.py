@@ -25,7 +25,13 @@ PASSING = {
     "reset": {"unknown_bits": 0},
     "replay": {"completed": True, "reads": 900, "trace_reads": 900, "mismatches": 0, "unknown_bits": 0},
 }
-EXPECTED = {"lock_tt": {"band": 16}, "lock_ss": {"band": 22}, "lock_ff": {"band": 15}, "replay": {"locked": True}}
+def steps(nearest):
+    """Band counts 6 apart with the given band on the target (589)."""
+    return [589.0 + 6.0 * (band - nearest) for band in range(32)]
+
+
+EXPECTED = {"lock_tt": {"band": 16, "band_counts": steps(16)}, "lock_ss": {"band": 22, "band_counts": steps(22)},
+            "lock_ff": {"band": 15, "band_counts": steps(15)}, "replay": {"locked": True}}
 
 
 def judged(outcomes):
@@ -68,9 +74,32 @@ def test_a_case_that_did_not_run_fails_and_leaves_its_figure_out():
     assert found == {"failures": 2, "cases": 6}
 
 
-def test_a_lock_without_the_training_band_fails():
+def test_a_lock_without_band_counts_fails():
     checks = dict(logic_bench.judge("lock_tt", PASSING["lock_tt"], None))
-    assert not checks["band of the training"] and checks["locked"]
+    assert not checks["band nearest the target within a count"] and checks["locked"]
+
+
+@pytest.mark.parametrize("counts", [[580.0, 587.5, 591.0, 597.0], [597.0, 591.0, 587.5, 580.0]])
+def test_band_within_a_count_of_the_nearest(counts):
+    # the nearest is 1.5 counts off; the band 2 counts off on the other side is kept, one 8 or 9 off is not
+    nearest = counts.index(587.5)
+    other = counts.index(591.0)
+    assert logic_bench.near_band(nearest, counts, target=589)
+    assert logic_bench.near_band(other, counts, target=589)
+    assert not logic_bench.near_band(counts.index(580.0), counts, target=589)
+    assert not logic_bench.near_band(counts.index(597.0), counts, target=589)
+
+
+def test_band_counts_reach_the_target_near_the_middle_band():
+    counts = logic_bench.band_counts("tt")
+    assert len(counts) == 32 and all(later > earlier for earlier, later in zip(counts, counts[1:]))
+    assert counts[0] < plant.target_count(4e9) < counts[-1]
+
+
+def test_missing_or_garbled_band_fails():
+    assert not logic_bench.near_band(None, [589.0, 600.0], target=589)
+    assert not logic_bench.near_band(5, [589.0, 600.0], target=589)
+    assert not logic_bench.near_band(0, [], target=589)
 
 
 # inputs

@@ -120,7 +120,7 @@ def random_request(rng):
     if kind == "timeouts":
         return ("write", logic.TIMEOUTS, rng.choice((0, 1, 2, 8, rng.getrandbits(16))))
     if kind == "target":
-        return ("write", logic.TARGET, rng.choice((563 + rng.randint(-3, 3), rng.getrandbits(16))))
+        return ("write", logic.TARGET, rng.choice((589 + rng.randint(-3, 3), rng.getrandbits(16))))
     if kind == "errors":
         return ("write", logic.PRBS_ERRORS, rng.getrandbits(16))
     return ("write", rng.choice((logic.FD_COUNT, *range(9, 16))), rng.getrandbits(16))
@@ -220,7 +220,7 @@ def program(rng, model, line, chaos):
 
     # lock on a clean line, with one flipped bit before it
     line.mode, line.error_rate = "clean", 0.0
-    yield ("write", logic.TARGET, 563)
+    yield ("write", logic.TARGET, 589)
     yield ("write", logic.TIMEOUTS, 0xFFFF)
     yield ("write", logic.STATUS, 6)
     line.error_rate = 1.0
@@ -233,7 +233,7 @@ def program(rng, model, line, chaos):
     yield from idle(30, rate=0.5)
 
     # counts at the edge of the tolerance
-    yield ("write", logic.TARGET, 566)
+    yield ("write", logic.TARGET, 592)
     yield ("write", logic.CONTROL, logic.LOCK_CHECK)
     yield from wait_for(lambda: not model.lock.running, 2500)
 

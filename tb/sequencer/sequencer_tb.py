@@ -24,7 +24,7 @@ from model import acquisition, parameters  # noqa: E402
 
 REFERENCE_S = 6.4e-9
 DIVISION = 8
-WINDOWS = {0: 176, 1: 44, 2: 352, 3: 176}
+WINDOWS = {0: 184, 1: 46, 2: 368, 3: 184}
 SYNCHRONISER_CYCLES = 2
 TICK_S = 64 * REFERENCE_S
 TIMEOUT_BASE = {1: 2, 2: 16, 3: 8, 4: 32, 5: 4, 6: 12, 7: 256}
@@ -35,7 +35,7 @@ FAILED = 9
 
 # training.c's constants, for the icp that the C code would pick from the same readings
 ICP_CURRENT_A = [4.3e-6 * (8 + code) / 8 for code in range(8)]
-NOMINAL_PRODUCT = 5.0e3
+NOMINAL_PRODUCT = 15.0e3
 HOLD_SPAN_V = 0.161
 HZ_PER_COUNT = DIVISION / REFERENCE_S / WINDOWS[0]
 
