@@ -37,7 +37,9 @@ CLEARANCE = 1.5e-9
 RESET_RELEASE = 0.6e-9
 STEP = "1p"
 FEEDBACK_BITS = 160
-SHIFT = 0.15
+# the filter's capacitors are three times those of the first loop, so a rotation's charge moves it a third as far,
+# and the offset is 0.3 UI to keep the move well above the loop-sign rows' 0.25 mV
+SHIFT = 0.3
 SETTLE = 1.0e-9
 ROTATION = 6.0e-9
 SAVES = [f"v(din{i})" for i in range(8)] + ["v(clk_word)", "v(xlane.cp)", "v(xlane.cn)", "v(xlane.ckp)",
@@ -215,7 +217,7 @@ def prbs(folder, settings, parameters, behavioural):
 
 
 def feedback(folder, settings, parameters, behavioural):
-    """The loop's gain: runs whose data start 0.15 UI early and late against one started at the eye centre.
+    """The loop's gain: runs whose data start 0.3 UI early and late against one started at the eye centre.
 
     Data that arrive early leave the clock sampling late, so the error pulses lengthen and the pump must raise
     the filter's differential voltage, which the buffer turns into a higher vctrl; data that arrive late must

@@ -93,18 +93,24 @@ exist yet.
      - vco bench clocks() (duty error 0.94% at tt, 1.97% at ff, on ckp about its own middle)
    * - S1
      - A band locked near the edge of its tuning has little left for supply and temperature drift. At tt and
-       band 16 the ring moves -1.47% at 0.665 V, +1.22% at 0.735 V and +1.56% at 100 C with vctrl held,
-       and a lock above about 0.341 V runs out of the window when the supply drops 5%, by up to 0.7%.
+       band 16 the first ring moved -1.47% at 0.665 V, +1.22% at 0.735 V and +1.56% at 100 C with vctrl held,
+       while each band tuned about ±2.35%, so a lock with the worst search error was lost by up to 5.3%.
      - serious
-     - Not fixed yet. Each band tunes 3.3 to 6.8% over the window, about ±2.35% at tt. Covering the drift
-       beyond the search error takes a 288-fin vctrl varactor (7.1% a band), which raises KVCO to about
-       1.4 GHz/V, or a regulated ring supply.
-     - vco bench drift runs (doc/notes/vco-ring.md); open, listed in signoff/pending
+     - The ring's control varactor is three times wider (576 fins, fixed capacitor cut to 401), so each band
+       tunes 9.8 to 21% over the window and KVCO is about 2.6 GHz/V at tt. The filter scales by 3 (R 867 Ω,
+       C1 270 pF, C2 9 pF) and the training's nominal I·KVCO with it, so the loop's gain and zero stay put.
+       A lock held from 0 to 100 C keeps 0.9 to 2.4% in hand at every corner, and from 0.665 to 0.735 V
+       1.3 to 2.1% at tt and ff, while ss sits at the window's end (-0.01%). No corner holds a move across the
+       whole box of both at once (-0.3 to -0.7%), which needs about 4 to 5.4% above the window's middle at low
+       supply, where the varactor flattens. A regulated ring supply would remove the supply term; it is not
+       built (doc/notes/vco_drift.md).
+     - vco bench at every corner, rows drift_temperature, drift_supply and drift_box and their doubled-wire
+       rows; the misses are listed in signoff/pending
    * - S2
      - A loop whose pump outputs reach the filter crossed passes every row, because a 25 ns lane run that
        starts at the eye centre stays inside the eye while the error grows.
      - serious
-     - The feedback bench starts the transistor lane with its data 0.15 UI early and late and requires
+     - The feedback bench starts the transistor lane with its data 0.3 UI early and late and requires
        the control voltage to move towards the centre in both. A planted fault that crossed the pump's
        outputs in the lane's netlist failed loop_sign_early in every CI run up to d196242. It now swaps the
        pins in the pump's own subcircuit and fails the model bench's detector_gain row, the measured gain
@@ -121,13 +127,17 @@ exist yet.
        with the half-cycle din paths.
      - divider bench at 5.2 GHz; the logic and its flow are not built yet, listed in signoff/pending
    * - S4
-     - Nothing controls the common mode of the differential filter, so mismatch between the common-mode
-       sources and the legs walks it out of the pump's compliance in tens of microseconds.
+     - Nothing controlled the common mode of the differential filter, and the first common-mode feedback had
+       so little gain that the common mode sat at 0.34 V at transition density 1 and 0.48 V at 1/8, where one
+       filter side left its headroom at the window ends.
      - serious
-     - Common-mode feedback on the two swapped sources, against 0.58 of vdd. It is stable and settles in
-       2.5 to 6 µs at tt and 6 to 10 µs at ss, but its gain is low, so the common mode sits at 0.34 V at
-       transition density 1 and 0.48 V at 1/8, where one side leaves its headroom at the window ends.
-     - benches/pump_cm.py at tt and ss; the density case is open, listed in signoff/pending
+     - The feedback's sources are driven from an amplifier with a gain of about 20, so the common mode stays
+       within 5 to 9 mV over densities 1/8 to 1 at the window's ends and middle at every corner and settles
+       as soon as the hold is released. Its offset, 37.7 mV at 3 sigma from the pairs, the load mirror and the
+       tails, is carried into pdcp, which runs the window's ends on the worse side of it
+       (doc/notes/pump_common_mode.md).
+     - pump_cm bench at every corner (rows pump_cm_headroom, pump_cm_spread, pump_cm_error, pump_cm_settle,
+       pump_cm_drift and pump_cm_closed), pdcp bench at every corner
 
 Review of the first lane
 ------------------------
@@ -171,10 +181,10 @@ closed loop, which showed that a 26 ns run does not see the loop.
        sits higher, with about 21 mV more at 3 sigma of the common-mode pairs' offset, where the high-side
        source has little headroom at the window top.
      - serious
-     - pdcp finds the closed-loop common mode (where the pump's common-mode charge vanishes) and its spread
-       from a 3 sigma offset of the feedback pairs, and runs the seeds at each window end on the side of that
-       spread that the drawn circuit finds worse. At ss both sides gave the same charge within 0.02 fC, so the
-       filter buffer kept its gain.
+     - pdcp finds the closed-loop common mode (where the pump's common-mode charge vanishes) and runs the
+       seeds at each window end on the side of its 3 sigma spread that the drawn circuit finds worse. With the
+       high-gain feedback of S4 the spread is the feedback's own 3 sigma offset (37.7 mV), and every held level
+       runs with the feedback pairs at the offset that balances them there.
      - pdcp bench at every corner (doc/notes/pdcp_ring_clock.md)
    * - R15
      - KVCO spans 0.70 to 1.08 GHz/V, so only icp codes 2 and 3 served, 33 to 50% apart, and icp = 0 turned off

@@ -49,7 +49,7 @@ the model are estimates that assume 1 ps rms of random jitter and 2 mV rms of no
 | lowest band, GHz | transistors | 3.35 | 3.25 | 3.30 | 3.03 | at most 3.6 | vco |
 | highest band, GHz | transistors | 4.84 | 4.46 | 5.03 | 4.06 | at least 4.4 | vco |
 
-The feedback bench (transistors) starts the lane at tt with its data 0.15 UI early and late against a run at
+The feedback bench (transistors) starts the lane at tt with its data 0.3 UI early and late against a run at
 the eye centre, at the training's icp. The filter's differential voltage moved 3.55 mV per UI of offset towards
 the centre from both sides, against 4.15 mV per UI that the model predicts from the same bench's block runs.
 

@@ -68,7 +68,7 @@ across a code boundary (doc/notes/ci_wall_time.md). The detector gain ratio is t
 Icp/(2π), the ideal Hogge detector's at transition density 1/2 with the pump's own unit current
 (model/loop.py detector_gain_ratio).
 
-The feedback bench (transistors) starts the lane at tt with its data 0.15 UI early and late against a run at
+The feedback bench (transistors) starts the lane at tt with its data 0.3 UI early and late against a run at
 the eye centre, at the training's icp. Over one pump rotation the filter's differential voltage rose 0.54 mV
 for early data and fell 0.53 mV for late data, 3.55 mV per UI of offset. The model predicts 4.15 mV per UI from
 the same bench's block runs, with the detector's charge placed at the transitions of the bits sent, so the
@@ -177,22 +177,49 @@ Both branches' first stages sample at the same instant, the edge of c2 that foll
 40 ps of hold at ss against the 60 ps that each stage should have. The word clock's edges sit 93 ps (tt),
 158 ps (ss) and 55 ps (ff) early of the middle of the din words.
 
-## Logic clocking
+## Logic
 
-The logic is not built yet. Its flow must be constrained at the highest clk_word that any selectable band gives,
-the top band divided by eight (4.96 GHz at ff, so 620 MHz and 1.61 ns), with the half-cycle din paths, because
-the band search runs the sequencer and the frequency detector on clk_word.
+The logic (rtl/, top cdr_logic) runs on clk_word, apart from the frequency detector's window, the watchdog's
+tick and div_reset, which run on the 156.25 MHz reference. Each clock domain has its own reset synchroniser, and
+every signal that crosses between them passes a two-flop synchroniser as a toggle or a level. din is captured on
+both edges of clk_word, the falling edge's byte first, so word[0] is the earliest of the 16 bits.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_word | in | 1 | word clock from the divider chain, 500 MHz at 8 Gb/s |
+| clk_ref | in | 1 | 156.25 MHz reference |
+| rst_n | in | 1 | asynchronous reset, active low |
+| din | in | 8 | demultiplexer outputs, din[0] the earliest bit |
+| bus_valid, bus_write | in | 1 | register access, sampled at a rising edge of clk_word |
+| bus_address | in | 4 | register address |
+| bus_wdata | in | 16 | write data |
+| bus_rdata | out | 16 | read data, registered, valid after the edge that sampled the read |
+| code | out | 3 | CTLE code |
+| band | out | 5 | VCO band |
+| icp | out | 3 | pump current code |
+| hold | out | 2 | filter hold (0 released, 1 low, 2 middle, 3 high) |
+| enable | out | 1 | phase detector drives the pump |
+| fup, fdn | out | 1 | frequency pump up and down |
+| div_reset | out | 1 | divider chain reset, from the reference domain |
+| word | out | 16 | recovered word |
+| prbs_word | out | 16 | PRBS7 generator output, in the same bit order |
+| locked, cal_fail | out | 1 | copies of the status bits |
+
+The logic must meet timing at the highest clk_word that any band can give, the top band divided by eight
+(4.96 GHz at ff, so 620 MHz and 1.61 ns), with the half-cycle din paths, because the band search runs the
+sequencer and the frequency detector on clk_word. doc/notes/logic_timing.md gives the synthesis estimate.
 
 ## Registers
 
 The registers are 16 bits wide and are reached over a synchronous bus on clk_word, one word-clock cycle an
-access. The training code (training/training.c) reaches them only through the read, write and wait functions of
-its host, and the model's register plant (model/plant.py) defines their behaviour, which the logic must
-reproduce so that the training's register trace replays on it.
+access. A read returns the register as it stood before the edge that sampled it, and a write takes effect at
+that edge. The training code (training/training.c) reaches them only through the read, write and wait functions
+of its host. The host runs it on the model's lane with model/logic.py, a cycle model of rtl/, and the logic
+bench replays the register trace of that run on the RTL.
 
 | Address | Register | Reset | Fields |
 |---|---|---|---|
-| 0x0 | control | 0x0000 | 0 soft_reset (self-clearing), 1 div_reset (self-clearing, stops clk_word for 4 reference cycles), 2 start (acquisition by the sequencer), 3 manual, 5:4 hold (0 released, 1 low, 2 middle, 3 high), 6 enable, 7 fup, 8 fdn, 9 fd_start (self-clearing), 11:10 fd_length (0 and 3: 176, 1: 44, 2: 352 reference cycles), 12 lock_check (self-clearing) |
+| 0x0 | control | 0x0000 | 0 soft_reset (self-clearing), 1 div_reset (self-clearing, stops clk_word for 4 reference cycles), 2 start (acquisition by the sequencer), 3 manual, 5:4 hold (0 released, 1 low, 2 middle, 3 high), 6 enable, 7 fup, 8 fdn, 9 fd_start (self-clearing), 11:10 fd_length (0 and 3: 184, 1: 46, 2: 368 reference cycles), 12 lock_check (self-clearing) |
 | 0x1 | ctle | 0x0003 | 2:0 CTLE code |
 | 0x2 | band | 0x0010 | 4:0 VCO band |
 | 0x3 | icp | 0x0004 | 2:0 pump current code |
@@ -200,17 +227,24 @@ reproduce so that the training's register trace replays on it.
 | 0x5 | fd_count | 0x0000 | clk_word rising edges counted over the last window, valid two reference cycles after it ends |
 | 0x6 | prbs_errors | 0x0000 | saturating bit-error count of the PRBS7 checker, cleared by any write |
 | 0x7 | timeouts | 0x0008 | time-out scale: a step's limit is its base times 64 reference cycles times this value over 8 |
+| 0x8 | target | 0x0249 | count of a normal window at the target rate (589 at 4 GHz) |
 
-While manual is 0 the lane sees hold middle, enable 0 and no frequency pump. state, cal_fail and reason can be
-written, and a write of state restarts that step's time-out. The PRBS7 checker synchronises on an error-free
-word and loses sync on a word with four or more errors.
+While manual is 0 the sequencer drives hold, enable, fup and fdn, and when it is idle the lane sees hold middle,
+enable 0 and no frequency pump. state, cal_fail and reason can be written, and a write of state restarts that
+step's time-out. The PRBS7 checker is self-synchronising. It counts an error at every bit that differs from the
+xor of the bits seven and six before it, and at every bit that ends a run of seven zeros, which PRBS7 never
+holds, so a line stuck at zero cannot pass for a clean one. It synchronises on an error-free word and loses sync
+on a word with four or more errors. locked falls with sync.
 
 ## Acquisition
 
-The frequency detector counts clk_word against the 156.25 MHz bench reference. A window of 176 reference cycles
-(1.1264 µs) reads 563 at 4 GHz, so one count is 0.178% of frequency, under a quarter of the smallest band step
-that the vco bench measures at any corner (0.73%, ss with doubled wire loads). The training code runs these
-steps, each under its time-out:
+The frequency detector counts clk_word against the 156.25 MHz bench reference. A window of 184 reference cycles
+(1.1776 µs) reads 589 at 4 GHz, so one count is 0.170% of frequency, under a quarter of the smallest band step
+that the vco bench measures at any corner (0.694%, ss with doubled wire loads, so a quarter is 0.1735%). The lock detector runs normal
+windows until two in a row lie within two counts of target while the checker is in sync with 512 error-free
+words. Acquisition runs these steps, each under its time-out, either from the training code in manual mode or
+from the hardware sequencer (rtl/sequencer.sv), which a write of start with manual clear sets off and which
+runs steps 1 to 6 with the same states and reason codes:
 
 | State | Step | Time-out base (409.6 ns units) | What it does |
 |---|---|---|---|
@@ -221,6 +255,13 @@ steps, each under its time-out:
 | 5 | pull-in | 4 | enable hands the pump to the phase detector, and the loop pulls in the residual under one count of a double window |
 | 6 | lock check | 12 | two windows within two counts of the target and the PRBS7 checker in sync with 512 error-free words |
 | 7 | ctle sweep | 256 | every code with the aggressors active, its error count over 2048 words, the code with the fewest errors in the widest run of such codes kept, ties to the lower code, and lock checked again |
+| 8 | done | none | locked, with the phase detector driving the pump |
+| 9 | failed | none | cal_fail set, with the reason below |
+
+The CTLE sweep runs from the training code only. The hardware sequencer's frequency pump starts from a pulse
+proportional to the band search's middle reading and the KVCO counts, and once readings of both signs bound the
+error it aims between them by regula falsi, so it needs no multiplier. Both the training code and the sequencer
+release the hold before the first pulse.
 
 | Reason | Meaning |
 |---|---|

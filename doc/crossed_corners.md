@@ -1,0 +1,674 @@
+# Crossed corners
+
+The locked corners move process, supply, temperature and the passives together (tt at 0.70 V and 25 C with
+rscale and cscale 1.0, ss at 0.665 V and 100 C with 1.2, ff at 0.735 V and 0 C with 0.8). The specification's
+ranges (0.7 V within 5%, 0 to 100 C, resistors and capacitors within 20%) also allow the four crossings below,
+which no locked corner takes. Each block's shortest bench is run once at each of them, outside CI, with
+`make crossed-corners` (benches/crossed_corners.py). Every figure comes from the schematic on transistors.
+
+| Crossing | Meaning | Process | vdd (V) | Temperature (C) | rscale, cscale |
+|---|---|---|---|---|---|
+| ss_cold | slow and cold | ss | 0.665 | 0 | 1.2 |
+| ff_hot_low_supply | fast and hot at low supply | ff | 0.665 | 100 | 0.8 |
+| ss_small_passives | slow transistors, low R and C | ss | 0.665 | 100 | 0.8 |
+| ff_large_passives | fast transistors, high R and C | ff | 0.735 | 0 | 1.2 |
+
+## Benches
+
+The command benches read their corner from a header written for the crossing (models of the process,
+.temp, vdd, rscale, cscale and wire) through SIGNOFF_HEADER and the SIGNOFF_ variables, as signoff would
+pass them. loop_filter, pump_cm and demux_timing run from their command lines. frontend, hogge, vco and
+pdcp are called through their own functions with no corner name, because their command lines name a locked
+corner or run more than the shortest bench (hogge.py always passes one, vco.py adds the drift box, pdcp.py
+needs three seeds for its 3 sigma figure). The vco bench runs every band at both ends of the window. pdcp
+runs 2 mismatch seeds at the window's middle and ends, so the 3 sigma row is not judged here.
+pump_cm, given one job, runs its closed-loop run, ramps and held runs one after another. The divider
+decks run through `signoff sim` with --corner for the process and --at for whichever of vdd, temp, rscale
+and cscale the crossing moves from that process's locked corner, less those that the deck never uses.
+
+A row of the configuration or specification judges a figure here when it is not a stretch row, has no
+`at` of its own, and either names no corners or names the crossing's process. A bench that failed is a
+miss with its reason, and every limit row of a failed bench is a miss for want of a figure.
+
+## Run
+
+Run at commit f999f29, at most 2 ngspice runs of this run at once. It took 131.0 CPU minutes in all (the benches' own and their ngspice runs') and 69.6 minutes of wall time.
+
+The part of the run that ran demux_timing, divider, divider_reset, frontend_ac, frontend_tran, hogge_converter, hogge_latch, hogge_xor, loop_filter, pdcp, vco (commit f999f29) included these uncommitted changes of the work tree under circuits/:
+
+- `M circuits/generate_pump.py`
+
+The part of the run that ran pump_cm (commit f999f29) included these uncommitted changes of the work tree under circuits/:
+
+- `M circuits/charge_pump.sp`
+- `M circuits/generate_filter.py`
+- `M circuits/generate_pump.py`
+- `M circuits/loop_filter.sp`
+- `M circuits/vco_stage.sp`
+
+Other work changed these files while the run went on. A bench that was running when a file was last
+written ran partly on the earlier version and partly on the later one, and a bench that ended before
+then ran on the earlier version only (the file's mtime, UTC).
+
+| File | Last written | Benches running then |
+|---|---|---|
+| circuits/generate_pump.py | 06:12:39 | pdcp at ff_large_passives, pdcp at ss_small_passives |
+| circuits/charge_pump.sp | 06:12:39 | pdcp at ff_large_passives, pdcp at ss_small_passives |
+| circuits/generate_filter.py | 06:40:09 | vco at ff_large_passives, vco at ss_small_passives |
+| circuits/loop_filter.sp | 06:40:09 | vco at ff_large_passives, vco at ss_small_passives |
+| circuits/vco_stage.sp | 06:38:00 | vco at ff_large_passives, vco at ss_small_passives |
+
+| Crossing | Met | Missed | No limit | Not judged |
+|---|---|---|---|---|
+| ss_cold | 9 | 1 | 114 | 1 |
+| ff_hot_low_supply | 9 | 1 | 114 | 1 |
+| ss_small_passives | 9 | 1 | 114 | 1 |
+| ff_large_passives | 9 | 1 | 114 | 1 |
+
+Note on divider at ff_large_passives: rscale left at the locked corner's, because the deck never uses it.
+
+Note on divider_reset at ff_large_passives: rscale left at the locked corner's, because the deck never uses it.
+
+Note on divider at ss_small_passives: rscale left at the locked corner's, because the deck never uses it.
+
+Note on divider_reset at ss_small_passives: rscale left at the locked corner's, because the deck never uses it.
+
+Misses:
+
+- ss_cold: pdcp.phase_error_ui, 0.1479 against at most 0.1 UI
+- ff_hot_low_supply: pdcp.phase_error_ui, 0.2 against at most 0.1 UI
+- ss_small_passives: pdcp.phase_error_ui, 7.949 against at most 0.1 UI
+- ff_large_passives: pdcp.phase_error_ui, 0.2547 against at most 0.1 UI
+
+| Bench | ss_cold | ff_hot_low_supply | ss_small_passives | ff_large_passives |
+|---|---|---|---|---|
+| pump_cm | 5.2 | 5.1 | 6.0 | 5.9 |
+| pdcp | 15.3 | 15.5 | 14.9 | 16.0 |
+| vco | 6.5 | 7.0 | 7.6 | 7.9 |
+| frontend_tran | 0.2 | 0.2 | 0.2 | 0.2 |
+| loop_filter | 0.0 | 0.0 | 0.0 | 0.0 |
+| frontend_ac | 0.0 | 0.0 | 0.0 | 0.0 |
+| hogge_latch | 0.1 | 0.1 | 0.1 | 0.1 |
+| hogge_xor | 0.1 | 0.1 | 0.1 | 0.1 |
+| hogge_converter | 0.4 | 0.5 | 0.5 | 0.5 |
+
+CPU minutes of each bench at each crossing, with its ngspice runs. A blank is a bench that prints no
+CPU time of its own in a part of the run that was measured only as a whole.
+
+## ss_cold
+
+Slow and cold: ss process, 0.665 V, 0 C, rscale and cscale 1.2, wire 1.
+
+| Bench | Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|---|
+| pump_cm | cm_eighth_low_v | 0.3879 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_middle_v | 0.3879 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_high_v | 0.3878 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_low_v | 0.3868 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_middle_v | 0.3871 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_high_v | 0.3864 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_low_v | 0.3855 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_middle_v | 0.3861 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_high_v | 0.3849 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_low_v | 0.3839 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_middle_v | 0.3848 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_high_v | 0.3828 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_low_v | -0.0934 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_middle_v | 0.0202 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_high_v | 0.1197 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_low_v | 0.2644 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_high_v | 0.4564 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_closed_v | 0.385 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_spread_mv | 5.119 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_error_mv | 2.88 | none in the configuration or specification | none | no limit |
+| pump_cm | closed_error_mv | 0.146 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_min_mv | 8.809 | none in the configuration or specification | none | no limit |
+| pump_cm | settle_us | 0 | none in the configuration or specification | none | no limit |
+| pump_cm | drift_mv_per_us | 0.8403 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ui | 0.1479 | at most 0.1 UI | phase_error | missed |
+| pdcp | phase_error_middle_ui | 0.0396 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 0.1479 | none in the configuration or specification | none | no limit |
+| pdcp | icp_code | 5 | none in the configuration or specification | none | no limit |
+| pdcp | band | 21 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 0.7416 | none in the configuration or specification | none | no limit |
+| pdcp | common_mode_v | 0.3894 | none in the configuration or specification | none | no limit |
+| pdcp | common_spread_mv | 16.23 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
+| vco | f_low_ghz | 3.224 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 4.475 | at least 4.4 GHz | vco_high | met |
+| vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
+| vco | band_step_max_pct | 1.114 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | 0.8048 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 3.156 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_setup_ps | 75.29 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_hold_ps | 170.2 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_setup_ps | 199.1 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_hold_ps | 43.78 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_setup_ps | 201 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_hold_ps | 284.6 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_setup_ps | 200.7 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_hold_ps | 284.6 | none in the configuration or specification | none | no limit |
+| demux_timing | word_setup_ps | 336.7 | none in the configuration or specification | none | no limit |
+| demux_timing | word_hold_ps | 626.4 | none in the configuration or specification | none | no limit |
+| demux_timing | word_centre_error_ps | -144.8 | none in the configuration or specification | none | no limit |
+| demux_timing | c2c_delay_ps | 29.95 | none in the configuration or specification | none | no limit |
+| demux_timing | divider_delay_ps | 55 | none in the configuration or specification | none | no limit |
+| demux_timing | bit_errors | 0 | none in the configuration or specification | none | no limit |
+| demux_timing | bits_checked | 40 | none in the configuration or specification | none | no limit |
+| demux_timing | chain_current_ma | 0.06514 | none in the configuration or specification | none | no limit |
+| demux_timing | demux_current_ma | 0.06669 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_p_v | 0.4266 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_n_v | 0.4262 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_high_v | 0.6667 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_low_v | 0.24 | none in the configuration or specification | none | no limit |
+| frontend_tran | ctle_ma | 1.894 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_ma | 2.835 | none in the configuration or specification | none | no limit |
+| divider_reset | edge_one | 2.999e-11 | none in the configuration or specification | none | no limit |
+| divider_reset | release | 4.61e-09 | none in the configuration or specification | none | no limit |
+| divider_reset | held1 | 2.202e-06 | none in the configuration or specification | none | no limit |
+| divider_reset | held2 | 2.216e-06 | none in the configuration or specification | none | no limit |
+| divider_reset | held3 | 2.208e-06 | none in the configuration or specification | none | no limit |
+| divider_reset | before_errors | 28 | at least 1 states | divider_reset_seen | met |
+| divider_reset | order_errors | 0 | at most 0 states | divider_reset_order | met |
+| divider_reset | held_high | 0 | none in the configuration or specification | none | no limit |
+| divider | clock_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div2_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div3_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_high | 1.938e-10 | none in the configuration or specification | none | no limit |
+| divider | word_high | 7.697e-10 | none in the configuration or specification | none | no limit |
+| divider | c2_max | 0.6718 | none in the configuration or specification | none | no limit |
+| divider | c2_min | -0.006501 | none in the configuration or specification | none | no limit |
+| divider | word_max | 0.6695 | none in the configuration or specification | none | no limit |
+| divider | word_min | -0.004452 | none in the configuration or specification | none | no limit |
+| divider | div1_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_first | met |
+| divider | div2_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_second | met |
+| divider | div3_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_word | met |
+| divider | div1_duty | 0.5038 | none in the configuration or specification | none | no limit |
+| divider | word_duty | 0.5003 | none in the configuration or specification | none | no limit |
+| divider | swing_min_v | 0.674 | at least 0.6 V | divider_swing | met |
+| loop_filter | vctrl_at_zero_v | 0.3311 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_middle | 0.9184 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_min_window | 0.8476 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_max_window | 1.034 | none in the configuration or specification | none | no limit |
+| loop_filter | held_1_v | 0.2654 | none in the configuration or specification | none | no limit |
+| loop_filter | held_2_v | 0.3312 | none in the configuration or specification | none | no limit |
+| loop_filter | held_3_v | 0.3983 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code0 | 3.126 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code7 | 11.42 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_dc_db | 1.987 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_db | 15.26 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_bw_ghz | 22.97 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_ma | 1.912 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_ma | 2.82 | none in the configuration or specification | none | no limit |
+| frontend_ac | pad_cm | 0.5 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_cm | 0.4643 | none in the configuration or specification | none | no limit |
+| frontend_ac | middle_cm | 0.4522 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_cm | 0.4547 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_ps | 5.725 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_ps | 6.336 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_spread_ps | 0.006 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_spread_ps | 0.0024 | none in the configuration or specification | none | no limit |
+| hogge_latch | latch_skew_ps | 0.6115 | none in the configuration or specification | none | no limit |
+| hogge_latch | swing_v | 0.4151 | none in the configuration or specification | none | no limit |
+| hogge_latch | supply_ma | 0.6824 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_fall_ps | 3.845 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_rise_ps | 3.846 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_fall_ps | 3.848 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_rise_ps | 3.845 | none in the configuration or specification | none | no limit |
+| hogge_xor | xor_skew_ps | -0.0005 | none in the configuration or specification | none | no limit |
+| hogge_xor | input_skew_ps | -0.0005 | none in the configuration or specification | none | no limit |
+| hogge_xor | swing_v | 0.3921 | none in the configuration or specification | none | no limit |
+| hogge_xor | supply_ma | 0.6527 | none in the configuration or specification | none | no limit |
+| hogge_converter | distortion_ps | 1.033 | none in the configuration or specification | none | no limit |
+| hogge_converter | duty_error_pct | 0.2065 | none in the configuration or specification | none | no limit |
+| hogge_converter | delay_ps | 16.84 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_low_v | -0.0221 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_high_v | 0.6873 | none in the configuration or specification | none | no limit |
+| hogge_converter | supply_ma | 0.0685 | none in the configuration or specification | none | no limit |
+
+## ff_hot_low_supply
+
+Fast and hot at low supply: ff process, 0.665 V, 100 C, rscale and cscale 0.8, wire 1.
+
+| Bench | Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|---|
+| pump_cm | cm_eighth_low_v | 0.3917 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_middle_v | 0.3912 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_high_v | 0.3923 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_low_v | 0.3891 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_middle_v | 0.389 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_high_v | 0.3892 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_low_v | 0.3866 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_middle_v | 0.3868 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_high_v | 0.3862 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_low_v | 0.3835 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_middle_v | 0.3841 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_high_v | 0.3827 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_low_v | -0.0857 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_middle_v | 0.0175 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_high_v | 0.1195 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_low_v | 0.2979 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_high_v | 0.4539 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_closed_v | 0.3848 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_spread_mv | 9.568 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_error_mv | 6.568 | none in the configuration or specification | none | no limit |
+| pump_cm | closed_error_mv | 0.7193 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_min_mv | 1.941 | none in the configuration or specification | none | no limit |
+| pump_cm | settle_us | 0 | none in the configuration or specification | none | no limit |
+| pump_cm | drift_mv_per_us | 1.811 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ui | 0.2 | at most 0.1 UI | phase_error | missed |
+| pdcp | phase_error_middle_ui | 0.0597 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 0.2 | none in the configuration or specification | none | no limit |
+| pdcp | icp_code | 2 | none in the configuration or specification | none | no limit |
+| pdcp | band | 15 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 0.8921 | none in the configuration or specification | none | no limit |
+| pdcp | common_mode_v | 0.3912 | none in the configuration or specification | none | no limit |
+| pdcp | common_spread_mv | 14.66 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
+| vco | f_low_ghz | 3.326 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 4.941 | at least 4.4 GHz | vco_high | met |
+| vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
+| vco | band_step_max_pct | 1.384 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | 0.9379 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 3.948 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_setup_ps | 63.56 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_hold_ps | 183.7 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_setup_ps | 188.6 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_hold_ps | 58.36 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_setup_ps | 224.5 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_hold_ps | 265.7 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_setup_ps | 224.3 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_hold_ps | 265.8 | none in the configuration or specification | none | no limit |
+| demux_timing | word_setup_ps | 424.9 | none in the configuration or specification | none | no limit |
+| demux_timing | word_hold_ps | 558.6 | none in the configuration or specification | none | no limit |
+| demux_timing | word_centre_error_ps | -66.86 | none in the configuration or specification | none | no limit |
+| demux_timing | c2c_delay_ps | 17.66 | none in the configuration or specification | none | no limit |
+| demux_timing | divider_delay_ps | 33.7 | none in the configuration or specification | none | no limit |
+| demux_timing | bit_errors | 0 | none in the configuration or specification | none | no limit |
+| demux_timing | bits_checked | 40 | none in the configuration or specification | none | no limit |
+| demux_timing | chain_current_ma | 0.05856 | none in the configuration or specification | none | no limit |
+| demux_timing | demux_current_ma | 0.05227 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_p_v | 0.2971 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_n_v | 0.2962 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_high_v | 0.6567 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_low_v | 0.3596 | none in the configuration or specification | none | no limit |
+| frontend_tran | ctle_ma | 2.025 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_ma | 3.128 | none in the configuration or specification | none | no limit |
+| divider_reset | edge_one | 2.307e-11 | none in the configuration or specification | none | no limit |
+| divider_reset | release | 4.61e-09 | none in the configuration or specification | none | no limit |
+| divider_reset | held1 | 0.0001357 | none in the configuration or specification | none | no limit |
+| divider_reset | held2 | 0.0001357 | none in the configuration or specification | none | no limit |
+| divider_reset | held3 | 0.0001355 | none in the configuration or specification | none | no limit |
+| divider_reset | before_errors | 28 | at least 1 states | divider_reset_seen | met |
+| divider_reset | order_errors | 0 | at most 0 states | divider_reset_order | met |
+| divider_reset | held_high | 0 | none in the configuration or specification | none | no limit |
+| divider | clock_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div2_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div3_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_high | 1.941e-10 | none in the configuration or specification | none | no limit |
+| divider | word_high | 7.707e-10 | none in the configuration or specification | none | no limit |
+| divider | c2_max | 0.6732 | none in the configuration or specification | none | no limit |
+| divider | c2_min | -0.007461 | none in the configuration or specification | none | no limit |
+| divider | word_max | 0.6712 | none in the configuration or specification | none | no limit |
+| divider | word_min | -0.005654 | none in the configuration or specification | none | no limit |
+| divider | div1_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_first | met |
+| divider | div2_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_second | met |
+| divider | div3_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_word | met |
+| divider | div1_duty | 0.5047 | none in the configuration or specification | none | no limit |
+| divider | word_duty | 0.501 | none in the configuration or specification | none | no limit |
+| divider | swing_min_v | 0.6768 | at least 0.6 V | divider_swing | met |
+| loop_filter | vctrl_at_zero_v | 0.3329 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_middle | 0.9759 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_min_window | 0.9634 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_max_window | 0.9825 | none in the configuration or specification | none | no limit |
+| loop_filter | held_1_v | 0.2616 | none in the configuration or specification | none | no limit |
+| loop_filter | held_2_v | 0.3329 | none in the configuration or specification | none | no limit |
+| loop_filter | held_3_v | 0.3991 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code0 | 1.069 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code7 | 7.547 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_dc_db | 0.3605 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_db | 9.855 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_bw_ghz | 37.49 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_ma | 2.023 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_ma | 3.122 | none in the configuration or specification | none | no limit |
+| frontend_ac | pad_cm | 0.5 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_cm | 0.5234 | none in the configuration or specification | none | no limit |
+| frontend_ac | middle_cm | 0.5084 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_cm | 0.5095 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_ps | 4.538 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_ps | 4.703 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_spread_ps | 0.0003 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_spread_ps | 0.0008 | none in the configuration or specification | none | no limit |
+| hogge_latch | latch_skew_ps | 0.1657 | none in the configuration or specification | none | no limit |
+| hogge_latch | swing_v | 0.3208 | none in the configuration or specification | none | no limit |
+| hogge_latch | supply_ma | 0.8048 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_fall_ps | 2.577 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_rise_ps | 2.577 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_fall_ps | 2.577 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_rise_ps | 2.577 | none in the configuration or specification | none | no limit |
+| hogge_xor | xor_skew_ps | 0 | none in the configuration or specification | none | no limit |
+| hogge_xor | input_skew_ps | 0 | none in the configuration or specification | none | no limit |
+| hogge_xor | swing_v | 0.2896 | none in the configuration or specification | none | no limit |
+| hogge_xor | supply_ma | 0.8018 | none in the configuration or specification | none | no limit |
+| hogge_converter | distortion_ps | 2.891 | none in the configuration or specification | none | no limit |
+| hogge_converter | duty_error_pct | 0.5783 | none in the configuration or specification | none | no limit |
+| hogge_converter | delay_ps | 14.69 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_low_v | -0.0174 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_high_v | 0.6819 | none in the configuration or specification | none | no limit |
+| hogge_converter | supply_ma | 0.1072 | none in the configuration or specification | none | no limit |
+
+## ss_small_passives
+
+Slow transistors, low R and C: ss process, 0.665 V, 100 C, rscale and cscale 0.8, wire 1.
+
+| Bench | Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|---|
+| pump_cm | cm_eighth_low_v | 0.3914 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_middle_v | 0.3911 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_high_v | 0.3918 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_low_v | 0.389 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_middle_v | 0.389 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_high_v | 0.3889 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_low_v | 0.3866 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_middle_v | 0.3868 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_high_v | 0.3861 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_low_v | 0.3837 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_middle_v | 0.3842 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_high_v | 0.3828 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_low_v | -0.084 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_middle_v | 0.019 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_high_v | 0.1208 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_low_v | 0.2949 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_high_v | 0.4525 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_closed_v | 0.3848 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_spread_mv | 8.98 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_error_mv | 6.103 | none in the configuration or specification | none | no limit |
+| pump_cm | closed_error_mv | 0.5599 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_min_mv | 0.2459 | none in the configuration or specification | none | no limit |
+| pump_cm | settle_us | 0 | none in the configuration or specification | none | no limit |
+| pump_cm | drift_mv_per_us | 1.242 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ui | 7.949 | at most 0.1 UI | phase_error | missed |
+| pdcp | phase_error_middle_ui | 7.466 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 7.949 | none in the configuration or specification | none | no limit |
+| pdcp | icp_code | 4 | none in the configuration or specification | none | no limit |
+| pdcp | band | 19 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 0.7714 | none in the configuration or specification | none | no limit |
+| pdcp | common_mode_v | 0.4027 | none in the configuration or specification | none | no limit |
+| pdcp | common_spread_mv | 3.261 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
+| vco | f_low_ghz | 3.317 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 4.597 | at least 4.4 GHz | vco_high | met |
+| vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
+| vco | band_step_max_pct | 1.104 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | 0.8041 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 3.334 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_setup_ps | 72.25 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_hold_ps | 173.1 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_setup_ps | 197 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_hold_ps | 46.05 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_setup_ps | 210.7 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_hold_ps | 275.7 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_setup_ps | 210.3 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_hold_ps | 275.7 | none in the configuration or specification | none | no limit |
+| demux_timing | word_setup_ps | 375 | none in the configuration or specification | none | no limit |
+| demux_timing | word_hold_ps | 592.4 | none in the configuration or specification | none | no limit |
+| demux_timing | word_centre_error_ps | -108.7 | none in the configuration or specification | none | no limit |
+| demux_timing | c2c_delay_ps | 25.01 | none in the configuration or specification | none | no limit |
+| demux_timing | divider_delay_ps | 47.79 | none in the configuration or specification | none | no limit |
+| demux_timing | bit_errors | 0 | none in the configuration or specification | none | no limit |
+| demux_timing | bits_checked | 40 | none in the configuration or specification | none | no limit |
+| demux_timing | chain_current_ma | 0.05211 | none in the configuration or specification | none | no limit |
+| demux_timing | demux_current_ma | 0.04905 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_p_v | 0.2734 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_n_v | 0.2725 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_high_v | 0.6498 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_low_v | 0.3764 | none in the configuration or specification | none | no limit |
+| frontend_tran | ctle_ma | 1.954 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_ma | 3.012 | none in the configuration or specification | none | no limit |
+| divider_reset | edge_one | 2.755e-11 | none in the configuration or specification | none | no limit |
+| divider_reset | release | 4.61e-09 | none in the configuration or specification | none | no limit |
+| divider_reset | held1 | 0.0001099 | none in the configuration or specification | none | no limit |
+| divider_reset | held2 | 0.0001099 | none in the configuration or specification | none | no limit |
+| divider_reset | held3 | 0.0001097 | none in the configuration or specification | none | no limit |
+| divider_reset | before_errors | 28 | at least 1 states | divider_reset_seen | met |
+| divider_reset | order_errors | 0 | at most 0 states | divider_reset_order | met |
+| divider_reset | held_high | 0 | none in the configuration or specification | none | no limit |
+| divider | clock_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div2_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div3_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_high | 1.943e-10 | none in the configuration or specification | none | no limit |
+| divider | word_high | 7.704e-10 | none in the configuration or specification | none | no limit |
+| divider | c2_max | 0.6723 | none in the configuration or specification | none | no limit |
+| divider | c2_min | -0.006181 | none in the configuration or specification | none | no limit |
+| divider | word_max | 0.67 | none in the configuration or specification | none | no limit |
+| divider | word_min | -0.004547 | none in the configuration or specification | none | no limit |
+| divider | div1_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_first | met |
+| divider | div2_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_second | met |
+| divider | div3_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_word | met |
+| divider | div1_duty | 0.5053 | none in the configuration or specification | none | no limit |
+| divider | word_duty | 0.5008 | none in the configuration or specification | none | no limit |
+| divider | swing_min_v | 0.6745 | at least 0.6 V | divider_swing | met |
+| loop_filter | vctrl_at_zero_v | 0.3315 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_middle | 0.9701 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_min_window | 0.9629 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_max_window | 0.9919 | none in the configuration or specification | none | no limit |
+| loop_filter | held_1_v | 0.2655 | none in the configuration or specification | none | no limit |
+| loop_filter | held_2_v | 0.3315 | none in the configuration or specification | none | no limit |
+| loop_filter | held_3_v | 0.3928 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code0 | 1.064 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code7 | 7.094 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_dc_db | -0.5411 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_db | 5.997 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_bw_ghz | 42.89 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_ma | 1.951 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_ma | 3.002 | none in the configuration or specification | none | no limit |
+| frontend_ac | pad_cm | 0.5 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_cm | 0.5284 | none in the configuration or specification | none | no limit |
+| frontend_ac | middle_cm | 0.5143 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_cm | 0.5155 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_ps | 4.195 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_ps | 2.205 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_spread_ps | 0 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_spread_ps | 0.0009 | none in the configuration or specification | none | no limit |
+| hogge_latch | latch_skew_ps | -1.99 | none in the configuration or specification | none | no limit |
+| hogge_latch | swing_v | 0.2888 | none in the configuration or specification | none | no limit |
+| hogge_latch | supply_ma | 0.7196 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_fall_ps | 2.616 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_rise_ps | 2.616 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_fall_ps | 2.616 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_rise_ps | 2.616 | none in the configuration or specification | none | no limit |
+| hogge_xor | xor_skew_ps | 0 | none in the configuration or specification | none | no limit |
+| hogge_xor | input_skew_ps | 0 | none in the configuration or specification | none | no limit |
+| hogge_xor | swing_v | 0.2269 | none in the configuration or specification | none | no limit |
+| hogge_xor | supply_ma | 0.7256 | none in the configuration or specification | none | no limit |
+| hogge_converter | distortion_ps | -1.04 | none in the configuration or specification | none | no limit |
+| hogge_converter | duty_error_pct | -0.2079 | none in the configuration or specification | none | no limit |
+| hogge_converter | delay_ps | 19.72 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_low_v | -0.014 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_high_v | 0.6803 | none in the configuration or specification | none | no limit |
+| hogge_converter | supply_ma | 0.0981 | none in the configuration or specification | none | no limit |
+
+## ff_large_passives
+
+Fast transistors, high R and C: ff process, 0.735 V, 0 C, rscale and cscale 1.2, wire 1.
+
+| Bench | Figure | Value | Limit | Row | Status |
+|---|---|---|---|---|---|
+| pump_cm | cm_eighth_low_v | 0.4292 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_middle_v | 0.4287 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_high_v | 0.429 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_low_v | 0.4274 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_middle_v | 0.4278 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_high_v | 0.4278 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_low_v | 0.4253 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_middle_v | 0.4267 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_high_v | 0.4263 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_low_v | 0.4227 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_middle_v | 0.4252 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_high_v | 0.4245 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_low_v | -0.1276 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_middle_v | -0.0181 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_high_v | 0.0839 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_low_v | 0.3345 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_high_v | 0.494 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_closed_v | 0.4255 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_spread_mv | 6.558 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_error_mv | 3.609 | none in the configuration or specification | none | no limit |
+| pump_cm | closed_error_mv | 0.2769 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_min_mv | 0.9938 | none in the configuration or specification | none | no limit |
+| pump_cm | settle_us | 0 | none in the configuration or specification | none | no limit |
+| pump_cm | drift_mv_per_us | 0.5669 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ui | 0.2547 | at most 0.1 UI | phase_error | missed |
+| pdcp | phase_error_middle_ui | 0.0119 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 0.2547 | none in the configuration or specification | none | no limit |
+| pdcp | icp_code | 1 | none in the configuration or specification | none | no limit |
+| pdcp | band | 17 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 1.085 | none in the configuration or specification | none | no limit |
+| pdcp | common_mode_v | 0.4289 | none in the configuration or specification | none | no limit |
+| pdcp | common_spread_mv | 17.34 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
+| vco | f_low_ghz | 3.25 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 5.056 | at least 4.4 GHz | vco_high | met |
+| vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
+| vco | band_step_max_pct | 1.478 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | -7.313 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 6.714 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_setup_ps | 63.14 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_hold_ps | 184.6 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_setup_ps | 188.1 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_hold_ps | 58.99 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_setup_ps | 223 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_hold_ps | 267.8 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_setup_ps | 222.7 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_hold_ps | 267.9 | none in the configuration or specification | none | no limit |
+| demux_timing | word_setup_ps | 412.4 | none in the configuration or specification | none | no limit |
+| demux_timing | word_hold_ps | 572.3 | none in the configuration or specification | none | no limit |
+| demux_timing | word_centre_error_ps | -79.95 | none in the configuration or specification | none | no limit |
+| demux_timing | c2c_delay_ps | 18.81 | none in the configuration or specification | none | no limit |
+| demux_timing | divider_delay_ps | 34.97 | none in the configuration or specification | none | no limit |
+| demux_timing | bit_errors | 0 | none in the configuration or specification | none | no limit |
+| demux_timing | bits_checked | 40 | none in the configuration or specification | none | no limit |
+| demux_timing | chain_current_ma | 0.07995 | none in the configuration or specification | none | no limit |
+| demux_timing | demux_current_ma | 0.07831 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_p_v | 0.4606 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_n_v | 0.4599 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_high_v | 0.7375 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_low_v | 0.2769 | none in the configuration or specification | none | no limit |
+| frontend_tran | ctle_ma | 1.967 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_ma | 3.025 | none in the configuration or specification | none | no limit |
+| divider_reset | edge_one | 2.319e-11 | none in the configuration or specification | none | no limit |
+| divider_reset | release | 4.61e-09 | none in the configuration or specification | none | no limit |
+| divider_reset | held1 | 3.038e-06 | none in the configuration or specification | none | no limit |
+| divider_reset | held2 | 3.083e-06 | none in the configuration or specification | none | no limit |
+| divider_reset | held3 | 3.073e-06 | none in the configuration or specification | none | no limit |
+| divider_reset | before_errors | 28 | at least 1 states | divider_reset_seen | met |
+| divider_reset | order_errors | 0 | at most 0 states | divider_reset_order | met |
+| divider_reset | held_high | 0 | none in the configuration or specification | none | no limit |
+| divider | clock_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div2_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div3_period | 1.539e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_high | 1.939e-10 | none in the configuration or specification | none | no limit |
+| divider | word_high | 7.704e-10 | none in the configuration or specification | none | no limit |
+| divider | c2_max | 0.7433 | none in the configuration or specification | none | no limit |
+| divider | c2_min | -0.008455 | none in the configuration or specification | none | no limit |
+| divider | word_max | 0.7407 | none in the configuration or specification | none | no limit |
+| divider | word_min | -0.00612 | none in the configuration or specification | none | no limit |
+| divider | div1_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_first | met |
+| divider | div2_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_second | met |
+| divider | div3_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_word | met |
+| divider | div1_duty | 0.504 | none in the configuration or specification | none | no limit |
+| divider | word_duty | 0.5008 | none in the configuration or specification | none | no limit |
+| divider | swing_min_v | 0.7469 | at least 0.6 V | divider_swing | met |
+| loop_filter | vctrl_at_zero_v | 0.3675 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_middle | 0.9719 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_min_window | 0.8693 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_max_window | 0.9913 | none in the configuration or specification | none | no limit |
+| loop_filter | held_1_v | 0.2852 | none in the configuration or specification | none | no limit |
+| loop_filter | held_2_v | 0.3675 | none in the configuration or specification | none | no limit |
+| loop_filter | held_3_v | 0.4465 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code0 | 3.279 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code7 | 12.28 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_dc_db | 2.935 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_db | 19.56 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_bw_ghz | 19.3 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_ma | 1.97 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_ma | 3.05 | none in the configuration or specification | none | no limit |
+| frontend_ac | pad_cm | 0.5 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_cm | 0.5281 | none in the configuration or specification | none | no limit |
+| frontend_ac | middle_cm | 0.5049 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_cm | 0.5076 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_ps | 5.356 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_ps | 6.146 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_spread_ps | 0.0109 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_spread_ps | 0.0206 | none in the configuration or specification | none | no limit |
+| hogge_latch | latch_skew_ps | 0.7909 | none in the configuration or specification | none | no limit |
+| hogge_latch | swing_v | 0.4654 | none in the configuration or specification | none | no limit |
+| hogge_latch | supply_ma | 0.8096 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_fall_ps | 3.705 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_rise_ps | 3.706 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_fall_ps | 3.708 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_rise_ps | 3.704 | none in the configuration or specification | none | no limit |
+| hogge_xor | xor_skew_ps | -0.0012 | none in the configuration or specification | none | no limit |
+| hogge_xor | input_skew_ps | -0.0007 | none in the configuration or specification | none | no limit |
+| hogge_xor | swing_v | 0.4642 | none in the configuration or specification | none | no limit |
+| hogge_xor | supply_ma | 0.7781 | none in the configuration or specification | none | no limit |
+| hogge_converter | distortion_ps | 2.605 | none in the configuration or specification | none | no limit |
+| hogge_converter | duty_error_pct | 0.5211 | none in the configuration or specification | none | no limit |
+| hogge_converter | delay_ps | 12.23 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_low_v | -0.0262 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_high_v | 0.7593 | none in the configuration or specification | none | no limit |
+| hogge_converter | supply_ma | 0.097 | none in the configuration or specification | none | no limit |
+
+## Causes of the misses
+
+These notes come from the run above and from a hand run at one crossing (build/crossed/hand/), all on the
+schematic with transistors.
+
+The static phase error misses at ss_cold, ff_hot_low_supply and ff_large_passives at an end of the control
+window, where the seeds run on the side of the common-mode spread that the drawn circuit finds worse. The
+window's middle stays within 0.06 UI at every crossing. In the failing case the lower filter node sits at 0.31
+to 0.35 V, and the drawn circuit's charge moves by 2.5 to 4.1 fC between the two sides of the spread, more than
+an 8 ps shift of the data moves it at the window's middle (1.8 to 2.4 fC). One side of the pump leaves its
+compliance there, and a seed's mismatch adds to it. This is the pump headroom at the window's ends that the
+pending list names (pump_common_mode_density), and the crossings take it further than the locked corners do.
+At ff_large_passives, rscale 1.2 moves vctrl at zero filter differential from 0.333 V to 0.367 V, so the
+window's low end needs -0.128 V of differential against -0.086 to -0.093 V at the other crossings.
+
+| Crossing | Window end | Worst seed (UI) | Drawn charge, common mode up and down (fC) | Lower filter node, down side (V) |
+|---|---|---|---|---|
+| ss_cold | high (0.45 V) | -0.148 | -0.63, -3.17 | 0.313 |
+| ff_hot_low_supply | high (0.45 V) | -0.200 | -1.77, -4.41 | 0.317 |
+| ff_large_passives | low (0.25 V) | +0.255 | +0.32, +4.39 | 0.348 |
+
+At ss_small_passives the detector and pump have lost their gain, so the 7.9 UI figure only says that no phase
+balances the charge. The charge moves -0.0054 fC/ps with the data phase, against -0.23 to -0.31 fC/ps at the
+other crossings. The latch clock in the pdcp runs swings 0.355 V differential peak to peak, and a hand run of the
+clock bench at the crossing (vco.py --clocks 19,0.35, band 19 as pdcp chose it) gives 0.177 V a side, against
+the 0.3 V that a CML latch is budgeted (0.310 V at the locked ss corner in the datasheet). The clock buffer's load
+resistors follow rscale 0.8 while the slow devices at 100 C carry less tail current, so its swing falls with both.
+The latch bench at the same crossing, clocked by its own 0.3 V source, still resolves with 2.2 ps CK-to-Q, so the
+clock buffer's swing is the cause, not the latch. The hand run was made after vco_stage.sp was rewritten at
+06:38; clock_buffer.sp was unchanged.
+
+Some figures without a limit leave the block budgets of the datasheet. At ss_small_passives the limiting
+amplifier's two stages give 6.0 dB (15.3 dB at ss_cold) and 0.27 V of swing, the XOR swings 0.227 V, and the CTLE
+peaks 1.06 dB at code 0. At ff_hot_low_supply the CTLE peaks 1.07 dB at code 0, and at ff_large_passives 12.3 dB
+at code 7, against the budget of 2 to 10 dB. The CML loads follow rscale, so low R costs gain and swing and high R
+adds peaking. The L3 branch's first demultiplexer stage has 43.8 ps of hold at ss_cold against the 60 ps budget
+(the pending demux_first_stage_margin item gives 40 ps at the locked ss corner).
+
+The vco bench at ff_large_passives gives a band step of -7.3 % because vco_stage.sp was rewritten at 06:38:00
+while it ran. Its first three runs (bands 0 to 23 at 0.25 V) ran on the earlier stage, and the rest on the
+later one, where bands 24 to 31 at 0.25 V start 7 % lower (3.853 GHz for band 24 against 4.157 GHz for band 23).
+The vco rows are met at every crossing, but those of ss_small_passives and ff_large_passives rest on both
+versions of the stage. pdcp at ss_small_passives and ff_large_passives ran its charge runs on the pump netlist
+written at 06:12:39, and pdcp at ss_cold and ff_hot_low_supply ended before it, on the committed pump.
+
+pump_cm ran last, on the pump, filter and ring stage of the work tree after 06:54, and its common mode stays
+inside the pump's compliance at every crossing, with little to spare: the smallest headroom over the window
+points and densities is 8.8 mV at ss_cold, 1.9 mV at ff_hot_low_supply, 0.25 mV at ss_small_passives and 0.99 mV
+at ff_large_passives. These rows have no limit, and the pdcp runs above used an earlier pump.
