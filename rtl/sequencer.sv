@@ -3,7 +3,8 @@ module sequencer #(
     parameter int HOLD_SETTLE_WORDS = 32,
     parameter int PUMP_SETTLE_WORDS = 16,
     parameter int PULL_IN_WORDS = 200,
-    parameter int EDGE_COUNTS = 6,
+    // beyond the top or bottom band's middle count, past what a band tunes (about 5%), as training.c
+    parameter int EDGE_COUNTS = 36,
     parameter int PUMP_TRIES = 12,
     parameter int MAX_PULSE_WORDS = 8192,
     // readings beyond this many double counts are first taken with normal windows

@@ -26,7 +26,7 @@ SEEDS = [int(seed) for seed in os.environ.get("SEQUENCER_SEEDS", "1,2,3").split(
 LOCKS = [(f"lock_design_{seed}", DESIGN, seed) for seed in SEEDS] \
     + [(f"lock_{path.parent.parent.name or path.stem}_{index}_{seed}", path, seed)
        for index, path in enumerate(EXTRA) for seed in SEEDS]
-EDGES = [("above_top_band", 732, 1), ("below_bottom_band", 460, 2)]
+EDGES = [("above_top_band", 780, 1), ("below_bottom_band", 440, 2)]
 TIMEOUTS = [("watchdog_in_pump", {"bases": {"4": 2}}), ("timeout_mid_pulse", {"forced_timeout_words": 20})]
 # a lock window still running at start lands this many word edges after the sequencer's first request
 FOREIGN = [("foreign_window_1", 1), ("foreign_window_4", 4)]

@@ -26,7 +26,9 @@ const double training_nominal_product = 15.0e3;
 #define BUFFER_GAIN 0.93
 #define WORD_S 2e-9
 
-#define EDGE_COUNTS 6
+/* a band tunes up to about 5% from the middle hold to the window's end, so the search gives up on the top or bottom
+   band only beyond 6% (36 counts); a target inside that span is left to the kvco step's hold readings */
+#define EDGE_COUNTS 36
 #define BAND_SETTLE_WORDS 16
 #define HOLD_SETTLE_WORDS 32
 #define PUMP_SETTLE_WORDS 16

@@ -8,7 +8,7 @@ model are from the Python model (model/) on the block simulations that the same 
 
 ## Lane
 
-From the lane bench of the sign-off run of `bash .ci/run` on a clean clone of commit 61a178b (transistors): 32 preamble and 127 checked PRBS7
+From the lane bench of the sign-off run of `bash .ci/run` on a clean clone of commit 456880a (transistors): 32 preamble and 127 checked PRBS7
 bits at 8 Gb/s through the channel with both aggressors, loop closed, every block of the data path and the
 loop on transistors. The 127 bits show that the lane works and prove no error rate. Energy is taken from the
 slice's supply over the checked bits, clock buffers and the bias block included, the 20 µA bench reference
@@ -17,14 +17,14 @@ aggressors, and measured by the same eye measurement (benches/measure.py).
 
 | Figure | tt | ss | ff | ss, wire = 2 | Limit |
 |---|---|---|---|---|---|
-| bit errors / bits checked | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 |
-| eye height at the CTLE output, mVppd, transistors | 385 | 388 | 280 | 388 | at least 70 at ss |
-| eye width at the CTLE output, UI, transistors | 0.94 | 0.95 | 0.93 | 0.95 | at least 0.5 at ss |
-| eye height, mVppd, model of the same bits | 380 | 377 | 281 | 377 | |
-| eye width, UI, model of the same bits | 0.97 | 0.97 | 0.94 | 0.97 | |
-| model against transistors, height / width, % | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | 2.8 / 2.0 | at most 20 / 20 |
-| energy, pJ/bit | 1.53 | 1.25 | 1.80 | 1.26 | at most 3 at tt |
-| CTLE code, band, icp, vctrl (V) | 3, 16, 3, 0.341 | 3, 22, 4, 0.330 | 3, 15, 2, 0.364 | 3, 31, 5, 0.343 | |
+| bit errors / bits checked | 0 / 127 | 0 / 127 | 0 / 127 | SSW2_BITS | 0 / at least 127 |
+| eye height at the CTLE output, mVppd, transistors | 385 | 388 | 280 | SSW2_H | at least 70 at ss |
+| eye width at the CTLE output, UI, transistors | 0.94 | 0.95 | 0.93 | SSW2_W | at least 0.5 at ss |
+| eye height, mVppd, model of the same bits | 380 | 377 | 281 | SSW2_MH | |
+| eye width, UI, model of the same bits | 0.97 | 0.97 | 0.94 | SSW2_MW | |
+| model against transistors, height / width, % | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | SSW2_E | at most 20 / 20 |
+| energy, pJ/bit | 1.53 | 1.25 | 1.80 | SSW2_EN | at most 3 at tt |
+| CTLE code, band, icp | 3, 18, 3 | 3, 26, 5 | 3, 16, 2 | SSW2_SET | |
 
 The CTLE code, the band and icp are the ones that the training code (training/training.c) chooses on the model
 at the corner, from the block simulations of the same bench run. vctrl is found by bisection on the loaded VCO
@@ -52,27 +52,27 @@ jitter and 2 mV rms of noise at the CTLE output.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| jitter-transfer bandwidth, MHz | 6.68 | 6.66 | 7.64 | 3 to 8 |
-| jitter peaking, dB | 1.21 | 1.04 | 1.44 | at most 2 |
-| lock time, µs | 17.5 | 13.6 | 16.4 | at most 20 |
+| jitter-transfer bandwidth, MHz | 6.32 | 7.40 | 7.62 | 3 to 8 |
+| jitter peaking, dB | 1.25 | 1.08 | 1.45 | at most 2 |
+| lock time, µs | 11.7 | 17.0 | 12.9 | at most 20 |
 | CTLE code sweep, µs | 34.0 | 34.0 | 34.0 | reported |
-| sinusoidal jitter tolerance at 10 MHz, UIpp, estimate | 0.64 | 0.63 | 0.60 | at least 0.3 (stretch) |
+| sinusoidal jitter tolerance at 10 MHz, UIpp, estimate | 0.64 | 0.61 | 0.59 | at least 0.3 (stretch) |
 | eye-height loss to the aggressors, % | 9.9 | 11.2 | 12.3 | at most 25 (stretch) |
-| Icp·R·KVCO from its nominal value, % | 5.4 | 2.4 | 13.5 | at most 15 |
-| detector and pump gain over the ideal Icp/2π at the training's icp | 0.978 | 0.991 | 1.051 | 0.8 to 1.2 at tt |
+| Icp·R·KVCO from its nominal value, % | 0.1 | 14.1 | 13.0 | at most 15 |
+| detector and pump gain over the ideal Icp/2π at the training's icp | 0.977 | 0.988 | 1.045 | 0.8 to 1.2 at tt |
 
-At ff the training chose icp 2, where code 1 holds Icp·R·KVCO within 3.1% (the CI run of d196242 chose 1 on
-band runs 0.008% apart): the training's KVCO is a count difference between the hold levels over a 176-cycle
-window, about 25 counts at ff, over the nominal hold span, so one count moves it by about 4% and can move icp
-across a code boundary (doc/notes/ci_wall_time.md). The detector gain ratio is the measured gain over
-Icp/(2π), the ideal Hogge detector's at transition density 1/2 with the pump's own unit current
-(model/loop.py detector_gain_ratio).
+The training's KVCO is a count difference between the hold levels over a 184-cycle window, about 70 counts at
+tt, so one count moves it by about 1.5%. At ss and ff the chosen code leaves Icp·R·KVCO 14.1% and 13.0% from
+nominal, near the 15% limit, because the icp codes step by an eighth of the unit and KVCO at those bands falls
+between two codes. The detector gain ratio is the measured gain over Icp/(2π), the ideal Hogge detector's at
+transition density 1/2 with the pump's own unit current (model/loop.py detector_gain_ratio).
 
 The feedback bench (transistors) starts the lane at tt with its data 0.3 UI early and late against a run at
-the eye centre, at the training's icp. Over one pump rotation the filter's differential voltage rose 0.54 mV
-for early data and fell 0.53 mV for late data, 3.55 mV per UI of offset. The model predicts 4.15 mV per UI from
-the same bench's block runs, with the detector's charge placed at the transitions of the bits sent, so the
-transistor loop gain is 14.5% below the model's, within the 20% that the model's loop rows allow.
+the eye centre, at the training's icp. Over one pump rotation the filter's differential voltage rose FB_EARLY mV
+for early data and fell FB_LATE mV for late data, FB_MOVE mV per UI of offset. The model predicts FB_MODEL mV per UI
+from the same bench's block runs, with the detector's charge placed at the transitions of the bits sent, so the
+transistor loop gain is FB_ERR% below the model's, within the 20% that the model's loop rows allow. The filter's
+capacitors are three times those of the first loop, so the offset is 0.3 UI rather than the first bench's 0.15.
 
 ![Bathtub at tt, model](bathtub_tt.png) ![Jitter transfer at tt, model](jitter_transfer_tt.png)
 
@@ -101,7 +101,7 @@ The bathtub and the jitter transfer are from the tt run of the model bench in th
 ## Control window
 
 vctrl is single-ended and its window is 0.25 V to 0.45 V at every corner. Frequency rises with vctrl. The pump
-stays balanced over the window (pdcp bench), every band tunes at least 3.06% over it (vco bench, ss with doubled wire loads), and the
+stays balanced over the window (pdcp bench), every band tunes at least 9.2% over it (vco bench, ss with doubled wire loads), and the
 hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.264 to 0.443 V).
 
 ## Blocks
@@ -113,10 +113,10 @@ hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.264 
 | la_stage | 6 dB, 8 GHz, 0.3 V swing, 1.5 mA | 6.9 dB, 28 GHz for two stages, 0.378 V, 1.51 mA | frontend.py ac, tran |
 | hogge_latch | CK-to-Q and D-to-Q within 30 ps and 3 ps of each other, 0.8 mA | 5.6 and 5.2 ps, skew 0.47 ps, 0.78 mA | hogge.py latch |
 | hogge_xor | rise and fall within 1.5 ps, 0.8 mA | 3.13 ps, skew under 0.01 ps, 0.77 mA | hogge.py xor |
-| charge_pump | unit (8 + n)/8 of 4.3 µA at icp = n, I·R held over rscale | 4.33 to 7.67 µA over codes 0 to 7, detector gain 0.978 of I/2π at the training's icp 3 | pdcp.py unit_currents, detector_gain, model/loop.py detector_gain_ratio |
-| loop_filter | R 2.6 kΩ, C1 90 pF, C2 3 pF a side | fitted to its AC run: 2.60 kΩ, 90.0 pF, 3.00 pF, buffer gain 0.976 with a pole at 26.0 MHz | model/characterise.py fit_filter |
-| vco (4 x vco_stage) | 3.6 to 4.4 GHz, steps ≤ 1.9%, tuning ≥ 2.5%, 4.0 mA | 3.34 to 4.82 GHz, 0.87 to 1.25%, ≥ 3.98%, 3.88 mA | vco.py |
-| clock_buffer | 0.3 V swing, duty error < 2%, 3.5 mA | two stages, 0.316 V a side (0.310 at ss, 0.280 at ff), differential duty error under 0.01%, 3.10 mA | vco.py clocks, by hand at each corner's lane band and vctrl (make blocks) |
+| charge_pump | unit (8 + n)/8 of 4.3 µA at icp = n, I·R held over rscale, common mode held over transition density | 4.33 to 7.67 µA over codes 0 to 7, detector gain 0.977 of I/2π at the training's icp 3, common mode within 5.4 mV over densities 1/8 to 1 | pdcp.py unit_currents, detector_gain, model/loop.py detector_gain_ratio, pump_cm.py |
+| loop_filter | R 867 Ω, C1 270 pF, C2 9 pF a side | fitted to its AC run: 867 Ω, 270.0 pF, 9.00 pF, buffer gain 0.981 with a pole at 25.3 MHz | model/characterise.py fit_filter |
+| vco (4 x vco_stage) | 3.6 to 4.4 GHz, steps ≤ 1.9%, tuning ≥ 2.5%, 4.0 mA | 3.14 to 4.91 GHz, 0.82 to 1.27%, ≥ 12.1%, KVCO 2.6 GHz/V at band 16 (current not measured on this ring) | vco.py |
+| clock_buffer | 0.3 V swing, duty error < 2%, 3.5 mA | two stages, 0.316 V a side (0.310 at ss, 0.280 at ff), differential duty error under 0.01%, 3.10 mA, measured on the first ring and not run again on the present one | vco.py clocks, by hand at each corner's lane band and vctrl (make blocks) |
 | clock_to_cmos | Q to CMOS at the top band at ss, 0.3 mA | rail to rail at 4.53 GHz (ss), 0.087 mA | vco.py clocks |
 | cml_to_cmos | 4 Gb/s, duty error within 5% | 0.42%, 14.5 ps, 0.095 mA | hogge.py converter |
 | divider (x3) | 4 GHz to 500 MHz, 1.5 mA for the chain | toggles at 5.2 GHz at ss and ff, 0.064 mA | divider_toggle.sp |
@@ -125,18 +125,40 @@ hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.264 
 
 ## VCO bands
 
-From the vco bench of the sign-off run (transistors, every band at both ends of the window, the ring loaded as in
-the lane with the two-stage clock buffer and biased from the bias block).
+From the vco bench of the sign-off run of 456880a (transistors, every band at both ends of the window, the ring
+loaded as in the lane with the two-stage clock buffer and biased from the bias block). Each stage carries a
+control varactor of 576 fins, so KVCO is about 2.6 GHz/V at band 16 at tt (1.95 at ss, 3.1 at ff), and the loop
+filter and the training's nominal I·KVCO are scaled to match (doc/notes/vco_drift.md).
 
 | Figure | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | Limit |
 |---|---|---|---|---|---|---|---|
-| f_low_ghz | 3.353 | 3.246 | 3.297 | 3.189 | 3.027 | 3.190 | at most 3.6 |
-| f_high_ghz | 4.844 | 4.460 | 5.032 | 4.510 | 4.059 | 4.786 | at least 4.4 |
-| hole_mhz | 0 | 0 | 0 | 0 | 342 | 0 | 0 |
-| band step, % | 0.88 to 1.26 | 0.78 to 1.07 | 0.99 to 1.48 | 0.83 to 1.17 | 0.73 to 0.97 | 0.95 to 1.41 | at most 1.9, rising |
-| least tuning over the window, % | 4.00 | 3.28 | 4.72 | 3.80 | 3.06 | 4.55 | at least 2.5 |
+| f_low_ghz | 3.141 | 3.051 | 3.076 | 2.997 | 2.856 | 2.982 | at most 3.6 |
+| f_high_ghz | 4.914 | 4.458 | 5.183 | 4.571 | 4.056 | 4.922 | at least 4.4 |
+| hole_mhz | 0 | 0 | 0 | 0 | 344 | 0 | 0 |
+| band step, % | 0.82 to 1.27 | 0.74 to 1.07 | 0.91 to 1.52 | 0.78 to 1.19 | 0.69 to 0.97 | 0.89 to 1.45 | at most 1.9, rising |
+| least tuning over the window, % | 12.1 | 9.8 | 14.5 | 11.5 | 9.2 | 14.0 | at least 2.5 |
 
 The top band misses 4.4 GHz at ss with doubled wire loads, and leaves 4.06 to 4.4 GHz uncovered there.
+
+## Drift of a locked band
+
+From the same vco bench runs. At each end of the box of 0 and 100 °C and 0.665 and 0.735 V, at the corner's
+process, the band is the one that the search keeps for 4 GHz, and the target sits halfway to the next band's
+middle frequency, the worst that the search leaves (past the top or bottom band, the search's edge tolerance,
+which was 6 counts in this run and is now 36, so the figure at ss with doubled wire loads, where the search keeps
+the top band, is now worse than the table gives). With the band held, the margin at another end is the frequency left between the lock and the end
+of the window that the drift runs towards, negative when lock is lost.
+
+| Margin, % | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | Limit |
+|---|---|---|---|---|---|---|---|
+| 0 to 100 °C and back, at either supply end | 2.26 | 2.36 | 0.89 | 2.63 | 1.42 | 1.16 | at least 0 |
+| 0.665 to 0.735 V and back, at either temperature end | 1.25 | -0.003 | 2.15 | 0.97 | -0.77 | 1.63 | at least 0 |
+| any end of the box to any other | -0.28 | -0.54 | -0.74 | -0.24 | -1.72 | -2.12 | at least 0 |
+
+A locked band holds the whole temperature range at every corner. The supply range is held at tt and ff, and at
+ss a lock at the top of its search error reaches the window's end. No corner holds both moves at once, which
+needs 4 to 5.4% of tuning above the window's middle at low supply, where the varactor flattens. A regulated
+ring supply would remove the supply term; it is not built.
 
 ## Static phase error
 
@@ -144,22 +166,44 @@ From the pdcp bench of the sign-off run (transistors): hogge_pd clocked by the r
 the lane, into the charge pump at the icp that the bench's measured KVCO selects (pdcp.chosen_code), 8 fixed
 seeds of delvtrand at 10 mV sigma a device pair, one whole rotation cycle (three clk_word cycles), at vctrl of
 0.25, 0.35 and 0.45 V. The filter nodes are held at the closed-loop common mode (where the pump's common-mode
-charge vanishes), and at each window end on the worse side of its spread from a 3 sigma offset of the
-common-mode feedback pairs. The figure is the distance of the zero-charge phase from the eye centre, each run's
+charge vanishes), and at each window end on the worse side of its spread, which is the 3 sigma offset of the
+common-mode feedback (37.7 mV from its pairs, load mirror and tails), with the feedback's pairs at the offset
+that balances them at that level. The figure is the distance of the zero-charge phase from the eye centre, each run's
 phase taken against its own clock edges: the worst seed, and the largest over the window points of the mean's
 magnitude plus three standard deviations of the seeds.
 
 | Corner | Worst of 8 seeds (UI) | Mean plus 3 sigma (UI) | Worst at the middle (UI) | icp | Common mode (V) | Spread (mV) | Limit |
 |---|---|---|---|---|---|---|---|
-| tt | 0.061 | 0.075 | 0.045 | 2 | 0.417 | 20.5 | 0.1 |
-| ss | 0.068 | 0.081 | 0.048 | 4 | 0.409 | 19.9 | 0.1 |
-| ff | 0.059 | 0.073 | 0.043 | 1 | 0.433 | 20.7 | 0.1 |
-| tt, wire = 2 | 0.062 | 0.075 | 0.046 | 2 | 0.417 | 20.4 | 0.1 |
-| ss, wire = 2 | 0.080 | 0.092 | 0.059 | 4 | 0.410 | 19.7 | 0.1 |
-| ff, wire = 2 | 0.064 | 0.084 | 0.047 | 1 | 0.433 | 20.7 | 0.1 |
+| tt | 0.038 | 0.053 | 0.025 | 3 | 0.407 | 37.7 | 0.1 |
+| ss | 0.053 | 0.068 | 0.035 | 4 | 0.387 | 37.7 | 0.1 |
+| ff | 0.039 | 0.057 | 0.026 | 1 | 0.427 | 37.7 | 0.1 |
+| tt, wire = 2 | PTW2 |
+| ss, wire = 2 | PSW2 |
+| ff, wire = 2 | PFW2 |
 
-The longer sweep, 16 seeds at the same six points (`make pdcp-seeds`, doc/pdcp_seeds.md, run at 5c42d9d, whose
-phase-error runs are those of 61a178b), gave the same worst seeds and a mean plus 3 sigma of 0.059 to 0.087 UI.
+The longer sweep, 16 seeds at the same six points (`make pdcp-seeds`, doc/pdcp_seeds.md), was run at 5c42d9d on
+the first ring and pump, and has not been run on the present ones.
+
+## Filter common mode
+
+From the pump_cm bench of the same sign-off run (transistors): the pump at icp 2 with its legs and common-mode
+sources switched at transition densities 1/8 to 1, the filter nodes held at each window point, and the
+common-mode level where the pump's common-mode current vanishes; then one closed-loop run of 160 ns on the
+filter, released from the middle hold at density 1/2. Headroom is the distance of either filter side from the
+level where the pump loses 2% of its current.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| common mode over densities and window points, V | 0.404 to 0.409 | 0.383 to 0.392 | PCM_FF_RANGE | |
+| spread, mV | 5.4 | 8.7 | PCM_FF_SPREAD | at most 20 |
+| largest distance from 0.58 of vdd, mV | 3.1 | 5.9 | PCM_FF_ERR | at most 15 |
+| least headroom, mV | 15.6 | 9.8 | PCM_FF_HEAD | at least 0 |
+| settling after the hold's release, µs | 0 | 0 | PCM_FF_SETTLE | at most 0.05 |
+| drift over the last 60 ns, mV/µs | 0.79 | 0.94 | PCM_FF_DRIFT | at most 2 |
+| closed loop against the held level, mV | 0.29 | 0.41 | PCM_FF_CLOSED | at most 2 |
+
+The feedback's amplifier holds the level, so the hold ladder and the feedback agree and nothing settles when the
+hold is released. The feedback's own 3 sigma offset (37.7 mV) is not in these figures; pdcp carries it.
 
 ## Demultiplexer timing
 
