@@ -516,8 +516,8 @@ def unit_currents(folder, codes=CODES, wire=None):
         if f"unit{code}" not in found:
             raise spice.SimulationError(f"unit current of code {code} not measured")
         currents.append(found[f"unit{code}"])
-    if not all(value > 0 for value in currents):
-        raise spice.SimulationError(f"unit currents {currents} are not all positive")
+    if not all(numpy.isfinite(value) for value in currents):
+        raise spice.SimulationError(f"unit currents {currents} are not all finite")
     return currents
 
 

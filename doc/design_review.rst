@@ -190,12 +190,11 @@ closed loop, which showed that a 26 ns run does not see the loop.
      - KVCO spans 0.70 to 1.08 GHz/V, so only icp codes 2 and 3 served, 33 to 50% apart, and icp = 0 turned off
        the common-mode feedback and the cascode bias.
      - moderate
-     - Code n gives (8 + n)/8 of a 4.3 µA unit, so the best code holds Icp·R·KVCO within 7.9% at tt, 12.3% at
-       ss and 11.9% at ff for any KVCO from 0.6 to 1.2 GHz/V, and a base branch keeps the common-mode feedback
-       biased at icp = 0 (doc/notes/pump_unit_current.md).
-     - model bench, row icp_product (within 15%) at tt, ss and ff (5.4, 2.4 and 13.5% in the CI run of
-       61a178b, where the training chose icp 2 at ff; 3.1% with icp 1 at d196242), beside bandwidth_low,
-       bandwidth_high and peaking
+     - Code n gives (8 + n)/8 of a 4.3 µA unit, and a base branch keeps the common-mode feedback biased at
+       icp = 0 (doc/notes/pump_unit_current.md). With the wider ring of S1 (KVCO 1.9 to 3.1 GHz/V) the filter
+       and the nominal I·KVCO scale by 3, so the codes cover a KVCO of 1.86 to 3.49 GHz/V.
+     - model bench, row icp_product (within 15%) at tt, ss and ff (0.1, 14.1 and 13.0% in the CI run of
+       456880a), beside bandwidth_low, bandwidth_high and peaking
    * - R16
      - pdcp and loop_filter wrote under build/ by corner alone, so the nominal and doubled-wire runs of one
        corner read each other's files, and pools of up to 24 ngspice runs started beside four lanes.

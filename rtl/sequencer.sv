@@ -95,6 +95,8 @@ module sequencer #(
 
     // kvco and icp
     logic [15:0] low_count, span_counts;
+    logic [13:0] span_quarter;
+    assign span_quarter = 14'((count - low_count) >> 2);
     logic not_positive, above_tuning, below_tuning;
     logic [2:0] code, best_code;
     logic [19:0] product, best_product;
@@ -379,8 +381,9 @@ module sequencer #(
             end
             KVCO_COMPARE: begin
                 not_positive <= count <= low_count;
-                above_tuning <= target > count;
-                below_tuning <= target < low_count;
+                // the window reaches past the hold levels, by about a quarter of their span, as training.c
+                above_tuning <= {1'b0, target} > {1'b0, count} + {3'b000, span_quarter};
+                below_tuning <= {1'b0, target} + {3'b000, span_quarter} < {1'b0, low_count};
                 span_counts <= count - low_count;
                 step <= KVCO_CHECK;
             end

@@ -199,9 +199,11 @@ static int kvco(struct lane *lane, int band, int target, double *kvco_hz_per_v, 
 
     if (high <= low)
         return fail(lane, REASON_KVCO_NOT_POSITIVE);
-    if (target > high)
+    /* the window reaches past the hold levels, by about a quarter of their span at the low supply */
+    int reach = (high - low) / 4;
+    if (target > high + reach)
         return fail(lane, band == BANDS - 1 ? REASON_ABOVE_TOP_BAND : REASON_OUTSIDE_TUNING);
-    if (target < low)
+    if (target < low - reach)
         return fail(lane, band == 0 ? REASON_BELOW_BOTTOM_BAND : REASON_OUTSIDE_TUNING);
 
     double hz_per_count = DIVISION * REFERENCE_HZ / WINDOW_CYCLES;

@@ -5,7 +5,9 @@ network-switch ASIC facing a retimer. The signal from the pads is terminated, eq
 stage and limited by two CML stages. A half-rate Hogge linear phase detector samples it on both edges of a
 4 GHz clock and drives a rotating unit-leg charge pump into a differential R-C1-C2 filter, which tunes a
 four-stage differential ring VCO with 32 switched bands. Each half-rate branch is demultiplexed 1:4 on
-transistors, and the logic builds the 16-bit word at 500 MHz.
+transistors, and the logic (rtl/, SystemVerilog) builds the 16-bit word at 500 MHz, checks a PRBS7, measures
+the ring's frequency against a 156.25 MHz reference and trains the lane, either from the C training code over
+its register bus or from its own sequencer.
 
 ```
  rxp/rxn ─ rx_term ─ ctle ─ la_stage ─ la_stage ─┬─ hogge_latch L1 (CK) ─ L3 (CKB) ─ cml_to_cmos ─ demux_1to4 ─┐
@@ -24,7 +26,7 @@ transistors, and the logic builds the 16-bit word at 500 MHz.
 ## Results
 
 Every figure comes from the sign-off run of `bash .ci/run` (`signoff run signoff/cahringcdr.toml`) on a clean
-clone of commit 61a178b, by the bench named beside it, and says whether it comes from transistors (ngspice on the schematic, ASAP7 BSIM-CMG models)
+clone of commit 456880a, by the bench named beside it, and says whether it comes from transistors (ngspice on the schematic, ASAP7 BSIM-CMG models)
 or from the model (model/, on the block simulations that the same bench made at that corner). The lane carries
 32 preamble bits and 127 checked PRBS7 bits at 8 Gb/s through the channel with both aggressors sending, with the
 loop closed, on the CTLE code, band and icp that the C training code chose on the model. A run of 127 bits
@@ -33,29 +35,41 @@ the model are estimates that assume 1 ps rms of random jitter and 2 mV rms of no
 
 | Figure | From | tt | ss | ff | ss, wire = 2 | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| bit errors / bits checked | transistors | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 | lane |
-| eye height at the CTLE output, mVppd | transistors | 385 | 388 | 280 | 388 | at least 70 (ss) | lane |
-| eye width at the CTLE output, UI | transistors | 0.94 | 0.95 | 0.93 | 0.95 | at least 0.5 (ss) | lane |
-| model against transistors, eye height / width, % | both | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | 2.8 / 2.0 | at most 20 | lane |
-| energy, pJ/bit | transistors | 1.53 | 1.25 | 1.80 | 1.26 | at most 3 (tt) | lane |
-| static phase error, worst of 8 seeds, UI | transistors | 0.061 | 0.068 | 0.059 | 0.080 | at most 0.1 | pdcp |
-| static phase error, mean's magnitude plus 3 sigma of the 8 seeds, UI | transistors | 0.075 | 0.081 | 0.073 | 0.092 | at most 0.1 | pdcp |
-| jitter-transfer bandwidth, MHz | model | 6.68 | 6.66 | 7.64 | | 3 to 8 | model |
-| jitter peaking, dB | model | 1.21 | 1.04 | 1.44 | | at most 2 | model |
-| lock time, reset to checker pass, µs | model | 17.5 | 13.6 | 16.4 | | at most 20 | model |
-| jitter tolerance at 10 MHz, UIpp, estimate | model | 0.64 | 0.63 | 0.60 | | at least 0.3 (stretch) | model |
+| bit errors / bits checked | transistors | 0 / 127 | 0 / 127 | 0 / 127 | SSW2_BITS | 0 / at least 127 | lane |
+| eye height at the CTLE output, mVppd | transistors | 385 | 388 | 280 | SSW2_H | at least 70 (ss) | lane |
+| eye width at the CTLE output, UI | transistors | 0.94 | 0.95 | 0.93 | SSW2_W | at least 0.5 (ss) | lane |
+| model against transistors, eye height / width, % | both | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | SSW2_E | at most 20 | lane |
+| energy, pJ/bit | transistors | 1.53 | 1.25 | 1.80 | SSW2_EN | at most 3 (tt) | lane |
+| static phase error, worst of 8 seeds, UI | transistors | 0.038 | 0.053 | 0.039 | 0.063 | at most 0.1 | pdcp |
+| static phase error, mean's magnitude plus 3 sigma of the 8 seeds, UI | transistors | 0.053 | 0.068 | 0.057 | 0.080 | at most 0.1 | pdcp |
+| filter common mode over transition densities 1/8 to 1, spread, mV | transistors | 5.4 | 8.7 | 6.0 | | at most 20 | pump_cm |
+| jitter-transfer bandwidth, MHz | model | 6.32 | 7.40 | 7.62 | | 3 to 8 | model |
+| jitter peaking, dB | model | 1.25 | 1.08 | 1.45 | | at most 2 | model |
+| lock time, reset to checker pass, µs | model | 11.7 | 17.0 | 12.9 | | at most 20 | model |
+| jitter tolerance at 10 MHz, UIpp, estimate | model | 0.64 | 0.61 | 0.59 | | at least 0.3 (stretch) | model |
 | eye-height loss to the aggressors, % | model | 9.9 | 11.2 | 12.3 | | at most 25 (stretch) | model |
-| detector and pump gain over the ideal Icp/2π | model | 0.98 | 0.99 | 1.05 | | 0.8 to 1.2 (tt) | model |
-| lowest band, GHz | transistors | 3.35 | 3.25 | 3.30 | 3.03 | at most 3.6 | vco |
-| highest band, GHz | transistors | 4.84 | 4.46 | 5.03 | 4.06 | at least 4.4 | vco |
+| detector and pump gain over the ideal Icp/2π | model | 0.98 | 0.99 | 1.04 | | 0.8 to 1.2 (tt) | model |
+| lowest band, GHz | transistors | 3.14 | 3.05 | 3.08 | 2.86 | at most 3.6 | vco |
+| highest band, GHz | transistors | 4.91 | 4.46 | 5.18 | 4.06 | at least 4.4 | vco |
+| locked band against 0 to 100 °C, margin, % | transistors | 2.26 | 2.36 | 0.89 | 1.42 | at least 0 | vco |
+| locked band against 0.665 to 0.735 V, margin, % | transistors | 1.25 | -0.003 | 2.15 | -0.77 | at least 0 | vco |
+| logic bench: failed checks, cases, unknown outputs, trace reads that differ | RTL | 0, 6, 0, 0 | | | | 0, at least 2, 0, 0 | logic |
 
 The feedback bench (transistors) starts the lane at tt with its data 0.3 UI early and late against a run at
-the eye centre, at the training's icp. The filter's differential voltage moved 3.55 mV per UI of offset towards
-the centre from both sides, against 4.15 mV per UI that the model predicts from the same bench's block runs.
+the eye centre, at the training's icp. The filter's differential voltage moved 1.20 mV per UI of offset towards
+the centre from both sides, against 1.39 mV per UI that the model predicts from the same bench's block runs.
 
-Not met: the top band misses 4.4 GHz at ss with doubled wire loads, the logic, its bench and its flow are not
-built, and the CI run took 62 minutes on 8 cores against the 60 that it must end within. Every open item, with
-its reason, is in signoff/pending, which `bash .ci/run` prints.
+The logic bench runs the RTL on Icarus under cocotb with the model's lane in the loop: the hardware sequencer
+locks at the tt, ss and ff characterisations, a target above the top band ends in cal_fail with reason 1, no
+output is unknown after reset, and the register trace of the training code on the model's cycle copy of the
+logic (model/logic.py) replays on the RTL with every read equal.
+
+Not met: the top band misses 4.4 GHz at ss with doubled wire loads; a locked band does not hold the supply
+range at ss (at the window's end, and 0.77% short with doubled wire loads) nor the whole box of supply and
+temperature together at any corner; the logic's OpenROAD flow is not built; the crossed corners miss the static
+phase error at the window's ends and the clock buffer's swing at ss with small passives; and the CI run took
+80 minutes on 8 cores against the 60 that it must end within. Every open item, with its reason, is in
+signoff/pending, which `bash .ci/run` prints.
 
 ![Eye at the CTLE output, tt, transistors](doc/eye_ctle_tt.png)
 
@@ -71,6 +85,10 @@ Two commands do all the set-up on a fresh machine (a Python environment in build
 
     make lane    # the lane at the typical corner, transistors, PRBS7 through the channel
     make test    # the unit tests
+
+`make logic` runs the logic bench by hand, `make logic-corners` rewrites its corner inputs from fresh
+characterisations, and `make crossed-corners` runs the block benches at the crossed corners into
+doc/crossed_corners.md.
 
 `make lane` characterises the blocks at tt on transistors (the CTLE pulse responses of every code with both
 crosstalk pulses, every band at three control voltages, the detector and pump gain on the ring's clock, and
@@ -98,7 +116,8 @@ up, runs the tests and the sign-off, and prints signoff/pending.
 | numpy, scipy | benches, measurements, channel |
 | scikit-rf | the channel's S-parameters and its pulse check |
 | control | the model's loop transfer |
-| cocotb | the logic bench (installed, not used yet) |
+| cocotb, Icarus Verilog | the logic bench and the logic's unit tests (iverilog from PATH, Debian's iverilog where it is missing) |
+| Verilator, Yosys with read_slang | the logic's lint and synthesis checks in the unit tests |
 | matplotlib | plots in doc/ |
 | pytest | unit tests |
 | gcc | the C training code, built into build/training/libtraining.so |

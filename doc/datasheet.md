@@ -68,10 +68,10 @@ between two codes. The detector gain ratio is the measured gain over Icp/(2π), 
 transition density 1/2 with the pump's own unit current (model/loop.py detector_gain_ratio).
 
 The feedback bench (transistors) starts the lane at tt with its data 0.3 UI early and late against a run at
-the eye centre, at the training's icp. Over one pump rotation the filter's differential voltage rose FB_EARLY mV
-for early data and fell FB_LATE mV for late data, FB_MOVE mV per UI of offset. The model predicts FB_MODEL mV per UI
+the eye centre, at the training's icp. Over one pump rotation the filter's differential voltage rose 0.36 mV
+for early data and fell 0.36 mV for late data, 1.20 mV per UI of offset. The model predicts 1.39 mV per UI
 from the same bench's block runs, with the detector's charge placed at the transitions of the bits sent, so the
-transistor loop gain is FB_ERR% below the model's, within the 20% that the model's loop rows allow. The filter's
+transistor loop gain is 13.8% below the model's, within the 20% that the model's loop rows allow. The filter's
 capacitors are three times those of the first loop, so the offset is 0.3 UI rather than the first bench's 0.15.
 
 ![Bathtub at tt, model](bathtub_tt.png) ![Jitter transfer at tt, model](jitter_transfer_tt.png)
@@ -177,9 +177,9 @@ magnitude plus three standard deviations of the seeds.
 | tt | 0.038 | 0.053 | 0.025 | 3 | 0.407 | 37.7 | 0.1 |
 | ss | 0.053 | 0.068 | 0.035 | 4 | 0.387 | 37.7 | 0.1 |
 | ff | 0.039 | 0.057 | 0.026 | 1 | 0.427 | 37.7 | 0.1 |
-| tt, wire = 2 | PTW2 |
-| ss, wire = 2 | PSW2 |
-| ff, wire = 2 | PFW2 |
+| tt, wire = 2 | 0.040 | 0.054 | 0.027 | 3 | 0.407 | 37.7 | 0.1 |
+| ss, wire = 2 | 0.063 | 0.080 | 0.044 | 5 | 0.387 | 37.7 | 0.1 |
+| ff, wire = 2 | 0.042 | 0.060 | 0.027 | 1 | 0.427 | 37.7 | 0.1 |
 
 The longer sweep, 16 seeds at the same six points (`make pdcp-seeds`, doc/pdcp_seeds.md), was run at 5c42d9d on
 the first ring and pump, and has not been run on the present ones.
@@ -194,13 +194,13 @@ level where the pump loses 2% of its current.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| common mode over densities and window points, V | 0.404 to 0.409 | 0.383 to 0.392 | PCM_FF_RANGE | |
-| spread, mV | 5.4 | 8.7 | PCM_FF_SPREAD | at most 20 |
-| largest distance from 0.58 of vdd, mV | 3.1 | 5.9 | PCM_FF_ERR | at most 15 |
-| least headroom, mV | 15.6 | 9.8 | PCM_FF_HEAD | at least 0 |
-| settling after the hold's release, µs | 0 | 0 | PCM_FF_SETTLE | at most 0.05 |
-| drift over the last 60 ns, mV/µs | 0.79 | 0.94 | PCM_FF_DRIFT | at most 2 |
-| closed loop against the held level, mV | 0.29 | 0.41 | PCM_FF_CLOSED | at most 2 |
+| common mode over densities and window points, V | 0.404 to 0.409 | 0.383 to 0.392 | 0.423 to 0.429 | |
+| spread, mV | 5.4 | 8.7 | 6.0 | at most 20 |
+| largest distance from 0.58 of vdd, mV | 3.1 | 5.9 | 3.1 | at most 15 |
+| least headroom, mV | 15.6 | 9.8 | 0.4 | at least 0 |
+| settling after the hold's release, µs | 0 | 0 | 0 | at most 0.05 |
+| drift over the last 60 ns, mV/µs | 0.79 | 0.94 | 1.70 | at most 2 |
+| closed loop against the held level, mV | 0.29 | 0.41 | 0.36 | at most 2 |
 
 The feedback's amplifier holds the level, so the hold ladder and the feedback agree and nothing settles when the
 hold is released. The feedback's own 3 sigma offset (37.7 mV) is not in these figures; pdcp carries it.
@@ -293,7 +293,7 @@ runs steps 1 to 6 with the same states and reason codes:
 | State | Step | Time-out base (409.6 ns units) | What it does |
 |---|---|---|---|
 | 1 | reset | 2 | soft reset and div_reset, CTLE code 3 |
-| 2 | band search | 16 | filter held at the middle, binary search over the bands with quarter windows for the first three steps, a sixth window where a neighbour lacks a full reading, nearest band to the target count, ties to the lower band |
+| 2 | band search | 16 | filter held at the middle, binary search over the bands with quarter windows for the first three steps, a sixth window where a neighbour lacks a full reading, nearest band to the target count, ties to the lower band; the top or bottom band is given up only 36 counts beyond its reading, past any band's tuning |
 | 3 | kvco | 8 | one window each at hold low and hold high, KVCO from the two counts, and the icp code whose current times KVCO is nearest the nominal product |
 | 4 | frequency pump | 32 | hold released, then fup or fdn pulses that bisect the remaining frequency error until a double window reads exactly twice the target count |
 | 5 | pull-in | 4 | enable hands the pump to the phase detector, and the loop pulls in the residual under one count of a double window |
@@ -312,7 +312,7 @@ release the hold before the first pulse.
 | 0 | none |
 | 1 | target above the top band |
 | 2 | target below the bottom band |
-| 3 | target outside the chosen band's tuning between hold low and hold high |
+| 3 | target outside the chosen band's reach: more than a quarter of the hold span beyond hold low or hold high, where the window ends |
 | 4 | KVCO not positive |
 | 5 | frequency pump ended without an exact reading |
 | 8 + state | time-out of that step (9 reset to 15 ctle sweep) |

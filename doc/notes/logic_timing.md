@@ -25,6 +25,9 @@ This is a synthesis estimate with ideal clocks and no placement or wire load. Th
 
 The watchdog's limit, max(1, (base × timeouts) >> 3), is registered so that the adder for state 6 stays off the compare. A write of timeouts therefore takes effect one clk_word edge late, which the cycle model copies.
 
+The kvco step's reach compare (a quarter of the hold span past either hold reading, one add and compare on the
+sequencer's registered counts) was added after this estimate and has not been timed.
+
 ## Synchronisers
 
 Five 2-flop synchronisers cross between the domains: the frequency detector's request toggle (to clk_ref), its gate and its accepted toggle (to clk_word), the watchdog tick (to clk_word) and the divider reset toggle (to clk_ref). The length register crosses without a synchroniser. The word side changes it only together with a flip of the toggle, after the reference side has accepted the previous flip, so it has been steady for at least one clk_ref cycle when the reference side samples it. These paths are covered by the asynchronous clock groups and are not timed.
