@@ -6,6 +6,7 @@ locked corner. Only figures are printed on stdout.
 
 import argparse
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -52,10 +53,25 @@ def figures(parameters, trained, transfer, bathtub):
             "training_reason": trained["reason"],
             "xtalk_loss_pct": eye.crosstalk_loss_pct(parameters, trained["code"]),
             "icp_product_error_pct": icp_product_error(parameters, trained),
-            "kpd_ratio": loop.detector_gain_ratio(parameters, trained["icp"]),
+            "kpd_ratio": detector_gain_ratio(parameters, trained["icp"]),
             "eye_height_model_mv": opening.height_mv,
             "eye_width_model_ui": opening.width_ui,
             "code": trained["code"], "band": trained["band"], "icp": trained["icp"]}
+
+
+def detector_gain_ratio(parameters, icp_code):
+    """loop.detector_gain_ratio, or, where the pump's measured unit current is not positive (a pump whose outputs
+    do not reach the filter the right way round), the measured gain over the ideal one at the design's current."""
+    current = parameters.current(icp_code)
+    if current > 0:
+        return loop.detector_gain_ratio(parameters, icp_code)
+    import pdcp
+    gain = parameters.kpd(icp_code)
+    if not math.isfinite(gain):
+        raise spice.SimulationError(f"icp code {icp_code}: gain {gain!r} is not finite")
+    print(f"# icp code {icp_code}: measured unit current {current:.3g} A is not positive; the ratio takes the "
+          f"design's {pdcp.design_current(icp_code):.3g} A")
+    return float(gain / (pdcp.design_current(icp_code) / (2 * math.pi)))
 
 
 def prepare(folder, jobs=None, must_lock=True):

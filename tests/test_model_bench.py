@@ -86,3 +86,22 @@ def test_figures_without_a_loop_keep_the_detector_gain_and_leave_out_the_loop_ro
     found = model_bench.figures(case, failed, None, _Bathtub())
     assert found["kpd_ratio"] < 0
     assert not {"bandwidth_mhz", "peaking_db", "jtol_uipp", "lock_us"} & set(found)
+
+
+
+@pytest.mark.parametrize("gain", [-9.0e-7, 9.0e-7])
+def test_a_pump_without_unit_current_is_judged_on_the_design_current(gain):
+    import math
+    import pdcp
+    found = design()
+    found.pump["current_a"][3] = -3e-12
+    found.pump["kpd_a_per_rad"][3] = gain
+    ratio = model_bench.detector_gain_ratio(found, 3)
+    assert ratio == pytest.approx(gain / (pdcp.design_current(3) / (2 * math.pi)))
+    assert (ratio < 0) == (gain < 0)
+
+
+def test_a_pump_with_unit_current_keeps_the_measured_ratio():
+    from model import loop
+    found = design()
+    assert model_bench.detector_gain_ratio(found, 3) == pytest.approx(loop.detector_gain_ratio(found, 3))

@@ -44,6 +44,8 @@ struct lane {
     const struct training_bus *bus;
     uint16_t control;
     enum training_state state;
+    int hold_low_count;
+    int hold_high_count;
 };
 
 static int fail(struct lane *lane, int reason)
@@ -197,6 +199,8 @@ static int kvco(struct lane *lane, int band, int target, double *kvco_hz_per_v, 
     if ((result = measure(lane, WINDOW_NORMAL, &high)))
         return result;
 
+    lane->hold_low_count = low;
+    lane->hold_high_count = high;
     if (high <= low)
         return fail(lane, REASON_KVCO_NOT_POSITIVE);
     /* the window reaches past the hold levels, by about a quarter of their span at the low supply */
@@ -225,8 +229,9 @@ static int kvco(struct lane *lane, int band, int target, double *kvco_hz_per_v, 
    A reading r bounds the error to (r - 1, r + 1), a pulse moves the interval by its length times the pump
    rate, widened by the rate's tolerance, and the next pulse aims at the interval's middle.
    The pump starts from the middle hold, whose count the band search has read, because it lies within half
-   a band step of the target and the hold high would take a pulse of over a microsecond. */
-static int frequency_pump(struct lane *lane, int target, int start_count, double kvco_hz_per_v, int icp)
+   a band step of the target and the hold high would take a pulse of over a microsecond, unless the target
+   lies past the hold high or low reading, where it starts from that hold. */
+static int frequency_pump(struct lane *lane, int target, int start_hold, int start_count, double kvco_hz_per_v, int icp)
 {
     double hz_per_double = DIVISION * REFERENCE_HZ / DOUBLE_CYCLES;
     double rate = BUFFER_GAIN * training_icp_current_a[icp] * kvco_hz_per_v * WORD_S / FILTER_CAPACITANCE_F / hz_per_double;
@@ -236,7 +241,7 @@ static int frequency_pump(struct lane *lane, int target, int start_count, double
     int result;
 
     enter(lane, STATE_FREQUENCY_PUMP);
-    set_control(lane, CONTROL_MANUAL | CONTROL_HOLD(HOLD_MIDDLE));
+    set_control(lane, CONTROL_MANUAL | CONTROL_HOLD(start_hold));
     lane->bus->wait(HOLD_SETTLE_WORDS);
     set_control(lane, CONTROL_MANUAL | CONTROL_HOLD(HOLD_RELEASE));
     lane->bus->wait(HOLD_SETTLE_WORDS);
@@ -347,7 +352,7 @@ static int sweep(struct lane *lane, uint32_t words, int *chosen)
 int training_run(const struct training_bus *bus, uint16_t target_count, uint16_t timeout_scale,
                  uint32_t sweep_words)
 {
-    struct lane lane = {bus, 0, STATE_IDLE};
+    struct lane lane = {bus, 0, STATE_IDLE, 0, 0};
     int band, icp, middle_count, code, result;
     double kvco_hz_per_v;
 
@@ -357,7 +362,16 @@ int training_run(const struct training_bus *bus, uint16_t target_count, uint16_t
         return result;
     if ((result = kvco(&lane, band, target_count, &kvco_hz_per_v, &icp)))
         return result;
-    if ((result = frequency_pump(&lane, target_count, middle_count, kvco_hz_per_v, icp)))
+    /* a target past a hold reading starts the pump from that hold, which lies nearer than the middle */
+    int start_hold = HOLD_MIDDLE, start_count = middle_count;
+    if (target_count > lane.hold_high_count) {
+        start_hold = HOLD_HIGH;
+        start_count = lane.hold_high_count;
+    } else if (target_count < lane.hold_low_count) {
+        start_hold = HOLD_LOW;
+        start_count = lane.hold_low_count;
+    }
+    if ((result = frequency_pump(&lane, target_count, start_hold, start_count, kvco_hz_per_v, icp)))
         return result;
     if ((result = hand_off(&lane)))
         return result;
