@@ -35,11 +35,11 @@ the model are estimates that assume 1 ps rms of random jitter and 2 mV rms of no
 
 | Figure | From | tt | ss | ff | ss, wire = 2 | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| bit errors / bits checked | transistors | 0 / 127 | 0 / 127 | 0 / 127 | SSW2_BITS | 0 / at least 127 | lane |
-| eye height at the CTLE output, mVppd | transistors | 385 | 388 | 280 | SSW2_H | at least 70 (ss) | lane |
-| eye width at the CTLE output, UI | transistors | 0.94 | 0.95 | 0.93 | SSW2_W | at least 0.5 (ss) | lane |
-| model against transistors, eye height / width, % | both | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | SSW2_E | at most 20 | lane |
-| energy, pJ/bit | transistors | 1.53 | 1.25 | 1.80 | SSW2_EN | at most 3 (tt) | lane |
+| bit errors / bits checked | transistors | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 | lane |
+| eye height at the CTLE output, mVppd | transistors | 385 | 388 | 280 | 388 | at least 70 (ss) | lane |
+| eye width at the CTLE output, UI | transistors | 0.94 | 0.95 | 0.93 | 0.95 | at least 0.5 (ss) | lane |
+| model against transistors, eye height / width, % | both | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | 2.8 / 2.0 | at most 20 | lane |
+| energy, pJ/bit | transistors | 1.53 | 1.25 | 1.80 | 1.26 | at most 3 (tt) | lane |
 | static phase error, worst of 8 seeds, UI | transistors | 0.038 | 0.053 | 0.039 | 0.063 | at most 0.1 | pdcp |
 | static phase error, mean's magnitude plus 3 sigma of the 8 seeds, UI | transistors | 0.053 | 0.068 | 0.057 | 0.080 | at most 0.1 | pdcp |
 | filter common mode over transition densities 1/8 to 1, spread, mV | transistors | 5.4 | 8.7 | 6.0 | | at most 20 | pump_cm |
@@ -54,6 +54,10 @@ the model are estimates that assume 1 ps rms of random jitter and 2 mV rms of no
 | locked band against 0 to 100 °C, margin, % | transistors | 2.26 | 2.36 | 0.89 | 1.42 | at least 0 | vco |
 | locked band against 0.665 to 0.735 V, margin, % | transistors | 1.25 | -0.003 | 2.15 | -0.77 | at least 0 | vco |
 | logic bench: failed checks, cases, unknown outputs, trace reads that differ | RTL | 0, 6, 0, 0 | | | | 0, at least 2, 0, 0 | logic |
+
+The lane's column at ss with doubled wire loads comes from `signoff sim signoff/cahringcdr.toml lane --corner ss
+--at wire=2` at commit 5476178, run by hand after the training's mends, because the lane of the sign-off run of
+456880a stopped there in training (the top band reaches 4 GHz only near the window's top).
 
 The feedback bench (transistors) starts the lane at tt with its data 0.3 UI early and late against a run at
 the eye centre, at the training's icp. The filter's differential voltage moved 1.20 mV per UI of offset towards

@@ -17,14 +17,18 @@ aggressors, and measured by the same eye measurement (benches/measure.py).
 
 | Figure | tt | ss | ff | ss, wire = 2 | Limit |
 |---|---|---|---|---|---|
-| bit errors / bits checked | 0 / 127 | 0 / 127 | 0 / 127 | SSW2_BITS | 0 / at least 127 |
-| eye height at the CTLE output, mVppd, transistors | 385 | 388 | 280 | SSW2_H | at least 70 at ss |
-| eye width at the CTLE output, UI, transistors | 0.94 | 0.95 | 0.93 | SSW2_W | at least 0.5 at ss |
-| eye height, mVppd, model of the same bits | 380 | 377 | 281 | SSW2_MH | |
-| eye width, UI, model of the same bits | 0.97 | 0.97 | 0.94 | SSW2_MW | |
-| model against transistors, height / width, % | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | SSW2_E | at most 20 / 20 |
-| energy, pJ/bit | 1.53 | 1.25 | 1.80 | SSW2_EN | at most 3 at tt |
-| CTLE code, band, icp | 3, 18, 3 | 3, 26, 5 | 3, 16, 2 | SSW2_SET | |
+| bit errors / bits checked | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 |
+| eye height at the CTLE output, mVppd, transistors | 385 | 388 | 280 | 388 | at least 70 at ss |
+| eye width at the CTLE output, UI, transistors | 0.94 | 0.95 | 0.93 | 0.95 | at least 0.5 at ss |
+| eye height, mVppd, model of the same bits | 380 | 377 | 281 | 377 | |
+| eye width, UI, model of the same bits | 0.97 | 0.97 | 0.94 | 0.97 | |
+| model against transistors, height / width, % | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | 2.8 / 2.0 | at most 20 / 20 |
+| energy, pJ/bit | 1.53 | 1.25 | 1.80 | 1.26 | at most 3 at tt |
+| CTLE code, band, icp | 3, 18, 3 | 3, 26, 5 | 3, 16, 2 | 3, 31, 6 | |
+
+The lane's column at ss with doubled wire loads comes from `signoff sim signoff/cahringcdr.toml lane --corner ss
+--at wire=2` at commit 5476178, run by hand after the training's mends, because the lane of the sign-off run of
+456880a stopped there in training (the top band reaches 4 GHz only near the window's top).
 
 The CTLE code, the band and icp are the ones that the training code (training/training.c) chooses on the model
 at the corner, from the block simulations of the same bench run. vctrl is found by bisection on the loaded VCO
