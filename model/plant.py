@@ -8,41 +8,15 @@ import numpy
 from channel import transmitter
 from model import acquisition
 from model import parameters as parameters_module
+from model.logic import (  # noqa: F401
+    BAND, CAL_FAIL, CONTROL, CONTROL_STORED, CTLE, DEFAULTS, DIV_RESET, ENABLE, FD_BUSY, FD_COUNT, FD_DONE, FD_START,
+    FDN, FUP, HOLD_MASK, HOLD_SHIFT, ICP, LENGTH_MASK, LENGTH_SHIFT, LOCK_BUSY, LOCK_CHECK, LOCKED, MANUAL, NAMES,
+    PRBS_ERRORS, PRBS_SYNC, REASON_MASK, REASON_SHIFT, SOFT_RESET, START, STATE_MASK, STATUS, STATUS_WRITABLE, TARGET,
+    TIMEOUTS)
 
 REFERENCE_HZ = 156.25e6
 DIVISION = 8
 WORD_BITS = 16
-
-# registers
-CONTROL, CTLE, BAND, ICP, STATUS, FD_COUNT, PRBS_ERRORS, TIMEOUTS, TARGET = range(9)
-NAMES = ("control", "ctle", "band", "icp", "status", "fd_count", "prbs_errors", "timeouts", "target")
-DEFAULTS = {CONTROL: 0x0000, CTLE: 3, BAND: 16, ICP: 4, STATUS: 0, FD_COUNT: 0, PRBS_ERRORS: 0, TIMEOUTS: 8,
-            TARGET: 589}
-
-# control fields
-SOFT_RESET = 1 << 0
-DIV_RESET = 1 << 1
-START = 1 << 2
-MANUAL = 1 << 3
-HOLD_SHIFT, HOLD_MASK = 4, 0x3 << 4
-ENABLE = 1 << 6
-FUP = 1 << 7
-FDN = 1 << 8
-FD_START = 1 << 9
-LENGTH_SHIFT, LENGTH_MASK = 10, 0x3 << 10
-LOCK_CHECK = 1 << 12
-CONTROL_STORED = MANUAL | HOLD_MASK | ENABLE | FUP | FDN | LENGTH_MASK
-
-# status fields
-STATE_MASK = 0xF
-LOCKED = 1 << 4
-CAL_FAIL = 1 << 5
-REASON_SHIFT, REASON_MASK = 6, 0xF << 6
-FD_BUSY = 1 << 10
-FD_DONE = 1 << 11
-PRBS_SYNC = 1 << 12
-LOCK_BUSY = 1 << 13
-STATUS_WRITABLE = STATE_MASK | CAL_FAIL | REASON_MASK
 
 # states and reasons
 IDLE, RESET, BAND_SEARCH, KVCO, FREQUENCY_PUMP, PULL_IN, LOCK_CHECKING, SWEEP, DONE, FAILED = range(10)
