@@ -44,7 +44,9 @@ BENCHES = {
     "pump_cm": {"how": "command", "command": ["benches/pump_cm.py"], "minutes": 90, "expect": 20},
     "pdcp": {"how": "function", "minutes": 120, "expect": 13,
              "not_judged": {"phase_error_3sigma": "a 3 sigma figure needs three seeds or more"}},
-    "vco": {"how": "function", "minutes": 40, "expect": 4},
+    "vco": {"how": "function", "minutes": 40, "expect": 4,
+            "not_judged": {name: "the vco bench's drift box runs the process at both ends of supply and temperature, "
+                           "and here the bands alone are run" for name in ("drift_temperature", "drift_supply", "drift_box")}},
     "demux_timing": {"how": "command", "command": ["benches/demux_timing.py"], "minutes": 20, "expect": 2},
     "frontend_tran": {"how": "function", "minutes": 20, "expect": 1.5},
     "divider_reset": {"how": "deck", "minutes": 20, "expect": 1},
@@ -204,7 +206,7 @@ def document(results, run, causes=""):
              "`at` of its own, and either names no corners or names the crossing's process. A bench that failed is a",
              "miss with its reason, and every limit row of a failed bench is a miss for want of a figure.", "",
              "## Run", "",
-             f"Run at commit {run['commit']}, at most {JOBS} ngspice runs of this run at once. It took {run['cpu_minutes']:.1f} CPU minutes in all "
+             f"Run at commit {run['commit']}, at most {run.get('jobs', JOBS)} ngspice runs of this run at once. It took {run['cpu_minutes']:.1f} CPU minutes in all "
              f"(the benches' own and their ngspice runs') and {run['wall_minutes']:.1f} minutes of wall time."]
     parts = run.get("parts") or [{"commit": run["commit"], "changes": run["changes"], "benches": []}]
     for part in parts:
@@ -390,6 +392,7 @@ def run_all(base, benches=None, crossings=None, jobs=JOBS, keep=False):
     record["earlier_minutes"] = earlier.get("earlier_minutes", 0.0)
     part = {"commit": record["commit"], "changes": record["changes"], "benches": sorted({bench for _, bench in tasks})}
     record["parts"] = earlier.get("parts", []) + [part]
+    record["jobs"] = max(jobs, earlier.get("jobs", 0))
     (base / "run.json").write_text(json.dumps(record) + "\n")
     return collect(base)
 
@@ -506,6 +509,7 @@ def main():
     parser.add_argument("--document", default=str(DOCUMENT))
     parser.add_argument("--write-only", action="store_true", help="write the document from the runs under --out")
     parser.add_argument("--keep", action="store_true", help="run only the benches without a result under --out")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="benches at once, each with one ngspice run at a time")
     arguments = parser.parse_args()
     if arguments.bench:
         spice.entry(lambda: child(arguments.bench))
@@ -513,7 +517,7 @@ def main():
     if arguments.write_only:
         results, record = collect(arguments.out)
     else:
-        results, record = run_all(arguments.out, arguments.only, arguments.crossing, keep=arguments.keep)
+        results, record = run_all(arguments.out, arguments.only, arguments.crossing, jobs=arguments.jobs, keep=arguments.keep)
     Path(arguments.document).write_text(document(results, record, kept_causes(arguments.document)))
     misses = sum(row["status"] == "missed" for rows in results.values() for row in rows)
     print(f"{misses} misses, {record['cpu_minutes']:.1f} CPU minutes, {record['wall_minutes']:.1f} minutes; {arguments.document}")

@@ -2,7 +2,7 @@ divider chain toggling at the top band's frequency
 .include ../circuits/divider.sp
 .include ../circuits/demux_1to2.sp
 .include ../circuits/demux_1to4.sp
-.param fclk=5.2g
+.param fclk=6.0g
 .param tclk={1/fclk}
 
 vsupply vdd 0 {vdd}

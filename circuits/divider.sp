@@ -39,8 +39,8 @@ Nd_n1 d sn d_y vss nmos_lvt nfin=3 $ series nmos pair sized up for the loop fall
 Nd_n2 d_y rstb vss vss nmos_lvt nfin=3 $ series nmos pair sized up for the loop fall
 
 * master latch, open while clk is low
-Nm_tg_n m ck_n d vss nmos_lvt nfin=2 $ pass gate sized for the toggle loop at 5.2 GHz, ss
-Nm_tg_p m ck_p d vdd pmos_lvt nfin=2 $ pass gate sized for the toggle loop at 5.2 GHz, ss
+Nm_tg_n m ck_n d vss nmos_lvt nfin=2 $ pass gate sized for the toggle loop at 6.0 GHz, ss
+Nm_tg_p m ck_p d vdd pmos_lvt nfin=2 $ pass gate sized for the toggle loop at 6.0 GHz, ss
 Nmn_p mn m vdd vdd pmos_lvt nfin=3 $ drives the wider slave pass gate and keeper
 Nmn_n mn m vss vss nmos_lvt nfin=3 $ drives the wider slave pass gate and keeper
 Nmk_p1 mk_x mn vdd vdd pmos_lvt nfin=1 $ weak keeper, the pass gate overrides it

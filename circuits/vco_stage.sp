@@ -41,8 +41,8 @@ Ntune_p vctrl outp vctrl vss nmos_slvt nfin=576 $ channel forms across the vctrl
 Ntune_n vctrl outn vctrl vss nmos_slvt nfin=576 $ matched to Ntune_p
 
 * fixed capacitance
-Nfix_p vss outp vss vss nmos_slvt nfin=401 $ inverted gate, sets the ring near 4 GHz and the top band at ff below 5.2 GHz
-Nfix_n vss outn vss vss nmos_slvt nfin=401 $ matched to Nfix_p
+Nfix_p vss outp vss vss nmos_slvt nfin=280 $ inverted gate, puts the top band at ss with doubled wire loads above 4.4 GHz
+Nfix_n vss outn vss vss nmos_slvt nfin=280 $ matched to Nfix_p
 
 * band varactors, off when the bit is high
 Nband0_p band0 outp band0 vss nmos_slvt nfin=20 $ one step of band capacitance

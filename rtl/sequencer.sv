@@ -91,10 +91,10 @@ module sequencer #(
     logic [4:0] chosen;
     logic [15:0] chosen_count;
     logic above_top, below_bottom;
-    logic [15:0] middle_count;
+    logic [15:0] start_count;
 
     // kvco and icp
-    logic [15:0] low_count, span_counts;
+    logic [15:0] low_count, high_count, span_counts;
     logic [13:0] span_quarter;
     assign span_quarter = 14'((count - low_count) >> 2);
     logic not_positive, above_tuning, below_tuning;
@@ -345,7 +345,7 @@ module sequencer #(
                     step <= FAILED;
                 end else begin
                     band <= chosen;
-                    middle_count <= chosen_count;
+                    start_count <= chosen_count;
                     band_write <= 1'b1;
                     band_value <= chosen;
                     wait_count <= 16'(BAND_SETTLE_WORDS);
@@ -384,6 +384,7 @@ module sequencer #(
                 // the window reaches past the hold levels, by about a quarter of their span, as training.c
                 above_tuning <= {1'b0, target} > {1'b0, count} + {3'b000, span_quarter};
                 below_tuning <= {1'b0, target} + {3'b000, span_quarter} < {1'b0, low_count};
+                high_count <= count;
                 span_counts <= count - low_count;
                 step <= KVCO_CHECK;
             end
@@ -428,12 +429,21 @@ module sequencer #(
                 resume <= PUMP_ENTER;
             end
 
-            // frequency pump from the middle hold, released before the first pulse
+            // frequency pump from the middle hold, or from the hold whose reading the target lies past, released
+            // before the first pulse
             PUMP_ENTER: begin
                 rate <= saturate(dividend);
                 status_write <= 1'b1;
                 state <= STATE_FREQUENCY_PUMP;
-                hold <= HOLD_MIDDLE;
+                if (target > high_count) begin
+                    hold <= HOLD_HIGH;
+                    start_count <= high_count;
+                end else if (target < low_count) begin
+                    hold <= HOLD_LOW;
+                    start_count <= low_count;
+                end else begin
+                    hold <= HOLD_MIDDLE;
+                end
                 wait_count <= 16'(HOLD_SETTLE_WORDS);
                 step <= WAIT;
                 resume <= PUMP_RELEASE;
@@ -444,9 +454,9 @@ module sequencer #(
                 step <= WAIT;
                 resume <= PUMP_START;
             end
-            // the band search's middle reading is the first, taken as a normal window
+            // the starting hold's reading is the first, taken as a normal window
             PUMP_START: begin
-                count <= middle_count;
+                count <= start_count;
                 double_window <= 1'b0;
                 position <= '0;
                 has_lower <= 1'b0;

@@ -27,6 +27,9 @@ LOCKS = [(f"lock_design_{seed}", DESIGN, seed) for seed in SEEDS] \
     + [(f"lock_{path.parent.parent.name or path.stem}_{index}_{seed}", path, seed)
        for index, path in enumerate(EXTRA) for seed in SEEDS]
 EDGES = [("above_top_band", 780, 1), ("below_bottom_band", 440, 2)]
+# targets at the outermost bands past their hold high and low readings (739.2 and 461.3 counts on the design
+# parameters) and inside the search's edge tolerance and the kvco step's reach: 741 and 457 counts
+PAST_HOLDS = [("past_hold_high", 5.034e9, 31, 3), ("past_hold_low", 3.1046e9, 0, 1)]
 TIMEOUTS = [("watchdog_in_pump", {"bases": {"4": 2}}), ("timeout_mid_pulse", {"forced_timeout_words": 20})]
 # a lock window still running at start lands this many word edges after the sequencer's first request
 FOREIGN = [("foreign_window_1", 1), ("foreign_window_4", 4)]
@@ -52,6 +55,8 @@ def regression(tmp_path_factory):
               for name, options in TIMEOUTS]
     cases += [{"name": name, "kind": "lock", "parameters": str(DESIGN),
                "options": {"seed": 1, "foreign_landing_words": words}} for name, words in FOREIGN]
+    cases += [{"name": name, "kind": "lock", "parameters": str(DESIGN), "options": {"seed": 1, "target_hz": hz}}
+              for name, hz, _, _ in PAST_HOLDS]
     for case in cases:
         case["result"] = str(folder / f"{case['name']}.json")
     (folder / "cases.json").write_text(json.dumps(cases, indent=1))
@@ -97,6 +102,18 @@ def test_locks_on_the_nearest_band(regression, name):
     assert result["band"] == result["expected_band"] and result["icp"] == result["expected_icp"]
     assert result["steps_us"]["4"] < 0.8 * PUMP_TIMEOUT_US
     assert abs(result["frequency_hz"] - 4e9) < 1e6
+    assert result["pump_holds"][:2] == [2, 0], result["pump_holds"]
+
+
+@pytest.mark.parametrize("name, target_hz, band, hold", PAST_HOLDS)
+def test_pump_starts_from_the_hold_the_target_lies_past(regression, name, target_hz, band, hold):
+    passed, result = outcome(regression, name)
+    print(f"{name}: band {result['band']}, lock {result['end_us']:.2f} us, steps (us) {result['steps_us']}")
+    assert passed
+    assert result["pump_holds"][:2] == [hold, 0], result["pump_holds"]
+    assert result["band"] == band and result["state"] == 8 and result["locked"]
+    assert result["steps_us"]["4"] < 0.8 * PUMP_TIMEOUT_US
+    assert abs(result["frequency_hz"] - target_hz) < 1e6
 
 
 @pytest.mark.parametrize("name", [name for name, _ in FOREIGN])

@@ -103,6 +103,7 @@ class Plant:
         self.windows = []           # (owner, length, hold, band, count)
         self.band_writes = []
         self.icp_writes = []
+        self.pump_holds = []        # hold levels in the frequency pump's state, in order
         self.errors = []
         self.timeout_at = None
         self.pins_after_timeout = []
@@ -135,6 +136,8 @@ class Plant:
             self.state, self.cal_fail, self.reason = pins["state"], bool(pins["fail"]), pins["reason"]
             self.state_since = self.time
             self.states.append((self.time, self.state, int(self.cal_fail), self.reason))
+        if self.state == 4 and not self.cal_fail and (not self.pump_holds or self.pump_holds[-1] != pins["hold"]):
+            self.pump_holds.append(pins["hold"])
         if pins["band_write"]:
             self.band = pins["band_value"]
             self.band_writes.append(self.band)
@@ -309,6 +312,7 @@ async def run(dut, plant, limit_s=40e-6, after_end_s=2e-6):
         "steps_us": {str(state): round(value, 4) for state, value in steps.items()},
         "end_us": None if ended is None else 1e6 * (ended - start_time),
         "windows": plant.windows, "band_writes": plant.band_writes, "icp_writes": plant.icp_writes,
+        "pump_holds": plant.pump_holds,
         "errors": plant.errors, "frequency_hz": plant.loop.frequency(),
         "timeout_us": None if plant.timeout_at is None else 1e6 * (plant.timeout_at - start_time),
         "pins_after_timeout": plant.pins_after_timeout, "timeout_pins": plant.timeout_pins, "activity_after_timeout": plant.activity_after_timeout,

@@ -31,17 +31,17 @@ The ports carry the parent's net names once flattened (xlane.ip, not xlane.xvco.
 
 One ring a deck, loaded as in the lane (clock buffer into four latches, Q into clock_to_cmos and the divider's input inverter), holds vctrl and steps through eight neighbouring bands. The band bits switch through 1 kOhm with 10 ps edges, each band gets 0.25 ns to settle and is measured over the following 1.2 ns, and the time step is 2 ps. The measured span must hold three rising crossings of the slowest band, which runs at 2.86 GHz at ss with doubled wire loads since the control varactor was widened (doc/notes/vco_drift.md). With the first ring's 1.0 ns, the frequencies agreed within 0.003% with separate 2.5 ns runs of each band started by a kick, and a 1 ps step raised them by 0.02%. The bench then measures the drift margins over the supply and temperature box (doc/notes/vco_drift.md), which costs about as much as the band sweep.
 
-| Figure (vco bench, transistors, schematic) | tt | ss | ff | ss, wire = 2 | Limit |
-|---|---|---|---|---|---|
-| f_low_ghz | 3.141 | 3.051 | 3.076 | 2.856 | at most 3.6 |
-| f_high_ghz | 4.914 | 4.458 | 5.183 | 4.056 | at least 4.4 |
-| hole_mhz | 0 | 0 | 0 | 344 | 0 |
-| band step, % | 0.82 to 1.27 | 0.74 to 1.07 | 0.92 to 1.52 | 0.69 to 0.97 | at most 1.9, rising |
-| tuning over the window, % | 12.1 to 17.0 | 9.8 to 13.1 | 14.5 to 21.3 | 9.2 to 11.9 | at least 2.5 |
-| KVCO at band 16, GHz/V | 2.57 | 1.95 | 3.12 | 1.67 | |
-| bands that reach 4 GHz | 14 to 26 | 21 to 31 | 12 to 25 | 30 and 31 | |
+| Figure (vco bench, transistors, schematic, 280 fixed fins) | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | Limit |
+|---|---|---|---|---|---|---|---|
+| f_low_ghz | 3.398 | 3.292 | 3.335 | 3.230 | 3.067 | 3.224 | at most 3.6 |
+| f_high_ghz | 5.574 | 4.993 | 5.961 | 5.137 | 4.495 | 5.619 | at least 4.4 |
+| hole_mhz | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| band step, % | 0.88 to 1.44 | 0.80 to 1.19 | 0.99 to 1.75 | 0.84 to 1.33 | 0.74 to 1.08 | 0.97 to 1.65 | |
+| tuning over the window, % | 13.3 to 19.2 | 10.7 to 14.7 | 15.9 to 24.5 | 12.5 to 17.7 | 9.9 to 13.2 | 15.3 to 23.1 | |
+| KVCO at band 16 over the window, GHz/V | 3.13 | 2.34 | 3.84 | 2.76 | 1.98 | 3.52 | |
+| bands that reach 4 GHz | 4 to 17 | 11 to 22 | 3 to 16 | 10 to 22 | 20 to 31 | 7 to 20 | |
 
-The first ring (192 varactor fins, 560 fixed fins) gave f_high_ghz of 4.848, 4.532 and 4.963 GHz at tt, ss and ff, tuning of 3.98 to 5.52% at tt, and KVCO at band 16 of 0.91, 0.70 and 1.08 GHz/V. The rows of this table come from the runs in build/a1 that doc/notes/vco_drift.md lists.
+The first ring (192 varactor fins, 560 fixed fins) gave f_high_ghz of 4.848, 4.532 and 4.963 GHz at tt, ss and ff, tuning of 3.98 to 5.52% at tt, and KVCO at band 16 of 0.91, 0.70 and 1.08 GHz/V. The rows of this table come from the runs of 280 fixed fins that doc/notes/vco_drift.md lists.
 
 The lane takes its band from middle_band(), a binary search at 0.35 V as the sequencer makes it, and its control voltage from tune(), which runs the loaded ring with the whole first divider at the lane's 0.5 ps step and stops within 200 ppm. The table below comes from the first ring and has not been rerun on the wider varactor.
 

@@ -4,12 +4,12 @@
 
 The band search locks the ring at one supply and temperature, and the loop must then hold the band while the die warms or cools and the supply moves, with vctrl inside the pump's window (0.25 to 0.45 V). A band must therefore tune over the ring's drift at a held vctrl plus the search error, which is up to half a band step either side of the band's frequency at the window's middle.
 
-Each stage of the ring carries a control varactor of 576 fins a side, three times the first ring's 192, and the fixed capacitor was cut from 560 to 401 fins a side. KVCO rises by about 2.8, so the loop filter is scaled by 3 (R down, C1 and C2 up), which keeps Icp·R·KVCO, the zero and the third pole where they were with the pump unchanged.
+Each stage of the ring carries a control varactor of 576 fins a side, three times the first ring's 192, and the fixed capacitor was cut from 560 to 401 fins a side, and later to 280 (Cover with doubled wire loads, below). KVCO rises by about 2.8, so the loop filter is scaled by 3 (R down, C1 and C2 up), which keeps Icp·R·KVCO, the zero and the third pole where they were with the pump unchanged.
 
 | Element | First ring | Now |
 |---|---|---|
 | Ntune_p, Ntune_n (vco_stage) | 192 fins | 576 fins |
-| Nfix_p, Nfix_n (vco_stage) | 560 fins | 401 fins |
+| Nfix_p, Nfix_n (vco_stage) | 560 fins | 280 fins (401 before the cover was mended) |
 | Rzero_p, Rzero_n (loop_filter, R) | 2.6 kOhm | 866.7 Ohm |
 | Cintegral_p, Cintegral_n (C1) | 90 pF | 270 pF |
 | Cripple_p, Cripple_n (C2) | 3 pF | 9 pF |
@@ -21,6 +21,20 @@ Each stage of the ring carries a control varactor of 576 fins a side, three time
 The hold ladder and its switches scale with C1, so that a held C1 settles in the same time as before, and the ladder draws about 0.6 mA while the filter is held. The training's nominal product I·KVCO (training_nominal_product, host.NOMINAL_PRODUCT) must become 15e3 and its FILTER_CAPACITANCE_F 279e-12, and the model bench's DESIGN_R_OHM 866.7, because each of them follows the filter's scale. With the product at 15e3 the icp codes (4.3 to 8.06 uA) cover a KVCO of 1.86 to 3.49 GHz/V.
 
 Removing 0.45 fixed fin for every added varactor fin would keep each band's frequency at the window's middle. The fixed capacitor was cut a little less than that, because the wider tuning raised the top band at ff to 5.26 GHz, above the 5.2 GHz at which the divider chain is benched.
+
+## Cover with doubled wire loads
+
+With 401 fixed fins the top band at ss with doubled wire loads reached only 4.056 GHz, which left 4.056 to 4.4 GHz uncovered (344 MHz), and 4 GHz lay at the top band's window end there. The band search then kept band 31 for a target up to its edge tolerance of 36 counts above it, and the vco bench's drift margin for temperature at that point fell to -3.45% in the CI run of 01d47b2. The fixed capacitor is now 280 fins a side, which lifts every band by about 11% and puts 4 GHz on an interior band at every corner. The divider chain is benched at 6.0 GHz instead of 5.2 GHz, above the top band at ff, and toggles there at ss and ff (`signoff sim signoff/cahringcdr.toml divider`, by hand).
+
+| Fixed fins | Top band, ss with wire = 2, GHz | Top band, ff, GHz | Bottom band, ff, GHz |
+|---|---|---|---|
+| 401 | 4.056 | 5.183 | 3.117 |
+| 350 | 4.230 | 5.484 | 3.219 |
+| 300 | 4.416 | 5.816 | 3.330 |
+| 280 (kept) | 4.495 | 5.961 | 3.357 |
+| 250 | 4.619 | 6.191 | 3.455 |
+
+These were single runs of band 31 at 0.45 V and band 0 at 0.25 V on a copy of vco_stage (benches/vco.py simulate(), transistors, schematic). 280 fins leave 2.2% above 4.4 GHz at ss with doubled wire loads and 7% below 3.6 GHz at ff. The top band's clk_word rises to 745 MHz at ff and 624 MHz at ss, which the logic's flow must meet.
 
 ## Loop
 
@@ -48,13 +62,16 @@ The vco bench measures the margins at every corner, at the corner's process, rsc
 
 Each end costs two runs, one through about eleven bands at 0.35 V for the search and one through the bands kept at any end at 0.25 and 0.45 V, each case measured for 0.75 ns after 0.15 ns. An end whose nearest band is the outermost one measured gets further bands beyond it. The box adds about as much CPU time as the band sweep.
 
-| Figure (vco bench, transistors, schematic) | tt, first ring | tt | ss | ff |
-|---|---|---|---|---|
-| drift_margin_temperature_pct | -1.46 | +2.27 | +2.36 | +0.89 |
-| drift_margin_supply_pct | -3.43 | +1.25 | -0.01 | +2.14 |
-| drift_margin_pct | -5.28 | -0.28 | -0.55 | -0.73 |
+| Figure (vco bench, transistors, schematic) | tt, first ring | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 |
+|---|---|---|---|---|---|---|---|
+| drift_margin_temperature_pct, 401 fixed fins | -1.46 | +2.27 | +2.36 | +0.89 | +2.63 | +1.42 | +1.16 |
+| drift_margin_supply_pct, 401 fixed fins | -3.43 | +1.25 | -0.01 | +2.14 | +0.97 | -0.77 | +1.63 |
+| drift_margin_pct, 401 fixed fins | -5.28 | -0.28 | -0.55 | -0.73 | -0.24 | -1.72 | -2.12 |
+| drift_margin_temperature_pct, 280 fixed fins | | +2.00 | +2.56 | +0.61 | +2.46 | +2.13 | +0.91 |
+| drift_margin_supply_pct, 280 fixed fins | | +1.50 | -0.48 | +2.04 | +1.24 | -0.22 | +1.78 |
+| drift_margin_pct, 280 fixed fins | | -0.83 | -0.80 | -2.04 | -0.14 | -0.98 | -2.11 |
 
-The temperature and supply moves hold at tt and ff, and the supply move at ss sits at the window's end (a lock at 0.735 V and 0 C at the top of its search error reaches exactly 0.45 V at 0.665 V). No corner holds the whole box. The worst move at tt and ff runs from 0.735 V and 100 C to 0.665 V and 0 C, and at ss, where the ring runs 1.2% slower hot, from 0.735 V and 0 C to 0.665 V and 100 C.
+The rows of 401 fixed fins at ss with doubled wire loads took the search's old edge tolerance of 6 counts past the top band. The rows of 280 fixed fins come from `signoff sim signoff/cahringcdr.toml vco` by hand at each corner, with `--at wire=1` and `--at wire=2` at ss. The temperature and supply moves hold at tt and ff, and the supply move at ss misses by 0.48% (0.22% with doubled wire loads), a lock at one supply end at the top of its search error losing the window at the other. No corner holds the whole box, and the smaller fixed capacitor, with its larger band steps, widened the box's miss at tt and ff. The worst move at tt and ff runs from 0.735 V and 100 C to 0.665 V and 0 C, and at ss, where the ring runs 1.2% slower hot, from 0.735 V and 0 C to 0.665 V and 100 C.
 
 ## What the box needs
 
@@ -93,15 +110,17 @@ The 384-fin attempt cut the fixed capacitor too far, and the bands moved up by a
 
 ## Band coverage
 
-| Figure (vco bench, transistors, schematic) | tt | ss | ff | ss, wire = 2 | Limit |
-|---|---|---|---|---|---|
-| f_low_ghz | 3.141 | 3.051 | 3.076 | 2.856 | at most 3.6 |
-| f_high_ghz | 4.914 | 4.458 | 5.183 | 4.056 | at least 4.4 |
-| band step, % | 0.82 to 1.27 | 0.74 to 1.07 | 0.92 to 1.52 | 0.69 to 0.97 | at most 1.9 |
-| tuning over the window, % | 12.1 to 17.0 | 9.8 to 13.1 | 14.5 to 21.3 | 9.2 to 11.9 | at least 2.5 |
-| KVCO at band 16, GHz/V | 2.57 | 1.95 | 3.12 | 1.67 | |
+| Figure (vco bench, transistors, schematic, 280 fixed fins) | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | Limit |
+|---|---|---|---|---|---|---|---|
+| f_low_ghz | 3.398 | 3.292 | 3.335 | 3.230 | 3.067 | 3.224 | at most 3.6 |
+| f_high_ghz | 5.574 | 4.993 | 5.961 | 5.137 | 4.495 | 5.619 | at least 4.4 |
+| hole_mhz | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| band step, % | 0.88 to 1.44 | 0.80 to 1.19 | 0.99 to 1.75 | 0.84 to 1.33 | 0.74 to 1.08 | 0.97 to 1.65 | |
+| tuning over the window, % | 13.3 to 19.2 | 10.7 to 14.7 | 15.9 to 24.5 | 12.5 to 17.7 | 9.9 to 13.2 | 15.3 to 23.1 | |
+| KVCO at band 16 over the window, GHz/V | 3.13 | 2.34 | 3.84 | 2.76 | 1.98 | 3.52 | |
+| bands that reach 4 GHz | 4 to 17 | 11 to 22 | 3 to 16 | 10 to 22 | 20 to 31 | 7 to 20 | |
 
-KVCO at band 16 was 0.91, 0.70 and 1.08 GHz/V at tt, ss and ff in the first ring. The slowest band at ss with doubled wire loads now runs at 2.86 GHz at 0.25 V, so the sweep measures each band for 1.2 ns, which holds three rising crossings down to 2.5 GHz.
+With 401 fixed fins the figures were f_high_ghz 4.914, 4.458, 5.183 and 4.056 GHz (tt, ss, ff and ss with doubled wire loads) and KVCO at band 16 2.57, 1.95, 3.12 and 1.67 GHz/V. KVCO at band 16 was 0.91, 0.70 and 1.08 GHz/V at tt, ss and ff in the first ring. The slowest band at ss with doubled wire loads ran at 2.86 GHz at 0.25 V with 401 fixed fins (3.07 GHz with 280), so the sweep measures each band for 1.2 ns, which holds three rising crossings down to 2.5 GHz.
 
 ## Runs
 
@@ -115,5 +134,7 @@ KVCO at band 16 was 0.91, 0.70 and 1.08 GHz/V at tt, ss and ff in the first ring
 | 600 and 390 fins, ss | build/a1/box_ss_t600f390 |
 | 600 and 392 fins, ff | build/a1/vco_ff_t600f392 |
 | 600 and 392 fins, tt, ss, ff and ss with wire = 2 | a copy of the repository with those sizes, benches/vco.py at each point |
+| 576 and 280 fins, every corner with wire = 1 and 2 | `signoff sim signoff/cahringcdr.toml vco --corner C` (ss with `--at wire=1` and `--at wire=2`), outside the repository's build folder |
+| 280 to 401 fixed fins, band 31 and band 0 | a copy of the repository, one simulate() run of four cases at each point |
 
 Each ran `build/venv/bin/python benches/vco.py --corner C --out FOLDER` (with `--box FIRST,LAST` for the box alone), the copies through SIGNOFF_NETLIST.
