@@ -51,7 +51,7 @@ exist yet.
      - CMOS dividers fed straight from the CML clock never toggle at ss.
      - serious
      - clock_to_cmos between Q and the divider chain.
-     - divider bench at 5.2 GHz (rows divider_toggle_first, divider_toggle_second, divider_toggle_word,
+     - divider bench at 6.0 GHz (rows divider_toggle_first, divider_toggle_second, divider_toggle_word,
        divider_swing) at ss and ff; the lane
    * - R6
      - Two branch divider chains start in unrelated states, and three power-ups in four scramble the bit
@@ -96,14 +96,14 @@ exist yet.
        band 16 the first ring moved -1.47% at 0.665 V, +1.22% at 0.735 V and +1.56% at 100 C with vctrl held,
        while each band tuned about ±2.35%, so a lock with the worst search error was lost by up to 5.3%.
      - serious
-     - The ring's control varactor is three times wider (576 fins, fixed capacitor cut to 401), so each band
-       tunes 9.8 to 21% over the window and KVCO is about 2.6 GHz/V at tt. The filter scales by 3 (R 867 Ω,
-       C1 270 pF, C2 9 pF) and the training's nominal I·KVCO with it, so the loop's gain and zero stay put.
-       A lock held from 0 to 100 C keeps 0.9 to 2.4% in hand at every corner, and from 0.665 to 0.735 V
-       1.3 to 2.1% at tt and ff, while ss sits at the window's end (-0.01%). No corner holds a move across the
-       whole box of both at once (-0.3 to -0.7%), which needs about 4 to 5.4% above the window's middle at low
-       supply, where the varactor flattens. A regulated ring supply would remove the supply term; it is not
-       built (doc/notes/vco_drift.md).
+     - The ring's control varactor is three times wider (576 fins, fixed capacitor cut to 280), so each band
+       tunes 9.9 to 24.5% over the window and KVCO at band 16 is about 3.1 GHz/V at tt. The filter scales by 3
+       (R 867 Ω, C1 270 pF, C2 9 pF) and the training's nominal I·KVCO with it, so the loop's gain and zero
+       stay put. A lock held from 0 to 100 C keeps 0.6 to 2.6% in hand at every corner with both wire loads,
+       and from 0.665 to 0.735 V 1.2 to 2.0% at tt and ff, while ss misses by 0.48% (0.22% with doubled wire
+       loads). No corner holds a move across the whole box of both at once (-0.14 to -2.11%), which needs
+       about 4 to 5.4% above the window's middle at low supply, where the varactor flattens. A regulated ring
+       supply would remove the supply term; it is not built (doc/notes/vco_drift.md).
      - vco bench at every corner, rows drift_temperature, drift_supply and drift_box and their doubled-wire
        rows; the misses are listed in signoff/pending
    * - S2
@@ -122,10 +122,11 @@ exist yet.
      - The band search clocks the logic from the ring divided by eight, so a slow die can run clk_word at
        533 to 581 MHz during the search, above its 500 MHz sign-off.
      - moderate
-     - The divider chain is specified and benched at 5.2 GHz, above the top band at every corner (4.96 GHz
-       at ff). The logic's flow must be constrained at the top band's clk_word (620 MHz at ff, 1.61 ns),
-       with the half-cycle din paths.
-     - divider bench at 5.2 GHz; the logic and its flow are not built yet, listed in signoff/pending
+     - The divider chain is specified and benched at 6.0 GHz, above the top band at every corner (5.96 GHz
+       at ff since the ring's fixed capacitor was cut to cover 4.4 GHz at ss with doubled wire loads). The
+       logic's flow must be constrained at the top band's clk_word (745 MHz at ff, 624 MHz at ss), with the
+       half-cycle din paths.
+     - divider bench at 6.0 GHz; the logic's flow is not built yet, listed in signoff/pending
    * - S4
      - Nothing controlled the common mode of the differential filter, and the first common-mode feedback had
        so little gain that the common mode sat at 0.34 V at transition density 1 and 0.48 V at 1/8, where one
