@@ -32,39 +32,43 @@ miss with its reason, and every limit row of a failed bench is a miss for want o
 
 ## Run
 
-Run at commit 456880a, at most 2 ngspice runs of this run at once. It took 88.0 CPU minutes in all (the benches' own and their ngspice runs') and 45.3 minutes of wall time.
+Run at commit 4052745, at most 6 ngspice runs of this run at once. It took 97.6 CPU minutes in all (the benches' own and their ngspice runs') and 16.5 minutes of wall time.
 
-The run (commit 456880a) had no uncommitted change under circuits/.
+The run (commit 4052745) had no uncommitted change under circuits/.
 
 | Crossing | Met | Missed | No limit | Not judged |
 |---|---|---|---|---|
-| ss_cold | 10 | 3 | 35 | 1 |
-| ff_hot_low_supply | 10 | 3 | 35 | 1 |
-| ss_small_passives | 9 | 4 | 35 | 1 |
-| ff_large_passives | 10 | 3 | 35 | 1 |
+| ss_cold | 16 | 0 | 108 | 4 |
+| ff_hot_low_supply | 16 | 0 | 108 | 4 |
+| ss_small_passives | 15 | 1 | 108 | 4 |
+| ff_large_passives | 16 | 0 | 108 | 4 |
+
+Note on divider at ff_large_passives: rscale left at the locked corner's, because the deck never uses it.
+
+Note on divider_reset at ff_large_passives: rscale left at the locked corner's, because the deck never uses it.
+
+Note on divider at ss_small_passives: rscale left at the locked corner's, because the deck never uses it.
+
+Note on divider_reset at ss_small_passives: rscale left at the locked corner's, because the deck never uses it.
 
 Misses:
 
-- ss_cold: vco.drift_margin_temperature_pct, none against at least 0 %
-- ss_cold: vco.drift_margin_supply_pct, none against at least 0 %
-- ss_cold: vco.drift_margin_pct, none against at least 0 %
-- ff_hot_low_supply: vco.drift_margin_temperature_pct, none against at least 0 %
-- ff_hot_low_supply: vco.drift_margin_supply_pct, none against at least 0 %
-- ff_hot_low_supply: vco.drift_margin_pct, none against at least 0 %
-- ss_small_passives: pdcp.phase_error_ui, 9.494 against at most 0.1 UI
-- ss_small_passives: vco.drift_margin_temperature_pct, none against at least 0 %
-- ss_small_passives: vco.drift_margin_supply_pct, none against at least 0 %
-- ss_small_passives: vco.drift_margin_pct, none against at least 0 %
-- ff_large_passives: vco.drift_margin_temperature_pct, none against at least 0 %
-- ff_large_passives: vco.drift_margin_supply_pct, none against at least 0 %
-- ff_large_passives: vco.drift_margin_pct, none against at least 0 %
+- ss_small_passives: pdcp.phase_error_ui, 10.94 against at most 0.1 UI
 
 | Bench | ss_cold | ff_hot_low_supply | ss_small_passives | ff_large_passives |
 |---|---|---|---|---|
-| pump_cm | 3.9 | 4.0 | 3.7 | 3.7 |
-| pdcp | 9.6 | 9.8 | 13.4 | 14.7 |
-| vco | 6.0 | 6.5 | 6.1 | 6.5 |
+| pump_cm | 4.1 | 4.3 | 4.1 | 4.3 |
+| pdcp | 11.6 | 11.5 | 10.9 | 11.9 |
+| vco | 5.5 | 6.2 | 5.3 | 5.2 |
+| demux_timing | 1.3 | 1.3 | 1.3 | 1.3 |
+| frontend_tran | 0.1 | 0.2 | 0.1 | 0.2 |
+| divider_reset | 0.8 | 0.7 | 0.8 | 0.8 |
+| divider | 0.5 | 0.4 | 0.4 | 0.4 |
 | loop_filter | 0.0 | 0.0 | 0.0 | 0.0 |
+| frontend_ac | 0.0 | 0.0 | 0.0 | 0.0 |
+| hogge_latch | 0.1 | 0.1 | 0.1 | 0.1 |
+| hogge_xor | 0.0 | 0.0 | 0.0 | 0.0 |
+| hogge_converter | 0.3 | 0.3 | 0.3 | 0.3 |
 
 CPU minutes of each bench at each crossing, with its ngspice runs. A blank is a bench that prints no
 CPU time of its own in a part of the run that was measured only as a whole.
@@ -75,24 +79,6 @@ Slow and cold: ss process, 0.665 V, 0 C, rscale and cscale 1.2, wire 1.
 
 | Bench | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|---|
-| pdcp | phase_error_ui | 0.0166 | at most 0.1 UI | phase_error | met |
-| pdcp | phase_error_middle_ui | 0.011 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_ends_ui | 0.0166 | none in the configuration or specification | none | no limit |
-| pdcp | icp_code | 5 | none in the configuration or specification | none | no limit |
-| pdcp | band | 23 | none in the configuration or specification | none | no limit |
-| pdcp | kvco_ghz_per_v | 2.171 | none in the configuration or specification | none | no limit |
-| pdcp | common_mode_v | 0.3862 | none in the configuration or specification | none | no limit |
-| pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
-| vco | f_low_ghz | 3.053 | at most 3.6 GHz | vco_low | met |
-| vco | f_high_ghz | 4.505 | at least 4.4 GHz | vco_high | met |
-| vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
-| vco | band_step_max_pct | 1.121 | none in the configuration or specification | none | no limit |
-| vco | band_step_min_pct | 0.728 | none in the configuration or specification | none | no limit |
-| vco | tuning_min_pct | 9.501 | none in the configuration or specification | none | no limit |
-| vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | missed |
-| vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | missed |
-| vco | drift_margin_pct | none | at least 0 % | drift_box | missed |
 | pump_cm | cm_eighth_low_v | 0.3879 | none in the configuration or specification | none | no limit |
 | pump_cm | cm_eighth_middle_v | 0.3879 | none in the configuration or specification | none | no limit |
 | pump_cm | cm_eighth_high_v | 0.3878 | none in the configuration or specification | none | no limit |
@@ -117,6 +103,71 @@ Slow and cold: ss process, 0.665 V, 0 C, rscale and cscale 1.2, wire 1.
 | pump_cm | headroom_min_mv | 8.809 | at least 0 mV | pump_cm_headroom | met |
 | pump_cm | settle_us | 0 | at most 0.05 us | pump_cm_settle | met |
 | pump_cm | drift_mv_per_us | 0.8403 | at most 2 mV/us | pump_cm_drift | met |
+| pdcp | phase_error_ui | 0.0163 | at most 0.1 UI | phase_error | met |
+| pdcp | phase_error_middle_ui | 0.0111 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 0.0163 | none in the configuration or specification | none | no limit |
+| pdcp | icp_code | 5 | none in the configuration or specification | none | no limit |
+| pdcp | band | 13 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 2.164 | none in the configuration or specification | none | no limit |
+| pdcp | common_mode_v | 0.3862 | none in the configuration or specification | none | no limit |
+| pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
+| vco | f_low_ghz | 3.3 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 5.065 | at least 4.4 GHz | vco_high | met |
+| vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
+| vco | band_step_max_pct | 1.261 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | 0.7775 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 10.34 | none in the configuration or specification | none | no limit |
+| vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
+| vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
+| vco | drift_margin_pct | none | at least 0 % | drift_box | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
+| demux_timing | l4_first_setup_ps | 75.29 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_hold_ps | 170.2 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_setup_ps | 199.1 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_hold_ps | 43.78 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_setup_ps | 201 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_hold_ps | 284.6 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_setup_ps | 200.7 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_hold_ps | 284.6 | none in the configuration or specification | none | no limit |
+| demux_timing | word_setup_ps | 336.7 | none in the configuration or specification | none | no limit |
+| demux_timing | word_hold_ps | 626.4 | none in the configuration or specification | none | no limit |
+| demux_timing | word_centre_error_ps | -144.8 | none in the configuration or specification | none | no limit |
+| demux_timing | c2c_delay_ps | 29.95 | none in the configuration or specification | none | no limit |
+| demux_timing | divider_delay_ps | 55 | none in the configuration or specification | none | no limit |
+| demux_timing | bit_errors | 0 | none in the configuration or specification | none | no limit |
+| demux_timing | bits_checked | 40 | none in the configuration or specification | none | no limit |
+| demux_timing | chain_current_ma | 0.06514 | none in the configuration or specification | none | no limit |
+| demux_timing | demux_current_ma | 0.06669 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_p_v | 0.4266 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_n_v | 0.4262 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_high_v | 0.6667 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_low_v | 0.24 | none in the configuration or specification | none | no limit |
+| frontend_tran | ctle_ma | 1.894 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_ma | 2.835 | none in the configuration or specification | none | no limit |
+| divider_reset | edge_one | 2.999e-11 | none in the configuration or specification | none | no limit |
+| divider_reset | release | 4.61e-09 | none in the configuration or specification | none | no limit |
+| divider_reset | held1 | 2.202e-06 | none in the configuration or specification | none | no limit |
+| divider_reset | held2 | 2.216e-06 | none in the configuration or specification | none | no limit |
+| divider_reset | held3 | 2.208e-06 | none in the configuration or specification | none | no limit |
+| divider_reset | before_errors | 28 | at least 1 states | divider_reset_seen | met |
+| divider_reset | order_errors | 0 | at most 0 states | divider_reset_order | met |
+| divider_reset | held_high | 0 | none in the configuration or specification | none | no limit |
+| divider | clock_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div2_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div3_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_high | 1.681e-10 | none in the configuration or specification | none | no limit |
+| divider | word_high | 6.671e-10 | none in the configuration or specification | none | no limit |
+| divider | c2_max | 0.6718 | none in the configuration or specification | none | no limit |
+| divider | c2_min | -0.0065 | none in the configuration or specification | none | no limit |
+| divider | word_max | 0.6696 | none in the configuration or specification | none | no limit |
+| divider | word_min | -0.004533 | none in the configuration or specification | none | no limit |
+| divider | div1_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_first | met |
+| divider | div2_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_second | met |
+| divider | div3_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_word | met |
+| divider | div1_duty | 0.5044 | none in the configuration or specification | none | no limit |
+| divider | word_duty | 0.5003 | none in the configuration or specification | none | no limit |
+| divider | swing_min_v | 0.6741 | at least 0.6 V | divider_swing | met |
 | loop_filter | vctrl_at_zero_v | 0.3311 | none in the configuration or specification | none | no limit |
 | loop_filter | gain_middle | 0.9184 | none in the configuration or specification | none | no limit |
 | loop_filter | gain_min_window | 0.8476 | none in the configuration or specification | none | no limit |
@@ -124,6 +175,38 @@ Slow and cold: ss process, 0.665 V, 0 C, rscale and cscale 1.2, wire 1.
 | loop_filter | held_1_v | 0.2654 | none in the configuration or specification | none | no limit |
 | loop_filter | held_2_v | 0.3312 | none in the configuration or specification | none | no limit |
 | loop_filter | held_3_v | 0.3983 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code0 | 3.126 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code7 | 11.42 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_dc_db | 1.987 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_db | 15.26 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_bw_ghz | 22.97 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_ma | 1.912 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_ma | 2.82 | none in the configuration or specification | none | no limit |
+| frontend_ac | pad_cm | 0.5 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_cm | 0.4643 | none in the configuration or specification | none | no limit |
+| frontend_ac | middle_cm | 0.4522 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_cm | 0.4547 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_ps | 5.725 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_ps | 6.336 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_spread_ps | 0.006 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_spread_ps | 0.0024 | none in the configuration or specification | none | no limit |
+| hogge_latch | latch_skew_ps | 0.6115 | none in the configuration or specification | none | no limit |
+| hogge_latch | swing_v | 0.4151 | none in the configuration or specification | none | no limit |
+| hogge_latch | supply_ma | 0.6824 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_fall_ps | 3.845 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_rise_ps | 3.846 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_fall_ps | 3.848 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_rise_ps | 3.845 | none in the configuration or specification | none | no limit |
+| hogge_xor | xor_skew_ps | -0.0005 | none in the configuration or specification | none | no limit |
+| hogge_xor | input_skew_ps | -0.0005 | none in the configuration or specification | none | no limit |
+| hogge_xor | swing_v | 0.3921 | none in the configuration or specification | none | no limit |
+| hogge_xor | supply_ma | 0.6527 | none in the configuration or specification | none | no limit |
+| hogge_converter | distortion_ps | 1.033 | none in the configuration or specification | none | no limit |
+| hogge_converter | duty_error_pct | 0.2065 | none in the configuration or specification | none | no limit |
+| hogge_converter | delay_ps | 16.84 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_low_v | -0.0221 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_high_v | 0.6873 | none in the configuration or specification | none | no limit |
+| hogge_converter | supply_ma | 0.0685 | none in the configuration or specification | none | no limit |
 
 ## ff_hot_low_supply
 
@@ -131,24 +214,6 @@ Fast and hot at low supply: ff process, 0.665 V, 100 C, rscale and cscale 0.8, w
 
 | Bench | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|---|
-| pdcp | phase_error_ui | 0.0664 | at most 0.1 UI | phase_error | met |
-| pdcp | phase_error_middle_ui | 0.0246 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_ends_ui | 0.0664 | none in the configuration or specification | none | no limit |
-| pdcp | icp_code | 3 | none in the configuration or specification | none | no limit |
-| pdcp | band | 16 | none in the configuration or specification | none | no limit |
-| pdcp | kvco_ghz_per_v | 2.6 | none in the configuration or specification | none | no limit |
-| pdcp | common_mode_v | 0.3869 | none in the configuration or specification | none | no limit |
-| pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
-| vco | f_low_ghz | 3.147 | at most 3.6 GHz | vco_low | met |
-| vco | f_high_ghz | 5.087 | at least 4.4 GHz | vco_high | met |
-| vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
-| vco | band_step_max_pct | 1.424 | none in the configuration or specification | none | no limit |
-| vco | band_step_min_pct | 0.8985 | none in the configuration or specification | none | no limit |
-| vco | tuning_min_pct | 12.1 | none in the configuration or specification | none | no limit |
-| vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | missed |
-| vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | missed |
-| vco | drift_margin_pct | none | at least 0 % | drift_box | missed |
 | pump_cm | cm_eighth_low_v | 0.3917 | none in the configuration or specification | none | no limit |
 | pump_cm | cm_eighth_middle_v | 0.3912 | none in the configuration or specification | none | no limit |
 | pump_cm | cm_eighth_high_v | 0.3923 | none in the configuration or specification | none | no limit |
@@ -173,6 +238,71 @@ Fast and hot at low supply: ff process, 0.665 V, 100 C, rscale and cscale 0.8, w
 | pump_cm | headroom_min_mv | 1.941 | at least 0 mV | pump_cm_headroom | met |
 | pump_cm | settle_us | 0 | at most 0.05 us | pump_cm_settle | met |
 | pump_cm | drift_mv_per_us | 1.811 | at most 2 mV/us | pump_cm_drift | met |
+| pdcp | phase_error_ui | 0.0664 | at most 0.1 UI | phase_error | met |
+| pdcp | phase_error_middle_ui | 0.0242 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 0.0664 | none in the configuration or specification | none | no limit |
+| pdcp | icp_code | 3 | none in the configuration or specification | none | no limit |
+| pdcp | band | 7 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 2.592 | none in the configuration or specification | none | no limit |
+| pdcp | common_mode_v | 0.3869 | none in the configuration or specification | none | no limit |
+| pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
+| vco | f_low_ghz | 3.415 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 5.824 | at least 4.4 GHz | vco_high | met |
+| vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
+| vco | band_step_max_pct | 1.633 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | 0.9617 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 13.26 | none in the configuration or specification | none | no limit |
+| vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
+| vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
+| vco | drift_margin_pct | none | at least 0 % | drift_box | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
+| demux_timing | l4_first_setup_ps | 63.56 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_hold_ps | 183.7 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_setup_ps | 188.6 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_hold_ps | 58.36 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_setup_ps | 224.5 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_hold_ps | 265.7 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_setup_ps | 224.3 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_hold_ps | 265.8 | none in the configuration or specification | none | no limit |
+| demux_timing | word_setup_ps | 424.9 | none in the configuration or specification | none | no limit |
+| demux_timing | word_hold_ps | 558.6 | none in the configuration or specification | none | no limit |
+| demux_timing | word_centre_error_ps | -66.86 | none in the configuration or specification | none | no limit |
+| demux_timing | c2c_delay_ps | 17.66 | none in the configuration or specification | none | no limit |
+| demux_timing | divider_delay_ps | 33.7 | none in the configuration or specification | none | no limit |
+| demux_timing | bit_errors | 0 | none in the configuration or specification | none | no limit |
+| demux_timing | bits_checked | 40 | none in the configuration or specification | none | no limit |
+| demux_timing | chain_current_ma | 0.05856 | none in the configuration or specification | none | no limit |
+| demux_timing | demux_current_ma | 0.05227 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_p_v | 0.2971 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_n_v | 0.2962 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_high_v | 0.6567 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_low_v | 0.3596 | none in the configuration or specification | none | no limit |
+| frontend_tran | ctle_ma | 2.025 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_ma | 3.128 | none in the configuration or specification | none | no limit |
+| divider_reset | edge_one | 2.307e-11 | none in the configuration or specification | none | no limit |
+| divider_reset | release | 4.61e-09 | none in the configuration or specification | none | no limit |
+| divider_reset | held1 | 0.0001357 | none in the configuration or specification | none | no limit |
+| divider_reset | held2 | 0.0001357 | none in the configuration or specification | none | no limit |
+| divider_reset | held3 | 0.0001355 | none in the configuration or specification | none | no limit |
+| divider_reset | before_errors | 28 | at least 1 states | divider_reset_seen | met |
+| divider_reset | order_errors | 0 | at most 0 states | divider_reset_order | met |
+| divider_reset | held_high | 0 | none in the configuration or specification | none | no limit |
+| divider | clock_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div2_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div3_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_high | 1.685e-10 | none in the configuration or specification | none | no limit |
+| divider | word_high | 6.681e-10 | none in the configuration or specification | none | no limit |
+| divider | c2_max | 0.6732 | none in the configuration or specification | none | no limit |
+| divider | c2_min | -0.007457 | none in the configuration or specification | none | no limit |
+| divider | word_max | 0.6712 | none in the configuration or specification | none | no limit |
+| divider | word_min | -0.005796 | none in the configuration or specification | none | no limit |
+| divider | div1_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_first | met |
+| divider | div2_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_second | met |
+| divider | div3_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_word | met |
+| divider | div1_duty | 0.5054 | none in the configuration or specification | none | no limit |
+| divider | word_duty | 0.5011 | none in the configuration or specification | none | no limit |
+| divider | swing_min_v | 0.677 | at least 0.6 V | divider_swing | met |
 | loop_filter | vctrl_at_zero_v | 0.3329 | none in the configuration or specification | none | no limit |
 | loop_filter | gain_middle | 0.9759 | none in the configuration or specification | none | no limit |
 | loop_filter | gain_min_window | 0.9634 | none in the configuration or specification | none | no limit |
@@ -180,6 +310,38 @@ Fast and hot at low supply: ff process, 0.665 V, 100 C, rscale and cscale 0.8, w
 | loop_filter | held_1_v | 0.2616 | none in the configuration or specification | none | no limit |
 | loop_filter | held_2_v | 0.3329 | none in the configuration or specification | none | no limit |
 | loop_filter | held_3_v | 0.3991 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code0 | 1.069 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code7 | 7.547 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_dc_db | 0.3605 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_db | 9.855 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_bw_ghz | 37.49 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_ma | 2.023 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_ma | 3.122 | none in the configuration or specification | none | no limit |
+| frontend_ac | pad_cm | 0.5 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_cm | 0.5234 | none in the configuration or specification | none | no limit |
+| frontend_ac | middle_cm | 0.5084 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_cm | 0.5095 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_ps | 4.538 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_ps | 4.703 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_spread_ps | 0.0003 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_spread_ps | 0.0008 | none in the configuration or specification | none | no limit |
+| hogge_latch | latch_skew_ps | 0.1657 | none in the configuration or specification | none | no limit |
+| hogge_latch | swing_v | 0.3208 | none in the configuration or specification | none | no limit |
+| hogge_latch | supply_ma | 0.8048 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_fall_ps | 2.577 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_rise_ps | 2.577 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_fall_ps | 2.577 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_rise_ps | 2.577 | none in the configuration or specification | none | no limit |
+| hogge_xor | xor_skew_ps | 0 | none in the configuration or specification | none | no limit |
+| hogge_xor | input_skew_ps | 0 | none in the configuration or specification | none | no limit |
+| hogge_xor | swing_v | 0.2896 | none in the configuration or specification | none | no limit |
+| hogge_xor | supply_ma | 0.8018 | none in the configuration or specification | none | no limit |
+| hogge_converter | distortion_ps | 2.891 | none in the configuration or specification | none | no limit |
+| hogge_converter | duty_error_pct | 0.5783 | none in the configuration or specification | none | no limit |
+| hogge_converter | delay_ps | 14.69 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_low_v | -0.0174 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_high_v | 0.6819 | none in the configuration or specification | none | no limit |
+| hogge_converter | supply_ma | 0.1072 | none in the configuration or specification | none | no limit |
 
 ## ss_small_passives
 
@@ -187,24 +349,6 @@ Slow transistors, low R and C: ss process, 0.665 V, 100 C, rscale and cscale 0.8
 
 | Bench | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|---|
-| pdcp | phase_error_ui | 9.494 | at most 0.1 UI | phase_error | missed |
-| pdcp | phase_error_middle_ui | 9.219 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_ends_ui | 9.494 | none in the configuration or specification | none | no limit |
-| pdcp | icp_code | 5 | none in the configuration or specification | none | no limit |
-| pdcp | band | 21 | none in the configuration or specification | none | no limit |
-| pdcp | kvco_ghz_per_v | 2.217 | none in the configuration or specification | none | no limit |
-| pdcp | common_mode_v | 0.3896 | none in the configuration or specification | none | no limit |
-| pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
-| vco | f_low_ghz | 3.114 | at most 3.6 GHz | vco_low | met |
-| vco | f_high_ghz | 4.597 | at least 4.4 GHz | vco_high | met |
-| vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
-| vco | band_step_max_pct | 1.104 | none in the configuration or specification | none | no limit |
-| vco | band_step_min_pct | 0.7598 | none in the configuration or specification | none | no limit |
-| vco | tuning_min_pct | 10 | none in the configuration or specification | none | no limit |
-| vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | missed |
-| vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | missed |
-| vco | drift_margin_pct | none | at least 0 % | drift_box | missed |
 | pump_cm | cm_eighth_low_v | 0.3914 | none in the configuration or specification | none | no limit |
 | pump_cm | cm_eighth_middle_v | 0.3911 | none in the configuration or specification | none | no limit |
 | pump_cm | cm_eighth_high_v | 0.3918 | none in the configuration or specification | none | no limit |
@@ -229,6 +373,71 @@ Slow transistors, low R and C: ss process, 0.665 V, 100 C, rscale and cscale 0.8
 | pump_cm | headroom_min_mv | 0.2459 | at least 0 mV | pump_cm_headroom | met |
 | pump_cm | settle_us | 0 | at most 0.05 us | pump_cm_settle | met |
 | pump_cm | drift_mv_per_us | 1.242 | at most 2 mV/us | pump_cm_drift | met |
+| pdcp | phase_error_ui | 10.94 | at most 0.1 UI | phase_error | missed |
+| pdcp | phase_error_middle_ui | 10.63 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 10.94 | none in the configuration or specification | none | no limit |
+| pdcp | icp_code | 5 | none in the configuration or specification | none | no limit |
+| pdcp | band | 11 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 2.219 | none in the configuration or specification | none | no limit |
+| pdcp | common_mode_v | 0.3896 | none in the configuration or specification | none | no limit |
+| pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
+| vco | f_low_ghz | 3.368 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 5.171 | at least 4.4 GHz | vco_high | met |
+| vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
+| vco | band_step_max_pct | 1.241 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | 0.8138 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 10.89 | none in the configuration or specification | none | no limit |
+| vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
+| vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
+| vco | drift_margin_pct | none | at least 0 % | drift_box | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
+| demux_timing | l4_first_setup_ps | 72.25 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_hold_ps | 173.1 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_setup_ps | 197 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_hold_ps | 46.05 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_setup_ps | 210.7 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_hold_ps | 275.7 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_setup_ps | 210.3 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_hold_ps | 275.7 | none in the configuration or specification | none | no limit |
+| demux_timing | word_setup_ps | 375 | none in the configuration or specification | none | no limit |
+| demux_timing | word_hold_ps | 592.4 | none in the configuration or specification | none | no limit |
+| demux_timing | word_centre_error_ps | -108.7 | none in the configuration or specification | none | no limit |
+| demux_timing | c2c_delay_ps | 25.01 | none in the configuration or specification | none | no limit |
+| demux_timing | divider_delay_ps | 47.79 | none in the configuration or specification | none | no limit |
+| demux_timing | bit_errors | 0 | none in the configuration or specification | none | no limit |
+| demux_timing | bits_checked | 40 | none in the configuration or specification | none | no limit |
+| demux_timing | chain_current_ma | 0.05211 | none in the configuration or specification | none | no limit |
+| demux_timing | demux_current_ma | 0.04905 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_p_v | 0.2734 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_n_v | 0.2725 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_high_v | 0.6498 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_low_v | 0.3764 | none in the configuration or specification | none | no limit |
+| frontend_tran | ctle_ma | 1.954 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_ma | 3.012 | none in the configuration or specification | none | no limit |
+| divider_reset | edge_one | 2.755e-11 | none in the configuration or specification | none | no limit |
+| divider_reset | release | 4.61e-09 | none in the configuration or specification | none | no limit |
+| divider_reset | held1 | 0.0001099 | none in the configuration or specification | none | no limit |
+| divider_reset | held2 | 0.0001099 | none in the configuration or specification | none | no limit |
+| divider_reset | held3 | 0.0001097 | none in the configuration or specification | none | no limit |
+| divider_reset | before_errors | 28 | at least 1 states | divider_reset_seen | met |
+| divider_reset | order_errors | 0 | at most 0 states | divider_reset_order | met |
+| divider_reset | held_high | 0 | none in the configuration or specification | none | no limit |
+| divider | clock_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div2_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div3_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_high | 1.687e-10 | none in the configuration or specification | none | no limit |
+| divider | word_high | 6.678e-10 | none in the configuration or specification | none | no limit |
+| divider | c2_max | 0.6723 | none in the configuration or specification | none | no limit |
+| divider | c2_min | -0.006178 | none in the configuration or specification | none | no limit |
+| divider | word_max | 0.6701 | none in the configuration or specification | none | no limit |
+| divider | word_min | -0.004549 | none in the configuration or specification | none | no limit |
+| divider | div1_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_first | met |
+| divider | div2_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_second | met |
+| divider | div3_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_word | met |
+| divider | div1_duty | 0.5061 | none in the configuration or specification | none | no limit |
+| divider | word_duty | 0.5009 | none in the configuration or specification | none | no limit |
+| divider | swing_min_v | 0.6746 | at least 0.6 V | divider_swing | met |
 | loop_filter | vctrl_at_zero_v | 0.3315 | none in the configuration or specification | none | no limit |
 | loop_filter | gain_middle | 0.9701 | none in the configuration or specification | none | no limit |
 | loop_filter | gain_min_window | 0.9629 | none in the configuration or specification | none | no limit |
@@ -236,6 +445,38 @@ Slow transistors, low R and C: ss process, 0.665 V, 100 C, rscale and cscale 0.8
 | loop_filter | held_1_v | 0.2655 | none in the configuration or specification | none | no limit |
 | loop_filter | held_2_v | 0.3315 | none in the configuration or specification | none | no limit |
 | loop_filter | held_3_v | 0.3928 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code0 | 1.064 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code7 | 7.094 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_dc_db | -0.5411 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_db | 5.997 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_bw_ghz | 42.89 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_ma | 1.951 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_ma | 3.002 | none in the configuration or specification | none | no limit |
+| frontend_ac | pad_cm | 0.5 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_cm | 0.5284 | none in the configuration or specification | none | no limit |
+| frontend_ac | middle_cm | 0.5143 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_cm | 0.5155 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_ps | 4.195 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_ps | 2.205 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_spread_ps | 0 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_spread_ps | 0.0009 | none in the configuration or specification | none | no limit |
+| hogge_latch | latch_skew_ps | -1.99 | none in the configuration or specification | none | no limit |
+| hogge_latch | swing_v | 0.2888 | none in the configuration or specification | none | no limit |
+| hogge_latch | supply_ma | 0.7196 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_fall_ps | 2.616 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_rise_ps | 2.616 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_fall_ps | 2.616 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_rise_ps | 2.616 | none in the configuration or specification | none | no limit |
+| hogge_xor | xor_skew_ps | 0 | none in the configuration or specification | none | no limit |
+| hogge_xor | input_skew_ps | 0 | none in the configuration or specification | none | no limit |
+| hogge_xor | swing_v | 0.2269 | none in the configuration or specification | none | no limit |
+| hogge_xor | supply_ma | 0.7256 | none in the configuration or specification | none | no limit |
+| hogge_converter | distortion_ps | -1.04 | none in the configuration or specification | none | no limit |
+| hogge_converter | duty_error_pct | -0.2079 | none in the configuration or specification | none | no limit |
+| hogge_converter | delay_ps | 19.72 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_low_v | -0.014 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_high_v | 0.6803 | none in the configuration or specification | none | no limit |
+| hogge_converter | supply_ma | 0.0981 | none in the configuration or specification | none | no limit |
 
 ## ff_large_passives
 
@@ -243,24 +484,6 @@ Fast transistors, high R and C: ff process, 0.735 V, 0 C, rscale and cscale 1.2,
 
 | Bench | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|---|
-| pdcp | phase_error_ui | 0.0306 | at most 0.1 UI | phase_error | met |
-| pdcp | phase_error_middle_ui | 0.0164 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_ends_ui | 0.0306 | none in the configuration or specification | none | no limit |
-| pdcp | icp_code | 1 | none in the configuration or specification | none | no limit |
-| pdcp | band | 19 | none in the configuration or specification | none | no limit |
-| pdcp | kvco_ghz_per_v | 3.148 | none in the configuration or specification | none | no limit |
-| pdcp | common_mode_v | 0.4267 | none in the configuration or specification | none | no limit |
-| pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
-| vco | f_low_ghz | 3.034 | at most 3.6 GHz | vco_low | met |
-| vco | f_high_ghz | 5.056 | at least 4.4 GHz | vco_high | met |
-| vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
-| vco | band_step_max_pct | 1.478 | none in the configuration or specification | none | no limit |
-| vco | band_step_min_pct | 0.8993 | none in the configuration or specification | none | no limit |
-| vco | tuning_min_pct | 14.3 | none in the configuration or specification | none | no limit |
-| vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | missed |
-| vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | missed |
-| vco | drift_margin_pct | none | at least 0 % | drift_box | missed |
 | pump_cm | cm_eighth_low_v | 0.4292 | none in the configuration or specification | none | no limit |
 | pump_cm | cm_eighth_middle_v | 0.4287 | none in the configuration or specification | none | no limit |
 | pump_cm | cm_eighth_high_v | 0.429 | none in the configuration or specification | none | no limit |
@@ -285,6 +508,71 @@ Fast transistors, high R and C: ff process, 0.735 V, 0 C, rscale and cscale 1.2,
 | pump_cm | headroom_min_mv | 0.9938 | at least 0 mV | pump_cm_headroom | met |
 | pump_cm | settle_us | 0 | at most 0.05 us | pump_cm_settle | met |
 | pump_cm | drift_mv_per_us | 0.5669 | at most 2 mV/us | pump_cm_drift | met |
+| pdcp | phase_error_ui | 0.0305 | at most 0.1 UI | phase_error | met |
+| pdcp | phase_error_middle_ui | 0.0165 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 0.0305 | none in the configuration or specification | none | no limit |
+| pdcp | icp_code | 1 | none in the configuration or specification | none | no limit |
+| pdcp | band | 10 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 3.121 | none in the configuration or specification | none | no limit |
+| pdcp | common_mode_v | 0.4267 | none in the configuration or specification | none | no limit |
+| pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
+| vco | f_low_ghz | 3.283 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 5.79 | at least 4.4 GHz | vco_high | met |
+| vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
+| vco | band_step_max_pct | 1.693 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | 0.9777 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 15.68 | none in the configuration or specification | none | no limit |
+| vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
+| vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
+| vco | drift_margin_pct | none | at least 0 % | drift_box | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
+| demux_timing | l4_first_setup_ps | 63.14 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_hold_ps | 184.6 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_setup_ps | 188.1 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_hold_ps | 58.99 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_setup_ps | 223 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_hold_ps | 267.8 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_setup_ps | 222.7 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_hold_ps | 267.9 | none in the configuration or specification | none | no limit |
+| demux_timing | word_setup_ps | 412.4 | none in the configuration or specification | none | no limit |
+| demux_timing | word_hold_ps | 572.3 | none in the configuration or specification | none | no limit |
+| demux_timing | word_centre_error_ps | -79.95 | none in the configuration or specification | none | no limit |
+| demux_timing | c2c_delay_ps | 18.81 | none in the configuration or specification | none | no limit |
+| demux_timing | divider_delay_ps | 34.97 | none in the configuration or specification | none | no limit |
+| demux_timing | bit_errors | 0 | none in the configuration or specification | none | no limit |
+| demux_timing | bits_checked | 40 | none in the configuration or specification | none | no limit |
+| demux_timing | chain_current_ma | 0.07995 | none in the configuration or specification | none | no limit |
+| demux_timing | demux_current_ma | 0.07831 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_p_v | 0.4606 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_n_v | 0.4599 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_high_v | 0.7375 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_low_v | 0.2769 | none in the configuration or specification | none | no limit |
+| frontend_tran | ctle_ma | 1.967 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_ma | 3.025 | none in the configuration or specification | none | no limit |
+| divider_reset | edge_one | 2.319e-11 | none in the configuration or specification | none | no limit |
+| divider_reset | release | 4.61e-09 | none in the configuration or specification | none | no limit |
+| divider_reset | held1 | 3.038e-06 | none in the configuration or specification | none | no limit |
+| divider_reset | held2 | 3.083e-06 | none in the configuration or specification | none | no limit |
+| divider_reset | held3 | 3.073e-06 | none in the configuration or specification | none | no limit |
+| divider_reset | before_errors | 28 | at least 1 states | divider_reset_seen | met |
+| divider_reset | order_errors | 0 | at most 0 states | divider_reset_order | met |
+| divider_reset | held_high | 0 | none in the configuration or specification | none | no limit |
+| divider | clock_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div2_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div3_period | 1.333e-09 | none in the configuration or specification | none | no limit |
+| divider | div1_high | 1.682e-10 | none in the configuration or specification | none | no limit |
+| divider | word_high | 6.679e-10 | none in the configuration or specification | none | no limit |
+| divider | c2_max | 0.7433 | none in the configuration or specification | none | no limit |
+| divider | c2_min | -0.008457 | none in the configuration or specification | none | no limit |
+| divider | word_max | 0.7408 | none in the configuration or specification | none | no limit |
+| divider | word_min | -0.006175 | none in the configuration or specification | none | no limit |
+| divider | div1_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_first | met |
+| divider | div2_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_second | met |
+| divider | div3_ratio | 1 | at least 0.999, at most 1.001 ratio | divider_toggle_word | met |
+| divider | div1_duty | 0.5046 | none in the configuration or specification | none | no limit |
+| divider | word_duty | 0.5009 | none in the configuration or specification | none | no limit |
+| divider | swing_min_v | 0.747 | at least 0.6 V | divider_swing | met |
 | loop_filter | vctrl_at_zero_v | 0.3675 | none in the configuration or specification | none | no limit |
 | loop_filter | gain_middle | 0.9719 | none in the configuration or specification | none | no limit |
 | loop_filter | gain_min_window | 0.8693 | none in the configuration or specification | none | no limit |
@@ -292,6 +580,38 @@ Fast transistors, high R and C: ff process, 0.735 V, 0 C, rscale and cscale 1.2,
 | loop_filter | held_1_v | 0.2852 | none in the configuration or specification | none | no limit |
 | loop_filter | held_2_v | 0.3675 | none in the configuration or specification | none | no limit |
 | loop_filter | held_3_v | 0.4465 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code0 | 3.279 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code7 | 12.28 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_dc_db | 2.935 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_db | 19.56 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_bw_ghz | 19.3 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_ma | 1.97 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_ma | 3.05 | none in the configuration or specification | none | no limit |
+| frontend_ac | pad_cm | 0.5 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_cm | 0.5281 | none in the configuration or specification | none | no limit |
+| frontend_ac | middle_cm | 0.5049 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_cm | 0.5076 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_ps | 5.356 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_ps | 6.146 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_spread_ps | 0.0109 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_spread_ps | 0.0206 | none in the configuration or specification | none | no limit |
+| hogge_latch | latch_skew_ps | 0.7909 | none in the configuration or specification | none | no limit |
+| hogge_latch | swing_v | 0.4654 | none in the configuration or specification | none | no limit |
+| hogge_latch | supply_ma | 0.8096 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_fall_ps | 3.705 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_rise_ps | 3.706 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_fall_ps | 3.708 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_rise_ps | 3.704 | none in the configuration or specification | none | no limit |
+| hogge_xor | xor_skew_ps | -0.0012 | none in the configuration or specification | none | no limit |
+| hogge_xor | input_skew_ps | -0.0007 | none in the configuration or specification | none | no limit |
+| hogge_xor | swing_v | 0.4642 | none in the configuration or specification | none | no limit |
+| hogge_xor | supply_ma | 0.7781 | none in the configuration or specification | none | no limit |
+| hogge_converter | distortion_ps | 2.605 | none in the configuration or specification | none | no limit |
+| hogge_converter | duty_error_pct | 0.5211 | none in the configuration or specification | none | no limit |
+| hogge_converter | delay_ps | 12.23 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_low_v | -0.0262 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_high_v | 0.7593 | none in the configuration or specification | none | no limit |
+| hogge_converter | supply_ma | 0.097 | none in the configuration or specification | none | no limit |
 
 ## Causes of the misses
 
