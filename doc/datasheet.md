@@ -254,8 +254,9 @@ both edges of clk_word, the falling edge's byte first, so word[0] is the earlies
 | locked, cal_fail | out | 1 | copies of the status bits |
 
 The logic must meet timing at the highest clk_word that any band can give, the top band divided by eight
-(4.96 GHz at ff, so 620 MHz and 1.61 ns), with the half-cycle din paths, because the band search runs the
-sequencer and the frequency detector on clk_word. doc/notes/logic_timing.md gives the synthesis estimate.
+(5.96 GHz at ff, so 745 MHz and 1.34 ns at the fast library, and 4.99 GHz at ss, so 624 MHz and 1.60 ns at the
+slow library), with the half-cycle din paths, because the band search runs the sequencer and the frequency
+detector on clk_word. doc/notes/logic_timing.md gives the synthesis estimate at the slow library and 1.61 ns.
 
 ## Registers
 
@@ -306,9 +307,10 @@ runs steps 1 to 6 with the same states and reason codes:
 | 8 | done | none | locked, with the phase detector driving the pump |
 | 9 | failed | none | cal_fail set, with the reason below |
 
-The CTLE sweep runs from the training code only. The hardware sequencer's frequency pump starts from a pulse
-proportional to the band search's middle reading and the KVCO counts, and once readings of both signs bound the
-error it aims between them by regula falsi, so it needs no multiplier. Both the training code and the sequencer
+The CTLE sweep runs from the training code only. The hardware sequencer's frequency pump starts from the middle
+hold, or from hold high or low when the target lies past that hold's reading, with a pulse proportional to that
+reading's error and the KVCO counts, and once readings of both signs bound the error it aims between them by
+regula falsi, so it needs no multiplier. Both the training code and the sequencer
 release the hold before the first pulse.
 
 | Reason | Meaning |

@@ -1,6 +1,6 @@
 # Logic timing estimate
 
-The logic in rtl/, sequencer included, was synthesised with yosys to the ASAP7 RVT cells of the OpenROAD flow's platform at its slow library (SS, 0.63 V, 100 °C) and timed with OpenSTA. The clocks are those of the top band at ff: clk_word at 620 MHz (1.61 ns) and clk_ref at 156.25 MHz (6.4 ns), declared as asynchronous groups. The bus inputs arrive at the rising edge of clk_word. din changes at both edges of clk_word, so the byte register on the falling edge and the upper byte of `word` on the rising edge each get half a cycle. rst_n is a false path and the outputs are not constrained.
+The logic in rtl/, sequencer included, was synthesised with yosys to the ASAP7 RVT cells of the OpenROAD flow's platform at its slow library (SS, 0.63 V, 100 °C) and timed with OpenSTA. The clocks are those of the top band at ff on the ring of 401 fixed fins: clk_word at 620 MHz (1.61 ns) and clk_ref at 156.25 MHz (6.4 ns), declared as asynchronous groups. The bus inputs arrive at the rising edge of clk_word. din changes at both edges of clk_word, so the byte register on the falling edge and the upper byte of `word` on the rising edge each get half a cycle. rst_n is a false path and the outputs are not constrained.
 
 The sequencer spreads its arithmetic over several cycles (a registered band choice, an icp search at two
 cycles a code, an 8-cycle shift-add product and a one-bit-a-cycle divider for the pump's pulse length), and its
@@ -26,7 +26,8 @@ This is a synthesis estimate with ideal clocks and no placement or wire load. Th
 The watchdog's limit, max(1, (base × timeouts) >> 3), is registered so that the adder for state 6 stays off the compare. A write of timeouts therefore takes effect one clk_word edge late, which the cycle model copies.
 
 The kvco step's reach compare (a quarter of the hold span past either hold reading, one add and compare on the
-sequencer's registered counts) was added after this estimate and has not been timed.
+sequencer's registered counts) was added after this estimate and has not been timed, nor has the pump's choice of its starting hold (two compares of
+the target with the hold readings, registered before the first pulse).
 
 ## Synchronisers
 
