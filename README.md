@@ -26,7 +26,7 @@ its register bus or from its own sequencer.
 ## Results
 
 Every figure comes from the sign-off run of `bash .ci/run` (`signoff run signoff/cahringcdr.toml`) on a clean
-clone of commit 456880a, by the bench named beside it, and says whether it comes from transistors (ngspice on the schematic, ASAP7 BSIM-CMG models)
+clone of commit a1a65ec, by the bench named beside it, and says whether it comes from transistors (ngspice on the schematic, ASAP7 BSIM-CMG models)
 or from the model (model/, on the block simulations that the same bench made at that corner). The lane carries
 32 preamble bits and 127 checked PRBS7 bits at 8 Gb/s through the channel with both aggressors sending, with the
 loop closed, on the CTLE code, band and icp that the C training code chose on the model. A run of 127 bits
@@ -39,40 +39,36 @@ the model are estimates that assume 1 ps rms of random jitter and 2 mV rms of no
 | eye height at the CTLE output, mVppd | transistors | 385 | 388 | 280 | 388 | at least 70 (ss) | lane |
 | eye width at the CTLE output, UI | transistors | 0.94 | 0.95 | 0.93 | 0.95 | at least 0.5 (ss) | lane |
 | model against transistors, eye height / width, % | both | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | 2.8 / 2.0 | at most 20 | lane |
-| energy, pJ/bit | transistors | 1.53 | 1.25 | 1.80 | 1.26 | at most 3 (tt) | lane |
-| static phase error, worst of 8 seeds, UI | transistors | 0.038 | 0.053 | 0.039 | 0.063 | at most 0.1 | pdcp |
-| static phase error, mean's magnitude plus 3 sigma of the 8 seeds, UI | transistors | 0.053 | 0.068 | 0.057 | 0.080 | at most 0.1 | pdcp |
-| filter common mode over transition densities 1/8 to 1, spread, mV | transistors | 5.4 | 8.7 | 6.0 | | at most 20 | pump_cm |
-| jitter-transfer bandwidth, MHz | model | 6.32 | 7.40 | 7.62 | | 3 to 8 | model |
-| jitter peaking, dB | model | 1.25 | 1.08 | 1.45 | | at most 2 | model |
-| lock time, reset to checker pass, µs | model | 11.7 | 17.0 | 12.9 | | at most 20 | model |
-| jitter tolerance at 10 MHz, UIpp, estimate | model | 0.64 | 0.61 | 0.59 | | at least 0.3 (stretch) | model |
-| eye-height loss to the aggressors, % | model | 9.9 | 11.2 | 12.3 | | at most 25 (stretch) | model |
-| detector and pump gain over the ideal Icp/2π | model | 0.98 | 0.99 | 1.04 | | 0.8 to 1.2 (tt) | model |
-| lowest band, GHz | transistors | 3.14 | 3.05 | 3.08 | 2.86 | at most 3.6 | vco |
-| highest band, GHz | transistors | 4.91 | 4.46 | 5.18 | 4.06 | at least 4.4 | vco |
-| locked band against 0 to 100 °C, margin, % | transistors | 2.26 | 2.36 | 0.89 | 1.42 | at least 0 | vco |
-| locked band against 0.665 to 0.735 V, margin, % | transistors | 1.25 | -0.003 | 2.15 | -0.77 | at least 0 | vco |
+| energy, pJ/bit | transistors | 1.52 | 1.23 | 1.79 | 1.24 | at most 3 (tt) | lane |
+| static phase error, worst of 8 seeds, UI | transistors | 0.033 | 0.047 | 0.031 | 0.058 | at most 0.1 | pdcp |
+| static phase error, mean's magnitude plus 3 sigma of the 8 seeds, UI | transistors | 0.048 | 0.061 | 0.048 | 0.074 | at most 0.1 | pdcp |
+| filter common mode over transition densities 1/8 to 1, spread, mV | transistors | 5.4 | 8.7 | 6.0 |  | at most 20 | pump_cm |
+| jitter-transfer bandwidth, MHz | model | 6.24 | 7.21 | 7.07 |  | 3 to 8 | model |
+| jitter peaking, dB | model | 1.26 | 1.06 | 1.52 |  | at most 2 | model |
+| lock time, reset to checker pass, µs | model | 19.1 | 13.1 | 18.4 |  | at most 20 | model |
+| jitter tolerance at 10 MHz, UIpp, estimate | model | 0.65 | 0.61 | 0.60 |  | at least 0.3 (stretch) | model |
+| eye-height loss to the aggressors, % | model | 9.9 | 11.2 | 12.3 |  | at most 25 (stretch) | model |
+| detector and pump gain over the ideal Icp/2π | model | 0.97 | 0.99 | 1.05 |  | 0.8 to 1.2 (tt) | model |
+| lowest band, GHz | transistors | 3.39 | 3.28 | 3.33 | 3.06 | at most 3.6 | vco |
+| highest band, GHz | transistors | 5.55 | 4.97 | 5.94 | 4.48 | at least 4.4 | vco |
+| locked band against 0 to 100 °C, margin, % | transistors | 2.00 | 2.64 | 0.58 | 2.21 | at least 0 | vco |
+| locked band against 0.665 to 0.735 V, margin, % | transistors | 1.41 | -0.51 | 2.05 | -0.85 | at least 0 | vco |
 | logic bench: failed checks, cases, unknown outputs, trace reads that differ | RTL | 0, 6, 0, 0 | | | | 0, at least 2, 0, 0 | logic |
-
-The lane's column at ss with doubled wire loads comes from `signoff sim signoff/cahringcdr.toml lane --corner ss
---at wire=2` at commit 5476178, run by hand after the training's mends, because the lane of the sign-off run of
-456880a stopped there in training (the top band reaches 4 GHz only near the window's top).
 
 The feedback bench (transistors) starts the lane at tt with its data 0.3 UI early and late against a run at
 the eye centre, at the training's icp. The filter's differential voltage moved 1.20 mV per UI of offset towards
-the centre from both sides, against 1.39 mV per UI that the model predicts from the same bench's block runs.
+the centre from both sides, against 1.39 mV per UI that the model predicts from the same bench's block runs (13.5% apart).
 
 The logic bench runs the RTL on Icarus under cocotb with the model's lane in the loop: the hardware sequencer
 locks at the tt, ss and ff characterisations, a target above the top band ends in cal_fail with reason 1, no
 output is unknown after reset, and the register trace of the training code on the model's cycle copy of the
 logic (model/logic.py) replays on the RTL with every read equal.
 
-Not met: the top band misses 4.4 GHz at ss with doubled wire loads; a locked band does not hold the supply
-range at ss (at the window's end, and 0.77% short with doubled wire loads) nor the whole box of supply and
-temperature together at any corner; the logic's OpenROAD flow is not built; the crossed corners miss the static
-phase error at the window's ends and the clock buffer's swing at ss with small passives; and the CI run took
-80 minutes on 8 cores against the 60 that it must end within. Every open item, with its reason, is in
+Not met: a locked band does not hold the supply range at ss (0.51% short, 0.85% with doubled wire loads) nor
+the whole box of supply and temperature together at any corner; the logic's OpenROAD flow is not built; at the
+crossed corner of ss with small passives (rscale and cscale 0.8, 0.665 V, 100 C) the static phase error is
+0.44 UI, because every CML stage's swing falls with rscale there; and the CI run took 82 minutes on 8 cores
+against the 60 that it must end within. Every open item, with its reason, is in
 signoff/pending, which `bash .ci/run` prints.
 
 ![Eye at the CTLE output, tt, transistors](doc/eye_ctle_tt.png)

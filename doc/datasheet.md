@@ -8,7 +8,7 @@ model are from the Python model (model/) on the block simulations that the same 
 
 ## Lane
 
-From the lane bench of the sign-off run of `bash .ci/run` on a clean clone of commit 456880a (transistors): 32 preamble and 127 checked PRBS7
+From the lane bench of the sign-off run of `bash .ci/run` on a clean clone of commit a1a65ec (transistors): 32 preamble and 127 checked PRBS7
 bits at 8 Gb/s through the channel with both aggressors, loop closed, every block of the data path and the
 loop on transistors. The 127 bits show that the lane works and prove no error rate. Energy is taken from the
 slice's supply over the checked bits, clock buffers and the bias block included, the 20 µA bench reference
@@ -23,12 +23,8 @@ aggressors, and measured by the same eye measurement (benches/measure.py).
 | eye height, mVppd, model of the same bits | 380 | 377 | 281 | 377 | |
 | eye width, UI, model of the same bits | 0.97 | 0.97 | 0.94 | 0.97 | |
 | model against transistors, height / width, % | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | 2.8 / 2.0 | at most 20 / 20 |
-| energy, pJ/bit | 1.53 | 1.25 | 1.80 | 1.26 | at most 3 at tt |
-| CTLE code, band, icp | 3, 18, 3 | 3, 26, 5 | 3, 16, 2 | 3, 31, 6 | |
-
-The lane's column at ss with doubled wire loads comes from `signoff sim signoff/cahringcdr.toml lane --corner ss
---at wire=2` at commit 5476178, run by hand after the training's mends, because the lane of the sign-off run of
-456880a stopped there in training (the top band reaches 4 GHz only near the window's top).
+| energy, pJ/bit | 1.52 | 1.23 | 1.79 | 1.24 | at most 3 at tt |
+| CTLE code, band, icp | 3, 9, 3 | 3, 16, 5 | 3, 8, 1 | 3, 25, 5 | |
 
 The CTLE code, the band and icp are the ones that the training code (training/training.c) chooses on the model
 at the corner, from the block simulations of the same bench run. vctrl is found by bisection on the loaded VCO
@@ -56,26 +52,27 @@ jitter and 2 mV rms of noise at the CTLE output.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| jitter-transfer bandwidth, MHz | 6.32 | 7.40 | 7.62 | 3 to 8 |
-| jitter peaking, dB | 1.25 | 1.08 | 1.45 | at most 2 |
-| lock time, µs | 11.7 | 17.0 | 12.9 | at most 20 |
+| jitter-transfer bandwidth, MHz | 6.24 | 7.21 | 7.07 | 3 to 8 |
+| jitter peaking, dB | 1.26 | 1.06 | 1.52 | at most 2 |
+| lock time, µs | 19.1 | 13.1 | 18.4 | at most 20 |
 | CTLE code sweep, µs | 34.0 | 34.0 | 34.0 | reported |
-| sinusoidal jitter tolerance at 10 MHz, UIpp, estimate | 0.64 | 0.61 | 0.59 | at least 0.3 (stretch) |
+| sinusoidal jitter tolerance at 10 MHz, UIpp, estimate | 0.65 | 0.61 | 0.60 | at least 0.3 (stretch) |
 | eye-height loss to the aggressors, % | 9.9 | 11.2 | 12.3 | at most 25 (stretch) |
-| Icp·R·KVCO from its nominal value, % | 0.1 | 14.1 | 13.0 | at most 15 |
-| detector and pump gain over the ideal Icp/2π at the training's icp | 0.977 | 0.988 | 1.045 | 0.8 to 1.2 at tt |
+| Icp·R·KVCO from its nominal value, % | 1.0 | 10.3 | 4.7 | at most 15 |
+| detector and pump gain over the ideal Icp/2π at the training's icp | 0.975 | 0.994 | 1.053 | 0.8 to 1.2 at tt |
 
-The training's KVCO is a count difference between the hold levels over a 184-cycle window, about 70 counts at
-tt, so one count moves it by about 1.5%. At ss and ff the chosen code leaves Icp·R·KVCO 14.1% and 13.0% from
-nominal, near the 15% limit, because the icp codes step by an eighth of the unit and KVCO at those bands falls
-between two codes. The detector gain ratio is the measured gain over Icp/(2π), the ideal Hogge detector's at
+The training's KVCO is a count difference between the hold levels over a 184-cycle window, about 58 counts at
+tt, so one count moves it by about 1.7%. At ss the chosen code leaves Icp·R·KVCO 10.3% from nominal, because
+the icp codes step by an eighth of the unit and the local KVCO at the lock differs from the count difference
+between the holds. The lock time at tt (19.1 µs) takes four double windows in the frequency pump, whose readings
+(-1, +1, -1, 0) the bisection narrows one count at a time, and at ss the pump ends after one. The detector gain ratio is the measured gain over Icp/(2π), the ideal Hogge detector's at
 transition density 1/2 with the pump's own unit current (model/loop.py detector_gain_ratio).
 
 The feedback bench (transistors) starts the lane at tt with its data 0.3 UI early and late against a run at
 the eye centre, at the training's icp. Over one pump rotation the filter's differential voltage rose 0.36 mV
 for early data and fell 0.36 mV for late data, 1.20 mV per UI of offset. The model predicts 1.39 mV per UI
 from the same bench's block runs, with the detector's charge placed at the transitions of the bits sent, so the
-transistor loop gain is 13.8% below the model's, within the 20% that the model's loop rows allow. The filter's
+transistor loop gain is 13.5% below the model's, within the 20% that the model's loop rows allow. The filter's
 capacitors are three times those of the first loop, so the offset is 0.3 UI rather than the first bench's 0.15.
 
 ![Bathtub at tt, model](bathtub_tt.png) ![Jitter transfer at tt, model](jitter_transfer_tt.png)
@@ -119,48 +116,50 @@ hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.264 
 | hogge_xor | rise and fall within 1.5 ps, 0.8 mA | 3.13 ps, skew under 0.01 ps, 0.77 mA | hogge.py xor |
 | charge_pump | unit (8 + n)/8 of 4.3 µA at icp = n, I·R held over rscale, common mode held over transition density | 4.33 to 7.67 µA over codes 0 to 7, detector gain 0.977 of I/2π at the training's icp 3, common mode within 5.4 mV over densities 1/8 to 1 | pdcp.py unit_currents, detector_gain, model/loop.py detector_gain_ratio, pump_cm.py |
 | loop_filter | R 867 Ω, C1 270 pF, C2 9 pF a side | fitted to its AC run: 867 Ω, 270.0 pF, 9.00 pF, buffer gain 0.981 with a pole at 25.3 MHz | model/characterise.py fit_filter |
-| vco (4 x vco_stage) | 3.6 to 4.4 GHz, steps ≤ 1.9%, tuning ≥ 2.5%, 4.0 mA | 3.14 to 4.91 GHz, 0.82 to 1.27%, ≥ 12.1%, KVCO 2.6 GHz/V at band 16 (current not measured on this ring) | vco.py |
-| clock_buffer | 0.3 V swing, duty error < 2%, 3.5 mA | two stages, 0.316 V a side (0.310 at ss, 0.280 at ff), differential duty error under 0.01%, 3.10 mA, measured on the first ring and not run again on the present one | vco.py clocks, by hand at each corner's lane band and vctrl (make blocks) |
-| clock_to_cmos | Q to CMOS at the top band at ss, 0.3 mA | rail to rail at 4.53 GHz (ss), 0.087 mA | vco.py clocks |
+| vco (4 x vco_stage) | 3.6 to 4.4 GHz, steps ≤ 1.9%, tuning ≥ 2.5%, 4.0 mA | 3.39 to 5.55 GHz, 0.88 to 1.44%, ≥ 13.2%, KVCO 3.1 GHz/V at band 16, 3.85 mA at band 9 (by hand) | vco.py |
+| clock_buffer | 0.3 V swing, duty error < 2%, 3.5 mA | two stages, 0.394 V a side (0.371 at ss, 0.363 at ff), differential duty error under 0.01%, 0.25% on ckp about its own middle (0.97% at ss), 2.92 mA | vco.py clocks, by hand at each corner's lane band and 0.35 V |
+| clock_to_cmos | Q to CMOS at the top band at ss, 0.3 mA | 0.68 V at 4.97 GHz (ss, band 31, 0.45 V), duty error 0.53%, 0.086 mA at tt | vco.py clocks, by hand |
 | cml_to_cmos | 4 Gb/s, duty error within 5% | 0.42%, 14.5 ps, 0.095 mA | hogge.py converter |
-| divider (x3) | 4 GHz to 500 MHz, 1.5 mA for the chain | toggles at 5.2 GHz at ss and ff, 0.064 mA | divider_toggle.sp |
+| divider (x3) | 4 GHz to 500 MHz, 1.5 mA for the chain | toggles at 6.0 GHz at ss and ff, above the top band at ff, 0.064 mA | divider_toggle.sp |
 | demux_1to2 (x6) | 1.0 mA for all six | 0.062 mA | demux_timing.py |
 | bias | 20 µA to each block, 0.4 mA | 19.3 to 20.5 µA over a pin at 0.25 to 0.45 V, 0.400 mA | frontend.py bias |
 
 ## VCO bands
 
-From the vco bench of the sign-off run of 456880a (transistors, every band at both ends of the window, the ring
+From the vco bench of the sign-off run of a1a65ec (transistors, every band at both ends of the window, the ring
 loaded as in the lane with the two-stage clock buffer and biased from the bias block). Each stage carries a
-control varactor of 576 fins, so KVCO is about 2.6 GHz/V at band 16 at tt (1.95 at ss, 3.1 at ff), and the loop
-filter and the training's nominal I·KVCO are scaled to match (doc/notes/vco_drift.md).
+control varactor of 576 fins and a fixed capacitor of 280 fins, so KVCO over the window is about 3.1 GHz/V at
+band 16 at tt (2.3 at ss, 3.8 at ff, by hand), and the loop filter and the training's nominal I·KVCO are scaled
+to match (doc/notes/vco_drift.md).
 
 | Figure | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | Limit |
 |---|---|---|---|---|---|---|---|
-| f_low_ghz | 3.141 | 3.051 | 3.076 | 2.997 | 2.856 | 2.982 | at most 3.6 |
-| f_high_ghz | 4.914 | 4.458 | 5.183 | 4.571 | 4.056 | 4.922 | at least 4.4 |
-| hole_mhz | 0 | 0 | 0 | 0 | 344 | 0 | 0 |
-| band step, % | 0.82 to 1.27 | 0.74 to 1.07 | 0.91 to 1.52 | 0.78 to 1.19 | 0.69 to 0.97 | 0.89 to 1.45 | at most 1.9, rising |
-| least tuning over the window, % | 12.1 | 9.8 | 14.5 | 11.5 | 9.2 | 14.0 | at least 2.5 |
+| f_low_ghz | 3.386 | 3.282 | 3.325 | 3.219 | 3.059 | 3.216 | at most 3.6 |
+| f_high_ghz | 5.546 | 4.973 | 5.938 | 5.113 | 4.479 | 5.598 | at least 4.4 |
+| hole_mhz | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| band step, % | 0.88 to 1.44 | 0.80 to 1.19 | 1.00 to 1.75 | 0.84 to 1.33 | 0.74 to 1.07 | 0.96 to 1.65 | at most 1.9, rising |
+| least tuning over the window, % | 13.2 | 10.7 | 15.9 | 12.5 | 9.9 | 15.3 | at least 2.5 |
 
-The top band misses 4.4 GHz at ss with doubled wire loads, and leaves 4.06 to 4.4 GHz uncovered there.
+The bands cover 3.6 to 4.4 GHz at every corner with both wire loads. The top band at ss with doubled wire loads
+reaches 4.48 GHz since the fixed capacitor was cut from 401 to 280 fins (doc/notes/vco_drift.md).
 
 ## Drift of a locked band
 
 From the same vco bench runs. At each end of the box of 0 and 100 °C and 0.665 and 0.735 V, at the corner's
 process, the band is the one that the search keeps for 4 GHz, and the target sits halfway to the next band's
-middle frequency, the worst that the search leaves (past the top or bottom band, the search's edge tolerance,
-which was 6 counts in this run and is now 36, so the figure at ss with doubled wire loads, where the search keeps
-the top band, is now worse than the table gives). With the band held, the margin at another end is the frequency left between the lock and the end
-of the window that the drift runs towards, negative when lock is lost.
+middle frequency, the worst that the search leaves (past the top or bottom band, the search's edge tolerance of
+36 counts). With the band held, the margin at another end is the frequency left between the lock and the end of
+the window that the drift runs towards, negative when lock is lost.
 
 | Margin, % | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | Limit |
 |---|---|---|---|---|---|---|---|
-| 0 to 100 °C and back, at either supply end | 2.26 | 2.36 | 0.89 | 2.63 | 1.42 | 1.16 | at least 0 |
-| 0.665 to 0.735 V and back, at either temperature end | 1.25 | -0.003 | 2.15 | 0.97 | -0.77 | 1.63 | at least 0 |
-| any end of the box to any other | -0.28 | -0.54 | -0.74 | -0.24 | -1.72 | -2.12 | at least 0 |
+| 0 to 100 °C and back, at either supply end | 2.00 | 2.64 | 0.58 | 2.36 | 2.21 | 0.88 | at least 0 |
+| 0.665 to 0.735 V and back, at either temperature end | 1.41 | -0.51 | 2.05 | 1.23 | -0.85 | 1.77 | at least 0 |
+| any end of the box to any other | -0.38 | -0.72 | -2.01 | -0.14 | -1.45 | -2.14 | at least 0 |
 
 A locked band holds the whole temperature range at every corner. The supply range is held at tt and ff, and at
-ss a lock at the top of its search error reaches the window's end. No corner holds both moves at once, which
+ss a lock at one supply end at the top of its search error loses the window at the other (0.51%, and 0.85% with
+doubled wire loads). No corner holds both moves at once, which
 needs 4 to 5.4% of tuning above the window's middle at low supply, where the varactor flattens. A regulated
 ring supply would remove the supply term; it is not built.
 
@@ -178,12 +177,12 @@ magnitude plus three standard deviations of the seeds.
 
 | Corner | Worst of 8 seeds (UI) | Mean plus 3 sigma (UI) | Worst at the middle (UI) | icp | Common mode (V) | Spread (mV) | Limit |
 |---|---|---|---|---|---|---|---|
-| tt | 0.038 | 0.053 | 0.025 | 3 | 0.407 | 37.7 | 0.1 |
-| ss | 0.053 | 0.068 | 0.035 | 4 | 0.387 | 37.7 | 0.1 |
-| ff | 0.039 | 0.057 | 0.026 | 1 | 0.427 | 37.7 | 0.1 |
-| tt, wire = 2 | 0.040 | 0.054 | 0.027 | 3 | 0.407 | 37.7 | 0.1 |
-| ss, wire = 2 | 0.063 | 0.080 | 0.044 | 5 | 0.387 | 37.7 | 0.1 |
-| ff, wire = 2 | 0.042 | 0.060 | 0.027 | 1 | 0.427 | 37.7 | 0.1 |
+| tt | 0.033 | 0.048 | 0.020 | 3 | 0.407 | 37.7 | 0.1 |
+| ss | 0.047 | 0.061 | 0.028 | 4 | 0.387 | 37.7 | 0.1 |
+| ff | 0.031 | 0.048 | 0.019 | 1 | 0.427 | 37.7 | 0.1 |
+| tt, wire = 2 | 0.035 | 0.050 | 0.023 | 3 | 0.407 | 37.7 | 0.1 |
+| ss, wire = 2 | 0.058 | 0.074 | 0.038 | 4 | 0.387 | 37.7 | 0.1 |
+| ff, wire = 2 | 0.030 | 0.049 | 0.022 | 1 | 0.427 | 37.7 | 0.1 |
 
 The longer sweep, 16 seeds at the same six points (`make pdcp-seeds`, doc/pdcp_seeds.md), was run at 5c42d9d on
 the first ring and pump, and has not been run on the present ones.

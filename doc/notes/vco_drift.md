@@ -70,8 +70,11 @@ Each end costs two runs, one through about eleven bands at 0.35 V for the search
 | drift_margin_temperature_pct, 280 fixed fins | | +2.00 | +2.56 | +0.61 | +2.46 | +2.13 | +0.91 |
 | drift_margin_supply_pct, 280 fixed fins | | +1.50 | -0.48 | +2.04 | +1.24 | -0.22 | +1.78 |
 | drift_margin_pct, 280 fixed fins | | -0.83 | -0.80 | -2.04 | -0.14 | -0.98 | -2.11 |
+| drift_margin_temperature_pct, 280 fixed fins, CI run of a1a65ec | | +2.00 | +2.64 | +0.58 | +2.36 | +2.21 | +0.88 |
+| drift_margin_supply_pct, 280 fixed fins, CI run of a1a65ec | | +1.41 | -0.51 | +2.05 | +1.23 | -0.85 | +1.77 |
+| drift_margin_pct, 280 fixed fins, CI run of a1a65ec | | -0.38 | -0.72 | -2.01 | -0.14 | -1.45 | -2.14 |
 
-The rows of 401 fixed fins at ss with doubled wire loads took the search's old edge tolerance of 6 counts past the top band. The rows of 280 fixed fins come from `signoff sim signoff/cahringcdr.toml vco` by hand at each corner, with `--at wire=1` and `--at wire=2` at ss. The temperature and supply moves hold at tt and ff, and the supply move at ss misses by 0.48% (0.22% with doubled wire loads), a lock at one supply end at the top of its search error losing the window at the other. No corner holds the whole box, and the smaller fixed capacitor, with its larger band steps, widened the box's miss at tt and ff. The worst move at tt and ff runs from 0.735 V and 100 C to 0.665 V and 0 C, and at ss, where the ring runs 1.2% slower hot, from 0.735 V and 0 C to 0.665 V and 100 C.
+The rows of 401 fixed fins at ss with doubled wire loads took the search's old edge tolerance of 6 counts past the top band. The first rows of 280 fixed fins come from `signoff sim signoff/cahringcdr.toml vco` by hand at each corner, with `--at wire=1` and `--at wire=2` at ss, on the clock buffer's earlier loads (400 and 160 ohm), and the last three from the sign-off run of a1a65ec with the loads of 560 and 185 ohm, which load the ring a little more. The temperature and supply moves hold at tt and ff, and the supply move at ss misses by 0.51% (0.85% with doubled wire loads) in the sign-off run, a lock at one supply end at the top of its search error losing the window at the other. No corner holds the whole box, and the smaller fixed capacitor, with its larger band steps, widened the box's miss at tt and ff. The worst move at tt and ff runs from 0.735 V and 100 C to 0.665 V and 0 C, and at ss, where the ring runs 1.2% slower hot, from 0.735 V and 0 C to 0.665 V and 100 C.
 
 ## What the box needs
 
