@@ -99,9 +99,9 @@ exist yet.
      - The ring's control varactor is three times wider (576 fins, fixed capacitor cut to 280), so each band
        tunes 9.9 to 24.5% over the window and KVCO at band 16 is about 3.1 GHz/V at tt. The filter scales by 3
        (R 867 Ω, C1 270 pF, C2 9 pF) and the training's nominal I·KVCO with it, so the loop's gain and zero
-       stay put. A lock held from 0 to 100 C keeps 0.6 to 2.6% in hand at every corner with both wire loads,
-       and from 0.665 to 0.735 V 1.2 to 2.0% at tt and ff, while ss misses by 0.48% (0.22% with doubled wire
-       loads). No corner holds a move across the whole box of both at once (-0.14 to -2.11%), which needs
+       stay put. A lock held from 0 to 100 C keeps 0.58 to 2.64% in hand at every corner with both wire loads,
+       and from 0.665 to 0.735 V 1.2 to 2.1% at tt and ff, while ss misses by 0.51% (0.85% with doubled wire
+       loads). No corner holds a move across the whole box of both at once (-0.14 to -2.14%), which needs
        about 4 to 5.4% above the window's middle at low supply, where the varactor flattens. A regulated ring
        supply would remove the supply term; it is not built (doc/notes/vco_drift.md).
      - vco bench at every corner, rows drift_temperature, drift_supply and drift_box and their doubled-wire
@@ -173,10 +173,11 @@ closed loop, which showed that a 26 ns run does not see the loop.
        ss. On the ring's clock the single-stage buffer gave 10.5 mV/ps at the crossing at ss, and one seed
        missed 0.1 UI (+0.144 UI at the middle, +0.168 UI at the low end).
      - serious
-     - pdcp is clocked by the ring and the clock buffer, as in the lane. The buffer has two stages in the same
-       3.5 mA, and the latch clock reaches 19.5 mV/ps at ss (doc/notes/clock_buffer_two_stage.md).
-     - pdcp bench, rows phase_error and phase_error_wire2 at tt, ss and ff (0.059 to 0.080 UI, worst at ss with
-       doubled wire loads)
+     - pdcp is clocked by the ring and the clock buffer, as in the lane. The buffer has two stages in about
+       3 mA, and the latch clock reaches 19.5 mV/ps at ss. Its loads of 560 and 185 ohm give the latches 0.36
+       to 0.39 V a side at the locked corners (doc/notes/clock_buffer_two_stage.md).
+     - pdcp bench, rows phase_error and phase_error_wire2 at tt, ss and ff (worst seed 0.030 to 0.058 UI and
+       3 sigma 0.048 to 0.074 UI in the CI run of a1a65ec, worst at ss with doubled wire loads)
    * - R14
      - pdcp held the filter at the reference common mode with ideal sources, while closed-loop the common mode
        sits higher, with about 21 mV more at 3 sigma of the common-mode pairs' offset, where the high-side
