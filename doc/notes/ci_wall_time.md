@@ -93,3 +93,15 @@ that CI must end within, and stays on the pending list as ci_wall_time.
 
 The same run on a clean clone of b5daaf8, whose benches write the same decks, took 58 minutes, with both faults
 caught. The two runs put the wall time at the 60-minute limit, and it stays on the pending list.
+
+## The CI runs of 456880a to a1a65ec
+
+Since 61a178b the vco bench runs the drift box at all six points, and the pump_cm and logic benches and the logic
+fault joined. The run of 456880a took 80 minutes, that of 01d47b2 71 and that of a1a65ec 82 (64 for the
+benches, 16 for the faults, 445 CPU minutes, doc/bench_minutes.md). In the run of a1a65ec the faults started
+together, and signoff ran four of their bench runs at once: the logic fault, the C1 fault's model bench at tt
+and ss and the crossed-pump fault's at tt. The C1 fault's model bench at ff started only when those ended, 8
+minutes later, so two model bench runs of 8 minutes each, one after the other, set the faults' 16 minutes. Each
+model bench run spends about 330 s of its wall time in the pulses and bands of its characterisation, on the two
+ngspice runs at a time that a bench's pool takes (a quarter of the cores). The faults' time therefore rests on a
+model bench run's wall time, and the benches' on the CPU minutes, which the machine runs at about 7 cores busy.
