@@ -1,7 +1,6 @@
 BASE_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CROSSED_JOBS ?= 2
 PACKAGES := numpy scipy control scikit-rf cocotb matplotlib pytest
 CORNERS := tt ss ff
 TRAINING := build/training/libtraining.so
@@ -81,7 +80,7 @@ logic-corners: setup training
 
 # block benches at the crossed corners, outside CI, into doc/crossed_corners.md (about 130 CPU minutes)
 crossed-corners: setup
-	$(PYTHON) benches/crossed_corners.py --out build/crossed --jobs $(CROSSED_JOBS)
+	$(PYTHON) benches/crossed_corners.py --out build/crossed $(if $(CROSSED_JOBS),--jobs $(CROSSED_JOBS))
 
 clean:
 	rm -rf build
