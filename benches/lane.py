@@ -175,9 +175,7 @@ def agreement(parameters, settings, sent, neighbours, transistor, folder):
     built = eye.superposition_eye(parameters, settings.code, sent, *neighbours, first_bit=PREAMBLE, bit_count=CHECKED)
     measure.eye_plot(folder / "eye_model.png", built.time_s, built.volts, UI, built.begin_s, built.begin_s + CHECKED * UI,
                      f"CTLE output, model by superposition, {spice.corner_name()}, {CHECKED} PRBS7 bits", built.profile)
-    return {"height_error_pct": 100.0 * abs(built.height_mv / transistor.height_mv - 1.0),
-            "width_error_pct": 100.0 * abs(built.width_ui / transistor.width_ui - 1.0),
-            "model_height_mv": built.height_mv, "model_width_ui": built.width_ui}
+    return eye_agreement(built, transistor)
 
 
 def prbs(folder, settings, parameters, behavioural):
@@ -239,15 +237,12 @@ def feedback(folder, settings, parameters, behavioural):
     def mean_difference(case):
         name, shift = case
         time, wave = run_lane(folder / name, settings, state, sent, neighbours, start + shift, window[1], behavioural)
-        inside = (time >= window[0]) & (time <= window[1])
-        control = wave["v(xlane.fp)"] - wave["v(xlane.fn)"]
-        return float(numpy.trapezoid(control[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+        return window_mean(time, wave["v(xlane.fp)"] - wave["v(xlane.fn)"], *window)
 
     cases = (("centre", 0.0), ("early", -SHIFT * UI), ("late", SHIFT * UI))
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
         means = dict(zip((name for name, _ in cases), pool.map(mean_difference, cases)))
-    moves = {"early_mv": 1e3 * (means["early"] - means["centre"]), "late_mv": 1e3 * (means["centre"] - means["late"])}
-    moves["move_mv_per_ui"] = (moves["early_mv"] + moves["late_mv"]) / (2 * SHIFT)
+    moves = loop_moves(means, SHIFT)
     if parameters is not None:
         from model import loop
         # the window from the start of bit 0 at the latches, with the detector's charge at the bits' transitions
@@ -255,11 +250,64 @@ def feedback(folder, settings, parameters, behavioural):
         predicted = loop.pattern_move_mv(parameters, settings.icp, SHIFT, sent, UI,
                                          (after_bit0, after_bit0 + ROTATION)) / SHIFT
         moves["model_mv_per_ui"] = predicted
-        moves["move_error_pct"] = 100.0 * abs(moves["move_mv_per_ui"] / predicted - 1.0)
+        moves["move_error_pct"] = error_pct(moves["move_mv_per_ui"], predicted)
     (folder / "feedback.json").write_text(json.dumps({**settings._asdict(), "shift_ui": SHIFT,
                                                       "window_ns": [w * 1e9 for w in window],
                                                       "mean_v": means, **moves}, indent=1) + "\n")
     return moves
+
+
+# arithmetic
+
+def error_pct(found, reference):
+    """|found / reference - 1| in percent, against a finite reference other than zero."""
+    if reference is None or not numpy.isfinite(reference) or reference == 0:
+        raise ValueError(f"no reference to compare {found} with (reference {reference})")
+    if found is None or not numpy.isfinite(found):
+        raise ValueError(f"the figure compared with {reference} is not finite ({found})")
+    return float(100.0 * abs(found / reference - 1.0))
+
+
+def eye_agreement(model, transistor):
+    """Errors of the model's eye height and width against the transistor eye, in percent of the transistors'."""
+    return {"height_error_pct": error_pct(model.height_mv, transistor.height_mv),
+            "width_error_pct": error_pct(model.width_ui, transistor.width_ui),
+            "model_height_mv": model.height_mv, "model_width_ui": model.width_ui}
+
+
+def window_mean(time, values, start, stop, slack=1e-15):
+    """Time average of a waveform over start to stop (s), which the run must cover to within slack.
+
+    The trapezoidal integral is divided by the span of the samples inside the window.
+    """
+    time, values = numpy.asarray(time, dtype=float), numpy.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError(f"time and values must be matching traces, not {time.shape} and {values.shape}")
+    if not stop > start:
+        raise ValueError(f"the window {start:.4g} to {stop:.4g} s is empty")
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s is outside the run, {time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 2 or not numpy.all(numpy.isfinite(values[inside])):
+        raise ValueError(f"the window {start:.4g} to {stop:.4g} s holds fewer than two finite samples")
+    if numpy.any(numpy.diff(time[inside]) < 0):
+        raise ValueError("the run's time does not rise")
+    return float(numpy.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def loop_moves(means, shift):
+    """Moves of the filter's mean differential voltage in mV, for data started shift UI early and late.
+
+    early_mv is the early run less the centre run and late_mv the centre run less the late run, so both are
+    positive for a loop of the right sign. move_mv_per_ui is their mean over the shift.
+    """
+    if not shift > 0:
+        raise ValueError(f"the shift must be positive, not {shift}")
+    missing = {"centre", "early", "late"} - set(means)
+    if missing or not all(numpy.isfinite(means[name]) for name in ("centre", "early", "late")):
+        raise ValueError(f"the feedback runs need finite means for centre, early and late, not {means}")
+    early, late = 1e3 * (means["early"] - means["centre"]), 1e3 * (means["centre"] - means["late"])
+    return {"early_mv": early, "late_mv": late, "move_mv_per_ui": (early + late) / (2 * shift)}
 
 
 def main():

@@ -1,6 +1,7 @@
 """The logic bench: the RTL under cocotb on Icarus with the lane's model in the loop.
 
 It works in $SIGNOFF_DIR, or in --out by hand, and prints failures, cases, unknown_outputs and trace_mismatches.
+A case that crashes or is skipped counts as a failed check, and the bench then exits non-zero.
 """
 
 import argparse
@@ -13,6 +14,7 @@ import shutil
 import sys
 import traceback
 from pathlib import Path
+from xml.etree import ElementTree
 
 ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
@@ -117,10 +119,10 @@ def band_counts(corner):
 
 
 def figures(judged, outcomes):
-    """The printed figures from the checks and outcomes of every case. A figure whose case did not run is left out,
-    so that its row fails rather than pass on a zero."""
+    """The printed figures from the checks and outcomes of every case. cases counts the cases that ran to a result,
+    and a figure whose case did not run is left out, so that its row fails rather than pass on a zero."""
     found = {"failures": sum(not passed for checks in judged.values() for _, passed in checks),
-             "cases": len(judged)}
+             "cases": sum(outcomes.get(case) is not None for case in judged)}
     if outcomes.get("reset") is not None:
         found["unknown_outputs"] = int(outcomes["reset"]["unknown_bits"])
     if outcomes.get("replay") is not None:
@@ -128,9 +130,32 @@ def figures(judged, outcomes):
     return found
 
 
+def without_result(outcomes):
+    return [case for case in CASES if outcomes.get(case) is None]
+
+
 # one case in the simulator
+def passed_alone(results_xml):
+    """Whether cocotb's results file holds one test case, with no failure, error or skip."""
+    try:
+        cases = list(ElementTree.parse(results_xml).getroot().iter("testcase"))
+    except (OSError, ElementTree.ParseError):
+        return False
+    return len(cases) == 1 and all(cases[0].find(tag) is None for tag in ("failure", "error", "skipped"))
+
+
+def case_outcome(case_folder):
+    """The outcome that a case wrote, which counts only where cocotb also reports its test passed."""
+    result = case_folder / "result.json"
+    if not result.exists():
+        raise spice.SimulationError(f"{case_folder.name} wrote no result, see {case_folder / 'sim.log'}")
+    if not passed_alone(case_folder / "results.xml"):
+        raise spice.SimulationError(f"{case_folder.name}: cocotb reports no passed test, see {case_folder / 'sim.log'}")
+    return json.loads(result.read_text())
+
+
 def simulate(folder, name, job):
-    """Runs one case, returning its outcome or None when it wrote none (a crash or a failed check inside)."""
+    """Runs one case and returns its outcome. A crash, a skip or a failed cocotb test raises."""
     from cocotb_tools.runner import get_runner
     case_folder = folder / name
     if case_folder.exists():
@@ -145,7 +170,7 @@ def simulate(folder, name, job):
                 extra_env={"LOGIC_JOB": str(case_folder / "job.json"), "COCOTB_LOG_LEVEL": "WARNING",
                            "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"},
                 results_xml=str(case_folder / "results.xml"), log_file=case_folder / "sim.log")
-    return json.loads(result.read_text()) if result.exists() else None
+    return case_outcome(case_folder)
 
 
 def train(folder, corner, sweep_words=None):
@@ -157,9 +182,10 @@ def train(folder, corner, sweep_words=None):
 
 
 def _attempt(log, function, *arguments):
+    # the cocotb runner leaves by sys.exit when the simulator fails
     try:
         return function(*arguments)
-    except Exception:  # noqa: BLE001
+    except (Exception, SystemExit):  # noqa: BLE001
         log.append(traceback.format_exc())
         return None
 
@@ -230,6 +256,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     check_inputs()
     judged, outcomes = run(folder, min(MAX_WORKERS, spice.pool_size()))
+    missing = without_result(outcomes)
+    if missing:
+        raise spice.SimulationError(f"no result from {', '.join(missing)}, see {folder / 'errors.log'}")
     return figures(judged, outcomes)
 
 

@@ -71,7 +71,60 @@ def test_a_case_that_did_not_run_fails_and_leaves_its_figure_out():
     outcomes["reset"] = None
     del outcomes["replay"]
     found = logic_bench.figures(judged(outcomes), outcomes)
-    assert found == {"failures": 2, "cases": 6}
+    assert found == {"failures": 2, "cases": 4}
+
+
+def test_a_crashed_case_counts_as_no_case_and_fails_the_bench(tmp_path, monkeypatch):
+    outcomes = {case: dict(found) for case, found in PASSING.items()}
+    outcomes["lock_ss"] = None
+    found = logic_bench.figures(judged(outcomes), outcomes)
+    assert found == {"failures": 1, "cases": 5, "unknown_outputs": 0, "trace_mismatches": 0}
+    assert logic_bench.without_result(outcomes) == ["lock_ss"]
+    monkeypatch.setattr(sys, "argv", ["logic_bench.py", "--out", str(tmp_path)])
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(logic_bench, "check_inputs", lambda: None)
+    monkeypatch.setattr(logic_bench, "run", lambda folder, workers: (judged(outcomes), outcomes))
+    with pytest.raises(spice.SimulationError, match="lock_ss"):
+        logic_bench.main()
+    outcomes["lock_ss"] = dict(PASSING["lock_ss"])
+    assert logic_bench.main()["cases"] == 6
+
+
+def test_a_worker_that_leaves_by_sys_exit_is_logged_as_no_result():
+    log = []
+    assert logic_bench._attempt(log, sys.exit, 3) is None
+    assert len(log) == 1 and "SystemExit" in log[0]
+
+
+RESULTS = """<testsuites name="results"><testsuite name="all" package="all" tests="1">
+<testcase name="logic_case" classname="test_logic" time="1.0">{inside}</testcase></testsuite></testsuites>
+"""
+
+
+@pytest.mark.parametrize("inside, counted", [("<properties/>", True), ('<failure message="x"/>', False),
+                                             ('<error message="x"/>', False), ('<skipped message="x"/>', False)])
+def test_a_case_counts_only_where_cocotb_reports_it_passed(tmp_path, inside, counted):
+    (tmp_path / "result.json").write_text(json.dumps({"case": "reset", "unknown_bits": 0}))
+    (tmp_path / "results.xml").write_text(RESULTS.format(inside=inside))
+    if counted:
+        assert logic_bench.case_outcome(tmp_path) == {"case": "reset", "unknown_bits": 0}
+    else:
+        with pytest.raises(spice.SimulationError):
+            logic_bench.case_outcome(tmp_path)
+
+
+def test_a_case_without_its_result_or_results_file_fails(tmp_path):
+    (tmp_path / "results.xml").write_text(RESULTS.format(inside="<properties/>"))
+    with pytest.raises(spice.SimulationError):
+        logic_bench.case_outcome(tmp_path)
+    (tmp_path / "result.json").write_text(json.dumps({"case": "reset", "unknown_bits": 0}))
+    for garbled in ("", "<testsuites>"):
+        (tmp_path / "results.xml").write_text(garbled)
+        with pytest.raises(spice.SimulationError):
+            logic_bench.case_outcome(tmp_path)
+    (tmp_path / "results.xml").unlink()
+    with pytest.raises(spice.SimulationError):
+        logic_bench.case_outcome(tmp_path)
 
 
 def test_a_lock_without_band_counts_fails():

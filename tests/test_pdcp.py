@@ -67,6 +67,18 @@ def test_zero_charge_phase_in_ui_of_half_the_clock_period():
     assert pdcp.zero_charge_phase(-1.25e-15, -2.5e-4, pdcp.CLOCK_PERIOD / 2) == pytest.approx(-0.04)
 
 
+@pytest.mark.parametrize("offset, expected", [(3e-12, 0.024), (-3e-12, -0.024)])
+def test_zero_charge_phase_of_a_data_offset_alone(offset, expected):
+    assert pdcp.zero_charge_phase(0.0, -2.5e-4, 125e-12, offset) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("charge, offset, expected", [(1.25e-15, -2e-12, 0.024), (-1.25e-15, 2e-12, -0.024),
+                                                      (1.25e-15, 2e-12, 0.056)])
+def test_zero_charge_phase_adds_the_offset_to_the_charge_term(charge, offset, expected):
+    # the charge term is 5 ps and the offset 2 ps, so a flipped or doubled term lands on another figure
+    assert pdcp.zero_charge_phase(charge, -2.5e-4, 125e-12, offset) == pytest.approx(expected)
+
+
 def test_later_data_must_lower_the_charge():
     later = (-4e-12, 4e-12)
     assert pdcp.slope((1.0e-15, -1.0e-15), later) < 0

@@ -1,0 +1,145 @@
+import json
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import lane  # noqa: E402
+from model import loop  # noqa: E402
+
+
+def test_error_pct_is_against_the_reference():
+    # 90 against 100 is 10 %, where the swapped ratio would give 11.1 %
+    assert lane.error_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert lane.error_pct(100.0, 90.0) == pytest.approx(100 / 9)
+    assert lane.error_pct(-3.0, 4.0) == pytest.approx(175.0)
+
+
+@pytest.mark.parametrize("reference", [0.0, None, float("nan"), float("inf")])
+def test_error_pct_without_a_reference_fails(reference):
+    with pytest.raises(ValueError):
+        lane.error_pct(5.0, reference)
+
+
+@pytest.mark.parametrize("found", [None, float("nan")])
+def test_error_pct_of_a_garbled_figure_fails(found):
+    with pytest.raises(ValueError):
+        lane.error_pct(found, 5.0)
+
+
+def test_eye_agreement_compares_the_model_with_the_transistors():
+    model = SimpleNamespace(height_mv=120.0, width_ui=0.55)
+    transistor = SimpleNamespace(height_mv=150.0, width_ui=0.5)
+    found = lane.eye_agreement(model, transistor)
+    assert found["height_error_pct"] == pytest.approx(20.0)
+    assert found["width_error_pct"] == pytest.approx(10.0)
+    assert (found["model_height_mv"], found["model_width_ui"]) == (120.0, 0.55)
+
+
+def test_eye_agreement_with_a_closed_transistor_eye_fails():
+    with pytest.raises(ValueError):
+        lane.eye_agreement(SimpleNamespace(height_mv=120.0, width_ui=0.5),
+                           SimpleNamespace(height_mv=-10.0, width_ui=0.0))
+
+
+def test_window_mean_of_a_constant():
+    time = np.linspace(0, 10e-9, 101)
+    assert lane.window_mean(time, np.full_like(time, 0.25), 2e-9, 8e-9) == pytest.approx(0.25)
+
+
+def test_window_mean_of_a_ramp_is_its_middle_value():
+    # uneven steps, and a window away from the run's ends, whose mean (1.4 V at 4 ns) differs from the run's
+    time = np.concatenate([np.linspace(0, 5e-9, 51), np.linspace(5.5e-9, 10e-9, 10)])
+    ramp = 1.0 + 0.1e9 * time
+    assert lane.window_mean(time, ramp, 2e-9, 6e-9) == pytest.approx(1.4)
+    assert lane.window_mean(time, -ramp, 2e-9, 6e-9) == pytest.approx(-1.4)
+
+
+@pytest.mark.parametrize("window", [(2e-9, 10.5e-9), (-1e-9, 4e-9), (11e-9, 12e-9), (5e-9, 5e-9), (6e-9, 2e-9),
+                                    (2.01e-9, 2.09e-9)])
+def test_window_outside_the_run_or_without_samples_fails(window):
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        lane.window_mean(time, np.ones_like(time), *window)
+
+
+def test_window_mean_of_garbled_traces_fails():
+    time = np.linspace(0, 10e-9, 101)
+    values = np.ones_like(time)
+    values[40] = np.nan
+    with pytest.raises(ValueError):
+        lane.window_mean(time, values, 2e-9, 8e-9)
+    with pytest.raises(ValueError):
+        lane.window_mean(time, values[:50], 2e-9, 8e-9)
+
+
+def test_window_mean_takes_a_run_that_ends_at_the_window():
+    time = np.linspace(0, 10e-9, 101)
+    assert lane.window_mean(time, np.full_like(time, 0.1), 4e-9, 10e-9 + 1e-18) == pytest.approx(0.1)
+
+
+def test_moves_of_a_loop_of_the_right_sign():
+    # early data raise the filter's voltage 3 mV and late data lower it 2 mV, over a 0.3 UI shift
+    moves = lane.loop_moves({"centre": 0.100, "early": 0.103, "late": 0.098}, 0.3)
+    assert moves["early_mv"] == pytest.approx(3.0)
+    assert moves["late_mv"] == pytest.approx(2.0)
+    assert moves["move_mv_per_ui"] == pytest.approx(5.0 / 0.6)
+
+
+def test_moves_of_a_loop_of_the_wrong_sign_are_negative():
+    moves = lane.loop_moves({"centre": 0.100, "early": 0.097, "late": 0.102}, 0.3)
+    assert moves["early_mv"] == pytest.approx(-3.0)
+    assert moves["late_mv"] == pytest.approx(-2.0)
+    assert moves["move_mv_per_ui"] == pytest.approx(-5.0 / 0.6)
+
+
+@pytest.mark.parametrize("means, shift", [({"centre": 0.1, "early": 0.103}, 0.3),
+                                          ({"centre": 0.1, "early": float("nan"), "late": 0.098}, 0.3),
+                                          ({"centre": 0.1, "early": 0.103, "late": 0.098}, 0.0)])
+def test_moves_of_missing_or_garbled_runs_fail(means, shift):
+    with pytest.raises(ValueError):
+        lane.loop_moves(means, shift)
+
+
+def feedback_bench(monkeypatch, tmp_path, levels, predicted_mv, stop_short=0.0):
+    """The feedback bench on a filter voltage that steps to levels[shift] with the data's start."""
+    monkeypatch.setattr(lane, "initial_state", lambda vctrl, folder, behavioural: {})
+    monkeypatch.setattr(lane, "pulse_centre", lambda code, folder, behavioural: (100e-12, 0.3))
+    monkeypatch.setattr(lane, "aligned_start", lambda *arguments: (2e-9, lane.UI))
+    monkeypatch.setattr(loop, "pattern_move_mv", lambda *arguments: predicted_mv)
+
+    def run_lane(folder, settings, state, bits, neighbours, start, stop, behavioural):
+        time = np.append(np.arange(0, stop - stop_short, 1e-12), stop - stop_short)
+        shift = round((start - 2e-9) / (lane.SHIFT * lane.UI))
+        level = levels[shift]
+        return time, {"v(xlane.fp)": 0.35 + level / 2 + 0 * time, "v(xlane.fn)": 0.35 - level / 2 + 0 * time}
+
+    monkeypatch.setattr(lane, "run_lane", run_lane)
+    settings = lane.Settings(code=3, band=12, icp=2, vctrl=0.4)
+    return lane.feedback(tmp_path, settings, parameters={}, behavioural=[])
+
+
+def test_feedback_bench_reports_the_moves_and_the_error_against_the_model(monkeypatch, tmp_path):
+    moves = feedback_bench(monkeypatch, tmp_path, {-1: 0.013, 0: 0.010, 1: 0.008}, 0.3 * 10.0)
+    assert moves["early_mv"] == pytest.approx(3.0)
+    assert moves["late_mv"] == pytest.approx(2.0)
+    assert moves["move_mv_per_ui"] == pytest.approx(5.0 / (2 * lane.SHIFT))
+    assert moves["model_mv_per_ui"] == pytest.approx(10.0)
+    assert moves["move_error_pct"] == pytest.approx(100 * abs(5.0 / (2 * lane.SHIFT) / 10.0 - 1))
+    written = json.loads((tmp_path / "feedback.json").read_text())
+    assert written["mean_v"] == pytest.approx({"centre": 0.010, "early": 0.013, "late": 0.008})
+
+
+def test_feedback_bench_fails_on_a_run_short_of_its_window(monkeypatch, tmp_path):
+    with pytest.raises(ValueError):
+        feedback_bench(monkeypatch, tmp_path, {-1: 0.013, 0: 0.010, 1: 0.008}, 3.0, stop_short=0.5e-9)
+
+
+def test_feedback_bench_fails_on_a_zero_prediction(monkeypatch, tmp_path):
+    with pytest.raises(ValueError):
+        feedback_bench(monkeypatch, tmp_path, {-1: 0.013, 0: 0.010, 1: 0.008}, 0.0)

@@ -81,7 +81,11 @@ minutes and the CI's wall time.
 
 ## Running
 
-Two commands do all the set-up on a fresh machine (a Python environment in build/venv):
+A fresh machine needs the tools under Packages on PATH, the ASAP7 kit in $PDK_ROOT/asap7 and the signoff tool.
+`bash .ci/run` installs Debian's packages for those of make, patch, gcc, ngspice, iverilog, verilator and yosys
+that are missing. Debian's ngspice is older than 45 and its Yosys has no read_slang, so these two must already be
+on PATH. Then two commands do the rest of the set-up (a Python environment in build/venv, with the packages from
+PyPI):
 
     make lane    # the lane at the typical corner, transistors, PRBS7 through the channel
     make test    # the unit tests
@@ -109,15 +113,22 @@ up, runs the tests and the sign-off, and prints signoff/pending.
 
 ## Packages
 
-| Package | Used for |
-|---|---|
-| ngspice 45 with the BSIM-CMG OSDI model | every circuit simulation |
-| ASAP7 models (PDK_ROOT/asap7) | devices at tt, ss and ff |
-| numpy, scipy | benches, measurements, channel |
-| scikit-rf | the channel's S-parameters and its pulse check |
-| control | the model's loop transfer |
-| cocotb, Icarus Verilog | the logic bench and the logic's unit tests (iverilog from PATH, Debian's iverilog where it is missing) |
-| Verilator, Yosys with read_slang | the logic's lint and synthesis checks in the unit tests |
-| matplotlib | plots in doc/ |
-| pytest | unit tests |
-| gcc | the C training code, built into build/training/libtraining.so |
+| Package | Used for | Comes from |
+|---|---|---|
+| ngspice 45 with OSDI support | every circuit simulation | PATH |
+| BSIM-CMG model (bsimcmg.osdi) | the FinFETs, loaded by ngspice | $PDK_ROOT/asap7/models/osdi |
+| ASAP7 models | devices at tt, ss and ff | $PDK_ROOT/asap7/models/ngspice (7nm_TT.pm, SS, FF), PDK_ROOT /opt/pdk by default |
+| numpy, scipy | benches, measurements, channel | PyPI, into build/venv |
+| scikit-rf | the channel's S-parameters and its pulse check | PyPI, into build/venv |
+| control | the model's loop transfer | PyPI, into build/venv |
+| cocotb | the logic bench and the logic's unit tests | PyPI, into build/venv |
+| Icarus Verilog | the logic bench and the logic's unit tests | PATH, Debian's iverilog where it is missing |
+| Verilator | the logic's lint in the unit tests | PATH, Debian's verilator where it is missing |
+| Yosys with read_slang | the logic's synthesis checks in the unit tests | PATH, with read_slang built in (no -m slang) |
+| matplotlib | plots in doc/ | PyPI, into build/venv |
+| pytest | unit tests | PyPI, into build/venv |
+| gcc | the C training code, built into build/training/libtraining.so | PATH, Debian's gcc where it is missing |
+| signoff | the sign-off | installed on the machine |
+
+`.ci/run` stops before the tests where the Yosys on PATH lacks read_slang. The system's iverilog and verilator in
+/usr/bin can be older than those on PATH, and the ones on PATH are used.
