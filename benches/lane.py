@@ -178,8 +178,12 @@ def agreement(parameters, settings, sent, neighbours, transistor, folder):
     return eye_agreement(built, transistor)
 
 
-def prbs(folder, settings, parameters, behavioural):
-    """PRBS7 through the channel with both aggressors: bit errors, the CTLE-output eye and the energy."""
+def prbs(folder, settings, parameters, behavioural, loop_gain=False):
+    """PRBS7 through the channel with both aggressors: bit errors, the CTLE-output eye and the energy.
+
+    With loop_gain the same bench also measures the loop's gain (see feedback), and its run serves as the centre run,
+    because the centre run's deck is this run's up to the end of the feedback window.
+    """
     state = initial_state(settings.vctrl, folder, behavioural)
     centre, swing = pulse_centre(settings.code, folder / "pulse", behavioural)
     sent = transmitter.prbs7(PREAMBLE + CHECKED + TAIL)
@@ -187,7 +191,14 @@ def prbs(folder, settings, parameters, behavioural):
     start, half = aligned_start(folder, settings, state, len(sent), centre, behavioural)
 
     stop = start + len(sent) * UI + CLEARANCE
-    time, wave = run_lane(folder / "run", settings, state, sent, neighbours, start, stop, behavioural)
+    window = feedback_window(start, centre)
+    cases = {"run": (start, stop)}
+    if loop_gain:
+        cases |= {"early": (start - SHIFT * UI, window[1]), "late": (start + SHIFT * UI, window[1])}
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        runs = dict(zip(cases, pool.map(lambda name: run_lane(folder / name, settings, state, sent, neighbours,
+                                                                *cases[name], behavioural), cases)))
+    time, wave = runs["run"]
 
     vdd = spice.parameters()["vdd"]
     din = numpy.column_stack([wave[f"v(din{i})"] for i in range(8)])
@@ -196,15 +207,17 @@ def prbs(folder, settings, parameters, behavioural):
 
     ctle = wave["v(xlane.cp)"] - wave["v(xlane.cn)"]
     delay = centre - UI / 2
-    window = (start + delay + PREAMBLE * UI, start + delay + (PREAMBLE + CHECKED) * UI)
-    eye = measure.eye_profile(time, ctle, UI, *window, bits=sent)
-    energy = measure.energy(time, measure.drawn_current(wave["i(vdd)"]), vdd, *window, 1 / UI)
-    measure.eye_plot(folder / "eye.png", time, ctle, UI, *window,
+    eye_window = (start + delay + PREAMBLE * UI, start + delay + (PREAMBLE + CHECKED) * UI)
+    eye = measure.eye_profile(time, ctle, UI, *eye_window, bits=sent)
+    energy = measure.energy(time, measure.drawn_current(wave["i(vdd)"]), vdd, *eye_window, 1 / UI)
+    measure.eye_plot(folder / "eye.png", time, ctle, UI, *eye_window,
                      f"CTLE output, transistors, {spice.corner_name()}, {CHECKED} PRBS7 bits", eye)
     figures = {"bit_errors": errors, "bits_checked": checked, "eye_height_mv": eye.height_mv,
                "eye_width_ui": eye.width_ui, "energy_pj": energy}
     if parameters is not None:
         figures |= agreement(parameters, settings, sent, neighbours, eye, folder)
+    if loop_gain:
+        figures |= gain_figures(runs, window, settings, parameters, sent, folder)
 
     report = {"corner": spice.corner_name(), **settings._asdict(), "start_ns": start * 1e9,
               "half_period_ps": half * 1e12, "pulse_centre_ps": centre * 1e12, "limited_swing_v": swing,
@@ -214,34 +227,16 @@ def prbs(folder, settings, parameters, behavioural):
     return figures
 
 
-def feedback(folder, settings, parameters, behavioural):
-    """The loop's gain: runs whose data start 0.3 UI early and late against one started at the eye centre.
-
-    Data that arrive early leave the clock sampling late, so the error pulses lengthen and the pump must raise
-    the filter's differential voltage, which the buffer turns into a higher vctrl; data that arrive late must
-    lower it. The differential voltage is taken at the filter, because the buffer's own pole (about 25 MHz)
-    holds vctrl back for the first few nanoseconds, and the buffer's sign is checked apart, by filter_state,
-    which requires vctrl to rise with it. Each run's voltage is averaged over one whole rotation cycle of the
-    pump (three clk_word cycles), in the same window for all three, because the ripple of the rotation and of
-    the pump's pulses is larger than the move within the first few nanoseconds. The three runs are independent
-    and go side by side, three at once, because they end the bench's longest chain.
-    """
-    state = initial_state(settings.vctrl, folder, behavioural)
-    centre, _ = pulse_centre(settings.code, folder / "pulse", behavioural)
-    sent = transmitter.prbs7(FEEDBACK_BITS)
-    neighbours = transmitter.aggressors(len(sent))
-    start, _ = aligned_start(folder, settings, state, len(sent), centre, behavioural)
+def feedback_window(start, centre):
+    """One whole pump rotation, SETTLE after the first bit of the later of the shifted runs reaches the latches."""
     opens = start + SHIFT * UI + centre + SETTLE
-    window = (opens, opens + ROTATION)
+    return opens, opens + ROTATION
 
-    def mean_difference(case):
-        name, shift = case
-        time, wave = run_lane(folder / name, settings, state, sent, neighbours, start + shift, window[1], behavioural)
-        return window_mean(time, wave["v(xlane.fp)"] - wave["v(xlane.fn)"], *window)
 
-    cases = (("centre", 0.0), ("early", -SHIFT * UI), ("late", SHIFT * UI))
-    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        means = dict(zip((name for name, _ in cases), pool.map(mean_difference, cases)))
+def gain_figures(runs, window, settings, parameters, sent, folder):
+    """Filter moves of the early and late runs against the centre run, and the model's prediction of them."""
+    means = {name: window_mean(time, wave["v(xlane.fp)"] - wave["v(xlane.fn)"], *window)
+             for name, (time, wave) in (("centre", runs["run"]), ("early", runs["early"]), ("late", runs["late"]))}
     moves = loop_moves(means, SHIFT)
     if parameters is not None:
         from model import loop
@@ -255,6 +250,31 @@ def feedback(folder, settings, parameters, behavioural):
                                                       "window_ns": [w * 1e9 for w in window],
                                                       "mean_v": means, **moves}, indent=1) + "\n")
     return moves
+
+
+def feedback(folder, settings, parameters, behavioural):
+    """The loop's gain alone: runs whose data start 0.3 UI early and late against one started at the eye centre.
+
+    Data that arrive early leave the clock sampling late, so the error pulses lengthen and the pump must raise
+    the filter's differential voltage, which the buffer turns into a higher vctrl; data that arrive late must
+    lower it. The differential voltage is taken at the filter, because the buffer's own pole (about 25 MHz)
+    holds vctrl back for the first few nanoseconds, and the buffer's sign is checked apart, by filter_state,
+    which requires vctrl to rise with it. Each run's voltage is averaged over one whole rotation cycle of the
+    pump (three clk_word cycles), in the same window for all three, because the ripple of the rotation and of
+    the pump's pulses is larger than the move within the first few nanoseconds. The three runs go side by side.
+    """
+    state = initial_state(settings.vctrl, folder, behavioural)
+    centre, _ = pulse_centre(settings.code, folder / "pulse", behavioural)
+    sent = transmitter.prbs7(FEEDBACK_BITS)
+    neighbours = transmitter.aggressors(len(sent))
+    start, _ = aligned_start(folder, settings, state, len(sent), centre, behavioural)
+    window = feedback_window(start, centre)
+
+    cases = {"run": start, "early": start - SHIFT * UI, "late": start + SHIFT * UI}
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        runs = dict(zip(cases, pool.map(lambda name: run_lane(folder / name, settings, state, sent, neighbours,
+                                                                cases[name], window[1], behavioural), cases)))
+    return gain_figures(runs, window, settings, parameters, sent, folder)
 
 
 # arithmetic
@@ -318,7 +338,8 @@ def main():
     parser.add_argument("--band", type=int)
     parser.add_argument("--icp", type=int)
     parser.add_argument("--vctrl", type=float)
-    parser.add_argument("--feedback", action="store_true", help="the loop's gain, from runs started early and late")
+    parser.add_argument("--feedback", action="store_true", help="the loop's gain alone, from runs started early and late")
+    parser.add_argument("--gain-corner", help="at this corner, with wire 1 and nominal passives, the lane also measures the loop's gain")
     parser.add_argument("--behavioural", default="", help="bring-up only: blocks taken from benches/behavioural")
     arguments = parser.parse_args()
     if arguments.corner and "SIGNOFF_HEADER" not in os.environ:
@@ -328,7 +349,11 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     settings, parameters, _ = choose(arguments, folder)
-    return (feedback if arguments.feedback else prbs)(folder, settings, parameters, behavioural)
+    if arguments.feedback:
+        return feedback(folder, settings, parameters, behavioural)
+    found = spice.parameters()
+    nominal = all(found[key] == 1.0 for key in ("rscale", "cscale", "wire"))
+    return prbs(folder, settings, parameters, behavioural, nominal and spice.corner_name() == arguments.gain_corner)
 
 
 if __name__ == "__main__":

@@ -143,3 +143,28 @@ def test_feedback_bench_fails_on_a_run_short_of_its_window(monkeypatch, tmp_path
 def test_feedback_bench_fails_on_a_zero_prediction(monkeypatch, tmp_path):
     with pytest.raises(ValueError):
         feedback_bench(monkeypatch, tmp_path, {-1: 0.013, 0: 0.010, 1: 0.008}, 0.0)
+
+
+def test_gain_figures_take_the_centre_from_a_longer_prbs_run(tmp_path):
+    window = (2e-9, 8e-9)
+    time_long = np.arange(0, 20e-9, 1e-12)
+    # the centre run goes on past the window and moves there, which must not reach the mean
+    centre = np.where(time_long > window[1] + 1e-12, 0.5, 0.010)
+    time_short = np.arange(0, window[1] + 1e-12, 1e-12)
+
+    def run(time, level):
+        return time, {"v(xlane.fp)": 0.35 + level / 2, "v(xlane.fn)": 0.35 - level / 2}
+
+    runs = {"run": run(time_long, centre), "early": run(time_short, 0.013 + 0 * time_short),
+            "late": run(time_short, 0.008 + 0 * time_short)}
+    settings = lane.Settings(code=3, band=12, icp=2, vctrl=0.4)
+    moves = lane.gain_figures(runs, window, settings, None, [0, 1], tmp_path)
+    assert moves["early_mv"] == pytest.approx(3.0)
+    assert moves["late_mv"] == pytest.approx(2.0)
+    assert "move_error_pct" not in moves
+
+
+def test_feedback_window_is_one_rotation_after_the_later_run_settles():
+    opens, closes = lane.feedback_window(2e-9, 100e-12)
+    assert opens == pytest.approx(2e-9 + lane.SHIFT * lane.UI + 100e-12 + lane.SETTLE)
+    assert closes - opens == pytest.approx(lane.ROTATION)
