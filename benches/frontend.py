@@ -18,6 +18,9 @@ UI = 125e-12
 EDGE = 25e-12
 COMMON_MODE = 0.5
 PEAK_FREQUENCY = 4e9
+CHANGES = {}
+# bias outputs that follow the constant-swing master (ctle, la stages, latches, xors, clock buffer)
+SWING_OUTPUTS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 15)
 
 
 def default_folder(corner=None):
@@ -43,8 +46,7 @@ def front_end(code, source):
     """Transmitter source with its pads, rx_term, ctle and la loaded by four latch inputs, each block on its own supply ammeter."""
     return (cells() + source + code_sources(code) +
             "vsupply vdd 0 {vdd}\n"
-            "vctle_supply vdd vdd_ctle 0\nvla_supply vdd vdd_la 0\n"
-            "ibias0 vdd b0 20u\nibias1 vdd b1 20u\nibias2 vdd b2 20u\n"
+            "vctle_supply vdd vdd_ctle 0\nvla_supply vdd vdd_la 0\n" + front_end_bias("") +
             "xterm rxp rxn tp tn vdd 0 rx_term\n"
             "xctle tp tn code0 code1 code2 b0 cp cn vdd_ctle 0 ctle\n"
             "xla cp cn b1 b2 lp ln vdd_la 0 la\n"
@@ -59,12 +61,19 @@ def front_end_copy(code, suffix):
     run through the channel gives every code's pulses while only front_end's ctle loads the termination."""
     lines = [f"etp{suffix} tp{suffix} 0 tp 0 1\netn{suffix} tn{suffix} 0 tn 0 1\n"]
     lines += [f"vcode{bit}{suffix} code{bit}{suffix} 0 {{{'vdd' if code >> bit & 1 else 0}}}\n" for bit in range(3)]
-    lines.append(f"ibias0{suffix} vdd b0{suffix} 20u\nibias1{suffix} vdd b1{suffix} 20u\nibias2{suffix} vdd b2{suffix} 20u\n"
+    lines.append(front_end_bias(suffix) +
                  f"xctle{suffix} tp{suffix} tn{suffix} code0{suffix} code1{suffix} code2{suffix} b0{suffix} cp{suffix} cn{suffix} vdd 0 ctle\n"
                  f"xla{suffix} cp{suffix} cn{suffix} b1{suffix} b2{suffix} lp{suffix} ln{suffix} vdd 0 la\n"
                  f"ccp{suffix} cp{suffix} 0 {{0.2f*15*wire*cscale}}\nccn{suffix} cn{suffix} 0 {{0.2f*15*wire*cscale}}\n"
                  f"clp{suffix} lp{suffix} 0 {{0.2f*30*wire*cscale}}\ncln{suffix} ln{suffix} 0 {{0.2f*30*wire*cscale}}\n")
     return "".join(lines) + latch_inputs(suffix)
+
+
+def front_end_bias(suffix):
+    """A bias block for one copy of the front end: the ctle, the two la stages and the four latches, on the
+    lane's outputs."""
+    nets = {0: f"b0{suffix}", 1: f"b1{suffix}", 2: f"b2{suffix}"}
+    return spice.bias_block(nets | {3 + index: f"latch_bias{index}{suffix}" for index in range(4)}, suffix)
 
 
 def latch_load():
@@ -73,13 +82,12 @@ def latch_load():
 
 
 def latch_inputs(suffix):
-    """The four latches of latch_load on lp and ln with suffix, on its bench clocks."""
+    """The four latches of latch_load on lp and ln with suffix, on its bench clocks, biased by front_end_bias."""
     lines = []
     for index in range(4):
         track = index % 2 == 0
         clocks = "clock_high clock_low" if track else "clock_low clock_high"
-        lines.append(f"ilatch{index}{suffix} vdd latch_bias{index}{suffix} 20u\n"
-                     f"xlatch{index}{suffix} lp{suffix} ln{suffix} {clocks} latch_bias{index}{suffix} "
+        lines.append(f"xlatch{index}{suffix} lp{suffix} ln{suffix} {clocks} latch_bias{index}{suffix} "
                      f"q{index}p{suffix} q{index}n{suffix} vdd 0 hogge_latch\n")
     return "".join(lines)
 
@@ -121,7 +129,7 @@ def ac(corner=None, common=COMMON_MODE, folder=None):
     rows = []
     for code in CODES:
         place = Path(folder or default_folder(corner)) / "ac" / f"code{code}"
-        text = spice.run(spice.header(corner) + ac_deck(code, common), place, "ac")
+        text = spice.run(spice.header(corner, **CHANGES) + ac_deck(code, common), place, "ac")
         found = spice.values(text)
         data = numpy.loadtxt(place / "ac.txt")
         frequency = data[:, 0]
@@ -152,7 +160,7 @@ def transient_deck(code, bits):
 def transient(corner=None, code=3, count=60, folder=None):
     folder = Path(folder or default_folder(corner)) / "tran"
     bits = transmitter.prbs7(count)
-    text = spice.run(spice.header(corner) + transient_deck(code, bits), folder, f"tran{code}")
+    text = spice.run(spice.header(corner, **CHANGES) + transient_deck(code, bits), folder, f"tran{code}")
     found = spice.values(text)
     data = numpy.loadtxt(folder / "tran.txt")
     time, plus, minus = data[:, 0], data[:, 5], data[:, 7]
@@ -179,7 +187,7 @@ def bias_deck():
 def bias(corner=None, folder=None):
     """Supply current without the bench reference, and every output's current over the bias pin window."""
     folder = Path(folder or default_folder(corner)) / "bias"
-    text = spice.run(spice.header(corner) + bias_deck(), folder, "bias")
+    text = spice.run(spice.header(corner, **CHANGES) + bias_deck(), folder, "bias")
     found = spice.values(text)
     data = numpy.loadtxt(folder / "bias.txt")
     pin = data[:, 0]
@@ -194,7 +202,12 @@ def main():
     parser.add_argument("--out", help="run folder, in place of the one under build/")
     parser.add_argument("--code", type=int, default=3)
     parser.add_argument("--common-mode", type=float, default=COMMON_MODE)
+    parser.add_argument("--rscale", type=float, help="resistor scale in place of the corner's")
+    parser.add_argument("--cscale", type=float, help="capacitor scale in place of the corner's")
     options = parser.parse_args()
+    for key in ("rscale", "cscale"):
+        if getattr(options, key) is not None:
+            CHANGES[key] = getattr(options, key)
     if options.bench == "ac":
         for row in ac(options.corner, options.common_mode, options.out):
             print(" ".join(f"{key}={value:.3f}" if isinstance(value, float) else f"{key}={value}" for key, value in row.items()))
@@ -203,9 +216,12 @@ def main():
     else:
         result = bias(options.corner, options.out)
         print(f"supply_ua={result['supply_ua']:.1f} iref_v={result['iref_v']:.3f}")
+        fixed = [out for out in range(19) if out not in SWING_OUTPUTS]
         for volts in (0.25, 0.30, 0.35, 0.40, 0.45):
             row = result["current_ua"][numpy.argmin(abs(result["pin_v"] - volts))]
-            print(f"pin {volts:.2f} V: {row.min():.2f} to {row.max():.2f} uA over 19 outputs")
+            swing, steady = row[list(SWING_OUTPUTS)], row[fixed]
+            print(f"pin {volts:.2f} V: constant swing {swing.min():.2f} to {swing.max():.2f} uA, "
+                  f"fixed {steady.min():.2f} to {steady.max():.2f} uA")
 
 
 if __name__ == "__main__":

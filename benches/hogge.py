@@ -68,9 +68,9 @@ def clock(plus, minus, high, low, shape="pulse", edge=EDGE):
 
 
 def supply_and_bias(biases):
-    lines = ["Vsupply vdd 0 {vdd}"]
-    lines += [f"Ibias_{index} vdd {bias} 20u" for index, bias in enumerate(biases)]
-    return "\n".join(lines) + "\n"
+    """Supply and the bias block, biases mapping its outputs to the bench's bias nets as the lane wires them
+    (3 to 6 the latches, 7 and 8 the XORs, 17 and 18 the converters)."""
+    return own_cells("bias") + "Vsupply vdd 0 {vdd}\n" + spice.bias_block(biases)
 
 
 def run_folder(corner):
@@ -78,7 +78,8 @@ def run_folder(corner):
     if "SIGNOFF_DIR" in os.environ:
         return Path(os.environ["SIGNOFF_DIR"])
     wire = CHANGES.get("wire", spice.parameters(corner)["wire"])
-    return FOLDER / f"{corner}_wire{float(wire):g}"
+    passives = "".join(f"_{key}{CHANGES[key]:g}" for key in ("rscale", "cscale") if key in CHANGES)
+    return FOLDER / f"{corner}_wire{float(wire):g}{passives}"
 
 
 def simulate(corner, circuit, columns, stop, name, step=0.5e-12):
@@ -101,7 +102,7 @@ def latch(corner, shape="pulse", edge=EDGE):
     edges = [(rise[2] + UI / 2, 1), (rise[3] + UI / 2, 0), (rise[5] - UI / 2, 1), (rise[6] - UI / 2, 0),
              (rise[7] + UI / 2, 1), (rise[8] + UI / 2, 0), (rise[9] - UI / 2, 1), (rise[10] - UI / 2, 0)]
     stop = rise[11]
-    circuit = (own_cells("hogge_latch", "hogge_xor") + supply_and_bias(["bias", "bias_load", "bias_xor"]) +
+    circuit = (own_cells("hogge_latch", "hogge_xor") + supply_and_bias({3: "bias", 4: "bias_load", 7: "bias_xor"}) +
                pwl_bits("data", "dp", "dn", edges, high, low, stop) + clock("ckp", "ckn", high, low, shape, edge) +
                "Vsupply_dut vdd_dut 0 {vdd}\nXlatch dp dn ckp ckn bias qp qn vdd_dut 0 hogge_latch\n"
                "Xnext qp qn ckn ckp bias_load next_p next_n vdd 0 hogge_latch\n"
@@ -152,9 +153,9 @@ def latch_timing(time, data, clocked, output, launches, name="latch"):
 
 
 def transparent_driver(name, source_plus, source_minus, plus, minus, high, low):
-    """A hogge_latch held transparent, so that a block sees a CML edge of its own family."""
+    """A hogge_latch held transparent, so that a block sees a CML edge of its own family. Its bias net is
+    bias_{name}, which the deck's bias block must feed."""
     return (f"Vhold_{name}_p hold_{name}_p 0 {high:.4f}\nVhold_{name}_n hold_{name}_n 0 {low:.4f}\n"
-            f"Ibias_{name} vdd bias_{name} 20u\n"
             f"Xdriver_{name} {source_plus} {source_minus} hold_{name}_p hold_{name}_n bias_{name} {plus} {minus} vdd 0 hogge_latch\n"
             f"Croute_{name}_p {plus} 0 {{2f*wire*cscale}}\nCroute_{name}_n {minus} 0 {{2f*wire*cscale}}\n")
 
@@ -177,7 +178,7 @@ def xor(corner):
         level[name] = 1 - level[name]
         edges[name].append((start + index * step, level[name]))
     stop = start + len(order) * step
-    circuit = (own_cells("hogge_latch", "hogge_xor") + supply_and_bias(["bias"]) +
+    circuit = (own_cells("hogge_latch", "hogge_xor") + supply_and_bias({7: "bias", 3: "bias_a", 4: "bias_b"}) +
                pwl_bits("a", "a_in_p", "a_in_n", edges["a"], high, low, stop) +
                pwl_bits("b", "b_in_p", "b_in_n", edges["b"], high, low, stop) +
                transparent_driver("a", "a_in_p", "a_in_n", "ap", "an", high, low) +
@@ -233,7 +234,7 @@ def detector_deck(corner, phase, shape="pulse", lead=12):
     first = FIRST_RISE + UI / 2 + phase
     edges = [(first + index * UI, bit) for index, bit in enumerate(bits)]
     stop = first + len(bits) * UI
-    biases = [f"bias{index}" for index in range(6)] + ["bias_three", "bias_four"]
+    biases = {3 + index: f"bias{index}" for index in range(6)} | {17: "bias_three", 18: "bias_four", 0: "bias_data"}
     circuit = (own_cells("hogge_latch", "hogge_xor", "cml_to_cmos", "hogge_pd") + supply_and_bias(biases) +
                pwl_bits("data", "data_in_p", "data_in_n", edges, high, low, stop) +
                transparent_driver("data", "data_in_p", "data_in_n", "dp", "dn", high, low) +
@@ -294,7 +295,7 @@ def converter(corner):
     bits = [0, 1] * 8 + prbs7(127, BLOCK_SEED)
     edges = [(200e-12 + index * bit, value) for index, value in enumerate(bits)]
     stop = 200e-12 + len(bits) * bit
-    circuit = (own_cells("hogge_latch", "cml_to_cmos") + supply_and_bias(["bias"]) +
+    circuit = (own_cells("hogge_latch", "cml_to_cmos") + supply_and_bias({17: "bias", 3: "bias_data"}) +
                pwl_bits("data", "data_in_p", "data_in_n", edges, high, low, stop) +
                transparent_driver("data", "data_in_p", "data_in_n", "inp", "inn", high, low) +
                "Vsupply_dut vdd_dut 0 {vdd}\nXconverter inp inn bias out vdd_dut 0 cml_to_cmos\nCflop out 0 1f\n")
@@ -327,9 +328,12 @@ def main():
     parser.add_argument("--phase", type=float, default=0.0, help="data transitions after the eye-centre position, ps")
     parser.add_argument("--clock-edge", type=float, default=EDGE * 1e12, help="clock edge of the pulse shape, ps")
     parser.add_argument("--wire", type=float, help="wire-load factor in place of the corner's")
+    parser.add_argument("--rscale", type=float, help="resistor scale in place of the corner's")
+    parser.add_argument("--cscale", type=float, help="capacitor scale in place of the corner's")
     arguments = parser.parse_args()
-    if arguments.wire is not None:
-        CHANGES["wire"] = arguments.wire
+    for key in ("wire", "rscale", "cscale"):
+        if getattr(arguments, key) is not None:
+            CHANGES[key] = getattr(arguments, key)
     if arguments.bench == "latch":
         result = latch(arguments.corner, arguments.shape, arguments.clock_edge * 1e-12)
     elif arguments.bench == "xor":

@@ -58,7 +58,7 @@ def front_end_deck(code, bits, behavioural):
     """Transmitter, channel and front end, the limiting amplifier loaded by hogge_pd on a 4 GHz bench clock."""
     stop = transmitter.START + len(bits) * UI
     return (spice.header() + spice.netlist(behavioural) + transmitter.deck(bits) + controls(code, 0, 0) +
-            "vdd vdd 0 {vdd}\n" + "".join(f"ib{i} vdd b{i} 20u\n" for i in range(9)) +
+            "vdd vdd 0 {vdd}\n" + spice.bias_block({i: f"b{i}" for i in range(9)}) +
             "xterm rxp rxn tp tn vdd 0 rx_term\n"
             "xctle tp tn code0 code1 code2 b0 cp cn vdd 0 ctle\n"
             "xla cp cn b1 b2 lp ln vdd 0 la\n"

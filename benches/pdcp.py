@@ -343,7 +343,7 @@ def deck(setup, seed, point, shift, held, edges, stop, code, offset=0.0, max_ste
                    f"meas tran charge_n integ i(vhold_n) from={opens * 1e12:.3f}p to={closes * 1e12:.3f}p\n"
                    "wrdata align.txt v(ckp)-v(ckn) v(dp)-v(dn)\n")
     return (header(setup["wire"]) + spice.netlist() + circuit(seed, offset) +
-            "Vsupply vdd 0 {vdd}\n" + vco.bias_block(BIAS_PINS) +
+            "Vsupply vdd 0 {vdd}\n" + spice.bias_block(BIAS_PINS) +
             "".join(f"V{name} {name} 0 {{{'vdd' if level else 0}}}\n" for name, level in controls.items()) +
             f"Vcontrol control_source 0 {WINDOW[point]:.4f}\nRcontrol control_source vctrl {VCTRL_OHMS}\n"
             "xvco vctrl band0 band1 band2 band3 band4 bias_ring0 bias_ring1 bias_ring2 bias_ring3 ip in qp qn vdd 0 vco\n"

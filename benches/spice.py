@@ -111,6 +111,19 @@ def netlist(behavioural=()):
     return "\n".join(lines) + "\n"
 
 
+def bias_block(connected, name=""):
+    """The bias block from the chip's 20 uA reference, as in the lane, so that a bench's blocks see the corner's own
+    currents (constant swing or fixed). connected maps the outputs that a bench wires to its nets. The others feed
+    blocks that the bench leaves out and end in a 6-fin diode, as those blocks' inputs do in the lane. name keeps
+    the nets of several blocks in one deck apart."""
+    pins = [connected.get(out, f"spare{out}{name}") for out in range(19)]
+    text = f"vreference{name} reference{name} 0 {{vdd}}\niref{name} reference{name} iref{name} 20u\n"
+    text += f"xbias{name} iref{name} {' '.join(pins)} vdd 0 bias\n"
+    text += "".join(f"Nspare{out}{name} spare{out}{name} spare{out}{name} 0 0 nmos_lvt nfin=6\n"
+                    for out in range(19) if out not in connected)
+    return text
+
+
 def spiceinit():
     if "SPICE_USERINIT_DIR" in os.environ:
         return os.environ["SPICE_USERINIT_DIR"]

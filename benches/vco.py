@@ -127,17 +127,6 @@ def stepped(levels, times):
 LANE_BIAS = {3: "b5", 4: "b6", 5: "b7", 6: "b8", 11: "b0", 12: "b1", 13: "b2", 14: "b3", 15: "b4", 16: "b9"}
 
 
-def bias_block(connected=LANE_BIAS):
-    """The bias block from a 20 uA reference, as in the lane, because its output currents set the ring's tail
-    current and so its frequency. connected maps the outputs that a bench wires to its nets; the others feed
-    blocks that the bench leaves out, and end in a 6-fin diode, as those blocks' inputs do in the lane."""
-    pins = [connected.get(out, f"spare{out}") for out in range(19)]
-    text = "vreference reference 0 {vdd}\niref reference iref 20u\n"
-    text += f"xbias iref {' '.join(pins)} vdd 0 bias\n"
-    text += "".join(f"Nspare{out} spare{out} spare{out} 0 0 nmos_lvt nfin=6\n" for out in range(19) if out not in connected)
-    return text
-
-
 def copy(cases, measure=MEASURE, full_divider=False, supplies=False, settle=SETTLE, vdd=None):
     """One loaded ring that steps through the (band, vctrl) cases: I into the clock buffer and four latches, Q into
     the CMOS converter and a divider. The ring starts from ring_state() and needs no kick.
@@ -165,7 +154,7 @@ def copy(cases, measure=MEASURE, full_divider=False, supplies=False, settle=SETT
     for bit in range(5):
         levels = ["{vdd}" if band >> bit & 1 else "0" for band, _ in cases]
         text += f"vband{bit} drive{bit} 0 {stepped(levels, starts)}\nrband{bit} drive{bit} band{bit} {SOURCE_OHMS}\n"
-    text += bias_block()
+    text += spice.bias_block(LANE_BIAS)
 
     # ring and its loads
     text += f"""cctrl vctrl 0 {{0.2f*40*wire*cscale}}

@@ -12,25 +12,46 @@ Cwire_mirror_middle mirror_middle vss {0.15f*wire*cscale} $ local wire load
 Cwire_diode_middle diode_middle vss {0.15f*wire*cscale} $ local wire load
 Cwire_pgate pgate vss {0.15f*wire*cscale} $ local wire load
 
-* outputs
-Nsource0_upper middle0 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource0_lower out0 pgate middle0 vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource1_upper middle1 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource1_lower out1 pgate middle1 vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource2_upper middle2 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource2_lower out2 pgate middle2 vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource3_upper middle3 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource3_lower out3 pgate middle3 vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource4_upper middle4 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource4_lower out4 pgate middle4 vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource5_upper middle5 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource5_lower out5 pgate middle5 vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource6_upper middle6 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource6_lower out6 pgate middle6 vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource7_upper middle7 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource7_lower out7 pgate middle7 vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource8_upper middle8 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource8_lower out8 pgate middle8 vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
+* constant-swing reference, 3/7 of vdd from a ladder of the loads' kind
+Rladder_top vdd swing_reference {80k*rscale} $ 140 kohm ladder, 5 uA at 0.7 V
+Rladder_bottom swing_reference vss {60k*rscale} $ 3 of 7, 0.3 V at tt, near the pins' level so the master matches the outputs
+Cswing_reference swing_reference vss {0.5p*cscale} $ holds the reference against the amplifier gate kicks
+
+* constant-swing master, swing_reference across a resistor of the loads' kind
+Namp_tail amp_tail pgate vdd vdd pmos_lvt nfin=5 $ about 10 uA, one device because the stack would starve at 0.665 V
+Namp_sense amp_mirror sense amp_tail vdd pmos_lvt nfin=4 $ 1.25 uA a fin, pmos input for a 0.3 V common mode
+Namp_reference swing_gate swing_reference amp_tail vdd pmos_lvt nfin=4 $ matched to Namp_sense
+Namp_mirror amp_mirror amp_mirror vss vss nmos_lvt nfin=2 $ 2.5 uA a fin, mirror load
+Namp_load swing_gate amp_mirror vss vss nmos_lvt nfin=2 $ matched to Namp_mirror
+Cswing_gate swing_gate vdd {0.5p*cscale} $ dominant pole of the regulation loop
+Nmaster_upper master_middle swing_gate vdd vdd pmos_lvt nfin=10 $ the outputs' stack, so they copy its current
+Nmaster_lower sense swing_gate master_middle vdd pmos_lvt nfin=10 $ lower half of the master stack
+Rreplica sense vss {15k*rscale} $ 0.3 V / 15 kohm = 20 uA at tt, same kind as the loads so I*R holds
+Cwire_master_middle master_middle vss {0.15f*wire*cscale} $ local wire load
+Cwire_sense sense vss {0.15f*wire*cscale} $ local wire load
+
+* outputs, constant swing for the resistor-loaded stages (ctle, la, latches, xors, clock buffer)
+* the ring, pump, filter and the converters keep the fixed reference. The ring's bands must not move with rscale,
+* the pump makes its own V/R current, and the converters' loads are pmos mirrors, whose speed follows the
+* transistors and not the resistors.
+Nsource0_upper middle0 swing_gate vdd vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource0_lower out0 swing_gate middle0 vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource1_upper middle1 swing_gate vdd vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource1_lower out1 swing_gate middle1 vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource2_upper middle2 swing_gate vdd vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource2_lower out2 swing_gate middle2 vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource3_upper middle3 swing_gate vdd vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource3_lower out3 swing_gate middle3 vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource4_upper middle4 swing_gate vdd vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource4_lower out4 swing_gate middle4 vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource5_upper middle5 swing_gate vdd vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource5_lower out5 swing_gate middle5 vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource6_upper middle6 swing_gate vdd vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource6_lower out6 swing_gate middle6 vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource7_upper middle7 swing_gate vdd vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource7_lower out7 swing_gate middle7 vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource8_upper middle8 swing_gate vdd vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource8_lower out8 swing_gate middle8 vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
 Nsource9_upper middle9 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
 Nsource9_lower out9 pgate middle9 vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
 Nsource10_upper middle10 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
@@ -43,8 +64,8 @@ Nsource13_upper middle13 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode sta
 Nsource13_lower out13 pgate middle13 vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
 Nsource14_upper middle14 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
 Nsource14_lower out14 pgate middle14 vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource15_upper middle15 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
-Nsource15_lower out15 pgate middle15 vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
+Nsource15_upper middle15 swing_gate vdd vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
+Nsource15_lower out15 swing_gate middle15 vdd pmos_lvt nfin=10 $ 1:1 with the master stack, 20 uA at tt
 Nsource16_upper middle16 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
 Nsource16_lower out16 pgate middle16 vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA
 Nsource17_upper middle17 pgate vdd vdd pmos_lvt nfin=10 $ 1:1 with the diode stack, 20 uA

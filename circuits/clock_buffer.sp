@@ -1,9 +1,9 @@
 .subckt clock_buffer inp inn bias outp outn vdd vss
 
 * bias mirror
-Nbias bias bias vss vss nmos_lvt nfin=2 $ 20 uA at 10 uA a fin
-Ntail_first tail_first bias vss vss nmos_lvt nfin=80 $ 0.8 mA, ratio 40
-Ntail tail bias vss vss nmos_lvt nfin=270 $ 2.7 mA, ratio 135
+Nbias bias bias vss vss nmos_lvt nfin=4 $ 5 uA a fin at 20 uA, the lower density keeps the tails saturated at 1.2 times the current
+Ntail_first tail_first bias vss vss nmos_lvt nfin=160 $ 0.8 mA, ratio 40
+Ntail tail bias vss vss nmos_lvt nfin=540 $ 2.7 mA, ratio 135
 
 * first stage, the ring's load as before
 Nfirst_p firstn inp tail_first vss nmos_slvt nfin=128 $ the pair of the former single stage, so the ring's load hardly moves (period -0.2 % at ss), 6 uA a fin when steered
@@ -12,8 +12,8 @@ Rfirst_p vdd firstp {560*rscale} $ 0.8 mA gives 0.45 V, enough to steer the outp
 Rfirst_n vdd firstn {560*rscale} $ matched to Rfirst_p
 
 * output stage
-Npair_p outn firstp tail vss nmos_slvt nfin=96 $ 28 uA a fin when steered, fewer fins than the first pair to keep its load light
-Npair_n outp firstn tail vss nmos_slvt nfin=96 $ matched to Npair_p
+Npair_p outn firstp tail vss nmos_slvt nfin=192 $ 14 uA a fin when steered, 96 fins left the tail 0.12 V at 0.665 V and 1.2 times the current
+Npair_n outp firstn tail vss nmos_slvt nfin=192 $ matched to Npair_p
 
 * loads
 Rload_p vdd outp {185*rscale} $ 0.39 V a side at tt and 0.36 at ff, against the latch's 0.3 V

@@ -1,20 +1,20 @@
 .subckt hogge_latch dp dn ckp ckn bias qp qn vdd vss
 
 * bias mirror
-Nbias bias bias vss vss nmos_lvt nfin=6 $ 3.3 uA a fin, vgs near 0.31 V so the tail saturates at 0.14 V
-Ntail tail bias vss vss nmos_lvt nfin=264 $ ratio 44 gives 0.78 mA after 9 % loss at 0.14 V vds
+Nbias bias bias vss vss nmos_lvt nfin=8 $ 2.5 uA a fin at 20 uA, the lower density keeps the tail saturated at 1.2 times the current
+Ntail tail bias vss vss nmos_lvt nfin=352 $ ratio 44, 0.88 mA at 20 uA
 
 * clock steering
-Nclock_track track ckp tail vss nmos_rvt nfin=96 $ rvt so the off side leaks under 1 % at 0.25 V gate drive
-Nclock_hold hold ckn tail vss nmos_rvt nfin=96 $ matched to Nclock_track for equal opening and closing
+Nclock_track track ckp tail vss nmos_lvt nfin=128 $ lvt and 7 uA a fin leave the tail 0.13 V at 0.665 V and 1.2 times the current, the off side still sits 0.3 V below
+Nclock_hold hold ckn tail vss nmos_lvt nfin=128 $ matched to Nclock_track for equal opening and closing
 
 * track pair
-Ntrack_p qn dp track vss nmos_slvt nfin=48 $ 16 uA a fin at vgs 0.45 V keeps its sources near 0.24 V
-Ntrack_n qp dn track vss nmos_slvt nfin=48 $ matched to Ntrack_p
+Ntrack_p qn dp track vss nmos_slvt nfin=64 $ 14 uA a fin, fewer than 16 leave the stack too little vds at 0.665 V
+Ntrack_n qp dn track vss nmos_slvt nfin=64 $ matched to Ntrack_p
 
 * regeneration pair
-Nhold_p qn qp hold vss nmos_slvt nfin=48 $ same as the track pair so CK-to-Q and D-to-Q match, loop gain 1.8
-Nhold_n qp qn hold vss nmos_slvt nfin=48 $ matched to Nhold_p
+Nhold_p qn qp hold vss nmos_slvt nfin=64 $ same as the track pair so CK-to-Q and D-to-Q match, loop gain 1.8
+Nhold_n qp qn hold vss nmos_slvt nfin=64 $ matched to Nhold_p
 
 * loads
 Rload_p vdd qp {500*rscale} $ 0.78 mA gives 0.39 V, still above 0.3 V at the fast corner

@@ -21,3 +21,28 @@ def test_jobs_from_the_environment(monkeypatch):
     monkeypatch.setenv("CAHRINGCDR_JOBS", "0")
     with pytest.raises(ValueError):
         spice.pool_size()
+
+
+def bias_instance(text, name=""):
+    line = next(line for line in text.splitlines() if line.startswith(f"xbias{name} "))
+    return line.split()
+
+
+def test_bias_block_wires_the_named_outputs_and_parks_the_others():
+    text = spice.bias_block({3: "latch", 17: "converter"})
+    pins = bias_instance(text)
+    assert len(pins) == 1 + 1 + 19 + 3
+    assert pins[1] == "iref" and pins[2 + 3] == "latch" and pins[2 + 17] == "converter" and pins[-1] == "bias"
+    assert pins[2 + 4] == "spare4"
+    assert "Nspare4 spare4 spare4 0 0 nmos_lvt nfin=6" in text
+    assert "Nspare3 " not in text and "Nspare17 " not in text
+    assert text.count("Nspare") == 17
+    assert "iref reference iref 20u" in text and "vreference reference 0 {vdd}" in text
+
+
+def test_bias_blocks_with_names_share_no_nets():
+    first, second = spice.bias_block({0: "b0_a"}, "_a"), spice.bias_block({0: "b0_b"}, "_b")
+    nets_first = set(bias_instance(first, "_a")[1:-3])
+    nets_second = set(bias_instance(second, "_b")[1:-3])
+    assert not nets_first & nets_second
+    assert "iref_a reference_a iref_a 20u" in first
