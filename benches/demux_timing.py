@@ -1,7 +1,13 @@
-"""Setup and hold of every demultiplexer stage on both half-rate branches, from the real divider chain at 4 GHz."""
+"""Setup and hold of every demultiplexer stage on both half-rate branches, on the lane's own cells at 4 GHz.
+
+A quadrature clock at the ring's levels drives the clock buffer and clock_to_cmos, a CML stage of the limiting
+amplifier drives hogge_pd with PRBS7, and L3 and L4 reach the demultiplexers through cml_to_cmos, with the bias
+block, the divider chain and the route loads of lane.sp.
+"""
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,68 +21,124 @@ from channel.transmitter import BLOCK_SEED, prbs7  # noqa: E402
 
 FOLDER = spice.ROOT / "build" / "demux"
 PERIOD = 250e-12
+UI = PERIOD / 2
 QUARTER = PERIOD / 4
-LATCH_DELAY = 25e-12
 EDGE = 20e-12
+DATA_EDGE = 30e-12
 START = 0.4e-9
 RELEASE = 0.38e-9
 STOP = 9e-9
 CHECK_FROM = 3.8e-9
 WIRE = 2
-CELLS = ["divider", "demux_1to2"]
-NODES = ["qclk", "c2", "c1", "clk_word", "d3", "d4", "xdm3.even", "xdm3.odd", "xdm4.even", "xdm4.odd",
-         *[f"din{bit}" for bit in range(8)]]
+SETTINGS = ("vdd", "temp", "rscale", "cscale")
 
+# ring outputs: top 30 mV under vdd, swing 0.52 vdd from the replica loop, about 450 ohm of symmetric load
+RING_TOP = 0.03
+RING_SWING = 0.52
+RING_OHMS = 450
 
-def pwl(times, levels, stop):
-    """PWL text of a CMOS level that steps to each level at each time, with ramps of EDGE centred on the times."""
-    points, level = ["0 {%g*vdd}" % levels[0]], levels[0]
-    for when, new in zip(times, levels):
-        if new != level:
-            points += [f"{(when - EDGE / 2) * 1e12:.2f}p {{{level}*vdd}}", f"{(when + EDGE / 2) * 1e12:.2f}p {{{new}*vdd}}"]
-            level = new
-    points.append(f"{stop * 1e12:.0f}p {{{level}*vdd}}")
-    return "pwl(" + " ".join(points) + ")"
+# limiting amplifier's first stage as the source of the driving stage, 0.375 V a side
+DRIVE_SWING = 0.375
+DRIVE_OHMS = 250
 
+# latch clock crossing after the I crossing, less the driving stage's delay, so that bits centre on the latch clock
+DATA_SHIFT = 10e-12
+OFFSET_LIMIT = UI / 5
 
-def stand_in(name, source, out):
-    """Two inverters standing in for the output stage of clock_to_cmos or cml_to_cmos, with a real source impedance."""
-    return (f"r{name} {source} {name}_in 50\n"
-            f"N{name}_p1 {name}_mid {name}_in vdd vdd pmos_lvt nfin=2\nN{name}_n1 {name}_mid {name}_in 0 0 nmos_lvt nfin=2\n"
-            f"N{name}_p2 {out} {name}_mid vdd vdd pmos_lvt nfin=4\nN{name}_n2 {out} {name}_mid 0 0 nmos_lvt nfin=4\n"
-            f"c{name}_mid {name}_mid 0 {{0.15f*wire*cscale}}\n")
+# bias block outputs as lane.sp wires them
+BIAS_PINS = {2: "b2", 3: "b3", 4: "b4", 5: "b5", 6: "b6", 7: "b7", 8: "b8", 15: "b15", 16: "b16", 17: "b17", 18: "b18"}
+
+CELLS = ["bias", "clock_buffer", "clock_to_cmos", "la_stage", "hogge_latch", "hogge_xor", "cml_to_cmos", "divider",
+         "demux_1to2", "clock_retimer"]
+NODES = ["qclk", "c2", "c2_l3", "c1", "clk_word", "d3", "d4", "xdm3.even", "xdm3.odd", "xdm4.even", "xdm4.odd",
+         *[f"din{bit}" for bit in range(8)], "ckp", "ckn", "lp", "ln"]
 
 
 def cells():
-    if "SIGNOFF_NETLIST" in os.environ or set(CELLS) <= set(spice.leaf_cells() if spice.CONFIG.exists() else []):
-        return spice.netlist()
-    return "".join(f'.include "{spice.ROOT / "circuits" / (name + ".sp")}"\n' for name in [*CELLS, "demux_1to4"])
+    """The configuration's cells (signoff's copy under signoff) and parents, and the bench's cells it does not list."""
+    listed = set(spice.leaf_cells())
+    return spice.netlist() + "".join(f'.include "{spice.ROOT / "circuits" / (name + ".sp")}"\n'
+                                     for name in CELLS if name not in listed)
 
 
-def deck(bits):
-    """The I clock rises at n * PERIOD. L4 takes the even serial bits at I rising, L3 the odd ones at I falling."""
-    count = int(STOP / PERIOD) + 1
-    rising = [n * PERIOD for n in range(count)]
-    even, odd = bits[0::2][:count], bits[1::2][:count]
-    lines = [spice.header(None if "SIGNOFF_HEADER" in os.environ else corner_name, wire=WIRE), cells(),
+def header(corner, wire, settings):
+    """The corner's header (signoff's under signoff), with the wire factor and the settings put in place of its own."""
+    text = spice.header(None if "SIGNOFF_HEADER" in os.environ else corner)
+    for key, value in {"wire": wire, **settings}.items():
+        line, pattern = (f".temp {value:g}", r"(?m)^\.temp .*$") if key == "temp" else \
+            (f".param {key}={value:g}", rf"(?m)^\.param {key}\s*=.*$")
+        text, count = re.subn(pattern, line, text)
+        if count == 0:
+            text += line + "\n"
+    return text
+
+
+def drive(bits, shift, stop, high, low):
+    """PWL text of one side of the data, high for a 1, whose serial bit n is centred at n * UI + shift."""
+    points, level = [f"0 {high if bits[0] else low}"], bits[0]
+    for index, bit in enumerate(bits[1:], 1):
+        when = index * UI - UI / 2 + shift
+        if when + DATA_EDGE / 2 >= stop:
+            break
+        if bit != level:
+            points += [f"{(when - DATA_EDGE / 2) * 1e12:.2f}p {high if level else low}",
+                       f"{(when + DATA_EDGE / 2) * 1e12:.2f}p {high if bit else low}"]
+            level = bit
+    points.append(f"{stop * 1e12:.0f}p {high if level else low}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(bits, corner, wire=WIRE, settings=None, shared=False):
+    """The I clock rises at n * PERIOD. Serial bit 2m is centred on the latch clock after I rises and goes to L4,
+    bit 2m + 1 after I falls and goes to L3. shared clocks both first stages on c2, as before the retiming."""
+    ring_middle = f"{{vdd*(1-{RING_SWING / 2})-{RING_TOP}}}"
+    ring_amplitude = f"{{vdd*{RING_SWING / 2}}}"
+    top, bottom = "{vdd}", f"{{vdd-{DRIVE_SWING}}}"
+    pins = [BIAS_PINS.get(out, f"spare{out}") for out in range(19)]
+    lines = [header(corner, wire, settings or {}), cells(),
              "vsupply vdd 0 {vdd}", "vchain vdd_chain 0 {vdd}", "vdemux vdd_demux 0 {vdd}",
-             f"vclock q_source 0 pulse(0 {{vdd}} {QUARTER - EDGE / 2} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
-             stand_in("qconv", "q_source", "qclk"),
-             f"vdata4 l4_source 0 {pwl([t + LATCH_DELAY for t in rising], even, STOP)}",
-             f"vdata3 l3_source 0 {pwl([t + PERIOD / 2 + LATCH_DELAY for t in rising], odd, STOP)}",
-             stand_in("conv4", "l4_source", "d4"), stand_in("conv3", "l3_source", "d3"),
+
+             # bias
+             "vreference reference 0 {vdd}", "iref reference iref 20u", "ciref iref 0 10f", f"xbias iref {' '.join(pins)} vdd 0 bias",
+             *[f"Nspare{out} spare{out} spare{out} 0 0 nmos_lvt nfin=6" for out in range(19) if out not in BIAS_PINS],
+
+             # ring outputs, Q a quarter period after I
+             *[f"v{name} {name}_source 0 sin({ring_middle} {ring_amplitude} {1 / PERIOD:g} 0 0 {phase})\n"
+               f"r{name} {name}_source {name} {RING_OHMS}"
+               for name, phase in (("ip", 0), ("in", 180), ("qp", -90), ("qn", 90))],
+             "xckb ip in b15 ckp ckn vdd 0 clock_buffer",
+             "xqc qp qn b16 qclk vdd 0 clock_to_cmos",
+
+             # data through a limiting amplifier stage
+             f"vdrive_p source_p 0 {drive(bits, DATA_SHIFT, STOP, top, bottom)}",
+             f"vdrive_n source_n 0 {drive(bits, DATA_SHIFT, STOP, bottom, top)}",
+             f"rdrive_p source_p middlep {{{DRIVE_OHMS}*rscale}}", f"rdrive_n source_n middlen {{{DRIVE_OHMS}*rscale}}",
+             "xla middlep middlen b2 lp ln vdd 0 la_stage",
+             "xpd lp ln ckp ckn b3 b4 b5 b6 b7 b8 errp errn refp refn d3p d3n d4p d4n vdd 0 hogge_pd",
+             "xc3 d3p d3n b17 d3 vdd 0 cml_to_cmos", "xc4 d4p d4n b18 d4 vdd 0 cml_to_cmos",
+
+             # word clock and demultiplexers
              f"vreset reset_source 0 pwl(0 {{vdd}} {RELEASE * 1e12:.0f}p {{vdd}} {RELEASE * 1e12 + 20:.0f}p 0)",
              "rreset reset_source div_reset 50",
              "xdiv1 qclk div_reset c2 c2b vdd_chain 0 divider", "xdiv2 c2 div_reset c1 c1b vdd_chain 0 divider",
              "xdiv3 c1 div_reset clk_word cwb vdd_chain 0 divider",
-             "xdm3 d3 c2 c1 din0 din2 din4 din6 vdd_demux 0 demux_1to4",
+             "vshared c2 c2_l3 0" if shared else "xrt3 qclk c2 c2_l3 vdd_chain 0 clock_retimer",
+             "xdm3 d3 c2_l3 c1 din0 din2 din4 din6 vdd_demux 0 demux_1to4",
              "xdm4 d4 c2 c1 din1 din3 din5 din7 vdd_demux 0 demux_1to4",
-             "cqclk qclk 0 {0.2f*10*wire*cscale}", "cc2 c2 0 {0.2f*30*wire*cscale}", "cc1 c1 0 {0.2f*30*wire*cscale}",
-             "cword clk_word 0 {0.2f*50*wire*cscale}", "cd3 d3 0 {0.2f*20*wire*cscale}", "cd4 d4 0 {0.2f*20*wire*cscale}",
-             *[f"cdin{bit} din{bit} 0 {{0.2f*50*wire*cscale}}" for bit in range(8)],
+
+             # route capacitance of lane.sp
+             *[f"c{node} {node} 0 {{0.2f*{um}*wire*cscale}}" for node, um in
+               (("middlep", 10), ("middlen", 10), ("lp", 30), ("ln", 30), ("ckp", 40), ("ckn", 40), ("ip", 20),
+                ("in", 20), ("qp", 20), ("qn", 20), ("errp", 20), ("errn", 20), ("refp", 20), ("refn", 20),
+                ("d3p", 20), ("d3n", 20), ("d4p", 20), ("d4n", 20), ("d3", 20), ("d4", 20), ("qclk", 10),
+                ("c2", 30), ("c1", 30), ("clk_word", 50), *[(f"din{bit}", 50) for bit in range(8)])],
+             *([] if shared else ["cc2_l3 c2_l3 0 {0.2f*30*wire*cscale}"]),
              "Nlogic_p logic_clock clk_word vdd vdd pmos_lvt nfin=2", "Nlogic_n logic_clock clk_word 0 0 nmos_lvt nfin=2",
              "clogic logic_clock 0 {0.2f*5*wire*cscale}",
-             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 2p {STOP * 1e12:.0f}p",
+
+             # the reference node stalled the time step at ff without the 10 fF, gear and the 1 ps step
+             ".option method=gear",
+             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {STOP * 1e12:.0f}p 0 1p",
              "wrdata waves.txt " + " ".join(f"v({node})" for node in NODES) + " i(vchain) i(vdemux)",
              f"echo {spice.DONE}", ".endc"]
     return "\n".join(lines)
@@ -97,6 +159,30 @@ def margins(clock_edges, data_edges, window):
     return setup.min(), hold.min()
 
 
+def circular_mean(times, window):
+    """Mean phase of times folded onto window, in 0 to window."""
+    if len(times) == 0:
+        raise ValueError("no edges to take a phase from")
+    angle = numpy.angle(numpy.mean(numpy.exp(2j * numpy.pi * numpy.asarray(times) / window)))
+    return numpy.mod(angle * window / (2 * numpy.pi), window)
+
+
+def data_offset(clock_edges, data_edges):
+    """Offset of the data's crossings from the middle between latch clock crossings, -UI/2 to UI/2, positive late."""
+    offset = circular_mean(data_edges, UI) - circular_mean(clock_edges, UI) - UI / 2
+    return numpy.mod(offset + UI / 2, UI) - UI / 2
+
+
+def clock_shift(reference_edges, edges):
+    """Median time from the latest reference edge at or before each edge to it."""
+    reference_edges, edges = numpy.asarray(reference_edges), numpy.asarray(edges)
+    edges = edges[edges >= reference_edges.min()] if reference_edges.size else edges
+    if reference_edges.size == 0 or edges.size == 0:
+        raise ValueError("no clock edges to compare")
+    latest = reference_edges[numpy.searchsorted(reference_edges, edges, side="right") - 1]
+    return numpy.median(edges - latest)
+
+
 def analyse(folder, bits, vdd):
     data = numpy.loadtxt(folder / "waves.txt", skiprows=1, ndmin=2)
     if data.shape[1] != len(NODES) + 3:
@@ -104,7 +190,9 @@ def analyse(folder, bits, vdd):
     time = data[:, 0]
     wave = {node: data[:, column + 1] for column, node in enumerate(NODES)}
     window = time >= CHECK_FROM
-    edges = {node: measure.clock_edges(time[window], wave[node][window], vdd / 2) for node in NODES}
+    edges = {node: measure.clock_edges(time[window], wave[node][window], vdd / 2) for node in NODES[:-4]}
+    for name, positive, negative in (("latch_clock", "ckp", "ckn"), ("data", "lp", "ln")):
+        edges[name] = measure.clock_edges(time[window], (wave[positive] - wave[negative])[window], 0.0)
     figures, rows = {}, []
 
     def stage(label, clock, inputs, span):
@@ -113,22 +201,28 @@ def analyse(folder, bits, vdd):
         rows.append((label, clock, 1e12 * min(setup), 1e12 * min(hold)))
 
     stage("l4_first", "c2", ["d4"], PERIOD)
-    stage("l3_first", "c2", ["d3"], PERIOD)
+    stage("l3_first", "c2_l3", ["d3"], PERIOD)
     stage("l4_second", "c1", ["xdm4.even", "xdm4.odd"], 2 * PERIOD)
     stage("l3_second", "c1", ["xdm3.even", "xdm3.odd"], 2 * PERIOD)
     stage("word", "clk_word", [f"din{bit}" for bit in range(8)], 4 * PERIOD)
     figures["word_centre_error_ps"] = (figures["word_setup_ps"] - figures["word_hold_ps"]) / 2
 
-    # bits at each word clock edge against the serial stream
+    # clock path delays and the data's place on the latch clock
     rising_q = edges["qclk"][0][edges["qclk"][1]]
     figures["c2c_delay_ps"] = 1e12 * numpy.median(numpy.mod(rising_q - QUARTER, PERIOD))
     figures["divider_delay_ps"] = 1e12 * numpy.median(numpy.mod(edges["c2"][0] - rising_q[0], PERIOD))
+    figures["l3_clock_shift_ps"] = 1e12 * clock_shift(edges["c2"][0], edges["c2_l3"][0])
+    figures["data_offset_ps"] = 1e12 * data_offset(edges["latch_clock"][0], edges["data"][0])
+    if abs(figures["data_offset_ps"]) > 1e12 * OFFSET_LIMIT:
+        raise ValueError(f"{folder}: data {figures['data_offset_ps']:.1f} ps off the middle of the latch clock")
+
+    # bits at each word clock edge against the serial stream
     words = []
     for when in edges["clk_word"][0][edges["clk_word"][0] < time[-1] - 0.3e-9]:
         sample = numpy.searchsorted(time, when + 0.1e-9)
         words.append([int(wave[f"din{bit}"][sample] > vdd / 2) for bit in range(8)])
-    errors, checked, _ = measure.compare_bits(bits, words, 0, len(bits))
-    figures["bit_errors"], figures["bits_checked"] = errors, checked
+    errors, checked, alignment = measure.compare_bits(bits, words, 0, len(bits))
+    figures["bit_errors"], figures["bits_checked"], figures["alignment"] = errors, checked, alignment
 
     # supply current over whole word clock periods
     word_rise = edges["clk_word"][0][edges["clk_word"][1]]
@@ -138,38 +232,53 @@ def analyse(folder, bits, vdd):
     return figures, rows
 
 
-def run_folder(corner):
-    """$SIGNOFF_DIR under signoff, else a folder under build/demux named by corner and the bench's wire factor."""
+def run_folder(corner, wire=WIRE, settings=None, shared=False):
+    """$SIGNOFF_DIR under signoff, else a folder under build/demux named by corner, wire factor and settings."""
     if "SIGNOFF_DIR" in os.environ:
         return Path(os.environ["SIGNOFF_DIR"])
-    return FOLDER / f"{corner}_wire{WIRE:g}"
+    name = f"{corner}_wire{wire:g}" + "".join(f"_{key}{value:g}" for key, value in (settings or {}).items())
+    return FOLDER / (name + ("_shared" if shared else ""))
 
 
-def run(corner):
-    global corner_name
-    corner_name = corner
-    folder = run_folder(corner)
+def run(corner, wire=WIRE, settings=None, shared=False):
+    settings = settings or {}
+    folder = run_folder(corner, wire, settings, shared)
     bits = prbs7(int(2 * STOP / PERIOD) + 16, BLOCK_SEED)
-    spice.run(deck(bits), folder, "demux_timing", minutes=10)
-    vdd = spice.parameters(corner)["vdd"]
+    spice.run(deck(bits, corner, wire, settings, shared), folder, "demux_timing", minutes=30)
+    vdd = settings.get("vdd", spice.parameters(corner)["vdd"])
     return analyse(folder, bits, vdd)
 
 
-corner_name = spice.corner_name()
+def setting(text):
+    key, _, value = text.partition("=")
+    if key not in SETTINGS or not value:
+        raise argparse.ArgumentTypeError(f"{text!r}: give one of {', '.join(SETTINGS)} as key=value")
+    return key, float(value)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", help="corner name, repeatable; signoff's corner when omitted")
+    parser.add_argument("--wire", type=float, default=WIRE, help=f"wire-load factor, {WIRE} unless given")
+    parser.add_argument("--at", type=setting, action="append", default=[],
+                        help="key=value in place of the corner's, for vdd, temp, rscale or cscale (repeatable)")
+    parser.add_argument("--shared-clock", action="store_true", help="both first stages on c2, as before the retiming")
     arguments = parser.parse_args()
+    settings = dict(arguments.at)
     for corner in arguments.corner or [spice.corner_name()]:
-        figures, rows = run(corner)
+        before = spice.cpu_minutes()
+        figures, rows = run(corner, arguments.wire, settings, arguments.shared_clock)
         table = ["| Stage | Clock | Setup (ps) | Hold (ps) |", "|---|---|---|---|"]
         table += [f"| {label} | {clock} | {setup:.1f} | {hold:.1f} |" for label, clock, setup, hold in rows]
-        (run_folder(corner) / "timing.md").write_text("\n".join(table) + "\n")
+        (run_folder(corner, arguments.wire, settings, arguments.shared_clock) / "timing.md").write_text("\n".join(table) + "\n")
         for name, value in figures.items():
             print(f"{name} = {value:.4g}")
+        print(f"cpu_minutes = {spice.cpu_minutes() - before:.4g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)

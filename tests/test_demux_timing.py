@@ -19,8 +19,10 @@ PHASES = {"d4": 55, "d3": 180, "xdm4.even": 300, "xdm4.odd": 50, "xdm3.even": 32
           **{f"din{bit}": 650 if bit % 2 == 0 else 720 for bit in range(8)}}
 SPANS = {"d4": 250, "d3": 250, "xdm4.even": 500, "xdm4.odd": 500, "xdm3.even": 500, "xdm3.odd": 500,
          **{f"din{bit}": 1000 for bit in range(8)}}
+# latch clock crossings at 17.5 ps (mod UI), data crossings 62.5 ps later unless shifted
+LATCH_CLOCK = 17.5
 # figures that follow: qclk rises at 82.5 ps, c2 moves at 122.5, c1 at 162.5 and clk_word at 202.5 (mod their periods)
-EXPECTED = {"l4_first_setup_ps": 67.5, "l4_first_hold_ps": 182.5, "l3_first_setup_ps": 192.5, "l3_first_hold_ps": 57.5,
+EXPECTED = {"l3_clock_shift_ps": 0, "data_offset_ps": 0, "alignment": 27, "l4_first_setup_ps": 67.5, "l4_first_hold_ps": 182.5, "l3_first_setup_ps": 192.5, "l3_first_hold_ps": 57.5,
             "l4_second_setup_ps": 112.5, "l4_second_hold_ps": 137.5, "l3_second_setup_ps": 92.5,
             "l3_second_hold_ps": 157.5, "word_setup_ps": 482.5, "word_hold_ps": 447.5, "word_centre_error_ps": 17.5,
             "c2c_delay_ps": 20, "divider_delay_ps": 40, "chain_current_ma": 1.2, "demux_current_ma": 0.45}
@@ -43,8 +45,10 @@ def divide(time, moments):
     return cmos(time, moments, np.arange(len(moments) + 1) % 2)
 
 
-def waves(phases=PHASES, alignment=3, flips=(), step=1e-12):
-    """Columns of waves.txt for a chain with the delays above, din carrying BITS from alignment on."""
+def waves(phases=PHASES, alignment=3, flips=(), step=1e-12, l3_shift=None, data_shift=0):
+    """Columns of waves.txt for a chain with the delays above, din carrying BITS from alignment on.
+
+    l3_shift (ps) gives the L3 first stage the inverse of c2 delayed by that much, in place of c2 itself."""
     time = np.arange(0, demux_timing.STOP + step / 2, step)
     count = int(demux_timing.STOP / PERIOD) + 1
     rising_q = 1e-12 * (62.5 + CLOCK_DELAY) + PERIOD * np.arange(count)
@@ -54,6 +58,17 @@ def waves(phases=PHASES, alignment=3, flips=(), step=1e-12):
     word_moves = c1_moves[0::2] + delay
     wave = {"qclk": divide(time, np.sort(np.concatenate((rising_q, rising_q + PERIOD / 2)))),
             "c2": divide(time, c2_moves), "c1": divide(time, c1_moves), "clk_word": divide(time, word_moves)}
+    wave["c2_l3"] = wave["c2"]
+    if l3_shift is not None:
+        wave["c2_l3"] = cmos(time, c2_moves + 1e-12 * l3_shift, (np.arange(count + 1) + 1) % 2)
+
+    # latch clock and data at the latches, differential about 0.5 V
+    crossing = 1e-12 * LATCH_CLOCK + demux_timing.UI * np.arange(2 * count)
+    clock = divide(time, crossing) / VDD - 0.5
+    wave["ckp"], wave["ckn"] = 0.5 + 0.2 * clock, 0.5 - 0.2 * clock
+    moments = crossing + demux_timing.UI / 2 + 1e-12 * data_shift
+    data = cmos(time, moments, BITS[:moments.size + 1]) / VDD - 0.5
+    wave["lp"], wave["ln"] = 0.5 + 0.15 * data, 0.5 - 0.15 * data
 
     serial = {"d4": BITS[0::2], "d3": BITS[1::2], "xdm4.even": BITS[0::4], "xdm4.odd": BITS[2::4],
               "xdm3.even": BITS[1::4], "xdm3.odd": BITS[3::4]}
@@ -128,6 +143,51 @@ def test_worst_input_in_either_order(tmp_path, swap):
     figures, _ = analyse(tmp_path, waves(phases))
     for name, value in EXPECTED.items():
         assert figures[name] == close(name, value), name
+
+
+@pytest.mark.parametrize("shift", [130, 170])
+def test_retimed_l3_clock(tmp_path, shift):
+    figures, rows = analyse(tmp_path, waves(l3_shift=shift))
+    # d3 moves at 180 ps and the retimed clock at 122.5 + shift (mod 250)
+    assert figures["l3_clock_shift_ps"] == close("l3_clock_shift_ps", shift)
+    assert figures["l3_first_setup_ps"] == close("l3_first_setup_ps", shift - 57.5)
+    assert figures["l3_first_hold_ps"] == close("l3_first_hold_ps", 307.5 - shift)
+    assert rows[1][:2] == ("l3_first", "c2_l3")
+    assert figures["l4_first_setup_ps"] == close("l4_first_setup_ps", 67.5)
+
+
+def test_clock_shift_takes_the_reference_edge_before():
+    reference = PERIOD * np.arange(10)
+    assert 1e12 * demux_timing.clock_shift(reference, reference + 30e-12) == pytest.approx(30)
+    assert 1e12 * demux_timing.clock_shift(reference, reference + 230e-12) == pytest.approx(230)
+    assert demux_timing.clock_shift(reference, reference) == 0
+    with pytest.raises(ValueError):
+        demux_timing.clock_shift(reference, np.array([]))
+
+
+@pytest.mark.parametrize("shift", [12, -12])
+def test_data_offset_from_the_latch_clock(tmp_path, shift):
+    figures, _ = analyse(tmp_path, waves(data_shift=shift))
+    assert figures["data_offset_ps"] == close("data_offset_ps", shift)
+
+
+def test_data_off_the_latch_clock_fail(tmp_path):
+    with pytest.raises(ValueError):
+        analyse(tmp_path, waves(data_shift=40))
+
+
+def test_data_offset_across_the_fold():
+    clock = 1e-12 * 120 + demux_timing.UI * np.arange(20)
+    data = clock + 1e-12 * np.where(np.arange(20) % 2, 66, 70)
+    assert 1e12 * demux_timing.data_offset(clock, data) == pytest.approx(5.5, abs=0.01)
+    assert 1e12 * demux_timing.data_offset(data, clock) == pytest.approx(-5.5, abs=0.01)
+
+
+def test_alignment_follows_the_words(tmp_path):
+    first, _ = analyse(tmp_path, waves(alignment=3))
+    later, _ = analyse(tmp_path, waves(alignment=11))
+    assert later["alignment"] - first["alignment"] == 8
+    assert later["bit_errors"] == 0
 
 
 def test_word_errors_counted(tmp_path):
