@@ -366,7 +366,7 @@ def deck(setup, seed, point, shift, held, edges, stop, code, offset=0.0, max_ste
             "Cd3p d3p 0 {0.2f*20*wire*cscale}\nCd3n d3n 0 {0.2f*20*wire*cscale}\n"
             "Cd4p d4p 0 {0.2f*20*wire*cscale}\nCd4n d4n 0 {0.2f*20*wire*cscale}\n"
             ".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in state.items()) + "\n"
-            ".option method=gear reltol=3e-3\n"
+            ".option method=gear reltol=3e-3 klu\n"
             ".control\n"
             f"tran {STEP * 1e12:.2f}p {stop * 1e12:.1f}p 0 {max_step * 1e12:.2f}p\n" + control +
             f"echo {spice.DONE}\n.endc\n")
