@@ -13,6 +13,10 @@ from model import plant  # noqa: E402
 from training import host  # noqa: E402
 
 DESIGN = ROOT / "tests" / "cases" / "parameters_design.json"
+TT = ROOT / "tests" / "cases" / "logic_tt.json"
+# tb/make_corners.py on the characterisation at ss with rscale = cscale = 0.8, where the pump's true rate is about
+# 1.7 times the training's design estimate and the training used to time out in the frequency pump (reason 12)
+SMALL_PASSIVES = ROOT / "tests" / "cases" / "parameters_ss_small_passives.json"
 HZ_PER_COUNT = plant.DIVISION * plant.REFERENCE_HZ / plant.WINDOWS[0]
 
 
@@ -44,11 +48,39 @@ def test_locks_within_the_limit(design_run):
     assert result["sweep_us"] > 8 * host.SWEEP_WORDS * 2e-3
 
 
-# listed in signoff/pending (training_lock_design_point): with 184-cycle windows the frequency pump at the design
-# point needs a fourth double window, readings +1, -1, +1 and 0, and the lock takes 20.4 us
-@pytest.mark.xfail(reason="the frequency pump takes a fourth double window at the design point", strict=False)
 def test_design_point_locks_within_the_limit(design_run):
     assert design_run["lock_us"] < 20.0
+
+
+def test_slow_corner_with_small_passives_locks(tmp_path, build_folder):
+    result = host.train(SMALL_PASSIVES, tmp_path, build_folder=build_folder, sweep_words=64)
+    assert result["locked"] and not result["cal_fail"] and result["reason"] == result["returned"] == 0
+    assert result["lock_us"] < 20.0
+
+
+def pump_readings(result):
+    """Double-window readings of the frequency pump, against twice the target."""
+    trace = plant.read_trace(result["trace"])
+    state = length = None
+    readings = []
+    for operation, address, value in trace:
+        if operation == "write" and address == plant.STATUS:
+            state = value & plant.STATE_MASK
+        elif operation == "write" and address == plant.CONTROL and value & plant.FD_START:
+            length = (value & plant.LENGTH_MASK) >> plant.LENGTH_SHIFT
+        elif operation == "read" and address == plant.FD_COUNT and state == plant.FREQUENCY_PUMP and length == 2:
+            readings.append(value - 2 * result["target_count"])
+    return readings
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_pump_takes_its_rate_from_its_readings(tmp_path, build_folder, scale):
+    data = json.loads(TT.read_text())
+    data["pump"]["current_a"] = [scale * current for current in data["pump"]["current_a"]]
+    result = host.train(data, tmp_path, build_folder=build_folder, sweep_words=64)
+    assert result["locked"] and not result["cal_fail"] and result["reason"] == result["returned"] == 0
+    readings = pump_readings(result)
+    assert readings and readings[-1] == 0
 
 
 def test_hand_off_starts_at_the_worst_residual(design_run):

@@ -21,7 +21,7 @@ const double training_nominal_product = 15.0e3;
 /* hold low and high sit at 0.38 and 0.61 of a nominal 0.7 V supply */
 #define HOLD_SPAN_V 0.161
 
-/* nominal filter for the first pump estimate only, the bisection corrects it */
+/* nominal filter for the first pump estimate only */
 #define FILTER_CAPACITANCE_F 279e-12
 #define BUFFER_GAIN 0.93
 #define WORD_S 2e-9
@@ -37,7 +37,7 @@ const double training_nominal_product = 15.0e3;
 #define CODE_SETTLE_WORDS 64
 #define MAX_POLLS 8192
 #define PUMP_TRIES 12
-#define RATE_TOLERANCE 0.25
+#define FAR_COUNTS 6
 #define MAX_PULSE_WORDS 8192
 
 struct lane {
@@ -99,10 +99,11 @@ static int measure(struct lane *lane, unsigned length, int *count)
     return 0;
 }
 
-static void pulse(struct lane *lane, long words)
+/* gives a pulse of up to MAX_PULSE_WORDS and returns its signed length */
+static long pulse(struct lane *lane, long words)
 {
     uint16_t pump = words > 0 ? CONTROL_FUP : CONTROL_FDN;
-    unsigned long length = (unsigned long)labs(words);
+    long length = labs(words);
     if (length > MAX_PULSE_WORDS)
         length = MAX_PULSE_WORDS;
 
@@ -111,6 +112,7 @@ static void pulse(struct lane *lane, long words)
     if (length > 1)
         lane->bus->wait((uint32_t)(length - 1));
     lane->bus->write(REG_CONTROL, lane->control);
+    return words > 0 ? length : -length;
 }
 
 /* reset */
@@ -225,19 +227,24 @@ static int kvco(struct lane *lane, int band, int target, double *kvco_hz_per_v, 
     return check(lane);
 }
 
-/* Bisection of the interval that the readings leave for the frequency error, in counts of a double window.
-   A reading r bounds the error to (r - 1, r + 1), a pulse moves the interval by its length times the pump
-   rate, widened by the rate's tolerance, and the next pulse aims at the interval's middle.
+/* The pump finds the root of the frequency error, in double counts, over its position, the words of pulse
+   given since the start. The design constants give the rate for the first pulse only. Later pulses take the
+   secant of the last two readings taken at different positions, or, once readings of both signs bracket the
+   root, the regula falsi between the bracket's ends. A nonzero reading gives the error's sign exactly, so the
+   bracket never loses the root.
    The pump starts from the middle hold, whose count the band search has read, because it lies within half
    a band step of the target and the hold high would take a pulse of over a microsecond, unless the target
    lies past the hold high or low reading, where it starts from that hold. */
 static int frequency_pump(struct lane *lane, int target, int start_hold, int start_count, double kvco_hz_per_v, int icp)
 {
     double hz_per_double = DIVISION * REFERENCE_HZ / DOUBLE_CYCLES;
-    double rate = BUFFER_GAIN * training_icp_current_a[icp] * kvco_hz_per_v * WORD_S / FILTER_CAPACITANCE_F / hz_per_double;
-    double reading = 2.0 * (start_count - target);
-    double low = reading - 2.0, high = reading + 2.0;
-    double moved = 0.0;
+    double design = BUFFER_GAIN * training_icp_current_a[icp] * kvco_hz_per_v * WORD_S / FILTER_CAPACITANCE_F / hz_per_double;
+    double rate = design;
+    int reading = 2 * (start_count - target), previous_reading = 0;
+    int spread = 2, previous_spread = 0;
+    long position = 0, previous_position = 0;
+    int lower_reading = 0, upper_reading = 0, has_lower = 0, has_upper = 0, has_previous = 0;
+    long lower_position = 0, upper_position = 0;
     int result;
 
     enter(lane, STATE_FREQUENCY_PUMP);
@@ -247,43 +254,61 @@ static int frequency_pump(struct lane *lane, int target, int start_hold, int sta
     lane->bus->wait(HOLD_SETTLE_WORDS);
 
     for (int attempt = 0; attempt < PUMP_TRIES; ++attempt) {
-        double middle = 0.5 * (low + high);
-        long words = lround(-middle / rate);
-        if (words != 0) {
-            double shift = words * rate;
-            pulse(lane, words);
-            lane->bus->wait(PUMP_SETTLE_WORDS);
-            low += shift - fabs(shift) * RATE_TOLERANCE;
-            high += shift + fabs(shift) * RATE_TOLERANCE;
-            moved += shift;
+        /* bracket */
+        if (reading < 0) {
+            lower_position = position;
+            lower_reading = reading;
+            has_lower = 1;
+            if (has_upper && upper_position <= position)
+                has_upper = 0;
+        } else if (reading > 0) {
+            upper_position = position;
+            upper_reading = reading;
+            has_upper = 1;
+            if (has_lower && lower_position >= position)
+                has_lower = 0;
         }
 
-        /* normal windows while the error may exceed a normal count, then double windows */
+        /* secant rate, where the two readings differ by more than their quantisation together, within a factor of
+           4 of the design's */
+        if (has_previous && position != previous_position && abs(reading - previous_reading) > spread + previous_spread) {
+            double slope = (double)(reading - previous_reading) / (double)(position - previous_position);
+            if (slope > 0.0)
+                rate = slope < design / 4.0 ? design / 4.0 : slope > 4.0 * design ? 4.0 * design : slope;
+        }
+
+        /* aim */
+        long goal = position;
+        if (!has_lower || !has_upper) {
+            goal = position - lround(reading / rate);
+        } else {
+            long span = upper_position - lower_position;
+            if (span >= 2) {
+                goal = lower_position + lround((double)-lower_reading * (double)span / (upper_reading - lower_reading));
+                if (goal <= lower_position)
+                    goal = lower_position + 1;
+                else if (goal >= upper_position)
+                    goal = upper_position - 1;
+            }
+        }
+        if (goal != position) {
+            previous_position = position;
+            previous_reading = reading;
+            previous_spread = spread;
+            has_previous = 1;
+            position += pulse(lane, goal - position);
+            lane->bus->wait(PUMP_SETTLE_WORDS);
+        }
+
+        /* normal windows while far and unbracketed, then double windows */
+        int length = (has_lower && has_upper) || abs(reading) <= FAR_COUNTS ? WINDOW_DOUBLE : WINDOW_NORMAL;
         int count;
-        int length = (low > -4.0 && high < 4.0) ? WINDOW_DOUBLE : WINDOW_NORMAL;
         if ((result = measure(lane, (unsigned)length, &count)))
             return result;
-        double previous = reading;
-        reading = length == WINDOW_DOUBLE ? count - 2.0 * target : 2.0 * (count - target);
-        double spread = length == WINDOW_DOUBLE ? 1.0 : 2.0;
+        reading = length == WINDOW_DOUBLE ? count - 2 * target : 2 * (count - target);
+        spread = length == WINDOW_DOUBLE ? 1 : 2;
         if (length == WINDOW_DOUBLE && reading == 0)
             return check(lane);
-
-        /* a large move rescales the pump rate */
-        if (fabs(moved) >= 2.0 && fabs(reading - previous) >= 4.0 && (reading - previous) * moved > 0) {
-            double ratio = (reading - previous) / moved;
-            rate *= ratio < 0.25 ? 0.25 : ratio > 4.0 ? 4.0 : ratio;
-        }
-        moved = 0.0;
-
-        /* a reading outside the interval means the rate was off, and it alone is kept */
-        if (reading + spread <= low || reading - spread >= high) {
-            low = reading - spread;
-            high = reading + spread;
-        } else {
-            low = low > reading - spread ? low : reading - spread;
-            high = high < reading + spread ? high : reading + spread;
-        }
     }
     return fail(lane, REASON_PUMP_NOT_EXACT);
 }
