@@ -49,8 +49,8 @@ OFFSET_LIMIT = UI / 5
 BIAS_PINS = {2: "b2", 3: "b3", 4: "b4", 5: "b5", 6: "b6", 7: "b7", 8: "b8", 15: "b15", 16: "b16", 17: "b17", 18: "b18"}
 
 CELLS = ["bias", "clock_buffer", "clock_to_cmos", "la_stage", "hogge_latch", "hogge_xor", "cml_to_cmos", "divider",
-         "demux_1to2", "clock_retimer"]
-NODES = ["qclk", "c2", "c2_l3", "c1", "clk_word", "d3", "d4", "xdm3.even", "xdm3.odd", "xdm4.even", "xdm4.odd",
+         "demux_1to2", "clock_retimer", "clock_delay"]
+NODES = ["qclk", "c2", "c2_l3", "c2_l4", "c1", "clk_word", "d3", "d4", "xdm3.even", "xdm3.odd", "xdm4.even", "xdm4.odd",
          *[f"din{bit}" for bit in range(8)], "ckp", "ckn", "lp", "ln"]
 
 
@@ -122,17 +122,18 @@ def deck(bits, corner, wire=WIRE, settings=None, shared=False):
              "rreset reset_source div_reset 50",
              "xdiv1 qclk div_reset c2 c2b vdd_chain 0 divider", "xdiv2 c2 div_reset c1 c1b vdd_chain 0 divider",
              "xdiv3 c1 div_reset clk_word cwb vdd_chain 0 divider",
-             "vshared c2 c2_l3 0" if shared else "xrt3 qclk c2 c2_l3 vdd_chain 0 clock_retimer",
+             *(["vshared3 c2 c2_l3 0", "vshared4 c2 c2_l4 0"] if shared else
+               ["xrt3 qclk c2 c2_l3 vdd_chain 0 clock_retimer", "xdl4 c2 c2_l4 vdd_chain 0 clock_delay"]),
              "xdm3 d3 c2_l3 c1 din0 din2 din4 din6 vdd_demux 0 demux_1to4",
-             "xdm4 d4 c2 c1 din1 din3 din5 din7 vdd_demux 0 demux_1to4",
+             "xdm4 d4 c2_l4 c1 din1 din3 din5 din7 vdd_demux 0 demux_1to4",
 
              # route capacitance of lane.sp
              *[f"c{node} {node} 0 {{0.2f*{um}*wire*cscale}}" for node, um in
                (("middlep", 10), ("middlen", 10), ("lp", 30), ("ln", 30), ("ckp", 40), ("ckn", 40), ("ip", 20),
                 ("in", 20), ("qp", 20), ("qn", 20), ("errp", 20), ("errn", 20), ("refp", 20), ("refn", 20),
                 ("d3p", 20), ("d3n", 20), ("d4p", 20), ("d4n", 20), ("d3", 20), ("d4", 20), ("qclk", 10),
-                ("c2", 30), ("c1", 30), ("clk_word", 50), *[(f"din{bit}", 50) for bit in range(8)])],
-             *([] if shared else ["cc2_l3 c2_l3 0 {0.2f*30*wire*cscale}"]),
+                ("c2", 10), ("c1", 30), ("clk_word", 50), *[(f"din{bit}", 50) for bit in range(8)])],
+             *([] if shared else ["cc2_l3 c2_l3 0 {0.2f*30*wire*cscale}", "cc2_l4 c2_l4 0 {0.2f*30*wire*cscale}"]),
              "Nlogic_p logic_clock clk_word vdd vdd pmos_lvt nfin=2", "Nlogic_n logic_clock clk_word 0 0 nmos_lvt nfin=2",
              "clogic logic_clock 0 {0.2f*5*wire*cscale}",
 
@@ -200,7 +201,7 @@ def analyse(folder, bits, vdd):
         figures[f"{label}_setup_ps"], figures[f"{label}_hold_ps"] = 1e12 * min(setup), 1e12 * min(hold)
         rows.append((label, clock, 1e12 * min(setup), 1e12 * min(hold)))
 
-    stage("l4_first", "c2", ["d4"], PERIOD)
+    stage("l4_first", "c2_l4", ["d4"], PERIOD)
     stage("l3_first", "c2_l3", ["d3"], PERIOD)
     stage("l4_second", "c1", ["xdm4.even", "xdm4.odd"], 2 * PERIOD)
     stage("l3_second", "c1", ["xdm3.even", "xdm3.odd"], 2 * PERIOD)

@@ -20,12 +20,13 @@ xdiv1 qclk div_reset c2 c2b vdd vss divider
 xdiv2 c2 div_reset c1 c1b vdd vss divider
 xdiv3 c1 div_reset clk_word cwb vdd vss divider
 xrt3 qclk c2 c2_l3 vdd vss clock_retimer
+xdl4 c2 c2_l4 vdd vss clock_delay
 
 * demultiplexers
 xc3 d3p d3n b17 d3 vdd vss cml_to_cmos
 xc4 d4p d4n b18 d4 vdd vss cml_to_cmos
 xdm3 d3 c2_l3 c1 din0 din2 din4 din6 vdd vss demux_1to4
-xdm4 d4 c2 c1 din1 din3 din5 din7 vdd vss demux_1to4
+xdm4 d4 c2_l4 c1 din1 din3 din5 din7 vdd vss demux_1to4
 
 * bias
 xbias iref b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 vdd vss bias
@@ -51,8 +52,9 @@ cin in vss {0.2f*20*wire*cscale}
 cqp qp vss {0.2f*20*wire*cscale} $ vco to clock_to_cmos, 20 um
 cqn qn vss {0.2f*20*wire*cscale}
 cqclk qclk vss {0.2f*10*wire*cscale} $ divider chain, 10 um a step
-cc2 c2 vss {0.2f*30*wire*cscale} $ divider to the L4 demultiplexer and the retimer, 30 um
+cc2 c2 vss {0.2f*10*wire*cscale} $ divider to the retimer and the delay beside it, 10 um
 cc2_l3 c2_l3 vss {0.2f*30*wire*cscale} $ retimer beside the divider to the L3 demultiplexer, 30 um
+cc2_l4 c2_l4 vss {0.2f*30*wire*cscale} $ delay beside the divider to the L4 demultiplexer, 30 um
 cc1 c1 vss {0.2f*30*wire*cscale}
 cword clk_word vss {0.2f*50*wire*cscale} $ word clock to the logic, 50 um
 cd3p d3p vss {0.2f*20*wire*cscale} $ latch to converter, 20 um
