@@ -45,10 +45,11 @@ def divide(time, moments):
     return cmos(time, moments, np.arange(len(moments) + 1) % 2)
 
 
-def waves(phases=PHASES, alignment=3, flips=(), step=1e-12, l3_shift=None, data_shift=0):
+def waves(phases=PHASES, alignment=3, flips=(), step=1e-12, l3_shift=None, data_shift=0, l4_delay=None):
     """Columns of waves.txt for a chain with the delays above, din carrying BITS from alignment on.
 
-    l3_shift (ps) gives the L3 first stage the inverse of c2 delayed by that much, in place of c2 itself."""
+    l3_shift (ps) gives the L3 first stage the inverse of c2 delayed by that much, in place of c2 itself, and
+    l4_delay (ps) gives the L4 first stage c2 delayed by that much."""
     time = np.arange(0, demux_timing.STOP + step / 2, step)
     count = int(demux_timing.STOP / PERIOD) + 1
     rising_q = 1e-12 * (62.5 + CLOCK_DELAY) + PERIOD * np.arange(count)
@@ -58,7 +59,9 @@ def waves(phases=PHASES, alignment=3, flips=(), step=1e-12, l3_shift=None, data_
     word_moves = c1_moves[0::2] + delay
     wave = {"qclk": divide(time, np.sort(np.concatenate((rising_q, rising_q + PERIOD / 2)))),
             "c2": divide(time, c2_moves), "c1": divide(time, c1_moves), "clk_word": divide(time, word_moves)}
-    wave["c2_l3"] = wave["c2"]
+    wave["c2_l3"] = wave["c2_l4"] = wave["c2"]
+    if l4_delay is not None:
+        wave["c2_l4"] = divide(time, c2_moves + 1e-12 * l4_delay)
     if l3_shift is not None:
         wave["c2_l3"] = cmos(time, c2_moves + 1e-12 * l3_shift, (np.arange(count + 1) + 1) % 2)
 
@@ -129,7 +132,7 @@ def test_figures_of_a_known_chain(tmp_path):
     for name, value in EXPECTED.items():
         assert figures[name] == close(name, value), name
     assert (figures["bit_errors"], figures["bits_checked"]) == (0, 40)
-    assert rows[0] == ("l4_first", "c2", pytest.approx(67.5, abs=0.1), pytest.approx(182.5, abs=0.1))
+    assert rows[0] == ("l4_first", "c2_l4", pytest.approx(67.5, abs=0.1), pytest.approx(182.5, abs=0.1))
 
 
 @pytest.mark.parametrize("swap", ["xdm4", "xdm3", "din"])
@@ -154,6 +157,15 @@ def test_retimed_l3_clock(tmp_path, shift):
     assert figures["l3_first_hold_ps"] == close("l3_first_hold_ps", 307.5 - shift)
     assert rows[1][:2] == ("l3_first", "c2_l3")
     assert figures["l4_first_setup_ps"] == close("l4_first_setup_ps", 67.5)
+
+
+@pytest.mark.parametrize("delay", [15, 40])
+def test_delayed_l4_clock(tmp_path, delay):
+    figures, rows = analyse(tmp_path, waves(l4_delay=delay))
+    assert rows[0][:2] == ("l4_first", "c2_l4")
+    assert figures["l4_first_setup_ps"] == close("l4_first_setup_ps", 67.5 + delay)
+    assert figures["l4_first_hold_ps"] == close("l4_first_hold_ps", 182.5 - delay)
+    assert figures["l3_first_setup_ps"] == close("l3_first_setup_ps", EXPECTED["l3_first_setup_ps"])
 
 
 def test_clock_shift_takes_the_reference_edge_before():

@@ -32,18 +32,16 @@ miss with its reason, and every limit row of a failed bench is a miss for want o
 
 ## Run
 
-Run at commit f906f16, at most 8 ngspice runs of this run at once. It took 109.5 CPU minutes in all (the benches' own and their ngspice runs') and 30.1 minutes of wall time.
+Run at commit 2f881d6, at most 5 ngspice runs of this run at once. It took 33.9 CPU minutes in all (the benches' own and their ngspice runs') and 7.1 minutes of wall time.
 
-The part of the run that ran demux_timing, divider, divider_reset, frontend_ac, frontend_tran, hogge_converter, hogge_latch, hogge_xor, loop_filter, pdcp, pump_cm, vco (commit 4052745) had no uncommitted change under circuits/.
-
-The part of the run that ran pdcp, vco (commit f906f16) had no uncommitted change under circuits/.
+The run (commit 2f881d6) had no uncommitted change under circuits/.
 
 | Crossing | Met | Missed | No limit | Not judged |
 |---|---|---|---|---|
-| ss_cold | 16 | 0 | 108 | 4 |
-| ff_hot_low_supply | 16 | 0 | 108 | 4 |
-| ss_small_passives | 15 | 1 | 108 | 4 |
-| ff_large_passives | 16 | 0 | 108 | 4 |
+| ss_cold | 16 | 0 | 111 | 4 |
+| ff_hot_low_supply | 16 | 0 | 111 | 4 |
+| ss_small_passives | 16 | 0 | 111 | 4 |
+| ff_large_passives | 16 | 0 | 111 | 4 |
 
 Note on divider at ff_large_passives: rscale left at the locked corner's, because the deck never uses it.
 
@@ -53,24 +51,20 @@ Note on divider at ss_small_passives: rscale left at the locked corner's, becaus
 
 Note on divider_reset at ss_small_passives: rscale left at the locked corner's, because the deck never uses it.
 
-Misses:
-
-- ss_small_passives: pdcp.phase_error_ui, 0.4419 against at most 0.1 UI
-
 | Bench | ss_cold | ff_hot_low_supply | ss_small_passives | ff_large_passives |
 |---|---|---|---|---|
-| pump_cm | 4.1 | 4.3 | 4.1 | 4.3 |
-| pdcp | 13.1 | 13.1 | 12.8 | 13.6 |
-| vco | 6.9 | 6.9 | 6.9 | 6.9 |
-| demux_timing | 1.3 | 1.3 | 1.3 | 1.3 |
-| frontend_tran | 0.1 | 0.2 | 0.1 | 0.2 |
-| divider_reset | 0.8 | 0.7 | 0.8 | 0.8 |
-| divider | 0.5 | 0.4 | 0.4 | 0.4 |
+| pump_cm | 1.6 | 1.6 | 1.4 | 1.4 |
+| pdcp | 3.4 | 3.2 | 3.0 | 3.7 |
+| vco | 1.6 | 1.6 | 1.4 | 1.5 |
+| demux_timing | 0.8 | 0.7 | 0.7 | 0.8 |
+| frontend_tran | 0.1 | 0.1 | 0.1 | 0.1 |
+| divider_reset | 0.3 | 0.2 | 0.2 | 0.3 |
+| divider | 0.2 | 0.1 | 0.2 | 0.2 |
 | loop_filter | 0.0 | 0.0 | 0.0 | 0.0 |
-| frontend_ac | 0.0 | 0.0 | 0.0 | 0.0 |
-| hogge_latch | 0.1 | 0.1 | 0.1 | 0.1 |
-| hogge_xor | 0.0 | 0.0 | 0.0 | 0.0 |
-| hogge_converter | 0.3 | 0.3 | 0.3 | 0.3 |
+| frontend_ac | 0.2 | 0.1 | 0.1 | 0.2 |
+| hogge_latch | 0.2 | 0.1 | 0.1 | 0.1 |
+| hogge_xor | 0.1 | 0.1 | 0.1 | 0.1 |
+| hogge_converter | 0.5 | 0.5 | 0.5 | 0.5 |
 
 CPU minutes of each bench at each crossing, with its ngspice runs. A blank is a bench that prints no
 CPU time of its own in a part of the run that was measured only as a whole.
@@ -105,47 +99,50 @@ Slow and cold: ss process, 0.665 V, 0 C, rscale and cscale 1.2, wire 1.
 | pump_cm | headroom_min_mv | 8.809 | at least 0 mV | pump_cm_headroom | met |
 | pump_cm | settle_us | 0 | at most 0.05 us | pump_cm_settle | met |
 | pump_cm | drift_mv_per_us | 0.8403 | at most 2 mV/us | pump_cm_drift | met |
-| pdcp | phase_error_ui | 0.0178 | at most 0.1 UI | phase_error | met |
-| pdcp | phase_error_middle_ui | 0.0121 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_ends_ui | 0.0178 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ui | 0.0186 | at most 0.1 UI | phase_error | met |
+| pdcp | phase_error_middle_ui | 0.0142 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 0.0186 | none in the configuration or specification | none | no limit |
 | pdcp | icp_code | 5 | none in the configuration or specification | none | no limit |
-| pdcp | band | 14 | none in the configuration or specification | none | no limit |
-| pdcp | kvco_ghz_per_v | 2.189 | none in the configuration or specification | none | no limit |
+| pdcp | band | 13 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 2.162 | none in the configuration or specification | none | no limit |
 | pdcp | common_mode_v | 0.3862 | none in the configuration or specification | none | no limit |
 | pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
 | pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
-| vco | f_low_ghz | 3.288 | at most 3.6 GHz | vco_low | met |
-| vco | f_high_ghz | 5.038 | at least 4.4 GHz | vco_high | met |
+| vco | f_low_ghz | 3.297 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 5.06 | at least 4.4 GHz | vco_high | met |
 | vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
-| vco | band_step_max_pct | 1.256 | none in the configuration or specification | none | no limit |
-| vco | band_step_min_pct | 0.7751 | none in the configuration or specification | none | no limit |
-| vco | tuning_min_pct | 10.31 | none in the configuration or specification | none | no limit |
+| vco | band_step_max_pct | 1.262 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | 0.7789 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 10.35 | none in the configuration or specification | none | no limit |
 | vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_pct | none | at least 0 % | drift_box | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
-| demux_timing | l4_first_setup_ps | 75.29 | none in the configuration or specification | none | no limit |
-| demux_timing | l4_first_hold_ps | 170.2 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_first_setup_ps | 199.1 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_first_hold_ps | 43.78 | none in the configuration or specification | none | no limit |
-| demux_timing | l4_second_setup_ps | 201 | none in the configuration or specification | none | no limit |
-| demux_timing | l4_second_hold_ps | 284.6 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_second_setup_ps | 200.7 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_second_hold_ps | 284.6 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_setup_ps | 124.2 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_hold_ps | 117.6 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_setup_ps | 90.88 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_hold_ps | 147 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_setup_ps | 120.3 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_hold_ps | 365.2 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_setup_ps | 280.1 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_hold_ps | 205.1 | none in the configuration or specification | none | no limit |
 | demux_timing | word_setup_ps | 336.7 | none in the configuration or specification | none | no limit |
 | demux_timing | word_hold_ps | 626.4 | none in the configuration or specification | none | no limit |
 | demux_timing | word_centre_error_ps | -144.8 | none in the configuration or specification | none | no limit |
-| demux_timing | c2c_delay_ps | 29.95 | none in the configuration or specification | none | no limit |
-| demux_timing | divider_delay_ps | 55 | none in the configuration or specification | none | no limit |
+| demux_timing | c2c_delay_ps | 41.04 | none in the configuration or specification | none | no limit |
+| demux_timing | divider_delay_ps | 39.67 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_clock_shift_ps | 161.6 | none in the configuration or specification | none | no limit |
+| demux_timing | data_offset_ps | -2.704 | none in the configuration or specification | none | no limit |
 | demux_timing | bit_errors | 0 | none in the configuration or specification | none | no limit |
 | demux_timing | bits_checked | 40 | none in the configuration or specification | none | no limit |
-| demux_timing | chain_current_ma | 0.06514 | none in the configuration or specification | none | no limit |
-| demux_timing | demux_current_ma | 0.06669 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_swing_p_v | 0.4266 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_swing_n_v | 0.4262 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_high_v | 0.6667 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_low_v | 0.24 | none in the configuration or specification | none | no limit |
-| frontend_tran | ctle_ma | 1.894 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_ma | 2.835 | none in the configuration or specification | none | no limit |
+| demux_timing | alignment | 21 | none in the configuration or specification | none | no limit |
+| demux_timing | chain_current_ma | 0.1014 | none in the configuration or specification | none | no limit |
+| demux_timing | demux_current_ma | 0.06717 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_p_v | 0.3544 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_n_v | 0.3537 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_high_v | 0.6672 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_low_v | 0.3128 | none in the configuration or specification | none | no limit |
+| frontend_tran | ctle_ma | 1.518 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_ma | 2.344 | none in the configuration or specification | none | no limit |
 | divider_reset | edge_one | 2.999e-11 | none in the configuration or specification | none | no limit |
 | divider_reset | release | 4.61e-09 | none in the configuration or specification | none | no limit |
 | divider_reset | held1 | 2.202e-06 | none in the configuration or specification | none | no limit |
@@ -177,38 +174,38 @@ Slow and cold: ss process, 0.665 V, 0 C, rscale and cscale 1.2, wire 1.
 | loop_filter | held_1_v | 0.2654 | none in the configuration or specification | none | no limit |
 | loop_filter | held_2_v | 0.3312 | none in the configuration or specification | none | no limit |
 | loop_filter | held_3_v | 0.3983 | none in the configuration or specification | none | no limit |
-| frontend_ac | peaking_db_code0 | 3.126 | none in the configuration or specification | none | no limit |
-| frontend_ac | peaking_db_code7 | 11.42 | none in the configuration or specification | none | no limit |
-| frontend_ac | ctle_dc_db | 1.987 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_db | 15.26 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_bw_ghz | 22.97 | none in the configuration or specification | none | no limit |
-| frontend_ac | ctle_ma | 1.912 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_ma | 2.82 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code0 | 3.037 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code7 | 11.29 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_dc_db | 1.632 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_db | 14.07 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_bw_ghz | 20.52 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_ma | 1.512 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_ma | 2.315 | none in the configuration or specification | none | no limit |
 | frontend_ac | pad_cm | 0.5 | none in the configuration or specification | none | no limit |
-| frontend_ac | ctle_cm | 0.4643 | none in the configuration or specification | none | no limit |
-| frontend_ac | middle_cm | 0.4522 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_cm | 0.4547 | none in the configuration or specification | none | no limit |
-| hogge_latch | d_to_q_ps | 5.725 | none in the configuration or specification | none | no limit |
-| hogge_latch | ck_to_q_ps | 6.336 | none in the configuration or specification | none | no limit |
-| hogge_latch | d_to_q_spread_ps | 0.006 | none in the configuration or specification | none | no limit |
-| hogge_latch | ck_to_q_spread_ps | 0.0024 | none in the configuration or specification | none | no limit |
-| hogge_latch | latch_skew_ps | 0.6115 | none in the configuration or specification | none | no limit |
-| hogge_latch | swing_v | 0.4151 | none in the configuration or specification | none | no limit |
-| hogge_latch | supply_ma | 0.6824 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_a_fall_ps | 3.845 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_a_rise_ps | 3.846 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_b_fall_ps | 3.848 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_b_rise_ps | 3.845 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_cm | 0.5062 | none in the configuration or specification | none | no limit |
+| frontend_ac | middle_cm | 0.4906 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_cm | 0.4921 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_ps | 6.826 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_ps | 7.149 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_spread_ps | 0.003 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_spread_ps | 0.0163 | none in the configuration or specification | none | no limit |
+| hogge_latch | latch_skew_ps | 0.3232 | none in the configuration or specification | none | no limit |
+| hogge_latch | swing_v | 0.4014 | none in the configuration or specification | none | no limit |
+| hogge_latch | supply_ma | 0.634 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_fall_ps | 3.935 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_rise_ps | 3.937 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_fall_ps | 3.938 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_rise_ps | 3.934 | none in the configuration or specification | none | no limit |
 | hogge_xor | xor_skew_ps | -0.0005 | none in the configuration or specification | none | no limit |
-| hogge_xor | input_skew_ps | -0.0005 | none in the configuration or specification | none | no limit |
-| hogge_xor | swing_v | 0.3921 | none in the configuration or specification | none | no limit |
-| hogge_xor | supply_ma | 0.6527 | none in the configuration or specification | none | no limit |
-| hogge_converter | distortion_ps | 1.033 | none in the configuration or specification | none | no limit |
-| hogge_converter | duty_error_pct | 0.2065 | none in the configuration or specification | none | no limit |
-| hogge_converter | delay_ps | 16.84 | none in the configuration or specification | none | no limit |
-| hogge_converter | out_low_v | -0.0221 | none in the configuration or specification | none | no limit |
-| hogge_converter | out_high_v | 0.6873 | none in the configuration or specification | none | no limit |
-| hogge_converter | supply_ma | 0.0685 | none in the configuration or specification | none | no limit |
+| hogge_xor | input_skew_ps | -0.0001 | none in the configuration or specification | none | no limit |
+| hogge_xor | swing_v | 0.3769 | none in the configuration or specification | none | no limit |
+| hogge_xor | supply_ma | 0.6291 | none in the configuration or specification | none | no limit |
+| hogge_converter | distortion_ps | 1.113 | none in the configuration or specification | none | no limit |
+| hogge_converter | duty_error_pct | 0.2226 | none in the configuration or specification | none | no limit |
+| hogge_converter | delay_ps | 16.8 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_low_v | -0.0219 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_high_v | 0.6869 | none in the configuration or specification | none | no limit |
+| hogge_converter | supply_ma | 0.0723 | none in the configuration or specification | none | no limit |
 
 ## ff_hot_low_supply
 
@@ -240,47 +237,50 @@ Fast and hot at low supply: ff process, 0.665 V, 100 C, rscale and cscale 0.8, w
 | pump_cm | headroom_min_mv | 1.941 | at least 0 mV | pump_cm_headroom | met |
 | pump_cm | settle_us | 0 | at most 0.05 us | pump_cm_settle | met |
 | pump_cm | drift_mv_per_us | 1.811 | at most 2 mV/us | pump_cm_drift | met |
-| pdcp | phase_error_ui | 0.0289 | at most 0.1 UI | phase_error | met |
-| pdcp | phase_error_middle_ui | 0.012 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_ends_ui | 0.0289 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ui | 0.0248 | at most 0.1 UI | phase_error | met |
+| pdcp | phase_error_middle_ui | 0.0098 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 0.0248 | none in the configuration or specification | none | no limit |
 | pdcp | icp_code | 3 | none in the configuration or specification | none | no limit |
-| pdcp | band | 7 | none in the configuration or specification | none | no limit |
-| pdcp | kvco_ghz_per_v | 2.579 | none in the configuration or specification | none | no limit |
-| pdcp | common_mode_v | 0.3869 | none in the configuration or specification | none | no limit |
+| pdcp | band | 8 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 2.626 | none in the configuration or specification | none | no limit |
+| pdcp | common_mode_v | 0.3868 | none in the configuration or specification | none | no limit |
 | pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
 | pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
-| vco | f_low_ghz | 3.406 | at most 3.6 GHz | vco_low | met |
-| vco | f_high_ghz | 5.801 | at least 4.4 GHz | vco_high | met |
+| vco | f_low_ghz | 3.401 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 5.789 | at least 4.4 GHz | vco_high | met |
 | vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
-| vco | band_step_max_pct | 1.629 | none in the configuration or specification | none | no limit |
-| vco | band_step_min_pct | 0.9594 | none in the configuration or specification | none | no limit |
-| vco | tuning_min_pct | 13.22 | none in the configuration or specification | none | no limit |
+| vco | band_step_max_pct | 1.625 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | 0.9582 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 13.21 | none in the configuration or specification | none | no limit |
 | vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_pct | none | at least 0 % | drift_box | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
-| demux_timing | l4_first_setup_ps | 63.56 | none in the configuration or specification | none | no limit |
-| demux_timing | l4_first_hold_ps | 183.7 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_first_setup_ps | 188.6 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_first_hold_ps | 58.36 | none in the configuration or specification | none | no limit |
-| demux_timing | l4_second_setup_ps | 224.5 | none in the configuration or specification | none | no limit |
-| demux_timing | l4_second_hold_ps | 265.7 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_second_setup_ps | 224.3 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_second_hold_ps | 265.8 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_setup_ps | 98.3 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_hold_ps | 150.4 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_setup_ps | 78.75 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_hold_ps | 166.6 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_setup_ps | 183.6 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_hold_ps | 306.7 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_setup_ps | 328.8 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_hold_ps | 161.2 | none in the configuration or specification | none | no limit |
 | demux_timing | word_setup_ps | 424.9 | none in the configuration or specification | none | no limit |
 | demux_timing | word_hold_ps | 558.6 | none in the configuration or specification | none | no limit |
-| demux_timing | word_centre_error_ps | -66.86 | none in the configuration or specification | none | no limit |
-| demux_timing | c2c_delay_ps | 17.66 | none in the configuration or specification | none | no limit |
-| demux_timing | divider_delay_ps | 33.7 | none in the configuration or specification | none | no limit |
+| demux_timing | word_centre_error_ps | -66.84 | none in the configuration or specification | none | no limit |
+| demux_timing | c2c_delay_ps | 27.03 | none in the configuration or specification | none | no limit |
+| demux_timing | divider_delay_ps | 26.49 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_clock_shift_ps | 142.1 | none in the configuration or specification | none | no limit |
+| demux_timing | data_offset_ps | -1.805 | none in the configuration or specification | none | no limit |
 | demux_timing | bit_errors | 0 | none in the configuration or specification | none | no limit |
 | demux_timing | bits_checked | 40 | none in the configuration or specification | none | no limit |
-| demux_timing | chain_current_ma | 0.05856 | none in the configuration or specification | none | no limit |
-| demux_timing | demux_current_ma | 0.05227 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_swing_p_v | 0.2971 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_swing_n_v | 0.2962 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_high_v | 0.6567 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_low_v | 0.3596 | none in the configuration or specification | none | no limit |
-| frontend_tran | ctle_ma | 2.025 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_ma | 3.128 | none in the configuration or specification | none | no limit |
+| demux_timing | alignment | 21 | none in the configuration or specification | none | no limit |
+| demux_timing | chain_current_ma | 0.0872 | none in the configuration or specification | none | no limit |
+| demux_timing | demux_current_ma | 0.05243 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_p_v | 0.3439 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_n_v | 0.3424 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_high_v | 0.6545 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_low_v | 0.3106 | none in the configuration or specification | none | no limit |
+| frontend_tran | ctle_ma | 2.415 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_ma | 3.666 | none in the configuration or specification | none | no limit |
 | divider_reset | edge_one | 2.307e-11 | none in the configuration or specification | none | no limit |
 | divider_reset | release | 4.61e-09 | none in the configuration or specification | none | no limit |
 | divider_reset | held1 | 0.0001357 | none in the configuration or specification | none | no limit |
@@ -312,38 +312,38 @@ Fast and hot at low supply: ff process, 0.665 V, 100 C, rscale and cscale 0.8, w
 | loop_filter | held_1_v | 0.2616 | none in the configuration or specification | none | no limit |
 | loop_filter | held_2_v | 0.3329 | none in the configuration or specification | none | no limit |
 | loop_filter | held_3_v | 0.3991 | none in the configuration or specification | none | no limit |
-| frontend_ac | peaking_db_code0 | 1.069 | none in the configuration or specification | none | no limit |
-| frontend_ac | peaking_db_code7 | 7.547 | none in the configuration or specification | none | no limit |
-| frontend_ac | ctle_dc_db | 0.3605 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_db | 9.855 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_bw_ghz | 37.49 | none in the configuration or specification | none | no limit |
-| frontend_ac | ctle_ma | 2.023 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_ma | 3.122 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code0 | 1.089 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code7 | 7.587 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_dc_db | 0.6808 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_db | 11 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_bw_ghz | 30.12 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_ma | 2.423 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_ma | 3.674 | none in the configuration or specification | none | no limit |
 | frontend_ac | pad_cm | 0.5 | none in the configuration or specification | none | no limit |
-| frontend_ac | ctle_cm | 0.5234 | none in the configuration or specification | none | no limit |
-| frontend_ac | middle_cm | 0.5084 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_cm | 0.5095 | none in the configuration or specification | none | no limit |
-| hogge_latch | d_to_q_ps | 4.538 | none in the configuration or specification | none | no limit |
-| hogge_latch | ck_to_q_ps | 4.703 | none in the configuration or specification | none | no limit |
-| hogge_latch | d_to_q_spread_ps | 0.0003 | none in the configuration or specification | none | no limit |
-| hogge_latch | ck_to_q_spread_ps | 0.0008 | none in the configuration or specification | none | no limit |
-| hogge_latch | latch_skew_ps | 0.1657 | none in the configuration or specification | none | no limit |
-| hogge_latch | swing_v | 0.3208 | none in the configuration or specification | none | no limit |
-| hogge_latch | supply_ma | 0.8048 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_a_fall_ps | 2.577 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_a_rise_ps | 2.577 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_b_fall_ps | 2.577 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_b_rise_ps | 2.577 | none in the configuration or specification | none | no limit |
-| hogge_xor | xor_skew_ps | 0 | none in the configuration or specification | none | no limit |
-| hogge_xor | input_skew_ps | 0 | none in the configuration or specification | none | no limit |
-| hogge_xor | swing_v | 0.2896 | none in the configuration or specification | none | no limit |
-| hogge_xor | supply_ma | 0.8018 | none in the configuration or specification | none | no limit |
-| hogge_converter | distortion_ps | 2.891 | none in the configuration or specification | none | no limit |
-| hogge_converter | duty_error_pct | 0.5783 | none in the configuration or specification | none | no limit |
-| hogge_converter | delay_ps | 14.69 | none in the configuration or specification | none | no limit |
-| hogge_converter | out_low_v | -0.0174 | none in the configuration or specification | none | no limit |
-| hogge_converter | out_high_v | 0.6819 | none in the configuration or specification | none | no limit |
-| hogge_converter | supply_ma | 0.1072 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_cm | 0.4954 | none in the configuration or specification | none | no limit |
+| frontend_ac | middle_cm | 0.4805 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_cm | 0.4821 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_ps | 5.663 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_ps | 3.114 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_spread_ps | 0.0045 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_spread_ps | 0.0216 | none in the configuration or specification | none | no limit |
+| hogge_latch | latch_skew_ps | -2.549 | none in the configuration or specification | none | no limit |
+| hogge_latch | swing_v | 0.3872 | none in the configuration or specification | none | no limit |
+| hogge_latch | supply_ma | 0.9875 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_fall_ps | 2.61 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_rise_ps | 2.61 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_fall_ps | 2.611 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_rise_ps | 2.61 | none in the configuration or specification | none | no limit |
+| hogge_xor | xor_skew_ps | -0.0005 | none in the configuration or specification | none | no limit |
+| hogge_xor | input_skew_ps | -0.0003 | none in the configuration or specification | none | no limit |
+| hogge_xor | swing_v | 0.348 | none in the configuration or specification | none | no limit |
+| hogge_xor | supply_ma | 0.9657 | none in the configuration or specification | none | no limit |
+| hogge_converter | distortion_ps | 2.452 | none in the configuration or specification | none | no limit |
+| hogge_converter | duty_error_pct | 0.4903 | none in the configuration or specification | none | no limit |
+| hogge_converter | delay_ps | 13.61 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_low_v | -0.0208 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_high_v | 0.6854 | none in the configuration or specification | none | no limit |
+| hogge_converter | supply_ma | 0.0995 | none in the configuration or specification | none | no limit |
 
 ## ss_small_passives
 
@@ -375,47 +375,50 @@ Slow transistors, low R and C: ss process, 0.665 V, 100 C, rscale and cscale 0.8
 | pump_cm | headroom_min_mv | 0.2459 | at least 0 mV | pump_cm_headroom | met |
 | pump_cm | settle_us | 0 | at most 0.05 us | pump_cm_settle | met |
 | pump_cm | drift_mv_per_us | 1.242 | at most 2 mV/us | pump_cm_drift | met |
-| pdcp | phase_error_ui | 0.4419 | at most 0.1 UI | phase_error | missed |
-| pdcp | phase_error_middle_ui | 0.4223 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_ends_ui | 0.4419 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ui | 0.0362 | at most 0.1 UI | phase_error | met |
+| pdcp | phase_error_middle_ui | 0.0189 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 0.0362 | none in the configuration or specification | none | no limit |
 | pdcp | icp_code | 4 | none in the configuration or specification | none | no limit |
 | pdcp | band | 12 | none in the configuration or specification | none | no limit |
-| pdcp | kvco_ghz_per_v | 2.25 | none in the configuration or specification | none | no limit |
-| pdcp | common_mode_v | 0.3888 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 2.243 | none in the configuration or specification | none | no limit |
+| pdcp | common_mode_v | 0.3871 | none in the configuration or specification | none | no limit |
 | pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
 | pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
-| vco | f_low_ghz | 3.361 | at most 3.6 GHz | vco_low | met |
-| vco | f_high_ghz | 5.156 | at least 4.4 GHz | vco_high | met |
+| vco | f_low_ghz | 3.354 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 5.144 | at least 4.4 GHz | vco_high | met |
 | vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
 | vco | band_step_max_pct | 1.238 | none in the configuration or specification | none | no limit |
-| vco | band_step_min_pct | 0.8123 | none in the configuration or specification | none | no limit |
-| vco | tuning_min_pct | 10.86 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | 0.8199 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 10.87 | none in the configuration or specification | none | no limit |
 | vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_pct | none | at least 0 % | drift_box | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
-| demux_timing | l4_first_setup_ps | 72.25 | none in the configuration or specification | none | no limit |
-| demux_timing | l4_first_hold_ps | 173.1 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_first_setup_ps | 197 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_first_hold_ps | 46.05 | none in the configuration or specification | none | no limit |
-| demux_timing | l4_second_setup_ps | 210.7 | none in the configuration or specification | none | no limit |
-| demux_timing | l4_second_hold_ps | 275.7 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_second_setup_ps | 210.3 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_second_hold_ps | 275.7 | none in the configuration or specification | none | no limit |
-| demux_timing | word_setup_ps | 375 | none in the configuration or specification | none | no limit |
-| demux_timing | word_hold_ps | 592.4 | none in the configuration or specification | none | no limit |
-| demux_timing | word_centre_error_ps | -108.7 | none in the configuration or specification | none | no limit |
-| demux_timing | c2c_delay_ps | 25.01 | none in the configuration or specification | none | no limit |
-| demux_timing | divider_delay_ps | 47.79 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_setup_ps | 123.5 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_hold_ps | 120.6 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_setup_ps | 90.57 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_hold_ps | 148.3 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_setup_ps | 148 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_hold_ps | 338.4 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_setup_ps | 306.8 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_hold_ps | 179.2 | none in the configuration or specification | none | no limit |
+| demux_timing | word_setup_ps | 375.1 | none in the configuration or specification | none | no limit |
+| demux_timing | word_hold_ps | 592.3 | none in the configuration or specification | none | no limit |
+| demux_timing | word_centre_error_ps | -108.6 | none in the configuration or specification | none | no limit |
+| demux_timing | c2c_delay_ps | 36.95 | none in the configuration or specification | none | no limit |
+| demux_timing | divider_delay_ps | 36.04 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_clock_shift_ps | 148.5 | none in the configuration or specification | none | no limit |
+| demux_timing | data_offset_ps | -1.096 | none in the configuration or specification | none | no limit |
 | demux_timing | bit_errors | 0 | none in the configuration or specification | none | no limit |
 | demux_timing | bits_checked | 40 | none in the configuration or specification | none | no limit |
-| demux_timing | chain_current_ma | 0.05211 | none in the configuration or specification | none | no limit |
-| demux_timing | demux_current_ma | 0.04905 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_swing_p_v | 0.2734 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_swing_n_v | 0.2725 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_high_v | 0.6498 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_low_v | 0.3764 | none in the configuration or specification | none | no limit |
-| frontend_tran | ctle_ma | 1.954 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_ma | 3.012 | none in the configuration or specification | none | no limit |
+| demux_timing | alignment | 21 | none in the configuration or specification | none | no limit |
+| demux_timing | chain_current_ma | 0.07877 | none in the configuration or specification | none | no limit |
+| demux_timing | demux_current_ma | 0.0494 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_p_v | 0.3083 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_n_v | 0.3071 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_high_v | 0.6479 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_low_v | 0.3396 | none in the configuration or specification | none | no limit |
+| frontend_tran | ctle_ma | 2.255 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_ma | 3.417 | none in the configuration or specification | none | no limit |
 | divider_reset | edge_one | 2.755e-11 | none in the configuration or specification | none | no limit |
 | divider_reset | release | 4.61e-09 | none in the configuration or specification | none | no limit |
 | divider_reset | held1 | 0.0001099 | none in the configuration or specification | none | no limit |
@@ -447,38 +450,38 @@ Slow transistors, low R and C: ss process, 0.665 V, 100 C, rscale and cscale 0.8
 | loop_filter | held_1_v | 0.2655 | none in the configuration or specification | none | no limit |
 | loop_filter | held_2_v | 0.3315 | none in the configuration or specification | none | no limit |
 | loop_filter | held_3_v | 0.3928 | none in the configuration or specification | none | no limit |
-| frontend_ac | peaking_db_code0 | 1.064 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code0 | 1.076 | none in the configuration or specification | none | no limit |
 | frontend_ac | peaking_db_code7 | 7.094 | none in the configuration or specification | none | no limit |
-| frontend_ac | ctle_dc_db | -0.5411 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_db | 5.997 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_bw_ghz | 42.89 | none in the configuration or specification | none | no limit |
-| frontend_ac | ctle_ma | 1.951 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_ma | 3.002 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_dc_db | -0.2534 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_db | 6.741 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_bw_ghz | 34.92 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_ma | 2.259 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_ma | 3.409 | none in the configuration or specification | none | no limit |
 | frontend_ac | pad_cm | 0.5 | none in the configuration or specification | none | no limit |
-| frontend_ac | ctle_cm | 0.5284 | none in the configuration or specification | none | no limit |
-| frontend_ac | middle_cm | 0.5143 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_cm | 0.5155 | none in the configuration or specification | none | no limit |
-| hogge_latch | d_to_q_ps | 4.195 | none in the configuration or specification | none | no limit |
-| hogge_latch | ck_to_q_ps | 2.205 | none in the configuration or specification | none | no limit |
-| hogge_latch | d_to_q_spread_ps | 0 | none in the configuration or specification | none | no limit |
-| hogge_latch | ck_to_q_spread_ps | 0.0009 | none in the configuration or specification | none | no limit |
-| hogge_latch | latch_skew_ps | -1.99 | none in the configuration or specification | none | no limit |
-| hogge_latch | swing_v | 0.2888 | none in the configuration or specification | none | no limit |
-| hogge_latch | supply_ma | 0.7196 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_a_fall_ps | 2.616 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_a_rise_ps | 2.616 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_b_fall_ps | 2.616 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_b_rise_ps | 2.616 | none in the configuration or specification | none | no limit |
-| hogge_xor | xor_skew_ps | 0 | none in the configuration or specification | none | no limit |
-| hogge_xor | input_skew_ps | 0 | none in the configuration or specification | none | no limit |
-| hogge_xor | swing_v | 0.2269 | none in the configuration or specification | none | no limit |
-| hogge_xor | supply_ma | 0.7256 | none in the configuration or specification | none | no limit |
-| hogge_converter | distortion_ps | -1.04 | none in the configuration or specification | none | no limit |
-| hogge_converter | duty_error_pct | -0.2079 | none in the configuration or specification | none | no limit |
-| hogge_converter | delay_ps | 19.72 | none in the configuration or specification | none | no limit |
-| hogge_converter | out_low_v | -0.014 | none in the configuration or specification | none | no limit |
-| hogge_converter | out_high_v | 0.6803 | none in the configuration or specification | none | no limit |
-| hogge_converter | supply_ma | 0.0981 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_cm | 0.5069 | none in the configuration or specification | none | no limit |
+| frontend_ac | middle_cm | 0.4937 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_cm | 0.4954 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_ps | 5.629 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_ps | 1.427 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_spread_ps | 0.001 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_spread_ps | 0.0085 | none in the configuration or specification | none | no limit |
+| hogge_latch | latch_skew_ps | -4.203 | none in the configuration or specification | none | no limit |
+| hogge_latch | swing_v | 0.3695 | none in the configuration or specification | none | no limit |
+| hogge_latch | supply_ma | 0.8974 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_fall_ps | 2.643 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_rise_ps | 2.643 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_fall_ps | 2.643 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_rise_ps | 2.643 | none in the configuration or specification | none | no limit |
+| hogge_xor | xor_skew_ps | -0.0001 | none in the configuration or specification | none | no limit |
+| hogge_xor | input_skew_ps | -0.0001 | none in the configuration or specification | none | no limit |
+| hogge_xor | swing_v | 0.297 | none in the configuration or specification | none | no limit |
+| hogge_xor | supply_ma | 0.8777 | none in the configuration or specification | none | no limit |
+| hogge_converter | distortion_ps | 0.6676 | none in the configuration or specification | none | no limit |
+| hogge_converter | duty_error_pct | 0.1335 | none in the configuration or specification | none | no limit |
+| hogge_converter | delay_ps | 17.99 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_low_v | -0.017 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_high_v | 0.6833 | none in the configuration or specification | none | no limit |
+| hogge_converter | supply_ma | 0.0846 | none in the configuration or specification | none | no limit |
 
 ## ff_large_passives
 
@@ -510,47 +513,50 @@ Fast transistors, high R and C: ff process, 0.735 V, 0 C, rscale and cscale 1.2,
 | pump_cm | headroom_min_mv | 0.9938 | at least 0 mV | pump_cm_headroom | met |
 | pump_cm | settle_us | 0 | at most 0.05 us | pump_cm_settle | met |
 | pump_cm | drift_mv_per_us | 0.5669 | at most 2 mV/us | pump_cm_drift | met |
-| pdcp | phase_error_ui | 0.0306 | at most 0.1 UI | phase_error | met |
-| pdcp | phase_error_middle_ui | 0.0159 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_ends_ui | 0.0306 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ui | 0.0296 | at most 0.1 UI | phase_error | met |
+| pdcp | phase_error_middle_ui | 0.0177 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 0.0296 | none in the configuration or specification | none | no limit |
 | pdcp | icp_code | 1 | none in the configuration or specification | none | no limit |
-| pdcp | band | 11 | none in the configuration or specification | none | no limit |
-| pdcp | kvco_ghz_per_v | 3.161 | none in the configuration or specification | none | no limit |
+| pdcp | band | 10 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 3.114 | none in the configuration or specification | none | no limit |
 | pdcp | common_mode_v | 0.4267 | none in the configuration or specification | none | no limit |
 | pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
 | pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
-| vco | f_low_ghz | 3.27 | at most 3.6 GHz | vco_low | met |
-| vco | f_high_ghz | 5.752 | at least 4.4 GHz | vco_high | met |
+| vco | f_low_ghz | 3.277 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 5.777 | at least 4.4 GHz | vco_high | met |
 | vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
-| vco | band_step_max_pct | 1.684 | none in the configuration or specification | none | no limit |
-| vco | band_step_min_pct | 0.9743 | none in the configuration or specification | none | no limit |
-| vco | tuning_min_pct | 15.62 | none in the configuration or specification | none | no limit |
+| vco | band_step_max_pct | 1.694 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | 0.9768 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 15.66 | none in the configuration or specification | none | no limit |
 | vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_pct | none | at least 0 % | drift_box | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
-| demux_timing | l4_first_setup_ps | 63.14 | none in the configuration or specification | none | no limit |
-| demux_timing | l4_first_hold_ps | 184.6 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_first_setup_ps | 188.1 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_first_hold_ps | 58.99 | none in the configuration or specification | none | no limit |
-| demux_timing | l4_second_setup_ps | 223 | none in the configuration or specification | none | no limit |
-| demux_timing | l4_second_hold_ps | 267.8 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_second_setup_ps | 222.7 | none in the configuration or specification | none | no limit |
-| demux_timing | l3_second_hold_ps | 267.9 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_setup_ps | 89.76 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_first_hold_ps | 158 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_setup_ps | 73.85 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_first_hold_ps | 170.8 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_setup_ps | 176.6 | none in the configuration or specification | none | no limit |
+| demux_timing | l4_second_hold_ps | 314.2 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_setup_ps | 317.9 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_second_hold_ps | 172.7 | none in the configuration or specification | none | no limit |
 | demux_timing | word_setup_ps | 412.4 | none in the configuration or specification | none | no limit |
-| demux_timing | word_hold_ps | 572.3 | none in the configuration or specification | none | no limit |
-| demux_timing | word_centre_error_ps | -79.95 | none in the configuration or specification | none | no limit |
-| demux_timing | c2c_delay_ps | 18.81 | none in the configuration or specification | none | no limit |
-| demux_timing | divider_delay_ps | 34.97 | none in the configuration or specification | none | no limit |
+| demux_timing | word_hold_ps | 572.4 | none in the configuration or specification | none | no limit |
+| demux_timing | word_centre_error_ps | -79.99 | none in the configuration or specification | none | no limit |
+| demux_timing | c2c_delay_ps | 27.15 | none in the configuration or specification | none | no limit |
+| demux_timing | divider_delay_ps | 26.24 | none in the configuration or specification | none | no limit |
+| demux_timing | l3_clock_shift_ps | 150.3 | none in the configuration or specification | none | no limit |
+| demux_timing | data_offset_ps | -3.057 | none in the configuration or specification | none | no limit |
 | demux_timing | bit_errors | 0 | none in the configuration or specification | none | no limit |
 | demux_timing | bits_checked | 40 | none in the configuration or specification | none | no limit |
-| demux_timing | chain_current_ma | 0.07995 | none in the configuration or specification | none | no limit |
-| demux_timing | demux_current_ma | 0.07831 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_swing_p_v | 0.4606 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_swing_n_v | 0.4599 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_high_v | 0.7375 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_low_v | 0.2769 | none in the configuration or specification | none | no limit |
-| frontend_tran | ctle_ma | 1.967 | none in the configuration or specification | none | no limit |
-| frontend_tran | la_ma | 3.025 | none in the configuration or specification | none | no limit |
+| demux_timing | alignment | 21 | none in the configuration or specification | none | no limit |
+| demux_timing | chain_current_ma | 0.1225 | none in the configuration or specification | none | no limit |
+| demux_timing | demux_current_ma | 0.07845 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_p_v | 0.4231 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_swing_n_v | 0.4221 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_high_v | 0.7374 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_low_v | 0.3143 | none in the configuration or specification | none | no limit |
+| frontend_tran | ctle_ma | 1.786 | none in the configuration or specification | none | no limit |
+| frontend_tran | la_ma | 2.779 | none in the configuration or specification | none | no limit |
 | divider_reset | edge_one | 2.319e-11 | none in the configuration or specification | none | no limit |
 | divider_reset | release | 4.61e-09 | none in the configuration or specification | none | no limit |
 | divider_reset | held1 | 3.038e-06 | none in the configuration or specification | none | no limit |
@@ -582,38 +588,38 @@ Fast transistors, high R and C: ff process, 0.735 V, 0 C, rscale and cscale 1.2,
 | loop_filter | held_1_v | 0.2852 | none in the configuration or specification | none | no limit |
 | loop_filter | held_2_v | 0.3675 | none in the configuration or specification | none | no limit |
 | loop_filter | held_3_v | 0.4465 | none in the configuration or specification | none | no limit |
-| frontend_ac | peaking_db_code0 | 3.279 | none in the configuration or specification | none | no limit |
-| frontend_ac | peaking_db_code7 | 12.28 | none in the configuration or specification | none | no limit |
-| frontend_ac | ctle_dc_db | 2.935 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_db | 19.56 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_bw_ghz | 19.3 | none in the configuration or specification | none | no limit |
-| frontend_ac | ctle_ma | 1.97 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_ma | 3.05 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code0 | 3.228 | none in the configuration or specification | none | no limit |
+| frontend_ac | peaking_db_code7 | 12.2 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_dc_db | 2.768 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_db | 18.95 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_bw_ghz | 16.56 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_ma | 1.779 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_ma | 2.784 | none in the configuration or specification | none | no limit |
 | frontend_ac | pad_cm | 0.5 | none in the configuration or specification | none | no limit |
-| frontend_ac | ctle_cm | 0.5281 | none in the configuration or specification | none | no limit |
-| frontend_ac | middle_cm | 0.5049 | none in the configuration or specification | none | no limit |
-| frontend_ac | la_cm | 0.5076 | none in the configuration or specification | none | no limit |
-| hogge_latch | d_to_q_ps | 5.356 | none in the configuration or specification | none | no limit |
-| hogge_latch | ck_to_q_ps | 6.146 | none in the configuration or specification | none | no limit |
-| hogge_latch | d_to_q_spread_ps | 0.0109 | none in the configuration or specification | none | no limit |
-| hogge_latch | ck_to_q_spread_ps | 0.0206 | none in the configuration or specification | none | no limit |
-| hogge_latch | latch_skew_ps | 0.7909 | none in the configuration or specification | none | no limit |
-| hogge_latch | swing_v | 0.4654 | none in the configuration or specification | none | no limit |
-| hogge_latch | supply_ma | 0.8096 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_a_fall_ps | 3.705 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_a_rise_ps | 3.706 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_b_fall_ps | 3.708 | none in the configuration or specification | none | no limit |
-| hogge_xor | delay_b_rise_ps | 3.704 | none in the configuration or specification | none | no limit |
-| hogge_xor | xor_skew_ps | -0.0012 | none in the configuration or specification | none | no limit |
-| hogge_xor | input_skew_ps | -0.0007 | none in the configuration or specification | none | no limit |
-| hogge_xor | swing_v | 0.4642 | none in the configuration or specification | none | no limit |
-| hogge_xor | supply_ma | 0.7781 | none in the configuration or specification | none | no limit |
-| hogge_converter | distortion_ps | 2.605 | none in the configuration or specification | none | no limit |
-| hogge_converter | duty_error_pct | 0.5211 | none in the configuration or specification | none | no limit |
-| hogge_converter | delay_ps | 12.23 | none in the configuration or specification | none | no limit |
-| hogge_converter | out_low_v | -0.0262 | none in the configuration or specification | none | no limit |
-| hogge_converter | out_high_v | 0.7593 | none in the configuration or specification | none | no limit |
-| hogge_converter | supply_ma | 0.097 | none in the configuration or specification | none | no limit |
+| frontend_ac | ctle_cm | 0.5482 | none in the configuration or specification | none | no limit |
+| frontend_ac | middle_cm | 0.525 | none in the configuration or specification | none | no limit |
+| frontend_ac | la_cm | 0.5274 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_ps | 6.373 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_ps | 5.849 | none in the configuration or specification | none | no limit |
+| hogge_latch | d_to_q_spread_ps | 0.0137 | none in the configuration or specification | none | no limit |
+| hogge_latch | ck_to_q_spread_ps | 0.0991 | none in the configuration or specification | none | no limit |
+| hogge_latch | latch_skew_ps | -0.5241 | none in the configuration or specification | none | no limit |
+| hogge_latch | swing_v | 0.4497 | none in the configuration or specification | none | no limit |
+| hogge_latch | supply_ma | 0.7639 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_fall_ps | 3.883 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_a_rise_ps | 3.882 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_fall_ps | 3.889 | none in the configuration or specification | none | no limit |
+| hogge_xor | delay_b_rise_ps | 3.881 | none in the configuration or specification | none | no limit |
+| hogge_xor | xor_skew_ps | -0.004 | none in the configuration or specification | none | no limit |
+| hogge_xor | input_skew_ps | -0.0026 | none in the configuration or specification | none | no limit |
+| hogge_xor | swing_v | 0.4511 | none in the configuration or specification | none | no limit |
+| hogge_xor | supply_ma | 0.749 | none in the configuration or specification | none | no limit |
+| hogge_converter | distortion_ps | 2.544 | none in the configuration or specification | none | no limit |
+| hogge_converter | duty_error_pct | 0.5088 | none in the configuration or specification | none | no limit |
+| hogge_converter | delay_ps | 12.08 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_low_v | -0.0265 | none in the configuration or specification | none | no limit |
+| hogge_converter | out_high_v | 0.7592 | none in the configuration or specification | none | no limit |
+| hogge_converter | supply_ma | 0.102 | none in the configuration or specification | none | no limit |
 
 ## Causes of the misses
 

@@ -111,18 +111,18 @@ hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.264 
 |---|---|---|---|
 | rx_term | 2 x 50 Ω, 150 fF a side | passive, 1 pF centre-tap decoupling | frontend.py ac |
 | ctle | 8 codes, 2 to 10 dB at 4 GHz, 2.0 mA | 2.1 to 10.0 dB, 1.95 mA | frontend.py ac |
-| la_stage | 6 dB, 8 GHz, 0.3 V swing, 1.5 mA | 6.9 dB, 28 GHz for two stages, 0.378 V, 1.51 mA | frontend.py ac, tran |
-| hogge_latch | CK-to-Q and D-to-Q within 30 ps and 3 ps of each other, 0.8 mA | 5.6 and 5.2 ps, skew 0.47 ps, 0.78 mA | hogge.py latch |
-| hogge_xor | rise and fall within 1.5 ps, 0.8 mA | 3.13 ps, skew under 0.01 ps, 0.77 mA | hogge.py xor |
+| la_stage | 6 dB, 8 GHz, 0.3 V swing, 1.5 mA | 6.9 dB, 28 GHz for two stages, 0.379 V, 1.52 mA | frontend.py ac, tran |
+| hogge_latch | CK-to-Q and D-to-Q within 30 ps and 3 ps of each other, 0.8 mA | 5.2 and 6.1 ps, skew 0.97 ps, 0.423 V a side, 0.83 mA | hogge.py latch |
+| hogge_xor | rise and fall within 1.5 ps, 0.8 mA | 3.19 ps, skew under 0.01 ps, 0.401 V a side, 0.81 mA | hogge.py xor |
 | charge_pump | unit (8 + n)/8 of 4.3 µA at icp = n, I·R held over rscale, common mode held over transition density | 4.33 to 7.67 µA over codes 0 to 7, detector gain 0.977 of I/2π at the training's icp 3, common mode within 5.4 mV over densities 1/8 to 1 | pdcp.py unit_currents, detector_gain, model/loop.py detector_gain_ratio, pump_cm.py |
 | loop_filter | R 867 Ω, C1 270 pF, C2 9 pF a side | fitted to its AC run: 867 Ω, 270.0 pF, 9.00 pF, buffer gain 0.981 with a pole at 25.3 MHz | model/characterise.py fit_filter |
 | vco (4 x vco_stage) | 3.6 to 4.4 GHz, steps ≤ 1.9%, tuning ≥ 2.5%, 4.0 mA | 3.39 to 5.55 GHz, 0.88 to 1.44%, ≥ 13.2%, KVCO 3.1 GHz/V at band 16, 3.85 mA at band 9 (by hand) | vco.py |
-| clock_buffer | 0.3 V swing, duty error < 2%, 3.5 mA | two stages, 0.394 V a side (0.371 at ss, 0.363 at ff), differential duty error under 0.01%, 0.25% on ckp about its own middle (0.97% at ss), 2.92 mA | vco.py clocks, by hand at each corner's lane band and 0.35 V |
+| clock_buffer | 0.3 V swing, duty error < 2%, 3.5 mA | two stages, 0.445 V a side (0.406 at ss, 0.473 at ff), differential duty error under 0.01%, 0.005% on ckp about its own middle (0.064% at ss), 3.22 mA | vco.py clocks at the bands and control voltages of make blocks |
 | clock_to_cmos | Q to CMOS at the top band at ss, 0.3 mA | 0.68 V at 4.97 GHz (ss, band 31, 0.45 V), duty error 0.53%, 0.086 mA at tt | vco.py clocks, by hand |
-| cml_to_cmos | 4 Gb/s, duty error within 5% | 0.42%, 14.5 ps, 0.095 mA | hogge.py converter |
+| cml_to_cmos | 4 Gb/s, duty error within 5% | 0.40%, 14.1 ps, 0.091 mA | hogge.py converter |
 | divider (x3) | 4 GHz to 500 MHz, 1.5 mA for the chain | toggles at 6.0 GHz at ss and ff, above the top band at ff, 0.064 mA | divider_toggle.sp |
-| demux_1to2 (x6) | 1.0 mA for all six | 0.062 mA | demux_timing.py |
-| bias | 20 µA to each block, 0.4 mA | 19.3 to 20.5 µA over a pin at 0.25 to 0.45 V, 0.400 mA | frontend.py bias |
+| demux_1to2 (x6), clock_retimer, clock_delay | 1.0 mA for all | 0.063 mA for the divider chain with the retimer and delay, 0.037 mA for the demultiplexers (tt, wire 1) | demux_timing.py |
+| bias | 20 µA to each block at tt, the resistor-loaded CML stages' outputs as 0.43 vdd over 15 kΩ·rscale, 0.45 mA | 19.2 to 20.4 µA (constant swing) and 19.3 to 20.5 µA (fixed) over a pin at 0.25 to 0.45 V, 0.439 mA | frontend.py bias |
 
 ## VCO bands
 
@@ -210,19 +210,38 @@ hold is released. The feedback's own 3 sigma offset (37.7 mV) is not in these fi
 
 ## Demultiplexer timing
 
-From benches/demux_timing.py with doubled wire loads, the latch clock-to-Q taken as 25 ps and the two
-converters as a two-inverter stand-in. Setup and hold are from each stage's data edges to its sampling edge.
+From benches/demux_timing.py, run by hand on the committed circuits at each locked corner and at the four crossings of
+doc/crossed_corners.md, with wire loads 1 and 2 (transistors). The bench drives the lane's own cells: the bias
+block from the 20 µA reference, a quadrature 4 GHz clock at the ring's levels into clock_buffer and clock_to_cmos,
+PRBS7 through a limiting amplifier stage into hogge_pd, both cml_to_cmos, the divider chain, clock_retimer,
+clock_delay and both demux_1to4, with the route loads of lane.sp. Setup and hold (ps) are taken from each stage's
+data edges to the sampling edge at its clock pin, and the words are compared with the PRBS7 sent.
 
-| Stage (clock) | tt setup / hold (ps) | ss | ff |
-|---|---|---|---|
-| L4 branch, first stage (c2) | 67 / 180 | 78 / 166 | 60 / 188 |
-| L3 branch, first stage (c2) | 192 / 54 | 201 / 40 | 185 / 63 |
-| second stages (c1), both branches | 217 / 271 | 197 / 287 | 229 / 262 |
-| din captured on clk_word | 396 / 582 | 317 / 633 | 439 / 549 |
+d4 changes at the rising edge of the latch clock and d3 at the falling edge, 125 ps later. The L3 branch's first
+stage takes c2_l3, the inverse of c2 sampled on the falling edge of qclk (clock_retimer), which follows c2 by 128
+to 149 ps, and the L4 branch's first stage takes c2 through two inverters (clock_delay, 12 to 25 ps), so each
+branch samples near the middle of its own bit. Both second stages take c1, and din is captured on clk_word.
 
-Both branches' first stages sample at the same instant, the edge of c2 that follows Q, so the L3 branch has
-40 ps of hold at ss against the 60 ps that each stage should have. The word clock's edges sit 93 ps (tt),
-158 ps (ss) and 55 ps (ff) early of the middle of the din words.
+| Point | Wire | L4 first (c2_l4) | L3 first (c2_l3) | L4 second (c1) | L3 second (c1) | din on clk_word | Bit errors |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 90 / 158 | 73 / 174 | 197 / 294 | 340 / 150 | 444 / 543 | 0 of 40 |
+| tt | 2 | 105 / 143 | 83 / 162 | 164 / 325 | 312 / 177 | 396 / 582 | 0 of 40 |
+| ss | 1 | 110 / 138 | 79 / 162 | 166 / 321 | 322 / 164 | 404 / 572 | 0 of 40 |
+| ss | 2 | 130 / 106 | 92 / 140 | 112 / 372 | 276 / 208 | 317 / 633 | 0 of 40 |
+| ff | 1 | 78 / 168 | 68 / 178 | 215 / 278 | 352 / 141 | 466 / 526 | 0 of 40 |
+| ff | 2 | 87 / 160 | 74 / 171 | 196 / 296 | 335 / 157 | 439 / 549 | 0 of 40 |
+| ss, rscale and cscale 0.8 | 1 | 107 / 141 | 81 / 164 | 185 / 303 | 338 / 150 | 432 / 550 | 0 of 40 |
+| ss, rscale and cscale 0.8 | 2 | 124 / 121 | 91 / 148 | 148 / 338 | 307 / 179 | 375 / 592 | 0 of 40 |
+| ff, rscale and cscale 1.2 | 1 | 78 / 169 | 66 / 180 | 205 / 287 | 343 / 149 | 453 / 537 | 0 of 40 |
+| ff, rscale and cscale 1.2 | 2 | 90 / 158 | 74 / 171 | 177 / 314 | 318 / 173 | 412 / 572 | 0 of 40 |
+| ss at 0 C | 1 | 104 / 145 | 78 / 166 | 173 / 316 | 324 / 164 | 414 / 567 | 0 of 40 |
+| ss at 0 C | 2 | 124 / 118 | 91 / 147 | 120 / 365 | 280 / 205 | 337 / 626 | 0 of 40 |
+| ff at 0.665 V and 100 C | 1 | 87 / 160 | 72 / 174 | 207 / 285 | 349 / 143 | 458 / 531 | 0 of 40 |
+| ff at 0.665 V and 100 C | 2 | 98 / 150 | 79 / 167 | 184 / 307 | 329 / 161 | 425 / 559 | 0 of 40 |
+
+Every stage keeps at least 66 ps of setup and hold at every point (the L3 first stage's setup at ff with rscale and
+cscale 1.2). With both first stages on c2, as before the retiming, the L3 branch's first stage had 41 ps of hold at
+ss with doubled wire loads (doc/notes/demux_retiming.md).
 
 ## Logic
 
