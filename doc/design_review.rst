@@ -65,21 +65,23 @@ exist yet.
        17.5 ps from its data edge at ss.
      - moderate
      - Each stage takes the divider edge with the larger margin, and the timing is tabled. Both branches'
-       first stages still sample at one instant, which leaves 40 ps at ss against the 60 ps asked for.
-     - benches/demux_timing.py at ss and ff with doubled wire loads; the 60 ps margin is not met and is
-       listed in signoff/pending
+       first stages sampled at one instant, which left 41 ps at ss against the 60 ps asked for, until each
+       branch's first stage took its own clock (R18).
+     - benches/demux_timing.py at tt, ss, ff and the four crossings with wire 1 and 2: at least 66 ps of
+       setup and hold at every stage (datasheet, Demultiplexer timing)
    * - R8
      - The sequence pumped the control voltage while the filter was still held.
      - moderate
      - The hold is released before the frequency pump.
-     - the training code on the model's register plant (training/training.c, tests/test_training.py); the
-       logic bench is not built yet, listed in signoff/pending
+     - the training code on the model's register plant (training/training.c, tests/test_training.py) and the
+       logic bench, whose hardware sequencer locks at the tt, ss and ff characterisations (rows
+       logic_failures, logic_cases, logic_unknown)
    * - R9
      - The binary band search never measured band 0, and ties had no rule.
      - minor
      - A sixth window at either end, ties to the lower band, and a reason code outside the bands.
-     - the training code on the model (tests/test_training.py: ties, targets above and below the bands); the
-       logic bench is not built yet, listed in signoff/pending
+     - the training code on the model (tests/test_training.py: ties, targets above and below the bands) and
+       the logic bench's case above the top band, which ends in cal_fail with reason 1
    * - R10
      - The offset budget counted one pair, against four in the data path.
      - minor
@@ -206,3 +208,100 @@ closed loop, which showed that a 26 ns run does not see the loop.
        cut from 31.3 to 17.5 CPU minutes at tt with the same figures (doc/notes/lane_run_length.md).
      - doc/bench_minutes.md, each bench's CPU minutes and the CI's wall time: 62 minutes for the CI run of
        61a178b, over the 60 it must end within (signoff/pending, doc/notes/ci_wall_time.md)
+
+Review of the trained lane
+--------------------------
+
+The lane trained by the C code on the model, with the logic, the crossed corners and the drift box, was read
+from its netlists, benches, training code and logic, with small runs on copies: the ring's supply push at a
+held vctrl, the filter's leakage with the hold released, the training on the corner files with every band's
+frequency scaled over ±1%, and lanes at the crossings of the passives against the transistors. At ss with
+rscale and cscale 0.8 the lane gave 31 errors in 127 bits, every one on the even din lines, with the
+CTLE-output eye open at 221 mVppd and 0.93 UI. R17 and R18 are mended; R19 to R26 stay open, and their rows
+or parts are listed where signoff/pending holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - Every CML tail mirrored a fixed 20 µA reference while its loads follow rscale, so at ss with rscale
+       0.8 each swing fell to 0.64 to 0.68 of its locked-corner level (clock buffer 0.252 V a side, limiting
+       amplifier 0.27 V, XOR 0.227 V and 78% steered), and the static phase error was 0.44 UI.
+     - serious
+     - A constant-swing branch in the bias block forces 3/7 of vdd, from a ladder of the loads' kind, across
+       a 15 kΩ·rscale replica through a PMOS master, and the ctle, limiting amplifier, latches, XORs and
+       clock buffer mirror it (20.1 µA at tt, 23.5 µA at ss with rscale 0.8, 17.9 µA at ff with 1.2). The
+       ring, pump, filter and converters keep the fixed reference. The latch's clock pair and the XOR's lower
+       pair are lvt, and the latch, XOR and clock buffer tails were widened for 1.25 times the current at
+       0.665 V. The clock buffer gives 0.372 V a side and the latch 0.370 V at that crossing
+       (doc/notes/constant_swing_bias.md).
+     - pdcp at ss with rscale and cscale 0.8, rows phase_error_small_passives and
+       phase_error_3sigma_small_passives (0.055 and 0.076 UI by hand with signoff sim); the lane there, rows
+       prbs_small_passives and prbs_small_passives_bits (0 errors in 127 bits, 229 mVppd, by hand with
+       signoff sim); make crossed-corners (doc/crossed_corners.md, no miss at the four crossings)
+   * - R18
+     - Both branches' first demultiplexer stages sampled on one c2 edge, although d3 and d4 change 125 ps
+       apart, so the L3 branch's first stage had 41 ps of hold at ss with doubled wire loads. The timing table
+       was built on a 25 ps latch and a two-inverter converter.
+     - serious
+     - benches/demux_timing.py drives the real latch, converters, clock buffer and clock_to_cmos. The L3
+       branch's first stage takes the inverse of c2 sampled on the falling edge of qclk (clock_retimer), and
+       the L4 branch's first stage takes c2 through two inverters (clock_delay), because the constant-swing
+       bias left it 57.5 ps of setup at ff with rscale 1.2. Every stage keeps at least 66 ps at the locked
+       corners and the four crossings with both wire loads, with the din words in the same order as before
+       (doc/notes/demux_retiming.md).
+     - benches/demux_timing.py at tt, ss, ff and the four crossings with wire 1 and 2 (datasheet); the lane
+       at every corner and at ss with rscale and cscale 0.8
+   * - R19
+     - A locked band moves 0.16 to 0.31% per percent of supply at a held vctrl, mostly through the ring's
+       tail-tracking device, and the filter's buffer is referenced to vdd/2.
+     - serious
+     - Not made yet: the tracking share trimmed, the buffer referenced to a level that does not follow vdd,
+       or a ring supply regulator.
+     - vco bench drift rows; drift_supply, drift_supply_wire2 and drift_box are in signoff/pending
+   * - R20
+     - pump_cm judges headroom on the drawn circuit while pdcp applies the feedback's 37.7 mV offset, and
+       density 1/8 never runs with the offset.
+     - serious
+     - Not made yet.
+     - pump_cm and pdcp benches
+   * - R21
+     - pdcp leaves out mismatch in the clock buffer, the limiting amplifier's drive and the filter's leakage.
+     - moderate
+     - Not made yet.
+     - pdcp bench
+   * - R22
+     - The lock time passes only at one point a corner; with the bands scaled over ±1% it reached 23.4 µs
+       and 2 of 101 points at ff ended in cal_fail, and the state-4 watchdog is shorter than the pump's tries.
+     - serious
+     - In part: the training's frequency pump takes its rate from its own readings (a secant, then regula
+       falsi), which locks the small-passives crossing (19.25 µs on the model, reason 12 before) and every
+       corner file with its pump current scaled by 0.5 to 2 (doc/notes/frequency_pump_rate.md). The lock over
+       a sweep of offsets and the watchdog sizes are not built.
+     - tests/test_training.py (the crossing's characterisation, pump rates 0.5 and 2); model bench lock_time
+   * - R23
+     - 184 reference cycles give 588.8 counts for a target of 589.
+     - moderate
+     - Not made yet.
+     - model and logic benches
+   * - R24
+     - The training's hold span is a constant (0.161 V), so its KVCO is 2 to 17% low.
+     - moderate
+     - Not made yet.
+     - model bench icp_product
+   * - R25
+     - The agreement rows never compare the peak-distortion eye or its crosstalk terms with transistors.
+     - moderate
+     - Not made yet.
+     - none yet
+   * - R26
+     - The band search keeps a band chosen from a quarter window without re-reading the band below.
+     - minor
+     - Not made yet.
+     - none yet
