@@ -101,9 +101,10 @@ exist yet.
      - The ring's control varactor is three times wider (576 fins, fixed capacitor cut to 280), so each band
        tunes 9.9 to 24.5% over the window and KVCO at band 16 is about 3.1 GHz/V at tt. The filter scales by 3
        (R 867 Ω, C1 270 pF, C2 9 pF) and the training's nominal I·KVCO with it, so the loop's gain and zero
-       stay put. A lock held from 0 to 100 C keeps 0.58 to 2.64% in hand at every corner with both wire loads,
-       and from 0.665 to 0.735 V 1.2 to 2.1% at tt and ff, while ss misses by 0.51% (0.85% with doubled wire
-       loads). No corner holds a move across the whole box of both at once (-0.14 to -2.14%), which needs
+       stay put. A lock held from 0 to 100 C keeps 0.61 to 2.56% in hand at every corner with both wire loads,
+       and from 0.665 to 0.735 V 1.35 to 2.12% at tt and ff, while ss misses by 0.39% (0.11% with doubled wire
+       loads), in the CI run of ce77b03. No corner holds a move across the whole box of both at once (-0.03 to
+       -2.12%), which needs
        about 4 to 5.4% above the window's middle at low supply, where the varactor flattens. A regulated ring
        supply would remove the supply term; it is not built (doc/notes/vco_drift.md).
      - vco bench at every corner, rows drift_temperature, drift_supply and drift_box and their doubled-wire
@@ -112,13 +113,13 @@ exist yet.
      - A loop whose pump outputs reach the filter crossed passes every row, because a 25 ns lane run that
        starts at the eye centre stays inside the eye while the error grows.
      - serious
-     - The feedback bench starts the transistor lane with its data 0.3 UI early and late and requires
+     - The lane bench at tt also starts the transistor lane with its data 0.3 UI early and late and requires
        the control voltage to move towards the centre in both. A planted fault that crossed the pump's
        outputs in the lane's netlist failed loop_sign_early in every CI run up to d196242. It now swaps the
        pins in the pump's own subcircuit and fails the model bench's detector_gain row, the measured gain
-       over the ideal Hogge detector's (negative for a crossed pump), because the feedback bench's rerun
-       took 14.7 minutes of CI (doc/notes/ci_wall_time.md).
-     - feedback bench (rows loop_sign_early and loop_sign_late), model bench (row detector_gain) and
+       over the ideal Hogge detector's (negative for a crossed pump), because the rerun of the lanes that
+       measure the loop's sign took 14.7 minutes of CI (doc/notes/ci_wall_time.md).
+     - lane bench at tt (rows loop_sign_early and loop_sign_late), model bench (row detector_gain) and
        fault pump_pins_crossed
    * - S3
      - The band search clocks the logic from the ring divided by eight, so a slow die can run clk_word at
@@ -164,22 +165,25 @@ closed loop, which showed that a 26 ns run does not see the loop.
        the pump disabled, and the loop-sign rows pass a pump at a quarter of its gain. The lane ran icp 4,
        which the loop would never choose.
      - serious
-     - The lane and the feedback bench run the band, CTLE code and icp that the training code chooses on the
-       model at the corner. The feedback bench prints the filter's move per UI of data offset beside the
+     - The lane runs the band, CTLE code and icp that the training code chooses on the model at the corner.
+       At tt the lane bench also runs the lane with its data early and late, and prints the filter's move
+       per UI of data offset beside the
        model's prediction from the same bench's block runs, with the detector's charge placed at the
        transitions of the bits that the lane sends.
-     - feedback bench, row loop_gain_agree (within 20%) at tt, beside loop_sign_early and loop_sign_late: 3.55 mV
-       per UI on transistors against 4.15 mV per UI from the model, 14.5% apart (doc/notes/feedback_prediction.md)
+     - lane bench at tt, row loop_gain_agree (within 20%), beside loop_sign_early and loop_sign_late: 1.20 mV
+       per UI on transistors against 1.40 mV per UI from the model, 14.3% apart, in the CI run of ce77b03
+       (doc/notes/feedback_prediction.md)
    * - R13
      - pdcp clocked the latches from a 25 ps trapezoid, while the ring and clock buffer give about 61 ps at
        ss. On the ring's clock the single-stage buffer gave 10.5 mV/ps at the crossing at ss, and one seed
        missed 0.1 UI (+0.144 UI at the middle, +0.168 UI at the low end).
      - serious
      - pdcp is clocked by the ring and the clock buffer, as in the lane. The buffer has two stages in about
-       3 mA, and the latch clock reaches 19.5 mV/ps at ss. Its loads of 560 and 185 ohm give the latches 0.36
-       to 0.39 V a side at the locked corners (doc/notes/clock_buffer_two_stage.md).
-     - pdcp bench, rows phase_error and phase_error_wire2 at tt, ss and ff (worst seed 0.030 to 0.058 UI and
-       3 sigma 0.048 to 0.074 UI in the CI run of a1a65ec, worst at ss with doubled wire loads)
+       3 mA, and the latch clock reaches 19.5 mV/ps at ss. Its loads of 560 and 185 ohm and its tail from the
+       constant-swing bias (R17) give the latches 0.41 to 0.47 V a side at the locked corners
+       (doc/notes/clock_buffer_two_stage.md).
+     - pdcp bench, rows phase_error and phase_error_wire2 at tt, ss and ff (worst seed 0.035 to 0.060 UI and
+       3 sigma 0.054 to 0.077 UI in the CI run of ce77b03, worst at ss with doubled wire loads)
    * - R14
      - pdcp held the filter at the reference common mode with ideal sources, while closed-loop the common mode
        sits higher, with about 21 mV more at 3 sigma of the common-mode pairs' offset, where the high-side
@@ -197,8 +201,8 @@ closed loop, which showed that a 26 ns run does not see the loop.
      - Code n gives (8 + n)/8 of a 4.3 µA unit, and a base branch keeps the common-mode feedback biased at
        icp = 0 (doc/notes/pump_unit_current.md). With the wider ring of S1 (KVCO 1.9 to 3.1 GHz/V) the filter
        and the nominal I·KVCO scale by 3, so the codes cover a KVCO of 1.86 to 3.49 GHz/V.
-     - model bench, row icp_product (within 15%) at tt, ss and ff (0.1, 14.1 and 13.0% in the CI run of
-       456880a), beside bandwidth_low, bandwidth_high and peaking
+     - model bench, row icp_product (within 15%) at tt, ss and ff (0.7, 13.6 and 13.4% in the CI run of
+       ce77b03), beside bandwidth_low, bandwidth_high and peaking
    * - R16
      - pdcp and loop_filter wrote under build/ by corner alone, so the nominal and doubled-wire runs of one
        corner read each other's files, and pools of up to 24 ngspice runs started beside four lanes.
@@ -206,8 +210,8 @@ closed loop, which showed that a 26 ns run does not see the loop.
      - Every bench writes only inside its own run folder ($SIGNOFF_DIR under signoff), each bench's pool takes
        a quarter of the cores, and independent runs go side by side. The lane's tail, pilot and solver were
        cut from 31.3 to 17.5 CPU minutes at tt with the same figures (doc/notes/lane_run_length.md).
-     - doc/bench_minutes.md, each bench's CPU minutes and the CI's wall time: 62 minutes for the CI run of
-       61a178b, over the 60 it must end within (signoff/pending, doc/notes/ci_wall_time.md)
+     - doc/bench_minutes.md, each bench's CPU minutes and the CI's wall time: 72 minutes for the CI run of
+       ce77b03, over the 60 it must end within (signoff/pending, doc/notes/ci_wall_time.md)
 
 Review of the trained lane
 --------------------------
@@ -242,9 +246,9 @@ or parts are listed where signoff/pending holds them.
        0.665 V. The clock buffer gives 0.372 V a side and the latch 0.370 V at that crossing
        (doc/notes/constant_swing_bias.md).
      - pdcp at ss with rscale and cscale 0.8, rows phase_error_small_passives and
-       phase_error_3sigma_small_passives (0.055 and 0.076 UI by hand with signoff sim); the lane there, rows
-       prbs_small_passives and prbs_small_passives_bits (0 errors in 127 bits, 229 mVppd, by hand with
-       signoff sim); make crossed-corners (doc/crossed_corners.md, no miss at the four crossings)
+       phase_error_3sigma_small_passives (0.055 and 0.076 UI); the lane there, rows prbs_small_passives and
+       prbs_small_passives_bits (0 errors in 127 bits, 229 mVppd and 0.93 UI), both in the CI run of
+       ce77b03; make crossed-corners (doc/crossed_corners.md, no miss at the four crossings)
    * - R18
      - Both branches' first demultiplexer stages sampled on one c2 edge, although d3 and d4 change 125 ps
        apart, so the L3 branch's first stage had 41 ps of hold at ss with doubled wire loads. The timing table

@@ -26,50 +26,58 @@ its register bus or from its own sequencer.
 ## Results
 
 Every figure comes from the sign-off run of `bash .ci/run` (`signoff run signoff/cahringcdr.toml`) on a clean
-clone of commit a1a65ec, by the bench named beside it, and says whether it comes from transistors (ngspice on the schematic, ASAP7 BSIM-CMG models)
-or from the model (model/, on the block simulations that the same bench made at that corner). The lane carries
-32 preamble bits and 127 checked PRBS7 bits at 8 Gb/s through the channel with both aggressors sending, with the
-loop closed, on the CTLE code, band and icp that the C training code chose on the model. A run of 127 bits
-shows that the lane works, and says nothing about a low error rate. Error rates and the jitter tolerance from
-the model are estimates that assume 1 ps rms of random jitter and 2 mV rms of noise.
+clone of commit ce77b03, by the bench named beside it, and says whether it comes from transistors (ngspice on the
+schematic, ASAP7 BSIM-CMG models) or from the model (model/, on the block simulations that the same bench made at
+that corner). The lane carries 32 preamble bits and 127 checked PRBS7 bits at 8 Gb/s through the channel with both
+aggressors sending, with the loop closed, on the CTLE code, band and icp that the C training code chose on the
+model. A run of 127 bits shows that the lane works, and says nothing about a low error rate. Error rates and the
+jitter tolerance from the model are estimates that assume 1 ps rms of random jitter and 2 mV rms of noise. The
+column "ss, R and C 0.8" is the crossing of slow transistors (0.665 V, 100 °C) with resistors and capacitors 20%
+low, which the project's own rows hold.
 
-| Figure | From | tt | ss | ff | ss, wire = 2 | Limit | Bench |
-|---|---|---|---|---|---|---|---|
-| bit errors / bits checked | transistors | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 | lane |
-| eye height at the CTLE output, mVppd | transistors | 385 | 388 | 280 | 388 | at least 70 (ss) | lane |
-| eye width at the CTLE output, UI | transistors | 0.94 | 0.95 | 0.93 | 0.95 | at least 0.5 (ss) | lane |
-| model against transistors, eye height / width, % | both | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | 2.8 / 2.0 | at most 20 | lane |
-| energy, pJ/bit | transistors | 1.52 | 1.23 | 1.79 | 1.24 | at most 3 (tt) | lane |
-| static phase error, worst of 8 seeds, UI | transistors | 0.033 | 0.047 | 0.031 | 0.058 | at most 0.1 | pdcp |
-| static phase error, mean's magnitude plus 3 sigma of the 8 seeds, UI | transistors | 0.048 | 0.061 | 0.048 | 0.074 | at most 0.1 | pdcp |
-| filter common mode over transition densities 1/8 to 1, spread, mV | transistors | 5.4 | 8.7 | 6.0 |  | at most 20 | pump_cm |
-| jitter-transfer bandwidth, MHz | model | 6.24 | 7.21 | 7.07 |  | 3 to 8 | model |
-| jitter peaking, dB | model | 1.26 | 1.06 | 1.52 |  | at most 2 | model |
-| lock time, reset to checker pass, µs | model | 19.1 | 13.1 | 18.4 |  | at most 20 | model |
-| jitter tolerance at 10 MHz, UIpp, estimate | model | 0.65 | 0.61 | 0.60 |  | at least 0.3 (stretch) | model |
-| eye-height loss to the aggressors, % | model | 9.9 | 11.2 | 12.3 |  | at most 25 (stretch) | model |
-| detector and pump gain over the ideal Icp/2π | model | 0.97 | 0.99 | 1.05 |  | 0.8 to 1.2 (tt) | model |
-| lowest band, GHz | transistors | 3.39 | 3.28 | 3.33 | 3.06 | at most 3.6 | vco |
-| highest band, GHz | transistors | 5.55 | 4.97 | 5.94 | 4.48 | at least 4.4 | vco |
-| locked band against 0 to 100 °C, margin, % | transistors | 2.00 | 2.64 | 0.58 | 2.21 | at least 0 | vco |
-| locked band against 0.665 to 0.735 V, margin, % | transistors | 1.41 | -0.51 | 2.05 | -0.85 | at least 0 | vco |
-| logic bench: failed checks, cases, unknown outputs, trace reads that differ | RTL | 0, 6, 0, 0 | | | | 0, at least 2, 0, 0 | logic |
+| Figure | From | tt | ss | ff | ss, wire = 2 | ss, R and C 0.8 | Limit | Bench |
+|---|---|---|---|---|---|---|---|---|
+| bit errors / bits checked | transistors | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 | lane |
+| eye height at the CTLE output, mVppd | transistors | 385 | 391 | 296 | 391 | 229 | at least 70 (ss) | lane |
+| eye width at the CTLE output, UI | transistors | 0.94 | 0.95 | 0.93 | 0.95 | 0.93 | at least 0.5 (ss) | lane |
+| model against transistors, eye height / width, % | both | 1.1 / 2.4 | 0.9 / 2.2 | 0.5 / 1.6 | 0.9 / 2.2 | 0.2 / 1.8 | at most 20 | lane |
+| energy, pJ/bit | transistors | 1.56 | 1.18 | 2.13 | 1.19 | 1.53 | at most 3 (tt) | lane |
+| static phase error, worst of 8 seeds, UI | transistors | 0.037 | 0.050 | 0.035 | 0.060 | 0.055 | at most 0.1 | pdcp |
+| static phase error, mean's magnitude plus 3 sigma of the 8 seeds, UI | transistors | 0.054 | 0.065 | 0.058 | 0.077 | 0.076 | at most 0.1 | pdcp |
+| filter common mode over transition densities 1/8 to 1, spread, mV | transistors | 5.4 | 8.7 | 6.0 | | | at most 20 | pump_cm |
+| jitter-transfer bandwidth, MHz | model | 6.35 | 7.52 | 7.30 | | | 3 to 8 | model |
+| jitter peaking, dB | model | 1.24 | 1.09 | 1.49 | | | at most 2 | model |
+| lock time, reset to checker pass, µs | model | 16.8 | 18.3 | 12.9 | | | at most 20 | model |
+| jitter tolerance at 10 MHz, UIpp, estimate | model | 0.64 | 0.61 | 0.59 | | | at least 0.3 (stretch) | model |
+| eye-height loss to the aggressors, % | model | 9.9 | 8.6 | 13.4 | | | at most 25 (stretch) | model |
+| detector and pump gain over the ideal Icp/2π | model | 0.99 | 1.01 | 1.00 | | | 0.8 to 1.2 (tt) | model |
+| lowest band, GHz | transistors | 3.39 | 3.29 | 3.32 | 3.06 | | at most 3.6 | vco |
+| highest band, GHz | transistors | 5.55 | 4.99 | 5.91 | 4.49 | | at least 4.4 | vco |
+| locked band against 0 to 100 °C, margin, % | transistors | 2.03 | 2.56 | 0.61 | 2.13 | | at least 0 | vco |
+| locked band against 0.665 to 0.735 V, margin, % | transistors | 1.50 | -0.39 | 2.12 | -0.11 | | at least 0 | vco |
+| logic bench: failed checks, cases, unknown outputs, trace reads that differ | RTL | 0, 6, 0, 0 | | | | | 0, at least 2, 0, 0 | logic |
 
-The feedback bench (transistors) starts the lane at tt with its data 0.3 UI early and late against a run at
-the eye centre, at the training's icp. The filter's differential voltage moved 1.20 mV per UI of offset towards
-the centre from both sides, against 1.39 mV per UI that the model predicts from the same bench's block runs (13.5% apart).
+At tt the lane bench also starts the lane with its data 0.3 UI early and late, beside its own run, which serves
+as the centre run, at the training's icp. The filter's differential voltage moved 1.20 mV per UI of offset
+towards the centre from both sides (0.364 mV early and 0.358 mV late), against 1.40 mV per UI that the model
+predicts from the same bench's block runs (14.3% apart).
+
+The resistor-loaded CML stages (CTLE, limiting amplifier, latches, XORs and clock buffer) take a constant-swing
+bias, a fraction of vdd forced across a replica resistor of the loads' kind, so their swings hold over the
+passives' spread. The L3 branch's first demultiplexer stage takes c2 retimed on the falling edge of qclk and the
+L4 branch's takes c2 through two inverters, so each samples near the middle of its own bit (at least 66 ps of
+setup and hold at every corner and crossing, doc/datasheet.md). Each block's shortest bench meets every limit at
+the four crossings of the specification's ranges (doc/crossed_corners.md, `make crossed-corners`).
 
 The logic bench runs the RTL on Icarus under cocotb with the model's lane in the loop: the hardware sequencer
 locks at the tt, ss and ff characterisations, a target above the top band ends in cal_fail with reason 1, no
 output is unknown after reset, and the register trace of the training code on the model's cycle copy of the
 logic (model/logic.py) replays on the RTL with every read equal.
 
-Not met: a locked band does not hold the supply range at ss (0.51% short, 0.85% with doubled wire loads) nor
-the whole box of supply and temperature together at any corner; the logic's OpenROAD flow is not built; at the
-crossed corner of ss with small passives (rscale and cscale 0.8, 0.665 V, 100 C) the static phase error is
-0.44 UI, because every CML stage's swing falls with rscale there; and the CI run took 82 minutes on 8 cores
-against the 60 that it must end within. Every open item, with its reason, is in
-signoff/pending, which `bash .ci/run` prints.
+Not met: a locked band does not hold the supply range at ss (0.39% short, 0.11% with doubled wire loads) nor
+the whole box of supply and temperature together at any corner; the logic's OpenROAD flow is not built; and the
+CI run took 72 minutes on 8 cores against the 60 that it must end within. Every open item, with its reason,
+is in signoff/pending, which `bash .ci/run` prints.
 
 ![Eye at the CTLE output, tt, transistors](doc/eye_ctle_tt.png)
 
@@ -100,7 +108,9 @@ an AC run of the loop filter), runs the C training code on the model built from 
 bench to 4 GHz at the band that the training chose, and then runs the transistor lane on the training's CTLE
 code, band and icp. It prints bit_errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj and the model's
 agreement with the transistor eye (height_error_pct, width_error_pct). Its run folder is build/lane/tt, and it
-takes about 31 CPU minutes, in two ngspice runs at a time. `make model` runs the model bench alone at tt, and
+takes about 11 CPU minutes on a lightly loaded machine of the CI's kind, in two ngspice runs at a time, and
+about three times that beside the other benches in CI. Under signoff the lane bench at tt also runs the lanes
+started early and late that measure the loop's gain (--gain-corner tt). `make model` runs the model bench alone at tt, and
 `make blocks` reruns the block benches behind the datasheet's block figures.
 
 ## Sign-off

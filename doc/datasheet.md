@@ -8,23 +8,23 @@ model are from the Python model (model/) on the block simulations that the same 
 
 ## Lane
 
-From the lane bench of the sign-off run of `bash .ci/run` on a clean clone of commit a1a65ec (transistors): 32 preamble and 127 checked PRBS7
+From the lane bench of the sign-off run of `bash .ci/run` on a clean clone of commit ce77b03 (transistors): 32 preamble and 127 checked PRBS7
 bits at 8 Gb/s through the channel with both aggressors, loop closed, every block of the data path and the
 loop on transistors. The 127 bits show that the lane works and prove no error rate. Energy is taken from the
 slice's supply over the checked bits, clock buffers and the bias block included, the 20 µA bench reference
 excluded. The model's eye is built by superposition of the characterised pulses for the same bits, victim and
 aggressors, and measured by the same eye measurement (benches/measure.py).
 
-| Figure | tt | ss | ff | ss, wire = 2 | Limit |
-|---|---|---|---|---|---|
-| bit errors / bits checked | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 |
-| eye height at the CTLE output, mVppd, transistors | 385 | 388 | 280 | 388 | at least 70 at ss |
-| eye width at the CTLE output, UI, transistors | 0.94 | 0.95 | 0.93 | 0.95 | at least 0.5 at ss |
-| eye height, mVppd, model of the same bits | 380 | 377 | 281 | 377 | |
-| eye width, UI, model of the same bits | 0.97 | 0.97 | 0.94 | 0.97 | |
-| model against transistors, height / width, % | 1.3 / 2.4 | 2.8 / 2.0 | 0.3 / 1.9 | 2.8 / 2.0 | at most 20 / 20 |
-| energy, pJ/bit | 1.52 | 1.23 | 1.79 | 1.24 | at most 3 at tt |
-| CTLE code, band, icp | 3, 9, 3 | 3, 16, 5 | 3, 8, 1 | 3, 25, 5 | |
+| Figure | tt | ss | ff | ss, wire = 2 | ss, rscale and cscale 0.8 | Limit |
+|---|---|---|---|---|---|---|
+| bit errors / bits checked | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 |
+| eye height at the CTLE output, mVppd, transistors | 385 | 391 | 296 | 391 | 229 | at least 70 at ss |
+| eye width at the CTLE output, UI, transistors | 0.94 | 0.95 | 0.93 | 0.95 | 0.93 | at least 0.5 at ss |
+| eye height, mVppd, model of the same bits | 381 | 388 | 298 | 388 | 229 | |
+| eye width, UI, model of the same bits | 0.97 | 0.97 | 0.94 | 0.97 | 0.94 | |
+| model against transistors, height / width, % | 1.1 / 2.4 | 0.9 / 2.2 | 0.5 / 1.6 | 0.9 / 2.2 | 0.2 / 1.8 | at most 20 / 20 |
+| energy, pJ/bit | 1.56 | 1.18 | 2.13 | 1.19 | 1.53 | at most 3 at tt |
+| CTLE code, band, icp | 3, 9, 3 | 3, 16, 5 | 3, 8, 2 | 3, 25, 5 | 3, 13, 6 | |
 
 The CTLE code, the band and icp are the ones that the training code (training/training.c) chooses on the model
 at the corner, from the block simulations of the same bench run. vctrl is found by bisection on the loaded VCO
@@ -52,32 +52,38 @@ jitter and 2 mV rms of noise at the CTLE output.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| jitter-transfer bandwidth, MHz | 6.24 | 7.21 | 7.07 | 3 to 8 |
-| jitter peaking, dB | 1.26 | 1.06 | 1.52 | at most 2 |
-| lock time, µs | 19.1 | 13.1 | 18.4 | at most 20 |
+| jitter-transfer bandwidth, MHz | 6.35 | 7.52 | 7.30 | 3 to 8 |
+| jitter peaking, dB | 1.24 | 1.09 | 1.49 | at most 2 |
+| lock time, µs | 16.8 | 18.3 | 12.9 | at most 20 |
 | CTLE code sweep, µs | 34.0 | 34.0 | 34.0 | reported |
-| sinusoidal jitter tolerance at 10 MHz, UIpp, estimate | 0.65 | 0.61 | 0.60 | at least 0.3 (stretch) |
-| eye-height loss to the aggressors, % | 9.9 | 11.2 | 12.3 | at most 25 (stretch) |
-| Icp·R·KVCO from its nominal value, % | 1.0 | 10.3 | 4.7 | at most 15 |
-| detector and pump gain over the ideal Icp/2π at the training's icp | 0.975 | 0.994 | 1.053 | 0.8 to 1.2 at tt |
+| sinusoidal jitter tolerance at 10 MHz, UIpp, estimate | 0.64 | 0.61 | 0.59 | at least 0.3 (stretch) |
+| eye-height loss to the aggressors, % | 9.9 | 8.6 | 13.4 | at most 25 (stretch) |
+| Icp·R·KVCO from its nominal value, % | 0.7 | 13.6 | 13.4 | at most 15 |
+| detector and pump gain over the ideal Icp/2π at the training's icp | 0.987 | 1.008 | 1.001 | 0.8 to 1.2 at tt |
+| CTLE code, band, icp | 3, 9, 3 | 3, 16, 5 | 3, 8, 2 | |
 
 The training's KVCO is a count difference between the hold levels over a 184-cycle window, about 58 counts at
-tt, so one count moves it by about 1.7%. At ss the chosen code leaves Icp·R·KVCO 10.3% from nominal, because
-the icp codes step by an eighth of the unit and the local KVCO at the lock differs from the count difference
-between the holds. The lock time at tt (19.1 µs) takes four double windows in the frequency pump, whose readings
-(-1, +1, -1, 0) the bisection narrows one count at a time, and at ss the pump ends after one. The detector gain ratio is the measured gain over Icp/(2π), the ideal Hogge detector's at
-transition density 1/2 with the pump's own unit current (model/loop.py detector_gain_ratio).
+tt, so one count moves it by about 1.7%. At ss and ff the chosen code leaves Icp·R·KVCO 13.6% and 13.4% from
+nominal, because the icp codes step by an eighth of the unit and the training divides the count difference by a
+constant hold span of 0.161 V where the characterised spans differ. The frequency pump takes its rate from its own
+readings (a secant until the readings bracket the target, regula falsi after), so it reaches a double-window
+reading of exactly 0 where the true rate lies within 0.5 to 2 times the design estimate; the design constants
+set only its first pulse (doc/notes/frequency_pump_rate.md). At ss with rscale and cscale 0.8, where the true rate
+is about 1.7 times the estimate, the training locks in 19.25 µs on the model, where the bisection it replaced
+ended in cal_fail with reason 12. The detector gain ratio is the measured gain over Icp/(2π), the ideal Hogge
+detector's at transition density 1/2 with the pump's own unit current (model/loop.py detector_gain_ratio).
 
-The feedback bench (transistors) starts the lane at tt with its data 0.3 UI early and late against a run at
-the eye centre, at the training's icp. Over one pump rotation the filter's differential voltage rose 0.36 mV
-for early data and fell 0.36 mV for late data, 1.20 mV per UI of offset. The model predicts 1.39 mV per UI
-from the same bench's block runs, with the detector's charge placed at the transitions of the bits sent, so the
-transistor loop gain is 13.5% below the model's, within the 20% that the model's loop rows allow. The filter's
-capacitors are three times those of the first loop, so the offset is 0.3 UI rather than the first bench's 0.15.
+The lane bench at tt (transistors) also starts the lane with its data 0.3 UI early and late, beside its own run,
+which serves as the run at the eye centre, at the training's icp. Over one pump rotation the filter's
+differential voltage rose 0.364 mV for early data and fell 0.358 mV for late data, 1.20 mV per UI of offset.
+The model predicts 1.40 mV per UI from the same bench's block runs, with the detector's charge placed at the
+transitions of the bits sent, so the transistor loop gain is 14.3% below the model's, within the 20% that the
+model's loop rows allow. The filter's capacitors are three times those of the first loop, so the offset is
+0.3 UI rather than the first bench's 0.15.
 
 ![Bathtub at tt, model](bathtub_tt.png) ![Jitter transfer at tt, model](jitter_transfer_tt.png)
 
-The bathtub and the jitter transfer are from the tt run of the model bench in the sign-off run
+The bathtub and the jitter transfer are from the tt run of the model bench in the sign-off run of ce77b03
 (benches/model_bench.py), and the training trace from the tt run of the lane bench (training/plot_trace.py).
 
 ![Training trace](training_trace.png)
@@ -124,9 +130,34 @@ hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.264 
 | demux_1to2 (x6), clock_retimer, clock_delay | 1.0 mA for all | 0.063 mA for the divider chain with the retimer and delay, 0.037 mA for the demultiplexers (tt, wire 1) | demux_timing.py |
 | bias | 20 µA to each block at tt, the resistor-loaded CML stages' outputs as 0.43 vdd over 15 kΩ·rscale, 0.45 mA | 19.2 to 20.4 µA (constant swing) and 19.3 to 20.5 µA (fixed) over a pin at 0.25 to 0.45 V, 0.439 mA | frontend.py bias |
 
+## Bias and CML swings
+
+The bias block takes the chip's 20 µA reference and gives 19 outputs. The ring's four stages, the pump, the filter
+and the three converters mirror the reference itself. The resistor-loaded CML stages (ctle, both la_stage, the
+four latches, both XORs and the clock buffer) mirror a constant-swing master instead, in which an amplifier forces
+3/7 of vdd, from a ladder of the loads' kind, across a 15 kΩ·rscale replica, so that each stage's current follows
+vdd/R and its swing I·R holds over the passives' spread. The converters' loads are PMOS mirrors, and their delay
+moved by at most 0.3 ps between the two references (hogge.py converter), so they keep the fixed one.
+
+| Point | vdd (V) | rscale | Constant-swing output (µA) | Latch (V) | XOR (V), steering | Limiting amplifier (V) | Clock buffer (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.70 | 1.0 | 20.1 | 0.423 | 0.401, 0.99 | 0.379 | 0.445 |
+| ss | 0.665 | 1.2 | 15.9 | 0.390 | 0.355, 0.93 | 0.349 | 0.406 |
+| ff | 0.735 | 0.8 | 26.7 | 0.446 | 0.428, 0.99 | 0.404 | 0.473 |
+| ss, rscale and cscale 0.8 | 0.665 | 0.8 | 23.5 | 0.370 | 0.297, 0.85 | 0.308 | 0.372 |
+| ff, rscale and cscale 1.2 | 0.735 | 1.2 | 17.9 | 0.450 | 0.451, 1.00 | 0.423 | 0.489 |
+
+Swings are a side, from transistor runs by hand on the committed cells: the output current at a 0.30 V pin from
+the frontend.py bias deck, the latch and XOR from hogge.py latch and xor (steering is the XOR's swing over its
+supply current times its load), the limiting amplifier from frontend.py tran (code 3), and the clock buffer from
+vco.py --clocks at the bands and control voltages of make blocks (the crossings at their process's band). With the
+fixed reference the slow crossing gave 0.252 V of clock, 0.27 V of limiting amplifier and 0.227 V of XOR
+(doc/notes/constant_swing_bias.md). The latch's clock pair and the XOR's lower pair are lvt, and the latch, XOR
+and clock buffer tails are sized to stay saturated at 1.25 times the tt current at 0.665 V.
+
 ## VCO bands
 
-From the vco bench of the sign-off run of a1a65ec (transistors, every band at both ends of the window, the ring
+From the vco bench of the sign-off run of ce77b03 (transistors, every band at both ends of the window, the ring
 loaded as in the lane with the two-stage clock buffer and biased from the bias block). Each stage carries a
 control varactor of 576 fins and a fixed capacitor of 280 fins, so KVCO over the window is about 3.1 GHz/V at
 band 16 at tt (2.3 at ss, 3.8 at ff, by hand), and the loop filter and the training's nominal I·KVCO are scaled
@@ -134,14 +165,14 @@ to match (doc/notes/vco_drift.md).
 
 | Figure | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | Limit |
 |---|---|---|---|---|---|---|---|
-| f_low_ghz | 3.386 | 3.282 | 3.325 | 3.219 | 3.059 | 3.216 | at most 3.6 |
-| f_high_ghz | 5.546 | 4.973 | 5.938 | 5.113 | 4.479 | 5.598 | at least 4.4 |
+| f_low_ghz | 3.387 | 3.288 | 3.315 | 3.220 | 3.064 | 3.206 | at most 3.6 |
+| f_high_ghz | 5.550 | 4.988 | 5.909 | 5.116 | 4.491 | 5.572 | at least 4.4 |
 | hole_mhz | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| band step, % | 0.88 to 1.44 | 0.80 to 1.19 | 1.00 to 1.75 | 0.84 to 1.33 | 0.74 to 1.07 | 0.96 to 1.65 | at most 1.9, rising |
+| band step, % | 0.88 to 1.44 | 0.80 to 1.20 | 0.99 to 1.74 | 0.84 to 1.33 | 0.74 to 1.08 | 0.96 to 1.64 | at most 1.9, rising |
 | least tuning over the window, % | 13.2 | 10.7 | 15.9 | 12.5 | 9.9 | 15.3 | at least 2.5 |
 
 The bands cover 3.6 to 4.4 GHz at every corner with both wire loads. The top band at ss with doubled wire loads
-reaches 4.48 GHz since the fixed capacitor was cut from 401 to 280 fins (doc/notes/vco_drift.md).
+reaches 4.49 GHz since the fixed capacitor was cut from 401 to 280 fins (doc/notes/vco_drift.md).
 
 ## Drift of a locked band
 
@@ -153,19 +184,21 @@ the window that the drift runs towards, negative when lock is lost.
 
 | Margin, % | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | Limit |
 |---|---|---|---|---|---|---|---|
-| 0 to 100 °C and back, at either supply end | 2.00 | 2.64 | 0.58 | 2.36 | 2.21 | 0.88 | at least 0 |
-| 0.665 to 0.735 V and back, at either temperature end | 1.41 | -0.51 | 2.05 | 1.23 | -0.85 | 1.77 | at least 0 |
-| any end of the box to any other | -0.38 | -0.72 | -2.01 | -0.14 | -1.45 | -2.14 | at least 0 |
+| 0 to 100 °C and back, at either supply end | 2.03 | 2.56 | 0.61 | 2.39 | 2.13 | 0.81 | at least 0 |
+| 0.665 to 0.735 V and back, at either temperature end | 1.50 | -0.39 | 2.12 | 1.35 | -0.11 | 1.85 | at least 0 |
+| any end of the box to any other | -0.28 | -0.67 | -1.99 | -0.03 | -0.86 | -2.12 | at least 0 |
 
 A locked band holds the whole temperature range at every corner. The supply range is held at tt and ff, and at
-ss a lock at one supply end at the top of its search error loses the window at the other (0.51%, and 0.85% with
-doubled wire loads). No corner holds both moves at once, which
-needs 4 to 5.4% of tuning above the window's middle at low supply, where the varactor flattens. A regulated
-ring supply would remove the supply term; it is not built.
+ss a lock at one supply end at the top of its search error loses the window at the other (0.39%, and 0.11% with
+doubled wire loads). No corner holds both moves at once, which needs 4 to 5.4% of tuning above the window's
+middle at low supply, where the varactor flattens. A regulated ring supply would remove the supply term; it is
+not built. The ss figures were -0.51 and -0.85% in the CI run of a1a65ec. The ring is unchanged since, and the clock
+buffer, whose first pair loads the ring, now takes its tail current from the constant-swing bias (0.83 of its
+former current at ss); the cause of the move was not traced.
 
 ## Static phase error
 
-From the pdcp bench of the sign-off run (transistors): hogge_pd clocked by the ring and the clock buffer as in
+From the pdcp bench of the sign-off run of ce77b03 (transistors): hogge_pd clocked by the ring and the clock buffer as in
 the lane, into the charge pump at the icp that the bench's measured KVCO selects (pdcp.chosen_code), 8 fixed
 seeds of delvtrand at 10 mV sigma a device pair, one whole rotation cycle (three clk_word cycles), at vctrl of
 0.25, 0.35 and 0.45 V. The filter nodes are held at the closed-loop common mode (where the pump's common-mode
@@ -177,12 +210,16 @@ magnitude plus three standard deviations of the seeds.
 
 | Corner | Worst of 8 seeds (UI) | Mean plus 3 sigma (UI) | Worst at the middle (UI) | icp | Common mode (V) | Spread (mV) | Limit |
 |---|---|---|---|---|---|---|---|
-| tt | 0.033 | 0.048 | 0.020 | 3 | 0.407 | 37.7 | 0.1 |
-| ss | 0.047 | 0.061 | 0.028 | 4 | 0.387 | 37.7 | 0.1 |
-| ff | 0.031 | 0.048 | 0.019 | 1 | 0.427 | 37.7 | 0.1 |
-| tt, wire = 2 | 0.035 | 0.050 | 0.023 | 3 | 0.407 | 37.7 | 0.1 |
-| ss, wire = 2 | 0.058 | 0.074 | 0.038 | 4 | 0.387 | 37.7 | 0.1 |
-| ff, wire = 2 | 0.030 | 0.049 | 0.022 | 1 | 0.427 | 37.7 | 0.1 |
+| tt | 0.037 | 0.054 | 0.026 | 3 | 0.407 | 37.7 | 0.1 |
+| ss | 0.050 | 0.065 | 0.032 | 4 | 0.387 | 37.7 | 0.1 |
+| ff | 0.035 | 0.058 | 0.024 | 1 | 0.427 | 37.7 | 0.1 |
+| tt, wire = 2 | 0.041 | 0.056 | 0.029 | 3 | 0.407 | 37.7 | 0.1 |
+| ss, wire = 2 | 0.060 | 0.077 | 0.041 | 4 | 0.387 | 37.7 | 0.1 |
+| ff, wire = 2 | 0.037 | 0.063 | 0.027 | 1 | 0.427 | 37.7 | 0.1 |
+| ss, rscale and cscale 0.8 | 0.055 | 0.076 | 0.034 | 4 | 0.387 | 37.7 | 0.1 |
+
+With the fixed 20 µA bias of the CML stages the crossing of ss with rscale and cscale 0.8 gave 0.44 UI, because
+every swing fell to about two thirds of its locked-corner level (doc/notes/constant_swing_bias.md).
 
 The longer sweep, 16 seeds at the same six points (`make pdcp-seeds`, doc/pdcp_seeds.md), was run at 5c42d9d on
 the first ring and pump, and has not been run on the present ones.
@@ -318,7 +355,7 @@ runs steps 1 to 6 with the same states and reason codes:
 | 1 | reset | 2 | soft reset and div_reset, CTLE code 3 |
 | 2 | band search | 16 | filter held at the middle, binary search over the bands with quarter windows for the first three steps, a sixth window where a neighbour lacks a full reading, nearest band to the target count, ties to the lower band; the top or bottom band is given up only 36 counts beyond its reading, past any band's tuning |
 | 3 | kvco | 8 | one window each at hold low and hold high, KVCO from the two counts, and the icp code whose current times KVCO is nearest the nominal product |
-| 4 | frequency pump | 32 | hold released, then fup or fdn pulses that bisect the remaining frequency error until a double window reads exactly twice the target count |
+| 4 | frequency pump | 32 | hold released, then fup or fdn pulses sized from the pump's own readings (a secant, then regula falsi once readings of both signs bound the error) until a double window reads exactly twice the target count |
 | 5 | pull-in | 4 | enable hands the pump to the phase detector, and the loop pulls in the residual under one count of a double window |
 | 6 | lock check | 12 | two windows within two counts of the target and the PRBS7 checker in sync with 512 error-free words |
 | 7 | ctle sweep | 256 | every code with the aggressors active, its error count over 2048 words, the code with the fewest errors in the widest run of such codes kept, ties to the lower code, and lock checked again |
@@ -328,8 +365,8 @@ runs steps 1 to 6 with the same states and reason codes:
 The CTLE sweep runs from the training code only. The hardware sequencer's frequency pump starts from the middle
 hold, or from hold high or low when the target lies past that hold's reading, with a pulse proportional to that
 reading's error and the KVCO counts, and once readings of both signs bound the error it aims between them by
-regula falsi, so it needs no multiplier. Both the training code and the sequencer
-release the hold before the first pulse.
+regula falsi, so it needs no multiplier. The training code sizes its first pulse from the design constants and
+every later one from its own readings in the same way. Both release the hold before the first pulse.
 
 | Reason | Meaning |
 |---|---|

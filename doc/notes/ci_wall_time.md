@@ -105,3 +105,33 @@ minutes later, so two model bench runs of 8 minutes each, one after the other, s
 model bench run spends about 330 s of its wall time in the pulses and bands of its characterisation, on the two
 ngspice runs at a time that a bench's pool takes (a quarter of the cores). The faults' time therefore rests on a
 model bench run's wall time, and the benches' on the CPU minutes, which the machine runs at about 7 cores busy.
+
+## The CI run of ce77b03
+
+The constant-swing bias and the retimed demultiplexer brought two points of the project's own rows at ss with
+rscale and cscale 0.8: a lane and a pdcp point. The sign-off run of `bash .ci/run` on a clean clone of ce77b03
+(8 cores, HOME empty) took 72 minutes: 59 for the specification's benches, 12 for the three planted faults and 2
+for the set-up and tests. The benches printed 355 CPU minutes (doc/bench_minutes.md), and the whole run 404 CPU
+minutes with the faults and tests.
+
+Work taken out, each measured in the same run:
+
+- The feedback bench is gone. The lane bench at tt runs the two lanes started early and late beside its own run,
+  which serves as the centre run, because its deck is the centre run's up to the end of the feedback window. The
+  feedback bench's own characterisation and training (8.8 CPU minutes at tt in this run, from the lane's
+  characterise/timing.json), tune, pulse and pilot (3.7) and its centre run (about 10.1, as long as the early and
+  late runs) are no longer run: about 23 CPU minutes. The early and late runs cost 20.2.
+- pdcp runs with KLU: at ss by hand, the same phase errors to 1e-5 UI in 5.41 CPU minutes against 5.95, about
+  9%, or about 12 CPU minutes over the seven pdcp points of this run. KLU in the vco bench's decks gave no gain
+  (2.06 against 2.02 CPU minutes at ss) and was not taken.
+
+The crossing's two points cost 26.6 (lane) and 15.8 (pdcp) CPU minutes, so the run carries about 7 CPU minutes more
+than the same benches would have without the crossing and without these two changes. The run of a1a65ec printed 445
+CPU minutes for the benches, but the vco bench, whose decks changed only in the clock buffer's output stage, took
+49.8 CPU minutes here against 70.1 there, so the two machines' days differ by about a quarter and the totals are
+not compared.
+
+The crossing's lane started 34 minutes into the benches and ended them, 24 minutes later, because signoff starts
+bench points in the order of the rows and its rows stood after the locked ones and most of the project's own. The
+small-passives rows now come first among the project's own rows, so that the crossing's lane starts with the
+locked corners' later points; the effect on the wall time is not measured yet.
