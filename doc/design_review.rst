@@ -92,7 +92,8 @@ exist yet.
      - The phase budget had no clock duty term.
      - minor
      - A 2 ps duty term and a duty error under 2% at the latch clocks.
-     - vco bench clocks() (duty error 0.94% at tt, 1.97% at ff, on ckp about its own middle)
+     - vco bench clocks(), by hand on the present clock buffer at the bands of make blocks (duty error on ckp
+       about its own middle 0.005% at tt, 0.064% at ss and 0.036% at ff; qclk 0.32, 0.85 and 1.29%)
    * - S1
      - A band locked near the edge of its tuning has little left for supply and temperature drift. At tt and
        band 16 the first ring moved -1.47% at 0.665 V, +1.22% at 0.735 V and +1.56% at 100 C with vctrl held,
