@@ -94,13 +94,11 @@ def deck(bits, corner, wire=WIRE, settings=None, shared=False):
     ring_middle = f"{{vdd*(1-{RING_SWING / 2})-{RING_TOP}}}"
     ring_amplitude = f"{{vdd*{RING_SWING / 2}}}"
     top, bottom = "{vdd}", f"{{vdd-{DRIVE_SWING}}}"
-    pins = [BIAS_PINS.get(out, f"spare{out}") for out in range(19)]
     lines = [header(corner, wire, settings or {}), cells(),
              "vsupply vdd 0 {vdd}", "vchain vdd_chain 0 {vdd}", "vdemux vdd_demux 0 {vdd}",
 
              # bias
-             "vreference reference 0 {vdd}", "iref reference iref 20u", "ciref iref 0 10f", f"xbias iref {' '.join(pins)} vdd 0 bias",
-             *[f"Nspare{out} spare{out} spare{out} 0 0 nmos_lvt nfin=6" for out in range(19) if out not in BIAS_PINS],
+             spice.bias_block(BIAS_PINS).rstrip("\n"), "ciref iref 0 10f",
 
              # ring outputs, Q a quarter period after I
              *[f"v{name} {name}_source 0 sin({ring_middle} {ring_amplitude} {1 / PERIOD:g} 0 0 {phase})\n"
