@@ -65,9 +65,12 @@ def limit_rows(crossing):
     """Rows of the signoff configuration and the specification's limits that bear on a crossing at wire 1: no
     stretch row, no row with its own 'at', and a row limited to some corners only where it names the crossing's
     process."""
+    config = tomllib.loads(spice.CONFIG.read_text())
+    included = config.get("include", [])
     rows = []
-    for path in (spice.CONFIG, spice.LIMITS):
-        rows += tomllib.loads(path.read_text()).get("spec", [])
+    for path in [*([included] if isinstance(included, str) else included)]:
+        rows += tomllib.loads((spice.ROOT / path).read_text()).get("spec", [])
+    rows += config.get("spec", [])
     process = CROSSINGS[crossing]["process"]
     return [row for row in rows if not row.get("stretch") and "at" not in row and process in row.get("corners", [process])
             and ("min" in row or "max" in row)]
