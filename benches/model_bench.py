@@ -106,6 +106,10 @@ def main():
         loop.transfer_plot(folder / "jitter_transfer.png", transfer,
                            f"jitter transfer, model on block runs, {corner}, icp {trained['icp']}, band {trained['band']}")
     (folder / "model.json").write_text(json.dumps(found | {"corner": corner}, indent=1) + "\n")
+
+    # the peak-distortion eye's worst-case pattern on the transistor front end
+    import peak_run
+    found |= peak_run.run(parameters, trained["code"], folder / "peak")
     return found
 
 
