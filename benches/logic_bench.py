@@ -26,12 +26,14 @@ from model import plant  # noqa: E402
 from training import host  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
-CASES = ("lock_tt", "lock_ss", "lock_ff", "cal_fail", "reset", "replay")
+# the sequencer's lock at each corner's own point and with every band's frequency 1% low and 1% high
+LOCKS = {f"lock_{corner}{suffix}": (corner, scale) for corner in CORNERS
+         for suffix, scale in (("", 1.0), ("_low", 0.99), ("_high", 1.01))}
+CASES = (*LOCKS, "cal_fail", "reset", "replay")
 TOP = "logic_top"
 TOOLS = ("iverilog", "vvp")
 MAX_WORKERS = 2
 TARGET_HZ = 4e9
-BAND_SWEEP_WORDS = 64
 
 # the unreachable target: 3 % above the top band's highest tuning point, in counts of a normal window
 ABOVE_TOP = 1.03
@@ -110,12 +112,20 @@ def near_band(band, counts, target=None):
     return distances[band] <= min(distances) + 1.0
 
 
-def band_counts(corner):
-    """Count of a normal window at the middle hold for every band of the corner's parameters."""
+def band_counts(corner, scale=1.0):
+    """Count of a normal window at the middle hold for every band of the corner's parameters, with every band's
+    frequency scaled by scale."""
     parameters, _, _ = host.lane_inputs(corner_file(corner))
     middle = float(parameters.hold_v["middle"])
-    return [float(parameters.frequency(band, middle)) / plant.DIVISION * plant.WINDOWS[0] / plant.REFERENCE_HZ
+    return [scale * float(parameters.frequency(band, middle)) / plant.DIVISION * plant.WINDOWS[0] / plant.REFERENCE_HZ
             for band in range(len(parameters.vco["frequency_hz"]))]
+
+
+def lock_job(corner, scale):
+    """The lock case's job: the corner file, the scale on its bands and the hold span that software writes."""
+    parameters, _, _ = host.lane_inputs(corner_file(corner))
+    return {"case": "lock", "corner": str(corner_file(corner)), "band_scale": scale,
+            "hold_span": host.hold_span_mv(parameters)}
 
 
 def figures(judged, outcomes):
@@ -195,17 +205,18 @@ def chain(folder, kind):
     errors = []
     outcomes, expected = {}, {}
     tt = {"corner": str(corner_file("tt"))}
-    if kind == "tt":
+    if kind == "replay":
         trained = _attempt(errors, train, folder, "tt")
-        expected["replay"] = expected["lock_tt"] = trained
+        expected["replay"] = trained
         if trained is not None:
             replay = {"case": "replay", "replay": str(Path(trained["trace"]).parent / "replay.json")}
             outcomes["replay"] = _attempt(errors, simulate, folder, "replay", replay)
-        outcomes["lock_tt"] = _attempt(errors, simulate, folder, "lock_tt", {"case": "lock"} | tt)
-    elif kind in ("ss", "ff"):
-        name = f"lock_{kind}"
-        expected[name] = _attempt(errors, train, folder, kind, BAND_SWEEP_WORDS)
-        outcomes[name] = _attempt(errors, simulate, folder, name, {"case": "lock", "corner": str(corner_file(kind))})
+    elif kind in LOCKS:
+        corner, scale = LOCKS[kind]
+        expected[kind] = {"band_counts": band_counts(corner, scale)}
+        job = _attempt(errors, lock_job, corner, scale)
+        if job is not None:
+            outcomes[kind] = _attempt(errors, simulate, folder, kind, job)
     elif kind == "cal_fail":
         top_hz = max(json.loads(corner_file("tt").read_text())["vco"]["frequency_hz"][-1])
         target = round(ABOVE_TOP * top_hz / plant.DIVISION * plant.WINDOWS[0] / plant.REFERENCE_HZ)
@@ -230,7 +241,9 @@ def run(folder, workers=MAX_WORKERS):
     if built:
         context = multiprocessing.get_context("fork")
         with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
-            for found, wanted, logged in pool.map(chain, [folder] * 5, ["tt", "ss", "ff", "cal_fail", "reset"]):
+            # the replay, the longest, first
+            kinds = ["replay", *LOCKS, "cal_fail", "reset"]
+            for found, wanted, logged in pool.map(chain, [folder] * len(kinds), kinds):
                 outcomes.update(found)
                 expected.update(wanted)
                 errors += logged

@@ -5,8 +5,10 @@ locked corner. Only figures are printed on stdout.
 """
 
 import argparse
+import concurrent.futures
 import json
 import math
+import multiprocessing
 import os
 import sys
 from pathlib import Path
@@ -15,11 +17,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
 from model import characterise, eye, loop  # noqa: E402
+from model import parameters as parameters_module  # noqa: E402
+from model import plant  # noqa: E402
 from training import host  # noqa: E402
 
 TARGET_HZ = 4.0e9
 JITTER_HZ = 10e6
 DESIGN_R_OHM = 2.6e3 / 3
+
+# lock over every band's frequency scaled by the same factor, 41 points over +-1%
+OFFSETS = 41
+OFFSET_SPAN = 0.01
 
 
 def icp_product_error(parameters, trained):
@@ -34,22 +42,89 @@ def icp_product_error(parameters, trained):
     return 100.0 * abs(current * resistance * kvco / host.NOMINAL_PRODUCT - 1.0)
 
 
-def figures(parameters, trained, transfer, bathtub):
-    """The model's rows at the code, band, icp and control voltage that the training chose, from its loop
-    transfer and bathtub there.
+def offsets(count=OFFSETS, span=OFFSET_SPAN):
+    """Factors on every band's frequency, evenly from 1 - span to 1 + span."""
+    if count < 2 or not (math.isfinite(span) and 0 < span < 1):
+        raise ValueError(f"a sweep needs at least 2 points and a span between 0 and 1, not {count} and {span!r}")
+    return [1.0 - span + 2.0 * span * index / (count - 1) for index in range(count)]
 
-    A training that ended in cal_fail gives no lock or sweep time, so those rows go without a figure and fail,
-    while the loop's rows are still taken at the band and icp that it had chosen by then. transfer None (a detector
-    and pump gain that is not positive, so no loop to model) leaves out the loop's rows in the same way.
+
+def scaled_bands(parameters, factor):
+    """The lane's inputs with every band's frequency scaled by factor."""
+    if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor > 0):
+        raise ValueError(f"band scale {factor!r} is not a positive number")
+    data = parameters_module._plain(parameters.to_dict())
+    data["vco"]["frequency_hz"] = [[factor * frequency for frequency in band] for band in data["vco"]["frequency_hz"]]
+    return data
+
+
+def train_offset(data, folder, heights, build_folder):
+    """One point of the lock sweep: factor, locked, reason, lock_us and sweep_us."""
+    trained = host.train(data, folder, target_hz=TARGET_HZ, eye_height=lambda _, code: heights[code],
+                         build_folder=build_folder)
+    return {"locked": bool(trained["locked"] and not trained["cal_fail"]), "reason": int(trained["reason"]),
+            "lock_us": trained["lock_us"], "sweep_us": trained["sweep_us"]}
+
+
+def lock_sweep(parameters, folder, factors=None, workers=None):
+    """The training at every factor of offsets() on the corner's parameters, in a pool of spice.pool_size()
+    workers. An error of the training code or the model ends the bench, because a point that did not run can count
+    neither as locked nor as failed."""
+    factors = offsets() if factors is None else list(factors)
+    heights = plant.eye_heights(parameters)
+    build_folder = folder / "build"
+    host.build(build_folder)
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers or spice.pool_size(), mp_context=context) as pool:
+        jobs = [pool.submit(train_offset, scaled_bands(parameters, factor), folder / f"offset_{index:02d}", heights,
+                            build_folder) for index, factor in enumerate(factors)]
+        results = [{"factor": factor} | job.result() for factor, job in zip(factors, jobs)]
+    (folder / "lock_sweep.json").write_text(json.dumps(results, indent=1) + "\n")
+    return results
+
+
+def sweep_figures(results, least=OFFSETS):
+    """lock_failures, the offsets that did not lock, and lock_us and sweep_us as the worst over the offsets.
+
+    A sweep with any failure gives no lock or sweep time, so those rows go without a figure and fail beside the
+    count's. A sweep shorter than least, or a point without its result, raises ValueError.
+    """
+    if len(results) < least:
+        raise ValueError(f"the lock sweep has {len(results)} points, not at least {least}")
+    failures, locks, sweeps = 0, [], []
+    for result in results:
+        locked = result.get("locked")
+        if not isinstance(locked, bool):
+            raise ValueError(f"lock sweep point without a locked flag: {result!r}")
+        if not locked:
+            failures += 1
+            continue
+        times = [result.get("lock_us"), result.get("sweep_us")]
+        if not all(isinstance(time, (int, float)) and math.isfinite(time) and time > 0 for time in times):
+            raise ValueError(f"locked sweep point without its lock and sweep times: {result!r}")
+        locks.append(times[0])
+        sweeps.append(times[1])
+    found = {"lock_failures": failures}
+    if not failures:
+        found |= {"lock_us": max(locks), "sweep_us": max(sweeps)}
+    return found
+
+
+def figures(parameters, trained, transfer, bathtub, sweep):
+    """The model's rows at the code, band, icp and control voltage that the training chose, from its loop
+    transfer and bathtub there, and the lock rows from sweep_figures of the lock sweep.
+
+    The loop's rows are taken at the band and icp that the training had chosen, even where it ended in cal_fail.
+    transfer None (a detector and pump gain that is not positive, so no loop to model) leaves out the loop's rows,
+    so that they fail.
     """
     opening = eye.peak_distortion(parameters, trained["code"])
-    locked = trained["locked"] and not trained["cal_fail"]
     loop_rows = {} if transfer is None else {
         "bandwidth_mhz": transfer.bandwidth_hz() / 1e6,
         "peaking_db": transfer.peaking_db(),
         "jtol_uipp": transfer.jitter_tolerance_uipp(JITTER_HZ, bathtub.width_estimate_ui / 2)}
     return {**loop_rows,
-            **({"lock_us": trained["lock_us"], "sweep_us": trained["sweep_us"]} if locked else {}),
+            **sweep,
             "training_reason": trained["reason"],
             "xtalk_loss_pct": eye.crosstalk_loss_pct(parameters, trained["code"]),
             "icp_product_error_pct": icp_product_error(parameters, trained),
@@ -95,11 +170,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     parameters, trained = prepare(folder, must_lock=False)
+    sweep = sweep_figures(lock_sweep(parameters, folder / "lock_sweep"))
     transfer = None
     if parameters.kpd(trained["icp"]) > 0:
         transfer = loop.Loop(parameters, trained["icp"], trained["band"], trained["vctrl_v"])
     bathtub = eye.bathtub(parameters, trained["code"])
-    found = figures(parameters, trained, transfer, bathtub)
+    found = figures(parameters, trained, transfer, bathtub, sweep)
     corner = spice.corner_name()
     eye.bathtub_plot(folder / "bathtub.png", bathtub, f"CTLE output, model on block runs, {corner}, code {trained['code']}")
     if transfer is not None:

@@ -346,9 +346,9 @@ def drift(band, vctrl, target_hz=TARGET_HZ, folder=None):
 BOX = ((0.665, 0), (0.665, 100), (0.735, 0), (0.735, 100))
 BOX_REACH = 5
 BOX_TIMING = {"measure": 0.75e-9, "settle": 0.15e-9, "least": 2}
-# the training keeps the top or bottom band for a target up to 36 counts of 589 beyond it, and its kvco step
+# the training keeps the top or bottom band for a target up to 35 counts of 576 beyond it, and its kvco step
 # fails a target that the band cannot reach at the window's end
-EDGE_FRACTION = 36 / 589
+EDGE_FRACTION = 35 / 576
 
 
 def box_bands(ends, target_hz=TARGET_HZ, reach=BOX_REACH):

@@ -5,10 +5,10 @@ import operator
 from channel.transmitter import prbs7
 
 # registers
-CONTROL, CTLE, BAND, ICP, STATUS, FD_COUNT, PRBS_ERRORS, TIMEOUTS, TARGET = range(9)
-NAMES = ("control", "ctle", "band", "icp", "status", "fd_count", "prbs_errors", "timeouts", "target")
+CONTROL, CTLE, BAND, ICP, STATUS, FD_COUNT, PRBS_ERRORS, TIMEOUTS, TARGET, HOLD_SPAN = range(10)
+NAMES = ("control", "ctle", "band", "icp", "status", "fd_count", "prbs_errors", "timeouts", "target", "hold_span")
 DEFAULTS = {CONTROL: 0x0000, CTLE: 3, BAND: 16, ICP: 4, STATUS: 0, FD_COUNT: 0, PRBS_ERRORS: 0, TIMEOUTS: 8,
-            TARGET: 589}
+            TARGET: 576, HOLD_SPAN: 161}
 
 # control fields
 SOFT_RESET = 1 << 0
@@ -37,11 +37,11 @@ STATUS_WRITABLE = STATE_MASK | CAL_FAIL | REASON_MASK
 FAILED = 9
 
 # frequency detector windows in reference cycles, by the length field
-WINDOWS = (184, 46, 368, 184)
+WINDOWS = (180, 45, 360, 180)
 
 # watchdog: ticks of 64 reference cycles, bases by state
 TICK_CYCLES = 64
-TIMEOUT_BASE = {1: 2, 2: 16, 3: 8, 4: 32, 5: 4, 6: 12, 7: 256}
+TIMEOUT_BASE = {1: 2, 2: 20, 3: 8, 4: 56, 5: 4, 6: 12, 7: 256}
 
 DIV_RESET_CYCLES = 4
 LOCK_TOLERANCE = 2
@@ -359,6 +359,7 @@ class Registers:
         self.reason = 0
         self.timeouts = DEFAULTS[TIMEOUTS]
         self.target = DEFAULTS[TARGET]
+        self.hold_span = DEFAULTS[HOLD_SPAN]
 
     def clock(self, write, address, value, soft_reset, timeout, read_data):
         if read_data is not None:
@@ -381,6 +382,8 @@ class Registers:
                 self.timeouts = value
             elif address == TARGET:
                 self.target = value
+            elif address == HOLD_SPAN:
+                self.hold_span = value
         if write and address == STATUS:
             self.state = value & STATE_MASK
             self.cal_fail = (value & CAL_FAIL) >> 5
@@ -519,7 +522,7 @@ class Logic:
         registers = self.registers
         values = {CONTROL: registers.control, CTLE: registers.code, BAND: registers.band, ICP: registers.icp,
                   FD_COUNT: self.frequency_word.fd_count, PRBS_ERRORS: self.checker.errors,
-                  TIMEOUTS: registers.timeouts, TARGET: registers.target}
+                  TIMEOUTS: registers.timeouts, TARGET: registers.target, HOLD_SPAN: registers.hold_span}
         if address == STATUS:
             return self.status()
         return values.get(address, 0)

@@ -10,9 +10,9 @@ from model import acquisition
 from model import parameters as parameters_module
 from model.logic import (  # noqa: F401
     BAND, CAL_FAIL, CONTROL, CONTROL_STORED, CTLE, DEFAULTS, DIV_RESET, ENABLE, FD_BUSY, FD_COUNT, FD_DONE, FD_START,
-    FDN, FUP, HOLD_MASK, HOLD_SHIFT, ICP, LENGTH_MASK, LENGTH_SHIFT, LOCK_BUSY, LOCK_CHECK, LOCKED, MANUAL, NAMES,
-    PRBS_ERRORS, PRBS_SYNC, REASON_MASK, REASON_SHIFT, SOFT_RESET, START, STATE_MASK, STATUS, STATUS_WRITABLE, TARGET,
-    TIMEOUTS)
+    FDN, FUP, HOLD_MASK, HOLD_SHIFT, HOLD_SPAN, ICP, LENGTH_MASK, LENGTH_SHIFT, LOCK_BUSY, LOCK_CHECK, LOCKED, MANUAL,
+    NAMES, PRBS_ERRORS, PRBS_SYNC, REASON_MASK, REASON_SHIFT, SOFT_RESET, START, STATE_MASK, STATUS, STATUS_WRITABLE,
+    TARGET, TIMEOUTS)
 
 REFERENCE_HZ = 156.25e6
 DIVISION = 8
@@ -27,12 +27,9 @@ REASONS = {0: "none", 1: "target above the top band", 2: "target below the botto
 REASONS.update({8 + state: f"time-out in {STATES[state]}" for state in range(RESET, SWEEP + 1)})
 
 # frequency detector windows in reference cycles, by the length field
-WINDOWS = {0: 184, 1: 46, 2: 368, 3: 184}
+WINDOWS = {0: 180, 1: 45, 2: 360, 3: 180}
 
 SAMPLING_LIMIT_UI = 0.3
-
-# one count of a double window at the VCO, the residual that an exact double reading still allows
-WORST_RESIDUAL_HZ = DIVISION * REFERENCE_HZ / WINDOWS[2]
 
 # schedule, in femtoseconds
 FS = 1e-15
@@ -52,6 +49,23 @@ DATA_SEED = 0x7F
 def target_count(target_hz, length=0):
     """Count that a window of the given length field reads at target_hz, rounded to the nearest."""
     return round(target_hz / DIVISION * WINDOWS[length] / REFERENCE_HZ)
+
+
+def residual_bounds_hz(target_hz):
+    """(lowest, highest) frequency error that the frequency pump's end leaves against target_hz.
+
+    A window counts the whole clk_word cycles that it spans, one more or one less by their phase, so a double window
+    that reads exactly twice the normal target count lies within one count of it either way. An end between two double
+    readings of opposite sign lies within the same bounds.
+    """
+    double = 2 * target_count(target_hz)
+    hz_per_count = DIVISION * REFERENCE_HZ / WINDOWS[2]
+    return (double - 1) * hz_per_count - target_hz, (double + 1) * hz_per_count - target_hz
+
+
+def worst_residual_hz(target_hz):
+    """The larger bound of residual_bounds_hz in magnitude."""
+    return max(abs(bound) for bound in residual_bounds_hz(target_hz))
 
 
 def bit_error_probability(height_v, offset_v):
@@ -198,11 +212,12 @@ class Lane:
                 self.boundaries = 0
 
     def _hand_off(self):
-        """Start of the Hogge loop, moved to the worst residual that an exact double reading allows."""
+        """Start of the Hogge loop, moved to the worst residual that the frequency pump's end allows."""
         offset = self.loop.frequency_offset()
         self.loop.band = self.pins["band"]
         if self.handoff == "worst" and self.pins["hold"] == 0:
-            self.loop.set_frequency(self.target_hz + math.copysign(WORST_RESIDUAL_HZ, offset if offset else 1.0))
+            worst = worst_residual_hz(self.target_hz)
+            self.loop.set_frequency(self.target_hz + math.copysign(worst, offset if offset else 1.0))
         self.events.append((self.time_fs * FS, "hand-off", offset, self.loop.frequency_offset()))
 
     # analog time

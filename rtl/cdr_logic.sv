@@ -41,6 +41,7 @@ module cdr_logic (
     logic [3:0]  state;
     logic [15:0] timeouts;
     logic [15:0] target;
+    logic [15:0] hold_span;
 
     logic [15:0] prbs_errors;
     logic        prbs_sync;
@@ -101,7 +102,7 @@ module cdr_logic (
         .soft_reset, .start, .fd_start, .lock_check, .fd_length(bus_length), .clear_errors, .status_write,
         .divider_toggle,
         .manual, .hold(manual_hold), .enable(manual_enable), .fup(manual_fup), .fdn(manual_fdn),
-        .code, .band, .icp, .state, .cal_fail, .timeouts, .target
+        .code, .band, .icp, .state, .cal_fail, .timeouts, .target, .hold_span
     );
 
     // data path
@@ -148,7 +149,7 @@ module cdr_logic (
     assign sequencer_reset = !word_rst_n || soft_reset;
 
     sequencer sequencer (
-        .clk(clk_word), .reset(sequencer_reset), .start, .target, .cal_fail,
+        .clk(clk_word), .reset(sequencer_reset), .start, .target, .hold_span, .cal_fail,
         .fd_request(sequencer_fd_request), .fd_length(sequencer_fd_length), .fd_done(landed), .fd_count,
         .lock_request(sequencer_lock_request), .locked,
         .status_write(sequencer_status_write), .state(sequencer_state), .fail(sequencer_fail),

@@ -17,9 +17,9 @@ module frequency_reference (
     // The window's length is loaded into remaining at acceptance, so a later change cannot alter it.
     always_comb begin
         case (length)
-            2'd1: cycles = 9'd46;
-            2'd2: cycles = 9'd368;
-            default: cycles = 9'd184;
+            2'd1: cycles = 9'd45;
+            2'd2: cycles = 9'd360;
+            default: cycles = 9'd180;
         endcase
     end
 

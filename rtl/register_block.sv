@@ -51,11 +51,13 @@ module register_block (
     output logic [3:0]  state,
     output logic        cal_fail,
     output logic [15:0] timeouts,
-    output logic [15:0] target
+    output logic [15:0] target,
+    output logic [15:0] hold_span
 );
 
     localparam logic [3:0] CONTROL = 4'h0, CTLE = 4'h1, BAND = 4'h2, ICP = 4'h3, STATUS = 4'h4,
-                           FD_COUNT = 4'h5, PRBS_ERRORS = 4'h6, TIMEOUTS = 4'h7, TARGET = 4'h8;
+                           FD_COUNT = 4'h5, PRBS_ERRORS = 4'h6, TIMEOUTS = 4'h7, TARGET = 4'h8,
+                           HOLD_SPAN = 4'h9;
     localparam logic [15:0] CONTROL_STORED = 16'h0DF8;
 
     logic [15:0] control;
@@ -93,14 +95,16 @@ module register_block (
             band <= 5'd16;
             icp <= 3'd4;
             timeouts <= 16'd8;
-            target <= 16'd589;
+            target <= 16'd576;
+            hold_span <= 16'd161;
         end else if (soft_reset) begin
             control <= '0;
             code <= 3'd3;
             band <= 5'd16;
             icp <= 3'd4;
             timeouts <= 16'd8;
-            target <= 16'd589;
+            target <= 16'd576;
+            hold_span <= 16'd161;
         end else begin
             if (control_write) control <= bus_wdata & CONTROL_STORED;
             if (write && bus_address == CTLE) code <= bus_wdata[2:0];
@@ -110,6 +114,7 @@ module register_block (
             else if (sequencer_icp_write) icp <= sequencer_icp;
             if (write && bus_address == TIMEOUTS) timeouts <= bus_wdata;
             if (write && bus_address == TARGET) target <= bus_wdata;
+            if (write && bus_address == HOLD_SPAN) hold_span <= bus_wdata;
         end
     end
 
@@ -158,6 +163,7 @@ module register_block (
             PRBS_ERRORS: selected = prbs_errors;
             TIMEOUTS: selected = timeouts;
             TARGET: selected = target;
+            HOLD_SPAN: selected = hold_span;
             default: selected = '0;
         endcase
     end

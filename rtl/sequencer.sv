@@ -4,24 +4,20 @@ module sequencer #(
     parameter int PUMP_SETTLE_WORDS = 16,
     parameter int PULL_IN_WORDS = 200,
     // beyond the top or bottom band's middle count, past what a band tunes (about 5%), as training.c
-    parameter int EDGE_COUNTS = 36,
-    parameter int PUMP_TRIES = 12,
-    parameter int MAX_PULSE_WORDS = 8192,
-    // readings beyond this many double counts are first taken with normal windows
-    parameter int FAR_COUNTS = 6,
-    // twice training.c's nominal I x KVCO (15e3) in units of (8 + icp) x (high - low) counts, from its icp table
-    // (4.3 uA x (8 + icp) / 8), HOLD_SPAN_V and the normal window: 2 x 15e3 x 8 x 0.161 / (4.3e-6 x 6.793e6) = 1322.75.
-    // It is taken up to 1323, so that the integer compare ties only where the C code's real compare picks the lower
-    // code, which the strict compare below keeps.
-    parameter int ICP_PRODUCT = 1323,
-    // training.c's first pump estimate in words per double count, times 16 and (8 + icp) x (high - low), from
-    // FILTER_CAPACITANCE_F, HOLD_SPAN_V, BUFFER_GAIN, WORD_S and the icp table:
-    // 16 x 8 x 279e-12 x 0.161 / (2 x 0.93 x 4.3e-6 x 2e-9) = 359442
-    parameter int PUMP_WORDS = 359442
+    parameter int EDGE_COUNTS = 35,
+    // double windows of the frequency pump, and its first rate in words of pulse a double count, as training.c
+    parameter int PUMP_DOUBLES = 3,
+    parameter int PROBE_WORDS = 32,
+    parameter int MAX_PULSE_WORDS = 1024,
+    // training.c's nominal I x KVCO (15e3) in units of (8 + icp) x (high - low) counts a millivolt of hold span,
+    // times 1024, from its icp table (4.3 uA x (8 + icp) / 8) and the normal window:
+    // 1024 x 15e3 x 8 x 1e-3 / (4.3e-6 x 6.944e6) = 4115.05, which is 1.2e-5 low as 4115
+    parameter int ICP_PER_MV = 4115
 ) (
     input  logic        clk, reset,
     input  logic        start,
     input  logic [15:0] target,
+    input  logic [15:0] hold_span,
     input  logic        cal_fail,
     output logic        fd_request,
     output logic [1:0]  fd_length,
@@ -48,13 +44,19 @@ module sequencer #(
     localparam logic [1:0] HOLD_RELEASE = 2'd0, HOLD_LOW = 2'd1, HOLD_MIDDLE = 2'd2, HOLD_HIGH = 2'd3;
     localparam logic [1:0] WINDOW_NORMAL = 2'd0, WINDOW_QUARTER = 2'd1, WINDOW_DOUBLE = 2'd2;
 
-    // the widths below hold for ICP_PRODUCT up to 1688 and PUMP_WORDS up to 479256
+    // the widths below hold for readings clamped to 255 double counts, pulses of up to 8191 words and a hold span of
+    // up to 1023 mV
     localparam int POSITION_BITS = 20;
     localparam int GOAL_BITS = POSITION_BITS + 2;
     localparam logic signed [18:0] READING_LIMIT = 19'sd255;
     localparam int DIVIDE_BITS = 28;
     localparam int DIVISOR_BITS = 20;
-    localparam logic [5:0] MULTIPLY_STEPS = 6'd8;
+    localparam logic [5:0] MULTIPLY_STEPS = 6'd10;
+    localparam int PRODUCT_BITS = 26;
+    // rates in words a double count x 16, kept within a factor of 4 of the first
+    localparam logic [15:0] PROBE_RATE = 16'(16 * PROBE_WORDS);
+    localparam logic [15:0] LEAST_RATE = 16'(4 * PROBE_WORDS);
+    localparam logic [15:0] MOST_RATE = 16'(64 * PROBE_WORDS);
     // A window counted after its request lands at least 4 edges more than its count after the request, because the
     // toggle and the gate each cross two flops. A window counted from before the request gives 1 or less.
     localparam logic [16:0] OWN_WINDOW_EDGES = 17'd4;
@@ -63,12 +65,12 @@ module sequencer #(
         IDLE, WAIT, MEASURE, MULTIPLY, DIVIDE,
         RESET_ENTER,
         BAND_ENTER, BAND_PROBE, BAND_MEASURE, BAND_RESULT, BAND_MISSING, BAND_MISSING_MEASURE, BAND_FILL,
-        BAND_SIZE, BAND_PICK, BAND_EDGE, BAND_CHOOSE,
+        BAND_BEYOND, BAND_BEYOND_MEASURE, BAND_BEYOND_FILL, BAND_SIZE, BAND_PICK, BAND_EDGE, BAND_CHOOSE,
         KVCO_ENTER, KVCO_LOW_MEASURE, KVCO_LOW, KVCO_HIGH_MEASURE, KVCO_COMPARE, KVCO_CHECK,
-        ICP_DISTANCE, ICP_SEARCH, ICP_WRITE,
-        PUMP_ENTER, PUMP_RELEASE, PUMP_START, PUMP_READ, PUMP_CHECK, PUMP_BRACKET, PUMP_SPAN, PUMP_AIM,
-        PUMP_PROPORTIONAL, PUMP_SECANT_DIVIDE, PUMP_SECANT, PUMP_LIMIT, PUMP_MOVE, PUMP_STEP, PUMP_PULSE,
-        PUMP_WINDOW,
+        ICP_NOMINAL, ICP_DISTANCE, ICP_SEARCH, ICP_WRITE,
+        PUMP_ENTER, PUMP_RELEASE, PUMP_START, PUMP_READ, PUMP_CHECK, PUMP_BRACKET, PUMP_BOUND, PUMP_SLOPE,
+        PUMP_SECANT, PUMP_RATE, PUMP_AIM, PUMP_PROPORTIONAL, PUMP_STEP, PUMP_PULSE, PUMP_WINDOW,
+        PUMP_FALSI, PUMP_FALSI_DIVIDE, PUMP_FALSI_GOAL, PUMP_MOVE,
         HAND_OFF, LOCK_ENTER, LOCK_WAIT, DONE, FAILED
     } step_t;
 
@@ -85,9 +87,10 @@ module sequencer #(
     logic [4:0] band;
     logic [4:0] probe_three, probe_four;
     logic [15:0] count_three, count_four;
-    logic [15:0] lower_count, upper_count;
+    logic [15:0] lower_count, upper_count, beyond_count;
     logic missing_upper;
-    logic [15:0] lower_size, upper_size;
+    logic beyond_below, beyond_above;
+    logic [15:0] lower_size, upper_size, beyond_size;
     logic [4:0] chosen;
     logic [15:0] chosen_count;
     logic above_top, below_bottom;
@@ -99,25 +102,28 @@ module sequencer #(
     assign span_quarter = 14'((count - low_count) >> 2);
     logic not_positive, above_tuning, below_tuning;
     logic [2:0] code, best_code;
-    logic [19:0] product, best_product;
-    logic [20:0] distance, best_distance;
+    logic [15:0] product;
+    logic [PRODUCT_BITS-1:0] nominal, distance, best_distance;
 
     // shift-add multiplier and restoring divider, sharing dividend
     logic [DIVIDE_BITS-1:0] dividend, multiplicand;
     logic [DIVISOR_BITS-1:0] divisor, remainder;
-    logic [7:0] multiplier;
+    logic [9:0] multiplier;
     logic [5:0] divide_count;
 
-    // frequency pump: positions in words of pulse, readings in double counts, rate in words per count x 16
-    logic signed [POSITION_BITS-1:0] position, lower_position, upper_position, bracket_span;
+    // frequency pump: positions in words of pulse, readings in double counts, rate in words a count x 16
+    logic signed [POSITION_BITS-1:0] position, lower_position, upper_position, previous_position, bracket_span;
+    logic signed [POSITION_BITS-1:0] travel;
     logic signed [GOAL_BITS-1:0] goal, move;
     logic signed [18:0] difference;
     logic exact;
-    logic signed [9:0] reading, lower_reading, upper_reading;
-    logic has_lower, has_upper;
+    logic signed [9:0] reading, lower_reading, upper_reading, previous_reading, change;
+    logic has_lower, has_upper, has_previous, resolved;
+    logic [1:0] spread, previous_spread;
     logic [15:0] rate;
-    logic [3:0] tries;
+    logic [2:0] tries;
     logic double_window;
+    logic final_move;
     logic [13:0] pulse_count, pulse_length;
 
     // own window
@@ -125,27 +131,34 @@ module sequencer #(
     assign own_window = {1'b0, fd_count} + OWN_WINDOW_EDGES <= {1'b0, request_age};
 
     // band search lookups
-    logic [4:0] band_above;
+    logic [4:0] band_above, band_below, band_beyond;
     logic lower_known, upper_known;
     logic [15:0] lower_lookup, upper_lookup;
     logic [17:0] probe_value;
 
     assign band_above = band + 5'd1;
+    assign band_below = band - 5'd1;
+    assign band_beyond = band + 5'd2;
     assign lower_known = band == probe_three || band == probe_four;
     assign upper_known = band == 5'd31 || band_above == probe_three || band_above == probe_four;
     assign lower_lookup = band == probe_four ? count_four : count_three;
     assign upper_lookup = band_above == probe_four ? count_four : count_three;
     assign probe_value = search_step < 3'd3 ? {count, 2'b00} : {2'b00, count};
 
+    logic lower_above_target, upper_below_target;
+    assign lower_above_target = band != 5'd0 && lower_count > target;
+    assign upper_below_target = !lower_above_target && band < 5'd30 && upper_count <= target;
+
     function automatic logic [15:0] magnitude(input logic [15:0] left, input logic [15:0] right);
         return left >= right ? left - right : right - left;
     endfunction
 
-    // icp: distance of 2 x (8 + code) x (high - low) from the nominal product
-    logic [20:0] doubled_product, product_distance;
-    assign doubled_product = {product, 1'b0};
-    assign product_distance = doubled_product >= 21'(ICP_PRODUCT) ? doubled_product - 21'(ICP_PRODUCT)
-                                                                  : 21'(ICP_PRODUCT) - doubled_product;
+    // icp: distance of (8 + code) x (high - low) x 1024 from the nominal product of the hold span
+    logic [PRODUCT_BITS-1:0] scaled_product, product_distance;
+    logic [11:0] span_limited;
+    assign span_limited = span_counts[15:12] != 0 ? 12'hFFF : span_counts[11:0];
+    assign scaled_product = {product, 10'b0};
+    assign product_distance = scaled_product >= nominal ? scaled_product - nominal : nominal - scaled_product;
 
     // pump readings, clamped
     logic signed [18:0] wide_reading;
@@ -157,32 +170,25 @@ module sequencer #(
                            : difference < -READING_LIMIT ? 10'(-READING_LIMIT) : 10'(difference);
     assign exact_count = double_window && count == {target[14:0], 1'b0} && !target[15];
 
-    // pump aim: proportional from one side, regula falsi between two
+    // pump aim: half a count past the root at the rate, or regula falsi between two double readings
     logic [7:0] reading_size, lower_size_reading;
-    logic [9:0] reading_gap;
-    logic [19:0] proportional;
-    logic signed [POSITION_BITS-1:0] secant_goal;
+    logic [9:0] reading_gap, change_size, travel_limit;
+    logic [15:0] travel_size;
     logic [13:0] pulse_words;
     localparam logic signed [GOAL_BITS-1:0] MAX_MOVE = GOAL_BITS'(MAX_PULSE_WORDS);
 
     assign reading_size = reading < 0 ? 8'(-reading) : 8'(reading);
     assign lower_size_reading = 8'(-lower_reading);
     assign reading_gap = 10'(upper_reading - lower_reading);
-    // (reading_size x rate + 8) >> 4, the multiplier having started from 8
-    assign proportional = dividend[23:4];
-    assign secant_goal = lower_position + $signed({1'b0, dividend[POSITION_BITS-2:0]});
+    assign change_size = change < 0 ? 10'(-change) : 10'(change);
+    assign travel_size = travel < 0 ? 16'(-travel) : 16'(travel);
+    assign travel_limit = 10'(spread) + 10'(previous_spread);
     assign pulse_words = move > MAX_MOVE ? 14'(MAX_PULSE_WORDS) : move < -MAX_MOVE ? 14'(MAX_PULSE_WORDS)
                        : move < 0 ? 14'(-move) : 14'(move);
 
     // restoring divider step
     logic [DIVISOR_BITS:0] trial;
     assign trial = {remainder, dividend[DIVIDE_BITS-1]} - {1'b0, divisor};
-
-    function automatic logic [15:0] saturate(input logic [DIVIDE_BITS-1:0] value);
-        if (value[DIVIDE_BITS-1:16] != 0) return 16'hFFFF;
-        if (value == 0) return 16'd1;
-        return value[15:0];
-    endfunction
 
     // a time-out, or software, ends the run with the pins idle
     logic stop;
@@ -228,7 +234,7 @@ module sequencer #(
             MULTIPLY: begin
                 if (multiplier[0]) dividend <= dividend + multiplicand;
                 multiplicand <= {multiplicand[DIVIDE_BITS-2:0], 1'b0};
-                multiplier <= {1'b0, multiplier[7:1]};
+                multiplier <= {1'b0, multiplier[9:1]};
                 divide_count <= divide_count - 6'd1;
                 if (divide_count == 6'd1) step <= resume;
             end
@@ -303,7 +309,7 @@ module sequencer #(
                     step <= WAIT;
                     resume <= BAND_MISSING_MEASURE;
                 end else begin
-                    step <= BAND_SIZE;
+                    step <= BAND_BEYOND;
                 end
             end
             BAND_MISSING_MEASURE: begin
@@ -313,18 +319,51 @@ module sequencer #(
             BAND_FILL: begin
                 if (missing_upper) upper_count <= count;
                 else lower_count <= count;
+                step <= BAND_BEYOND;
+            end
+            // A quarter window can keep a band up to 4 counts above the target or set one aside up to 3 below it,
+            // so the band beyond such a candidate is read too, as training.c does.
+            BAND_BEYOND: begin
+                beyond_below <= lower_above_target;
+                beyond_above <= upper_below_target;
+                if (lower_above_target || upper_below_target) begin
+                    band_write <= 1'b1;
+                    band_value <= lower_above_target ? band_below : band_beyond;
+                    window_length <= WINDOW_NORMAL;
+                    wait_count <= 16'(BAND_SETTLE_WORDS);
+                    step <= WAIT;
+                    resume <= BAND_BEYOND_MEASURE;
+                end else begin
+                    step <= BAND_SIZE;
+                end
+            end
+            BAND_BEYOND_MEASURE: begin
+                step <= MEASURE;
+                resume <= BAND_BEYOND_FILL;
+            end
+            BAND_BEYOND_FILL: begin
+                beyond_count <= count;
                 step <= BAND_SIZE;
             end
             BAND_SIZE: begin
                 lower_size <= magnitude(lower_count, target);
                 upper_size <= magnitude(upper_count, target);
+                beyond_size <= magnitude(beyond_count, target);
                 step <= BAND_PICK;
             end
             // nearest the target, ties to the lower band
             BAND_PICK: begin
-                if (band != 5'd31 && upper_size < lower_size) begin
+                if (beyond_below && beyond_size <= lower_size && (band == 5'd31 || beyond_size <= upper_size)) begin
+                    chosen <= band_below;
+                    chosen_count <= beyond_count;
+                end else if (band != 5'd31 && upper_size < lower_size
+                             && (beyond_below ? upper_size < beyond_size : 1'b1)
+                             && (beyond_above ? upper_size <= beyond_size : 1'b1)) begin
                     chosen <= band_above;
                     chosen_count <= upper_count;
+                end else if (beyond_above && beyond_size < lower_size && beyond_size < upper_size) begin
+                    chosen <= band_beyond;
+                    chosen_count <= beyond_count;
                 end else begin
                     chosen <= band;
                     chosen_count <= lower_count;
@@ -396,13 +435,22 @@ module sequencer #(
                         reason <= band == 5'd31 ? REASON_ABOVE_TOP_BAND : REASON_OUTSIDE_TUNING;
                     else reason <= band == 5'd0 ? REASON_BELOW_BOTTOM_BAND : REASON_OUTSIDE_TUNING;
                 end else begin
-                    product <= {1'b0, span_counts, 3'b000};
-                    code <= '0;
-                    step <= ICP_DISTANCE;
+                    dividend <= '0;
+                    multiplicand <= DIVIDE_BITS'(ICP_PER_MV);
+                    multiplier <= hold_span[15:10] != 0 ? 10'h3FF : hold_span[9:0];
+                    divide_count <= MULTIPLY_STEPS;
+                    step <= MULTIPLY;
+                    resume <= ICP_NOMINAL;
                 end
             end
 
             // I x KVCO nearest the nominal product, ties to the lower code
+            ICP_NOMINAL: begin
+                nominal <= PRODUCT_BITS'(dividend);
+                product <= {1'b0, span_limited, 3'b000};
+                code <= '0;
+                step <= ICP_DISTANCE;
+            end
             ICP_DISTANCE: begin
                 distance <= product_distance;
                 step <= ICP_SEARCH;
@@ -411,9 +459,8 @@ module sequencer #(
                 if (code == 3'd0 || distance < best_distance) begin
                     best_code <= code;
                     best_distance <= distance;
-                    best_product <= product;
                 end
-                product <= product + {4'd0, span_counts};
+                product <= product + {4'd0, span_limited};
                 code <= code + 3'd1;
                 if (code == 3'd7) step <= ICP_WRITE;
                 else step <= ICP_DISTANCE;
@@ -421,18 +468,13 @@ module sequencer #(
             ICP_WRITE: begin
                 icp_write <= 1'b1;
                 icp_value <= best_code;
-                dividend <= DIVIDE_BITS'(PUMP_WORDS);
-                divisor <= best_product;
-                remainder <= '0;
-                divide_count <= 6'(DIVIDE_BITS);
-                step <= DIVIDE;
-                resume <= PUMP_ENTER;
+                step <= PUMP_ENTER;
             end
 
             // frequency pump from the middle hold, or from the hold whose reading the target lies past, released
             // before the first pulse
             PUMP_ENTER: begin
-                rate <= saturate(dividend);
+                rate <= PROBE_RATE;
                 status_write <= 1'b1;
                 state <= STATE_FREQUENCY_PUMP;
                 if (target > high_count) begin
@@ -461,6 +503,7 @@ module sequencer #(
                 position <= '0;
                 has_lower <= 1'b0;
                 has_upper <= 1'b0;
+                has_previous <= 1'b0;
                 tries <= '0;
                 step <= PUMP_READ;
             end
@@ -471,91 +514,103 @@ module sequencer #(
             end
             PUMP_CHECK: begin
                 reading <= clamped_reading;
-                if (exact) begin
-                    step <= HAND_OFF;
-                end else if (tries >= 4'(PUMP_TRIES)) begin
-                    reason <= REASON_PUMP_NOT_EXACT;
-                    step <= FAILED;
-                end else begin
-                    step <= PUMP_BRACKET;
-                end
+                spread <= double_window ? 2'd1 : 2'd2;
+                if (exact) step <= HAND_OFF;
+                else if (double_window) step <= PUMP_BRACKET;
+                else step <= PUMP_SLOPE;
             end
 
-            // a nonzero reading bounds the root on one side, exactly, in words of pulse
+            // a nonzero double reading bounds the root on one side, exactly, in words of pulse
             PUMP_BRACKET: begin
                 if (reading < 0) begin
                     lower_position <= position;
                     lower_reading <= reading;
                     has_lower <= 1'b1;
-                    if (has_upper && upper_position <= position) has_upper <= 1'b0;
-                end
-                if (reading > 0) begin
+                end else begin
                     upper_position <= position;
                     upper_reading <= reading;
                     has_upper <= 1'b1;
-                    if (has_lower && lower_position >= position) has_lower <= 1'b0;
                 end
-                step <= PUMP_SPAN;
+                step <= PUMP_BOUND;
             end
-            PUMP_SPAN: begin
+            // two readings of opposite sign end the pump between them, and a pump that moves the frequency the wrong
+            // way, or has used its windows, fails
+            PUMP_BOUND: begin
                 bracket_span <= upper_position - lower_position;
+                if (has_lower && has_upper) begin
+                    if (upper_position <= lower_position) begin
+                        reason <= REASON_PUMP_NOT_EXACT;
+                        step <= FAILED;
+                    end else begin
+                        step <= PUMP_FALSI;
+                    end
+                end else if (tries >= 3'(PUMP_DOUBLES)) begin
+                    reason <= REASON_PUMP_NOT_EXACT;
+                    step <= FAILED;
+                end else begin
+                    step <= PUMP_SLOPE;
+                end
+            end
+
+            // secant against the anchor, the last reading that resolved the travel before it, as training.c
+            PUMP_SLOPE: begin
+                travel <= position - previous_position;
+                change <= reading - previous_reading;
+                step <= PUMP_SECANT;
+            end
+            PUMP_SECANT: begin
+                resolved <= has_previous && travel != 0 && change_size > travel_limit;
+                if (has_previous && travel != 0 && change_size > travel_limit && (travel < 0) == (change < 0)) begin
+                    dividend <= DIVIDE_BITS'({travel_size, 4'b0000});
+                    divisor <= DIVISOR_BITS'(change_size);
+                    remainder <= '0;
+                    divide_count <= 6'(DIVIDE_BITS);
+                    step <= DIVIDE;
+                    resume <= PUMP_RATE;
+                end else begin
+                    step <= PUMP_AIM;
+                end
+            end
+            PUMP_RATE: begin
+                rate <= dividend < DIVIDE_BITS'(LEAST_RATE) ? LEAST_RATE
+                      : dividend > DIVIDE_BITS'(MOST_RATE) ? MOST_RATE : dividend[15:0];
                 step <= PUMP_AIM;
             end
+
+            // (|reading| + 1.5) x rate / 16 words, rounded, from the multiplier started at 16
             PUMP_AIM: begin
-                divide_count <= MULTIPLY_STEPS;
-                if (has_lower && has_upper) begin
-                    if (bracket_span < 2) begin
-                        goal <= GOAL_BITS'(position);
-                        step <= PUMP_MOVE;
-                    end else begin
-                        dividend <= DIVIDE_BITS'(reading_gap >> 1);
-                        multiplicand <= DIVIDE_BITS'(bracket_span[POSITION_BITS-2:0]);
-                        multiplier <= lower_size_reading;
-                        step <= MULTIPLY;
-                        resume <= PUMP_SECANT_DIVIDE;
-                    end
+                final_move <= 1'b0;
+                if (reading == 0) begin
+                    step <= PUMP_WINDOW;
                 end else begin
-                    dividend <= DIVIDE_BITS'(8);
+                    dividend <= DIVIDE_BITS'(16);
                     multiplicand <= DIVIDE_BITS'(rate);
-                    multiplier <= reading_size;
+                    multiplier <= {1'b0, reading_size, 1'b1} + 10'd2;
+                    divide_count <= MULTIPLY_STEPS;
                     step <= MULTIPLY;
                     resume <= PUMP_PROPORTIONAL;
                 end
             end
             PUMP_PROPORTIONAL: begin
-                goal <= reading > 0 ? GOAL_BITS'(position) - $signed({2'b00, proportional})
-                                    : GOAL_BITS'(position) + $signed({2'b00, proportional});
-                step <= PUMP_MOVE;
-            end
-            PUMP_SECANT_DIVIDE: begin
-                divisor <= DIVISOR_BITS'(reading_gap);
-                remainder <= '0;
-                divide_count <= 6'(DIVIDE_BITS);
-                step <= DIVIDE;
-                resume <= PUMP_SECANT;
-            end
-            PUMP_SECANT: begin
-                goal <= GOAL_BITS'(secant_goal);
-                step <= PUMP_LIMIT;
-            end
-            PUMP_LIMIT: begin
-                if (goal <= GOAL_BITS'(lower_position)) goal <= GOAL_BITS'(lower_position + 1);
-                else if (goal >= GOAL_BITS'(upper_position)) goal <= GOAL_BITS'(upper_position - 1);
-                step <= PUMP_MOVE;
-            end
-            PUMP_MOVE: begin
-                move <= goal - GOAL_BITS'(position);
+                move <= reading > 0 ? -$signed({1'b0, dividend[GOAL_BITS+3:5]})
+                                    : $signed({1'b0, dividend[GOAL_BITS+3:5]});
                 step <= PUMP_STEP;
             end
             PUMP_STEP: begin
-                double_window <= (has_lower && has_upper)
-                                 || (reading <= 10'(FAR_COUNTS) && reading >= -10'(FAR_COUNTS));
                 if (pulse_words != 0) begin
+                    if (!has_previous || resolved) begin
+                        previous_position <= position;
+                        previous_reading <= reading;
+                        previous_spread <= spread;
+                        has_previous <= 1'b1;
+                    end
                     fup <= move > 0;
                     fdn <= move < 0;
                     pulse_count <= pulse_words;
                     pulse_length <= pulse_words;
                     step <= PUMP_PULSE;
+                end else if (final_move) begin
+                    step <= HAND_OFF;
                 end else begin
                     step <= PUMP_WINDOW;
                 end
@@ -569,14 +624,42 @@ module sequencer #(
                                     : position + POSITION_BITS'(pulse_length);
                     wait_count <= 16'(PUMP_SETTLE_WORDS);
                     step <= WAIT;
-                    resume <= PUMP_WINDOW;
+                    if (final_move) resume <= HAND_OFF;
+                    else resume <= PUMP_WINDOW;
                 end
             end
             PUMP_WINDOW: begin
-                window_length <= double_window ? WINDOW_DOUBLE : WINDOW_NORMAL;
-                tries <= tries + 4'd1;
+                window_length <= WINDOW_DOUBLE;
+                double_window <= 1'b1;
+                tries <= tries + 3'd1;
                 step <= MEASURE;
                 resume <= PUMP_READ;
+            end
+
+            // regula falsi between the bracket's ends, (-lower x span + gap / 2) / gap
+            PUMP_FALSI: begin
+                final_move <= 1'b1;
+                dividend <= DIVIDE_BITS'(reading_gap >> 1);
+                multiplicand <= DIVIDE_BITS'($unsigned(bracket_span));
+                multiplier <= {2'b00, lower_size_reading};
+                divide_count <= MULTIPLY_STEPS;
+                step <= MULTIPLY;
+                resume <= PUMP_FALSI_DIVIDE;
+            end
+            PUMP_FALSI_DIVIDE: begin
+                divisor <= DIVISOR_BITS'(reading_gap);
+                remainder <= '0;
+                divide_count <= 6'(DIVIDE_BITS);
+                step <= DIVIDE;
+                resume <= PUMP_FALSI_GOAL;
+            end
+            PUMP_FALSI_GOAL: begin
+                goal <= GOAL_BITS'(lower_position) + GOAL_BITS'($signed({1'b0, dividend[POSITION_BITS-2:0]}));
+                step <= PUMP_MOVE;
+            end
+            PUMP_MOVE: begin
+                move <= goal - GOAL_BITS'(position);
+                step <= PUMP_STEP;
             end
 
             // hand-off and lock check

@@ -32,9 +32,9 @@ module watchdog (
     always_comb begin
         case (state)
             4'd1: scaled = {7'b0, quarter};
-            4'd2: scaled = {4'b0, timeouts, 1'b0};
+            4'd2: scaled = {4'b0, timeouts, 1'b0} + {6'b0, half};
             4'd3: scaled = {5'b0, timeouts};
-            4'd4: scaled = {3'b0, timeouts, 2'b0};
+            4'd4: scaled = {2'b0, timeouts, 3'b0} - {5'b0, timeouts};
             4'd5: scaled = {6'b0, half};
             4'd6: scaled = {5'b0, timeouts} + {6'b0, half};
             4'd7: scaled = {timeouts, 5'b0};

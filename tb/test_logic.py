@@ -22,10 +22,12 @@ IDLE_POLLS = 30
 RESET_RUN_FS = 1_500_000_000
 
 
-def sequencer_program(outcome, target=None):
+def sequencer_program(outcome, target=None, hold_span=None):
     """Starts the sequencer (manual clear) and polls status until it ends in done or failed."""
     if target is not None:
         yield ("write", plant.TARGET, target)
+    if hold_span is not None:
+        yield ("write", plant.HOLD_SPAN, hold_span)
     yield ("write", plant.CONTROL, plant.START)
     outcome["polls"] = 0
     for _ in range(POLLS):
@@ -87,7 +89,10 @@ def lane_for(job):
         replay = json.loads(Path(job["replay"]).read_text())
         parameters, _, _ = host.lane_inputs(replay["parameters"])
         return plant.Lane(parameters, replay["target_hz"], replay["seed"], replay["eye_height_v"], replay["handoff"])
-    parameters, heights, _ = host.lane_inputs(job["corner"])
+    data = json.loads(Path(job["corner"]).read_text())
+    scale = float(job.get("band_scale", 1.0))
+    data["vco"]["frequency_hz"] = [[scale * frequency for frequency in band] for band in data["vco"]["frequency_hz"]]
+    parameters, heights, _ = host.lane_inputs(data)
     return plant.Lane(parameters, job.get("target_hz", 4e9), job.get("seed", 1), heights)
 
 
@@ -101,7 +106,7 @@ async def logic_case(dut):
     await bench.start()
 
     if job["case"] in ("lock", "cal_fail"):
-        await bench.run(sequencer_program(outcome, job.get("target_register")))
+        await bench.run(sequencer_program(outcome, job.get("target_register"), job.get("hold_span")))
         outcome.update(status_fields(outcome.get("status", 0)))
     elif job["case"] == "reset":
         await bench.run(reset_program(), end_fs=RESET_RUN_FS)

@@ -95,17 +95,28 @@ def test_start_beyond_half_a_ui_locks_in_the_next_eye(design, phase_ui):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_worst_residual_pulls_in(design, sign):
     worst = 0.0
+    residual = sign * plant.worst_residual_hz(4e9)
     for phase in [k / 10 for k in range(-5, 6)]:
-        settled, slips, _ = acquisition.pull_in(design, BAND, ICP, sign * plant.WORST_RESIDUAL_HZ, phase, duration=2e-6)
+        settled, slips, _ = acquisition.pull_in(design, BAND, ICP, residual, phase, duration=2e-6)
         assert settled is not None
         worst = max(worst, settled)
-    print(f"pull-in from {sign * plant.WORST_RESIDUAL_HZ / 1e6:+.3f} MHz at icp {ICP}: {1e6 * worst:.3f} us worst of 11 phases")
+    print(f"pull-in from {residual / 1e6:+.3f} MHz at icp {ICP}: {1e6 * worst:.3f} us worst of 11 phases")
     assert worst < 0.4e-6
 
 
 def test_worst_residual_is_one_count_of_a_double_window():
-    assert plant.WORST_RESIDUAL_HZ == pytest.approx(4e9 / (4e9 / 8 * 368 / 156.25e6))
-    assert plant.WORST_RESIDUAL_HZ == pytest.approx(3.397e6, rel=1e-3)
+    # 4 GHz reads 1152 in a double window of 360 reference cycles, one count either side
+    low, high = plant.residual_bounds_hz(4e9)
+    assert low == pytest.approx(-4e9 / 1152) and high == pytest.approx(4e9 / 1152)
+    assert plant.worst_residual_hz(4e9) == pytest.approx(3.472e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("target_hz, low_mhz, high_mhz", [(4.001e9, -4.472, 2.472), (3.999e9, -2.472, 4.472)])
+def test_worst_residual_takes_the_larger_bound(target_hz, low_mhz, high_mhz):
+    # a target between counts moves the bounds apart, and the worst is the larger either way
+    low, high = plant.residual_bounds_hz(target_hz)
+    assert (low / 1e6, high / 1e6) == pytest.approx((low_mhz, high_mhz), abs=0.01)
+    assert plant.worst_residual_hz(target_hz) == pytest.approx(4.472e6, abs=0.01e6)
 
 
 def test_large_offset_slips_cycles(design):

@@ -176,7 +176,7 @@ def test_window_count(word_ps, length):
     bench.write(logic.CONTROL, logic.FD_START | length << logic.LENGTH_SHIFT)
     assert bench.model.frequency_word.busy
     bench.until(lambda: bench.model.frequency_word.done)
-    cycles = {0: 184, 1: 46, 2: 368, 3: 184}[length]
+    cycles = {0: 180, 1: 45, 2: 360, 3: 180}[length]
     count = bench.read(logic.FD_COUNT)
     assert abs(count - cycles * REFERENCE_PS / word_ps) <= 1
     status = bench.read(logic.STATUS)
@@ -254,7 +254,7 @@ def test_length_change_does_not_alter_a_running_window(bench):
     bench.write(logic.CONTROL, fd_start(1))
     assert bench.model.frequency_word.length == 1 and bench.model.frequency_reference.gate
     landings = run_to_idle(bench)
-    assert bench.windows() == [368, 46]
+    assert bench.windows() == [360, 45]
     assert len(landings) == 1 and abs(landings[0] - expected_count(1)) <= 1
 
 
@@ -277,7 +277,7 @@ def test_requests_between_soft_resets_do_not_cancel(bench, running):
     for request in (logic.SOFT_RESET, fd_start(1), logic.SOFT_RESET, fd_start(1)):
         bench.write(logic.CONTROL, request)
     landings = run_to_idle(bench)
-    assert bench.windows()[-1] == 46
+    assert bench.windows()[-1] == 45
     assert len(landings) == 1 and abs(landings[0] - expected_count(1)) <= 1
     assert not bench.read(logic.STATUS) & logic.FD_BUSY
 
@@ -287,7 +287,7 @@ def test_soft_reset_before_the_window_drops_it(bench):
     bench.write(logic.CONTROL, logic.SOFT_RESET)
     assert not bench.model.frequency_reference.gate
     assert run_to_idle(bench) == []
-    assert bench.windows() == [46]
+    assert bench.windows() == [45]
     assert bench.read(logic.FD_COUNT) == 0
     assert not bench.read(logic.STATUS) & (logic.FD_DONE | logic.FD_BUSY)
 
@@ -328,7 +328,7 @@ def test_lock_detector_locks_and_loses_lock(bench):
     bench.write(logic.CONTROL, logic.LOCK_CHECK)
     assert bench.model.lock.running
     edges = bench.until(lambda: not bench.model.lock.running)
-    assert 2 * 589 < edges < 3 * 589 + 20
+    assert 2 * 576 < edges < 3 * 576 + 20
     assert bench.read(logic.STATUS) & logic.LOCKED
     start = bench.position + 16 * 5
     bench.flips = {start, start + 1}
@@ -338,9 +338,9 @@ def test_lock_detector_locks_and_loses_lock(bench):
 
 def test_lock_detector_keeps_trying_outside_the_tolerance(bench):
     clean_stream(bench)
-    bench.write(logic.TARGET, 593)
+    bench.write(logic.TARGET, 580)
     bench.write(logic.CONTROL, logic.LOCK_CHECK)
-    bench.words(4 * 596)
+    bench.words(4 * 583)
     assert bench.model.lock.running and not bench.model.lock.locked
     assert bench.read(logic.STATUS) & logic.LOCK_BUSY
 
@@ -350,13 +350,13 @@ def test_defaults_and_masks(bench):
     clean_stream(bench)
     reads = [bench.read(address) for address in range(16)]
     reads[logic.STATUS] &= ~logic.PRBS_SYNC
-    assert reads == [0, 3, 16, 4, 0, 0, 0, 8, 589] + [0] * 7
+    assert reads == [0, 3, 16, 4, 0, 0, 0, 8, 576, 161] + [0] * 6
     for address in range(16):
         bench.write(address, 0xFFFF & ~logic.SOFT_RESET if address == logic.CONTROL else 0xFFFF)
     reads = [bench.read(address) for address in range(16)]
     assert reads[:4] == [0x0DF8, 7, 31, 7]
     assert reads[4] & (logic.STATUS_WRITABLE | logic.LOCKED) == logic.STATUS_WRITABLE
-    assert reads[5:] == [0, 0, 0xFFFF, 0xFFFF] + [0] * 7
+    assert reads[5:] == [0, 0, 0xFFFF, 0xFFFF, 0xFFFF] + [0] * 6
 
 
 def test_read_returns_the_value_before_the_edge(bench):
@@ -375,7 +375,8 @@ def test_read_returns_the_value_before_the_edge(bench):
 
 
 def test_soft_reset(bench):
-    values = {logic.CTLE: 5, logic.BAND: 3, logic.ICP: 1, logic.STATUS: 0x2A3, logic.TIMEOUTS: 99, logic.TARGET: 7}
+    values = {logic.CTLE: 5, logic.BAND: 3, logic.ICP: 1, logic.STATUS: 0x2A3, logic.TIMEOUTS: 99, logic.TARGET: 7,
+              logic.HOLD_SPAN: 140}
     for address, value in values.items():
         bench.write(address, value)
     bench.write(logic.CONTROL, logic.MANUAL | 1 << logic.HOLD_SHIFT | logic.ENABLE)
@@ -386,8 +387,9 @@ def test_soft_reset(bench):
     assert not bench.model.lock.running
     assert bench.read(logic.PRBS_ERRORS) == 0
     assert bench.read(logic.STATUS) & ~logic.PRBS_SYNC == 0
-    addresses = (logic.CONTROL, logic.CTLE, logic.BAND, logic.ICP, logic.FD_COUNT, logic.TIMEOUTS, logic.TARGET)
-    assert [bench.read(address) for address in addresses] == [0, 3, 16, 4, 0, 8, 589]
+    addresses = (logic.CONTROL, logic.CTLE, logic.BAND, logic.ICP, logic.FD_COUNT, logic.TIMEOUTS, logic.TARGET,
+                 logic.HOLD_SPAN)
+    assert [bench.read(address) for address in addresses] == [0, 3, 16, 4, 0, 8, 576, 161]
     outputs = bench.model.outputs()
     assert (outputs["hold"], outputs["enable"], outputs["code"], outputs["band"]) == (2, 0, 3, 16)
 

@@ -17,21 +17,24 @@ from model import acquisition, plant  # noqa: E402
 from training import host  # noqa: E402
 
 DESIGN = ROOT / "tests" / "cases" / "parameters_design.json"
+LOCK_BANDS = {"tt": 16, "ss": 22, "ff": 15}
 PASSING = {
-    "lock_tt": {"state": 8, "locked": 1, "cal_fail": 0, "band": 16, "unknown_bits": 0},
-    "lock_ss": {"state": 8, "locked": 1, "cal_fail": 0, "band": 22, "unknown_bits": 0},
-    "lock_ff": {"state": 8, "locked": 1, "cal_fail": 0, "band": 15, "unknown_bits": 0},
+    **{case: {"state": 8, "locked": 1, "cal_fail": 0, "band": LOCK_BANDS[corner] + round(100 * (1 - scale)),
+              "unknown_bits": 0} for case, (corner, scale) in logic_bench.LOCKS.items()},
     "cal_fail": {"state": 9, "locked": 0, "cal_fail": 1, "reason": 1, "unknown_bits": 0},
     "reset": {"unknown_bits": 0},
     "replay": {"completed": True, "reads": 900, "trace_reads": 900, "mismatches": 0, "unknown_bits": 0},
 }
+
+
 def steps(nearest):
-    """Band counts 6 apart with the given band on the target (589)."""
-    return [589.0 + 6.0 * (band - nearest) for band in range(32)]
+    """Band counts 6 apart with the given band on the target (576)."""
+    return [576.0 + 6.0 * (band - nearest) for band in range(32)]
 
 
-EXPECTED = {"lock_tt": {"band": 16, "band_counts": steps(16)}, "lock_ss": {"band": 22, "band_counts": steps(22)},
-            "lock_ff": {"band": 15, "band_counts": steps(15)}, "replay": {"locked": True}}
+EXPECTED = {**{case: {"band_counts": steps(PASSING[case]["band"])} for case in logic_bench.LOCKS},
+            "replay": {"locked": True}}
+CASES = len(logic_bench.CASES)
 
 
 def judged(outcomes):
@@ -52,7 +55,7 @@ def held_at(lane, frequency_hz):
 # figures
 def test_passing_cases_give_no_failures():
     outcomes = {case: dict(found) for case, found in PASSING.items()}
-    assert logic_bench.figures(judged(outcomes), outcomes) == {"failures": 0, "cases": 6, "unknown_outputs": 0,
+    assert logic_bench.figures(judged(outcomes), outcomes) == {"failures": 0, "cases": CASES, "unknown_outputs": 0,
                                                                "trace_mismatches": 0}
 
 
@@ -63,7 +66,7 @@ def test_every_failed_check_counts():
     outcomes["replay"].update(mismatches=7)
     outcomes["reset"]["unknown_bits"] = 3
     found = logic_bench.figures(judged(outcomes), outcomes)
-    assert found == {"failures": 4, "cases": 6, "unknown_outputs": 3, "trace_mismatches": 7}
+    assert found == {"failures": 4, "cases": CASES, "unknown_outputs": 3, "trace_mismatches": 7}
 
 
 def test_a_case_that_did_not_run_fails_and_leaves_its_figure_out():
@@ -71,23 +74,23 @@ def test_a_case_that_did_not_run_fails_and_leaves_its_figure_out():
     outcomes["reset"] = None
     del outcomes["replay"]
     found = logic_bench.figures(judged(outcomes), outcomes)
-    assert found == {"failures": 2, "cases": 4}
+    assert found == {"failures": 2, "cases": CASES - 2}
 
 
 def test_a_crashed_case_counts_as_no_case_and_fails_the_bench(tmp_path, monkeypatch):
     outcomes = {case: dict(found) for case, found in PASSING.items()}
-    outcomes["lock_ss"] = None
+    outcomes["lock_ss_low"] = None
     found = logic_bench.figures(judged(outcomes), outcomes)
-    assert found == {"failures": 1, "cases": 5, "unknown_outputs": 0, "trace_mismatches": 0}
-    assert logic_bench.without_result(outcomes) == ["lock_ss"]
+    assert found == {"failures": 1, "cases": CASES - 1, "unknown_outputs": 0, "trace_mismatches": 0}
+    assert logic_bench.without_result(outcomes) == ["lock_ss_low"]
     monkeypatch.setattr(sys, "argv", ["logic_bench.py", "--out", str(tmp_path)])
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.setattr(logic_bench, "check_inputs", lambda: None)
     monkeypatch.setattr(logic_bench, "run", lambda folder, workers: (judged(outcomes), outcomes))
-    with pytest.raises(spice.SimulationError, match="lock_ss"):
+    with pytest.raises(spice.SimulationError, match="lock_ss_low"):
         logic_bench.main()
-    outcomes["lock_ss"] = dict(PASSING["lock_ss"])
-    assert logic_bench.main()["cases"] == 6
+    outcomes["lock_ss_low"] = dict(PASSING["lock_ss_low"])
+    assert logic_bench.main()["cases"] == CASES
 
 
 def test_a_worker_that_leaves_by_sys_exit_is_logged_as_no_result():
@@ -132,15 +135,15 @@ def test_a_lock_without_band_counts_fails():
     assert not checks["band nearest the target within a count"] and checks["locked"]
 
 
-@pytest.mark.parametrize("counts", [[580.0, 587.5, 591.0, 597.0], [597.0, 591.0, 587.5, 580.0]])
+@pytest.mark.parametrize("counts", [[567.0, 574.5, 578.0, 584.0], [584.0, 578.0, 574.5, 567.0]])
 def test_band_within_a_count_of_the_nearest(counts):
     # the nearest is 1.5 counts off; the band 2 counts off on the other side is kept, one 8 or 9 off is not
-    nearest = counts.index(587.5)
-    other = counts.index(591.0)
-    assert logic_bench.near_band(nearest, counts, target=589)
-    assert logic_bench.near_band(other, counts, target=589)
-    assert not logic_bench.near_band(counts.index(580.0), counts, target=589)
-    assert not logic_bench.near_band(counts.index(597.0), counts, target=589)
+    nearest = counts.index(574.5)
+    other = counts.index(578.0)
+    assert logic_bench.near_band(nearest, counts, target=576)
+    assert logic_bench.near_band(other, counts, target=576)
+    assert not logic_bench.near_band(counts.index(567.0), counts, target=576)
+    assert not logic_bench.near_band(counts.index(584.0), counts, target=576)
 
 
 def test_band_counts_reach_the_target_near_the_middle_band():
@@ -149,10 +152,26 @@ def test_band_counts_reach_the_target_near_the_middle_band():
     assert counts[0] < plant.target_count(4e9) < counts[-1]
 
 
+@pytest.mark.parametrize("scale", [0.99, 1.01])
+def test_band_counts_follow_the_scale_of_the_bands(scale):
+    # 576 counts at 4 GHz, so a band 1% off moves by 5.76 counts
+    counts = logic_bench.band_counts("tt")
+    assert logic_bench.band_counts("tt", scale) == pytest.approx([scale * count for count in counts])
+    assert plant.target_count(4e9) == 576
+
+
+def test_lock_cases_cover_every_corner_at_one_percent_either_way():
+    assert sorted(logic_bench.LOCKS.values()) == sorted((corner, scale) for corner in ("tt", "ss", "ff")
+                                                         for scale in (0.99, 1.0, 1.01))
+    job = logic_bench.lock_job("ss", 0.99)
+    parameters, _, _ = host.lane_inputs(logic_bench.corner_file("ss"))
+    assert job["band_scale"] == 0.99 and job["hold_span"] == host.hold_span_mv(parameters) == 133
+
+
 def test_missing_or_garbled_band_fails():
-    assert not logic_bench.near_band(None, [589.0, 600.0], target=589)
-    assert not logic_bench.near_band(5, [589.0, 600.0], target=589)
-    assert not logic_bench.near_band(0, [], target=589)
+    assert not logic_bench.near_band(None, [576.0, 600.0], target=576)
+    assert not logic_bench.near_band(5, [576.0, 600.0], target=576)
+    assert not logic_bench.near_band(0, [], target=576)
 
 
 # inputs

@@ -47,20 +47,115 @@ def test_icp_product_error_reads_the_chosen_code():
     assert model_bench.icp_product_error(case, trained(case, icp=3)) > 1.0
 
 
+SWEEP = {"lock_failures": 0, "lock_us": 17.5, "sweep_us": 34.0}
+
+
 def test_figures_carry_the_detector_gain_ratio():
     case = design()
     case.pump["kpd_a_per_rad"][3] = case.pump["current_a"][3] / (2 * np.pi)
-    found = model_bench.figures(case, trained(case), _Transfer(), _Bathtub())
+    found = model_bench.figures(case, trained(case), _Transfer(), _Bathtub(), SWEEP)
     assert found["kpd_ratio"] == pytest.approx(1.0)
-    assert found["lock_us"] == 12.0
 
 
-def test_figures_leave_out_lock_rows_after_cal_fail():
+def test_figures_take_the_lock_rows_from_the_sweep():
     case = design()
+    found = model_bench.figures(case, trained(case), _Transfer(), _Bathtub(), SWEEP)
+    assert (found["lock_us"], found["sweep_us"], found["lock_failures"]) == (17.5, 34.0, 0)
     failed = trained(case) | {"cal_fail": True, "locked": False, "reason": 3}
-    found = model_bench.figures(case, failed, _Transfer(), _Bathtub())
+    found = model_bench.figures(case, failed, _Transfer(), _Bathtub(), {"lock_failures": 2})
     assert "lock_us" not in found and "sweep_us" not in found
-    assert found["training_reason"] == 3
+    assert found["lock_failures"] == 2 and found["training_reason"] == 3
+
+
+# lock sweep
+def test_offsets_span_one_percent_evenly():
+    factors = model_bench.offsets()
+    assert len(factors) == model_bench.OFFSETS >= 41
+    assert factors[0] == pytest.approx(0.99) and factors[-1] == pytest.approx(1.01)
+    assert min(abs(factor - 1.0) for factor in factors) < 1e-12
+    assert np.diff(factors) == pytest.approx([0.0005] * 40)
+
+
+@pytest.mark.parametrize("count, span", [(1, 0.01), (41, 0.0), (41, float("nan")), (41, 1.5)])
+def test_offsets_refuse_a_garbled_sweep(count, span):
+    with pytest.raises(ValueError):
+        model_bench.offsets(count, span)
+
+
+def test_scaled_bands_move_every_band_alone():
+    case = design()
+    data = model_bench.scaled_bands(case, 0.9922)
+    assert np.array(data["vco"]["frequency_hz"]) == pytest.approx(0.9922 * np.array(case.vco["frequency_hz"]))
+    assert data["vco"]["vctrl_v"] == pytest.approx(list(case.vco["vctrl_v"]))
+    assert data["hold_v"] == pytest.approx(case.hold_v) and data["pump"]["current_a"] == pytest.approx(
+        list(case.pump["current_a"]))
+
+
+@pytest.mark.parametrize("factor", [0.0, -1.0, float("nan"), float("inf"), "1.0", None])
+def test_scaled_bands_refuse_a_garbled_factor(factor):
+    with pytest.raises(ValueError):
+        model_bench.scaled_bands(design(), factor)
+
+
+def point(factor, lock_us=15.0, sweep_us=34.0, locked=True, reason=0):
+    return {"factor": factor, "locked": locked, "reason": reason, "lock_us": lock_us, "sweep_us": sweep_us}
+
+
+def test_sweep_figures_known_answer():
+    points = [point(0.99, 12.0, 33.9), point(1.0, 19.5, 34.1), point(1.01, 13.0, 34.0)]
+    assert model_bench.sweep_figures(points, least=3) == {"lock_failures": 0, "lock_us": 19.5, "sweep_us": 34.1}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_figures_take_the_worst_in_either_order(order):
+    points = [point(0.99 + 0.0005 * index, 10.0 + index, 60.0 - index) for index in range(41)][::order]
+    found = model_bench.sweep_figures(points)
+    assert found == {"lock_failures": 0, "lock_us": 50.0, "sweep_us": 60.0}
+
+
+@pytest.mark.parametrize("failed", [0, 20, 40])
+def test_sweep_figures_count_a_failure_and_leave_out_the_times(failed):
+    points = [point(0.99 + 0.0005 * index) for index in range(41)]
+    points[failed] = point(points[failed]["factor"], None, None, locked=False, reason=12)
+    found = model_bench.sweep_figures(points)
+    assert found == {"lock_failures": 1}
+
+
+@pytest.mark.parametrize("garble", ["short", "no flag", "flag text", "no lock time", "nan sweep", "negative lock"])
+def test_sweep_figures_refuse_a_garbled_sweep(garble):
+    points = [point(0.99 + 0.0005 * index) for index in range(41)]
+    if garble == "short":
+        points = points[:40]
+    elif garble == "no flag":
+        del points[7]["locked"]
+    elif garble == "flag text":
+        points[7]["locked"] = "yes"
+    elif garble == "no lock time":
+        points[7]["lock_us"] = None
+    elif garble == "nan sweep":
+        points[7]["sweep_us"] = float("nan")
+    else:
+        points[7]["lock_us"] = -1.0
+    with pytest.raises(ValueError):
+        model_bench.sweep_figures(points)
+
+
+def test_lock_sweep_counts_a_point_that_fails(tmp_path):
+    # bands halved put the target above the top band, so that point ends in cal_fail with reason 1
+    results = model_bench.lock_sweep(design(), tmp_path, factors=[1.0, 0.5], workers=2)
+    assert [result["factor"] for result in results] == [1.0, 0.5]
+    assert results[0]["locked"] and results[0]["lock_us"] < 20.0
+    assert not results[1]["locked"] and results[1]["reason"] == 1
+    assert model_bench.sweep_figures(results, least=2) == {"lock_failures": 1}
+    assert (tmp_path / "lock_sweep.json").exists()
+
+
+def test_lock_sweep_fails_where_a_point_cannot_run(tmp_path, monkeypatch):
+    def broken(*arguments, **keywords):
+        raise RuntimeError("training library did not build")
+    monkeypatch.setattr(model_bench.host, "train", broken)
+    with pytest.raises(RuntimeError):
+        model_bench.lock_sweep(design(), tmp_path, factors=[1.0, 1.01], workers=2)
 
 
 class _Transfer:
@@ -83,7 +178,7 @@ def test_figures_without_a_loop_keep_the_detector_gain_and_leave_out_the_loop_ro
     case = design()
     case.pump["kpd_a_per_rad"] = [-value for value in case.pump["kpd_a_per_rad"]]
     failed = trained(case) | {"cal_fail": True, "locked": False, "reason": 14}
-    found = model_bench.figures(case, failed, None, _Bathtub())
+    found = model_bench.figures(case, failed, None, _Bathtub(), {"lock_failures": 1})
     assert found["kpd_ratio"] < 0
     assert not {"bandwidth_mhz", "peaking_db", "jtol_uipp", "lock_us"} & set(found)
 

@@ -113,17 +113,17 @@ def random_request(rng):
     if kind == "control":
         return ("write", logic.CONTROL, control_value(rng))
     if kind == "register":
-        return ("write", rng.choice((logic.CTLE, logic.BAND, logic.ICP)), rng.getrandbits(16))
+        return ("write", rng.choice((logic.CTLE, logic.BAND, logic.ICP, logic.HOLD_SPAN)), rng.getrandbits(16))
     if kind == "status":
         return ("write", logic.STATUS, rng.getrandbits(16) & ~logic.CAL_FAIL if rng.random() < 0.7
                 else rng.getrandbits(16))
     if kind == "timeouts":
         return ("write", logic.TIMEOUTS, rng.choice((0, 1, 2, 8, rng.getrandbits(16))))
     if kind == "target":
-        return ("write", logic.TARGET, rng.choice((589 + rng.randint(-3, 3), rng.getrandbits(16))))
+        return ("write", logic.TARGET, rng.choice((576 + rng.randint(-3, 3), rng.getrandbits(16))))
     if kind == "errors":
         return ("write", logic.PRBS_ERRORS, rng.getrandbits(16))
-    return ("write", rng.choice((logic.FD_COUNT, *range(9, 16))), rng.getrandbits(16))
+    return ("write", rng.choice((logic.FD_COUNT, *range(10, 16))), rng.getrandbits(16))
 
 
 def program(rng, model, line, chaos):
@@ -150,7 +150,7 @@ def program(rng, model, line, chaos):
     chaos[0] = False
 
     # soft reset of every register
-    for address in (logic.CTLE, logic.BAND, logic.ICP, logic.STATUS, logic.TIMEOUTS, logic.TARGET):
+    for address in (logic.CTLE, logic.BAND, logic.ICP, logic.STATUS, logic.TIMEOUTS, logic.TARGET, logic.HOLD_SPAN):
         yield ("write", address, rng.getrandbits(16) & ~logic.CAL_FAIL)
     yield ("write", logic.CONTROL, logic.MANUAL | 0x1F0)
     yield ("write", logic.CONTROL, logic.SOFT_RESET | logic.FD_START | logic.DIV_RESET | logic.MANUAL)
@@ -220,7 +220,7 @@ def program(rng, model, line, chaos):
 
     # lock on a clean line, with one flipped bit before it
     line.mode, line.error_rate = "clean", 0.0
-    yield ("write", logic.TARGET, 589)
+    yield ("write", logic.TARGET, 576)
     yield ("write", logic.TIMEOUTS, 0xFFFF)
     yield ("write", logic.STATUS, 6)
     line.error_rate = 1.0
@@ -233,7 +233,7 @@ def program(rng, model, line, chaos):
     yield from idle(30, rate=0.5)
 
     # counts at the edge of the tolerance
-    yield ("write", logic.TARGET, 592)
+    yield ("write", logic.TARGET, 579)
     yield ("write", logic.CONTROL, logic.LOCK_CHECK)
     yield from wait_for(lambda: not model.lock.running, 2500)
 

@@ -17,7 +17,7 @@ from cocotb_tools.runner import get_results, get_runner  # noqa: E402
 
 SOURCE = ROOT / "rtl" / "sequencer.sv"
 DESIGN = ROOT / "tests" / "cases" / "parameters_design.json"
-PUMP_TIMEOUT_US = 32 * 64 * 6.4e-3
+PUMP_TIMEOUT_US = 56 * 64 * 6.4e-3
 
 # more parameter files for the lock case (separated by os.pathsep) and other seeds, by hand
 EXTRA = [Path(path).resolve() for path in os.environ.get("SEQUENCER_PARAMETER_FILES", "").split(os.pathsep) if path]
@@ -27,9 +27,12 @@ LOCKS = [(f"lock_design_{seed}", DESIGN, seed) for seed in SEEDS] \
     + [(f"lock_{path.parent.parent.name or path.stem}_{index}_{seed}", path, seed)
        for index, path in enumerate(EXTRA) for seed in SEEDS]
 EDGES = [("above_top_band", 780, 1), ("below_bottom_band", 440, 2)]
-# targets at the outermost bands past their hold high and low readings (739.2 and 461.3 counts on the design
-# parameters) and inside the search's edge tolerance and the kvco step's reach: 741 and 457 counts
+# targets at the outermost bands past their hold high and low readings (723.1 and 451.3 counts on the design
+# parameters) and inside the search's edge tolerance and the kvco step's reach: 725 and 447 counts
 PAST_HOLDS = [("past_hold_high", 5.034e9, 31, 3), ("past_hold_low", 3.1046e9, 0, 1)]
+# failures after the band search, on changed copies of the design parameters (see step_failures)
+STEP_FAILURES = [("outside_tuning", 3, [1, 2, 3, 9]), ("kvco_not_positive", 4, [1, 2, 3, 9]),
+                 ("pump_not_exact", 5, [1, 2, 3, 4, 9])]
 TIMEOUTS = [("watchdog_in_pump", {"bases": {"4": 2}}), ("timeout_mid_pulse", {"forced_timeout_words": 20})]
 # a lock window still running at start lands this many word edges after the sequencer's first request
 FOREIGN = [("foreign_window_1", 1), ("foreign_window_4", 4)]
@@ -39,6 +42,42 @@ def tool(name):
     path = shutil.which(name)
     if path is None:
         pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def step_failures(folder):
+    """(name, parameter file, options) of each case of STEP_FAILURES: bands that tune 0.3% either way with the
+    target between bands 16 and 17, hold high and low swapped, and a pump of a thousandth of its current with the
+    target 0.3% under band 16's middle, so that no double reading is exact."""
+    design = json.loads(DESIGN.read_text())
+    bands = design["vco"]["frequency_hz"]
+    narrow = json.loads(DESIGN.read_text())
+    narrow["vco"]["frequency_hz"] = [[0.997 * middle, middle, 1.003 * middle] for _, middle, _ in bands]
+    swapped = json.loads(DESIGN.read_text())
+    swapped["hold_v"]["low"], swapped["hold_v"]["high"] = design["hold_v"]["high"], design["hold_v"]["low"]
+    weak = json.loads(DESIGN.read_text())
+    weak["pump"]["current_a"] = [1e-3 * current for current in design["pump"]["current_a"]]
+    cases = [("outside_tuning", narrow, {"target_hz": 0.5 * (bands[16][1] + bands[17][1])}),
+             ("kvco_not_positive", swapped, {"hold_span_mv": 161}),
+             ("pump_not_exact", weak, {"target_hz": 0.997 * bands[16][1]})]
+    found = []
+    for name, data, options in cases:
+        path = folder / f"{name}.json"
+        path.write_text(json.dumps(data))
+        found.append((name, path, options))
+    return found
+
+
+def quarter_window_case(folder):
+    """The ss corner file with every band 0.13% high, with the design's pulses, which the sequencer does not use. With
+    seed 3 and a target of 516 counts band 4 reads 129 in its quarter window and is kept, then 519 in full, while
+    band 3 reads 514."""
+    data = json.loads((ROOT / "tests" / "cases" / "logic_ss.json").read_text())
+    data = {key: data[key] for key in ("corner", "ui_s", "vco", "hold_v", "pump", "filter")}
+    data["pulses"] = json.loads(DESIGN.read_text())["pulses"]
+    data["vco"]["frequency_hz"] = [[1.0013 * frequency for frequency in band] for band in data["vco"]["frequency_hz"]]
+    path = folder / "quarter_window.json"
+    path.write_text(json.dumps(data))
     return path
 
 
@@ -57,6 +96,12 @@ def regression(tmp_path_factory):
                "options": {"seed": 1, "foreign_landing_words": words}} for name, words in FOREIGN]
     cases += [{"name": name, "kind": "lock", "parameters": str(DESIGN), "options": {"seed": 1, "target_hz": hz}}
               for name, hz, _, _ in PAST_HOLDS]
+    cases.append({"name": "quarter_window_kept", "kind": "lock", "parameters": str(quarter_window_case(folder)),
+                  "options": {"seed": 3, "target_hz": 516 / 576 * 4e9}})
+    reasons = {name: (reason, states) for name, reason, states in STEP_FAILURES}
+    cases += [{"name": name, "kind": "edge_failure", "parameters": str(path),
+               "options": options | {"expected_reason": reasons[name][0], "expected_states": reasons[name][1]}}
+              for name, path, options in step_failures(folder)]
     for case in cases:
         case["result"] = str(folder / f"{case['name']}.json")
     (folder / "cases.json").write_text(json.dumps(cases, indent=1))
@@ -130,12 +175,31 @@ def test_window_counted_before_the_request_is_not_taken(regression, name):
     assert result["band"] == result["expected_band"] and result["icp"] == result["expected_icp"]
 
 
+def test_band_kept_by_a_quarter_window_is_checked_against_the_band_below(regression):
+    passed, result = outcome(regression, "quarter_window_kept")
+    assert passed and result["target"] == 516
+    search = [(band, length, count) for owner, length, hold, band, count in result["windows"]
+              if owner == "sequencer" and hold == 2][:7]
+    assert (4, 1, 129) in search and (4, 0, 519) in search and search[-1] == (3, 0, 514)
+    assert result["band"] == result["expected_band"] == 3
+
+
 @pytest.mark.parametrize("name, target, reason", EDGES)
 def test_target_beyond_the_bands_fails_with_its_reason(regression, name, target, reason):
     passed, result = outcome(regression, name)
     assert passed
     assert result["target"] == target and result["reason"] == reason and result["states"] == [1, 2, 9]
     assert result["band_writes"][-1] == (31 if reason == 1 else 0)
+
+
+@pytest.mark.parametrize("name, reason, states", STEP_FAILURES)
+def test_failure_after_the_search_gives_its_reason(regression, name, reason, states):
+    passed, result = outcome(regression, name)
+    assert passed
+    assert result["reason"] == reason and result["states"] == states and result["timeout_us"] is None
+    if reason == 5:
+        doubles = [window for window in result["windows"] if window[0] == "sequencer" and window[1] == 2]
+        assert len(doubles) == 3 and all(count > 2 * result["target"] for *_, count in doubles)
 
 
 @pytest.mark.parametrize("name", [name for name, _ in TIMEOUTS])

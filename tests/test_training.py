@@ -14,6 +14,8 @@ from training import host  # noqa: E402
 
 DESIGN = ROOT / "tests" / "cases" / "parameters_design.json"
 TT = ROOT / "tests" / "cases" / "logic_tt.json"
+SS = ROOT / "tests" / "cases" / "logic_ss.json"
+FF = ROOT / "tests" / "cases" / "logic_ff.json"
 # tb/make_corners.py on the characterisation at ss with rscale = cscale = 0.8, where the pump's true rate is about
 # 1.7 times the training's design estimate and the training used to time out in the frequency pump (reason 12)
 SMALL_PASSIVES = ROOT / "tests" / "cases" / "parameters_ss_small_passives.json"
@@ -58,19 +60,44 @@ def test_slow_corner_with_small_passives_locks(tmp_path, build_folder):
     assert result["lock_us"] < 20.0
 
 
-def pump_readings(result):
-    """Double-window readings of the frequency pump, against twice the target."""
+def scaled_bands(path, factor):
+    """A corner file with every band's frequency scaled by factor."""
+    data = json.loads(Path(path).read_text())
+    data["vco"]["frequency_hz"] = [[factor * frequency for frequency in band] for band in data["vco"]["frequency_hz"]]
+    return data
+
+
+def step_readings(result, state):
+    """(band, window length, count) of every window that the training read in state."""
     trace = plant.read_trace(result["trace"])
-    state = length = None
+    now = length = None
+    band = plant.DEFAULTS[plant.BAND]
     readings = []
     for operation, address, value in trace:
         if operation == "write" and address == plant.STATUS:
-            state = value & plant.STATE_MASK
+            now = value & plant.STATE_MASK
+        elif operation == "write" and address == plant.BAND:
+            band = value
         elif operation == "write" and address == plant.CONTROL and value & plant.FD_START:
             length = (value & plant.LENGTH_MASK) >> plant.LENGTH_SHIFT
-        elif operation == "read" and address == plant.FD_COUNT and state == plant.FREQUENCY_PUMP and length == 2:
-            readings.append(value - 2 * result["target_count"])
+        elif operation == "read" and address == plant.FD_COUNT and now == state:
+            readings.append((band, length, value))
     return readings
+
+
+def pump_readings(result):
+    """Double-window readings of the frequency pump, against twice the target."""
+    return [count - 2 * result["target_count"] for _, length, count in step_readings(result, plant.FREQUENCY_PUMP)
+            if length == 2]
+
+
+def pump_ended(readings):
+    """Whether the pump's double readings end in an exact one or in the first pair of opposite sign."""
+    if not readings or not 1 <= len(readings) <= 3:
+        return False
+    if readings[-1] == 0:
+        return all(reading != 0 for reading in readings[:-1])
+    return readings[-1] * readings[-2] < 0 if len(readings) > 1 else False
 
 
 @pytest.mark.parametrize("scale", [0.5, 2.0])
@@ -79,16 +106,62 @@ def test_pump_takes_its_rate_from_its_readings(tmp_path, build_folder, scale):
     data["pump"]["current_a"] = [scale * current for current in data["pump"]["current_a"]]
     result = host.train(data, tmp_path, build_folder=build_folder, sweep_words=64)
     assert result["locked"] and not result["cal_fail"] and result["reason"] == result["returned"] == 0
-    readings = pump_readings(result)
-    assert readings and readings[-1] == 0
+    assert pump_ended(pump_readings(result)), pump_readings(result)
+
+
+@pytest.mark.parametrize("readings, ended", [([0], True), ([3, 0], True), ([2, -1], True), ([-2, 1], True),
+                                             ([-4, -1, 0], True), ([2, 1, -1], True), ([2, 1], False),
+                                             ([0, 1], False), ([1, 1, 1, -1], False), ([], False)])
+def test_pump_end_known_answers(readings, ended):
+    assert pump_ended(readings) is ended
 
 
 def test_hand_off_starts_at_the_worst_residual(design_run):
     offsets = [values for time, name, *values in design_run["plant"].events if name == "hand-off"]
     assert len(offsets) == 1
     before, after = offsets[0]
-    assert abs(before) < plant.WORST_RESIDUAL_HZ
-    assert abs(after) == pytest.approx(plant.WORST_RESIDUAL_HZ, rel=1e-6)
+    worst = plant.worst_residual_hz(4e9)
+    assert abs(before) < worst
+    assert abs(after) == pytest.approx(worst, rel=1e-6)
+
+
+# the ff corner file with every band 0.78% low ended in cal_fail with reason 12 after 13.3 us of frequency pump
+def test_fast_corner_with_bands_low_locks(tmp_path, build_folder):
+    result = host.train(scaled_bands(FF, 0.9922), tmp_path, build_folder=build_folder, sweep_words=64)
+    assert result["locked"] and not result["cal_fail"] and result["reason"] == result["returned"] == 0
+    assert result["lock_us"] < 20.0
+    assert pump_ended(pump_readings(result))
+
+
+def test_icp_takes_the_characterised_hold_span(tmp_path, build_folder):
+    result = host.train(SS, tmp_path, build_folder=build_folder, sweep_words=64)
+    parameters, _, _ = host.lane_inputs(SS)
+    span_mv = round(1e3 * (parameters.hold_v["high"] - parameters.hold_v["low"]))
+    assert result["hold_span_mv"] == span_mv == 133
+    assert ("write", plant.HOLD_SPAN, span_mv) in plant.read_trace(result["trace"])[:5]
+
+    # the code nearest the nominal product from the kvco step's own readings over the characterised span
+    (_, _, low), (_, _, high) = step_readings(result, plant.KVCO)
+    kvco = (high - low) * HZ_PER_COUNT / (1e-3 * span_mv)
+    distances = [abs(current * kvco - host.NOMINAL_PRODUCT) for current in result["icp_currents_a"]]
+    assert result["icp"] == distances.index(min(distances))
+    old = [abs(current * kvco * span_mv / 161 - host.NOMINAL_PRODUCT) for current in result["icp_currents_a"]]
+    assert old.index(min(old)) != result["icp"]
+
+
+# a quarter window at band 4 reads 129 (516 of 516) and keeps it, but its normal window reads 519, while band 3
+# reads 514
+def test_band_kept_by_a_quarter_window_is_checked_against_the_band_below(tmp_path, build_folder):
+    target_hz = 516 / 576 * 4e9
+    result = host.train(scaled_bands(SS, 0.9994), tmp_path, target_hz=target_hz, build_folder=build_folder,
+                        sweep_words=64)
+    assert result["target_count"] == 516
+    readings = step_readings(result, plant.BAND_SEARCH)
+    assert (4, 1, 129) in readings
+    full = {band: count for band, length, count in readings if length == 0}
+    assert full[4] == 519 and full[3] == 514
+    assert [band for band, _, _ in readings][-1] == 3
+    assert result["band"] == 3 and result["locked"]
 
 
 def test_trace_has_one_line_a_register_call(tmp_path, build_folder, monkeypatch):
@@ -105,7 +178,7 @@ def test_trace_has_one_line_a_register_call(tmp_path, build_folder, monkeypatch)
     assert len(lines) == len(calls) > 100
     for line, name in zip(lines, calls):
         time_us, operation, address, value = line.split()
-        assert operation == name and 0 <= int(address) <= plant.TARGET and 0 <= int(value) <= 0xFFFFFFFF
+        assert operation == name and 0 <= int(address) <= plant.HOLD_SPAN and 0 <= int(value) <= 0xFFFFFFFF
         assert math.isfinite(float(time_us))
     times = [float(line.split()[0]) for line in lines]
     assert times == sorted(times)
@@ -113,10 +186,11 @@ def test_trace_has_one_line_a_register_call(tmp_path, build_folder, monkeypatch)
 
 def test_reset_step_writes_the_target_and_the_replay_inputs(design_run):
     trace = plant.read_trace(design_run["trace"])
-    assert ("write", plant.TARGET, 589) in trace[:4]
+    assert ("write", plant.TARGET, 576) in trace[:4]
     replay = json.loads((design_run["trace"].parent / "replay.json").read_text())
     assert Path(replay["parameters"]) == DESIGN.resolve()
-    assert replay["seed"] == 1 and replay["target_count"] == 589 and replay["handoff"] == "worst"
+    assert replay["seed"] == 1 and replay["target_count"] == 576 and replay["handoff"] == "worst"
+    assert replay["hold_span_mv"] == 161
     assert len(replay["eye_height_v"]) == 8
     assert replay["words"] == sum(value if operation == "wait" else 1 for operation, _, value in trace)
 
@@ -155,12 +229,50 @@ def with_middle_counts(data, counts):
     return changed
 
 
-@pytest.mark.parametrize("counts, expected", [({16: 586, 17: 592}, 16), ({16: 586, 17: 591}, 17),
-                                              ({16: 587, 17: 592}, 16)])
+@pytest.mark.parametrize("counts, expected", [({16: 573, 17: 579}, 16), ({16: 573, 17: 578}, 17),
+                                              ({16: 574, 17: 579}, 16)])
 def test_band_tie_goes_to_the_lower_band(data, tmp_path, build_folder, counts, expected):
     result = host.train(with_middle_counts(data, counts), tmp_path, build_folder=build_folder, sweep_words=64)
-    assert result["target_count"] == 589
+    assert result["target_count"] == 576
     assert result["band"] == expected
+
+
+def test_target_between_narrow_bands_is_outside_the_tuning(data, tmp_path, build_folder):
+    narrow = copy.deepcopy(data)
+    narrow["vco"]["frequency_hz"] = [[0.997 * middle, middle, 1.003 * middle]
+                                     for _, middle, _ in data["vco"]["frequency_hz"]]
+    between = 0.5 * (narrow["vco"]["frequency_hz"][16][1] + narrow["vco"]["frequency_hz"][17][1])
+    result = host.train(narrow, tmp_path, target_hz=between, build_folder=build_folder)
+    assert result["cal_fail"] and not result["locked"]
+    assert result["band"] in (16, 17)
+    assert result["reason"] == result["returned"] == 3
+
+
+def test_hold_high_below_hold_low_is_not_positive(data, tmp_path, build_folder):
+    swapped = copy.deepcopy(data)
+    swapped["hold_v"]["low"], swapped["hold_v"]["high"] = data["hold_v"]["high"], data["hold_v"]["low"]
+    result = host.train(swapped, tmp_path, build_folder=build_folder, hold_span=161)
+    assert result["cal_fail"] and not result["locked"]
+    assert result["reason"] == result["returned"] == 4
+
+
+def test_pump_without_current_fails_after_its_double_windows(data, tmp_path, build_folder):
+    weak = copy.deepcopy(data)
+    weak["pump"]["current_a"] = [1e-3 * current for current in data["pump"]["current_a"]]
+    # 0.3% under band 16's middle, so that no reading there is exact
+    target_hz = 0.997 * data["vco"]["frequency_hz"][16][1]
+    result = host.train(weak, tmp_path, target_hz=target_hz, build_folder=build_folder)
+    assert result["band"] == 16
+    assert result["cal_fail"] and not result["locked"]
+    assert result["reason"] == result["returned"] == 5
+    readings = pump_readings(result)
+    assert len(readings) == 3 and all(reading > 0 for reading in readings)
+
+
+@pytest.mark.parametrize("span", [0, -5, 0x10000])
+def test_hold_span_outside_the_register_fails(tmp_path, build_folder, span):
+    with pytest.raises(ValueError):
+        host.train(DESIGN, tmp_path, build_folder=build_folder, hold_span=span)
 
 
 def test_time_out_ends_in_cal_fail(tmp_path, build_folder):

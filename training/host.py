@@ -45,7 +45,8 @@ def build(folder=DEFAULT_BUILD):
 
 def load(folder=DEFAULT_BUILD):
     library = ctypes.CDLL(str(build(folder)))
-    library.training_run.argtypes = [ctypes.POINTER(Bus), ctypes.c_uint16, ctypes.c_uint16, ctypes.c_uint32]
+    library.training_run.argtypes = [ctypes.POINTER(Bus), ctypes.c_uint16, ctypes.c_uint16, ctypes.c_uint16,
+                                     ctypes.c_uint32]
     library.training_run.restype = ctypes.c_int
     return library
 
@@ -83,6 +84,14 @@ def lane_inputs(given, eye_height=None):
     return parameters, heights, source
 
 
+def hold_span_mv(parameters):
+    """The characterised span from hold low to hold high in whole millivolts, as the hold_span register takes it."""
+    span = 1e3 * (float(parameters.hold_v["high"]) - float(parameters.hold_v["low"]))
+    if not (math.isfinite(span) and 1 <= round(span) <= 0xFFFF):
+        raise ValueError(f"hold span of {span!r} mV is not a positive register value")
+    return round(span)
+
+
 def lane_data(parameters, heights):
     """The corner-file form of a lane's inputs: everything but the pulses, and the eye height of each code."""
     data = parameters_module._plain(parameters.to_dict())
@@ -97,12 +106,13 @@ def _first(events, kind, after=0.0, test=None):
 
 
 def train(parameters, folder, target_hz=4e9, seed=1, timeout_scale=TIMEOUT_SCALE, sweep_words=SWEEP_WORDS,
-          eye_height=None, handoff="worst", build_folder=None):
+          eye_height=None, handoff="worst", build_folder=None, hold_span=None):
     """Runs the training code on the logic's model and the lane at a corner's parameters, and writes
     folder/trace.txt, folder/log.txt and folder/replay.json.
 
     lock_us runs from the soft reset to the lock detector's pass at the default CTLE code 3, and sweep_us over
-    the CTLE sweep. The plant is returned under "plant" for plots and checks.
+    the CTLE sweep. hold_span overrides the hold span in millivolts that the parameters' holds give. The plant is
+    returned under "plant" for plots and checks.
     """
     parameters, heights, source = lane_inputs(parameters, eye_height)
     if not (math.isfinite(target_hz) and target_hz > 0):
@@ -131,7 +141,10 @@ def train(parameters, folder, target_hz=4e9, seed=1, timeout_scale=TIMEOUT_SCALE
     bus = Bus(READ(guarded(plant.read, plant_module.STATUS_WRITABLE)), WRITE(guarded(plant.write, None)),
               WAIT(guarded(plant.wait, None)))
     target = plant_module.target_count(target_hz)
-    reason = library.training_run(ctypes.byref(bus), target, timeout_scale, sweep_words)
+    span = hold_span_mv(parameters) if hold_span is None else int(hold_span)
+    if not 1 <= span <= 0xFFFF:
+        raise ValueError(f"hold span of {span} mV is not a positive register value")
+    reason = library.training_run(ctypes.byref(bus), target, span, timeout_scale, sweep_words)
     if not errors:
         status = guarded(plant.read, 0)(plant_module.STATUS)
     trace = folder / "trace.txt"
@@ -145,7 +158,8 @@ def train(parameters, folder, target_hz=4e9, seed=1, timeout_scale=TIMEOUT_SCALE
         source = folder / "lane_parameters.json"
         source.write_text(json.dumps(lane_data(parameters, heights), indent=1) + "\n")
     replay = {"parameters": str(source), "eye_height_v": heights, "seed": seed, "target_hz": target_hz,
-              "target_count": target, "handoff": handoff, "timeout_scale": timeout_scale, "sweep_words": sweep_words,
+              "target_count": target, "hold_span_mv": span, "handoff": handoff, "timeout_scale": timeout_scale,
+              "sweep_words": sweep_words,
               "words": sum(value if operation == "wait" else 1 for _, operation, _, value in plant.trace)}
     (folder / "replay.json").write_text(json.dumps(replay, indent=1) + "\n")
 
@@ -166,7 +180,8 @@ def train(parameters, folder, target_hz=4e9, seed=1, timeout_scale=TIMEOUT_SCALE
         "reason": (status & plant_module.REASON_MASK) >> plant_module.REASON_SHIFT, "returned": reason,
         "lock_us": None if locked is None else 1e6 * (locked - reset),
         "sweep_us": None if sweep_start is None or sweep_end is None else 1e6 * (sweep_end - sweep_start),
-        "steps_us": steps, "target_count": target, "trace": trace, "log": folder / "log.txt", "plant": plant,
+        "steps_us": steps, "target_count": target, "hold_span_mv": span, "trace": trace, "log": folder / "log.txt",
+        "plant": plant,
         "icp_currents_a": icp_currents(library),
     }
 

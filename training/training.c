@@ -14,21 +14,12 @@ const double training_nominal_product = 15.0e3;
 #define BANDS 32
 #define CODES 8
 #define REFERENCE_HZ 156.25e6
-#define WINDOW_CYCLES 184.0
-#define DOUBLE_CYCLES 368.0
+#define WINDOW_CYCLES 180.0
 #define DIVISION 8.0
 
-/* hold low and high sit at 0.38 and 0.61 of a nominal 0.7 V supply */
-#define HOLD_SPAN_V 0.161
-
-/* nominal filter for the first pump estimate only */
-#define FILTER_CAPACITANCE_F 279e-12
-#define BUFFER_GAIN 0.93
-#define WORD_S 2e-9
-
 /* a band tunes up to about 5% from the middle hold to the window's end, so the search gives up on the top or bottom
-   band only beyond 6% (36 counts); a target inside that span is left to the kvco step's hold readings */
-#define EDGE_COUNTS 36
+   band only beyond 6% (35 counts); a target inside that span is left to the kvco step's hold readings */
+#define EDGE_COUNTS 35
 #define BAND_SETTLE_WORDS 16
 #define HOLD_SETTLE_WORDS 32
 #define PUMP_SETTLE_WORDS 16
@@ -36,9 +27,14 @@ const double training_nominal_product = 15.0e3;
 #define PULL_IN_WORDS 200
 #define CODE_SETTLE_WORDS 64
 #define MAX_POLLS 8192
-#define PUMP_TRIES 12
-#define FAR_COUNTS 6
-#define MAX_PULSE_WORDS 8192
+
+/* The corners' pump rates lie between about 18 and 45 words of pulse a double count, so the first pulse takes 32 a
+   count and later ones the pump's own secant, kept within a factor of 4 of it. Three double windows fit the lock
+   budget of 20 us. */
+#define PROBE_WORDS 32
+#define PAST_COUNTS 1.5
+#define PUMP_DOUBLES 3
+#define MAX_PULSE_WORDS 1024
 
 struct lane {
     const struct training_bus *bus;
@@ -46,6 +42,7 @@ struct lane {
     enum training_state state;
     int hold_low_count;
     int hold_high_count;
+    int hold_span_mv;
 };
 
 static int fail(struct lane *lane, int reason)
@@ -121,6 +118,7 @@ static int reset(struct lane *lane, uint16_t target, uint16_t timeout_scale)
     lane->bus->write(REG_CONTROL, CONTROL_SOFT_RESET);
     lane->bus->write(REG_TIMEOUTS, timeout_scale);
     lane->bus->write(REG_TARGET, target);
+    lane->bus->write(REG_HOLD_SPAN, (uint16_t)lane->hold_span_mv);
     enter(lane, STATE_RESET);
     set_control(lane, CONTROL_MANUAL | CONTROL_HOLD(HOLD_MIDDLE));
     lane->bus->write(REG_CONTROL, (uint16_t)(lane->control | CONTROL_DIV_RESET));
@@ -171,9 +169,29 @@ static int band_search(struct lane *lane, int target, int *found, int *middle_co
             return result;
     }
 
+    /* A quarter window can keep a band whose count lies up to 4 above the target, where the band below can be
+       nearer, or set one aside up to 3 below it, where the band above can be, so that band is read as well. */
+    int beyond = -1;
+    if (band > 0 && full[band] > target)
+        beyond = band - 1;
+    else if (band < BANDS - 2 && full[band + 1] <= target)
+        beyond = band + 2;
+    if (beyond >= 0) {
+        lane->bus->write(REG_BAND, (uint16_t)beyond);
+        lane->bus->wait(BAND_SETTLE_WORDS);
+        if ((result = measure(lane, WINDOW_NORMAL, &full[beyond])))
+            return result;
+    }
+
     /* nearest band, ties to the lower */
-    if (band < BANDS - 1 && abs(full[band + 1] - target) < abs(full[band] - target))
-        ++band;
+    int nearest = beyond == band - 1 ? beyond : band;
+    if (abs(full[band] - target) < abs(full[nearest] - target))
+        nearest = band;
+    if (band < BANDS - 1 && abs(full[band + 1] - target) < abs(full[nearest] - target))
+        nearest = band + 1;
+    if (beyond == band + 2 && abs(full[beyond] - target) < abs(full[nearest] - target))
+        nearest = beyond;
+    band = nearest;
     if (band == BANDS - 1 && full[band] + EDGE_COUNTS < target)
         return fail(lane, REASON_ABOVE_TOP_BAND);
     if (band == 0 && full[band] > target + EDGE_COUNTS)
@@ -213,7 +231,7 @@ static int kvco(struct lane *lane, int band, int target, double *kvco_hz_per_v, 
         return fail(lane, band == 0 ? REASON_BELOW_BOTTOM_BAND : REASON_OUTSIDE_TUNING);
 
     double hz_per_count = DIVISION * REFERENCE_HZ / WINDOW_CYCLES;
-    *kvco_hz_per_v = (high - low) * hz_per_count / HOLD_SPAN_V;
+    *kvco_hz_per_v = (high - low) * hz_per_count / (1e-3 * lane->hold_span_mv);
 
     /* I * KVCO nearest the nominal product, ties to the lower code */
     int best = 0;
@@ -227,23 +245,25 @@ static int kvco(struct lane *lane, int band, int target, double *kvco_hz_per_v, 
     return check(lane);
 }
 
-/* The pump finds the root of the frequency error, in double counts, over its position, the words of pulse
-   given since the start. The design constants give the rate for the first pulse only. Later pulses take the
-   secant of the last two readings taken at different positions, or, once readings of both signs bracket the
-   root, the regula falsi between the bracket's ends. A nonzero reading gives the error's sign exactly, so the
-   bracket never loses the root.
-   The pump starts from the middle hold, whose count the band search has read, because it lies within half
-   a band step of the target and the hold high would take a pulse of over a microsecond, unless the target
-   lies past the hold high or low reading, where it starts from that hold. */
-static int frequency_pump(struct lane *lane, int target, int start_hold, int start_count, double kvco_hz_per_v, int icp)
+/* The pump finds the root of the frequency error, in double counts, over its position, the words of pulse given
+   since the start. The first pulse takes PROBE_WORDS a count. Each later one takes the secant of the latest reading
+   against an anchor, the reading before the last pulse whose difference from the latest exceeds their quantisation
+   together; until the readings resolve the travel, the anchor stays and the rate is kept. Each pulse aims
+   PAST_COUNTS past the root, so that the double window after it reads either exactly the target or the other side
+   of it. Two double readings of opposite sign bound the root, and the pump ends at the regula falsi point between
+   them, where the error lies within one count of a double window, as after an exact reading. A lower reading above
+   an upper one means that the pump moves the frequency the wrong way, which fails as a pump without an exact
+   reading.
+   The pump starts from the middle hold, whose count the band search has read, because it lies within half a band
+   step of the target and the hold high would take a pulse of over a microsecond, unless the target lies past the
+   hold high or low reading, where it starts from that hold. */
+static int frequency_pump(struct lane *lane, int target, int start_hold, int start_count)
 {
-    double hz_per_double = DIVISION * REFERENCE_HZ / DOUBLE_CYCLES;
-    double design = BUFFER_GAIN * training_icp_current_a[icp] * kvco_hz_per_v * WORD_S / FILTER_CAPACITANCE_F / hz_per_double;
-    double rate = design;
-    int reading = 2 * (start_count - target), previous_reading = 0;
-    int spread = 2, previous_spread = 0;
+    double rate = PROBE_WORDS;
+    int reading = 2 * (start_count - target), spread = 2;
+    int previous_reading = 0, previous_spread = 0, has_previous = 0;
     long position = 0, previous_position = 0;
-    int lower_reading = 0, upper_reading = 0, has_lower = 0, has_upper = 0, has_previous = 0;
+    int lower_reading = 0, upper_reading = 0, has_lower = 0, has_upper = 0;
     long lower_position = 0, upper_position = 0;
     int result;
 
@@ -253,62 +273,59 @@ static int frequency_pump(struct lane *lane, int target, int start_hold, int sta
     set_control(lane, CONTROL_MANUAL | CONTROL_HOLD(HOLD_RELEASE));
     lane->bus->wait(HOLD_SETTLE_WORDS);
 
-    for (int attempt = 0; attempt < PUMP_TRIES; ++attempt) {
+    for (int window = 0; window < PUMP_DOUBLES; ++window) {
+        /* secant */
+        int resolved = has_previous && position != previous_position
+                       && abs(reading - previous_reading) > spread + previous_spread;
+        if (resolved) {
+            double slope = (double)(position - previous_position) / (double)(reading - previous_reading);
+            if (slope > 0.0)
+                rate = fmin(fmax(slope, PROBE_WORDS / 4.0), 4.0 * PROBE_WORDS);
+        }
+
+        /* aim half a count past the root */
+        double past = reading > 0 ? reading + PAST_COUNTS : reading < 0 ? reading - PAST_COUNTS : 0.0;
+        long goal = position - lround(past * rate);
+        if (goal != position) {
+            if (!has_previous || resolved) {
+                previous_position = position;
+                previous_reading = reading;
+                previous_spread = spread;
+                has_previous = 1;
+            }
+            position += pulse(lane, goal - position);
+            lane->bus->wait(PUMP_SETTLE_WORDS);
+        }
+
+        int count;
+        if ((result = measure(lane, WINDOW_DOUBLE, &count)))
+            return result;
+        reading = count - 2 * target;
+        spread = 1;
+        if (reading == 0)
+            return check(lane);
+
         /* bracket */
         if (reading < 0) {
             lower_position = position;
             lower_reading = reading;
             has_lower = 1;
-            if (has_upper && upper_position <= position)
-                has_upper = 0;
-        } else if (reading > 0) {
+        } else {
             upper_position = position;
             upper_reading = reading;
             has_upper = 1;
-            if (has_lower && lower_position >= position)
-                has_lower = 0;
         }
-
-        /* secant rate, where the two readings differ by more than their quantisation together, within a factor of
-           4 of the design's */
-        if (has_previous && position != previous_position && abs(reading - previous_reading) > spread + previous_spread) {
-            double slope = (double)(reading - previous_reading) / (double)(position - previous_position);
-            if (slope > 0.0)
-                rate = slope < design / 4.0 ? design / 4.0 : slope > 4.0 * design ? 4.0 * design : slope;
-        }
-
-        /* aim */
-        long goal = position;
-        if (!has_lower || !has_upper) {
-            goal = position - lround(reading / rate);
-        } else {
-            long span = upper_position - lower_position;
-            if (span >= 2) {
-                goal = lower_position + lround((double)-lower_reading * (double)span / (upper_reading - lower_reading));
-                if (goal <= lower_position)
-                    goal = lower_position + 1;
-                else if (goal >= upper_position)
-                    goal = upper_position - 1;
+        if (has_lower && has_upper) {
+            if (upper_position <= lower_position)
+                return fail(lane, REASON_PUMP_NOT_EXACT);
+            goal = lower_position + lround((double)-lower_reading * (double)(upper_position - lower_position)
+                                           / (double)(upper_reading - lower_reading));
+            if (goal != position) {
+                pulse(lane, goal - position);
+                lane->bus->wait(PUMP_SETTLE_WORDS);
             }
-        }
-        if (goal != position) {
-            previous_position = position;
-            previous_reading = reading;
-            previous_spread = spread;
-            has_previous = 1;
-            position += pulse(lane, goal - position);
-            lane->bus->wait(PUMP_SETTLE_WORDS);
-        }
-
-        /* normal windows while far and unbracketed, then double windows */
-        int length = (has_lower && has_upper) || abs(reading) <= FAR_COUNTS ? WINDOW_DOUBLE : WINDOW_NORMAL;
-        int count;
-        if ((result = measure(lane, (unsigned)length, &count)))
-            return result;
-        reading = length == WINDOW_DOUBLE ? count - 2 * target : 2 * (count - target);
-        spread = length == WINDOW_DOUBLE ? 1 : 2;
-        if (length == WINDOW_DOUBLE && reading == 0)
             return check(lane);
+        }
     }
     return fail(lane, REASON_PUMP_NOT_EXACT);
 }
@@ -374,10 +391,10 @@ static int sweep(struct lane *lane, uint32_t words, int *chosen)
     return 0;
 }
 
-int training_run(const struct training_bus *bus, uint16_t target_count, uint16_t timeout_scale,
-                 uint32_t sweep_words)
+int training_run(const struct training_bus *bus, uint16_t target_count, uint16_t hold_span_mv,
+                 uint16_t timeout_scale, uint32_t sweep_words)
 {
-    struct lane lane = {bus, 0, STATE_IDLE, 0, 0};
+    struct lane lane = {bus, 0, STATE_IDLE, 0, 0, hold_span_mv};
     int band, icp, middle_count, code, result;
     double kvco_hz_per_v;
 
@@ -396,7 +413,7 @@ int training_run(const struct training_bus *bus, uint16_t target_count, uint16_t
         start_hold = HOLD_LOW;
         start_count = lane.hold_low_count;
     }
-    if ((result = frequency_pump(&lane, target_count, start_hold, start_count, kvco_hz_per_v, icp)))
+    if ((result = frequency_pump(&lane, target_count, start_hold, start_count)))
         return result;
     if ((result = hand_off(&lane)))
         return result;

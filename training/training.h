@@ -13,6 +13,7 @@
 #define REG_PRBS_ERRORS 0x6
 #define REG_TIMEOUTS 0x7
 #define REG_TARGET 0x8
+#define REG_HOLD_SPAN 0x9
 
 /* control */
 #define CONTROL_SOFT_RESET (1u << 0)
@@ -82,8 +83,9 @@ struct training_bus {
 extern const double training_icp_current_a[8];
 extern const double training_nominal_product;
 
-/* Runs reset, acquisition, the lock check and the CTLE sweep; returns 0 when locked, else the reason code. */
-int training_run(const struct training_bus *bus, uint16_t target_count, uint16_t timeout_scale,
-                 uint32_t sweep_words);
+/* Runs reset, acquisition, the lock check and the CTLE sweep; returns 0 when locked, else the reason code.
+   hold_span_mv is the characterised span from hold low to hold high in millivolts. */
+int training_run(const struct training_bus *bus, uint16_t target_count, uint16_t hold_span_mv,
+                 uint16_t timeout_scale, uint32_t sweep_words);
 
 #endif

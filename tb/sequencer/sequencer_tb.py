@@ -24,10 +24,10 @@ from model import acquisition, parameters  # noqa: E402
 
 REFERENCE_S = 6.4e-9
 DIVISION = 8
-WINDOWS = {0: 184, 1: 46, 2: 368, 3: 184}
+WINDOWS = {0: 180, 1: 45, 2: 360, 3: 180}
 SYNCHRONISER_CYCLES = 2
 TICK_S = 64 * REFERENCE_S
-TIMEOUT_BASE = {1: 2, 2: 16, 3: 8, 4: 32, 5: 4, 6: 12, 7: 256}
+TIMEOUT_BASE = {1: 2, 2: 20, 3: 8, 4: 56, 5: 4, 6: 12, 7: 256}
 LOCK_COUNTS = 2
 LOCK_WORDS = 512
 SAMPLING_LIMIT_UI = 0.3
@@ -36,12 +36,11 @@ FAILED = 9
 # training.c's constants, for the icp that the C code would pick from the same readings
 ICP_CURRENT_A = [4.3e-6 * (8 + code) / 8 for code in range(8)]
 NOMINAL_PRODUCT = 15.0e3
-HOLD_SPAN_V = 0.161
 HZ_PER_COUNT = DIVISION / REFERENCE_S / WINDOWS[0]
 
 
-def c_icp(low, high):
-    kvco = (high - low) * HZ_PER_COUNT / HOLD_SPAN_V
+def c_icp(low, high, hold_span_mv):
+    kvco = (high - low) * HZ_PER_COUNT / (1e-3 * hold_span_mv)
     best = 0
     for code in range(1, 8):
         if abs(ICP_CURRENT_A[code] * kvco - NOMINAL_PRODUCT) < abs(ICP_CURRENT_A[best] * kvco - NOMINAL_PRODUCT):
@@ -67,13 +66,15 @@ class Plant:
     """
 
     def __init__(self, parameters_, target_hz=4e9, target=None, seed=1, timeout_scale=8, bases=None,
-                 forced_timeout_words=None, foreign_landing_words=None):
+                 forced_timeout_words=None, foreign_landing_words=None, hold_span_mv=None):
         self.loop = acquisition.Acquisition(parameters_, target_hz)
         self.random = random.Random(seed)
         self.loop.phase = self.random.uniform(-math.pi / 2, math.pi / 2)
         # word edges fall where cycles crosses a multiple of 8, at a random phase to the reference
         self.loop.cycles = self.random.uniform(0, DIVISION)
         self.target = round(target_hz / DIVISION * WINDOWS[0] * REFERENCE_S) if target is None else int(target)
+        span = 1e3 * (float(parameters_.hold_v["high"]) - float(parameters_.hold_v["low"]))
+        self.hold_span_mv = round(span) if hold_span_mv is None else int(hold_span_mv)
         self.timeout_scale = timeout_scale
         self.bases = {**TIMEOUT_BASE, **{int(state): base for state, base in (bases or {}).items()}}
         self.forced_timeout_words = forced_timeout_words
@@ -250,7 +251,7 @@ STROBES = ("fd_request", "lock_request", "status_write", "band_write", "icp_writ
 PINS = ("hold", "enable", "fup", "fdn")
 VALUES = {"fd_request": ("fd_length",), "status_write": ("state", "fail", "reason"), "band_write": ("band_value",),
           "icp_write": ("icp_value",)}
-INPUTS = ("start", "target", "cal_fail", "fd_done", "fd_count", "locked")
+INPUTS = ("start", "target", "hold_span", "cal_fail", "fd_done", "fd_count", "locked")
 
 
 class Ports:
@@ -271,7 +272,8 @@ class Ports:
         return pins
 
     def drive(self, plant, start=False):
-        values = {"start": int(start), "target": plant.target, "cal_fail": int(plant.cal_fail),
+        values = {"start": int(start), "target": plant.target, "hold_span": plant.hold_span_mv,
+                  "cal_fail": int(plant.cal_fail),
                   "fd_done": int(plant.fd_done), "fd_count": plant.fd_count, "locked": int(plant.locked)}
         for name, value in values.items():
             if self.written.get(name) != value:
@@ -307,7 +309,7 @@ async def run(dut, plant, limit_s=40e-6, after_end_s=2e-6):
         steps[state] = steps.get(state, 0.0) + 1e6 * (following[0] - time)
     return {
         "state": plant.state, "cal_fail": plant.cal_fail, "reason": plant.reason, "locked": plant.locked,
-        "band": plant.band, "icp": plant.icp, "target": plant.target,
+        "band": plant.band, "icp": plant.icp, "target": plant.target, "hold_span_mv": plant.hold_span_mv,
         "states": [state for _, state, _, _ in plant.states],
         "steps_us": {str(state): round(value, 4) for state, value in steps.items()},
         "end_us": None if ended is None else 1e6 * (ended - start_time),
@@ -341,7 +343,7 @@ async def lock(dut, case, parameters_):
     highs = [count for owner, _, hold, _, count in result["windows"] if owner == "sequencer" and hold == 3]
     assert len(lows) == 1 and len(highs) == 1, (lows, highs)
     result = save(case, result, expected_band=nearest_band(parameters_, plant.loop.target_hz),
-                  expected_icp=c_icp(lows[0], highs[0]))
+                  expected_icp=c_icp(lows[0], highs[0], plant.hold_span_mv))
     assert not result["errors"], result["errors"]
     assert result["states"] == [1, 2, 3, 4, 5, 6, 8], result["states"]
     assert result["state"] == 8 and not result["cal_fail"] and result["reason"] == 0 and result["locked"]
@@ -354,9 +356,10 @@ async def lock(dut, case, parameters_):
 async def edge_failure(dut, case, parameters_):
     options = dict(case["options"])
     expected = options.pop("expected_reason")
-    result = save(case, await run(dut, Plant(parameters_, **options), limit_s=12e-6))
+    states = options.pop("expected_states", [1, 2, 9])
+    result = save(case, await run(dut, Plant(parameters_, **options), limit_s=30e-6))
     assert not result["errors"], result["errors"]
-    assert result["states"] == [1, 2, 9], result["states"]
+    assert result["states"] == states, result["states"]
     assert result["state"] == FAILED and result["cal_fail"] and result["reason"] == expected
     assert result["timeout_us"] is None
     pins = result["final_pins"]

@@ -42,13 +42,15 @@ second from the model's superposition of the same bits (benches/lane.py, measure
 
 ## Loop and acquisition
 
-From the model bench (model, on the block simulations of the same bench run at the corner): the closed-loop
-jitter transfer at the band, icp and vctrl that the training chose, with the detector and pump gain measured on
-the ring's clock (pdcp.detector_gain), the local KVCO of that band and the filter fitted to an AC run of
-loop_filter with its buffer. The lock time runs from reset to the checker's pass at the default CTLE code 3, on
-the model's acquisition, whose detector wraps at half a UI and whose hand-off starts at the worst residual that
-the frequency pump leaves. Error rates and the jitter tolerance are estimates that assume 1 ps rms of random
-jitter and 2 mV rms of noise at the CTLE output.
+From the model bench (model, on the block simulations of the same bench run at the corner): the closed-loop jitter
+transfer at the band, icp and vctrl that the training chose, with the detector and pump gain measured on the ring's
+clock (pdcp.detector_gain), the local KVCO of that band and the filter fitted to an AC run of loop_filter with its
+buffer. The lock time runs from reset to the checker's pass at the default CTLE code 3, on the model's acquisition,
+whose detector wraps at half a UI and whose hand-off starts at the worst residual that the frequency pump leaves.
+It is the worst over a sweep of 41 points with every band's frequency scaled by the same factor, up to 1% either
+way, and the bench counts the points that do not lock (lock_failures). The sweep time is the worst over the same
+points. Error rates and the jitter tolerance are estimates that assume 1 ps rms of random jitter and 2 mV rms of
+noise at the CTLE output.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -62,16 +64,17 @@ jitter and 2 mV rms of noise at the CTLE output.
 | detector and pump gain over the ideal Icp/2π at the training's icp | 0.987 | 1.008 | 1.001 | 0.8 to 1.2 at tt |
 | CTLE code, band, icp | 3, 9, 3 | 3, 16, 5 | 3, 8, 2 | |
 
-The training's KVCO is a count difference between the hold levels over a 184-cycle window, about 58 counts at
-tt, so one count moves it by about 1.7%. At ss and ff the chosen code leaves Icp·R·KVCO 13.6% and 13.4% from
-nominal, because the icp codes step by an eighth of the unit and the training divides the count difference by a
-constant hold span of 0.161 V where the characterised spans differ. The frequency pump takes its rate from its own
-readings (a secant until the readings bracket the target, regula falsi after), so it reaches a double-window
-reading of exactly 0 where the true rate lies within 0.5 to 2 times the design estimate; the design constants
-set only its first pulse (doc/notes/frequency_pump_rate.md). At ss with rscale and cscale 0.8, where the true rate
-is about 1.7 times the estimate, the training locks in 19.25 µs on the model, where the bisection it replaced
-ended in cal_fail with reason 12. The detector gain ratio is the measured gain over Icp/(2π), the ideal Hogge
-detector's at transition density 1/2 with the pump's own unit current (model/loop.py detector_gain_ratio).
+The training's KVCO is a count difference between the hold levels over a 180-cycle window, about 57 counts at tt,
+so one count moves it by about 1.8%, divided by the hold span that the characterisation gives (146, 133 and 157 mV
+at tt, ss and ff), which software writes to the hold_span register. The icp codes step by an eighth of the unit, so
+the chosen code can leave Icp·R·KVCO up to about 6% from nominal on top of the KVCO error. The loop's gain follows
+the local slope at the locked control voltage, and at tt the slope over the hold span is 4.7% above it (2.69
+against 2.57 GHz/V on band 9), so the training keeps icp 2 and leaves Icp·R·KVCO 9.0% from nominal, where icp 3
+would leave 0.7% (model bench, `signoff sim signoff/cahringcdr.toml model --corner tt`). At ss and ff the same runs
+give 2.0% and 3.0%, where the constant span of 0.161 V gave 13.6% and 13.4%. The frequency pump takes its rate from
+its own readings and ends within three double windows (doc/notes/frequency_pump_rate.md). The detector gain ratio
+is the measured gain over Icp/(2π), the ideal Hogge detector's at transition density 1/2 with the pump's own unit
+current (model/loop.py detector_gain_ratio).
 
 The lane bench at tt (transistors) also starts the lane with its data 0.3 UI early and late, beside its own run,
 which serves as the run at the eye centre, at the training's icp. Over one pump rotation the filter's
@@ -323,7 +326,7 @@ bench replays the register trace of that run on the RTL.
 
 | Address | Register | Reset | Fields |
 |---|---|---|---|
-| 0x0 | control | 0x0000 | 0 soft_reset (self-clearing), 1 div_reset (self-clearing, stops clk_word for 4 reference cycles), 2 start (acquisition by the sequencer), 3 manual, 5:4 hold (0 released, 1 low, 2 middle, 3 high), 6 enable, 7 fup, 8 fdn, 9 fd_start (self-clearing), 11:10 fd_length (0 and 3: 184, 1: 46, 2: 368 reference cycles), 12 lock_check (self-clearing) |
+| 0x0 | control | 0x0000 | 0 soft_reset (self-clearing), 1 div_reset (self-clearing, stops clk_word for 4 reference cycles), 2 start (acquisition by the sequencer), 3 manual, 5:4 hold (0 released, 1 low, 2 middle, 3 high), 6 enable, 7 fup, 8 fdn, 9 fd_start (self-clearing), 11:10 fd_length (0 and 3: 180, 1: 45, 2: 360 reference cycles), 12 lock_check (self-clearing) |
 | 0x1 | ctle | 0x0003 | 2:0 CTLE code |
 | 0x2 | band | 0x0010 | 4:0 VCO band |
 | 0x3 | icp | 0x0004 | 2:0 pump current code |
@@ -331,7 +334,8 @@ bench replays the register trace of that run on the RTL.
 | 0x5 | fd_count | 0x0000 | clk_word rising edges counted over the last window, valid two reference cycles after it ends |
 | 0x6 | prbs_errors | 0x0000 | saturating bit-error count of the PRBS7 checker, cleared by any write |
 | 0x7 | timeouts | 0x0008 | time-out scale: a step's limit is its base times 64 reference cycles times this value over 8 |
-| 0x8 | target | 0x0249 | count of a normal window at the target rate (589 at 4 GHz) |
+| 0x8 | target | 0x0240 | count of a normal window at the target rate (576 at 4 GHz) |
+| 0x9 | hold_span | 0x00A1 | 9:0 characterised span from hold low to hold high in mV, over which the sequencer's kvco step takes KVCO (161 is the ladder's design span at 0.7 V) |
 
 While manual is 0 the sequencer drives hold, enable, fup and fdn, and when it is idle the lane sees hold middle,
 enable 0 and no frequency pump. state, cal_fail and reason can be written, and a write of state restarts that
@@ -342,31 +346,38 @@ on a word with four or more errors. locked falls with sync.
 
 ## Acquisition
 
-The frequency detector counts clk_word against the 156.25 MHz bench reference. A window of 184 reference cycles
-(1.1776 µs) reads 589 at 4 GHz, so one count is 0.170% of frequency, under a quarter of the smallest band step
-that the vco bench measures at any corner (0.694%, ss with doubled wire loads, so a quarter is 0.1735%). The lock detector runs normal
-windows until two in a row lie within two counts of target while the checker is in sync with 512 error-free
-words. Acquisition runs these steps, each under its time-out, either from the training code in manual mode or
-from the hardware sequencer (rtl/sequencer.sv), which a write of start with manual clear sets off and which
-runs steps 1 to 6 with the same states and reason codes:
+The frequency detector counts clk_word against the 156.25 MHz bench reference. A window of 180 reference cycles
+(1.152 µs) reads exactly 576 at 4 GHz, a quarter window 144 and a double window 1152, so one count of a normal
+window is 0.174% of frequency, a quarter of the smallest band step that the vco bench measures at any corner
+(0.694%, ss with doubled wire loads). A window reads the clk_word edges that it spans, one more or one less by
+their phase, so a double window that reads exactly 1152 leaves at most 3.47 MHz at 4 GHz. The lock detector runs
+normal windows until two in a row lie within two counts of target while the checker is in sync with 512 error-free
+words. Acquisition runs these steps, each under its time-out, either from the training code in manual mode or from
+the hardware sequencer (rtl/sequencer.sv), which a write of start with manual clear sets off and which runs steps 1
+to 6 with the same states and reason codes:
 
 | State | Step | Time-out base (409.6 ns units) | What it does |
 |---|---|---|---|
 | 1 | reset | 2 | soft reset and div_reset, CTLE code 3 |
-| 2 | band search | 16 | filter held at the middle, binary search over the bands with quarter windows for the first three steps, a sixth window where a neighbour lacks a full reading, nearest band to the target count, ties to the lower band; the top or bottom band is given up only 36 counts beyond its reading, past any band's tuning |
-| 3 | kvco | 8 | one window each at hold low and hold high, KVCO from the two counts, and the icp code whose current times KVCO is nearest the nominal product |
-| 4 | frequency pump | 32 | hold released, then fup or fdn pulses sized from the pump's own readings (a secant, then regula falsi once readings of both signs bound the error) until a double window reads exactly twice the target count |
+| 2 | band search | 20 | filter held at the middle, binary search over the bands with quarter windows for the first three steps, a sixth window where a neighbour lacks a full reading, a seventh at the band beyond a candidate that a quarter window put on the wrong side of the target, nearest band to the target count, ties to the lower band; the top or bottom band is given up only 35 counts beyond its reading, past any band's tuning |
+| 3 | kvco | 8 | one window each at hold low and hold high, KVCO from the two counts over the hold span, and the icp code whose current times KVCO is nearest the nominal product |
+| 4 | frequency pump | 56 | hold released, then fup or fdn pulses of up to 1024 words sized from the pump's own readings, each aimed 1.5 counts past the target, until a double window reads exactly twice the target count or two double readings of opposite sign bound it, where the pump ends at the regula falsi point between them; at most three double windows |
 | 5 | pull-in | 4 | enable hands the pump to the phase detector, and the loop pulls in the residual under one count of a double window |
 | 6 | lock check | 12 | two windows within two counts of the target and the PRBS7 checker in sync with 512 error-free words |
 | 7 | ctle sweep | 256 | every code with the aggressors active, its error count over 2048 words, the code with the fewest errors in the widest run of such codes kept, ties to the lower code, and lock checked again |
 | 8 | done | none | locked, with the phase detector driving the pump |
 | 9 | failed | none | cal_fail set, with the reason below |
 
-The CTLE sweep runs from the training code only. The hardware sequencer's frequency pump starts from the middle
-hold, or from hold high or low when the target lies past that hold's reading, with a pulse proportional to that
-reading's error and the KVCO counts, and once readings of both signs bound the error it aims between them by
-regula falsi, so it needs no multiplier. The training code sizes its first pulse from the design constants and
-every later one from its own readings in the same way. Both release the hold before the first pulse.
+The CTLE sweep runs from the training code only. The frequency pump of the sequencer and of the training code
+starts from the middle hold, or from hold high or low when the target lies past that hold's reading, and
+releases the hold before the first pulse. The first pulse takes 32 words a double count of the starting reading's
+error, and every later one the secant of the latest reading against the last one whose difference from it exceeds
+their quantisation together, kept within a factor of 4 of the first rate. An end between two readings of opposite
+sign leaves the same residual as an exact reading, because the error moves linearly with the pulse words. Each
+step's time-out holds its own windows: three quarter and four normal windows in the band search, and three double
+windows with four pulses of 1024 words in the frequency pump, so that reason 5 ends a pump that does not converge
+before its time-out does. The sequencer takes its multiplications and divisions in a shift-add multiplier and a
+restoring divider, one bit a cycle.
 
 | Reason | Meaning |
 |---|---|
@@ -375,5 +386,5 @@ every later one from its own readings in the same way. Both release the hold bef
 | 2 | target below the bottom band |
 | 3 | target outside the chosen band's reach: more than a quarter of the hold span beyond hold low or hold high, where the window ends |
 | 4 | KVCO not positive |
-| 5 | frequency pump ended without an exact reading |
+| 5 | frequency pump ended without an exact reading or a bound of opposite readings within its three double windows, or moved the frequency the wrong way |
 | 8 + state | time-out of that step (9 reset to 15 ctle sweep) |
