@@ -353,11 +353,11 @@ def test_search_past_the_outermost_band_takes_the_edge_tolerance(bands, target_h
     cases = {(band, vco.MIDDLE): 3.9e9 + 40e6 * (band - bands[0]) for band in bands}
     found, (below, middle, above) = vco.searched(cases, target_hz=target_hz)
     assert found == kept and middle == cases[kept, vco.MIDDLE]
-    # 36 counts of 589 either way past the edge, a half step on the side with a neighbour
+    # 35 counts of 576 either way past the edge, a half step on the side with a neighbour
     if kept == 0:
-        assert below == pytest.approx(middle * (1 - 72 / 589)) and above == cases[1, vco.MIDDLE]
+        assert below == pytest.approx(middle * (1 - 70 / 576)) and above == cases[1, vco.MIDDLE]
     else:
-        assert above == pytest.approx(middle * (1 + 72 / 589)) and below == cases[30, vco.MIDDLE]
+        assert above == pytest.approx(middle * (1 + 70 / 576)) and below == cases[30, vco.MIDDLE]
 
 
 def test_box_bands_centre_on_the_target():
