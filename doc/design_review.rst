@@ -222,8 +222,8 @@ from its netlists, benches, training code and logic, with small runs on copies: 
 held vctrl, the filter's leakage with the hold released, the training on the corner files with every band's
 frequency scaled over ±1%, and lanes at the crossings of the passives against the transistors. At ss with
 rscale and cscale 0.8 the lane gave 31 errors in 127 bits, every one on the even din lines, with the
-CTLE-output eye open at 221 mVppd and 0.93 UI. R17 and R18 are mended; R19 to R26 stay open, and their rows
-or parts are listed where signoff/pending holds them.
+CTLE-output eye open at 221 mVppd and 0.93 UI. R17, R18 and R22 to R26 are mended, R25 in part; R19 to R21
+stay open, and their rows or parts are listed where signoff/pending holds them.
 
 .. list-table::
    :header-rows: 1
@@ -285,28 +285,39 @@ or parts are listed where signoff/pending holds them.
      - The lock time passes only at one point a corner; with the bands scaled over ±1% it reached 23.4 µs
        and 2 of 101 points at ff ended in cal_fail, and the state-4 watchdog is shorter than the pump's tries.
      - serious
-     - In part: the training's frequency pump takes its rate from its own readings (a secant, then regula
-       falsi), which locks the small-passives crossing (19.25 µs on the model, reason 12 before) and every
-       corner file with its pump current scaled by 0.5 to 2 (doc/notes/frequency_pump_rate.md). The lock over
-       a sweep of offsets and the watchdog sizes are not built.
-     - tests/test_training.py (the crossing's characterisation, pump rates 0.5 and 2); model bench lock_time
+     - The frequency pump takes its first pulse from a fixed 32 words a count and every later rate from its
+       own readings, within a factor of 4, in the training code, the sequencer and the cycle model alike, and
+       ends within three double windows (reason 5 after that). The band-search and pump watchdogs are 20 and
+       56 ticks, so every reason code can occur. The model bench's lock time is the worst over 41 points
+       with every band scaled by 0.99 to 1.01, and lock_failures counts the points that do not lock. The
+       ff file with every band 0.78% low, which ended in reason 12, locks in 16.0 µs.
+     - model bench lock_time and lock_failures; logic bench lock cases at 0.99, 1 and 1.01;
+       tests/test_training.py and tests/test_sequencer.py (reasons 3, 4 and 5)
    * - R23
      - 184 reference cycles give 588.8 counts for a target of 589.
      - moderate
-     - Not made yet.
-     - model and logic benches
+     - 180 cycles: 576, 144 and 1152 counts, 0.174% a count. The acquisition model starts the hand-off from
+       the residual that one count of a double window leaves (3.47 MHz at 4 GHz).
+     - model and logic benches at the new window
    * - R24
      - The training's hold span is a constant (0.161 V), so its KVCO is 2 to 17% low.
      - moderate
-     - Not made yet.
+     - The span comes from the characterised holds, through the hold_span register (0x9) to the sequencer.
+       icp_product fell to 2.0% at ss and 3.0% at ff, and rose to 9.0% at tt, where the slope over the hold
+       span is 4.7% above the local slope at the lock (model bench by hand).
      - model bench icp_product
    * - R25
      - The agreement rows never compare the peak-distortion eye or its crosstalk terms with transistors.
      - moderate
-     - Not made yet.
-     - none yet
+     - benches/peak_run.py runs the worst-case pattern of the pulses' signs at the training's code, with both
+       aggressors at their worst phase and again quiet, through the pulse runs' front end. The height agrees
+       within 1.5, 6.4 and 6.7% at ss, tt and ff. The crosstalk term agrees within 10.1% at ss and 18.9% at
+       ff, and misses at tt by 28.1%, because the aggressors' pulses are taken with the victim idle, where
+       the CTLE is further steered than at the decision levels (doc/notes/peak_distortion_agreement.md).
+     - model bench peak_distortion_agree and crosstalk_agree, the latter pending at tt
    * - R26
      - The band search keeps a band chosen from a quarter window without re-reading the band below.
      - minor
-     - Not made yet.
-     - none yet
+     - A further window reads the band beyond a candidate that a quarter window put on the wrong side of the
+       target (doc/notes/band_search_quarter_window.md).
+     - tests/test_training.py and the sequencer bench, ss with the bands 0.06% low and a target of 516
