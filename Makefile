@@ -7,7 +7,7 @@ TRAINING := build/training/libtraining.so
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 
-.PHONY: setup training lane model logic test signoff ci tables channel blocks pdcp-seeds crossed-corners logic-corners clean
+.PHONY: setup training lane model logic flow layout-png test signoff ci tables channel blocks pdcp-seeds crossed-corners logic-corners clean
 
 setup: $(VENV)/.done
 
@@ -31,6 +31,21 @@ model: setup training
 
 logic: setup
 	$(PYTHON) benches/logic_bench.py --out build/logic
+
+# the logic through OpenROAD-flow-scripts and its routed timing, in build/flow
+flow: setup
+	$(PYTHON) benches/flow_bench.py --out build/flow
+
+# the routed layout's picture, from the GDS of make flow
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_GDS := build/flow/work/results/asap7/cdr_logic/base/6_final.gds
+
+$(FLOW_GDS):
+	$(MAKE) flow
+
+layout-png: $(FLOW_GDS)
+	klayout -zz -r flow/layout_png.py -rd gds=$(FLOW_GDS) -rd layers=$(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp \
+	  -rd png=doc/logic_layout.png
 
 test: setup training
 	$(PYTHON) -m pytest -q tests

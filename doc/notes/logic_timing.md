@@ -21,17 +21,18 @@ the reset synchroniser's inverter, which drives 242 loads).
 
 The only failure on the netlist as synthesised is the unbuffered reset net, which the flow buffers. After repair the whole logic meets 1.61 ns at the slow library. The PRBS7 checker's error bit ORs the recurrence's miss with a 7-input zero-run detect, which costs about 114 ps in this flow: the same synthesis with the zero-run term removed leaves +259 ps on that path (build/stub/timing_without). A further change to the checker should keep the OR ahead of the adder tree shallow or move the count into a second cycle, which would change its cycle-level behaviour. abc's mapping of this path depends on the rest of the netlist (the previous estimate, with an older sequencer and without the zero-run term, gave +149 ps), so its slack is a rough figure.
 
-This is a synthesis estimate with ideal clocks and no placement or wire load. The flow of a later stage places, buffers and constrains the design, so only the sign and rough size of these slacks carry over.
+This is a synthesis estimate with ideal clocks and no placement or wire load, so only the sign and rough size of these slacks carry over. The routed layout's timing at the top band's word clock is in logic_flow.md.
 
 The watchdog's limit, max(1, (base × timeouts) >> 3), is registered so that the adder for state 6 stays off the compare. A write of timeouts therefore takes effect one clk_word edge late, which the cycle model copies.
 
 The kvco step's reach compare (a quarter of the hold span past either hold reading, one add and compare on the
-sequencer's registered counts) was added after this estimate and has not been timed, nor has the pump's choice of its starting hold (two compares of
-the target with the hold readings, registered before the first pulse).
+sequencer's registered counts) and the pump's choice of its starting hold (two compares of the target with the
+hold readings, registered before the first pulse) were added after this estimate. The routed flow times them with
+the rest of the logic.
 
 ## Synchronisers
 
-Five 2-flop synchronisers cross between the domains: the frequency detector's request toggle (to clk_ref), its gate and its accepted toggle (to clk_word), the watchdog tick (to clk_word) and the divider reset toggle (to clk_ref). The length register crosses without a synchroniser. The word side changes it only together with a flip of the toggle, after the reference side has accepted the previous flip, so it has been steady for at least one clk_ref cycle when the reference side samples it. These paths are covered by the asynchronous clock groups and are not timed.
+Five 2-flop synchronisers cross between the domains: the frequency detector's request toggle (to clk_ref), its gate and its accepted toggle (to clk_word), the watchdog tick (to clk_word) and the divider reset toggle (to clk_ref). The length register crosses without a synchroniser. The word side changes it only together with a flip of the toggle, after the reference side has accepted the previous flip, so it has been steady for at least one clk_ref cycle when the reference side samples it. The estimate covered these paths by asynchronous clock groups. The flow's constraints bound each crossing to one word period instead, with no hold check (logic_flow.md).
 
 ## What was run
 
