@@ -98,7 +98,8 @@ PyPI):
     make lane    # the lane at the typical corner, transistors, PRBS7 through the channel
     make test    # the unit tests
 
-`make logic` runs the logic bench by hand, `make logic-corners` rewrites its corner inputs from fresh
+`make logic` runs the logic bench by hand, `make flow` takes the logic through the OpenROAD flow and times the
+routed layout into build/flow, `make layout-png` draws doc/logic_layout.png from it, `make logic-corners` rewrites its corner inputs from fresh
 characterisations, and `make crossed-corners` runs the block benches at the crossed corners into
 doc/crossed_corners.md.
 
@@ -138,7 +139,9 @@ up, runs the tests and the sign-off, and prints signoff/pending.
 | matplotlib | plots in doc/ | PyPI, into build/venv |
 | pytest | unit tests | PyPI, into build/venv |
 | gcc | the C training code, built into build/training/libtraining.so | PATH, Debian's gcc where it is missing |
-| signoff | the sign-off | installed on the machine |
+| OpenROAD and OpenROAD-flow-scripts with the asap7 platform | the logic's flow (flow/, benches/flow_bench.py) | PATH (openroad) and $FLOW_HOME, /opt/orfs/flow by default |
+| KLayout | the routed layout's picture (make layout-png) | PATH, Debian's klayout where it is missing |
+| signoff | the sign-off; flow/cdr_logic.sdc sources its /opt/signoff/sdc.tcl | installed on the machine |
 
 `.ci/run` stops before the tests where the Yosys on PATH lacks read_slang. The system's iverilog and verilator in
 /usr/bin can be older than those on PATH, and the ones on PATH are used.

@@ -314,7 +314,24 @@ both edges of clk_word, the falling edge's byte first, so word[0] is the earlies
 The logic must meet timing at the highest clk_word that any band can give, the top band divided by eight
 (5.96 GHz at ff, so 745 MHz and 1.34 ns at the fast library, and 4.99 GHz at ss, so 624 MHz and 1.60 ns at the
 slow library), with the half-cycle din paths, because the band search runs the sequencer and the frequency
-detector on clk_word. doc/notes/logic_timing.md gives the synthesis estimate at the slow library and 1.61 ns.
+detector on clk_word. The flow takes one period for both corners, so clk_word is 1.342 ns at both.
+
+flow/run.sh takes the logic through the kit's OpenROAD flow on the asap7 platform, and benches/flow_bench.py
+times the routed layout with its extracted parasitics at the slow and the fast library, one at a time, with a
+derate of 0.95 early and 1.05 late on every cell and net delay (doc/notes/logic_flow.md). din is constrained to
+change up to 0.35 of the period after each clk_word edge at the port, and its byte registers each get half a
+cycle.
+
+| Figure (flow bench, routed layout, `signoff sim signoff/cahringcdr.toml flow` by hand) | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) | Limit |
+|---|---|---|---|
+| worst setup slack, ps | +2.2 | +120.0 | at least 0 |
+| worst hold slack, ps | +49.8 | +15.6 | at least 0 |
+| detailed-route violations | 0 | | 0 |
+| derate read back from the timing run, % | 5 | | at least 5 |
+| clk_word period read back from the timing run, ns | 1.342 | | at most 1.342 |
+| instances without fill, cell area | 9949, 1284 µm² | | |
+
+![Routed logic, asap7](logic_layout.png)
 
 ## Registers
 

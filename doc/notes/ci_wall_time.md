@@ -135,3 +135,22 @@ The crossing's lane started 34 minutes into the benches and ended them, 24 minut
 bench points in the order of the rows and its rows stood after the locked ones and most of the project's own. The
 small-passives rows now come first among the project's own rows, so that the crossing's lane starts with the
 locked corners' later points; the effect on the wall time is not measured yet.
+
+## Ordering and the flow
+
+The bench points of the run of ce77b03 ended at the crossing's lane: from 45 minutes on it ran alone for 13
+minutes, because its rows stood after every locked row. On this machine ngspice runs gain almost nothing past four
+at once: eight copies of one pdcp seed deck took 40.8 s together against 11.0 s for one, with other work on the
+machine, so the benches are bound by their total CPU and any point left to run alone at the end adds its own
+length. The rows of the longest points that no locked row starts early now stand in signoff/rows/first.toml,
+which the configuration includes ahead of the limits: the flow's word_period row, the lane's rows at the
+small-passives crossing and new agreement rows at that crossing and at ss with doubled wire loads.
+
+Splitting the characterisation's pulse run in two, each with code 3 loading the termination, was tried and
+dropped: by hand at tt the one run took 63.3 s of wall and 63.0 s of CPU, and the two side by side 71.9 s of wall
+and 125.4 s of CPU, because the channel and termination, which both runs carry, cost most of the run. The pulses
+agreed within 0.2 µV.
+
+The flow joined this run. By hand it took 37.5 minutes of wall and 66.9 CPU minutes with two threads beside other
+work (doc/notes/logic_flow.md), 25.3 of them in the detailed router, and its planted fault runs it again after the
+main run. It now takes twice a bench pool's threads, and its word_period row starts it first.
