@@ -148,10 +148,9 @@ def main():
     work = folder / "work"
     if work.exists():
         shutil.rmtree(work)
-    # The flow is one long chain, the detailed router most of it, and signoff starts it after twenty other points
-    # (its rows follow the locked lane, block and model rows), so it takes a thread for every core and shares
-    # them with the pools of the points still running.
-    threads = 4 * spice.pool_size()
+    # The flow is one long chain, the detailed router most of it, beside benches that each run a pool of
+    # spice.pool_size() short runs, so it takes twice their share to end among them.
+    threads = 2 * spice.pool_size()
     env = dict(os.environ, NUM_CORES=str(threads), TMPDIR="/tmp")
     env.setdefault("FLOW_HOME", "/opt/orfs/flow")
     for tool in ("make", "yosys", "openroad", "klayout"):

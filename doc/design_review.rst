@@ -171,8 +171,8 @@ closed loop, which showed that a 26 ns run does not see the loop.
        per UI of data offset beside the
        model's prediction from the same bench's block runs, with the detector's charge placed at the
        transitions of the bits that the lane sends.
-     - lane bench at tt, row loop_gain_agree (within 20%), beside loop_sign_early and loop_sign_late: 1.20 mV
-       per UI on transistors against 1.40 mV per UI from the model, 14.3% apart, in the CI run of ce77b03
+     - lane bench at tt, row loop_gain_agree (within 20%), beside loop_sign_early and loop_sign_late: 1.10 mV
+       per UI on transistors against 1.29 mV per UI from the model, 14.3% apart, in the CI run of af57e3a
        (doc/notes/feedback_prediction.md)
    * - R13
      - pdcp clocked the latches from a 25 ps trapezoid, while the ring and clock buffer give about 61 ps at
@@ -184,7 +184,7 @@ closed loop, which showed that a 26 ns run does not see the loop.
        constant-swing bias (R17) give the latches 0.41 to 0.47 V a side at the locked corners
        (doc/notes/clock_buffer_two_stage.md).
      - pdcp bench, rows phase_error and phase_error_wire2 at tt, ss and ff (worst seed 0.035 to 0.060 UI and
-       3 sigma 0.054 to 0.077 UI in the CI run of ce77b03, worst at ss with doubled wire loads)
+       3 sigma 0.054 to 0.077 UI in the CI runs of ce77b03 and af57e3a, worst at ss with doubled wire loads)
    * - R14
      - pdcp held the filter at the reference common mode with ideal sources, while closed-loop the common mode
        sits higher, with about 21 mV more at 3 sigma of the common-mode pairs' offset, where the high-side
@@ -202,8 +202,8 @@ closed loop, which showed that a 26 ns run does not see the loop.
      - Code n gives (8 + n)/8 of a 4.3 µA unit, and a base branch keeps the common-mode feedback biased at
        icp = 0 (doc/notes/pump_unit_current.md). With the wider ring of S1 (KVCO 1.9 to 3.1 GHz/V) the filter
        and the nominal I·KVCO scale by 3, so the codes cover a KVCO of 1.86 to 3.49 GHz/V.
-     - model bench, row icp_product (within 15%) at tt, ss and ff (0.7, 13.6 and 13.4% in the CI run of
-       ce77b03), beside bandwidth_low, bandwidth_high and peaking
+     - model bench, row icp_product (within 15%) at tt, ss and ff (9.0, 2.0 and 3.0% in the CI run of
+       af57e3a, with the hold span of R24), beside bandwidth_low, bandwidth_high and peaking
    * - R16
      - pdcp and loop_filter wrote under build/ by corner alone, so the nominal and doubled-wire runs of one
        corner read each other's files, and pools of up to 24 ngspice runs started beside four lanes.
@@ -211,8 +211,8 @@ closed loop, which showed that a 26 ns run does not see the loop.
      - Every bench writes only inside its own run folder ($SIGNOFF_DIR under signoff), each bench's pool takes
        a quarter of the cores, and independent runs go side by side. The lane's tail, pilot and solver were
        cut from 31.3 to 17.5 CPU minutes at tt with the same figures (doc/notes/lane_run_length.md).
-     - doc/bench_minutes.md, each bench's CPU minutes and the CI's wall time: 72 minutes for the CI run of
-       ce77b03, over the 60 it must end within (signoff/pending, doc/notes/ci_wall_time.md)
+     - doc/bench_minutes.md, each bench's CPU minutes and the CI's wall time: 91 minutes for the CI run
+       of af57e3a, over the 60 it must end within (signoff/pending, doc/notes/ci_wall_time.md)
 
 Review of the trained lane
 --------------------------
@@ -304,7 +304,7 @@ stay open, and their rows or parts are listed where signoff/pending holds them.
      - moderate
      - The span comes from the characterised holds, through the hold_span register (0x9) to the sequencer.
        icp_product fell to 2.0% at ss and 3.0% at ff, and rose to 9.0% at tt, where the slope over the hold
-       span is 4.7% above the local slope at the lock (model bench by hand).
+       span is 4.7% above the local slope at the lock (model bench of the sign-off run of af57e3a).
      - model bench icp_product
    * - R25
      - The agreement rows never compare the peak-distortion eye or its crosstalk terms with transistors.

@@ -4,11 +4,12 @@ cahringcdr receives 8 Gb/s NRZ from the pads and delivers eight retimed bits (di
 500 MHz word clock clk_word. Figures marked transistors are from ngspice on the schematic (ASAP7 BSIM-CMG
 models, ideal resistors and capacitors scaled by rscale and cscale, wire loads scaled by wire). Figures marked
 model are from the Python model (model/) on the block simulations that the same bench made at that corner
-(model/characterise.py). Each figure names the bench that made it. No layout exists.
+(model/characterise.py). Each figure names the bench that made it. No analog block is drawn, and the logic's
+layout is the OpenROAD flow's (flow bench).
 
 ## Lane
 
-From the lane bench of the sign-off run of `bash .ci/run` on a clean clone of commit ce77b03 (transistors): 32 preamble and 127 checked PRBS7
+From the lane bench of the sign-off run of `bash .ci/run` on a clean clone of commit af57e3a (transistors): 32 preamble and 127 checked PRBS7
 bits at 8 Gb/s through the channel with both aggressors, loop closed, every block of the data path and the
 loop on transistors. The 127 bits show that the lane works and prove no error rate. Energy is taken from the
 slice's supply over the checked bits, clock buffers and the bias block included, the 20 µA bench reference
@@ -54,15 +55,18 @@ noise at the CTLE output.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| jitter-transfer bandwidth, MHz | 6.35 | 7.52 | 7.30 | 3 to 8 |
-| jitter peaking, dB | 1.24 | 1.09 | 1.49 | at most 2 |
-| lock time, µs | 16.8 | 18.3 | 12.9 | at most 20 |
-| CTLE code sweep, µs | 34.0 | 34.0 | 34.0 | reported |
-| sinusoidal jitter tolerance at 10 MHz, UIpp, estimate | 0.64 | 0.61 | 0.59 | at least 0.3 (stretch) |
+| jitter-transfer bandwidth, MHz | 5.75 | 6.50 | 6.58 | 3 to 8 |
+| jitter peaking, dB | 1.31 | 1.06 | 1.58 | at most 2 |
+| lock time, worst of the 41 points, µs | 15.9 | 16.9 | 17.2 | at most 20 |
+| points of the sweep that do not lock | 0 | 0 | 0 | 0 |
+| CTLE code sweep, worst of the 41 points, µs | 34.0 | 34.0 | 34.0 | reported |
+| sinusoidal jitter tolerance at 10 MHz, UIpp, estimate | 0.66 | 0.64 | 0.60 | at least 0.3 (stretch) |
 | eye-height loss to the aggressors, % | 9.9 | 8.6 | 13.4 | at most 25 (stretch) |
-| Icp·R·KVCO from its nominal value, % | 0.7 | 13.6 | 13.4 | at most 15 |
+| Icp·R·KVCO from its nominal value, % | 9.0 | 2.0 | 3.0 | at most 15 |
 | detector and pump gain over the ideal Icp/2π at the training's icp | 0.987 | 1.008 | 1.001 | 0.8 to 1.2 at tt |
-| CTLE code, band, icp | 3, 9, 3 | 3, 16, 5 | 3, 8, 2 | |
+| worst-case pattern's eye height, model against transistors, % | 6.4 | 1.5 | 6.7 | at most 20 |
+| crosstalk term in that height, model against transistors, % | 28.1 | 10.1 | 18.9 | at most 20 |
+| CTLE code, band, icp | 3, 9, 2 | 3, 16, 3 | 3, 8, 1 | |
 
 The training's KVCO is a count difference between the hold levels over a 180-cycle window, about 57 counts at tt,
 so one count moves it by about 1.8%, divided by the hold span that the characterisation gives (146, 133 and 157 mV
@@ -78,15 +82,15 @@ current (model/loop.py detector_gain_ratio).
 
 The lane bench at tt (transistors) also starts the lane with its data 0.3 UI early and late, beside its own run,
 which serves as the run at the eye centre, at the training's icp. Over one pump rotation the filter's
-differential voltage rose 0.364 mV for early data and fell 0.358 mV for late data, 1.20 mV per UI of offset.
-The model predicts 1.40 mV per UI from the same bench's block runs, with the detector's charge placed at the
+differential voltage rose 0.334 mV for early data and fell 0.328 mV for late data, 1.10 mV per UI of offset.
+The model predicts 1.29 mV per UI from the same bench's block runs, with the detector's charge placed at the
 transitions of the bits sent, so the transistor loop gain is 14.3% below the model's, within the 20% that the
 model's loop rows allow. The filter's capacitors are three times those of the first loop, so the offset is
 0.3 UI rather than the first bench's 0.15.
 
 ![Bathtub at tt, model](bathtub_tt.png) ![Jitter transfer at tt, model](jitter_transfer_tt.png)
 
-The bathtub and the jitter transfer are from the tt run of the model bench in the sign-off run of ce77b03
+The bathtub and the jitter transfer are from the tt run of the model bench in the sign-off run of af57e3a
 (benches/model_bench.py), and the training trace from the tt run of the lane bench (training/plot_trace.py).
 
 ![Training trace](training_trace.png)
@@ -160,7 +164,7 @@ and clock buffer tails are sized to stay saturated at 1.25 times the tt current 
 
 ## VCO bands
 
-From the vco bench of the sign-off run of ce77b03 (transistors, every band at both ends of the window, the ring
+From the vco bench of the sign-off run of af57e3a (transistors, every band at both ends of the window, the ring
 loaded as in the lane with the two-stage clock buffer and biased from the bias block). Each stage carries a
 control varactor of 576 fins and a fixed capacitor of 280 fins, so KVCO over the window is about 3.1 GHz/V at
 band 16 at tt (2.3 at ss, 3.8 at ff, by hand), and the loop filter and the training's nominal I·KVCO are scaled
@@ -201,7 +205,7 @@ former current at ss); the cause of the move was not traced.
 
 ## Static phase error
 
-From the pdcp bench of the sign-off run of ce77b03 (transistors): hogge_pd clocked by the ring and the clock buffer as in
+From the pdcp bench of the sign-off run of af57e3a (transistors): hogge_pd clocked by the ring and the clock buffer as in
 the lane, into the charge pump at the icp that the bench's measured KVCO selects (pdcp.chosen_code), 8 fixed
 seeds of delvtrand at 10 mV sigma a device pair, one whole rotation cycle (three clk_word cycles), at vctrl of
 0.25, 0.35 and 0.45 V. The filter nodes are held at the closed-loop common mode (where the pump's common-mode
@@ -322,7 +326,7 @@ derate of 0.95 early and 1.05 late on every cell and net delay (doc/notes/logic_
 change up to 0.35 of the period after each clk_word edge at the port, and its byte registers each get half a
 cycle.
 
-| Figure (flow bench, routed layout, `signoff sim signoff/cahringcdr.toml flow` by hand) | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) | Limit |
+| Figure (flow bench of the sign-off run of af57e3a, routed layout) | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) | Limit |
 |---|---|---|---|
 | worst setup slack, ps | +2.2 | +120.0 | at least 0 |
 | worst hold slack, ps | +49.8 | +15.6 | at least 0 |

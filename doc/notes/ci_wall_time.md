@@ -142,15 +142,22 @@ The bench points of the run of ce77b03 ended at the crossing's lane: from 45 min
 minutes, because its rows stood after every locked row. On this machine ngspice runs gain almost nothing past four
 at once: eight copies of one pdcp seed deck took 40.8 s together against 11.0 s for one, with other work on the
 machine, so the benches are bound by their total CPU and any point left to run alone at the end adds its own
-length. The rows of the longest points that no locked row starts early now stand in signoff/rows/first.toml,
-which the configuration includes ahead of the limits: the flow's word_period row, the lane's rows at the
-small-passives crossing and new agreement rows at that crossing and at ss with doubled wire loads.
+length. The rows of the project's own on the longest points stand in signoff/rows/first.toml, which the
+configuration includes: the flow's word_period row, the lane's rows at the small-passives crossing and new
+agreement rows at that crossing and at ss with doubled wire loads. In the CI run of af57e3a signoff started the
+points of the locked rows first, in their order, whatever the include list's order, then those of first.toml and
+last the configuration's own, so the crossing's lane started 39.8 minutes in, after the flow (37.4), and ahead of
+the other points of the project's own rows.
 
 Splitting the characterisation's pulse run in two, each with code 3 loading the termination, was tried and
 dropped: by hand at tt the one run took 63.3 s of wall and 63.0 s of CPU, and the two side by side 71.9 s of wall
 and 125.4 s of CPU, because the channel and termination, which both runs carry, cost most of the run. The pulses
 agreed within 0.2 µV.
 
-The flow joined this run. By hand it took 37.5 minutes of wall and 66.9 CPU minutes with two threads beside other
-work (doc/notes/logic_flow.md), 25.3 of them in the detailed router, and its planted fault runs it again after the
-main run. It now takes twice a bench pool's threads, and its word_period row starts it first.
+The flow joined in this run, with four threads. It started 37.4 minutes in and took 65.3 CPU minutes, most of
+them in the detailed router (doc/notes/logic_flow.md), and it ended the main run at 65 minutes. Its planted fault
+ran it again after the main run, beside the three other faults' model and logic benches, and the faults took 23
+minutes. The whole run took 91 minutes, and the benches printed 471 CPU minutes (doc/bench_minutes.md). The same
+vco, pdcp and lane points took about a quarter longer than in the run of ce77b03 on circuits that had not changed,
+so the machine was slower that day, and the rest of the growth is the flow, its fault and the model bench's lock
+sweep and peak-distortion runs (model 41.2 CPU minutes against 25.8).

@@ -58,7 +58,7 @@ timing and legalises.
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 20 ps, 15 ps |
 | ADDER_MAP_FILE | empty (below) |
 | OR_SEED | 17 |
-| NUM_CORES | four times a bench pool's workers (spice.pool_size()), every core of the CI's machine |
+| NUM_CORES | twice a bench pool's workers (spice.pool_size()), four on the CI's machine |
 
 ## Results
 
@@ -107,5 +107,5 @@ tests/faults/flow_din_hold_unrepaired.patch adds `set_false_path -hold` from din
 the flow puts no delay on din. On a copy of this change with the patch, `signoff sim signoff/cahringcdr.toml flow`
 gave hold slacks of -147.7 ps (slow) and -87.0 ps (fast) on din to the byte registers, with setup met and 0
 violations, so rows hold_slow and hold_fast fail. Its [[fault]] entry names hold_fast. The fault's rerun of the
-bench after the main run costs another whole flow, so the entry has release = true and runs with `signoff run
---release` only, and signoff/pending lists it.
+bench after the main run costs another whole flow: in the CI run of af57e3a it caught the fault, and the four
+faults took 23 minutes after the main run.
