@@ -10,7 +10,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
-COMMON_MODE = 0.58
+COMMON_MODE = 0.545
 SPAN = 0.16
 POINTS = 65
 AC_RANGE_HZ = (1e4, 1e9)

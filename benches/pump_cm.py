@@ -1,20 +1,25 @@
 """Common mode of the pump and filter: its level over transition density and the control window, the pump's
 compliance against it, and its settling and drift after the hold is released.
 
-The detector's pulses are stood in for by CML pulse trains through the XOR's 500 ohm load and 2 fF of route, slowed
-eightfold (a 1 ns bit, an error pulse of 0.5 ns and a reference pulse of 1 ns per transition), so that the pump sees
-the same average currents as at 8 Gb/s. clk runs at 500 MHz, so rotation and swapping are real. The pump runs icp
-code 2, the one chosen at tt, and common-mode source a carries a 5 mV threshold shift, about 10 % of its current.
+The detector's pulses are stood in for by CML pulse trains slowed eightfold (a 1 ns bit, an error pulse of 0.5 ns
+and a reference pulse of 1 ns per transition), so that the pump sees the same average currents as at 8 Gb/s. Their
+levels and source resistance are the XOR's own at the corner, from a DC run of hogge_xor on the bias block driven
+by a transparent hogge_latch with a probe current into its output, and they reach the pump through 10 um of route.
+clk runs at 500 MHz, so rotation and swapping are real. The pump runs icp code 2, the one chosen at tt, and
+common-mode source a carries a 5 mV threshold shift, about 10 % of its current.
 
 The level is found without waiting for the loop. Each density and window point is one run with the filter nodes
-held at 0.58 of vdd and the differential of that point, over whole pattern and rotation periods, which gives the
-pump's net common-mode current there. A DC sweep of the same point with the legs dumping gives the common-mode
-sources' current against the common mode, and the level is where that current equals the one the legs sink. The
-compliance of each side comes from a slow differential ramp with the legs held in one role and clk stopped. The
-settling and the drift come from one run of the pump on the filter, held at the middle code and released.
+held at the filter's common mode (loop_filter.COMMON_MODE of vdd) and the differential of that point, over whole
+pattern and rotation periods, which gives the pump's net common-mode current there. A DC sweep of the same point
+with the legs dumping gives the common-mode sources' current against the common mode, and the level is where that
+current equals the one the legs sink. The compliance of each side comes from a slow differential ramp with the
+legs held in one role and clk stopped. The settling and the drift come from one run of the pump on the filter,
+held at the middle code and released.
 
 CMFB_OFFSET_3SIGMA is the common-mode feedback's offset that benches/pdcp.py applies for the spread of the
-closed-loop common mode. It counts the input pairs, the load mirror and the tails.
+closed-loop common mode. It counts the input pairs, the load mirror and the tails. The headroom adds it to the
+side that rises and takes it from the side that falls at every density and window point, because a part whose
+offset has either sign must keep both sides within compliance.
 """
 
 import argparse
@@ -40,12 +45,17 @@ MAX_STEP = 5e-12
 DENSITIES = {"eighth": 8, "quarter": 4, "half": 2, "full": 1}
 POINTS = {"low": 0.25, "middle": 0.35, "high": 0.45}
 SOURCE_SHIFT = 0.005
-SWING = 0.35
-SOURCE_OHMS = 500
-ROUTE = "2f"
+ROUTE = "{0.2f*10*wire*cscale}"
 ICP_CODE = 2
 COMMON_SPAN = 0.16
 COMMON_POINTS = 321
+
+# the XOR's levels, with a probe current of up to PROBE into yp, and bias outputs as the lane wires them
+PROBE = 10e-6
+PROBE_POINTS = 21
+LATCH_DRIVE = 0.3
+XOR_BIAS_PINS = {3: "bias_driver", 7: "bias_equal", 8: "bias_unequal"}
+OHMS_RATIO = 2.0
 
 # the loss of one side's current that sets its compliance, worth 0.01 UI of static phase at the window's ends
 COMPLIANCE_LOSS = 0.02
@@ -139,24 +149,85 @@ def pwl(intervals, high, low, stop):
     return " ".join(f"{when * 1e9:.4f}n {value:.4f}" for when, value in points)
 
 
-def detector(vdd, every, stop):
-    """errp, errn, refp and refn through the XOR's load, one transition every `every` bits."""
-    high, low = vdd, vdd - SWING
+def detector(xor, every, stop):
+    """errp, errn, refp and refn at the XOR's levels and through its resistance, one transition every `every` bits."""
+    high, low, ohms = xor
     error, reference = pulses(every, stop)
     text = ""
     for name, intervals in (("err", error), ("ref", reference)):
         for side, first, second in (("p", high, low), ("n", low, high)):
             text += (f"V{name}_{side} {name}_source_{side} 0 pwl({pwl(intervals, first, second, stop)})\n"
-                     f"R{name}_{side} {name}_source_{side} {name}{side} {SOURCE_OHMS}\nC{name}_{side} {name}{side} 0 {ROUTE}\n")
+                     f"R{name}_{side} {name}_source_{side} {name}{side} {ohms:.1f}\nC{name}_{side} {name}{side} 0 {ROUTE}\n")
     return text
 
 
-def static_detector(vdd, role):
+def static_detector(xor, role):
     """The detector's outputs held, so that every leg dumps, or the error legs sink from outn."""
-    high, low = vdd, vdd - SWING
+    high, low, ohms = xor
     error = role == "error"
-    return "".join(f"V{name} {name} 0 {level:.4f}\n" for name, level in
+    return "".join(f"V{name} {name}_source 0 {level:.4f}\nR{name} {name}_source {name} {ohms:.1f}\n" for name, level in
                    (("errp", high if error else low), ("errn", low if error else high), ("refp", low), ("refn", high)))
+
+
+# the XOR's own levels
+
+def own_cells(*names):
+    """Definitions of the named cells, from signoff's netlist under signoff, else from circuits/."""
+    if "SIGNOFF_NETLIST" not in os.environ:
+        return "".join(f'.include "{spice.ROOT / "circuits" / (name + ".sp")}"\n' for name in names)
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
+    missing = [name for name in names if f".subckt {name} " not in text]
+    if missing:
+        raise spice.SimulationError(f"signoff's netlist has no {', '.join(missing)}")
+    return f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n'
+
+
+def xor_deck(corner):
+    """Two XORs on the bias block, one with equal inputs and one with unequal, a probe current into each one's yp."""
+    vdd = spice.parameters(corner)["vdd"]
+    outputs = ("yp_equal", "yn_equal", "yp_unequal", "yn_unequal")
+    return (spice.header(corner) + own_cells("bias", "hogge_latch", "hogge_xor") +
+            "Vsupply vdd 0 {vdd}\n" + spice.bias_block(XOR_BIAS_PINS) +
+            f"Vdrive_p drive_p 0 {vdd:.4f}\nVdrive_n drive_n 0 {vdd - LATCH_DRIVE:.4f}\n"
+            f"Vclock_p clock_p 0 {vdd:.4f}\nVclock_n clock_n 0 {vdd - LATCH_DRIVE:.4f}\n"
+            "Xdriver drive_p drive_n clock_p clock_n bias_driver qp qn vdd 0 hogge_latch\n"
+            "Xequal qp qn qp qn bias_equal yp_equal yn_equal vdd 0 hogge_xor\n"
+            "Xunequal qp qn qn qp bias_unequal yp_unequal yn_unequal vdd 0 hogge_xor\n"
+            "Vprobe probe 0 0\n" + "".join(f"Gprobe_{node} 0 {node} probe 0 1\n" for node in outputs[::2]) +
+            ".control\n"
+            f"dc vprobe {-PROBE:.3g} {PROBE:.3g} {2 * PROBE / (PROBE_POINTS - 1):.3g}\n"
+            f"wrdata xor.txt {' '.join(f'v({node})' for node in outputs)}\n"
+            f"echo {spice.DONE}\n.endc\n")
+
+
+def xor_levels(current, columns):
+    """(high, low, ohms) of an XOR output from the probe sweep, the levels at no probe current and the mean of
+    the two yp slopes.
+
+    The columns are yp and yn of the XOR with equal inputs, then of the one with unequal inputs, so the high
+    level is that of yn of the first and yp of the second, and the low level that of yp of the first and yn of
+    the second. The probe feeds yp of both, low in the first and high in the second.
+    """
+    current, columns = numpy.asarray(current, float), numpy.asarray(columns, float)
+    if columns.ndim != 2 or columns.shape[1] != 4 or current.size < 3 or columns.shape[0] != current.size:
+        raise spice.SimulationError("XOR run: four output columns over the probe sweep expected")
+    if not numpy.all(numpy.isfinite(columns)) or not numpy.all(numpy.diff(current) > 0) or not current[0] < 0 < current[-1]:
+        raise spice.SimulationError("XOR run: probe sweep not finite, not rising or not through zero")
+    at_zero = [float(numpy.interp(0.0, current, column)) for column in columns.T]
+    high, low = (at_zero[1] + at_zero[2]) / 2, (at_zero[0] + at_zero[3]) / 2
+    slopes = numpy.array([numpy.polyfit(current, column, 1)[0] for column in columns.T[::2]])
+    ohms = float(numpy.mean(slopes))
+    if not high > low or not numpy.all(slopes > 0) or slopes.max() > OHMS_RATIO * slopes.min():
+        raise spice.SimulationError(f"XOR run: levels {high:.3f} and {low:.3f} V, resistances "
+                                    f"{', '.join(f'{value:.0f}' for value in slopes)} ohm")
+    return high, low, ohms
+
+
+def xor_source(corner, folder):
+    """The XOR's (high, low, ohms) at the corner."""
+    spice.run(xor_deck(corner), folder, "xor")
+    current, columns = spice.read_table(Path(folder) / "xor.txt")
+    return xor_levels(current, columns)
 
 
 def window(every):
@@ -168,10 +239,10 @@ def window(every):
 
 # held runs
 
-def held_deck(every, common, difference, corner):
+def held_deck(every, common, difference, corner, xor):
     vdd = spice.parameters(corner)["vdd"]
     stop = WINDOW_START + window(every)
-    return (spice.header(corner) + pump_cell() + detector(vdd, every, stop + 1e-9) + SUPPLIES +
+    return (spice.header(corner) + pump_cell() + detector(xor, every, stop + 1e-9) + SUPPLIES +
             "Vclk clk_source 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)\nRclk clk_source clk 200\n" + controls(vdd) +
             f"Vheld_p outp 0 {common + difference / 2:.5f}\nVheld_n outn 0 {common - difference / 2:.5f}\n" + PUMP +
             initial(ring_state(vdd)) + ".option method=gear\n.control\n"
@@ -189,11 +260,11 @@ def net_current(log, every):
     return (found["charge_p"] + found["charge_n"]) / window(every)
 
 
-def source_deck(difference, corner):
+def source_deck(difference, corner, xor):
     vdd = spice.parameters(corner)["vdd"]
     common = loop_filter.common_mode(vdd)
     low = common - COMMON_SPAN / 2
-    return (spice.header(corner) + pump_cell() + static_detector(vdd, "dump") + SUPPLIES + "Vclk clk 0 0\n" +
+    return (spice.header(corner) + pump_cell() + static_detector(xor, "dump") + SUPPLIES + "Vclk clk 0 0\n" +
             controls(vdd) + f"Vcommon common 0 {common:.5f}\n"
             f"Eplus plus 0 common 0 1\nVheld_p plus outp {difference / 2:.5f}\n"
             f"Eminus minus 0 common 0 1\nVheld_n minus outn {-difference / 2:.5f}\n" + PUMP +
@@ -203,9 +274,9 @@ def source_deck(difference, corner):
             f"echo {spice.DONE}\n.endc\n")
 
 
-def sources(difference, corner, folder):
+def sources(difference, corner, xor, folder):
     """Common mode and the sources' current into both sides, from a DC sweep with every leg dumping."""
-    spice.run(source_deck(difference, corner), folder, "sources")
+    spice.run(source_deck(difference, corner, xor), folder, "sources")
     common, columns = spice.read_table(Path(folder) / "sources.txt")
     return common, -(columns[:, 0] + columns[:, 1])
 
@@ -222,11 +293,11 @@ def balance(common, current, sink):
 
 # compliance
 
-def ramp_deck(role, corner):
+def ramp_deck(role, corner, xor):
     vdd = spice.parameters(corner)["vdd"]
     common = loop_filter.common_mode(vdd)
     start = 20e-9
-    return (spice.header(corner) + pump_cell() + static_detector(vdd, role) + SUPPLIES + "Vclk clk 0 0\n" +
+    return (spice.header(corner) + pump_cell() + static_detector(xor, role) + SUPPLIES + "Vclk clk 0 0\n" +
             controls(vdd) +
             f"Vdifference difference 0 pwl(0 0 {start * 1e9:.1f}n 0 {(start + RAMP_TIME) * 1e9:.1f}n {RAMP})\n"
             f"Eplus plus 0 difference 0 0.5\nVheld_p outp plus {common:.5f}\n"
@@ -237,9 +308,9 @@ def ramp_deck(role, corner):
             f"echo {spice.DONE}\n.endc\n")
 
 
-def ramp(role, corner, folder):
+def ramp(role, corner, xor, folder):
     """Differential voltage and the pump's current out of outp and out of outn, with outp rising."""
-    spice.run(ramp_deck(role, corner), folder, "ramp")
+    spice.run(ramp_deck(role, corner, xor), folder, "ramp")
     time, columns = spice.read_table(Path(folder) / "ramp.txt")
     keep = time > 19e-9
     return columns[keep, 0], columns[keep, 1], columns[keep, 2]
@@ -271,9 +342,9 @@ def limits(common, difference, dumped, erring):
 
 # closed loop
 
-def closed_deck(state, corner, every, filter_path=None):
+def closed_deck(state, corner, every, xor, filter_path=None):
     vdd = spice.parameters(corner)["vdd"]
-    return (spice.header(corner) + pump_cell() + filter_cell(filter_path) + detector(vdd, every, STOP) + SUPPLIES + FILTER_BIAS +
+    return (spice.header(corner) + pump_cell() + filter_cell(filter_path) + detector(xor, every, STOP) + SUPPLIES + FILTER_BIAS +
             "Vclk clk_source 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)\nRclk clk_source clk 200\n" + controls(vdd) +
             f"Vhold1 hold1_source 0 pwl(0 {vdd} {RELEASE * 1e9:.3f}n {vdd} {RELEASE * 1e9 + 1:.3f}n 0)\n"
             "Rhold1 hold1_source hold1 100\nVhold0 hold0 0 0\n" + PUMP +
@@ -309,21 +380,20 @@ def settling(time, common, release=RELEASE, span=DRIFT_SPAN, tolerance=TOLERANCE
 
 # bench
 
-def run_held(case, point, difference, corner, base):
+def run_held(case, point, difference, corner, xor, base):
     every = DENSITIES[case]
     folder = Path(base) / f"held_{case}_{point}"
     return net_current(spice.run(held_deck(every, loop_filter.common_mode(spice.parameters(corner)["vdd"]),
-                                           difference, corner), folder, "held"), every)
+                                           difference, corner, xor), folder, "held"), every)
 
 
-def levels(corner, base, differences, jobs):
-    """{(case, point): common-mode level}, with the differential of each point."""
+def levels(corner, base, differences, xor, pool):
+    """{(case, point): common-mode level}, with the differential of each point, from runs in pool."""
     vdd = spice.parameters(corner)["vdd"]
     held_at = loop_filter.common_mode(vdd)
     keys = [(case, point) for case in DENSITIES for point in POINTS]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        curves = dict(zip(POINTS, pool.map(lambda point: sources(differences[point], corner, Path(base) / f"sources_{point}"), POINTS)))
-        nets = dict(zip(keys, pool.map(lambda key: run_held(*key, differences[key[1]], corner, base), keys)))
+    curves = dict(zip(POINTS, pool.map(lambda point: sources(differences[point], corner, xor, Path(base) / f"sources_{point}"), POINTS)))
+    nets = dict(zip(keys, pool.map(lambda key: run_held(*key, differences[key[1]], corner, xor, base), keys)))
     found = {}
     for (case, point), net in nets.items():
         common, current = curves[point]
@@ -332,17 +402,28 @@ def levels(corner, base, differences, jobs):
     return found
 
 
-def headroom(found, differences, low_limit, high_limit):
-    """Least margin of either side to its compliance over the densities at the window's ends."""
-    margins = []
+def margins(found, differences, low_limit, high_limit, offset=CMFB_OFFSET_3SIGMA):
+    """{"low": margin, "high": margin}, the least of each side over the densities and window points.
+
+    At each point the rising side sits at the level plus half the differential plus the offset, and the falling
+    side at the level less both.
+    """
+    points = {point for _, point in found}
+    if not {"low", "high"} <= points or not points <= set(differences):
+        raise ValueError(f"levels at {sorted(points)} against differentials at {sorted(differences)}")
+    if not low_limit < high_limit or offset < 0:
+        raise ValueError(f"compliance {low_limit:.3f} to {high_limit:.3f} V with an offset of {offset * 1e3:.1f} mV")
+    least = {"low": math.inf, "high": math.inf}
     for (case, point), common in found.items():
-        if point == "middle":
-            continue
         half = abs(differences[point]) / 2
-        margins += [high_limit - (common + half), (common - half) - low_limit]
-    if not margins:
-        raise ValueError("no window ends")
-    return min(margins)
+        least["high"] = min(least["high"], high_limit - (common + half + offset))
+        least["low"] = min(least["low"], (common - half - offset) - low_limit)
+    return least
+
+
+def headroom(found, differences, low_limit, high_limit, offset=CMFB_OFFSET_3SIGMA):
+    """Least margin of either side to its compliance, with the feedback's offset on the side it eats."""
+    return min(margins(found, differences, low_limit, high_limit, offset).values())
 
 
 def differences_at(corner, folder):
@@ -367,19 +448,24 @@ def main():
     vdd = spice.parameters(corner)["vdd"]
     held_at = loop_filter.common_mode(vdd)
 
+    xor = xor_source(corner, base / "xor")
     differences = differences_at(corner, base / "filter")
     state = loop_filter.filter_state(POINTS["middle"], corner, folder=base / "filter")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        closed = pool.submit(lambda: spice.run(closed_deck(state, corner, DENSITIES[CLOSED_DENSITY], arguments.filter),
+        closed = pool.submit(lambda: spice.run(closed_deck(state, corner, DENSITIES[CLOSED_DENSITY], xor, arguments.filter),
                                                base / "closed", "common"))
-        ramps = list(pool.map(lambda role: ramp(role, corner, base / f"ramp_{role}"), ("dump", "error")))
-        found = levels(corner, base, differences, max(1, jobs - 1))
+        ramps = [pool.submit(ramp, role, corner, xor, base / f"ramp_{role}") for role in ("dump", "error")]
+        found = levels(corner, base, differences, xor, pool)
         closed.result()
+        ramps = [run.result() for run in ramps]
     difference = ramps[0][0]
     low_limit, high_limit = limits(held_at, difference, ramps[0][1:], ramps[1][1:])
     time, columns = spice.read_table(base / "closed" / "common.txt")
     final, settle, slope = settling(time, (columns[:, 0] + columns[:, 1]) / 2)
 
+    print(f"xor_high_v = {xor[0]:.4f}")
+    print(f"xor_low_v = {xor[1]:.4f}")
+    print(f"xor_ohms = {xor[2]:.1f}")
     for (case, point), common in found.items():
         print(f"cm_{case}_{point}_v = {common:.4f}")
     for point, value in differences.items():
@@ -387,6 +473,9 @@ def main():
     print(f"compliance_low_v = {low_limit:.4f}")
     print(f"compliance_high_v = {high_limit:.4f}")
     print(f"cm_closed_v = {final:.4f}")
+    for offset, name in ((0.0, "drawn"), (CMFB_OFFSET_3SIGMA, "offset")):
+        for side, margin in margins(found, differences, low_limit, high_limit, offset).items():
+            print(f"headroom_{name}_{side}_mv = {margin * 1e3:.1f}")
     return figures(found, differences, (low_limit, high_limit), held_at, (final, settle, slope))
 
 
@@ -398,6 +487,7 @@ def figures(found, differences, compliance, held_at, closed):
             "cm_error_mv": max(abs(level - held_at) for level in levels_found) * 1e3,
             "closed_error_mv": abs(final - found[CLOSED_DENSITY, "middle"]) * 1e3,
             "headroom_min_mv": headroom(found, differences, *compliance) * 1e3,
+            "headroom_drawn_mv": headroom(found, differences, *compliance, offset=0.0) * 1e3,
             "settle_us": settle * 1e6,
             "drift_mv_per_us": abs(slope) * 1e-3}
 

@@ -9,12 +9,15 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_filter  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
 BANDS = 32
 WINDOW = (0.25, 0.45)
 MIDDLE = 0.35
+# the pump's compliance either side of the filter's reference
+HALF_SPAN = 0.1
 TARGET_HZ = 4.0e9
 COVER_HZ = (3.6e9, 4.4e9)
 BANDS_A_RUN = 8
@@ -245,11 +248,49 @@ def sweep(cases, folder, workers=None, pool=None, timing=None):
         return [frequency for found in own.map(one, batches, places) for frequency in found]
 
 
-def band_frequencies(levels=WINDOW, folder=None, workers=None, pool=None, timing=None):
-    """Each band's frequency at every control voltage of levels, as one tuple a band.
+def window_deck(changes=None):
+    """Operating point of the drawn loop filter, released, with outp and outn both at its common mode and its bias
+    from the bias block's fixed output, as in the lane."""
+    vdd = float((CHANGES | (changes or {})).get("vdd", spice.parameters()["vdd"]))
+    return (corner_header(changes) + spice.netlist() +
+            f"vsupply vdd 0 {{vdd}}\nvhold0 hold0 0 0\nvhold1 hold1 0 0\n"
+            f"vcommon outp 0 {loop_filter.common_mode(vdd):.5f}\nvequal outn outp 0\n" +
+            spice.bias_block({10: "bias"}) +
+            "xlf outp outn hold0 hold1 bias vctrl vdd 0 loop_filter\n" + loop_filter.VCO_LOAD +
+            f".control\nop\nlet vctrl_middle = v(vctrl)\nprint vctrl_middle\necho {spice.DONE}\n.endc")
+
+
+def window_from_log(text, half_span=HALF_SPAN):
+    """(low, middle, high) of the control window from the operating point's vctrl: the middle and half_span either
+    side, in volts rounded to 0.1 mV."""
+    found = spice.values(text)
+    if "vctrl_middle" not in found:
+        raise spice.SimulationError("the filter's vctrl was not printed")
+    middle = found["vctrl_middle"]
+    if not 0 < middle < 1:
+        raise ValueError(f"the filter's vctrl of {middle:g} V is not a control level")
+    return tuple(round(level, 4) for level in (middle - half_span, middle, middle + half_span))
+
+
+def filter_window(changes=None, folder=None):
+    """Control window at the corner, or at its supply and temperature moved by changes ({"vdd", "temp"}), where the
+    drawn filter's buffer puts it."""
+    changes = changes or {}
+    name = "window" + "".join(f"_{key[0]}{value:g}" for key, value in sorted(changes.items()))
+    place = Path(folder or base_folder() / "window") / name
+    os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
+    return window_from_log(spice.run(window_deck(changes), place, name))
+
+
+def band_frequencies(levels=None, folder=None, workers=None, pool=None, timing=None):
+    """Each band's frequency at every control voltage of levels, the ends of the corner's own window unless given,
+    as one tuple a band.
 
     A run holds vctrl and steps through neighbouring bands, so that only the low band bits switch between cases.
     """
+    if levels is None:
+        low, _, high = filter_window(folder=Path(folder or base_folder() / "bands").parent / "window")
+        levels = (low, high)
     cases = [(band, vctrl) for vctrl in levels for band in range(BANDS)]
     found = dict(zip(cases, sweep(cases, Path(folder or base_folder() / "bands"), workers, pool, timing)))
     return [tuple(found[band, vctrl] for vctrl in levels) for band in range(BANDS)]
@@ -362,11 +403,11 @@ def box_bands(ends, target_hz=TARGET_HZ, reach=BOX_REACH):
     return list(range(max(centre - reach, 0), min(centre + reach, BANDS - 1) + 1))
 
 
-def searched(cases, target_hz=TARGET_HZ):
+def searched(cases, target_hz=TARGET_HZ, middle=MIDDLE):
     """(band, middle frequencies below, at and above it) of the band that the search keeps among the measured
-    (band, vctrl) cases, which needs a measured neighbour on each side, except beyond the top or bottom band, where
-    the search's edge tolerance stands in for the neighbour."""
-    middles = sorted((band, hz) for (band, vctrl), hz in cases.items() if vctrl == MIDDLE)
+    (band, vctrl) cases, at the window's middle level middle, which needs a measured neighbour on each side, except
+    beyond the top or bottom band, where the search's edge tolerance stands in for the neighbour."""
+    middles = sorted((band, hz) for (band, vctrl), hz in cases.items() if vctrl == middle)
     if not middles:
         raise ValueError("no band measured at the window's middle")
     bands, hz = zip(*middles)
@@ -385,13 +426,22 @@ def searched(cases, target_hz=TARGET_HZ):
     return bands[index], (below, hz[index], above)
 
 
-def box_frequencies(bands, folder=None, workers=None, pool=None, timing=BOX_TIMING, target_hz=TARGET_HZ):
+def box_windows(folder=None):
+    """{(vdd, temp): (low, middle, high)} of the control window at each end of the box, from the drawn filter."""
+    folder = Path(folder or base_folder() / "drift_box") / "window"
+    return {end: filter_window({"vdd": end[0], "temp": end[1]}, folder) for end in BOX}
+
+
+def box_frequencies(bands, windows, folder=None, workers=None, pool=None, timing=BOX_TIMING, target_hz=TARGET_HZ):
     """{(vdd, temp): {(band, vctrl): Hz}} at the four ends of the box: the bands at the window's middle, and then
-    the band that the search keeps at any end at both ends of the window.
+    the band that the search keeps at any end at both ends of the window. windows gives each end's own window as
+    (low, middle, high) (box_windows()).
 
     An end whose nearest band is the outermost measured one gets up to BOX_REACH more bands beyond it, twice at
     most, because the middle of an asymmetric tuning curve is not where the window's ends put it.
     """
+    if set(windows) != set(BOX):
+        raise ValueError(f"windows at {sorted(windows)}, not at the box's ends {sorted(BOX)}")
     folder = Path(folder or base_folder() / "drift_box")
     os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
 
@@ -407,40 +457,47 @@ def box_frequencies(bands, folder=None, workers=None, pool=None, timing=BOX_TIMI
         with ThreadPoolExecutor(max_workers=workers or spice.pool_size()) as own:
             return list(own.map(lambda job: one(*job), jobs))
 
-    middles = dict(zip(BOX, each([(end, [(band, MIDDLE) for band in bands], "search") for end in BOX])))
+    middles = dict(zip(BOX, each([(end, [(band, windows[end][1]) for band in bands], "search") for end in BOX])))
     for attempt in range(2):
         jobs = []
         for end, found in middles.items():
             measured = sorted(band for band, _ in found)
-            index = nearest_band([found[band, MIDDLE] for band in measured], target_hz)
+            index = nearest_band([found[band, windows[end][1]] for band in measured], target_hz)
             if index == 0 and measured[0] > 0:
                 more = range(max(measured[0] - BOX_REACH, 0), measured[0])
             elif index == len(measured) - 1 and measured[-1] < BANDS - 1:
                 more = range(measured[-1] + 1, min(measured[-1] + BOX_REACH, BANDS - 1) + 1)
             else:
                 continue
-            jobs.append((end, [(band, MIDDLE) for band in more], f"search{attempt + 1}"))
+            jobs.append((end, [(band, windows[end][1]) for band in more], f"search{attempt + 1}"))
         for (end, _, _), found in zip(jobs, each(jobs)):
             middles[end].update(found)
-    kept = sorted({searched(found, target_hz)[0] for found in middles.values()})
-    ends = each([(end, [(band, level) for level in WINDOW for band in kept], "lock") for end in BOX])
+    kept = sorted({searched(found, target_hz, windows[end][1])[0] for end, found in middles.items()})
+    ends = each([(end, [(band, level) for level in (windows[end][0], windows[end][2]) for band in kept], "lock")
+                 for end in BOX])
     return {end: {**middles[end], **tuning} for end, tuning in zip(BOX, ends)}
 
 
-def box_margins(found, target_hz=TARGET_HZ):
-    """Lock margins between every two ends of the box, as rows, in percent of the locked frequency.
+def box_margins(found, windows, target_hz=TARGET_HZ):
+    """Lock margins between every two ends of the box, as rows, in percent of the locked frequency, with each end's
+    own window (low, middle, high) from windows.
 
     At the end where it locks, the band is the one nearest the target at the window's middle, and the target sits
     halfway to the next band's middle frequency above or below, the worst error that the search leaves. With the
-    band held, the margin at another end is the frequency left between the lock and the window's end that the
-    drift runs towards, negative when the window no longer reaches it.
+    band held, the margin at another end is the frequency left between the lock and the end of that end's window
+    that the drift runs towards, negative when the window no longer reaches it.
     """
     if set(found) != set(BOX):
         raise ValueError(f"box ends {sorted(found)} are not {sorted(BOX)}")
+    if set(windows) != set(BOX):
+        raise ValueError(f"windows at {sorted(windows)}, not at the box's ends {sorted(BOX)}")
     for end, cases in found.items():
         values = numpy.array(list(cases.values()), dtype=float)
         if values.size == 0 or not numpy.all(numpy.isfinite(values) & (values > 0)):
             raise ValueError(f"box end {end}: no frequencies, or frequencies that are not positive")
+        low, middle, high = windows[end]
+        if not low < middle < high:
+            raise ValueError(f"box end {end}: window {windows[end]} does not rise")
 
     def frequency(end, band, vctrl):
         if (band, vctrl) not in found[end]:
@@ -450,10 +507,10 @@ def box_margins(found, target_hz=TARGET_HZ):
     locks = {}
     for end, cases in found.items():
         try:
-            band, (lower, middle, upper) = searched(cases, target_hz)
+            band, (lower, middle, upper) = searched(cases, target_hz, windows[end][1])
         except ValueError as problem:
             raise ValueError(f"box end {end}: {problem}") from None
-        for side in WINDOW:
+        for side in (windows[end][0], windows[end][2]):
             frequency(end, band, side)
         locks[end] = (band, 0.5 * (lower + middle), 0.5 * (middle + upper))
 
@@ -462,7 +519,7 @@ def box_margins(found, target_hz=TARGET_HZ):
         for stop in BOX:
             if stop == start:
                 continue
-            low, high = frequency(stop, band, WINDOW[0]), frequency(stop, band, WINDOW[1])
+            low, high = frequency(stop, band, windows[stop][0]), frequency(stop, band, windows[stop][2])
             if high <= low:
                 raise ValueError(f"box end {stop}: band {band} does not rise with vctrl")
             bottom, top = 100 * (1 - low / below), 100 * (high / above - 1)
@@ -482,7 +539,12 @@ def box_figures(rows):
     return {name: min(row["margin_pct"] for row in chosen) for name, chosen in groups.items()}
 
 
-def write_box(found, rows, folder):
+def write_box(found, rows, windows, folder):
+    with open(Path(folder) / "drift_windows.csv", "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["vdd", "temp", "vctrl_low", "vctrl_middle", "vctrl_high"])
+        for end, levels in windows.items():
+            writer.writerow([*end, *levels])
     with open(Path(folder) / "drift_box.csv", "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["vdd", "temp", "band", "vctrl", "f_hz"])
@@ -578,23 +640,27 @@ def main():
 
     if args.box:
         first, last = (int(band) for band in args.box.split(","))
-        found = box_frequencies(list(range(first, last + 1)), workers=args.workers)
-        rows = box_margins(found)
+        windows = box_windows()
+        found = box_frequencies(list(range(first, last + 1)), windows, workers=args.workers)
+        rows = box_margins(found, windows)
         place = base_folder()
         place.mkdir(parents=True, exist_ok=True)
-        write_box(found, rows, place)
+        write_box(found, rows, windows, place)
+        for end, levels in windows.items():
+            print(*end, "window", *levels)
         for row in rows:
             print(*row["from"], *row["to"], row["band"], f"{row['bottom_pct']:.3f} {row['top_pct']:.3f}")
         for name, value in box_figures(rows).items():
             print(f"{name} = {value:.3f}")
         return
 
-    ends = band_frequencies(workers=args.workers)
+    low, middle, high = filter_window()
+    ends = band_frequencies((low, high), workers=args.workers)
     place = base_folder()
     place.mkdir(parents=True, exist_ok=True)
     with open(place / "vco_bands.csv", "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["band", f"f_hz_at_{WINDOW[0]}_v", f"f_hz_at_{WINDOW[1]}_v"])
+        writer.writerow(["band", f"f_hz_at_{low}_v", f"f_hz_at_{high}_v"])
         for band, (low, high) in enumerate(ends):
             writer.writerow([band, f"{low:.6e}", f"{high:.6e}"])
     every = [frequency for pair in ends for frequency in pair]
@@ -607,10 +673,12 @@ def main():
     print(f"band_step_max_pct = {max(steps):.3f}")
     print(f"band_step_min_pct = {min(steps):.3f}")
     print(f"tuning_min_pct = {min(tuning):.3f}")
+    print(f"window_middle_v = {middle:.4f}")
 
-    found = box_frequencies(box_bands(ends), workers=args.workers)
-    rows = box_margins(found)
-    write_box(found, rows, place)
+    windows = box_windows()
+    found = box_frequencies(box_bands(ends), windows, workers=args.workers)
+    rows = box_margins(found, windows)
+    write_box(found, rows, windows, place)
     for name, value in box_figures(rows).items():
         print(f"{name} = {value:.3f}")
 

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-COMMON = 0.58
+COMMON = 0.545
 GAIN = 0.93
 HOLD = {"low": 0.38, "middle": 0.50, "high": 0.61}
 # KVCO over that of the loop's design point (0.5 GHz/V): R falls and C1, C2, the ladder's conductance and the hold
@@ -27,9 +27,13 @@ for side in "pn":
     add(f"Cripple_{side} out{side} vss {{{C_RIPPLE * 1e12:g}p*cscale}} $ C2, third pole near 21 MHz")
 wire(["integral_p", "integral_n"])
 add("")
+# The reference stays a divider from vdd, so that the window keeps its place on the varactors at every rscale.
+# A copy of the fixed bias current into a resistor follows neither supply nor temperature, but it put the window
+# 70 mV higher at ss (rscale 1.2), where the varactors flatten, and the ring's tail is sized against the divider's
+# 0.5 V/V of supply instead.
 add("* buffer reference, half of vdd")
 add("Rmiddle_top vdd middle {100k*rscale} $ 3.5 uA divider")
-add("Rmiddle_bottom middle vss {100k*rscale} $ equal to Rmiddle_top for vdd/2")
+add("Rmiddle_bottom middle vss {100k*rscale} $ equal to Rmiddle_top for vdd/2, a ratio that rscale does not move")
 add("Cmiddle middle vss {1p*cscale} $ holds the reference against gate kicks")
 wire(["middle"])
 add("")

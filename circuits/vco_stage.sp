@@ -2,8 +2,8 @@
 
 * bias mirror
 Nbias bias bias vss vss nmos_lvt nfin=2 $ 20 uA at 10 uA a fin
-Ntail tail bias vss vss nmos_lvt nfin=56 $ 0.56 mA, ratio 28
-Ntail_track tail ref vss vss nmos_lvt nfin=16 $ about 0.27 mA from the reference, rises with Cox, supply and cold to hold the frequency
+Ntail tail bias vss vss nmos_lvt nfin=48 $ 0.48 mA, ratio 24, so that the varactors are a larger share of the capacitance at 4 GHz
+Ntail_track tail vdd vss vss nmos_slvt nfin=8 $ about 0.26 mA, rises with Cox and cold, gate on vdd for a third of the supply push of lvt at ref
 
 * pair
 Npair_p outn inp tail vss nmos_slvt nfin=64 $ 12.5 uA a fin when fully steered, tail held near 0.2 V
@@ -19,8 +19,8 @@ Nload_nb outn vbp vdd vdd pmos_lvt nfin=40 $ matched to Nload_pb
 Nreplica_d replica replica vdd vdd pmos_lvt nfin=5 $ one eighth of a load
 Nreplica_b replica vbp vdd vdd pmos_lvt nfin=5 $ one eighth of a load
 Nreplica_pair replica vdd replica_tail vss nmos_slvt nfin=8 $ one eighth of a pair device, fully on
-Nreplica_tail replica_tail bias vss vss nmos_lvt nfin=7 $ one eighth of Ntail
-Nreplica_track replica_tail ref vss vss nmos_lvt nfin=2 $ one eighth of Ntail_track
+Nreplica_tail replica_tail bias vss vss nmos_lvt nfin=6 $ one eighth of Ntail
+Nreplica_track replica_tail vdd vss vss nmos_slvt nfin=1 $ one eighth of Ntail_track
 Rsense_top vdd sense {30k*rscale} $ halves the replica swing into the amplifier's input range
 Rsense_bottom sense replica {30k*rscale} $ 6 uA, small against the replica current
 
@@ -41,8 +41,8 @@ Ntune_p vctrl outp vctrl vss nmos_slvt nfin=576 $ channel forms across the vctrl
 Ntune_n vctrl outn vctrl vss nmos_slvt nfin=576 $ matched to Ntune_p
 
 * fixed capacitance
-Nfix_p vss outp vss vss nmos_slvt nfin=280 $ inverted gate, puts the top band at ss with doubled wire loads above 4.4 GHz
-Nfix_n vss outn vss vss nmos_slvt nfin=280 $ matched to Nfix_p
+Nfix_p vss outp vss vss nmos_slvt nfin=200 $ inverted gate, puts the top band at ss with doubled wire loads above 4.4 GHz
+Nfix_n vss outn vss vss nmos_slvt nfin=200 $ matched to Nfix_p
 
 * band varactors, off when the bit is high
 Nband0_p band0 outp band0 vss nmos_slvt nfin=20 $ one step of band capacitance

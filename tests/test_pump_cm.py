@@ -9,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import pump_cm  # noqa: E402
 import spice  # noqa: E402
 
+XOR = (0.697, 0.297, 440.0)
+
 
 def test_offset_spread_is_three_sigma_of_pairs_load_and_tails():
     # 7.07 mV from the two pairs, 8.7 from the load and 5.7 from the tails, in quadrature
@@ -17,7 +19,7 @@ def test_offset_spread_is_three_sigma_of_pairs_load_and_tails():
 
 
 def test_closed_deck_loads_vctrl_with_the_ring_and_runs_the_chosen_code():
-    text = pump_cm.closed_deck({"xlf.outp": 0.45, "xlf.outn": 0.36}, "tt", 1)
+    text = pump_cm.closed_deck({"xlf.outp": 0.45, "xlf.outn": 0.36}, "tt", 1, XOR)
     assert "Cvco vctrl 0 180f" in text
     levels = {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("Vicp")}
     assert levels == {"Vicp0": "0", "Vicp1": "{vdd}", "Vicp2": "0"}
@@ -26,7 +28,7 @@ def test_closed_deck_loads_vctrl_with_the_ring_and_runs_the_chosen_code():
 
 
 def test_held_deck_holds_both_sides_and_measures_whole_periods():
-    text = pump_cm.held_deck(8, 0.406, 0.1, "tt")
+    text = pump_cm.held_deck(8, 0.406, 0.1, "tt", XOR)
     assert "Vheld_p outp 0 0.45600" in text and "Vheld_n outn 0 0.35600" in text
     assert "from=3.000n to=11.000n" in text
     assert "Ibias_filter" not in text
@@ -140,7 +142,8 @@ def test_headroom_and_spread_take_the_worst_in_either_order(order):
     found = dict(list(found.items())[::order])
     out = pump_cm.figures(found, DIFFERENCES, (0.35, 0.48), 0.406, (0.3925, 0.1e-6, 1e3))
     # high side of (eighth, high) is 0.479, 1 mV from 0.48; low side of (full, high) is 0.331, 19 mV under 0.35
-    assert out["headroom_min_mv"] == pytest.approx(-19.0, abs=1e-6)
+    assert out["headroom_drawn_mv"] == pytest.approx(-19.0, abs=1e-6)
+    assert out["headroom_min_mv"] == pytest.approx(-19.0 - 1e3 * pump_cm.CMFB_OFFSET_3SIGMA, abs=1e-6)
     assert out["cm_spread_mv"] == pytest.approx(30.0, abs=1e-6)
     assert out["cm_error_mv"] == pytest.approx(16.0, abs=1e-6)
     assert out["closed_error_mv"] == pytest.approx(0.5, abs=1e-6)
@@ -152,7 +155,8 @@ def test_headroom_and_spread_take_the_worst_in_either_order(order):
 def test_headroom_takes_the_high_side_when_it_is_worse(order):
     found = {("half", "low"): 0.40, ("half", "high"): 0.43}
     found = dict(list(found.items())[::order])
-    assert pump_cm.headroom(found, DIFFERENCES, 0.30, 0.48) == pytest.approx(0.48 - 0.49)
+    assert pump_cm.headroom(found, DIFFERENCES, 0.30, 0.48, offset=0.0) == pytest.approx(0.48 - 0.49)
+    assert pump_cm.headroom(found, DIFFERENCES, 0.30, 0.48) == pytest.approx(0.48 - 0.49 - pump_cm.CMFB_OFFSET_3SIGMA)
 
 
 def test_net_current_reads_both_charges_and_fails_without_them():
@@ -172,16 +176,18 @@ def test_held_run_writes_only_under_its_folder(monkeypatch, tmp_path):
         return "charge_p = 1e-14 from= 3e-09 to= 1.1e-08\ncharge_n = 1e-14 from= 3e-09 to= 1.1e-08\n"
 
     monkeypatch.setattr(spice, "run", run)
-    assert pump_cm.run_held("eighth", "low", -0.1, "tt", tmp_path / "run") == pytest.approx(2.5e-6)
+    assert pump_cm.run_held("eighth", "low", -0.1, "tt", XOR, tmp_path / "run") == pytest.approx(2.5e-6)
     assert written and all(tmp_path in folder.parents for folder in written)
 
 
 def test_missing_waveform_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", lambda body, folder, name, minutes=30: spice.DONE)
     with pytest.raises((spice.SimulationError, OSError)):
-        pump_cm.sources(0.0, "tt", tmp_path)
+        pump_cm.sources(0.0, "tt", XOR, tmp_path)
     with pytest.raises((spice.SimulationError, OSError)):
-        pump_cm.ramp("dump", "tt", tmp_path)
+        pump_cm.ramp("dump", "tt", XOR, tmp_path)
+    with pytest.raises((spice.SimulationError, OSError)):
+        pump_cm.xor_source("tt", tmp_path)
 
 
 @pytest.mark.parametrize("every, error_fraction, reference_fraction", [(8, 1 / 16, 1 / 8), (2, 1 / 4, 1 / 2), (1, 1 / 2, 1.0)])
@@ -195,3 +201,102 @@ def test_pulse_duty_over_a_held_window(every, error_fraction, reference_fraction
 
     assert inside(error) == pytest.approx(error_fraction, rel=1e-6)
     assert inside(reference) == pytest.approx(reference_fraction, rel=1e-6)
+
+
+ENDS = {"low": -0.10, "middle": 0.0, "high": 0.12}
+
+
+def end_levels(high_end, low_end):
+    return {("eighth", "low"): 0.41, ("eighth", "high"): high_end, ("full", "low"): low_end, ("full", "high"): 0.40}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margins_put_the_offset_on_the_side_it_eats(order):
+    found = dict(list(end_levels(0.42, 0.40).items())[::order])
+    # rising side of (eighth, high) 0.42 + 0.06 + 0.02 against 0.50, falling side of (full, high) 0.40 - 0.06 - 0.02
+    # against 0.30
+    least = pump_cm.margins(found, ENDS, 0.30, 0.50, offset=0.02)
+    assert least["high"] == pytest.approx(0.0, abs=1e-9)
+    assert least["low"] == pytest.approx(0.02, abs=1e-9)
+    assert pump_cm.margins(found, ENDS, 0.30, 0.50, offset=0.0)["high"] == pytest.approx(0.02, abs=1e-9)
+    assert pump_cm.headroom(found, ENDS, 0.30, 0.50) == pytest.approx(0.50 - 0.48 - pump_cm.CMFB_OFFSET_3SIGMA, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_takes_the_low_side_when_it_is_worse(order):
+    found = dict(list(end_levels(0.40, 0.37).items())[::order])
+    # falling side of (full, low) 0.37 - 0.05 - 0.02 sits at 0.30, 10 mV under 0.31
+    assert pump_cm.headroom(found, ENDS, 0.31, 0.52, offset=0.02) == pytest.approx(-0.01, abs=1e-9)
+    assert pump_cm.margins(found, ENDS, 0.31, 0.52, offset=0.02)["high"] == pytest.approx(0.04, abs=1e-9)
+
+
+@pytest.mark.parametrize("found, differences, limits, offset", [
+    ({("eighth", "low"): 0.41}, ENDS, (0.30, 0.50), 0.02),
+    (end_levels(0.42, 0.40), {"low": -0.1}, (0.30, 0.50), 0.02),
+    (end_levels(0.42, 0.40), ENDS, (0.50, 0.30), 0.02),
+    (end_levels(0.42, 0.40), ENDS, (0.30, 0.50), -0.02),
+])
+def test_margins_of_garbled_input_fail(found, differences, limits, offset):
+    with pytest.raises(ValueError):
+        pump_cm.margins(found, differences, *limits, offset=offset)
+
+
+def probe_sweep(high=0.697, low=0.297, low_ohms=380.0, high_ohms=500.0, points=21):
+    current = np.linspace(-1e-5, 1e-5, points)
+    columns = np.column_stack([low + low_ohms * current, np.full(points, high), high + high_ohms * current,
+                               np.full(points, low)])
+    return current, columns
+
+
+def test_xor_levels_of_a_known_sweep():
+    high, low, ohms = pump_cm.xor_levels(*probe_sweep())
+    assert high == pytest.approx(0.697, abs=1e-9)
+    assert low == pytest.approx(0.297, abs=1e-9)
+    assert ohms == pytest.approx(440.0, rel=1e-6)
+    assert pump_cm.xor_levels(*probe_sweep(low_ohms=760.0, high_ohms=1000.0))[2] == pytest.approx(880.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["swapped", "nan", "columns", "falling", "negative", "unequal"])
+def test_xor_levels_of_a_garbled_sweep_fail(garble):
+    current, columns = probe_sweep()
+    if garble == "swapped":
+        current, columns = probe_sweep(high=0.297, low=0.697)
+    elif garble == "nan":
+        columns[3, 2] = np.nan
+    elif garble == "columns":
+        columns = columns[:, :3]
+    elif garble == "falling":
+        current = current[::-1]
+    elif garble == "negative":
+        current, columns = probe_sweep(low_ohms=-380.0)
+    else:
+        current, columns = probe_sweep(low_ohms=200.0, high_ohms=500.0)
+    with pytest.raises(spice.SimulationError):
+        pump_cm.xor_levels(current, columns)
+
+
+def test_detector_runs_at_the_xor_levels_and_resistance():
+    text = pump_cm.detector((0.69, 0.29, 450.0), 8, 12e-9)
+    sources = [line for line in text.splitlines() if line.startswith("Verr_p")]
+    assert "0.0000n 0.2900" in sources[0] and "0.6900" in sources[0]
+    assert "Rerr_p err_source_p errp 450.0" in text
+    held = pump_cm.static_detector((0.69, 0.29, 450.0), "error")
+    assert "Verrp errp_source 0 0.6900" in held and "Verrn errn_source 0 0.2900" in held
+    assert "Rrefn refn_source refn 450.0" in held
+
+
+def test_xor_deck_probes_yp_of_both_xors():
+    text = pump_cm.xor_deck("tt")
+    assert "Xequal qp qn qp qn bias_equal" in text and "Xunequal qp qn qn qp bias_unequal" in text
+    assert "Gprobe_yp_equal 0 yp_equal probe 0 1" in text and "Gprobe_yp_unequal 0 yp_unequal probe 0 1" in text
+    assert "Gprobe_yn" not in text
+    assert "xbias iref" in text
+
+
+def test_xor_cells_missing_from_signoff_netlist_fail(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias iref out0 vdd vss\n.ends\n.subckt hogge_latch dp dn ckp ckn bias qp qn vdd vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(spice.SimulationError):
+        pump_cm.own_cells("bias", "hogge_latch", "hogge_xor")
+    assert str(netlist) in pump_cm.own_cells("bias", "hogge_latch")

@@ -283,13 +283,24 @@ def test_drift_rejects_a_falling_band(ring, tmp_path):
 
 
 @pytest.mark.parametrize("workers", [1, 2])
-def test_band_frequencies_keep_each_band_with_its_own(ring, tmp_path, workers):
+def test_band_frequencies_keep_each_band_with_its_own(ring, tmp_path, workers, monkeypatch):
+    monkeypatch.setattr(vco, "filter_window", lambda changes=None, folder=None: (0.25, 0.35, 0.45))
     stand_in = ring(lambda band, vctrl: 3.5e9 + 30e6 * band + 1e9 * vctrl)
     found = vco.band_frequencies(folder=tmp_path, workers=workers)
     assert len(found) == vco.BANDS
     for band, (low, high) in enumerate(found):
         assert (low, high) == pytest.approx((3.75e9 + 30e6 * band, 3.95e9 + 30e6 * band), abs=1)
     assert sorted(stand_in.cases) == sorted((band, vctrl) for band in range(vco.BANDS) for vctrl in vco.WINDOW)
+
+
+def test_band_frequencies_take_the_filter_window_unless_given(ring, tmp_path, monkeypatch):
+    monkeypatch.setattr(vco, "filter_window", lambda changes=None, folder=None: (0.32, 0.42, 0.52))
+    stand_in = ring(lambda band, vctrl: 3.5e9 + 30e6 * band + 1e9 * vctrl)
+    vco.band_frequencies(folder=tmp_path, workers=1)
+    assert {vctrl for _, vctrl in stand_in.cases} == {0.32, 0.52}
+    stand_in.cases.clear()
+    vco.band_frequencies((0.25, 0.35, 0.45), folder=tmp_path, workers=1)
+    assert {vctrl for _, vctrl in stand_in.cases} == {0.25, 0.35, 0.45}
 
 
 def test_windows_take_their_own_settling_and_measure():
@@ -324,6 +335,8 @@ def test_sweep_hands_its_timing_to_every_run(monkeypatch, tmp_path):
 
 
 # drift margins over the supply and temperature box
+
+FIXED = {end: (vco.WINDOW[0], vco.MIDDLE, vco.WINDOW[1]) for end in vco.BOX}
 
 def box_ring(shift, kvco=1.0e9, step_hz=40e6):
     """Bands 40 MHz apart, band 16 at 4.0 GHz at the window's middle at every end before shift(vdd, temp) in Hz."""
@@ -371,7 +384,7 @@ def test_box_bands_centre_on_the_target():
 
 def test_no_drift_leaves_the_tuning_less_half_a_step():
     # 1 GHz/V gives 100 MHz from the middle to each end, and half a step takes 20 MHz of it
-    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: 0.0)))
+    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: 0.0)), FIXED)
     assert len(rows) == 12
     for row in rows:
         assert row["band"] == 16
@@ -381,7 +394,7 @@ def test_no_drift_leaves_the_tuning_less_half_a_step():
 
 def test_a_known_supply_drift_gives_a_known_margin():
     # 0.5 GHz/V of supply, 35 MHz between the supply ends, so every end keeps band 16
-    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: 0.5e9 * (vdd - 0.7))))
+    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: 0.5e9 * (vdd - 0.7))), FIXED)
     figures = vco.box_figures(rows)
     assert {row["band"] for row in rows} == {16}
     # locked high (4.0175 GHz) at the top of the search error, 4.0375 GHz, and 4.0825 GHz at 0.45 V at the low supply
@@ -392,7 +405,7 @@ def test_a_known_supply_drift_gives_a_known_margin():
 
 def test_the_search_follows_the_end_where_it_locks():
     # 50 MHz higher when hot: the hot ends keep band 15 (3.96 + 0.05 GHz) and the cold ones band 16
-    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: 0.5e6 * temp)))
+    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: 0.5e6 * temp)), FIXED)
     assert {row["band"] for row in rows if row["from"][1] == 100} == {15}
     assert {row["band"] for row in rows if row["from"][1] == 0} == {16}
     hot_to_cold = [row for row in rows if row["from"] == (0.665, 100) and row["to"] == (0.665, 0)][0]
@@ -405,7 +418,7 @@ def test_the_worst_is_taken_in_either_order(order):
     # temperature moves 1.0% at the low supply and 1.5% at the high one, supply 2% at 0 C and 2.5% at 100 C
     table = {(0.665, 0): 0.0, (0.665, 100): 0.010, (0.735, 0): 0.020, (0.735, 100): 0.035}
     shift = {end: order * 4.0e9 * value for end, value in table.items()}
-    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: shift[vdd, temp], kvco=1.2e9, step_hz=100e6)))
+    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: shift[vdd, temp], kvco=1.2e9, step_hz=100e6)), FIXED)
     figures = vco.box_figures(rows)
     by_move = {(row["from"], row["to"]): row["margin_pct"] for row in rows}
     temperature = [by_move[(vdd, 0), (vdd, 100)] for vdd in (0.665, 0.735)]
@@ -424,7 +437,7 @@ def test_the_worst_is_taken_in_either_order(order):
 
 
 def test_lost_lock_is_negative():
-    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: 1.5e9 * (vdd - 0.7), kvco=0.5e9)))
+    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: 1.5e9 * (vdd - 0.7), kvco=0.5e9)), FIXED)
     assert vco.box_figures(rows)["drift_margin_supply_pct"] < -1
 
 
@@ -432,7 +445,7 @@ def test_box_with_an_end_missing_fails():
     found = box_found(box_ring(lambda vdd, temp: 0.0))
     del found[0.735, 100]
     with pytest.raises(ValueError):
-        vco.box_margins(found)
+        vco.box_margins(found, FIXED)
 
 
 @pytest.mark.parametrize("garble", ["nan", "zero", "drop", "falling", "edge"])
@@ -453,11 +466,11 @@ def test_garbled_box_fails(garble):
         found[0.665, 0][16, vco.MIDDLE] = 3.999e9
         found[0.665, 0][15, vco.MIDDLE] = 3.9e9
     with pytest.raises(ValueError):
-        vco.box_margins(found)
+        vco.box_margins(found, FIXED)
 
 
 def test_box_figures_need_every_move():
-    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: 0.0)))
+    rows = vco.box_margins(box_found(box_ring(lambda vdd, temp: 0.0)), FIXED)
     with pytest.raises(ValueError):
         vco.box_figures(rows[1:])
 
@@ -472,7 +485,7 @@ def test_box_frequencies_run_each_end_at_its_supply_and_temperature(monkeypatch,
                 for band, vctrl in cases]
 
     monkeypatch.setattr(vco, "simulate", simulate)
-    found = vco.box_frequencies(list(range(10, 21)), tmp_path, workers=2)
+    found = vco.box_frequencies(list(range(10, 21)), FIXED, tmp_path, workers=2)
     assert sorted(entry[1:3] for entry in seen) == sorted(vco.BOX + vco.BOX)
     assert all(entry[3] == vco.BOX_TIMING["measure"] and entry[4] == 2 for entry in seen)
     searches = [entry for entry in seen if entry[0].startswith("search")]
@@ -494,7 +507,7 @@ def test_box_frequencies_fail_with_the_simulation(monkeypatch, tmp_path):
 
     monkeypatch.setattr(vco, "simulate", simulate)
     with pytest.raises(vco.spice.SimulationError):
-        vco.box_frequencies([15, 16, 17], tmp_path, workers=1)
+        vco.box_frequencies([15, 16, 17], FIXED, tmp_path, workers=1)
 
 
 def test_box_frequencies_reach_beyond_an_outermost_band(monkeypatch, tmp_path):
@@ -506,9 +519,112 @@ def test_box_frequencies_reach_beyond_an_outermost_band(monkeypatch, tmp_path):
         return [4e9 + 40e6 * (band - 16) + (200e6 if named["changes"]["vdd"] == 0.735 else 0) for band, _ in cases]
 
     monkeypatch.setattr(vco, "simulate", simulate)
-    found = vco.box_frequencies([15, 16, 17], tmp_path, workers=1)
+    found = vco.box_frequencies([15, 16, 17], FIXED, tmp_path, workers=1)
     extra = [cases for name, cases in seen if name.startswith("search1")]
     assert sorted(extra) == [[(band, vco.MIDDLE) for band in range(15 - vco.BOX_REACH, 15)]] * 2
     assert not [name for name, _ in seen if name.startswith("search2")]
     assert vco.searched(found[0.735, 0])[0] == 11
     assert (11, vco.WINDOW[1]) in found[0.665, 100]
+
+
+# the control window from the drawn filter
+
+def test_window_is_the_reference_and_a_tenth_either_side():
+    assert vco.window_from_log("vctrl_middle = 3.604000e-01\n") == (0.2604, 0.3604, 0.4604)
+    assert vco.window_from_log("vctrl_middle = 4.2e-01\n") == (0.32, 0.42, 0.52)
+    assert vco.window_from_log("vctrl_middle = 0.35\n", half_span=0.05) == (0.3, 0.35, 0.4)
+
+
+@pytest.mark.parametrize("log", ["", "vctrl = 0.35\n", "vctrl_middle = 3.5x-01\n", "vctrl_middle = -0.35\n",
+                                 "vctrl_middle = 7.0\n", "vctrl_middle = 0\n"])
+def test_missing_or_garbled_window_fails(log):
+    with pytest.raises((ValueError, vco.spice.SimulationError)):
+        vco.window_from_log(log)
+
+
+def test_window_deck_holds_outp_and_outn_together_at_the_common_mode():
+    text = vco.window_deck({"vdd": 0.735, "temp": 100})
+    assert ".param vdd=0.735" in text and ".temp 100" in text
+    assert "vcommon outp 0 0.40058\n" in text and "vequal outn outp 0\n" in text
+    assert "xlf outp outn hold0 hold1 bias vctrl vdd 0 loop_filter" in text
+    assert "vhold0 hold0 0 0" in text and "vhold1 hold1 0 0" in text
+    assert "xbias iref " in text and " bias " in text.split("xbias iref ")[1].split("\n")[0]
+
+
+def test_box_windows_run_each_end(monkeypatch, tmp_path):
+    seen = []
+
+    def filter_window(changes=None, folder=None):
+        seen.append((changes["vdd"], changes["temp"]))
+        middle = round(changes["vdd"] / 2, 4)
+        return (middle - 0.1, middle, middle + 0.1)
+
+    monkeypatch.setattr(vco, "filter_window", filter_window)
+    windows = vco.box_windows(tmp_path)
+    assert sorted(seen) == sorted(vco.BOX)
+    assert windows[0.735, 0][1] == 0.3675 and windows[0.665, 100][0] == pytest.approx(0.2325)
+
+
+def half_supply(vdd):
+    middle = round(vdd / 2, 4)
+    return (round(middle - 0.1, 4), middle, round(middle + 0.1, 4))
+
+
+def test_a_window_that_follows_half_the_supply_adds_its_push():
+    # 1 GHz/V of vctrl and a window at vdd/2 move a band by 0.5 GHz/V of supply, which is the known supply drift above
+    windows = {end: half_supply(end[0]) for end in vco.BOX}
+    found = box_found(box_ring(lambda vdd, temp: 0.0))
+    for end in vco.BOX:
+        found[end] = {(band, level): box_ring(lambda vdd, temp: 0.0)(band, level, *end)
+                      for band in range(13, 20) for level in windows[end]}
+    figures = vco.box_figures(vco.box_margins(found, windows))
+    assert figures["drift_margin_supply_pct"] == pytest.approx(100 * (4.0825e9 / 4.0375e9 - 1), abs=1e-9)
+    assert figures["drift_margin_temperature_pct"] == pytest.approx(100 * (4.1175e9 / 4.0375e9 - 1), abs=1e-9)
+    # the fixed window would see no drift at all
+    assert vco.box_figures(vco.box_margins(box_found(box_ring(lambda vdd, temp: 0.0)), FIXED))["drift_margin_supply_pct"] \
+        == pytest.approx(100 * (4.1e9 / 4.02e9 - 1))
+
+
+def test_a_window_that_follows_the_supply_cancels_an_opposite_push():
+    # the ring falls 0.5 GHz/V of supply at a held vctrl and the window's rise puts it back
+    ring = box_ring(lambda vdd, temp: -0.5e9 * (vdd - 0.7))
+    windows = {end: half_supply(end[0]) for end in vco.BOX}
+    found = {end: {(band, level): ring(band, level, *end) for band in range(13, 20) for level in windows[end]}
+             for end in vco.BOX}
+    rows = vco.box_margins(found, windows)
+    for row in rows:
+        assert row["top_pct"] == pytest.approx(100 * (4.1e9 / 4.02e9 - 1))
+        assert row["bottom_pct"] == pytest.approx(100 * (1 - 3.9e9 / 3.98e9))
+
+
+def test_box_with_a_window_missing_or_falling_fails():
+    found = box_found(box_ring(lambda vdd, temp: 0.0))
+    windows = dict(FIXED)
+    del windows[0.665, 0]
+    with pytest.raises(ValueError):
+        vco.box_margins(found, windows)
+    windows = dict(FIXED)
+    windows[0.665, 0] = (vco.WINDOW[1], vco.MIDDLE, vco.WINDOW[0])
+    with pytest.raises(ValueError):
+        vco.box_margins(found, windows)
+    with pytest.raises(ValueError):
+        vco.box_frequencies([15, 16, 17], {(0.665, 0): FIXED[0.665, 0]})
+
+
+def test_box_frequencies_take_each_end_at_its_own_window(monkeypatch, tmp_path):
+    seen = []
+
+    def simulate(cases, place, **named):
+        seen.append((Path(place).name, named["changes"]["vdd"], list(cases)))
+        return [4e9 + 40e6 * (band - 16) + 1e9 * (vctrl - named["changes"]["vdd"] / 2) for band, vctrl in cases]
+
+    monkeypatch.setattr(vco, "simulate", simulate)
+    windows = {end: half_supply(end[0]) for end in vco.BOX}
+    found = vco.box_frequencies(list(range(13, 20)), windows, tmp_path, workers=1)
+    for name, vdd, cases in seen:
+        low, middle, high = half_supply(vdd)
+        if name.startswith("search"):
+            assert {vctrl for _, vctrl in cases} == {middle}
+        else:
+            assert sorted(cases) == [(16, low), (16, high)]
+    assert found[0.735, 0][16, 0.4675] == pytest.approx(4.1e9)

@@ -18,4 +18,6 @@ Each pair's tail was split into two 5 uA sources with a 40 kohm degeneration res
 | ss | 0.941 | 0.894 to 0.996 | 0.264, 0.331, 0.397 |
 | ff | 0.984 | 0.964 to 0.998 | 0.286, 0.368, 0.443 |
 
+The common mode has since moved to 0.545 of vdd (pump_common_mode.md). There the gain over the window is 0.915 to 1.003 at tt, 0.908 to 1.010 at ss and 0.964 to 0.995 at ff (loop_filter.relation, runs /work/runs/pump/filter_check/*_0.545).
+
 The hold ladder places the filter sides for vctrl at 0.38, 0.50 and 0.61 of vdd with a gain of 0.93, so every held point stays inside the window at every corner.

@@ -3,44 +3,92 @@
 ## Design
 
 The filter's common mode is held by a feedback amplifier whose output drives the gates of the two swapped
-common-mode sources. Two nmos_slvt pairs, each on half a unit of tail current, compare outp and outn with
-cm_reference (0.58 of vdd from the pump's ladder). The sense devices feed a pmos diode, and the reference devices
-pull against its mirror at cm_gate, so a common mode above the reference raises cm_gate and lowers the sources'
-current. The amplifier has a voltage gain of about 20 at cm_gate, and 0.2 pF there, with the source gates,
-compensates it.
+common-mode sources. Two nmos_slvt pairs compare outp and outn with cm_reference (0.545 of vdd from the pump's
+ladder, 0.382 V at tt). The sense devices feed a pmos diode, and the reference devices pull against its mirror at
+cm_gate, so a common mode above the reference raises cm_gate and lowers the sources' current. The amplifier has a
+voltage gain of about 20 at cm_gate, and 0.3 pF there, with the source gates, compensates it. The filter's hold
+ladder puts tap_middle at the same 0.545 of vdd, and benches/loop_filter.py holds the filter there
+(COMMON_MODE).
 
 The legs sink 0.25 units from the filter at transition density 1/8 and 2 units at density 1, because a leg that
 carries no pulse dumps its current to vdd. The sources must follow, which moves cm_gate by about 80 mV. The
 earlier feedback fed the reference devices into a diode that the sources mirrored, so its gain was bounded by
 the sources' own gm/I (about 100 uA/V) and the common mode moved by 140 mV over the densities. Through the
-amplifier's gain the same current range costs 5 to 9 mV.
+amplifier's gain the same current range costs 4.5 to 7 mV.
 
-The pump's unit current, its icp table, the legs, the swap cascodes and the device names that benches/pdcp.py
+The compliance of both sides is set by output resistance rather than by a saturation knee, so the devices that
+set it are stacked.
+
+| Devices | Size | Reason |
+|---|---|---|
+| unit diode, leg sources, acquisition sources, cascode sink | two nmos_lvt of 4 fins (2 for the sink) in series | a leg keeps its current while outn falls to about 0.26 V |
+| feedback tails (Ncmfb_tail_p/n and their _lower1 to _lower3) | four nmos_lvt of 2 fins in series, about a quarter of a unit | a differential on the filter hardly moves cm_gate |
+| feedback load (Rcmfb_diode, Rcmfb_mirror) | 20 kohm under each pmos | the load mirror's share of the offset falls by about 1.8 |
+| swap cascodes | 16 fins pmos_lvt | under 0.5 uA a fin |
+| common-mode sources | 4 fins pmos_lvt | |
+
+The pump's unit current moved by under 1 % with the stacks (4.31 against 4.28 uA a leg at ss, code 2, held
+operating point). Its icp table, the steering devices, the swap drivers and the device names that benches/pdcp.py
 shifts (Ncmfb_sense_p/n, Ncmfb_reference_p/n) are unchanged.
 
 ## Measurement
 
 benches/pump_cm.py finds the level at each transition density (1/8, 1/4, 1/2, 1) and window point (vctrl 0.25,
-0.35 and 0.45 V) from one run with the filter nodes held at 0.58 of vdd and the point's differential. The run
-gives the legs' average sink over whole pattern and clk periods, and a DC sweep of the sources against the common
-mode gives the level at which they match it. A slow differential ramp with clk stopped gives each side's
-compliance, the voltage at which the legs (low side) or the sources (high side) have lost 2 % of their current,
-which is worth about 0.01 UI of static phase at the window ends. One run of the pump on the filter, held at the
-middle code for 20 ns and released, gives the settling to 2 mV and the drift over its last 60 ns. The closed-loop
-level at density 1 agrees with the held estimate within 0.12 mV at every corner.
+0.35 and 0.45 V) from one run with the filter nodes held at the filter's common mode and the point's differential.
+The run gives the legs' average sink over whole pattern and clk periods, and a DC sweep of the sources against the
+common mode gives the level at which they match it. A slow differential ramp (0.3 V in 300 ns) with clk stopped
+gives each side's compliance, the voltage at which the legs (low side) or the sources (high side) have lost 2 % of
+their current, which is worth about 0.01 UI of static phase at the window ends. One run of the pump on the filter,
+held at the middle code for 20 ns and released, gives the settling to 2 mV and the drift over its last 60 ns.
+
+The detector is stood in for by pulse trains at the XOR's own levels and output resistance, read at the corner
+from a DC run of two hogge_xor cells on the bias block, driven by a transparent hogge_latch, with a probe current
+swept into yp. The route to the pump is 10 um, as in hogge_pd.
+
+| Corner | XOR high (V) | XOR low (V) | Resistance (ohm) |
+|---|---|---|---|
+| tt | 0.697 | 0.297 | 440 |
+| ss | 0.653 | 0.298 | 510 |
+| ff | 0.732 | 0.306 | 350 |
+
+The high output shows the load alone (500 ohm times rscale), and the low output about 380 ohm at tt, because the
+on side's devices are not saturated at 0.3 V. The bench takes the mean of the two. The earlier stand-in swung
+0.35 V below vdd through 500 ohm.
+
+The headroom adds the feedback's 3 sigma offset (pump_cm.CMFB_OFFSET_3SIGMA, 37.7 mV) to the side that rises and
+takes it from the side that falls, at every density and window point, because a part may carry the offset with
+either sign.
 
 | Figure | Meaning | Limit |
 |---|---|---|
 | cm_spread_mv | spread of the level over the densities and window points | at most 20 |
-| cm_error_mv | worst distance of the level from 0.58 of vdd | at most 15 |
-| headroom_min_mv | least margin of either side to its compliance at the window ends | at least 0 |
+| cm_error_mv | worst distance of the level from the filter's common mode | at most 15 |
+| headroom_min_mv | least margin of either side to its compliance, with the offset | at least 0 |
+| headroom_drawn_mv | the same without the offset, for reference | none |
 | settle_us | settling to 2 mV after the hold is released | at most 0.05 |
 | drift_mv_per_us | slope of the common mode over the last 60 ns | at most 2 |
 | closed_error_mv | closed-loop level against the held estimate | at most 2 |
 
 ## Results
 
-Schematic, transistors, pump at icp 2 with 5 mV on common-mode source a, runs build/a2/pump_cm_tt, _ss and _ff.
+Schematic, transistors, pump at icp 2 with 5 mV on common-mode source a, runs /work/runs/pump/final2_tt, _ss and
+_ff (benches/pump_cm.py --corner C). `signoff sim signoff/cahringcdr.toml pump_cm` gave the same figures at all
+three corners and met every pump_cm row. The closed-loop error at ss (0.008 mV) and the drift at ff (0.03 mV/us)
+are small enough that signoff took them for figures without their unit's prefix, so the bench lists both in
+as_printed.
+
+| Corner | Level range (V) | Spread (mV) | Compliance (V) | Headroom with offset (mV) | Without (mV) | Settling (us) | Drift (mV/us) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.3791 to 0.3836 | 4.5 | 0.257 to 0.510 | 31.5 | 69.2 | 0.000 | 1.73 | 3.4 |
+| ss | 0.3590 to 0.3659 | 6.9 | 0.254 to 0.471 | 7.8 | 45.5 | 0.000 | 0.30 | 2.6 |
+| ff | 0.3978 to 0.4028 | 5.0 | 0.277 to 0.514 | 13.0 | 50.7 | 0.000 | 0.03 | 2.6 |
+
+The level lies within 3.5 mV of the filter's common mode at every corner, and the closed-loop level within
+0.21 mV of the held estimate. At ss both sides keep 7.8 mV, and at ff the high side at the window's low end, the
+end with the larger differential there, sets the least headroom.
+
+Before these changes the pump held 0.58 of vdd and gave the following (runs build/a2/pump_cm_tt, _ss and _ff, on
+the 0.35 V stand-in and without the offset).
 
 | Corner | Level range (V) | Spread (mV) | Compliance (V) | Least headroom (mV) | Settling (us) | Drift (mV/us) | CPU (min) |
 |---|---|---|---|---|---|---|---|
@@ -48,34 +96,24 @@ Schematic, transistors, pump at icp 2 with 5 mV on common-mode source a, runs bu
 | ss | 0.3829 to 0.3916 | 8.7 | 0.288 to 0.462 | 9.8 | 0.008 | 0.66 | 5.8 |
 | ff | 0.4233 to 0.4294 | 6.0 | 0.326 to 0.490 | 0.4 | 0.000 | 0.78 | 5.4 |
 
-Before the change the level at tt was 0.34 V at density 1, 0.42 V at 1/2 and 0.48 V at 1/8 (benches/pump_cm.py of
-the earlier pump, three 1.2 us runs of 19 CPU minutes each), and it settled in 2.5 to 6 us at tt and 6 to 10 us at
-ss. No earlier figures exist for ff.
-
-In every corner the high side at density 1/8, at the window end with the larger differential, sets the least
-headroom, and the low side keeps 34 to 50 mV. At ff the high side sits at its compliance. A common mode of about 0.565 of vdd would share the
-margin between the sides, but it moves the filter's hold ladder as well as cm_reference.
-
 Settling is short because the hold ladder and cm_reference give the same level, so the common mode is already
-within 2 mV when the hold is released. The loop's own response was checked with a step of 1 uA of common-mode sink
-at 1.3 and 9.6 uA, with clk stopped, on the filter and on a copy with 2.5 times its C and R/2.5 (tt, runs
-build/a2/step_*). The common mode moved by under 1 mV and cm_gate settled without overshoot in 0.12 to 0.85 us, the
-slowest with the larger filter at the smallest current. The bench on the larger filter at tt (run
-build/a2/pump_cm_tt_x25) gives the same levels, a closed-loop level 0.19 mV from the held estimate, no
-settling beyond 2 mV and 0.66 mV/us of drift.
+within 2 mV when the hold is released. The loop's own response was checked on the earlier pump with a step of
+1 uA of common-mode sink at 1.3 and 9.6 uA, with clk stopped, on the filter and on a copy with 2.5 times its C and
+R/2.5 (tt, runs build/a2/step_*). The common mode moved by under 1 mV and cm_gate settled without overshoot in
+0.12 to 0.85 us. That check has not been repeated on the stacked pump.
 
 ## Cost
 
 A run of the pump needs a maximum step of 5 ps, because larger steps (8, 10 and 20 ps, with either integration
-method) stall on the first clk edge. That costs about 1 CPU second a simulated ns, so the twelve held runs (96 ns)
-and the closed-loop run (160 ns) take about 6 CPU minutes a corner against the 3 that were asked for. The
-closed-loop run is the part that could go, because its level agrees with the held estimate, but it is the only
-check of settling and drift on the filter.
+method) stall on the first clk edge. The bench takes 2.6 to 3.4 CPU minutes a corner (two runs at a time), of
+which the closed-loop run of 160 ns is the largest part. The closed-loop run is the only check of settling and
+drift on the filter.
 
 ## Offset of the feedback
 
 The level that the feedback settles at moves with the threshold difference of its input pairs, of its pmos load
-(Ncmfb_diode against Ncmfb_mirror) and, at the window's ends, of its tails. Held runs at tt (density 1/2, the
+(Ncmfb_diode against Ncmfb_mirror) and, at the window's ends, of its tails. On the pump before the stacks, held
+runs at tt (density 1/2, the
 pairs' sense devices against their reference devices) give the following shift of the level for 21.2 mV of
 threshold difference.
 
@@ -98,7 +136,9 @@ feedback settles at leaves the feedback saturated. With a gain of about 20, 2 mV
 about 4 uA of common-mode current, and 10 mV turns the sources fully on (about 25 uA) or off. A saturated
 feedback gives phase errors of 0.1 to 0.35 UI that the closed loop never shows. The bench therefore runs every
 held level with the feedback offset that settles the loop there, and a seed's feedback devices (pairs, tails and
-load) stay drawn while the pairs carry the offset.
+load) stay drawn while the pairs carry the offset. The four-deep tails add Ncmfb_tail_p_lower1 to _lower3 and the
+same of Ncmfb_tail_n, which cmfb_offset in benches/pdcp.py does not name, so a seed draws mismatch on those
+lower devices.
 
 Attempts, all schematic, transistors, icp 2, wire 1:
 
@@ -124,16 +164,99 @@ corners have not been run with this method.
 
 ## Compliance against the offset
 
-The pump alone, held at density 1/2 with each end's differential and the level moved by up to 40 mV either
-way with the matching offset, moves the zero-charge phase by under 0.008 UI at tt (build/check/ends_base_tt,
-about 2 CPU minutes). The legs' and the sources' static compliance (2 % of current) is therefore far stricter
-than the phase needs. Counted against that 2 % compliance, the 37.7 mV offset on either side needs 75 mV of
-margin plus the 5 to 9 mV spread over the densities. The pump_cm runs give only 66 mV (tt), 44 mV (ss) and 38 mV
-(ff) between the sides, so no choice of COMMON holds the 2 % compliance with the offset counted. The levels and
-the compliance were not changed, because the design was not changed (build/a2/pump_cm_tt, _ss, _ff stand).
+### What failed
 
-A feedback whose offset stays near that of the pairs needs its load and tails kept out of the level. Source
-resistors of about 0.1 V drop under the load mirror should divide the load's share by 1 + gm R, about 3.8 in weak
-inversion, and degenerated input pairs that stay linear over the ends' 50 mV a side should remove most of the
-tails' share. Together they should bring the 3-sigma offset to about 23 mV. This is an estimate and has not been
-simulated.
+With the offset counted, the drawn pump at 0.58 of vdd missed the headroom at every corner: -22.1 mV at tt,
+-28.0 mV at ss and -37.4 mV at ff, each on the high side (runs /work/runs/pump/base_tt, _ss and _ff, schematic,
+transistors, XOR stand-in). Without the offset the same runs give 15.6, 9.7 and 0.4 mV. The 37.7 mV on either
+side, the window's differential (up to 0.126 V at ss) and the 5 to 9 mV spread over the densities need about
+210 mV between the compliance limits, and the pump gave 164 to 180 mV.
+
+### Cause
+
+Neither side has a saturation knee within the window. The legs lose current through the output conductance of
+their single source device as outn falls (1.9 % at 0.326 V at ff), and the high side's current ratio falls
+mostly because cm_gate rises with the differential, while the cascodes stay saturated. The feedback pairs each
+see half the differential, and their tails' finite output resistance turns that into common-mode current, which
+the open loop of the held ramp sends to cm_gate (11 mV at 0.19 V of differential at ss). A lower reference alone
+does not help, because the high limit moves down with the held common mode: 0.545 of vdd on the drawn pump gave
+-39.1 mV at ff (run /work/runs/pump/variants/k545base_ff).
+
+### Attempts
+
+Compliance alone (ramps only, ff and ss, drawn pump at 0.58 of vdd, runs /work/runs/pump/variants/NAME_CORNER).
+The drawn pump has 102.8 mV below the common mode and 63.8 mV above at ff, 103.3 and 76.2 mV at ss.
+
+| Change | ff below, above (mV) | ss below, above (mV) |
+|---|---|---|
+| cascodes 16 fins (casc16) | 102.8, 68.8 | 103.3, 80.7 |
+| cascodes 24 fins (casc24) | 102.8, 71.2 | 103.3, 80.7 |
+| sources 3 fins (src3) | 102.8, 70.2 | 103.3, 80.2 |
+| sources 12 fins (src12) | 102.8, 51.3 | 103.3, 58.8 |
+| cascode diode 2 fins (dio2) | 102.8, 45.8 | 103.3, 58.3 |
+| cascode diode pmos_rvt (diorvt) | 102.8, 73.2 | 102.8, 68.2 |
+| cascodes pmos_slvt (cascslvt) | 102.8, 73.2 | 103.3, 67.2 |
+| steering devices 2 fins (steer2) | 92.2, 63.8 | 99.8, 75.7 |
+| steering devices nmos_lvt (steerlvt) | 72.2, 63.8 | 77.2, 75.2 |
+| unit and leg sources two deep (stack2) | 142.8, 74.2 | 116.3, 79.7 |
+
+Whole bench at 0.545 of vdd, with the unit diode, legs and acquisition sources two deep (4 fins), 16-fin cascodes
+and 4-fin sources, against the feedback's tails and load (runs /work/runs/pump/variants/NAME_CORNER/bench).
+
+| Run | Feedback | ss headroom (mV) | ff headroom (mV) | Drift ss, ff (mV/us) |
+|---|---|---|---|---|
+| k545st, A | tails two deep, 2 fins, 0.2 pF | -6.2 | -17.3 | 0.79, 3.01 |
+| B | tails three deep, 0.2 pF | 1.6 | 2.4 | 1.21, 3.36 |
+| G | tails four deep, 0.2 pF | 3.5 | 19.3 | 0.25, 3.05 |
+| G1 | tails four deep, 0.1 pF | | 9.5 | , 4.20 |
+| G2 | tails four deep, 0.4 pF | 5.0 | 19.3 | 2.78, 0.40 |
+| G3 | tails four deep, 0.3 pF | 5.0 | 19.3 | 1.45, 1.23 |
+| deg40 | G3 with 40 kohm under the load | 1.4 | -7.8 | 0.53, 1.58 |
+| deg20 | G3 with 20 kohm under the load | 7.8 | 13.0 | 0.30, 0.03 |
+
+With 0.2 pF on cm_gate the common mode overshot by about 0.4 mV after the hold was released at ff and returned
+through C1's slow tail, which broke the drift limit. 0.3 pF removed the overshoot, and the degeneration of deg20,
+kept in the design, brought the drift to 0.03 to 1.73 mV/us.
+
+### Offset of the stacked feedback
+
+Held runs at tt and density 1/2 (the method above, a 21.2 mV threshold difference split over the two devices;
+runs /work/runs/pump/offset_gain_old, offset_gain and offset_gain_deg20) give the level's shift as a gain on that
+difference.
+
+| Devices | Pump at 0.58 (drawn before) | Tails four deep (G3) | Final (deg20) |
+|---|---|---|---|
+| both input pairs, every point | 1.00 | 1.00 | 1.00 |
+| load mirror, window middle | 0.82 | 0.85 | 0.49 |
+| load mirror, window ends | 1.27 to 1.33 | 1.49 to 1.57 | 0.86 to 0.91 |
+
+At the window middle the load's gain agrees with the 0.87 in CMFB_OFFSET_3SIGMA, but at the ends the pump before
+these changes gave 1.3, so the constant understated the offset there. The final pump's 0.91 at the ends is close
+to the constant's 0.87. The load runs estimate the legs' sink at 5.95 to 6.07 uA against 5.30 uA without the shift,
+so these gains carry an error of that order.
+
+The tails' share at the window ends cannot be read with this method. With the tails shifted, the held run and the
+DC sweep of the sources disagree so far that the legs' sink comes out at -20 to -23 uA at the low end and 31 to
+34 uA at the high end, against 5.3 uA, in all three pumps. The 0.57 in CMFB_OFFSET_3SIGMA is therefore unconfirmed.
+A single device of a four-deep tail moved the level by under 1 mV at the high end of G3 and by 2.3 mV at that of
+the final pump, so the stack's spread should be about half that of one device, though these figures rest on the
+same method.
+
+### Ramp rate
+
+The held ramp leaves the feedback open, and cm_gate follows the differential through its 0.3 pF. The high limit
+therefore depends on the ramp's rate, while the low limit does not. With the final pump, the bench's 300 ns ramp,
+a 3 us ramp and a ramp with cm_gate frozen by 1 uF give the following high limits (runs /work/runs/pump/final2_*,
+/work/runs/pump/slow/drawn_*_x10 and /work/runs/pump/frozen).
+
+| Corner | 300 ns (V) | 3 us (V) | cm_gate frozen (V) | Headroom with offset at 3 us (mV) |
+|---|---|---|---|---|
+| tt | 0.510 | 0.471 | above 0.53 | -3.6 |
+| ss | 0.471 | 0.457 | 0.477 | -6.4 |
+| ff | 0.514 | 0.481 | above 0.55 | -20.1 |
+
+In closed loop, cm_gate stays where the balance puts it and the level moves by the amplifier's input error, which
+the levels at the window ends already hold. The frozen ramp is therefore nearer the compliance that the 2 % rule
+means, and the 3 us ramp counts the feedback's nonlinearity a second time. The bench keeps its 300 ns ramp, so
+its high limit depends on Ccm_gate (0.1, 0.2 and 0.4 pF gave 9.5, 19.3 and 19.3 mV of headroom at ff with the
+four-deep tails, runs G1, G and G2).

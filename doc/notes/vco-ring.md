@@ -2,7 +2,7 @@
 
 ## Spread over corners from the MOS capacitance
 
-The first ring set its swing to 0.52 of vdd with a replica loop and took a fixed tail current from the bias mirror. It ran 6% fast at ss and 15% slow at ff against tt, at band 16 and the window's middle. The ASAP7 models give the ss devices a thicker oxide (1.25 nm EOT) and the ff devices a thinner one (0.75 nm), so the MOS band and fixed capacitance, which load each output, rise by about 13% at ff, while the bias current does not change. Part of the tail current (Ntail_track, about a third) is now drawn by a device whose gate sits at the swing reference, so that the tail current rises with Cox, supply and cold. The replica tail copies the same split. The spread at band 16 fell to -3% (ss) and -2% (ff), from the vco_stage ring alone, schematic.
+The first ring set its swing to 0.52 of vdd with a replica loop and took a fixed tail current from the bias mirror. It ran 6% fast at ss and 15% slow at ff against tt, at band 16 and the window's middle. The ASAP7 models give the ss devices a thicker oxide (1.25 nm EOT) and the ff devices a thinner one (0.75 nm), so the MOS band and fixed capacitance, which load each output, rise by about 13% at ff, while the bias current does not change. Part of the tail current (Ntail_track, about a third) is now drawn by a device whose gate sits at the swing reference, so that the tail current rises with Cox, supply and cold. The replica tail copies the same split. The spread at band 16 fell to -3% (ss) and -2% (ff), from the vco_stage ring alone, schematic. The tracking device has since moved its gate to vdd as 8 slvt fins, which keeps the Cox and cold terms at a third of the supply push (vco_drift.md).
 
 ## Swing set at the half-current point
 
@@ -68,7 +68,7 @@ Measured by clocks() in benches/vco.py on the first ring (192 varactor fins) loa
 | clock buffer supply, mA | 2.73 | 2.23 | 2.23 | 2.97 |
 | clock_to_cmos supply, mA | 0.087 | 0.074 | 0.076 | 0.096 |
 
-The Q phase lags I by 0.244 of a period rather than a quarter, 1.4 ps short of 62.5 ps at 4 GHz. The two stages from Q back to I are the more heavily loaded ones, since I drives the clock buffer's 128-fin pair (against the converter's 8-fin pair on Q) and the crossed return carries 30 um of route against 10 um. The ring draws 4.67 mA at ff, above its 4.0 mA budget, because the tail-tracking device raises the tail current with Cox, supply and cold.
+The Q phase lags I by 0.244 of a period rather than a quarter, 1.4 ps short of 62.5 ps at 4 GHz. The two stages from Q back to I are the more heavily loaded ones, since I drives the clock buffer's 128-fin pair (against the converter's 8-fin pair on Q) and the crossed return carries 30 um of route against 10 um. The ring draws 4.67 mA at ff, above its 4.0 mA budget, because the tail-tracking device raises the tail current with Cox, supply and cold. With the tail of vco_drift.md it draws 4.09 mA there.
 
 ## Drift of a locked band
 

@@ -2,14 +2,14 @@
 
 ## Design
 
-The band search locks the ring at one supply and temperature, and the loop must then hold the band while the die warms or cools and the supply moves, with vctrl inside the pump's window (0.25 to 0.45 V). A band must therefore tune over the ring's drift at a held vctrl plus the search error, which is up to half a band step either side of the band's frequency at the window's middle.
+The band search locks the ring at one supply and temperature, and the loop must then hold the band while the die warms or cools and the supply moves, with vctrl inside the pump's window, 0.1 V either side of the filter buffer's reference at half of vdd (0.25 to 0.45 V at 0.7 V). A band must therefore tune over the ring's drift with the filter's charge held plus the search error, which is up to half a band step either side of the band's frequency at the window's middle.
 
 Each stage of the ring carries a control varactor of 576 fins a side, three times the first ring's 192, and the fixed capacitor was cut from 560 to 401 fins a side, and later to 280 (Cover with doubled wire loads, below). KVCO rises by about 2.8, so the loop filter is scaled by 3 (R down, C1 and C2 up), which keeps Icp·R·KVCO, the zero and the third pole where they were with the pump unchanged.
 
 | Element | First ring | Now |
 |---|---|---|
 | Ntune_p, Ntune_n (vco_stage) | 192 fins | 576 fins |
-| Nfix_p, Nfix_n (vco_stage) | 560 fins | 280 fins (401 before the cover was mended) |
+| Nfix_p, Nfix_n (vco_stage) | 560 fins | 200 fins (401 before the cover was mended, 280 before the tail current was cut) |
 | Rzero_p, Rzero_n (loop_filter, R) | 2.6 kOhm | 866.7 Ohm |
 | Cintegral_p, Cintegral_n (C1) | 90 pF | 270 pF |
 | Cripple_p, Cripple_n (C2) | 3 pF | 9 pF |
@@ -34,7 +34,7 @@ With 401 fixed fins the top band at ss with doubled wire loads reached only 4.05
 | 280 (kept) | 4.495 | 5.961 | 3.357 |
 | 250 | 4.619 | 6.191 | 3.455 |
 
-These were single runs of band 31 at 0.45 V and band 0 at 0.25 V on a copy of vco_stage (benches/vco.py simulate(), transistors, schematic). 280 fins leave 2.2% above 4.4 GHz at ss with doubled wire loads and 7% below 3.6 GHz at ff. The top band's clk_word rises to 745 MHz at ff and 624 MHz at ss, which the logic's flow must meet.
+These were single runs of band 31 at 0.45 V and band 0 at 0.25 V on a copy of vco_stage (benches/vco.py simulate(), transistors, schematic). 280 fins leave 2.2% above 4.4 GHz at ss with doubled wire loads and 7% below 3.6 GHz at ff. The top band's clk_word rises to 745 MHz at ff and 624 MHz at ss, which the logic's flow must meet. The fixed capacitor was later cut to 200 fins together with the tail current (Supply push and the buffer's reference).
 
 ## Loop
 
@@ -52,7 +52,7 @@ With the old constants the training asks for a third of the current that the wid
 
 ## Drift margins
 
-The vco bench measures the margins at every corner, at the corner's process, rscale, cscale and wire, at the four ends of the box of 0 and 100 C and 0.665 and 0.735 V. At each end the band is the one nearest 4 GHz at 0.35 V, and the target is put halfway to the next band's frequency above or below, the worst that the search leaves. With the band held, the margin at another end is the frequency left between the lock and the window's end that the drift runs towards, in percent of the locked frequency, and it is negative when the lock is lost.
+The vco bench measures the margins at every corner, at the corner's process, rscale, cscale and wire, at the four ends of the box of 0 and 100 C and 0.665 and 0.735 V. At each end the band is the one nearest 4 GHz at the window's middle, and the target is put halfway to the next band's frequency above or below, the worst that the search leaves. With the band held, the margin at another end is the frequency left between the lock and the window's end that the drift runs towards, in percent of the locked frequency, and it is negative when the lock is lost.
 
 | Figure | Moves |
 |---|---|
@@ -60,7 +60,9 @@ The vco bench measures the margins at every corner, at the corner's process, rsc
 | drift_margin_supply_pct | 0.665 to 0.735 V and back, at 0 C and at 100 C |
 | drift_margin_pct | from any end of the box to any other |
 
-Each end costs two runs, one through about eleven bands at 0.35 V for the search and one through the bands kept at any end at 0.25 and 0.45 V, each case measured for 0.75 ns after 0.15 ns. An end whose nearest band is the outermost one measured gets further bands beyond it. The box adds about as much CPU time as the band sweep.
+The window at each end is the one that the drawn filter gives there. The loop holds the filter's differential voltage, and vctrl is the buffer's reference plus that voltage, so the window is the reference and 0.1 V either side, the pump's compliance. The bench reads the reference from an operating point of loop_filter at that end's supply and temperature and at the corner's rscale and cscale, released, with outp and outn both at the common mode (0.58 of vdd) and its bias from the bias block's fixed output (vco.filter_window). The band sweep takes the window at the corner's own supply and temperature in the same way. With the reference at half of vdd the window moves by 35 mV over the box, which the margins now include. The rows up to the CI run of a1a65ec below took a fixed window of 0.25 to 0.45 V at every end and so left that term out.
+
+Each end costs an operating point and two runs, one through about eleven bands at the window's middle for the search and one through the bands kept at any end at the window's ends, each case measured for 0.75 ns after 0.15 ns. An end whose nearest band is the outermost one measured gets further bands beyond it. The box adds about as much CPU time as the band sweep.
 
 | Figure (vco bench, transistors, schematic) | tt, first ring | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 |
 |---|---|---|---|---|---|---|---|
@@ -89,7 +91,88 @@ The margins are set by the top of the window in every corner. The nmos varactor'
 
 Holding the box takes a top of the diagonal drift plus half a band step, about 4.0% at tt, 4.3% at ss (from 0.735 V and 0 C to 0.665 V and 100 C) and 5.4% at ff. The top grows more slowly than the varactor, and tripling the varactor roughly doubled it at tt. From 576 to 600 fins the box margin rose by 0.22% at ss and 0.39% at ff, so a varactor of about 640 fins might hold the box at the three corners, with KVCO about 3.3 times the first ring's (extrapolated, not run). The top bands already stand at the limits that bound this, 5.183 GHz at ff against the divider's 5.2 GHz and 4.056 GHz at ss with doubled wire loads, and every further varactor fin widens the ratio between them by about 0.008% however the fixed capacitor is set, so such a ring must give up one of the two.
 
-A regulated ring supply removes the supply term (2.0% at tt, 2.8% at ss and 1.7% at ff), which leaves the temperature drift of 1.1 to 2.8%, and the present varactor holds that with at least 0.9% to spare. A bias that holds the ring's frequency against its supply would act the same way. Neither is built.
+A regulated ring supply removes the supply term (2.0% at tt, 2.8% at ss and 1.7% at ff at a held vctrl), which leaves the temperature drift of 1.1 to 2.8%, and the present varactor holds that with at least 0.9% to spare. The tail-tracking device that now draws its gate from vdd (Supply push and the buffer's reference, below) is the bias that holds the ring against its supply in part.
+
+## Supply push and the buffer's reference
+
+The ring's tail takes a fixed current from the bias mirror (Ntail) and a share from a device that tracks Cox and temperature (Ntail_track), which the replica copies at one eighth. The tracking share is what holds the bands at ff and at 0 C, and it also raises the frequency with supply. The filter's buffer puts vctrl at its reference plus the held differential voltage, and the reference is half of vdd, so vctrl rises by 0.5 V/V of supply, about 2% of frequency over the box at ss (KVCO of 2.3 GHz/V at 4 GHz). The two add, and with the bench's window taken from the drawn filter the kept ring of the CI run of a1a65ec misses the supply move at ss by 1.51% in place of 0.51%, and its supply margin at ff falls from 2.05 to 0.17%.
+
+### Buffer reference
+
+A copy of the fixed bias current into a resistor follows neither supply nor temperature, but it follows rscale, and the locked corners carry rscale 1.2 at ss and 0.8 at ff. At ss it puts the window 70 mV higher, where the varactors flatten, and the top of the window sets every margin there. A drawn copy (5 uA from the filter's bias through an nmos sink and a pmos mirror into 70 kohm) put the middle at 0.39 to 0.43 V over the box at ss, because the mirror's drain voltages follow the supply, and the supply move at ss fell to -4.19%. A fixed window of 0.32 to 0.52 V, the ideal copy at rscale 1.2, gave -3.54%. The only other levels that do not follow vdd come from a threshold, and an nmos diode near 0.35 V also rises at ss (by about 30 mV) and falls by about 20 mV from 0 to 100 C. The buffer therefore keeps its divider, whose ratio rscale does not move, and the ring's tail is sized so that its own push at a held vctrl cancels most of the divider's.
+
+### Tracking device
+
+The tracking device had its gate at the swing reference (ref, 0.739 of vdd), where an lvt device has little gate drive, so that its current follows the supply strongly and falls with temperature only a little. With more gate drive the mobility sets the temperature term and the supply term falls, as a DC sweep of one fin shows (tt, vds 0.2 V, fall of the current from 0 to 100 C and rise for 10% of supply, each in percent of the current at 0 C, and the fall over the rise).
+
+| Tracking device | Current at 0 C, uA a fin | Fall, 0 to 100 C | Rise, 10% of supply | Ratio |
+|---|---|---|---|---|
+| nmos_lvt, gate at ref | 18.8 | 7.1% | 21.0% | 0.34 |
+| nmos_rvt, gate on vdd | 25.7 | 10.7% | 14.3% | 0.75 |
+| nmos_lvt, gate on vdd | 29.5 | 10.4% | 10.0% | 1.05 |
+| nmos_slvt, gate on vdd | 32.2 | 10.1% | 7.4% | 1.35 |
+
+The ratio is about the same at ss and ff. Ntail_track is now 8 nmos_slvt fins with the gate on vdd, with Nreplica_track at one fin. It draws about 0.26 mA at tt, close to the 16 lvt fins at ref, with a fall of 26 uA from 0 to 100 C against their 21 uA and a supply term of about a third of theirs. Because the replica copies the tail at one eighth, both tail devices step in multiples of 8 fins.
+
+With Ntail at 56 fins the temperature and supply moves held at every corner, but only by 0.04% for the supply move at ss with doubled wire loads, with the top band there 0.26% above 4.4 GHz, and the whole box missed at ss and ff. The margins are set by the top of the window, and the top grows with the varactors' share of the capacitance at 4 GHz, which a smaller tail current raises. Ntail is now 48 fins (Nreplica_tail 6), and the fixed capacitor is cut from 280 to 200 fins a side to put the top bands back.
+
+| Figure (vco bench, transistors, schematic) | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | Limit |
+|---|---|---|---|---|---|---|---|
+| f_low_ghz | 3.243 | 3.180 | 3.120 | 3.076 | 2.957 | 3.011 | at most 3.6 |
+| f_high_ghz | 5.554 | 5.048 | 5.830 | 5.082 | 4.510 | 5.461 | at least 4.4, at ff at most 6.0 |
+| hole_mhz | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| drift_margin_temperature_pct | +1.97 | +3.81 | +0.61 | +2.84 | +3.36 | +1.58 | at least 0 |
+| drift_margin_supply_pct | +1.88 | +1.06 | +2.40 | +2.33 | +1.04 | +3.49 | at least 0 |
+| drift_margin_pct | +0.89 | +1.06 | +0.19 | +1.42 | -0.42 | +0.97 | at least 0 (pending) |
+| KVCO at the band nearest 4 GHz, GHz/V | | 2.95 | 3.60 | | 2.94 | | |
+
+These are the kept sizes (8 slvt tracking fins on vdd, Ntail 48, 200 fixed fins, runs vco_C_wW_S8t48f200). The same tail with Ntail 56 and 280 fixed fins gave the figures below (runs vco_C_wW_S8 and box_C_S8).
+
+| Figure, 8 slvt fins on vdd, Ntail 56, 280 fixed fins | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 |
+|---|---|---|---|---|---|---|
+| f_low_ghz | 3.280 | 3.197 | 3.156 | 3.119 | 2.981 | 3.051 |
+| f_high_ghz | 5.387 | 4.897 | 5.609 | 4.966 | 4.412 | 5.287 |
+| drift_margin_temperature_pct | +2.84 | +2.76 | +0.43 | +3.09 | +2.32 | +1.53 |
+| drift_margin_supply_pct | +1.91 | +0.20 | +2.24 | +1.61 | +0.04 | +3.05 |
+| drift_margin_pct | +1.00 | -0.15 | -0.26 | +1.03 | -1.69 | +0.62 |
+
+With the kept sizes the temperature and supply moves hold at every corner and wire load, the supply moves by 1.04% or more and the temperature moves by 0.61% or more (ff). The whole box now holds everywhere except at ss with doubled wire loads, where it misses by 0.42%, against -0.72%, -1.45% and -2.01% at ss, ss with doubled wire loads and ff in the CI run of a1a65ec with the fixed window (-1.73% and -3.13% at ss on the filter's window, box_ss_P16 and box_ss_w2_P16). The miss is at the top of the window, where a lock at 0.735 V and 0 C loses the window at 0.665 V and 100 C, as the ring runs slower there on both counts. The margins towards the bottom of the window are 2% or more in every move. At band 16 and 0.35 V the ring draws 3.44 mA at tt (3.85 mA before) and 4.09 mA at ff, with the I to Q lag at 0.244 of a period (`benches/vco.py --clocks 16,0.35`, runs clocks_tt_final, clocks_ff_final and clocks_tt_before). KVCO at the band nearest 4 GHz rises to 3.60 GHz/V at ff, above the 3.49 GHz/V that the icp codes cover with the training's product of 15e3, and the model bench must be rerun on these sizes.
+
+At the crossing of ss with rscale 0.8 and cscale 0.8 (ss_small_passives, run cross_ss_small_final), the window's middle stays at 0.332 V at 0.665 V, because the divider is a ratio, and the bands cover 3.243 to 5.217 GHz. The drift moves there, which crossed_corners does not judge, hold by +4.06% (temperature) and +1.21% (supply and the whole box). With Ntail 56 and 280 fixed fins (run cross_ss_small) the bands covered 3.259 to 5.049 GHz and the supply move missed by 0.37%.
+
+### Tail and reference attempts
+
+Every row is a copy of the repository with the sizes given (280 fixed fins unless named), on the vco bench (transistors, schematic), with the window from the filter at each end except where a fixed window is named. Run folders are under /work/runs/ring.
+
+| Tracking device, Ntail (fins) | Reference | Corner | Temperature, % | Supply, % | Box, % | Top band, GHz | Run |
+|---|---|---|---|---|---|---|---|
+| 16 lvt at ref, 56 (kept before) | fixed window 0.32 to 0.52 V | ss | +0.37 | -3.54 | -3.54 | | box_ss42_A16t56 |
+| 8 lvt at ref, 64 | fixed window 0.32 to 0.52 V | ss | +0.50 | -1.54 | -2.15 | | box_ss42_B8t64 |
+| 8 lvt at ref, 72 | fixed window 0.32 to 0.52 V | ss | +0.29 | -2.18 | -2.18 | | box_ss42_C8t72 |
+| 16 lvt at ref, 56 | fixed current into 70 kohm | ss | +1.37 | -4.19 | -4.26 | | box_ss_D16 |
+| 16 lvt at ref, 56 | half of vdd | ss | +3.33 | -1.51 | -1.73 | | box_ss_P16 |
+| 16 lvt at ref, 56 | half of vdd | ss, wire = 2 | +2.91 | -1.70 | -3.13 | | box_ss_w2_P16 |
+| 16 lvt at ref, 56 | half of vdd | ff | +1.10 | +0.17 | -3.78 | | box_ff_P16 |
+| 8 lvt at ref, 72 | half of vdd | ss | +3.12 | -0.27 | -0.27 | | box_ss_P8 |
+| 8 lvt at ref, 72 | half of vdd | ff | -1.09 | +3.01 | -2.05 | | box_ff_P8 |
+| none, 80 | half of vdd | ss | +2.36 | +1.55 | +1.55 | 4.985 | vco_ss_w1_P0 |
+| none, 80 | half of vdd | ss, wire = 2 | +3.35 | +1.02 | +1.02 | 4.491 | vco_ss_w2_P0 |
+| none, 80 | half of vdd | ff | -2.10 | +2.78 | -4.44 | 4.869 | vco_ff_w1_P0 |
+| 8 slvt on vdd, 56 | half of vdd | every corner | see the second table above | | | | vco_C_wW_S8, box_ss_S8, box_ff_S8, box_tt_S8 |
+| 8 slvt on vdd, 64 | half of vdd | ss, wire = 2 | +1.55 | -0.71 | -1.83 | 4.610 | vco_ss_w2_S8t64 |
+| 8 slvt on vdd, 64 | half of vdd | ff | +1.13 | +2.36 | -0.23 | 5.949 | vco_ff_w1_S8t64 |
+| 8 slvt on vdd, 48, 230 fixed fins | half of vdd | ss, wire = 2 | +3.30 | +0.06 | -0.21 | 4.383 | vco_ss_w2_S8t48f230 |
+| 8 slvt on vdd, 48, 230 fixed fins | half of vdd | ff | +0.67 | +2.27 | +0.23 | 5.597 | vco_ff_w1_S8t48f230 |
+| 8 slvt on vdd, 48, 200 fixed fins (kept) | half of vdd | every corner | see the first table above | | | | vco_C_wW_S8t48f200 |
+| 8 slvt on vdd, 64 | 0.45 of vdd | ss | +3.34 | +0.25 | -0.49 | | box_ss_L45 |
+| 8 slvt on vdd, 64 | 0.45 of vdd | ss, wire = 2 | +2.91 | +0.95 | -1.56 | 4.559 | vco_ss_w2_L45 |
+| 8 slvt on vdd, 64 | 0.45 of vdd | ff | +1.28 | +3.11 | +0.95 | 5.820 | vco_ff_w1_L45 |
+
+The first three rows stand in for the copied current at rscale 1.2 and the fifth is the drawn copy, whose window also moved with the supply. At ss the supply null lies between 0 and 8 lvt fins at ref, nearer 8, but ff then loses its temperature move, because the lvt device at ref gives too little cold current for its supply push. Without a tracking device ff runs about five bands (7%) slower at 0 C than at 100 C. The slvt device on vdd holds both. Ntail of 64 lifts the top band at ss with doubled wire loads to 4.61 GHz, but it puts 4 GHz on lower bands, which tune less above their middle, and the supply move at ss with doubled wire loads fell to -0.71%. A divider at 0.45 of vdd lowers the window by 35 mV and gains about 1% on the supply move at ss with doubled wire loads, but it leaves the window's middle at 0.30 V at 0.665 V, where the buffer no longer reaches 0.45 V, which the pdcp and pump_cm benches and the loop_filter bench take as the window's top, so it is not taken. With Ntail 48 and 230 fixed fins the box held at ff and nearly at ss with doubled wire loads, but the top band there reached only 4.383 GHz, which 200 fixed fins mend.
+
+### Regulated ring supply
+
+The remaining miss is the box's diagonal move at ss with doubled wire loads (-0.42%), the supply and temperature terms together, which a regulated ring supply would reduce to the temperature moves (+0.61% at ff and +1.5% or more elsewhere). The filter's divider would then have to hang from the regulated rail, or its 0.5 V/V would return with nothing in the ring to cancel it, and the tracking device would be sized for temperature alone. A pmos_lvt pass device at ss and 100 C carries 4.0 uA a fin with its gate at 0 V and 45 mV across it, so about 900 fins for the ring's 3 to 4 mA at a 0.62 V rail from 0.665 V, or 600 fins at 0.60 V, with an error amplifier that drives that gate and a decoupling capacitor on the rail. On the ring of the CI run, band 31 at ss reached only 4.56 GHz at 0.60 V (wire = 1), so the fixed capacitor would have to be cut again and the cover with doubled wire loads rerun, while the top band at ff, no longer at 0.735 V, falls. This is an estimate only, and it is not built.
 
 ## Attempts
 
@@ -112,6 +195,8 @@ Each attempt is a copy of vco_stage with the sizes below, on the vco bench's box
 The 384-fin attempt cut the fixed capacitor too far, and the bands moved up by about three steps. The 576-fin ring with 387 fixed fins nearly held the box at tt, but its top band at ff ran above 5.2 GHz. Near the kept sizes, one more varactor fin lowers the top band by about 0.033% at ff and 0.041% at ss, and one more fixed fin by 0.107% at ff and 0.089% at ss. A 600-fin varactor gives the supply move at ss +0.26% in hand, and with 392 fixed fins it keeps the top band at ff at 5.187 GHz, while the sizes above put the top band at ss with doubled wire loads about 0.2% lower. Run at every corner on a copy of the repository with those sizes, 600 and 392 fins hold the box at tt by 0.05%, but at ss the search keeps another band and the supply move misses by 0.33%, and the top band at ss with doubled wire loads falls to 4.053 GHz, so the ring keeps 576 and 401 fins.
 
 ## Band coverage
+
+The table below is the ring with 16 lvt tracking fins at ref on the fixed window. The figures of the present tail, on the filter's window, are in Supply push and the buffer's reference.
 
 | Figure (vco bench, transistors, schematic, 280 fixed fins) | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | Limit |
 |---|---|---|---|---|---|---|---|
@@ -139,5 +224,9 @@ With 401 fixed fins the figures were f_high_ghz 4.914, 4.458, 5.183 and 4.056 GH
 | 600 and 392 fins, tt, ss, ff and ss with wire = 2 | a copy of the repository with those sizes, benches/vco.py at each point |
 | 576 and 280 fins, every corner with wire = 1 and 2 | `signoff sim signoff/cahringcdr.toml vco --corner C` (ss with `--at wire=1` and `--at wire=2`), outside the repository's build folder |
 | 280 to 401 fixed fins, band 31 and band 0 | a copy of the repository, one simulate() run of four cases at each point |
+| tail and reference attempts, every corner | /work/runs/ring/NAME, each from a copy of the repository under /work/runs/ring/copies (A16t56, B8t64, C8t72 with WINDOW and MIDDLE set to 0.32 to 0.52 V, D16, P16, P8, P0, S8, S8t64, L45, S8t48f230, S8t48f200) |
+| kept sizes and the tail with Ntail 56, ss with wire = 2 | `signoff sim signoff/cahringcdr.toml vco --corner ss --at wire=2` from the repository, which gave the copies' figures |
+| ss at rscale 0.8 and cscale 0.8 (ss_small_passives) | /work/runs/ring/cross_ss_small (Ntail 56, 280 fixed fins) and cross_ss_small_final (kept sizes), benches/vco.py with the crossing's SIGNOFF_HEADER and SIGNOFF_ variables as crossed_corners sets them |
+| tracking device and pass device sweeps | /work/runs/ring/ztc, DC sweeps of one fin |
 
-Each ran `build/venv/bin/python benches/vco.py --corner C --out FOLDER` (with `--box FIRST,LAST` for the box alone), the copies through SIGNOFF_NETLIST.
+Each ran `build/venv/bin/python benches/vco.py --corner C --out FOLDER` (with `--box FIRST,LAST` for the box alone and `--wire 2` for doubled wire loads), the earlier copies through SIGNOFF_NETLIST and the tail attempts from the copies' own circuits.
