@@ -34,6 +34,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_filter  # noqa: E402
 import spice  # noqa: E402
+import vco  # noqa: E402
 
 BIT = 1e-9
 EDGE = 40e-12
@@ -426,11 +427,21 @@ def headroom(found, differences, low_limit, high_limit, offset=CMFB_OFFSET_3SIGM
     return min(margins(found, differences, low_limit, high_limit, offset).values())
 
 
-def differences_at(corner, folder):
+def window_points(folder):
+    """{"low", "middle", "high"} vctrl of the window where the drawn filter puts it at the corner's supply."""
+    return dict(zip(POINTS, vco.filter_window(folder=folder)))
+
+
+def differences_at(corner, folder, points=POINTS):
     difference, control = loop_filter.relation(corner, folder=folder)
     if not numpy.all(numpy.diff(control) > 0):
         raise spice.SimulationError("vctrl is not monotonic in the filter's differential voltage")
-    return {point: float(numpy.interp(vctrl, control, difference)) for point, vctrl in POINTS.items()}
+    if set(points) != set(POINTS):
+        raise ValueError(f"window points {sorted(points)} are not {sorted(POINTS)}")
+    outside = [vctrl for vctrl in points.values() if not control[0] <= vctrl <= control[-1]]
+    if outside:
+        raise ValueError(f"vctrl {outside[0]} V is outside {control[0]:.3f} to {control[-1]:.3f} V")
+    return {point: float(numpy.interp(vctrl, control, difference)) for point, vctrl in points.items()}
 
 
 def main():
@@ -441,6 +452,8 @@ def main():
     parser.add_argument("--out")
     arguments = parser.parse_args()
     corner = None if "SIGNOFF_HEADER" in os.environ else arguments.corner
+    if corner:
+        os.environ["SIGNOFF_CORNER"] = corner
     wire = spice.parameters(corner)["wire"]
     base = Path(os.environ.get("SIGNOFF_DIR") or arguments.out or
                 spice.ROOT / "build" / "pump_cm" / f"{corner or spice.corner_name()}_wire{wire:g}")
@@ -449,8 +462,9 @@ def main():
     held_at = loop_filter.common_mode(vdd)
 
     xor = xor_source(corner, base / "xor")
-    differences = differences_at(corner, base / "filter")
-    state = loop_filter.filter_state(POINTS["middle"], corner, folder=base / "filter")
+    points = window_points(base / "window")
+    differences = differences_at(corner, base / "filter", points)
+    state = loop_filter.filter_state(points["middle"], corner, folder=base / "filter")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         closed = pool.submit(lambda: spice.run(closed_deck(state, corner, DENSITIES[CLOSED_DENSITY], xor, arguments.filter),
                                                base / "closed", "common"))
@@ -466,6 +480,8 @@ def main():
     print(f"xor_high_v = {xor[0]:.4f}")
     print(f"xor_low_v = {xor[1]:.4f}")
     print(f"xor_ohms = {xor[2]:.1f}")
+    print(f"window_low_v = {points['low']:.4f}")
+    print(f"window_high_v = {points['high']:.4f}")
     for (case, point), common in found.items():
         print(f"cm_{case}_{point}_v = {common:.4f}")
     for point, value in differences.items():

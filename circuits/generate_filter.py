@@ -2,6 +2,7 @@ import sys
 from pathlib import Path
 
 COMMON = 0.545
+PARK = 200e3
 GAIN = 0.93
 HOLD = {"low": 0.38, "middle": 0.50, "high": 0.61}
 # KVCO over that of the loop's design point (0.5 GHz/V): R falls and C1, C2, the ladder's conductance and the hold
@@ -88,6 +89,15 @@ for name, fraction, use in taps:
 add(f"Rladder_bottom {above} ladder_bottom {{{level * LADDER - SWITCH:.1f}*rscale}} $ rest of the ladder less the bottom switch")
 add(f"Nladder_on_n ladder_bottom released_bar vss vss nmos_slvt nfin={round(16 * SCALE)} $ about {SWITCH:.0f} ohm at vgs 0.7 V, matches the top switch")
 wire(["ladder_top", "ladder_bottom"] + [name for name, _, _ in taps])
+add("")
+# released, the ladder would float near vdd and its off pass gates would feed the C1 nodes 0.57 uA (ss, 100 C),
+# 39 nA of it differential at the window's end, so the taps are parked at the common mode instead
+add("* ladder parked at the common mode while released")
+add(f"Rpark_top vdd park {{{(1 - COMMON) * PARK:.0f}*rscale}} $ {PARK / 1000:.0f} kohm divider, 3.5 uA at 0.7 V")
+add(f"Rpark_bottom park vss {{{COMMON * PARK:.0f}*rscale}} $ puts park at {COMMON:g} of vdd, the pump's common-mode reference")
+add("Npark_pass_n tap_middle released park vss nmos_lvt nfin=2 $ carries only the ladder's leakage, tens of nA")
+add("Npark_pass_p tap_middle released_bar park vdd pmos_lvt nfin=2 $ completes the pass gate near 0.38 V")
+wire(["park"])
 add("")
 add(f"* hold switches on the C1 nodes, vctrl at {HOLD['low']:g}, {HOLD['middle']:g} and {HOLD['high']:g} of vdd with a buffer gain of {GAIN:g}")
 pairs = {"p": {"hold_low": "tap_low_lower", "hold_middle": "tap_middle", "hold_high": "tap_high_upper"},

@@ -61,6 +61,20 @@ def test_feedback_offset_splits_between_sense_and_reference():
         assert shifts[name] == 0.0
 
 
+def test_feedback_offset_keeps_every_device_of_the_stacked_tails_drawn():
+    shifts = pdcp.cmfb_offset(0.02)
+    for name in ("Ncmfb_tail_p_lower1", "Ncmfb_tail_p_lower3", "Ncmfb_tail_n_lower2"):
+        assert shifts[name] == 0.0
+    assert "Ncmfb_sense_p_lower1" not in shifts
+
+
+def test_feedback_offset_fails_without_the_feedback_in_the_pump(monkeypatch):
+    monkeypatch.setattr(pdcp, "cells", lambda: {"charge_pump": ".subckt charge_pump a vss\nNcmfb_sense_p a a vss vss "
+                                                               "nmos_lvt nfin=2\n.ends"})
+    with pytest.raises(pdcp.spice.SimulationError):
+        pdcp.cmfb_offset(0.02)
+
+
 def test_zero_charge_phase_in_ui_of_half_the_clock_period():
     # +1.25 fC at the centre with -0.25 fC/ps puts the zero 5 ps later, 0.04 UI of the 250 ps clock
     assert pdcp.zero_charge_phase(1.25e-15, -2.5e-4, pdcp.CLOCK_PERIOD / 2) == pytest.approx(0.04)
@@ -217,10 +231,11 @@ def test_alignment_without_crossings_fails():
 
 def test_detector_gain_carries_the_reference_code_to_the_others_by_unit_current(monkeypatch, tmp_path):
     currents = [4e-6 + 0.5e-6 * code for code in range(8)]
-    monkeypatch.setattr(pdcp, "differences", lambda folder, wire=None: {"middle": 0.0})
+    monkeypatch.setattr(pdcp, "differences", lambda folder, wire=None, levels=None: {"middle": 0.0})
     monkeypatch.setattr(pdcp, "prepare", lambda folder, setup, points, code, jobs: setup.update(
         window={"middle": (1e-9, 7e-9)}, half={"middle": 125e-12}) or {"middle": []})
     monkeypatch.setattr(pdcp, "unit_currents", lambda folder, codes: currents)
+    monkeypatch.setattr(pdcp, "la_lead", lambda folder, setup: 8e-12)
     monkeypatch.setattr(pdcp, "charge_runs", lambda folder, setup, cases, edges, code, jobs: [(2e-15, 0.0, -4e-12),
                                                                                               (-2e-15, 0.0, 4e-12)])
     found_currents, gains = pdcp.detector_gain(tmp_path, reference=3, setup={"band": 16, "kvco_hz_per_v": 0.9e9, "wire": None})

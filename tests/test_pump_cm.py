@@ -300,3 +300,30 @@ def test_xor_cells_missing_from_signoff_netlist_fail(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         pump_cm.own_cells("bias", "hogge_latch", "hogge_xor")
     assert str(netlist) in pump_cm.own_cells("bias", "hogge_latch")
+
+
+# control window from the drawn filter
+
+def test_window_points_take_the_filters_levels(monkeypatch, tmp_path):
+    monkeypatch.setattr(pump_cm.vco, "filter_window", lambda changes=None, folder=None: (0.2325, 0.3325, 0.4325))
+    assert pump_cm.window_points(tmp_path) == {"low": 0.2325, "middle": 0.3325, "high": 0.4325}
+
+
+def relation_stand_in(corner, folder=None):
+    # vctrl = 0.3325 + 0.93 (outp - outn)
+    difference = np.linspace(-0.15, 0.15, 31)
+    return difference, 0.3325 + 0.93 * difference
+
+
+def test_differences_follow_the_window_points(monkeypatch, tmp_path):
+    monkeypatch.setattr(pump_cm.loop_filter, "relation", relation_stand_in)
+    found = pump_cm.differences_at(None, tmp_path, {"low": 0.2325, "middle": 0.3325, "high": 0.4325})
+    assert found["middle"] == pytest.approx(0.0, abs=1e-9)
+    assert found["high"] == pytest.approx(0.1 / 0.93) and found["low"] == pytest.approx(-0.1 / 0.93)
+
+
+@pytest.mark.parametrize("points", [{"low": 0.2325, "middle": 0.3325}, {"low": 0.10, "middle": 0.3325, "high": 0.4325}])
+def test_differences_refuse_missing_or_unreachable_points(monkeypatch, tmp_path, points):
+    monkeypatch.setattr(pump_cm.loop_filter, "relation", relation_stand_in)
+    with pytest.raises(ValueError):
+        pump_cm.differences_at(None, tmp_path, points)

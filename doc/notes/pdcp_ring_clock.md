@@ -2,7 +2,7 @@
 
 ## Bench
 
-benches/pdcp.py clocks hogge_pd from the ring (vco with its four stages, fed by the bias block as in the lane) through the clock buffer, with the route capacitances of the lane. The ring runs at the band nearest 4 GHz with vctrl held at the window point. A pilot run with the data idle gives the latch clock edges, and the data source (50 ohm, 25 ps edges) places each bit's centre on one of them, so the data stay synchronous with the ring. The pump's outputs are held by ideal sources at the window point and at the closed-loop common mode, the charge into them is integrated over one whole rotation (three clk_word cycles, 48 UIs), and the data's offset from the middle of the clock edges is measured in the same run.
+benches/pdcp.py clocks hogge_pd from the ring (vco with its four stages, fed by the bias block as in the lane) through the clock buffer, with the route capacitances of the lane. The ring runs at the band nearest 4 GHz with vctrl held at the window point. A pilot run with the data idle gives the latch clock edges, and the data source (50 ohm, 25 ps edges, through the limiting amplifier since pdcp_density_and_leakage.md) places each bit's centre on one of them, so the data stay synchronous with the ring. The pump's outputs are held by ideal sources at the window point and at the closed-loop common mode, the charge into them is integrated over one whole rotation (three clk_word cycles, 48 UIs), and the data's offset from the middle of the clock edges is measured in the same run.
 
 The closed-loop common mode is the level at which the pump's common-mode charge vanishes, from two held levels 20 mV apart. Its spread is the move that a 3 sigma offset of the common-mode feedback pairs (21.2 mV, two pairs at 10 mV sigma each) gives. At each end of the window the seeds run on the side of that spread that the drawn circuit finds worse.
 

@@ -60,7 +60,7 @@ The vco bench measures the margins at every corner, at the corner's process, rsc
 | drift_margin_supply_pct | 0.665 to 0.735 V and back, at 0 C and at 100 C |
 | drift_margin_pct | from any end of the box to any other |
 
-The window at each end is the one that the drawn filter gives there. The loop holds the filter's differential voltage, and vctrl is the buffer's reference plus that voltage, so the window is the reference and 0.1 V either side, the pump's compliance. The bench reads the reference from an operating point of loop_filter at that end's supply and temperature and at the corner's rscale and cscale, released, with outp and outn both at the common mode (0.58 of vdd) and its bias from the bias block's fixed output (vco.filter_window). The band sweep takes the window at the corner's own supply and temperature in the same way. With the reference at half of vdd the window moves by 35 mV over the box, which the margins now include. The rows up to the CI run of a1a65ec below took a fixed window of 0.25 to 0.45 V at every end and so left that term out.
+The window at each end is the one that the drawn filter gives there. The loop holds the filter's differential voltage, and vctrl is the buffer's reference plus that voltage, so the window is the reference and 0.1 V either side, the pump's compliance. The bench reads the reference from an operating point of loop_filter at that end's supply and temperature and at the corner's rscale and cscale, released, with outp and outn both at the pump's common mode (0.545 of vdd, 0.58 in the runs of this note) and its bias from the bias block's fixed output (vco.filter_window). The band sweep takes the window at the corner's own supply and temperature in the same way. With the reference at half of vdd the window moves by 35 mV over the box, which the margins now include. The rows up to the CI run of a1a65ec below took a fixed window of 0.25 to 0.45 V at every end and so left that term out.
 
 Each end costs an operating point and two runs, one through about eleven bands at the window's middle for the search and one through the bands kept at any end at the window's ends, each case measured for 0.75 ns after 0.15 ns. An end whose nearest band is the outermost one measured gets further bands beyond it. The box adds about as much CPU time as the band sweep.
 
