@@ -222,8 +222,8 @@ from its netlists, benches, training code and logic, with small runs on copies: 
 held vctrl, the filter's leakage with the hold released, the training on the corner files with every band's
 frequency scaled over ±1%, and lanes at the crossings of the passives against the transistors. At ss with
 rscale and cscale 0.8 the lane gave 31 errors in 127 bits, every one on the even din lines, with the
-CTLE-output eye open at 221 mVppd and 0.93 UI. R17, R18 and R22 to R26 are mended, R25 in part; R19 to R21
-stay open, and their rows or parts are listed where signoff/pending holds them.
+CTLE-output eye open at 221 mVppd and 0.93 UI. R17, R18, R20 to R24 and R26 are mended, and R19 and R25
+in part. What stays open is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -265,22 +265,42 @@ stay open, and their rows or parts are listed where signoff/pending holds them.
        at every corner and at ss with rscale and cscale 0.8
    * - R19
      - A locked band moves 0.16 to 0.31% per percent of supply at a held vctrl, mostly through the ring's
-       tail-tracking device, and the filter's buffer is referenced to vdd/2.
+       tail-tracking device, and the filter's buffer is referenced to vdd/2, which the vco bench's fixed
+       window of 0.25 to 0.45 V left out.
      - serious
-     - Not made yet: the tracking share trimmed, the buffer referenced to a level that does not follow vdd,
-       or a ring supply regulator.
-     - vco bench drift rows; drift_supply, drift_supply_wire2 and drift_box are in signoff/pending
+     - The vco bench takes each box end's window from an operating point of the drawn filter there, which
+       put the old ring's supply move at ss at -1.51%. A reference that does not follow vdd was tried and
+       dropped: a copy of the fixed bias current into a resistor follows rscale, which the locked corners
+       carry (1.2 at ss), and put the window 70 mV higher at ss, where the varactors flatten (-4.19%). The
+       buffer keeps its divider, and the ring's tracking device is 8 slvt fins with the gate on vdd (16 lvt
+       fins at the swing reference before), with the tail at 48 fins and the fixed capacitor at 200 fins,
+       so that the ring's own push cancels most of the divider's (doc/notes/vco_drift.md).
+     - vco bench, rows drift_supply and drift_supply_wire2, met at every corner by hand (+1.04 to +3.49%);
+       drift_box misses at ss with doubled wire loads only (-0.42%) and stays in signoff/pending
    * - R20
-     - pump_cm judges headroom on the drawn circuit while pdcp applies the feedback's 37.7 mV offset, and
-       density 1/8 never runs with the offset.
+     - pump_cm judged headroom on the drawn circuit while pdcp applies the feedback's 37.7 mV offset, and
+       density 1/8 never ran with the offset.
      - serious
-     - Not made yet.
-     - pump_cm and pdcp benches
+     - pump_cm judges headroom with the 3 sigma offset at densities 1/8 to 1, with the detector stand-in at
+       the XOR's own levels and output resistance from a run of hogge_xor. With the offset the old pump had
+       -22.1 to -37.4 mV. The pump's common-mode reference is now 0.545 of vdd (the hold ladder's middle
+       tap follows), its sources are stacked two deep and the feedback's tails four deep, and 20 kΩ under
+       the feedback's load halves that mirror's share of the offset (doc/notes/pump_common_mode.md). pdcp
+       runs density 1/8 at its own common mode on both sides of the offset.
+     - pump_cm rows at every corner (+7.8 to +31.5 mV with the offset, by hand); pdcp rows, which take the
+       worse of densities 1/2 and 1/8
    * - R21
-     - pdcp leaves out mismatch in the clock buffer, the limiting amplifier's drive and the filter's leakage.
+     - pdcp left out mismatch in the clock buffer, the limiting amplifier's drive and the filter's leakage.
      - moderate
-     - Not made yet.
-     - pdcp bench
+     - The clock buffer's pairs draw their own mismatch, the detector is driven through the limiting
+       amplifier at the CTLE's output levels, and the released filter's leakage, from an operating point of
+       the drawn filter at each run's levels, is in the charge balance. The ladder floated near vdd when
+       released and fed the C1 nodes 0.57 µA at ss (39 nA differential), 0.031 UI at density 1/8, so it is
+       now parked at the common mode while released (4.8 nA). pdcp and pump_cm take the window from the
+       drawn filter at the corner's supply, since at ss the old high point lay 17.5 mV beyond it
+       (doc/notes/pdcp_density_and_leakage.md).
+     - pdcp at every corner; at ss with rscale and cscale 0.8, 0.063 UI at the worst seed and 0.082 UI at 3
+       sigma by hand
    * - R22
      - The lock time passes only at one point a corner; with the bands scaled over ±1% it reached 23.4 µs
        and 2 of 101 points at ff ended in cal_fail, and the state-4 watchdog is shorter than the pump's tries.
