@@ -52,7 +52,7 @@ low, which the project's own rows hold.
 | points of that sweep that do not lock | model | 0 | 0 | 0 | | | 0 | model |
 | jitter tolerance at 10 MHz, UIpp, estimate | model | 0.64 | 0.64 | 0.59 | | | at least 0.3 (stretch) | model |
 | eye-height loss to the aggressors, % | model | 9.9 | 8.6 | 13.4 | | | at most 25 (stretch) | model |
-| detector and pump gain over the ideal Icp/2π | model | 1.00 | 1.01 | 0.98 | | 0.8 to 1.2 (tt) | model |
+| detector and pump gain over the ideal Icp/2π | model | 1.00 | 1.01 | 0.98 | | | 0.8 to 1.2 (tt) | model |
 | Icp·R·KVCO from its nominal value, % | model | 2.4 | 3.8 | 8.1 | | | at most 15 | model |
 | worst-case pattern's eye height, model against transistors, % | both | 6.4 | 1.5 | 6.7 | | | at most 20 | model |
 | crosstalk term in that height, model against transistors, % | both | 28.1 | 10.1 | 18.9 | | | at most 20 | model |
