@@ -48,7 +48,7 @@ Parking the ladder at the common mode while the hold is released removes most of
 
 The parked pass gates still see the difference between each C1 node and the common mode, so a part remains that grows with the common mode's distance from 0.58 of vdd. With the parked figures in place of the floating ones, the ss runs would give 0.081 UI at the worst seed and 0.0995 UI at 3 sigma at density 1/8, and 0.049 and 0.063 UI at density 1/2. At the small-passives crossing the same substitution (run park_ss_small) gives 0.089 UI at the worst seed and 0.134 UI at 3 sigma at density 1/8, so parking alone does not bring that crossing within the limit. There the seeds spread more at 1/8 (3 sigma 0.151 UI against a worst seed of 0.107 UI), which points again at the idle currents of the XORs and the pump, whose swings are lower at that crossing. At ff and 100 C, which no row of pdcp runs, the floating ladder gives 0.63 µA common and up to 43 nA differential at the levels of the ff runs (run park_ff_100c), and 3.1 nA or less when parked.
 
-The filter now parks the ladder while released: a pass gate closes from tap_middle to a 200 kΩ divider at 0.545 of vdd, the pump's common-mode reference (circuits/generate_filter.py). With it, the pump of stacked sources at 0.545 of vdd (doc/notes/pump_common_mode.md) and the new ring, pdcp at ss gave 4.75 nA of differential and 2.5 nA of common leakage, 0.0695 UI at the worst seed and 0.0928 UI at 3 sigma, both at density 1/8 (`benches/pdcp.py --corner ss` by hand, transistors, schematic).
+The filter now parks the ladder while released: a pass gate closes from tap_middle to a 200 kΩ divider at 0.545 of vdd, the pump's common-mode reference (circuits/loop_filter.sp). With it, the pump of stacked sources at 0.545 of vdd (doc/notes/pump_common_mode.md) and the new ring, pdcp at ss gave 4.75 nA of differential and 2.5 nA of common leakage, 0.0695 UI at the worst seed and 0.0928 UI at 3 sigma, both at density 1/8 (`benches/pdcp.py --corner ss` by hand, transistors, schematic).
 
 ## Window at the corner's supply
 

@@ -10,9 +10,9 @@ Each stage of the ring carries a control varactor of 576 fins a side, three time
 |---|---|---|
 | Ntune_p, Ntune_n (vco_stage) | 192 fins | 576 fins |
 | Nfix_p, Nfix_n (vco_stage) | 560 fins | 200 fins (401 before the cover was mended, 280 before the tail current was cut) |
-| Rzero_p, Rzero_n (loop_filter, R) | 2.6 kOhm | 866.7 Ohm |
-| Cintegral_p, Cintegral_n (C1) | 90 pF | 270 pF |
-| Cripple_p, Cripple_n (C2) | 3 pF | 9 pF |
+| Rzero of each loop_filter_side (R) | 2.6 kOhm | 866.7 Ohm |
+| Cintegral of each loop_filter_side (C1) | 90 pF | 270 pF |
+| Cripple of each loop_filter_side (C2) | 3 pF | 9 pF |
 | hold ladder | 3.5 kOhm | 1.17 kOhm |
 | hold pass gates, pmos and nmos | 24 and 12 fins | 72 and 36 fins |
 | ladder switches, pmos and nmos | 32 and 16 fins | 96 and 48 fins |
