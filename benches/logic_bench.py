@@ -29,7 +29,9 @@ CORNERS = ("tt", "ss", "ff")
 # the sequencer's lock at each corner's own point and with every band's frequency 1% low and 1% high
 LOCKS = {f"lock_{corner}{suffix}": (corner, scale) for corner in CORNERS
          for suffix, scale in (("", 1.0), ("_low", 0.99), ("_high", 1.01))}
-CASES = (*LOCKS, "cal_fail", "reset", "replay")
+# clk_ref held low from reset, clk_ref stopping in the band search, and a lock check running at start
+REFERENCE_CASES = ("no_reference", "reference_stops", "lock_check_at_start")
+CASES = (*LOCKS, "cal_fail", *REFERENCE_CASES, "reset", "replay")
 TOP = "logic_top"
 TOOLS = ("iverilog", "vvp")
 MAX_WORKERS = 2
@@ -37,6 +39,20 @@ TARGET_HZ = 4e9
 
 # the unreachable target: 3 % above the top band's highest tuning point, in counts of a normal window
 ABOVE_TOP = 1.03
+
+# The sequencer gives up with reason 6 after 8192 words without a landing. Without clk_ref from reset its first
+# window is asked for about 50 words after start, and a poll sees the failure up to 17 words late. Where clk_ref
+# stops, the count began at the last landing or window request before, at most one normal window and its
+# crossings earlier (about 820 words at the top band).
+NO_REFERENCE = 6
+SILENT_WORDS = 8192
+NO_REFERENCE_WORDS = (SILENT_WORDS, SILENT_WORDS + 100)
+STOPPED_WORDS = (SILENT_WORDS - 1024, SILENT_WORDS + 32)
+# from the program's start, within the tt sequencer's band search
+REFERENCE_STOP_US = 2.0
+# a lock check running at start delays the band search by at most its window (1.152 us), that window's crossings
+# (four reference cycles) and two polls
+LOCK_CHECK_DELAY_US = 1.25
 
 
 def corner_file(corner):
@@ -71,13 +87,14 @@ def check_inputs():
 def judge(case, outcome, expected=None):
     """(check, passed) pairs of one case from what its simulation found; outcome None for a case that did not run.
 
-    expected holds the lock cases' band and the replay's training result.
+    expected holds the lock cases' band, the replay's training result and, for the lock check at start, lock_tt's
+    time from start to the end of the band search.
     """
     expected = expected or {}
     if outcome is None:
         return [("ran", False)]
     checks = [("ran", True)]
-    if case.startswith("lock"):
+    if case in LOCKS:
         checks += [("state done", outcome.get("state") == plant.DONE), ("locked", outcome.get("locked") == 1),
                    ("no cal_fail", outcome.get("cal_fail") == 0),
                    ("band nearest the target within a count", near_band(outcome.get("band"), expected.get("band_counts"))),
@@ -86,6 +103,33 @@ def judge(case, outcome, expected=None):
         checks += [("state failed", outcome.get("state") == plant.FAILED), ("cal_fail", outcome.get("cal_fail") == 1),
                    ("reason above the top band", outcome.get("reason") == 1),
                    ("not locked", outcome.get("locked") == 0),
+                   ("known pins", outcome.get("unknown_bits", 1) == 0)]
+    elif case in ("no_reference", "reference_stops"):
+        states = outcome.get("states") or []
+        stop = 0 if case == "no_reference" else outcome.get("stop_words")
+        end = outcome.get("end_words")
+        lowest, highest = NO_REFERENCE_WORDS if case == "no_reference" else STOPPED_WORDS
+        allowed = {plant.RESET, plant.BAND_SEARCH} if case == "no_reference" else {plant.BAND_SEARCH}
+        # the polls from the last one before the stop to the last one before the failure
+        before = [index for index, (words, _) in enumerate(states) if stop is not None and words < stop]
+        searching = [state for _, state in states[before[-1] if before else 0:-1]]
+        checks += [("state failed", outcome.get("state") == plant.FAILED), ("cal_fail", outcome.get("cal_fail") == 1),
+                   ("reason no reference", outcome.get("reason") == NO_REFERENCE),
+                   ("not locked", outcome.get("locked") == 0),
+                   ("in band search until the failure", bool(searching) and searching[-1] == plant.BAND_SEARCH
+                    and set(searching) <= allowed),
+                   ("cal_fail within the limit of words", stop is not None and end is not None
+                    and lowest <= end - stop <= highest),
+                   ("known pins", outcome.get("unknown_bits", 1) == 0)]
+    elif case == "lock_check_at_start":
+        before, after = outcome.get("status_before_start"), outcome.get("status_after_start")
+        took, alone = outcome.get("band_search_us"), expected.get("band_search_us")
+        checks += [("lock check running at start", before is not None and bool(before & plant.LOCK_BUSY)),
+                   ("lock check stopped by start", after is not None and not after & plant.LOCK_BUSY),
+                   ("state done", outcome.get("state") == plant.DONE), ("locked", outcome.get("locked") == 1),
+                   ("no cal_fail", outcome.get("cal_fail") == 0),
+                   ("band search as quick as without the lock check",
+                    took is not None and alone is not None and took <= alone + LOCK_CHECK_DELAY_US),
                    ("known pins", outcome.get("unknown_bits", 1) == 0)]
     elif case == "reset":
         checks += [("known outputs", outcome.get("unknown_bits", 1) == 0)]
@@ -222,6 +266,14 @@ def chain(folder, kind):
         target = round(ABOVE_TOP * top_hz / plant.DIVISION * plant.WINDOWS[0] / plant.REFERENCE_HZ)
         job = {"case": "cal_fail", "target_register": target} | tt
         outcomes["cal_fail"] = _attempt(errors, simulate, folder, "cal_fail", job)
+    elif kind == "no_reference":
+        job = {"case": "no_reference", "reference_stop_us": 0.0} | tt
+        outcomes[kind] = _attempt(errors, simulate, folder, kind, job)
+    elif kind == "reference_stops":
+        job = {"case": "reference_stops", "reference_stop_us": plant.PROGRAM_START_FS * 1e-9 + REFERENCE_STOP_US} | tt
+        outcomes[kind] = _attempt(errors, simulate, folder, kind, job)
+    elif kind == "lock_check_at_start":
+        outcomes[kind] = _attempt(errors, simulate, folder, kind, {"case": "lock_check_at_start"} | tt)
     elif kind == "reset":
         outcomes["reset"] = _attempt(errors, simulate, folder, "reset", {"case": "reset"} | tt)
     return outcomes, expected, errors
@@ -242,11 +294,12 @@ def run(folder, workers=MAX_WORKERS):
         context = multiprocessing.get_context("fork")
         with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
             # the replay, the longest, first
-            kinds = ["replay", *LOCKS, "cal_fail", "reset"]
+            kinds = ["replay", *LOCKS, "cal_fail", *REFERENCE_CASES, "reset"]
             for found, wanted, logged in pool.map(chain, [folder] * len(kinds), kinds):
                 outcomes.update(found)
                 expected.update(wanted)
                 errors += logged
+    expected["lock_check_at_start"] = {"band_search_us": (outcomes.get("lock_tt") or {}).get("band_search_us")}
     judged = {case: judge(case, outcomes.get(case), expected.get(case)) for case in CASES}
     (folder / "errors.log").write_text("\n".join(errors))
     summary = {case: {"checks": [[name, passed] for name, passed in judged[case]], "outcome": outcomes.get(case),

@@ -36,6 +36,10 @@ LOCK_BUSY = 1 << 13
 STATUS_WRITABLE = STATE_MASK | CAL_FAIL | REASON_MASK
 FAILED = 9
 
+# cal_fail reasons of the sequencer and the training code; a time-out in a state gives TIMEOUT_REASON + state
+ABOVE_TOP_BAND, BELOW_BOTTOM_BAND, OUTSIDE_TUNING, KVCO_NOT_POSITIVE, PUMP_NOT_EXACT, NO_REFERENCE = range(1, 7)
+TIMEOUT_REASON = 8
+
 # frequency detector windows in reference cycles, by the length field
 WINDOWS = (180, 45, 360, 180)
 
@@ -389,7 +393,7 @@ class Registers:
             self.cal_fail = (value & CAL_FAIL) >> 5
             self.reason = (value & REASON_MASK) >> REASON_SHIFT
         elif timeout:
-            self.state, self.cal_fail, self.reason = FAILED, 1, 8 + self.state
+            self.state, self.cal_fail, self.reason = FAILED, 1, TIMEOUT_REASON + self.state
 
 
 def _request(request):
@@ -483,6 +487,7 @@ class Logic:
         soft_reset = bool(control_write and value & SOFT_RESET)
         fd_start = bool(control_write and not soft_reset and value & FD_START)
         lock_check = bool(control_write and not soft_reset and value & LOCK_CHECK)
+        start = bool(control_write and not soft_reset and value & START and not value & MANUAL)
         status_write = write and address == STATUS
         read_data = self.peek(address) if read else None
 
@@ -495,7 +500,8 @@ class Logic:
         timeout = watchdog.timeout(registers.state, registers.cal_fail, status_write, soft_reset)
         limit = watchdog.limit_next(registers.state, registers.timeouts)
         lock_start = lock_check
-        lock, again = lock.decide(lock_start, timeout, landing, frequency.counter, registers.target, sync_next,
+        lock_stop = timeout or start
+        lock, again = lock.decide(lock_start, lock_stop, landing, frequency.counter, registers.target, sync_next,
                                   clean_next, soft_reset)
 
         # window requests
@@ -504,7 +510,7 @@ class Logic:
 
         # edge
         registers.clock(write, address, value, soft_reset, timeout, read_data)
-        self.lock.clock(soft_reset, lock_start, timeout, landing, frequency.counter, registers.target, lock,
+        self.lock.clock(soft_reset, lock_start, lock_stop, landing, frequency.counter, registers.target, lock,
                         sync_next)
         frequency.clock(gate, accepted, soft_reset, fd_request, length, landing)
         watchdog.clock(tick, soft_reset, status_write, active, timeout, limit)

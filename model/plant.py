@@ -11,8 +11,8 @@ from model import parameters as parameters_module
 from model.logic import (  # noqa: F401
     BAND, CAL_FAIL, CONTROL, CONTROL_STORED, CTLE, DEFAULTS, DIV_RESET, ENABLE, FD_BUSY, FD_COUNT, FD_DONE, FD_START,
     FDN, FUP, HOLD_MASK, HOLD_SHIFT, HOLD_SPAN, ICP, LENGTH_MASK, LENGTH_SHIFT, LOCK_BUSY, LOCK_CHECK, LOCKED, MANUAL,
-    NAMES, PRBS_ERRORS, PRBS_SYNC, REASON_MASK, REASON_SHIFT, SOFT_RESET, START, STATE_MASK, STATUS, STATUS_WRITABLE,
-    TARGET, TIMEOUTS)
+    NAMES, NO_REFERENCE, PRBS_ERRORS, PRBS_SYNC, REASON_MASK, REASON_SHIFT, SOFT_RESET, START, STATE_MASK, STATUS,
+    STATUS_WRITABLE, TARGET, TIMEOUT_REASON, TIMEOUTS)
 
 REFERENCE_HZ = 156.25e6
 DIVISION = 8
@@ -23,8 +23,9 @@ IDLE, RESET, BAND_SEARCH, KVCO, FREQUENCY_PUMP, PULL_IN, LOCK_CHECKING, SWEEP, D
 STATES = ("idle", "reset", "band search", "kvco", "frequency pump", "pull-in", "lock check", "ctle sweep", "done",
           "failed")
 REASONS = {0: "none", 1: "target above the top band", 2: "target below the bottom band",
-           3: "target outside the band's tuning", 4: "kvco not positive", 5: "frequency pump without an exact reading"}
-REASONS.update({8 + state: f"time-out in {STATES[state]}" for state in range(RESET, SWEEP + 1)})
+           3: "target outside the band's tuning", 4: "kvco not positive", 5: "frequency pump without an exact reading",
+           NO_REFERENCE: "no window landed within the word-clock limit"}
+REASONS.update({TIMEOUT_REASON + state: f"time-out in {STATES[state]}" for state in range(RESET, SWEEP + 1)})
 
 # frequency detector windows in reference cycles, by the length field
 WINDOWS = {0: 180, 1: 45, 2: 360, 3: 180}
@@ -264,17 +265,25 @@ class Lane:
 
 
 class Schedule:
-    """Instants of clk_ref and clk_word in integer femtoseconds, with the lane advanced to each."""
+    """Instants of clk_ref and clk_word in integer femtoseconds, with the lane advanced to each.
 
-    def __init__(self, lane):
+    clk_ref has no rise from reference_stop_fs on, so that it stays low as a missing reference does.
+    """
+
+    def __init__(self, lane, reference_stop_fs=None):
         self.lane = lane
         self.references = 0
+        self.reference_stop_fs = math.inf if reference_stop_fs is None else reference_stop_fs
 
     def next(self):
         lane = self.lane
         while True:
             reference_fs = (self.references + 1) * REFERENCE_PERIOD_FS
+            if reference_fs >= self.reference_stop_fs:
+                reference_fs = math.inf
             word = lane.word_edge()
+            if word is None and reference_fs == math.inf:
+                raise RuntimeError(f"clk_word and clk_ref both stopped at {lane.time_fs} fs")
             time_fs = reference_fs if word is None else min(reference_fs, word[0])
             if time_fs - lane.time_fs > MAX_STEP_FS:
                 lane.advance(lane.time_fs + MAX_STEP_FS)
@@ -303,10 +312,10 @@ class Schedule:
 class Plant:
     """The bus of the training code on the logic's cycle model: read, write and wait, each on clk_word's rises."""
 
-    def __init__(self, lane, logic):
+    def __init__(self, lane, logic, reference_stop_fs=None):
         self.lane = lane
         self.logic = logic
-        self.schedule = Schedule(lane)
+        self.schedule = Schedule(lane, reference_stop_fs)
         self.trace = []
         self.log = []
         self.events = lane.events

@@ -129,8 +129,9 @@ module cdr_logic (
         .accepted(window_accepted)
     );
 
+    // a start stops a running lock check, whose windows would otherwise hold the sequencer's back
     lock_detector lock_detector (
-        .clk(clk_word), .rst_n(word_rst_n), .soft_reset, .start(lock_start), .stop(timeout), .landing,
+        .clk(clk_word), .rst_n(word_rst_n), .soft_reset, .start(lock_start), .stop(timeout || start), .landing,
         .count(window_count), .target, .sync_next, .clean_next, .running(lock_busy), .locked,
         .again(lock_again)
     );

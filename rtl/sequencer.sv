@@ -12,7 +12,11 @@ module sequencer #(
     // training.c's nominal I x KVCO (15e3) in units of (8 + icp) x (high - low) counts a millivolt of hold span,
     // times 1024, from its icp table (4.3 uA x (8 + icp) / 8) and the normal window:
     // 1024 x 15e3 x 8 x 1e-3 / (4.3e-6 x 6.944e6) = 4115.05, which is 1.2e-5 low as 4115
-    parameter int ICP_PER_MV = 4115
+    parameter int ICP_PER_MV = 4115,
+    // The longest legitimate wait for a landing is a double window queued behind a double window that software
+    // started, 720 reference cycles and the crossings (4.63 us), or 3470 words at the top band's 1.342 ns at ff.
+    // 8192 words is 2.4 times that and ends a run without clk_ref 11 to 20 us after its last landing.
+    parameter int SILENT_WORDS = 8192
 ) (
     input  logic        clk, reset,
     input  logic        start,
@@ -40,7 +44,7 @@ module sequencer #(
                            STATE_DONE = 4'd8, STATE_FAILED = 4'd9;
     localparam logic [3:0] REASON_ABOVE_TOP_BAND = 4'd1, REASON_BELOW_BOTTOM_BAND = 4'd2,
                            REASON_OUTSIDE_TUNING = 4'd3, REASON_KVCO_NOT_POSITIVE = 4'd4,
-                           REASON_PUMP_NOT_EXACT = 4'd5;
+                           REASON_PUMP_NOT_EXACT = 4'd5, REASON_NO_REFERENCE = 4'd6;
     localparam logic [1:0] HOLD_RELEASE = 2'd0, HOLD_LOW = 2'd1, HOLD_MIDDLE = 2'd2, HOLD_HIGH = 2'd3;
     localparam logic [1:0] WINDOW_NORMAL = 2'd0, WINDOW_QUARTER = 2'd1, WINDOW_DOUBLE = 2'd2;
 
@@ -81,6 +85,8 @@ module sequencer #(
     logic [15:0] request_age;
     logic [15:0] count;
     logic cal_fail_last;
+    logic [$clog2(SILENT_WORDS)-1:0] silent;
+    logic gave_up;
 
     // band search
     logic [2:0] search_step;
@@ -190,6 +196,9 @@ module sequencer #(
     logic [DIVISOR_BITS:0] trial;
     assign trial = {remainder, dividend[DIVIDE_BITS-1]} - {1'b0, divisor};
 
+    // words since a window landed, counted while a step waits on one
+    assign gave_up = silent == $bits(silent)'(SILENT_WORDS - 1);
+
     // a time-out, or software, ends the run with the pins idle
     logic stop;
     assign stop = cal_fail && !cal_fail_last && step != IDLE;
@@ -202,6 +211,8 @@ module sequencer #(
         icp_write <= 1'b0;
         cal_fail_last <= cal_fail;
         if (fd_done) outstanding <= 1'b0;
+        if (fd_done || (step != MEASURE && step != LOCK_WAIT)) silent <= '0;
+        else silent <= silent + 1'b1;
 
         case (step)
             IDLE: ;
@@ -228,6 +239,11 @@ module sequencer #(
                     count <= fd_count;
                     requested <= 1'b0;
                     step <= resume;
+                end
+                if (gave_up && !fd_done) begin
+                    reason <= REASON_NO_REFERENCE;
+                    requested <= 1'b0;
+                    step <= FAILED;
                 end
             end
 
@@ -687,6 +703,9 @@ module sequencer #(
                     state <= STATE_DONE;
                     busy <= 1'b0;
                     step <= DONE;
+                end else if (gave_up && !fd_done) begin
+                    reason <= REASON_NO_REFERENCE;
+                    step <= FAILED;
                 end
             end
             DONE: ;
@@ -708,6 +727,7 @@ module sequencer #(
         // reset's fan-out small, because every run writes them before it reads them.
         if (reset) begin
             step <= IDLE;
+            silent <= '0;
             requested <= 1'b0;
             outstanding <= 1'b0;
             cal_fail_last <= 1'b0;

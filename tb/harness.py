@@ -37,10 +37,10 @@ class Harness:
     ("write", address, value).
     """
 
-    def __init__(self, dut, lane, check_unknown=None):
+    def __init__(self, dut, lane, check_unknown=None, reference_stop_fs=None):
         self.dut = dut
         self.lane = lane
-        self.schedule = plant.Schedule(lane)
+        self.schedule = plant.Schedule(lane, reference_stop_fs)
         self.time_fs = 0
         self.unknown = {}
         self.check_unknown = check_unknown

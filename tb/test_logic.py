@@ -19,29 +19,61 @@ from training import host  # noqa: E402
 POLL_WORDS = 16
 POLLS = 1200
 IDLE_POLLS = 30
+# two of the lock detector's windows and part of a third at band 0
+LOCK_CHECK_WORDS = 1300
 RESET_RUN_FS = 1_500_000_000
 
 
-def sequencer_program(outcome, target=None, hold_span=None):
-    """Starts the sequencer (manual clear) and polls status until it ends in done or failed."""
+def sequencer_program(outcome, clock, target=None, hold_span=None, reference_stop_fs=None, read_after_start=False):
+    """Starts the sequencer (manual clear) and polls status until it ends in done or failed.
+
+    clock() gives the time of the edge that took the last request. Each poll's state goes in outcome["states"] with
+    the words since the start's edge, and the words at the first edge from reference_stop_fs on in "stop_words".
+    read_after_start reads status at the edge after the start's, which returns it as the start's edge left it.
+    """
     if target is not None:
         yield ("write", plant.TARGET, target)
     if hold_span is not None:
         yield ("write", plant.HOLD_SPAN, hold_span)
     yield ("write", plant.CONTROL, plant.START)
-    outcome["polls"] = 0
+    start_fs = clock()
+    words = 0
+    outcome.update(polls=0, states=[])
+    if read_after_start:
+        outcome["status_after_start"] = yield ("read", plant.STATUS)
+        words += 1
     for _ in range(POLLS):
         for _ in range(POLL_WORDS):
             yield None
+            words += 1
+            if reference_stop_fs is not None and "stop_words" not in outcome and clock() >= reference_stop_fs:
+                outcome["stop_words"] = words
         status = yield ("read", plant.STATUS)
+        words += 1
         outcome["polls"] += 1
-        if status & plant.STATE_MASK in (plant.DONE, plant.FAILED):
+        state = status & plant.STATE_MASK
+        outcome["states"].append([words, state])
+        if state > plant.BAND_SEARCH and "band_search_us" not in outcome:
+            outcome["band_search_us"] = (clock() - start_fs) * 1e-9
+        if state in (plant.DONE, plant.FAILED):
+            outcome["end_words"] = words
             break
         # a sequencer that never left idle will not
-        if status & plant.STATE_MASK == plant.IDLE and outcome["polls"] >= IDLE_POLLS:
+        if state == plant.IDLE and outcome["polls"] >= IDLE_POLLS:
             break
     outcome["band"] = yield ("read", plant.BAND)
     outcome["status"] = yield ("read", plant.STATUS)
+
+
+def lock_check_program(outcome, clock):
+    """A lock check that cannot pass, on band 0 far under the target, running when start is written."""
+    manual = plant.MANUAL | (2 << plant.HOLD_SHIFT)
+    yield ("write", plant.BAND, 0)
+    yield ("write", plant.CONTROL, manual | plant.LOCK_CHECK)
+    for _ in range(LOCK_CHECK_WORDS):
+        yield None
+    outcome["status_before_start"] = yield ("read", plant.STATUS)
+    yield from sequencer_program(outcome, clock, read_after_start=True)
 
 
 def reset_program():
@@ -101,12 +133,19 @@ async def logic_case(dut):
     started = time.process_time()
     job = json.loads(Path(os.environ["LOGIC_JOB"]).read_text())
     lane = lane_for(job)
-    bench = harness.Harness(dut, lane, check_unknown=job["case"] == "reset")
+    stop_fs = None if job.get("reference_stop_us") is None else round(job["reference_stop_us"] * 1e9)
+    bench = harness.Harness(dut, lane, check_unknown=job["case"] == "reset", reference_stop_fs=stop_fs)
     outcome = {"case": job["case"]}
     await bench.start()
 
-    if job["case"] in ("lock", "cal_fail"):
-        await bench.run(sequencer_program(outcome, job.get("target_register"), job.get("hold_span")))
+    def clock():
+        return bench.time_fs
+
+    if job["case"] in ("lock", "cal_fail", "no_reference", "reference_stops"):
+        await bench.run(sequencer_program(outcome, clock, job.get("target_register"), job.get("hold_span"), stop_fs))
+        outcome.update(status_fields(outcome.get("status", 0)))
+    elif job["case"] == "lock_check_at_start":
+        await bench.run(lock_check_program(outcome, clock))
         outcome.update(status_fields(outcome.get("status", 0)))
     elif job["case"] == "reset":
         await bench.run(reset_program(), end_fs=RESET_RUN_FS)

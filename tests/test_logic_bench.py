@@ -22,6 +22,12 @@ PASSING = {
     **{case: {"state": 8, "locked": 1, "cal_fail": 0, "band": LOCK_BANDS[corner] + round(100 * (1 - scale)),
               "unknown_bits": 0} for case, (corner, scale) in logic_bench.LOCKS.items()},
     "cal_fail": {"state": 9, "locked": 0, "cal_fail": 1, "reason": 1, "unknown_bits": 0},
+    "no_reference": {"state": 9, "locked": 0, "cal_fail": 1, "reason": 6, "unknown_bits": 0, "end_words": 8262,
+                     "states": [[17, 1], [34, 2], [51, 2], [8245, 2], [8262, 9]]},
+    "reference_stops": {"state": 9, "locked": 0, "cal_fail": 1, "reason": 6, "unknown_bits": 0, "stop_words": 1000,
+                        "end_words": 9017, "states": [[986, 2], [1003, 2], [1020, 2], [9000, 2], [9017, 9]]},
+    "lock_check_at_start": {"state": 8, "locked": 1, "cal_fail": 0, "unknown_bits": 0, "band_search_us": 4.2,
+                            "status_before_start": plant.LOCK_BUSY | plant.FD_BUSY, "status_after_start": plant.FD_BUSY},
     "reset": {"unknown_bits": 0},
     "replay": {"completed": True, "reads": 900, "trace_reads": 900, "mismatches": 0, "unknown_bits": 0},
 }
@@ -33,7 +39,7 @@ def steps(nearest):
 
 
 EXPECTED = {**{case: {"band_counts": steps(PASSING[case]["band"])} for case in logic_bench.LOCKS},
-            "replay": {"locked": True}}
+            "replay": {"locked": True}, "lock_check_at_start": {"band_search_us": 3.6}}
 CASES = len(logic_bench.CASES)
 
 
@@ -128,6 +134,70 @@ def test_a_case_without_its_result_or_results_file_fails(tmp_path):
     (tmp_path / "results.xml").unlink()
     with pytest.raises(spice.SimulationError):
         logic_bench.case_outcome(tmp_path)
+
+
+def failed_checks(case, **changes):
+    outcome = {**PASSING[case], **changes}
+    return [name for name, passed in logic_bench.judge(case, outcome, EXPECTED.get(case)) if not passed]
+
+
+# the first window is asked for about 50 words after start, so the failure comes 8192 to 8292 words after it
+@pytest.mark.parametrize("end_words, passed", [(8262, True), (8192, True), (8292, True), (8191, False),
+                                               (8293, False), (4146, False), (16434, False), (None, False)])
+def test_no_reference_fails_within_the_limit(end_words, passed):
+    states = [[17, 1], [34, 2], [end_words or 51, 9]]
+    failed = failed_checks("no_reference", end_words=end_words, states=states)
+    assert failed == ([] if passed else ["cal_fail within the limit of words"])
+
+
+# 8192 words after the stop, less up to 1024 words counted before it, and a poll late
+@pytest.mark.parametrize("end_words, passed", [(9017, True), (1000 + 7168, True), (1000 + 8224, True),
+                                               (1000 + 7167, False), (1000 + 8225, False), (1000 + 4096, False),
+                                               (1000 + 16384, False)])
+def test_reference_stop_fails_within_the_limit(end_words, passed):
+    states = [[986, 2], [1003, 2], [end_words, 9]]
+    failed = failed_checks("reference_stops", end_words=end_words, states=states)
+    assert failed == ([] if passed else ["cal_fail within the limit of words"])
+
+
+def test_reference_stop_case_without_its_stop_fails():
+    assert "cal_fail within the limit of words" in failed_checks("reference_stops", stop_words=None)
+
+
+@pytest.mark.parametrize("case", ["no_reference", "reference_stops"])
+def test_reference_cases_need_reason_6_in_the_band_search(case):
+    assert failed_checks(case, reason=10) == ["reason no reference"]
+    assert failed_checks(case, reason=5) == ["reason no reference"]
+    assert failed_checks(case, state=2, cal_fail=0, reason=0) == ["state failed", "cal_fail", "reason no reference"]
+    states = [[17, 1], [1003, 2], [5000, 3], [8245, 3], [PASSING[case]["end_words"], 9]]
+    assert failed_checks(case, states=states) == ["in band search until the failure"]
+    assert failed_checks(case, states=[]) == ["in band search until the failure"]
+
+
+def test_reference_stop_must_come_in_the_band_search():
+    states = [[986, 1], [1020, 2], [9000, 2], [9017, 9]]
+    assert failed_checks("reference_stops", states=states) == ["in band search until the failure"]
+
+
+@pytest.mark.parametrize("band_search_us, passed", [(3.6, True), (2.0, True), (4.85, True), (4.86, False),
+                                                    (13.0, False), (None, False)])
+def test_lock_check_at_start_leaves_the_band_search_in_time(band_search_us, passed):
+    failed = failed_checks("lock_check_at_start", band_search_us=band_search_us)
+    assert failed == ([] if passed else ["band search as quick as without the lock check"])
+
+
+def test_lock_check_at_start_needs_the_figure_without_it():
+    outcome = PASSING["lock_check_at_start"]
+    checks = dict(logic_bench.judge("lock_check_at_start", outcome, {"band_search_us": None}))
+    assert not checks["band search as quick as without the lock check"]
+
+
+def test_lock_check_at_start_must_run_before_and_stop_at_start():
+    assert failed_checks("lock_check_at_start", status_before_start=plant.FD_BUSY) == ["lock check running at start"]
+    assert failed_checks("lock_check_at_start", status_after_start=plant.LOCK_BUSY) == ["lock check stopped by start"]
+    assert failed_checks("lock_check_at_start", status_after_start=None) == ["lock check stopped by start"]
+    assert failed_checks("lock_check_at_start", state=9, locked=0, cal_fail=1, reason=10) == \
+        ["state done", "locked", "no cal_fail"]
 
 
 def test_a_lock_without_band_counts_fails():

@@ -36,6 +36,16 @@ STEP_FAILURES = [("outside_tuning", 3, [1, 2, 3, 9]), ("kvco_not_positive", 4, [
 TIMEOUTS = [("watchdog_in_pump", {"bases": {"4": 2}}), ("timeout_mid_pulse", {"forced_timeout_words": 20})]
 # a lock window still running at start lands this many word edges after the sequencer's first request
 FOREIGN = [("foreign_window_1", 1), ("foreign_window_4", 4)]
+# clk_ref stopping as the sequencer writes a state, or some time after, and the states that the run goes through
+NO_REFERENCE = [("reference_stops_at_reset", {"reference_stop_state": 1}, [1, 2, 9]),
+                ("reference_stops_in_kvco", {"reference_stop_state": 3, "reference_stop_delay_s": 0.5e-6},
+                 [1, 2, 3, 9]),
+                ("reference_stops_in_pump", {"reference_stop_state": 4, "reference_stop_delay_s": 1e-6},
+                 [1, 2, 3, 4, 9]),
+                ("reference_stops_in_lock_check", {"reference_stop_state": 6}, [1, 2, 3, 4, 5, 6, 9])]
+# words from the last landing or request to the failure: the sequencer's 8192, and the few edges from the request to
+# its wait and from its end to the status write
+SILENT_WORDS = (8192, 8200)
 
 
 def tool(name):
@@ -96,6 +106,8 @@ def regression(tmp_path_factory):
                "options": {"seed": 1, "foreign_landing_words": words}} for name, words in FOREIGN]
     cases += [{"name": name, "kind": "lock", "parameters": str(DESIGN), "options": {"seed": 1, "target_hz": hz}}
               for name, hz, _, _ in PAST_HOLDS]
+    cases += [{"name": name, "kind": "no_reference", "parameters": str(DESIGN),
+               "options": options | {"expected_states": states}} for name, options, states in NO_REFERENCE]
     cases.append({"name": "quarter_window_kept", "kind": "lock", "parameters": str(quarter_window_case(folder)),
                   "options": {"seed": 3, "target_hz": 516 / 576 * 4e9}})
     reasons = {name: (reason, states) for name, reason, states in STEP_FAILURES}
@@ -213,6 +225,15 @@ def test_pump_timeout_leaves_the_pins_idle(regression, name):
 def test_timeout_mid_pulse_cuts_the_pulse(regression):
     _, result = outcome(regression, "timeout_mid_pulse")
     assert result["timeout_pins"][2] or result["timeout_pins"][3]
+
+
+@pytest.mark.parametrize("name", [name for name, _, _ in NO_REFERENCE])
+def test_missing_reference_ends_the_wait_for_a_window(regression, name):
+    passed, result = outcome(regression, name)
+    print(f"{name}: {result['silent_at_failure']} words without a landing, states {result['states']}")
+    assert passed
+    assert result["reason"] == 6 and result["timeout_us"] is None
+    assert SILENT_WORDS[0] <= result["silent_at_failure"] <= SILENT_WORDS[1]
 
 
 def test_lint_is_clean():

@@ -280,6 +280,57 @@ def test_time_out_ends_in_cal_fail(tmp_path, build_folder):
     assert result["cal_fail"] and result["reason"] == 8 + plant.BAND_SEARCH
 
 
+def polls_until_failure(trace, start):
+    """Polls of status after the write at trace[start] up to the write of failed, which only the host's read of
+    status follows."""
+    assert trace[-1][:2] == ("read", plant.STATUS)
+    rows = trace[start + 1:-1]
+    assert rows[-1][:2] == ("write", plant.STATUS) and rows[-1][2] & plant.STATE_MASK == plant.FAILED
+    polls = rows[:-1]
+    assert polls[0::2] == [("wait", 0, 16)] * (len(polls) // 2)
+    assert [(operation, address) for operation, address, _ in polls[1::2]] == [("read", plant.STATUS)] * (len(polls) // 2)
+    assert len(polls) % 2 == 0
+    return len(polls) // 2
+
+
+# 8192 words without a landing, as the sequencer: 482 polls of 17 words
+def test_missing_reference_ends_the_band_search(tmp_path, build_folder):
+    result = host.train(DESIGN, tmp_path, build_folder=build_folder, reference_stop_us=0.0)
+    assert result["cal_fail"] and not result["locked"]
+    assert result["reason"] == result["returned"] == plant.NO_REFERENCE
+    trace = plant.read_trace(result["trace"])
+    requests = [index for index, (operation, address, value) in enumerate(trace)
+                if operation == "write" and address == plant.CONTROL and value & plant.FD_START]
+    assert len(requests) == 1
+    assert ("write", plant.STATUS, plant.BAND_SEARCH) in trace[:requests[0]]
+    assert polls_until_failure(trace, requests[0]) == 482
+
+
+# twice the lock check's 12 ticks and one of 64 reference cycles at 5 words a cycle: 490 polls of 17 words
+def test_reference_stopping_in_the_lock_check_ends_it(design_run, tmp_path, build_folder):
+    checks = [time for time, name, *values in design_run["plant"].events
+              if name == "state" and values[0] == "lock check"]
+    result = host.train(DESIGN, tmp_path, build_folder=build_folder, sweep_words=64,
+                        reference_stop_us=1e6 * checks[0])
+    assert result["cal_fail"] and not result["locked"]
+    assert result["reason"] == result["returned"] == plant.NO_REFERENCE
+    trace = plant.read_trace(result["trace"])
+    check = trace.index(("write", plant.CONTROL, plant.MANUAL | plant.ENABLE | plant.LOCK_CHECK))
+    assert polls_until_failure(trace, check) == 490
+
+
+# Band 0 reads 475 at the middle hold, so a target of 465 lies under every reading and inside band 0's tuning. The
+# band search used to read the reading of band -1, below its array, whenever it ended on band 0.
+def test_every_reading_above_the_target_ends_on_band_0(data, tmp_path, build_folder):
+    result = host.train(data, tmp_path, target_hz=465 / 576 * 4e9, build_folder=build_folder, sweep_words=64)
+    assert result["target_count"] == 465
+    readings = step_readings(result, plant.BAND_SEARCH)
+    assert [band for band, _, _ in readings] == [16, 8, 4, 2, 1, 0]
+    assert all(count * (4 if length == 1 else 1) > 465 for _, length, count in readings)
+    assert result["band"] == 0
+    assert result["locked"] and not result["cal_fail"] and result["reason"] == result["returned"] == 0
+
+
 def test_sweep_keeps_the_middle_of_the_widest_clean_run(tmp_path, build_folder):
     open_codes = {0, 1, 3, 4, 5, 6}
     result = host.train(DESIGN, tmp_path, build_folder=build_folder, sweep_words=512,

@@ -3,6 +3,7 @@
 import ctypes
 import json
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,9 @@ from model import plant as plant_module  # noqa: E402
 SOURCES = [ROOT / "training" / "training.c", ROOT / "training" / "training.h"]
 LIBRARY = "libtraining.so"
 COMMAND = ["gcc", "-std=c11", "-O2", "-Wall", "-Wextra", "-Werror", "-shared", "-fPIC"]
+# TRAINING_SANITIZERS=1 builds libtraining_sanitized.so instead, which Python loads only with libasan in LD_PRELOAD
+SANITIZED_LIBRARY = "libtraining_sanitized.so"
+SANITIZERS = ["-fsanitize=address,undefined", "-fno-sanitize-recover=all", "-fno-omit-frame-pointer", "-g"]
 DEFAULT_BUILD = ROOT / "build" / "training"
 NOMINAL_PRODUCT = 15.0e3
 TIMEOUT_SCALE = 8
@@ -30,13 +34,18 @@ class Bus(ctypes.Structure):
     _fields_ = [("read", READ), ("write", WRITE), ("wait", WAIT)]
 
 
+def sanitized():
+    return os.environ.get("TRAINING_SANITIZERS", "") not in ("", "0")
+
+
 def build(folder=DEFAULT_BUILD):
     """Path of the library in folder, compiled when it is missing or older than its sources."""
     folder = Path(folder)
-    library = folder / LIBRARY
+    library = folder / (SANITIZED_LIBRARY if sanitized() else LIBRARY)
     if not library.exists() or library.stat().st_mtime < max(source.stat().st_mtime for source in SOURCES):
         folder.mkdir(parents=True, exist_ok=True)
-        command = COMMAND + ["-o", str(library), str(SOURCES[0]), "-lm"]
+        flags = SANITIZERS if sanitized() else []
+        command = COMMAND + flags + ["-o", str(library), str(SOURCES[0]), "-lm"]
         done = subprocess.run(command, capture_output=True, text=True)
         if done.returncode != 0:
             raise RuntimeError(f"{' '.join(command)} failed:\n{done.stderr}")
@@ -106,13 +115,13 @@ def _first(events, kind, after=0.0, test=None):
 
 
 def train(parameters, folder, target_hz=4e9, seed=1, timeout_scale=TIMEOUT_SCALE, sweep_words=SWEEP_WORDS,
-          eye_height=None, handoff="worst", build_folder=None, hold_span=None):
+          eye_height=None, handoff="worst", build_folder=None, hold_span=None, reference_stop_us=None):
     """Runs the training code on the logic's model and the lane at a corner's parameters, and writes
     folder/trace.txt, folder/log.txt and folder/replay.json.
 
     lock_us runs from the soft reset to the lock detector's pass at the default CTLE code 3, and sweep_us over
-    the CTLE sweep. hold_span overrides the hold span in millivolts that the parameters' holds give. The plant is
-    returned under "plant" for plots and checks.
+    the CTLE sweep. hold_span overrides the hold span in millivolts that the parameters' holds give, and
+    clk_ref stays low from reference_stop_us on. The plant is returned under "plant" for plots and checks.
     """
     parameters, heights, source = lane_inputs(parameters, eye_height)
     if not (math.isfinite(target_hz) and target_hz > 0):
@@ -122,7 +131,8 @@ def train(parameters, folder, target_hz=4e9, seed=1, timeout_scale=TIMEOUT_SCALE
     folder.mkdir(parents=True, exist_ok=True)
     library = load(build_folder or folder / "build")
     lane = plant_module.Lane(parameters, target_hz, seed, heights, handoff)
-    plant = plant_module.Plant(lane, logic_module.Logic())
+    stop_fs = None if reference_stop_us is None else round(reference_stop_us * 1e9)
+    plant = plant_module.Plant(lane, logic_module.Logic(), stop_fs)
 
     # the callbacks keep Python errors for after the run, since they cannot cross the C code
     errors = []

@@ -26,7 +26,17 @@ const double training_nominal_product = 15.0e3;
 #define POLL_WORDS 16
 #define PULL_IN_WORDS 200
 #define CODE_SETTLE_WORDS 64
-#define MAX_POLLS 8192
+
+/* A window lands within 720 reference cycles and the crossings (a double window behind one that was running), or
+   3470 words at the top band's 1.342 ns at ff, so a measurement gives up after 8192 words, as the sequencer does,
+   and blames the reference. */
+#define SILENT_WORDS 8192
+#define WINDOW_POLLS ((SILENT_WORDS + POLL_WORDS) / (POLL_WORDS + 1))
+
+/* watchdog of the lock check, whose tick runs on clk_ref */
+#define LOCK_CHECK_BASE 12
+#define TICK_CYCLES 64
+#define WORDS_PER_REFERENCE_CYCLE 5
 
 /* The corners' pump rates lie between about 18 and 45 words of pulse a double count, so the first pulse takes 32 a
    count and later ones the pump's own secant, kept within a factor of 4 of it. Three double windows fit the lock
@@ -39,6 +49,7 @@ const double training_nominal_product = 15.0e3;
 struct lane {
     const struct training_bus *bus;
     uint16_t control;
+    uint16_t timeout_scale;
     enum training_state state;
     int hold_low_count;
     int hold_high_count;
@@ -72,9 +83,9 @@ static void set_control(struct lane *lane, uint16_t value)
 }
 
 /* polls until the status bit rises, or the logic or the poll limit ends the step */
-static int poll(struct lane *lane, uint16_t bit)
+static int poll(struct lane *lane, uint16_t bit, uint32_t polls)
 {
-    for (int k = 0; k < MAX_POLLS; ++k) {
+    for (uint32_t k = 0; k < polls; ++k) {
         lane->bus->wait(POLL_WORDS);
         uint16_t status = lane->bus->read(REG_STATUS);
         if (status & STATUS_CAL_FAIL)
@@ -82,14 +93,25 @@ static int poll(struct lane *lane, uint16_t bit)
         if (status & bit)
             return 0;
     }
-    return fail(lane, REASON_TIMEOUT + lane->state);
+    return fail(lane, REASON_NO_REFERENCE);
+}
+
+/* Twice the lock check's time-out in words at the top band's rate, past which the watchdog can only have kept still
+   because its tick has stopped with the reference. */
+static uint32_t lock_check_polls(uint16_t timeout_scale)
+{
+    uint32_t ticks = (uint32_t)LOCK_CHECK_BASE * timeout_scale / 8;
+    if (ticks == 0)
+        ticks = 1;
+    uint32_t words = 2 * (ticks + 1) * TICK_CYCLES * WORDS_PER_REFERENCE_CYCLE;
+    return (words + POLL_WORDS) / (POLL_WORDS + 1);
 }
 
 static int measure(struct lane *lane, unsigned length, int *count)
 {
     lane->control = (uint16_t)((lane->control & ~CONTROL_LENGTH_MASK) | CONTROL_LENGTH(length));
     lane->bus->write(REG_CONTROL, (uint16_t)(lane->control | CONTROL_FD_START));
-    int result = poll(lane, STATUS_FD_DONE);
+    int result = poll(lane, STATUS_FD_DONE, WINDOW_POLLS);
     if (result)
         return result;
     *count = lane->bus->read(REG_FD_COUNT);
@@ -184,12 +206,12 @@ static int band_search(struct lane *lane, int target, int *found, int *middle_co
     }
 
     /* nearest band, ties to the lower */
-    int nearest = beyond == band - 1 ? beyond : band;
+    int nearest = beyond >= 0 && beyond == band - 1 ? beyond : band;
     if (abs(full[band] - target) < abs(full[nearest] - target))
         nearest = band;
     if (band < BANDS - 1 && abs(full[band + 1] - target) < abs(full[nearest] - target))
         nearest = band + 1;
-    if (beyond == band + 2 && abs(full[beyond] - target) < abs(full[nearest] - target))
+    if (beyond >= 0 && beyond == band + 2 && abs(full[beyond] - target) < abs(full[nearest] - target))
         nearest = beyond;
     band = nearest;
     if (band == BANDS - 1 && full[band] + EDGE_COUNTS < target)
@@ -343,7 +365,7 @@ static int lock_check(struct lane *lane)
 {
     enter(lane, STATE_LOCK_CHECK);
     lane->bus->write(REG_CONTROL, (uint16_t)(lane->control | CONTROL_LOCK_CHECK));
-    return poll(lane, STATUS_LOCKED);
+    return poll(lane, STATUS_LOCKED, lock_check_polls(lane->timeout_scale));
 }
 
 /* CTLE sweep: fewest errors, then the widest run of such codes, then the code nearest its middle */
@@ -394,7 +416,7 @@ static int sweep(struct lane *lane, uint32_t words, int *chosen)
 int training_run(const struct training_bus *bus, uint16_t target_count, uint16_t hold_span_mv,
                  uint16_t timeout_scale, uint32_t sweep_words)
 {
-    struct lane lane = {bus, 0, STATE_IDLE, 0, 0, hold_span_mv};
+    struct lane lane = {bus, 0, timeout_scale, STATE_IDLE, 0, 0, hold_span_mv};
     int band, icp, middle_count, code, result;
     double kvco_hz_per_v;
 

@@ -70,6 +70,7 @@ enum training_reason {
     REASON_OUTSIDE_TUNING = 3,
     REASON_KVCO_NOT_POSITIVE = 4,
     REASON_PUMP_NOT_EXACT = 5,
+    REASON_NO_REFERENCE = 6,
     REASON_TIMEOUT = 8
 };
 

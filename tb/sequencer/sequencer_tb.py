@@ -1,7 +1,8 @@
 """cocotb tests of rtl/sequencer.sv against the acquisition model, with the frequency detector, lock detector and
 watchdog of cdr_logic played in Python at the word clock.
 
-SEQUENCER_CASES names a JSON list of cases, each with a name, a kind (lock, edge_failure or pump_timeout), a
+SEQUENCER_CASES names a JSON list of cases, each with a name, a kind (lock, edge_failure, pump_timeout or
+no_reference), a
 parameter file, the options of Plant and the file that receives the case's result. The cases run in one simulator,
 because starting one costs more than a case.
 """
@@ -62,11 +63,13 @@ class Plant:
 
     bases overrides the watchdog's base of a state, and forced_timeout_words times out the pump once a pulse has
     lasted that many words. foreign_landing_words lands a normal window of the lock detector, counted before the
-    sequencer's first request, at that many word edges after the request.
+    sequencer's first request, at that many word edges after the request. clk_ref stops reference_stop_delay_s after
+    the sequencer writes reference_stop_state, after which no window starts or ends and the watchdog does not tick.
     """
 
     def __init__(self, parameters_, target_hz=4e9, target=None, seed=1, timeout_scale=8, bases=None,
-                 forced_timeout_words=None, foreign_landing_words=None, hold_span_mv=None):
+                 forced_timeout_words=None, foreign_landing_words=None, hold_span_mv=None, reference_stop_state=None,
+                 reference_stop_delay_s=0.0):
         self.loop = acquisition.Acquisition(parameters_, target_hz)
         self.random = random.Random(seed)
         self.loop.phase = self.random.uniform(-math.pi / 2, math.pi / 2)
@@ -80,6 +83,11 @@ class Plant:
         self.forced_timeout_words = forced_timeout_words
         self.foreign_landing_words = foreign_landing_words
         self.foreign = None         # (word, count)
+        self.reference_stop_state = reference_stop_state
+        self.reference_stop_delay_s = reference_stop_delay_s
+        self.reference_stop = math.inf
+        self.quiet_since = 0        # words at the last landing or request
+        self.silent_at_failure = None
 
         self.state = 0
         self.cal_fail = False
@@ -135,6 +143,10 @@ class Plant:
 
         if pins["status_write"]:
             self.state, self.cal_fail, self.reason = pins["state"], bool(pins["fail"]), pins["reason"]
+            if self.state == self.reference_stop_state and self.reference_stop == math.inf:
+                self.reference_stop = self.time + self.reference_stop_delay_s
+            if self.state == FAILED and self.silent_at_failure is None:
+                self.silent_at_failure = self.words - self.quiet_since
             self.state_since = self.time
             self.states.append((self.time, self.state, int(self.cal_fail), self.reason))
         if self.state == 4 and not self.cal_fail and (not self.pump_holds or self.pump_holds[-1] != pins["hold"]):
@@ -145,6 +157,8 @@ class Plant:
         if pins["icp_write"]:
             self.icp = pins["icp_value"]
             self.icp_writes.append(self.icp)
+        if pins["fd_request"] or pins["lock_request"]:
+            self.quiet_since = self.words
         if pins["fd_request"]:
             if self.foreign_landing_words is not None:
                 count = math.floor(WINDOWS[0] * REFERENCE_S * self.loop.frequency() / DIVISION)
@@ -186,13 +200,14 @@ class Plant:
             self._land()
         if self.foreign is not None and self.words >= self.foreign[0]:
             self.fd_done, self.fd_count = True, self.foreign[1]
+            self.quiet_since = self.words
             self.windows.append(("foreign", 0, 2, self.band, self.foreign[1]))
             self.foreign = None
         self._checker()
         self._watchdog()
 
     def _window(self):
-        if self.window is None:
+        if self.window is None or self.time >= self.reference_stop:
             return
         now = self.time + 1e-15
         if self.window[2] is None and now >= self.window[0]:
@@ -206,6 +221,7 @@ class Plant:
         _, count, window = self.landing
         self.landing = None
         self.fd_done, self.fd_count = True, count
+        self.quiet_since = self.words
         self.windows.append((window[4], window[3], window[5], window[6], count))
         if self.lock_running:
             self.lock_passes = (self.lock_passes + [abs(count - self.target) <= LOCK_COUNTS])[-2:]
@@ -236,7 +252,7 @@ class Plant:
             return
         forced = self.forced_timeout_words is not None and self.state == 4 \
             and self.pulse_words >= self.forced_timeout_words
-        ticks = math.floor(self.time / TICK_S) - math.floor(self.state_since / TICK_S)
+        ticks = math.floor(min(self.time, self.reference_stop) / TICK_S) - math.floor(self.state_since / TICK_S)
         if forced or ticks > max(1, (self.bases[self.state] * self.timeout_scale) >> 3):
             self.reason = 8 + self.state
             self.state = FAILED
@@ -317,6 +333,7 @@ async def run(dut, plant, limit_s=40e-6, after_end_s=2e-6):
         "pump_holds": plant.pump_holds,
         "errors": plant.errors, "frequency_hz": plant.loop.frequency(),
         "timeout_us": None if plant.timeout_at is None else 1e6 * (plant.timeout_at - start_time),
+        "silent_at_failure": plant.silent_at_failure,
         "pins_after_timeout": plant.pins_after_timeout, "timeout_pins": plant.timeout_pins, "activity_after_timeout": plant.activity_after_timeout,
         "final_pins": pins,
     }
@@ -378,7 +395,19 @@ async def pump_timeout(dut, case, parameters_):
     assert result["activity_after_timeout"] == 0
 
 
-KINDS = {"lock": lock, "edge_failure": edge_failure, "pump_timeout": pump_timeout}
+async def no_reference(dut, case, parameters_):
+    options = dict(case["options"])
+    states = options.pop("expected_states")
+    result = save(case, await run(dut, Plant(parameters_, **options), limit_s=40e-6))
+    assert not result["errors"], result["errors"]
+    assert result["states"] == states, result["states"]
+    assert result["state"] == FAILED and result["cal_fail"] and result["reason"] == 6
+    assert result["timeout_us"] is None
+    pins = result["final_pins"]
+    assert (pins["hold"], pins["enable"], pins["fup"], pins["fdn"], pins["busy"]) == (2, 0, 0, 0, 0)
+
+
+KINDS = {"lock": lock, "edge_failure": edge_failure, "pump_timeout": pump_timeout, "no_reference": no_reference}
 
 
 @cocotb.test()

@@ -347,7 +347,7 @@ bench replays the register trace of that run on the RTL.
 
 | Address | Register | Reset | Fields |
 |---|---|---|---|
-| 0x0 | control | 0x0000 | 0 soft_reset (self-clearing), 1 div_reset (self-clearing, stops clk_word for 4 reference cycles), 2 start (acquisition by the sequencer), 3 manual, 5:4 hold (0 released, 1 low, 2 middle, 3 high), 6 enable, 7 fup, 8 fdn, 9 fd_start (self-clearing), 11:10 fd_length (0 and 3: 180, 1: 45, 2: 360 reference cycles), 12 lock_check (self-clearing) |
+| 0x0 | control | 0x0000 | 0 soft_reset (self-clearing), 1 div_reset (self-clearing, stops clk_word for 4 reference cycles), 2 start (acquisition by the sequencer, which also stops a running lock check), 3 manual, 5:4 hold (0 released, 1 low, 2 middle, 3 high), 6 enable, 7 fup, 8 fdn, 9 fd_start (self-clearing), 11:10 fd_length (0 and 3: 180, 1: 45, 2: 360 reference cycles), 12 lock_check (self-clearing, runs until lock, a time-out, start or soft_reset) |
 | 0x1 | ctle | 0x0003 | 2:0 CTLE code |
 | 0x2 | band | 0x0010 | 4:0 VCO band |
 | 0x3 | icp | 0x0004 | 2:0 pump current code |
@@ -408,4 +408,5 @@ restoring divider, one bit a cycle.
 | 3 | target outside the chosen band's reach: more than a quarter of the hold span beyond hold low or hold high, where the window ends |
 | 4 | KVCO not positive |
 | 5 | frequency pump ended without an exact reading or a bound of opposite readings within its three double windows, or moved the frequency the wrong way |
+| 6 | no reference: the sequencer waited 8192 word-clock cycles for a window or the lock check without a landing, or the training code polled a window for 8192 words or the lock check for twice its time-out at 5 words a reference cycle (the watchdog ticks on clk_ref and cannot end these waits) |
 | 8 + state | time-out of that step (9 reset to 15 ctle sweep) |
