@@ -44,7 +44,6 @@ ABOVE_TOP = 1.03
 # window is asked for about 50 words after start, and a poll sees the failure up to 17 words late. Where clk_ref
 # stops, the count began at the last landing or window request before, at most one normal window and its
 # crossings earlier (about 820 words at the top band).
-NO_REFERENCE = 6
 SILENT_WORDS = 8192
 NO_REFERENCE_WORDS = (SILENT_WORDS, SILENT_WORDS + 100)
 STOPPED_WORDS = (SILENT_WORDS - 1024, SILENT_WORDS + 32)
@@ -114,7 +113,7 @@ def judge(case, outcome, expected=None):
         before = [index for index, (words, _) in enumerate(states) if stop is not None and words < stop]
         searching = [state for _, state in states[before[-1] if before else 0:-1]]
         checks += [("state failed", outcome.get("state") == plant.FAILED), ("cal_fail", outcome.get("cal_fail") == 1),
-                   ("reason no reference", outcome.get("reason") == NO_REFERENCE),
+                   ("reason no reference", outcome.get("reason") == plant.NO_REFERENCE),
                    ("not locked", outcome.get("locked") == 0),
                    ("in band search until the failure", bool(searching) and searching[-1] == plant.BAND_SEARCH
                     and set(searching) <= allowed),
