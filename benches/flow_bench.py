@@ -149,8 +149,8 @@ def main():
     if work.exists():
         shutil.rmtree(work)
     # The flow is one long chain, the detailed router most of it, beside benches that each run a pool of
-    # spice.pool_size() short runs, so it takes twice their share to end among them.
-    threads = 2 * spice.pool_size()
+    # spice.pool_size() short runs, so it takes twice their share to end among them, and at most every core.
+    threads = min(2 * spice.pool_size(), os.cpu_count() or 1)
     env = dict(os.environ, NUM_CORES=str(threads), TMPDIR="/tmp")
     env.setdefault("FLOW_HOME", "/opt/orfs/flow")
     for tool in ("make", "yosys", "openroad", "klayout"):

@@ -32,13 +32,21 @@ def leaf_cells():
 
 
 def pool_size():
-    """Workers for a bench's own pool: $CAHRINGCDR_JOBS, else a quarter of the cores, because signoff runs benches side by side."""
+    """Workers for a bench's own pool: $CAHRINGCDR_JOBS, else every core, or a quarter of them under signoff
+    ($SIGNOFF_DIR set), because signoff runs benches side by side."""
     if "CAHRINGCDR_JOBS" in os.environ:
-        count = int(os.environ["CAHRINGCDR_JOBS"])
+        text = os.environ["CAHRINGCDR_JOBS"]
+        try:
+            count = int(text)
+        except ValueError:
+            raise ValueError(f"CAHRINGCDR_JOBS must be a whole number of workers, not {text!r}") from None
         if count < 1:
             raise ValueError(f"CAHRINGCDR_JOBS must be at least 1, not {count}")
         return count
-    return max(1, (os.cpu_count() or 1) // 4)
+    cores = os.cpu_count() or 1
+    if os.environ.get("SIGNOFF_DIR"):
+        return max(1, cores // 4)
+    return cores
 
 
 def entry(main):

@@ -624,6 +624,8 @@ def main():
         os.environ["SIGNOFF_CORNER"] = args.corner
     if args.wire is not None:
         CHANGES["wire"] = args.wire
+    # the pool is sized first, because --out by hand stands in for $SIGNOFF_DIR, which would take it for signoff's
+    args.workers = args.workers or spice.pool_size()
     if args.out and "SIGNOFF_DIR" not in os.environ:
         os.environ["SIGNOFF_DIR"] = str(Path(args.out).resolve())
     if args.drift:

@@ -7,19 +7,44 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import spice  # noqa: E402
 
 
-def test_pool_takes_a_quarter_of_the_cores(monkeypatch):
+def test_pool_takes_every_core_when_run_alone(monkeypatch):
     monkeypatch.delenv("CAHRINGCDR_JOBS", raising=False)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 8)
+    assert spice.pool_size() == 8
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 3)
+    assert spice.pool_size() == 3
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: None)
+    assert spice.pool_size() == 1
+
+
+def test_pool_takes_a_quarter_of_the_cores_under_signoff(monkeypatch, tmp_path):
+    monkeypatch.delenv("CAHRINGCDR_JOBS", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(spice.os, "cpu_count", lambda: 8)
     assert spice.pool_size() == 2
     monkeypatch.setattr(spice.os, "cpu_count", lambda: 2)
     assert spice.pool_size() == 1
 
 
-def test_jobs_from_the_environment(monkeypatch):
+def test_jobs_from_the_environment(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 8)
     monkeypatch.setenv("CAHRINGCDR_JOBS", "3")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert spice.pool_size() == 3
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert spice.pool_size() == 3
     monkeypatch.setenv("CAHRINGCDR_JOBS", "0")
     with pytest.raises(ValueError):
+        spice.pool_size()
+
+
+@pytest.mark.parametrize("garbled", ["", "two", "2.5", "-1", " "])
+def test_garbled_jobs_fail(monkeypatch, garbled):
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 8)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("CAHRINGCDR_JOBS", garbled)
+    with pytest.raises(ValueError, match="CAHRINGCDR_JOBS"):
         spice.pool_size()
 
 
