@@ -7,7 +7,7 @@ TRAINING := build/training/libtraining.so
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 
-.PHONY: setup training lane model logic flow layout-png test signoff ci tables channel blocks pdcp-seeds crossed-corners logic-corners clean
+.PHONY: setup training lane model logic flow layout-png test signoff ci tables channel blocks pdcp-seeds crossed-corners logic-corners pulse-split clean
 
 setup: $(VENV)/.done
 
@@ -96,6 +96,10 @@ logic-corners: setup training
 # block benches at the crossed corners, outside CI, into doc/crossed_corners.md (about 130 CPU minutes)
 crossed-corners: setup
 	$(PYTHON) benches/crossed_corners.py --out build/crossed $(if $(CROSSED_JOBS),--jobs $(CROSSED_JOBS))
+
+# the characterisation's pulse runs side by side against the one run of every pulse, at tt (about 4 CPU minutes)
+pulse-split: setup
+	$(PYTHON) benches/pulse_split.py --corner tt --out build/pulse_split/tt
 
 clean:
 	rm -rf build

@@ -51,38 +51,47 @@ GRID = 1e-12
 SHUNT = "rshunt=1e12"
 # the code whose ctle loads the termination in the pulse run, in the middle so that the copies' errors stay small
 PULSE_CODES = (3, 0, 1, 2, 4, 5, 6, 7)
+# The victim's pulse runs apart from the crosstalk pulses, every code in both runs, so that the two go side by side
+# in the pool. The channel and termination, which every run carries, cost most of a run, so a split by codes would
+# multiply the CPU time. The fext pulse stays behind the next pulse, because on its own it moved by up to 2.2 % of
+# its peak at tt from the one run's, whose fext record carries the next pulse's tail.
+PULSE_PARTS = (("next", "fext"), ("victim",))
 PULSE_STEP = 1e-12
 PULSE_MAX_STEP = 1e-12
 
 
 # pulses
-def launches(lead=LEAD, gap=GAP):
+def launches(lead=LEAD, gap=GAP, order=ORDER):
     """Launch time of each pulse in the run: the start of its one-UI bit at the transmitter."""
-    return {which: transmitter.START + (lead + index * gap) * UI for index, which in enumerate(ORDER)}
+    return {which: transmitter.START + (lead + index * gap) * UI for index, which in enumerate(order)}
 
 
-def pulse_bits(lead=LEAD, gap=GAP):
-    """Bit patterns of the three transmitters, a single one on each at its own place."""
-    count = lead + len(ORDER) * gap
+def pulse_bits(lead=LEAD, gap=GAP, order=ORDER):
+    """Bit patterns of the transmitters that send in the run, a single one on each at its own place."""
+    if not order or len(set(order)) != len(order) or not set(order) <= set(ORDER):
+        raise ValueError(f"a pulse run sends some of {ORDER}, each once, not {order!r}")
+    count = lead + len(order) * gap
     patterns = {}
-    for index, which in enumerate(ORDER):
+    for index, which in enumerate(order):
         bits = [0] * count
         bits[lead + index * gap] = 1
         patterns[which] = bits
     return patterns
 
 
-def pulse_deck(codes, step=PULSE_STEP, max_step=PULSE_MAX_STEP, lead=LEAD, gap=GAP, channel=transmitter.CHANNEL):
-    """One run through the channel for the codes: the first code's front end loads the termination as in the lane,
-    and every other code's ctle, la and latch load hangs on ideal copies of the termination's outputs. At tt the
-    copies' pulses stayed within 0.12 % of the victim's peak and 0.5 % of the crosstalk pulses' peaks from runs of
-    each code on its own, with code 3 loading the termination."""
-    bits = pulse_bits(lead, gap)
+def pulse_deck(codes, step=PULSE_STEP, max_step=PULSE_MAX_STEP, lead=LEAD, gap=GAP, channel=transmitter.CHANNEL,
+               order=ORDER):
+    """One run through the channel for the codes, with the pulses of order: the first code's front end loads the
+    termination as in the lane, and every other code's ctle, la and latch load hangs on ideal copies of the
+    termination's outputs. At tt the copies' pulses stayed within 0.12 % of the victim's peak and 0.5 % of the
+    crosstalk pulses' peaks from runs of each code on its own, with code 3 loading the termination. Transmitters
+    outside order stay quiet."""
+    bits = pulse_bits(lead, gap, order)
     codes = list(codes)
 
     # a run that ended on a bit boundary stalled with a time step too small at its last point
-    stop = launches(lead, gap)["victim"] + RECORD_START + RECORD_LENGTH + UI / 2
-    source = transmitter.deck(bits["victim"], bits["next"], bits["fext"], channel=Path(channel).resolve())
+    stop = launches(lead, gap, order)[order[-1]] + RECORD_START + RECORD_LENGTH + UI / 2
+    source = transmitter.deck(bits.get("victim"), bits.get("next"), bits.get("fext"), channel=Path(channel).resolve())
     outputs = [("cp", "cn")] + [(f"cp_code{code}", f"cn_code{code}") for code in codes[1:]]
     return (spice.header() + frontend.front_end(codes[0], source) +
             "".join(frontend.front_end_copy(code, f"_code{code}") for code in codes[1:]) +
@@ -129,14 +138,36 @@ def extract(time, values, launch, start=RECORD_START, length=RECORD_LENGTH, step
     return (numpy.interp(grid, time, values) - baseline) / 2
 
 
-def pulse_sets(codes, folder, step=PULSE_STEP, max_step=PULSE_MAX_STEP, lead=LEAD, gap=GAP):
-    """{code: {"victim", "next", "fext"} pulses} at the CTLE output, every code from one run."""
+def pulse_sets(codes, folder, step=PULSE_STEP, max_step=PULSE_MAX_STEP, lead=LEAD, gap=GAP, order=ORDER):
+    """{code: {pulse: samples}} at the CTLE output for the pulses of order, every code from one run."""
     folder = Path(folder)
     codes = list(codes)
-    spice.run(pulse_deck(codes, step, max_step, lead, gap), folder, "pulses")
+    spice.run(pulse_deck(codes, step, max_step, lead, gap, order=order), folder, "pulses")
     time, columns = read_waves(folder / "pulses.txt", len(codes))
-    return {code: {which: extract(time, columns[:, index], launch) for which, launch in launches(lead, gap).items()}
+    return {code: {which: extract(time, columns[:, index], launch)
+                   for which, launch in launches(lead, gap, order).items()}
             for index, code in enumerate(codes)}
+
+
+def part_folder(folder, order):
+    return Path(folder) / "_".join(order)
+
+
+def joined(parts, codes=PULSE_CODES):
+    """One {code: {pulse: samples}} from the parts' pulse_sets, which must give every code each of ORDER once."""
+    found = {code: {} for code in codes}
+    for part in parts:
+        if sorted(part) != sorted(codes):
+            raise spice.SimulationError(f"a pulse part gave codes {sorted(part)}, not {sorted(codes)}")
+        for code, pulses in part.items():
+            twice = set(pulses) & set(found[code])
+            if twice:
+                raise spice.SimulationError(f"code {code}: pulses {sorted(twice)} came from two parts")
+            found[code] |= pulses
+    for code, pulses in found.items():
+        if set(pulses) != set(ORDER):
+            raise spice.SimulationError(f"code {code}: the parts gave pulses {sorted(pulses)}, not {sorted(ORDER)}")
+    return found
 
 
 # filter
@@ -239,8 +270,8 @@ def run(folder, jobs=None):
     """Characterise the corner into folder/parameters.json and return the Parameters.
 
     The parts run one after another, so that each one's CPU time can be told apart, and the runs inside a part
-    side by side in one pool of jobs workers. The pulse run and the band runs share a part, because the pulses are
-    one long run that would leave the other workers idle.
+    side by side in one pool of jobs workers. The pulse runs and the band runs share a part, because the pulse runs
+    are long and few and would leave the other workers idle.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -250,10 +281,11 @@ def run(folder, jobs=None):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
 
         def pulses_and_bands():
-            # the one pulse run takes a worker while the band runs share the rest, and then all of them
-            pulsed = pool.submit(pulse_sets, PULSE_CODES, folder / "pulses")
+            # the pulse runs take a worker each while the band runs share the rest, and then all of them
+            parts = [pool.submit(pulse_sets, PULSE_CODES, part_folder(folder / "pulses", order), order=order)
+                     for order in PULSE_PARTS]
             bands = vco.band_frequencies(VCTRL, folder / "vco", pool=pool, timing=VCO_TIMING)
-            found = pulsed.result()
+            found = joined([part.result() for part in parts])
             return bands, [{"code": code, **{which: found[code][which] for which in parameters.PULSES}}
                            for code in range(parameters.CODES)]
 

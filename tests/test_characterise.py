@@ -183,7 +183,13 @@ def test_pump_with_a_missing_code_fails(monkeypatch, tmp_path):
 def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):
     design = parameters.load(ROOT / "tests" / "cases" / "parameters_design.json")
     codes = design.pulses["codes"]
-    monkeypatch.setattr(characterise, "pulse_sets", lambda chosen, folder: {code: {which: numpy.array(codes[code][which]) for which in parameters.PULSES} for code in chosen})
+    parts = []
+
+    def pulse_sets(chosen, folder, order):
+        parts.append((Path(folder).name, order))
+        return {code: {which: numpy.array(codes[code][which]) for which in order} for code in chosen}
+
+    monkeypatch.setattr(characterise, "pulse_sets", pulse_sets)
     monkeypatch.setattr(characterise.vco, "band_frequencies", lambda levels, folder, pool=None, timing=None: design.vco["frequency_hz"])
     frequency, both, alone = synthetic(DESIGN)
     monkeypatch.setattr(characterise.loop_filter, "transimpedance", lambda corner, folder: (frequency, both, alone))
@@ -197,6 +203,7 @@ def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):
     assert again.pulses["start_s"] == pytest.approx(-UI)
     assert found.frequency(20, 0.4) == pytest.approx(design.frequency(20, 0.4))
     assert set(json_parts(tmp_path)) == {"pulses_and_bands", "filter_and_hold", "pump"}
+    assert sorted(parts) == [("next_fext", ("next", "fext")), ("victim", ("victim",))]
 
 
 def json_parts(folder):
@@ -217,3 +224,52 @@ def test_pulse_deck_carries_every_code_once(monkeypatch):
     wrdata = next(line for line in text.splitlines() if line.startswith("wrdata"))
     assert len(wrdata.split()) == 2 + len(characterise.PULSE_CODES)
     assert sorted(characterise.PULSE_CODES) == list(range(8))
+
+
+def test_a_part_launches_its_own_pulse_only():
+    bits = characterise.pulse_bits(order=("fext",))
+    assert set(bits) == {"fext"}
+    assert bits["fext"].index(1) == characterise.LEAD and sum(bits["fext"]) == 1
+    assert characterise.launches(order=("fext",)) == {"fext": pytest.approx(characterise.transmitter.START +
+                                                                          characterise.LEAD * UI)}
+    for order in ((), ("next", "next"), ("nokit",)):
+        with pytest.raises(ValueError):
+            characterise.pulse_bits(order=order)
+
+
+def test_a_part_deck_sends_on_its_transmitter_and_ends_after_its_record(monkeypatch):
+    monkeypatch.setattr(characterise.spice, "header", lambda **changes: "* header\n")
+    text = characterise.pulse_deck(characterise.PULSE_CODES, order=("next",))
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("V") and "PWL" in line}
+    assert sources["Vnextp"].count("e-") >= 4
+    assert sources["Vtxp"].endswith("PWL(0.000000e+00 0.275)") and sources["Vfextp"].endswith("PWL(0.000000e+00 0.275)")
+    stop = characterise.transmitter.START + (characterise.LEAD + 20.5) * UI + characterise.RECORD_START
+    tran = next(line for line in text.splitlines() if line.startswith("tran")).split()
+    assert float(tran[2].rstrip("p")) == pytest.approx(stop * 1e12, abs=0.1)
+    whole = characterise.pulse_deck(characterise.PULSE_CODES)
+    sources = {line.split()[0]: line for line in whole.splitlines() if line.startswith("V") and "PWL" in line}
+    assert all(sources[name].count("e-") >= 4 for name in ("Vnextp", "Vfextp", "Vtxp"))
+
+
+def test_the_parts_cover_every_pulse_once():
+    assert sorted(which for order in characterise.PULSE_PARTS for which in order) == sorted(parameters.PULSES)
+
+
+def pulses_of(order, codes=characterise.PULSE_CODES, scale=1.0):
+    return {code: {which: numpy.full(4, scale * (code + 1)) for which in order} for code in codes}
+
+
+def test_joined_gathers_the_parts():
+    found = characterise.joined([pulses_of(("next",)), pulses_of(("fext",), scale=2.0), pulses_of(("victim",), scale=3.0)])
+    assert sorted(found) == list(range(8))
+    assert found[4]["fext"][0] == pytest.approx(10.0) and found[4]["victim"][0] == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("parts", [
+    [pulses_of(("next",)), pulses_of(("fext",))],
+    [pulses_of(("next", "fext")), pulses_of(("fext", "victim"))],
+    [pulses_of(("next",)), pulses_of(("fext",)), pulses_of(("victim",), codes=range(7))],
+    []])
+def test_joined_with_a_missing_or_doubled_pulse_fails(parts):
+    with pytest.raises(spice.SimulationError):
+        characterise.joined(parts)
