@@ -58,7 +58,7 @@ timing and legalises.
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 20 ps, 15 ps |
 | ADDER_MAP_FILE | empty (below) |
 | OR_SEED | 17 |
-| NUM_CORES | twice a bench pool's workers (spice.pool_size()), four on the CI's machine |
+| NUM_CORES | twice a bench pool's workers (spice.pool_size()) and at most every core, four on the CI's machine |
 
 ## Results
 
