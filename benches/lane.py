@@ -3,12 +3,13 @@
 Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR; by hand, --corner names a
 locked corner. Only figures are printed on stdout.
 
-Steps: block simulations at the corner and the training code on the model (benches/model_bench.py), which choose the
-CTLE code, the band and icp; the control voltage that sets the loaded VCO bench to 4 GHz within 200 ppm at that
+Steps: block simulations at the corner and the training code on the model (benches/corner_model.py), which choose
+the CTLE code, the band and icp; the control voltage that sets the loaded VCO bench to 4 GHz within 200 ppm at that
 band (vco); the filter state that gives that control voltage (loop_filter); a pilot run of the lane with the
 transmitter idle to find the latch clock edges; and the lane run itself with the transmitter's start placed so
 that those edges sample the middle of the bits at the latch inputs. The model's eye of the same bits, built by
-superposition of the characterised pulses, is compared with the transistor eye at the CTLE output.
+superposition of the characterised pulses, is compared with the transistor eye at the CTLE output. Each step's
+start and, at the end, the training's choice go to stderr.
 """
 
 import argparse
@@ -23,9 +24,15 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import compare  # noqa: E402
+import corner_model  # noqa: E402
+import loop_filter  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
+import vco  # noqa: E402
 from channel import transmitter  # noqa: E402
+from model import eye as model_eye  # noqa: E402
+from model import loop  # noqa: E402
 
 UI = transmitter.UI
 PREAMBLE = 32
@@ -115,12 +122,10 @@ def initial_state(vctrl, folder, behavioural):
         state = {"xlane.fp": 0.35 + half, "xlane.fn": 0.35 - half, "xlane.xlf.zerop": 0.35 + half,
                  "xlane.xlf.zeron": 0.35 - half, "xlane.xlf.common": 0.35}
     else:
-        import loop_filter
         state = loop_filter.filter_state(vctrl, folder=folder / "filter", instance="xlane.xlf", ports=("fp", "fn"))
     if "vco" in behavioural:
         state["xlane.xvco.phase"] = 0.0
     else:
-        import vco
         state |= vco.ring_nodes("xlane.xvco")
     return state
 
@@ -138,16 +143,19 @@ def choose(arguments, folder):
     By hand, --code, --band, --icp and --vctrl skip the characterisation and training (bring-up only); then no
     model is built and no agreement figure is printed.
     """
-    import vco
     given = (arguments.code, arguments.band, arguments.icp)
     parameters, trained = None, None
     if None in given:
-        import model_bench
-        parameters, trained = model_bench.prepare(folder)
+        parameters, trained = corner_model.prepare(folder)
         code, band, icp = trained["code"], trained["band"], trained["icp"]
+        corner_model.announce(f"training chose {corner_model.chosen(trained)}")
     else:
         code, band, icp = given
-    vctrl = arguments.vctrl if arguments.vctrl is not None else vco.tune(band, 4e9, 200, folder=folder / "tune")
+    if arguments.vctrl is None:
+        corner_model.announce(f"vco tuning to 4 GHz at band {band}, in {folder / 'tune'}")
+        vctrl = vco.tune(band, corner_model.TARGET_HZ, 200, folder=folder / "tune")
+    else:
+        vctrl = arguments.vctrl
     return Settings(code, band, icp, vctrl), parameters, trained
 
 
@@ -158,6 +166,7 @@ def aligned_start(folder, settings, state, count, centre, behavioural):
     to the pilot's end, because the transmitter starts only after it.
     """
     next_bits, fext_bits = transmitter.aggressors(count)
+    corner_model.announce(f"pilot of the lane with the transmitter idle, in {folder / 'pilot'}")
     time, wave = run_lane(folder / "pilot", settings, state, [0] * count, (next_bits, fext_bits), PILOT + 1e-9, PILOT,
                           behavioural)
     edges = measure.crossings(time, wave["v(xlane.ckp)"] - wave["v(xlane.ckn)"], 0.0, "both")
@@ -171,11 +180,11 @@ def aligned_start(folder, settings, state, count, centre, behavioural):
 
 def agreement(parameters, settings, sent, neighbours, transistor, folder):
     """The model's eye of the same bits, by superposition of the characterised pulses, against the transistors."""
-    from model import eye
-    built = eye.superposition_eye(parameters, settings.code, sent, *neighbours, first_bit=PREAMBLE, bit_count=CHECKED)
+    corner_model.announce("comparison with the model's eye by superposition of the pulses")
+    built = model_eye.superposition_eye(parameters, settings.code, sent, *neighbours, first_bit=PREAMBLE, bit_count=CHECKED)
     measure.eye_plot(folder / "eye_model.png", built.time_s, built.volts, UI, built.begin_s, built.begin_s + CHECKED * UI,
                      f"CTLE output, model by superposition, {spice.corner_name()}, {CHECKED} PRBS7 bits", built.profile)
-    return eye_agreement(built, transistor)
+    return compare.eye_agreement(built, transistor)
 
 
 def prbs(folder, settings, parameters, behavioural, loop_gain=False):
@@ -185,6 +194,7 @@ def prbs(folder, settings, parameters, behavioural, loop_gain=False):
     because the centre run's deck is this run's up to the end of the feedback window.
     """
     state = initial_state(settings.vctrl, folder, behavioural)
+    corner_model.announce(f"isolated pulse through the front end at CTLE code {settings.code}, in {folder / 'pulse'}")
     centre, swing = pulse_centre(settings.code, folder / "pulse", behavioural)
     sent = transmitter.prbs7(PREAMBLE + CHECKED + TAIL)
     neighbours = transmitter.aggressors(len(sent))
@@ -195,6 +205,8 @@ def prbs(folder, settings, parameters, behavioural, loop_gain=False):
     cases = {"run": (start, stop)}
     if loop_gain:
         cases |= {"early": (start - SHIFT * UI, window[1]), "late": (start + SHIFT * UI, window[1])}
+    corner_model.announce(f"lane, {len(sent)} PRBS7 bits with both aggressors, runs {', '.join(cases)} side by side, "
+                          f"in {folder}")
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
         runs = dict(zip(cases, pool.map(lambda name: run_lane(folder / name, settings, state, sent, neighbours,
                                                                 *cases[name], behavioural), cases)))
@@ -239,13 +251,12 @@ def gain_figures(runs, window, settings, parameters, sent, folder):
              for name, (time, wave) in (("centre", runs["run"]), ("early", runs["early"]), ("late", runs["late"]))}
     moves = loop_moves(means, SHIFT)
     if parameters is not None:
-        from model import loop
         # the window from the start of bit 0 at the latches, with the detector's charge at the bits' transitions
         after_bit0 = SHIFT * UI + SETTLE + UI / 2
         predicted = loop.pattern_move_mv(parameters, settings.icp, SHIFT, sent, UI,
                                          (after_bit0, after_bit0 + ROTATION)) / SHIFT
         moves["model_mv_per_ui"] = predicted
-        moves["move_error_pct"] = error_pct(moves["move_mv_per_ui"], predicted)
+        moves["move_error_pct"] = compare.error_pct(moves["move_mv_per_ui"], predicted)
     (folder / "feedback.json").write_text(json.dumps({**settings._asdict(), "shift_ui": SHIFT,
                                                       "window_ns": [w * 1e9 for w in window],
                                                       "mean_v": means, **moves}, indent=1) + "\n")
@@ -271,6 +282,7 @@ def feedback(folder, settings, parameters, behavioural):
     window = feedback_window(start, centre)
 
     cases = {"run": start, "early": start - SHIFT * UI, "late": start + SHIFT * UI}
+    corner_model.announce(f"lanes started early, centred and late, side by side, in {folder}")
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
         runs = dict(zip(cases, pool.map(lambda name: run_lane(folder / name, settings, state, sent, neighbours,
                                                                 cases[name], window[1], behavioural), cases)))
@@ -278,22 +290,6 @@ def feedback(folder, settings, parameters, behavioural):
 
 
 # arithmetic
-
-def error_pct(found, reference):
-    """|found / reference - 1| in percent, against a finite reference other than zero."""
-    if reference is None or not numpy.isfinite(reference) or reference == 0:
-        raise ValueError(f"no reference to compare {found} with (reference {reference})")
-    if found is None or not numpy.isfinite(found):
-        raise ValueError(f"the figure compared with {reference} is not finite ({found})")
-    return float(100.0 * abs(found / reference - 1.0))
-
-
-def eye_agreement(model, transistor):
-    """Errors of the model's eye height and width against the transistor eye, in percent of the transistors'."""
-    return {"height_error_pct": error_pct(model.height_mv, transistor.height_mv),
-            "width_error_pct": error_pct(model.width_ui, transistor.width_ui),
-            "model_height_mv": model.height_mv, "model_width_ui": model.width_ui}
-
 
 def window_mean(time, values, start, stop, slack=1e-15):
     """Time average of a waveform over start to stop (s), which the run must cover to within slack.
@@ -350,10 +346,15 @@ def main():
 
     settings, parameters, _ = choose(arguments, folder)
     if arguments.feedback:
-        return feedback(folder, settings, parameters, behavioural)
-    found = spice.parameters()
-    nominal = all(found[key] == 1.0 for key in ("rscale", "cscale", "wire"))
-    return prbs(folder, settings, parameters, behavioural, nominal and spice.corner_name() == arguments.gain_corner)
+        figures = feedback(folder, settings, parameters, behavioural)
+    else:
+        found = spice.parameters()
+        nominal = all(found[key] == 1.0 for key in ("rscale", "cscale", "wire"))
+        figures = prbs(folder, settings, parameters, behavioural,
+                       nominal and spice.corner_name() == arguments.gain_corner)
+    corner_model.announce(f"lane at {spice.corner_name()} ran band {settings.band}, CTLE code {settings.code}, "
+                          f"icp {settings.icp}, vctrl {settings.vctrl:.4f} V")
+    return figures
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """The model bench: block simulations at the corner, then the model and the training code on them.
 
 Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR; by hand, --corner names a
-locked corner. Only figures are printed on stdout.
+locked corner. Only figures are printed on stdout, and each step's start and the training's choice on stderr.
 """
 
 import argparse
@@ -15,13 +15,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import corner_model  # noqa: E402
+import pdcp  # noqa: E402
+import peak_run  # noqa: E402
 import spice  # noqa: E402
-from model import characterise, eye, loop  # noqa: E402
+from model import eye, loop  # noqa: E402
 from model import parameters as parameters_module  # noqa: E402
 from model import plant  # noqa: E402
 from training import host  # noqa: E402
 
-TARGET_HZ = 4.0e9
+TARGET_HZ = corner_model.TARGET_HZ
 JITTER_HZ = 10e6
 DESIGN_R_OHM = 2.6e3 / 3
 
@@ -140,22 +143,12 @@ def detector_gain_ratio(parameters, icp_code):
     current = parameters.current(icp_code)
     if current > 0:
         return loop.detector_gain_ratio(parameters, icp_code)
-    import pdcp
     gain = parameters.kpd(icp_code)
     if not math.isfinite(gain):
         raise spice.SimulationError(f"icp code {icp_code}: gain {gain!r} is not finite")
     print(f"# icp code {icp_code}: measured unit current {current:.3g} A is not positive; the ratio takes the "
           f"design's {pdcp.design_current(icp_code):.3g} A")
     return float(gain / (pdcp.design_current(icp_code) / (2 * math.pi)))
-
-
-def prepare(folder, jobs=None, must_lock=True):
-    """Characterisation and training at the corner: the parameters and the training's result."""
-    parameters = characterise.run(folder / "characterise", jobs)
-    trained = host.train(parameters, folder / "training", target_hz=TARGET_HZ)
-    if must_lock and (trained["cal_fail"] or not trained["locked"]):
-        raise spice.SimulationError(f"training did not lock on the model: reason {trained['reason']}")
-    return parameters, trained
 
 
 def main():
@@ -169,8 +162,11 @@ def main():
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    parameters, trained = prepare(folder, must_lock=False)
+    parameters, trained = corner_model.prepare(folder, must_lock=False)
+    corner_model.announce(f"training chose {corner_model.chosen(trained)}; lock sweep over {OFFSETS} band offsets, "
+                          f"in {folder / 'lock_sweep'}")
     sweep = sweep_figures(lock_sweep(parameters, folder / "lock_sweep"))
+    corner_model.announce("loop transfer, bathtub and the model's figures")
     transfer = None
     if parameters.kpd(trained["icp"]) > 0:
         transfer = loop.Loop(parameters, trained["icp"], trained["band"], trained["vctrl_v"])
@@ -183,9 +179,10 @@ def main():
                            f"jitter transfer, model on block runs, {corner}, icp {trained['icp']}, band {trained['band']}")
     (folder / "model.json").write_text(json.dumps(found | {"corner": corner}, indent=1) + "\n")
 
-    # the peak-distortion eye's worst-case pattern on the transistor front end
-    import peak_run
+    corner_model.announce(f"peak-distortion pattern at CTLE code {trained['code']} on the transistor front end, "
+                          f"in {folder / 'peak'}")
     found |= peak_run.run(parameters, trained["code"], folder / "peak")
+    corner_model.announce(f"model bench at {corner} chose {corner_model.chosen(trained)}")
     return found
 
 

@@ -19,8 +19,8 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import compare  # noqa: E402
 import frontend  # noqa: E402
-import lane  # noqa: E402
 import spice  # noqa: E402
 from channel import transmitter  # noqa: E402
 from model import characterise, eye, parameters  # noqa: E402
@@ -203,8 +203,8 @@ def run(parameters, code, folder):
     height, quiet = opening_mv(rails["worst"]), opening_mv(rails["quiet"])
     crosstalk = quiet - height
     model_crosstalk = opening_mv(pattern.alone_v) - built
-    found = {"pd_height_mv": height, "pd_error_pct": lane.error_pct(model.height_mv, height),
-             "pd_crosstalk_mv": crosstalk, "pd_crosstalk_error_pct": lane.error_pct(model_crosstalk, crosstalk)}
+    found = {"pd_height_mv": height, "pd_error_pct": compare.error_pct(model.height_mv, height),
+             "pd_crosstalk_mv": crosstalk, "pd_crosstalk_error_pct": compare.error_pct(model_crosstalk, crosstalk)}
 
     report = {"corner": spice.corner_name(), "code": code, **found, "quiet_height_mv": quiet,
               "model_height_mv": model.height_mv, "model_crosstalk_mv": model_crosstalk,
