@@ -205,8 +205,8 @@ def prbs(folder, settings, parameters, behavioural, loop_gain=False):
     cases = {"run": (start, stop)}
     if loop_gain:
         cases |= {"early": (start - SHIFT * UI, window[1]), "late": (start + SHIFT * UI, window[1])}
-    corner_model.announce(f"lane, {len(sent)} PRBS7 bits with both aggressors, runs {', '.join(cases)} side by side, "
-                          f"in {folder}")
+    beside = ", with the runs started early and late beside it" if loop_gain else ""
+    corner_model.announce(f"lane, {len(sent)} PRBS7 bits with both aggressors{beside}, in {folder}")
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
         runs = dict(zip(cases, pool.map(lambda name: run_lane(folder / name, settings, state, sent, neighbours,
                                                                 *cases[name], behavioural), cases)))
