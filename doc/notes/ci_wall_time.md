@@ -161,3 +161,55 @@ minutes. The whole run took 91 minutes, and the benches printed 471 CPU minutes 
 vco, pdcp and lane points took about a quarter longer than in the run of ce77b03 on circuits that had not changed,
 so the machine was slower that day, and the rest of the growth is the flow, its fault and the model bench's lock
 sweep and peak-distortion runs (model 41.2 CPU minutes against 25.8).
+
+## The pool and the pulse runs side by side
+
+Before this change, `make lane` in a fresh clone on an idle 8-core machine took 13 minutes of wall time for 15.5 CPU minutes, about
+one core busy, because a bench's own pool took a quarter of the cores even when it ran alone, and the
+characterisation's pulses were one long run. A bench's pool (spice.pool_size()) now takes every core when it runs
+alone and a quarter of them under signoff, which sets $SIGNOFF_DIR. $CAHRINGCDR_JOBS still overrides both, so
+every bench under signoff sizes its pool as before.
+
+The characterisation's pulses now run as two parts side by side in the pool, every code in both and code 3's
+front end loading the termination, as in the one run. The next and fext pulses share one run, which is the one
+run up to the end of the fext record, and the victim's pulse has a run of its own. `make pulse-split`
+(benches/pulse_split.py) runs the one run alone and then the parts, and holds every sample of every code's victim,
+next and fext pulse within 1 % of that pulse's own peak from the one run's.
+
+| Pulse runs at tt, transistors, 2 workers | Wall, s | CPU, s | Worst sample against the one run, % of peak |
+|---|---|---|---|
+| one run of the three pulses | 94.9 | 94.4 | |
+| next and fext, and the victim, side by side | 64.4 (victim 45.1) | 109.1 | next 0, fext 0, victim 0.078 (code 7) |
+
+These figures come from `make pulse-split` at commit 1d596f0 with CAHRINGCDR_JOBS=2, on a machine shared with
+other work. A trial of three parts, each pulse in a run of its own, moved the fext pulses by 1.69 to 2.16 % of
+their peaks, because the one run's fext record carries the tail of the next pulse sent 20 UI before it. The fext
+pulse therefore stays behind the next pulse. The victim's differences lie ahead of its main cursor, where the one
+run carries the aggressors' tails: up to 0.15 mV of peaks of 188 to 226 mV there, and under 0.03 mV after the
+peak.
+
+The parts carry the victim run's own lead and record, 3.5 UI more than the one run. ngspice's rusage on copies of
+the decks of that run, run by hand one after another, counted 8828 time points and 19084 Newton iterations for
+the parts against 8182 and 17637 for the one run, 8 % more, and each run's operating point took 151 of them.
+Their analysis took 101.0 and 98.7 s against 83.9 and 84.6 s, 17 to 20 % more. Whole characterisations at tt on one
+worker, one after another in the order below while other work loaded the machine 3 to 10 deep, spread too widely
+to show that difference.
+
+| Characterisation at tt, one worker | Pulses and bands, CPU s | Pump, CPU s |
+|---|---|---|
+| one run (commit 7686f81), first | 302.3 | 59.1 |
+| parts (commit 03ee550), first | 256.9 | 57.6 |
+| one run, second | 231.1 | 62.4 |
+| parts, second | 238.2 | 61.2 |
+
+With two workers, as under signoff, the band runs keep both workers busy throughout, so the split saves no wall
+time there. The model bench at tt with two workers took 6.64 CPU minutes with the one run (commit 7686f81) and
+7.39 with the parts (commit 03ee550), run one after the other. With eight workers the longest pulse run bounds the
+pulses and bands, 64 s in place of 95 s in the runs above, while the band runs (about 150 CPU seconds) share the
+other six workers. The characterisation with eight workers was not run, because the machine was shared.
+
+The lane bench at tt on commit 03ee550 with two workers (CAHRINGCDR_JOBS=2) took 17.1 CPU minutes and 14.4
+minutes of wall time. On transistors it gave 0 errors in 127 bits, an eye of 384.74 mV and 0.9424 UI and 1.528
+pJ/bit, and the model agreed within 1.10 % in height and 2.42 % in width, the figures of the CI run of 6cf0f12 to
+their printed digits. The victim pulse from its own run moved the model bench's peak-distortion rows at tt
+(doc/notes/peak_distortion_agreement.md).

@@ -58,3 +58,22 @@ At ss a model whose crosstalk term is four times too large, or added in place of
 because the crosstalk takes less than a tenth of the height there (recomputed from a copy of eye.opening_v outside
 the repository). A term halved or doubled puts the crosstalk term 55 % or 79 % from the transistors', which
 crosstalk_agree fails.
+
+## The victim pulse from a run of its own
+
+Since the characterisation runs the victim's pulse apart from the crosstalk pulses (doc/notes/ci_wall_time.md),
+the victim's cursors two to eight UI ahead of the main one no longer carry the aggressors' residues: up to 0.07 mV
+in the one run and under 1 µV now, at tt and code 3. Their signs set five victim bits on each rail of the pattern (bits 13, 14, 16,
+17 and 18, and 33, 34, 36, 37 and 38 of 40), and all ten flipped. The model bench at tt, by hand with two workers
+on transistors and the model, gave these figures before (commit 7686f81) and after (commit 03ee550).
+
+| Figure at tt | One pulse run | Victim apart |
+|---|---|---|
+| model height, mV | 346.98 | 347.31 |
+| transistor height, mV | 326.09 | 328.43 |
+| quiet height, mV | 379.27 | 381.47 |
+| pd_error_pct | 6.41 | 5.75 |
+| pd_crosstalk_error_pct | 28.13 | 27.93 |
+
+The flipped bits moved the transistor openings by about 0.2 mV a bit, against cursors under 0.07 mV in the
+pulses, so the superposition of the pulses does not account for the front end's response to those bits.
