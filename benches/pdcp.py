@@ -1,7 +1,12 @@
 """Static phase error and gain of the Hogge detector and rotating charge pump, clocked by the ring and clock buffer.
 
 The ring (vco with its stages, fed by the bias block as in the lane) runs at the band nearest 4 GHz with vctrl held
-at the window point, and the clock buffer drives the four latches. The data reach the latches through the limiting
+at the window point, and the clock buffer drives the four latches. The ring carries the lane's loads: its Q outputs
+drive the clock converter (clock_to_cmos), whose qclk clocks the first divider and the L3 retimer, and L3 and L4
+drive the converters (cml_to_cmos) that end the reference pulses, on the bias block's outputs 17 and 18, all with the
+lane's wiring and route capacitance. The dividers are held in reset, since a toggling divider stalls the 4 ps
+maximum step, so the chain past the first divider stands still and is left out, as are the demultiplexers, which
+load only the chain's and the converters' outputs. The data reach the latches through the limiting
 amplifier, biased from the bias block as in the lane and driven at the ctle's output level and swing. A pilot run
 with the data idle gives the latch clock edges, and every run after it places the centre of each bit on one of
 those edges, less the amplifier's delay from a short run of its own, so the data stay synchronous with the ring.
@@ -90,10 +95,10 @@ PRODUCT_A_HZ_PER_V = 15.0e3
 CODES = range(8)
 
 # lane bias outputs: the limiting amplifier's two stages, latches L1 to L4, the XORs, the pump, the ring's four
-# stages, the clock buffer, the converter
+# stages, the clock buffer, the clock's converter and the converters after L3 and L4
 BIAS_PINS = {1: "bias_la0", 2: "bias_la1", 3: "bias0", 4: "bias1", 5: "bias2", 6: "bias3", 7: "bias4", 8: "bias5",
              9: "bias_pump", 11: "bias_ring0", 12: "bias_ring1", 13: "bias_ring2", 14: "bias_ring3", 15: "bias_buffer",
-             16: "bias_converter"}
+             16: "bias_converter", 17: "bias_d3", 18: "bias_d4"}
 
 
 def design_current(code):
@@ -276,7 +281,7 @@ def cells():
         if Path(path).exists():
             found.update(subcircuits(Path(path).read_text()))
     for name in ("hogge_pd", "hogge_latch", "hogge_xor", "charge_pump", "vco", "vco_stage", "clock_buffer", "la",
-                 "la_stage", "bias"):
+                 "la_stage", "bias", "clock_to_cmos", "cml_to_cmos", "divider", "clock_retimer"):
         if name not in found:
             raise spice.SimulationError(f"cell {name} is not in the netlist")
     return found
@@ -406,6 +411,21 @@ def word_clock(vdd, edges):
     return f"Vword word_source 0 {pwl(points)}\nRword word_source clk 200\n"
 
 
+def lane_loads():
+    """The loads that the lane hangs on qclk and on L3's and L4's outputs: the first divider and the retimer, and
+    the converters that end the reference pulses on bias outputs 17 and 18.
+
+    The dividers are held in reset, because a divider that toggles stalls the 4 ps maximum step (timestep too
+    small within 1.1 to 3.5 ns at 4 and 3 ps, tt). Held, their clock inputs and clock buffers still switch with
+    qclk, so qclk sees the same gates, but the chain past the first divider would stand still and is left out,
+    with the demultiplexers, which load only the chain's and the converters' outputs. The pump takes the word
+    clock of word_clock(), which lines up with the integration window.
+    """
+    return ("Vreset reset_source 0 {vdd}\nRreset reset_source div_reset 1k\n"
+            "xdiv1 qclk div_reset c2 c2b vdd 0 divider\nxrt3 qclk c2 c2_l3 vdd 0 clock_retimer\n"
+            "xc3 d3p d3n bias_d3 d3 vdd 0 cml_to_cmos\nxc4 d4p d4n bias_d4 d4 vdd 0 cml_to_cmos\n")
+
+
 def header(wire=None):
     return spice.header(**({"wire": wire} if wire else {}))
 
@@ -437,9 +457,7 @@ def deck(setup, seed, point, shift, held, edges, stop, code, offset=0.0, max_ste
             f"Vcontrol control_source 0 {setup['levels'][point]:.4f}\nRcontrol control_source vctrl {VCTRL_OHMS}\n"
             "xvco vctrl band0 band1 band2 band3 band4 bias_ring0 bias_ring1 bias_ring2 bias_ring3 ip in qp qn vdd 0 vco\n"
             "xckb ip in bias_buffer ckp ckn vdd 0 clock_buffer_drawn\n"
-            "xqc qp qn bias_converter qclk vdd 0 clock_to_cmos\n"
-            "Ndivider_p divider_input qclk vdd vdd pmos_lvt nfin=2\nNdivider_n divider_input qclk 0 0 nmos_lvt nfin=2\n"
-            "Cdivider divider_input 0 {0.6f*wire*cscale}\n" +
+            "xqc qp qn bias_converter qclk vdd 0 clock_to_cmos\n" + lane_loads() +
             data_source(vdd, None if pilot else edges, shift - setup.get("lead", 0.0), density) +
             "xla cp cn bias_la0 bias_la1 dp dn vdd 0 la\n" + word_clock(vdd, None if pilot else edges) +
             f"Vhold_p outp 0 {plus:.5f}\nVhold_n outn 0 {minus:.5f}\n"
@@ -449,6 +467,8 @@ def deck(setup, seed, point, shift, held, edges, stop, code, offset=0.0, max_ste
             # route as in the lane
             "Cvctrl vctrl 0 {0.2f*40*wire*cscale}\nCip ip 0 {0.2f*20*wire*cscale}\nCin in 0 {0.2f*20*wire*cscale}\n"
             "Cqp qp 0 {0.2f*20*wire*cscale}\nCqn qn 0 {0.2f*20*wire*cscale}\nCqclk qclk 0 {0.2f*10*wire*cscale}\n"
+            "Cc2 c2 0 {0.2f*10*wire*cscale}\nCc2_l3 c2_l3 0 {0.2f*30*wire*cscale}\n"
+            "Cd3 d3 0 {0.2f*20*wire*cscale}\nCd4 d4 0 {0.2f*20*wire*cscale}\n"
             "Cckp ckp 0 {0.2f*40*wire*cscale}\nCckn ckn 0 {0.2f*40*wire*cscale}\n"
             "Ccp cp 0 {0.2f*15*wire*cscale}\nCcn cn 0 {0.2f*15*wire*cscale}\n"
             "Cdp dp 0 {0.2f*30*wire*cscale}\nCdn dn 0 {0.2f*30*wire*cscale}\n"

@@ -74,6 +74,71 @@ def test_deck_leads_the_source_by_the_amplifier_and_measures_at_the_latch_pins(m
     assert "Vcontrol control_source 0 0.3325\n" in text
 
 
+LANE_LOADS = ("clock_to_cmos", "divider", "clock_retimer", "cml_to_cmos")
+ON_QCLK = {"xqc", "xdiv1", "xrt3", "xc3", "xc4"}
+
+
+def lane_instances(text, cells, instances=None):
+    """{(cell, pins)} of the instances of cells (and of those instance names, if given), with the lane's bias
+    outputs and ground renamed to the bench's nets."""
+    names = {"vss": "0", "b16": "bias_converter", "b17": "bias_d3", "b18": "bias_d4"}
+    found = set()
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1] in cells and (instances is None or words[0] in instances):
+            found.add((words[-1], tuple(names.get(word, word) for word in words[1:-1])))
+    return found
+
+
+def route_um(text):
+    return {match.group(1): float(match.group(2))
+            for match in re.finditer(r"(?im)^c\S*\s+(\S+)\s+(?:0|vss)\s+\{0\.2f\*(\d+)\*wire\*cscale\}", text)}
+
+
+def test_deck_loads_qclk_and_the_retimed_latches_as_the_lane(monkeypatch):
+    monkeypatch.setattr(pdcp, "circuit", lambda seed, offset=0.0: "")
+    monkeypatch.setattr(spice, "netlist", lambda: "")
+    edges = 3e-12 + np.arange(80) * 127e-12
+    setup = {"band": 14, "wire": None, "window": {"middle": (2e-9, 8e-9)}, "lead": 10e-12,
+             "levels": {"low": 0.2325, "middle": 0.3325, "high": 0.4325}}
+    text = pdcp.deck(setup, None, "middle", 0.0, (0.4, 0.4), edges, 8e-9, 4)
+    lane = (spice.ROOT / "circuits" / "lane.sp").read_text()
+    expected = lane_instances(lane, LANE_LOADS, ON_QCLK)
+    assert len(expected) == 5
+    assert lane_instances(text, LANE_LOADS) == expected
+    # the bias block feeds the converters from the lane's outputs 16 to 18
+    pins = re.search(r"(?m)^xbias iref (.*) vdd 0 bias$", text).group(1).split()
+    assert (pins[16], pins[17], pins[18]) == ("bias_converter", "bias_d3", "bias_d4")
+    lane_routes, routes = route_um(lane), route_um(text)
+    for node in ("qclk", "c2", "c2_l3", "d3", "d4", "d3p", "d3n", "d4p", "d4n"):
+        assert routes[node] == lane_routes[node], node
+    # the dividers are held in reset, from the supply
+    assert re.search(r"(?m)^Vreset reset_source 0 \{vdd\}$", text) and "Rreset reset_source div_reset 1k" in text
+    assert "Ndivider" not in text
+
+
+@pytest.mark.parametrize("change", [("bias_d3 d3 ", "bias_d4 d3 "), ("xrt3 qclk c2 ", "xrt3 c2 qclk "),
+                                    ("xdiv1 qclk div_reset c2 c2b vdd 0 divider\n", "")])
+def test_lane_comparison_catches_a_swapped_bias_a_swapped_clock_and_a_missing_divider(change):
+    lane = lane_instances((spice.ROOT / "circuits" / "lane.sp").read_text(), LANE_LOADS, ON_QCLK)
+    chain = "xqc qp qn bias_converter qclk vdd 0 clock_to_cmos\n" + pdcp.lane_loads()
+    assert lane_instances(chain, LANE_LOADS) == lane
+    assert change[0] in chain
+    assert lane_instances(chain.replace(*change), LANE_LOADS) != lane
+
+
+def test_missing_load_cell_fails(monkeypatch, tmp_path):
+    listed = "".join(f".subckt {name} a vss\n.ends\n" for name in (
+        "hogge_pd", "hogge_latch", "hogge_xor", "charge_pump", "vco", "vco_stage", "clock_buffer", "la", "la_stage",
+        "bias", "clock_to_cmos", "cml_to_cmos", "divider"))
+    (tmp_path / "cells.sp").write_text(listed)
+    monkeypatch.setattr(spice, "netlist", lambda: f'.include "{tmp_path / "cells.sp"}"\n')
+    with pytest.raises(spice.SimulationError, match="clock_retimer"):
+        pdcp.cells()
+    (tmp_path / "cells.sp").write_text(listed + ".subckt clock_retimer clk d qb vdd vss\n.ends\n")
+    assert "clock_retimer" in pdcp.cells()
+
+
 def test_control_window_takes_the_filters_levels(monkeypatch, tmp_path):
     monkeypatch.setattr(pdcp.vco, "filter_window", lambda changes=None, folder=None: (0.2325, 0.3325, 0.4325))
     assert pdcp.control_window(tmp_path) == {"low": 0.2325, "middle": 0.3325, "high": 0.4325}
