@@ -442,7 +442,9 @@ def deck(setup, seed, point, shift, held, edges, stop, code, offset=0.0, max_ste
     band = setup["band"]
     role = {"xcp.role0": vdd, "xcp.role1": 0, "xcp.role2": 0, "xcp.role_bar0": 0, "xcp.role_bar1": vdd,
             "xcp.role_bar2": vdd, "xcp.ring0_s1": 0, "xcp.ring1_s1": vdd, "xcp.ring2_s1": vdd}
-    state = {**vco.ring_nodes("xvco", vdd), **role}
+    # the retimer's latches hold the first divider's q, low in reset
+    retimer = {"xrt3.m": 0, "xrt3.mn": vdd, "xrt3.s": vdd, "xrt3.sn": 0}
+    state = {**vco.ring_nodes("xvco", vdd), **role, **retimer}
     controls = {f"band{bit}": band >> bit & 1 for bit in range(5)} | {f"icp{bit}": code >> bit & 1 for bit in range(3)}
     if pilot:
         control = f"wrdata clock.txt v(ckp)-v(ckn)\n"
@@ -477,7 +479,9 @@ def deck(setup, seed, point, shift, held, edges, stop, code, offset=0.0, max_ste
             "Cd3p d3p 0 {0.2f*20*wire*cscale}\nCd3n d3n 0 {0.2f*20*wire*cscale}\n"
             "Cd4p d4p 0 {0.2f*20*wire*cscale}\nCd4n d4n 0 {0.2f*20*wire*cscale}\n"
             ".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in state.items()) + "\n"
-            ".option method=gear reltol=3e-3 klu\n"
+            # the keepers' stacks in the divider and retimer float at the operating point, and without a shunt
+            # the gmin and source stepping failed for a seed at tt with doubled wire loads
+            ".option method=gear reltol=3e-3 klu rshunt=1e12\n"
             ".control\n"
             f"tran {STEP * 1e12:.2f}p {stop * 1e12:.1f}p 0 {max_step * 1e12:.2f}p\n" + control +
             f"echo {spice.DONE}\n.endc\n")

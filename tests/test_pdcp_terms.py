@@ -115,6 +115,8 @@ def test_deck_loads_qclk_and_the_retimed_latches_as_the_lane(monkeypatch):
     # the dividers are held in reset, from the supply
     assert re.search(r"(?m)^Vreset reset_source 0 \{vdd\}$", text) and "Rreset reset_source div_reset 1k" in text
     assert "Ndivider" not in text
+    # the retimer starts where its held input leaves it
+    assert "v(xrt3.m)=0.00000 v(xrt3.mn)=0.70000 v(xrt3.s)=0.70000 v(xrt3.sn)=0.00000" in text
 
 
 @pytest.mark.parametrize("change", [("bias_d3 d3 ", "bias_d4 d3 "), ("xrt3 qclk c2 ", "xrt3 c2 qclk "),
