@@ -1,19 +1,21 @@
 """Static phase error and gain of the Hogge detector and rotating charge pump, clocked by the ring and clock buffer.
 
 The ring (vco with its stages, fed by the bias block as in the lane) runs at the band nearest 4 GHz with vctrl held
-at the window point, and the clock buffer drives the four latches. The ring carries the lane's loads: its Q outputs
-drive the clock converter (clock_to_cmos), whose qclk clocks the first divider and the L3 retimer, and L3 and L4
-drive the converters (cml_to_cmos) that end the reference pulses, on the bias block's outputs 17 and 18, all with the
-lane's wiring and route capacitance. The dividers are held in reset, since a toggling divider stalls the 4 ps
-maximum step, so the chain past the first divider stands still and is left out, as are the demultiplexers, which
-load only the chain's and the converters' outputs. The data reach the latches through the limiting
+at the window point, and the clock buffer drives the four latches. The data reach the latches through the limiting
 amplifier, biased from the bias block as in the lane and driven at the ctle's output level and swing. A pilot run
 with the data idle gives the latch clock edges, and every run after it places the centre of each bit on one of
 those edges, less the amplifier's delay from a short run of its own, so the data stay synchronous with the ring.
 The filter nodes are held by ideal sources at the window point and the closed-loop common mode, and the pump's
 charge into them is integrated over three clk_word cycles (48 ring UIs, one whole rotation), with a 1 ps step, a
-4 ps maximum step, Gear integration and a relative tolerance of 3e-3. A run that stalls with a time step too small
-is run again with a 3 ps maximum step.
+4 ps maximum step, Gear integration, a relative tolerance of 3e-3 and 1e12 ohm from every node to ground. A run
+that stalls with a time step too small is run again with a 3 ps maximum step.
+
+The ring and the detector carry the lane's loads, with its wiring and route capacitance. The ring's Q outputs drive
+the clock converter (clock_to_cmos), whose qclk clocks the first divider and the L3 retimer, and L3 and L4 drive the
+converters (cml_to_cmos) that end the reference pulses, on the bias block's outputs 17 and 18. The dividers are held
+in reset, because a toggling divider stalls the 4 ps maximum step. Their clock inputs and buffers still switch with
+qclk, but the chain past the first divider would stand still and is left out, as are the demultiplexers, which load
+only the chain's and the converters' outputs.
 
 The ring's simulated period depends on the time steps (127.2 ps at an 8 ps maximum step, 125.4 ps at 2 ps, tt), and
 the data's switching changes the steps, so the pilot places the data only to within some ps. Each run measures
@@ -412,14 +414,9 @@ def word_clock(vdd, edges):
 
 
 def lane_loads():
-    """The loads that the lane hangs on qclk and on L3's and L4's outputs: the first divider and the retimer, and
-    the converters that end the reference pulses on bias outputs 17 and 18.
+    """The first divider and the retimer on qclk, held in reset, and the converters on L3's and L4's outputs.
 
-    The dividers are held in reset, because a divider that toggles stalls the 4 ps maximum step (timestep too
-    small within 1.1 to 3.5 ns at 4 and 3 ps, tt). Held, their clock inputs and clock buffers still switch with
-    qclk, so qclk sees the same gates, but the chain past the first divider would stand still and is left out,
-    with the demultiplexers, which load only the chain's and the converters' outputs. The pump takes the word
-    clock of word_clock(), which lines up with the integration window.
+    A toggling divider stalled the 4 ps maximum step (timestep too small within 1.1 to 3.5 ns at 4 and 3 ps, tt).
     """
     return ("Vreset reset_source 0 {vdd}\nRreset reset_source div_reset 1k\n"
             "xdiv1 qclk div_reset c2 c2b vdd 0 divider\nxrt3 qclk c2 c2_l3 vdd 0 clock_retimer\n"
