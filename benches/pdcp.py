@@ -476,8 +476,8 @@ def deck(setup, seed, point, shift, held, edges, stop, code, offset=0.0, max_ste
             "Cd3p d3p 0 {0.2f*20*wire*cscale}\nCd3n d3n 0 {0.2f*20*wire*cscale}\n"
             "Cd4p d4p 0 {0.2f*20*wire*cscale}\nCd4n d4n 0 {0.2f*20*wire*cscale}\n"
             ".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in state.items()) + "\n"
-            # the keepers' stacks in the divider and retimer float at the operating point, and without a shunt
-            # the gmin and source stepping failed for a seed at tt with doubled wire loads
+            # with the divider and retimer in, the operating point of a seed at tt with doubled wire loads failed
+            # through gmin and source stepping, and the shunt lets gmin stepping through
             ".option method=gear reltol=3e-3 klu rshunt=1e12\n"
             ".control\n"
             f"tran {STEP * 1e12:.2f}p {stop * 1e12:.1f}p 0 {max_step * 1e12:.2f}p\n" + control +
