@@ -206,6 +206,10 @@ def analyse(folder, bits, vdd):
     stage("word", "clk_word", [f"din{bit}" for bit in range(8)], 4 * PERIOD)
     figures["word_centre_error_ps"] = (figures["word_setup_ps"] - figures["word_hold_ps"]) / 2
 
+    # din's window after each clk_word edge, as the logic's constraints take it
+    figures["din_earliest_ps"] = figures["word_hold_ps"]
+    figures["din_latest_ps"] = 1e12 * 4 * PERIOD - figures["word_setup_ps"]
+
     # clock path delays and the data's place on the latch clock
     rising_q = edges["qclk"][0][edges["qclk"][1]]
     figures["c2c_delay_ps"] = 1e12 * numpy.median(numpy.mod(rising_q - QUARTER, PERIOD))
@@ -231,11 +235,21 @@ def analyse(folder, bits, vdd):
     return figures, rows
 
 
+def set_period(period):
+    """Clock the bench at period (s) in place of 250 ps. The data source's shift and every edge stay as they are."""
+    global PERIOD, UI, QUARTER, OFFSET_LIMIT
+    if not 100e-12 <= period <= 400e-12:
+        raise ValueError(f"a clock period of {period * 1e12:.1f} ps is outside 100 to 400 ps")
+    PERIOD, UI, QUARTER, OFFSET_LIMIT = period, period / 2, period / 4, period / 10
+
+
 def run_folder(corner, wire=WIRE, settings=None, shared=False):
     """$SIGNOFF_DIR under signoff, else a folder under build/demux named by corner, wire factor and settings."""
     if "SIGNOFF_DIR" in os.environ:
         return Path(os.environ["SIGNOFF_DIR"])
     name = f"{corner}_wire{wire:g}" + "".join(f"_{key}{value:g}" for key, value in (settings or {}).items())
+    if PERIOD != 250e-12:
+        name += f"_word{8 * PERIOD * 1e12:.0f}ps"
     return FOLDER / (name + ("_shared" if shared else ""))
 
 
@@ -262,7 +276,10 @@ def main():
     parser.add_argument("--at", type=setting, action="append", default=[],
                         help="key=value in place of the corner's, for vdd, temp, rscale or cscale (repeatable)")
     parser.add_argument("--shared-clock", action="store_true", help="both first stages on c2, as before the retiming")
+    parser.add_argument("--word-period", type=float, default=2.0,
+                        help="clk_word period in ns, 2 (500 MHz) unless given; the ring runs at eight times its rate")
     arguments = parser.parse_args()
+    set_period(arguments.word_period * 1e-9 / 8)
     settings = dict(arguments.at)
     for corner in arguments.corner or [spice.corner_name()]:
         before = spice.cpu_minutes()

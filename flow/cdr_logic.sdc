@@ -34,11 +34,17 @@ set_false_path -hold -from [get_ports rst_n]
 # din changes at both edges of clk_word as the divider delivers it to the port, ahead of this block's clock
 # tree. The byte register on the falling edge and the upper byte of word on the rising edge each get half a
 # cycle, and their hold is taken against the edge at the port.
-set din_latest [expr {0.35 * $word_period}]
+# The demultiplexer's last stage presents din at the falling edge of c1, a quarter of the word period after the
+# divider toggles clk_word, so din's window is that quarter plus the two cells' difference in delay. The
+# offsets are from benches/demux_timing.py at a word period of 1.342 ns on transistors (commit c9143b2): din
+# changed 361 to 369 ps after an edge at ff with wire 1, the earliest, and 463 to 518 ps at ss with wire 2, the
+# latest. At 2 ns the same points gave the same offsets within 1 ps.
+set din_earliest [expr {$word_period / 4.0 + 25}]
+set din_latest [expr {$word_period / 4.0 + 183}]
 set_input_delay -clock clk_word -max $din_latest $din
-set_input_delay -clock clk_word -min 0 $din
+set_input_delay -clock clk_word -min $din_earliest $din
 set_input_delay -clock clk_word -clock_fall -add_delay -max $din_latest $din
-set_input_delay -clock clk_word -clock_fall -add_delay -min 0 $din
+set_input_delay -clock clk_word -clock_fall -add_delay -min $din_earliest $din
 
 # the bus and the outputs meet clk_word registers on the chip's tree, so their budgets count from the mean arrival
 set word_edge [at_mean_arrival clk_word]

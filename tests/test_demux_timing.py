@@ -25,6 +25,7 @@ LATCH_CLOCK = 17.5
 EXPECTED = {"l3_clock_shift_ps": 0, "data_offset_ps": 0, "alignment": 27, "l4_first_setup_ps": 67.5, "l4_first_hold_ps": 182.5, "l3_first_setup_ps": 192.5, "l3_first_hold_ps": 57.5,
             "l4_second_setup_ps": 112.5, "l4_second_hold_ps": 137.5, "l3_second_setup_ps": 92.5,
             "l3_second_hold_ps": 157.5, "word_setup_ps": 482.5, "word_hold_ps": 447.5, "word_centre_error_ps": 17.5,
+            "din_earliest_ps": 447.5, "din_latest_ps": 517.5,
             "c2c_delay_ps": 20, "divider_delay_ps": 40, "chain_current_ma": 1.2, "demux_current_ma": 0.45}
 
 
@@ -222,3 +223,21 @@ def test_garbled_or_missing_waves_fail(tmp_path):
     columns[4500, 5] = np.nan
     with pytest.raises(ValueError):
         analyse(tmp_path, columns)
+
+
+# clock period
+
+def test_period_moves_every_span_and_names_the_folder(monkeypatch):
+    for name in ("PERIOD", "UI", "QUARTER", "OFFSET_LIMIT"):
+        monkeypatch.setattr(demux_timing, name, getattr(demux_timing, name))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    demux_timing.set_period(167.75e-12)
+    assert 1e12 * demux_timing.UI == pytest.approx(83.875)
+    assert 1e12 * demux_timing.QUARTER == pytest.approx(41.9375)
+    assert demux_timing.run_folder("ss", 2).name == "ss_wire2_word1342ps"
+
+
+@pytest.mark.parametrize("period", [0.0, -250e-12, 1e-9])
+def test_period_out_of_range_fails(period):
+    with pytest.raises(ValueError):
+        demux_timing.set_period(period)
