@@ -323,17 +323,19 @@ detector on clk_word. The flow takes one period for both corners, so clk_word is
 flow/run.sh takes the logic through the kit's OpenROAD flow on the asap7 platform, and benches/flow_bench.py
 times the routed layout with its extracted parasitics at the slow and the fast library, one at a time, with a
 derate of 0.95 early and 1.05 late on every cell and net delay (doc/notes/logic_flow.md). din is constrained to
-change up to 0.35 of the period after each clk_word edge at the port, and its byte registers each get half a
+change a quarter of the period plus 25 to 183 ps after each clk_word edge at the port, the window that the
+demultiplexer bench measures at ff and ss (doc/notes/logic_flow.md), and its byte registers each get half a
 cycle.
 
-| Figure (flow bench of the sign-off run of af57e3a, routed layout) | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) | Limit |
+| Figure (flow bench by `signoff sim` on 07c581e, routed layout) | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) | Limit |
 |---|---|---|---|
-| worst setup slack, ps | +2.2 | +120.0 | at least 0 |
-| worst hold slack, ps | +49.8 | +15.6 | at least 0 |
+| worst setup slack, ps | +71.7 | +201.3 | at least 0 |
+| worst hold slack, ps | +53.0 | +20.6 | at least 0 |
+| din's worst setup and hold slack, ps | +217.1, +202.5 | +201.3, +264.4 | |
 | detailed-route violations | 0 | | 0 |
 | derate read back from the timing run, % | 5 | | at least 5 |
 | clk_word period read back from the timing run, ns | 1.342 | | at most 1.342 |
-| instances without fill, cell area | 9949, 1284 µm² | | |
+| instances without fill, cell area | 9873, 1276 µm² | | |
 
 ![Routed logic, asap7](logic_layout.png)
 

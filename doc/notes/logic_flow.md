@@ -30,7 +30,7 @@ sources it and adds the 5 % derate, so that the flow repairs against the same ti
 | clk_ref | 6400 ps (156.25 MHz) |
 | clk_word to clk_ref and back | set_max_delay 1342 ps -ignore_clock_latency, no hold check |
 | rst_n | set_max_delay 1342 ps to the reset pins, no hold check |
-| din | 0 to 470 ps (0.35 of the period) after each edge of clk_word at the port |
+| din | a quarter of the period plus 25 to 183 ps (360.5 to 518.5 ps) after each edge of clk_word at the port |
 | bus_valid, bus_write, bus_address, bus_wdata | 0 to 403 ps (0.3 of the period) after the mean clk_word arrival at the registers |
 | outputs on clk_word | 0 to 403 ps before the mean clk_word arrival |
 | div_reset | 0 to 1920 ps before the mean clk_ref arrival |
@@ -40,12 +40,25 @@ is held to a period 260 ps shorter than the ring can make there, because the flo
 corners.
 
 din is captured on both edges, so the falling-edge byte register and the upper byte of `word` each get half a
-cycle. Its budget counts from the edge at the port, because the divider delivers clk_word to the demultiplexer
-and to this block's port and not through this block's tree. Hold against that edge must then cover the tree's
-latency to the deserialiser (74 ps at fast and 129 ps at slow at a byte register), which the flow fills with
-about ten buffers on each din bit. At the slow library those buffers take 300 ps, which leaves the half-cycle setup 8 ps, the tightest
-path in the block. The demultiplexer bench finds din changing about 540 ps after a clk_word edge at 500 MHz and tt
-(demux_retiming.md), and the budget does not rely on that phase.
+cycle. Its window counts from the edge at the port, because the divider delivers clk_word to the demultiplexer
+and to this block's port and not through this block's tree. The divider toggles clk_word at a rising edge of c1,
+and the demultiplexer's second stage presents din at the falling edge of c1, so din changes a quarter of the word
+period after each clk_word edge, plus the difference between the two cells' delays. That difference was taken
+from benches/demux_timing.py on transistors at the corners of the two libraries, with the wire factor that
+moves it furthest (din's earliest and latest change after an edge, over all eight bits):
+
+| Point | Word period 2 ns | Word period 1.342 ns | Offset past a quarter period |
+|---|---|---|---|
+| ff, wire 1 | 525.8 to 533.7 ps | 361.3 to 369.2 ps | 25.8 to 33.7 ps |
+| ss, wire 2 | 633.1 to 682.9 ps | 463.2 to 518.4 ps | 127.7 to 182.9 ps |
+
+The offsets agree within 0.1 ps at both periods, so din's delay after the edge follows the period and is not a
+fixed time. The demultiplexer timing table of the datasheet (2 ns) has the other points inside these two. The
+constraints take a quarter of the period plus 25 ps as the earliest change and plus 183 ps as the latest, at both
+libraries. Hold against the edge at the port then leaves about 200 ps over the tree's latency to the deserialiser
+(about 160 ps at slow), and the flow adds no delay to din. Before this window din was constrained to change 0 to
+470 ps after the edge, which matched no operating point: its 0 ps hold made the flow put about ten buffers on
+each din bit, and those set the worst setup path at the slow library at +2.2 ps in the CI run of af57e3a.
 
 The bus and output budgets count from the mean clock arrival at the registers (at_mean_arrival of
 /opt/signoff/sdc.tcl), which exists only once the tree is built. The flow therefore skips its own repair after
@@ -62,28 +75,27 @@ timing and legalises.
 
 ## Results
 
-From `signoff sim signoff/cahringcdr.toml flow` on this change (OpenSTA in openroad on the routed layout with
-OpenRCX parasitics and the 5 % derate).
+From `signoff sim signoff/cahringcdr.toml flow` on 07c581e, with two threads on this machine (OpenSTA in openroad
+on the routed layout with OpenRCX parasitics and the 5 % derate).
 
 | Corner | Worst setup slack | Worst hold slack |
 |---|---|---|
-| slow | +8.3 ps (din[5] to the falling-edge byte register) | +38.4 ps (bus input to registers.state) |
-| fast | +123.4 ps | +11.8 ps (din[1] to the falling-edge byte register) |
+| slow | +71.7 ps (the PRBS error count, deserialiser.word to error_checker.errors) | +53.0 ps (the frequency detector's accepted synchroniser) |
+| fast | +201.3 ps (din[4] to the upper byte of word) | +20.6 ps (bus_wdata to the registers) |
 
-Between registers alone the worst setup at the slow library is +48.6 ps (the PRBS error count), and the worst
-hold at the fast library is +26.5 ps (the frequency detector's accepted synchroniser). The detailed router ends
-with 0 violations after five iterations (2078 after the first).
+din's own paths keep +217.1 ps of setup and +202.5 ps of hold at the slow library, and +201.3 ps and +264.4 ps
+at the fast one. The detailed router ends with 0 violations after six iterations (2229 after the first).
 
 | Item | Value |
 |---|---|
-| Instances without fill | 9012: 994 flops, 6196 combinational, 638 inverters, 335 repair buffers, 118 clock buffers and inverters, 461 taps, 270 ties |
-| Cell area | 1153.6 µm² in a 54 µm square die, 47 % of the core |
-| clk_word tree latency | 117 to 153 ps at slow (36 ps skew), 70 to 91 ps at fast |
-| Wall time | 37.5 minutes with NUM_CORES = 2 (load about 4 on 8 cores, another flow run beside it) |
-| CPU time | 66.9 minutes (cpu_minutes, the bench and its tools) |
+| Instances without fill | 9873: 1112 flops, 6785 combinational, 693 inverters, 283 repair buffers, 130 clock buffers and inverters, 584 taps, 286 ties |
+| Cell area | 1275.9 µm², 46 % of the core |
+| Hold buffers after the tree | 17 (the worst hold before them was +5.2 ps, against a margin of 15 ps) |
+| Wall time | 19.6 minutes with two threads |
+| CPU time | 34.8 minutes (cpu_minutes, the bench and its tools) |
 
-Detailed routing took 25.3 minutes of the wall time, global routing 4.2 (3.0 of them for pin access), the steps
-before it 5.5, and the fill, final report and both timings the rest.
+The detailed router took 13.6 minutes of the wall time and 26.3 of the CPU minutes, global routing 1.9 and 3.6,
+the steps before it 2.6 and 3.3, and the fill, final report and both timings the rest (doc/notes/ci_wall_time.md).
 
 ## First failure: ripple carries
 
@@ -103,9 +115,20 @@ at 35 % and 0.50 left 2063 (6.6 minutes).
 
 ## Planted fault
 
-tests/faults/flow_din_hold_unrepaired.patch adds `set_false_path -hold` from din to implementation.sdc only, so
-the flow puts no delay on din. On a copy of this change with the patch, `signoff sim signoff/cahringcdr.toml flow`
-gave hold slacks of -147.7 ps (slow) and -87.0 ps (fast) on din to the byte registers, with setup met and 0
-violations, so rows hold_slow and hold_fast fail. Its [[fault]] entry names hold_fast. The fault's rerun of the
-bench after the main run costs another whole flow: in the CI run of af57e3a it caught the fault, and the four
-faults took 23 minutes after the main run.
+tests/faults/flow_ripple_adders.patch takes out the line of flow/config.mk that empties ADDER_MAP_FILE, so
+synthesis takes the platform's default adder map, as a configuration copied from one of the platform's own designs
+would (the first failure above). On a copy of 07c581e with the patch, `signoff sim signoff/cahringcdr.toml flow`
+gave -331.3 ps of setup at the slow library on the PRBS error count (deserialiser.word to error_checker.errors),
+with every other row met and 0 violations, so row setup_slow fails, and the fault's [[fault]] entry names it.
+The same layout timed at the slow library by flow/timing.tcl's steps with word_period set to 1603 ps, ss's own
+top band, still missed by 70.3 ps on the same error count, so it would fail in silicon at ss and not only against
+the sign-off's shorter period. The rerun took 19.3 minutes of wall time and 34.9 CPU minutes with two threads,
+about as long as the main run.
+
+The earlier patch, which took din out of hold repair, is no longer a fault: with the measured window din keeps
+about 200 ps of hold without any delay, so there is nothing left to repair (not run again). A flow set up at the
+500 MHz word clock (clk_word at 2 ns in implementation.sdc and ABC_CLOCK_PERIOD_IN_PS at 2000) gave the same synthesised netlist
+(9396 cells) and, after repair at 2 ns, met every row: +36.1 ps of setup at the slow library and +18.4 ps of
+hold at the fast one, 0 violations (on a copy of 07c581e, 32.4 CPU minutes). The netlist meets the top band's
+period without help from the repair: in the main run, too, the repair after the tree found no setup violation.
+That fault was not taken.
