@@ -329,7 +329,7 @@ cycle.
 
 | Figure (flow bench by `signoff sim` on 07c581e, routed layout) | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) | Limit |
 |---|---|---|---|
-| worst setup slack, ps | +71.7 | +201.3 | at least 0 |
+| worst setup slack, ps | +71.7 | +201.4 | at least 0 |
 | worst hold slack, ps | +53.0 | +20.6 | at least 0 |
 | din's worst setup and hold slack, ps | +217.1, +202.5 | +201.3, +264.4 | |
 | detailed-route violations | 0 | | 0 |

@@ -81,7 +81,7 @@ on the routed layout with OpenRCX parasitics and the 5 % derate).
 | Corner | Worst setup slack | Worst hold slack |
 |---|---|---|
 | slow | +71.7 ps (the PRBS error count, deserialiser.word to error_checker.errors) | +53.0 ps (the frequency detector's accepted synchroniser) |
-| fast | +201.3 ps (din[4] to the upper byte of word) | +20.6 ps (bus_wdata to the registers) |
+| fast | +201.4 ps | +20.6 ps (bus_wdata to the registers) |
 
 din's own paths keep +217.1 ps of setup and +202.5 ps of hold at the slow library, and +201.3 ps and +264.4 ps
 at the fast one. The detailed router ends with 0 violations after six iterations (2229 after the first).
