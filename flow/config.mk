@@ -23,6 +23,7 @@ export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
+export FASTROUTE_TCL = $(CDR_FLOW_DIR)/fastroute.tcl
 
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN = 15
