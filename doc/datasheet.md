@@ -327,11 +327,11 @@ change a quarter of the period plus 25 to 183 ps after each clk_word edge at the
 demultiplexer bench measures at ff and ss (doc/notes/logic_flow.md), and its byte registers each get half a
 cycle.
 
-| Figure (flow bench by `signoff sim` on 07c581e, routed layout) | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) | Limit |
+| Figure (flow bench by `signoff sim` on 07c581e with the global routing of 6303890, routed layout) | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) | Limit |
 |---|---|---|---|
-| worst setup slack, ps | +71.7 | +201.4 | at least 0 |
-| worst hold slack, ps | +53.0 | +20.6 | at least 0 |
-| din's worst setup and hold slack, ps | +217.1, +202.5 | +201.3, +264.4 | |
+| worst setup slack, ps | +77.5 | +199.5 | at least 0 |
+| worst hold slack, ps | +53.0 | +21.5 | at least 0 |
+| din's worst setup and hold slack, ps | +215.9, +206.3 | +199.5, +268.1 | |
 | detailed-route violations | 0 | | 0 |
 | derate read back from the timing run, % | 5 | | at least 5 |
 | clk_word period read back from the timing run, ns | 1.342 | | at most 1.342 |

@@ -161,3 +161,48 @@ minutes. The whole run took 91 minutes, and the benches printed 471 CPU minutes 
 vco, pdcp and lane points took about a quarter longer than in the run of ce77b03 on circuits that had not changed,
 so the machine was slower that day, and the rest of the growth is the flow, its fault and the model bench's lock
 sweep and peak-distortion runs (model 41.2 CPU minutes against 25.8).
+
+## The logic's flow
+
+The flow bench took 57.3 CPU minutes in the CI run of 6cf0f12 (doc/bench_minutes.md), and signoff runs it a
+second time for its planted fault. Its steps were timed from the flow's own logs and /usr/bin/time, by
+`signoff sim signoff/cahringcdr.toml flow` with two threads on this machine, one run at a time. The column of
+6303890 is a copy of 07c581e with that commit's global routing settings, which are all that it changes in the
+flow.
+
+| Step | 07c581e, wall (min) | 07c581e, CPU (min) | 6303890, wall (min) | 6303890, CPU (min) |
+|---|---|---|---|---|
+| synthesis | 0.5 | 0.5 | 0.5 | 0.5 |
+| floorplan, taps and power grid | 0.4 | 0.5 | 0.4 | 0.5 |
+| placement and its repair | 1.3 | 1.7 | 1.3 | 1.8 |
+| clock tree and the repair after it | 0.5 | 0.7 | 0.5 | 0.6 |
+| global routing with pin access and its repair | 1.9 | 3.6 | 2.0 | 3.7 |
+| detailed routing | 13.6 | 26.3 | 10.8 | 20.9 |
+| filler cells, density fill and GDS | 0.2 | 0.2 | 0.2 | 0.2 |
+| final report with extraction and images | 0.6 | 0.7 | 0.5 | 0.6 |
+| the bench in all | 19.6 | 34.8 | 16.7 | 29.4 |
+
+On 07c581e, with the platform's global routing settings, the detailed router spent 2.7 CPU minutes on pin
+access (the global router had spent as much on its own), 7.5 on a first pass that left 2229 violations, 8.6 on
+a second that left 203, 4.2 on a third that left 82 and 2.8 on three more to none. The global router had put
+92 % of the wiring on M2 and M3 and almost none above M5, and the first pass's violations lay there, 885 of them
+end-of-line keep-outs on M2.
+
+Tried:
+
+- Steps that no row reads: filler cells, density fill and the GDS take 0.2 CPU minutes together, and the final
+  report with its extraction and images 0.7. None was dropped, and `make layout-png` draws the GDS.
+- M2 and M3 at 40 % of their tracks in global routing (flow/fastroute.tcl, 6303890), the other layers at the
+  platform's 75 %: a quarter of the M2 and M3 wiring moved to M4 and M5 with no overflow, the first pass left
+  1987 violations in 6.3 CPU minutes, and the router ended after four passes in 17.6 CPU minutes against 23.2.
+  The bench took 29.4 CPU minutes and 16.7 of wall time against 34.8 and 19.6, with every row met and the slacks
+  within 6 ps of the run of 07c581e. Taken.
+- The thread count was not changed. The detailed router used 1.93 cores on two threads, so the CI's four
+  threads (twice a bench pool) keep its wall time near half of its CPU time. More threads would help the planted
+  fault's rerun, which runs after the main run beside three shorter faults, but the bench cannot tell the two
+  runs apart, and the main run starts the flow beside the lanes.
+
+The measured din window also took most of the din delay buffers out: 17 hold buffers after the tree where the
+flow had put about ten on each din bit. Its planted fault (doc/notes/logic_flow.md) runs the same flow, 34.9 CPU
+minutes on 07c581e with the fault's patch. Figures from this machine and from the CI's are not compared: the
+same decks have run several times faster on one machine than on another.

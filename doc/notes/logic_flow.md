@@ -71,31 +71,35 @@ timing and legalises.
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 20 ps, 15 ps |
 | ADDER_MAP_FILE | empty (below) |
 | OR_SEED | 17 |
+| FASTROUTE_TCL | flow/fastroute.tcl: M2 and M3 cut to 40 % of their tracks in global routing, 75 % on the other layers as the platform sets them |
 | NUM_CORES | twice a bench pool's workers (spice.pool_size()), four on the CI's machine |
 
 ## Results
 
-From `signoff sim signoff/cahringcdr.toml flow` on 07c581e, with two threads on this machine (OpenSTA in openroad
-on the routed layout with OpenRCX parasitics and the 5 % derate).
+From `signoff sim signoff/cahringcdr.toml flow` on a copy of 07c581e with the global routing settings of 6303890,
+with two threads on this machine (OpenSTA in openroad on the routed layout with OpenRCX parasitics and the 5 %
+derate).
 
 | Corner | Worst setup slack | Worst hold slack |
 |---|---|---|
-| slow | +71.7 ps (the PRBS error count, deserialiser.word to error_checker.errors) | +53.0 ps (the frequency detector's accepted synchroniser) |
-| fast | +201.4 ps | +20.6 ps (bus_wdata to the registers) |
+| slow | +77.5 ps (the PRBS error count, deserialiser.word to error_checker.errors) | +53.0 ps |
+| fast | +199.5 ps (din to the upper byte of word) | +21.5 ps (bus_wdata to registers.timeouts) |
 
-din's own paths keep +217.1 ps of setup and +202.5 ps of hold at the slow library, and +201.3 ps and +264.4 ps
-at the fast one. The detailed router ends with 0 violations after six iterations (2229 after the first).
+din's own paths keep +215.9 ps of setup and +206.3 ps of hold at the slow library, and +199.5 ps and +268.1 ps
+at the fast one. The detailed router ends with 0 violations after four iterations (1987 after the first).
 
 | Item | Value |
 |---|---|
 | Instances without fill | 9873: 1112 flops, 6785 combinational, 693 inverters, 283 repair buffers, 130 clock buffers and inverters, 584 taps, 286 ties |
 | Cell area | 1275.9 µm², 46 % of the core |
 | Hold buffers after the tree | 17 (the worst hold before them was +5.2 ps, against a margin of 15 ps) |
-| Wall time | 19.6 minutes with two threads |
-| CPU time | 34.8 minutes (cpu_minutes, the bench and its tools) |
+| Wall time | 16.7 minutes with two threads |
+| CPU time | 29.4 minutes (cpu_minutes, the bench and its tools) |
 
-The detailed router took 13.6 minutes of the wall time and 26.3 of the CPU minutes, global routing 1.9 and 3.6,
-the steps before it 2.6 and 3.3, and the fill, final report and both timings the rest (doc/notes/ci_wall_time.md).
+The detailed router took 10.8 minutes of the wall time and 20.9 of the CPU minutes, global routing 2.0 and 3.7,
+the steps before it 2.7 and 3.4, and the fill, final report and both timings the rest. The run of 07c581e,
+before the global router's layer settings (below), gave the same instances and slacks within 6 ps, and took 34.8
+CPU minutes (doc/notes/ci_wall_time.md).
 
 ## First failure: ripple carries
 
@@ -108,16 +112,19 @@ violation after the tree, and the routed layout meets every row. No RTL changed.
 
 ## Routing time
 
-The detailed router's first iteration takes 6.4 to 7.4 minutes on two threads (12.5 to 14.5 CPU minutes), about
-what the platform's own gcd design takes per cell (26 CPU seconds for 291 cells). Two placements were tried and not taken: 35 % utilisation at a
-density of 0.45 left 1895 violations after the first iteration (7.1 minutes), and a padding of one site each side
-at 35 % and 0.50 left 2063 (6.6 minutes).
+The detailed router is three quarters of the flow's CPU time. With the platform's global routing settings the
+global router put 92 % of the wiring on M2 and M3, and the detailed router's first pass left 2229 violations
+there, most of them end-of-line keep-outs on M2. flow/fastroute.tcl cuts M2 and M3 to 40 % of their tracks in
+global routing, which moves a quarter of their wiring to M4 and M5 with no overflow. The first pass then left
+1987 violations, and the router ended in four iterations in place of six (doc/notes/ci_wall_time.md). Two
+placements were tried before and not taken: 35 % utilisation at a density of 0.45 left 1895 violations after
+the first iteration, and a padding of one site each side at 35 % and 0.50 left 2063.
 
 ## Planted fault
 
 tests/faults/flow_ripple_adders.patch takes out the line of flow/config.mk that empties ADDER_MAP_FILE, so
 synthesis takes the platform's default adder map, as a configuration copied from one of the platform's own designs
-would (the first failure above). On a copy of 07c581e with the patch, `signoff sim signoff/cahringcdr.toml flow`
+would (the first failure above). On a copy of 07c581e with the patch (before the global routing settings of 6303890), `signoff sim signoff/cahringcdr.toml flow`
 gave -331.3 ps of setup at the slow library on the PRBS error count (deserialiser.word to error_checker.errors),
 with every other row met and 0 violations, so row setup_slow fails, and the fault's [[fault]] entry names it.
 The same layout timed at the slow library by flow/timing.tcl's steps with word_period set to 1603 ps, ss's own
