@@ -124,8 +124,8 @@ the first iteration, and a padding of one site each side at 35 % and 0.50 left 2
 
 tests/faults/flow_ripple_adders.patch takes out the line of flow/config.mk that empties ADDER_MAP_FILE, so
 synthesis takes the platform's default adder map, as a configuration copied from one of the platform's own designs
-would (the first failure above). On a copy of 07c581e with the patch (before the global routing settings of 6303890), `signoff sim signoff/cahringcdr.toml flow`
-gave -331.3 ps of setup at the slow library on the PRBS error count (deserialiser.word to error_checker.errors),
+would (the first failure above). On a copy of 07c581e with the patch (before the global routing settings of
+6303890), `signoff sim signoff/cahringcdr.toml flow` gave -331.3 ps of setup at the slow library on the PRBS error count (deserialiser.word to error_checker.errors),
 with every other row met and 0 violations, so row setup_slow fails, and the fault's [[fault]] entry names it.
 The same layout timed at the slow library by flow/timing.tcl's steps with word_period set to 1603 ps, ss's own
 top band, still missed by 70.3 ps on the same error count, so it would fail in silicon at ss and not only against
