@@ -203,6 +203,6 @@ Tried:
   runs apart, and the main run starts the flow beside the lanes.
 
 The measured din window also took most of the din delay buffers out: 17 hold buffers after the tree where the
-flow had put about ten on each din bit. Its planted fault (doc/notes/logic_flow.md) runs the same flow, 34.9 CPU
-minutes on 07c581e with the fault's patch. Figures from this machine and from the CI's are not compared: the
+flow had put about ten on each din bit. Its planted fault (doc/notes/logic_flow.md) runs the same flow: 34.9 CPU
+minutes on 07c581e with the fault's patch and 27.9 on 57739dc. Figures from this machine and from the CI's are not compared: the
 same decks have run several times faster on one machine than on another.

@@ -129,8 +129,9 @@ would (the first failure above). On a copy of 07c581e with the patch (before the
 with every other row met and 0 violations, so row setup_slow fails, and the fault's [[fault]] entry names it.
 The same layout timed at the slow library by flow/timing.tcl's steps with word_period set to 1603 ps, ss's own
 top band, still missed by 70.3 ps on the same error count, so it would fail in silicon at ss and not only against
-the sign-off's shorter period. The rerun took 19.3 minutes of wall time and 34.9 CPU minutes with two threads,
-about as long as the main run.
+the sign-off's shorter period. That rerun took 19.3 minutes of wall time and 34.9 CPU minutes with two threads.
+On a copy of 57739dc, with the global routing settings, the patch gave -326.2 ps at the slow library, every other
+row met, in 16.0 minutes of wall time and 27.9 CPU minutes.
 
 The earlier patch, which took din out of hold repair, is no longer a fault: with the measured window din keeps
 about 200 ps of hold without any delay, so there is nothing left to repair (not run again). A flow set up at the
