@@ -70,12 +70,26 @@ CLOSED_DENSITY = "full"
 TOLERANCE = 0.002
 DRIFT_SPAN = 0.06e-6
 
-# 10 mV sigma a pair. The two input pairs average, and the load mirror and the tails reach the level through
-# 0.87 and 0.57 of their threshold difference (held runs at tt, the tails' at the window's high end)
+# 10 mV sigma a pair at the feedback's first sizes, falling as the square root of the fins. The two input pairs
+# average, and the load mirror and the tails reach the level through 0.87 and 0.57 of their threshold difference
+# (held runs at tt, the tails' at the window's high end)
 PAIR_SIGMA = 0.010
+FIRST_FINS = {"pairs": 2, "load": 4, "tails": 2}
+CMFB_FINS = {"pairs": 4, "load": 8, "tails": 4}
+CMFB_DEVICES = {"pairs": "Ncmfb_sense_p", "load": "Ncmfb_diode", "tails": "Ncmfb_tail_p"}
 LOAD_GAIN = 0.87
 TAIL_GAIN = 0.57
-CMFB_OFFSET_3SIGMA = 3 * PAIR_SIGMA * numpy.sqrt(0.5 + LOAD_GAIN ** 2 + TAIL_GAIN ** 2)
+
+
+def offset_3sigma(fins=CMFB_FINS):
+    """The feedback's 3 sigma offset at the level, for the fins of a device of its pairs, load and tails."""
+    if set(fins) != set(FIRST_FINS) or min(fins.values()) <= 0:
+        raise ValueError(f"fins {fins} of the feedback's pairs, load and tails")
+    sigma = {group: PAIR_SIGMA * math.sqrt(FIRST_FINS[group] / fins[group]) for group in FIRST_FINS}
+    return 3 * math.sqrt(sigma["pairs"] ** 2 / 2 + (LOAD_GAIN * sigma["load"]) ** 2 + (TAIL_GAIN * sigma["tails"]) ** 2)
+
+
+CMFB_OFFSET_3SIGMA = offset_3sigma()
 
 # the ring's varactors are device capacitance and do not follow cscale, the route to the ring does
 VCO_LOAD = "Cvco vctrl 0 180f\nCroute_vctrl vctrl 0 {0.2f*40*wire*cscale}\n"

@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 COMMON = 0.545
-SOURCE_FINS = 4
+SOURCE_FINS = 8
 # the loop was set for f_ugb 4 MHz at 10 uA and 0.5 GHz/V, so the product is kept and the codes span KVCO 0.6 to 1.2 GHz/V
 PRODUCT_UA_GHZ = 5.0
 UNIT_UA = 4.3
@@ -14,9 +14,10 @@ CM_SOURCE_FINS = 4
 CASCODE_FINS = 16
 # the unit diode, its mirrors and the legs are two devices deep, and the feedback's tails four, for output resistance
 STACK = 2
-CMFB_TAIL_FINS = 2
+CMFB_TAIL_FINS = 4
 CMFB_TAIL_STACK = 4
-CMFB_MIRROR_FINS = 4
+CMFB_MIRROR_FINS = 8
+CMFB_PAIR_FINS = 4
 CMFB_CAP = "0.3p"
 CMFB_DEGENERATION_KOHM = 20
 W = "Cwire_{n} {n} vss {{0.15f*wire*cscale}} $ local wire load"
@@ -170,10 +171,10 @@ add("* the legs sink 0.25 to 2 units from the filter over transition densities 1
 add("* moves by about 80 mV while the amplifier's gain of about 20 holds the common mode within 9 mV")
 sink("Ncmfb_tail_p", "cmfb_tail_p", "unit_gate", CMFB_TAIL_FINS, "about a quarter of a unit, four deep so that a differential on the filter hardly moves cm_gate", stack=CMFB_TAIL_STACK)
 sink("Ncmfb_tail_n", "cmfb_tail_n", "unit_gate", CMFB_TAIL_FINS, "matched to Ncmfb_tail_p", stack=CMFB_TAIL_STACK)
-add("Ncmfb_sense_p cmfb_mirror outp cmfb_tail_p vss nmos_slvt nfin=2 $ an eighth of a unit at balance, slvt keeps the tail near 0.22 V under a 0.38 V common mode")
-add("Ncmfb_reference_p cm_gate cm_reference cmfb_tail_p vss nmos_slvt nfin=2 $ matched to Ncmfb_sense_p")
-add("Ncmfb_sense_n cmfb_mirror outn cmfb_tail_n vss nmos_slvt nfin=2 $ matched to Ncmfb_sense_p")
-add("Ncmfb_reference_n cm_gate cm_reference cmfb_tail_n vss nmos_slvt nfin=2 $ matched to Ncmfb_sense_p")
+add(f"Ncmfb_sense_p cmfb_mirror outp cmfb_tail_p vss nmos_slvt nfin={CMFB_PAIR_FINS} $ an eighth of a unit at balance, slvt keeps the tail near 0.22 V under a 0.38 V common mode")
+add(f"Ncmfb_reference_p cm_gate cm_reference cmfb_tail_p vss nmos_slvt nfin={CMFB_PAIR_FINS} $ matched to Ncmfb_sense_p")
+add(f"Ncmfb_sense_n cmfb_mirror outn cmfb_tail_n vss nmos_slvt nfin={CMFB_PAIR_FINS} $ matched to Ncmfb_sense_p")
+add(f"Ncmfb_reference_n cm_gate cm_reference cmfb_tail_n vss nmos_slvt nfin={CMFB_PAIR_FINS} $ matched to Ncmfb_sense_p")
 add(f"Ncmfb_diode cmfb_mirror cmfb_mirror cmfb_diode_source vdd pmos_lvt nfin={CMFB_MIRROR_FINS} $ a quarter of a unit from the sense devices, a common mode above the reference raises cm_gate")
 add(f"Ncmfb_mirror cm_gate cmfb_mirror cmfb_mirror_source vdd pmos_lvt nfin={CMFB_MIRROR_FINS} $ matched to Ncmfb_diode")
 add(f"Rcmfb_diode vdd cmfb_diode_source {{{CMFB_DEGENERATION_KOHM:g}k*rscale}} $ about 26 mV at tt, divides the load mirror's share of the offset by about 1.8")

@@ -13,9 +13,27 @@ XOR = (0.697, 0.297, 440.0)
 
 
 def test_offset_spread_is_three_sigma_of_pairs_load_and_tails():
-    # 7.07 mV from the two pairs, 8.7 from the load and 5.7 from the tails, in quadrature
-    assert pump_cm.CMFB_OFFSET_3SIGMA == pytest.approx(0.0377, abs=2e-4)
-    assert pump_cm.CMFB_OFFSET_3SIGMA > 3 * pump_cm.PAIR_SIGMA
+    # at the first sizes 7.07 mV from the two pairs, 8.7 from the load and 5.7 from the tails, in quadrature
+    assert pump_cm.offset_3sigma(pump_cm.FIRST_FINS) == pytest.approx(0.0377, abs=2e-4)
+    assert pump_cm.offset_3sigma(pump_cm.FIRST_FINS) > 3 * pump_cm.PAIR_SIGMA
+    # twice the fins everywhere take a factor of the square root of two, the pairs alone take less
+    assert pump_cm.offset_3sigma({"pairs": 4, "load": 8, "tails": 4}) == pytest.approx(0.0377 / np.sqrt(2), abs=2e-4)
+    assert pump_cm.offset_3sigma({"pairs": 4, "load": 4, "tails": 2}) == pytest.approx(
+        0.03 * np.sqrt(0.25 + 0.87 ** 2 + 0.57 ** 2), rel=1e-9)
+    assert pump_cm.CMFB_OFFSET_3SIGMA == pytest.approx(pump_cm.offset_3sigma(pump_cm.CMFB_FINS))
+
+
+@pytest.mark.parametrize("fins", [{"pairs": 4, "load": 8}, {"pairs": 0, "load": 8, "tails": 4}])
+def test_offset_of_garbled_fins_fails(fins):
+    with pytest.raises(ValueError):
+        pump_cm.offset_3sigma(fins)
+
+
+def test_offset_follows_the_drawn_feedback():
+    text = (Path(__file__).resolve().parent.parent / "circuits" / "charge_pump.sp").read_text()
+    for group, device in pump_cm.CMFB_DEVICES.items():
+        line = next(line for line in text.splitlines() if line.split()[:1] == [device])
+        assert f"nfin={pump_cm.CMFB_FINS[group]} " in line + " ", (group, line)
 
 
 def test_closed_deck_loads_vctrl_with_the_ring_and_runs_the_chosen_code():

@@ -21,9 +21,11 @@ set it are stacked.
 
 | Devices | Size | Reason |
 |---|---|---|
-| unit diode, leg sources, acquisition sources, cascode sink | two nmos_lvt of 4 fins (2 for the sink) in series | a leg keeps its current while outn falls to about 0.26 V |
-| feedback tails (Ncmfb_tail_p/n and their _lower1 to _lower3) | four nmos_lvt of 2 fins in series, about a quarter of a unit | a differential on the filter hardly moves cm_gate |
-| feedback load (Rcmfb_diode, Rcmfb_mirror) | 20 kohm under each pmos | the load mirror's share of the offset falls by about 1.8 |
+| unit diode, leg sources, acquisition sources, cascode sink | two nmos_lvt of 8 fins (4 for the sink) in series | a leg keeps its current while outn falls to about 0.26 V, at ss with small passives too |
+| feedback tails (Ncmfb_tail_p/n and their _lower1 to _lower3) | four nmos_lvt of 4 fins in series, about a quarter of a unit | a differential on the filter hardly moves cm_gate |
+| feedback pairs (Ncmfb_sense_p/n, Ncmfb_reference_p/n) | 4 fins nmos_slvt | twice the first pairs' area, for 1/1.4 of their offset |
+| feedback load (Ncmfb_diode, Ncmfb_mirror) | 8 fins pmos_lvt | twice the first load's area |
+| feedback load degeneration (Rcmfb_diode, Rcmfb_mirror) | 20 kohm under each pmos | the load mirror's share of the offset falls by about 1.8 |
 | swap cascodes | 16 fins pmos_lvt | under 0.5 uA a fin |
 | common-mode sources | 4 fins pmos_lvt | |
 
@@ -55,7 +57,8 @@ The high output shows the load alone (500 ohm times rscale), and the low output 
 on side's devices are not saturated at 0.3 V. The bench takes the mean of the two. The earlier stand-in swung
 0.35 V below vdd through 500 ohm.
 
-The headroom adds the feedback's 3 sigma offset (pump_cm.CMFB_OFFSET_3SIGMA, 37.7 mV) to the side that rises and
+The headroom adds the feedback's 3 sigma offset (pump_cm.CMFB_OFFSET_3SIGMA, 26.7 mV, 37.7 mV before the pairs, load
+and tails were doubled) to the side that rises and
 takes it from the side that falls, at every density and window point, because a part may carry the offset with
 either sign.
 
@@ -260,3 +263,42 @@ the levels at the window ends already hold. The frozen ramp is therefore nearer 
 means, and the 3 us ramp counts the feedback's nonlinearity a second time. The bench keeps its 300 ns ramp, so
 its high limit depends on Ccm_gate (0.1, 0.2 and 0.4 pF gave 9.5, 19.3 and 19.3 mV of headroom at ff with the
 four-deep tails, runs G1, G and G2).
+
+## Compliance at slow transistors with small passives
+
+At ss with rscale and cscale 0.8 the training picks icp 2, and the unit current (3/7 of vdd over 71 kohm times
+rscale) is 1.5 times that at ss. The legs then need the most compliance where the slow devices give the least.
+On the pump above, with the first feedback sizes, pump_cm there gave a compliance of 0.2747 to 0.4557 V and a
+headroom of -4.3 mV with the offset of 37.7 mV, on the low side at density 1 and the window's low end (run
+build/sim/pump_cm_ss_small at c9143b2). The offset falls as the square root of the devices' area, so the feedback's
+pairs and load mirror, and then the tails and every sink of the unit gate, were given twice their fins.
+pump_cm.CMFB_OFFSET_3SIGMA takes 10 mV of sigma a pair at the first sizes (pairs of 2 fins, load of 4, tails of 2)
+and scales each group's sigma by the square root of its fins' ratio, and benches/pdcp.py takes the same constant.
+
+All runs are signoff sim of pump_cm, transistors, at ss with rscale and cscale 0.8 (folders build/sim/NAME).
+
+| Run | Change | Compliance (V) | Without offset, low and high (mV) | Offset (mV) | Headroom (mV) | CPU (min) |
+|---|---|---|---|---|---|---|
+| pump_cm_ss_small | first sizes | 0.2747 to 0.4557 | 33.4, 39.4 | 37.7 | -4.3 | 2.1 |
+| A_ss_small | pairs 4 fins, load 8 fins | 0.2747 to 0.4507 | 31.7, 36.0 | 29.3 | 2.4 | 2.4 |
+| B_ss_small | as A, with the unit diode, leg, frequency-pump and tail sources at twice their fins (8, 8, 8 and 4) and the cascode sink at 4 | 0.2652 to 0.4502 | 41.2, 35.5 | 26.7 | 8.8 | 2.0 |
+
+The larger pairs alone moved the level down by 1.5 mV and the high limit down by 5 mV, because the held ramp
+leaves the feedback open and its larger pairs carry more of the differential to cm_gate, so they gained little more
+than their offset. The larger sources in B keep the ratios of every mirror on the unit gate, so the unit current,
+the tails' quarter unit and the cascode bias are unchanged, and their lower vdsat moved the low limit down by
+9.5 mV. Design B is kept. The run of the final bench at this crossing (F_ss, which also ran ss, 4.2 CPU minutes)
+gave the same compliance and headroom, with settling 0.007 us, drift 1.13 mV/us and closed-loop error 0.22 mV.
+The held-release run of the first sizes had given 3.18 mV/us of drift at this crossing.
+
+At the locked corners design B gives the following headroom with 26.7 mV of offset (runs B_tt, B_ss and B_ff),
+against 31.5, 7.8 and 13.0 mV with the first sizes and 37.7 mV.
+
+| Corner | Compliance (V) | Without offset, low and high (mV) | Headroom (mV) | Spread (mV) | Error (mV) |
+|---|---|---|---|---|---|
+| tt | 0.2562 to 0.5132 | 68.1, 77.3 | 41.4 | 4.8 | 3.7 |
+| ss | 0.2487 to 0.4667 | 54.7, 48.5 | 21.8 | 6.6 | 4.9 |
+| ff | 0.2798 to 0.5198 | 65.8, 66.8 | 39.2 | 4.6 | 3.5 |
+
+The offset's gains (0.87 for the load, 0.57 for the tails) were measured on the first sizes and are not remeasured
+on design B.
