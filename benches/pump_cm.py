@@ -1,5 +1,5 @@
 """Common mode of the pump and filter: its level over transition density and the control window, the pump's
-compliance against it, and its settling and drift after the hold is released.
+compliance against it, and its settling and drift after the legs are handed the filter.
 
 The detector's pulses are stood in for by CML pulse trains slowed eightfold (a 1 ns bit, an error pulse of 0.5 ns
 and a reference pulse of 1 ns per transition), so that the pump sees the same average currents as at 8 Gb/s. Their
@@ -13,13 +13,22 @@ held at the filter's common mode (loop_filter.COMMON_MODE of vdd) and the differ
 pattern and rotation periods, which gives the pump's net common-mode current there. A DC sweep of the same point
 with the legs dumping gives the common-mode sources' current against the common mode, and the level is where that
 current equals the one the legs sink. The compliance of each side comes from a slow differential ramp with the
-legs held in one role and clk stopped. The settling and the drift come from one run of the pump on the filter,
-held at the middle code and released.
+legs held in one role and clk stopped.
+
+The settling and the drift come from one run of the pump on the filter in the acquisition's order. The filter is
+held at the middle code with enable low, so the legs are off and the feedback has nothing to balance. The hold is
+released at 20 ns, the frequency pump gives two one-sided fup and two fdn pulses of 4 ns, and enable rises at
+60 ns, when the legs start to sink their 2 units at density 1 and the common mode steps down. Settling is timed
+from that hand-off to the final level, and the drift is the slope over the last 60 ns of the 400 ns run. The
+settling row fails a feedback that is too weak or too slow to return the common mode after hand-off: one with a
+tenth of its gain (tests/faults/pump_cmfb_gain_tenth.patch) settles in 0.20 us at tt with rscale and cscale 0.8
+and also fails the drift, spread, error and closed-loop rows there, and one with ten times the capacitance on
+cm_gate (tests/faults/pump_cmfb_slow.patch) settles in 0.12 us at tt. At tt both stop the bench at the held ramp.
 
 CMFB_OFFSET_3SIGMA is the common-mode feedback's offset that benches/pdcp.py applies for the spread of the
-closed-loop common mode. It counts the input pairs, the load mirror and the tails. The headroom adds it to the
-side that rises and takes it from the side that falls at every density and window point, because a part whose
-offset has either sign must keep both sides within compliance.
+closed-loop common mode. It counts the input pairs, the load mirror and the tails, each by its area. The headroom
+adds it to the side that rises and takes it from the side that falls at every density and window point, because a
+part whose offset has either sign must keep both sides within compliance.
 """
 
 import argparse
@@ -63,9 +72,12 @@ COMPLIANCE_LOSS = 0.02
 RAMP = 0.3
 RAMP_TIME = 300e-9
 
-# closed-loop run, released from the middle hold code
+# closed-loop run in the acquisition's order: the hold released at the middle code with the legs off, one-sided
+# frequency pulses, then the legs on at hand-off, from which settling is timed
 RELEASE = 0.02e-6
-STOP = 0.16e-6
+ACQUISITION = (("fup", 24e-9, 28e-9), ("fdn", 30e-9, 34e-9), ("fup", 36e-9, 40e-9), ("fdn", 42e-9, 46e-9))
+HANDOFF = 0.06e-6
+STOP = 0.4e-6
 CLOSED_DENSITY = "full"
 TOLERANCE = 0.002
 DRIFT_SPAN = 0.06e-6
@@ -125,9 +137,26 @@ def filter_cell(path=None):
     return f'.include "{Path(path).resolve() if path else spice.ROOT / "circuits" / "loop_filter.sp"}"\n'
 
 
-def controls(vdd, code=ICP_CODE):
-    return ("Venable enable 0 {vdd}\nVfup fup 0 0\nVfdn fdn 0 0\n" +
-            "".join(f"Vicp{bit} icp{bit} 0 {'{vdd}' if code >> bit & 1 else 0}\n" for bit in range(3)))
+def controls(vdd, code=ICP_CODE, acquisition=False):
+    """Enable, frequency pulses and icp: enable high throughout, or the acquisition's pulses and hand-off."""
+    if not acquisition:
+        steps = "Venable enable 0 {vdd}\nVfup fup 0 0\nVfdn fdn 0 0\n"
+    else:
+        steps = f"Venable enable 0 pwl({ramp_points([(HANDOFF, STOP)], vdd)})\n"
+        for name in ("fup", "fdn"):
+            pulses_of = [(start, stop) for pulse, start, stop in ACQUISITION if pulse == name]
+            steps += f"V{name} {name} 0 pwl({ramp_points(pulses_of, vdd)})\n"
+    return steps + "".join(f"Vicp{bit} icp{bit} 0 {'{vdd}' if code >> bit & 1 else 0}\n" for bit in range(3))
+
+
+def ramp_points(intervals, vdd):
+    """PWL points of a logic signal high over each (start, stop), with 0.2 ns edges."""
+    points = [(0.0, 0.0)]
+    for start, stop in intervals:
+        points += [(start, 0.0), (start + 0.2e-9, vdd)]
+        if stop < STOP:
+            points += [(stop, vdd), (stop + 0.2e-9, 0.0)]
+    return " ".join(f"{when * 1e9:.3f}n {value:.4f}" for when, value in points)
 
 
 def ring_state(vdd):
@@ -360,35 +389,53 @@ def limits(common, difference, dumped, erring):
 def closed_deck(state, corner, every, xor, filter_path=None):
     vdd = spice.parameters(corner)["vdd"]
     return (spice.header(corner) + pump_cell() + filter_cell(filter_path) + detector(xor, every, STOP) + SUPPLIES + FILTER_BIAS +
-            "Vclk clk_source 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)\nRclk clk_source clk 200\n" + controls(vdd) +
+            "Vclk clk_source 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)\nRclk clk_source clk 200\n" +
+            controls(vdd, acquisition=True) +
             f"Vhold1 hold1_source 0 pwl(0 {vdd} {RELEASE * 1e9:.3f}n {vdd} {RELEASE * 1e9 + 1:.3f}n 0)\n"
             "Rhold1 hold1_source hold1 100\nVhold0 hold0 0 0\n" + PUMP +
             "xlf outp outn hold0 hold1 bias_filter vctrl vdd 0 loop_filter\n" + VCO_LOAD +
             initial({**state, **ring_state(vdd)}) + ".option method=gear\n.control\n"
             f"tran {STEP * 1e12:.0f}p {STOP * 1e6:.3f}u 0 {MAX_STEP * 1e12:.0f}p\n"
-            "wrdata common.txt v(outp) v(outn)\n"
+            "wrdata common.txt v(outp) v(outn) v(xcp.cm_gate)\n"
             f"echo {spice.DONE}\n.endc\n")
 
 
-def settling(time, common, release=RELEASE, span=DRIFT_SPAN, tolerance=TOLERANCE):
-    """(final level, settling time after release, drift) of the common mode.
+def closed_common(folder):
+    """Time and common mode of outp and outn from the closed-loop run's waveform."""
+    path = Path(folder) / "common.txt"
+    if not path.is_file():
+        raise spice.SimulationError(f"{path} is missing")
+    time, columns = spice.read_table(path)
+    if columns.ndim != 2 or columns.shape[1] < 2:
+        raise spice.SimulationError(f"{path}: outp and outn expected")
+    return time, (columns[:, 0] + columns[:, 1]) / 2
+
+
+def settling(time, common, start=HANDOFF, span=DRIFT_SPAN, tolerance=TOLERANCE):
+    """(final level, settling time after start, drift) of the common mode.
 
     The final level is the mean over the last span and the drift its slope there, by a straight-line fit. The
-    settling time is the last moment the common mode lies outside the tolerance of the line, which must leave
-    that span clear.
+    settling time is the last moment after start that the common mode lies outside the tolerance of the final
+    level, which must leave that span clear. Before start the common mode may lie anywhere. A level rather than
+    the fitted line, because a line through a slow tail hides the tail from the settling time.
     """
     time, common = numpy.asarray(time, float), numpy.asarray(common, float)
-    if time.size < 20 or not numpy.all(numpy.isfinite(common)) or time[-1] - span <= release:
-        raise spice.SimulationError("common-mode run too short or not finite")
+    if time.ndim != 1 or time.shape != common.shape or time.size < 20:
+        raise spice.SimulationError("common-mode run garbled or too short")
+    if not numpy.all(numpy.isfinite(time)) or not numpy.all(numpy.isfinite(common)) or numpy.any(numpy.diff(time) <= 0):
+        raise spice.SimulationError("common-mode run not finite or its time not rising")
+    if not time[0] <= start < time[-1] - span:
+        raise spice.SimulationError(f"common-mode run of {time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns does not hold "
+                                    f"{start * 1e9:.1f} ns and the drift span after it")
     last = time >= time[-1] - span
-    if last.sum() < 10:
-        raise spice.SimulationError("too few points in the drift span")
-    slope, offset = numpy.polyfit(time[last], common[last], 1)
+    if last.sum() < 10 or numpy.count_nonzero(time > start) < 20:
+        raise spice.SimulationError("too few points after the start or in the drift span")
+    slope, _ = numpy.polyfit(time[last], common[last], 1)
     final = float(numpy.mean(common[last]))
-    after = time > release
-    outside = numpy.where(numpy.abs(common[after] - (slope * time[after] + offset)) > tolerance)[0]
-    settle = float(time[after][outside[-1]] - release) if outside.size else 0.0
-    if settle > time[-1] - span - release:
+    after = time > start
+    outside = numpy.where(numpy.abs(common[after] - final) > tolerance)[0]
+    settle = float(time[after][outside[-1]] - start) if outside.size else 0.0
+    if settle > time[-1] - span - start:
         raise spice.SimulationError(f"common mode still outside {tolerance * 1e3:.0f} mV in the drift span")
     return final, settle, float(slope)
 
@@ -488,8 +535,7 @@ def main():
         ramps = [run.result() for run in ramps]
     difference = ramps[0][0]
     low_limit, high_limit = limits(held_at, difference, ramps[0][1:], ramps[1][1:])
-    time, columns = spice.read_table(base / "closed" / "common.txt")
-    final, settle, slope = settling(time, (columns[:, 0] + columns[:, 1]) / 2)
+    final, settle, slope = settling(*closed_common(base / "closed"))
 
     print(f"xor_high_v = {xor[0]:.4f}")
     print(f"xor_low_v = {xor[1]:.4f}")

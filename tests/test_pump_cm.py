@@ -68,9 +68,13 @@ def test_pulses_give_one_error_and_reference_per_transition():
 
 
 def exponential(tau, amplitude=0.02, final=0.41):
+    """A step at hand-off that decays to final, after an acquisition that wanders by 10 mV."""
     time = np.linspace(0, pump_cm.STOP, 4001)
-    elapsed = np.clip(time - pump_cm.RELEASE, 0, None)
-    return time, final + amplitude * np.exp(-elapsed / tau)
+    elapsed = np.clip(time - pump_cm.HANDOFF, 0, None)
+    common = final + amplitude * np.exp(-elapsed / tau)
+    before = time < pump_cm.HANDOFF
+    common[before] = final - 0.01 * np.sin(2 * np.pi * time[before] / 10e-9)
+    return time, common
 
 
 @pytest.mark.parametrize("tau", [6e-9, 12e-9])
@@ -91,6 +95,19 @@ def test_drift_of_a_known_ramp(rate):
     assert final == pytest.approx(0.40 + rate * (pump_cm.STOP - pump_cm.DRIFT_SPAN / 2), abs=1e-6)
 
 
+def test_a_slow_tail_counts_in_the_settling_time():
+    # a line fitted over the last 60 ns follows this tail, so settling is timed against the final level
+    tau, size = 150e-9, 0.006
+    time = np.linspace(0, pump_cm.STOP, 8001)
+    elapsed = np.clip(time - pump_cm.HANDOFF, 0, None)
+    common = 0.40 - size * np.exp(-elapsed / tau)
+    final, settle, _ = pump_cm.settling(time, common)
+    tail = np.mean(np.exp(-elapsed[time >= pump_cm.STOP - pump_cm.DRIFT_SPAN] / tau))
+    assert final == pytest.approx(0.40 - size * tail, abs=1e-6)
+    assert settle == pytest.approx(-tau * np.log(tail + pump_cm.TOLERANCE / size), rel=0.01)
+    assert settle > 0.05e-6
+
+
 def test_settling_that_never_ends_fails():
     time = np.linspace(0, pump_cm.STOP, 4001)
     ringing = 0.41 + 0.01 * np.sin(2 * np.pi * time / 20e-9)
@@ -98,15 +115,71 @@ def test_settling_that_never_ends_fails():
         pump_cm.settling(time, ringing)
 
 
-@pytest.mark.parametrize("bad", ["nan", "short"])
+def test_settling_is_timed_from_the_start_given():
+    time, common = exponential(10e-9)
+    _, from_handoff, _ = pump_cm.settling(time, common)
+    _, from_release, _ = pump_cm.settling(time, common, start=pump_cm.RELEASE)
+    assert from_handoff == pytest.approx(10e-9 * np.log(0.02 / pump_cm.TOLERANCE), rel=0.03)
+    assert from_release == pytest.approx(from_handoff + pump_cm.HANDOFF - pump_cm.RELEASE, rel=1e-6)
+
+
+def test_acquisition_alone_does_not_settle_late():
+    # a common mode that wanders only before hand-off has settled at hand-off
+    time, common = exponential(10e-9, amplitude=0.0)
+    assert pump_cm.settling(time, common)[1] == 0.0
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "reversed", "unequal", "start_late", "start_early", "empty"])
 def test_garbled_common_mode_fails(bad):
     time, common = exponential(10e-9)
+    start = pump_cm.HANDOFF
     if bad == "nan":
-        common[100] = np.nan
-    else:
+        common[3000] = np.nan
+    elif bad == "short":
         time, common = time[:10], common[:10]
+    elif bad == "reversed":
+        time = time[::-1]
+    elif bad == "unequal":
+        common = common[:-1]
+    elif bad == "start_late":
+        start = pump_cm.STOP - pump_cm.DRIFT_SPAN / 2
+    elif bad == "start_early":
+        time, common = time[time > 0.1e-6], common[time > 0.1e-6]
+    else:
+        time, common = np.array([]), np.array([])
     with pytest.raises(spice.SimulationError):
-        pump_cm.settling(time, common)
+        pump_cm.settling(time, common, start=start)
+
+
+def test_closed_run_gives_the_mean_of_both_sides(tmp_path):
+    time = np.linspace(0, 1e-9, 5)
+    rows = np.column_stack([time, 0.40 + time * 1e6, time, 0.30 - time * 1e6, time, 0.5 + 0 * time])
+    np.savetxt(tmp_path / "common.txt", rows)
+    found_time, common = pump_cm.closed_common(tmp_path)
+    assert found_time == pytest.approx(time)
+    assert common == pytest.approx(0.35 + 0 * time)
+
+
+@pytest.mark.parametrize("garble", ["missing", "empty", "one side"])
+def test_missing_or_garbled_closed_run_fails(tmp_path, garble):
+    if garble == "empty":
+        (tmp_path / "common.txt").write_text("")
+    elif garble == "one side":
+        np.savetxt(tmp_path / "common.txt", np.column_stack([np.arange(5.0), np.ones(5)]))
+    with pytest.raises((spice.SimulationError, ValueError)):
+        pump_cm.closed_common(tmp_path)
+
+
+def test_closed_deck_hands_off_after_one_sided_pulses():
+    text = pump_cm.closed_deck({"xlf.outp": 0.45, "xlf.outn": 0.36}, "tt", 1, XOR)
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith(("Venable", "Vfup", "Vfdn"))}
+    enable = sources["Venable"]
+    assert "0.000n 0.0000 60.000n 0.0000 60.200n 0.7000" in enable and enable.count(" 0.7000") == 1
+    assert "24.000n 0.0000 24.200n 0.7000 28.000n 0.7000 28.200n 0.0000" in sources["Vfup"]
+    assert "30.000n 0.0000 30.200n 0.7000 34.000n 0.7000 34.200n 0.0000" in sources["Vfdn"]
+    # the pulses end before hand-off and never overlap
+    assert all(stop < pump_cm.HANDOFF for _, _, stop in pump_cm.ACQUISITION)
+    assert pump_cm.RELEASE < min(start for _, start, _ in pump_cm.ACQUISITION)
 
 
 def test_balance_of_a_known_source_curve():
@@ -345,3 +418,4 @@ def test_differences_refuse_missing_or_unreachable_points(monkeypatch, tmp_path,
     monkeypatch.setattr(pump_cm.loop_filter, "relation", relation_stand_in)
     with pytest.raises(ValueError):
         pump_cm.differences_at(None, tmp_path, points)
+

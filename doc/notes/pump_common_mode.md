@@ -40,8 +40,9 @@ benches/pump_cm.py finds the level at each transition density (1/8, 1/4, 1/2, 1)
 The run gives the legs' average sink over whole pattern and clk periods, and a DC sweep of the sources against the
 common mode gives the level at which they match it. A slow differential ramp (0.3 V in 300 ns) with clk stopped
 gives each side's compliance, the voltage at which the legs (low side) or the sources (high side) have lost 2 % of
-their current, which is worth about 0.01 UI of static phase at the window ends. One run of the pump on the filter,
-held at the middle code for 20 ns and released, gives the settling to 2 mV and the drift over its last 60 ns.
+their current, which is worth about 0.01 UI of static phase at the window ends. One run of the pump on the filter in
+the acquisition's order gives the settling to 2 mV after hand-off and the drift over its last 60 ns (section
+Settling from the hand-off below).
 
 The detector is stood in for by pulse trains at the XOR's own levels and output resistance, read at the corner
 from a DC run of two hogge_xor cells on the bias block, driven by a transparent hogge_latch, with a probe current
@@ -68,8 +69,8 @@ either sign.
 | cm_error_mv | worst distance of the level from the filter's common mode | at most 15 |
 | headroom_min_mv | least margin of either side to its compliance, with the offset | at least 0 |
 | headroom_drawn_mv | the same without the offset, for reference | none |
-| settle_us | settling to 2 mV after the hold is released | at most 0.05 |
-| drift_mv_per_us | slope of the common mode over the last 60 ns | at most 2 |
+| settle_us | settling to 2 mV after hand-off, when the legs are turned on | at most 0.05 |
+| drift_mv_per_us | slope of the common mode over the last 60 ns of the 400 ns run | at most 2 |
 | closed_error_mv | closed-loop level against the held estimate | at most 2 |
 
 ## Results
@@ -302,3 +303,76 @@ against 31.5, 7.8 and 13.0 mV with the first sizes and 37.7 mV.
 
 The offset's gains (0.87 for the load, 0.57 for the tails) were measured on the first sizes and are not remeasured
 on design B.
+
+## Settling from the hand-off
+
+### What failed
+
+The closed-loop run used to release the hold with enable high and the common mode already within 0.5 mV of its
+final level, so settle_us was 0 at every corner whatever the feedback did, and the row could not fail. In the
+acquisition the hold is released under the frequency pump, with enable low and the legs off, and the legs are
+turned on at hand-off. With the legs off the feedback has nothing to balance and cm_gate rises to its top (0.477 V
+at tt, 0.50 V at ff). At hand-off the legs sink 2 units at density 1, so the common mode steps down by about
+4.5 mV across the filter's zero resistors while cm_gate falls by about 80 mV to the sources' new current, and C1
+is charged back through the loop's slow tail.
+
+### Measurement
+
+The closed run now holds the middle code with enable low for 20 ns, releases it, gives fup and fdn pulses of 4 ns
+(fup at 24 and 36 ns, fdn at 30 and 42 ns) and raises enable at 60 ns. settle_us is timed from the hand-off to
+the last moment the common mode lies more than 2 mV from its final level, the mean over the last 60 ns, and the
+common mode may lie anywhere before it. The earlier measure, 2 mV from a line fitted over the last 60 ns, follows
+a slow tail with the line and gave 0.01 us for the broken designs below. pump_cm.settling() has unit tests with a known exponential from the
+hand-off after an acquisition that wanders by 10 mV, a start given at the release, and garbled, reversed,
+unequal, short and missing waveforms, which must fail.
+
+### Attempts
+
+Runs of signoff sim pump_cm (build/sim/NAME), transistors. With a 200 ns run the drift over its last 60 ns
+(80 to 140 ns after hand-off) still holds the step's slow tail, and it misses at tt with the first feedback sizes
+and at tt and ff with design B.
+
+Settling in this table is to the fitted line, as the runs printed it.
+
+| Run | Pump | Run length (ns) | Corner | Settling (us) | Drift (mV/us) | Headroom (mV) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| O2_tt | first feedback sizes | 200 | tt | 0.0065 | 3.27 | | 2.5 |
+| B2_tt | design B | 200 | tt | 0.0073 | 4.29 | 41.4 | 2.5 |
+| B2_ss | design B | 200 | ss | 0.0091 | 1.57 | 21.8 | 2.3 |
+| B_ff | design B | 200 | ff | 0.0044 | 5.64 | 39.2 | 2.4 |
+| C_tt | B with Ccm_gate 0.15 pF | 200 | tt | 0.0044 | 4.79 | 38.1 | 2.5 |
+| C_ff | B with Ccm_gate 0.15 pF | 200 | ff | 0.0020 | 1.15 | 24.6 | 2.5 |
+| D_tt | B with tails of 8 fins (half a unit) | 200 | tt | 0.0043 | 4.80 | 17.8 | 2.7 |
+| D_ff | B with tails of 8 fins | 200 | ff | 0.0015 | 0.30 | 3.9 | 2.4 |
+| B4_tt | design B | 400 | tt | 0.0045 | 0.52 | 41.4 | 4.6 |
+| F_ss | design B | 400 | ss | 0.0104 | 0.13 | 21.8 | 4.3 |
+| F_ff | design B | 400 | ff | 0.0026 | 0.40 | 39.2 | 4.0 |
+| F_ss (crossing) | design B | 400 | ss, rscale and cscale 0.8 | 0.0070 | 1.13 | 8.8 | 4.2 |
+
+A faster feedback (C) or a stronger one (D) moved the tail but not out of the 200 ns run, and cost headroom at ff,
+because the held ramp leaves the feedback open. The loop's crossover is set by the amplifier's integrator on
+cm_gate, the sources' transconductance and the filter's zero resistors, and lies near the zero of R and C1, so a
+step leaves a tail of a few hundred ns whatever the amplifier's speed. The run is therefore 400 ns long, so that the
+drift is judged 280 to 340 ns after hand-off, where the tail has gone. The limits are unchanged. Settling to the
+final level, from the same runs' waveforms, takes 0.0042 us at tt, 0.0102 us at ss, 0.0031 us at ff and
+0.0083 us at ss with small passives, because the step is about 4.5 mV and the tail returns within 2 mV of the
+final level in a few ns. The closed run is now the largest part of the bench, which takes about 4.3 CPU minutes a
+corner.
+
+### Broken designs
+
+Runs of signoff sim pump_cm at tt on copies of the project with a planted patch (build/copy_tenth, build/copy_slow
+and build/copy_fast), design B, transistors. Settling is given to the final level from each run's waveform, and in
+brackets as the run printed it to the fitted line.
+
+| Patch | Point | Settling (us) | Drift (mV/us) | Spread (mV) | Error (mV) | Closed (mV) | Result |
+|---|---|---|---|---|---|---|---|
+| pump_cmfb_gain_tenth, 130 kohm from cm_gate to the load diode (gain 2.7 against 27) | tt | 0.137 (0.006) | 10.7 | | | | bench stops, the held ramp does not reach the high side's compliance |
+| pump_cmfb_gain_tenth | tt, rscale and cscale 0.8 | 0.197 (0.005) | 16.1 | 66.6 | 47.8 | 20.1 | fails settling, drift, spread, error and closed |
+| pump_cmfb_slow, Ccm_gate 3 pF | tt | 0.117 (0.010) | 8.05 | | | | bench stops at the held ramp |
+| Ccm_gate 0.03 pF | tt | 0.0024 (0.0015) | 1.25 | 4.8 | 3.7 | 0.36 | every row met, headroom 13.1 mV |
+
+The gain of 27 and 2.7 is the slope of cm_gate against the common mode in a DC sweep of the pump with the legs
+dumping, at tt (build/gain). The tenth-gain copy ran tt and the crossing of tt with rscale and cscale 0.8, because
+pump_cm_headroom_small_passives holds that crossing, 9.5 CPU minutes for both. With a tenth of the capacitance the
+feedback still settles, because the loop's slow pole is the filter's, so that patch is not kept.
