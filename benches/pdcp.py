@@ -261,20 +261,12 @@ def charges_from(log, name):
 
 # circuit
 
-def subcircuits(text):
-    """{name: text} of every .subckt block in a netlist text."""
-    found = {}
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text):
-        found[match.group(1).lower()] = match.group(0)
-    return found
-
-
 def cells():
     """Subcircuit texts of the cells that the include lines of spice.netlist() name."""
     found = {}
     for path in re.findall(r'^\.include\s+"?([^"\n]+)"?', spice.netlist(), re.M):
         if Path(path).exists():
-            found.update(subcircuits(Path(path).read_text()))
+            found.update(spice.subcircuits(Path(path).read_text()))
     for name in ("hogge_pd", "hogge_latch", "hogge_xor", "charge_pump", "vco", "vco_stage", "clock_buffer", "la",
                  "la_stage", "bias"):
         if name not in found:
@@ -324,6 +316,9 @@ def circuit(seed, offset=0.0):
     """The detector, the pump and the clock buffer with seed's mismatch, and the common-mode feedback pairs at an
     input offset of offset; seed None keeps the rest as drawn."""
     found = cells()
+    # the legs and flip-flops written out in place, so that every device of the pump draws its own mismatch in the
+    # order of the pump's lines
+    found["charge_pump"] = spice.flatten(found, "charge_pump")
     generator = numpy.random.default_rng(seed) if seed is not None else None
 
     def copy(cell, name, shifts=None):
@@ -658,12 +653,14 @@ def unit_currents(folder, codes=CODES, wire=None):
                   f"meas tran active avg i(vhold_n) from=80p to=100p\nlet unit{code} = (idle - active) / 2\nprint unit{code}\n")
     role = {"xcp.role0": vdd, "xcp.role1": 0, "xcp.role2": 0, "xcp.role_bar0": 0, "xcp.role_bar1": vdd,
             "xcp.role_bar2": vdd, "xcp.ring0_s1": 0, "xcp.ring1_s1": vdd, "xcp.ring2_s1": vdd}
-    body = (header(wire) + spice.netlist() + "Vsupply vdd 0 {vdd}\nIbias vdd bias 20u\n"
+    # the flattened pump keeps the rotation's nets at the names that .ic sets
+    flat = re.sub(r"(?i)^\.subckt\s+charge_pump\b", ".subckt charge_pump_flat", spice.flatten(cells(), "charge_pump"), count=1)
+    body = (header(wire) + spice.netlist() + flat + "\nVsupply vdd 0 {vdd}\nIbias vdd bias 20u\n"
             f"Vhold_p outp 0 {common:.5f}\nVhold_n outn 0 {common:.5f}\n"
             "Venable enable 0 {vdd}\nVfup fup 0 0\nVfdn fdn 0 0\nVicp0 icp0 0 0\nVicp1 icp1 0 0\nVicp2 icp2 0 0\n"
             f"Verr errp 0 pwl(0 {low} 45p {low} 55p {vdd})\nVerrb errn 0 pwl(0 {vdd} 45p {vdd} 55p {low})\n"
             f"Vref refp 0 {low}\nVrefb refn 0 {vdd}\nVclk clk 0 0\n"
-            "xcp errp errn refp refn fup fdn enable icp0 icp1 icp2 clk bias outp outn vdd 0 charge_pump\n"
+            "xcp errp errn refp refn fup fdn enable icp0 icp1 icp2 clk bias outp outn vdd 0 charge_pump_flat\n"
             ".ic " + " ".join(f"v({node})={volts}" for node, volts in role.items()) + "\n"
             ".control\n" + steps + f"echo {spice.DONE}\n.endc\n")
     found = spice.values(spice.run(body, folder, "unit_currents"))

@@ -34,6 +34,7 @@ part whose offset has either sign must keep both sides within compliance.
 import argparse
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -112,14 +113,16 @@ PUMP = "xcp errp errn refp refn fup fdn enable icp0 icp1 icp2 clk bias_pump outp
 
 
 def pump_cell():
-    """The pump cell renamed, with common-mode source a shifted."""
+    """The pump cell flattened and renamed, with common-mode source a shifted."""
     if "SIGNOFF_NETLIST" in os.environ:
         text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     else:
         text = (spice.ROOT / "circuits" / "charge_pump.sp").read_text()
-    start = text.lower().index(".subckt charge_pump ")
-    text = text[start:text.lower().index(".ends", start) + 5]
-    text = text.replace(".subckt charge_pump ", ".subckt charge_pump_shifted ", 1)
+    cells = spice.subcircuits(text)
+    if "charge_pump" not in cells:
+        raise spice.SimulationError("the pump is not in the netlist")
+    text = spice.flatten(cells, "charge_pump")
+    text = re.sub(r"(?i)^\.subckt\s+charge_pump\s", ".subckt charge_pump_shifted ", text, count=1)
     lines = []
     for line in text.split("\n"):
         if line.startswith("Ncm_source_a "):

@@ -111,6 +111,56 @@ def netlist(behavioural=()):
     return "\n".join(lines) + "\n"
 
 
+def subcircuits(text):
+    """{name: text} of every .subckt block in a netlist text, names in lower case."""
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text):
+        found[match.group(1).lower()] = match.group(0)
+    return found
+
+
+# nodes of each device letter that a flattened cell may hold
+DEVICE_NODES = {"n": 4, "r": 2, "c": 2}
+
+
+def flatten(cells, name):
+    """Text of subcircuit name with every instance of another subcircuit in cells expanded in place.
+
+    An instance Xleg0 of a cell holding Nsource and net tail gives Nleg0_source and leg0_tail, so a cell's devices
+    keep the names and the order that they would have if written out flat. Ports map to the instance's nets.
+    """
+    lines = cells[name.lower()].split("\n")
+    out = []
+    for line in lines:
+        body, dollar, comment = line.partition("$")
+        words = body.split()
+        instance = words and words[0][0].lower() == "x" and not line.startswith(".")
+        if not instance or words[-1].lower() not in cells:
+            if instance:
+                raise SimulationError(f"{name}: {words[0]} is an instance of {words[-1]}, which is not given")
+            out.append(line)
+            continue
+        prefix = words[0][1:]
+        child = flatten(cells, words[-1]).split("\n")
+        ports = child[0].split()[2:]
+        if len(ports) != len(words) - 2:
+            raise SimulationError(f"{name}: {words[0]} has {len(words) - 2} nets for {len(ports)} ports of {words[-1]}")
+        nets = dict(zip(ports, words[1:-1]))
+        for inner in child[1:-1]:
+            inner_body, inner_dollar, inner_comment = inner.partition("$")
+            parts = inner_body.split()
+            if not parts or inner.startswith("*"):
+                continue
+            letter = parts[0][0].lower()
+            if letter not in DEVICE_NODES:
+                raise SimulationError(f"{words[-1]}: {parts[0]} can't be flattened")
+            count = DEVICE_NODES[letter]
+            nodes = [nets.get(node, node if node == "0" else f"{prefix}_{node}") for node in parts[1:1 + count]]
+            renamed = f"{parts[0][0]}{prefix}_{parts[0][1:]}"
+            out.append(" ".join([renamed, *nodes, *parts[1 + count:]]) + (f" ${inner_comment}" if inner_dollar else ""))
+    return "\n".join(out)
+
+
 def bias_block(connected, name=""):
     """The bias block from the chip's 20 uA reference, as in the lane, so that a bench's blocks see the corner's own
     currents (constant swing or fixed). connected maps the outputs that a bench wires to its nets. The others feed

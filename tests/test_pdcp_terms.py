@@ -113,6 +113,33 @@ def test_clock_buffer_takes_its_own_draws_after_the_pump(monkeypatch):
     assert ".subckt clock_buffer_drawn " in drawn and "delvtrand" not in drawn.split("clock_buffer_drawn")[1]
 
 
+def test_pump_legs_draw_mismatch_as_if_written_out(monkeypatch):
+    latch = ".subckt hogge_latch d q vdd vss\nNone q d vss vss nmos_lvt nfin=2\n.ends"
+    xor = ".subckt hogge_xor a b y vdd vss\nNone y a vss vss nmos_lvt nfin=2\n.ends"
+    parent = (".subckt hogge_pd d y vdd vss\n" + "".join(f"Xlatch{k} d q vdd vss hogge_latch\n" for k in range(1, 5)) +
+              "Xerror a b y vdd vss hogge_xor\nXreference a b y vdd vss hogge_xor\n.ends")
+    feedback = "".join(f"Ncmfb_{name} a b vss vss nmos_lvt nfin=2\n" for name in ("tail_p", "tail_n", "diode", "mirror"))
+    leg = ".subckt charge_pump_leg out gate vss\nNsource tail gate vss vss nmos_lvt nfin=8\nNsteer out gate tail vss nmos_rvt nfin=1\n.ends"
+    flat = (".subckt charge_pump a b vdd vss\nNcmfb_sense_p a b vss vss nmos_lvt nfin=2\n" + feedback +
+            "Nleg0_source leg0_tail b vss vss nmos_lvt nfin=8\nNleg0_steer a b leg0_tail vss nmos_rvt nfin=1\n"
+            "Nleg1_source leg1_tail b vss vss nmos_lvt nfin=8\nNleg1_steer a b leg1_tail vss nmos_rvt nfin=1\n.ends")
+    nested = (".subckt charge_pump a b vdd vss\nNcmfb_sense_p a b vss vss nmos_lvt nfin=2\n" + feedback +
+              "Xleg0 a b vss charge_pump_leg\nXleg1 a b vss charge_pump_leg\n.ends")
+    buffer = ".subckt clock_buffer a b vdd vss\nNtail t b vss vss nmos_lvt nfin=540\n.ends"
+    texts = []
+    for pump in (flat, nested):
+        cells = {"hogge_pd": parent, "hogge_latch": latch, "hogge_xor": xor, "charge_pump": pump,
+                 "charge_pump_leg": leg, "clock_buffer": buffer}
+        monkeypatch.setattr(pdcp, "cells", lambda: cells)
+        texts.append(pdcp.circuit(7))
+    assert texts[0] == texts[1]
+    pump = texts[1].split(".subckt charge_pump_drawn")[1].split(".ends")[0]
+    assert "Xleg" not in pump
+    drawn = re.findall(r"(?m)^(Nleg\d_\w+) .*delvtrand=(\S+)", pump)
+    assert [name for name, _ in drawn] == ["Nleg0_source", "Nleg0_steer", "Nleg1_source", "Nleg1_steer"]
+    assert all(float(value) != 0.0 for _, value in drawn)
+
+
 # amplifier delay
 
 def test_delay_known_answer():

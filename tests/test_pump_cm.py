@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -419,3 +420,33 @@ def test_differences_refuse_missing_or_unreachable_points(monkeypatch, tmp_path,
     with pytest.raises(ValueError):
         pump_cm.differences_at(None, tmp_path, points)
 
+
+def test_pump_cell_is_flat_with_source_a_shifted(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt charge_pump outp outn vdd vss\nNcm_source_a cm_a gate vdd vdd pmos_lvt nfin=4\n"
+                       "Xleg0 outp vss charge_pump_leg\n.ends\n"
+                       ".subckt charge_pump_leg out vss\nNsteer_n out gate_n tail vss nmos_rvt nfin=1\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    text = pump_cm.pump_cell()
+    assert text.startswith(".subckt charge_pump_shifted outp outn vdd vss\n")
+    assert "Ncm_source_a cm_a gate vdd vdd pmos_lvt nfin=4 delvtrand=0.005" in text
+    assert "Nleg0_steer_n outp leg0_gate_n leg0_tail vss nmos_rvt nfin=1" in text
+    assert "Xleg0" not in text and "charge_pump_leg" not in text
+
+
+def test_pump_cell_without_the_pump_or_its_leg_fails(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    netlist.write_text(".subckt loop_filter a vss\nRone a vss 1k\n.ends\n")
+    with pytest.raises(spice.SimulationError):
+        pump_cm.pump_cell()
+    netlist.write_text(".subckt charge_pump a vss\nNcm_source_a a a vss vss pmos_lvt nfin=4\nXleg0 a vss charge_pump_leg\n.ends\n")
+    with pytest.raises(spice.SimulationError):
+        pump_cm.pump_cell()
+
+
+def test_drawn_pump_rotation_nets_keep_their_names():
+    # ring_state's nets must exist in the flattened pump, or .ic would set nothing
+    text = pump_cm.pump_cell()
+    for node in pump_cm.ring_state(0.7):
+        assert re.search(rf"\s{node.split('.', 1)[1]}\s", text), node

@@ -46,3 +46,41 @@ def test_bias_blocks_with_names_share_no_nets():
     nets_second = set(bias_instance(second, "_b")[1:-3])
     assert not nets_first & nets_second
     assert "iref_a reference_a iref_a 20u" in first
+
+
+CELLS = """.subckt top a b vdd vss
+Rtop a b {1k*rscale} $ top resistor
+Xleg0 a mid vdd vss leg
+Xleg1 b mid vdd vss leg
+.ends
+.subckt leg out in vdd vss
+Nsource tail in vss vss nmos_lvt nfin=8 $ source
+Nsteer out in tail vss nmos_rvt nfin=1
+Cwire_tail tail vss {0.15f*wire*cscale}
+.ends
+"""
+
+
+def test_flatten_names_devices_and_nets_by_instance():
+    text = spice.flatten(spice.subcircuits(CELLS), "top")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt top a b vdd vss" and lines[-1] == ".ends"
+    assert lines[1] == "Rtop a b {1k*rscale} $ top resistor"
+    assert lines[2] == "Nleg0_source leg0_tail mid vss vss nmos_lvt nfin=8 $ source"
+    assert lines[3] == "Nleg0_steer a mid leg0_tail vss nmos_rvt nfin=1"
+    assert lines[4] == "Cleg0_wire_tail leg0_tail vss {0.15f*wire*cscale}"
+    assert lines[6] == "Nleg1_steer b mid leg1_tail vss nmos_rvt nfin=1"
+    assert not any(line.startswith("X") for line in lines)
+
+
+@pytest.mark.parametrize("garble", ["missing cell", "short instance", "unknown device"])
+def test_flatten_of_a_garbled_cell_fails(garble):
+    cells = spice.subcircuits(CELLS)
+    if garble == "missing cell":
+        del cells["leg"]
+    elif garble == "short instance":
+        cells["top"] = cells["top"].replace("Xleg1 b mid vdd vss leg", "Xleg1 b mid vss leg")
+    else:
+        cells["leg"] = cells["leg"].replace("Nsteer", "Lsteer")
+    with pytest.raises(spice.SimulationError):
+        spice.flatten(cells, "top")

@@ -3,7 +3,7 @@
 #include <math.h>
 #include <stdlib.h>
 
-/* pump unit current of each icp code, (8 + n)/8 of 4.3 uA as circuits/generate_pump.py sizes it */
+/* pump unit current of each icp code, (8 + n)/8 of 4.3 uA as circuits/charge_pump.sp sizes it */
 const double training_icp_current_a[8] = {
     4.3000e-6, 4.8375e-6, 5.3750e-6, 5.9125e-6, 6.4500e-6, 6.9875e-6, 7.5250e-6, 8.0625e-6
 };
