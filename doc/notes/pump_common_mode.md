@@ -33,6 +33,13 @@ The pump's unit current moved by under 1 % with the stacks (4.31 against 4.28 uA
 operating point). Its icp table, the steering devices, the swap drivers and the device names that benches/pdcp.py
 shifts (Ncmfb_sense_p/n, Ncmfb_reference_p/n) are unchanged.
 
+circuits/charge_pump.sp is written by hand. The unit leg (charge_pump_leg: stacked source, steering devices and
+role pass gates) and the rotation's flip-flop (charge_pump_flop) are subcircuits in the same file, instanced three
+times each. benches/pump_cm.py and benches/pdcp.py write the pump out flat (spice.flatten) before they shift or
+draw its devices, so Xleg0's Nsource becomes Nleg0_source and its net tail becomes leg0_tail, the names and the
+order of the pump as it was generated. Every device therefore draws the same mismatch for a seed as before, and
+.ic still reaches the rotation's nets (ring0_s1 and the roles).
+
 ## Measurement
 
 benches/pump_cm.py finds the level at each transition density (1/8, 1/4, 1/2, 1) and window point (vctrl 0.25,
@@ -277,6 +284,7 @@ pump_cm.CMFB_OFFSET_3SIGMA takes 10 mV of sigma a pair at the first sizes (pairs
 and scales each group's sigma by the square root of its fins' ratio, and benches/pdcp.py takes the same constant.
 
 All runs are signoff sim of pump_cm, transistors, at ss with rscale and cscale 0.8 (folders build/sim/NAME).
+Design B is the pump of commit 3f1d716, and the runs used the bench of that commit.
 
 | Run | Change | Compliance (V) | Without offset, low and high (mV) | Offset (mV) | Headroom (mV) | CPU (min) |
 |---|---|---|---|---|---|---|
@@ -304,6 +312,28 @@ against 31.5, 7.8 and 13.0 mV with the first sizes and 37.7 mV.
 The offset's gains (0.87 for the load, 0.57 for the tails) were measured on the first sizes and are not remeasured
 on design B.
 
+### Static phase error with design B
+
+pdcp with design B, 8 seeds, transistors, the held levels at 26.7 mV of offset (signoff sim pdcp, folders
+build/sim/NAME, on the generated pump of commit 328cfb3; the hand-written pump of ef057cd gave the same figures
+at tt):
+
+| Run | Point | Phase error (UI) | 3 sigma (UI) | icp | CPU (min) |
+|---|---|---|---|---|---|
+| pdcp_ss_small | ss, rscale and cscale 0.8 | 0.0736 | 0.1037 | 2 | 12.6 |
+| pdcp_ss_small | the same with wire 2 | 0.0671 | 0.0878 | 2 | 9.3 |
+| pdcp_tt_before | tt | 0.0610 | 0.1055 | 1 | 15.6 |
+| pdcp_tt_before | tt, wire 2 | 0.0704 | 0.1083 | 1 | 11.2 |
+| pdcp_tt_before | tt, rscale and cscale 0.8 | 0.0592 | 0.1000 | 1 | 15.4 |
+
+The 3 sigma rows miss at tt and at the small-passives crossing. The same command on a copy of commit c9143b2,
+with the first sizes and 37.7 mV of offset (build/copy_base, tt point alone, 13.0 CPU minutes), gave 0.0478 UI and
+0.0741 UI at tt, so design B costs the static phase error about 0.03 UI of 3 sigma there. pdcp draws 7.1 mV of
+sigma on every device whatever its fins, so the leg and unit sources of twice the fins, at half the current
+density and a higher gm/I, turn the same threshold draw into more current mismatch, where the kit's area scaling
+would have halved the draw's variance. Which of the doubled groups costs the margin, and whether pdcp's draws
+should follow the devices' area as CMFB_OFFSET_3SIGMA now does, is not settled here.
+
 ## Settling from the hand-off
 
 ### What failed
@@ -328,7 +358,8 @@ unequal, short and missing waveforms, which must fail.
 
 ### Attempts
 
-Runs of signoff sim pump_cm (build/sim/NAME), transistors. With a 200 ns run the drift over its last 60 ns
+Runs of signoff sim pump_cm (build/sim/NAME), transistors, with the closed run of commit 328cfb3 apart from
+its length and its settling measure. With a 200 ns run the drift over its last 60 ns
 (80 to 140 ns after hand-off) still holds the step's slow tail, and it misses at tt with the first feedback sizes
 and at tt and ff with design B.
 
