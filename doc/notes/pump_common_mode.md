@@ -331,8 +331,12 @@ with the first sizes and 37.7 mV of offset (build/copy_base, tt point alone, 13.
 0.0741 UI at tt, so design B costs the static phase error about 0.03 UI of 3 sigma there. pdcp draws 7.1 mV of
 sigma on every device whatever its fins, so the leg and unit sources of twice the fins, at half the current
 density and a higher gm/I, turn the same threshold draw into more current mismatch, where the kit's area scaling
-would have halved the draw's variance. Which of the doubled groups costs the margin, and whether pdcp's draws
-should follow the devices' area as CMFB_OFFSET_3SIGMA now does, is not settled here.
+would have halved the draw's variance. A copy with design A (the feedback's pairs and load doubled, every source
+and the tails at their first fins, 29.3 mV of offset, build/copy_A, tt point alone, 14.3 CPU minutes) gave
+0.0644 UI and 0.1095 UI, so the larger feedback pairs and load cost the margin rather than the sources. The larger
+pairs raise the feedback's gain from about 20 to 27 (DC sweep at tt, build/gain), and the held runs then turn a
+seed's level error into more common-mode current. Whether pdcp's draws should follow the devices' area as
+CMFB_OFFSET_3SIGMA now does is not settled here.
 
 ## Settling from the hand-off
 
