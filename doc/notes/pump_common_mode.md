@@ -334,8 +334,9 @@ density and a higher gm/I, turn the same threshold draw into more current mismat
 would have halved the draw's variance. A copy with design A (the feedback's pairs and load doubled, every source
 and the tails at their first fins, 29.3 mV of offset, build/copy_A, tt point alone, 14.3 CPU minutes) gave
 0.0644 UI and 0.1095 UI, so the larger feedback pairs and load cost the margin rather than the sources. The larger
-pairs raise the feedback's gain from about 20 to 27 (DC sweep at tt, build/gain), and the held runs then turn a
-seed's level error into more common-mode current. Whether pdcp's draws should follow the devices' area as
+pairs raise the feedback's gain (27 on design B in a DC sweep at tt, build/gain, against about 20 given in the
+design section for the first sizes), and the held runs may then turn a seed's level error into more common-mode
+current, which has not been checked. Whether pdcp's draws should follow the devices' area as
 CMFB_OFFSET_3SIGMA now does is not settled here.
 
 ## Settling from the hand-off
