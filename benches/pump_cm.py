@@ -20,10 +20,9 @@ held at the middle code with enable low, so the legs are off and the feedback ha
 released at 20 ns, the frequency pump gives two one-sided fup and two fdn pulses of 4 ns, and enable rises at
 60 ns, when the legs start to sink their 2 units at density 1 and the common mode steps down. Settling is timed
 from that hand-off to the final level, and the drift is the slope over the last 60 ns of the 400 ns run. The
-settling row fails a feedback that is too weak or too slow to return the common mode after hand-off: one with a
-tenth of its gain (tests/faults/pump_cmfb_gain_tenth.patch) settles in 0.20 us at tt with rscale and cscale 0.8
-and also fails the drift, spread, error and closed-loop rows there, and one with ten times the capacitance on
-cm_gate (tests/faults/pump_cmfb_slow.patch) settles in 0.12 us at tt. At tt both stop the bench at the held ramp.
+settling row fails a feedback that is too weak to return the common mode after hand-off: one with a tenth of
+its gain (tests/faults/pump_cmfb_gain_tenth.patch) settles in 0.17 us at ss with rscale and cscale 0.8 and also
+fails every other pump_cm row there. At tt such a feedback stops the bench at the held ramp.
 
 CMFB_OFFSET_3SIGMA is the common-mode feedback's offset that benches/pdcp.py applies for the spread of the
 closed-loop common mode. It counts the input pairs, the load mirror and the tails, each by its area. The headroom
@@ -88,7 +87,7 @@ DRIFT_SPAN = 0.06e-6
 # (held runs at tt, the tails' at the window's high end)
 PAIR_SIGMA = 0.010
 FIRST_FINS = {"pairs": 2, "load": 4, "tails": 2}
-CMFB_FINS = {"pairs": 4, "load": 8, "tails": 4}
+CMFB_FINS = {"pairs": 2, "load": 4, "tails": 4}
 CMFB_DEVICES = {"pairs": "Ncmfb_sense_p", "load": "Ncmfb_diode", "tails": "Ncmfb_tail_p"}
 LOAD_GAIN = 0.87
 TAIL_GAIN = 0.57

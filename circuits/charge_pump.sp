@@ -101,12 +101,12 @@ Ncmfb_tail_n cmfb_tail_n unit_gate cmfb_tail_n_stack1 vss nmos_lvt nfin=4
 Ncmfb_tail_n_lower1 cmfb_tail_n_stack1 unit_gate cmfb_tail_n_stack2 vss nmos_lvt nfin=4
 Ncmfb_tail_n_lower2 cmfb_tail_n_stack2 unit_gate cmfb_tail_n_stack3 vss nmos_lvt nfin=4
 Ncmfb_tail_n_lower3 cmfb_tail_n_stack3 unit_gate vss vss nmos_lvt nfin=4
-Ncmfb_sense_p cmfb_mirror outp cmfb_tail_p vss nmos_slvt nfin=4 $ an eighth of a unit at balance on 4 fins, twice the first pairs' area for 1/1.4 of their offset; slvt keeps the tail near 0.22 V
-Ncmfb_reference_p cm_gate cm_reference cmfb_tail_p vss nmos_slvt nfin=4
-Ncmfb_sense_n cmfb_mirror outn cmfb_tail_n vss nmos_slvt nfin=4
-Ncmfb_reference_n cm_gate cm_reference cmfb_tail_n vss nmos_slvt nfin=4
-Ncmfb_diode cmfb_mirror cmfb_mirror cmfb_diode_source vdd pmos_lvt nfin=8 $ a quarter of a unit on 8 fins, twice the first load's area; a common mode above the reference raises cm_gate
-Ncmfb_mirror cm_gate cmfb_mirror cmfb_mirror_source vdd pmos_lvt nfin=8
+Ncmfb_sense_p cmfb_mirror outp cmfb_tail_p vss nmos_slvt nfin=2 $ an eighth of a unit at balance, slvt keeps the tail near 0.22 V under a 0.38 V common mode
+Ncmfb_reference_p cm_gate cm_reference cmfb_tail_p vss nmos_slvt nfin=2
+Ncmfb_sense_n cmfb_mirror outn cmfb_tail_n vss nmos_slvt nfin=2
+Ncmfb_reference_n cm_gate cm_reference cmfb_tail_n vss nmos_slvt nfin=2
+Ncmfb_diode cmfb_mirror cmfb_mirror cmfb_diode_source vdd pmos_lvt nfin=4 $ a quarter of a unit from the sense devices, a common mode above the reference raises cm_gate
+Ncmfb_mirror cm_gate cmfb_mirror cmfb_mirror_source vdd pmos_lvt nfin=4
 Rcmfb_diode vdd cmfb_diode_source {20k*rscale} $ about 26 mV at tt, divides the load mirror's share of the offset by about 1.8
 Rcmfb_mirror vdd cmfb_mirror_source {20k*rscale}
 Ccm_gate cm_gate vdd {0.3p*cscale} $ with the source gates; 0.2 pF let the common mode overshoot 0.4 mV after release (ff) and 0.4 pF left a slow 2.8 mV/us tail (ss)

@@ -339,6 +339,29 @@ design section for the first sizes), and the held runs may then turn a seed's le
 current, which has not been checked. Whether pdcp's draws should follow the devices' area as
 CMFB_OFFSET_3SIGMA now does is not settled here.
 
+### Design C, larger sources with the first feedback
+
+Design A (the feedback's pairs at 4 fins and load at 8) gave 0.0644 UI and 0.1095 UI of 3 sigma at tt in pdcp,
+on a copy, so the larger feedback pairs and load cost more static phase error than the sources. Design C keeps the
+feedback's pairs at 2 fins and its load at 4, as first drawn, and keeps design B's larger sources: the unit diode,
+the legs and the frequency pump's sources at 8 fins, the feedback's tails at 4 and the cascode sink at 4, so every
+mirror ratio on the unit gate is unchanged. CMFB_OFFSET_3SIGMA is then 35.7 mV, the tails' share taking their
+area. Design C is the drawn pump. Runs of signoff sim on the hand-written pump, transistors, 8 seeds for pdcp:
+
+| Bench | Point | Result | CPU (min) |
+|---|---|---|---|
+| pump_cm (C_ss_small) | ss, rscale and cscale 0.8 | compliance 0.2652 to 0.4557 V, headroom 3.5 mV with the offset (43.0 and 39.3 mV without), settle 0.007 us, drift 0.73 mV/us | 2.4 |
+| pump_cm (C_pump_cm_tt, _ss, _ff) | tt, ss, ff | headroom 33.7, 15.6, 24.1 mV, spread 4.5, 6.5, 4.3 mV, settle 0.0043, 0.0084, 0.0031 us, every row met | about 4 a point |
+| pdcp (C_pdcp_tt) | tt, tt wire 2, tt small passives | 0.0618 / 0.0912, 0.0584 / 0.0767, 0.0478 / 0.0707 UI | 36.0 |
+| pdcp (C_pdcp_ss) | ss, ss wire 2, ss small passives | 0.0710 / 0.0892, 0.0707 / 0.0871, 0.0628 / 0.0936 UI | 39.8 |
+| pdcp (C_pdcp_ff) | ff, ff wire 2 | 0.0521 / 0.0745, 0.0569 / 0.0720 UI | 27.4 |
+
+pdcp figures are the worst seed and the mean plus three standard deviations. Every pdcp row holds, with 0.006 UI
+left on the 3 sigma row at the small-passives crossing, against 0.026 UI with the first sizes at tt. The sources
+at half their current density carry more current mismatch for the bench's 7.1 mV a device. The weak-feedback patch
+(tests/faults/pump_cmfb_gain_tenth.patch) on design C misses every pump_cm row at ss with rscale and cscale 0.8,
+with 0.17 us of settling and -35.0 mV of headroom (F_ss_small, a copy).
+
 ## Settling from the hand-off
 
 ### What failed
@@ -405,7 +428,7 @@ brackets as the run printed it to the fitted line.
 |---|---|---|---|---|---|---|---|
 | pump_cmfb_gain_tenth, 130 kohm from cm_gate to the load diode (gain 2.7 against 27) | tt | 0.137 (0.006) | 10.7 | | | | bench stops, the held ramp does not reach the high side's compliance |
 | pump_cmfb_gain_tenth | tt, rscale and cscale 0.8 | 0.197 (0.005) | 16.1 | 66.6 | 47.8 | 20.1 | fails settling, drift, spread, error and closed |
-| pump_cmfb_slow, Ccm_gate 3 pF | tt | 0.117 (0.010) | 8.05 | | | | bench stops at the held ramp |
+| Ccm_gate 3 pF on a copy | tt | 0.117 (0.010) | 8.05 | | | | bench stops at the held ramp |
 | Ccm_gate 0.03 pF | tt | 0.0024 (0.0015) | 1.25 | 4.8 | 3.7 | 0.36 | every row met, headroom 13.1 mV |
 
 The gain of 27 and 2.7 is the slope of cm_gate against the common mode in a DC sweep of the pump with the legs
