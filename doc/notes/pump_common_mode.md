@@ -21,15 +21,24 @@ set it are stacked.
 
 | Devices | Size | Reason |
 |---|---|---|
-| unit diode, leg sources, acquisition sources, cascode sink | two nmos_lvt of 4 fins (2 for the sink) in series | a leg keeps its current while outn falls to about 0.26 V |
-| feedback tails (Ncmfb_tail_p/n and their _lower1 to _lower3) | four nmos_lvt of 2 fins in series, about a quarter of a unit | a differential on the filter hardly moves cm_gate |
-| feedback load (Rcmfb_diode, Rcmfb_mirror) | 20 kohm under each pmos | the load mirror's share of the offset falls by about 1.8 |
+| unit diode, leg sources, acquisition sources, cascode sink | two nmos_lvt of 8 fins (4 for the sink) in series | a leg keeps its current while outn falls to about 0.26 V, at ss with small passives too |
+| feedback tails (Ncmfb_tail_p/n and their _lower1 to _lower3) | four nmos_lvt of 4 fins in series, about a quarter of a unit | a differential on the filter hardly moves cm_gate |
+| feedback pairs (Ncmfb_sense_p/n, Ncmfb_reference_p/n) | 4 fins nmos_slvt | twice the first pairs' area, for 1/1.4 of their offset |
+| feedback load (Ncmfb_diode, Ncmfb_mirror) | 8 fins pmos_lvt | twice the first load's area |
+| feedback load degeneration (Rcmfb_diode, Rcmfb_mirror) | 20 kohm under each pmos | the load mirror's share of the offset falls by about 1.8 |
 | swap cascodes | 16 fins pmos_lvt | under 0.5 uA a fin |
 | common-mode sources | 4 fins pmos_lvt | |
 
 The pump's unit current moved by under 1 % with the stacks (4.31 against 4.28 uA a leg at ss, code 2, held
 operating point). Its icp table, the steering devices, the swap drivers and the device names that benches/pdcp.py
 shifts (Ncmfb_sense_p/n, Ncmfb_reference_p/n) are unchanged.
+
+circuits/charge_pump.sp is written by hand. The unit leg (charge_pump_leg: stacked source, steering devices and
+role pass gates) and the rotation's flip-flop (charge_pump_flop) are subcircuits in the same file, instanced three
+times each. benches/pump_cm.py and benches/pdcp.py write the pump out flat (spice.flatten) before they shift or
+draw its devices, so Xleg0's Nsource becomes Nleg0_source and its net tail becomes leg0_tail, the names and the
+order of the pump as it was generated. Every device therefore draws the same mismatch for a seed as before, and
+.ic still reaches the rotation's nets (ring0_s1 and the roles).
 
 ## Measurement
 
@@ -38,8 +47,9 @@ benches/pump_cm.py finds the level at each transition density (1/8, 1/4, 1/2, 1)
 The run gives the legs' average sink over whole pattern and clk periods, and a DC sweep of the sources against the
 common mode gives the level at which they match it. A slow differential ramp (0.3 V in 300 ns) with clk stopped
 gives each side's compliance, the voltage at which the legs (low side) or the sources (high side) have lost 2 % of
-their current, which is worth about 0.01 UI of static phase at the window ends. One run of the pump on the filter,
-held at the middle code for 20 ns and released, gives the settling to 2 mV and the drift over its last 60 ns.
+their current, which is worth about 0.01 UI of static phase at the window ends. One run of the pump on the filter in
+the acquisition's order gives the settling to 2 mV after hand-off and the drift over its last 60 ns (section
+Settling from the hand-off below).
 
 The detector is stood in for by pulse trains at the XOR's own levels and output resistance, read at the corner
 from a DC run of two hogge_xor cells on the bias block, driven by a transparent hogge_latch, with a probe current
@@ -55,7 +65,8 @@ The high output shows the load alone (500 ohm times rscale), and the low output 
 on side's devices are not saturated at 0.3 V. The bench takes the mean of the two. The earlier stand-in swung
 0.35 V below vdd through 500 ohm.
 
-The headroom adds the feedback's 3 sigma offset (pump_cm.CMFB_OFFSET_3SIGMA, 37.7 mV) to the side that rises and
+The headroom adds the feedback's 3 sigma offset (pump_cm.CMFB_OFFSET_3SIGMA, 26.7 mV, 37.7 mV before the pairs, load
+and tails were doubled) to the side that rises and
 takes it from the side that falls, at every density and window point, because a part may carry the offset with
 either sign.
 
@@ -65,8 +76,8 @@ either sign.
 | cm_error_mv | worst distance of the level from the filter's common mode | at most 15 |
 | headroom_min_mv | least margin of either side to its compliance, with the offset | at least 0 |
 | headroom_drawn_mv | the same without the offset, for reference | none |
-| settle_us | settling to 2 mV after the hold is released | at most 0.05 |
-| drift_mv_per_us | slope of the common mode over the last 60 ns | at most 2 |
+| settle_us | settling to 2 mV after hand-off, when the legs are turned on | at most 0.05 |
+| drift_mv_per_us | slope of the common mode over the last 60 ns of the 400 ns run | at most 2 |
 | closed_error_mv | closed-loop level against the held estimate | at most 2 |
 
 ## Results
@@ -260,3 +271,167 @@ the levels at the window ends already hold. The frozen ramp is therefore nearer 
 means, and the 3 us ramp counts the feedback's nonlinearity a second time. The bench keeps its 300 ns ramp, so
 its high limit depends on Ccm_gate (0.1, 0.2 and 0.4 pF gave 9.5, 19.3 and 19.3 mV of headroom at ff with the
 four-deep tails, runs G1, G and G2).
+
+## Compliance at slow transistors with small passives
+
+At ss with rscale and cscale 0.8 the training picks icp 2, and the unit current (3/7 of vdd over 71 kohm times
+rscale) is 1.5 times that at ss. The legs then need the most compliance where the slow devices give the least.
+On the pump above, with the first feedback sizes, pump_cm there gave a compliance of 0.2747 to 0.4557 V and a
+headroom of -4.3 mV with the offset of 37.7 mV, on the low side at density 1 and the window's low end (run
+build/sim/pump_cm_ss_small at c9143b2). The offset falls as the square root of the devices' area, so the feedback's
+pairs and load mirror, and then the tails and every sink of the unit gate, were given twice their fins.
+pump_cm.CMFB_OFFSET_3SIGMA takes 10 mV of sigma a pair at the first sizes (pairs of 2 fins, load of 4, tails of 2)
+and scales each group's sigma by the square root of its fins' ratio, and benches/pdcp.py takes the same constant.
+
+All runs are signoff sim of pump_cm, transistors, at ss with rscale and cscale 0.8 (folders build/sim/NAME).
+Design B is the pump of commit 3f1d716, and the runs used the bench of that commit.
+
+| Run | Change | Compliance (V) | Without offset, low and high (mV) | Offset (mV) | Headroom (mV) | CPU (min) |
+|---|---|---|---|---|---|---|
+| pump_cm_ss_small | first sizes | 0.2747 to 0.4557 | 33.4, 39.4 | 37.7 | -4.3 | 2.1 |
+| A_ss_small | pairs 4 fins, load 8 fins | 0.2747 to 0.4507 | 31.7, 36.0 | 29.3 | 2.4 | 2.4 |
+| B_ss_small | as A, with the unit diode, leg, frequency-pump and tail sources at twice their fins (8, 8, 8 and 4) and the cascode sink at 4 | 0.2652 to 0.4502 | 41.2, 35.5 | 26.7 | 8.8 | 2.0 |
+
+The larger pairs alone moved the level down by 1.5 mV and the high limit down by 5 mV, because the held ramp
+leaves the feedback open and its larger pairs carry more of the differential to cm_gate, so they gained little more
+than their offset. The larger sources in B keep the ratios of every mirror on the unit gate, so the unit current,
+the tails' quarter unit and the cascode bias are unchanged, and their lower vdsat moved the low limit down by
+9.5 mV. Design B is kept. The run of the final bench at this crossing (F_ss, which also ran ss, 4.2 CPU minutes)
+gave the same compliance and headroom, with settling 0.007 us, drift 1.13 mV/us and closed-loop error 0.22 mV.
+The held-release run of the first sizes had given 3.18 mV/us of drift at this crossing.
+
+At the locked corners design B gives the following headroom with 26.7 mV of offset (runs B_tt, B_ss and B_ff),
+against 31.5, 7.8 and 13.0 mV with the first sizes and 37.7 mV.
+
+| Corner | Compliance (V) | Without offset, low and high (mV) | Headroom (mV) | Spread (mV) | Error (mV) |
+|---|---|---|---|---|---|
+| tt | 0.2562 to 0.5132 | 68.1, 77.3 | 41.4 | 4.8 | 3.7 |
+| ss | 0.2487 to 0.4667 | 54.7, 48.5 | 21.8 | 6.6 | 4.9 |
+| ff | 0.2798 to 0.5198 | 65.8, 66.8 | 39.2 | 4.6 | 3.5 |
+
+The offset's gains (0.87 for the load, 0.57 for the tails) were measured on the first sizes and are not remeasured
+on design B.
+
+### Static phase error with design B
+
+pdcp with design B, 8 seeds, transistors, the held levels at 26.7 mV of offset (signoff sim pdcp, folders
+build/sim/NAME, on the generated pump of commit 328cfb3; the hand-written pump of ef057cd gave the same figures
+at tt):
+
+| Run | Point | Phase error (UI) | 3 sigma (UI) | icp | CPU (min) |
+|---|---|---|---|---|---|
+| pdcp_ss_small | ss, rscale and cscale 0.8 | 0.0736 | 0.1037 | 2 | 12.6 |
+| pdcp_ss_small | the same with wire 2 | 0.0671 | 0.0878 | 2 | 9.3 |
+| pdcp_tt_before | tt | 0.0610 | 0.1055 | 1 | 15.6 |
+| pdcp_tt_before | tt, wire 2 | 0.0704 | 0.1083 | 1 | 11.2 |
+| pdcp_tt_before | tt, rscale and cscale 0.8 | 0.0592 | 0.1000 | 1 | 15.4 |
+
+The 3 sigma rows miss at tt and at the small-passives crossing. The same command on a copy of commit c9143b2,
+with the first sizes and 37.7 mV of offset (build/copy_base, tt point alone, 13.0 CPU minutes), gave 0.0478 UI and
+0.0741 UI at tt, so design B costs the static phase error about 0.03 UI of 3 sigma there. pdcp draws 7.1 mV of
+sigma on every device whatever its fins, so the leg and unit sources of twice the fins, at half the current
+density and a higher gm/I, turn the same threshold draw into more current mismatch, where the kit's area scaling
+would have halved the draw's variance. A copy with design A (the feedback's pairs and load doubled, every source
+and the tails at their first fins, 29.3 mV of offset, build/copy_A, tt point alone, 14.3 CPU minutes) gave
+0.0644 UI and 0.1095 UI, so the larger feedback pairs and load cost the margin rather than the sources. The larger
+pairs raise the feedback's gain (27 on design B in a DC sweep at tt, build/gain, against about 20 given in the
+design section for the first sizes), and the held runs may then turn a seed's level error into more common-mode
+current, which has not been checked. Whether pdcp's draws should follow the devices' area as
+CMFB_OFFSET_3SIGMA now does is not settled here.
+
+### Design C, larger sources with the first feedback
+
+Design A (the feedback's pairs at 4 fins and load at 8) gave 0.0644 UI and 0.1095 UI of 3 sigma at tt in pdcp,
+on a copy, so the larger feedback pairs and load cost more static phase error than the sources. Design C keeps the
+feedback's pairs at 2 fins and its load at 4, as first drawn, and keeps design B's larger sources: the unit diode,
+the legs and the frequency pump's sources at 8 fins, the feedback's tails at 4 and the cascode sink at 4, so every
+mirror ratio on the unit gate is unchanged. CMFB_OFFSET_3SIGMA is then 35.7 mV, the tails' share taking their
+area. Design C is the drawn pump. Runs of signoff sim on the hand-written pump, transistors, 8 seeds for pdcp:
+
+| Bench | Point | Result | CPU (min) |
+|---|---|---|---|
+| pump_cm (C_ss_small) | ss, rscale and cscale 0.8 | compliance 0.2652 to 0.4557 V, headroom 3.5 mV with the offset (43.0 and 39.3 mV without), settle 0.007 us, drift 0.73 mV/us | 2.4 |
+| pump_cm (C_pump_cm_tt, _ss, _ff) | tt, ss, ff | headroom 33.7, 15.6, 24.1 mV, spread 4.5, 6.5, 4.3 mV, settle 0.0043, 0.0084, 0.0031 us, every row met | about 4 a point |
+| pdcp (C_pdcp_tt) | tt, tt wire 2, tt small passives | 0.0618 / 0.0912, 0.0584 / 0.0767, 0.0478 / 0.0707 UI | 36.0 |
+| pdcp (C_pdcp_ss) | ss, ss wire 2, ss small passives | 0.0710 / 0.0892, 0.0707 / 0.0871, 0.0628 / 0.0936 UI | 39.8 |
+| pdcp (C_pdcp_ff) | ff, ff wire 2 | 0.0521 / 0.0745, 0.0569 / 0.0720 UI | 27.4 |
+
+pdcp figures are the worst seed and the mean plus three standard deviations. Every pdcp row holds, with 0.006 UI
+left on the 3 sigma row at the small-passives crossing, against 0.026 UI with the first sizes at tt. The sources
+at half their current density carry more current mismatch for the bench's 7.1 mV a device. The weak-feedback patch
+(tests/faults/pump_cmfb_gain_tenth.patch) on design C misses every pump_cm row at ss with rscale and cscale 0.8,
+with 0.17 us of settling and -35.0 mV of headroom (F_ss_small, a copy).
+
+## Settling from the hand-off
+
+### What failed
+
+The closed-loop run used to release the hold with enable high and the common mode already within 0.5 mV of its
+final level, so settle_us was 0 at every corner whatever the feedback did, and the row could not fail. In the
+acquisition the hold is released under the frequency pump, with enable low and the legs off, and the legs are
+turned on at hand-off. With the legs off the feedback has nothing to balance and cm_gate rises to its top (0.477 V
+at tt, 0.50 V at ff). At hand-off the legs sink 2 units at density 1, so the common mode steps down by about
+4.5 mV across the filter's zero resistors while cm_gate falls by about 80 mV to the sources' new current, and C1
+is charged back through the loop's slow tail.
+
+### Measurement
+
+The closed run now holds the middle code with enable low for 20 ns, releases it, gives fup and fdn pulses of 4 ns
+(fup at 24 and 36 ns, fdn at 30 and 42 ns) and raises enable at 60 ns. settle_us is timed from the hand-off to
+the last moment the common mode lies more than 2 mV from its final level, the mean over the last 60 ns, and the
+common mode may lie anywhere before it. The earlier measure, 2 mV from a line fitted over the last 60 ns, follows
+a slow tail with the line and gave 0.01 us for the broken designs below. pump_cm.settling() has unit tests with a known exponential from the
+hand-off after an acquisition that wanders by 10 mV, a start given at the release, and garbled, reversed,
+unequal, short and missing waveforms, which must fail.
+
+### Attempts
+
+Runs of signoff sim pump_cm (build/sim/NAME), transistors, with the closed run of commit 328cfb3 apart from
+its length and its settling measure. With a 200 ns run the drift over its last 60 ns
+(80 to 140 ns after hand-off) still holds the step's slow tail, and it misses at tt with the first feedback sizes
+and at tt and ff with design B.
+
+Settling in this table is to the fitted line, as the runs printed it.
+
+| Run | Pump | Run length (ns) | Corner | Settling (us) | Drift (mV/us) | Headroom (mV) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| O2_tt | first feedback sizes | 200 | tt | 0.0065 | 3.27 | | 2.5 |
+| B2_tt | design B | 200 | tt | 0.0073 | 4.29 | 41.4 | 2.5 |
+| B2_ss | design B | 200 | ss | 0.0091 | 1.57 | 21.8 | 2.3 |
+| B_ff | design B | 200 | ff | 0.0044 | 5.64 | 39.2 | 2.4 |
+| C_tt | B with Ccm_gate 0.15 pF | 200 | tt | 0.0044 | 4.79 | 38.1 | 2.5 |
+| C_ff | B with Ccm_gate 0.15 pF | 200 | ff | 0.0020 | 1.15 | 24.6 | 2.5 |
+| D_tt | B with tails of 8 fins (half a unit) | 200 | tt | 0.0043 | 4.80 | 17.8 | 2.7 |
+| D_ff | B with tails of 8 fins | 200 | ff | 0.0015 | 0.30 | 3.9 | 2.4 |
+| B4_tt | design B | 400 | tt | 0.0045 | 0.52 | 41.4 | 4.6 |
+| F_ss | design B | 400 | ss | 0.0104 | 0.13 | 21.8 | 4.3 |
+| F_ff | design B | 400 | ff | 0.0026 | 0.40 | 39.2 | 4.0 |
+| F_ss (crossing) | design B | 400 | ss, rscale and cscale 0.8 | 0.0070 | 1.13 | 8.8 | 4.2 |
+
+A faster feedback (C) or a stronger one (D) moved the tail but not out of the 200 ns run, and cost headroom at ff,
+because the held ramp leaves the feedback open. The loop's crossover is set by the amplifier's integrator on
+cm_gate, the sources' transconductance and the filter's zero resistors, and lies near the zero of R and C1, so a
+step leaves a tail of a few hundred ns whatever the amplifier's speed. The run is therefore 400 ns long, so that the
+drift is judged 280 to 340 ns after hand-off, where the tail has gone. The limits are unchanged. Settling to the
+final level, from the same runs' waveforms, takes 0.0042 us at tt, 0.0102 us at ss, 0.0031 us at ff and
+0.0083 us at ss with small passives, because the step is about 4.5 mV and the tail returns within 2 mV of the
+final level in a few ns. The closed run is now the largest part of the bench, which takes about 4.3 CPU minutes a
+corner.
+
+### Broken designs
+
+Runs of signoff sim pump_cm at tt on copies of the project with a planted patch (build/copy_tenth, build/copy_slow
+and build/copy_fast), design B, transistors. Settling is given to the final level from each run's waveform, and in
+brackets as the run printed it to the fitted line.
+
+| Patch | Point | Settling (us) | Drift (mV/us) | Spread (mV) | Error (mV) | Closed (mV) | Result |
+|---|---|---|---|---|---|---|---|
+| pump_cmfb_gain_tenth, 130 kohm from cm_gate to the load diode (gain 2.7 against 27) | tt | 0.137 (0.006) | 10.7 | | | | bench stops, the held ramp does not reach the high side's compliance |
+| pump_cmfb_gain_tenth | tt, rscale and cscale 0.8 | 0.197 (0.005) | 16.1 | 66.6 | 47.8 | 20.1 | fails settling, drift, spread, error and closed |
+| Ccm_gate 3 pF on a copy | tt | 0.117 (0.010) | 8.05 | | | | bench stops at the held ramp |
+| Ccm_gate 0.03 pF | tt | 0.0024 (0.0015) | 1.25 | 4.8 | 3.7 | 0.36 | every row met, headroom 13.1 mV |
+
+The gain of 27 and 2.7 is the slope of cm_gate against the common mode in a DC sweep of the pump with the legs
+dumping, at tt (build/gain). The tenth-gain copy ran tt and the crossing of tt with rscale and cscale 0.8, because
+pump_cm_headroom_small_passives holds that crossing, 9.5 CPU minutes for both. With a tenth of the capacitance the
+feedback still settles, because the loop's slow pole is the filter's, so that patch is not kept.
