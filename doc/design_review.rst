@@ -209,7 +209,8 @@ closed loop, which showed that a 26 ns run does not see the loop.
        corner read each other's files, and pools of up to 24 ngspice runs started beside four lanes.
      - serious (verification)
      - Every bench writes only inside its own run folder ($SIGNOFF_DIR under signoff), each bench's pool takes
-       a quarter of the cores, and independent runs go side by side. The lane's tail, pilot and solver were
+       a quarter of the cores under signoff and every core when it runs alone, and independent runs go side
+       by side. The lane's tail, pilot and solver were
        cut from 31.3 to 17.5 CPU minutes at tt with the same figures (doc/notes/lane_run_length.md).
      - doc/bench_minutes.md, each bench's CPU minutes and the CI's wall time: 91 minutes for the CI run
        of af57e3a, over the 60 it must end within (signoff/pending, doc/notes/ci_wall_time.md)

@@ -118,11 +118,14 @@ doc/crossed_corners.md.
 crosstalk pulses, every band at three control voltages, the detector and pump gain on the ring's clock, and
 an AC run of the loop filter), runs the C training code on the model built from them, tunes the loaded VCO
 bench to 4 GHz at the band that the training chose, and then runs the transistor lane on the training's CTLE
-code, band and icp. It prints bit_errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj and the model's
-agreement with the transistor eye (height_error_pct, width_error_pct). Its run folder is build/lane/tt, and it
-takes about 11 CPU minutes on a lightly loaded machine of the CI's kind, in two ngspice runs at a time, and
-about three times that beside the other benches in CI. Under signoff the lane bench at tt also runs the lanes
-started early and late that measure the loop's gain (--gain-corner tt). `make model` runs the model bench alone at tt, and
+code, band and icp, with the lanes started early and late beside it that measure the loop's gain, as the
+sign-off's lane at tt does. It prints bit_errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj, the
+model's agreement with the transistor eye (height_error_pct, width_error_pct) and the loop's move (early_mv,
+late_mv, move_error_pct). Each step's start goes to standard error, and at the end so do the band, CTLE code and
+icp that it ran. Its run folder is build/lane/tt. A bench's own pool of ngspice runs takes every core when it
+runs alone and a quarter of them under signoff (CAHRINGCDR_JOBS overrides both), and doc/bench_minutes.md gives
+its CPU and wall time. `make pulse-split` checks the characterisation's pulse runs, which go side by side, against
+one long run. `make model` runs the model bench alone at tt, and
 `make blocks` reruns the block benches behind the datasheet's block figures.
 
 ## Sign-off
