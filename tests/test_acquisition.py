@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import acquisition, parameters, plant  # noqa: E402
 
-DESIGN = ROOT / "tests" / "cases" / "parameters_design.json"
+DESIGN = ROOT / "build" / "tests" / "parameters_design.json"
 BAND = 16
 ICP = 1
 

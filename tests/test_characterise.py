@@ -181,7 +181,7 @@ def test_pump_with_a_missing_code_fails(monkeypatch, tmp_path):
 
 
 def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):
-    design = parameters.load(ROOT / "tests" / "cases" / "parameters_design.json")
+    design = parameters.load(ROOT / "build" / "tests" / "parameters_design.json")
     codes = design.pulses["codes"]
     parts = []
 

@@ -37,7 +37,7 @@ def crosstalk(first, second):
 
 
 def design():
-    return parameters.load(ROOT / "tests" / "cases" / "parameters_design.json")
+    return parameters.load(ROOT / "build" / "tests" / "parameters_design.json")
 
 
 def with_pulses(codes, ui=UI):

@@ -16,7 +16,7 @@ from channel import transmitter  # noqa: E402
 from model import acquisition, plant  # noqa: E402
 from training import host  # noqa: E402
 
-DESIGN = ROOT / "tests" / "cases" / "parameters_design.json"
+DESIGN = ROOT / "build" / "tests" / "parameters_design.json"
 LOCK_BANDS = {"tt": 16, "ss": 22, "ff": 15}
 PASSING = {
     **{case: {"state": 8, "locked": 1, "cal_fail": 0, "band": LOCK_BANDS[corner] + round(100 * (1 - scale)),

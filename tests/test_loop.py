@@ -16,7 +16,7 @@ KVCO = 0.5e9
 
 
 def design():
-    return parameters.load(ROOT / "tests" / "cases" / "parameters_design.json")
+    return parameters.load(ROOT / "build" / "tests" / "parameters_design.json")
 
 
 def budget(c1=C1, sides=1, pole=np.inf):

@@ -17,7 +17,7 @@ from training import host  # noqa: E402
 
 
 def design():
-    return parameters.load(ROOT / "tests" / "cases" / "parameters_design.json")
+    return parameters.load(ROOT / "build" / "tests" / "parameters_design.json")
 
 
 def trained(case, icp=3, band=16, vctrl=0.35):

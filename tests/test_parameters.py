@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import parameters  # noqa: E402
 
-DESIGN = ROOT / "tests" / "cases" / "parameters_design.json"
+DESIGN = ROOT / "build" / "tests" / "parameters_design.json"
 
 
 @pytest.fixture

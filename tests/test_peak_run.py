@@ -38,7 +38,7 @@ def crosstalk(first, second):
 
 
 def with_pulses(victim_pulse, near, far):
-    found = parameters.load(ROOT / "tests" / "cases" / "parameters_design.json")
+    found = parameters.load(ROOT / "build" / "tests" / "parameters_design.json")
     found.pulses = {"step_s": STEP, "start_s": 0.0,
                     "codes": [{"code": code, "victim": list(victim_pulse), "next": list(near), "fext": list(far)}
                               for code in range(8)]}

@@ -16,7 +16,7 @@ sys.path[:0] = [str(ROOT), str(BENCH)]
 from cocotb_tools.runner import get_results, get_runner  # noqa: E402
 
 SOURCE = ROOT / "rtl" / "sequencer.sv"
-DESIGN = ROOT / "tests" / "cases" / "parameters_design.json"
+DESIGN = ROOT / "build" / "tests" / "parameters_design.json"
 PUMP_TIMEOUT_US = 56 * 64 * 6.4e-3
 
 # more parameter files for the lock case (separated by os.pathsep) and other seeds, by hand

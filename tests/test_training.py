@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from model import plant  # noqa: E402
 from training import host  # noqa: E402
 
-DESIGN = ROOT / "tests" / "cases" / "parameters_design.json"
+DESIGN = ROOT / "build" / "tests" / "parameters_design.json"
 TT = ROOT / "tests" / "cases" / "logic_tt.json"
 SS = ROOT / "tests" / "cases" / "logic_ss.json"
 FF = ROOT / "tests" / "cases" / "logic_ff.json"

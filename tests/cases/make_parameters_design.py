@@ -1,4 +1,5 @@
-"""Generates tests/cases/parameters_design.json, a synthetic Parameters file from the design values.
+"""A synthetic Parameters file from the design values, written by tests/conftest.py to
+build/tests/parameters_design.json at the start of every test session, or to a path given here.
 
 Nothing in it is simulated: the tests of the model and the training read it as a known, plausible corner.
 """
@@ -70,4 +71,6 @@ def design():
 
 
 if __name__ == "__main__":
-    design().save(Path(__file__).resolve().parent / "parameters_design.json")
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "tests" / "parameters_design.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    design().save(target)
