@@ -342,3 +342,107 @@ in part. What stays open is listed in signoff/pending.
      - A further window reads the band beyond a candidate that a quarter window put on the wrong side of the
        target (doc/notes/band_search_quarter_window.md).
      - tests/test_training.py and the sequencer bench, ss with the bands 0.06% low and a target of 516
+
+Review of the signed lane
+-------------------------
+
+The signed lane, with its constant-swing bias, retimed demultiplexer, acquisition over the bands' spread, ring
+with a supply-tracking tail, pump at 0.545 of vdd and the logic through the OpenROAD flow, was read from its
+netlists, benches, training code, logic and flow, with short runs on copies: the pump's window and held runs
+at two crossings, two Icarus benches of the logic and an AddressSanitizer build of the training code. Lanes at
+the crossings of passives against transistors gave 0 errors in 127 bits. Every row below is mended, except
+what signoff/pending lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - pump_cm's settling row could not fail. Its closed run released the hold with the common mode already
+       within 0.5 mV of its final level, so settle_us was 0 at every corner whatever the feedback did, and it
+       released with enable high, while the real sequence releases the hold under the frequency pump and
+       turns the legs on at hand-off.
+     - serious (verification)
+     - The closed run follows the acquisition: the hold is released with the legs off through one-sided fup
+       and fdn pulses of 4 ns, and enable rises at 60 ns. Settling is timed from the hand-off to the final
+       level, and the run is 400 ns, so that the drift is judged after the step's tail. A feedback with a
+       tenth of its gain (tests/faults/pump_cmfb_gain_tenth.patch) settles in 0.17 µs and misses every
+       pump_cm row at ss with rscale and cscale 0.8 (doc/notes/pump_common_mode.md).
+     - pump_cm rows at every corner and the crossing; fault pump_cmfb_gain_tenth on
+       pump_cm_settle_small_passives; tests/test_pump_cm.py (settling on known steps)
+   * - R28
+     - At ss with rscale and cscale 0.8 the training picks icp 2, and the pump's headroom with the feedback's
+       3 sigma offset was -4.3 mV at density 1 and the window's low end (181 mV of compliance where 183 mV
+       is needed).
+     - serious
+     - The unit diode, the legs and the frequency pump's sources take 8 fins in place of 4, with the
+       feedback's tails and the cascode sink at 4, so every mirror ratio holds and the legs' vdsat falls.
+       The headroom there is +3.5 mV with the offset of 35.7 mV. Larger feedback pairs and load, as
+       proposed, cut the offset to 26.7 mV but raised pdcp's 3 sigma figure to 0.1055 UI at tt and 0.1095
+       with the pairs alone, so they were not taken. pdcp's 3 sigma rows hold with 0.006 UI to spare at the
+       crossing (doc/notes/pump_common_mode.md).
+     - pump_cm at ss with rscale and cscale 0.8 (rows pump_cm_headroom_small_passives and
+       pump_cm_settle_small_passives), pdcp at every corner
+   * - R29
+     - The README cited a crossed-corner record made before the ring's new tail, the pump at 0.545 of vdd and
+       pdcp's new terms.
+     - moderate
+     - make crossed-corners was run again at 84580ee, on the circuits that the fixes of R27 to R34 leave:
+       every limit row holds at the four crossings, with 3.5 mV of pump headroom at ss_small_passives
+       (doc/crossed_corners.md). The front-end budgets that some crossings leave stay listed in
+       signoff/pending.
+     - make crossed-corners, doc/crossed_corners.md
+   * - R30
+     - pdcp left the L3 and L4 outputs with route capacitance only, where the lane loads them with the
+       converters that end the reference pulses, and qclk drove a 2-fin inverter rather than the divider
+       and retimer.
+     - minor
+     - L3 and L4 drive their converters on the bias block's outputs 17 and 18, and qclk drives the first
+       divider and the L3 retimer, with the lane's wiring and route capacitance. The dividers are held in
+       reset, because a toggling divider stalls ngspice at the bench's 4 ps maximum step. Their clock inputs
+       and buffers still switch with qclk. On the pump of the signed lane no figure moved by more than
+       0.0001 UI, at 17 to 19% more CPU time (doc/notes/pdcp_lane_loads.md).
+     - pdcp at every corner
+   * - R31
+     - The hardware sequencer hung when clk_ref was missing or stopped, because the watchdog's tick is made
+       on clk_ref and MEASURE and LOCK_WAIT had no limit of their own.
+     - serious
+     - MEASURE and LOCK_WAIT give up after 8192 word-clock cycles without a landing, 2.4 times the longest
+       legitimate wait (3470 words at the top band), with cal_fail reason 6. The training code gives up on
+       a window after 8192 words and on the lock check after twice its time-out, with the same reason
+       (doc/notes/sequencer_without_reference.md).
+     - logic bench cases no_reference and reference_stops; tests/test_sequencer.py with the reference
+       stopped at reset, in kvco, in the pump and in the lock check; tests/test_training.py
+   * - R32
+     - A lock check left running starved a hardware restart, because the lock detector stopped only on a
+       time-out.
+     - moderate
+     - The lock detector stops on START as on a time-out.
+     - logic bench case lock_check_at_start: the lock check is cleared at START, band search ends 4.17 µs
+       after START against 3.62 µs without it, and the lane locks
+   * - R33
+     - The C band search read full[-1] whenever it ended on band 0, because beyond == band - 1 held with
+       beyond unset.
+     - moderate
+     - beyond is tested for a set value first (doc/notes/band_search_band_zero.md).
+     - tests/test_training.py (every reading above the target ends on band 0);
+       tests/test_training_sanitizers.py runs the training tests under AddressSanitizer and UBSan, and
+       stops at index -1 on the old line
+   * - R34
+     - The flow's din constraint (0 to 470 ps after each clk_word edge) matched no operating point. Its 0 ps
+       hold put about ten buffers on each din bit and set the worst path at +2.2 ps, and the planted fault
+       failed a hold that the real din timing meets.
+     - moderate (verification)
+     - din changes at the falling edge of c1, a quarter of the word period after clk_word, plus 25.8 to
+       182.9 ps (demux_timing on transistors at ff with wire 1 and ss with wire 2, the same at 1.342 and
+       2 ns). flow/cdr_logic.sdc takes that window, and din keeps about 200 ps of setup and hold at both
+       libraries with no delay buffer. The planted fault flow_ripple_adders leaves the platform's
+       ripple-carry adders in place, which miss setup at the slow library by 326 ps and by 70 ps at ss's
+       own top band. Repairing at 2 ns and signing off at 1.342 ns met every row and was not taken
+       (doc/notes/logic_flow.md).
+     - flow rows; fault flow_ripple_adders on setup_slow

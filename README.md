@@ -125,7 +125,7 @@ late_mv, move_error_pct). Each step's start goes to standard error, and at the e
 icp that it ran. Its run folder is build/lane/tt. A bench's own pool of ngspice runs takes every core when it
 runs alone and a quarter of them under signoff (CAHRINGCDR_JOBS overrides both), and doc/bench_minutes.md gives
 its CPU and wall time. `make pulse-split` checks the characterisation's pulse runs, which go side by side, against
-one long run. `make model` runs the model bench alone at tt, and
+one long run. benches/behavioural holds behavioural stand-ins of the blocks, for bring-up by hand only (lane.py --behavioural); spice.netlist refuses them under signoff, and no row uses them. `make model` runs the model bench alone at tt, and
 `make blocks` reruns the block benches behind the datasheet's block figures.
 
 ## Sign-off

@@ -32,16 +32,16 @@ miss with its reason, and every limit row of a failed bench is a miss for want o
 
 ## Run
 
-Run at commit 2f881d6, at most 5 ngspice runs of this run at once. It took 33.9 CPU minutes in all (the benches' own and their ngspice runs') and 7.1 minutes of wall time.
+Run at commit 84580ee, at most 8 ngspice runs of this run at once. It took 69.9 CPU minutes in all (the benches' own and their ngspice runs') and 9.8 minutes of wall time.
 
-The run (commit 2f881d6) had no uncommitted change under circuits/.
+The run (commit 84580ee) had no uncommitted change under circuits/.
 
 | Crossing | Met | Missed | No limit | Not judged |
 |---|---|---|---|---|
-| ss_cold | 16 | 0 | 111 | 4 |
-| ff_hot_low_supply | 16 | 0 | 111 | 4 |
-| ss_small_passives | 16 | 0 | 111 | 4 |
-| ff_large_passives | 16 | 0 | 111 | 4 |
+| ss_cold | 16 | 0 | 123 | 4 |
+| ff_hot_low_supply | 16 | 0 | 123 | 4 |
+| ss_small_passives | 16 | 0 | 123 | 4 |
+| ff_large_passives | 16 | 0 | 123 | 4 |
 
 Note on divider at ff_large_passives: rscale left at the locked corner's, because the deck never uses it.
 
@@ -53,18 +53,18 @@ Note on divider_reset at ss_small_passives: rscale left at the locked corner's, 
 
 | Bench | ss_cold | ff_hot_low_supply | ss_small_passives | ff_large_passives |
 |---|---|---|---|---|
-| pump_cm | 1.6 | 1.6 | 1.4 | 1.4 |
-| pdcp | 3.4 | 3.2 | 3.0 | 3.7 |
-| vco | 1.6 | 1.6 | 1.4 | 1.5 |
-| demux_timing | 0.8 | 0.7 | 0.7 | 0.8 |
-| frontend_tran | 0.1 | 0.1 | 0.1 | 0.1 |
-| divider_reset | 0.3 | 0.2 | 0.2 | 0.3 |
-| divider | 0.2 | 0.1 | 0.2 | 0.2 |
+| pump_cm | 4.5 | 4.3 | 4.4 | 4.4 |
+| pdcp | 7.0 | 6.7 | 6.6 | 7.2 |
+| vco | 2.7 | 2.6 | 2.5 | 2.6 |
+| demux_timing | 1.7 | 1.6 | 1.4 | 1.5 |
+| frontend_tran | 0.2 | 0.2 | 0.2 | 0.2 |
+| divider_reset | 0.5 | 0.5 | 0.4 | 0.4 |
+| divider | 0.2 | 0.2 | 0.2 | 0.2 |
 | loop_filter | 0.0 | 0.0 | 0.0 | 0.0 |
-| frontend_ac | 0.2 | 0.1 | 0.1 | 0.2 |
-| hogge_latch | 0.2 | 0.1 | 0.1 | 0.1 |
+| frontend_ac | 0.1 | 0.1 | 0.0 | 0.1 |
+| hogge_latch | 0.1 | 0.1 | 0.1 | 0.1 |
 | hogge_xor | 0.1 | 0.1 | 0.1 | 0.1 |
-| hogge_converter | 0.5 | 0.5 | 0.5 | 0.5 |
+| hogge_converter | 0.9 | 0.9 | 0.9 | 0.9 |
 
 CPU minutes of each bench at each crossing, with its ngspice runs. A blank is a bench that prints no
 CPU time of its own in a part of the run that was measured only as a whole.
@@ -75,45 +75,55 @@ Slow and cold: ss process, 0.665 V, 0 C, rscale and cscale 1.2, wire 1.
 
 | Bench | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|---|
-| pump_cm | cm_eighth_low_v | 0.3879 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_eighth_middle_v | 0.3879 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_eighth_high_v | 0.3878 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_quarter_low_v | 0.3868 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_quarter_middle_v | 0.3871 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_quarter_high_v | 0.3864 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_half_low_v | 0.3855 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_half_middle_v | 0.3861 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_half_high_v | 0.3849 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_full_low_v | 0.3839 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_full_middle_v | 0.3848 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_full_high_v | 0.3828 | none in the configuration or specification | none | no limit |
-| pump_cm | difference_low_v | -0.0934 | none in the configuration or specification | none | no limit |
-| pump_cm | difference_middle_v | 0.0202 | none in the configuration or specification | none | no limit |
-| pump_cm | difference_high_v | 0.1197 | none in the configuration or specification | none | no limit |
-| pump_cm | compliance_low_v | 0.2644 | none in the configuration or specification | none | no limit |
-| pump_cm | compliance_high_v | 0.4564 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_closed_v | 0.385 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_spread_mv | 5.119 | at most 20 mV | pump_cm_spread | met |
-| pump_cm | cm_error_mv | 2.88 | at most 15 mV | pump_cm_error | met |
-| pump_cm | closed_error_mv | 0.146 | at most 2 mV | pump_cm_closed | met |
-| pump_cm | headroom_min_mv | 8.809 | at least 0 mV | pump_cm_headroom | met |
-| pump_cm | settle_us | 0 | at most 0.05 us | pump_cm_settle | met |
-| pump_cm | drift_mv_per_us | 0.8403 | at most 2 mV/us | pump_cm_drift | met |
-| pdcp | phase_error_ui | 0.0186 | at most 0.1 UI | phase_error | met |
-| pdcp | phase_error_middle_ui | 0.0142 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_ends_ui | 0.0186 | none in the configuration or specification | none | no limit |
-| pdcp | icp_code | 5 | none in the configuration or specification | none | no limit |
-| pdcp | band | 13 | none in the configuration or specification | none | no limit |
-| pdcp | kvco_ghz_per_v | 2.162 | none in the configuration or specification | none | no limit |
-| pdcp | common_mode_v | 0.3862 | none in the configuration or specification | none | no limit |
-| pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
+| pump_cm | xor_high_v | 0.6642 | none in the configuration or specification | none | no limit |
+| pump_cm | xor_low_v | 0.2881 | none in the configuration or specification | none | no limit |
+| pump_cm | xor_ohms | 545.8 | none in the configuration or specification | none | no limit |
+| pump_cm | window_low_v | 0.2311 | none in the configuration or specification | none | no limit |
+| pump_cm | window_high_v | 0.4311 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_low_v | 0.3641 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_middle_v | 0.3638 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_high_v | 0.364 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_low_v | 0.363 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_middle_v | 0.3631 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_high_v | 0.3631 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_low_v | 0.3618 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_middle_v | 0.3623 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_high_v | 0.3619 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_low_v | 0.3601 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_middle_v | 0.3612 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_high_v | 0.3604 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_low_v | -0.1112 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_middle_v | 0.0001 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_high_v | 0.099 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_low_v | 0.2262 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_high_v | 0.4952 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_closed_v | 0.3609 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_drawn_low_mv | 78.3 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_drawn_high_mv | 75.5 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_offset_low_mv | 42.6 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_offset_high_mv | 39.8 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_spread_mv | 3.968 | at most 20 mV | pump_cm_spread | met |
+| pump_cm | cm_error_mv | 2.343 | at most 15 mV | pump_cm_error | met |
+| pump_cm | closed_error_mv | 0.3083 | at most 2 mV | pump_cm_closed | met |
+| pump_cm | headroom_min_mv | 39.77 | at least 0 mV | pump_cm_headroom | met |
+| pump_cm | headroom_drawn_mv | 75.51 | none in the configuration or specification | none | no limit |
+| pump_cm | settle_us | 0.0046 | at most 0.05 us | pump_cm_settle | met |
+| pump_cm | drift_mv_per_us | 1.362 | at most 2 mV/us | pump_cm_drift | met |
+| pdcp | phase_error_ui | 0.0314 | at most 0.1 UI | phase_error | met |
+| pdcp | phase_error_middle_ui | 0.0111 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 0.0314 | none in the configuration or specification | none | no limit |
+| pdcp | icp_code | 2 | none in the configuration or specification | none | no limit |
+| pdcp | band | 14 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 2.701 | none in the configuration or specification | none | no limit |
+| pdcp | common_mode_v | 0.3621 | none in the configuration or specification | none | no limit |
+| pdcp | common_spread_mv | 35.74 | none in the configuration or specification | none | no limit |
 | pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
-| vco | f_low_ghz | 3.297 | at most 3.6 GHz | vco_low | met |
-| vco | f_high_ghz | 5.06 | at least 4.4 GHz | vco_high | met |
+| vco | f_low_ghz | 3.191 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 5.141 | at least 4.4 GHz | vco_high | met |
 | vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
-| vco | band_step_max_pct | 1.262 | none in the configuration or specification | none | no limit |
-| vco | band_step_min_pct | 0.7789 | none in the configuration or specification | none | no limit |
-| vco | tuning_min_pct | 10.35 | none in the configuration or specification | none | no limit |
+| vco | band_step_max_pct | 1.379 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | 0.7836 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 12.91 | none in the configuration or specification | none | no limit |
 | vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_pct | none | at least 0 % | drift_box | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
@@ -128,6 +138,8 @@ Slow and cold: ss process, 0.665 V, 0 C, rscale and cscale 1.2, wire 1.
 | demux_timing | word_setup_ps | 336.7 | none in the configuration or specification | none | no limit |
 | demux_timing | word_hold_ps | 626.4 | none in the configuration or specification | none | no limit |
 | demux_timing | word_centre_error_ps | -144.8 | none in the configuration or specification | none | no limit |
+| demux_timing | din_earliest_ps | 626.4 | none in the configuration or specification | none | no limit |
+| demux_timing | din_latest_ps | 663.3 | none in the configuration or specification | none | no limit |
 | demux_timing | c2c_delay_ps | 41.04 | none in the configuration or specification | none | no limit |
 | demux_timing | divider_delay_ps | 39.67 | none in the configuration or specification | none | no limit |
 | demux_timing | l3_clock_shift_ps | 161.6 | none in the configuration or specification | none | no limit |
@@ -167,13 +179,13 @@ Slow and cold: ss process, 0.665 V, 0 C, rscale and cscale 1.2, wire 1.
 | divider | div1_duty | 0.5044 | none in the configuration or specification | none | no limit |
 | divider | word_duty | 0.5003 | none in the configuration or specification | none | no limit |
 | divider | swing_min_v | 0.6741 | at least 0.6 V | divider_swing | met |
-| loop_filter | vctrl_at_zero_v | 0.3311 | none in the configuration or specification | none | no limit |
-| loop_filter | gain_middle | 0.9184 | none in the configuration or specification | none | no limit |
-| loop_filter | gain_min_window | 0.8476 | none in the configuration or specification | none | no limit |
-| loop_filter | gain_max_window | 1.034 | none in the configuration or specification | none | no limit |
-| loop_filter | held_1_v | 0.2654 | none in the configuration or specification | none | no limit |
-| loop_filter | held_2_v | 0.3312 | none in the configuration or specification | none | no limit |
-| loop_filter | held_3_v | 0.3983 | none in the configuration or specification | none | no limit |
+| loop_filter | vctrl_at_zero_v | 0.331 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_middle | 0.9431 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_min_window | 0.869 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_max_window | 1.053 | none in the configuration or specification | none | no limit |
+| loop_filter | held_1_v | 0.2639 | none in the configuration or specification | none | no limit |
+| loop_filter | held_2_v | 0.3311 | none in the configuration or specification | none | no limit |
+| loop_filter | held_3_v | 0.3996 | none in the configuration or specification | none | no limit |
 | frontend_ac | peaking_db_code0 | 3.037 | none in the configuration or specification | none | no limit |
 | frontend_ac | peaking_db_code7 | 11.29 | none in the configuration or specification | none | no limit |
 | frontend_ac | ctle_dc_db | 1.632 | none in the configuration or specification | none | no limit |
@@ -213,45 +225,55 @@ Fast and hot at low supply: ff process, 0.665 V, 100 C, rscale and cscale 0.8, w
 
 | Bench | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|---|
-| pump_cm | cm_eighth_low_v | 0.3917 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_eighth_middle_v | 0.3912 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_eighth_high_v | 0.3923 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_quarter_low_v | 0.3891 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_quarter_middle_v | 0.389 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_quarter_high_v | 0.3892 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_half_low_v | 0.3866 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_half_middle_v | 0.3868 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_half_high_v | 0.3862 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_full_low_v | 0.3835 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_full_middle_v | 0.3841 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_full_high_v | 0.3827 | none in the configuration or specification | none | no limit |
-| pump_cm | difference_low_v | -0.0857 | none in the configuration or specification | none | no limit |
-| pump_cm | difference_middle_v | 0.0175 | none in the configuration or specification | none | no limit |
-| pump_cm | difference_high_v | 0.1195 | none in the configuration or specification | none | no limit |
-| pump_cm | compliance_low_v | 0.2979 | none in the configuration or specification | none | no limit |
-| pump_cm | compliance_high_v | 0.4539 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_closed_v | 0.3848 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_spread_mv | 9.568 | at most 20 mV | pump_cm_spread | met |
-| pump_cm | cm_error_mv | 6.568 | at most 15 mV | pump_cm_error | met |
-| pump_cm | closed_error_mv | 0.7193 | at most 2 mV | pump_cm_closed | met |
-| pump_cm | headroom_min_mv | 1.941 | at least 0 mV | pump_cm_headroom | met |
-| pump_cm | settle_us | 0 | at most 0.05 us | pump_cm_settle | met |
-| pump_cm | drift_mv_per_us | 1.811 | at most 2 mV/us | pump_cm_drift | met |
-| pdcp | phase_error_ui | 0.0248 | at most 0.1 UI | phase_error | met |
-| pdcp | phase_error_middle_ui | 0.0098 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_ends_ui | 0.0248 | none in the configuration or specification | none | no limit |
-| pdcp | icp_code | 3 | none in the configuration or specification | none | no limit |
-| pdcp | band | 8 | none in the configuration or specification | none | no limit |
-| pdcp | kvco_ghz_per_v | 2.626 | none in the configuration or specification | none | no limit |
-| pdcp | common_mode_v | 0.3868 | none in the configuration or specification | none | no limit |
-| pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
+| pump_cm | xor_high_v | 0.6457 | none in the configuration or specification | none | no limit |
+| pump_cm | xor_low_v | 0.2985 | none in the configuration or specification | none | no limit |
+| pump_cm | xor_ohms | 330 | none in the configuration or specification | none | no limit |
+| pump_cm | window_low_v | 0.2327 | none in the configuration or specification | none | no limit |
+| pump_cm | window_high_v | 0.4327 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_low_v | 0.3662 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_middle_v | 0.3655 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_high_v | 0.3661 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_low_v | 0.364 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_middle_v | 0.3639 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_high_v | 0.364 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_low_v | 0.3618 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_middle_v | 0.3621 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_high_v | 0.3618 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_low_v | 0.359 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_middle_v | 0.3599 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_high_v | 0.359 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_low_v | -0.103 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_middle_v | 0 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_high_v | 0.1017 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_low_v | 0.2562 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_high_v | 0.4622 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_closed_v | 0.36 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_drawn_low_mv | 51.3 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_drawn_high_mv | 44.5 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_offset_low_mv | 15.5 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_offset_high_mv | 8.8 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_spread_mv | 7.174 | at most 20 mV | pump_cm_spread | met |
+| pump_cm | cm_error_mv | 3.725 | at most 15 mV | pump_cm_error | met |
+| pump_cm | closed_error_mv | 0.1696 | at most 2 mV | pump_cm_closed | met |
+| pump_cm | headroom_min_mv | 8.773 | at least 0 mV | pump_cm_headroom | met |
+| pump_cm | headroom_drawn_mv | 44.51 | none in the configuration or specification | none | no limit |
+| pump_cm | settle_us | 0.0061 | at most 0.05 us | pump_cm_settle | met |
+| pump_cm | drift_mv_per_us | 0.9963 | at most 2 mV/us | pump_cm_drift | met |
+| pdcp | phase_error_ui | 0.0263 | at most 0.1 UI | phase_error | met |
+| pdcp | phase_error_middle_ui | 0.0024 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 0.0263 | none in the configuration or specification | none | no limit |
+| pdcp | icp_code | 1 | none in the configuration or specification | none | no limit |
+| pdcp | band | 10 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 3.181 | none in the configuration or specification | none | no limit |
+| pdcp | common_mode_v | 0.3616 | none in the configuration or specification | none | no limit |
+| pdcp | common_spread_mv | 35.74 | none in the configuration or specification | none | no limit |
 | pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
-| vco | f_low_ghz | 3.401 | at most 3.6 GHz | vco_low | met |
-| vco | f_high_ghz | 5.789 | at least 4.4 GHz | vco_high | met |
+| vco | f_low_ghz | 3.222 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 5.816 | at least 4.4 GHz | vco_high | met |
 | vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
-| vco | band_step_max_pct | 1.625 | none in the configuration or specification | none | no limit |
-| vco | band_step_min_pct | 0.9582 | none in the configuration or specification | none | no limit |
-| vco | tuning_min_pct | 13.21 | none in the configuration or specification | none | no limit |
+| vco | band_step_max_pct | 1.798 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | 0.937 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 15.93 | none in the configuration or specification | none | no limit |
 | vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_pct | none | at least 0 % | drift_box | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
@@ -266,6 +288,8 @@ Fast and hot at low supply: ff process, 0.665 V, 100 C, rscale and cscale 0.8, w
 | demux_timing | word_setup_ps | 424.9 | none in the configuration or specification | none | no limit |
 | demux_timing | word_hold_ps | 558.6 | none in the configuration or specification | none | no limit |
 | demux_timing | word_centre_error_ps | -66.84 | none in the configuration or specification | none | no limit |
+| demux_timing | din_earliest_ps | 558.6 | none in the configuration or specification | none | no limit |
+| demux_timing | din_latest_ps | 575.1 | none in the configuration or specification | none | no limit |
 | demux_timing | c2c_delay_ps | 27.03 | none in the configuration or specification | none | no limit |
 | demux_timing | divider_delay_ps | 26.49 | none in the configuration or specification | none | no limit |
 | demux_timing | l3_clock_shift_ps | 142.1 | none in the configuration or specification | none | no limit |
@@ -305,13 +329,13 @@ Fast and hot at low supply: ff process, 0.665 V, 100 C, rscale and cscale 0.8, w
 | divider | div1_duty | 0.5054 | none in the configuration or specification | none | no limit |
 | divider | word_duty | 0.5011 | none in the configuration or specification | none | no limit |
 | divider | swing_min_v | 0.677 | at least 0.6 V | divider_swing | met |
-| loop_filter | vctrl_at_zero_v | 0.3329 | none in the configuration or specification | none | no limit |
-| loop_filter | gain_middle | 0.9759 | none in the configuration or specification | none | no limit |
-| loop_filter | gain_min_window | 0.9634 | none in the configuration or specification | none | no limit |
-| loop_filter | gain_max_window | 0.9825 | none in the configuration or specification | none | no limit |
-| loop_filter | held_1_v | 0.2616 | none in the configuration or specification | none | no limit |
-| loop_filter | held_2_v | 0.3329 | none in the configuration or specification | none | no limit |
-| loop_filter | held_3_v | 0.3991 | none in the configuration or specification | none | no limit |
+| loop_filter | vctrl_at_zero_v | 0.3327 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_middle | 0.9791 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_min_window | 0.9657 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_max_window | 0.9849 | none in the configuration or specification | none | no limit |
+| loop_filter | held_1_v | 0.2613 | none in the configuration or specification | none | no limit |
+| loop_filter | held_2_v | 0.3328 | none in the configuration or specification | none | no limit |
+| loop_filter | held_3_v | 0.3992 | none in the configuration or specification | none | no limit |
 | frontend_ac | peaking_db_code0 | 1.089 | none in the configuration or specification | none | no limit |
 | frontend_ac | peaking_db_code7 | 7.587 | none in the configuration or specification | none | no limit |
 | frontend_ac | ctle_dc_db | 0.6808 | none in the configuration or specification | none | no limit |
@@ -351,45 +375,55 @@ Slow transistors, low R and C: ss process, 0.665 V, 100 C, rscale and cscale 0.8
 
 | Bench | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|---|
-| pump_cm | cm_eighth_low_v | 0.3914 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_eighth_middle_v | 0.3911 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_eighth_high_v | 0.3918 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_quarter_low_v | 0.389 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_quarter_middle_v | 0.389 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_quarter_high_v | 0.3889 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_half_low_v | 0.3866 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_half_middle_v | 0.3868 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_half_high_v | 0.3861 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_full_low_v | 0.3837 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_full_middle_v | 0.3842 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_full_high_v | 0.3828 | none in the configuration or specification | none | no limit |
-| pump_cm | difference_low_v | -0.084 | none in the configuration or specification | none | no limit |
-| pump_cm | difference_middle_v | 0.019 | none in the configuration or specification | none | no limit |
-| pump_cm | difference_high_v | 0.1208 | none in the configuration or specification | none | no limit |
-| pump_cm | compliance_low_v | 0.2949 | none in the configuration or specification | none | no limit |
-| pump_cm | compliance_high_v | 0.4525 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_closed_v | 0.3848 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_spread_mv | 8.98 | at most 20 mV | pump_cm_spread | met |
-| pump_cm | cm_error_mv | 6.103 | at most 15 mV | pump_cm_error | met |
-| pump_cm | closed_error_mv | 0.5599 | at most 2 mV | pump_cm_closed | met |
-| pump_cm | headroom_min_mv | 0.2459 | at least 0 mV | pump_cm_headroom | met |
-| pump_cm | settle_us | 0 | at most 0.05 us | pump_cm_settle | met |
-| pump_cm | drift_mv_per_us | 1.242 | at most 2 mV/us | pump_cm_drift | met |
-| pdcp | phase_error_ui | 0.0362 | at most 0.1 UI | phase_error | met |
-| pdcp | phase_error_middle_ui | 0.0189 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_ends_ui | 0.0362 | none in the configuration or specification | none | no limit |
-| pdcp | icp_code | 4 | none in the configuration or specification | none | no limit |
+| pump_cm | xor_high_v | 0.6381 | none in the configuration or specification | none | no limit |
+| pump_cm | xor_low_v | 0.3412 | none in the configuration or specification | none | no limit |
+| pump_cm | xor_ohms | 343.9 | none in the configuration or specification | none | no limit |
+| pump_cm | window_low_v | 0.2313 | none in the configuration or specification | none | no limit |
+| pump_cm | window_high_v | 0.4313 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_low_v | 0.3656 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_middle_v | 0.3652 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_high_v | 0.3656 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_low_v | 0.3637 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_middle_v | 0.3637 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_high_v | 0.3637 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_low_v | 0.3617 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_middle_v | 0.362 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_high_v | 0.3617 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_low_v | 0.3589 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_middle_v | 0.3597 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_high_v | 0.3589 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_low_v | -0.1015 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_middle_v | 0 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_high_v | 0.1013 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_low_v | 0.2652 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_high_v | 0.4557 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_closed_v | 0.3598 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_drawn_low_mv | 43 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_drawn_high_mv | 39.3 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_offset_low_mv | 7.2 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_offset_high_mv | 3.5 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_spread_mv | 6.753 | at most 20 mV | pump_cm_spread | met |
+| pump_cm | cm_error_mv | 3.529 | at most 15 mV | pump_cm_error | met |
+| pump_cm | closed_error_mv | 0.0607 | at most 2 mV | pump_cm_closed | met |
+| pump_cm | headroom_min_mv | 3.548 | at least 0 mV | pump_cm_headroom | met |
+| pump_cm | headroom_drawn_mv | 39.29 | none in the configuration or specification | none | no limit |
+| pump_cm | settle_us | 0.007 | at most 0.05 us | pump_cm_settle | met |
+| pump_cm | drift_mv_per_us | 0.7265 | at most 2 mV/us | pump_cm_drift | met |
+| pdcp | phase_error_ui | 0.0294 | at most 0.1 UI | phase_error | met |
+| pdcp | phase_error_middle_ui | 0.0131 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 0.0294 | none in the configuration or specification | none | no limit |
+| pdcp | icp_code | 2 | none in the configuration or specification | none | no limit |
 | pdcp | band | 12 | none in the configuration or specification | none | no limit |
-| pdcp | kvco_ghz_per_v | 2.243 | none in the configuration or specification | none | no limit |
-| pdcp | common_mode_v | 0.3871 | none in the configuration or specification | none | no limit |
-| pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 2.709 | none in the configuration or specification | none | no limit |
+| pdcp | common_mode_v | 0.3617 | none in the configuration or specification | none | no limit |
+| pdcp | common_spread_mv | 35.74 | none in the configuration or specification | none | no limit |
 | pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
-| vco | f_low_ghz | 3.354 | at most 3.6 GHz | vco_low | met |
-| vco | f_high_ghz | 5.144 | at least 4.4 GHz | vco_high | met |
+| vco | f_low_ghz | 3.243 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 5.216 | at least 4.4 GHz | vco_high | met |
 | vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
-| vco | band_step_max_pct | 1.238 | none in the configuration or specification | none | no limit |
-| vco | band_step_min_pct | 0.8199 | none in the configuration or specification | none | no limit |
-| vco | tuning_min_pct | 10.87 | none in the configuration or specification | none | no limit |
+| vco | band_step_max_pct | 1.352 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | 0.826 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 13.38 | none in the configuration or specification | none | no limit |
 | vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_pct | none | at least 0 % | drift_box | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
@@ -404,6 +438,8 @@ Slow transistors, low R and C: ss process, 0.665 V, 100 C, rscale and cscale 0.8
 | demux_timing | word_setup_ps | 375.1 | none in the configuration or specification | none | no limit |
 | demux_timing | word_hold_ps | 592.3 | none in the configuration or specification | none | no limit |
 | demux_timing | word_centre_error_ps | -108.6 | none in the configuration or specification | none | no limit |
+| demux_timing | din_earliest_ps | 592.3 | none in the configuration or specification | none | no limit |
+| demux_timing | din_latest_ps | 624.9 | none in the configuration or specification | none | no limit |
 | demux_timing | c2c_delay_ps | 36.95 | none in the configuration or specification | none | no limit |
 | demux_timing | divider_delay_ps | 36.04 | none in the configuration or specification | none | no limit |
 | demux_timing | l3_clock_shift_ps | 148.5 | none in the configuration or specification | none | no limit |
@@ -443,13 +479,13 @@ Slow transistors, low R and C: ss process, 0.665 V, 100 C, rscale and cscale 0.8
 | divider | div1_duty | 0.5061 | none in the configuration or specification | none | no limit |
 | divider | word_duty | 0.5009 | none in the configuration or specification | none | no limit |
 | divider | swing_min_v | 0.6746 | at least 0.6 V | divider_swing | met |
-| loop_filter | vctrl_at_zero_v | 0.3315 | none in the configuration or specification | none | no limit |
-| loop_filter | gain_middle | 0.9701 | none in the configuration or specification | none | no limit |
-| loop_filter | gain_min_window | 0.9629 | none in the configuration or specification | none | no limit |
-| loop_filter | gain_max_window | 0.9919 | none in the configuration or specification | none | no limit |
-| loop_filter | held_1_v | 0.2655 | none in the configuration or specification | none | no limit |
-| loop_filter | held_2_v | 0.3315 | none in the configuration or specification | none | no limit |
-| loop_filter | held_3_v | 0.3928 | none in the configuration or specification | none | no limit |
+| loop_filter | vctrl_at_zero_v | 0.3313 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_middle | 0.9775 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_min_window | 0.9695 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_max_window | 0.9976 | none in the configuration or specification | none | no limit |
+| loop_filter | held_1_v | 0.265 | none in the configuration or specification | none | no limit |
+| loop_filter | held_2_v | 0.3313 | none in the configuration or specification | none | no limit |
+| loop_filter | held_3_v | 0.3929 | none in the configuration or specification | none | no limit |
 | frontend_ac | peaking_db_code0 | 1.076 | none in the configuration or specification | none | no limit |
 | frontend_ac | peaking_db_code7 | 7.094 | none in the configuration or specification | none | no limit |
 | frontend_ac | ctle_dc_db | -0.2534 | none in the configuration or specification | none | no limit |
@@ -489,45 +525,55 @@ Fast transistors, high R and C: ff process, 0.735 V, 0 C, rscale and cscale 1.2,
 
 | Bench | Figure | Value | Limit | Row | Status |
 |---|---|---|---|---|---|
-| pump_cm | cm_eighth_low_v | 0.4292 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_eighth_middle_v | 0.4287 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_eighth_high_v | 0.429 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_quarter_low_v | 0.4274 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_quarter_middle_v | 0.4278 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_quarter_high_v | 0.4278 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_half_low_v | 0.4253 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_half_middle_v | 0.4267 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_half_high_v | 0.4263 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_full_low_v | 0.4227 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_full_middle_v | 0.4252 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_full_high_v | 0.4245 | none in the configuration or specification | none | no limit |
-| pump_cm | difference_low_v | -0.1276 | none in the configuration or specification | none | no limit |
-| pump_cm | difference_middle_v | -0.0181 | none in the configuration or specification | none | no limit |
-| pump_cm | difference_high_v | 0.0839 | none in the configuration or specification | none | no limit |
-| pump_cm | compliance_low_v | 0.3345 | none in the configuration or specification | none | no limit |
-| pump_cm | compliance_high_v | 0.494 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_closed_v | 0.4255 | none in the configuration or specification | none | no limit |
-| pump_cm | cm_spread_mv | 6.558 | at most 20 mV | pump_cm_spread | met |
-| pump_cm | cm_error_mv | 3.609 | at most 15 mV | pump_cm_error | met |
-| pump_cm | closed_error_mv | 0.2769 | at most 2 mV | pump_cm_closed | met |
-| pump_cm | headroom_min_mv | 0.9938 | at least 0 mV | pump_cm_headroom | met |
-| pump_cm | settle_us | 0 | at most 0.05 us | pump_cm_settle | met |
-| pump_cm | drift_mv_per_us | 0.5669 | at most 2 mV/us | pump_cm_drift | met |
-| pdcp | phase_error_ui | 0.0296 | at most 0.1 UI | phase_error | met |
-| pdcp | phase_error_middle_ui | 0.0177 | none in the configuration or specification | none | no limit |
-| pdcp | phase_error_ends_ui | 0.0296 | none in the configuration or specification | none | no limit |
-| pdcp | icp_code | 1 | none in the configuration or specification | none | no limit |
-| pdcp | band | 10 | none in the configuration or specification | none | no limit |
-| pdcp | kvco_ghz_per_v | 3.114 | none in the configuration or specification | none | no limit |
-| pdcp | common_mode_v | 0.4267 | none in the configuration or specification | none | no limit |
-| pdcp | common_spread_mv | 37.73 | none in the configuration or specification | none | no limit |
+| pump_cm | xor_high_v | 0.7337 | none in the configuration or specification | none | no limit |
+| pump_cm | xor_low_v | 0.2872 | none in the configuration or specification | none | no limit |
+| pump_cm | xor_ohms | 533.5 | none in the configuration or specification | none | no limit |
+| pump_cm | window_low_v | 0.2674 | none in the configuration or specification | none | no limit |
+| pump_cm | window_high_v | 0.4674 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_low_v | 0.4027 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_middle_v | 0.4022 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_eighth_high_v | 0.4026 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_low_v | 0.4016 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_middle_v | 0.4015 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_quarter_high_v | 0.4016 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_low_v | 0.4003 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_middle_v | 0.4006 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_half_high_v | 0.4003 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_low_v | 0.3985 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_middle_v | 0.3995 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_full_high_v | 0.3987 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_low_v | -0.107 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_middle_v | 0 | none in the configuration or specification | none | no limit |
+| pump_cm | difference_high_v | 0.1009 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_low_v | 0.2888 | none in the configuration or specification | none | no limit |
+| pump_cm | compliance_high_v | 0.5228 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_closed_v | 0.3994 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_drawn_low_mv | 56.2 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_drawn_high_mv | 66.6 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_offset_low_mv | 20.5 | none in the configuration or specification | none | no limit |
+| pump_cm | headroom_offset_high_mv | 30.9 | none in the configuration or specification | none | no limit |
+| pump_cm | cm_spread_mv | 4.151 | at most 20 mV | pump_cm_spread | met |
+| pump_cm | cm_error_mv | 2.126 | at most 15 mV | pump_cm_error | met |
+| pump_cm | closed_error_mv | 0.0651 | at most 2 mV | pump_cm_closed | met |
+| pump_cm | headroom_min_mv | 20.5 | at least 0 mV | pump_cm_headroom | met |
+| pump_cm | headroom_drawn_mv | 56.24 | none in the configuration or specification | none | no limit |
+| pump_cm | settle_us | 0.0041 | at most 0.05 us | pump_cm_settle | met |
+| pump_cm | drift_mv_per_us | 0.7256 | at most 2 mV/us | pump_cm_drift | met |
+| pdcp | phase_error_ui | 0.0731 | at most 0.1 UI | phase_error | met |
+| pdcp | phase_error_middle_ui | 0.0223 | none in the configuration or specification | none | no limit |
+| pdcp | phase_error_ends_ui | 0.0731 | none in the configuration or specification | none | no limit |
+| pdcp | icp_code | 0 | none in the configuration or specification | none | no limit |
+| pdcp | band | 15 | none in the configuration or specification | none | no limit |
+| pdcp | kvco_ghz_per_v | 3.512 | none in the configuration or specification | none | no limit |
+| pdcp | common_mode_v | 0.4002 | none in the configuration or specification | none | no limit |
+| pdcp | common_spread_mv | 35.74 | none in the configuration or specification | none | no limit |
 | pdcp | phase_error_3sigma_ui | none | at most 0.1 UI | phase_error_3sigma | not judged: a 3 sigma figure needs three seeds or more |
-| vco | f_low_ghz | 3.277 | at most 3.6 GHz | vco_low | met |
-| vco | f_high_ghz | 5.777 | at least 4.4 GHz | vco_high | met |
+| vco | f_low_ghz | 3.087 | at most 3.6 GHz | vco_low | met |
+| vco | f_high_ghz | 5.696 | at least 4.4 GHz | vco_high | met |
 | vco | hole_mhz | 0 | at most 0 MHz | vco_hole | met |
-| vco | band_step_max_pct | 1.694 | none in the configuration or specification | none | no limit |
-| vco | band_step_min_pct | 0.9768 | none in the configuration or specification | none | no limit |
-| vco | tuning_min_pct | 15.66 | none in the configuration or specification | none | no limit |
+| vco | band_step_max_pct | 1.903 | none in the configuration or specification | none | no limit |
+| vco | band_step_min_pct | 1.002 | none in the configuration or specification | none | no limit |
+| vco | tuning_min_pct | 16.14 | none in the configuration or specification | none | no limit |
 | vco | drift_margin_temperature_pct | none | at least 0 % | drift_temperature | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_supply_pct | none | at least 0 % | drift_supply | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
 | vco | drift_margin_pct | none | at least 0 % | drift_box | not judged: the vco bench's drift box runs the process at both ends of supply and temperature, and here the bands alone are run |
@@ -542,6 +588,8 @@ Fast transistors, high R and C: ff process, 0.735 V, 0 C, rscale and cscale 1.2,
 | demux_timing | word_setup_ps | 412.4 | none in the configuration or specification | none | no limit |
 | demux_timing | word_hold_ps | 572.4 | none in the configuration or specification | none | no limit |
 | demux_timing | word_centre_error_ps | -79.99 | none in the configuration or specification | none | no limit |
+| demux_timing | din_earliest_ps | 572.4 | none in the configuration or specification | none | no limit |
+| demux_timing | din_latest_ps | 587.6 | none in the configuration or specification | none | no limit |
 | demux_timing | c2c_delay_ps | 27.15 | none in the configuration or specification | none | no limit |
 | demux_timing | divider_delay_ps | 26.24 | none in the configuration or specification | none | no limit |
 | demux_timing | l3_clock_shift_ps | 150.3 | none in the configuration or specification | none | no limit |
@@ -581,13 +629,13 @@ Fast transistors, high R and C: ff process, 0.735 V, 0 C, rscale and cscale 1.2,
 | divider | div1_duty | 0.5046 | none in the configuration or specification | none | no limit |
 | divider | word_duty | 0.5009 | none in the configuration or specification | none | no limit |
 | divider | swing_min_v | 0.747 | at least 0.6 V | divider_swing | met |
-| loop_filter | vctrl_at_zero_v | 0.3675 | none in the configuration or specification | none | no limit |
-| loop_filter | gain_middle | 0.9719 | none in the configuration or specification | none | no limit |
-| loop_filter | gain_min_window | 0.8693 | none in the configuration or specification | none | no limit |
-| loop_filter | gain_max_window | 0.9913 | none in the configuration or specification | none | no limit |
-| loop_filter | held_1_v | 0.2852 | none in the configuration or specification | none | no limit |
-| loop_filter | held_2_v | 0.3675 | none in the configuration or specification | none | no limit |
-| loop_filter | held_3_v | 0.4465 | none in the configuration or specification | none | no limit |
+| loop_filter | vctrl_at_zero_v | 0.3674 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_middle | 0.9766 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_min_window | 0.8732 | none in the configuration or specification | none | no limit |
+| loop_filter | gain_max_window | 0.9966 | none in the configuration or specification | none | no limit |
+| loop_filter | held_1_v | 0.2847 | none in the configuration or specification | none | no limit |
+| loop_filter | held_2_v | 0.3674 | none in the configuration or specification | none | no limit |
+| loop_filter | held_3_v | 0.4468 | none in the configuration or specification | none | no limit |
 | frontend_ac | peaking_db_code0 | 3.228 | none in the configuration or specification | none | no limit |
 | frontend_ac | peaking_db_code7 | 12.2 | none in the configuration or specification | none | no limit |
 | frontend_ac | ctle_dc_db | 2.768 | none in the configuration or specification | none | no limit |
@@ -623,29 +671,14 @@ Fast transistors, high R and C: ff process, 0.735 V, 0 C, rscale and cscale 1.2,
 
 ## Causes of the misses
 
-These notes come from the run above, on the schematic with transistors, and from hand runs of the clock bench
-at one crossing (build/crossed/hand_ssp, benches/vco.py --clocks at the band that pdcp chose).
+No row is missed in the run above, on the schematic with transistors. The static phase error of its two seeds
+stays within 0.073 UI at every crossing, the largest at ff_large_passives.
 
-The only row missed is the static phase error at ss_small_passives (ss, 0.665 V, 100 C, rscale and cscale 0.8),
-0.44 UI with two seeds at the window's middle and ends. Every CML stage there swings about 0.8 of its level at the
-locked ss corner, because its loads follow rscale while the bias currents, mirrored from the fixed reference, do
-not, and the slow devices at 100 C and 0.665 V steer less of their tail. The clock buffer gives the latches
-0.252 V a side (0.371 V at the locked ss corner), the XOR 0.227 V and the limiting amplifier 0.27 V. With the
-clock buffer's earlier loads (400 and 160 ohm) the latch clock swung only 0.177 V a side, the detector lost its
-gain and pdcp found no phase that balanced the pump's charge (10.9 UI at commit 4052745). The larger loads
-(560 and 185 ohm, doc/notes/clock_buffer_two_stage.md) restore the detector's gain but not its balance. A bias
-whose current follows 1/R of the kit's resistors would hold every CML swing over rscale, and it is not built.
+Some figures without a limit leave the block budgets of the datasheet. The CTLE peaks 1.08 dB at code 0 at
+ss_small_passives and 1.09 dB at ff_hot_low_supply, and 12.2 dB at code 7 at ff_large_passives, against the budget
+of 2 to 10 dB, because the CML loads follow rscale, so low R costs gain and swing and high R adds peaking. The
+limiting amplifier swings 0.31 V a side at ss_small_passives.
 
-At the other three crossings the static phase error stays within 0.031 UI, at the window's middle and ends.
-
-Some figures without a limit leave the block budgets of the datasheet. At ss_small_passives the limiting
-amplifier's two stages give 6.0 dB (15.3 dB at ss_cold) and 0.27 V of swing, the XOR swings 0.227 V, and the CTLE
-peaks 1.06 dB at code 0. At ff_hot_low_supply the CTLE peaks 1.07 dB at code 0, and at ff_large_passives 12.3 dB
-at code 7, against the budget of 2 to 10 dB. The CML loads follow rscale, so low R costs gain and swing and high R
-adds peaking. The L3 branch's first demultiplexer stage has 43.8 ps of hold at ss_cold and 46.1 ps at
-ss_small_passives against the 60 ps budget (the pending demux_first_stage_margin item gives 40 ps at the locked
-ss corner).
-
-The pump's common mode stays inside its compliance at every crossing, with little to spare: the smallest headroom
-over the window points and densities is 8.8 mV at ss_cold, 1.9 mV at ff_hot_low_supply, 0.25 mV at
-ss_small_passives and 0.99 mV at ff_large_passives.
+The pump's common mode stays inside its compliance with the feedback's 3 sigma offset at every crossing: the
+smallest headroom over the window points and densities is 39.8 mV at ss_cold, 8.8 mV at ff_hot_low_supply, 3.5 mV
+at ss_small_passives and 20.5 mV at ff_large_passives.
