@@ -77,13 +77,16 @@ bias, a fraction of vdd forced across a replica resistor of the loads' kind, so 
 passives' spread. The L3 branch's first demultiplexer stage takes c2 retimed on the falling edge of qclk and the
 L4 branch's takes c2 through two inverters, so each samples near the middle of its own bit (at least 66 ps of
 setup and hold at every corner and crossing, doc/datasheet.md). Each block's shortest bench meets every limit at
-the four crossings of the specification's ranges (doc/crossed_corners.md, `make crossed-corners`).
+the four crossings of the specification's ranges on the circuits of commit 84580ee (doc/crossed_corners.md,
+`make crossed-corners` at that commit, transistors).
 
 The logic bench runs the RTL on Icarus under cocotb with the model's lane in the loop: the hardware sequencer
 locks at the tt, ss and ff characterisations, each with every band's frequency scaled by 0.99, 1 and 1.01, a
 target above the top band ends in cal_fail with reason 1, no output is unknown after reset, and the register trace
 of the training code on the model's cycle copy of the logic (model/logic.py) replays on the RTL with every read
-equal.
+equal. With clk_ref held low from reset, or stopping during band search, the sequencer ends in cal_fail with
+reason 6 within its limit of 8192 word-clock cycles, and a lock check left running is stopped by START, after
+which the lane locks.
 
 Not met: a locked band does not hold the whole box of supply and temperature together at ss with doubled
 wire loads (0.41% short); the model's crosstalk term is 28.1% below the transistors' at tt; and the CI run took
