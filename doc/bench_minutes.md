@@ -16,3 +16,12 @@ bench after the main run and are not counted here.
 | vco | 5.3 | 7.1 | 5.3 |  | 7.3 | 5.3 | 7.2 | 37.4 |
 
 The benches took 368 CPU minutes in all. The whole CI run took 65 minutes of wall time on 8 cores, the specification's benches took 50 minutes side by side, the four planted faults 14 minutes after them and the set-up and tests 1.
+
+## make lane on an idle machine
+
+`make lane` in a fresh clone of 1ba320d on an idle 8-core machine, measured with /usr/bin/time, took 13.4 minutes
+of wall time for 1512 user and 4 system CPU seconds (188 % of a core, 25.3 CPU minutes as the bench printed them).
+Its pool took every core, and it ran the lanes started early and late beside its own. The characterisation took
+about 1.5 minutes, the training, VCO tuning, pulse and pilot about 2, and the three lanes side by side about 10,
+for which the lane's own run, one ngspice run, sets the time. It gave 0 errors in 127 bits, an eye of 384.7 mVppd
+and 0.942 UI at the CTLE output and 1.528 pJ/bit (transistors). The figure is a benchmark and not a timed test.
