@@ -26,7 +26,7 @@ its register bus or from its own sequencer.
 ## Results
 
 Every figure comes from the sign-off run of `bash .ci/run` (`signoff run signoff/cahringcdr.toml`) on a clean
-clone of commit 6cf0f12, by the bench named beside it, and says whether it comes from transistors (ngspice on the
+clone of commit 716b3e5, by the bench named beside it, and says whether it comes from transistors (ngspice on the
 schematic, ASAP7 BSIM-CMG models) or from the model (model/, on the block simulations that the same bench made at
 that corner). The lane carries 32 preamble bits and 127 checked PRBS7 bits at 8 Gb/s through the channel with both
 aggressors sending, with the loop closed, on the CTLE code, band and icp that the C training code chose on the
@@ -40,37 +40,39 @@ low, which the project's own rows hold.
 | bit errors / bits checked | transistors | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 | lane |
 | eye height at the CTLE output, mVppd | transistors | 385 | 391 | 296 | 391 | 229 | at least 70 (ss) | lane |
 | eye width at the CTLE output, UI | transistors | 0.94 | 0.95 | 0.93 | 0.95 | 0.93 | at least 0.5 (ss) | lane |
-| model against transistors, eye height / width, % | both | 1.1 / 2.4 | 0.9 / 2.2 | 0.5 / 1.6 | 0.9 / 2.2 | 0.2 / 1.8 | at most 20 | lane |
+| model against transistors, eye height / width, % | both | 1.1 / 2.4 | 1.0 / 2.2 | 0.4 / 1.6 | 0.9 / 2.2 | 0.2 / 1.8 | at most 20 | lane |
 | energy, pJ/bit | transistors | 1.53 | 1.16 | 2.07 | 1.16 | 1.51 | at most 3 (tt) | lane |
-| static phase error, worst of 8 seeds over densities 1/2 and 1/8, UI | transistors | 0.048 | 0.061 | 0.037 | 0.068 | 0.063 | at most 0.1 | pdcp |
-| static phase error, mean's magnitude plus 3 sigma of the 8 seeds, UI | transistors | 0.074 | 0.082 | 0.054 | 0.082 | 0.082 | at most 0.1 | pdcp |
-| filter common mode over transition densities 1/8 to 1, spread, mV | transistors | 4.5 | 6.5 | 4.3 | | | at most 20 | pump_cm |
-| pump headroom with the feedback's 3 sigma offset, densities 1/8 to 1, mV | transistors | 31.2 | 13.6 | 22.1 | | | at least 0 | pump_cm |
-| jitter-transfer bandwidth, MHz | model | 6.42 | 6.51 | 6.82 | | | 3 to 8 | model |
-| jitter peaking, dB | model | 1.24 | 1.06 | 1.55 | | | at most 2 | model |
+| static phase error, worst of 8 seeds over densities 1/2 and 1/8, UI | transistors | 0.062 | 0.071 | 0.052 | 0.071 | 0.063 | at most 0.1 | pdcp |
+| static phase error, mean's magnitude plus 3 sigma of the 8 seeds, UI | transistors | 0.091 | 0.089 | 0.074 | 0.087 | 0.094 | at most 0.1 | pdcp |
+| filter common mode over transition densities 1/8 to 1, spread, mV | transistors | 4.5 | 6.5 | 4.3 | | 6.8 | at most 20 | pump_cm |
+| pump headroom with the feedback's 3 sigma offset, densities 1/8 to 1, mV | transistors | 33.7 | 15.6 | 24.1 | | 3.5 | at least 0 | pump_cm |
+| common-mode settling after the hand-off to the legs, µs | transistors | 0.0043 | 0.0084 | 0.0031 | | 0.0070 | at most 0.05 | pump_cm |
+| jitter-transfer bandwidth, MHz | model | 6.61 | 6.75 | 7.27 | | | 3 to 8 | model |
+| jitter peaking, dB | model | 1.22 | 1.05 | 1.49 | | | at most 2 | model |
 | lock time, reset to checker pass, worst of 41 points with every band scaled by 0.99 to 1.01, µs | model | 17.0 | 17.0 | 16.2 | | | at most 20 | model |
 | points of that sweep that do not lock | model | 0 | 0 | 0 | | | 0 | model |
-| jitter tolerance at 10 MHz, UIpp, estimate | model | 0.64 | 0.64 | 0.59 | | | at least 0.3 (stretch) | model |
+| jitter tolerance at 10 MHz, UIpp, estimate | model | 0.64 | 0.63 | 0.59 | | | at least 0.3 (stretch) | model |
 | eye-height loss to the aggressors, % | model | 9.9 | 8.6 | 13.4 | | | at most 25 (stretch) | model |
-| detector and pump gain over the ideal Icp/2π | model | 1.00 | 1.01 | 0.98 | | | 0.8 to 1.2 (tt) | model |
-| Icp·R·KVCO from its nominal value, % | model | 2.4 | 3.8 | 8.1 | | | at most 15 | model |
-| worst-case pattern's eye height, model against transistors, % | both | 6.4 | 1.5 | 6.7 | | | at most 20 | model |
-| crosstalk term in that height, model against transistors, % | both | 28.1 | 10.1 | 18.9 | | | at most 20 | model |
+| detector and pump gain over the ideal Icp/2π | model | 1.01 | 1.02 | 1.02 | | | 0.8 to 1.2 (tt) | model |
+| Icp·R·KVCO from its nominal value, % | model | 0.1 | 1.5 | 10.7 | | | at most 15 | model |
+| worst-case pattern's eye height, model against transistors, % | both | 5.7 | 1.3 | 5.4 | | | at most 20 | model |
+| crosstalk term in that height, model against transistors, % | both | 27.9 | 9.8 | 18.8 | | | at most 20 | model |
 | lowest band, GHz | transistors | 3.24 | 3.18 | 3.12 | 2.96 | | at most 3.6 | vco |
 | highest band, GHz | transistors | 5.55 | 5.05 | 5.83 | 4.51 | | at least 4.4 | vco |
 | locked band against 0 to 100 °C, margin, % | transistors | 1.98 | 3.81 | 0.61 | 3.36 | | at least 0 | vco |
 | locked band against 0.665 to 0.735 V, margin, % | transistors | 1.89 | 1.07 | 2.41 | 1.05 | | at least 0 | vco |
 | locked band against the whole box of both, margin, % | transistors | 0.91 | 1.07 | 0.19 | -0.41 | | at least 0 | vco |
-| logic bench: failed checks, cases, unknown outputs, trace reads that differ | RTL | 0, 12, 0, 0 | | | | | 0, at least 2, 0, 0 | logic |
+| logic bench: failed checks, cases, unknown outputs, trace reads that differ | RTL | 0, 15, 0, 0 | | | | | 0, at least 2, 0, 0 | logic |
 
 The flow bench (flow, OpenSTA in openroad on the routed logic with extracted parasitics and a 5% derate, clk_word
-at 1.342 ns) gives worst slacks of +2.2 ps setup and +49.8 ps hold at the slow library and +120.0 ps setup and
-+15.6 ps hold at the fast one, with no detailed-route violation, on 9949 instances and 1284 µm² of cells.
+at 1.342 ns, din timed from the demultiplexer bench's window) gives worst slacks of +71.7 ps setup and +47.7 ps hold
+at the slow library and +197.2 ps setup and +17.4 ps hold at the fast one, with no detailed-route violation, on
+10031 instances and 1297 µm² of cells.
 
 At tt the lane bench also starts the lane with its data 0.3 UI early and late, beside its own run, which serves
-as the centre run, at the training's icp. The filter's differential voltage moved 1.01 mV per UI of offset
-towards the centre from both sides (0.308 mV early and 0.298 mV late), against 1.19 mV per UI that the model
-predicts from the same bench's block runs (14.9% apart).
+as the centre run, at the training's icp. The filter's differential voltage moved 1.05 mV per UI of offset
+towards the centre from both sides (0.319 mV early and 0.308 mV late), against 1.22 mV per UI that the model
+predicts from the same bench's block runs (14.3% apart).
 
 The resistor-loaded CML stages (CTLE, limiting amplifier, latches, XORs and clock buffer) take a constant-swing
 bias, a fraction of vdd forced across a replica resistor of the loads' kind, so their swings hold over the
@@ -89,8 +91,9 @@ reason 6 within its limit of 8192 word-clock cycles, and a lock check left runni
 which the lane locks.
 
 Not met: a locked band does not hold the whole box of supply and temperature together at ss with doubled
-wire loads (0.41% short); the model's crosstalk term is 28.1% below the transistors' at tt; and the CI run took
-65 minutes on 8 cores against the 60 that it must end within. Every open item, with its reason,
+wire loads (0.41% short); the model's crosstalk term is 27.9% below the transistors' at tt; the CI run took
+62 minutes on 8 cores against the 60 that it must end within; and `make lane` alone keeps 1.88 of 8 cores busy on
+average against at least four (doc/bench_minutes.md). Every open item, with its reason,
 is in signoff/pending, which `bash .ci/run` prints.
 
 ![Eye at the CTLE output, tt, transistors](doc/eye_ctle_tt.png)

@@ -258,3 +258,14 @@ The measured din window also took most of the din delay buffers out: 17 hold buf
 flow had put about ten on each din bit. Its planted fault (doc/notes/logic_flow.md) runs the same flow: 34.9 CPU
 minutes on 07c581e with the fault's patch and 27.9 on 57739dc. Figures from this machine and from the CI's are not compared: the
 same decks have run several times faster on one machine than on another.
+
+## The CI run of 716b3e5
+
+The sign-off run of `bash .ci/run` on a clean clone of 716b3e5 (8 cores, HOME empty) took 62 minutes: 47 for the
+specification's benches side by side, 13 for the five planted faults and 3 for the set-up and tests. The benches
+printed 356 CPU minutes, against 368 in the run of 6cf0f12. The flow, with the global routing of
+flow/fastroute.tcl, took 34.7 CPU minutes in place of 57.3. pdcp, with the lane's loads on the detector and the
+pump's larger sources, took 135.7 in place of 123.2, and pump_cm, with its 400 ns closed run and its new point at
+ss with rscale and cscale 0.8, 18.6 in place of 10.9. The faults' 13 minutes are mostly the flow's rerun for
+flow_ripple_adders. The run stays 2 minutes over the 60 that it must end within, and far from the 30 that it aims
+at, because the benches' CPU minutes over eight cores already take 45.
