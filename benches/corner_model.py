@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 from model import characterise  # noqa: E402
 from training import host  # noqa: E402
 

@@ -16,7 +16,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sim import spice  # noqa: E402
 
 CROSSINGS = {
     "ss_cold": {"process": "ss", "vdd": 0.665, "temp": 0, "rscale": 1.2, "cscale": 1.2},

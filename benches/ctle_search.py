@@ -15,7 +15,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import frontend  # noqa: E402
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 from channel import transmitter  # noqa: E402
 
 UI = transmitter.UI

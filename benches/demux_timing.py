@@ -15,8 +15,8 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import measure  # noqa: E402
-import spice  # noqa: E402
+from sim import measure  # noqa: E402
+from sim import spice  # noqa: E402
 from channel.transmitter import BLOCK_SEED, prbs7  # noqa: E402
 
 FOLDER = spice.ROOT / "build" / "demux"

@@ -15,9 +15,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT / "benches") not in sys.path:
-    sys.path.insert(0, str(ROOT / "benches"))
-import spice  # noqa: E402
+for path in (ROOT / "benches", ROOT):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+from sim import spice  # noqa: E402
 
 FLOW = ROOT / "flow"
 DESIGN = "cdr_logic"

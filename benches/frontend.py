@@ -9,7 +9,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 from channel import transmitter  # noqa: E402
 
 CELLS = ["rx_term", "ctle", "la_stage", "la", "bias", "hogge_latch"]

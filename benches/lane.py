@@ -27,8 +27,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import compare  # noqa: E402
 import corner_model  # noqa: E402
 import loop_filter  # noqa: E402
-import measure  # noqa: E402
-import spice  # noqa: E402
+from sim import measure  # noqa: E402
+from sim import spice  # noqa: E402
 import vco  # noqa: E402
 from channel import transmitter  # noqa: E402
 from model import eye as model_eye  # noqa: E402

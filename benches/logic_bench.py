@@ -21,7 +21,7 @@ TB = ROOT / "tb"
 for path in (ROOT / "benches", ROOT, TB):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 from model import plant  # noqa: E402
 from training import host  # noqa: E402
 

@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sim import spice  # noqa: E402
 
 COMMON_MODE = 0.545
 SPAN = 0.16

@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import corner_model  # noqa: E402
 import pdcp  # noqa: E402
 import peak_run  # noqa: E402
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 from model import eye, loop  # noqa: E402
 from model import parameters as parameters_module  # noqa: E402
 from model import plant  # noqa: E402

@@ -12,7 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-import spice  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from sim import spice  # noqa: E402
 from pdcp import SEEDS as SHORT  # noqa: E402
 
 SEEDS = 16

@@ -21,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import compare  # noqa: E402
 import frontend  # noqa: E402
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 from channel import transmitter  # noqa: E402
 from model import characterise, eye, parameters  # noqa: E402
 

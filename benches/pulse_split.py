@@ -18,7 +18,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 from model import characterise  # noqa: E402
 
 LIMIT_PCT = 1.0

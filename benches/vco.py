@@ -9,9 +9,10 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop_filter  # noqa: E402
-import measure  # noqa: E402
-import spice  # noqa: E402
+from sim import measure  # noqa: E402
+from sim import spice  # noqa: E402
 
 BANDS = 32
 WINDOW = (0.25, 0.45)

@@ -598,7 +598,7 @@ def spice_sdd(lines_text_path, folder, frequency):
     """Sdd21, NEXT and FEXT of the ladder from ngspice ac analyses, 50 ohm ports, no pads."""
     import sys
     sys.path.insert(0, str(ROOT))
-    from benches import spice
+    from sim import spice
     found = {}
     for name, (driven, received) in {"loss": ((0, 1), VICTIM_RX), "next": (NEXT_RX, VICTIM_RX),
                                      "fext": (FEXT_TX, VICTIM_RX)}.items():

@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 import frontend  # noqa: E402
 import loop_filter  # noqa: E402
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 import vco  # noqa: E402
 from channel import transmitter  # noqa: E402
 from model import parameters  # noqa: E402

@@ -5,7 +5,7 @@ from typing import NamedTuple
 import numpy
 from scipy import special
 
-from benches import measure
+from sim import measure
 from channel import transmitter
 
 # 3 sigma of the offset of the CTLE, both LA stages and the latch, referred to the CTLE output

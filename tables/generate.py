@@ -8,8 +8,8 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import spice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sim import spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 FOLDER = spice.ROOT / "build" / "tables"

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "channel"))
 import generate  # noqa: E402
 import transmitter  # noqa: E402
-from benches import spice  # noqa: E402
+from sim import spice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 RECEIVER = """

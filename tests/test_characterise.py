@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import characterise, parameters  # noqa: E402
 
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 
 UI = characterise.UI
 DESIGN = {"r_ohm": 2.6e3, "c1_f": 90e-12, "c2_f": 3e-12, "buffer_gain": 1.0, "buffer_pole_hz": 25e6}

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import hogge  # noqa: E402
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 
 BIT = 250e-12
 UI = hogge.UI

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-PACKAGES = ("benches", "model", "training", "channel")
+PACKAGES = ("benches", "model", "training", "channel", "sim")
 # benches that must import one way and at the top, so that a circle can't hide in a function
 ONE_WAY = ("benches/lane.py", "benches/model_bench.py", "benches/peak_run.py", "benches/corner_model.py",
            "benches/compare.py", "benches/pulse_split.py")
@@ -83,9 +83,9 @@ def test_cycle_finds_a_circle_and_passes_a_chain():
 
 
 def test_imports_find_plain_and_package_forms():
-    tree = ast.parse("import spice\nfrom model import eye, loop\nfrom benches import measure\n"
+    tree = ast.parse("from sim import spice\nfrom model import eye, loop\nfrom sim import measure\n"
                      "def later():\n    import vco\nfrom model.logic import Logic\nimport numpy\n")
-    assert {found for _, found in imported(tree)} == {"benches/spice", "model/eye", "model/loop", "benches/measure",
+    assert {found for _, found in imported(tree)} == {"sim/spice", "model/eye", "model/loop", "sim/measure",
                                                       "benches/vco", "model/logic"}
 
 
@@ -107,3 +107,16 @@ def test_benches_import_at_the_top(name):
     top = {id(node) for node in tree.body}
     inside = [f"line {node.lineno}" for node, _ in imported(tree) if id(node) not in top]
     assert not inside, f"{name} imports project modules inside functions at {', '.join(inside)}"
+
+
+def test_sim_lies_below_the_benches_model_and_channel():
+    edges = graph()
+    assert "sim/spice" in edges and "sim/measure" in edges
+    for name in ("sim/spice", "sim/measure"):
+        assert not {found for found in edges[name] if not found.startswith("sim/")}, name
+    assert "sim/spice" in edges["model/characterise"] and "sim/measure" in edges["model/eye"]
+
+
+def test_a_module_of_sim_that_imports_a_bench_is_found(tmp_path):
+    tree = ast.parse("from sim import spice\nimport lane\n")
+    assert "benches/lane" in {found for _, found in imported(tree)}

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic_bench  # noqa: E402
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 from channel import transmitter  # noqa: E402
 from model import acquisition, plant  # noqa: E402
 from training import host  # noqa: E402

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop_filter  # noqa: E402
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 
 
 def ac_file(path, frequency, vctrl, difference):

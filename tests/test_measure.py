@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import measure  # noqa: E402
+from sim import measure  # noqa: E402
 from channel import transmitter  # noqa: E402
 
 UI = 125e-12

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import pdcp  # noqa: E402
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 
 
 def test_pattern_has_half_density():

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import pdcp  # noqa: E402
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 
 HALF = 125e-12
 RATE = -0.25e-15 / 1e-12

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import peak_run  # noqa: E402
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 from channel import transmitter  # noqa: E402
 from model import eye, parameters  # noqa: E402
 

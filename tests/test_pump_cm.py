@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import pump_cm  # noqa: E402
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 
 XOR = (0.697, 0.297, 440.0)
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import spice  # noqa: E402
+from sim import spice  # noqa: E402
 
 
 def test_pool_takes_every_core_when_run_alone(monkeypatch):

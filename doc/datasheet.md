@@ -14,7 +14,7 @@ bits at 8 Gb/s through the channel with both aggressors, loop closed, every bloc
 loop on transistors. The 127 bits show that the lane works and prove no error rate. Energy is taken from the
 slice's supply over the checked bits, clock buffers and the bias block included, the 20 µA bench reference
 excluded. The model's eye is built by superposition of the characterised pulses for the same bits, victim and
-aggressors, and measured by the same eye measurement (benches/measure.py).
+aggressors, and measured by the same eye measurement (sim/measure.py).
 
 | Figure | tt | ss | ff | ss, wire = 2 | ss, rscale and cscale 0.8 | Limit |
 |---|---|---|---|---|---|---|
