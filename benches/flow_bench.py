@@ -140,6 +140,17 @@ def liberty_files(work, env):
     return files
 
 
+def flow_threads(busy=spice.busy_cores):
+    """The flow is one long chain, the detailed router most of it, beside benches that each keep their own share
+    of short runs going, so it takes twice their share to end among them; where benches borrow idle cores it takes
+    the cores idle at its start if they are more, as a planted fault's rerun finds them, and at most every core."""
+    cores = os.cpu_count() or 1
+    threads = 2 * spice.own_share()
+    if spice.borrows():
+        threads = max(threads, cores - busy())
+    return max(1, min(threads, cores))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", help="folder to work in when not under signoff")
@@ -149,9 +160,7 @@ def main():
     work = folder / "work"
     if work.exists():
         shutil.rmtree(work)
-    # The flow is one long chain, the detailed router most of it, beside benches that each run a pool of
-    # spice.pool_size() short runs, so it takes twice their share to end among them, and at most every core.
-    threads = min(2 * spice.pool_size(), os.cpu_count() or 1)
+    threads = flow_threads()
     env = dict(os.environ, NUM_CORES=str(threads), TMPDIR="/tmp")
     env.setdefault("FLOW_HOME", "/opt/orfs/flow")
     for tool in ("make", "yosys", "openroad", "klayout"):

@@ -110,7 +110,7 @@ def lane_deck(settings, state, bits, neighbours, start, stop, behavioural):
 
 
 def run_lane(folder, *arguments):
-    spice.run(lane_deck(*arguments), folder, "lane", minutes=60)
+    spice.run(lane_deck(*arguments), folder, "lane", minutes=60, beside=True)
     time, columns = spice.read_table(folder / "lane.txt")
     return time, {name: columns[:, i] for i, name in enumerate(SAVES)}
 

@@ -320,7 +320,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.out or ROOT / "build" / "logic_bench").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     check_inputs()
-    judged, outcomes = run(folder, min(MAX_WORKERS, spice.pool_size()))
+    judged, outcomes = run(folder, min(MAX_WORKERS, spice.own_share()))
     missing = without_result(outcomes)
     if missing:
         raise spice.SimulationError(f"no result from {', '.join(missing)}, see {folder / 'errors.log'}")

@@ -70,7 +70,7 @@ def train_offset(data, folder, heights, build_folder):
 
 
 def lock_sweep(parameters, folder, factors=None, workers=None):
-    """The training at every factor of offsets() on the corner's parameters, in a pool of spice.pool_size()
+    """The training at every factor of offsets() on the corner's parameters, in a pool of spice.own_share()
     workers. An error of the training code or the model ends the bench, because a point that did not run can count
     neither as locked nor as failed."""
     factors = offsets() if factors is None else list(factors)
@@ -78,7 +78,7 @@ def lock_sweep(parameters, folder, factors=None, workers=None):
     build_folder = folder / "build"
     host.build(build_folder)
     context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers or spice.pool_size(), mp_context=context) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers or spice.own_share(), mp_context=context) as pool:
         jobs = [pool.submit(train_offset, scaled_bands(parameters, factor), folder / f"offset_{index:02d}", heights,
                             build_folder) for index, factor in enumerate(factors)]
         results = [{"factor": factor} | job.result() for factor, job in zip(factors, jobs)]

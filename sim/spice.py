@@ -6,6 +6,7 @@ import resource
 import subprocess
 import sys
 import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -31,9 +32,9 @@ def leaf_cells():
     return tomllib.loads(CONFIG.read_text())["library"]["cells"]
 
 
-def pool_size():
-    """Workers for a bench's own pool: $CAHRINGCDR_JOBS, else every core, or a quarter of them under signoff
-    ($SIGNOFF_DIR set), because signoff runs benches side by side."""
+def own_share():
+    """ngspice runs that a bench may always have going: $CAHRINGCDR_JOBS, else every core, or a quarter of them
+    under signoff ($SIGNOFF_DIR set), because signoff runs benches side by side."""
     if "CAHRINGCDR_JOBS" in os.environ:
         text = os.environ["CAHRINGCDR_JOBS"]
         try:
@@ -47,6 +48,62 @@ def pool_size():
     if os.environ.get("SIGNOFF_DIR"):
         return max(1, cores // 4)
     return cores
+
+
+def borrows():
+    """True where a bench's runs beyond its own share may start on cores that the machine leaves idle: under
+    signoff, unless $CAHRINGCDR_JOBS fixes the count."""
+    return bool(os.environ.get("SIGNOFF_DIR")) and "CAHRINGCDR_JOBS" not in os.environ
+
+
+def pool_size():
+    """Workers for a bench's pool of ngspice runs: its own share, or every core where it borrows idle ones, since
+    run() then holds each run beyond the share until a core is idle."""
+    share = own_share()
+    return max(share, os.cpu_count() or 1) if borrows() else share
+
+
+def busy_cores(loadavg="/proc/loadavg"):
+    """Threads that are running or ready to run on the machine now, less the one reading /proc/loadavg."""
+    fields = Path(loadavg).read_text().split()
+    try:
+        running, _ = fields[3].split("/")
+        return max(0, int(running) - 1)
+    except (IndexError, ValueError):
+        raise ValueError(f"{loadavg}: no running/total field in {' '.join(fields)!r}") from None
+
+
+ADMISSION = threading.Lock()
+RUNNING = [0]
+LAST_BORROWED = [float("-inf")]
+IDLE_POLL_S = 1.0
+# a borrowed run's ngspice must show in /proc/loadavg before the next borrowed run reads it
+BORROW_GAP_S = 0.5
+
+
+def admit(beside=False, busy=busy_cores, pause=time.sleep, clock=time.monotonic):
+    """Wait until this bench may start one more ngspice run, and count it as running.
+
+    A bench always has its own share going. Beyond it, a run starts only while fewer threads are ready to run
+    than there are cores, so a bench left alone near the end of a sign-off run, or a planted fault's rerun, takes
+    the cores that the others have let go. beside marks runs that must go side by side whatever the machine holds.
+    """
+    share, cores = own_share(), os.cpu_count() or 1
+    while True:
+        with ADMISSION:
+            if beside or RUNNING[0] < share:
+                RUNNING[0] += 1
+                return
+            if borrows() and clock() - LAST_BORROWED[0] >= BORROW_GAP_S and busy() < cores:
+                RUNNING[0] += 1
+                LAST_BORROWED[0] = clock()
+                return
+        pause(IDLE_POLL_S)
+
+
+def release():
+    with ADMISSION:
+        RUNNING[0] -= 1
 
 
 def entry(main):
@@ -198,10 +255,11 @@ def spiceinit():
     return str(folder)
 
 
-def run(body, folder, name, minutes=30):
+def run(body, folder, name, minutes=30, beside=False):
     """Run a deck body (circuit and a .control block that ends the run) and return the log.
 
-    The .control block must end with 'echo bench_run_complete', because ngspice can abort a run on ASAP7 and still exit 0.
+    The .control block must end with 'echo bench_run_complete', because ngspice can abort a run on ASAP7 and still
+    exit 0. The run waits for admit() first; beside=True starts it at once (see admit).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -209,12 +267,16 @@ def run(body, folder, name, minutes=30):
     log = folder / f"{name}.log"
     deck.write_text(f"* {name}\n{body}\n.end\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit(), OMP_NUM_THREADS="1")
-    with open(log, "w") as out:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  env=environment, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{deck}: ngspice ran past {minutes} minutes") from None
+    admit(beside)
+    try:
+        with open(log, "w") as out:
+            try:
+                done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                      env=environment, timeout=minutes * 60)
+            except subprocess.TimeoutExpired:
+                raise SimulationError(f"{deck}: ngspice ran past {minutes} minutes") from None
+    finally:
+        release()
     text = log.read_text(errors="replace")
     if done.returncode != 0 or ERRORS.search(text) or DONE not in text:
         bad = ERRORS.search(text)

@@ -130,3 +130,17 @@ def test_missing_or_doubled_word_clock_fails():
     line = "create_clock -name clk_word -period 1342 [get_ports {clk_word}]\n"
     with pytest.raises(ValueError):
         flow_bench.clock_period_ns(line + line, 1e-3)
+
+
+def test_the_flow_takes_twice_a_share_among_busy_benches_and_the_idle_cores_alone(monkeypatch, tmp_path):
+    monkeypatch.delenv("CAHRINGCDR_JOBS", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(flow_bench.os, "cpu_count", lambda: 8)
+    assert flow_bench.flow_threads(busy=lambda: 20) == 4
+    assert flow_bench.flow_threads(busy=lambda: 3) == 5
+    assert flow_bench.flow_threads(busy=lambda: 0) == 8
+    monkeypatch.setenv("CAHRINGCDR_JOBS", "1")
+    assert flow_bench.flow_threads(busy=lambda: 0) == 2
+    monkeypatch.delenv("SIGNOFF_DIR")
+    monkeypatch.delenv("CAHRINGCDR_JOBS")
+    assert flow_bench.flow_threads(busy=lambda: 0) == 8

@@ -18,13 +18,13 @@ def test_pool_takes_every_core_when_run_alone(monkeypatch):
     assert spice.pool_size() == 1
 
 
-def test_pool_takes_a_quarter_of_the_cores_under_signoff(monkeypatch, tmp_path):
+def test_share_is_a_quarter_of_the_cores_under_signoff_and_the_pool_every_core(monkeypatch, tmp_path):
     monkeypatch.delenv("CAHRINGCDR_JOBS", raising=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(spice.os, "cpu_count", lambda: 8)
-    assert spice.pool_size() == 2
+    assert spice.own_share() == 2 and spice.pool_size() == 8 and spice.borrows()
     monkeypatch.setattr(spice.os, "cpu_count", lambda: 2)
-    assert spice.pool_size() == 1
+    assert spice.own_share() == 1 and spice.pool_size() == 2
 
 
 def test_jobs_from_the_environment(monkeypatch, tmp_path):
@@ -33,7 +33,7 @@ def test_jobs_from_the_environment(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert spice.pool_size() == 3
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert spice.pool_size() == 3
+    assert spice.pool_size() == 3 and spice.own_share() == 3 and not spice.borrows()
     monkeypatch.setenv("CAHRINGCDR_JOBS", "0")
     with pytest.raises(ValueError):
         spice.pool_size()
@@ -46,6 +46,89 @@ def test_garbled_jobs_fail(monkeypatch, garbled):
     monkeypatch.setenv("CAHRINGCDR_JOBS", garbled)
     with pytest.raises(ValueError, match="CAHRINGCDR_JOBS"):
         spice.pool_size()
+
+
+def test_busy_cores_reads_the_running_field(tmp_path):
+    loadavg = tmp_path / "loadavg"
+    loadavg.write_text("0.41 0.66 2.87 5/169 15887\n")
+    assert spice.busy_cores(loadavg) == 4
+    loadavg.write_text("0.41 0.66 2.87 1/169 15887\n")
+    assert spice.busy_cores(loadavg) == 0
+
+
+@pytest.mark.parametrize("garbled", ["", "0.41 0.66 2.87", "0.41 0.66 2.87 five/169 1", "0.41 0.66 2.87 5 1"])
+def test_busy_cores_fails_on_a_garbled_file(tmp_path, garbled):
+    loadavg = tmp_path / "loadavg"
+    loadavg.write_text(garbled)
+    with pytest.raises(ValueError, match="running/total"):
+        spice.busy_cores(loadavg)
+
+
+def test_busy_cores_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice.busy_cores(tmp_path / "loadavg")
+
+
+class Stop(Exception):
+    pass
+
+
+def admitter(monkeypatch, tmp_path, running, busy_readings, signoff=True):
+    monkeypatch.delenv("CAHRINGCDR_JOBS", raising=False)
+    if signoff:
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    else:
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(spice, "RUNNING", [running])
+    monkeypatch.setattr(spice, "LAST_BORROWED", [float("-inf")])
+    readings, pauses = list(busy_readings), []
+
+    def pause(seconds):
+        pauses.append(seconds)
+        if len(pauses) > 20:
+            raise Stop
+
+    def busy():
+        return readings.pop(0) if len(readings) > 1 else readings[0]
+
+    return lambda beside=False: spice.admit(beside, busy=busy, pause=pause, clock=lambda: 100.0), pauses
+
+
+def test_a_run_within_the_share_starts_at_once(monkeypatch, tmp_path):
+    admit, pauses = admitter(monkeypatch, tmp_path, running=1, busy_readings=[30])
+    admit()
+    assert pauses == [] and spice.RUNNING == [2]
+
+
+def test_a_run_beyond_the_share_waits_for_an_idle_core(monkeypatch, tmp_path):
+    admit, pauses = admitter(monkeypatch, tmp_path, running=2, busy_readings=[9, 8, 7])
+    admit()
+    assert len(pauses) == 2 and spice.RUNNING == [3] and spice.LAST_BORROWED == [100.0]
+
+
+def test_a_second_borrowed_run_waits_for_the_first_to_show(monkeypatch, tmp_path):
+    admit, pauses = admitter(monkeypatch, tmp_path, running=3, busy_readings=[0])
+    monkeypatch.setattr(spice, "LAST_BORROWED", [99.8])
+    with pytest.raises(Stop):
+        admit()
+    assert spice.RUNNING == [3]
+
+
+def test_a_run_beside_starts_whatever_the_machine_holds(monkeypatch, tmp_path):
+    admit, pauses = admitter(monkeypatch, tmp_path, running=5, busy_readings=[40])
+    admit(beside=True)
+    assert pauses == [] and spice.RUNNING == [6]
+
+
+def test_a_bench_alone_never_borrows_beyond_its_jobs(monkeypatch, tmp_path):
+    admit, pauses = admitter(monkeypatch, tmp_path, running=2, busy_readings=[0], signoff=False)
+    monkeypatch.setenv("CAHRINGCDR_JOBS", "2")
+    with pytest.raises(Stop):
+        admit()
+    assert spice.RUNNING == [2]
+    spice.release()
+    assert spice.RUNNING == [1]
 
 
 def bias_instance(text, name=""):
