@@ -101,5 +101,12 @@ crossed-corners: setup
 pulse-split: setup
 	$(PYTHON) benches/pulse_split.py --corner tt --out build/pulse_split/tt
 
+# the characterisation's pulse runs at tt on the 6 dB channel and on 9 and 12 dB channels generated into build/,
+# sized from each channel's own delay, into doc/channel_reach.md
+.PHONY: channel-reach
+channel-reach: setup
+	$(PYTHON) benches/channel_reach.py --corner tt --out build/channel_reach \
+	  --source "run by make channel-reach at commit $$(git rev-parse --short HEAD)"
+
 clean:
 	rm -rf build

@@ -5,11 +5,12 @@ locked corner. Only figures are printed on stdout.
 
 Steps: block simulations at the corner and the training code on the model (benches/corner_model.py), which choose
 the CTLE code, the band and icp; the control voltage that sets the loaded VCO bench to 4 GHz within 200 ppm at that
-band (vco); the filter state that gives that control voltage (loop_filter); a pilot run of the lane with the
-transmitter idle to find the latch clock edges; and the lane run itself with the transmitter's start placed so
-that those edges sample the middle of the bits at the latch inputs. The model's eye of the same bits, built by
-superposition of the characterised pulses, is compared with the transistor eye at the CTLE output. Each step's
-start and, at the end, the training's choice go to stderr.
+band (vco); the filter state that gives that control voltage (loop_filter); the channel's delay and pulse length
+from the characterisation, which size the isolated pulse run and the bits around the checked ones; a pilot run of
+the lane with the transmitter idle to find the latch clock edges; and the lane run itself with the transmitter's
+start placed so that those edges sample the middle of the bits at the latch inputs. The model's eye of the same
+bits, built by superposition of the characterised pulses, is compared with the transistor eye at the CTLE output.
+Each step's start and, at the end, the training's choice go to stderr.
 """
 
 import argparse
@@ -30,14 +31,22 @@ import loop_filter  # noqa: E402
 from sim import measure  # noqa: E402
 from sim import spice  # noqa: E402
 import vco  # noqa: E402
+from channel import reach  # noqa: E402
 from channel import transmitter  # noqa: E402
 from model import eye as model_eye  # noqa: E402
 from model import loop  # noqa: E402
 
 UI = transmitter.UI
+# at least this many bits before the checked ones, and more where the channel's pulses last longer
 PREAMBLE = 32
 CHECKED = 127
-TAIL = 16
+# Bits after the checked ones, beyond the channel's delay in whole bits. With CLEARANCE the run goes on at least
+# 2.5 ns after the last checked bit reaches the channel's end, 1 ns more than the shortest run that still held every
+# checked bit on the 6 dB channel.
+TAIL = 7
+# the isolated pulse: bits before it, and bits past the peak's arrival at the channel's end for both crossings
+PULSE_LEAD = 12
+PULSE_AFTER = 4
 PILOT = 1.5e-9
 SETTLED = 0.5e-9
 CLEARANCE = 1.5e-9
@@ -79,18 +88,33 @@ def front_end_deck(code, bits, behavioural):
             f"echo {spice.DONE}\n.endc\n")
 
 
-def pulse_centre(code, folder, behavioural):
+def pulse_centre(code, folder, behavioural, reached):
     """Time from a pulse's launch to the middle of its bit at the latch inputs: the mean of the two crossings."""
-    lead = 12
-    bits = [0] * lead + [1] + [0] * 12
+    after = int(numpy.ceil(reached.delay / UI + PULSE_AFTER - 1e-9))
+    bits = [0] * PULSE_LEAD + [1] + [0] * (after - 1)
     spice.run(front_end_deck(code, bits, behavioural), folder, "pulse")
     time, columns = spice.read_table(folder / "pulse.txt")
-    launch = transmitter.START + lead * UI
+    launch = transmitter.START + PULSE_LEAD * UI
     edges = measure.crossings(time, columns[:, 1], 0.0, "both")
     edges = edges[edges > launch]
     if len(edges) < 2:
-        raise spice.SimulationError(f"{folder}: the isolated pulse never crossed at the limiting amplifier's output")
+        raise spice.SimulationError(f"{folder}: the isolated pulse did not cross twice at the limiting amplifier's "
+                                    f"output in the run's {1e9 * (time[-1] - launch):.3f} ns after its launch, on a "
+                                    f"channel of {1e9 * reached.delay:.3f} ns delay")
     return 0.5 * (edges[0] + edges[1]) - launch, float(numpy.ptp(columns[:, 1]))
+
+
+def channel_reach(parameters, folder):
+    """The channel's delay and pulse length: the characterisation's, or from runs of the channel alone without one."""
+    if parameters is not None:
+        return reach.ChannelReach.from_dict(parameters.pulses.get("channel"))
+    return reach.run(folder / "channel")
+
+
+def bit_counts(reached):
+    """Bits before the checked ones and after them, for the channel's reach."""
+    preamble = max(PREAMBLE, int(numpy.ceil(reached.settled / UI - 1e-9)))
+    return preamble, int(numpy.ceil(reached.delay / UI - 1e-9)) + TAIL
 
 
 def lane_deck(settings, state, bits, neighbours, start, stop, behavioural):
@@ -178,10 +202,10 @@ def aligned_start(folder, settings, state, count, centre, behavioural):
     return first + steps * half - centre, half
 
 
-def agreement(parameters, settings, sent, neighbours, transistor, folder):
+def agreement(parameters, settings, sent, neighbours, transistor, folder, preamble):
     """The model's eye of the same bits, by superposition of the characterised pulses, against the transistors."""
     corner_model.announce("comparison with the model's eye by superposition of the pulses")
-    built = model_eye.superposition_eye(parameters, settings.code, sent, *neighbours, first_bit=PREAMBLE, bit_count=CHECKED)
+    built = model_eye.superposition_eye(parameters, settings.code, sent, *neighbours, first_bit=preamble, bit_count=CHECKED)
     measure.eye_plot(folder / "eye_model.png", built.time_s, built.volts, UI, built.begin_s, built.begin_s + CHECKED * UI,
                      f"CTLE output, model by superposition, {spice.corner_name()}, {CHECKED} PRBS7 bits", built.profile)
     return compare.eye_agreement(built, transistor)
@@ -194,9 +218,11 @@ def prbs(folder, settings, parameters, behavioural, loop_gain=False):
     because the centre run's deck is this run's up to the end of the feedback window.
     """
     state = initial_state(settings.vctrl, folder, behavioural)
+    reached = channel_reach(parameters, folder)
+    preamble, tail = bit_counts(reached)
     corner_model.announce(f"isolated pulse through the front end at CTLE code {settings.code}, in {folder / 'pulse'}")
-    centre, swing = pulse_centre(settings.code, folder / "pulse", behavioural)
-    sent = transmitter.prbs7(PREAMBLE + CHECKED + TAIL)
+    centre, swing = pulse_centre(settings.code, folder / "pulse", behavioural, reached)
+    sent = transmitter.prbs7(preamble + CHECKED + tail)
     neighbours = transmitter.aggressors(len(sent))
     start, half = aligned_start(folder, settings, state, len(sent), centre, behavioural)
 
@@ -215,11 +241,11 @@ def prbs(folder, settings, parameters, behavioural, loop_gain=False):
     vdd = spice.parameters()["vdd"]
     din = numpy.column_stack([wave[f"v(din{i})"] for i in range(8)])
     words, marginal = measure.sample_words(time, din, wave["v(clk_word)"], vdd / 2, start=RESET_RELEASE + 2e-9)
-    errors, checked, alignment = measure.compare_bits(sent, words, PREAMBLE, CHECKED)
+    errors, checked, alignment = measure.compare_bits(sent, words, preamble, CHECKED)
 
     ctle = wave["v(xlane.cp)"] - wave["v(xlane.cn)"]
     delay = centre - UI / 2
-    eye_window = (start + delay + PREAMBLE * UI, start + delay + (PREAMBLE + CHECKED) * UI)
+    eye_window = (start + delay + preamble * UI, start + delay + (preamble + CHECKED) * UI)
     eye = measure.eye_profile(time, ctle, UI, *eye_window, bits=sent)
     energy = measure.energy(time, measure.drawn_current(wave["i(vdd)"]), vdd, *eye_window, 1 / UI)
     measure.eye_plot(folder / "eye.png", time, ctle, UI, *eye_window,
@@ -227,12 +253,14 @@ def prbs(folder, settings, parameters, behavioural, loop_gain=False):
     figures = {"bit_errors": errors, "bits_checked": checked, "eye_height_mv": eye.height_mv,
                "eye_width_ui": eye.width_ui, "energy_pj": energy}
     if parameters is not None:
-        figures |= agreement(parameters, settings, sent, neighbours, eye, folder)
+        figures |= agreement(parameters, settings, sent, neighbours, eye, folder, preamble)
     if loop_gain:
         figures |= gain_figures(runs, window, settings, parameters, sent, folder)
 
     report = {"corner": spice.corner_name(), **settings._asdict(), "start_ns": start * 1e9,
               "half_period_ps": half * 1e12, "pulse_centre_ps": centre * 1e12, "limited_swing_v": swing,
+              "channel_delay_ps": reached.delay * 1e12, "channel_settled_ps": reached.settled * 1e12,
+              "preamble_bits": preamble, "tail_bits": tail,
               "alignment": int(alignment), "marginal_samples": len(marginal), "eye_phase_ps": eye.phase * 1e12,
               "vctrl_mean": float(numpy.mean(wave["v(xlane.vctrl)"][time > start])), **figures}
     (folder / "lane.json").write_text(json.dumps(report, indent=1) + "\n")
@@ -275,7 +303,7 @@ def feedback(folder, settings, parameters, behavioural):
     the pump's pulses is larger than the move within the first few nanoseconds. The three runs go side by side.
     """
     state = initial_state(settings.vctrl, folder, behavioural)
-    centre, _ = pulse_centre(settings.code, folder / "pulse", behavioural)
+    centre, _ = pulse_centre(settings.code, folder / "pulse", behavioural, channel_reach(parameters, folder))
     sent = transmitter.prbs7(FEEDBACK_BITS)
     neighbours = transmitter.aggressors(len(sent))
     start, _ = aligned_start(folder, settings, state, len(sent), centre, behavioural)

@@ -68,10 +68,10 @@ def timed(work, *arguments, **options):
     return result, {"wall_s": round(time.monotonic() - wall, 2), "cpu_s": round(cpu, 2)}
 
 
-def run_parts(folder, jobs):
+def run_parts(folder, jobs, sizes):
     def one(order):
         return timed(characterise.pulse_sets, characterise.PULSE_CODES, characterise.part_folder(folder, order),
-                     order=order)
+                     sizes, order=order)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = list(pool.map(one, characterise.PULSE_PARTS))
@@ -91,8 +91,10 @@ def main():
     os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
     jobs = spice.pool_size()
 
-    whole, whole_clock = timed(characterise.pulse_sets, characterise.PULSE_CODES, folder / "whole")
-    (parts, part_walls), parts_clock = timed(run_parts, folder / "parts", jobs)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        sizes, _ = characterise.sized(folder / "channel", pool=pool)
+    whole, whole_clock = timed(characterise.pulse_sets, characterise.PULSE_CODES, folder / "whole", sizes)
+    (parts, part_walls), parts_clock = timed(run_parts, folder / "parts", jobs, sizes)
     errors = pulse_errors(whole, parts)
     rows = worst(errors)
     report = {"corner": spice.corner_name(), "jobs": jobs, "limit_pct": LIMIT_PCT, "whole": whole_clock,

@@ -649,17 +649,41 @@ def plot(lines, path=PLOT, folder=ROOT / "build" / "channel", netlist=NETLIST):
     return checked
 
 
+def board_length(target, tries=8):
+    """Board length whose channel loses target dB at the reference frequency, by the secant rule from the board
+    of the 6 dB channel. The loss is nearly linear in the length, so two or three steps reach 0.01 dB."""
+    lengths = [BOARD_LENGTH, BOARD_LENGTH * target / LOSS_TARGET]
+    errors = [loss_db(description(length))[0] - target for length in lengths]
+    for _ in range(tries):
+        if abs(errors[-1]) < 0.01:
+            return lengths[-1]
+        slope = (errors[-1] - errors[-2]) / (lengths[-1] - lengths[-2])
+        lengths.append(lengths[-1] - errors[-1] / slope)
+        if not lengths[-1] > 0:
+            raise ValueError(f"no board length gives {target} dB")
+        errors.append(loss_db(description(lengths[-1]))[0] - target)
+    raise ValueError(f"the board length did not settle on {target} dB in {tries} steps (last {errors[-1]:+.3f} dB)")
+
+
 def main():
     parser = argparse.ArgumentParser(description="write channel/channel.sp from the coupled line description")
     parser.add_argument("--plot", action="store_true", help="also write doc/channel_loss.png with an ngspice check")
     parser.add_argument("--output", default=str(NETLIST))
+    parser.add_argument("--loss-db", type=float, default=LOSS_TARGET,
+                        help="loss at 4 GHz, to which the board's length is trimmed; channel/channel.sp holds 6 dB only")
     arguments = parser.parse_args()
 
-    lines = description()
+    target = arguments.loss_db
+    if target != LOSS_TARGET and (Path(arguments.output).resolve() == NETLIST or arguments.plot):
+        raise SystemExit(f"channel/channel.sp and doc/channel_loss.png are the {LOSS_TARGET} dB channel's; a channel "
+                         f"of {target} dB is written elsewhere with --output, and without --plot")
+    lines = description() if target == LOSS_TARGET else description(board_length(target))
     loss = loss_db(lines)[0]
-    if abs(loss - LOSS_TARGET) > 0.3:
-        raise SystemExit(f"differential loss {loss:.2f} dB at 4 GHz is off the {LOSS_TARGET} dB target")
+    if abs(loss - target) > 0.3:
+        raise SystemExit(f"differential loss {loss:.2f} dB at 4 GHz is off the {target} dB target")
+    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.output).write_text(ladder(lines))
+    print(f"board_length_mm = {lines[0]['length'] * 1e3:.6g}")
     for name, value in summary(lines).items():
         print(f"{name} = {value:.6g}")
     if arguments.plot:

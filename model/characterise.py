@@ -12,6 +12,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy
 from scipy import optimize
@@ -23,6 +24,7 @@ import frontend  # noqa: E402
 import loop_filter  # noqa: E402
 from sim import spice  # noqa: E402
 import vco  # noqa: E402
+from channel import reach  # noqa: E402
 from channel import transmitter  # noqa: E402
 from model import parameters  # noqa: E402
 
@@ -34,13 +36,15 @@ HOLD_CODES = {"low": 1, "middle": 2, "high": 3}
 # gave every case within 0.008 % of the vco bench's 1 ns after 0.25 ns, for 0.9 ns a case in place of 1.25.
 VCO_TIMING = {"measure": 0.75e-9, "settle": 0.15e-9, "least": 2}
 
-# pulse runs: the aggressors' pulses first and the victim's last, GAP UI apart, because the crosstalk pulses are
-# small beside the victim's tail
+# pulse runs: the aggressors' pulses first and the victim's last, one record apart, because the crosstalk pulses
+# are small beside the victim's tail
 ORDER = ("next", "fext", "victim")
 LEAD = 4
-GAP = 20
 RECORD_START = -1 * UI
-RECORD_LENGTH = 20 * UI
+# Records end this far past the time at which the channel's slowest pulse settles within 0.5 % of the victim's peak
+# at the channel's end, for the front end's delay and its own tail. The 6 dB channel's pulses settle 15.96 UI after
+# their launch, which gives records of 20 UI.
+RECORD_MARGIN = 2.5 * UI
 GRID = 1e-12
 # at tt a 2 ps maximum step moved the victim pulses of codes 0 and 7 by up to 2 % of their peaks from 1 ps runs,
 # and 1.5 ps by up to 0.9 %
@@ -61,37 +65,58 @@ PULSE_MAX_STEP = 1e-12
 
 
 # pulses
-def launches(lead=LEAD, gap=GAP, order=ORDER):
+class Plan(NamedTuple):
+    """Pulse runs sized for one channel: the bits before the first pulse, and each record's length in UIs from
+    RECORD_START, which is also the spacing of the pulses in a run."""
+    lead: int
+    record: int
+    channel: Path
+
+
+def plan(found, channel=transmitter.CHANNEL, lead=LEAD):
+    """Pulse runs for a channel of the given reach.ChannelReach."""
+    if not (numpy.isfinite(found.settled) and found.settled > 0):
+        raise ValueError(f"the channel's pulses settle {found.settled!r} s after their launch")
+    record = int(numpy.ceil((found.settled + RECORD_MARGIN - RECORD_START) / UI - 1e-9))
+    return Plan(lead, record, Path(channel))
+
+
+def sized(folder, channel=transmitter.CHANNEL, pool=None):
+    """The plan of the pulse runs from runs of the channel alone, in folder."""
+    found = reach.run(folder, channel, pool=pool)
+    return plan(found, channel), found
+
+
+def launches(sizes, order=ORDER):
     """Launch time of each pulse in the run: the start of its one-UI bit at the transmitter."""
-    return {which: transmitter.START + (lead + index * gap) * UI for index, which in enumerate(order)}
+    return {which: transmitter.START + (sizes.lead + index * sizes.record) * UI for index, which in enumerate(order)}
 
 
-def pulse_bits(lead=LEAD, gap=GAP, order=ORDER):
+def pulse_bits(sizes, order=ORDER):
     """Bit patterns of the transmitters that send in the run, a single one on each at its own place."""
     if not order or len(set(order)) != len(order) or not set(order) <= set(ORDER):
         raise ValueError(f"a pulse run sends some of {ORDER}, each once, not {order!r}")
-    count = lead + len(order) * gap
+    count = sizes.lead + len(order) * sizes.record
     patterns = {}
     for index, which in enumerate(order):
         bits = [0] * count
-        bits[lead + index * gap] = 1
+        bits[sizes.lead + index * sizes.record] = 1
         patterns[which] = bits
     return patterns
 
 
-def pulse_deck(codes, step=PULSE_STEP, max_step=PULSE_MAX_STEP, lead=LEAD, gap=GAP, channel=transmitter.CHANNEL,
-               order=ORDER):
+def pulse_deck(codes, sizes, step=PULSE_STEP, max_step=PULSE_MAX_STEP, order=ORDER):
     """One run through the channel for the codes, with the pulses of order: the first code's front end loads the
     termination as in the lane, and every other code's ctle, la and latch load hangs on ideal copies of the
     termination's outputs. At tt the copies' pulses stayed within 0.12 % of the victim's peak and 0.5 % of the
     crosstalk pulses' peaks from runs of each code on its own, with code 3 loading the termination. Transmitters
     outside order stay quiet."""
-    bits = pulse_bits(lead, gap, order)
+    bits = pulse_bits(sizes, order)
     codes = list(codes)
 
     # a run that ended on a bit boundary stalled with a time step too small at its last point
-    stop = launches(lead, gap, order)[order[-1]] + RECORD_START + RECORD_LENGTH + UI / 2
-    source = transmitter.deck(bits.get("victim"), bits.get("next"), bits.get("fext"), channel=Path(channel).resolve())
+    stop = launches(sizes, order)[order[-1]] + RECORD_START + (sizes.record + 0.5) * UI
+    source = transmitter.deck(bits.get("victim"), bits.get("next"), bits.get("fext"), channel=sizes.channel.resolve())
     outputs = [("cp", "cn")] + [(f"cp_code{code}", f"cn_code{code}") for code in codes[1:]]
     return (spice.header() + frontend.front_end(codes[0], source) +
             "".join(frontend.front_end_copy(code, f"_code{code}") for code in codes[1:]) +
@@ -121,7 +146,7 @@ def read_waves(path, count):
     return data[:, 0], data[:, 1::2]
 
 
-def extract(time, values, launch, start=RECORD_START, length=RECORD_LENGTH, step=GRID):
+def extract(time, values, launch, length, start=RECORD_START, step=GRID):
     """The pulse of a 0-1-0 bit launched at launch, for a +-1 symbol, on a uniform grid from launch + start.
 
     The baseline is the mean over the UI before the record starts; the pulse is half the move from it.
@@ -138,14 +163,14 @@ def extract(time, values, launch, start=RECORD_START, length=RECORD_LENGTH, step
     return (numpy.interp(grid, time, values) - baseline) / 2
 
 
-def pulse_sets(codes, folder, step=PULSE_STEP, max_step=PULSE_MAX_STEP, lead=LEAD, gap=GAP, order=ORDER):
+def pulse_sets(codes, folder, sizes, step=PULSE_STEP, max_step=PULSE_MAX_STEP, order=ORDER):
     """{code: {pulse: samples}} at the CTLE output for the pulses of order, every code from one run."""
     folder = Path(folder)
     codes = list(codes)
-    spice.run(pulse_deck(codes, step, max_step, lead, gap, order=order), folder, "pulses")
+    spice.run(pulse_deck(codes, sizes, step, max_step, order=order), folder, "pulses")
     time, columns = read_waves(folder / "pulses.txt", len(codes))
-    return {code: {which: extract(time, columns[:, index], launch)
-                   for which, launch in launches(lead, gap, order).items()}
+    return {code: {which: extract(time, columns[:, index], launch, sizes.record * UI)
+                   for which, launch in launches(sizes, order).items()}
             for index, code in enumerate(codes)}
 
 
@@ -167,6 +192,22 @@ def joined(parts, codes=PULSE_CODES):
     for code, pulses in found.items():
         if set(pulses) != set(ORDER):
             raise spice.SimulationError(f"code {code}: the parts gave pulses {sorted(pulses)}, not {sorted(ORDER)}")
+    return found
+
+
+def settled(found, sizes, channel_delay, fraction=reach.FRACTION):
+    """Raise unless every pulse of every code stays within fraction of the code's victim peak over its record's
+    last UI, where a record cut short for its channel would still carry the pulse's tail."""
+    last = int(round(UI / GRID))
+    for code, pulses in found.items():
+        size = numpy.max(numpy.abs(pulses["victim"]))
+        for which, values in pulses.items():
+            tail = numpy.max(numpy.abs(numpy.asarray(values)[-last:])) / size
+            if not tail <= fraction:
+                raise spice.SimulationError(
+                    f"code {code}: the {which} pulse at the CTLE output is {100 * tail:.2f} % of the victim's peak "
+                    f"in the last UI of its record, above {100 * fraction:g} %: a record of {sizes.record} UI is too "
+                    f"short for a channel of {1e9 * channel_delay:.3f} ns delay")
     return found
 
 
@@ -266,12 +307,13 @@ class Clock:
             self.path.write_text(json.dumps({"jobs": self.jobs, "parts": self.parts}, indent=1) + "\n")
 
 
-def run(folder, jobs=None):
+def run(folder, jobs=None, channel=transmitter.CHANNEL):
     """Characterise the corner into folder/parameters.json and return the Parameters.
 
     The parts run one after another, so that each one's CPU time can be told apart, and the runs inside a part
-    side by side in one pool of jobs workers. The pulse runs and the band runs share a part, because the pulse runs
-    are long and few and would leave the other workers idle.
+    side by side in one pool of jobs workers. The runs of the channel alone come first, because they size the
+    pulse runs. The pulse runs and the band runs share a part, because the pulse runs are long and few and would
+    leave the other workers idle.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -279,13 +321,14 @@ def run(folder, jobs=None):
     os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
     clock = Clock(folder / "timing.json", jobs)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
+        sizes, reached = clock("channel", sized, folder / "channel", channel, pool)
 
         def pulses_and_bands():
             # the pulse runs take a worker each while the band runs share the rest, and then all of them
-            parts = [pool.submit(pulse_sets, PULSE_CODES, part_folder(folder / "pulses", order), order=order)
+            parts = [pool.submit(pulse_sets, PULSE_CODES, part_folder(folder / "pulses", order), sizes, order=order)
                      for order in PULSE_PARTS]
             bands = vco.band_frequencies(VCTRL, folder / "vco", pool=pool, timing=VCO_TIMING)
-            found = joined([part.result() for part in parts])
+            found = settled(joined([part.result() for part in parts]), sizes, reached.delay)
             return bands, [{"code": code, **{which: found[code][which] for which in parameters.PULSES}}
                            for code in range(parameters.CODES)]
 
@@ -304,7 +347,7 @@ def run(folder, jobs=None):
     found = parameters.Parameters(
         corner={"name": spice.corner_name(), **{key: corner[key] for key in parameters.CORNER_KEYS}},
         ui_s=UI,
-        pulses={"step_s": GRID, "start_s": RECORD_START, "codes": codes},
+        pulses={"step_s": GRID, "start_s": RECORD_START, "codes": codes, "channel": reached.to_dict()},
         vco={"vctrl_v": list(VCTRL), "frequency_hz": [list(row) for row in bands]},
         hold_v=hold,
         pump=pumped,
@@ -320,6 +363,7 @@ def main():
     parser.add_argument("--corner", help="a locked corner, when signoff does not give one")
     parser.add_argument("--out", help="run folder, in place of build/characterise/<corner>_wire<wire>")
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once, spice.pool_size() unless given")
+    parser.add_argument("--channel", default=str(transmitter.CHANNEL), help="channel netlist, channel/channel.sp unless given")
     arguments = parser.parse_args()
     if arguments.corner and "SIGNOFF_HEADER" not in os.environ:
         os.environ["SIGNOFF_CORNER"] = arguments.corner
@@ -329,7 +373,7 @@ def main():
         folder = Path(arguments.out)
     else:
         folder = ROOT / "build" / "characterise" / f"{spice.corner_name()}_wire{spice.parameters()['wire']:g}"
-    found = run(folder, arguments.jobs)
+    found = run(folder, arguments.jobs, Path(arguments.channel))
     print(f"parameters = {folder / 'parameters.json'}")
     print(f"band_low_ghz = {min(min(row) for row in found.vco['frequency_hz']) / 1e9:.4f}")
     print(f"band_high_ghz = {max(max(row) for row in found.vco['frequency_hz']) / 1e9:.4f}")

@@ -30,6 +30,13 @@ class Eye(NamedTuple):
     width_ui: float
 
 
+class Reach(NamedTuple):
+    delay: float
+    onset: float
+    settled: float
+    peak: float
+
+
 class EyeProfile(NamedTuple):
     height_mv: float
     width_ui: float
@@ -90,6 +97,45 @@ def frequency(time, value, level, start, minimum_cycles=2):
     if edges.size < minimum_cycles + 1:
         raise ValueError(f"{edges.size} rising crossings after {start:g} s, at least {minimum_cycles + 1} needed")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# pulse reach
+
+def pulse_reach(time, value, launch, fraction, hold, reference=None):
+    """Delay and span of a pulse launched at launch, all times from the launch.
+
+    The pulse is the move from the trace's first sample. delay is the time to its largest move (peak, signed).
+    onset and settled are the first and last times at which the move leaves fraction of reference (the peak's
+    size unless given), and settled is interpolated. Both are zero for a pulse that never leaves that band. The
+    trace must stay within the band for hold after settled, or the run is too short for its channel and
+    ValueError says so.
+    """
+    time, value = _trace(time, value)
+    if not 0 < fraction < 1 or not hold >= 0:
+        raise ValueError(f"fraction must lie between 0 and 1 and hold must not be negative, not {fraction!r}, {hold!r}")
+    if not time[0] <= launch < time[-1]:
+        raise ValueError(f"launch {launch:g} s is outside the trace {time[0]:g} to {time[-1]:g} s")
+    after = time >= launch
+    time, move = time[after], value[after] - value[0]
+    peak = int(np.argmax(np.abs(move)))
+    size = abs(move[peak]) if reference is None else reference
+    if not (np.isfinite(size) and size > 0 and move[peak] != 0):
+        raise ValueError(f"no pulse after the launch at {launch:g} s, or a reference of {size!r}")
+
+    # a pulse below the band throughout, as a small crosstalk pulse may be, is settled from its launch
+    outside = np.flatnonzero(np.abs(move) > fraction * size)
+    delay = time[peak] - launch
+    if outside.size == 0:
+        return Reach(float(delay), 0.0, 0.0, float(move[peak]))
+    last = outside[-1]
+    if last + 1 < time.size:
+        inside, beyond = abs(move[last]), abs(move[last + 1])
+        settled = time[last] + (time[last + 1] - time[last]) * (inside - fraction * size) / (inside - beyond) - launch
+    if last + 1 == time.size or time[-1] - launch - settled < hold:
+        raise ValueError(f"the run ends {1e9 * (time[-1] - launch):.3f} ns after the launch, and the pulse, whose peak "
+                         f"comes {1e9 * delay:.3f} ns after it, is not within {fraction:g} of {size:.3g} V for "
+                         f"{1e9 * hold:.3f} ns by then: the run is too short for its channel")
+    return Reach(float(delay), float(time[outside[0]] - launch), float(settled), float(move[peak]))
 
 
 # word capture

@@ -1,5 +1,7 @@
 import copy
+import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -11,6 +13,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "channel"))
 import generate  # noqa: E402
 import transmitter  # noqa: E402
+from channel import reach  # noqa: E402
+from sim import measure  # noqa: E402
 from sim import spice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -172,3 +176,104 @@ def test_garbled_or_missing_ladder_fails(tmp_path):
     missing.unlink()
     with pytest.raises(spice.SimulationError):
         spice.run(deck + tail, tmp_path, "missing")
+
+
+# reach
+
+UI = transmitter.UI
+
+
+def reach_of(settled, delay=1e-9):
+    return measure.Reach(delay, delay - 0.1e-9, settled, 0.3)
+
+
+@pytest.mark.parametrize("slowest", ["victim", "next"])
+def test_reach_takes_the_latest_settling_pulse_in_either_order(slowest):
+    pulses = {"victim": reach_of(2e-9 if slowest == "next" else 3e-9, 1.1e-9),
+              "next": reach_of(3e-9 if slowest == "next" else 2e-9, 0.03e-9), "fext": reach_of(1.5e-9)}
+    for order in (list(pulses), list(reversed(pulses))):
+        found = reach.combined({which: pulses[which] for which in order})
+        assert found.slowest == slowest
+        assert found.settled == pytest.approx(3e-9)
+        assert found.delay == pytest.approx(1.1e-9)
+
+
+def test_reach_without_the_victim_fails():
+    with pytest.raises(ValueError):
+        reach.combined({"next": reach_of(2e-9), "fext": reach_of(3e-9)})
+    with pytest.raises(ValueError):
+        reach.ChannelReach.from_dict({"delay_s": 1e-9, "settled_s": 2e-9, "slowest": "victim"})
+    with pytest.raises(ValueError):
+        reach.ChannelReach.from_dict({"pulses": {"victim": {"delay": 1e-9}}})
+
+
+def test_reach_goes_through_its_file_form():
+    found = reach.combined({"victim": reach_of(2.5e-9), "next": reach_of(3e-9), "fext": reach_of(1e-9)})
+    again = reach.ChannelReach.from_dict(json.loads(json.dumps(found.to_dict())))
+    assert again == found
+
+
+def decaying(peak, decay, launch=transmitter.START, delay=1e-9, stop=6e-9):
+    time = numpy.arange(0.0, stop, 1e-12)
+    top = launch + delay
+    rise = numpy.clip((time - top + 100e-12) / 100e-12, 0.0, 1.0)
+    return time, numpy.where(time <= top, peak * rise, peak * numpy.exp(-(time - top) / decay)) - 0.225
+
+
+def test_reaches_measure_crosstalk_against_the_victim_peak():
+    # the next pulse's 20 mV fall to 0.5 % of the victim's 0.3 V after ln(20 / 1.5) of its 1 ns decay
+    traces = {"victim": decaying(0.3, 0.2e-9), "next": decaying(-0.02, 1e-9, delay=0.03e-9),
+              "fext": decaying(0.007, 0.05e-9)}
+    found = reach.reaches(traces)
+    assert found.slowest == "next"
+    assert found.delay == pytest.approx(1e-9, abs=1e-12)
+    assert found.settled == pytest.approx(0.03e-9 + 1e-9 * numpy.log(20 / 1.5), abs=2e-12)
+    assert found.pulses["victim"].settled == pytest.approx(1e-9 + 0.2e-9 * numpy.log(200), abs=2e-12)
+
+
+def test_reaches_of_runs_too_short_for_their_channel_fail():
+    traces = {"victim": decaying(0.3, 0.2e-9), "next": decaying(-0.02, 1e-9, stop=2.5e-9),
+              "fext": decaying(0.007, 0.05e-9)}
+    with pytest.raises(ValueError, match="too short for its channel"):
+        reach.reaches(traces)
+    with pytest.raises(ValueError):
+        reach.reaches({"next": traces["next"]})
+
+
+def test_reach_deck_sends_one_pulse_into_passive_terminations():
+    text = reach.deck("fext", stop=4e-9)
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
+    assert sources["Vfextp"].count("e-") >= 4
+    assert sources["Vtxp"].endswith("PWL(0.000000e+00 0.275)") and sources["Vnextp"].endswith("PWL(0.000000e+00 0.275)")
+    assert "Rrxp rxp rx_tap 50" in text and "Crx_tap rx_tap 0 2e-11" in text
+    assert "tran 2p 4200.0p 0 2p" in text and "wrdata fext.txt v(rxp)-v(rxn)" in text
+    with pytest.raises(ValueError):
+        reach.deck("nokit")
+
+
+def test_reach_of_the_signed_off_channel(lines, tmp_path):
+    # the ladder's reach against the line description's own pulse by FFT, as test_ladder_pulse_matches_model
+    # compares them: peak within 5 ps, and the victim's settling within 0.5 % of its peak within a fifth of a UI
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = reach.run(tmp_path, pool=pool)
+    time, model = generate.response(lines, "victim")
+    launch = transmitter.START
+    outside = numpy.flatnonzero(numpy.abs(model) > reach.FRACTION * numpy.max(numpy.abs(model)))
+    assert found.delay == pytest.approx(time[numpy.argmax(model)] - launch, abs=5e-12)
+    assert found.settled == pytest.approx(time[outside[-1]] - launch, abs=0.2 * UI)
+    assert found.slowest == "victim"
+    assert json.loads((tmp_path / "reach.json").read_text())["delay_s"] == pytest.approx(found.delay)
+
+
+def test_board_length_meets_another_loss():
+    length = generate.board_length(9.0)
+    assert generate.loss_db(generate.description(length))[0] == pytest.approx(9.0, abs=0.01)
+    assert generate.BOARD_LENGTH * 1.4 < length < generate.BOARD_LENGTH * 1.9
+
+
+@pytest.mark.parametrize("arguments", [["--loss-db", "9"], ["--loss-db", "12", "--output", "elsewhere.sp", "--plot"]])
+def test_another_loss_never_overwrites_the_signed_off_channel(monkeypatch, arguments):
+    monkeypatch.setattr(sys, "argv", ["generate.py", *arguments])
+    monkeypatch.setattr(generate, "description", lambda *given: pytest.fail("the generator went on"))
+    with pytest.raises(SystemExit, match="channel/channel.sp and doc/channel_loss.png"):
+        generate.main()

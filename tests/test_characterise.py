@@ -8,9 +8,21 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import characterise, parameters  # noqa: E402
 
+from channel import reach  # noqa: E402
+from sim import measure  # noqa: E402
 from sim import spice  # noqa: E402
 
 UI = characterise.UI
+
+
+def channel_of(settled_ui, delay_ui=8.13):
+    """A channel reach whose victim peaks and settles the given UIs after the launch."""
+    victim = measure.Reach(delay_ui * UI, (delay_ui - 1) * UI, settled_ui * UI, 0.32)
+    return reach.combined({"victim": victim, "next": measure.Reach(0.25 * UI, 0.0, 3.6 * UI, -0.009)})
+
+
+# the 6 dB channel's reach from runs of the ladder alone, and the plan it gives
+SIGNED_OFF = characterise.plan(channel_of(15.96))
 DESIGN = {"r_ohm": 2.6e3, "c1_f": 90e-12, "c2_f": 3e-12, "buffer_gain": 1.0, "buffer_pole_hz": 25e6}
 
 
@@ -74,7 +86,7 @@ def pulse_run(main=0.1, peak_after=300e-12, baseline=-0.25):
 
 def test_extract_halves_and_removes_the_baseline():
     time, values, launch = pulse_run(main=0.1)
-    found = characterise.extract(time, values, launch, start=-UI, length=10 * UI)
+    found = characterise.extract(time, values, launch, 10 * UI, start=-UI)
     assert found.max() == pytest.approx(0.1, rel=1e-3)
     assert abs(found[:100]).max() < 1e-9
     assert found.size == 1250
@@ -83,27 +95,49 @@ def test_extract_halves_and_removes_the_baseline():
 def test_extract_keeps_the_time_origin_at_the_launch():
     for peak_after in (200e-12, 450e-12):
         time, values, launch = pulse_run(peak_after=peak_after)
-        found = characterise.extract(time, values, launch, start=-UI, length=10 * UI)
+        found = characterise.extract(time, values, launch, 10 * UI, start=-UI)
         assert -UI + 1e-12 * numpy.argmax(found) == pytest.approx(peak_after, abs=1e-12)
-        found = characterise.extract(time, values, launch, start=0.0, length=10 * UI)
+        found = characterise.extract(time, values, launch, 10 * UI, start=0.0)
         assert 1e-12 * numpy.argmax(found) == pytest.approx(peak_after, abs=1e-12)
 
 
 def test_extract_of_a_short_run_fails():
     time, values, launch = pulse_run()
     with pytest.raises(ValueError):
-        characterise.extract(time, values, launch, start=-UI, length=60 * UI)
+        characterise.extract(time, values, launch, 60 * UI, start=-UI)
     with pytest.raises(ValueError):
-        characterise.extract(time[:-1], values, launch)
+        characterise.extract(time[:-1], values, launch, 10 * UI)
 
 
-def test_launches_follow_the_bits():
-    bits = characterise.pulse_bits()
-    for which, launch in characterise.launches().items():
+def test_plan_of_the_signed_off_channel_keeps_its_records():
+    assert (SIGNED_OFF.lead, SIGNED_OFF.record) == (4, 20)
+    assert SIGNED_OFF.channel == characterise.transmitter.CHANNEL
+
+
+@pytest.mark.parametrize("settled_ui, record", [(15.96, 20), (23.12, 27), (30.20, 34), (16.49, 20), (16.51, 21)])
+def test_plan_follows_the_slowest_pulse(settled_ui, record):
+    # the record runs from a UI before the launch to 2.5 UI past the settling, in whole UIs
+    assert characterise.plan(channel_of(settled_ui)).record == record
+
+
+def test_plan_of_a_channel_that_does_not_settle_fails():
+    for settled in (0.0, float("nan")):
+        garbled = channel_of(16)._replace(settled=settled)
+        with pytest.raises(ValueError):
+            characterise.plan(garbled)
+
+
+@pytest.mark.parametrize("sizes", [SIGNED_OFF, characterise.plan(channel_of(30.2))])
+def test_launches_follow_the_bits(sizes):
+    bits = characterise.pulse_bits(sizes)
+    launches = characterise.launches(sizes)
+    for which, launch in launches.items():
         index = bits[which].index(1)
         assert sum(bits[which]) == 1
+        assert len(bits[which]) == sizes.lead + 3 * sizes.record
         assert launch == pytest.approx(characterise.transmitter.START + index * UI)
-    assert characterise.launches()["victim"] > characterise.launches()["fext"] > characterise.launches()["next"]
+    assert launches["victim"] - launches["fext"] == pytest.approx(sizes.record * UI)
+    assert launches["fext"] - launches["next"] == pytest.approx(sizes.record * UI)
 
 
 def test_read_waves_of_a_good_file(tmp_path):
@@ -132,7 +166,7 @@ def test_read_waves_of_a_missing_or_garbled_file_fails(tmp_path):
 
 def test_pulse_sets_reads_each_code_from_its_own_column(monkeypatch, tmp_path):
     # each code's victim pulse is a one-UI bit of height code + 1 mV, seen in its own column
-    launch = characterise.launches()["victim"]
+    launch = characterise.launches(SIGNED_OFF)["victim"]
     time = numpy.arange(0.0, launch + 25 * UI, 1e-12)
     codes = characterise.PULSE_CODES
 
@@ -142,9 +176,10 @@ def test_pulse_sets_reads_each_code_from_its_own_column(monkeypatch, tmp_path):
         return ""
 
     monkeypatch.setattr(characterise.spice, "run", run)
-    found = characterise.pulse_sets(codes, tmp_path)
+    found = characterise.pulse_sets(codes, tmp_path, SIGNED_OFF)
     for code in codes:
         assert max(found[code]["victim"]) == pytest.approx(1e-3 * (code + 1))
+        assert len(found[code]["victim"]) == 20 * round(UI / characterise.GRID)
     assert sorted(found) == list(range(8))
 
 
@@ -185,11 +220,16 @@ def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):
     codes = design.pulses["codes"]
     parts = []
 
-    def pulse_sets(chosen, folder, order):
-        parts.append((Path(folder).name, order))
+    def pulse_sets(chosen, folder, sizes, order):
+        parts.append((Path(folder).name, order, sizes.record))
         return {code: {which: numpy.array(codes[code][which]) for which in order} for code in chosen}
 
+    def channel_runs(folder, channel, pool=None):
+        assert pool is not None and Path(channel) == characterise.transmitter.CHANNEL
+        return channel_of(23.12)
+
     monkeypatch.setattr(characterise, "pulse_sets", pulse_sets)
+    monkeypatch.setattr(characterise.reach, "run", channel_runs)
     monkeypatch.setattr(characterise.vco, "band_frequencies", lambda levels, folder, pool=None, timing=None: design.vco["frequency_hz"])
     frequency, both, alone = synthetic(DESIGN)
     monkeypatch.setattr(characterise.loop_filter, "transimpedance", lambda corner, folder: (frequency, both, alone))
@@ -202,8 +242,9 @@ def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):
     assert again.pulse(5, "next")[1] == pytest.approx(design.pulse(5, "next")[1])
     assert again.pulses["start_s"] == pytest.approx(-UI)
     assert found.frequency(20, 0.4) == pytest.approx(design.frequency(20, 0.4))
-    assert set(json_parts(tmp_path)) == {"pulses_and_bands", "filter_and_hold", "pump"}
-    assert sorted(parts) == [("next_fext", ("next", "fext")), ("victim", ("victim",))]
+    assert set(json_parts(tmp_path)) == {"channel", "pulses_and_bands", "filter_and_hold", "pump"}
+    assert sorted(parts) == [("next_fext", ("next", "fext"), 27), ("victim", ("victim",), 27)]
+    assert reach.ChannelReach.from_dict(again.pulses["channel"]).settled == pytest.approx(23.12 * UI)
 
 
 def json_parts(folder):
@@ -213,7 +254,7 @@ def json_parts(folder):
 
 def test_pulse_deck_carries_every_code_once(monkeypatch):
     monkeypatch.setattr(characterise.spice, "header", lambda **changes: "* header\n")
-    text = characterise.pulse_deck(characterise.PULSE_CODES)
+    text = characterise.pulse_deck(characterise.PULSE_CODES, SIGNED_OFF)
     # the first code on the termination, the others on copies of its outputs
     assert "xctle tp tn code0 code1 code2 b0 cp cn vdd_ctle 0 ctle" in text
     for code in characterise.PULSE_CODES[1:]:
@@ -227,26 +268,32 @@ def test_pulse_deck_carries_every_code_once(monkeypatch):
 
 
 def test_a_part_launches_its_own_pulse_only():
-    bits = characterise.pulse_bits(order=("fext",))
+    bits = characterise.pulse_bits(SIGNED_OFF, order=("fext",))
     assert set(bits) == {"fext"}
     assert bits["fext"].index(1) == characterise.LEAD and sum(bits["fext"]) == 1
-    assert characterise.launches(order=("fext",)) == {"fext": pytest.approx(characterise.transmitter.START +
-                                                                          characterise.LEAD * UI)}
+    assert characterise.launches(SIGNED_OFF, order=("fext",)) == {"fext": pytest.approx(characterise.transmitter.START +
+                                                                                      characterise.LEAD * UI)}
     for order in ((), ("next", "next"), ("nokit",)):
         with pytest.raises(ValueError):
-            characterise.pulse_bits(order=order)
+            characterise.pulse_bits(SIGNED_OFF, order=order)
 
 
-def test_a_part_deck_sends_on_its_transmitter_and_ends_after_its_record(monkeypatch):
+@pytest.mark.parametrize("longer", [False, True])
+def test_a_part_deck_sends_on_its_transmitter_and_ends_after_its_record(monkeypatch, tmp_path, longer):
     monkeypatch.setattr(characterise.spice, "header", lambda **changes: "* header\n")
-    text = characterise.pulse_deck(characterise.PULSE_CODES, order=("next",))
+    sizes = SIGNED_OFF
+    if longer:
+        (tmp_path / "longer.sp").write_text("* a longer channel\n")
+        sizes = characterise.plan(channel_of(30.2), tmp_path / "longer.sp")
+    text = characterise.pulse_deck(characterise.PULSE_CODES, sizes, order=("next",))
+    assert f'.include "{sizes.channel.resolve()}"' in text
     sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("V") and "PWL" in line}
     assert sources["Vnextp"].count("e-") >= 4
     assert sources["Vtxp"].endswith("PWL(0.000000e+00 0.275)") and sources["Vfextp"].endswith("PWL(0.000000e+00 0.275)")
-    stop = characterise.transmitter.START + (characterise.LEAD + 20.5) * UI + characterise.RECORD_START
+    stop = characterise.transmitter.START + (characterise.LEAD + sizes.record + 0.5) * UI + characterise.RECORD_START
     tran = next(line for line in text.splitlines() if line.startswith("tran")).split()
     assert float(tran[2].rstrip("p")) == pytest.approx(stop * 1e12, abs=0.1)
-    whole = characterise.pulse_deck(characterise.PULSE_CODES)
+    whole = characterise.pulse_deck(characterise.PULSE_CODES, sizes)
     sources = {line.split()[0]: line for line in whole.splitlines() if line.startswith("V") and "PWL" in line}
     assert all(sources[name].count("e-") >= 4 for name in ("Vnextp", "Vfextp", "Vtxp"))
 
@@ -273,3 +320,33 @@ def test_joined_gathers_the_parts():
 def test_joined_with_a_missing_or_doubled_pulse_fails(parts):
     with pytest.raises(spice.SimulationError):
         characterise.joined(parts)
+
+
+def records(tail=0.0, which="victim", code=4, length=20):
+    """Every code's pulses over a record of length UIs, with a tail of the given share of the victim's peak over
+    the record's last UI of one pulse."""
+    time = characterise.RECORD_START + characterise.GRID * numpy.arange(round(length * UI / characterise.GRID))
+    found = {}
+    for number in characterise.PULSE_CODES:
+        victim = 0.2 * numpy.exp(-((time - 8 * UI) / UI) ** 2)
+        pulses = {"victim": victim, "next": -0.1 * victim, "fext": 0.05 * victim}
+        if number == code:
+            pulses[which] = pulses[which] + tail * 0.2 * (time > (length - 2) * UI)
+        found[number] = pulses
+    return found
+
+
+@pytest.mark.parametrize("which", ["victim", "next", "fext"])
+def test_settled_records_pass_and_a_record_cut_short_fails(which):
+    assert characterise.settled(records(0.004, which), SIGNED_OFF, 1e-9)
+    with pytest.raises(spice.SimulationError, match="record of 20 UI is too short for a channel of 1.016 ns delay"):
+        characterise.settled(records(0.006, which), SIGNED_OFF, 1.016e-9)
+    with pytest.raises(spice.SimulationError):
+        characterise.settled(records(-0.006, which), SIGNED_OFF, 1.016e-9)
+
+
+def test_settled_records_with_a_missing_value_fail():
+    found = records()
+    found[2]["fext"] = numpy.where(numpy.arange(found[2]["fext"].size) > 2400, numpy.nan, found[2]["fext"])
+    with pytest.raises(spice.SimulationError):
+        characterise.settled(found, SIGNED_OFF, 1e-9)

@@ -2,6 +2,7 @@ import json
 import sys
 from pathlib import Path
 
+import numpy
 import numpy as np
 import pytest
 
@@ -9,7 +10,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import lane  # noqa: E402
+from channel import reach  # noqa: E402
 from model import loop  # noqa: E402
+from sim import measure  # noqa: E402
+from sim import spice  # noqa: E402
+
+
+def channel_of(delay_ui, settled_ui):
+    """A channel reach whose victim peaks and settles the given UIs after the launch."""
+    return reach.combined({"victim": measure.Reach(delay_ui * lane.UI, (delay_ui - 1) * lane.UI, settled_ui * lane.UI, 0.3)})
 
 
 def test_window_mean_of_a_constant():
@@ -74,7 +83,8 @@ def test_moves_of_missing_or_garbled_runs_fail(means, shift):
 def feedback_bench(monkeypatch, tmp_path, levels, predicted_mv, stop_short=0.0):
     """The feedback bench on a filter voltage that steps to levels[shift] with the data's start."""
     monkeypatch.setattr(lane, "initial_state", lambda vctrl, folder, behavioural: {})
-    monkeypatch.setattr(lane, "pulse_centre", lambda code, folder, behavioural: (100e-12, 0.3))
+    monkeypatch.setattr(lane, "channel_reach", lambda parameters, folder: channel_of(8.13, 15.96))
+    monkeypatch.setattr(lane, "pulse_centre", lambda code, folder, behavioural, reached: (100e-12, 0.3))
     monkeypatch.setattr(lane, "aligned_start", lambda *arguments: (2e-9, lane.UI))
     monkeypatch.setattr(loop, "pattern_move_mv", lambda *arguments: predicted_mv)
 
@@ -133,3 +143,63 @@ def test_feedback_window_is_one_rotation_after_the_later_run_settles():
     opens, closes = lane.feedback_window(2e-9, 100e-12)
     assert opens == pytest.approx(2e-9 + lane.SHIFT * lane.UI + 100e-12 + lane.SETTLE)
     assert closes - opens == pytest.approx(lane.ROTATION)
+
+
+@pytest.mark.parametrize("delay_ui, settled_ui, preamble, tail", [(8.13, 15.96, 32, 16), (12.13, 23.12, 32, 20),
+                                                                   (16.13, 30.20, 32, 24), (20.5, 40.2, 41, 28)])
+def test_bits_around_the_checked_ones_follow_the_channel(delay_ui, settled_ui, preamble, tail):
+    assert lane.bit_counts(channel_of(delay_ui, settled_ui)) == (preamble, tail)
+
+
+def limited_pulse(time, launch, centre, width=lane.UI):
+    """The limiting amplifier's differential output for an isolated one: high from centre - width/2 to + width/2."""
+    return numpy.where(abs(time - launch - centre) < width / 2, 0.3, -0.3)
+
+
+@pytest.mark.parametrize("delay_ui, trailing", [(8.13, 12), (16.13, 20)])
+def test_pulse_centre_runs_past_the_channel_delay(monkeypatch, tmp_path, delay_ui, trailing):
+    sent = []
+    centre = delay_ui * lane.UI + 40e-12
+
+    def deck(code, bits, behavioural):
+        sent.append(list(bits))
+        return "* deck"
+
+    def table(path):
+        time = numpy.arange(0.0, lane.transmitter.START + len(sent[-1]) * lane.UI, 1e-12)
+        launch = lane.transmitter.START + lane.PULSE_LEAD * lane.UI
+        return time, numpy.column_stack([numpy.zeros_like(time), limited_pulse(time, launch, centre)])
+
+    monkeypatch.setattr(lane, "front_end_deck", deck)
+    monkeypatch.setattr(lane.spice, "run", lambda *arguments: "")
+    monkeypatch.setattr(lane.spice, "read_table", table)
+    found, swing = lane.pulse_centre(3, tmp_path, [], channel_of(delay_ui, 2 * delay_ui))
+    assert sent[0] == [0] * lane.PULSE_LEAD + [1] + [0] * trailing
+    assert found == pytest.approx(centre, abs=1e-12)
+    assert swing == pytest.approx(0.6)
+
+
+def test_pulse_centre_on_a_channel_longer_than_its_run_fails(monkeypatch, tmp_path):
+    # the pulse arrives after the run's end, as it would were the run sized for a channel of 8 UI
+    launch = lane.transmitter.START + lane.PULSE_LEAD * lane.UI
+
+    def table(path):
+        time = numpy.arange(0.0, launch + 13 * lane.UI, 1e-12)
+        return time, numpy.column_stack([numpy.zeros_like(time), limited_pulse(time, launch, 16.5 * lane.UI)])
+
+    monkeypatch.setattr(lane, "front_end_deck", lambda code, bits, behavioural: "* deck")
+    monkeypatch.setattr(lane.spice, "run", lambda *arguments: "")
+    monkeypatch.setattr(lane.spice, "read_table", table)
+    with pytest.raises(spice.SimulationError, match=r"run's 1\.62\d ns after its launch, on a channel of 2\.016 ns delay"):
+        lane.pulse_centre(3, tmp_path, [], channel_of(16.13, 30.2))
+
+
+def test_channel_reach_comes_from_the_characterisation_or_a_run(monkeypatch, tmp_path):
+    found = channel_of(12.13, 23.12)
+    characterised = type("Parameters", (), {"pulses": {"channel": found.to_dict()}})()
+    assert lane.channel_reach(characterised, tmp_path) == found
+    monkeypatch.setattr(lane.reach, "run", lambda folder: (folder, found))
+    assert lane.channel_reach(None, tmp_path) == (tmp_path / "channel", found)
+    for garbled in ({"channel": {"delay_s": 1e-9}}, {}):
+        with pytest.raises(ValueError):
+            lane.channel_reach(type("Parameters", (), {"pulses": garbled})(), tmp_path)

@@ -370,3 +370,87 @@ def test_energy_rejects_bad_window():
     current[5] = np.nan
     with pytest.raises(ValueError):
         measure.energy(time, current, VDD, 2.4e-9, 7.6e-9, 8e9)
+
+
+# pulse reach
+
+LAUNCH = 0.4e-9
+PEAK_AFTER = 1.0e-9
+DECAY = 0.2e-9
+
+
+def decaying_pulse(peak=0.3, stop=4e-9, baseline=-0.25, decay=DECAY):
+    """A 100 ps linear rise to peak at PEAK_AFTER from the launch, then an exponential tail, on a baseline."""
+    time = uneven_time(stop, 1e-12)
+    top = LAUNCH + PEAK_AFTER
+    rise = np.clip((time - top + 100e-12) / 100e-12, 0.0, 1.0)
+    values = np.where(time <= top, peak * rise, peak * np.exp(-(time - top) / decay))
+    return time, baseline + values
+
+
+@pytest.mark.parametrize("peak", [0.3, -0.02])
+def test_reach_of_a_known_pulse(peak):
+    found = measure.pulse_reach(*decaying_pulse(peak), LAUNCH, 0.005, UI)
+    assert found.delay == pytest.approx(PEAK_AFTER, abs=1.5e-12)
+    assert found.peak == pytest.approx(peak, rel=0.01)
+    assert found.onset == pytest.approx(PEAK_AFTER - 100e-12 + 0.5e-12, abs=1.5e-12)
+    assert found.settled == pytest.approx(PEAK_AFTER + DECAY * np.log(200), abs=1.5e-12)
+
+
+def test_reach_of_a_tail_twice_as_long():
+    found = measure.pulse_reach(*decaying_pulse(decay=2 * DECAY), LAUNCH, 0.005, UI)
+    assert found.settled == pytest.approx(PEAK_AFTER + 2 * DECAY * np.log(200), abs=1.5e-12)
+
+
+def test_reach_against_a_reference_peak():
+    # a 20 mV pulse against a 0.4 V reference leaves 2 mV at 1 %
+    found = measure.pulse_reach(*decaying_pulse(0.02), LAUNCH, 0.005, UI, reference=0.4)
+    assert found.settled == pytest.approx(PEAK_AFTER + DECAY * np.log(10), abs=1.5e-12)
+    small = measure.pulse_reach(*decaying_pulse(0.001), LAUNCH, 0.005, UI, reference=0.4)
+    assert (small.onset, small.settled) == (0.0, 0.0)
+    assert small.delay == pytest.approx(PEAK_AFTER, abs=1.5e-12)
+
+
+def test_reach_counts_from_the_launch():
+    time, values = decaying_pulse()
+    later = measure.pulse_reach(time + 0.3e-9, values, LAUNCH + 0.3e-9, 0.005, UI)
+    early = measure.pulse_reach(time, values, LAUNCH - 0.1e-9, 0.005, UI)
+    assert later.delay == pytest.approx(PEAK_AFTER, abs=1.5e-12)
+    assert early.delay == pytest.approx(PEAK_AFTER + 0.1e-9, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("stop", [1.8e-9, LAUNCH + PEAK_AFTER + DECAY * np.log(200) + 0.5 * UI])
+def test_a_run_too_short_for_its_channel_fails(stop):
+    # the second run ends after the pulse has settled, but less than the hold of a UI after it
+    with pytest.raises(ValueError, match="too short for its channel") as failure:
+        measure.pulse_reach(*decaying_pulse(stop=stop), LAUNCH, 0.005, UI)
+    assert "whose peak comes 1.000 ns after it" in str(failure.value)
+    ends = float(str(failure.value).split("the run ends ")[1].split(" ns")[0])
+    assert ends == pytest.approx(1e9 * (stop - LAUNCH), abs=0.002)
+
+
+def test_a_run_a_hold_past_the_settling_passes():
+    stop = LAUNCH + PEAK_AFTER + DECAY * np.log(200) + 1.5 * UI
+    assert measure.pulse_reach(*decaying_pulse(stop=stop), LAUNCH, 0.005, UI).settled > 0
+
+
+@pytest.mark.parametrize("case", ["nan", "backwards", "flat", "launch", "fraction", "hold", "reference"])
+def test_reach_of_a_garbled_run_fails(case):
+    time, values = decaying_pulse()
+    launch, fraction, hold, reference = LAUNCH, 0.005, UI, None
+    if case == "nan":
+        values[300] = np.nan
+    elif case == "backwards":
+        time[300], time[301] = time[301], time[300]
+    elif case == "flat":
+        values = np.full_like(values, 0.1)
+    elif case == "launch":
+        launch = time[-1] + 1e-9
+    elif case == "fraction":
+        fraction = 1.0
+    elif case == "hold":
+        hold = -UI
+    else:
+        reference = 0.0
+    with pytest.raises(ValueError):
+        measure.pulse_reach(time, values, launch, fraction, hold, reference)
