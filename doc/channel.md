@@ -76,6 +76,20 @@ The resistance, skin and relaxation branches of six neighbouring sections are lu
 
 The CPU time was measured on a shared host with about nine busy processes on eight cores. Above about 15 GHz the ladder rolls off faster than the line, and by 20 GHz it is 1 to 3 dB low.
 
+## Delay and pulse length
+
+channel/reach.py measures a channel netlist's delay and the length of its pulse response from three transient runs of the channel alone. Each run sends one bit on one transmitter into the bench's terminations at every pair end and lasts 10 ns from the launch, at 2 ps steps. The delay is the time from the bit's launch to the victim pulse's peak at rxp − rxn. The pulse response has settled once every pulse stays within 0.5% of the victim's peak, and the run must go on for 4 UI after that, or it fails as too short for its channel. The characterisation's pulse runs and the lane's isolated pulse, preamble and tail are sized from these two times (doc/channel_reach.md).
+
+`channel/generate.py --loss-db 9 --output FILE` trims the board's length to another loss at 4 GHz and writes that ladder elsewhere, because channel/channel.sp holds the 6 dB channel only. The runs of the channel alone, from the make channel-reach run at commit 995dbac, gave these figures.
+
+| Loss at 4 GHz | Board | Delay | Settled | Slowest pulse |
+|---|---|---|---|---|
+| 6 dB | 142.0 mm | 1.017 ns (8.13 UI) | 1.994 ns (15.96 UI) | victim |
+| 9 dB | 234.2 mm | 1.517 ns (12.13 UI) | 2.890 ns (23.12 UI) | victim |
+| 12 dB | 326.3 mm | 2.016 ns (16.13 UI) | 3.775 ns (30.20 UI) | victim |
+
+The three runs of the 6 dB channel take about 10 CPU seconds.
+
 ## Ports
 
 | Port | Pair | End |
