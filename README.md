@@ -129,10 +129,16 @@ sign-off's lane at tt does. It prints bit_errors, bits_checked, eye_height_mv, e
 model's agreement with the transistor eye (height_error_pct, width_error_pct) and the loop's move (early_mv,
 late_mv, move_error_pct). Each step's start goes to standard error, and at the end so do the band, CTLE code and
 icp that it ran. Its run folder is build/lane/tt. A bench's own pool of ngspice runs takes every core when it
-runs alone and a quarter of them under signoff (CAHRINGCDR_JOBS overrides both), and doc/bench_minutes.md gives
-its CPU and wall time. `make pulse-split` checks the characterisation's pulse runs, which go side by side, against
+runs alone. Under signoff it keeps a quarter of them going and starts a run beyond that only while the machine
+has fewer threads ready to run than cores, so that a bench left alone near the end of the run, or a planted
+fault's rerun, takes the cores that the others have let go (CAHRINGCDR_JOBS fixes the count in either case).
+doc/bench_minutes.md gives its CPU and wall time. `make pulse-split` checks the characterisation's pulse runs, which go side by side, against
 one long run. benches/behavioural holds behavioural stand-ins of the blocks, for bring-up by hand only (lane.py --behavioural); spice.netlist refuses them under signoff, and no row uses them. `make model` runs the model bench alone at tt, and
-`make blocks` reruns the block benches behind the datasheet's block figures.
+`make blocks` reruns the block benches behind the datasheet's block figures. `make channel-reach` runs the
+characterisation's pulse runs at tt on the 6 dB channel and on 9 and 12 dB channels generated into build/, each
+sized from the channel's own delay and pulse length, into doc/channel_reach.md (about 11 CPU minutes). The
+benches' ngspice runs and measurements are in sim/ (spice.py, measure.py), which the benches, the model and the
+channel import and which imports none of them.
 
 ## Sign-off
 
