@@ -5,16 +5,18 @@ cahringcdr receives 8 Gb/s NRZ from the pads and delivers eight retimed bits (di
 models, ideal resistors and capacitors scaled by rscale and cscale, wire loads scaled by wire). Figures marked
 model are from the Python model (model/) on the block simulations that the same bench made at that corner
 (model/characterise.py). Each figure names the bench that made it. No analog block is drawn, and the logic's
-layout is the OpenROAD flow's (flow bench).
+layout is the OpenROAD flow's (flow bench). The CI run of 716b3e5 is the sign-off run of `bash .ci/run` on a
+clean clone of commit 716b3e5, whose circuits and benches are those described here. Figures from runs by hand
+say so and name their source.
 
 ## Lane
 
-From the lane bench of the sign-off run of `bash .ci/run` on a clean clone of commit af57e3a (transistors): 32 preamble and 127 checked PRBS7
-bits at 8 Gb/s through the channel with both aggressors, loop closed, every block of the data path and the
-loop on transistors. The 127 bits show that the lane works and prove no error rate. Energy is taken from the
-slice's supply over the checked bits, clock buffers and the bias block included, the 20 µA bench reference
-excluded. The model's eye is built by superposition of the characterised pulses for the same bits, victim and
-aggressors, and measured by the same eye measurement (sim/measure.py).
+From the lane bench of the CI run of 716b3e5 (transistors): 32 preamble and 127 checked PRBS7 bits at 8 Gb/s
+through the channel with both aggressors, loop closed, every block of the data path and the loop on transistors.
+The 127 bits show that the lane works and prove no error rate. Energy is taken from the slice's supply over the
+checked bits, clock buffers and the bias block included, the 20 µA bench reference excluded. The model's eye is
+built by superposition of the characterised pulses for the same bits, victim and aggressors, and measured by the
+same eye measurement (sim/measure.py).
 
 | Figure | tt | ss | ff | ss, wire = 2 | ss, rscale and cscale 0.8 | Limit |
 |---|---|---|---|---|---|---|
@@ -23,9 +25,10 @@ aggressors, and measured by the same eye measurement (sim/measure.py).
 | eye width at the CTLE output, UI, transistors | 0.94 | 0.95 | 0.93 | 0.95 | 0.93 | at least 0.5 at ss |
 | eye height, mVppd, model of the same bits | 381 | 388 | 298 | 388 | 229 | |
 | eye width, UI, model of the same bits | 0.97 | 0.97 | 0.94 | 0.97 | 0.94 | |
-| model against transistors, height / width, % | 1.1 / 2.4 | 0.9 / 2.2 | 0.5 / 1.6 | 0.9 / 2.2 | 0.2 / 1.8 | at most 20 / 20 |
-| energy, pJ/bit | 1.56 | 1.18 | 2.13 | 1.19 | 1.53 | at most 3 at tt |
-| CTLE code, band, icp | 3, 9, 3 | 3, 16, 5 | 3, 8, 2 | 3, 25, 5 | 3, 13, 6 | |
+| model against transistors, height / width, % | 1.1 / 2.4 | 1.0 / 2.2 | 0.4 / 1.6 | 0.9 / 2.2 | 0.2 / 1.8 | at most 20 / 20 |
+| energy, pJ/bit | 1.53 | 1.16 | 2.07 | 1.16 | 1.51 | at most 3 at tt |
+| CTLE code, band, icp | 3, 12, 1 | 3, 16, 2 | 3, 13, 0 | 3, 25, 2 | 3, 14, 2 | |
+| vctrl tuned to 4 GHz, V | 0.346 | 0.334 | 0.363 | 0.336 | 0.328 | |
 
 The CTLE code, the band and icp are the ones that the training code (training/training.c) chooses on the model
 at the corner, from the block simulations of the same bench run. vctrl is found by bisection on the loaded VCO
@@ -38,62 +41,74 @@ aggressors at every corner, so the training's sweep keeps the middle of the run 
 
 ![Eye at the CTLE output, ss, transistors](eye_ctle_ss.png) ![Eye of the same bits, ss, model](eye_model_ss.png)
 
-Both eyes are from the ss run of the lane bench in the sign-off run, the first from the transistor lane and the
-second from the model's superposition of the same bits (benches/lane.py, measure.eye_plot).
+Both eyes are from the ss run of the lane bench in the CI run of 716b3e5, the first from the transistor lane and
+the second from the model's superposition of the same bits (benches/lane.py, measure.eye_plot).
+
+![Eye at the CTLE output, tt, transistors](eye_ctle_tt.png)
+
+The tt eye is from the tt run of the lane bench in the same CI run (transistors).
 
 ## Loop and acquisition
 
-From the model bench (model, on the block simulations of the same bench run at the corner): the closed-loop jitter
-transfer at the band, icp and vctrl that the training chose, with the detector and pump gain measured on the ring's
-clock (pdcp.detector_gain), the local KVCO of that band and the filter fitted to an AC run of loop_filter with its
-buffer. The lock time runs from reset to the checker's pass at the default CTLE code 3, on the model's acquisition,
-whose detector wraps at half a UI and whose hand-off starts at the worst residual that the frequency pump leaves.
-It is the worst over a sweep of 41 points with every band's frequency scaled by the same factor, up to 1% either
-way, and the bench counts the points that do not lock (lock_failures). The sweep time is the worst over the same
-points. Error rates and the jitter tolerance are estimates that assume 1 ps rms of random jitter and 2 mV rms of
-noise at the CTLE output.
+From the model bench of the CI run of 716b3e5 (model, on the block simulations that the bench made at the
+corner): the closed-loop jitter transfer at the band, icp and vctrl that the training chose, with the detector and
+pump gain measured on the ring's clock (pdcp.detector_gain), the local KVCO of that band and the filter fitted to
+an AC run of loop_filter with its buffer. The lock time runs from reset to the checker's pass at the default CTLE
+code 3, on the model's acquisition, whose detector wraps at half a UI and whose hand-off starts at the worst
+residual that the frequency pump leaves. It is the worst over a sweep of 41 points with every band's frequency
+scaled by the same factor, up to 1% either way, and the bench counts the points that do not lock
+(lock_failures). The sweep time is the worst over the same points. Error rates and the jitter tolerance are
+estimates that assume 1 ps rms of random jitter and 2 mV rms of noise at the CTLE output. The two agreement rows
+compare the model's peak-distortion eye with a transistor run of the channel and front end on the eye's
+worst-case pattern (benches/peak_run.py).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| jitter-transfer bandwidth, MHz | 5.75 | 6.50 | 6.58 | 3 to 8 |
-| jitter peaking, dB | 1.31 | 1.06 | 1.58 | at most 2 |
-| lock time, worst of the 41 points, µs | 15.9 | 16.9 | 17.2 | at most 20 |
+| jitter-transfer bandwidth, MHz | 6.61 | 6.75 | 7.27 | 3 to 8 |
+| jitter peaking, dB | 1.22 | 1.05 | 1.49 | at most 2 |
+| lock time, worst of the 41 points, µs | 17.0 | 17.0 | 16.2 | at most 20 |
 | points of the sweep that do not lock | 0 | 0 | 0 | 0 |
 | CTLE code sweep, worst of the 41 points, µs | 34.0 | 34.0 | 34.0 | reported |
-| sinusoidal jitter tolerance at 10 MHz, UIpp, estimate | 0.66 | 0.64 | 0.60 | at least 0.3 (stretch) |
+| sinusoidal jitter tolerance at 10 MHz, UIpp, estimate | 0.64 | 0.63 | 0.59 | at least 0.3 (stretch) |
 | eye-height loss to the aggressors, % | 9.9 | 8.6 | 13.4 | at most 25 (stretch) |
-| Icp·R·KVCO from its nominal value, % | 9.0 | 2.0 | 3.0 | at most 15 |
-| detector and pump gain over the ideal Icp/2π at the training's icp | 0.987 | 1.008 | 1.001 | 0.8 to 1.2 at tt |
-| worst-case pattern's eye height, model against transistors, % | 6.4 | 1.5 | 6.7 | at most 20 |
-| crosstalk term in that height, model against transistors, % | 28.1 | 10.1 | 18.9 | at most 20 |
-| CTLE code, band, icp | 3, 9, 2 | 3, 16, 3 | 3, 8, 1 | |
+| Icp·R·KVCO from its nominal value, % | 0.1 | 1.5 | 10.7 | at most 15 |
+| detector and pump gain over the ideal Icp/2π at the training's icp | 1.008 | 1.024 | 1.019 | 0.8 to 1.2 at tt |
+| worst-case pattern's eye height, model against transistors, % | 5.7 | 1.3 | 5.4 | at most 20 |
+| crosstalk term in that height, model against transistors, % | 27.9 | 9.8 | 18.8 | at most 20 (missed at tt) |
+| aggressors' share of that height on transistors, mV | 53.0 | 38.0 | 49.8 | |
+| CTLE code, band, icp | 3, 12, 1 | 3, 16, 2 | 3, 13, 0 | |
 
-The training's KVCO is a count difference between the hold levels over a 180-cycle window, about 57 counts at tt,
-so one count moves it by about 1.8%, divided by the hold span that the characterisation gives (146, 133 and 157 mV
-at tt, ss and ff), which software writes to the hold_span register. The icp codes step by an eighth of the unit, so
-the chosen code can leave Icp·R·KVCO up to about 6% from nominal on top of the KVCO error. The loop's gain follows
-the local slope at the locked control voltage, and at tt the slope over the hold span is 4.7% above it (2.69
-against 2.57 GHz/V on band 9), so the training keeps icp 2 and leaves Icp·R·KVCO 9.0% from nominal, where icp 3
-would leave 0.7% (model bench, `signoff sim signoff/cahringcdr.toml model --corner tt`). At ss and ff the same runs
-give 2.0% and 3.0%, where the constant span of 0.161 V gave 13.6% and 13.4%. The frequency pump takes its rate from
-its own readings and ends within three double windows (doc/notes/frequency_pump_rate.md). The detector gain ratio
-is the measured gain over Icp/(2π), the ideal Hogge detector's at transition density 1/2 with the pump's own unit
-current (model/loop.py detector_gain_ratio).
+The training's KVCO is the difference between one normal window at hold low and one at hold high, divided by the
+hold span that the characterisation gives, which software writes to the hold_span register. In the lane bench's
+training at tt the two windows read 540 and 605 counts on band 12 and the span was 147 mV, so one count moves
+KVCO by about 1.5%. The icp codes step by an eighth of the unit, so the chosen code can leave Icp·R·KVCO up to
+about 6% from nominal on top of the KVCO error. At ff the training takes icp 0, the lowest code, and the product
+stays 10.7% from nominal. The vco bench by hand gave 3.60 GHz/V at ff at the band nearest 4 GHz, above the
+3.49 GHz/V that the codes cover with the training's nominal product (doc/notes/vco_drift.md). The frequency pump
+takes its rate from its own readings and ends within three double windows (doc/notes/frequency_pump_rate.md).
+The detector gain ratio is the measured gain over Icp/(2π), the ideal Hogge detector's at transition density 1/2
+with the pump's own unit current (model/loop.py detector_gain_ratio).
+
+The crosstalk term misses at tt because the model takes the aggressors' pulses with the victim idle, where the
+CTLE's pair is further steered than at the decision levels (doc/notes/peak_distortion_agreement.md). It is listed
+under Not met.
 
 The lane bench at tt (transistors) also starts the lane with its data 0.3 UI early and late, beside its own run,
 which serves as the run at the eye centre, at the training's icp. Over one pump rotation the filter's
-differential voltage rose 0.334 mV for early data and fell 0.328 mV for late data, 1.10 mV per UI of offset.
-The model predicts 1.29 mV per UI from the same bench's block runs, with the detector's charge placed at the
+differential voltage rose 0.319 mV for early data and fell 0.308 mV for late data, 1.045 mV per UI of offset.
+The model predicts 1.219 mV per UI from the same bench's block runs, with the detector's charge placed at the
 transitions of the bits sent, so the transistor loop gain is 14.3% below the model's, within the 20% that the
 model's loop rows allow. The filter's capacitors are three times those of the first loop, so the offset is
 0.3 UI rather than the first bench's 0.15.
 
 ![Bathtub at tt, model](bathtub_tt.png) ![Jitter transfer at tt, model](jitter_transfer_tt.png)
 
-The bathtub and the jitter transfer are from the tt run of the model bench in the sign-off run of af57e3a
-(benches/model_bench.py), and the training trace from the tt run of the lane bench (training/plot_trace.py).
+The bathtub and the jitter transfer are from the tt run of the model bench in the CI run of 716b3e5
+(benches/model_bench.py, model on that run's block simulations). The training trace below was drawn by
+training/plot_trace.py from the register trace and plant log of the training in the tt run of the lane bench in
+the same CI run (model). That training locked at 15.7 µs, at the nominal band frequencies.
 
-![Training trace](training_trace.png)
+![Training on the model at tt](training_trace.png)
 
 ## Ports of the lane
 
@@ -114,9 +129,24 @@ The bathtub and the jitter transfer are from the tt run of the model bench in th
 
 ## Control window
 
-vctrl is single-ended and its window is 0.25 V to 0.45 V at every corner. Frequency rises with vctrl. The pump
-stays balanced over the window (pdcp bench), every band tunes at least 9.2% over it (vco bench, ss with doubled wire loads), and the
-hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.264 to 0.443 V).
+vctrl is single-ended, and frequency rises with it. The filter's buffer puts vctrl at its reference plus the
+filter's differential voltage, and the reference is half of vdd from a resistor divider, so the window is that
+reference and 0.1 V either side, the span over which the pump keeps its compliance. The benches take the window
+from an operating point of the drawn loop filter at the corner's supply, temperature and passives (vco.filter_window),
+and the vco bench takes it again at each end of the drift box. The figures below are from the vco bench of the CI
+run of 716b3e5 (transistors), and the crossing from its pump_cm bench.
+
+| Point | vdd (V) | Window (V) |
+|---|---|---|
+| tt | 0.70 | 0.249 to 0.449 |
+| ss | 0.665 | 0.231 to 0.431 |
+| ff | 0.735 | 0.267 to 0.467 |
+| ss, rscale and cscale 0.8 | 0.665 | 0.231 to 0.431 |
+
+Doubled wire loads leave the window where it is. The pump keeps its headroom over the window with the feedback's
+3 sigma offset (pump_cm bench), every band tunes at least 12.1% over it (vco bench, ss with doubled wire loads), and
+the hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.275, 0.349 and 0.422 V in the lane
+bench's characterisation at tt).
 
 ## Blocks
 
@@ -127,15 +157,28 @@ hold points at 0.38, 0.50 and 0.61 of vdd fall inside it at every corner (0.264 
 | la_stage | 6 dB, 8 GHz, 0.3 V swing, 1.5 mA | 6.9 dB, 28 GHz for two stages, 0.379 V, 1.52 mA | frontend.py ac, tran |
 | hogge_latch | CK-to-Q and D-to-Q within 30 ps and 3 ps of each other, 0.8 mA | 5.2 and 6.1 ps, skew 0.97 ps, 0.423 V a side, 0.83 mA | hogge.py latch |
 | hogge_xor | rise and fall within 1.5 ps, 0.8 mA | 3.19 ps, skew under 0.01 ps, 0.401 V a side, 0.81 mA | hogge.py xor |
-| charge_pump | unit (8 + n)/8 of 4.3 µA at icp = n, I·R held over rscale, common mode held over transition density | 4.33 to 7.67 µA over codes 0 to 7, detector gain 0.977 of I/2π at the training's icp 3, common mode within 5.4 mV over densities 1/8 to 1 | pdcp.py unit_currents, detector_gain, model/loop.py detector_gain_ratio, pump_cm.py |
-| loop_filter | R 867 Ω, C1 270 pF, C2 9 pF a side | fitted to its AC run: 867 Ω, 270.0 pF, 9.00 pF, buffer gain 0.981 with a pole at 25.3 MHz | model/characterise.py fit_filter |
-| vco (4 x vco_stage) | 3.6 to 4.4 GHz, steps ≤ 1.9%, tuning ≥ 2.5%, 4.0 mA | 3.39 to 5.55 GHz, 0.88 to 1.44%, ≥ 13.2%, KVCO 3.1 GHz/V at band 16, 3.85 mA at band 9 (by hand) | vco.py |
+| charge_pump | unit (8 + n)/8 of 4.3 µA at icp = n, I·R held over rscale, common mode held over transition density | 4.40 to 7.98 µA over codes 0 to 7, detector gain 1.008 of I/2π at the training's icp 1, common mode within 4.5 mV over densities 1/8 to 1 and the window | lane bench's characterisation (model/characterise.py), model bench detector_gain, pump_cm.py |
+| loop_filter | R 867 Ω, C1 270 pF, C2 9 pF a side | fitted to its AC run: 867 Ω, 270.0 pF, 9.00 pF, buffer gain 0.989 with a pole at 25.4 MHz | lane bench's characterisation (model/characterise.py fit_filter) |
+| vco (4 x vco_stage) | 3.6 to 4.4 GHz, steps ≤ 1.9%, tuning ≥ 2.5%, 4.0 mA | 3.24 to 5.55 GHz, steps 0.88 to 1.59%, tuning ≥ 14.7%, KVCO 3.08 GHz/V at band 12 over 0.25 to 0.45 V, 3.44 mA at band 16 and 0.35 V (by hand) | vco.py, the lane bench's characterisation, vco.py clocks |
 | clock_buffer | 0.3 V swing, duty error < 2%, 3.5 mA | two stages, 0.445 V a side (0.406 at ss, 0.473 at ff), differential duty error under 0.01%, 0.005% on ckp about its own middle (0.064% at ss), 3.22 mA | vco.py clocks at the bands and control voltages of make blocks |
 | clock_to_cmos | Q to CMOS at the top band at ss, 0.3 mA | 0.68 V at 4.97 GHz (ss, band 31, 0.45 V), duty error 0.53%, 0.086 mA at tt | vco.py clocks, by hand |
 | cml_to_cmos | 4 Gb/s, duty error within 5% | 0.40%, 14.1 ps, 0.091 mA | hogge.py converter |
 | divider (x3) | 4 GHz to 500 MHz, 1.5 mA for the chain | toggles at 6.0 GHz at ss and ff, above the top band at ff, 0.064 mA | divider_toggle.sp |
 | demux_1to2 (x6), clock_retimer, clock_delay | 1.0 mA for all | 0.063 mA for the divider chain with the retimer and delay, 0.037 mA for the demultiplexers (tt, wire 1) | demux_timing.py |
 | bias | 20 µA to each block at tt, the resistor-loaded CML stages' outputs as 0.43 vdd over 15 kΩ·rscale, 0.45 mA | 19.2 to 20.4 µA (constant swing) and 19.3 to 20.5 µA (fixed) over a pin at 0.25 to 0.45 V, 0.439 mA | frontend.py bias |
+
+The pump's currents and common mode, the filter's fit, the ring's bands and KVCO and the divider's toggling are
+from transistor runs of the CI run of 716b3e5, and the detector gain ratio is the model bench's on that run's
+block simulations. The ring's current is from `benches/vco.py --clocks 16,0.35` by hand on the present ring
+(doc/notes/vco_drift.md). The other block figures are from runs by hand of the benches named (`make blocks`),
+which the CI does not repeat. The clock buffer's and clock_to_cmos's figures were taken on the ring before its
+tail was cut to 48 fins and its fixed capacitor to 200 fins, and have not been taken again.
+
+## Margins with doubled wire loads
+
+The margins of every block at tt, ss and ff with wire = 1 and wire = 2, the Hogge latches and XORs first, are in
+doc/margins.md, which `make margins` (benches/margins.py) writes. The sections below give the loop's and the
+lane's figures with doubled wire loads where their benches run them.
 
 ## Bias and CML swings
 
@@ -160,97 +203,133 @@ supply current times its load), the limiting amplifier from frontend.py tran (co
 vco.py --clocks at the bands and control voltages of make blocks (the crossings at their process's band). With the
 fixed reference the slow crossing gave 0.252 V of clock, 0.27 V of limiting amplifier and 0.227 V of XOR
 (doc/notes/constant_swing_bias.md). The latch's clock pair and the XOR's lower pair are lvt, and the latch, XOR
-and clock buffer tails are sized to stay saturated at 1.25 times the tt current at 0.665 V.
+and clock buffer tails are sized to stay saturated at 1.25 times the tt current at 0.665 V. The clock buffer's
+swings were taken on the ring before its tail was cut to 48 fins, and have not been taken again.
 
 ## VCO bands
 
-From the vco bench of the sign-off run of af57e3a (transistors, every band at both ends of the window, the ring
-loaded as in the lane with the two-stage clock buffer and biased from the bias block). Each stage carries a
-control varactor of 576 fins and a fixed capacitor of 280 fins, so KVCO over the window is about 3.1 GHz/V at
-band 16 at tt (2.3 at ss, 3.8 at ff, by hand), and the loop filter and the training's nominal I·KVCO are scaled
-to match (doc/notes/vco_drift.md).
+From the vco bench of the CI run of 716b3e5 (transistors): every band at both ends of the window that the drawn
+filter gives at the corner, the ring loaded as in the lane with the two-stage clock buffer and biased from the
+bias block. Each stage carries a control varactor of 576 fins and a fixed capacitor of 200 fins a side, and its
+tail is 48 fins from the bias mirror with 8 slvt tracking fins whose gate is on vdd. KVCO is 3.08 GHz/V at
+band 12 at tt over 0.25 to 0.45 V (the lane bench's characterisation in the same CI run), and the vco bench by
+hand gave 2.95 and 3.60 GHz/V at the band nearest 4 GHz at ss and ff (doc/notes/vco_drift.md). The loop filter
+and the training's nominal I·KVCO are scaled to match.
 
 | Figure | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | Limit |
 |---|---|---|---|---|---|---|---|
-| f_low_ghz | 3.387 | 3.288 | 3.315 | 3.220 | 3.064 | 3.206 | at most 3.6 |
-| f_high_ghz | 5.550 | 4.988 | 5.909 | 5.116 | 4.491 | 5.572 | at least 4.4 |
-| hole_mhz | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| band step, % | 0.88 to 1.44 | 0.80 to 1.20 | 0.99 to 1.74 | 0.84 to 1.33 | 0.74 to 1.08 | 0.96 to 1.64 | at most 1.9, rising |
-| least tuning over the window, % | 13.2 | 10.7 | 15.9 | 12.5 | 9.9 | 15.3 | at least 2.5 |
+| lowest band frequency, GHz | 3.243 | 3.179 | 3.119 | 3.076 | 2.956 | 3.010 | at most 3.6 |
+| highest band frequency, GHz | 5.554 | 5.048 | 5.830 | 5.082 | 4.510 | 5.461 | at least 4.4 |
+| widest span of 3.6 to 4.4 GHz that no band reaches, MHz | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| band step, % | 0.88 to 1.59 | 0.80 to 1.30 | 1.05 to 1.96 | 0.84 to 1.46 | 0.74 to 1.17 | 1.01 to 1.84 | at most 1.9, rising (budget) |
+| least tuning over the window, % | 14.7 | 13.1 | 16.3 | 13.8 | 12.1 | 15.7 | at least 2.5 (budget) |
+| middle of the window, V | 0.349 | 0.331 | 0.367 | 0.349 | 0.331 | 0.367 | |
 
-The bands cover 3.6 to 4.4 GHz at every corner with both wire loads. The top band at ss with doubled wire loads
-reaches 4.49 GHz since the fixed capacitor was cut from 401 to 280 fins (doc/notes/vco_drift.md).
+The bands cover 3.6 to 4.4 GHz at every corner with both wire loads. The top band reaches 4.51 GHz at ss with
+doubled wire loads, and at ff it stays at 5.83 GHz, below the 6.0 GHz at which the divider chain is benched. The
+widest step, 1.96% at ff, is above the architecture's budget of 1.9%, which is not a locked row. The larger steps
+came with the fixed capacitor's cut from 280 to 200 fins together with the tail's cut (doc/notes/band_step_ff.md).
+A wider step widens the search's error, which the drift margins below include. The frequency detector rests on
+the smallest step, 0.74% at ss with doubled wire loads, a quarter of which is above its 0.174% a count.
 
 ## Drift of a locked band
 
-From the same vco bench runs. At each end of the box of 0 and 100 °C and 0.665 and 0.735 V, at the corner's
-process, the band is the one that the search keeps for 4 GHz, and the target sits halfway to the next band's
-middle frequency, the worst that the search leaves (past the top or bottom band, the search's edge tolerance of
-36 counts). With the band held, the margin at another end is the frequency left between the lock and the end of
-the window that the drift runs towards, negative when lock is lost.
+From the vco bench of the CI run of 716b3e5 (transistors). At each end of the box of 0 and 100 °C and 0.665 and
+0.735 V, at the corner's process, passives and wire load, the window is taken from the drawn filter at that end,
+the band is the one that the search keeps for 4 GHz, and the target sits halfway to the next band's middle
+frequency, the worst that the search leaves (past the top or bottom band, the search's edge tolerance of 35
+counts). With the band held, the margin at another end is the frequency left between the lock and the end of that
+end's window that the drift runs towards, negative when lock is lost.
 
 | Margin, % | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | Limit |
 |---|---|---|---|---|---|---|---|
-| 0 to 100 °C and back, at either supply end | 2.03 | 2.56 | 0.61 | 2.39 | 2.13 | 0.81 | at least 0 |
-| 0.665 to 0.735 V and back, at either temperature end | 1.50 | -0.39 | 2.12 | 1.35 | -0.11 | 1.85 | at least 0 |
-| any end of the box to any other | -0.28 | -0.67 | -1.99 | -0.03 | -0.86 | -2.12 | at least 0 |
+| 0 to 100 °C and back, at either supply end | 1.98 | 3.81 | 0.61 | 2.85 | 3.36 | 1.59 | at least 0 |
+| 0.665 to 0.735 V and back, at either temperature end | 1.89 | 1.07 | 2.41 | 2.34 | 1.05 | 3.49 | at least 0 |
+| any end of the box to any other | 0.91 | 1.07 | 0.19 | 1.43 | -0.41 | 0.97 | at least 0 |
 
-A locked band holds the whole temperature range at every corner. The supply range is held at tt and ff, and at
-ss a lock at one supply end at the top of its search error loses the window at the other (0.39%, and 0.11% with
-doubled wire loads). No corner holds both moves at once, which needs 4 to 5.4% of tuning above the window's
-middle at low supply, where the varactor flattens. A regulated ring supply would remove the supply term; it is
-not built. The ss figures were -0.51 and -0.85% in the CI run of a1a65ec. The ring is unchanged since, and the clock
-buffer, whose first pair loads the ring, now takes its tail current from the constant-swing bias (0.83 of its
-former current at ss); the cause of the move was not traced.
+A locked band holds the whole temperature range and the whole supply range at every corner and wire load, the
+supply move by 1.05% or more and the temperature move by 0.61% or more (ff). The whole box holds everywhere except
+at ss with doubled wire loads, where a lock at 0.735 V and 0 °C at the top of its search error loses the window at
+0.665 V and 100 °C by 0.41%. The ring runs slower there on both counts, and the varactor flattens at the window's
+top. The filter's divider moves the window by 0.5 V/V of supply, and the ring's tracking device is sized so that
+its own supply push cancels most of that (doc/notes/vco_drift.md). A regulated ring supply would leave only the
+temperature moves. It is estimated in that note and not built. In the CI run of a1a65ec, on the ring before its
+present tail and with a fixed window of 0.25 to 0.45 V, the supply move missed at ss by 0.51% and no corner held
+the box.
 
 ## Static phase error
 
-From the pdcp bench of the sign-off run of af57e3a (transistors): hogge_pd clocked by the ring and the clock buffer as in
-the lane, into the charge pump at the icp that the bench's measured KVCO selects (pdcp.chosen_code), 8 fixed
-seeds of delvtrand at 10 mV sigma a device pair, one whole rotation cycle (three clk_word cycles), at vctrl of
-0.25, 0.35 and 0.45 V. The filter nodes are held at the closed-loop common mode (where the pump's common-mode
-charge vanishes), and at each window end on the worse side of its spread, which is the 3 sigma offset of the
-common-mode feedback (37.7 mV from its pairs, load mirror and tails), with the feedback's pairs at the offset
-that balances them at that level. The figure is the distance of the zero-charge phase from the eye centre, each run's
-phase taken against its own clock edges: the worst seed, and the largest over the window points of the mean's
-magnitude plus three standard deviations of the seeds.
+From the pdcp bench of the CI run of 716b3e5 (transistors). hogge_pd is clocked by the ring and the clock buffer
+as in the lane and driven through the limiting amplifier at the CTLE's output levels. The ring and the detector
+carry the lane's loads: qclk clocks the first divider and the L3 retimer, and L3 and L4 drive the converters that
+end the reference pulses (doc/notes/pdcp_lane_loads.md). The charge pump runs at the icp that the bench's measured
+KVCO selects (pdcp.chosen_code). Eight fixed seeds of delvtrand at 10 mV sigma a device pair draw mismatch in the
+latches, the XORs, the pump and the clock buffer's pairs, and each run covers one whole rotation (three clk_word
+cycles). Transition density 1/2 runs at the low end, middle and high end of the window that the drawn filter
+gives at the corner. Density 1/8 (runs of seven and nine) runs at the end where the drawn circuit's error is
+larger, at its own common mode, and only at the corner's own wire load, because the route loads leave the pump's
+and the filter's own terms alone.
 
-| Corner | Worst of 8 seeds (UI) | Mean plus 3 sigma (UI) | Worst at the middle (UI) | icp | Common mode (V) | Spread (mV) | Limit |
-|---|---|---|---|---|---|---|---|
-| tt | 0.037 | 0.054 | 0.026 | 3 | 0.407 | 37.7 | 0.1 |
-| ss | 0.050 | 0.065 | 0.032 | 4 | 0.387 | 37.7 | 0.1 |
-| ff | 0.035 | 0.058 | 0.024 | 1 | 0.427 | 37.7 | 0.1 |
-| tt, wire = 2 | 0.041 | 0.056 | 0.029 | 3 | 0.407 | 37.7 | 0.1 |
-| ss, wire = 2 | 0.060 | 0.077 | 0.041 | 4 | 0.387 | 37.7 | 0.1 |
-| ff, wire = 2 | 0.037 | 0.063 | 0.027 | 1 | 0.427 | 37.7 | 0.1 |
-| ss, rscale and cscale 0.8 | 0.055 | 0.076 | 0.034 | 4 | 0.387 | 37.7 | 0.1 |
+The filter nodes are held at the closed-loop common mode, where the pump's common-mode charge vanishes, and at
+each window end on the worse side of the feedback's 3 sigma offset (35.7 mV from its pairs, load mirror and
+tails), with the feedback's pairs at the offset that balances them there. The released filter's leakage is in the
+charge balance. The figure is the distance of the zero-charge phase from the eye centre, each run's phase taken
+against its own clock edges: the worst seed, and the largest over the points of the mean's magnitude plus three
+standard deviations of the seeds.
+
+| Point | Worst seed | Mean plus 3 sigma | Worst at the middle | Worst at the ends | Worst at density 1/8 | icp | Common mode at densities 1/2 and 1/8 (V) | Limit |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.062 | 0.091 | 0.022 | 0.045 | 0.062 | 1 | 0.381, 0.384 | 0.1 |
+| ss | 0.071 | 0.089 | 0.035 | 0.058 | 0.071 | 2 | 0.362, 0.365 | 0.1 |
+| ff | 0.052 | 0.074 | 0.025 | 0.042 | 0.052 | 0 | 0.400, 0.403 | 0.1 |
+| tt, wire = 2 | 0.058 | 0.077 | 0.034 | 0.058 | not run | 1 | 0.381 | 0.1 |
+| ss, wire = 2 | 0.071 | 0.087 | 0.045 | 0.071 | not run | 2 | 0.362 | 0.1 |
+| ff, wire = 2 | 0.057 | 0.072 | 0.025 | 0.057 | not run | 0 | 0.400 | 0.1 |
+| ss, rscale and cscale 0.8 | 0.063 | 0.094 | 0.036 | 0.063 | 0.060 | 2 | 0.362, 0.365 | 0.1 |
+
+Phase errors are in UI. The least margin is on the 3 sigma row at ss with rscale and cscale 0.8 (0.0936 UI), and
+at tt (0.0913 UI). The pump's larger sources (design C, doc/notes/pump_common_mode.md) carry more current mismatch
+at half their current density. With the first source sizes and an offset of 37.7 mV the same bench gave 0.048 and
+0.074 UI at tt on a copy of commit c9143b2, against 0.062 and 0.091 UI now.
 
 With the fixed 20 µA bias of the CML stages the crossing of ss with rscale and cscale 0.8 gave 0.44 UI, because
 every swing fell to about two thirds of its locked-corner level (doc/notes/constant_swing_bias.md).
 
-The longer sweep, 16 seeds at the same six points (`make pdcp-seeds`, doc/pdcp_seeds.md), was run at 5c42d9d on
-the first ring and pump, and has not been run on the present ones.
+The longer sweep, 16 seeds at six points (`make pdcp-seeds`, doc/pdcp_seeds.md), was run at 5c42d9d on the first
+ring and pump, and has not been run on the present ones.
 
 ## Filter common mode
 
-From the pump_cm bench of the same sign-off run (transistors): the pump at icp 2 with its legs and common-mode
-sources switched at transition densities 1/8 to 1, the filter nodes held at each window point, and the
-common-mode level where the pump's common-mode current vanishes; then one closed-loop run of 160 ns on the
-filter, released from the middle hold at density 1/2. Headroom is the distance of either filter side from the
-level where the pump loses 2% of its current.
+From the pump_cm bench of the CI run of 716b3e5 (transistors). The pump runs at icp 2, driven by pulse trains at
+the XOR's own levels and output resistance, at transition densities 1/8, 1/4, 1/2 and 1, with the filter nodes
+held at each point of the window that the drawn filter gives. The common mode is the level at which the
+common-mode sources match the legs' sink. The feedback holds it at its reference, 0.545 of vdd from the pump's
+ladder, which the hold ladder's middle tap shares. Each side's compliance is where its current has fallen by 2%,
+from a slow differential ramp. Headroom is the least distance of either filter side from its compliance, with the
+feedback's 3 sigma offset (35.7 mV) added to the side that rises and taken from the side that falls.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| common mode over densities and window points, V | 0.404 to 0.409 | 0.383 to 0.392 | 0.423 to 0.429 | |
-| spread, mV | 5.4 | 8.7 | 6.0 | at most 20 |
-| largest distance from 0.58 of vdd, mV | 3.1 | 5.9 | 3.1 | at most 15 |
-| least headroom, mV | 15.6 | 9.8 | 0.4 | at least 0 |
-| settling after the hold's release, µs | 0 | 0 | 0 | at most 0.05 |
-| drift over the last 60 ns, mV/µs | 0.79 | 0.94 | 1.70 | at most 2 |
-| closed loop against the held level, mV | 0.29 | 0.41 | 0.36 | at most 2 |
+One closed run of 400 ns then follows the acquisition. The filter is held at the middle code with enable low, the
+hold is released at 20 ns, the frequency pump gives two fup and two fdn pulses of 4 ns, and enable rises at 60 ns,
+when the legs take the filter. Settling is timed from that hand-off until the common mode stays within 2 mV of its
+final level (the mean of the last 60 ns), and the drift is its slope over those 60 ns.
 
-The feedback's amplifier holds the level, so the hold ladder and the feedback agree and nothing settles when the
-hold is released. The feedback's own 3 sigma offset (37.7 mV) is not in these figures; pdcp carries it.
+| Figure | tt | ss | ff | ss, rscale and cscale 0.8 | Limit |
+|---|---|---|---|---|---|
+| common mode over densities and window points, V | 0.379 to 0.384 | 0.359 to 0.366 | 0.398 to 0.403 | 0.359 to 0.366 | |
+| spread, mV | 4.5 | 6.5 | 4.3 | 6.8 | at most 20 |
+| largest distance from 0.545 of vdd, mV | 2.4 | 3.4 | 2.2 | 3.5 | at most 15 |
+| compliance, V | 0.256 to 0.510 | 0.249 to 0.471 | 0.280 to 0.514 | 0.265 to 0.456 | |
+| least headroom with the offset, mV | 33.7 | 15.6 | 24.1 | 3.5 | at least 0 |
+| least headroom without the offset, mV | 69.4 | 51.3 | 59.8 | 39.3 | |
+| settling after the hand-off, µs | 0.0043 | 0.0084 | 0.0031 | 0.0070 | at most 0.05 |
+| drift over the last 60 ns, mV/µs | 0.54 | 0.27 | 0.25 | 0.73 | at most 2 |
+| closed loop against the held level, mV | 0.087 | 0.110 | 0.003 | 0.061 | at most 2 |
+
+At the hand-off the legs start to sink two units at density 1, and the common mode steps down by about 4.5 mV and
+returns within 2 mV in a few ns. The planted fault pump_cmfb_gain_tenth, a feedback with a tenth of its gain,
+settles in 0.17 µs at ss with rscale and cscale 0.8 in the same CI run, against the limit of 0.05 µs. Before the
+unit diode, the legs and the frequency pump's sources were widened to 8 fins, the headroom at that crossing was
+-4.3 mV with the offset of 37.7 mV that the first feedback sizes gave (doc/notes/pump_common_mode.md).
 
 ## Demultiplexer timing
 
@@ -315,10 +394,11 @@ both edges of clk_word, the falling edge's byte first, so word[0] is the earlies
 | prbs_word | out | 16 | PRBS7 generator output, in the same bit order |
 | locked, cal_fail | out | 1 | copies of the status bits |
 
-The logic must meet timing at the highest clk_word that any band can give, the top band divided by eight
-(5.96 GHz at ff, so 745 MHz and 1.34 ns at the fast library, and 4.99 GHz at ss, so 624 MHz and 1.60 ns at the
-slow library), with the half-cycle din paths, because the band search runs the sequencer and the frequency
-detector on clk_word. The flow takes one period for both corners, so clk_word is 1.342 ns at both.
+The logic must meet timing at the highest clk_word that any band can give, the top band divided by eight, with
+the half-cycle din paths, because the band search runs the sequencer and the frequency detector on clk_word. The
+flow takes one period for both corners, 1.342 ns, set by the top band of 5.96 GHz at ff on the ring before its
+present tail (745 MHz). The present top bands, 5.83 GHz at ff and 5.05 GHz at ss (vco bench of the CI run of
+716b3e5), give 1.372 and 1.585 ns, both longer than the period timed.
 
 flow/run.sh takes the logic through the kit's OpenROAD flow on the asap7 platform, and benches/flow_bench.py
 times the routed layout with its extracted parasitics at the slow and the fast library, one at a time, with a
@@ -327,17 +407,23 @@ change a quarter of the period plus 25 to 183 ps after each clk_word edge at the
 demultiplexer bench measures at ff and ss (doc/notes/logic_flow.md), and its byte registers each get half a
 cycle.
 
-| Figure (flow bench by `signoff sim` on 07c581e with the global routing of 6303890, routed layout) | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) | Limit |
+| Figure (flow bench of the CI run of 716b3e5, routed layout) | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) | Limit |
 |---|---|---|---|
-| worst setup slack, ps | +77.5 | +199.5 | at least 0 |
-| worst hold slack, ps | +53.0 | +21.5 | at least 0 |
-| din's worst setup and hold slack, ps | +215.9, +206.3 | +199.5, +268.1 | |
+| worst setup slack, ps | +71.7 | +197.2 | at least 0 |
+| worst hold slack, ps | +47.7 | +17.4 | at least 0 |
 | detailed-route violations | 0 | | 0 |
 | derate read back from the timing run, % | 5 | | at least 5 |
 | clk_word period read back from the timing run, ns | 1.342 | | at most 1.342 |
-| instances without fill, cell area | 9873, 1276 µm² | | |
+| instances without fill, cell area | 10031, 1297 µm² | | |
+
+The flow bench prints no slack for din's own paths. A run of the same bench by hand (`signoff sim` on 07c581e with
+the global routing of 6303890) gave din +215.9 ps of setup and +206.3 ps of hold at the slow library and +199.5 and
++268.1 ps at the fast one. The planted fault flow_ripple_adders, which leaves the platform's ripple-carry adders in
+place, misses setup at the slow library by 363 ps in the same CI run.
 
 ![Routed logic, asap7](logic_layout.png)
+
+The picture is drawn by flow/layout_png.py from the routed layout of the flow bench in the CI run of 716b3e5.
 
 ## Registers
 
@@ -371,13 +457,13 @@ on a word with four or more errors. locked falls with sync.
 
 The frequency detector counts clk_word against the 156.25 MHz bench reference. A window of 180 reference cycles
 (1.152 µs) reads exactly 576 at 4 GHz, a quarter window 144 and a double window 1152, so one count of a normal
-window is 0.174% of frequency, a quarter of the smallest band step that the vco bench measures at any corner
-(0.694%, ss with doubled wire loads). A window reads the clk_word edges that it spans, one more or one less by
-their phase, so a double window that reads exactly 1152 leaves at most 3.47 MHz at 4 GHz. The lock detector runs
-normal windows until two in a row lie within two counts of target while the checker is in sync with 512 error-free
-words. Acquisition runs these steps, each under its time-out, either from the training code in manual mode or from
-the hardware sequencer (rtl/sequencer.sv), which a write of start with manual clear sets off and which runs steps 1
-to 6 with the same states and reason codes:
+window is 0.174% of frequency, under a quarter of the smallest band step that the vco bench measures at any corner
+(0.744%, ss with doubled wire loads, in the CI run of 716b3e5). A window reads the clk_word edges that it spans,
+one more or one less by their phase, so a double window that reads exactly 1152 leaves at most 3.47 MHz at 4 GHz.
+The lock detector runs normal windows until two in a row lie within two counts of target while the checker is in
+sync with 512 error-free words. Acquisition runs these steps, each under its time-out, either from the training
+code in manual mode or from the hardware sequencer (rtl/sequencer.sv), which a write of start with manual clear
+sets off and which runs steps 1 to 6 with the same states and reason codes:
 
 | State | Step | Time-out base (409.6 ns units) | What it does |
 |---|---|---|---|
@@ -412,3 +498,18 @@ restoring divider, one bit a cycle.
 | 5 | frequency pump ended without an exact reading or a bound of opposite readings within its three double windows, or moved the frequency the wrong way |
 | 6 | no reference: the sequencer waited 8192 word-clock cycles for a window or the lock check without a landing, or the training code polled a window for 8192 words or the lock check for twice its time-out at 5 words a reference cycle (the watchdog ticks on clk_ref and cannot end these waits) |
 | 8 + state | time-out of that step (9 reset to 15 ctle sweep) |
+
+## Not met
+
+The items below stay open in signoff/pending, which `bash .ci/run` prints. drift_box_wire2 and crosstalk_agree
+are locked rows, which the sign-off reports as missed, and the others are the project's own. Figures are from the
+CI run of 716b3e5 unless the item names another source.
+
+| Item | Best figure | Target | Reason |
+|---|---|---|---|
+| drift_box_wire2, vco_drift_window | -0.41% at ss with doubled wire loads (also in the CI run of 6cf0f12, -0.42% by hand) | at least 0 | A lock at 0.735 V and 0 °C at the top of its search error loses the window at 0.665 V and 100 °C, where the ring runs slower on both counts and the varactor flattens at the window's top. The temperature and supply moves hold everywhere, and so does the box at every other point (Drift of a locked band). A regulated ring supply is estimated in doc/notes/vco_drift.md with every attempt, and is not built. |
+| crosstalk_agree | 27.9% at tt (9.8% at ss, 18.8% at ff) | at most 20 | The model takes the aggressors' pulses with the victim idle at -235 mV, where the CTLE's pair is further steered than at the worst rails of about 190 mV. Pulses taken near the decision level are not built (doc/notes/peak_distortion_agreement.md). |
+| datasheet_wire2 | not reported | every block's margins with doubled wire loads, the latches and XORs first | doc/margins.md, which `make margins` writes, is to hold them (Margins with doubled wire loads). The loop's and the lane's benches run doubled wire loads, and their figures are in the sections above. |
+| ci_wall_time | 62 minutes on 8 cores (47 for the specification's benches, 13 for five planted faults, 356 CPU minutes for the benches) | at most 60 minutes | pdcp's lane loads and the pump's larger sources added 12.5 CPU minutes, and pump_cm's longer closed run and its crossing 7.7, while the flow's global routing cut its own from 57.3 to 34.7. The attempts are in doc/notes/lane_run_length.md and doc/notes/ci_wall_time.md. |
+| crossed_front_end_budgets | CTLE 1.08 dB at code 0 at ss with rscale 0.8 (1.09 dB at ff, 0.665 V and 100 °C), 12.2 dB at code 7 at ff with rscale 1.2, limiting amplifier 0.31 V a side at ss with rscale 0.8 | the block budgets (2 to 10 dB for the CTLE) | The CML loads follow rscale, so low R costs gain and swing and high R adds peaking. No limit row is missed at the four crossings (doc/crossed_corners.md, `make crossed-corners` at 84580ee). |
+| lane_cores | 1.88 of 8 cores busy on average for `make lane` on an idle machine (1516 CPU seconds over 13.4 minutes, /usr/bin/time at 1ba320d) | at least 4 | The lane's own transient is one ngspice run of one thread and takes about 10 of those minutes. Splitting the 127 checked bits over runs that go side by side is not built (doc/bench_minutes.md). |
