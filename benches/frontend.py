@@ -56,10 +56,16 @@ def front_end(code, source):
             + latch_load())
 
 
-def front_end_copy(code, suffix):
+def front_end_copy(code, suffix, offset=0.0):
     """Another code's ctle, la and four latch inputs, fed by ideal copies of rx_term's outputs tp and tn, so that one
-    run through the channel gives every code's pulses while only front_end's ctle loads the termination."""
-    lines = [f"etp{suffix} tp{suffix} 0 tp 0 1\netn{suffix} tn{suffix} 0 tn 0 1\n"]
+    run through the channel gives every code's pulses while only front_end's ctle loads the termination. A nonzero
+    offset (V) is added to the copies' differential voltage, half on each leg."""
+    if offset:
+        lines = [f"etp{suffix} tp{suffix}_copy 0 tp 0 1\netn{suffix} tn{suffix}_copy 0 tn 0 1\n"
+                 f"vtp{suffix} tp{suffix} tp{suffix}_copy {offset / 2:.9g}\n"
+                 f"vtn{suffix} tn{suffix} tn{suffix}_copy {-offset / 2:.9g}\n"]
+    else:
+        lines = [f"etp{suffix} tp{suffix} 0 tp 0 1\netn{suffix} tn{suffix} 0 tn 0 1\n"]
     lines += [f"vcode{bit}{suffix} code{bit}{suffix} 0 {{{'vdd' if code >> bit & 1 else 0}}}\n" for bit in range(3)]
     lines.append(front_end_bias(suffix) +
                  f"xctle{suffix} tp{suffix} tn{suffix} code0{suffix} code1{suffix} code2{suffix} b0{suffix} cp{suffix} cn{suffix} vdd 0 ctle\n"

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,18 +67,33 @@ def pwl(points):
     return "PWL(" + "\n+ ".join(rows) + ")"
 
 
-def source(name, positive, negative, bits, ui, start, edge):
-    """A differential Thevenin source: two PWL legs of 0.45 V each around the common mode, open circuit."""
+def source(name, positive, negative, bits, ui, start, edge, level=None):
+    """A differential Thevenin source: two PWL legs of 0.45 V each around the common mode, open circuit.
+
+    A quiet source (no bits) with a level holds it: -1 is the low level, 1 the high one and 0 puts both legs at the
+    common mode. A level given as a node's name follows that node's voltage, 1 V for the high level, for a dc sweep.
+    """
     half = SWING / 4
     low, high = COMMON_MODE - half, COMMON_MODE + half
-    bits = bits or []
-    return [f"V{name}p {positive} 0 {pwl(waveform(bits, ui, start, edge, low, high))}",
-            f"V{name}n {negative} 0 {pwl(waveform(bits, ui, start, edge, high, low))}"]
+    if level is None:
+        bits = bits or []
+        return [f"V{name}p {positive} 0 {pwl(waveform(bits, ui, start, edge, low, high))}",
+                f"V{name}n {negative} 0 {pwl(waveform(bits, ui, start, edge, high, low))}"]
+    if bits:
+        raise ValueError(f"the {name} driver holds a level only while it sends no bits")
+    if isinstance(level, str):
+        return [f"E{name}p {positive} {name}_common {level} 0 {half:g}",
+                f"E{name}n {negative} {name}_common {level} 0 {-half:g}",
+                f"V{name}_common {name}_common 0 {COMMON_MODE:g}"]
+    if not (isinstance(level, (int, float)) and math.isfinite(level) and -1 <= level <= 1):
+        raise ValueError(f"the {name} driver's level must lie from -1 to 1, not {level!r}")
+    return [f"V{name}p {positive} 0 {COMMON_MODE + level * half:.9g}",
+            f"V{name}n {negative} 0 {COMMON_MODE - level * half:.9g}"]
 
 
-def driver(name, bits, pad_p, pad_n, ui, start, edge):
+def driver(name, bits, pad_p, pad_n, ui, start, edge, level=None):
     lines = [f"* {name} driver"]
-    lines += source(name, f"{name}_srcp", f"{name}_srcn", bits, ui, start, edge)
+    lines += source(name, f"{name}_srcp", f"{name}_srcn", bits, ui, start, edge, level)
     lines += [f"R{name}p {name}_srcp {pad_p} {SOURCE_RESISTANCE:g}",
               f"R{name}n {name}_srcn {pad_n} {SOURCE_RESISTANCE:g}",
               f"C{name}p {pad_p} 0 {PAD_CAPACITANCE:g}",
@@ -94,17 +110,18 @@ def termination(name, pad_p, pad_n):
             f"C{name}n {pad_n} 0 {PAD_CAPACITANCE:g}"]
 
 
-def deck(victim_bits, next_bits=None, fext_bits=None, ui=UI, start=START, edge=EDGE, channel=CHANNEL):
+def deck(victim_bits, next_bits=None, fext_bits=None, ui=UI, start=START, edge=EDGE, channel=CHANNEL,
+         victim_level=None):
     """SPICE text of the bench transmitter, both aggressors and the channel, ending at the victim's rxp rxn.
 
-    A pattern of None leaves that driver quiet at its low level. The receiver (its termination and pads)
-    is not included and must load rxp and rxn.
+    A pattern of None leaves that driver quiet at its low level, or the victim at victim_level (source). The
+    receiver (its termination and pads) is not included and must load rxp and rxn.
     """
     channel = Path(channel)
     if not channel.is_file():
         raise FileNotFoundError(f"channel netlist {channel} is missing")
     text = [f'.include "{channel}"']
-    text += driver("tx", victim_bits, "tx_padp", "tx_padn", ui, start, edge)
+    text += driver("tx", victim_bits, "tx_padp", "tx_padn", ui, start, edge, victim_level)
     text += driver("fext", fext_bits, "fext_txpadp", "fext_txpadn", ui, start, edge)
     text += termination("fext_rx", "fext_rxpadp", "fext_rxpadn")
 

@@ -26,6 +26,7 @@ from sim import spice  # noqa: E402
 import vco  # noqa: E402
 from channel import reach  # noqa: E402
 from channel import transmitter  # noqa: E402
+from model import eye  # noqa: E402
 from model import parameters  # noqa: E402
 
 UI = transmitter.UI
@@ -62,6 +63,13 @@ PULSE_CODES = (3, 0, 1, 2, 4, 5, 6, 7)
 PULSE_PARTS = (("next", "fext"), ("victim",))
 PULSE_STEP = 1e-12
 PULSE_MAX_STEP = 1e-12
+# The aggressors' pulses are taken with the victim held where the worst-case pattern decides, because the CTLE's pair
+# is steered two thirds of the way at the victim's idle level and passes less of them there: at tt the aggressors
+# moved the decisions of that pattern 1.3 to 1.4 times as far as their pulses from the idle level gave.
+HELD = ("next", "fext")
+# dc sweep of the victim driver's level, half as far again as its low and high levels, because a code of little dc gain
+# can need more than the high level to bring its output to its decision level
+LEVEL_SWEEP = (-1.5, 1.5, 0.025)
 
 
 # pulses
@@ -105,21 +113,26 @@ def pulse_bits(sizes, order=ORDER):
     return patterns
 
 
-def pulse_deck(codes, sizes, step=PULSE_STEP, max_step=PULSE_MAX_STEP, order=ORDER):
+def pulse_deck(codes, sizes, step=PULSE_STEP, max_step=PULSE_MAX_STEP, order=ORDER, victim_level=None, offsets=None):
     """One run through the channel for the codes, with the pulses of order: the first code's front end loads the
     termination as in the lane, and every other code's ctle, la and latch load hangs on ideal copies of the
     termination's outputs. At tt the copies' pulses stayed within 0.12 % of the victim's peak and 0.5 % of the
     crosstalk pulses' peaks from runs of each code on its own, with code 3 loading the termination. Transmitters
-    outside order stay quiet."""
+    outside order stay quiet, the victim at victim_level (transmitter.source) where one is given, and offsets
+    ({code: V}) shift the copies' inputs."""
     bits = pulse_bits(sizes, order)
     codes = list(codes)
+    offsets = offsets or {}
+    if set(offsets) - set(codes[1:]):
+        raise ValueError(f"offsets {sorted(offsets)} name codes that are not copies in {codes}")
 
     # a run that ended on a bit boundary stalled with a time step too small at its last point
     stop = launches(sizes, order)[order[-1]] + RECORD_START + (sizes.record + 0.5) * UI
-    source = transmitter.deck(bits.get("victim"), bits.get("next"), bits.get("fext"), channel=sizes.channel.resolve())
+    source = transmitter.deck(bits.get("victim"), bits.get("next"), bits.get("fext"), channel=sizes.channel.resolve(),
+                              victim_level=victim_level)
     outputs = [("cp", "cn")] + [(f"cp_code{code}", f"cn_code{code}") for code in codes[1:]]
     return (spice.header() + frontend.front_end(codes[0], source) +
-            "".join(frontend.front_end_copy(code, f"_code{code}") for code in codes[1:]) +
+            "".join(frontend.front_end_copy(code, f"_code{code}", offsets.get(code, 0.0)) for code in codes[1:]) +
             f".options klu {SHUNT}\n" +
             ".control\nsave " + " ".join(f"v({p}) v({n})" for p, n in outputs) + "\n"
             f"tran {step * 1e12:g}p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p\n"
@@ -163,15 +176,92 @@ def extract(time, values, launch, length, start=RECORD_START, step=GRID):
     return (numpy.interp(grid, time, values) - baseline) / 2
 
 
-def pulse_sets(codes, folder, sizes, step=PULSE_STEP, max_step=PULSE_MAX_STEP, order=ORDER):
+def pulse_sets(codes, folder, sizes, step=PULSE_STEP, max_step=PULSE_MAX_STEP, order=ORDER, victim_level=None,
+               offsets=None):
     """{code: {pulse: samples}} at the CTLE output for the pulses of order, every code from one run."""
     folder = Path(folder)
     codes = list(codes)
-    spice.run(pulse_deck(codes, sizes, step, max_step, order=order), folder, "pulses")
+    spice.run(pulse_deck(codes, sizes, step, max_step, order, victim_level, offsets), folder, "pulses")
     time, columns = read_waves(folder / "pulses.txt", len(codes))
     return {code: {which: extract(time, columns[:, index], launch, sizes.record * UI)
                    for which, launch in launches(sizes, order).items()}
             for index, code in enumerate(codes)}
+
+
+# victim's level
+def level_deck(codes, sizes, sweep=LEVEL_SWEEP):
+    """A dc sweep of the quiet victim driver's level over sweep (start, stop, step) through the channel and the codes'
+    front ends as pulse_deck wires them, writing the termination's output and each code's CTLE output."""
+    codes = list(codes)
+    source = (transmitter.deck(None, channel=sizes.channel.resolve(), victim_level="victim_level") +
+              "vvictim_level victim_level 0 0\n")
+    outputs = [("tp", "tn"), ("cp", "cn")] + [(f"cp_code{code}", f"cn_code{code}") for code in codes[1:]]
+    return (spice.header() + frontend.front_end(codes[0], source) +
+            "".join(frontend.front_end_copy(code, f"_code{code}") for code in codes[1:]) +
+            f".options klu {SHUNT}\n" +
+            ".control\nsave " + " ".join(f"v({p}) v({n})" for p, n in outputs) + "\n"
+            f"dc vvictim_level {sweep[0]:g} {sweep[1]:g} {sweep[2]:g}\n"
+            "wrdata levels.txt " + " ".join(f"v({p})-v({n})" for p, n in outputs) + "\n"
+            f"echo {spice.DONE}\n.endc\n")
+
+
+def level_transfer(codes, folder, sizes, sweep=LEVEL_SWEEP):
+    """(levels, inputs, {code: outputs}) of level_deck: the driver's levels, the termination's differential output
+    and each code's differential CTLE output at them."""
+    folder = Path(folder)
+    codes = list(codes)
+    spice.run(level_deck(codes, sizes, sweep), folder, "levels")
+    levels, columns = read_waves(folder / "levels.txt", len(codes) + 1)
+    return levels, columns[:, 0], {code: columns[:, index + 1] for index, code in enumerate(codes)}
+
+
+def held_inputs(inputs, outputs, targets):
+    """{code: input} for {code: target}: the termination's differential output (V) at which the code's CTLE output
+    lies target above its output at zero input, on a dc sweep of inputs and {code: outputs} at them.
+
+    A sweep that does not rise through zero, an output that does not rise with the input, a target outside the
+    output's swept range or a code without outputs raises ValueError.
+    """
+    inputs = numpy.asarray(inputs, dtype=float)
+    if (inputs.ndim != 1 or inputs.size < 3 or not numpy.all(numpy.isfinite(inputs))
+            or numpy.any(numpy.diff(inputs) <= 0) or not inputs[0] < 0 < inputs[-1]):
+        raise ValueError("the sweep's inputs must be finite, rising and run through zero")
+    found = {}
+    for code, target in targets.items():
+        if code not in outputs:
+            raise ValueError(f"code {code} has no outputs in the sweep")
+        values = numpy.asarray(outputs[code], dtype=float)
+        if values.shape != inputs.shape or not numpy.all(numpy.isfinite(values)):
+            raise ValueError(f"code {code}: {values.size} outputs against {inputs.size} inputs")
+        moved = values - numpy.interp(0.0, inputs, values)
+        if numpy.any(numpy.diff(moved) <= 0):
+            raise ValueError(f"code {code}: the CTLE output does not rise with its input over the sweep")
+        if not (numpy.isfinite(target) and moved[0] <= target <= moved[-1]):
+            raise ValueError(f"code {code}: a target of {1e3 * target:.1f} mV lies outside the sweep's "
+                             f"{1e3 * moved[0]:.1f} to {1e3 * moved[-1]:.1f} mV")
+        found[code] = float(numpy.interp(target, moved, inputs))
+    return found
+
+
+def held_pulses(victims, transfer, folder, sizes, codes=PULSE_CODES):
+    """The aggressors' pulses with the victim held so that every code's CTLE output sits at its own decision level
+    (eye.decision_level_v of its victim pulse) above the output at zero: the first code's through the driver's level,
+    the copies' through offsets on their inputs."""
+    folder = Path(folder)
+    levels, inputs, outputs = transfer
+    targets = {}
+    for code in codes:
+        values = numpy.asarray(victims[code]["victim"], dtype=float)
+        time = RECORD_START + GRID * numpy.arange(values.size)
+        targets[code] = eye.decision_level_v(time, values, UI)
+    held = held_inputs(inputs, outputs, targets)
+    first = codes[0]
+    level = float(numpy.interp(held[first], inputs, levels))
+    offsets = {code: held[code] - held[first] for code in codes[1:]}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "held.json").write_text(json.dumps({"driver_level": level, "targets_v": targets, "inputs_v": held,
+                                                  "offsets_v": offsets}, indent=1) + "\n")
+    return pulse_sets(codes, folder, sizes, order=HELD, victim_level=level, offsets=offsets)
 
 
 def part_folder(folder, order):
@@ -324,11 +414,15 @@ def run(folder, jobs=None, channel=transmitter.CHANNEL):
         sizes, reached = clock("channel", sized, folder / "channel", channel, pool)
 
         def pulses_and_bands():
-            # the pulse runs take a worker each while the band runs share the rest, and then all of them
-            parts = [pool.submit(pulse_sets, PULSE_CODES, part_folder(folder / "pulses", order), sizes, order=order)
-                     for order in PULSE_PARTS]
+            # the victim's pulse and the level sweep first, since the aggressors' run holds the victim at a level
+            # taken from both, and then the aggressors' run with the band runs on the other workers
+            pulses = folder / "pulses"
+            victim = pool.submit(pulse_sets, PULSE_CODES, part_folder(pulses, ("victim",)), sizes, order=("victim",))
+            transfer = pool.submit(level_transfer, PULSE_CODES, pulses / "levels", sizes)
+            victims = victim.result()
+            held = pool.submit(held_pulses, victims, transfer.result(), part_folder(pulses, HELD), sizes)
             bands = vco.band_frequencies(VCTRL, folder / "vco", pool=pool, timing=VCO_TIMING)
-            found = settled(joined([part.result() for part in parts]), sizes, reached.delay)
+            found = settled(joined([victims, held.result()]), sizes, reached.delay)
             return bands, [{"code": code, **{which: found[code][which] for which in parameters.PULSES}}
                            for code in range(parameters.CODES)]
 

@@ -170,6 +170,16 @@ def pulse_eye(time, victim, ui, crosstalk=(), resolution=RESOLUTION, offset_v=OF
                    tuple(1e3 * value for value in crosstalk_v), times[middle], 1e3 * opening[middle])
 
 
+def decision_level_v(time, victim, ui, resolution=RESOLUTION):
+    """Distance of the worst-case pattern's rails from the output's middle at its decisions, half the victim's
+    peak-distortion height without aggressors. The aggressors' worst sums lower the opening equally at every
+    phase, so this is the level at the decisions of the eye with them too."""
+    height = pulse_eye(time, victim, ui, (), resolution).height_mv
+    if not height > 0:
+        raise ValueError(f"the victim's eye is shut ({height:.1f} mV), so its rails have no level")
+    return 0.5e-3 * height
+
+
 # eye of a code
 
 def _pulses(parameters, code):

@@ -76,6 +76,26 @@ def test_deck_drives_and_terminates_every_pair():
         transmitter.deck([1, 0], channel=CASES / "no_such_channel.sp")
 
 
+@pytest.mark.parametrize("level, plus, minus", [(-1, 0.275, 0.725), (0, 0.5, 0.5), (0.5, 0.6125, 0.3875), (1, 0.725, 0.275)])
+def test_a_quiet_victim_holds_its_level(level, plus, minus):
+    text = transmitter.deck(None, victim_level=level)
+    legs = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("Vtx")}
+    assert legs["Vtxp"][1:] == ["tx_srcp", "0", f"{plus:g}"] and legs["Vtxn"][1:] == ["tx_srcn", "0", f"{minus:g}"]
+    assert "Vnextp next_srcp 0 PWL(0.000000e+00 0.275)" in text
+
+
+def test_a_victim_level_on_a_node_follows_it():
+    text = transmitter.deck(None, victim_level="sweep")
+    assert "Etxp tx_srcp tx_common sweep 0 0.225" in text and "Etxn tx_srcn tx_common sweep 0 -0.225" in text
+    assert "Vtx_common tx_common 0 0.5" in text and "Vtxp" not in text
+
+
+@pytest.mark.parametrize("bits, level", [([1, 0], 0.5), (None, 1.5), (None, float("nan")), (None, [0.5])])
+def test_a_level_beside_bits_or_out_of_range_fails(bits, level):
+    with pytest.raises(ValueError):
+        transmitter.deck(bits, victim_level=level)
+
+
 def test_loss_at_4ghz(lines):
     loss = generate.loss_db(lines)[0]
     assert loss == pytest.approx(generate.LOSS_TARGET, abs=0.3)

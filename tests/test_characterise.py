@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -220,15 +221,20 @@ def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):
     codes = design.pulses["codes"]
     parts = []
 
-    def pulse_sets(chosen, folder, sizes, order):
-        parts.append((Path(folder).name, order, sizes.record))
+    def pulse_sets(chosen, folder, sizes, order, victim_level=None, offsets=None):
+        parts.append((Path(folder).name, order, sizes.record, victim_level is None, offsets is None))
         return {code: {which: numpy.array(codes[code][which]) for which in order} for code in chosen}
+
+    def level_transfer(chosen, folder, sizes):
+        levels = numpy.linspace(-1, 1, 81)
+        return levels, 0.3 * levels, {code: (0.6 + 0.1 * code) * levels for code in chosen}
 
     def channel_runs(folder, channel, pool=None):
         assert pool is not None and Path(channel) == characterise.transmitter.CHANNEL
         return channel_of(23.12)
 
     monkeypatch.setattr(characterise, "pulse_sets", pulse_sets)
+    monkeypatch.setattr(characterise, "level_transfer", level_transfer)
     monkeypatch.setattr(characterise.reach, "run", channel_runs)
     monkeypatch.setattr(characterise.vco, "band_frequencies", lambda levels, folder, pool=None, timing=None: design.vco["frequency_hz"])
     frequency, both, alone = synthetic(DESIGN)
@@ -243,12 +249,16 @@ def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):
     assert again.pulses["start_s"] == pytest.approx(-UI)
     assert found.frequency(20, 0.4) == pytest.approx(design.frequency(20, 0.4))
     assert set(json_parts(tmp_path)) == {"channel", "pulses_and_bands", "filter_and_hold", "pump"}
-    assert sorted(parts) == [("next_fext", ("next", "fext"), 27), ("victim", ("victim",), 27)]
+    assert sorted(parts) == [("next_fext", ("next", "fext"), 27, False, False), ("victim", ("victim",), 27, True, True)]
+    held = json.loads((tmp_path / "pulses" / "next_fext" / "held.json").read_text())
+    first = str(characterise.PULSE_CODES[0])
+    assert held["inputs_v"][first] == pytest.approx(0.3 * held["targets_v"][first] / (0.6 + 0.1 * int(first)))
+    assert held["driver_level"] == pytest.approx(held["inputs_v"][first] / 0.3)
+    assert held["offsets_v"]["0"] == pytest.approx(held["inputs_v"]["0"] - held["inputs_v"][first])
     assert reach.ChannelReach.from_dict(again.pulses["channel"]).settled == pytest.approx(23.12 * UI)
 
 
 def json_parts(folder):
-    import json
     return json.loads((folder / "timing.json").read_text())["parts"]
 
 
@@ -296,6 +306,64 @@ def test_a_part_deck_sends_on_its_transmitter_and_ends_after_its_record(monkeypa
     whole = characterise.pulse_deck(characterise.PULSE_CODES, sizes)
     sources = {line.split()[0]: line for line in whole.splitlines() if line.startswith("V") and "PWL" in line}
     assert all(sources[name].count("e-") >= 4 for name in ("Vnextp", "Vfextp", "Vtxp"))
+
+
+def test_pulse_deck_holds_the_victim_and_shifts_the_copies(monkeypatch):
+    monkeypatch.setattr(characterise.spice, "header", lambda **changes: "* header\n")
+    text = characterise.pulse_deck(characterise.PULSE_CODES, SIGNED_OFF, order=("next", "fext"), victim_level=0.8,
+                                   offsets={0: 0.012, 7: -0.004})
+    lines = {line.split()[0]: line for line in text.splitlines() if line[:1] in "VEve"}
+    assert lines["Vtxp"] == "Vtxp tx_srcp 0 0.68" and lines["Vtxn"] == "Vtxn tx_srcn 0 0.32"
+    assert lines["etp_code0"] == "etp_code0 tp_code0_copy 0 tp 0 1"
+    assert lines["vtp_code0"] == "vtp_code0 tp_code0 tp_code0_copy 0.006"
+    assert lines["vtn_code0"] == "vtn_code0 tn_code0 tn_code0_copy -0.006"
+    assert lines["vtp_code7"] == "vtp_code7 tp_code7 tp_code7_copy -0.002"
+    assert lines["etp_code5"] == "etp_code5 tp_code5 0 tp 0 1" and "vtp_code5" not in lines
+    with pytest.raises(ValueError):
+        characterise.pulse_deck(characterise.PULSE_CODES, SIGNED_OFF, order=("next",), offsets={3: 0.01})
+    with pytest.raises(ValueError):
+        characterise.pulse_deck(characterise.PULSE_CODES, SIGNED_OFF, victim_level=0.8)
+
+
+def test_level_deck_sweeps_the_quiet_victim(monkeypatch):
+    monkeypatch.setattr(characterise.spice, "header", lambda **changes: "* header\n")
+    text = characterise.level_deck(characterise.PULSE_CODES, SIGNED_OFF)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
+    assert lines["Etxp"] == "Etxp tx_srcp tx_common victim_level 0 0.225"
+    assert lines["Etxn"] == "Etxn tx_srcn tx_common victim_level 0 -0.225"
+    assert lines["dc"] == "dc vvictim_level -1.5 1.5 0.025"
+    assert lines["Vnextp"].endswith("PWL(0.000000e+00 0.275)")
+    assert len(lines["wrdata"].split()) == 3 + len(characterise.PULSE_CODES)
+    assert "tran" not in lines
+
+
+def sweep(gain=0.6, offset=0.0):
+    """Inputs over +-0.3 V and outputs that compress towards +-gain x 0.3 V, on an output offset."""
+    inputs = numpy.linspace(-0.3, 0.3, 61)
+    return inputs, offset + gain * 0.3 * numpy.tanh(inputs / 0.3) / numpy.tanh(1.0)
+
+
+@pytest.mark.parametrize("target", [0.15, -0.15, 0.05])
+def test_held_inputs_invert_the_sweep(target):
+    inputs, outputs = sweep()
+    found = characterise.held_inputs(inputs, {3: outputs, 5: 2 + outputs}, {3: target, 5: target})
+    expected = 0.3 * numpy.arctanh(target * numpy.tanh(1.0) / 0.18)
+    assert found[3] == pytest.approx(expected, abs=2e-4)
+    assert found[5] == pytest.approx(found[3], abs=1e-12)
+    assert numpy.sign(found[3]) == numpy.sign(target)
+
+
+def test_held_inputs_of_a_bad_sweep_fail():
+    inputs, outputs = sweep()
+    for garbled in ({}, {3: outputs[:-1]}, {3: -outputs}, {3: numpy.where(inputs > 0.1, numpy.nan, outputs)}):
+        with pytest.raises(ValueError):
+            characterise.held_inputs(inputs, garbled, {3: 0.1})
+    with pytest.raises(ValueError):
+        characterise.held_inputs(inputs, {3: outputs}, {3: 0.19})
+    with pytest.raises(ValueError):
+        characterise.held_inputs(inputs[::-1], {3: outputs[::-1]}, {3: 0.1})
+    with pytest.raises(ValueError):
+        characterise.held_inputs(inputs[31:], {3: outputs[31:]}, {3: 0.1})
 
 
 def test_the_parts_cover_every_pulse_once():

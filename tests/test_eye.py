@@ -73,6 +73,24 @@ def test_cursor_sum_counts_negative_cursors():
     assert eye.pulse_eye(TIME, pulse, UI).height_mv == pytest.approx(2e3 * (MAIN - POST - 0.01), rel=1e-6)
 
 
+@pytest.mark.parametrize("post", [POST, -POST])
+def test_decision_level_is_the_main_cursor_less_the_others(post):
+    pulse = triangles([(DELAY, MAIN), (DELAY + UI, post), (DELAY - 2 * UI, -0.01)])
+    assert eye.decision_level_v(TIME, pulse, UI) == pytest.approx(MAIN - POST - 0.01, rel=1e-6)
+    assert eye.decision_level_v(TIME, 0.5 * pulse, UI) == pytest.approx((MAIN - POST - 0.01) / 2, rel=1e-6)
+
+
+def test_decision_level_of_a_shut_or_garbled_pulse_fails():
+    with pytest.raises(ValueError):
+        eye.decision_level_v(TIME, triangles([(DELAY, MAIN), (DELAY + UI, 0.12), (DELAY + 2 * UI, -0.1)]), UI)
+    with pytest.raises(ValueError):
+        eye.decision_level_v(TIME, -victim(), UI)
+    with pytest.raises(ValueError):
+        eye.decision_level_v(TIME, victim()[:-1], UI)
+    with pytest.raises(ValueError):
+        eye.decision_level_v(TIME, np.where(TIME > DELAY, np.nan, victim()), UI)
+
+
 @pytest.mark.parametrize("first, second", [(0.012, -0.02), (0.02, -0.012)])
 def test_worst_alignment_takes_the_larger_bump(first, second):
     worst, shift = eye.worst_crosstalk_v(TIME, crosstalk(first, second), UI)
