@@ -67,9 +67,10 @@ PULSE_MAX_STEP = 1e-12
 # is steered two thirds of the way at the victim's idle level and passes less of them there: at tt the aggressors
 # moved the decisions of that pattern 1.3 to 1.4 times as far as their pulses from the idle level gave.
 HELD = ("next", "fext")
-# dc sweep of the victim driver's level, half as far again as its low and high levels, because a code of little dc gain
-# can need more than the high level to bring its output to its decision level
-LEVEL_SWEEP = (-1.5, 1.5, 0.025)
+# dc sweep of the victim driver's level (start, stop, step): up to half as far again as the high level, because a code
+# of little dc gain can need more than that to bring its output to its decision level, and from the low level, whose
+# operating point every pulse run solves. At ff a sweep that started at -1.5 found no operating point.
+LEVEL_SWEEP = (-1.0, 1.5, 0.025)
 
 
 # pulses

@@ -331,7 +331,7 @@ def test_level_deck_sweeps_the_quiet_victim(monkeypatch):
     lines = {line.split()[0]: line for line in text.splitlines() if line.strip()}
     assert lines["Etxp"] == "Etxp tx_srcp tx_common victim_level 0 0.225"
     assert lines["Etxn"] == "Etxn tx_srcn tx_common victim_level 0 -0.225"
-    assert lines["dc"] == "dc vvictim_level -1.5 1.5 0.025"
+    assert lines["dc"] == "dc vvictim_level -1 1.5 0.025"
     assert lines["Vnextp"].endswith("PWL(0.000000e+00 0.275)")
     assert len(lines["wrdata"].split()) == 3 + len(characterise.PULSE_CODES)
     assert "tran" not in lines
