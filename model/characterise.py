@@ -63,9 +63,9 @@ PULSE_CODES = (3, 0, 1, 2, 4, 5, 6, 7)
 PULSE_PARTS = (("next", "fext"), ("victim",))
 PULSE_STEP = 1e-12
 PULSE_MAX_STEP = 1e-12
-# The aggressors' pulses are taken with the victim held where the worst-case pattern decides, because the CTLE's pair
-# is steered two thirds of the way at the victim's idle level and passes less of them there: at tt the aggressors
-# moved the decisions of that pattern 1.3 to 1.4 times as far as their pulses from the idle level gave.
+# The aggressors' pulses are taken with the victim held at the worst-case pattern's rails, because the CTLE's pair is
+# steered two thirds of the way at the victim's idle level and passes less of them there: at tt the aggressors moved
+# the decisions of that pattern 1.3 to 1.4 times as far as their pulses from the idle level gave.
 HELD = ("next", "fext")
 # dc sweep of the victim driver's level (start, stop, step): up to half as far again as the high level, because a code
 # of little dc gain can need more than that to bring its output to its decision level, and from the low level, whose
@@ -244,10 +244,10 @@ def held_inputs(inputs, outputs, targets):
     return found
 
 
-def held_pulses(victims, transfer, folder, sizes, codes=PULSE_CODES):
-    """The aggressors' pulses with the victim held so that every code's CTLE output sits at its own decision level
-    (eye.decision_level_v of its victim pulse) above the output at zero: the first code's through the driver's level,
-    the copies' through offsets on their inputs."""
+def held_levels(victims, transfer, folder, codes=PULSE_CODES):
+    """(driver level, {code: offset}) that hold every code's CTLE output at its own decision level (eye.decision_level_v
+    of its victim pulse) above the output at zero: the first code's through the driver's level, the copies' through
+    offsets on their inputs. Written to folder/held.json."""
     folder = Path(folder)
     levels, inputs, outputs = transfer
     targets = {}
@@ -262,7 +262,26 @@ def held_pulses(victims, transfer, folder, sizes, codes=PULSE_CODES):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "held.json").write_text(json.dumps({"driver_level": level, "targets_v": targets, "inputs_v": held,
                                                   "offsets_v": offsets}, indent=1) + "\n")
-    return pulse_sets(codes, folder, sizes, order=HELD, victim_level=level, offsets=offsets)
+    return level, offsets
+
+
+def averaged(parts, order=HELD):
+    """{code: {pulse: samples}} averaged over parts of the same codes and pulses of order."""
+    if len(parts) < 2:
+        raise spice.SimulationError(f"{len(parts)} held runs to average, not two or more")
+    codes = sorted(parts[0])
+    found = {}
+    for part in parts:
+        if sorted(part) != codes or any(sorted(part[code]) != sorted(order) for code in codes):
+            raise spice.SimulationError(f"a held run gave codes {sorted(part)}, not {codes}, or other pulses")
+    for code in codes:
+        found[code] = {}
+        for which in order:
+            samples = [numpy.asarray(part[code][which], dtype=float) for part in parts]
+            if any(values.shape != samples[0].shape for values in samples):
+                raise spice.SimulationError(f"code {code}: the held runs' {which} records differ in length")
+            found[code][which] = numpy.mean(samples, axis=0)
+    return found
 
 
 def part_folder(folder, order):
@@ -415,15 +434,23 @@ def run(folder, jobs=None, channel=transmitter.CHANNEL):
         sizes, reached = clock("channel", sized, folder / "channel", channel, pool)
 
         def pulses_and_bands():
-            # the victim's pulse and the level sweep first, since the aggressors' run holds the victim at a level
-            # taken from both, and then the aggressors' run with the band runs on the other workers
+            # the victim's pulse and the level sweep first, since the aggressors' runs hold the victim at levels
+            # taken from both, and then the aggressors' runs with the band runs on the other workers
             pulses = folder / "pulses"
             victim = pool.submit(pulse_sets, PULSE_CODES, part_folder(pulses, ("victim",)), sizes, order=("victim",))
             transfer = pool.submit(level_transfer, PULSE_CODES, pulses / "levels", sizes)
             victims = victim.result()
-            held = pool.submit(held_pulses, victims, transfer.result(), part_folder(pulses, HELD), sizes)
+            level, offsets = held_levels(victims, transfer.result(), pulses / "levels")
+
+            # Both rails are held and their pulses averaged, so that the part even in the aggressor's swing cancels.
+            # The low rail takes the high rail's levels negated: the sweeps' outputs at tt, ss and ff and at four
+            # crossings were odd in the driver's level within 0.11 mV.
+            sides = [pool.submit(pulse_sets, PULSE_CODES, pulses / f"{part_folder(pulses, HELD).name}_{side}", sizes,
+                                 order=HELD, victim_level=sign * level,
+                                 offsets={code: sign * offset for code, offset in offsets.items()})
+                     for side, sign in (("above", 1), ("below", -1))]
             bands = vco.band_frequencies(VCTRL, folder / "vco", pool=pool, timing=VCO_TIMING)
-            found = settled(joined([victims, held.result()]), sizes, reached.delay)
+            found = settled(joined([victims, averaged([side.result() for side in sides])]), sizes, reached.delay)
             return bands, [{"code": code, **{which: found[code][which] for which in parameters.PULSES}}
                            for code in range(parameters.CODES)]
 

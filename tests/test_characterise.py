@@ -222,8 +222,10 @@ def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):
     parts = []
 
     def pulse_sets(chosen, folder, sizes, order, victim_level=None, offsets=None):
-        parts.append((Path(folder).name, order, sizes.record, victim_level is None, offsets is None))
-        return {code: {which: numpy.array(codes[code][which]) for which in order} for code in chosen}
+        # a held run's pulses grow with the victim's level, so that only the two rails' mean gives the design's
+        parts.append((Path(folder).name, order, sizes.record, victim_level, offsets))
+        scale = 1 + (victim_level or 0)
+        return {code: {which: scale * numpy.array(codes[code][which]) for which in order} for code in chosen}
 
     def level_transfer(chosen, folder, sizes):
         levels = numpy.linspace(-1, 1, 81)
@@ -249,12 +251,20 @@ def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):
     assert again.pulses["start_s"] == pytest.approx(-UI)
     assert found.frequency(20, 0.4) == pytest.approx(design.frequency(20, 0.4))
     assert set(json_parts(tmp_path)) == {"channel", "pulses_and_bands", "filter_and_hold", "pump"}
-    assert sorted(parts) == [("next_fext", ("next", "fext"), 27, False, False), ("victim", ("victim",), 27, True, True)]
-    held = json.loads((tmp_path / "pulses" / "next_fext" / "held.json").read_text())
+    held = json.loads((tmp_path / "pulses" / "levels" / "held.json").read_text())
     first = str(characterise.PULSE_CODES[0])
     assert held["inputs_v"][first] == pytest.approx(0.3 * held["targets_v"][first] / (0.6 + 0.1 * int(first)))
     assert held["driver_level"] == pytest.approx(held["inputs_v"][first] / 0.3)
     assert held["offsets_v"]["0"] == pytest.approx(held["inputs_v"]["0"] - held["inputs_v"][first])
+    level, offset = held["driver_level"], held["offsets_v"]["0"]
+    found = {part[0]: part[1:] for part in parts}
+    assert sorted(found) == ["next_fext_above", "next_fext_below", "victim"]
+    assert found["victim"] == (("victim",), 27, None, None)
+    for side, sign in (("above", 1), ("below", -1)):
+        order, record, victim_level, offsets = found[f"next_fext_{side}"]
+        assert (order, record) == (("next", "fext"), 27)
+        assert victim_level == pytest.approx(sign * level) and offsets[0] == pytest.approx(sign * offset)
+        assert sorted(offsets) == sorted(characterise.PULSE_CODES[1:])
     assert reach.ChannelReach.from_dict(again.pulses["channel"]).settled == pytest.approx(23.12 * UI)
 
 
@@ -388,6 +398,22 @@ def test_joined_gathers_the_parts():
 def test_joined_with_a_missing_or_doubled_pulse_fails(parts):
     with pytest.raises(spice.SimulationError):
         characterise.joined(parts)
+
+
+def test_averaged_takes_the_mean_of_the_held_runs():
+    found = characterise.averaged([pulses_of(("next", "fext")), pulses_of(("next", "fext"), scale=3.0)])
+    assert sorted(found) == list(range(8))
+    assert found[4]["next"] == pytest.approx([10.0] * 4) and found[0]["fext"] == pytest.approx([2.0] * 4)
+
+
+@pytest.mark.parametrize("parts", [
+    [pulses_of(("next", "fext"))],
+    [pulses_of(("next", "fext")), pulses_of(("next",))],
+    [pulses_of(("next", "fext")), pulses_of(("next", "fext"), codes=range(7))],
+    [pulses_of(("next", "fext")), {code: {"next": numpy.ones(4), "fext": numpy.ones(5)} for code in range(8)}]])
+def test_averaged_of_a_missing_or_uneven_run_fails(parts):
+    with pytest.raises(spice.SimulationError):
+        characterise.averaged(parts)
 
 
 def records(tail=0.0, which="victim", code=4, length=20):
