@@ -67,9 +67,7 @@ def channel_row(loss, folder, pool):
     cpu = children_cpu()
     channel, length = netlist(loss, folder)
     sizes, reached = characterise.sized(folder / "channel", channel, pool)
-    parts = [pool.submit(characterise.pulse_sets, characterise.PULSE_CODES, characterise.part_folder(folder / "pulses", order),
-                         sizes, order=order) for order in characterise.PULSE_PARTS]
-    pulses = characterise.settled(characterise.joined([part.result() for part in parts]), sizes, reached.delay)
+    pulses = characterise.settled(characterise.pulse_runs(folder / "pulses", sizes, pool), sizes, reached.delay)
     found = eyes(pulses)
     code = best(found)
     return {"loss_db": loss, "board_mm": 1e3 * length, "delay_ns": 1e9 * reached.delay, "settled_ns": 1e9 * reached.settled,

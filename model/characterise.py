@@ -284,6 +284,29 @@ def averaged(parts, order=HELD):
     return found
 
 
+def pulse_runs(folder, sizes, pool, beside=None, codes=PULSE_CODES):
+    """{code: {pulse: samples}} of every pulse of every code, from runs in pool: the victim's pulse and the level
+    sweep side by side, then the aggressors' runs with the victim held at either rail. beside(), where given, is
+    called once the aggressors' runs are queued, so that its own runs in the pool take the other workers."""
+    folder = Path(folder)
+    victim = pool.submit(pulse_sets, codes, part_folder(folder, ("victim",)), sizes, order=("victim",))
+    transfer = pool.submit(level_transfer, codes, folder / "levels", sizes)
+    victims = victim.result()
+    level, offsets = held_levels(victims, transfer.result(), folder / "levels", codes)
+
+    # The worst-case pattern's opening loses the aggressors' moves at both rails, each at its own level, so the
+    # pulses are the mean of runs at either rail, and a part that changes sign with the victim's level cancels. At
+    # ss the next pulse's worst sum was 9.4 mV at the high rail and 12.2 mV at the low one. The low rail takes the
+    # high rail's levels negated, because the sweeps' outputs at tt, ss and ff and at four crossings were odd in the
+    # driver's level within 0.11 mV.
+    sides = [pool.submit(pulse_sets, codes, folder / f"{part_folder(folder, HELD).name}_{side}", sizes, order=HELD,
+                         victim_level=sign * level, offsets={code: sign * offset for code, offset in offsets.items()})
+             for side, sign in (("above", 1), ("below", -1))]
+    if beside is not None:
+        beside()
+    return joined([victims, averaged([side.result() for side in sides])], codes)
+
+
 def part_folder(folder, order):
     return Path(folder) / "_".join(order)
 
@@ -434,23 +457,10 @@ def run(folder, jobs=None, channel=transmitter.CHANNEL):
         sizes, reached = clock("channel", sized, folder / "channel", channel, pool)
 
         def pulses_and_bands():
-            # the victim's pulse and the level sweep first, since the aggressors' runs hold the victim at levels
-            # taken from both, and then the aggressors' runs with the band runs on the other workers
-            pulses = folder / "pulses"
-            victim = pool.submit(pulse_sets, PULSE_CODES, part_folder(pulses, ("victim",)), sizes, order=("victim",))
-            transfer = pool.submit(level_transfer, PULSE_CODES, pulses / "levels", sizes)
-            victims = victim.result()
-            level, offsets = held_levels(victims, transfer.result(), pulses / "levels")
-
-            # Both rails are held and their pulses averaged, so that the part even in the aggressor's swing cancels.
-            # The low rail takes the high rail's levels negated: the sweeps' outputs at tt, ss and ff and at four
-            # crossings were odd in the driver's level within 0.11 mV.
-            sides = [pool.submit(pulse_sets, PULSE_CODES, pulses / f"{part_folder(pulses, HELD).name}_{side}", sizes,
-                                 order=HELD, victim_level=sign * level,
-                                 offsets={code: sign * offset for code, offset in offsets.items()})
-                     for side, sign in (("above", 1), ("below", -1))]
-            bands = vco.band_frequencies(VCTRL, folder / "vco", pool=pool, timing=VCO_TIMING)
-            found = settled(joined([victims, averaged([side.result() for side in sides])]), sizes, reached.delay)
+            bands = []
+            found = pulse_runs(folder / "pulses", sizes, pool, lambda: bands.extend(
+                vco.band_frequencies(VCTRL, folder / "vco", pool=pool, timing=VCO_TIMING)))
+            found = settled(found, sizes, reached.delay)
             return bands, [{"code": code, **{which: found[code][which] for which in parameters.PULSES}}
                            for code in range(parameters.CODES)]
 

@@ -105,7 +105,7 @@ The planes are node 0.
 
 ## Bench transmitter
 
-channel/transmitter.py writes the driver sources and the channel instance for a deck. `deck(victim_bits, next_bits, fext_bits, ui, start, edge)` returns SPICE text that includes channel/channel.sp and ends at the nets rxp and rxn. The receiver's rx_term must load those nets. A pattern of None leaves that driver quiet at its low level.
+channel/transmitter.py writes the driver sources and the channel instance for a deck. `deck(victim_bits, next_bits, fext_bits, ui, start, edge)` returns SPICE text that includes channel/channel.sp and ends at the nets rxp and rxn. The receiver's rx_term must load those nets. A pattern of None leaves that driver quiet at its low level. A quiet victim can instead hold a level (`victim_level`), from -1 at the low level through 0, with both legs at the common mode, to 1 at the high level, or follow a node's voltage for a dc sweep. The characterisation holds it so while it takes the aggressors' pulses (doc/notes/peak_distortion_agreement.md).
 
 | Parameter | Value |
 |---|---|
