@@ -3,6 +3,8 @@
 The one run (model.characterise.ORDER in one deck) runs alone, then the parts of PULSE_PARTS side by side in a
 pool of spice.pool_size() workers. Each part's pulses must stay within LIMIT_PCT of the one run's, every sample
 of every code's victim, next and fext pulse, in percent of that pulse's own peak. Exits 1 when a pulse misses.
+Both run with the victim idle. The characterisation itself takes the next and fext pulses with the victim held at
+either rail's decision level, which has no one-run counterpart, so this checks the split of the victim's run alone.
 """
 
 import argparse

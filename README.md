@@ -120,8 +120,8 @@ routed layout into build/flow, `make layout-png` draws doc/logic_layout.png from
 characterisations, and `make crossed-corners` runs the block benches at the crossed corners into
 doc/crossed_corners.md.
 
-`make lane` characterises the blocks at tt on transistors (the CTLE pulse responses of every code with both
-crosstalk pulses, every band at three control voltages, the detector and pump gain on the ring's clock, and
+`make lane` characterises the blocks at tt on transistors (the CTLE pulse responses of every code, the
+crosstalk pulses with the victim held at either rail of the worst-case pattern, every band at three control voltages, the detector and pump gain on the ring's clock, and
 an AC run of the loop filter), runs the C training code on the model built from them, tunes the loaded VCO
 bench to 4 GHz at the band that the training chose, and then runs the transistor lane on the training's CTLE
 code, band and icp, with the lanes started early and late beside it that measure the loop's gain, as the
@@ -132,8 +132,9 @@ icp that it ran. Its run folder is build/lane/tt. A bench's own pool of ngspice 
 runs alone. Under signoff it keeps a quarter of them going and starts a run beyond that only while the machine
 has fewer threads ready to run than cores, so that a bench left alone near the end of the run, or a planted
 fault's rerun, takes the cores that the others have let go (CAHRINGCDR_JOBS fixes the count in either case).
-doc/bench_minutes.md gives its CPU and wall time. `make pulse-split` checks the characterisation's pulse runs, which go side by side, against
-one long run. benches/behavioural holds behavioural stand-ins of the blocks, for bring-up by hand only (lane.py --behavioural); spice.netlist refuses them under signoff, and no row uses them. `make model` runs the model bench alone at tt, and
+doc/bench_minutes.md gives its CPU and wall time. `make pulse-split` checks the victim's pulse run, which goes apart from the crosstalk pulses' runs, against
+one long run of all three pulses with the victim idle. The characterisation takes the crosstalk pulses with the
+victim held at its decision levels, which no one run with the victim's own pulse can give. benches/behavioural holds behavioural stand-ins of the blocks, for bring-up by hand only (lane.py --behavioural); spice.netlist refuses them under signoff, and no row uses them. `make model` runs the model bench alone at tt, and
 `make blocks` reruns the block benches behind the datasheet's block figures. `make channel-reach` runs the
 characterisation's pulse runs at tt on the 6 dB channel and on 9 and 12 dB channels generated into build/, each
 sized from the channel's own delay and pulse length, into doc/channel_reach.md (about 11 CPU minutes). The
