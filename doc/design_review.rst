@@ -332,10 +332,13 @@ in part. What stays open is listed in signoff/pending.
      - moderate
      - benches/peak_run.py runs the worst-case pattern of the pulses' signs at the training's code, with both
        aggressors at their worst phase and again quiet, through the pulse runs' front end. The height agrees
-       within 1.5, 6.4 and 6.7% at ss, tt and ff. The crosstalk term agrees within 10.1% at ss and 18.9% at
-       ff, and misses at tt by 28.1%, because the aggressors' pulses are taken with the victim idle, where
-       the CTLE is further steered than at the decision levels (doc/notes/peak_distortion_agreement.md).
-     - model bench peak_distortion_agree and crosstalk_agree, the latter pending at tt
+       within 1.5, 6.4 and 6.7% at ss, tt and ff. The crosstalk term missed at tt by 28.1% while the
+       aggressors' pulses were taken with the victim idle, where the CTLE is further steered than at the
+       decision levels. The characterisation now takes them with the victim held at each code's decision
+       level, at both rails, and averages them. The term then agrees within 10.9, 13.7 and 1.5% at tt, ss
+       and ff, and the height within 3.1, 1.8 and 2.0% (model bench by hand at 75bd193,
+       doc/notes/peak_distortion_agreement.md).
+     - model bench peak_distortion_agree and crosstalk_agree
    * - R26
      - The band search keeps a band chosen from a quarter window without re-reading the band below.
      - minor
