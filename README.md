@@ -137,7 +137,7 @@ one long run of all three pulses with the victim idle. The characterisation take
 victim held at its decision levels, which no one run with the victim's own pulse can give. benches/behavioural holds behavioural stand-ins of the blocks, for bring-up by hand only (lane.py --behavioural); spice.netlist refuses them under signoff, and no row uses them. `make model` runs the model bench alone at tt, and
 `make blocks` reruns the block benches behind the datasheet's block figures. `make channel-reach` runs the
 characterisation's pulse runs at tt on the 6 dB channel and on 9 and 12 dB channels generated into build/, each
-sized from the channel's own delay and pulse length, into doc/channel_reach.md (about 11 CPU minutes). The
+sized from the channel's own delay and pulse length, into doc/channel_reach.md (about 22 CPU minutes). The
 benches' ngspice runs and measurements are in sim/ (spice.py, measure.py), which the benches, the model and the
 channel import and which imports none of them.
 
