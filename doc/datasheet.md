@@ -501,15 +501,16 @@ restoring divider, one bit a cycle.
 
 ## Not met
 
-The items below stay open in signoff/pending, which `bash .ci/run` prints. drift_box_wire2 and crosstalk_agree
-are locked rows, which the sign-off reports as missed, and the others are the project's own. Figures are from the
+The items below stay open in signoff/pending, which `bash .ci/run` prints. drift_box_wire2 is a locked row,
+which the sign-off reports as missed, and the others are the project's own. Figures are from the
 CI run of 716b3e5 unless the item names another source.
 
 | Item | Best figure | Target | Reason |
 |---|---|---|---|
 | drift_box_wire2, vco_drift_window | -0.41% at ss with doubled wire loads (also in the CI run of 6cf0f12, -0.42% by hand) | at least 0 | A lock at 0.735 V and 0 °C at the top of its search error loses the window at 0.665 V and 100 °C, where the ring runs slower on both counts and the varactor flattens at the window's top. The temperature and supply moves hold everywhere, and so does the box at every other point (Drift of a locked band). A regulated ring supply is estimated in doc/notes/vco_drift.md with every attempt, and is not built. |
-| crosstalk_agree | 27.9% at tt (9.8% at ss, 18.8% at ff) | at most 20 | The model takes the aggressors' pulses with the victim idle at -235 mV, where the CTLE's pair is further steered than at the worst rails of about 190 mV. Pulses taken near the decision level are not built (doc/notes/peak_distortion_agreement.md). |
 | datasheet_wire2 | not reported | every block's margins with doubled wire loads, the latches and XORs first | doc/margins.md, which `make margins` writes, is to hold them (Margins with doubled wire loads). The loop's and the lane's benches run doubled wire loads, and their figures are in the sections above. |
 | ci_wall_time | 62 minutes on 8 cores (47 for the specification's benches, 13 for five planted faults, 356 CPU minutes for the benches) | at most 60 minutes | pdcp's lane loads and the pump's larger sources added 12.5 CPU minutes, and pump_cm's longer closed run and its crossing 7.7, while the flow's global routing cut its own from 57.3 to 34.7. The attempts are in doc/notes/lane_run_length.md and doc/notes/ci_wall_time.md. |
 | crossed_front_end_budgets | CTLE 1.08 dB at code 0 at ss with rscale 0.8 (1.09 dB at ff, 0.665 V and 100 °C), 12.2 dB at code 7 at ff with rscale 1.2, limiting amplifier 0.31 V a side at ss with rscale 0.8 | the block budgets (2 to 10 dB for the CTLE) | The CML loads follow rscale, so low R costs gain and swing and high R adds peaking. No limit row is missed at the four crossings (doc/crossed_corners.md, `make crossed-corners` at 84580ee). |
+| vco_band_step_ff | 1.96% at ff, 1.84% at ff with doubled wire loads | at most 1.9% (plan) | The ring's fixed capacitor went from 280 to 200 fins and its tail to 48 fins, so the band varactors are a larger share of its capacitance. Every band still tunes at least 15.6% over the window at ff, the frequency detector rests on the smallest step, and the drift margins carry the half step that the search can leave (doc/notes/band_step_ff.md). |
+| block_current_budgets | latch 0.83 and 1.11 mA, XOR 0.81 and 1.08 mA, limiting amplifier 3.05 and 4.05 mA, clock buffer 3.22 and 4.28 mA, at tt and ff | 0.8, 0.8, 3.0 and 3.5 mA (Blocks) | Each CML stage's tail follows the constant-swing bias, vdd over 15 kΩ·rscale, so that its swing holds, and at ff every stage draws 1.33 times its tt current. The energy per bit stays within its limit at every corner (doc/notes/block_margins.md). |
 | lane_cores | 1.88 of 8 cores busy on average for `make lane` on an idle machine (1516 CPU seconds over 13.4 minutes, /usr/bin/time at 1ba320d) | at least 4 | The lane's own transient is one ngspice run of one thread and takes about 10 of those minutes. Splitting the 127 checked bits over runs that go side by side is not built (doc/bench_minutes.md). |
