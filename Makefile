@@ -7,7 +7,7 @@ TRAINING := build/training/libtraining.so
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 
-.PHONY: setup training lane model logic flow layout-png test signoff ci tables channel blocks pdcp-seeds crossed-corners logic-corners pulse-split clean
+.PHONY: setup training lane model logic flow layout-png test signoff ci tables channel blocks pdcp-seeds crossed-corners logic-corners pulse-split margins clean
 
 setup: $(VENV)/.done
 
@@ -85,6 +85,11 @@ blocks: setup
 # the longer mismatch sweep of pdcp, 16 seeds at the six points, into doc/pdcp_seeds.md (about 200 CPU minutes)
 pdcp-seeds: setup
 	$(PYTHON) benches/pdcp_sweep.py --source "run by make pdcp-seeds at commit $$(git rev-parse --short HEAD)"
+
+# every block's margins at tt, ss and ff with wire loads 1 and 2, and the lane at tt and ff with wire 2, into
+# doc/margins.md (about 160 CPU minutes); CAHRINGCDR_JOBS sets the benches run at once
+margins: setup training
+	$(PYTHON) benches/margins.py --source "run by make margins at commit $$(git rev-parse --short HEAD)"
 
 # the logic bench's corner inputs, from the model bench's characterisation at each corner (about 35 CPU minutes)
 logic-corners: setup training

@@ -27,8 +27,8 @@ def default_folder(corner=None):
     """$SIGNOFF_DIR under signoff, else a folder under build/ named by corner and wire."""
     if "SIGNOFF_DIR" in os.environ:
         return Path(os.environ["SIGNOFF_DIR"]) / "frontend"
-    wire = spice.parameters(corner)["wire"]
-    return spice.ROOT / "build" / "frontend" / f"{corner or spice.corner_name()}_wire{wire:g}"
+    wire = CHANGES.get("wire", spice.parameters(corner)["wire"])
+    return spice.ROOT / "build" / "frontend" / f"{corner or spice.corner_name()}_wire{float(wire):g}"
 
 
 def cells():
@@ -202,10 +202,11 @@ def main():
     parser.add_argument("--out", help="run folder, in place of the one under build/")
     parser.add_argument("--code", type=int, default=3)
     parser.add_argument("--common-mode", type=float, default=COMMON_MODE)
+    parser.add_argument("--wire", type=float, help="wire-load factor in place of the corner's")
     parser.add_argument("--rscale", type=float, help="resistor scale in place of the corner's")
     parser.add_argument("--cscale", type=float, help="capacitor scale in place of the corner's")
     options = parser.parse_args()
-    for key in ("rscale", "cscale"):
+    for key in ("wire", "rscale", "cscale"):
         if getattr(options, key) is not None:
             CHANGES[key] = getattr(options, key)
     if options.bench == "ac":

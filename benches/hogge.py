@@ -21,6 +21,7 @@ EDGE = 25e-12
 SOURCE_OHMS = 50
 SWING = 0.3
 CHANGES = {}
+OUT = {}
 
 
 def own_cells(*names):
@@ -74,9 +75,11 @@ def supply_and_bias(biases):
 
 
 def run_folder(corner):
-    """$SIGNOFF_DIR under signoff, else a folder under build/hogge named by corner and wire."""
+    """$SIGNOFF_DIR under signoff, else the folder of --out, else a folder under build/hogge named by corner and wire."""
     if "SIGNOFF_DIR" in os.environ:
         return Path(os.environ["SIGNOFF_DIR"])
+    if "folder" in OUT:
+        return Path(OUT["folder"])
     wire = CHANGES.get("wire", spice.parameters(corner)["wire"])
     passives = "".join(f"_{key}{CHANGES[key]:g}" for key in ("rscale", "cscale") if key in CHANGES)
     return FOLDER / f"{corner}_wire{float(wire):g}{passives}"
@@ -330,10 +333,13 @@ def main():
     parser.add_argument("--wire", type=float, help="wire-load factor in place of the corner's")
     parser.add_argument("--rscale", type=float, help="resistor scale in place of the corner's")
     parser.add_argument("--cscale", type=float, help="capacitor scale in place of the corner's")
+    parser.add_argument("--out", help="run folder, in place of the one under build/hogge")
     arguments = parser.parse_args()
     for key in ("wire", "rscale", "cscale"):
         if getattr(arguments, key) is not None:
             CHANGES[key] = getattr(arguments, key)
+    if arguments.out:
+        OUT["folder"] = arguments.out
     if arguments.bench == "latch":
         result = latch(arguments.corner, arguments.shape, arguments.clock_edge * 1e-12)
     elif arguments.bench == "xor":

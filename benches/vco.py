@@ -400,8 +400,14 @@ def box_bands(ends, target_hz=TARGET_HZ, reach=BOX_REACH):
     The middle is taken two thirds of the way up in log frequency, because the varactor flattens towards the top
     of the window (0.68 at tt on the 576-fin ring).
     """
-    centre = nearest_band([low ** (1 / 3) * high ** (2 / 3) for low, high in ends], target_hz)
+    centre = centre_band(ends, target_hz)
     return list(range(max(centre - reach, 0), min(centre + reach, BANDS - 1) + 1))
+
+
+def centre_band(ends, target_hz=TARGET_HZ):
+    """Band nearest the target at the window's middle, from each band's frequencies at the window's ends, the middle
+    taken two thirds of the way up in log frequency as in box_bands."""
+    return nearest_band([low ** (1 / 3) * high ** (2 / 3) for low, high in ends], target_hz)
 
 
 def searched(cases, target_hz=TARGET_HZ, middle=MIDDLE):
@@ -573,6 +579,48 @@ def duty(time, signal, level, start):
     return float(numpy.sum(falling - rising[:falling.size]) / (rising[-1] - rising[0]))
 
 
+def edge_times(time, signal, start, low=0.2, high=0.8):
+    """Slowest rise and slowest fall (s) from low to high of the swing after start, the swing taken between the
+    trace's least and greatest value there. Every edge that crosses both levels after start counts."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or not numpy.all(numpy.isfinite(signal)):
+        raise ValueError("edge times need matching finite traces")
+    inside = time >= start
+    if numpy.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples after {start:g} s")
+    time, signal = time[inside], signal[inside]
+    bottom, top = float(signal.min()), float(signal.max())
+    if top - bottom < 1e-3:
+        raise ValueError(f"a swing of {1e3 * (top - bottom):.3g} mV has no edges")
+    lower, upper = bottom + low * (top - bottom), bottom + high * (top - bottom)
+
+    def slowest(starts, ends):
+        spans = [end - starts[starts < end][-1] for end in ends if (starts < end).any()]
+        if len(spans) < 2:
+            raise ValueError(f"{len(spans)} whole edges after {start:g} s, at least 2 needed")
+        return max(spans)
+
+    rise = slowest(measure.crossings(time, signal, lower, "rising"), measure.crossings(time, signal, upper, "rising"))
+    fall = slowest(measure.crossings(time, signal, upper, "falling"), measure.crossings(time, signal, lower, "falling"))
+    return rise, fall
+
+
+def crossing_slopes(time, signal, start):
+    """Least slope (V/s, as a magnitude) of a differential signal at its rising and at its falling zero crossings
+    after start, each from the two samples around the crossing."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or not numpy.all(numpy.isfinite(signal)):
+        raise ValueError("crossing slopes need matching finite traces")
+    index = numpy.nonzero((numpy.sign(signal[:-1]) != numpy.sign(signal[1:])) & (time[:-1] >= start))[0]
+    slopes = (signal[index + 1] - signal[index]) / (time[index + 1] - time[index])
+    rising, falling = slopes[slopes > 0], -slopes[slopes < 0]
+    if rising.size < 2 or falling.size < 2:
+        raise ValueError(f"{rising.size} rising and {falling.size} falling crossings after {start:g} s, 2 of each needed")
+    return float(rising.min()), float(falling.min())
+
+
 def clocks(band, vctrl, folder=None, behavioural=(), step=1e-12, length=2.0e-9):
     """Levels, duty and phase of the clocks around the ring, with the whole divider, at one band and vctrl."""
     place = Path(folder or base_folder() / f"clocks{band}")
@@ -603,6 +651,11 @@ def clocks(band, vctrl, folder=None, behavioural=(), step=1e-12, length=2.0e-9):
     middle = 0.5 * (figures["ckp_high_v"] + figures["ckp_low_v"])
     figures["ckp_duty_error_pct"] = 100 * (duty(time, wave["v(ckp)"], middle, start) - 0.5)
     figures["qclk_duty_error_pct"] = 100 * (duty(time, wave["v(qclk)"], 0.5 * vdd, start) - 0.5)
+    for net in ("ckp", "ckn"):
+        rise, fall = edge_times(time, wave[f"v({net})"], start)
+        figures[f"{net}_rise_ps"], figures[f"{net}_fall_ps"] = 1e12 * rise, 1e12 * fall
+    slopes = crossing_slopes(time, clock, start)
+    figures["ck_slope_rise_mv_per_ps"], figures["ck_slope_fall_mv_per_ps"] = (1e-9 * slope for slope in slopes)
     figures["i_to_q_lag_ps"] = 1e12 * float(numpy.mean(lags))
     figures["i_to_q_lag_period"] = float(numpy.mean(lags)) / period
     for rail in ("ring", "buffer", "converter"):
