@@ -371,7 +371,13 @@ def launch(arguments, folder, limit):
 
 
 def signoff_sim(bench, corner, wire, folder):
-    at = ["--at", f"wire={wire:g}"] if wire != spice.corners()[corner]["params"]["wire"] else []
+    """signoff sim of a bench at a point. The lane also gets the corner's own rscale and cscale, because signoff sim
+    otherwise runs it a second time at the passives of the rows that carry their own (ss with 0.8)."""
+    own = spice.corners()[corner]["params"]
+    at = [f"wire={wire:g}"] if wire != own["wire"] else []
+    if bench == "lane":
+        at = [f"rscale={own['rscale']:g}", f"cscale={own['cscale']:g}", f"wire={wire:g}"]
+    at = [part for item in at for part in ("--at", item)]
     return ["signoff", "sim", str(spice.CONFIG.relative_to(spice.ROOT)), bench, "--corner", corner, *at,
             "--out", str(folder / "signoff"), "-j", "1"]
 

@@ -183,6 +183,19 @@ def test_a_bench_that_prints_too_little_is_a_failure(tmp_path, monkeypatch):
     assert margins.run_bench("latch", "tt", 1.0, tmp_path)["failure"].startswith("exit 3")
 
 
+def test_lane_runs_at_the_corner_passives_alone(tmp_path):
+    command = margins.command("lane", "ff", 2.0, tmp_path)
+    at = [command[index + 1] for index, word in enumerate(command) if word == "--at"]
+    assert command[:5] == ["signoff", "sim", "signoff/cahringcdr.toml", "lane", "--corner"]
+    assert sorted(at) == ["cscale=0.8", "rscale=0.8", "wire=2"]
+
+
+@pytest.mark.parametrize("wire, expected", [(1.0, []), (2.0, ["wire=2"])])
+def test_divider_takes_the_wire_alone(tmp_path, wire, expected):
+    command = margins.command("divider", "ss", wire, tmp_path)
+    assert [command[index + 1] for index, word in enumerate(command) if word == "--at"] == expected
+
+
 # table writer
 
 def good_figures():
