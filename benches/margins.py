@@ -229,7 +229,9 @@ ABOUT = {
             "PRBS7 bits at 8 Gb/s through the channel with both aggressors, loop closed, every block of the data path "
             "and the loop on transistors, at the CTLE code, band and icp that the training chose on the model. The "
             "specification sets the eye at ss and the energy at tt, and those limits are applied here at every point "
-            "run. The lane at tt, ss, ff and at ss with wire 2 is run by CI and is in the datasheet's Lane table.",
+            "run. signoff sim also judges the lane's loop-sign rows, which the lane measures at tt with wire 1 alone, and "
+            "reports them as not measured here. The lane at tt, ss, ff and at ss with wire 2 is run by CI and is in "
+            "the datasheet's Lane table.",
 }
 
 
@@ -475,6 +477,21 @@ NEEDED = {
 }
 
 
+def unexplained(text, needed):
+    """Lines of a signoff sim run that its own row judgements do not explain. signoff sim exits 1 when a row of the
+    bench is missed, which the tables here judge for themselves, or not measured, as the lane's loop-sign rows are
+    away from tt with wire 1; either is explained when it concerns a figure that the tables do not take."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("row ") or ", met on" in line:
+            continue
+        absent = re.search(r"no line '(\w+) = number' was printed", line)
+        if ", missed" in line.split(":")[0] or (", not measured" in line and absent and absent[1] not in needed):
+            continue
+        found.append(line.strip())
+    return found
+
+
 def run_bench(bench, corner, wire, base, choice=None):
     """{"figures", "failure", "cpu_minutes", "wall_minutes"} of one bench at one point, kept as result.json in its
     folder."""
@@ -490,7 +507,7 @@ def run_bench(bench, corner, wire, base, choice=None):
     figures.pop("cpu_minutes", None)
     if expired:
         failure = f"ended after {limit} minutes"
-    elif code != 0:
+    elif code != 0 and not (bench in ("divider", "lane") and code == 1 and figures and not unexplained(text, NEEDED[bench])):
         lines = [line.strip() for line in (problems + "\n" + text).splitlines() if line.strip()]
         failure = f"exit {code}, " + re.sub(r"\s+", " ", lines[-1] if lines else "no output")[:300]
     elif failure is None:

@@ -196,6 +196,23 @@ def test_divider_takes_the_wire_alone(tmp_path, wire, expected):
     assert [command[index + 1] for index, word in enumerate(command) if word == "--at"] == expected
 
 
+LANE_OUT = """lane ff cscale=0.8 rscale=0.8 wire=2.0: bit_errors=0, bits_checked=127, eye_height_mv=296.29
+row prbs, met on the schematic: 0 errors (at most 0) at ff cscale=0.8 rscale=0.8 wire=2.0
+row eye_height, missed on the schematic: 60 mVppd (at least 70) at ff cscale=0.8 rscale=0.8 wire=2.0
+row loop_sign_early, not measured: 1 of 1 runs gave no value: at ff, no line 'early_mv = number' was printed (only: x)
+"""
+
+
+def test_row_judgements_of_signoff_sim_are_explained():
+    assert margins.unexplained(LANE_OUT, margins.NEEDED["lane"]) == []
+
+
+def test_a_figure_that_the_tables_take_is_not_explained():
+    text = LANE_OUT.replace("'early_mv = number'", "'energy_pj = number'")
+    assert len(margins.unexplained(text, margins.NEEDED["lane"])) == 1
+    assert len(margins.unexplained(LANE_OUT + "row prbs, not measured: the command failed\n", margins.NEEDED["lane"])) == 1
+
+
 # table writer
 
 def good_figures():
@@ -317,3 +334,16 @@ def test_document_without_a_miss_says_so():
     text = margins.document(results_of(), RECORD)
     assert "Every figure with a limit meets it at every point." in text
     assert "| lane |" not in text.split("## CPU minutes")[1]
+
+
+DIVIDER_OUT = ("divider ss: div1_ratio=1, div2_ratio=1, div3_ratio=0.99998, div1_duty=0.4998, word_duty=0.4975, "
+               "swing_min_v=0.55\nrow divider_swing, missed on the schematic: 0.55 V (at least 0.6) at ss\n")
+
+
+@pytest.mark.parametrize("extra, failed", [("", False), ("row divider_swing, not measured: the run failed\n", True)])
+def test_signoff_sim_exit_of_a_judged_row(tmp_path, monkeypatch, extra, failed):
+    script = f"import sys; print({DIVIDER_OUT + extra!r}); sys.exit(1)"
+    monkeypatch.setattr(margins, "command", lambda *arguments: [sys.executable, "-c", script])
+    found = margins.run_bench("divider", "ss", 1.0, tmp_path)
+    assert (found["failure"] is not None) == failed
+    assert found["figures"]["swing_min_v"] == 0.55
