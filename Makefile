@@ -87,7 +87,7 @@ pdcp-seeds: setup
 	$(PYTHON) benches/pdcp_sweep.py --source "run by make pdcp-seeds at commit $$(git rev-parse --short HEAD)"
 
 # every block's margins at tt, ss and ff with wire loads 1 and 2, and the lane at tt and ff with wire 2, into
-# doc/margins.md (about 160 CPU minutes); CAHRINGCDR_JOBS sets the benches run at once
+# doc/margins.md (about 145 CPU minutes); CAHRINGCDR_JOBS sets the benches run at once
 margins: setup training
 	$(PYTHON) benches/margins.py --source "run by make margins at commit $$(git rev-parse --short HEAD)"
 

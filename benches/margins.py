@@ -15,6 +15,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sim import spice  # noqa: E402
@@ -191,9 +193,10 @@ ABOUT = {
                  "steering pair, every edge of each input with the other input at each level. The limits are the "
                  "Blocks table's budget.",
     "hogge_pd": "From `benches/hogge.py sweep`: hogge_pd with PRBS7 through a transparent latch, the bench clock, "
-                "the pump's steering pairs and both converters, at data phases of -40, -12, 0, +12 and +40 ps. Pulse "
-                "widths are a transition's, from the run nearest the eye centre, and the phase of zero net charge is "
-                "interpolated over the five runs, without mismatch. The limit is the specification's 0.1 UI for the "
+                "the pump's steering pairs and both converters, at data phases of -40, -12, 0, +12 and +40 ps from the "
+                "eye centre. Pulse widths are a transition's, interpolated to the eye centre (each run's phase "
+                "measured against its own clock edges) between the runs either side of it. The phase of zero net "
+                "charge is interpolated over the five runs, without mismatch. The limit is the specification's 0.1 UI for the "
                 "static phase error, which the pdcp bench holds with mismatch in CI.",
     "Limiting amplifier": "From `benches/frontend.py tran`: 60 PRBS7 bits through the transmitter's pads, rx_term, "
                           "the CTLE at code 3 and the limiting amplifier loaded by four latch inputs. Swing is a side, "
@@ -327,6 +330,7 @@ def document(results, record, lane_points=LANE_POINTS):
         text += [f"- {title} at {point_name(point)}: {heading} is {value}, against {limit}."
                  for title, point, heading, value, limit in all_misses]
         text += [f"- {title} at {point_name(point)}: the bench failed ({reason})." for title, point, reason in all_failed]
+        text += ["", "doc/notes/block_margins.md gives the causes of the misses as far as they are known."]
     else:
         text.append("Every figure with a limit meets it at every point.")
     text += sections
@@ -402,21 +406,26 @@ def command(bench, corner, wire, folder, choice=None):
 
 
 def sweep_figures(text):
-    """Figures of hogge.py sweep: the phase of zero net charge, and the pulse widths of the row nearest the eye
-    centre (the least measured phase), from its lines of several 'name = value' pairs."""
+    """Figures of hogge.py sweep: the phase of zero net charge, and the error, reference and net pulse widths at the
+    eye centre (measured phase 0), interpolated between the two runs either side of it, from its lines of several
+    'name = value' pairs."""
     rows = []
     for line in text.splitlines():
         pairs = PAIR.findall(line)
         if len(pairs) > 1:
             rows.append(parse_figures("\n".join(f"{name} = {value}" for name, value in pairs)))
     found = parse_figures("\n".join(line for line in text.splitlines() if len(PAIR.findall(line)) == 1))
-    needed = {"phase_ps", "error_ps", "reference_ps", "net_ps"}
-    if len(rows) < 2 or any(needed - set(row) for row in rows):
-        raise ValueError(f"the sweep printed {len(rows)} detector rows, or rows without {', '.join(sorted(needed))}")
+    needed = ("error_ps", "reference_ps", "net_ps")
+    if len(rows) < 2 or any({"phase_ps", *needed} - set(row) for row in rows):
+        raise ValueError(f"the sweep printed {len(rows)} detector rows, or rows without phase_ps, {', '.join(needed)}")
     if "zero_charge_phase_ps" not in found:
         raise ValueError("the sweep printed no zero_charge_phase_ps")
-    centre = min(rows, key=lambda row: abs(row["phase_ps"]))
-    return {**{name: centre[name] for name in needed}, "zero_charge_phase_ps": found["zero_charge_phase_ps"]}
+    rows.sort(key=lambda row: row["phase_ps"])
+    phases = [row["phase_ps"] for row in rows]
+    if not phases[0] <= 0 <= phases[-1] or len(set(phases)) != len(phases):
+        raise ValueError(f"the sweep's phases {phases} do not bracket the eye centre")
+    centre = {name: float(numpy.interp(0.0, phases, [row[name] for row in rows])) for name in needed}
+    return {**centre, "zero_charge_phase_ps": found["zero_charge_phase_ps"]}
 
 
 def pairs_figures(text):

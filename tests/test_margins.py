@@ -125,18 +125,22 @@ zero_charge_phase_ps = 11.5
 """
 
 
-def test_sweep_takes_the_row_nearest_the_eye_centre():
+def test_sweep_interpolates_to_the_eye_centre():
     found = margins.sweep_figures(SWEEP)
-    assert found == {"phase_ps": 5.42, "error_ps": 55.8, "reference_ps": 125.0, "net_ps": -13.4,
-                     "zero_charge_phase_ps": 11.5}
+    share = 6.58 / (6.58 + 5.42)
+    assert found["error_ps"] == pytest.approx(49.1 + share * (55.8 - 49.1))
+    assert found["net_ps"] == pytest.approx(-26.8 + share * (-13.4 + 26.8))
+    assert found["reference_ps"] == pytest.approx(125.0)
+    assert found["zero_charge_phase_ps"] == 11.5
     reordered = "\n".join(SWEEP.splitlines()[::-1])
-    assert margins.sweep_figures(reordered)["error_ps"] == 55.8
+    assert margins.sweep_figures(reordered) == found
 
 
 @pytest.mark.parametrize("text", ["", SWEEP.replace("zero_charge_phase_ps = 11.5\n", ""),
                                   SWEEP.replace("error_ps = 55.8", "error_ps = nan"),
                                   SWEEP.replace("error_ps = 55.8", "error_ps = x"),
-                                  SWEEP.replace("error_ps = 55.8 ", "")])
+                                  SWEEP.replace("error_ps = 55.8 ", ""),
+                                  SWEEP.replace("phase_ps = -6.58", "phase_ps = 6.58").replace("phase_ps = -34.6", "phase_ps = 34.6")])
 def test_sweep_fails_on_missing_or_garbled_output(text):
     with pytest.raises(ValueError):
         margins.sweep_figures(text)
