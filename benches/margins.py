@@ -33,7 +33,7 @@ PAIR = re.compile(r"(\w+)\s*=\s*(\S+)")
 
 # time limit in minutes and expected CPU minutes of each bench at one point, the longest started first
 BENCHES = {
-    "lane": (90, 30),
+    "lane": (90, 15),
     "sweep": (60, 10),
     "vco": (40, 6),
     "demux": (40, 1.5),
