@@ -135,7 +135,8 @@ fault's rerun, takes the cores that the others have let go (CAHRINGCDR_JOBS fixe
 doc/bench_minutes.md gives its CPU and wall time. `make pulse-split` checks the victim's pulse run, which goes apart from the crosstalk pulses' runs, against
 one long run of all three pulses with the victim idle. The characterisation takes the crosstalk pulses with the
 victim held at its decision levels, which no one run with the victim's own pulse can give. benches/behavioural holds behavioural stand-ins of the blocks, for bring-up by hand only (lane.py --behavioural); spice.netlist refuses them under signoff, and no row uses them. `make model` runs the model bench alone at tt, and
-`make blocks` reruns the block benches behind the datasheet's block figures. `make channel-reach` runs the
+`make blocks` reruns the block benches behind the datasheet's block figures. `make margins` runs every block bench at tt, ss and ff with wire = 1 and 2, and the lane at tt and ff with
+wire = 2, into doc/margins.md (about 160 CPU minutes, CAHRINGCDR_JOBS benches at once). `make channel-reach` runs the
 characterisation's pulse runs at tt on the 6 dB channel and on 9 and 12 dB channels generated into build/, each
 sized from the channel's own delay and pulse length, into doc/channel_reach.md (about 22 CPU minutes). The
 benches' ngspice runs and measurements are in sim/ (spice.py, measure.py), which the benches, the model and the

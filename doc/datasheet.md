@@ -176,9 +176,41 @@ tail was cut to 48 fins and its fixed capacitor to 200 fins, and have not been t
 
 ## Margins with doubled wire loads
 
-The margins of every block at tt, ss and ff with wire = 1 and wire = 2, the Hogge latches and XORs first, are in
-doc/margins.md, which `make margins` (benches/margins.py) writes. The sections below give the loop's and the
-lane's figures with doubled wire loads where their benches run them.
+No analog block is drawn, so every block is also run with its wire loads doubled (wire = 2), which stands in for
+the layout. `make margins` (benches/margins.py) runs the block benches at tt, ss and ff with wire = 1 and 2 and
+the lane at tt and ff with wire = 2, and writes every figure with its bench and limit to doc/margins.md. The table
+below gives the figures that bound the margins, from its run at 26e8ddb (transistors, 161.5 CPU minutes). The
+circuits are those of the present design. The lane at tt, ss, ff and ss with wire = 2, the VCO bands and the
+static phase error with mismatch at all six points are the CI's (sections above).
+
+| Figure | tt | ss | ff | tt, wire = 2 | ss, wire = 2 | ff, wire = 2 | Limit |
+|---|---|---|---|---|---|---|---|
+| latch CK-to-Q, ps | 5.15 | 5.96 | 3.36 | 5.89 | 7.01 | 3.87 | at most 30 |
+| latch D-to-Q, ps | 6.12 | 7.17 | 5.28 | 6.72 | 8.05 | 5.67 | at most 30 |
+| latch skew, CK-to-Q less D-to-Q, ps | -0.97 | -1.22 | -1.92 | -0.83 | -1.04 | -1.80 | within ±3 |
+| XOR rise less fall, ps | -0.001 | -0.001 | -0.001 | -0.001 | -0.001 | -0.001 | within ±1.5 |
+| XOR mean delay, ps | 3.19 | 3.90 | 2.55 | 3.92 | 4.97 | 3.02 | |
+| error pulse at the eye centre, ps | 61.3 | 61.1 | 60.0 | 61.3 | 60.9 | 60.0 | |
+| reference pulse at the eye centre, ps | 125.1 | 125.0 | 125.1 | 125.0 | 125.0 | 125.1 | |
+| phase of zero net charge, no mismatch, UI | -0.010 | -0.011 | -0.020 | -0.010 | -0.013 | -0.020 | within ±0.1 |
+| limiting amplifier swing, V a side | 0.379 | 0.349 | 0.404 | 0.378 | 0.349 | 0.403 | at least 0.3 |
+| clock buffer swing, V a side | 0.444 | 0.405 | 0.473 | 0.444 | 0.404 | 0.473 | at least 0.3 |
+| clock 20-80 % rise / fall at the latch pins, ps | 14.3 / 12.0 | 18.6 / 16.0 | 12.6 / 10.6 | 15.6 / 12.9 | 20.4 / 17.3 | 13.4 / 11.2 | |
+| clock slope at its crossing, mV/ps | 46.1 | 32.4 | 56.0 | 43.4 | 30.0 | 53.6 | at least 15 |
+| cml_to_cmos duty error, % | 0.40 | 0.23 | 0.53 | 0.47 | 0.32 | 0.59 | within ±5 |
+| divider chain at 6.0 GHz, least swing, V | 0.711 | 0.672 | 0.751 | 0.706 | 0.668 | 0.744 | at least 0.6 |
+| demultiplexer, least setup or hold, ps | 72.9 | 79.5 | 68.2 | 82.8 | 92.4 | 74.3 | at least 0 |
+| din on clk_word, least setup or hold, ps | 443.9 | 404.0 | 466.3 | 396.4 | 317.1 | 439.4 | at least 0 |
+| lane bit errors / bits checked | CI | CI | CI | 0 / 127 | CI | 0 / 127 | 0 / at least 127 |
+| lane eye at the CTLE output, mVppd / UI | CI | CI | CI | 384.7 / 0.942 | CI | 296.3 / 0.928 | at least 70 / 0.5 |
+
+The latch's skew, the XOR's balance and the detector's pulses move by at most 0.3 ps with the wire loads doubled,
+and the phase of zero net charge by at most 0.003 UI. The doubled loads slow the latch by about 1 ps, the
+converters by 2 to 3 ps and the demultiplexer's first stages by up to 21 ps of hold, and every stage keeps at
+least 68 ps. The clock's slowest edge is 20.4 ps at ss with wire = 2, where its slope of 30 mV/ps is twice the
+15 mV/ps at which the latch's skew leaves its budget (doc/notes/hogge-latch-clock-edge.md). The latch, XOR,
+limiting amplifier and clock buffer draw more than their block budgets at tt and ff, and the top band's step at
+ff is 1.96% against 1.9% (Not met, doc/notes/block_margins.md).
 
 ## Bias and CML swings
 
@@ -508,7 +540,6 @@ CI run of 716b3e5 unless the item names another source.
 | Item | Best figure | Target | Reason |
 |---|---|---|---|
 | drift_box_wire2, vco_drift_window | -0.41% at ss with doubled wire loads (also in the CI run of 6cf0f12, -0.42% by hand) | at least 0 | A lock at 0.735 V and 0 °C at the top of its search error loses the window at 0.665 V and 100 °C, where the ring runs slower on both counts and the varactor flattens at the window's top. The temperature and supply moves hold everywhere, and so does the box at every other point (Drift of a locked band). A regulated ring supply is estimated in doc/notes/vco_drift.md with every attempt, and is not built. |
-| datasheet_wire2 | not reported | every block's margins with doubled wire loads, the latches and XORs first | doc/margins.md, which `make margins` writes, is to hold them (Margins with doubled wire loads). The loop's and the lane's benches run doubled wire loads, and their figures are in the sections above. |
 | ci_wall_time | 62 minutes on 8 cores (47 for the specification's benches, 13 for five planted faults, 356 CPU minutes for the benches) | at most 60 minutes | pdcp's lane loads and the pump's larger sources added 12.5 CPU minutes, and pump_cm's longer closed run and its crossing 7.7, while the flow's global routing cut its own from 57.3 to 34.7. The attempts are in doc/notes/lane_run_length.md and doc/notes/ci_wall_time.md. |
 | crossed_front_end_budgets | CTLE 1.08 dB at code 0 at ss with rscale 0.8 (1.09 dB at ff, 0.665 V and 100 °C), 12.2 dB at code 7 at ff with rscale 1.2, limiting amplifier 0.31 V a side at ss with rscale 0.8 | the block budgets (2 to 10 dB for the CTLE) | The CML loads follow rscale, so low R costs gain and swing and high R adds peaking. No limit row is missed at the four crossings (doc/crossed_corners.md, `make crossed-corners` at 84580ee). |
 | vco_band_step_ff | 1.96% at ff, 1.84% at ff with doubled wire loads | at most 1.9% (plan) | The ring's fixed capacitor went from 280 to 200 fins and its tail to 48 fins, so the band varactors are a larger share of its capacitance. Every band still tunes at least 15.6% over the window at ff, the frequency detector rests on the smallest step, and the drift margins carry the half step that the search can leave (doc/notes/band_step_ff.md). |
