@@ -26,7 +26,7 @@ its register bus or from its own sequencer.
 ## Results
 
 Every figure comes from the sign-off run of `bash .ci/run` (`signoff run signoff/cahringcdr.toml`) on a clean
-clone of commit 716b3e5, by the bench named beside it, and says whether it comes from transistors (ngspice on the
+clone of commit 37b2f10, by the bench named beside it, and says whether it comes from transistors (ngspice on the
 schematic, ASAP7 BSIM-CMG models) or from the model (model/, on the block simulations that the same bench made at
 that corner). The lane carries 32 preamble bits and 127 checked PRBS7 bits at 8 Gb/s through the channel with both
 aggressors sending, with the loop closed, on the CTLE code, band and icp that the C training code chose on the
@@ -40,7 +40,7 @@ low, which the project's own rows hold.
 | bit errors / bits checked | transistors | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 | lane |
 | eye height at the CTLE output, mVppd | transistors | 385 | 391 | 296 | 391 | 229 | at least 70 (ss) | lane |
 | eye width at the CTLE output, UI | transistors | 0.94 | 0.95 | 0.93 | 0.95 | 0.93 | at least 0.5 (ss) | lane |
-| model against transistors, eye height / width, % | both | 1.1 / 2.4 | 1.0 / 2.2 | 0.4 / 1.6 | 0.9 / 2.2 | 0.2 / 1.8 | at most 20 | lane |
+| model against transistors, eye height / width, % | both | 0.8 / 2.2 | 0.7 / 2.3 | 0.1 / 1.3 | 0.7 / 2.3 | 0.3 / 1.6 | at most 20 | lane |
 | energy, pJ/bit | transistors | 1.53 | 1.16 | 2.07 | 1.16 | 1.51 | at most 3 (tt) | lane |
 | static phase error, worst of 8 seeds over densities 1/2 and 1/8, UI | transistors | 0.062 | 0.071 | 0.052 | 0.071 | 0.063 | at most 0.1 | pdcp |
 | static phase error, mean's magnitude plus 3 sigma of the 8 seeds, UI | transistors | 0.091 | 0.089 | 0.074 | 0.087 | 0.094 | at most 0.1 | pdcp |
@@ -51,12 +51,12 @@ low, which the project's own rows hold.
 | jitter peaking, dB | model | 1.22 | 1.05 | 1.49 | | | at most 2 | model |
 | lock time, reset to checker pass, worst of 41 points with every band scaled by 0.99 to 1.01, µs | model | 17.0 | 17.0 | 16.2 | | | at most 20 | model |
 | points of that sweep that do not lock | model | 0 | 0 | 0 | | | 0 | model |
-| jitter tolerance at 10 MHz, UIpp, estimate | model | 0.64 | 0.63 | 0.59 | | | at least 0.3 (stretch) | model |
-| eye-height loss to the aggressors, % | model | 9.9 | 8.6 | 13.4 | | | at most 25 (stretch) | model |
+| jitter tolerance at 10 MHz, UIpp, estimate | model | 0.63 | 0.63 | 0.59 | | | at least 0.3 (stretch) | model |
+| eye-height loss to the aggressors, % | model | 12.7 | 8.9 | 16.4 | | | at most 25 (stretch) | model |
 | detector and pump gain over the ideal Icp/2π | model | 1.01 | 1.02 | 1.02 | | | 0.8 to 1.2 (tt) | model |
 | Icp·R·KVCO from its nominal value, % | model | 0.1 | 1.5 | 10.7 | | | at most 15 | model |
-| worst-case pattern's eye height, model against transistors, % | both | 5.7 | 1.3 | 5.4 | | | at most 20 | model |
-| crosstalk term in that height, model against transistors, % | both | 27.9 | 9.8 | 18.8 | | | at most 20 | model |
+| worst-case pattern's eye height, model against transistors, % | both | 3.1 | 1.8 | 2.0 | | | at most 20 | model |
+| crosstalk term in that height, model against transistors, % | both | 10.9 | 13.7 | 1.5 | | | at most 20 | model |
 | lowest band, GHz | transistors | 3.24 | 3.18 | 3.12 | 2.96 | | at most 3.6 | vco |
 | highest band, GHz | transistors | 5.55 | 5.05 | 5.83 | 4.51 | | at least 4.4 | vco |
 | locked band against 0 to 100 °C, margin, % | transistors | 1.98 | 3.81 | 0.61 | 3.36 | | at least 0 | vco |
@@ -90,11 +90,18 @@ equal. With clk_ref held low from reset, or stopping during band search, the seq
 reason 6 within its limit of 8192 word-clock cycles, and a lock check left running is stopped by START, after
 which the lane locks.
 
+Every block's margins at tt, ss and ff with wire loads 1 and 2, the Hogge latches and XORs first, are in the
+datasheet's section Margins with doubled wire loads and in doc/margins.md (`make margins` at 26e8ddb,
+transistors): the latch's skew stays within 1.92 ps, the XOR's rise and fall within 0.001 ps, the detector's
+phase of zero net charge within 0.021 UI without mismatch, and every demultiplexer stage keeps at least 68 ps.
+
 Not met: a locked band does not hold the whole box of supply and temperature together at ss with doubled
-wire loads (0.41% short); the model's crosstalk term is 27.9% below the transistors' at tt; the CI run took
-62 minutes on 8 cores against the 60 that it must end within; and `make lane` alone keeps 1.88 of 8 cores busy on
-average against at least four (doc/bench_minutes.md). Every open item, with its reason,
-is in signoff/pending, which `bash .ci/run` prints.
+wire loads (0.41% short); the CI run of 37b2f10 took 69 minutes on 8 cores against the 60 that it must end
+within, with another job sharing the machine for its first 21 minutes; `make lane` alone keeps 1.88 of 8 cores
+busy on average against at least four (doc/bench_minutes.md); and three of the plan's block budgets are left:
+the top band's step at ff (1.96% against 1.9%), the CML stages' currents at tt and ff, and the CTLE's peaking
+range at the crossings. Every open item, with its best figure and reason, is in signoff/pending, which
+`bash .ci/run` prints, and in the datasheet's section Not met.
 
 ![Eye at the CTLE output, tt, transistors](doc/eye_ctle_tt.png)
 

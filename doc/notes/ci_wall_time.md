@@ -269,3 +269,22 @@ pump's larger sources, took 135.7 in place of 123.2, and pump_cm, with its 400 n
 ss with rscale and cscale 0.8, 18.6 in place of 10.9. The faults' 13 minutes are mostly the flow's rerun for
 flow_ripple_adders. The run stays 2 minutes over the 60 that it must end within, and far from the 30 that it aims
 at, because the benches' CPU minutes over eight cores already take 45.
+
+## The CI run of 37b2f10
+
+The benches now borrow idle cores under signoff (sim/spice.py admit): a bench keeps its quarter of the cores
+going and starts a run beyond it only while the machine has fewer threads ready to run than cores, and the flow
+takes the cores idle at its start where they are more than twice a share. By hand, the model bench at tt under
+signoff sim took 2.9 minutes of wall time beside two other jobs, against 4.1 minutes for the same point in the
+faults of the CI run of 716b3e5. The characterisation now takes the crosstalk pulses after the victim's pulse,
+at the victim's decision levels, which costs about 1.9 CPU minutes and a minute of wall time a characterisation
+(doc/notes/peak_distortion_agreement.md).
+
+The sign-off run of `bash .ci/run` on a clean clone of 37b2f10 took 69 minutes: 54 for the specification's
+benches, 13 for the five planted faults and 2.5 for the set-up and tests, with 342 CPU minutes for the benches
+against 356. A `make margins` run of four benches at once shared the machine for its first 21 minutes, so the
+figure is not a measurement of the CI alone; the vco points, which ran only in those minutes, took 10.5 minutes
+of wall time against 5.6 in the run of 716b3e5. The faults took as long as before: signoff ran the three points
+of loop_filter_c1_tenth one after another (4, 4 and about 4 minutes), and the flow's rerun for flow_ripple_adders
+took 8 minutes beside them. The landing run of 481a213, which carries the same benches as 716b3e5, took 55.5
+minutes on the landing machine.
