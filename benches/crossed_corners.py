@@ -6,10 +6,8 @@ import math
 import os
 import re
 import resource
-import signal
 import subprocess
 import sys
-import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -304,28 +302,9 @@ def command(crossing, bench, folder, unused=()):
 
 
 def launch(arguments, folder, crossing, limit):
-    """Run a command in its own process group: (exit code, stdout, stderr, CPU minutes, ended by the limit)."""
-    out, err = folder / "bench.out", folder / "bench.err"
-    with open(out, "w") as stdout, open(err, "w") as stderr:
-        process = subprocess.Popen(arguments, cwd=spice.ROOT, stdout=stdout, stderr=stderr,
-                                   env=environment(crossing, folder, folder.parent / "header.sp"), start_new_session=True)
-        # a hung run is ended with its process group, and counts as a miss
-        expired = threading.Event()
-
-        def stop():
-            expired.set()
-            try:
-                os.killpg(process.pid, signal.SIGKILL)
-            except ProcessLookupError:
-                pass
-
-        timer = threading.Timer(limit * 60, stop)
-        timer.start()
-        _, status, usage = os.wait4(process.pid, 0)
-        timer.cancel()
-        process.returncode = os.waitstatus_to_exitcode(status)
-    return (process.returncode, out.read_text(errors="replace"), err.read_text(errors="replace"),
-            (usage.ru_utime + usage.ru_stime) / 60, expired.is_set())
+    """Run a command in its own process group: (exit code, stdout, stderr, CPU minutes, ended by the limit). A hung
+    run is ended with its process group, and counts as a miss."""
+    return spice.run_grouped(arguments, folder, environment(crossing, folder, folder.parent / "header.sp"), limit)
 
 
 def run_one(crossing, bench, base):

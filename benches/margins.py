@@ -7,10 +7,8 @@ import math
 import os
 import re
 import resource
-import signal
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -354,26 +352,8 @@ def environment():
 def launch(arguments, folder, limit):
     """(exit code, stdout, stderr, CPU minutes, ended by the limit) of a command in its own process group."""
     folder.mkdir(parents=True, exist_ok=True)
-    out, err = folder / "bench.out", folder / "bench.err"
     (folder / "command").write_text(" ".join(arguments) + "\n")
-    with open(out, "w") as stdout, open(err, "w") as stderr:
-        process = subprocess.Popen(arguments, cwd=spice.ROOT, stdout=stdout, stderr=stderr, env=environment(),
-                                   start_new_session=True)
-        expired = threading.Event()
-
-        def stop():
-            expired.set()
-            try:
-                os.killpg(process.pid, signal.SIGKILL)
-            except ProcessLookupError:
-                pass
-
-        timer = threading.Timer(limit * 60, stop)
-        timer.start()
-        _, status, usage = os.wait4(process.pid, 0)
-        timer.cancel()
-    return (os.waitstatus_to_exitcode(status), out.read_text(errors="replace"), err.read_text(errors="replace"),
-            (usage.ru_utime + usage.ru_stime) / 60, expired.is_set())
+    return spice.run_grouped(arguments, folder, environment(), limit)
 
 
 def signoff_sim(bench, corner, wire, folder):

@@ -3,6 +3,7 @@
 import os
 import re
 import resource
+import signal
 import subprocess
 import sys
 import threading
@@ -283,6 +284,31 @@ def run(body, folder, name, minutes=30, beside=False):
         raise SimulationError(f"{deck}: ngspice failed (exit {done.returncode}" + (f", '{bad[0]}'" if bad else "") +
                               (", run not complete" if DONE not in text else "") + f"); see {log}")
     return text
+
+
+def run_grouped(arguments, folder, environment, minutes):
+    """(exit code, stdout, stderr, CPU minutes, ended by the limit) of a command run from the project's root in its
+    own process group, with its output in folder/bench.out and bench.err. A run past minutes is ended with its
+    whole process group."""
+    out, err = Path(folder) / "bench.out", Path(folder) / "bench.err"
+    with open(out, "w") as stdout, open(err, "w") as stderr:
+        process = subprocess.Popen(arguments, cwd=ROOT, stdout=stdout, stderr=stderr, env=environment,
+                                   start_new_session=True)
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            try:
+                os.killpg(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+
+        timer = threading.Timer(minutes * 60, stop)
+        timer.start()
+        _, status, usage = os.wait4(process.pid, 0)
+        timer.cancel()
+    return (os.waitstatus_to_exitcode(status), out.read_text(errors="replace"), err.read_text(errors="replace"),
+            (usage.ru_utime + usage.ru_stime) / 60, expired.is_set())
 
 
 def values(text):

@@ -192,3 +192,14 @@ def test_flatten_of_a_garbled_cell_fails(garble):
         cells["leg"] = cells["leg"].replace("Nsteer", "Lsteer")
     with pytest.raises(spice.SimulationError):
         spice.flatten(cells, "top")
+
+
+def test_a_grouped_run_gives_its_exit_code_and_output(tmp_path):
+    script = "import sys; print('out'); print('err', file=sys.stderr); sys.exit(3)"
+    code, out, err, minutes, expired = spice.run_grouped([sys.executable, "-c", script], tmp_path, None, 1)
+    assert (code, out.strip(), err.strip(), expired) == (3, "out", "err", False) and minutes >= 0
+
+
+def test_a_grouped_run_past_its_limit_is_killed_and_says_so(tmp_path):
+    code, _, _, _, expired = spice.run_grouped(["sleep", "30"], tmp_path, None, 0.02)
+    assert expired and code == -9
