@@ -131,13 +131,22 @@ def pulse_deck(codes, sizes, step=PULSE_STEP, max_step=PULSE_MAX_STEP, order=ORD
     stop = launches(sizes, order)[order[-1]] + RECORD_START + (sizes.record + 0.5) * UI
     source = transmitter.deck(bits.get("victim"), bits.get("next"), bits.get("fext"), channel=sizes.channel.resolve(),
                               victim_level=victim_level)
-    outputs = [("cp", "cn")] + [(f"cp_code{code}", f"cn_code{code}") for code in codes[1:]]
+    return front_end_deck(codes, source, [], f"tran {step * 1e12:g}p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p",
+                          "pulses.txt", offsets)
+
+
+def front_end_deck(codes, source, first_outputs, analysis, table, offsets=None):
+    """The first code's front end on the termination, the other codes' on ideal copies of its outputs (with offsets
+    {code: V} on their inputs), run by analysis, writing the differential outputs of first_outputs and of every
+    code's CTLE to table."""
+    offsets = offsets or {}
+    outputs = first_outputs + [("cp", "cn")] + [(f"cp_code{code}", f"cn_code{code}") for code in codes[1:]]
     return (spice.header() + frontend.front_end(codes[0], source) +
             "".join(frontend.front_end_copy(code, f"_code{code}", offsets.get(code, 0.0)) for code in codes[1:]) +
             f".options klu {SHUNT}\n" +
-            ".control\nsave " + " ".join(f"v({p}) v({n})" for p, n in outputs) + "\n"
-            f"tran {step * 1e12:g}p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p\n"
-            "wrdata pulses.txt " + " ".join(f"v({p})-v({n})" for p, n in outputs) + "\n"
+            ".control\nsave " + " ".join(f"v({p}) v({n})" for p, n in outputs) + "\n" +
+            f"{analysis}\n" +
+            f"wrdata {table} " + " ".join(f"v({p})-v({n})" for p, n in outputs) + "\n"
             f"echo {spice.DONE}\n.endc\n")
 
 
@@ -196,14 +205,8 @@ def level_deck(codes, sizes, sweep=LEVEL_SWEEP):
     codes = list(codes)
     source = (transmitter.deck(None, channel=sizes.channel.resolve(), victim_level="victim_level") +
               "vvictim_level victim_level 0 0\n")
-    outputs = [("tp", "tn"), ("cp", "cn")] + [(f"cp_code{code}", f"cn_code{code}") for code in codes[1:]]
-    return (spice.header() + frontend.front_end(codes[0], source) +
-            "".join(frontend.front_end_copy(code, f"_code{code}") for code in codes[1:]) +
-            f".options klu {SHUNT}\n" +
-            ".control\nsave " + " ".join(f"v({p}) v({n})" for p, n in outputs) + "\n"
-            f"dc vvictim_level {sweep[0]:g} {sweep[1]:g} {sweep[2]:g}\n"
-            "wrdata levels.txt " + " ".join(f"v({p})-v({n})" for p, n in outputs) + "\n"
-            f"echo {spice.DONE}\n.endc\n")
+    return front_end_deck(codes, source, [("tp", "tn")], f"dc vvictim_level {sweep[0]:g} {sweep[1]:g} {sweep[2]:g}",
+                          "levels.txt")
 
 
 def level_transfer(codes, folder, sizes, sweep=LEVEL_SWEEP):
