@@ -161,11 +161,12 @@ class Settings(NamedTuple):
     vctrl: float
 
 
-def choose(arguments, folder):
+def choose(arguments, folder, ahead=None):
     """CTLE code, band and icp from the training on the model, and the control voltage from the VCO bench.
 
     By hand, --code, --band, --icp and --vctrl skip the characterisation and training (bring-up only); then no
-    model is built and no agreement figure is printed.
+    model is built and no agreement figure is printed. ahead(code, parameters), where given, is called before the
+    tuning, for runs that need only the code.
     """
     given = (arguments.code, arguments.band, arguments.icp)
     parameters, trained = None, None
@@ -175,6 +176,8 @@ def choose(arguments, folder):
         corner_model.announce(f"training chose {corner_model.chosen(trained)}")
     else:
         code, band, icp = given
+    if ahead is not None:
+        ahead(code, parameters)
     if arguments.vctrl is None:
         corner_model.announce(f"vco tuning to 4 GHz at band {band}, in {folder / 'tune'}")
         vctrl = vco.tune(band, corner_model.TARGET_HZ, 200, folder=folder / "tune")
@@ -211,17 +214,27 @@ def agreement(parameters, settings, sent, neighbours, transistor, folder, preamb
     return compare.eye_agreement(built, transistor)
 
 
-def prbs(folder, settings, parameters, behavioural, loop_gain=False):
+def isolated_pulse(folder, settings, parameters, behavioural, pulse=None):
+    """The channel's reach and pulse_centre's (centre, swing) at the code: pulse's (reach, future), where the bench
+    ran it ahead."""
+    if pulse is not None:
+        reached, future = pulse
+        return reached, future.result()
+    reached = channel_reach(parameters, folder)
+    corner_model.announce(f"isolated pulse through the front end at CTLE code {settings.code}, in {folder / 'pulse'}")
+    return reached, pulse_centre(settings.code, folder / "pulse", behavioural, reached)
+
+
+def prbs(folder, settings, parameters, behavioural, loop_gain=False, pulse=None):
     """PRBS7 through the channel with both aggressors: bit errors, the CTLE-output eye and the energy.
 
     With loop_gain the same bench also measures the loop's gain (see feedback), and its run serves as the centre run,
-    because the centre run's deck is this run's up to the end of the feedback window.
+    because the centre run's deck is this run's up to the end of the feedback window. pulse, where given, is the
+    channel's reach with the future of the isolated pulse's pulse_centre, run ahead beside the tuning.
     """
     state = initial_state(settings.vctrl, folder, behavioural)
-    reached = channel_reach(parameters, folder)
+    reached, (centre, swing) = isolated_pulse(folder, settings, parameters, behavioural, pulse)
     preamble, tail = bit_counts(reached)
-    corner_model.announce(f"isolated pulse through the front end at CTLE code {settings.code}, in {folder / 'pulse'}")
-    centre, swing = pulse_centre(settings.code, folder / "pulse", behavioural, reached)
     sent = transmitter.prbs7(preamble + CHECKED + tail)
     neighbours = transmitter.aggressors(len(sent))
     start, half = aligned_start(folder, settings, state, len(sent), centre, behavioural)
@@ -291,7 +304,7 @@ def gain_figures(runs, window, settings, parameters, sent, folder):
     return moves
 
 
-def feedback(folder, settings, parameters, behavioural):
+def feedback(folder, settings, parameters, behavioural, pulse=None):
     """The loop's gain alone: runs whose data start 0.3 UI early and late against one started at the eye centre.
 
     Data that arrive early leave the clock sampling late, so the error pulses lengthen and the pump must raise
@@ -303,7 +316,7 @@ def feedback(folder, settings, parameters, behavioural):
     the pump's pulses is larger than the move within the first few nanoseconds. The three runs go side by side.
     """
     state = initial_state(settings.vctrl, folder, behavioural)
-    centre, _ = pulse_centre(settings.code, folder / "pulse", behavioural, channel_reach(parameters, folder))
+    _, (centre, _) = isolated_pulse(folder, settings, parameters, behavioural, pulse)
     sent = transmitter.prbs7(FEEDBACK_BITS)
     neighbours = transmitter.aggressors(len(sent))
     start, _ = aligned_start(folder, settings, state, len(sent), centre, behavioural)
@@ -372,14 +385,23 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or arguments.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    settings, parameters, _ = choose(arguments, folder)
-    if arguments.feedback:
-        figures = feedback(folder, settings, parameters, behavioural)
-    else:
-        found = spice.parameters()
-        nominal = all(found[key] == 1.0 for key in ("rscale", "cscale", "wire"))
-        figures = prbs(folder, settings, parameters, behavioural,
-                       nominal and spice.corner_name() == arguments.gain_corner)
+    with ThreadPoolExecutor(max_workers=1) as ahead:
+        pulses = []
+
+        def pulse_ahead(code, parameters):
+            reached = channel_reach(parameters, folder)
+            corner_model.announce(f"isolated pulse through the front end at CTLE code {code}, beside the tuning, in "
+                                  f"{folder / 'pulse'}")
+            pulses.append((reached, ahead.submit(pulse_centre, code, folder / "pulse", behavioural, reached)))
+
+        settings, parameters, _ = choose(arguments, folder, pulse_ahead)
+        if arguments.feedback:
+            figures = feedback(folder, settings, parameters, behavioural, pulses[0])
+        else:
+            found = spice.parameters()
+            nominal = all(found[key] == 1.0 for key in ("rscale", "cscale", "wire"))
+            figures = prbs(folder, settings, parameters, behavioural,
+                           nominal and spice.corner_name() == arguments.gain_corner, pulses[0])
     corner_model.announce(f"lane at {spice.corner_name()} ran band {settings.band}, CTLE code {settings.code}, "
                           f"icp {settings.icp}, vctrl {settings.vctrl:.4f} V")
     return figures

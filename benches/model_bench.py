@@ -69,18 +69,30 @@ def train_offset(data, folder, heights, build_folder):
             "lock_us": trained["lock_us"], "sweep_us": trained["sweep_us"]}
 
 
-def lock_sweep(parameters, folder, factors=None, workers=None):
-    """The training at every factor of offsets() on the corner's parameters, in a pool of spice.own_share()
-    workers. An error of the training code or the model ends the bench, because a point that did not run can count
-    neither as locked nor as failed."""
+def sweep_workers(busy=spice.busy_cores):
+    """Training processes for the lock sweep: the bench's own share, or the cores idle at the sweep's start where
+    the bench borrows idle cores and they are more."""
+    workers = spice.own_share()
+    if spice.borrows():
+        workers = max(workers, (os.cpu_count() or 1) - busy())
+    return max(1, workers)
+
+
+def lock_sweep(parameters, folder, factors=None, workers=None, beside=None):
+    """The training at every factor of offsets() on the corner's parameters, in a pool of sweep_workers()
+    processes. beside(), where given, is called once the processes have started, for work in threads of this one.
+    An error of the training code or the model ends the bench, because a point that did not run can count neither
+    as locked nor as failed."""
     factors = offsets() if factors is None else list(factors)
     heights = plant.eye_heights(parameters)
     build_folder = folder / "build"
     host.build(build_folder)
     context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers or spice.own_share(), mp_context=context) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers or sweep_workers(), mp_context=context) as pool:
         jobs = [pool.submit(train_offset, scaled_bands(parameters, factor), folder / f"offset_{index:02d}", heights,
                             build_folder) for index, factor in enumerate(factors)]
+        if beside is not None:
+            beside()
         results = [{"factor": factor} | job.result() for factor, job in zip(factors, jobs)]
     (folder / "lock_sweep.json").write_text(json.dumps(results, indent=1) + "\n")
     return results
@@ -165,7 +177,23 @@ def main():
     parameters, trained = corner_model.prepare(folder, must_lock=False)
     corner_model.announce(f"training chose {corner_model.chosen(trained)}; lock sweep over {OFFSETS} band offsets, "
                           f"in {folder / 'lock_sweep'}")
-    sweep = sweep_figures(lock_sweep(parameters, folder / "lock_sweep"))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+        peak = []
+
+        def peak_beside():
+            corner_model.announce(f"peak-distortion pattern at CTLE code {trained['code']} on the transistor front "
+                                  f"end, beside the sweep, in {folder / 'peak'}")
+            peak.append(side.submit(peak_run.run, parameters, trained["code"], folder / "peak"))
+
+        sweep = sweep_figures(lock_sweep(parameters, folder / "lock_sweep", beside=peak_beside))
+        found = model_figures(parameters, trained, sweep, folder)
+        found |= peak[0].result()
+    corner_model.announce(f"model bench at {spice.corner_name()} chose {corner_model.chosen(trained)}")
+    return found
+
+
+def model_figures(parameters, trained, sweep, folder):
+    """figures() at the training's choice, with the bathtub and jitter transfer plots and model.json."""
     corner_model.announce("loop transfer, bathtub and the model's figures")
     transfer = None
     if parameters.kpd(trained["icp"]) > 0:
@@ -178,11 +206,6 @@ def main():
         loop.transfer_plot(folder / "jitter_transfer.png", transfer,
                            f"jitter transfer, model on block runs, {corner}, icp {trained['icp']}, band {trained['band']}")
     (folder / "model.json").write_text(json.dumps(found | {"corner": corner}, indent=1) + "\n")
-
-    corner_model.announce(f"peak-distortion pattern at CTLE code {trained['code']} on the transistor front end, "
-                          f"in {folder / 'peak'}")
-    found |= peak_run.run(parameters, trained["code"], folder / "peak")
-    corner_model.announce(f"model bench at {corner} chose {corner_model.chosen(trained)}")
     return found
 
 

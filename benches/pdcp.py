@@ -712,13 +712,18 @@ def detector_gain(folder, codes=CODES, jobs=None, reference=3, setup=None):
         raise ValueError(f"reference code {reference} is not among the codes {codes}")
     # the characterisation's convention, the window of 0.25 to 0.45 V, which the model's other block runs share
     setup = {"levels": WINDOW} | dict(setup) if setup else ring_setup(folder, levels=WINDOW)
-    difference = differences(folder, levels=setup["levels"])
     common = spice.parameters()["vdd"] * loop_filter.COMMON_MODE
-    edges = prepare(folder, setup, ["middle"], reference, jobs)
-    currents = unit_currents(folder / "unit", codes)
+
+    # the filter's relation, the unit currents and the amplifier's lead need no clock edges, so they run beside
+    # the pilot
+    with ThreadPoolExecutor(max_workers=3) as beside:
+        difference = beside.submit(differences, folder, levels=setup["levels"])
+        currents = beside.submit(unit_currents, folder / "unit", codes)
+        lead = beside.submit(la_lead, folder / "la", setup)
+        edges = prepare(folder, setup, ["middle"], reference, jobs)
+        difference, currents, setup["lead"] = difference.result(), currents.result(), lead.result()
     shifts = [shift * 1e-12 for shift in PROBE_PS]
     levels = held(common, difference["middle"])
-    setup["lead"] = la_lead(folder / "la", setup)
     cases = [(f"gain{reference}_{shift * 1e12:+.0f}ps", None, "middle", shift, levels, 0.0, "half", reference)
              for shift in shifts]
     found = charge_runs(folder, setup, cases, edges, None, jobs)

@@ -9,10 +9,10 @@ the aggressors quiet gives the eye that they take away.
 import argparse
 import json
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import monotonic
 from typing import NamedTuple
 
 import numpy
@@ -192,13 +192,14 @@ def run(parameters, code, folder):
                          f"{model.height_mv:.3f} mV")
 
     folder = Path(folder)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # wall time only, since the model bench runs this beside its lock sweep's processes
+    started = monotonic()
     cases = {"worst": False, "quiet": True}
     with ThreadPoolExecutor(max_workers=spice.pool_size()) as pool:
         runs = [pool.submit(spice.run, deck(pattern, code, quiet), folder / name, "peak") for name, quiet in cases.items()]
         for run in runs:
             run.result()
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = monotonic() - started
     rails = {name: read_rails(folder / name / "peak.txt", instants(pattern)) for name in cases}
     height, quiet = opening_mv(rails["worst"]), opening_mv(rails["quiet"])
     crosstalk = quiet - height
@@ -215,7 +216,7 @@ def run(parameters, code, folder):
               "decisions": list(pattern.decisions), "bits_sent": len(pattern.bits["victim"]),
               "run_ui": stop_time(pattern) / UI,
               "offsets_ps": {name: 1e12 * value for name, value in pattern.offsets_s.items()},
-              "cpu_s": round(after.ru_utime + after.ru_stime - usage.ru_utime - usage.ru_stime, 2),
+              "wall_s": round(wall, 2),
               "bits": {name: "".join(map(str, bits)) for name, bits in pattern.bits.items()}}
     (folder / "peak.json").write_text(json.dumps(report, indent=1) + "\n")
     return found

@@ -9,6 +9,7 @@ import json
 import os
 import resource
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -290,10 +291,13 @@ def averaged(parts, order=HELD):
 def pulse_runs(folder, sizes, pool, beside=None, codes=PULSE_CODES):
     """{code: {pulse: samples}} of every pulse of every code, from runs in pool: the victim's pulse and the level
     sweep side by side, then the aggressors' runs with the victim held at either rail. beside(), where given, is
-    called once the aggressors' runs are queued, so that its own runs in the pool take the other workers."""
+    called once the victim's and the level sweep's runs are queued, for runs of its own that fill the other
+    workers while the victim's long run goes on."""
     folder = Path(folder)
     victim = pool.submit(pulse_sets, codes, part_folder(folder, ("victim",)), sizes, order=("victim",))
     transfer = pool.submit(level_transfer, codes, folder / "levels", sizes)
+    if beside is not None:
+        beside()
     victims = victim.result()
     level, offsets = held_levels(victims, transfer.result(), folder / "levels", codes)
 
@@ -305,8 +309,6 @@ def pulse_runs(folder, sizes, pool, beside=None, codes=PULSE_CODES):
     sides = [pool.submit(pulse_sets, codes, folder / f"{part_folder(folder, HELD).name}_{side}", sizes, order=HELD,
                          victim_level=sign * level, offsets={code: sign * offset for code, offset in offsets.items()})
              for side, sign in (("above", 1), ("below", -1))]
-    if beside is not None:
-        beside()
     return joined([victims, averaged([side.result() for side in sides])], codes)
 
 
@@ -426,55 +428,71 @@ def pump(folder, jobs, bands):
 
 
 class Clock:
-    """Wall and ngspice CPU seconds of each part, from the process's reaped children, written to path as they end."""
+    """Start and wall seconds of each part, and the ngspice CPU seconds of the whole characterisation from the
+    process's reaped children, written to path as parts end. Parts overlap, so their CPU is not told apart."""
 
     def __init__(self, path, jobs):
         self.path, self.jobs, self.parts = Path(path), jobs, {}
+        self.lock = threading.Lock()
+        self.begun = time.monotonic()
+        self.cpu = self.children_cpu()
+
+    @staticmethod
+    def children_cpu():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
 
     def __call__(self, name, work, *arguments, **options):
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu, wall = usage.ru_utime + usage.ru_stime, time.monotonic()
+        start = time.monotonic()
         try:
             return work(*arguments, **options)
         finally:
-            usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.parts[name] = {"cpu_s": round(usage.ru_utime + usage.ru_stime - cpu, 2),
-                                "wall_s": round(time.monotonic() - wall, 2)}
-            self.path.write_text(json.dumps({"jobs": self.jobs, "parts": self.parts}, indent=1) + "\n")
+            with self.lock:
+                self.parts[name] = {"start_s": round(start - self.begun, 2), "wall_s": round(time.monotonic() - start, 2)}
+                self.write()
+
+    def write(self):
+        spent = {"cpu_s": round(self.children_cpu() - self.cpu, 2), "wall_s": round(time.monotonic() - self.begun, 2)}
+        self.path.write_text(json.dumps({"jobs": self.jobs, "parts": self.parts, "all": spent}, indent=1) + "\n")
 
 
 def run(folder, jobs=None, channel=transmitter.CHANNEL):
     """Characterise the corner into folder/parameters.json and return the Parameters.
 
-    The parts run one after another, so that each one's CPU time can be told apart, and the runs inside a part
-    side by side in one pool of jobs workers. The runs of the channel alone come first, because they size the
-    pulse runs. The pulse runs and the band runs share a part, because the pulse runs are long and few and would
-    leave the other workers idle.
+    Every ngspice run goes to one pool of jobs workers. The runs of the channel alone come first, because they size
+    the pulse runs. Then the pulse runs, the filter's runs and the band runs start together, and the pump's runs
+    as soon as the bands have given the band nearest 4 GHz, so that the bands and the pump's short chain of runs
+    overlap the pulse runs, which are long and few.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     jobs = jobs or spice.pool_size()
     os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
     clock = Clock(folder / "timing.json", jobs)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool, ThreadPoolExecutor(max_workers=2) as beside:
         sizes, reached = clock("channel", sized, folder / "channel", channel, pool)
-
-        def pulses_and_bands():
-            bands = []
-            found = pulse_runs(folder / "pulses", sizes, pool, lambda: bands.extend(
-                vco.band_frequencies(VCTRL, folder / "vco", pool=pool, timing=VCO_TIMING)))
-            found = settled(found, sizes, reached.delay)
-            return bands, [{"code": code, **{which: found[code][which] for which in parameters.PULSES}}
-                           for code in range(parameters.CODES)]
 
         def filter_and_hold():
             ac = pool.submit(loop_filter.transimpedance, None, folder / "filter")
             held = pool.submit(loop_filter.held, None, folder / "hold")
             return ac.result(), hold_levels(held.result())
 
-        bands, codes = clock("pulses_and_bands", pulses_and_bands)
-        pumped = clock("pump", pump, folder / "pump", jobs, bands)
-        (frequency, transimpedance, filter_voltage), hold = clock("filter_and_hold", filter_and_hold)
+        def bands_and_pump():
+            bands = clock("bands", vco.band_frequencies, VCTRL, folder / "vco", pool=pool, timing=VCO_TIMING)
+            return bands, clock("pump", pump, folder / "pump", jobs, bands)
+
+        started = []
+
+        def pulses():
+            found = pulse_runs(folder / "pulses", sizes, pool,
+                               lambda: started.extend([beside.submit(clock, "filter_and_hold", filter_and_hold),
+                                                       beside.submit(bands_and_pump)]))
+            found = settled(found, sizes, reached.delay)
+            return [{"code": code, **{which: found[code][which] for which in parameters.PULSES}}
+                    for code in range(parameters.CODES)]
+
+        codes = clock("pulses", pulses)
+        ((frequency, transimpedance, filter_voltage), hold), (bands, pumped) = (job.result() for job in started)
     fitted = fit_filter(frequency, transimpedance, filter_voltage)
     (folder / "filter_fit.json").write_text(json.dumps(fitted, indent=1) + "\n")
 

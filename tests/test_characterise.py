@@ -250,7 +250,7 @@ def test_run_writes_a_valid_file_from_the_parts(monkeypatch, tmp_path):
     assert again.pulse(5, "next")[1] == pytest.approx(design.pulse(5, "next")[1])
     assert again.pulses["start_s"] == pytest.approx(-UI)
     assert found.frequency(20, 0.4) == pytest.approx(design.frequency(20, 0.4))
-    assert set(json_parts(tmp_path)) == {"channel", "pulses_and_bands", "filter_and_hold", "pump"}
+    assert set(json_parts(tmp_path)) == {"channel", "pulses", "bands", "filter_and_hold", "pump"}
     held = json.loads((tmp_path / "pulses" / "levels" / "held.json").read_text())
     first = str(characterise.PULSE_CODES[0])
     assert held["inputs_v"][first] == pytest.approx(0.3 * held["targets_v"][first] / (0.6 + 0.1 * int(first)))
