@@ -200,3 +200,18 @@ def test_a_pump_with_unit_current_keeps_the_measured_ratio():
     from model import loop
     found = design()
     assert model_bench.detector_gain_ratio(found, 3) == pytest.approx(loop.detector_gain_ratio(found, 3))
+
+
+def test_sweep_takes_idle_cores_only_where_it_borrows(monkeypatch, tmp_path):
+    monkeypatch.delenv("CAHRINGCDR_JOBS", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(model_bench.os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(model_bench.spice.os, "cpu_count", lambda: 8)
+    assert model_bench.sweep_workers(busy=lambda: 20) == 2
+    assert model_bench.sweep_workers(busy=lambda: 3) == 5
+    assert model_bench.sweep_workers(busy=lambda: 0) == 8
+    monkeypatch.setenv("CAHRINGCDR_JOBS", "3")
+    assert model_bench.sweep_workers(busy=lambda: 0) == 3
+    monkeypatch.delenv("SIGNOFF_DIR")
+    monkeypatch.delenv("CAHRINGCDR_JOBS")
+    assert model_bench.sweep_workers(busy=lambda: 8) == 8
