@@ -25,6 +25,14 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 export FASTROUTE_TCL = $(CDR_FLOW_DIR)/fastroute.tcl
 
+# The detailed router takes the access points that pin_access found before global routing, which the global
+# router's incremental passes update for cells that repair moves, in place of finding them all again. These
+# arguments replace every one that ORFS would pass, so they repeat its defaults.
+export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+
+# no stage's timing report is read, the final report's cell usage and extraction are kept
+export SKIP_REPORT_METRICS = 1
+
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN = 15
 
