@@ -72,6 +72,8 @@ timing and legalises.
 | ADDER_MAP_FILE | empty (below) |
 | OR_SEED | 17 |
 | FASTROUTE_TCL | flow/fastroute.tcl: M2 and M3 cut to 40 % of their tracks in global routing, 75 % on the other layers as the platform sets them |
+| DETAILED_ROUTE_ARGS | ORFS's own arguments with -no_pin_access added (below, A shorter flow) |
+| SKIP_REPORT_METRICS | 1, no stage's timing report is written |
 | NUM_CORES | twice a bench pool's workers (spice.pool_size()) and at most every core, four on the CI's machine |
 
 ## Results
@@ -140,3 +142,57 @@ about 200 ps of hold without any delay, so there is nothing left to repair (not 
 hold at the fast one, 0 violations (on a copy of 07c581e, 32.4 CPU minutes). The netlist meets the top band's
 period without help from the repair: in the main run, too, the repair after the tree found no setup violation.
 That fault was not taken.
+
+## A shorter flow
+
+Two steps were found to repeat work or to write reports that nothing reads, and both are now left out.
+
+The global routing step runs pin_access before it routes, and the detailed router then found every access point
+again, which cost 3.3 CPU minutes and 1.6 minutes of wall time on two threads. With -no_pin_access the router takes
+the access points held in the database. The global router updates them in its incremental passes for the cells that
+its repair moves. This was checked in openroad on the baseline run's database after the clock tree. Twenty AO21x1
+cells were moved three sites after pin_access and global routing, legalised inside global_route -start_incremental
+and -end_incremental, and their preferred access points then matched those of a fresh pin_access on the saved
+database, 17 of them changed by the move. Cells that repair adds were not checked in this way, and this design adds
+none after global routing. DETAILED_ROUTE_ARGS replaces every argument that ORFS would give the router, so
+flow/config.mk repeats its defaults (the seed, 64 iterations at most, verbose 1, a DRC report every 5 passes).
+
+report_metrics writes a timing report, clock skew and checks at the end of floorplan, each placement step, the
+clock tree, global routing and the final report. No row reads them, and they took about two minutes of wall
+time in all. SKIP_REPORT_METRICS = 1 leaves them out. The final report's cell usage, which the bench reads, and
+its extraction are not part of them and are kept.
+
+Each attempt ran benches/flow_bench.py by hand on a copy of a64c9d1 with the setting applied, with
+CAHRINGCDR_JOBS = 1 (two threads), two attempts at a time on this machine. Other jobs shared the machine (load 2
+to 7), and the same routing took between 18.9 and 21.3 CPU minutes in the detailed router, so CPU figures that
+differ by less than about 10 % are not told apart. Slacks are OpenSTA's on the routed layout with the OpenRCX
+parasitics and the 5 % derate, as the bench measures them.
+
+| Attempt | Bench CPU (min) | Bench wall (min) | Detailed route step, CPU / wall (min) | Violations after each pass |
+|---|---|---|---|---|
+| baseline (a64c9d1) | 34.6 | 20.2 | 23.4 / 12.1 | 2135, 176, 83, 0 |
+| M2 and M3 at 20 % of their tracks in global routing | 35.6 | 20.8 | 24.2 / 12.5 | 2225, 163, 77, 2, 2, 0 |
+| -no_pin_access, detailed routing alone on the baseline's global routing | | | 21.8 / 11.4 | 2135, 176, 83, 0 |
+| SKIP_REPORT_METRICS | 31.5 | 17.9 | 24.0 / 12.4 | 2135, 176, 83, 0 |
+| -no_pin_access and SKIP_REPORT_METRICS, taken | 26.4 | 14.9 | 19.3 / 10.0 | 2135, 176, 83, 0 |
+| the same at 40 % utilisation and a density of 0.50 | 24.6 | 13.7 | 18.4 / 9.4 | 2085, 171, 76, 0 |
+
+| Attempt | Setup slow / fast (ps) | Hold slow / fast (ps) | Route violations | Instances | Cell area (µm²) |
+|---|---|---|---|---|---|
+| baseline | +71.7 / +197.2 | +47.7 / +17.4 | 0 | 10031 | 1297.3 |
+| M2 and M3 at 20 % | +80.8 / +197.8 | +48.0 / +17.5 | 0 | 10033 | 1297.5 |
+| SKIP_REPORT_METRICS | +71.7 / +197.2 | +47.7 / +17.4 | 0 | 10031 | 1297.3 |
+| -no_pin_access and SKIP_REPORT_METRICS | +71.7 / +197.2 | +47.7 / +17.4 | 0 | 10031 | 1297.3 |
+| 40 % and 0.50 | +89.7 / +208.6 | +47.7 / +15.4 | 0 | 10078 | 1300.0 |
+
+The taken settings give the same final DEF as the baseline, byte for byte, so every flow row keeps its figure.
+The router's own passes are unchanged by them. Its cost lies in the first pass (about 7 CPU minutes) and the
+second (about 8), which reroutes the tiles around the violations. The first pass's violations are mostly
+end-of-line keep-outs on M2 at the cells' pins, so they follow the access points and not the wiring. Moving more
+of the wiring off M2 and M3 in global routing left more of them, not fewer, and a sparser placement removed 2 %
+of them. The sparser placement was not taken: its 1.8 CPU minutes lie inside the machine's spread, and it gives
+2.0 ps less hold slack at the fast library.
+
+Two things were not changed. The thread count stays as flow_threads sets it, because the router's CPU time was
+the same on two threads as on the CI's four (19.5 and 20.3 minutes for the same passes) and its wall time falls
+with more. The fill cells, density fill, GDS and images together take well under a CPU minute.
