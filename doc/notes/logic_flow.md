@@ -135,6 +135,12 @@ the sign-off's shorter period. That rerun took 19.3 minutes of wall time and 34.
 On a copy of 57739dc, with the global routing settings, the patch gave -326.2 ps at the slow library, every other
 row met, in 16.0 minutes of wall time and 27.9 CPU minutes.
 
+On a copy of 656ff5b, with -no_pin_access and SKIP_REPORT_METRICS, the patch applied unchanged and the bench by hand
+(four threads, the machine otherwise nearly idle) gave -363.1 ps of setup at the slow library, the same as the CI
+run of 3629ea9, with every other row met and 0 violations after five passes (1820, 161, 103, 2, 0). It took 8.6
+minutes of wall time and 24.8 CPU minutes, the detailed route step 4.8 and 17.5, against 12.7, 34.3, 6.7 and 23.8 in
+that CI run, where three other faults ran beside it.
+
 The earlier patch, which took din out of hold repair, is no longer a fault: with the measured window din keeps
 about 200 ps of hold without any delay, so there is nothing left to repair (not run again). A flow set up at the
 500 MHz word clock (clk_word at 2 ns in implementation.sdc and ABC_CLOCK_PERIOD_IN_PS at 2000) gave the same synthesised netlist
@@ -153,9 +159,11 @@ the access points held in the database. The global router updates them in its in
 its repair moves. This was checked in openroad on the baseline run's database after the clock tree. Twenty AO21x1
 cells were moved three sites after pin_access and global routing, legalised inside global_route -start_incremental
 and -end_incremental, and their preferred access points then matched those of a fresh pin_access on the saved
-database, 17 of them changed by the move. Cells that repair adds were not checked in this way, and this design adds
-none after global routing. DETAILED_ROUTE_ARGS replaces every argument that ORFS would give the router, so
-flow/config.mk repeats its defaults (the seed, 64 iterations at most, verbose 1, a DRC report every 5 passes).
+database, 17 of them changed by the move. Cells that repair adds were checked by the planted fault below, whose
+global routing step inserted 17 buffers and resized 13 cells after pin_access. Its routed layout is the same DEF,
+byte for byte, as that of the CI run of 37b2f10, whose router found the access points again. DETAILED_ROUTE_ARGS
+replaces every argument that ORFS would give the router, so flow/config.mk repeats its defaults (the seed, 64
+iterations at most, verbose 1, a DRC report every 5 passes).
 
 report_metrics writes a timing report, clock skew and checks at the end of floorplan, each placement step, the
 clock tree, global routing and the final report. No row reads them, and they took about two minutes of wall
