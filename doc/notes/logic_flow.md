@@ -137,7 +137,7 @@ row met, in 16.0 minutes of wall time and 27.9 CPU minutes.
 
 On a copy of 656ff5b, with -no_pin_access and SKIP_REPORT_METRICS, the patch applied unchanged and the bench by hand
 (four threads, the machine otherwise nearly idle) gave -363.1 ps of setup at the slow library, the same as the CI
-run of 3629ea9, with every other row met and 0 violations after five passes (1820, 161, 103, 2, 0). It took 8.6
+run of 37b2f10, with every other row met and 0 violations after five passes (1820, 161, 103, 2, 0). It took 8.6
 minutes of wall time and 24.8 CPU minutes, the detailed route step 4.8 and 17.5, against 12.7, 34.3, 6.7 and 23.8 in
 that CI run, where three other faults ran beside it.
 
