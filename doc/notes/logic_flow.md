@@ -201,6 +201,10 @@ of the wiring off M2 and M3 in global routing left more of them, not fewer, and 
 of them. The sparser placement was not taken: its 1.8 CPU minutes lie inside the machine's spread, and it gives
 2.0 ps less hold slack at the fast library.
 
+On four threads, as the CI runs it, the taken settings gave the same DEF in 8.6 minutes of wall time and 24.3 CPU
+minutes, the detailed route step 5.2 and 18.2, by hand on a copy of 656ff5b with the machine otherwise nearly idle.
+The CI run of 37b2f10 took 34.4 CPU minutes for the flow, 23.9 of them in the detailed route step.
+
 Two things were not changed. The thread count stays as flow_threads sets it, because the router's CPU time was
 the same on two threads as on the CI's four (19.5 and 20.3 minutes for the same passes) and its wall time falls
 with more. The fill cells, density fill, GDS and images together take well under a CPU minute.
