@@ -26,7 +26,7 @@ its register bus or from its own sequencer.
 ## Results
 
 Every figure comes from the sign-off run of `bash .ci/run` (`signoff run signoff/cahringcdr.toml`) on a clean
-clone of commit 37b2f10, by the bench named beside it, and says whether it comes from transistors (ngspice on the
+clone of commit cba8139, by the bench named beside it, and says whether it comes from transistors (ngspice on the
 schematic, ASAP7 BSIM-CMG models) or from the model (model/, on the block simulations that the same bench made at
 that corner). The lane carries 32 preamble bits and 127 checked PRBS7 bits at 8 Gb/s through the channel with both
 aggressors sending, with the loop closed, on the CTLE code, band and icp that the C training code chose on the
@@ -96,8 +96,8 @@ transistors): the latch's skew stays within 1.92 ps, the XOR's rise and fall wit
 phase of zero net charge within 0.021 UI without mismatch, and every demultiplexer stage keeps at least 68 ps.
 
 Not met: a locked band does not hold the whole box of supply and temperature together at ss with doubled
-wire loads (0.41% short); the CI run of 37b2f10 took 69 minutes on 8 cores against the 60 that it must end
-within, with another job sharing the machine for its first 21 minutes; `make lane` alone keeps 1.88 of 8 cores
+wire loads (0.41% short); the CI run of cba8139 took 57.8 minutes on 8 cores, inside the 60 that it must end
+within by less than landing runs have differed from runs here, so that item stays open; `make lane` alone keeps 2.02 of 8 cores
 busy on average against at least four (doc/bench_minutes.md); and three of the plan's block budgets are left:
 the top band's step at ff (1.96% against 1.9%), the CML stages' currents at tt and ff, and the CTLE's peaking
 range at the crossings. Every open item, with its best figure and reason, is in signoff/pending, which

@@ -5,15 +5,14 @@ cahringcdr receives 8 Gb/s NRZ from the pads and delivers eight retimed bits (di
 models, ideal resistors and capacitors scaled by rscale and cscale, wire loads scaled by wire). Figures marked
 model are from the Python model (model/) on the block simulations that the same bench made at that corner
 (model/characterise.py). Each figure names the bench that made it. No analog block is drawn, and the logic's
-layout is the OpenROAD flow's (flow bench). The CI run of 37b2f10 is the sign-off run of `bash .ci/run` on a
-clean clone of commit 37b2f10, whose circuits and benches are those described here. Its figures of the vco, pdcp,
-pump_cm, flow, logic and divider benches and of the transistor lanes are the same, figure for figure, as those of
-the CI run of 716b3e5, and the model's figures moved with the crosstalk pulses taken at the victim's decision
-levels. Figures from runs by hand say so and name their source.
+layout is the OpenROAD flow's (flow bench). The CI run of cba8139 is the sign-off run of `bash .ci/run` on a
+clean clone of commit cba8139, whose circuits and benches are those described here. Its figures are the same, figure for
+figure, as those of the CI run of 37b2f10, since the commits between them change the benches only in the order in
+which their runs go, and the flow in two settings that leave the routed layout as it was. Figures from runs by hand say so and name their source.
 
 ## Lane
 
-From the lane bench of the CI run of 37b2f10 (transistors): 32 preamble and 127 checked PRBS7 bits at 8 Gb/s
+From the lane bench of the CI run of cba8139 (transistors): 32 preamble and 127 checked PRBS7 bits at 8 Gb/s
 through the channel with both aggressors, loop closed, every block of the data path and the loop on transistors.
 The 127 bits show that the lane works and prove no error rate. Energy is taken from the slice's supply over the
 checked bits, clock buffers and the bias block included, the 20 µA bench reference excluded. The model's eye is
@@ -43,7 +42,7 @@ aggressors at every corner, so the training's sweep keeps the middle of the run 
 
 ![Eye at the CTLE output, ss, transistors](eye_ctle_ss.png) ![Eye of the same bits, ss, model](eye_model_ss.png)
 
-Both eyes are from the ss run of the lane bench in the CI run of 37b2f10, the first from the transistor lane and
+Both eyes are from the ss run of the lane bench in the CI run of cba8139, the first from the transistor lane and
 the second from the model's superposition of the same bits (benches/lane.py, measure.eye_plot).
 
 ![Eye at the CTLE output, tt, transistors](eye_ctle_tt.png)
@@ -52,7 +51,7 @@ The tt eye is from the tt run of the lane bench in the same CI run (transistors)
 
 ## Loop and acquisition
 
-From the model bench of the CI run of 37b2f10 (model, on the block simulations that the bench made at the
+From the model bench of the CI run of cba8139 (model, on the block simulations that the bench made at the
 corner): the closed-loop jitter transfer at the band, icp and vctrl that the training chose, with the detector and
 pump gain measured on the ring's clock (pdcp.detector_gain), the local KVCO of that band and the filter fitted to
 an AC run of loop_filter with its buffer. The lock time runs from reset to the checker's pass at the default CTLE
@@ -106,7 +105,7 @@ model's loop rows allow. The filter's capacitors are three times those of the fi
 
 ![Bathtub at tt, model](bathtub_tt.png) ![Jitter transfer at tt, model](jitter_transfer_tt.png)
 
-The bathtub and the jitter transfer are from the tt run of the model bench in the CI run of 37b2f10
+The bathtub and the jitter transfer are from the tt run of the model bench in the CI run of cba8139
 (benches/model_bench.py, model on that run's block simulations). The training trace below was drawn by
 training/plot_trace.py from the register trace and plant log of the training in the tt run of the lane bench in
 the same CI run (model). That training locked at 15.7 µs, at the nominal band frequencies.
@@ -137,7 +136,7 @@ filter's differential voltage, and the reference is half of vdd from a resistor 
 reference and 0.1 V either side, the span over which the pump keeps its compliance. The benches take the window
 from an operating point of the drawn loop filter at the corner's supply, temperature and passives (vco.filter_window),
 and the vco bench takes it again at each end of the drift box. The figures below are from the vco bench of the CI
-run of 37b2f10 (transistors), and the crossing from its pump_cm bench.
+run of cba8139 (transistors), and the crossing from its pump_cm bench.
 
 | Point | vdd (V) | Window (V) |
 |---|---|---|
@@ -171,7 +170,7 @@ bench's characterisation at tt).
 | bias | 20 µA to each block at tt, the resistor-loaded CML stages' outputs as 0.43 vdd over 15 kΩ·rscale, 0.45 mA | 19.2 to 20.4 µA (constant swing) and 19.3 to 20.5 µA (fixed) over a pin at 0.25 to 0.45 V, 0.439 mA | frontend.py bias |
 
 The pump's currents and common mode, the filter's fit, the ring's bands and KVCO and the divider's toggling are
-from transistor runs of the CI run of 37b2f10, and the detector gain ratio is the model bench's on that run's
+from transistor runs of the CI run of cba8139, and the detector gain ratio is the model bench's on that run's
 block simulations. The ring's current is from `benches/vco.py --clocks 16,0.35` by hand on the present ring
 (doc/notes/vco_drift.md). The other block figures are from runs by hand of the benches named (`make blocks`),
 which the CI does not repeat. The clock buffer's and clock_to_cmos's figures were taken on the ring before its
@@ -243,7 +242,7 @@ swings were taken on the ring before its tail was cut to 48 fins, and have not b
 
 ## VCO bands
 
-From the vco bench of the CI run of 37b2f10 (transistors): every band at both ends of the window that the drawn
+From the vco bench of the CI run of cba8139 (transistors): every band at both ends of the window that the drawn
 filter gives at the corner, the ring loaded as in the lane with the two-stage clock buffer and biased from the
 bias block. Each stage carries a control varactor of 576 fins and a fixed capacitor of 200 fins a side, and its
 tail is 48 fins from the bias mirror with 8 slvt tracking fins whose gate is on vdd. KVCO is 3.08 GHz/V at
@@ -269,7 +268,7 @@ the smallest step, 0.74% at ss with doubled wire loads, a quarter of which is ab
 
 ## Drift of a locked band
 
-From the vco bench of the CI run of 37b2f10 (transistors). At each end of the box of 0 and 100 °C and 0.665 and
+From the vco bench of the CI run of cba8139 (transistors). At each end of the box of 0 and 100 °C and 0.665 and
 0.735 V, at the corner's process, passives and wire load, the window is taken from the drawn filter at that end,
 the band is the one that the search keeps for 4 GHz, and the target sits halfway to the next band's middle
 frequency, the worst that the search leaves (past the top or bottom band, the search's edge tolerance of 35
@@ -294,7 +293,7 @@ the box.
 
 ## Static phase error
 
-From the pdcp bench of the CI run of 37b2f10 (transistors). hogge_pd is clocked by the ring and the clock buffer
+From the pdcp bench of the CI run of cba8139 (transistors). hogge_pd is clocked by the ring and the clock buffer
 as in the lane and driven through the limiting amplifier at the CTLE's output levels. The ring and the detector
 carry the lane's loads: qclk clocks the first divider and the L3 retimer, and L3 and L4 drive the converters that
 end the reference pulses (doc/notes/pdcp_lane_loads.md). The charge pump runs at the icp that the bench's measured
@@ -335,7 +334,7 @@ ring and pump, and has not been run on the present ones.
 
 ## Filter common mode
 
-From the pump_cm bench of the CI run of 37b2f10 (transistors). The pump runs at icp 2, driven by pulse trains at
+From the pump_cm bench of the CI run of cba8139 (transistors). The pump runs at icp 2, driven by pulse trains at
 the XOR's own levels and output resistance, at transition densities 1/8, 1/4, 1/2 and 1, with the filter nodes
 held at each point of the window that the drawn filter gives. The common mode is the level at which the
 common-mode sources match the legs' sink. The feedback holds it at its reference, 0.545 of vdd from the pump's
@@ -433,7 +432,7 @@ The logic must meet timing at the highest clk_word that any band can give, the t
 the half-cycle din paths, because the band search runs the sequencer and the frequency detector on clk_word. The
 flow takes one period for both corners, 1.342 ns, set by the top band of 5.96 GHz at ff on the ring before its
 present tail (745 MHz). The present top bands, 5.83 GHz at ff and 5.05 GHz at ss (vco bench of the CI run of
-37b2f10), give 1.372 and 1.585 ns, both longer than the period timed.
+cba8139), give 1.372 and 1.585 ns, both longer than the period timed.
 
 flow/run.sh takes the logic through the kit's OpenROAD flow on the asap7 platform, and benches/flow_bench.py
 times the routed layout with its extracted parasitics at the slow and the fast library, one at a time, with a
@@ -442,7 +441,7 @@ change a quarter of the period plus 25 to 183 ps after each clk_word edge at the
 demultiplexer bench measures at ff and ss (doc/notes/logic_flow.md), and its byte registers each get half a
 cycle.
 
-| Figure (flow bench of the CI run of 37b2f10, routed layout) | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) | Limit |
+| Figure (flow bench of the CI run of cba8139, routed layout) | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) | Limit |
 |---|---|---|---|
 | worst setup slack, ps | +71.7 | +197.2 | at least 0 |
 | worst hold slack, ps | +47.7 | +17.4 | at least 0 |
@@ -458,7 +457,7 @@ place, misses setup at the slow library by 363 ps in the same CI run.
 
 ![Routed logic, asap7](logic_layout.png)
 
-The picture is drawn by flow/layout_png.py from the routed layout of the flow bench in the CI run of 37b2f10.
+The picture is drawn by flow/layout_png.py from the routed layout of the flow bench in the CI run of cba8139.
 
 ## Registers
 
@@ -493,7 +492,7 @@ on a word with four or more errors. locked falls with sync.
 The frequency detector counts clk_word against the 156.25 MHz bench reference. A window of 180 reference cycles
 (1.152 µs) reads exactly 576 at 4 GHz, a quarter window 144 and a double window 1152, so one count of a normal
 window is 0.174% of frequency, under a quarter of the smallest band step that the vco bench measures at any corner
-(0.744%, ss with doubled wire loads, in the CI run of 37b2f10). A window reads the clk_word edges that it spans,
+(0.744%, ss with doubled wire loads, in the CI run of cba8139). A window reads the clk_word edges that it spans,
 one more or one less by their phase, so a double window that reads exactly 1152 leaves at most 3.47 MHz at 4 GHz.
 The lock detector runs normal windows until two in a row lie within two counts of target while the checker is in
 sync with 512 error-free words. Acquisition runs these steps, each under its time-out, either from the training
@@ -538,13 +537,13 @@ restoring divider, one bit a cycle.
 
 The items below stay open in signoff/pending, which `bash .ci/run` prints. drift_box_wire2 is a locked row,
 which the sign-off reports as missed, and the others are the project's own. Figures are from the
-CI run of 37b2f10 unless the item names another source.
+CI run of cba8139 unless the item names another source.
 
 | Item | Best figure | Target | Reason |
 |---|---|---|---|
 | drift_box_wire2, vco_drift_window | -0.41% at ss with doubled wire loads (also in the CI run of 6cf0f12, -0.42% by hand) | at least 0 | A lock at 0.735 V and 0 °C at the top of its search error loses the window at 0.665 V and 100 °C, where the ring runs slower on both counts and the varactor flattens at the window's top. The temperature and supply moves hold everywhere, and so does the box at every other point (Drift of a locked band). A regulated ring supply is estimated in doc/notes/vco_drift.md with every attempt, and is not built. |
-| ci_wall_time | 69 minutes on 8 cores for the CI run of 37b2f10 (54 for the specification's benches, 13 for five planted faults, 342 CPU minutes for the benches), with a four-job run sharing the machine for its first 21 minutes; 55.5 minutes for the landing run of 481a213 | at most 60 minutes | The benches' CPU minutes over eight cores already take about 43, and the faults' 13 minutes are the model bench's three points of one fault, rerun one after another, and the flow's rerun beside them. The attempts are in doc/notes/ci_wall_time.md. |
+| ci_wall_time | 57.8 minutes on 8 cores for the CI run of cba8139 (44 for the specification's benches, 11.7 for five planted faults, 321 CPU minutes for the benches), on a machine to itself; the landing runs of earlier commits took from 55.5 to 71.9 minutes | at most 60 minutes | Met on this machine by 2.2 minutes, inside the spread between this machine and the landing machine, so it stays open until a landing run holds it. The benches' CPU minutes over eight cores take about 40, and the faults' 11.7 minutes are the flow's rerun beside the model bench's three points of one fault, run one after another. The attempts are in doc/notes/ci_wall_time.md. |
 | crossed_front_end_budgets | CTLE 1.08 dB at code 0 at ss with rscale 0.8 (1.09 dB at ff, 0.665 V and 100 °C), 12.2 dB at code 7 at ff with rscale 1.2, limiting amplifier 0.31 V a side at ss with rscale 0.8 | the block budgets (2 to 10 dB for the CTLE) | The CML loads follow rscale, so low R costs gain and swing and high R adds peaking. No limit row is missed at the four crossings (doc/crossed_corners.md, `make crossed-corners` at 84580ee). |
 | vco_band_step_ff | 1.96% at ff, 1.84% at ff with doubled wire loads | at most 1.9% (plan) | The ring's fixed capacitor went from 280 to 200 fins and its tail to 48 fins, so the band varactors are a larger share of its capacitance. Every band still tunes at least 15.6% over the window at ff, the frequency detector rests on the smallest step, and the drift margins carry the half step that the search can leave (doc/notes/band_step_ff.md). |
 | block_current_budgets | latch 0.83 and 1.11 mA, XOR 0.81 and 1.08 mA, limiting amplifier 3.05 and 4.05 mA, clock buffer 3.22 and 4.28 mA, at tt and ff | 0.8, 0.8, 3.0 and 3.5 mA (Blocks) | Each CML stage's tail follows the constant-swing bias, vdd over 15 kΩ·rscale, so that its swing holds, and at ff every stage draws 1.33 times its tt current. The energy per bit stays within its limit at every corner (doc/notes/block_margins.md). |
-| lane_cores | 1.88 of 8 cores busy on average for `make lane` on an idle machine (1516 CPU seconds over 13.4 minutes, /usr/bin/time at 1ba320d) | at least 4 | The lane's own transient is one ngspice run of one thread and takes about 10 of those minutes. Splitting the 127 checked bits over runs that go side by side is not built (doc/bench_minutes.md). |
+| lane_cores | 2.02 of 8 cores busy on average for `make lane` on an idle machine (1586 CPU seconds over 13.1 minutes, /usr/bin/time at cba8139) | at least 4 | The lane's own transient is one ngspice run of one thread and takes 8.5 of those minutes. Splitting the 127 checked bits over four runs side by side would add about 70 CPU minutes to the CI, which its limit of 60 minutes does not leave (doc/bench_minutes.md). |

@@ -182,7 +182,9 @@ next and fext pulse within 1 % of that pulse's own peak from the one run's.
 | next and fext, and the victim, side by side | 64.4 (victim 45.1) | 109.1 | next 0, fext 0, victim 0.078 (code 7) |
 
 These figures come from `make pulse-split` at commit 1d596f0 with CAHRINGCDR_JOBS=2, on a machine shared with
-other work. A trial of three parts, each pulse in a run of its own, moved the fext pulses by 1.69 to 2.16 % of
+other work. Since the crosstalk pulses moved to runs of their own at the victim's levels, the target checks the
+victim's run alone, and at c936bd1 (CAHRINGCDR_JOBS=2, beside other work) it gave the victim's worst sample at
+0.078 % of its peak (code 7), the one run 92.6 s of wall and the parts 65.5 s. A trial of three parts, each pulse in a run of its own, moved the fext pulses by 1.69 to 2.16 % of
 their peaks, because the one run's fext record carries the tail of the next pulse sent 20 UI before it. The fext
 pulse therefore stays behind the next pulse. The victim's differences lie ahead of its main cursor, where the one
 run carries the aggressors' tails: up to 0.15 mV of peaks of 188 to 226 mV there, and under 0.03 mV after the
@@ -288,3 +290,54 @@ of wall time against 5.6 in the run of 716b3e5. The faults took as long as befor
 of loop_filter_c1_tenth one after another (4, 4 and about 4 minutes), and the flow's rerun for flow_ripple_adders
 took 8 minutes beside them. The landing run of 481a213, which carries the same benches as 716b3e5, took 55.5
 minutes on the landing machine.
+
+## Steps side by side and a shorter flow
+
+Two changes since 37b2f10 aim at the wall time, and neither moves a figure.
+
+Steps that need nothing of each other now run side by side. In the characterisation the band runs and the
+filter's runs start with the victim's pulse run and the level sweep, and the pump's runs as soon as the bands are
+in, beside the aggressors' pulse runs. The pump's filter relation, unit currents and amplifier lead run beside its
+pilot. The model bench runs its peak-distortion runs beside the lock sweep, whose training processes take the
+cores that are idle at its start under signoff, and the lane bench runs its isolated pulse beside the VCO tuning.
+By hand under `signoff sim`, with a four-thread flow on the machine, the model bench at tt gave every figure of the
+CI run of 37b2f10 to its last digit in 2.97 minutes of wall time, and its characterisation took 146 s against 214 s
+for the same point in the planted-fault phase of that run. The lane bench at tt gave every figure of that run
+unchanged in 17.5 minutes of wall time beside the same flow. The parts now overlap, so characterise/timing.json
+gives each part's start and wall time and only the whole characterisation's CPU time.
+
+The flow's detailed router now takes the pin access that global routing found, and no stage writes timing
+metrics that no row reads (doc/notes/logic_flow.md, section A shorter flow). The routed layout is the same DEF as
+before, and the bench took 26.4 CPU minutes against 34.6 on two threads by hand. The planted fault's rerun took
+8.6 minutes of wall time on four threads, against 12.7 in the CI run of 37b2f10, where three other faults ran
+beside it.
+
+Tried and not taken: the lane deck's operating point takes about 45 CPU seconds of every lane run (the pilot, the
+run and the runs started early and late), most of it in KLU's factorisations during dynamic gmin stepping. Each
+attempt ran the lane deck of the CI run of 37b2f10 at tt by hand, to 10 ps for the operating point and to 2 ns for
+the transient.
+
+- A .nodeset of the lane's 498 nodes from an earlier operating point left the gmin stepping in place (709
+  iterations against 854), and one of all 1533 nodes stopped ngspice with an out-of-memory error.
+- The Sparse solver found the same point (within 92 µV) in 18 s, but its transient took 75.6 s for the 2 ns
+  against 35.1 s with KLU.
+- Source stepping (gminsteps 0, 4 and 10) took 3 to 5 s, but it settled the demultiplexer's outputs, its latches
+  and the pump's rotation in other states, so every run would start from another power-up state.
+
+## The CI run of cba8139
+
+The sign-off run of `bash .ci/run` on a clean clone of cba8139 (8 cores, HOME empty, nothing else on the machine)
+took 57.8 minutes: 44 for the specification's benches side by side, 11.7 for the five planted faults and 2 for
+the set-up and tests. It passed every check that is not on the pending list, caught all five faults, and gave every
+figure of the CI run of 37b2f10 unchanged (values.csv of the two runs are the same). The benches printed 321 CPU
+minutes against 342, 30.0 of them the flow's against 34.4 (doc/bench_minutes.md).
+
+In the faults, signoff ran the three points of loop_filter_c1_tenth one after another in 4.4 (tt, beside the
+three shorter faults), 2.7 and 2.7 minutes, 9.9 in all against 13.2, and the flow's rerun for flow_ripple_adders took 11.6 minutes beside them
+(30.4 CPU minutes) and ended the run. The benches' last 4 minutes were the lane at the small-passives crossing
+alone, whose own run is one ngspice thread.
+
+The run is 2.2 minutes inside the limit of 60 on this machine, and the landing machine has been both faster and
+slower: 55.5 minutes for 481a213 against 62 here for the same benches, and 71.9 for a64c9d1 against 69 here with
+another job on the machine. The margin is inside that spread, so ci_wall_time stays on the pending list until a
+landing run holds it.
