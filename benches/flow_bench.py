@@ -144,11 +144,7 @@ def flow_threads(busy=spice.busy_cores):
     """The flow is one long chain, the detailed router most of it, beside benches that each keep their own share
     of short runs going, so it takes twice their share to end among them; where benches borrow idle cores it takes
     the cores idle at its start if they are more, as a planted fault's rerun finds them, and at most every core."""
-    cores = os.cpu_count() or 1
-    threads = 2 * spice.own_share()
-    if spice.borrows():
-        threads = max(threads, cores - busy())
-    return max(1, min(threads, cores))
+    return max(1, min(spice.idle_workers(2 * spice.own_share(), busy), os.cpu_count() or 1))
 
 
 def main():

@@ -72,10 +72,7 @@ def train_offset(data, folder, heights, build_folder):
 def sweep_workers(busy=spice.busy_cores):
     """Training processes for the lock sweep: the bench's own share, or the cores idle at the sweep's start where
     the bench borrows idle cores and they are more."""
-    workers = spice.own_share()
-    if spice.borrows():
-        workers = max(workers, (os.cpu_count() or 1) - busy())
-    return max(1, workers)
+    return max(1, spice.idle_workers(spice.own_share(), busy))
 
 
 def lock_sweep(parameters, folder, factors=None, workers=None, beside=None):

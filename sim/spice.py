@@ -74,6 +74,13 @@ def busy_cores(loadavg="/proc/loadavg"):
         raise ValueError(f"{loadavg}: no running/total field in {' '.join(fields)!r}") from None
 
 
+def idle_workers(least, busy=busy_cores):
+    """least, or the cores idle now where the bench borrows idle cores (see borrows) and they are more."""
+    if borrows():
+        return max(least, (os.cpu_count() or 1) - busy())
+    return least
+
+
 ADMISSION = threading.Lock()
 RUNNING = [0]
 LAST_BORROWED = [float("-inf")]
