@@ -156,8 +156,8 @@ def detector_gain_ratio(parameters, icp_code):
     if not math.isfinite(gain):
         raise spice.SimulationError(f"icp code {icp_code}: gain {gain!r} is not finite")
     print(f"# icp code {icp_code}: measured unit current {current:.3g} A is not positive; the ratio takes the "
-          f"design's {pdcp.design_current(icp_code):.3g} A")
-    return float(gain / (pdcp.design_current(icp_code) / (2 * math.pi)))
+          f"design's {host.icp_currents()[icp_code]:.3g} A")
+    return float(gain / (host.icp_currents()[icp_code] / (2 * math.pi)))
 
 
 def main():

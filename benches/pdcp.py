@@ -61,6 +61,7 @@ import loop_filter  # noqa: E402
 from sim import measure  # noqa: E402
 import pump_cm  # noqa: E402
 from sim import spice  # noqa: E402
+from training import host  # noqa: E402
 import vco  # noqa: E402
 
 UI = 125e-12
@@ -92,9 +93,6 @@ RETRY_STEP = 3e-12
 VCTRL_OHMS = 1000
 CM_PROBE = 0.002
 
-# design table of the pump: code n gives (8 + n)/8 of 4.3 uA, for I*KVCO = 15 uA*GHz/V
-UNIT_A = 4.3e-6
-PRODUCT_A_HZ_PER_V = 15.0e3
 CODES = range(8)
 
 # lane bias outputs: the limiting amplifier's two stages, latches L1 to L4, the XORs, the pump, the ring's four
@@ -104,15 +102,9 @@ BIAS_PINS = {1: "bias_la0", 2: "bias_la1", 3: "bias0", 4: "bias1", 5: "bias2", 6
              16: "bias_converter", 17: "bias_d3", 18: "bias_d4"}
 
 
-def design_current(code):
-    return UNIT_A * (8 + code) / 8
-
-
 def chosen_code(kvco_hz_per_v):
-    """icp code whose design current brings I*KVCO nearest the nominal product, by ratio."""
-    if not kvco_hz_per_v > 0:
-        raise ValueError(f"KVCO must be positive, not {kvco_hz_per_v}")
-    return min(CODES, key=lambda code: abs(numpy.log(design_current(code) * kvco_hz_per_v / PRODUCT_A_HZ_PER_V)))
+    """icp code that the training picks for the ring's KVCO."""
+    return host.icp_code(kvco_hz_per_v)
 
 
 def pattern(density="half"):

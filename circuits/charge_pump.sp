@@ -19,13 +19,14 @@ Namp_reference amp_out unit_reference amp_tail vdd pmos_lvt nfin=4
 Namp_mirror amp_mirror amp_mirror vss vss nmos_lvt nfin=2 $ 2.5 uA a fin
 Namp_load amp_out amp_mirror vss vss nmos_lvt nfin=2
 Camp_out amp_out vdd {0.5p*cscale} $ dominant pole of the regulation loop
-Nunit_master sense amp_out vdd vdd pmos_rvt nfin=8 $ 0.53 uA a fin, rvt raises vsg so that the amplifier's output stays saturated
-Runit sense vss {71k*rscale} $ 0.3 V over 71 kohm, 4.23 uA, the filter's resistor kind so that I*R holds
+Nunit_master sense amp_out vdd vdd pmos_rvt nfin=8 $ 0.39 uA a fin, rvt raises vsg so that the amplifier's output stays saturated
+Runit sense vss {96.2k*rscale} $ 0.3 V over 96.2 kohm, 3.12 uA, the filter's resistor kind so that I*R holds
 
 * icp branches, (8 + n)/8 of the master current for code n
-* a leg runs 4.3 uA at code 0 and 1.77 times that at code 7 at tt. With I*R kept, the corners move code 0 by
-* -3 % (ss) and +7.6 % (ff), so a code holds I*KVCO within 12.5 % of 5 uA*GHz/V from 0.6 to 1.2 GHz/V at every
-* corner, and within 6 % at one corner.
+* A leg runs 3.25 uA at code 0 at tt, and the codes put I*KVCO nearest 15 uA*GHz/V for KVCO from 2.55 to
+* 4.34 GHz/V, codes 0 and 7 taking the ends. The ring's 2.9 to 3.7 GHz/V over the corners, wire loads and the
+* box of supply and temperature falls on codes 1 to 6. I*R moves by about -3 % at ss and +8 % at ff, on top of
+* the half step of 3.5 to 6 % that the nearest code leaves.
 Nicp_invert_p0 icp_bar0 icp0 vdd vdd pmos_lvt nfin=1
 Nicp_invert_n0 icp_bar0 icp0 vss vss nmos_lvt nfin=1
 Nicp_invert_p1 icp_bar1 icp1 vdd vdd pmos_lvt nfin=1
@@ -40,7 +41,7 @@ Nicp_source2 icp_branch2 amp_out vdd vdd pmos_rvt nfin=4 $ 4 of 8
 Nicp_switch0 unit_gate icp_bar0 icp_branch0 vdd pmos_lvt nfin=2 $ two fins a source fin keep the switch's drop under 10 mV
 Nicp_switch1 unit_gate icp_bar1 icp_branch1 vdd pmos_lvt nfin=4
 Nicp_switch2 unit_gate icp_bar2 icp_branch2 vdd pmos_lvt nfin=8
-Nunit_diode unit_gate unit_gate unit_diode_stack1 vss nmos_lvt nfin=8 $ 0.53 to 0.99 uA a fin, a leg source's size, and every sink below mirrors it
+Nunit_diode unit_gate unit_gate unit_diode_stack1 vss nmos_lvt nfin=8 $ 0.4 to 0.76 uA a fin, a leg source's size, and every sink below mirrors it
 Nunit_diode_lower unit_diode_stack1 unit_gate vss vss nmos_lvt nfin=8 $ two deep as the leg sources are
 
 * enable gates the leg sources
@@ -191,11 +192,11 @@ Cwire_cm_b cm_b vss {0.15f*wire*cscale}
 .subckt charge_pump_leg errp errn refp refn role role_bar source_gate outp outn vdd vss
 
 * unit source
-Nsource tail source_gate source_stack1 vss nmos_lvt nfin=8 $ 0.5 to 1.0 uA a fin over the codes, so its vdsat stays low at the small-passives crossing's 1.5 units
+Nsource tail source_gate source_stack1 vss nmos_lvt nfin=8 $ 0.4 to 0.76 uA a fin over the codes, so its vdsat stays low at the small-passives crossing's 1.5 units
 Nsource_lower source_stack1 source_gate vss vss nmos_lvt nfin=8 $ two deep for output resistance, as the unit diode
 
 * steering
-Nsteer_n outn gate_n tail vss nmos_rvt nfin=1 $ 4.3 to 7.7 uA on one fin, the vgs keeps the tail near 0.28 V, so the stacked source holds its current while outn falls to about 0.26 V
+Nsteer_n outn gate_n tail vss nmos_rvt nfin=1 $ 3.25 to 6.1 uA on one fin, the vgs keeps the tail near 0.28 V, so the stacked source holds its current while outn falls to about 0.26 V
 Nsteer_p outp gate_p tail vss nmos_rvt nfin=1
 Nsteer_dump vdd gate_dump tail vss nmos_rvt nfin=1 $ takes the current between pulses
 

@@ -10,9 +10,9 @@ module sequencer #(
     parameter int PROBE_WORDS = 32,
     parameter int MAX_PULSE_WORDS = 1024,
     // training.c's nominal I x KVCO (15e3) in units of (8 + icp) x (high - low) counts a millivolt of hold span,
-    // times 1024, from its icp table (4.3 uA x (8 + icp) / 8) and the normal window:
-    // 1024 x 15e3 x 8 x 1e-3 / (4.3e-6 x 6.944e6) = 4115.05, which is 1.2e-5 low as 4115
-    parameter int ICP_PER_MV = 4115,
+    // times 1024, from its icp table (3.25 uA x (8 + icp) / 8) and the normal window:
+    // 1024 x 15e3 x 8 x 1e-3 / (3.25e-6 x 6.944e6) = 5444.53, which is 8.6e-5 high as 5445
+    parameter int ICP_PER_MV = 5445,
     // The longest legitimate wait for a landing is a double window queued behind a double window that software
     // started, 720 reference cycles and the crossings (4.63 us), or 3470 words at the top band's 1.342 ns at ff.
     // 8192 words is 2.4 times that and ends a run without clk_ref 11 to 20 us after its last landing.

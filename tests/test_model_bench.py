@@ -187,12 +187,12 @@ def test_figures_without_a_loop_keep_the_detector_gain_and_leave_out_the_loop_ro
 @pytest.mark.parametrize("gain", [-9.0e-7, 9.0e-7])
 def test_a_pump_without_unit_current_is_judged_on_the_design_current(gain):
     import math
-    import pdcp
+    from training import host
     found = design()
     found.pump["current_a"][3] = -3e-12
     found.pump["kpd_a_per_rad"][3] = gain
     ratio = model_bench.detector_gain_ratio(found, 3)
-    assert ratio == pytest.approx(gain / (pdcp.design_current(3) / (2 * math.pi)))
+    assert ratio == pytest.approx(gain / (host.icp_currents()[3] / (2 * math.pi)))
     assert (ratio < 0) == (gain < 0)
 
 

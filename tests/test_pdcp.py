@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import pdcp  # noqa: E402
+import pdcp
+from training import host  # noqa: E402
 from sim import spice  # noqa: E402
 
 
@@ -178,13 +179,21 @@ def test_unit_currents_missing_output_fails(monkeypatch, tmp_path):
         pdcp.unit_currents(tmp_path, codes=(0, 1))
 
 
-def test_chosen_code_holds_the_product():
-    assert pdcp.chosen_code(3.6e9) == 0
-    assert pdcp.chosen_code(1.8e9) == 7
-    assert pdcp.chosen_code(2.7e9) == 2
-    for kvco in np.linspace(1.8e9, 3.6e9, 61):
-        product = pdcp.design_current(pdcp.chosen_code(kvco)) * kvco
-        assert abs(product / pdcp.PRODUCT_A_HZ_PER_V - 1) < 0.07
+def test_chosen_code_is_the_trainings_at_every_boundary():
+    # the training's own readings put ss on the boundary of codes 1 and 2 of the old table, where a second rule
+    # by ratio chose the other code
+    currents = host.icp_currents()
+    for code in range(7):
+        boundary = 2 * host.NOMINAL_PRODUCT / (currents[code] + currents[code + 1])
+        assert pdcp.chosen_code(boundary * (1 + 1e-9)) == host.icp_code(boundary * (1 + 1e-9)) == code
+        assert pdcp.chosen_code(boundary * (1 - 1e-9)) == host.icp_code(boundary * (1 - 1e-9)) == code + 1
+    assert pdcp.chosen_code(10e9) == 0 and pdcp.chosen_code(1e9) == 7
+
+
+@pytest.mark.parametrize("kvco", [0.0, -3e9, float("nan"), "3e9"])
+def test_chosen_code_refuses_a_kvco_that_is_not_positive(kvco):
+    with pytest.raises(ValueError):
+        pdcp.chosen_code(kvco)
 
 
 def crossings_of(source):

@@ -362,4 +362,4 @@ def test_garbled_parameters_fail(data, tmp_path, build_folder, garble):
 
 def test_icp_table_is_the_pump_design(build_folder):
     currents = host.icp_currents(host.load(build_folder))
-    assert currents == pytest.approx([4.3e-6 * (8 + code) / 8 for code in range(8)])
+    assert currents == pytest.approx([3.25e-6 * (8 + code) / 8 for code in range(8)])

@@ -57,12 +57,22 @@ def load(folder=DEFAULT_BUILD):
     library.training_run.argtypes = [ctypes.POINTER(Bus), ctypes.c_uint16, ctypes.c_uint16, ctypes.c_uint16,
                                      ctypes.c_uint32]
     library.training_run.restype = ctypes.c_int
+    library.training_icp_code.argtypes = [ctypes.c_double]
+    library.training_icp_code.restype = ctypes.c_int
     return library
 
 
-def icp_currents(library):
+def icp_currents(library=None):
     """The C code's table of unit currents, in amperes, by icp code."""
+    library = library or load()
     return list((ctypes.c_double * 8).in_dll(library, "training_icp_current_a"))
+
+
+def icp_code(kvco_hz_per_v, library=None):
+    """The training's icp code for a KVCO, from the C code's own rule."""
+    if not (isinstance(kvco_hz_per_v, (int, float)) and math.isfinite(kvco_hz_per_v) and kvco_hz_per_v > 0):
+        raise ValueError(f"KVCO must be a positive number, not {kvco_hz_per_v!r}")
+    return int((library or load()).training_icp_code(float(kvco_hz_per_v)))
 
 
 def lane_inputs(given, eye_height=None):

@@ -3,9 +3,9 @@
 #include <math.h>
 #include <stdlib.h>
 
-/* pump unit current of each icp code, (8 + n)/8 of 4.3 uA as circuits/charge_pump.sp sizes it */
+/* pump unit current of each icp code, (8 + n)/8 of 3.25 uA as circuits/charge_pump.sp sizes it */
 const double training_icp_current_a[8] = {
-    4.3000e-6, 4.8375e-6, 5.3750e-6, 5.9125e-6, 6.4500e-6, 6.9875e-6, 7.5250e-6, 8.0625e-6
+    3.25000e-6, 3.65625e-6, 4.06250e-6, 4.46875e-6, 4.87500e-6, 5.28125e-6, 5.68750e-6, 6.09375e-6
 };
 
 /* I * KVCO of the loop's design point, 10 uA at 1.5 GHz/V */
@@ -226,6 +226,18 @@ static int band_search(struct lane *lane, int target, int *found, int *middle_co
     return check(lane);
 }
 
+/* I * KVCO nearest the nominal product, ties to the lower code */
+int training_icp_code(double kvco_hz_per_v)
+{
+    int best = 0;
+    for (int code = 1; code < CODES; ++code) {
+        double distance = fabs(training_icp_current_a[code] * kvco_hz_per_v - training_nominal_product);
+        if (distance < fabs(training_icp_current_a[best] * kvco_hz_per_v - training_nominal_product))
+            best = code;
+    }
+    return best;
+}
+
 /* kvco at hold low and high, and the icp code */
 static int kvco(struct lane *lane, int band, int target, double *kvco_hz_per_v, int *icp)
 {
@@ -255,13 +267,7 @@ static int kvco(struct lane *lane, int band, int target, double *kvco_hz_per_v, 
     double hz_per_count = DIVISION * REFERENCE_HZ / WINDOW_CYCLES;
     *kvco_hz_per_v = (high - low) * hz_per_count / (1e-3 * lane->hold_span_mv);
 
-    /* I * KVCO nearest the nominal product, ties to the lower code */
-    int best = 0;
-    for (int code = 1; code < CODES; ++code) {
-        double distance = fabs(training_icp_current_a[code] * *kvco_hz_per_v - training_nominal_product);
-        if (distance < fabs(training_icp_current_a[best] * *kvco_hz_per_v - training_nominal_product))
-            best = code;
-    }
+    int best = training_icp_code(*kvco_hz_per_v);
     lane->bus->write(REG_ICP, (uint16_t)best);
     *icp = best;
     return check(lane);

@@ -84,6 +84,10 @@ struct training_bus {
 extern const double training_icp_current_a[8];
 extern const double training_nominal_product;
 
+/* icp code whose design current brings I * KVCO nearest the nominal product, ties to the lower code; the sequencer
+   in rtl/ and every bench that picks a code follow this rule */
+int training_icp_code(double kvco_hz_per_v);
+
 /* Runs reset, acquisition, the lock check and the CTLE sweep; returns 0 when locked, else the reason code.
    hold_span_mv is the characterised span from hold low to hold high in millivolts. */
 int training_run(const struct training_bus *bus, uint16_t target_count, uint16_t hold_span_mv,

@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from model import acquisition, parameters  # noqa: E402
+from training import host  # noqa: E402
 
 REFERENCE_S = 6.4e-9
 DIVISION = 8
@@ -34,19 +35,12 @@ LOCK_WORDS = 512
 SAMPLING_LIMIT_UI = 0.3
 FAILED = 9
 
-# training.c's constants, for the icp that the C code would pick from the same readings
-ICP_CURRENT_A = [4.3e-6 * (8 + code) / 8 for code in range(8)]
-NOMINAL_PRODUCT = 15.0e3
 HZ_PER_COUNT = DIVISION / REFERENCE_S / WINDOWS[0]
 
 
 def c_icp(low, high, hold_span_mv):
-    kvco = (high - low) * HZ_PER_COUNT / (1e-3 * hold_span_mv)
-    best = 0
-    for code in range(1, 8):
-        if abs(ICP_CURRENT_A[code] * kvco - NOMINAL_PRODUCT) < abs(ICP_CURRENT_A[best] * kvco - NOMINAL_PRODUCT):
-            best = code
-    return best
+    """The icp that the C code would pick from the same readings."""
+    return host.icp_code((high - low) * HZ_PER_COUNT / (1e-3 * hold_span_mv))
 
 
 def nearest_band(parameters_, target_hz):
