@@ -1,5 +1,6 @@
 import argparse
 import csv
+import math
 import os
 import re
 import sys
@@ -13,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import loop_filter  # noqa: E402
 from sim import measure  # noqa: E402
 from sim import spice  # noqa: E402
+from training import host  # noqa: E402
 
 BANDS = 32
 WINDOW = (0.25, 0.45)
@@ -283,6 +285,39 @@ def filter_window(changes=None, folder=None):
     return window_from_log(spice.run(window_deck(changes), place, name))
 
 
+def hold_deck(changes=None):
+    """Operating points of the drawn loop filter at hold low and hold high, its outputs left to the hold switches,
+    with its bias from the bias block as in the lane."""
+    vdd = float((CHANGES | (changes or {})).get("vdd", spice.parameters()["vdd"]))
+    return (corner_header(changes) + spice.netlist() +
+            f"vsupply vdd 0 {{vdd}}\nvhold0 hold0 0 {vdd}\nvhold1 hold1 0 0\n" +
+            spice.bias_block({10: "bias"}) +
+            "xlf outp outn hold0 hold1 bias vctrl vdd 0 loop_filter\n" + loop_filter.VCO_LOAD +
+            ".control\nop\nlet vctrl_hold_low = v(vctrl)\nprint vctrl_hold_low\n"
+            f"alter vhold1 dc={vdd}\nop\nlet vctrl_hold_high = v(vctrl)\nprint vctrl_hold_high\n"
+            f"echo {spice.DONE}\n.endc")
+
+
+def holds_from_log(text):
+    """(low, high) vctrl of the hold levels from the hold deck's log, in volts rounded to 0.1 mV."""
+    found = spice.values(text)
+    if "vctrl_hold_low" not in found or "vctrl_hold_high" not in found:
+        raise spice.SimulationError("the filter's hold levels were not printed")
+    low, high = found["vctrl_hold_low"], found["vctrl_hold_high"]
+    if not 0 < low < high < 1:
+        raise ValueError(f"hold levels {low:g} and {high:g} V do not rise inside the supply")
+    return round(low, 4), round(high, 4)
+
+
+def filter_holds(changes=None, folder=None):
+    """vctrl at hold low and hold high, at the corner or at its supply and temperature moved by changes."""
+    changes = changes or {}
+    name = "holds" + "".join(f"_{key[0]}{value:g}" for key, value in sorted(changes.items()))
+    place = Path(folder or base_folder() / "window") / name
+    os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
+    return holds_from_log(spice.run(hold_deck(changes), place, name))
+
+
 def band_frequencies(levels=None, folder=None, workers=None, pool=None, timing=None):
     """Each band's frequency at every control voltage of levels, the ends of the corner's own window unless given,
     as one tuple a band.
@@ -439,10 +474,12 @@ def box_windows(folder=None):
     return {end: filter_window({"vdd": end[0], "temp": end[1]}, folder) for end in BOX}
 
 
-def box_frequencies(bands, windows, folder=None, workers=None, pool=None, timing=BOX_TIMING, target_hz=TARGET_HZ):
+def box_frequencies(bands, windows, folder=None, workers=None, pool=None, timing=BOX_TIMING, target_hz=TARGET_HZ,
+                    holds=None):
     """{(vdd, temp): {(band, vctrl): Hz}} at the four ends of the box: the bands at the window's middle, and then
-    the band that the search keeps at any end at both ends of the window. windows gives each end's own window as
-    (low, middle, high) (box_windows()).
+    the band that the search keeps at any end at both ends of the window, and at the end's hold levels where holds
+    gives them as {(vdd, temp): (low, high)}. windows gives each end's own window as (low, middle, high)
+    (box_windows()).
 
     An end whose nearest band is the outermost measured one gets up to BOX_REACH more bands beyond it, twice at
     most, because the middle of an asymmetric tuning curve is not where the window's ends put it.
@@ -458,11 +495,19 @@ def box_frequencies(bands, windows, folder=None, workers=None, pool=None, timing
                          settle=timing["settle"], least=timing["least"], changes={"vdd": vdd, "temp": temp})
         return dict(zip(cases, found))
 
-    def each(jobs):
+    def each(jobs, run=one):
         if pool is not None:
-            return [future.result() for future in [pool.submit(one, *job) for job in jobs]]
+            return [future.result() for future in [pool.submit(run, *job) for job in jobs]]
         with ThreadPoolExecutor(max_workers=workers or spice.pool_size()) as own:
-            return list(own.map(lambda job: one(*job), jobs))
+            return list(own.map(lambda job: run(*job), jobs))
+
+    def one_timed(end, cases, name):
+        vdd, temp = end
+        found = simulate(cases, folder / f"{name}_v{vdd:g}_t{temp:g}", changes={"vdd": vdd, "temp": temp})
+        return dict(zip(cases, found))
+
+    def each_timed(jobs):
+        return each(jobs, one_timed)
 
     middles = dict(zip(BOX, each([(end, [(band, windows[end][1]) for band in bands], "search") for end in BOX])))
     for attempt in range(2):
@@ -480,9 +525,18 @@ def box_frequencies(bands, windows, folder=None, workers=None, pool=None, timing
         for (end, _, _), found in zip(jobs, each(jobs)):
             middles[end].update(found)
     kept = sorted({searched(found, target_hz, windows[end][1])[0] for end, found in middles.items()})
+    if holds is not None and set(holds) != set(BOX):
+        raise ValueError(f"hold levels at {sorted(holds)}, not at the box's ends {sorted(BOX)}")
     ends = each([(end, [(band, level) for level in (windows[end][0], windows[end][2]) for band in kept], "lock")
                  for end in BOX])
-    return {end: {**middles[end], **tuning} for end, tuning in zip(BOX, ends)}
+    found = {end: {**middles[end], **tuning} for end, tuning in zip(BOX, ends)}
+    if holds:
+        # the training's KVCO is a difference of two frequencies a tenth apart, so these take the sweep's timing
+        jobs = [(end, [(band, level) for level in holds[end] for band in kept], "kvco") for end in BOX]
+        with_holds = each_timed(jobs)
+        for end, tuning in zip(BOX, with_holds):
+            found[end].update(tuning)
+    return found
 
 
 def box_margins(found, windows, target_hz=TARGET_HZ):
@@ -544,6 +598,47 @@ def box_figures(rows):
         if len(chosen) != count:
             raise ValueError(f"{name}: {len(chosen)} moves between the box's ends, not {count}")
     return {name: min(row["margin_pct"] for row in chosen) for name, chosen in groups.items()}
+
+
+def box_holds(folder=None):
+    """{(vdd, temp): (low, high)} of the hold levels at each end of the box."""
+    folder = Path(folder or base_folder() / "drift_box") / "window"
+    return {end: filter_holds({"vdd": end[0], "temp": end[1]}, folder) for end in BOX}
+
+
+def box_codes(found, windows, holds, span_v, target_hz=TARGET_HZ):
+    """The icp code that the training picks at each end of the box, as rows.
+
+    At each end the band is the one the search keeps there, and KVCO is the training's own estimate: the
+    frequency between that end's hold levels over span_v, the hold span characterised at the corner, which the
+    training writes to hold_span.
+    """
+    if not (math.isfinite(span_v) and span_v > 0):
+        raise ValueError(f"hold span {span_v!r} V is not positive")
+    rows = []
+    for end in BOX:
+        if end not in found or end not in holds or end not in windows:
+            raise ValueError(f"box end {end} has no frequencies, window or hold levels")
+        band, _ = searched(found[end], target_hz, windows[end][1])
+        low, high = holds[end]
+        if (band, low) not in found[end] or (band, high) not in found[end]:
+            raise ValueError(f"box end {end}: band {band} was not measured at the hold levels")
+        kvco = (found[end][band, high] - found[end][band, low]) / span_v
+        if not kvco > 0:
+            raise ValueError(f"box end {end}: band {band} does not rise from hold low to hold high")
+        code = host.icp_code(kvco)
+        rows.append({"end": end, "band": band, "kvco_hz_per_v": kvco, "icp": code,
+                     "spare": min(code, host.CODES - 1 - code)})
+    return rows
+
+
+def code_figures(rows):
+    """Fewest spare codes on either side of the chosen one over the box, and the range of the training's KVCO."""
+    if len(rows) != len(BOX):
+        raise ValueError(f"{len(rows)} box ends with an icp code, not {len(BOX)}")
+    kvcos = [row["kvco_hz_per_v"] for row in rows]
+    return {"icp_spare_codes": min(row["spare"] for row in rows),
+            "box_kvco_low_ghz_per_v": min(kvcos) / 1e9, "box_kvco_high_ghz_per_v": max(kvcos) / 1e9}
 
 
 def write_box(found, rows, windows, folder):
@@ -732,11 +827,19 @@ def main():
     print(f"window_middle_v = {middle:.4f}")
 
     windows = box_windows()
-    found = box_frequencies(box_bands(ends), windows, workers=args.workers)
+    holds = box_holds()
+    own_holds = filter_holds()
+    found = box_frequencies(box_bands(ends), windows, workers=args.workers, holds=holds)
     rows = box_margins(found, windows)
     write_box(found, rows, windows, place)
     for name, value in box_figures(rows).items():
         print(f"{name} = {value:.3f}")
+    codes = box_codes(found, windows, holds, own_holds[1] - own_holds[0])
+    for row in codes:
+        print(f"# {row['end'][0]:g} V {row['end'][1]:g} C: band {row['band']}, KVCO "
+              f"{row['kvco_hz_per_v'] / 1e9:.3f} GHz/V, icp {row['icp']}", file=sys.stderr)
+    for name, value in code_figures(codes).items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -229,6 +229,22 @@ def detector_gain_ratio(parameters, icp_code, density=0.5):
     return float(gain / (current * density * 2 / (2 * numpy.pi)))
 
 
+def code_sweep(parameters, kvcos, choose, nominal_product, design_r_ohm):
+    """The loop at each KVCO of kvcos with the icp code that choose(kvco) picks, as rows of the code, the product
+    Icp * R * KVCO over its nominal value (R over the design's, since the unit current is a voltage over a resistor
+    of R's kind) and the jitter-transfer bandwidth, with the corner's pump, detector gain and filter."""
+    resistance = _positive(parameters.filter["r_ohm"], "filter resistance") / _positive(design_r_ohm, "design resistance")
+    impedance = fitted_impedance(parameters)
+    rows = []
+    for kvco in kvcos:
+        code = choose(_positive(kvco, "KVCO"))
+        product = parameters.current(code) * resistance * kvco / _positive(nominal_product, "nominal product")
+        loop = Loop.from_values(parameters.kpd(code), kvco, impedance)
+        rows.append({"kvco_hz_per_v": float(kvco), "icp": code, "product_ratio": float(product),
+                     "bandwidth_hz": loop.bandwidth_hz(), "peaking_db": loop.peaking_db()})
+    return rows
+
+
 def predicted_move_mv(parameters, icp_code, offset_ui, window):
     """Filter move in mV that the feedback bench should see for data offset_ui early (negative for late).
 

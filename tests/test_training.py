@@ -137,7 +137,7 @@ def test_icp_takes_the_characterised_hold_span(tmp_path, build_folder):
     result = host.train(SS, tmp_path, build_folder=build_folder, sweep_words=64)
     parameters, _, _ = host.lane_inputs(SS)
     span_mv = round(1e3 * (parameters.hold_v["high"] - parameters.hold_v["low"]))
-    assert result["hold_span_mv"] == span_mv == 133
+    assert result["hold_span_mv"] == span_mv == 135
     assert ("write", plant.HOLD_SPAN, span_mv) in plant.read_trace(result["trace"])[:5]
 
     # the code nearest the nominal product from the kvco step's own readings over the characterised span
@@ -150,10 +150,10 @@ def test_icp_takes_the_characterised_hold_span(tmp_path, build_folder):
 
 
 # a quarter window at band 4 reads 129 (516 of 516) and keeps it, but its normal window reads 519, while band 3
-# reads 514
+# reads 514 (the ss corner file with every band 1.2 % high)
 def test_band_kept_by_a_quarter_window_is_checked_against_the_band_below(tmp_path, build_folder):
     target_hz = 516 / 576 * 4e9
-    result = host.train(scaled_bands(SS, 0.9994), tmp_path, target_hz=target_hz, build_folder=build_folder,
+    result = host.train(scaled_bands(SS, 1.012), tmp_path, target_hz=target_hz, build_folder=build_folder,
                         sweep_words=64)
     assert result["target_count"] == 516
     readings = step_readings(result, plant.BAND_SEARCH)

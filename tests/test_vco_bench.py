@@ -628,3 +628,88 @@ def test_box_frequencies_take_each_end_at_its_own_window(monkeypatch, tmp_path):
         else:
             assert sorted(cases) == [(16, low), (16, high)]
     assert found[0.735, 0][16, 0.4675] == pytest.approx(4.1e9)
+
+
+# the icp code that the training picks at each end of the box
+
+HOLDS = {end: (0.28, 0.42) for end in vco.BOX}
+
+
+def hold_found(kvco_by_end):
+    """Bands 40 MHz apart around 4 GHz, each end with its own KVCO, measured at the window's levels and the holds."""
+    levels = (vco.WINDOW[0], vco.MIDDLE, vco.WINDOW[1], *HOLDS[vco.BOX[0]])
+    return {end: {(band, vctrl): 4.0e9 + 40e6 * (band - 16) + kvco_by_end[end] * (vctrl - vco.MIDDLE)
+                  for band in range(13, 20) for vctrl in levels} for end in vco.BOX}
+
+
+def test_box_codes_take_the_trainings_kvco_over_the_characterised_span():
+    kvcos = dict(zip(vco.BOX, (2.9e9, 3.3e9, 3.7e9, 4.5e9)))
+    rows = vco.box_codes(hold_found(kvcos), FIXED, HOLDS, 0.14)
+    assert [row["band"] for row in rows] == [16] * 4
+    assert [row["kvco_hz_per_v"] for row in rows] == pytest.approx(list(kvcos.values()))
+    assert [row["icp"] for row in rows] == [vco.host.icp_code(kvco) for kvco in kvcos.values()]
+    # 4.5 GHz/V lies past code 0's boundary (4.34 GHz/V), so no code is left above the ring there
+    assert rows[3]["icp"] == 0 and rows[3]["spare"] == 0
+    # half the span doubles the training's estimate
+    doubled = vco.box_codes(hold_found(kvcos), FIXED, HOLDS, 0.07)
+    assert doubled[0]["kvco_hz_per_v"] == pytest.approx(5.8e9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_code_figures_take_the_fewest_spare_codes_either_way(order):
+    rows = [{"spare": spare, "kvco_hz_per_v": kvco} for spare, kvco in ((3, 3.0e9), (1, 3.9e9), (2, 3.3e9), (3, 3.1e9))]
+    figures = vco.code_figures(rows[::order])
+    assert figures["icp_spare_codes"] == 1
+    assert figures["box_kvco_low_ghz_per_v"] == pytest.approx(3.0)
+    assert figures["box_kvco_high_ghz_per_v"] == pytest.approx(3.9)
+    with pytest.raises(ValueError):
+        vco.code_figures(rows[1:])
+
+
+def test_box_codes_refuse_missing_levels_a_falling_band_and_a_bad_span():
+    found = hold_found(dict.fromkeys(vco.BOX, 3.3e9))
+    with pytest.raises(ValueError):
+        vco.box_codes(found, FIXED, HOLDS, 0.0)
+    del found[0.665, 0][16, HOLDS[0.665, 0][1]]
+    with pytest.raises(ValueError, match="hold levels"):
+        vco.box_codes(found, FIXED, HOLDS, 0.14)
+    with pytest.raises(ValueError):
+        vco.box_codes(hold_found(dict.fromkeys(vco.BOX, -3.3e9)), FIXED, HOLDS, 0.14)
+    with pytest.raises(ValueError):
+        vco.box_codes(found, FIXED, {}, 0.14)
+
+
+def test_holds_from_the_log():
+    assert vco.holds_from_log("vctrl_hold_low = 2.7516e-01\nvctrl_hold_high = 0.42118\n") == (0.2752, 0.4212)
+    with pytest.raises(vco.spice.SimulationError):
+        vco.holds_from_log("vctrl_hold_low = 2.7516e-01\n")
+    with pytest.raises(ValueError):
+        vco.holds_from_log("vctrl_hold_low = 0.42\nvctrl_hold_high = 0.28\n")
+
+
+def test_hold_deck_leaves_the_outputs_to_the_hold_switches():
+    text = vco.hold_deck({"vdd": 0.735, "temp": 100})
+    assert "vcommon" not in text and "vequal" not in text
+    assert "vhold0 hold0 0 0.735" in text and "alter vhold1 dc=0.735" in text
+    assert ".temp 100" in text
+
+
+def test_box_frequencies_measure_the_kept_band_at_the_holds(monkeypatch, tmp_path):
+    seen, timings = [], []
+
+    def simulate(cases, place, **named):
+        seen.append((Path(place).name, list(cases)))
+        timings.append({"kvco": Path(place).name.startswith("kvco"), "measure": named.get("measure", vco.MEASURE),
+                        "least": named.get("least", 3)})
+        return [4e9 + 40e6 * (band - 16) + 1e9 * (vctrl - vco.MIDDLE) for band, vctrl in cases]
+
+    monkeypatch.setattr(vco, "simulate", simulate)
+    found = vco.box_frequencies([15, 16, 17], FIXED, tmp_path, workers=1, holds=HOLDS)
+    locks = [cases for name, cases in seen if name.startswith("lock")]
+    assert all(sorted(cases) == sorted((16, level) for level in vco.WINDOW) for cases in locks)
+    kvcos = [(name, cases) for name, cases in seen if name.startswith("kvco")]
+    assert len(kvcos) == 4 and all(sorted(cases) == [(16, 0.28), (16, 0.42)] for _, cases in kvcos)
+    assert all(named["measure"] == vco.MEASURE and named["least"] == 3 for named in timings if named["kvco"])
+    assert found[0.735, 0][16, 0.42] == pytest.approx(4.07e9)
+    with pytest.raises(ValueError):
+        vco.box_frequencies([15, 16, 17], FIXED, tmp_path, workers=1, holds={(0.665, 0): (0.28, 0.42)})

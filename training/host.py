@@ -22,6 +22,7 @@ SANITIZED_LIBRARY = "libtraining_sanitized.so"
 SANITIZERS = ["-fsanitize=address,undefined", "-fno-sanitize-recover=all", "-fno-omit-frame-pointer", "-g"]
 DEFAULT_BUILD = ROOT / "build" / "training"
 NOMINAL_PRODUCT = 15.0e3
+CODES = 8
 TIMEOUT_SCALE = 8
 SWEEP_WORDS = 2048
 
