@@ -7,7 +7,7 @@ TRAINING := build/training/libtraining.so
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 
-.PHONY: setup training lane model logic flow layout-png test signoff ci tables channel blocks pdcp-seeds crossed-corners logic-corners pulse-split margins clean
+.PHONY: setup training lane model logic flow flow-periods layout-png test signoff ci tables channel blocks pdcp-seeds crossed-corners logic-corners pulse-split margins clean
 
 setup: $(VENV)/.done
 
@@ -36,8 +36,24 @@ logic: setup
 flow: setup
 	$(PYTHON) benches/flow_bench.py --out build/flow
 
-# the routed layout's picture, from the GDS of make flow
 FLOW_HOME ?= /opt/orfs/flow
+
+# the routed layout of make flow, or FLOW_RESULTS, timed at the slow library at other word periods in ps
+FLOW_RESULTS ?= build/flow/work/results/asap7/cdr_logic/base
+FLOW_PERIODS ?= 2000 1603 1585 1342
+FLOW_PERIODS_OUT ?= build/flow/periods
+
+flow-periods:
+	mkdir -p $(FLOW_PERIODS_OUT)
+	liberty="$$($(MAKE) --no-print-directory -s -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(abspath $(FLOW_PERIODS_OUT)) print-SLOW_LIB_FILES | sed -n 's/^SLOW_LIB_FILES: //p')"; \
+	test -n "$$liberty" || { echo "the flow's configuration lists no slow Liberty files" >&2; exit 1; }; \
+	for period in $(FLOW_PERIODS); do \
+	  CDR_RESULTS=$(abspath $(FLOW_RESULTS)) CDR_LIBERTY="$$liberty" CDR_PERIOD=$$period \
+	    openroad -exit -no_splash flow/timing_period.tcl > $(FLOW_PERIODS_OUT)/slow_$$period.log || exit 1; \
+	done
+
+# the routed layout's picture, from the GDS of make flow
 FLOW_GDS := build/flow/work/results/asap7/cdr_logic/base/6_final.gds
 
 $(FLOW_GDS):
