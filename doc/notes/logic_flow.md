@@ -5,8 +5,10 @@ asap7) by flow/run.sh. It runs `make -f $FLOW_HOME/Makefile finish` with flow/co
 configuration, in a work folder that it is given: synthesis in yosys with read_slang, floorplan, placement, clock
 tree, global and detailed routing, fill and the final report with OpenRCX extraction. benches/flow_bench.py runs
 the script in $SIGNOFF_DIR (or --out, `make flow` into build/flow) and then times the routed layout (6_final.odb
-with its 6_final.spef) in openroad, one Liberty corner at a time, with flow/timing.tcl. `make layout-png` draws
-doc/logic_layout.png from the final GDS with flow/layout_png.py.
+with its 6_final.spef) in openroad, one Liberty corner at a time, with flow/timing.tcl. `make flow-periods` times
+a routed layout (that of make flow, or FLOW_RESULTS) at the slow library at other word periods (FLOW_PERIODS, in
+ps) with flow/timing_period.tcl, which reads cdr_logic.sdc with word_period replaced and lists the failing setup
+endpoints. `make layout-png` draws doc/logic_layout.png from the final GDS with flow/layout_png.py.
 
 ## Corners
 
@@ -35,9 +37,9 @@ sources it and adds the 5 % derate, so that the flow repairs against the same ti
 | outputs on clk_word | 0 to 403 ps before the mean clk_word arrival |
 | div_reset | 0 to 1920 ps before the mean clk_ref arrival |
 
-Inputs are driven by BUFx2 and every output carries 2 fF. The top band gives 624 MHz at ss, so the slow library
-is held to a period 260 ps shorter than the ring can make there, because the flow takes one period for both
-corners.
+Inputs are driven by BUFx2 and every output carries 2 fF. The top band gives 5.05 GHz at ss in the vco bench of
+the CI run of cba8139, a word period of 1585 ps, so the slow library is held to a period 243 ps shorter than the
+ring can make there, because the flow takes one period for both corners.
 
 din is captured on both edges, so the falling-edge byte register and the upper byte of `word` each get half a
 cycle. Its window counts from the edge at the port, because the divider delivers clk_word to the demultiplexer
@@ -126,14 +128,41 @@ the first iteration, and a padding of one site each side at 35 % and 0.50 left 2
 
 tests/faults/flow_ripple_adders.patch takes out the line of flow/config.mk that empties ADDER_MAP_FILE, so
 synthesis takes the platform's default adder map, as a configuration copied from one of the platform's own designs
-would (the first failure above). On a copy of 07c581e with the patch (before the global routing settings of
-6303890), `signoff sim signoff/cahringcdr.toml flow` gave -331.3 ps of setup at the slow library on the PRBS error count (deserialiser.word to error_checker.errors),
-with every other row met and 0 violations, so row setup_slow fails, and the fault's [[fault]] entry names it.
-The same layout timed at the slow library by flow/timing.tcl's steps with word_period set to 1603 ps, ss's own
-top band, still missed by 70.3 ps on the same error count, so it would fail in silicon at ss and not only against
-the sign-off's shorter period. That rerun took 19.3 minutes of wall time and 34.9 CPU minutes with two threads.
-On a copy of 57739dc, with the global routing settings, the patch gave -326.2 ps at the slow library, every other
-row met, in 16.0 minutes of wall time and 27.9 CPU minutes.
+would (the first failure above). The sign-off times the layout at 1342 ps, where the patch fails row setup_slow,
+and the fault's [[fault]] entry names that row.
+
+The faulty layout below was built by benches/flow_bench.py on a copy of 96e2801 with the patch applied, with
+three threads, beside other jobs. It took 16.6 minutes of wall time and 37.6 CPU minutes, and gave -277.3 ps of
+setup and +47.2 ps of hold at the slow library, +191.6 ps and +18.2 ps at the fast one, 0 route violations and
+9989 instances on 1235.8 µm² of cells. The unpatched layout of the same commit, built the same way (12.7 minutes,
+28.9 CPU minutes), gave +108.0 ps of setup at the slow library. `make flow-periods` at 678eab6 then timed each
+routed layout at the slow library with the 5 % derate at four word periods. 2000 ps is the word clock in lock.
+1603 ps is an earlier ring's top band at ss (624 MHz in doc/notes/vco_drift.md), and 1585 ps the present ring's in
+the CI run of cba8139. 1342 ps is the sign-off's period, and there the timing gives the bench's own slacks.
+
+| Faulty layout, slow library | 2000 ps | 1603 ps | 1585 ps | 1342 ps |
+|---|---|---|---|---|
+| Failing setup endpoints | 0 | 9 | 15 | 20 |
+| PRBS error count (deserialiser.word[1] to error_checker.errors[8]) | +380.7 ps | -16.3 ps | -34.3 ps | -277.3 ps |
+| Sequencer's tuning compare (sequencer.count[0] to sequencer.above_tuning) | +563.6 ps | +166.6 ps | +148.6 ps | -94.4 ps |
+| Lock detector's window compare into the next window request (registers.target[0] to frequency_word.length[1]) | +656.0 ps | +259.0 ps | +241.0 ps | -2.0 ps |
+| Lock detector's own state (registers.target[0] to lock_detector.running) | +725.2 ps | +328.2 ps | +310.2 ps | +67.2 ps |
+| Worst setup slack of the layout | +372.0 ps (din[7] to deserialiser.word[15]) | -16.3 ps | -34.3 ps | -277.3 ps |
+
+At 1342 ps the 20 failing endpoints are the 16 bits of the error count, the sequencer's two tuning compares
+(above_tuning and below_tuning) and two bits of the window request's length. At 1603 and 1585 ps every failing
+endpoint is a bit of the error count, 9 and 15 of its 16, and the worst path runs through 13 full adders and 8
+half adders. At 2000 ps every endpoint meets. The worst setup slack of the unpatched layout was +378.0, +278.7,
++274.2 and +108.0 ps at the four periods, with no failing endpoint.
+
+The error count misses only at the top band's period, which the ring reaches during the band search, where the
+word carries no locked data. It is read as a figure only in the CTLE sweep of training.c, which follows the lock
+check at the 2 ns word clock and clears the count before each code. The sequencer does not read it, and its flops
+feed only the count itself and the register read (rtl/prbs_checker.sv, rtl/register_block.sv). Every path that
+the band search uses meets at the top band's period, and every path meets at 2 ns. The slip is therefore caught by
+the sign-off's period alone. These runs show no failure on a path whose result the logic uses at that period, and
+they claim nothing about silicon. An earlier layout of the patch, on a copy of 07c581e, missed by 70.3 ps at
+1603 ps on the same error count.
 
 On a copy of 656ff5b, with -no_pin_access and SKIP_REPORT_METRICS, the patch applied unchanged and the bench by hand
 (four threads, the machine otherwise nearly idle) gave -363.1 ps of setup at the slow library, the same as the CI
@@ -159,7 +188,7 @@ the access points held in the database. The global router updates them in its in
 its repair moves. This was checked in openroad on the baseline run's database after the clock tree. Twenty AO21x1
 cells were moved three sites after pin_access and global routing, legalised inside global_route -start_incremental
 and -end_incremental, and their preferred access points then matched those of a fresh pin_access on the saved
-database, 17 of them changed by the move. Cells that repair adds were checked by the planted fault below, whose
+database, 17 of them changed by the move. Cells that repair adds were checked by the planted fault above, whose
 global routing step inserted 17 buffers and resized 13 cells after pin_access. Its routed layout is the same DEF,
 byte for byte, as that of the CI run of 37b2f10, whose router found the access points again. DETAILED_ROUTE_ARGS
 replaces every argument that ORFS would give the router, so flow/config.mk repeats its defaults (the seed, 64
