@@ -115,7 +115,8 @@ def pulse_bits(sizes, order=ORDER):
     return patterns
 
 
-def pulse_deck(codes, sizes, step=PULSE_STEP, max_step=PULSE_MAX_STEP, order=ORDER, victim_level=None, offsets=None):
+def pulse_deck(codes, sizes, step=PULSE_STEP, max_step=PULSE_MAX_STEP, order=ORDER, victim_level=None, offsets=None,
+               solver="klu"):
     """One run through the channel for the codes, with the pulses of order: the first code's front end loads the
     termination as in the lane, and every other code's ctle, la and latch load hangs on ideal copies of the
     termination's outputs. At tt the copies' pulses stayed within 0.12 % of the victim's peak and 0.5 % of the
@@ -133,10 +134,10 @@ def pulse_deck(codes, sizes, step=PULSE_STEP, max_step=PULSE_MAX_STEP, order=ORD
     source = transmitter.deck(bits.get("victim"), bits.get("next"), bits.get("fext"), channel=sizes.channel.resolve(),
                               victim_level=victim_level)
     return front_end_deck(codes, source, [], f"tran {step * 1e12:g}p {stop * 1e12:.1f}p 0 {max_step * 1e12:g}p",
-                          "pulses.txt", offsets)
+                          "pulses.txt", offsets, solver)
 
 
-def front_end_deck(codes, source, first_outputs, analysis, table, offsets=None):
+def front_end_deck(codes, source, first_outputs, analysis, table, offsets=None, solver="klu"):
     """The first code's front end on the termination, the other codes' on ideal copies of its outputs (with offsets
     {code: V} on their inputs), run by analysis, writing the differential outputs of first_outputs and of every
     code's CTLE to table."""
@@ -144,7 +145,7 @@ def front_end_deck(codes, source, first_outputs, analysis, table, offsets=None):
     outputs = first_outputs + [("cp", "cn")] + [(f"cp_code{code}", f"cn_code{code}") for code in codes[1:]]
     return (spice.header() + frontend.front_end(codes[0], source) +
             "".join(frontend.front_end_copy(code, f"_code{code}", offsets.get(code, 0.0)) for code in codes[1:]) +
-            f".options klu {SHUNT}\n" +
+            f".options {'klu ' if solver == 'klu' else ''}{SHUNT}\n" +
             ".control\nsave " + " ".join(f"v({p}) v({n})" for p, n in outputs) + "\n" +
             f"{analysis}\n" +
             f"wrdata {table} " + " ".join(f"v({p})-v({n})" for p, n in outputs) + "\n"
@@ -187,12 +188,25 @@ def extract(time, values, launch, length, start=RECORD_START, step=GRID):
     return (numpy.interp(grid, time, values) - baseline) / 2
 
 
+OPERATING_POINT_FAILED = "Transient op failed"
+
+
 def pulse_sets(codes, folder, sizes, step=PULSE_STEP, max_step=PULSE_MAX_STEP, order=ORDER, victim_level=None,
                offsets=None):
     """{code: {pulse: samples}} at the CTLE output for the pulses of order, every code from one run."""
     folder = Path(folder)
     codes = list(codes)
-    spice.run(pulse_deck(codes, sizes, step, max_step, order, victim_level, offsets), folder, "pulses")
+    try:
+        spice.run(pulse_deck(codes, sizes, step, max_step, order, victim_level, offsets), folder, "pulses")
+    except spice.SimulationError:
+        # KLU's operating point failed at ff with doubled wire loads and the victim held low, where every gmin and
+        # source step ended singular; the sparse solver finds it, in about twice the time
+        log = folder / "pulses.log"
+        if not (log.is_file() and OPERATING_POINT_FAILED in log.read_text(errors="replace")):
+            raise
+        folder = folder / "sparse"
+        spice.run(pulse_deck(codes, sizes, step, max_step, order, victim_level, offsets, solver="sparse"), folder,
+                  "pulses")
     time, columns = read_waves(folder / "pulses.txt", len(codes))
     return {code: {which: extract(time, columns[:, index], launch, sizes.record * UI)
                    for which, launch in launches(sizes, order).items()}
