@@ -31,7 +31,20 @@ LOCKS = {f"lock_{corner}{suffix}": (corner, scale) for corner in CORNERS
          for suffix, scale in (("", 1.0), ("_low", 0.99), ("_high", 1.01))}
 # clk_ref held low from reset, clk_ref stopping in the band search, and a lock check running at start
 REFERENCE_CASES = ("no_reference", "reference_stops", "lock_check_at_start")
-CASES = (*LOCKS, "cal_fail", *REFERENCE_CASES, "reset", "replay")
+# A write of lock_check or fd_start while the sequencer measures, at tt: in the band search during the window of its
+# probe-th band (the first is 0), or in the frequency pump during its first double window. Probe 3 is the search's
+# first normal window and probe 4 its last. Each case must end as lock_tt does.
+REFUSED_WRITES = {
+    "lock_check_in_band_search": ("lock_check", plant.BAND_SEARCH, 3),
+    "quarter_window_in_band_search": ("quarter_window", plant.BAND_SEARCH, 3),
+    "double_window_in_band_search": ("double_window", plant.BAND_SEARCH, 4),
+    "lock_check_in_pump": ("lock_check", plant.FREQUENCY_PUMP, None),
+    "quarter_window_in_pump": ("quarter_window", plant.FREQUENCY_PUMP, None),
+    "double_window_in_pump": ("double_window", plant.FREQUENCY_PUMP, None),
+}
+# clk_ref stopping in the lock check and returning after the failure, and the divider's reset after a start
+SEQUENCER_CASES = ("reference_stops_in_lock_check", "div_reset_at_start")
+CASES = (*LOCKS, "cal_fail", *REFERENCE_CASES, *REFUSED_WRITES, *SEQUENCER_CASES, "reset", "replay")
 TOP = "logic_top"
 TOOLS = ("iverilog", "vvp")
 MAX_WORKERS = 2
@@ -52,6 +65,10 @@ REFERENCE_STOP_US = 2.0
 # a lock check running at start delays the band search by at most its window (1.152 us), that window's crossings
 # (four reference cycles) and two polls
 LOCK_CHECK_DELAY_US = 1.25
+# The sequencer counts silent words from its wait for the lock, which begins up to a poll and the few edges of its
+# lock request before the poll that stops clk_ref, and a poll sees the failure up to 17 words late.
+LOCK_STOP_WORDS = (SILENT_WORDS - 24, SILENT_WORDS + 24)
+DIV_RESET_FS = 4 * plant.REFERENCE_PERIOD_FS
 
 
 def corner_file(corner):
@@ -86,8 +103,8 @@ def check_inputs():
 def judge(case, outcome, expected=None):
     """(check, passed) pairs of one case from what its simulation found; outcome None for a case that did not run.
 
-    expected holds the lock cases' band, the replay's training result and, for the lock check at start, lock_tt's
-    time from start to the end of the band search.
+    expected holds the lock cases' band, the replay's training result, for the lock check at start lock_tt's time
+    from start to the end of the band search, and for a refused write lock_tt's band, words to done and status.
     """
     expected = expected or {}
     if outcome is None:
@@ -129,6 +146,45 @@ def judge(case, outcome, expected=None):
                    ("no cal_fail", outcome.get("cal_fail") == 0),
                    ("band search as quick as without the lock check",
                     took is not None and alone is not None and took <= alone + LOCK_CHECK_DELAY_US),
+                   ("known pins", outcome.get("unknown_bits", 1) == 0)]
+    elif case in REFUSED_WRITES:
+        _, state, _ = REFUSED_WRITES[case]
+        before, after, status = (outcome.get(name) for name in ("status_before_write", "status_after_write", "status"))
+        alone = expected.get("status")
+        checks += [("written while the sequencer measured in its step", before is not None and after is not None
+                    and before & plant.STATE_MASK == after & plant.STATE_MASK == state and bool(before & plant.FD_BUSY)),
+                   ("refused request flagged until the end", after is not None and status is not None
+                    and bool(after & status & plant.REFUSED)),
+                   ("no flag without the write", alone is not None and not alone & plant.REFUSED),
+                   ("state done", outcome.get("state") == plant.DONE), ("locked", outcome.get("locked") == 1),
+                   ("no cal_fail", outcome.get("cal_fail") == 0),
+                   ("band of the run without the write", outcome.get("band") is not None
+                    and outcome.get("band") == expected.get("band")),
+                   ("done at the same poll as without the write", outcome.get("end_words") is not None
+                    and outcome.get("end_words") == expected.get("end_words")),
+                   ("known pins", outcome.get("unknown_bits", 1) == 0)]
+    elif case == "reference_stops_in_lock_check":
+        states = [state for _, state in outcome.get("states") or []]
+        stop, end, after = outcome.get("stop_words"), outcome.get("end_words"), outcome.get("status_after_return")
+        lowest, highest = LOCK_STOP_WORDS
+        checks += [("state failed", outcome.get("state") == plant.FAILED), ("cal_fail", outcome.get("cal_fail") == 1),
+                   ("reason no reference", outcome.get("reason") == plant.NO_REFERENCE),
+                   ("in the lock check until the failure", len(states) > 1 and states[-2] == plant.LOCK_CHECKING),
+                   ("cal_fail within the limit of words", stop is not None and end is not None
+                    and lowest <= end - stop <= highest),
+                   ("window landed after the return", after is not None and bool(after & plant.FD_DONE)
+                    and not after & plant.FD_BUSY),
+                   ("lock detector stopped", after is not None and not after & plant.LOCK_BUSY),
+                   ("cal_fail and not locked after the return", after is not None and bool(after & plant.CAL_FAIL)
+                    and not after & plant.LOCKED),
+                   ("known pins", outcome.get("unknown_bits", 1) == 0)]
+    elif case == "div_reset_at_start":
+        changes, start = outcome.get("div_reset_changes"), outcome.get("start_fs")
+        searching = [time for time, state in outcome.get("polls") or [] if state == plant.BAND_SEARCH]
+        pulse = changes is not None and len(changes) == 2 and [level for _, level in changes] == [1, 0]
+        checks += [("one pulse after start", pulse and start is not None and changes[0][0] > start),
+                   ("four reference cycles long", pulse and changes[1][0] - changes[0][0] == DIV_RESET_FS),
+                   ("over before the band search", pulse and bool(searching) and changes[1][0] < searching[0]),
                    ("known pins", outcome.get("unknown_bits", 1) == 0)]
     elif case == "reset":
         checks += [("known outputs", outcome.get("unknown_bits", 1) == 0)]
@@ -273,6 +329,17 @@ def chain(folder, kind):
         outcomes[kind] = _attempt(errors, simulate, folder, kind, job)
     elif kind == "lock_check_at_start":
         outcomes[kind] = _attempt(errors, simulate, folder, kind, {"case": "lock_check_at_start"} | tt)
+    elif kind in REFUSED_WRITES or kind == "reference_stops_in_lock_check":
+        job = _attempt(errors, lock_job, "tt", 1.0)
+        if job is not None:
+            if kind in REFUSED_WRITES:
+                write, state, probe = REFUSED_WRITES[kind]
+                job |= {"case": "refused", "write": write, "state": state, "probe": probe}
+            else:
+                job |= {"case": "reference_returns"}
+            outcomes[kind] = _attempt(errors, simulate, folder, kind, job)
+    elif kind == "div_reset_at_start":
+        outcomes[kind] = _attempt(errors, simulate, folder, kind, {"case": "divider_reset"} | tt)
     elif kind == "reset":
         outcomes["reset"] = _attempt(errors, simulate, folder, "reset", {"case": "reset"} | tt)
     return outcomes, expected, errors
@@ -293,12 +360,15 @@ def run(folder, workers=MAX_WORKERS):
         context = multiprocessing.get_context("fork")
         with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
             # the replay, the longest, first
-            kinds = ["replay", *LOCKS, "cal_fail", *REFERENCE_CASES, "reset"]
+            kinds = ["replay", *LOCKS, "cal_fail", *REFERENCE_CASES, *REFUSED_WRITES, *SEQUENCER_CASES, "reset"]
             for found, wanted, logged in pool.map(chain, [folder] * len(kinds), kinds):
                 outcomes.update(found)
                 expected.update(wanted)
                 errors += logged
-    expected["lock_check_at_start"] = {"band_search_us": (outcomes.get("lock_tt") or {}).get("band_search_us")}
+    alone = outcomes.get("lock_tt") or {}
+    expected["lock_check_at_start"] = {"band_search_us": alone.get("band_search_us")}
+    for case in REFUSED_WRITES:
+        expected[case] = {name: alone.get(name) for name in ("band", "end_words", "status")}
     judged = {case: judge(case, outcomes.get(case), expected.get(case)) for case in CASES}
     (folder / "errors.log").write_text("\n".join(errors))
     summary = {case: {"checks": [[name, passed] for name, passed in judged[case]], "outcome": outcomes.get(case),

@@ -33,6 +33,8 @@ FD_BUSY = 1 << 10
 FD_DONE = 1 << 11
 PRBS_SYNC = 1 << 12
 LOCK_BUSY = 1 << 13
+# set by fd_start or lock_check while the sequencer runs, which this model does not have, so it reads 0 here
+REFUSED = 1 << 14
 STATUS_WRITABLE = STATE_MASK | CAL_FAIL | REASON_MASK
 FAILED = 9
 
@@ -365,6 +367,10 @@ class Registers:
         self.target = DEFAULTS[TARGET]
         self.hold_span = DEFAULTS[HOLD_SPAN]
 
+    def cal_fail_rise(self, status_write, value, timeout):
+        """Whether cal_fail rises at this edge, from a status write or else a time-out."""
+        return not self.cal_fail and bool(value & CAL_FAIL if status_write else timeout)
+
     def clock(self, write, address, value, soft_reset, timeout, read_data):
         if read_data is not None:
             self.bus_rdata = read_data
@@ -500,7 +506,7 @@ class Logic:
         timeout = watchdog.timeout(registers.state, registers.cal_fail, status_write, soft_reset)
         limit = watchdog.limit_next(registers.state, registers.timeouts)
         lock_start = lock_check
-        lock_stop = timeout or start
+        lock_stop = start or registers.cal_fail_rise(status_write, value, timeout)
         lock, again = lock.decide(lock_start, lock_stop, landing, frequency.counter, registers.target, sync_next,
                                   clean_next, soft_reset)
 

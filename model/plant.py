@@ -11,8 +11,8 @@ from model import parameters as parameters_module
 from model.logic import (  # noqa: F401
     BAND, CAL_FAIL, CONTROL, CONTROL_STORED, CTLE, DEFAULTS, DIV_RESET, ENABLE, FD_BUSY, FD_COUNT, FD_DONE, FD_START,
     FDN, FUP, HOLD_MASK, HOLD_SHIFT, HOLD_SPAN, ICP, LENGTH_MASK, LENGTH_SHIFT, LOCK_BUSY, LOCK_CHECK, LOCKED, MANUAL,
-    NAMES, NO_REFERENCE, PRBS_ERRORS, PRBS_SYNC, REASON_MASK, REASON_SHIFT, SOFT_RESET, START, STATE_MASK, STATUS,
-    STATUS_WRITABLE, TARGET, TIMEOUT_REASON, TIMEOUTS)
+    NAMES, NO_REFERENCE, PRBS_ERRORS, PRBS_SYNC, REASON_MASK, REASON_SHIFT, REFUSED, SOFT_RESET, START, STATE_MASK,
+    STATUS, STATUS_WRITABLE, TARGET, TIMEOUT_REASON, TIMEOUTS)
 
 REFERENCE_HZ = 156.25e6
 DIVISION = 8
@@ -267,20 +267,25 @@ class Lane:
 class Schedule:
     """Instants of clk_ref and clk_word in integer femtoseconds, with the lane advanced to each.
 
-    clk_ref has no rise from reference_stop_fs on, so that it stays low as a missing reference does.
+    clk_ref has no rise from reference_stop_fs on, so that it stays low as a missing reference does, until
+    reference_return_fs, after which its rises come back on their old grid. Either may be moved while it runs.
     """
 
-    def __init__(self, lane, reference_stop_fs=None):
+    def __init__(self, lane, reference_stop_fs=None, reference_return_fs=None):
         self.lane = lane
         self.references = 0
         self.reference_stop_fs = math.inf if reference_stop_fs is None else reference_stop_fs
+        self.reference_return_fs = math.inf if reference_return_fs is None else reference_return_fs
 
     def next(self):
         lane = self.lane
         while True:
             reference_fs = (self.references + 1) * REFERENCE_PERIOD_FS
-            if reference_fs >= self.reference_stop_fs:
+            if self.reference_stop_fs <= reference_fs < self.reference_return_fs:
                 reference_fs = math.inf
+                if not math.isinf(self.reference_return_fs):
+                    resume_fs = max(self.reference_return_fs, lane.time_fs + 1)
+                    reference_fs = math.ceil(resume_fs / REFERENCE_PERIOD_FS) * REFERENCE_PERIOD_FS
             word = lane.word_edge()
             if word is None and reference_fs == math.inf:
                 raise RuntimeError(f"clk_word and clk_ref both stopped at {lane.time_fs} fs")
@@ -300,7 +305,7 @@ class Schedule:
             clock = word is not None and not reference
         lane.advance(time_fs)
         if reference:
-            self.references += 1
+            self.references = reference_fs // REFERENCE_PERIOD_FS
         byte = None
         rise = fall = False
         if clock:

@@ -33,6 +33,7 @@ module cdr_logic (
     logic        clear_errors;
     logic        status_write;
     logic        divider_toggle;
+    logic        cal_fail_rise;
     logic        manual;
     logic [1:0]  manual_hold;
     logic        manual_enable;
@@ -83,10 +84,8 @@ module cdr_logic (
     logic        sequencer_enable;
     logic        sequencer_fup;
     logic        sequencer_fdn;
-    /* verilator lint_off UNUSEDSIGNAL */
-    // busy has no status bit, so it is left unread
+    logic        sequencer_divider_request;
     logic        sequencer_busy;
-    /* verilator lint_on UNUSEDSIGNAL */
 
     // reset synchronisers
     reset_synchroniser word_reset (.clk(clk_word), .rst_n, .rst_sync_n(word_rst_n));
@@ -99,8 +98,9 @@ module cdr_logic (
         .locked, .fd_busy, .fd_done, .prbs_sync, .lock_busy, .fd_count, .prbs_errors, .timeout,
         .sequencer_status_write, .sequencer_state, .sequencer_fail, .sequencer_reason,
         .sequencer_band_write, .sequencer_band, .sequencer_icp_write, .sequencer_icp,
+        .sequencer_divider_request, .sequencer_busy,
         .soft_reset, .start, .fd_start, .lock_check, .fd_length(bus_length), .clear_errors, .status_write,
-        .divider_toggle,
+        .divider_toggle, .cal_fail_rise,
         .manual, .hold(manual_hold), .enable(manual_enable), .fup(manual_fup), .fdn(manual_fdn),
         .code, .band, .icp, .state, .cal_fail, .timeouts, .target, .hold_span
     );
@@ -129,9 +129,10 @@ module cdr_logic (
         .accepted(window_accepted)
     );
 
-    // a start stops a running lock check, whose windows would otherwise hold the sequencer's back
+    // A start stops a running lock check, whose windows would otherwise hold the sequencer's back. So does the rise
+    // of cal_fail, from a time-out or any other failure, because a check left running can lock once clk_ref returns.
     lock_detector lock_detector (
-        .clk(clk_word), .rst_n(word_rst_n), .soft_reset, .start(lock_start), .stop(timeout || start), .landing,
+        .clk(clk_word), .rst_n(word_rst_n), .soft_reset, .start(lock_start), .stop(start || cal_fail_rise), .landing,
         .count(window_count), .target, .sync_next, .clean_next, .running(lock_busy), .locked,
         .again(lock_again)
     );
@@ -157,6 +158,7 @@ module cdr_logic (
         .reason(sequencer_reason),
         .band_write(sequencer_band_write), .band_value(sequencer_band),
         .icp_write(sequencer_icp_write), .icp_value(sequencer_icp),
+        .divider_request(sequencer_divider_request),
         .hold(sequencer_hold), .enable(sequencer_enable), .fup(sequencer_fup), .fdn(sequencer_fdn),
         .busy(sequencer_busy)
     );

@@ -28,6 +28,8 @@ module register_block (
     input  logic [4:0]  sequencer_band,
     input  logic        sequencer_icp_write,
     input  logic [2:0]  sequencer_icp,
+    input  logic        sequencer_divider_request,
+    input  logic        sequencer_busy,
 
     // strobes, all acting at the write's edge
     output logic        soft_reset,
@@ -38,6 +40,7 @@ module register_block (
     output logic        clear_errors,
     output logic        status_write,
     output logic        divider_toggle,
+    output logic        cal_fail_rise,
 
     // registers
     output logic        manual,
@@ -66,6 +69,10 @@ module register_block (
     logic        read;
     logic        control_write;
     logic        divider_request;
+    logic        sequencer_active;
+    logic        window_request;
+    logic        check_request;
+    logic        refused;
     logic [15:0] status;
     logic [15:0] selected;
 
@@ -74,10 +81,18 @@ module register_block (
     assign read = bus_valid && !bus_write;
     assign control_write = write && bus_address == CONTROL;
     assign soft_reset = control_write && bus_wdata[0];
-    assign divider_request = control_write && !bus_wdata[0] && bus_wdata[1];
     assign start = control_write && !bus_wdata[0] && bus_wdata[2] && !bus_wdata[3];
-    assign fd_start = control_write && !bus_wdata[0] && bus_wdata[9];
-    assign lock_check = control_write && !bus_wdata[0] && bus_wdata[12];
+    assign window_request = control_write && !bus_wdata[0] && bus_wdata[9];
+    assign check_request = control_write && !bus_wdata[0] && bus_wdata[12];
+
+    // A start's reset step pulses div_reset two edges later, and two flips of the toggle that close together can
+    // cancel in the reference domain's synchroniser, so the div_reset bit of a start's own write is dropped.
+    assign divider_request = control_write && !bus_wdata[0] && bus_wdata[1] && !start;
+
+    // the sequencer owns the frequency detector and the lock detector from its start to its end
+    assign sequencer_active = sequencer_busy || start;
+    assign fd_start = window_request && !sequencer_active;
+    assign lock_check = check_request && !sequencer_active;
     assign fd_length = bus_wdata[11:10];
     assign clear_errors = write && bus_address == PRBS_ERRORS;
     assign status_write = write && bus_address == STATUS;
@@ -143,14 +158,26 @@ module register_block (
         end
     end
 
+    // cal_fail rising at this edge, in the status fields' order
+    assign cal_fail_rise = !cal_fail
+                           && (status_write ? bus_wdata[5] : sequencer_status_write ? sequencer_fail : timeout);
+
+    // refused requests, kept until a soft reset or the next start
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) refused <= 1'b0;
+        else if (soft_reset) refused <= 1'b0;
+        else if ((window_request || check_request) && sequencer_active) refused <= 1'b1;
+        else if (start) refused <= 1'b0;
+    end
+
     // the divider's request toggle crosses to clk_ref, so a soft reset leaves it alone
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) divider_toggle <= 1'b0;
-        else if (divider_request) divider_toggle <= !divider_toggle;
+        else if (divider_request || sequencer_divider_request) divider_toggle <= !divider_toggle;
     end
 
     // read data
-    assign status = {2'b00, lock_busy, prbs_sync, fd_done, fd_busy, reason, cal_fail, locked, state};
+    assign status = {1'b0, refused, lock_busy, prbs_sync, fd_done, fd_busy, reason, cal_fail, locked, state};
 
     always_comb begin
         case (bus_address)

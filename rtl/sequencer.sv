@@ -35,6 +35,7 @@ module sequencer #(
     output logic [3:0]  reason,
     output logic        band_write, output logic [4:0] band_value,
     output logic        icp_write,  output logic [2:0] icp_value,
+    output logic        divider_request,
     output logic [1:0]  hold,
     output logic        enable, fup, fdn,
     output logic        busy);
@@ -209,6 +210,7 @@ module sequencer #(
         status_write <= 1'b0;
         band_write <= 1'b0;
         icp_write <= 1'b0;
+        divider_request <= 1'b0;
         cal_fail_last <= cal_fail;
         if (fd_done) outstanding <= 1'b0;
         if (fd_done || (step != MEASURE && step != LOCK_WAIT)) silent <= '0;
@@ -267,12 +269,13 @@ module sequencer #(
                 if (divide_count == 6'd1) step <= resume;
             end
 
-            // reset
+            // reset; div_reset stops clk_word for four reference cycles inside the wait
             RESET_ENTER: begin
                 status_write <= 1'b1;
                 state <= STATE_RESET;
                 fail <= 1'b0;
                 reason <= '0;
+                divider_request <= 1'b1;
                 hold <= HOLD_MIDDLE;
                 wait_count <= 16'(HOLD_SETTLE_WORDS);
                 step <= WAIT;
@@ -736,6 +739,7 @@ module sequencer #(
             status_write <= 1'b0;
             band_write <= 1'b0;
             icp_write <= 1'b0;
+            divider_request <= 1'b0;
             fd_length <= WINDOW_NORMAL;
             state <= '0;
             fail <= 1'b0;
@@ -757,6 +761,7 @@ module sequencer #(
             status_write <= 1'b0;
             band_write <= 1'b0;
             icp_write <= 1'b0;
+            divider_request <= 1'b0;
             hold <= HOLD_MIDDLE;
             enable <= 1'b0;
             fup <= 1'b0;

@@ -47,6 +47,8 @@ class Harness:
         self.outputs = {}
         self.events = 0
         self.actions = [(plant.RESET_RELEASE_FS, "rst_n", 1)]
+        # (time in fs, level) of every change of div_reset that a sample saw
+        self.div_reset_changes = []
 
     def _note(self, unknown):
         for name, bits in unknown.items():
@@ -56,6 +58,9 @@ class Harness:
         names = OUTPUTS if self.check_unknown else plant.PINS + ("locked", "bus_rdata")
         self.outputs, unknown = sample(self.dut, names)
         self._note(unknown)
+        level = self.outputs["div_reset"]
+        if level != (self.div_reset_changes[-1][1] if self.div_reset_changes else 0):
+            self.div_reset_changes.append((self.time_fs, level))
         self.lane.apply(self.outputs)
 
     async def _until(self, time_fs):

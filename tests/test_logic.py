@@ -345,6 +345,54 @@ def test_lock_detector_keeps_trying_outside_the_tolerance(bench):
     assert bench.read(logic.STATUS) & logic.LOCK_BUSY
 
 
+FAILED_WITHOUT_REFERENCE = logic.FAILED | logic.CAL_FAIL | logic.NO_REFERENCE << logic.REASON_SHIFT
+
+
+def running_lock_check(bench, target=580):
+    """A lock check that cannot pass, 100 words into its first window."""
+    clean_stream(bench)
+    bench.write(logic.TARGET, target)
+    bench.write(logic.CONTROL, logic.LOCK_CHECK)
+    bench.words(100)
+    assert bench.model.lock.running
+
+
+def test_rise_of_cal_fail_stops_a_lock_check(bench):
+    running_lock_check(bench)
+    bench.write(logic.STATUS, FAILED_WITHOUT_REFERENCE)
+    assert not bench.model.lock.running
+    landings = run_to_idle(bench)
+    assert len(landings) == 1 and abs(landings[0] - 576) <= 1
+    status = bench.read(logic.STATUS)
+    assert status & logic.FD_DONE and not status & (logic.FD_BUSY | logic.LOCK_BUSY | logic.LOCKED)
+    assert status & logic.CAL_FAIL
+
+
+@pytest.mark.parametrize("value", [logic.FAILED | logic.NO_REFERENCE << logic.REASON_SHIFT, 6])
+def test_status_write_without_cal_fail_leaves_a_lock_check_running(bench, value):
+    running_lock_check(bench)
+    bench.write(logic.STATUS, value)
+    bench.words(3 * 583)
+    assert bench.model.lock.running and bench.read(logic.STATUS) & logic.LOCK_BUSY
+
+
+def test_lock_check_runs_while_cal_fail_stays_set(bench):
+    bench.write(logic.STATUS, FAILED_WITHOUT_REFERENCE)
+    running_lock_check(bench)
+    bench.write(logic.STATUS, FAILED_WITHOUT_REFERENCE)
+    bench.words(3 * 583)
+    assert bench.model.lock.running and bench.read(logic.STATUS) & logic.LOCK_BUSY
+
+
+def test_time_out_stops_a_lock_check(bench):
+    running_lock_check(bench)
+    bench.write(logic.TIMEOUTS, 1)
+    bench.write(logic.STATUS, 6)
+    bench.until(lambda: bench.model.registers.cal_fail)
+    assert not bench.model.lock.running
+    assert (bench.read(logic.STATUS) & logic.REASON_MASK) >> logic.REASON_SHIFT == 8 + 6
+
+
 # registers
 def test_defaults_and_masks(bench):
     clean_stream(bench)

@@ -18,6 +18,8 @@ from training import host  # noqa: E402
 
 DESIGN = ROOT / "build" / "tests" / "parameters_design.json"
 LOCK_BANDS = {"tt": 16, "ss": 22, "ff": 15}
+DONE_STATUS = plant.DONE | plant.LOCKED | plant.FD_DONE | plant.PRBS_SYNC
+FAILED_STATUS = plant.FAILED | plant.CAL_FAIL | plant.NO_REFERENCE << plant.REASON_SHIFT
 PASSING = {
     **{case: {"state": 8, "locked": 1, "cal_fail": 0, "band": LOCK_BANDS[corner] + round(100 * (1 - scale)),
               "unknown_bits": 0} for case, (corner, scale) in logic_bench.LOCKS.items()},
@@ -28,6 +30,16 @@ PASSING = {
                         "end_words": 9017, "states": [[986, 2], [1003, 2], [1020, 2], [9000, 2], [9017, 9]]},
     "lock_check_at_start": {"state": 8, "locked": 1, "cal_fail": 0, "unknown_bits": 0, "band_search_us": 4.2,
                             "status_before_start": plant.LOCK_BUSY | plant.FD_BUSY, "status_after_start": plant.FD_BUSY},
+    **{case: {"state": 8, "locked": 1, "cal_fail": 0, "band": 9, "end_words": 7123,
+              "status": DONE_STATUS | plant.REFUSED, "status_before_write": state | plant.FD_BUSY,
+              "status_after_write": state | plant.FD_BUSY | plant.REFUSED, "unknown_bits": 0}
+       for case, (_, state, _) in logic_bench.REFUSED_WRITES.items()},
+    "reference_stops_in_lock_check": {"state": 9, "locked": 0, "cal_fail": 1, "reason": 6, "unknown_bits": 0,
+                                      "stop_words": 5950, "end_words": 14144,
+                                      "states": [[5933, 5], [5950, 6], [14127, 6], [14144, 9]],
+                                      "status_after_return": FAILED_STATUS | plant.FD_DONE | plant.PRBS_SYNC},
+    "div_reset_at_start": {"start_fs": 41_723_788, "div_reset_changes": [[57_601_000, 1], [83_201_000, 0]],
+                           "polls": [[98_962_942, 1], [130_486_827, 1], [162_010_711, 2]], "unknown_bits": 0},
     "reset": {"unknown_bits": 0},
     "replay": {"completed": True, "reads": 900, "trace_reads": 900, "mismatches": 0, "unknown_bits": 0},
 }
@@ -39,6 +51,7 @@ def steps(nearest):
 
 
 EXPECTED = {**{case: {"band_counts": steps(PASSING[case]["band"])} for case in logic_bench.LOCKS},
+            **{case: {"band": 9, "end_words": 7123, "status": DONE_STATUS} for case in logic_bench.REFUSED_WRITES},
             "replay": {"locked": True}, "lock_check_at_start": {"band_search_us": 3.6}}
 CASES = len(logic_bench.CASES)
 
@@ -198,6 +211,129 @@ def test_lock_check_at_start_must_run_before_and_stop_at_start():
     assert failed_checks("lock_check_at_start", status_after_start=None) == ["lock check stopped by start"]
     assert failed_checks("lock_check_at_start", state=9, locked=0, cal_fail=1, reason=10) == \
         ["state done", "locked", "no cal_fail"]
+
+
+def test_refused_writes_cover_both_steps_and_every_request():
+    cases = logic_bench.REFUSED_WRITES
+    assert sorted((write, state) for write, state, _ in cases.values()) == sorted(
+        (write, state) for write in ("lock_check", "quarter_window", "double_window")
+        for state in (plant.BAND_SEARCH, plant.FREQUENCY_PUMP))
+    assert all((probe is None) == (state == plant.FREQUENCY_PUMP) for _, state, probe in cases.values())
+
+
+REFUSED = list(logic_bench.REFUSED_WRITES)
+WRITTEN = "written while the sequencer measured in its step"
+FLAGGED = "refused request flagged until the end"
+SAME_BAND = "band of the run without the write"
+SAME_END = "done at the same poll as without the write"
+
+
+@pytest.mark.parametrize("case", REFUSED)
+@pytest.mark.parametrize("changes, failed", [
+    ({"band": 8}, [SAME_BAND]), ({"band": 10}, [SAME_BAND]), ({"band": None}, [SAME_BAND]),
+    ({"end_words": 7106}, [SAME_END]), ({"end_words": 7140}, [SAME_END]), ({"end_words": None}, [SAME_END]),
+    ({"status": DONE_STATUS}, [FLAGGED]), ({"status_after_write": plant.FD_BUSY | plant.BAND_SEARCH}, None),
+    ({"status_before_write": plant.KVCO | plant.FD_BUSY}, [WRITTEN]), ({"status_before_write": None}, [WRITTEN]),
+    ({"state": 9, "locked": 0, "cal_fail": 1}, ["state done", "locked", "no cal_fail"]),
+    ({"unknown_bits": 2}, ["known pins"])])
+def test_refused_write_must_leave_the_run_as_it_was(case, changes, failed):
+    _, state, _ = logic_bench.REFUSED_WRITES[case]
+    if "status_before_write" not in changes and changes.get("status_after_write") is not None:
+        # after the write in the wrong step, or without its flag
+        changes = {"status_after_write": changes["status_after_write"] & ~plant.STATE_MASK | state}
+        failed = [FLAGGED]
+    assert failed_checks(case, **changes) == failed
+
+
+@pytest.mark.parametrize("case", REFUSED)
+def test_refused_write_in_another_step_or_without_a_window_fails(case):
+    _, state, _ = logic_bench.REFUSED_WRITES[case]
+    other = plant.KVCO
+    assert failed_checks(case, status_after_write=other | plant.FD_BUSY | plant.REFUSED) == [WRITTEN]
+    assert failed_checks(case, status_before_write=state) == [WRITTEN]
+    assert failed_checks(case, status_after_write=None) == [WRITTEN, FLAGGED]
+
+
+@pytest.mark.parametrize("case", REFUSED)
+def test_refused_write_needs_the_run_without_it(case):
+    assert failed_checks(case) == []
+    checks = dict(logic_bench.judge(case, PASSING[case], {"band": 9, "end_words": 7123,
+                                                          "status": DONE_STATUS | plant.REFUSED}))
+    assert [name for name, passed in checks.items() if not passed] == ["no flag without the write"]
+    checks = dict(logic_bench.judge(case, PASSING[case], None))
+    assert [name for name, passed in checks.items() if not passed] == ["no flag without the write", SAME_BAND,
+                                                                       SAME_END]
+
+
+STOPPED = "lock detector stopped"
+LANDED = "window landed after the return"
+UNLOCKED = "cal_fail and not locked after the return"
+
+
+@pytest.mark.parametrize("after, failed", [
+    (FAILED_STATUS | plant.FD_DONE, []), (FAILED_STATUS | plant.FD_DONE | plant.LOCK_BUSY, [STOPPED]),
+    (FAILED_STATUS | plant.FD_DONE | plant.LOCKED, [UNLOCKED]), (FAILED_STATUS | plant.FD_BUSY, [LANDED]),
+    (FAILED_STATUS, [LANDED]), (plant.FAILED | plant.FD_DONE, [UNLOCKED]), (None, [LANDED, STOPPED, UNLOCKED])])
+def test_lock_check_stays_stopped_when_the_reference_returns(after, failed):
+    assert failed_checks("reference_stops_in_lock_check", status_after_return=after) == failed
+
+
+# 8192 words from the wait for the lock, which began up to 24 words before the stop, and a poll late
+@pytest.mark.parametrize("end_words, passed", [(14144, True), (5950 + 8168, True), (5950 + 8216, True),
+                                               (5950 + 8167, False), (5950 + 8217, False), (5950 + 4096, False),
+                                               (5950 + 16384, False), (None, False)])
+def test_lock_check_failure_comes_within_the_limit(end_words, passed):
+    failed = failed_checks("reference_stops_in_lock_check", end_words=end_words)
+    assert failed == ([] if passed else ["cal_fail within the limit of words"])
+
+
+def test_reference_must_stop_in_the_lock_check():
+    states = [[3100, 4], [3117, 4], [11300, 4], [11317, 9]]
+    assert failed_checks("reference_stops_in_lock_check", states=states) == ["in the lock check until the failure"]
+    assert "cal_fail within the limit of words" in failed_checks("reference_stops_in_lock_check", stop_words=None)
+    assert failed_checks("reference_stops_in_lock_check", reason=14) == ["reason no reference"]
+
+
+PULSE = "one pulse after start"
+LONG = "four reference cycles long"
+EARLY = "over before the band search"
+
+
+@pytest.mark.parametrize("changes, failed", [
+    ([[57_601_000, 1], [83_201_000, 0]], []), ([], [PULSE, LONG, EARLY]), (None, [PULSE, LONG, EARLY]),
+    ([[57_601_000, 1], [76_801_000, 0]], [LONG]), ([[57_601_000, 1], [89_601_000, 0]], [LONG]),
+    ([[32_001_000, 1], [57_601_000, 0]], [PULSE]), ([[57_601_000, 1]], [PULSE, LONG, EARLY]),
+    ([[57_601_000, 1], [83_201_000, 0], [96_001_000, 1], [121_601_000, 0]], [PULSE, LONG, EARLY]),
+    ([[140_801_000, 1], [166_401_000, 0]], [EARLY])])
+def test_div_reset_pulses_once_in_the_reset_step(changes, failed):
+    assert failed_checks("div_reset_at_start", div_reset_changes=changes) == failed
+
+
+def test_div_reset_case_needs_the_band_search():
+    polls = [[98_962_942, 1], [130_486_827, 1]]
+    assert failed_checks("div_reset_at_start", polls=polls) == [EARLY]
+    assert failed_checks("div_reset_at_start", start_fs=None) == [PULSE]
+
+
+def test_reference_returns_on_its_grid(lane):
+    frequency = 4e9
+    schedule = plant.Schedule(held_at(lane, frequency), reference_stop_fs=10_000_000)
+    events = events_until(schedule, 20_000_000)
+    assert [event.time_fs for event in events if event.reference] == [6_400_000]
+    schedule.reference_return_fs = 30_000_000
+    events = events_until(schedule, 40_000_000)
+    assert [event.time_fs for event in events if event.reference] == [32_000_000, 38_400_000]
+    assert sum(event.rise for event in events) == round(20e-9 * frequency / 8)
+
+    # moved while it runs: stopped from now, and back at a time already past, on the next edge of the grid
+    schedule.reference_stop_fs, schedule.reference_return_fs = events[-1].time_fs, math.inf
+    events = events_until(schedule, 60_000_000)
+    assert not any(event.reference for event in events)
+    schedule.reference_return_fs = 50_000_000
+    events = events_until(schedule, 71_000_000)
+    times = [event.time_fs for event in events]
+    assert [time for time, event in zip(times, events) if event.reference] == [64_000_000, 70_400_000]
+    assert times == sorted(set(times))
 
 
 def test_a_lock_without_band_counts_fails():

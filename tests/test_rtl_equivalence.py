@@ -237,6 +237,16 @@ def program(rng, model, line, chaos):
     yield ("write", logic.CONTROL, logic.LOCK_CHECK)
     yield from wait_for(lambda: not model.lock.running, 2500)
 
+    # a write that raises cal_fail stops a running lock check, and one while it is set does not
+    failed = logic.FAILED | logic.CAL_FAIL | logic.NO_REFERENCE << logic.REASON_SHIFT
+    yield ("write", logic.TARGET, 600)
+    for _ in range(2):
+        yield ("write", logic.CONTROL, logic.LOCK_CHECK)
+        yield from idle(300)
+        yield ("write", logic.STATUS, failed)
+        yield from idle(20)
+        yield ("read", logic.STATUS)
+
     # watchdog time-outs
     for state, timeouts in ((1, 1), (5, 8)):
         yield ("write", logic.TIMEOUTS, timeouts)
@@ -341,7 +351,11 @@ async def rtl_against_model(dut):
         number += 1
         if word and request and request[:2] == ("write", logic.CONTROL) and request[2] & logic.FD_START:
             seen[f"request while {('idle', 'pending', 'counting')[model.frequency_word.state]}"] += 1
+        checking = model.lock.running
         read = model.edge(word, reference, bool(rst_n), byte_fall, byte_rise, request if word else None)
+        seen["lock check stopped by cal_fail"] += (word and checking and not model.lock.running and request is not None
+                                                   and request[:2] == ("write", logic.STATUS)
+                                                   and bool(request[2] & logic.CAL_FAIL))
         history = (history + [f"{number} {time} word={int(word)} ref={int(reference)} rst_n={rst_n} "
                               f"din={byte_fall:02x},{byte_rise:02x} request={request if word else None}"])[-12:]
         _compare(dut, model, number, time, history, read)
@@ -383,7 +397,7 @@ async def rtl_against_model(dut):
     short += [f"read {address}" for address in range(16) if seen[f"read {address}"] == 0]
     short += [name for name in ("soft reset", *(f"window {length}" for length in range(4))) if seen[name] == 0]
     short += [name for name in ("queued", "request while pending", "request while counting", "line zero",
-                                "line one", "line random") if seen[name] == 0]
+                                "line one", "line random", "lock check stopped by cal_fail") if seen[name] == 0]
     assert not short, f"the stimulus never reached {short}"
 
 

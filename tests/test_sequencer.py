@@ -157,6 +157,7 @@ def test_locks_on_the_nearest_band(regression, name):
     assert passed
     assert result["state"] == 8 and not result["cal_fail"] and result["locked"]
     assert result["band"] == result["expected_band"] and result["icp"] == result["expected_icp"]
+    assert result["divider_requests"] == [1]
     assert result["steps_us"]["4"] < 0.8 * PUMP_TIMEOUT_US
     assert abs(result["frequency_hz"] - 4e9) < 1e6
     assert result["pump_holds"][:2] == [2, 0], result["pump_holds"]

@@ -318,6 +318,15 @@ def test_reference_stopping_in_the_lock_check_ends_it(design_run, tmp_path, buil
     check = trace.index(("write", plant.CONTROL, plant.MANUAL | plant.ENABLE | plant.LOCK_CHECK))
     assert polls_until_failure(trace, check) == 490
 
+    # The failure's write of cal_fail stopped the lock check, so once clk_ref returns its waiting window lands and
+    # nothing locks, although the loop still tracks. 1300 words hold two lock windows.
+    bus = result["plant"]
+    bus.schedule.reference_return_fs = bus.lane.time_fs
+    bus.wait(1300)
+    status = bus.read(plant.STATUS)
+    assert status & plant.FD_DONE and status & plant.CAL_FAIL and status & plant.PRBS_SYNC
+    assert not status & (plant.FD_BUSY | plant.LOCK_BUSY | plant.LOCKED)
+
 
 # Band 0 reads 475 at the middle hold, so a target of 465 lies under every reading and inside band 0's tuning. The
 # band search used to read the reading of band -1, below its array, whenever it ended on band 0.

@@ -48,6 +48,7 @@
 #define STATUS_FD_DONE (1u << 11)
 #define STATUS_PRBS_SYNC (1u << 12)
 #define STATUS_LOCK_BUSY (1u << 13)
+#define STATUS_REFUSED (1u << 14)
 
 enum training_state {
     STATE_IDLE = 0,

@@ -106,6 +106,7 @@ class Plant:
         self.windows = []           # (owner, length, hold, band, count)
         self.band_writes = []
         self.icp_writes = []
+        self.divider_requests = []  # state at each request of div_reset
         self.pump_holds = []        # hold levels in the frequency pump's state, in order
         self.errors = []
         self.timeout_at = None
@@ -145,6 +146,8 @@ class Plant:
             self.states.append((self.time, self.state, int(self.cal_fail), self.reason))
         if self.state == 4 and not self.cal_fail and (not self.pump_holds or self.pump_holds[-1] != pins["hold"]):
             self.pump_holds.append(pins["hold"])
+        if pins["divider_request"]:
+            self.divider_requests.append(self.state)
         if pins["band_write"]:
             self.band = pins["band_value"]
             self.band_writes.append(self.band)
@@ -257,7 +260,7 @@ class Plant:
             self.states.append((self.time, self.state, 1, self.reason))
 
 
-STROBES = ("fd_request", "lock_request", "status_write", "band_write", "icp_write")
+STROBES = ("fd_request", "lock_request", "status_write", "band_write", "icp_write", "divider_request")
 PINS = ("hold", "enable", "fup", "fdn")
 VALUES = {"fd_request": ("fd_length",), "status_write": ("state", "fail", "reason"), "band_write": ("band_value",),
           "icp_write": ("icp_value",)}
@@ -324,6 +327,7 @@ async def run(dut, plant, limit_s=40e-6, after_end_s=2e-6):
         "steps_us": {str(state): round(value, 4) for state, value in steps.items()},
         "end_us": None if ended is None else 1e6 * (ended - start_time),
         "windows": plant.windows, "band_writes": plant.band_writes, "icp_writes": plant.icp_writes,
+        "divider_requests": plant.divider_requests,
         "pump_holds": plant.pump_holds,
         "errors": plant.errors, "frequency_hz": plant.loop.frequency(),
         "timeout_us": None if plant.timeout_at is None else 1e6 * (plant.timeout_at - start_time),
@@ -357,6 +361,7 @@ async def lock(dut, case, parameters_):
                   expected_icp=c_icp(lows[0], highs[0], plant.hold_span_mv))
     assert not result["errors"], result["errors"]
     assert result["states"] == [1, 2, 3, 4, 5, 6, 8], result["states"]
+    assert result["divider_requests"] == [1], result["divider_requests"]
     assert result["state"] == 8 and not result["cal_fail"] and result["reason"] == 0 and result["locked"]
     assert result["band"] == result["expected_band"]
     assert result["icp"] == result["expected_icp"]
@@ -371,6 +376,7 @@ async def edge_failure(dut, case, parameters_):
     result = save(case, await run(dut, Plant(parameters_, **options), limit_s=30e-6))
     assert not result["errors"], result["errors"]
     assert result["states"] == states, result["states"]
+    assert result["divider_requests"] == [1], result["divider_requests"]
     assert result["state"] == FAILED and result["cal_fail"] and result["reason"] == expected
     assert result["timeout_us"] is None
     pins = result["final_pins"]

@@ -469,11 +469,11 @@ bench replays the register trace of that run on the RTL.
 
 | Address | Register | Reset | Fields |
 |---|---|---|---|
-| 0x0 | control | 0x0000 | 0 soft_reset (self-clearing), 1 div_reset (self-clearing, stops clk_word for 4 reference cycles), 2 start (acquisition by the sequencer, which also stops a running lock check), 3 manual, 5:4 hold (0 released, 1 low, 2 middle, 3 high), 6 enable, 7 fup, 8 fdn, 9 fd_start (self-clearing), 11:10 fd_length (0 and 3: 180, 1: 45, 2: 360 reference cycles), 12 lock_check (self-clearing, runs until lock, a time-out, start or soft_reset) |
+| 0x0 | control | 0x0000 | 0 soft_reset (self-clearing), 1 div_reset (self-clearing, stops clk_word for 4 reference cycles, ignored in a write of start, whose reset step pulses it), 2 start (acquisition by the sequencer, which also stops a running lock check), 3 manual, 5:4 hold (0 released, 1 low, 2 middle, 3 high), 6 enable, 7 fup, 8 fdn, 9 fd_start (self-clearing, refused while the sequencer runs), 11:10 fd_length (0 and 3: 180, 1: 45, 2: 360 reference cycles), 12 lock_check (self-clearing, refused while the sequencer runs, runs until lock, the rise of cal_fail, start or soft_reset) |
 | 0x1 | ctle | 0x0003 | 2:0 CTLE code |
 | 0x2 | band | 0x0010 | 4:0 VCO band |
 | 0x3 | icp | 0x0004 | 2:0 pump current code |
-| 0x4 | status | 0x0000 | 3:0 state, 4 locked, 5 cal_fail, 9:6 reason, 10 fd_busy, 11 fd_done (cleared by fd_start), 12 prbs_sync, 13 lock_busy |
+| 0x4 | status | 0x0000 | 3:0 state, 4 locked, 5 cal_fail, 9:6 reason, 10 fd_busy, 11 fd_done (cleared by fd_start), 12 prbs_sync, 13 lock_busy, 14 refused (set when fd_start or lock_check is written while the sequencer runs or together with start, and the request is then ignored; cleared by soft_reset and by the next start; not writable) |
 | 0x5 | fd_count | 0x0000 | clk_word rising edges counted over the last window, valid two reference cycles after it ends |
 | 0x6 | prbs_errors | 0x0000 | saturating bit-error count of the PRBS7 checker, cleared by any write |
 | 0x7 | timeouts | 0x0008 | time-out scale: a step's limit is its base times 64 reference cycles times this value over 8 |
@@ -501,7 +501,7 @@ sets off and which runs steps 1 to 6 with the same states and reason codes:
 
 | State | Step | Time-out base (409.6 ns units) | What it does |
 |---|---|---|---|
-| 1 | reset | 2 | soft reset and div_reset, CTLE code 3 |
+| 1 | reset | 2 | filter held at the middle for 32 words, during which div_reset stops clk_word for 4 reference cycles; the training code writes soft_reset first, which sets CTLE code 3 and the other defaults, while the sequencer leaves the registers as written |
 | 2 | band search | 20 | filter held at the middle, binary search over the bands with quarter windows for the first three steps, a sixth window where a neighbour lacks a full reading, a seventh at the band beyond a candidate that a quarter window put on the wrong side of the target, nearest band to the target count, ties to the lower band; the top or bottom band is given up only 35 counts beyond its reading, past any band's tuning |
 | 3 | kvco | 8 | one window each at hold low and hold high, KVCO from the two counts over the hold span, and the icp code whose current times KVCO is nearest the nominal product |
 | 4 | frequency pump | 56 | hold released, then fup or fdn pulses of up to 1024 words sized from the pump's own readings, each aimed 1.5 counts past the target, until a double window reads exactly twice the target count or two double readings of opposite sign bound it, where the pump ends at the regula falsi point between them; at most three double windows |
