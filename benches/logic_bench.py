@@ -152,7 +152,8 @@ def judge(case, outcome, expected=None):
         before, after, status = (outcome.get(name) for name in ("status_before_write", "status_after_write", "status"))
         alone = expected.get("status")
         checks += [("written while the sequencer measured in its step", before is not None and after is not None
-                    and before & plant.STATE_MASK == after & plant.STATE_MASK == state and bool(before & plant.FD_BUSY)),
+                    and before & plant.STATE_MASK == after & plant.STATE_MASK == state
+                    and bool(before & plant.FD_BUSY)),
                    ("refused request flagged until the end", after is not None and status is not None
                     and bool(after & status & plant.REFUSED)),
                    ("no flag without the write", alone is not None and not alone & plant.REFUSED),

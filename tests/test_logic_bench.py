@@ -232,25 +232,20 @@ SAME_END = "done at the same poll as without the write"
 @pytest.mark.parametrize("changes, failed", [
     ({"band": 8}, [SAME_BAND]), ({"band": 10}, [SAME_BAND]), ({"band": None}, [SAME_BAND]),
     ({"end_words": 7106}, [SAME_END]), ({"end_words": 7140}, [SAME_END]), ({"end_words": None}, [SAME_END]),
-    ({"status": DONE_STATUS}, [FLAGGED]), ({"status_after_write": plant.FD_BUSY | plant.BAND_SEARCH}, None),
-    ({"status_before_write": plant.KVCO | plant.FD_BUSY}, [WRITTEN]), ({"status_before_write": None}, [WRITTEN]),
+    ({"status": DONE_STATUS}, [FLAGGED]), ({"status_before_write": plant.KVCO | plant.FD_BUSY}, [WRITTEN]),
+    ({"status_before_write": None}, [WRITTEN]),
     ({"state": 9, "locked": 0, "cal_fail": 1}, ["state done", "locked", "no cal_fail"]),
     ({"unknown_bits": 2}, ["known pins"])])
 def test_refused_write_must_leave_the_run_as_it_was(case, changes, failed):
-    _, state, _ = logic_bench.REFUSED_WRITES[case]
-    if "status_before_write" not in changes and changes.get("status_after_write") is not None:
-        # after the write in the wrong step, or without its flag
-        changes = {"status_after_write": changes["status_after_write"] & ~plant.STATE_MASK | state}
-        failed = [FLAGGED]
     assert failed_checks(case, **changes) == failed
 
 
 @pytest.mark.parametrize("case", REFUSED)
-def test_refused_write_in_another_step_or_without_a_window_fails(case):
+def test_refused_write_in_another_step_or_without_a_window_or_flag_fails(case):
     _, state, _ = logic_bench.REFUSED_WRITES[case]
-    other = plant.KVCO
-    assert failed_checks(case, status_after_write=other | plant.FD_BUSY | plant.REFUSED) == [WRITTEN]
+    assert failed_checks(case, status_after_write=plant.KVCO | plant.FD_BUSY | plant.REFUSED) == [WRITTEN]
     assert failed_checks(case, status_before_write=state) == [WRITTEN]
+    assert failed_checks(case, status_after_write=state | plant.FD_BUSY) == [FLAGGED]
     assert failed_checks(case, status_after_write=None) == [WRITTEN, FLAGGED]
 
 

@@ -56,7 +56,7 @@ struct lane {
     int hold_span_mv;
 };
 
-/* the rise of cal_fail also stops a running lock check, which could otherwise lock once the reference returns */
+/* the rise of cal_fail also stops a running lock check, which could lock once the reference returns */
 static int fail(struct lane *lane, int reason)
 {
     lane->bus->write(REG_STATUS, (uint16_t)(STATE_FAILED | STATUS_CAL_FAIL | ((unsigned)reason << STATUS_REASON_SHIFT)));
