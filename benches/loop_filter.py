@@ -1,4 +1,5 @@
-"""Buffer relation and held state of the loop filter, and the filter state that gives a wanted vctrl."""
+"""Buffer relation and held state of the loop filter, the filter state that gives a wanted vctrl, and the filter's
+AC runs."""
 
 import argparse
 import os
@@ -17,6 +18,7 @@ POINTS = 65
 AC_RANGE_HZ = (1e4, 1e9)
 AC_POINTS_A_DECADE = 20
 BIAS_HENRY = "1meg"
+LOOP_RANGE_HZ = (1e3, 1e10)
 
 # the ring's varactors on vctrl are device capacitance, so this load does not follow cscale; the wire is as in the lane
 VCO_LOAD = "Cvco vctrl 0 180f\nCwire vctrl 0 {0.2f*40*wire*cscale}\n"
@@ -137,6 +139,99 @@ def transimpedance(corner=None, folder=None):
     return read_ac(folder / "ac.txt", points)
 
 
+def opened_cell():
+    """loop_filter_opened, the filter with a zero-volt AC source between vctrl and the buffer's feedback gate.
+
+    The gate draws no current at the loop's crossover against the output's impedance into its load, so the buffer's
+    loop gain is -v(vctrl) / v(feedback_gate), with the loop closed for the operating point.
+    """
+    text = Path(os.environ["SIGNOFF_NETLIST"] if "SIGNOFF_NETLIST" in os.environ else
+                spice.ROOT / "circuits" / "loop_filter.sp").read_text()
+    cells = spice.subcircuits(text)
+    if "loop_filter" not in cells or "loop_filter_pair" not in cells:
+        raise spice.SimulationError("the netlist has no loop_filter or loop_filter_pair")
+    ports = cells["loop_filter_pair"].split("\n")[0].split()[2:]
+    if "gate_minus" not in ports:
+        raise spice.SimulationError("loop_filter_pair has no gate_minus port")
+    gate = ports.index("gate_minus") + 1
+    lines = cells["loop_filter"].split("\n")
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["Xpair_feedback"]]
+    if len(found) != 1 or lines[found[0]].split()[gate] != "vctrl":
+        raise spice.SimulationError("the buffer's feedback pair does not take its gate_minus from vctrl")
+    words = lines[found[0]].split("$")[0].split()
+    words[gate] = "feedback_gate"
+    lines[found[0]] = " ".join(words)
+    lines[0] = lines[0].replace("loop_filter", "loop_filter_opened", 1)
+    return "\n".join(lines[:-1] + ["Vloop_inject feedback_gate vctrl dc 0 ac 1", lines[-1]]) + "\n"
+
+
+def loop_deck(corner=None):
+    """The buffer's loop gain with outp and outn held at the common mode, the window's middle, and the ring's
+    load on vctrl."""
+    vdd = spice.parameters(corner)["vdd"]
+    decades = numpy.log10(LOOP_RANGE_HZ[1] / LOOP_RANGE_HZ[0])
+    return (spice.header(corner) + own_cell() + opened_cell() +
+            "Vsupply vdd 0 {vdd}\nIbias vdd bias 20u\nVhold0 hold0 0 0\nVhold1 hold1 0 0\n"
+            f"Vcommon outp 0 {common_mode(vdd):.5f}\nVequal outn outp 0\n"
+            "xlf outp outn hold0 hold1 bias vctrl vdd 0 loop_filter_opened\n" + VCO_LOAD +
+            ".control\nop\n"
+            f"ac dec {AC_POINTS_A_DECADE} {LOOP_RANGE_HZ[0]:g} {LOOP_RANGE_HZ[1]:g}\n"
+            "let loop = -v(vctrl) / v(xlf.feedback_gate)\nlet loop_re = real(loop)\nlet loop_im = imag(loop)\n"
+            "wrdata loop.txt loop_re loop_im\n"
+            f"echo {spice.DONE}\n.endc\n"), round(decades * AC_POINTS_A_DECADE) + 1
+
+
+def read_loop(path, points=None):
+    """(frequency, complex loop gain) from the loop-gain run's wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"{path}: no loop-gain output")
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: garbled loop-gain output ({error})") from None
+    if data.shape[1] != 4 or data.shape[0] < 2 or (points and data.shape[0] != points) or not numpy.all(numpy.isfinite(data)):
+        raise spice.SimulationError(f"{path}: loop-gain output of {data.shape} is not the two columns of the run")
+    frequency = data[:, 0]
+    if not numpy.all(numpy.diff(frequency) > 0) or numpy.any(data[:, 2] != frequency):
+        raise spice.SimulationError(f"{path}: loop-gain frequencies are not one rising sweep")
+    return frequency, data[:, 1] + 1j * data[:, 3]
+
+
+def phase_margin(frequency, loop):
+    """(unity-gain frequency, phase margin in degrees) of a negative-feedback loop gain.
+
+    The crossing is the first fall of |loop| through 1, interpolated in log frequency and log magnitude, and the
+    phase is unwrapped from the lowest frequency, where the loop gain must be real and positive.
+    """
+    frequency, loop = numpy.asarray(frequency, float), numpy.asarray(loop, complex)
+    if frequency.ndim != 1 or frequency.shape != loop.shape or frequency.size < 3:
+        raise ValueError("loop gain and frequency garbled")
+    if not numpy.all(numpy.isfinite(frequency)) or not numpy.all(numpy.isfinite(loop)) or numpy.any(numpy.diff(frequency) <= 0):
+        raise ValueError("loop gain not finite or frequency not rising")
+    magnitude = numpy.abs(loop)
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(loop)))
+    if not magnitude[0] > 1 or abs(phase[0]) > 45:
+        raise ValueError(f"loop gain at {frequency[0]:g} Hz is {loop[0]:.3g}, not above one with a phase near zero")
+    below = numpy.where(magnitude <= 1)[0]
+    if not below.size:
+        raise ValueError(f"loop gain stays above one up to {frequency[-1]:g} Hz")
+    after = below[0]
+    span = numpy.log(frequency[after - 1:after + 1])
+    fall = numpy.log(magnitude[after - 1:after + 1])
+    share = fall[0] / (fall[0] - fall[1])
+    unity = float(numpy.exp(span[0] + share * (span[1] - span[0])))
+    return unity, float(180 + phase[after - 1] + share * (phase[after] - phase[after - 1]))
+
+
+def buffer_margin(corner=None, folder=None):
+    """(unity-gain frequency, phase margin) of the buffer with the ring's load on vctrl."""
+    folder = Path(folder or default_folder(corner))
+    body, points = loop_deck(corner)
+    spice.run(body, folder, "loop")
+    return phase_margin(*read_loop(folder / "loop.txt", points))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner")
@@ -157,6 +252,11 @@ def main():
     for vctrl in (0.25, 0.35, 0.45):
         state = filter_state(vctrl, arguments.corner, folder=folder)
         print(f"state_{int(vctrl * 100)} = " + " ".join(f"{node}={volts:.4f}" for node, volts in state.items()))
+    frequency, impedance, _ = transimpedance(arguments.corner, folder)
+    print(f"transimpedance_1mhz_kohm = {abs(numpy.interp(1e6, frequency, impedance)) / 1e3:.3f}")
+    unity, margin = buffer_margin(arguments.corner, folder)
+    print(f"buffer_unity_mhz = {unity / 1e6:.2f}")
+    print(f"buffer_phase_margin_deg = {margin:.1f}")
 
 
 if __name__ == "__main__":

@@ -4,8 +4,8 @@ compliance against it, and its settling and drift after the legs are handed the 
 The detector's pulses are stood in for by CML pulse trains slowed eightfold (a 1 ns bit, an error pulse of 0.5 ns
 and a reference pulse of 1 ns per transition), so that the pump sees the same average currents as at 8 Gb/s. Their
 levels and source resistance are the XOR's own at the corner, from a DC run of hogge_xor on the bias block driven
-by a transparent hogge_latch with a probe current into its output, and they reach the pump through 10 um of route.
-clk runs at 500 MHz, so rotation and swapping are real. The pump runs icp code 2, the one chosen at tt, and
+by a transparent hogge_latch with a probe current into its output, and they reach the pump through the lane's
+route (XOR_ROUTE_UM). clk runs at 500 MHz, so rotation and swapping are real. The pump runs icp code ICP_CODE, and
 common-mode source a carries a 5 mV threshold shift, about 10 % of its current.
 
 The level is found without waiting for the loop. Each density and window point is one run with the filter nodes
@@ -16,13 +16,17 @@ current equals the one the legs sink. The compliance of each side comes from a s
 legs held in one role and clk stopped.
 
 The settling and the drift come from one run of the pump on the filter in the acquisition's order. The filter is
-held at the middle code with enable low, so the legs are off and the feedback has nothing to balance. The hold is
-released at 20 ns, the frequency pump gives two one-sided fup and two fdn pulses of 4 ns, and enable rises at
-60 ns, when the legs start to sink their 2 units at density 1 and the common mode steps down. Settling is timed
-from that hand-off to the final level, and the drift is the slope over the last 60 ns of the 400 ns run. The
-settling row fails a feedback that is too weak to return the common mode after hand-off: one with a tenth of
-its gain (tests/faults/pump_cmfb_gain_tenth.patch) settles in 0.17 us at ss with rscale and cscale 0.8 and also
-fails every other pump_cm row there. At tt such a feedback stops the bench at the held ramp.
+held at the middle code with enable low, so the legs are off and the feedback has nothing to balance. Its nodes
+start from .ic at the filter's common mode, which leaves cm_gate near its balance rather than at its legs-off top.
+The hold is released at 20 ns, the frequency pump gives two one-sided fup and two fdn pulses of 4 ns, and enable
+rises at 60 ns, when the legs start to sink their 2 units at density 1 and the common mode steps down. Settling is
+timed from that hand-off to the final level, and the drift is the slope over the last 60 ns of the 400 ns run.
+
+Two more closed runs start at the window's ends, where the feedback tails' gain changes sign. Each starts from the
+operating point with enable low and the filter held at the low or the high code, releases the hold, gives one
+200 ns frequency pulse outward (fdn from the low hold, fup from the high one), as the training's pump does when it
+starts from a hold, and hands off. Each gives its settling from hand-off and the least margin of either side to
+the compliance after hand-off, with the feedback's offset on the side that it eats.
 
 CMFB_OFFSET_3SIGMA is the common-mode feedback's offset that benches/pdcp.py applies for the spread of the
 closed-loop common mode. It counts the input pairs, the load mirror and the tails, each by its area. The headroom
@@ -56,8 +60,12 @@ MAX_STEP = 5e-12
 DENSITIES = {"eighth": 8, "quarter": 4, "half": 2, "full": 1}
 POINTS = {"low": 0.25, "middle": 0.35, "high": 0.45}
 SOURCE_SHIFT = 0.005
-ROUTE = "{0.2f*10*wire*cscale}"
-ICP_CODE = 2
+# the XOR to the pump, 10 um inside hogge_pd and 20 um beyond it in the lane and pdcp
+XOR_ROUTE_UM = 30
+DETECTOR_ROUTE_UM = 10
+ROUTE = f"{{0.2f*{XOR_ROUTE_UM}*wire*cscale}}"
+# the largest code that the training chooses at any of the CI's lane points
+ICP_CODE = 5
 COMMON_SPAN = 0.16
 COMMON_POINTS = 321
 
@@ -82,6 +90,15 @@ STOP = 0.4e-6
 CLOSED_DENSITY = "full"
 TOLERANCE = 0.002
 DRIFT_SPAN = 0.06e-6
+
+# closed runs from the hold ends. The operating point at enable low gives the held state, so the hold is released
+# early, and the one pulse ends shortly before hand-off
+END_HOLDS = {"low": 1, "high": 3}
+END_PULSES = {"low": "fdn", "high": "fup"}
+END_RELEASE = 4e-9
+END_PULSE = (8e-9, 208e-9)
+END_HANDOFF = 0.22e-6
+END_STOP = 0.56e-6
 
 # 10 mV sigma a pair at the feedback's first sizes, falling as the square root of the fins. The two input pairs
 # average, and the load mirror and the tails reach the level through 0.87 and 0.57 of their threshold difference
@@ -140,26 +157,55 @@ def filter_cell(path=None):
     return f'.include "{Path(path).resolve() if path else spice.ROOT / "circuits" / "loop_filter.sp"}"\n'
 
 
-def controls(vdd, code=ICP_CODE, acquisition=False):
-    """Enable, frequency pulses and icp: enable high throughout, or the acquisition's pulses and hand-off."""
-    if not acquisition:
+def sequence(start="middle"):
+    """(hold code, release, frequency pulses, hand-off, end) of the closed run that starts at the middle or at the
+    low or high hold."""
+    if start == "middle":
+        return 2, RELEASE, ACQUISITION, HANDOFF, STOP
+    if start not in END_HOLDS:
+        raise ValueError(f"a closed run starts at the middle, low or high hold, not {start!r}")
+    return END_HOLDS[start], END_RELEASE, ((END_PULSES[start], *END_PULSE),), END_HANDOFF, END_STOP
+
+
+def controls(vdd, code=ICP_CODE, acquisition=None):
+    """Enable, frequency pulses and icp: enable high throughout, or the pulses and hand-off of the closed run that
+    starts at acquisition (see sequence)."""
+    if acquisition is None:
         steps = "Venable enable 0 {vdd}\nVfup fup 0 0\nVfdn fdn 0 0\n"
     else:
-        steps = f"Venable enable 0 pwl({ramp_points([(HANDOFF, STOP)], vdd)})\n"
+        _, _, frequency_pulses, handoff, stop = sequence(acquisition)
+        steps = f"Venable enable 0 pwl({ramp_points([(handoff, stop)], vdd, stop)})\n"
         for name in ("fup", "fdn"):
-            pulses_of = [(start, stop) for pulse, start, stop in ACQUISITION if pulse == name]
-            steps += f"V{name} {name} 0 pwl({ramp_points(pulses_of, vdd)})\n"
+            pulses_of = [(start, end) for pulse, start, end in frequency_pulses if pulse == name]
+            steps += f"V{name} {name} 0 " + (f"pwl({ramp_points(pulses_of, vdd, stop)})\n" if pulses_of else "0\n")
     return steps + "".join(f"Vicp{bit} icp{bit} 0 {'{vdd}' if code >> bit & 1 else 0}\n" for bit in range(3))
 
 
-def ramp_points(intervals, vdd):
-    """PWL points of a logic signal high over each (start, stop), with 0.2 ns edges."""
+def ramp_points(intervals, vdd, end=STOP):
+    """PWL points of a logic signal high over each (start, stop), with 0.2 ns edges, in a run that ends at end."""
     points = [(0.0, 0.0)]
     for start, stop in intervals:
         points += [(start, 0.0), (start + 0.2e-9, vdd)]
-        if stop < STOP:
+        if stop < end:
             points += [(stop, vdd), (stop + 0.2e-9, 0.0)]
     return " ".join(f"{when * 1e9:.3f}n {value:.4f}" for when, value in points)
+
+
+def hold_sources(code, release, vdd):
+    """hold0 and hold1 at code until release, then both low."""
+    text = ""
+    for bit in range(2):
+        if code >> bit & 1:
+            text += (f"Vhold{bit} hold{bit}_source 0 pwl(0 {vdd} {release * 1e9:.3f}n {vdd} {release * 1e9 + 1:.3f}n 0)\n"
+                     f"Rhold{bit} hold{bit}_source hold{bit} 100\n")
+        else:
+            text += f"Vhold{bit} hold{bit} 0 0\n"
+    return text
+
+
+def detector_route(nets=("errp", "errn", "refp", "refn")):
+    """Route capacitance of the XORs' outputs beyond hogge_pd's own, for a bench that draws the detector."""
+    return "".join(f"C{net} {net} 0 {{0.2f*{XOR_ROUTE_UM - DETECTOR_ROUTE_UM}*wire*cscale}}\n" for net in nets)
 
 
 def ring_state(vdd):
@@ -389,29 +435,37 @@ def limits(common, difference, dumped, erring):
 
 # closed loop
 
-def closed_deck(state, corner, every, xor, filter_path=None):
+def closed_deck(state, corner, every, xor, filter_path=None, start="middle"):
+    """The pump on the filter in the acquisition's order from start (see sequence). state gives the filter's .ic
+    for the middle run. The runs from the hold ends take the filter's state from the operating point."""
     vdd = spice.parameters(corner)["vdd"]
-    return (spice.header(corner) + pump_cell() + filter_cell(filter_path) + detector(xor, every, STOP) + SUPPLIES + FILTER_BIAS +
+    code, release, _, _, stop = sequence(start)
+    ic = {**state, **ring_state(vdd)} if start == "middle" else ring_state(vdd)
+    return (spice.header(corner) + pump_cell() + filter_cell(filter_path) + detector(xor, every, stop) + SUPPLIES + FILTER_BIAS +
             "Vclk clk_source 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)\nRclk clk_source clk 200\n" +
-            controls(vdd, acquisition=True) +
-            f"Vhold1 hold1_source 0 pwl(0 {vdd} {RELEASE * 1e9:.3f}n {vdd} {RELEASE * 1e9 + 1:.3f}n 0)\n"
-            "Rhold1 hold1_source hold1 100\nVhold0 hold0 0 0\n" + PUMP +
+            controls(vdd, acquisition=start) + hold_sources(code, release, vdd) + PUMP +
             "xlf outp outn hold0 hold1 bias_filter vctrl vdd 0 loop_filter\n" + VCO_LOAD +
-            initial({**state, **ring_state(vdd)}) + ".option method=gear\n.control\n"
-            f"tran {STEP * 1e12:.0f}p {STOP * 1e6:.3f}u 0 {MAX_STEP * 1e12:.0f}p\n"
+            initial(ic) + ".option method=gear\n.control\n"
+            f"tran {STEP * 1e12:.0f}p {stop * 1e6:.3f}u 0 {MAX_STEP * 1e12:.0f}p\n"
             "wrdata common.txt v(outp) v(outn) v(xcp.cm_gate)\n"
             f"echo {spice.DONE}\n.endc\n")
 
 
-def closed_common(folder):
-    """Time and common mode of outp and outn from the closed-loop run's waveform."""
+def closed_sides(folder):
+    """Time, outp and outn from the closed-loop run's waveform."""
     path = Path(folder) / "common.txt"
     if not path.is_file():
         raise spice.SimulationError(f"{path} is missing")
     time, columns = spice.read_table(path)
     if columns.ndim != 2 or columns.shape[1] < 2:
         raise spice.SimulationError(f"{path}: outp and outn expected")
-    return time, (columns[:, 0] + columns[:, 1]) / 2
+    return time, columns[:, 0], columns[:, 1]
+
+
+def closed_common(folder):
+    """Time and common mode of outp and outn from the closed-loop run's waveform."""
+    time, plus, minus = closed_sides(folder)
+    return time, (plus + minus) / 2
 
 
 def settling(time, common, start=HANDOFF, span=DRIFT_SPAN, tolerance=TOLERANCE):
@@ -441,6 +495,34 @@ def settling(time, common, start=HANDOFF, span=DRIFT_SPAN, tolerance=TOLERANCE):
     if settle > time[-1] - span - start:
         raise spice.SimulationError(f"common mode still outside {tolerance * 1e3:.0f} mV in the drift span")
     return final, settle, float(slope)
+
+
+def run_margins(time, plus, minus, start, low_limit, high_limit, offset=CMFB_OFFSET_3SIGMA):
+    """{"low": margin, "high": margin}, the least of each side to its compliance in a closed run after start.
+
+    The side above the other at each moment is taken as the rising one, so the offset is added to it and taken
+    from the falling one, as margins() does for the held levels.
+    """
+    time, plus, minus = (numpy.asarray(values, float) for values in (time, plus, minus))
+    if time.ndim != 1 or time.shape != plus.shape or time.shape != minus.shape or time.size < 2:
+        raise spice.SimulationError("closed run: time, outp and outn garbled")
+    if not numpy.all(numpy.isfinite(plus)) or not numpy.all(numpy.isfinite(minus)) or numpy.any(numpy.diff(time) <= 0):
+        raise spice.SimulationError("closed run: sides not finite or time not rising")
+    if not low_limit < high_limit or offset < 0:
+        raise ValueError(f"compliance {low_limit:.3f} to {high_limit:.3f} V with an offset of {offset * 1e3:.1f} mV")
+    after = time > start
+    if numpy.count_nonzero(after) < 10:
+        raise spice.SimulationError(f"closed run ends at {time[-1] * 1e9:.1f} ns, before {start * 1e9:.1f} ns")
+    upper, lower = numpy.maximum(plus[after], minus[after]), numpy.minimum(plus[after], minus[after])
+    return {"low": float(numpy.min(lower - offset) - low_limit), "high": float(high_limit - numpy.max(upper + offset))}
+
+
+def end_figures(folder, start, compliance):
+    """(settling time, least margin with the offset) of a closed run from a hold end."""
+    _, _, _, handoff, _ = sequence(start)
+    time, plus, minus = closed_sides(folder)
+    _, settle, _ = settling(time, (plus + minus) / 2, start=handoff)
+    return settle, min(run_margins(time, plus, minus, handoff, *compliance).values())
 
 
 # bench
@@ -529,16 +611,21 @@ def main():
     points = window_points(base / "window")
     differences = differences_at(corner, base / "filter", points)
     state = loop_filter.filter_state(points["middle"], corner, folder=base / "filter")
+    every = DENSITIES[CLOSED_DENSITY]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        closed = pool.submit(lambda: spice.run(closed_deck(state, corner, DENSITIES[CLOSED_DENSITY], xor, arguments.filter),
-                                               base / "closed", "common"))
+        closed = pool.submit(lambda: spice.run(closed_deck(state, corner, every, xor, arguments.filter), base / "closed", "common"))
+        ends = [pool.submit(lambda end=end: spice.run(closed_deck({}, corner, every, xor, arguments.filter, end),
+                                                      base / f"closed_{end}", "common")) for end in END_HOLDS]
         ramps = [pool.submit(ramp, role, corner, xor, base / f"ramp_{role}") for role in ("dump", "error")]
         found = levels(corner, base, differences, xor, pool)
         closed.result()
+        for run in ends:
+            run.result()
         ramps = [run.result() for run in ramps]
     difference = ramps[0][0]
     low_limit, high_limit = limits(held_at, difference, ramps[0][1:], ramps[1][1:])
     final, settle, slope = settling(*closed_common(base / "closed"))
+    from_ends = {end: end_figures(base / f"closed_{end}", end, (low_limit, high_limit)) for end in END_HOLDS}
 
     print(f"xor_high_v = {xor[0]:.4f}")
     print(f"xor_low_v = {xor[1]:.4f}")
@@ -555,12 +642,18 @@ def main():
     for offset, name in ((0.0, "drawn"), (CMFB_OFFSET_3SIGMA, "offset")):
         for side, margin in margins(found, differences, low_limit, high_limit, offset).items():
             print(f"headroom_{name}_{side}_mv = {margin * 1e3:.1f}")
-    return figures(found, differences, (low_limit, high_limit), held_at, (final, settle, slope))
+    for end, (end_settle, end_margin) in from_ends.items():
+        print(f"settle_{end}_hold_us = {end_settle * 1e6:.4f}")
+        print(f"headroom_{end}_hold_mv = {end_margin * 1e3:.1f}")
+    return figures(found, differences, (low_limit, high_limit), held_at, (final, settle, slope), from_ends)
 
 
-def figures(found, differences, compliance, held_at, closed):
-    """The bench's figures from the levels, the window's differentials, the compliance and the closed-loop run."""
+def figures(found, differences, compliance, held_at, closed, ends):
+    """The bench's figures from the levels, the window's differentials, the compliance, the closed-loop run from
+    the middle and the (settling, margin) of those from the hold ends."""
     final, settle, slope = closed
+    if set(ends) != set(END_HOLDS):
+        raise ValueError(f"closed runs from {sorted(ends)}, not from both hold ends")
     levels_found = list(found.values())
     return {"cm_spread_mv": (max(levels_found) - min(levels_found)) * 1e3,
             "cm_error_mv": max(abs(level - held_at) for level in levels_found) * 1e3,
@@ -568,7 +661,9 @@ def figures(found, differences, compliance, held_at, closed):
             "headroom_min_mv": headroom(found, differences, *compliance) * 1e3,
             "headroom_drawn_mv": headroom(found, differences, *compliance, offset=0.0) * 1e3,
             "settle_us": settle * 1e6,
-            "drift_mv_per_us": abs(slope) * 1e-3}
+            "drift_mv_per_us": abs(slope) * 1e-3,
+            "settle_ends_us": max(end_settle for end_settle, _ in ends.values()) * 1e6,
+            "headroom_ends_mv": min(margin for _, margin in ends.values()) * 1e3}
 
 
 if __name__ == "__main__":

@@ -40,7 +40,7 @@ clp lp vss {0.2f*30*wire*cscale} $ la to the four latches, 30 um
 cln ln vss {0.2f*30*wire*cscale}
 cckp ckp vss {0.2f*40*wire*cscale} $ clock buffer to the four latches, 40 um
 cckn ckn vss {0.2f*40*wire*cscale}
-cerrp errp vss {0.2f*20*wire*cscale} $ xor to pump, 20 um
+cerrp errp vss {0.2f*20*wire*cscale} $ xor to pump, 30 um with the 10 um inside hogge_pd
 cerrn errn vss {0.2f*20*wire*cscale}
 crefp refp vss {0.2f*20*wire*cscale}
 crefn refn vss {0.2f*20*wire*cscale}

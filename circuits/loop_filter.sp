@@ -21,7 +21,7 @@ Nload_diode load_diode load_diode vdd vdd pmos_slvt nfin=4 $ 2.5 uA a fin, vsg n
 Nload_mirror stage1 load_diode vdd vdd pmos_slvt nfin=4 $ matched to Nload_diode
 Noutput_source vctrl stage1 vdd vdd pmos_slvt nfin=4 $ load's current density, so no systematic offset at 10 uA
 Noutput_sink vctrl bias vss vss nmos_lvt nfin=2 $ 10 uA, stays saturated down to vctrl 0.15 V
-Ccompensation stage1 vctrl {0.2p*cscale} $ miller, near 60 degrees with a few fF of vco gates on vctrl
+Ccompensation stage1 vctrl {0.2p*cscale} $ miller, 70 degrees at 25 MHz with the ring's 180 fF and 40 um of route on vctrl at tt, 68 at ff
 Cwire_stage1 stage1 vss {0.15f*wire*cscale} $ local wire load
 Cwire_load_diode load_diode vss {0.15f*wire*cscale} $ local wire load
 

@@ -37,13 +37,36 @@ def test_offset_follows_the_drawn_feedback():
         assert f"nfin={pump_cm.CMFB_FINS[group]} " in line + " ", (group, line)
 
 
-def test_closed_deck_loads_vctrl_with_the_ring_and_runs_the_chosen_code():
-    text = pump_cm.closed_deck({"xlf.outp": 0.45, "xlf.outn": 0.36}, "tt", 1, XOR)
+def icp_levels(text):
+    return {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("Vicp")}
+
+
+@pytest.mark.parametrize("start", ["middle", "low", "high"])
+def test_closed_deck_loads_vctrl_with_the_ring_and_runs_the_bench_code(start):
+    text = pump_cm.closed_deck({"xlf.outp": 0.45, "xlf.outn": 0.36}, "tt", 1, XOR, start=start)
     assert "Cvco vctrl 0 180f" in text
-    levels = {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("Vicp")}
-    assert levels == {"Vicp0": "0", "Vicp1": "{vdd}", "Vicp2": "0"}
+    assert icp_levels(text) == {f"Vicp{bit}": "{vdd}" if pump_cm.ICP_CODE >> bit & 1 else "0" for bit in range(3)}
     assert "delvtrand=0.005" in text
     assert "Ibias_filter" in text
+
+
+@pytest.mark.parametrize("code, levels", [(5, ("{vdd}", "0", "{vdd}")), (2, ("0", "{vdd}", "0")), (6, ("0", "{vdd}", "{vdd}"))])
+def test_icp_bits_of_known_codes(code, levels):
+    assert icp_levels(pump_cm.controls(0.7, code=code)) == dict(zip(("Vicp0", "Vicp1", "Vicp2"), levels))
+
+
+def test_xor_route_is_the_lanes():
+    # the lane carries the XOR outputs through hogge_pd's own route and its own beyond it
+    root = Path(__file__).resolve().parent.parent / "circuits"
+    lane = next(line for line in (root / "lane.sp").read_text().splitlines() if line.startswith("cerrp "))
+    inside = next(line for line in (root / "hogge_pd.sp").read_text().splitlines() if line.startswith("Croute_errp "))
+    beyond, own = (int(re.search(r"0\.2f\*(\d+)\*wire", line)[1]) for line in (lane, inside))
+    assert own == pump_cm.DETECTOR_ROUTE_UM
+    assert beyond + own == pump_cm.XOR_ROUTE_UM == 30
+    assert pump_cm.ROUTE == "{0.2f*30*wire*cscale}"
+    assert "Cerr_p errp 0 {0.2f*30*wire*cscale}" in pump_cm.detector(XOR, 8, 12e-9)
+    route = pump_cm.detector_route()
+    assert route.count("\n") == 4 and "Crefn refn 0 {0.2f*20*wire*cscale}\n" in route
 
 
 def test_held_deck_holds_both_sides_and_measures_whole_periods():
@@ -171,6 +194,36 @@ def test_missing_or_garbled_closed_run_fails(tmp_path, garble):
         pump_cm.closed_common(tmp_path)
 
 
+@pytest.mark.parametrize("start, code, pulse, idle", [("low", 1, "Vfdn", "Vfup"), ("high", 3, "Vfup", "Vfdn")])
+def test_closed_deck_from_a_hold_end(start, code, pulse, idle):
+    text = pump_cm.closed_deck({"xlf.outp": 0.45, "xlf.outn": 0.36}, "tt", 1, XOR, start=start)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.split()}
+    # the held state comes from the operating point, so only the rotation's nets get .ic
+    assert "xlf.outp" not in lines[".ic"] and "xcp.role0" in lines[".ic"]
+    for bit in range(2):
+        if code >> bit & 1:
+            assert lines[f"Vhold{bit}"] == f"Vhold{bit} hold{bit}_source 0 pwl(0 0.7 4.000n 0.7 5.000n 0)"
+        else:
+            assert lines[f"Vhold{bit}"] == f"Vhold{bit} hold{bit} 0 0"
+    assert lines[pulse].endswith("pwl(0.000n 0.0000 8.000n 0.0000 8.200n 0.7000 208.000n 0.7000 208.200n 0.0000)")
+    assert lines[idle] == f"{idle} {idle[1:].lower()} 0 0"
+    assert lines["Venable"].endswith("pwl(0.000n 0.0000 220.000n 0.0000 220.200n 0.7000)")
+    assert "tran 1p 0.560u 0 5p" in text
+
+
+def test_hold_end_sequences():
+    assert pump_cm.sequence("middle") == (2, pump_cm.RELEASE, pump_cm.ACQUISITION, pump_cm.HANDOFF, pump_cm.STOP)
+    for start in ("low", "high"):
+        code, release, pulses, handoff, stop = pump_cm.sequence(start)
+        (name, begin, end), = pulses
+        # one outward pulse of 200 ns after the release, ending before hand-off, with the drift span after it
+        assert end - begin == pytest.approx(200e-9)
+        assert release < begin and end < handoff < stop - 0.3e-6
+        assert code == {"low": 1, "high": 3}[start] and name == {"low": "fdn", "high": "fup"}[start]
+    with pytest.raises(ValueError):
+        pump_cm.sequence("top")
+
+
 def test_closed_deck_hands_off_after_one_sided_pulses():
     text = pump_cm.closed_deck({"xlf.outp": 0.45, "xlf.outn": 0.36}, "tt", 1, XOR)
     sources = {line.split()[0]: line for line in text.splitlines() if line.startswith(("Venable", "Vfup", "Vfdn"))}
@@ -232,7 +285,7 @@ def test_headroom_and_spread_take_the_worst_in_either_order(order):
     found = {("eighth", "low"): 0.420, ("eighth", "middle"): 0.418, ("eighth", "high"): 0.419,
              ("full", "low"): 0.390, ("full", "middle"): 0.392, ("full", "high"): 0.391}
     found = dict(list(found.items())[::order])
-    out = pump_cm.figures(found, DIFFERENCES, (0.35, 0.48), 0.406, (0.3925, 0.1e-6, 1e3))
+    out = pump_cm.figures(found, DIFFERENCES, (0.35, 0.48), 0.406, (0.3925, 0.1e-6, 1e3), {"low": (0, 0), "high": (0, 0)})
     # high side of (eighth, high) is 0.479, 1 mV from 0.48; low side of (full, high) is 0.331, 19 mV under 0.35
     assert out["headroom_drawn_mv"] == pytest.approx(-19.0, abs=1e-6)
     assert out["headroom_min_mv"] == pytest.approx(-19.0 - 1e3 * pump_cm.CMFB_OFFSET_3SIGMA, abs=1e-6)
@@ -450,3 +503,104 @@ def test_drawn_pump_rotation_nets_keep_their_names():
     text = pump_cm.pump_cell()
     for node in pump_cm.ring_state(0.7):
         assert re.search(rf"\s{node.split('.', 1)[1]}\s", text), node
+
+
+# closed runs from the hold ends
+
+def sides(low_dip=0.010, high_rise=0.004, common=0.38, difference=0.10, start=pump_cm.END_HANDOFF):
+    """outp on the low side and outn on the high side. After start the common mode dips by low_dip for 1 ns and
+    decays in 5 ns, and one sample of outn lies high_rise above its level. Before start both sides lie far out."""
+    time = np.linspace(0, pump_cm.END_STOP, 5601)
+    after = time > start
+    dip = np.where(after, low_dip * np.exp(-np.clip(time - start - 1e-9, 0, None) / 5e-9), 0.0)
+    plus = common - difference / 2 - dip
+    minus = common + difference / 2 - dip
+    minus[np.argmax(after) + 100] = common + difference / 2 + high_rise
+    plus[~after] -= 0.2
+    minus[~after] += 0.2
+    return time, plus, minus
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_run_margins_of_known_sides(swap):
+    time, plus, minus = sides()
+    if swap:
+        plus, minus = minus, plus
+    # the low side's lowest point lies 10 mV under 0.33 V, the high side's highest 4 mV over 0.43 V
+    found = pump_cm.run_margins(time, plus, minus, pump_cm.END_HANDOFF, 0.30, 0.46, offset=0.005)
+    assert found["low"] == pytest.approx(0.33 - 0.010 - 0.005 - 0.30, abs=1e-4)
+    assert found["high"] == pytest.approx(0.46 - 0.434 - 0.005, abs=1e-6)
+    drawn = pump_cm.run_margins(time, plus, minus, pump_cm.END_HANDOFF, 0.30, 0.46, offset=0.0)
+    assert drawn["low"] - found["low"] == pytest.approx(0.005)
+
+
+def test_run_margins_ignore_the_legs_off_part():
+    time, plus, minus = sides()
+    found = pump_cm.run_margins(time, plus, minus, pump_cm.END_HANDOFF, 0.30, 0.46, offset=0.0)
+    assert found["low"] > 0.0 and found["high"] > 0.0
+    early = pump_cm.run_margins(time, plus, minus, pump_cm.END_HANDOFF / 2, 0.30, 0.46, offset=0.0)
+    assert early["low"] < -0.1 and early["high"] < -0.1
+
+
+@pytest.mark.parametrize("garble", ["nan", "unequal", "reversed", "late", "limits", "offset"])
+def test_run_margins_of_garbled_input_fail(garble):
+    time, plus, minus = sides()
+    start, low, high, offset = pump_cm.END_HANDOFF, 0.30, 0.46, 0.005
+    if garble == "nan":
+        minus[-3] = np.nan
+    elif garble == "unequal":
+        plus = plus[:-1]
+    elif garble == "reversed":
+        time = time[::-1]
+    elif garble == "late":
+        start = pump_cm.END_STOP
+    elif garble == "limits":
+        low, high = high, low
+    else:
+        offset = -0.005
+    with pytest.raises((spice.SimulationError, ValueError)):
+        pump_cm.run_margins(time, plus, minus, start, low, high, offset)
+
+
+def write_sides(folder, time, plus, minus):
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savetxt(folder / "common.txt", np.column_stack([time, plus, time, minus, time, 0 * time]))
+
+
+@pytest.mark.parametrize("start", ["low", "high"])
+def test_end_figures_of_a_known_run(tmp_path, start):
+    time, plus, minus = sides(low_dip=0.020, high_rise=0.0)
+    if start == "high":
+        plus, minus = minus, plus
+    write_sides(tmp_path / start, time, plus, minus)
+    settle, margin = pump_cm.end_figures(tmp_path / start, start, (0.30, 0.46))
+    # a 20 mV step of the common mode held 1 ns and decaying in 5 ns comes within 2 mV after 1 ns and 5 ns times ln 10
+    assert settle == pytest.approx(1e-9 + 5e-9 * np.log(10), rel=0.02)
+    assert margin == pytest.approx(min(0.33 - 0.020 - 0.30, 0.46 - 0.43) - pump_cm.CMFB_OFFSET_3SIGMA, abs=2e-4)
+
+
+def test_end_figures_of_a_missing_run_fail(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        pump_cm.end_figures(tmp_path, "low", (0.30, 0.46))
+    with pytest.raises(ValueError):
+        pump_cm.end_figures(tmp_path, "top", (0.30, 0.46))
+
+
+FOUND = {("full", "low"): 0.39, ("full", "middle"): 0.392, ("full", "high"): 0.391}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_end_figures_take_the_worse_end_in_either_order(order):
+    ends = dict(list({"low": (0.004e-6, 0.012), "high": (0.009e-6, 0.020)}.items())[::order])
+    out = pump_cm.figures(FOUND, DIFFERENCES, (0.30, 0.48), 0.38, (0.392, 0.005e-6, 1e3), ends)
+    assert out["settle_ends_us"] == pytest.approx(0.009)
+    assert out["headroom_ends_mv"] == pytest.approx(12.0)
+    ends = dict(list({"low": (0.009e-6, 0.020), "high": (0.004e-6, 0.012)}.items())[::order])
+    out = pump_cm.figures(FOUND, DIFFERENCES, (0.30, 0.48), 0.38, (0.392, 0.005e-6, 1e3), ends)
+    assert out["settle_ends_us"] == pytest.approx(0.009)
+    assert out["headroom_ends_mv"] == pytest.approx(12.0)
+
+
+def test_figures_without_both_ends_fail():
+    with pytest.raises(ValueError):
+        pump_cm.figures(FOUND, DIFFERENCES, (0.30, 0.48), 0.38, (0.392, 0.005e-6, 1e3), {"low": (0.004e-6, 0.012)})
