@@ -45,7 +45,8 @@ BENCHES = {
              "not_judged": {"phase_error_3sigma": "a 3 sigma figure needs three seeds or more"}},
     "vco": {"how": "function", "minutes": 40, "expect": 4,
             "not_judged": {name: "the vco bench's drift box runs the process at both ends of supply and temperature, "
-                           "and here the bands alone are run" for name in ("drift_temperature", "drift_supply", "drift_box")}},
+                           "and here the bands alone are run" for name in ("drift_temperature", "drift_supply", "drift_box",
+                                                                            "icp_spare_codes")}},
     "demux_timing": {"how": "command", "command": ["benches/demux_timing.py"], "minutes": 20, "expect": 2},
     "frontend_tran": {"how": "function", "minutes": 20, "expect": 1.5},
     "divider_reset": {"how": "deck", "minutes": 20, "expect": 1},

@@ -449,3 +449,97 @@ what signoff/pending lists.
        own top band. Repairing at 2 ns and signing off at 1.342 ns met every row and was not taken
        (doc/notes/logic_flow.md).
      - flow rows; fault flow_ripple_adders on setup_slow
+
+Review of the repaired lane
+---------------------------
+
+The lane with the hand-written pump and filter, the pump's settling timed from a hand-off, the sequencer's
+word-clock limits, the band-0 repair, din timed from the demultiplexer in the flow, and the block margins with
+doubled wire loads was read by two reviewers who had no part in it, with short runs on copies: two DC decks of
+the pump and filter, an Icarus bench of the logic with writes during the band search, and a sanitizer build of
+the training code. No serious fault was found. Every row below is mended, except what signoff/pending lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - A lock_check or fd_start written on the bus while the hardware sequencer searches was taken as the
+       sequencer's own window. With the write 1.5 µs after START the search ended on band 31 with reason 4,
+       with reason 11 after a lock_check, and on band 29 after an fd_start of a double window.
+     - moderate
+     - While the sequencer is busy, fd_start and lock_check from the bus are ignored and set the sticky status
+       bit refused (bit 14), which clears on soft reset and START.
+     - logic bench cases lock_check, quarter_window and double_window, each written in the band search and in
+       the frequency pump: each ends on the band of lock_tt and locks, with refused set. On the RTL before the
+       fix the band-search cases ended with reason 11, on band 11 and on band 8
+   * - R36
+     - The icp codes covered KVCO 1.86 to 3.49 GHz/V where the ring gives 2.95 to 3.60, so ff sat clamped at
+       code 0 with Icp·R·KVCO 10.7% from nominal and no code left for a faster part.
+     - moderate
+     - The pump's unit is 3.25 µA at code 0 (Runit 96.2 kΩ), and the codes put the nominal product at 2.55 to
+       4.34 GHz/V (doc/notes/pump_unit_current.md).
+     - vco rows icp_spare_codes and icp_spare_codes_wire2 (the training's KVCO at every end of the box, 2.96 to
+       3.67 GHz/V, codes 2 to 4, at least two to spare at ss and ff by hand); tests/test_icp_sweep.py over 2.8
+       to 4.0 GHz/V on the tt, ss and ff corner files (product -6.4 to +13.9%, bandwidth 6.36 to 7.79 MHz);
+       model bench at ff (icp 2, product 3.3%) and at ff with wire 2 by hand (icp 3, 10.3%, every row met)
+   * - R37
+     - pdcp chose icp by ratio to the nominal product and the training by absolute difference, and ss sat
+       between the two rules' boundaries.
+     - moderate (verification)
+     - One rule, training_icp_code in training.c, which pdcp and the sequencer's bench call through
+       training/host.py. The RTL sequencer computes the same distances in counts.
+     - tests/test_pdcp.py on every code boundary; tests/test_sequencer.py against the C rule
+   * - R38
+     - pump_cm timed settling from one hand-off in the window's middle after 16 ns of frequency pulses, where
+       the sequencer's pulses last up to 2 µs and the hand-off can fall at either end of the window.
+     - moderate (verification)
+     - pump_cm also starts from the low and the high hold, from the operating point with enable low, with one
+       200 ns pulse outward. Those runs first settled in 0.081 and 0.078 µs at ss with R and C 0.8, because
+       with the legs off the common-mode sources had nothing to balance and cm_gate rose to its top. The pump
+       now sinks half a unit from each side while enable is low, and they settle in 0.0032 µs.
+     - rows pump_cm_settle_ends_small_passives and pump_cm_headroom_ends_small_passives
+   * - R39
+     - The planted pump fault added a resistor, a device that no slip writes.
+     - moderate (verification)
+     - The fault pump_cmfb_mirror_two_fins draws the feedback's load mirror with 2 fins where its diode has 4.
+     - the fault's rerun of pump_cm at ss with R and C 0.8, on pump_cm_headroom_small_passives
+   * - R40
+     - The flow note claimed that flow_ripple_adders would fail in silicon at ss.
+     - moderate (document)
+     - make flow-periods timed the faulty layout at 2000, 1603, 1585 and 1342 ps. Only the PRBS error count
+       misses at the top band's periods, and it is read only in lock at 2 ns, where every endpoint meets. The
+       note says the slip is caught by the sign-off's period alone.
+     - doc/notes/logic_flow.md; fault flow_ripple_adders on setup_slow
+   * - R41
+     - After cal_fail with reason 6 in the lock check the lock detector kept running, so status could read
+       locked beside cal_fail once the reference returned.
+     - minor
+     - The lock detector stops when cal_fail rises, in the RTL and model/logic.py. The training code's fail
+       writes cal_fail and so stops it the same way.
+     - logic bench case reference_stops_in_lock_check with the reference returning (lock_busy 0);
+       tests/test_logic.py, tests/test_rtl_equivalence.py, tests/test_training.py
+   * - R42
+     - The sequencer's reset step did not pulse div_reset, as the datasheet said it did.
+     - minor
+     - The reset step pulses div_reset, as the training code does.
+     - logic bench case div_reset_at_start (one pulse of 4 reference cycles before the band search)
+   * - R43
+     - pump_cm gave icp 2 as the code chosen at tt, and routed the XORs to the pump over 10 µm where the
+       lane and pdcp carry 30 µm.
+     - minor
+     - pump_cm runs icp 5, the largest code that the training chooses at the CI's lane points, over 30 µm
+       from one figure that pdcp takes too.
+     - pump_cm at tt and at ss with R and C 0.8
+   * - R44
+     - loop_filter.sp gave the buffer's margin as near 60° with a few fF on vctrl, and no run showed it with
+       the ring's varactor load.
+     - minor
+     - loop_filter's AC run opens the buffer's loop with 180 fF and 40 µm of route on vctrl. It gives 70.3° at
+       25.2 MHz at tt (70.9° at ss and 68.4° at ff by hand), and the comment says so.
+     - loop_filter.py (make blocks)

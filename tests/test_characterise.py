@@ -184,6 +184,37 @@ def test_pulse_sets_reads_each_code_from_its_own_column(monkeypatch, tmp_path):
     assert sorted(found) == list(range(8))
 
 
+@pytest.mark.parametrize("failure, retried", [("Error: Transient op failed, timestep too small\n", True),
+                                               ("Error: no such vector cp\n", False)])
+def test_pulse_sets_retry_only_an_operating_point_that_klu_fails(monkeypatch, tmp_path, failure, retried):
+    launch = characterise.launches(SIGNED_OFF)["victim"]
+    time = numpy.arange(0.0, launch + 25 * UI, 1e-12)
+    codes = characterise.PULSE_CODES
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if ".options klu" in deck:
+            (folder / f"{name}.log").write_text(failure)
+            raise spice.SimulationError("ngspice failed")
+        column = numpy.where((time >= launch) & (time < launch + UI), 2e-3, 0.0)
+        numpy.savetxt(folder / "pulses.txt", numpy.column_stack([part for _ in codes for part in (time, column)]))
+        return ""
+
+    monkeypatch.setattr(characterise.spice, "run", run)
+    if not retried:
+        with pytest.raises(spice.SimulationError):
+            characterise.pulse_sets(codes, tmp_path, SIGNED_OFF)
+        assert len(decks) == 1
+        return
+    found = characterise.pulse_sets(codes, tmp_path, SIGNED_OFF)
+    assert len(decks) == 2 and ".options klu" not in decks[1] and ".options rshunt" in decks[1]
+    assert max(found[0]["victim"]) == pytest.approx(1e-3)
+    assert (tmp_path / "sparse" / "pulses.txt").is_file()
+
+
 # bands 30 MHz apart at the middle, 4.01 GHz at band 17 and 3.98 GHz at band 16, each tuning 0.8 GHz/V
 BANDS = [(3.43e9 + 30e6 * band - 80e6, 3.50e9 + 30e6 * band, 3.43e9 + 30e6 * band + 80e6) for band in range(32)]
 

@@ -71,7 +71,7 @@ def test_rows_judge_each_figure_and_miss_the_absent_ones():
     status = {row["figure"]: row["status"] for row in rows}
     assert status == {"f_low_ghz": "missed", "f_high_ghz": "met", "tuning_min_pct": "no limit", "hole_mhz": "missed",
                       "drift_margin_temperature_pct": "not judged", "drift_margin_supply_pct": "not judged",
-                      "drift_margin_pct": "not judged"}
+                      "drift_margin_pct": "not judged", "icp_spare_codes": "not judged"}
     hole = next(row for row in rows if row["figure"] == "hole_mhz")
     assert hole["value"] is None and hole["row"] == "vco_hole"
 
@@ -130,7 +130,7 @@ def test_document_lists_misses_changes_and_keeps_the_causes(tmp_path):
     assert "| vco | f_low_ghz | 3.2 | at most 3.6 GHz | vco_low | met |" in text
     assert "- ss_cold: hogge_xor did not run, exit 1, a|b" in text
     assert "missed: exit 1, a/b |" in text
-    assert "| ss_cold | 1 | 3 | 0 | 3 |" in text
+    assert "| ss_cold | 1 | 3 | 0 | 4 |" in text
     assert text.rstrip().endswith("The top band is short at ss_cold.")
     assert crossed_corners.kept_causes(tmp_path / "none.md") == ""
 

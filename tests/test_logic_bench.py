@@ -366,7 +366,7 @@ def test_lock_cases_cover_every_corner_at_one_percent_either_way():
                                                          for scale in (0.99, 1.0, 1.01))
     job = logic_bench.lock_job("ss", 0.99)
     parameters, _, _ = host.lane_inputs(logic_bench.corner_file("ss"))
-    assert job["band_scale"] == 0.99 and job["hold_span"] == host.hold_span_mv(parameters) == 133
+    assert job["band_scale"] == 0.99 and job["hold_span"] == host.hold_span_mv(parameters) == 135
 
 
 def test_missing_or_garbled_band_fails():

@@ -79,13 +79,13 @@ def step_failures(folder):
 
 
 def quarter_window_case(folder):
-    """The ss corner file with every band 0.13% high, with the design's pulses, which the sequencer does not use. With
+    """The ss corner file with every band 1.39% high, with the design's pulses, which the sequencer does not use. With
     seed 3 and a target of 516 counts band 4 reads 129 in its quarter window and is kept, then 519 in full, while
     band 3 reads 514."""
     data = json.loads((ROOT / "tests" / "cases" / "logic_ss.json").read_text())
     data = {key: data[key] for key in ("corner", "ui_s", "vco", "hold_v", "pump", "filter")}
     data["pulses"] = json.loads(DESIGN.read_text())["pulses"]
-    data["vco"]["frequency_hz"] = [[1.0013 * frequency for frequency in band] for band in data["vco"]["frequency_hz"]]
+    data["vco"]["frequency_hz"] = [[1.0139 * frequency for frequency in band] for band in data["vco"]["frequency_hz"]]
     path = folder / "quarter_window.json"
     path.write_text(json.dumps(data))
     return path
