@@ -16,8 +16,8 @@ current equals the one the legs sink. The compliance of each side comes from a s
 legs held in one role and clk stopped.
 
 The settling and the drift come from one run of the pump on the filter in the acquisition's order. The filter is
-held at the middle code with enable low, so the legs are off and the pump's idle sinks give the feedback their
-half unit a side to balance. Its nodes start from .ic at the filter's common mode.
+held at the middle code with enable low, so the legs are off and the feedback has nothing to balance. Its nodes
+start from .ic at the filter's common mode, which leaves cm_gate near its balance rather than at its legs-off top.
 The hold is released at 20 ns, the frequency pump gives two one-sided fup and two fdn pulses of 4 ns, and enable
 rises at 60 ns, when the legs start to sink their 2 units at density 1 and the common mode steps down. Settling is
 timed from that hand-off to the final level, and the drift is the slope over the last 60 ns of the 400 ns run.

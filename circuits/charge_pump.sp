@@ -51,17 +51,6 @@ Nleg_gate_pass_n leg_gate enable unit_gate vss nmos_lvt nfin=2 $ passes the unit
 Nleg_gate_pass_p leg_gate enable_bar unit_gate vdd pmos_lvt nfin=2
 Nleg_gate_off leg_gate enable_bar vss vss nmos_lvt nfin=1 $ turns the legs off while the frequency pump runs
 
-* idle sinks, half a unit from each side while enable is low
-* Without them the common-mode sources have nothing to balance while the legs are off, so cm_gate rises to its top,
-* a common mode left above the reference by the hold cannot be pulled down, and the feedback slews for about 80 ns
-* after hand-off. They stand in for the legs' common mode at density 1/2.
-Nidle_source_p idle_tail_p unit_gate idle_stack_p vss nmos_lvt nfin=4 $ half a unit, as the cascode sink
-Nidle_source_p_lower idle_stack_p unit_gate vss vss nmos_lvt nfin=4
-Nidle_switch_p outp enable_bar idle_tail_p vss nmos_lvt nfin=2
-Nidle_source_n idle_tail_n unit_gate idle_stack_n vss nmos_lvt nfin=4
-Nidle_source_n_lower idle_stack_n unit_gate vss vss nmos_lvt nfin=4
-Nidle_switch_n outn enable_bar idle_tail_n vss nmos_lvt nfin=2
-
 * frequency pump, fup sinks from outn and fdn from outp while enable is low
 Nup_invert_p up_bar fup vdd vdd pmos_lvt nfin=1
 Nup_invert_n up_bar fup vss vss nmos_lvt nfin=1
@@ -160,10 +149,6 @@ Cwire_icp_branch2 icp_branch2 vss {0.15f*wire*cscale}
 Cwire_unit_gate unit_gate vss {0.15f*wire*cscale}
 Cwire_enable_bar enable_bar vss {0.15f*wire*cscale}
 Cwire_leg_gate leg_gate vss {0.15f*wire*cscale}
-Cwire_idle_tail_p idle_tail_p vss {0.15f*wire*cscale}
-Cwire_idle_stack_p idle_stack_p vss {0.15f*wire*cscale}
-Cwire_idle_tail_n idle_tail_n vss {0.15f*wire*cscale}
-Cwire_idle_stack_n idle_stack_n vss {0.15f*wire*cscale}
 Cwire_up_source_stack1 up_source_stack1 vss {0.15f*wire*cscale}
 Cwire_up_bar up_bar vss {0.15f*wire*cscale}
 Cwire_up_nor_mid up_nor_mid vss {0.15f*wire*cscale}

@@ -500,10 +500,12 @@ the training code. No serious fault was found. Every row below is mended, except
        the sequencer's pulses last up to 2 µs and the hand-off can fall at either end of the window.
      - moderate (verification)
      - pump_cm also starts from the low and the high hold, from the operating point with enable low, with one
-       200 ns pulse outward. Those runs first settled in 0.081 and 0.078 µs at ss with R and C 0.8, because
-       with the legs off the common-mode sources had nothing to balance and cm_gate rose to its top. The pump
-       now sinks half a unit from each side while enable is low, and they settle in 0.0032 µs.
-     - rows pump_cm_settle_ends_small_passives and pump_cm_headroom_ends_small_passives
+       200 ns pulse outward. Those runs settle in 0.081 and 0.078 µs at ss with R and C 0.8, because with
+       the legs off the common-mode sources have nothing to balance and cm_gate rises to its top. Idle sinks
+       while enable is low settled them in 0.0032 µs but raised pdcp's 3 sigma phase error there to 0.159 UI,
+       and were taken out (doc/notes/pump_common_mode.md).
+     - rows pump_cm_settle_ends_small_passives (in signoff/pending, 0.081 µs) and
+       pump_cm_headroom_ends_small_passives
    * - R39
      - The planted pump fault added a resistor, a device that no slip writes.
      - moderate (verification)

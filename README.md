@@ -88,7 +88,11 @@ target above the top band ends in cal_fail with reason 1, no output is unknown a
 of the training code on the model's cycle copy of the logic (model/logic.py) replays on the RTL with every read
 equal. With clk_ref held low from reset, or stopping during band search, the sequencer ends in cal_fail with
 reason 6 within its limit of 8192 word-clock cycles, and a lock check left running is stopped by START, after
-which the lane locks.
+which the lane locks. A lock_check or fd_start written on the bus while the sequencer is busy, in the band search
+or the frequency pump, with a normal, quarter or double window, is ignored and sets the sticky status bit
+refused, and the lane still ends on its own band and locks. The lock detector stops when cal_fail rises, so with
+the reference returning after a failure in the lock check lock_busy reads 0, and the sequencer's reset step
+pulses div_reset once after START.
 
 Every block's margins at tt, ss and ff with wire loads 1 and 2, the Hogge latches and XORs first, are in the
 datasheet's section Margins with doubled wire loads and in doc/margins.md (`make margins` at 26e8ddb,

@@ -82,10 +82,14 @@ worst-case pattern (benches/peak_run.py).
 The training's KVCO is the difference between one normal window at hold low and one at hold high, divided by the
 hold span that the characterisation gives, which software writes to the hold_span register. In the lane bench's
 training at tt the two windows read 540 and 605 counts on band 12 and the span was 147 mV, so one count moves
-KVCO by about 1.5%. The icp codes step by an eighth of the unit, so the chosen code can leave Icp·R·KVCO up to
-about 6% from nominal on top of the KVCO error. At ff the training takes icp 0, the lowest code, and the product
-stays 10.7% from nominal. The vco bench by hand gave 3.60 GHz/V at ff at the band nearest 4 GHz, above the
-3.49 GHz/V that the codes cover with the training's nominal product (doc/notes/vco_drift.md). The frequency pump
+KVCO by about 1.5%. The icp codes step by an eighth of a 3.25 µA unit, so that the code nearest the nominal
+product of 15 µA·GHz/V runs from code 7 at 2.55 GHz/V to code 0 at 4.34 GHz/V, and the chosen code can leave
+Icp·R·KVCO up to 3.5 to 6% from nominal on top of the KVCO error and the corner's own I·R (about -3% at ss and +8%
+at ff). The training's KVCO at every end of the box of supply and temperature lies between 2.96 and 3.67 GHz/V at
+ss and ff with both wire loads, on codes 2 to 4, which leaves at least two codes on either side (vco rows
+icp_spare_codes). Swept from 2.8 to 4.0 GHz/V on the corner files of tt, ss and ff, the product stays within
+-6.4 and +13.9% and the bandwidth within 6.36 and 7.79 MHz (tests/test_icp_sweep.py, model). pdcp and the
+sequencer's bench take their code from the training's own rule (training_icp_code). The frequency pump
 takes its rate from its own readings and ends within three double windows (doc/notes/frequency_pump_rate.md).
 The detector gain ratio is the measured gain over Icp/(2π), the ideal Hogge detector's at transition density 1/2
 with the pump's own unit current (model/loop.py detector_gain_ratio).
@@ -120,7 +124,7 @@ the same CI run (model). That training locked at 15.7 µs, at the nominal band f
 | iref | in | 20 µA into the pin | bias reference |
 | code0 to code2 | in | CMOS | CTLE code, peaking rises with the code |
 | band0 to band4 | in | CMOS | VCO band, frequency rises with the code |
-| icp0 to icp2 | in | CMOS | pump current, (8 + n)/8 of a 4.3 µA unit for code n, chosen by the training |
+| icp0 to icp2 | in | CMOS | pump current, (8 + n)/8 of a 3.25 µA unit for code n, chosen by the training |
 | hold0, hold1 | in | CMOS | 0 releases the filter; 1, 2, 3 hold vctrl at 0.38, 0.50, 0.61 of vdd |
 | fup, fdn | in | CMOS | frequency pump up and down while enable is low |
 | enable | in | CMOS | hands the pump to the phase detector |
@@ -334,18 +338,21 @@ ring and pump, and has not been run on the present ones.
 
 ## Filter common mode
 
-From the pump_cm bench of the CI run of cba8139 (transistors). The pump runs at icp 2, driven by pulse trains at
-the XOR's own levels and output resistance, at transition densities 1/8, 1/4, 1/2 and 1, with the filter nodes
-held at each point of the window that the drawn filter gives. The common mode is the level at which the
-common-mode sources match the legs' sink. The feedback holds it at its reference, 0.545 of vdd from the pump's
-ladder, which the hold ladder's middle tap shares. Each side's compliance is where its current has fallen by 2%,
-from a slow differential ramp. Headroom is the least distance of either filter side from its compliance, with the
-feedback's 3 sigma offset (35.7 mV) added to the side that rises and taken from the side that falls.
+From the pump_cm bench of the CI run of CIRUN (transistors). The pump runs at icp 5, the largest code that the
+training chooses at the CI's lane points, driven by pulse trains at the XOR's own levels and output resistance
+over the lane's 30 µm route, at transition densities 1/8, 1/4, 1/2 and 1, with the filter nodes held at each point
+of the window that the drawn filter gives. The common mode is the level at which the common-mode sources match
+the legs' sink. The feedback holds it at its reference, 0.545 of vdd from the pump's ladder, which the hold
+ladder's middle tap shares. Each side's compliance is where its current has fallen by 2%, from a slow
+differential ramp. Headroom is the least distance of either filter side from its compliance, with the feedback's
+3 sigma offset (35.7 mV) added to the side that rises and taken from the side that falls.
 
-One closed run of 400 ns then follows the acquisition. The filter is held at the middle code with enable low, the
-hold is released at 20 ns, the frequency pump gives two fup and two fdn pulses of 4 ns, and enable rises at 60 ns,
-when the legs take the filter. Settling is timed from that hand-off until the common mode stays within 2 mV of its
-final level (the mean of the last 60 ns), and the drift is its slope over those 60 ns.
+Three closed runs then follow the acquisition. In the first (400 ns)
+the filter is held at the middle code with enable low, the hold is released at 20 ns, the frequency pump gives
+two fup and two fdn pulses of 4 ns, and enable rises at 60 ns, when the legs take the filter. The other two
+(560 ns) start from the operating point with enable low and the filter at the low or the high hold, release it,
+give one 200 ns pulse outward and hand off at 220 ns. Settling is timed from the hand-off until the common mode
+stays within 2 mV of its final level (the mean of the last 60 ns), and the drift is its slope over those 60 ns.
 
 | Figure | tt | ss | ff | ss, rscale and cscale 0.8 | Limit |
 |---|---|---|---|---|---|
@@ -359,11 +366,13 @@ final level (the mean of the last 60 ns), and the drift is its slope over those 
 | drift over the last 60 ns, mV/µs | 0.54 | 0.27 | 0.25 | 0.73 | at most 2 |
 | closed loop against the held level, mV | 0.087 | 0.110 | 0.003 | 0.061 | at most 2 |
 
-At the hand-off the legs start to sink two units at density 1, and the common mode steps down by about 4.5 mV and
-returns within 2 mV in a few ns. The planted fault pump_cmfb_gain_tenth, a feedback with a tenth of its gain,
-settles in 0.17 µs at ss with rscale and cscale 0.8 in the same CI run, against the limit of 0.05 µs. Before the
-unit diode, the legs and the frequency pump's sources were widened to 8 fins, the headroom at that crossing was
--4.3 mV with the offset of 37.7 mV that the first feedback sizes gave (doc/notes/pump_common_mode.md).
+While enable is low the legs are off, so the common-mode sources have nothing to balance and cm_gate rises to
+its top. From the window's ends the common mode therefore takes about 80 ns to settle at ss with rscale and cscale
+0.8, against the limit of 0.05 µs, which signoff/pending lists. Idle sinks of half a unit a side while enable was
+low settled it in 0.0032 µs but raised pdcp's 3 sigma phase error at that crossing to 0.159 UI, and were taken out
+(doc/notes/pump_common_mode.md). The planted fault pump_cmfb_mirror_two_fins draws the feedback's
+load mirror with 2 fins where its diode has 4, which raises the common mode, and the headroom at ss with rscale
+and cscale 0.8 falls to FAULTMV mV in the same CI run (doc/notes/pump_common_mode.md).
 
 ## Demultiplexer timing
 

@@ -435,3 +435,34 @@ The gain of 27 and 2.7 is the slope of cm_gate against the common mode in a DC s
 dumping, at tt (build/gain). The tenth-gain copy ran tt and the crossing of tt with rscale and cscale 0.8, because
 pump_cm_headroom_small_passives holds that crossing, 9.5 CPU minutes for both. With a tenth of the capacitance the
 feedback still settles, because the loop's slow pole is the filter's, so that patch is not kept.
+
+## Settling from the window's ends
+
+The sequencer's frequency pulses last up to 1024 words (2 µs) before its double windows, and the hand-off to the
+legs can follow a hold at either end of the window, where the feedback tails' gain changes sign. pump_cm therefore
+also starts two closed runs from the operating point with enable low and the filter at the low or the high hold,
+gives one 200 ns pulse outward (fdn from the low hold, fup from the high one) and hands off at 220 ns.
+
+On the first run of these (transistors, schematic, ss with rscale and cscale 0.8, icp 5) the common mode settled
+in 0.081 µs from the low hold and 0.078 µs from the high one, against 0.05. With the legs off the common-mode
+sources had nothing to balance, so cm_gate sat at its top (0.549 V against 0.447 V at balance). The hold left the
+common mode about 7 mV above the reference, and the sources, which only source current, could not pull it down.
+After the hand-off cm_gate slewed down for about 80 ns. The middle run met its row only because it started from
+.ic at balance: from the operating point it settled in 0.132 µs with 4.9 mV/µs of drift.
+
+Attempt 1 sank half a unit from each side while enable was low (two nmos stacks of the cascode sink's size with
+switches on enable_bar), the legs' common mode at density 1/2. The feedback then stayed in balance through the
+frequency pump, and at the same point the runs from the ends settled in 0.0032 µs with 21.7 mV of headroom and the
+middle run in 0.0023 µs (`signoff sim signoff/cahringcdr.toml pump_cm --corner ss --at rscale=0.8 --at cscale=0.8`
+at ae66d4e). In the CI run of ae66d4e, however, pdcp's 3 sigma phase error at the same crossing rose to
+0.159 UI against 0.1, from one seed at density 1/8 at the window's high end (+0.072 UI where the other seeds gave
+-0.02 to -0.064). At density 1/8 the balance moves by about 0.06 UI for 0.1 nA between the filter's sides, and an
+off switch leaks nA at 100 °C. Attempt 2 also turned the sinks' sources off while enable is high, and pdcp gave
+0.114 UI there. The pump without the sinks gave 0.095 UI in the same session (pdcp by hand on copies of ae66d4e,
+three workers each). With eight seeds the 3 sigma figure also moves with the mismatch drawn for every other device
+of the pump, which added devices shift, so the two attempts do not show how much of the rise is the sinks' own.
+The sinks were taken out, and the row pump_cm_settle_ends_small_passives stays in signoff/pending with 0.081 µs.
+
+The planted fault that added a resistor to the feedback was replaced by a slip, pump_cmfb_mirror_two_fins: the
+load mirror drawn with 2 fins where its diode has 4. It raises the common mode, and the headroom at the same
+point falls to -75.9 mV against 5.1 mV without it (pump_cm by hand at 8125791).
