@@ -26,7 +26,7 @@ its register bus or from its own sequencer.
 ## Results
 
 Every figure comes from the sign-off run of `bash .ci/run` (`signoff run signoff/cahringcdr.toml`) on a clean
-clone of commit cba8139, by the bench named beside it, and says whether it comes from transistors (ngspice on the
+clone of commit ae66d4e, by the bench named beside it, except those marked (a) and (b), and says whether it comes from transistors (ngspice on the
 schematic, ASAP7 BSIM-CMG models) or from the model (model/, on the block simulations that the same bench made at
 that corner). The lane carries 32 preamble bits and 127 checked PRBS7 bits at 8 Gb/s through the channel with both
 aggressors sending, with the loop closed, on the CTLE code, band and icp that the C training code chose on the
@@ -35,6 +35,13 @@ jitter tolerance from the model are estimates that assume 1 ps rms of random jit
 column "ss, R and C 0.8" is the crossing of slow transistors (0.665 V, 100 °C) with resistors and capacitors 20%
 low, which the project's own rows hold.
 
+The pump of ae66d4e carried idle sinks, half a unit from each side of the filter while enable is low, which were
+taken out after that run because pdcp's 3 sigma phase error at ss with R and C 0.8 rose to 0.159 UI there. The
+other pdcp points and every lane, model and vco figure were taken with the sinks present but off. (a) is pdcp by
+hand at that crossing on the pump without the sinks (`signoff sim` on a copy of ae66d4e with the pump of 465b427).
+(b) is pump_cm by hand on the present pump and bench, at tt at 8125791 and at the other points at e4c384f. The settling from the window's ends
+misses its row at ss with R and C 0.8 and is in signoff/pending.
+
 | Figure | From | tt | ss | ff | ss, wire = 2 | ss, R and C 0.8 | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|
 | bit errors / bits checked | transistors | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / 127 | 0 / at least 127 | lane |
@@ -42,19 +49,20 @@ low, which the project's own rows hold.
 | eye width at the CTLE output, UI | transistors | 0.94 | 0.95 | 0.93 | 0.95 | 0.93 | at least 0.5 (ss) | lane |
 | model against transistors, eye height / width, % | both | 0.8 / 2.2 | 0.7 / 2.3 | 0.1 / 1.3 | 0.7 / 2.3 | 0.3 / 1.6 | at most 20 | lane |
 | energy, pJ/bit | transistors | 1.53 | 1.16 | 2.07 | 1.16 | 1.51 | at most 3 (tt) | lane |
-| static phase error, worst of 8 seeds over densities 1/2 and 1/8, UI | transistors | 0.062 | 0.071 | 0.052 | 0.071 | 0.063 | at most 0.1 | pdcp |
-| static phase error, mean's magnitude plus 3 sigma of the 8 seeds, UI | transistors | 0.091 | 0.089 | 0.074 | 0.087 | 0.094 | at most 0.1 | pdcp |
-| filter common mode over transition densities 1/8 to 1, spread, mV | transistors | 4.5 | 6.5 | 4.3 | | 6.8 | at most 20 | pump_cm |
-| pump headroom with the feedback's 3 sigma offset, densities 1/8 to 1, mV | transistors | 33.7 | 15.6 | 24.1 | | 3.5 | at least 0 | pump_cm |
-| common-mode settling after the hand-off to the legs, µs | transistors | 0.0043 | 0.0084 | 0.0031 | | 0.0070 | at most 0.05 | pump_cm |
-| jitter-transfer bandwidth, MHz | model | 6.61 | 6.75 | 7.27 | | | 3 to 8 | model |
-| jitter peaking, dB | model | 1.22 | 1.05 | 1.49 | | | at most 2 | model |
+| static phase error, worst of 8 seeds over densities 1/2 and 1/8, UI | transistors | 0.048 | 0.064 | 0.044 | 0.051 | 0.064 (a) | at most 0.1 | pdcp |
+| static phase error, mean's magnitude plus 3 sigma of the 8 seeds, UI | transistors | 0.065 | 0.092 | 0.058 | 0.068 | 0.095 (a) | at most 0.1 | pdcp |
+| filter common mode over transition densities 1/8 to 1, spread, mV | transistors | 4.5 (b) | 6.5 (b) | 4.3 (b) | | 6.7 (b) | at most 20 | pump_cm |
+| pump headroom with the feedback's 3 sigma offset, densities 1/8 to 1, mV | transistors | 33.2 (b) | 16.1 (b) | 24.6 (b) | | 5.1 (b) | at least 0 | pump_cm |
+| common-mode settling after the hand-off to the legs, from the window's middle, µs | transistors | 0.0043 (b) | 0.0085 (b) | 0.0031 (b) | | 0.0071 (b) | at most 0.05 | pump_cm |
+| the same from the low and the high hold after a 200 ns pulse, µs | transistors | 0.059 (b) | 0.028 (b) | 0.023 (b) | | 0.081 (b) | at most 0.05 (ss, R and C 0.8), pending | pump_cm |
+| jitter-transfer bandwidth, MHz | model | 6.55 | 6.56 | 6.99 | | | 3 to 8 | model |
+| jitter peaking, dB | model | 1.23 | 1.06 | 1.53 | | | at most 2 | model |
 | lock time, reset to checker pass, worst of 41 points with every band scaled by 0.99 to 1.01, µs | model | 17.0 | 17.0 | 16.2 | | | at most 20 | model |
 | points of that sweep that do not lock | model | 0 | 0 | 0 | | | 0 | model |
-| jitter tolerance at 10 MHz, UIpp, estimate | model | 0.63 | 0.63 | 0.59 | | | at least 0.3 (stretch) | model |
+| jitter tolerance at 10 MHz, UIpp, estimate | model | 0.63 | 0.64 | 0.59 | | | at least 0.3 (stretch) | model |
 | eye-height loss to the aggressors, % | model | 12.7 | 8.9 | 16.4 | | | at most 25 (stretch) | model |
-| detector and pump gain over the ideal Icp/2π | model | 1.01 | 1.02 | 1.02 | | | 0.8 to 1.2 (tt) | model |
-| Icp·R·KVCO from its nominal value, % | model | 0.1 | 1.5 | 10.7 | | | at most 15 | model |
+| detector and pump gain over the ideal Icp/2π | model | 1.01 | 1.03 | 1.05 | | | 0.8 to 1.2 (tt) | model |
+| Icp·R·KVCO from its nominal value, % | model | 1.0 | 4.4 | 3.3 | | | at most 15 | model |
 | worst-case pattern's eye height, model against transistors, % | both | 3.1 | 1.8 | 2.0 | | | at most 20 | model |
 | crosstalk term in that height, model against transistors, % | both | 10.9 | 13.7 | 1.5 | | | at most 20 | model |
 | lowest band, GHz | transistors | 3.24 | 3.18 | 3.12 | 2.96 | | at most 3.6 | vco |
@@ -62,17 +70,20 @@ low, which the project's own rows hold.
 | locked band against 0 to 100 °C, margin, % | transistors | 1.98 | 3.81 | 0.61 | 3.36 | | at least 0 | vco |
 | locked band against 0.665 to 0.735 V, margin, % | transistors | 1.89 | 1.07 | 2.41 | 1.05 | | at least 0 | vco |
 | locked band against the whole box of both, margin, % | transistors | 0.91 | 1.07 | 0.19 | -0.41 | | at least 0 | vco |
-| logic bench: failed checks, cases, unknown outputs, trace reads that differ | RTL | 0, 15, 0, 0 | | | | | 0, at least 2, 0, 0 | logic |
+| icp codes left on either side of the training's code over that box | transistors | 3 | 3 | 2 | 3 | | at least 1 | vco |
+| logic bench: failed checks, cases, unknown outputs, trace reads that differ | RTL | 0, 23, 0, 0 | | | | | 0, at least 2, 0, 0 | logic |
 
 The flow bench (flow, OpenSTA in openroad on the routed logic with extracted parasitics and a 5% derate, clk_word
-at 1.342 ns, din timed from the demultiplexer bench's window) gives worst slacks of +71.7 ps setup and +47.7 ps hold
-at the slow library and +197.2 ps setup and +17.4 ps hold at the fast one, with no detailed-route violation, on
-10031 instances and 1297 µm² of cells.
+at 1.342 ns, din timed from the demultiplexer bench's window) gives worst slacks of +94.4 ps setup and +45.2 ps hold
+at the slow library and +198.3 ps setup and +17.5 ps hold at the fast one, with no detailed-route violation, on
+10134 instances and 1310 µm² of cells. `make flow-periods` times a routed layout at other word-clock periods: with
+the planted ripple adders only the PRBS error count misses at the top band's 1603 ps, and every path meets at the
+lock's 2 ns (doc/notes/logic_flow.md).
 
 At tt the lane bench also starts the lane with its data 0.3 UI early and late, beside its own run, which serves
 as the centre run, at the training's icp. The filter's differential voltage moved 1.05 mV per UI of offset
-towards the centre from both sides (0.319 mV early and 0.308 mV late), against 1.22 mV per UI that the model
-predicts from the same bench's block runs (14.3% apart).
+towards the centre from both sides (0.316 mV early and 0.305 mV late), against 1.21 mV per UI that the model
+predicts from the same bench's block runs (14.4% apart).
 
 The resistor-loaded CML stages (CTLE, limiting amplifier, latches, XORs and clock buffer) take a constant-swing
 bias, a fraction of vdd forced across a replica resistor of the loads' kind, so their swings hold over the
@@ -100,11 +111,11 @@ transistors): the latch's skew stays within 1.92 ps, the XOR's rise and fall wit
 phase of zero net charge within 0.021 UI without mismatch, and every demultiplexer stage keeps at least 68 ps.
 
 Not met: a locked band does not hold the whole box of supply and temperature together at ss with doubled
-wire loads (0.41% short); the CI run of cba8139 took 57.8 minutes on 8 cores, inside the 60 that it must end
-within by less than landing runs have differed from runs here, so that item stays open; `make lane` alone keeps 2.02 of 8 cores
-busy on average against at least four (doc/bench_minutes.md); and three of the plan's block budgets are left:
-the top band's step at ff (1.96% against 1.9%), the CML stages' currents at tt and ff, and the CTLE's peaking
-range at the crossings. Every open item, with its best figure and reason, is in signoff/pending, which
+wire loads (0.41% short); the pump's common mode takes 0.081 µs against 0.05 to settle after a hand-off from the
+window's ends at ss with R and C 0.8; the CI run of ae66d4e took 95 minutes on 8 cores against the 60 that it must
+end within; `make lane` alone keeps 2.02 of 8 cores busy on average against at least four (doc/bench_minutes.md);
+and three of the plan's block budgets are left: the top band's step at ff (1.96% against 1.9%), the CML stages'
+currents at tt and ff, and the CTLE's peaking range at the crossings. Every open item, with its best figure and reason, is in signoff/pending, which
 `bash .ci/run` prints, and in the datasheet's section Not met.
 
 ![Eye at the CTLE output, tt, transistors](doc/eye_ctle_tt.png)

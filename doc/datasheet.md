@@ -12,7 +12,7 @@ which their runs go, and the flow in two settings that leave the routed layout a
 
 ## Lane
 
-From the lane bench of the CI run of cba8139 (transistors): 32 preamble and 127 checked PRBS7 bits at 8 Gb/s
+From the lane bench of the CI run of ae66d4e (transistors): 32 preamble and 127 checked PRBS7 bits at 8 Gb/s
 through the channel with both aggressors, loop closed, every block of the data path and the loop on transistors.
 The 127 bits show that the lane works and prove no error rate. Energy is taken from the slice's supply over the
 checked bits, clock buffers and the bias block included, the 20 µA bench reference excluded. The model's eye is
@@ -28,7 +28,7 @@ same eye measurement (sim/measure.py).
 | eye width, UI, model of the same bits | 0.96 | 0.98 | 0.94 | 0.98 | 0.94 | |
 | model against transistors, height / width, % | 0.8 / 2.2 | 0.7 / 2.3 | 0.1 / 1.3 | 0.7 / 2.3 | 0.3 / 1.6 | at most 20 / 20 |
 | energy, pJ/bit | 1.53 | 1.16 | 2.07 | 1.16 | 1.51 | at most 3 at tt |
-| CTLE code, band, icp | 3, 12, 1 | 3, 16, 2 | 3, 13, 0 | 3, 25, 2 | 3, 14, 2 | |
+| CTLE code, band, icp | 3, 12, 4 | 3, 16, 5 | 3, 13, 2 | 3, 25, 5 | 3, 14, 5 | |
 | vctrl tuned to 4 GHz, V | 0.346 | 0.334 | 0.363 | 0.336 | 0.328 | |
 
 The CTLE code, the band and icp are the ones that the training code (training/training.c) chooses on the model
@@ -51,7 +51,7 @@ The tt eye is from the tt run of the lane bench in the same CI run (transistors)
 
 ## Loop and acquisition
 
-From the model bench of the CI run of cba8139 (model, on the block simulations that the bench made at the
+From the model bench of the CI run of ae66d4e (model, on the block simulations that the bench made at the
 corner): the closed-loop jitter transfer at the band, icp and vctrl that the training chose, with the detector and
 pump gain measured on the ring's clock (pdcp.detector_gain), the local KVCO of that band and the filter fitted to
 an AC run of loop_filter with its buffer. The lock time runs from reset to the checker's pass at the default CTLE
@@ -65,19 +65,19 @@ worst-case pattern (benches/peak_run.py).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| jitter-transfer bandwidth, MHz | 6.61 | 6.75 | 7.27 | 3 to 8 |
-| jitter peaking, dB | 1.22 | 1.05 | 1.49 | at most 2 |
+| jitter-transfer bandwidth, MHz | 6.55 | 6.56 | 6.99 | 3 to 8 |
+| jitter peaking, dB | 1.23 | 1.06 | 1.53 | at most 2 |
 | lock time, worst of the 41 points, µs | 17.0 | 17.0 | 16.2 | at most 20 |
 | points of the sweep that do not lock | 0 | 0 | 0 | 0 |
 | CTLE code sweep, worst of the 41 points, µs | 34.0 | 34.0 | 34.0 | reported |
-| sinusoidal jitter tolerance at 10 MHz, UIpp, estimate | 0.63 | 0.63 | 0.59 | at least 0.3 (stretch) |
+| sinusoidal jitter tolerance at 10 MHz, UIpp, estimate | 0.63 | 0.64 | 0.59 | at least 0.3 (stretch) |
 | eye-height loss to the aggressors, % | 12.7 | 8.9 | 16.4 | at most 25 (stretch) |
-| Icp·R·KVCO from its nominal value, % | 0.1 | 1.5 | 10.7 | at most 15 |
-| detector and pump gain over the ideal Icp/2π at the training's icp | 1.008 | 1.024 | 1.019 | 0.8 to 1.2 at tt |
+| Icp·R·KVCO from its nominal value, % | 1.0 | 4.4 | 3.3 | at most 15 |
+| detector and pump gain over the ideal Icp/2π at the training's icp | 1.008 | 1.027 | 1.054 | 0.8 to 1.2 at tt |
 | worst-case pattern's eye height, model against transistors, % | 3.1 | 1.8 | 2.0 | at most 20 |
 | crosstalk term in that height, model against transistors, % | 10.9 | 13.7 | 1.5 | at most 20 |
 | aggressors' share of that height on transistors, mV | 54.8 | 41.2 | 50.1 | |
-| CTLE code, band, icp | 3, 12, 1 | 3, 16, 2 | 3, 13, 0 | |
+| CTLE code, band, icp | 3, 12, 4 | 3, 16, 5 | 3, 13, 2 | |
 
 The training's KVCO is the difference between one normal window at hold low and one at hold high, divided by the
 hold span that the characterisation gives, which software writes to the hold_span register. In the lane bench's
@@ -246,7 +246,7 @@ swings were taken on the ring before its tail was cut to 48 fins, and have not b
 
 ## VCO bands
 
-From the vco bench of the CI run of cba8139 (transistors): every band at both ends of the window that the drawn
+From the vco bench of the CI run of ae66d4e (transistors): every band at both ends of the window that the drawn
 filter gives at the corner, the ring loaded as in the lane with the two-stage clock buffer and biased from the
 bias block. Each stage carries a control varactor of 576 fins and a fixed capacitor of 200 fins a side, and its
 tail is 48 fins from the bias mirror with 8 slvt tracking fins whose gate is on vdd. KVCO is 3.08 GHz/V at
@@ -272,7 +272,7 @@ the smallest step, 0.74% at ss with doubled wire loads, a quarter of which is ab
 
 ## Drift of a locked band
 
-From the vco bench of the CI run of cba8139 (transistors). At each end of the box of 0 and 100 °C and 0.665 and
+From the vco bench of the CI run of ae66d4e (transistors). At each end of the box of 0 and 100 °C and 0.665 and
 0.735 V, at the corner's process, passives and wire load, the window is taken from the drawn filter at that end,
 the band is the one that the search keeps for 4 GHz, and the target sits halfway to the next band's middle
 frequency, the worst that the search leaves (past the top or bottom band, the search's edge tolerance of 35
@@ -297,7 +297,7 @@ the box.
 
 ## Static phase error
 
-From the pdcp bench of the CI run of cba8139 (transistors). hogge_pd is clocked by the ring and the clock buffer
+From the pdcp bench of the CI run of ae66d4e (transistors), whose pump carried idle sinks that are off with enable high and were taken out after it; the crossing of ss with small passives is also given by hand on the pump without them (`signoff sim` on a copy of ae66d4e with the pump of 465b427). hogge_pd is clocked by the ring and the clock buffer
 as in the lane and driven through the limiting amplifier at the CTLE's output levels. The ring and the detector
 carry the lane's loads: qclk clocks the first divider and the L3 retimer, and L3 and L4 drive the converters that
 end the reference pulses (doc/notes/pdcp_lane_loads.md). The charge pump runs at the icp that the bench's measured
@@ -317,13 +317,14 @@ standard deviations of the seeds.
 
 | Point | Worst seed | Mean plus 3 sigma | Worst at the middle | Worst at the ends | Worst at density 1/8 | icp | Common mode at densities 1/2 and 1/8 (V) | Limit |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.062 | 0.091 | 0.022 | 0.045 | 0.062 | 1 | 0.381, 0.384 | 0.1 |
-| ss | 0.071 | 0.089 | 0.035 | 0.058 | 0.071 | 2 | 0.362, 0.365 | 0.1 |
-| ff | 0.052 | 0.074 | 0.025 | 0.042 | 0.052 | 0 | 0.400, 0.403 | 0.1 |
-| tt, wire = 2 | 0.058 | 0.077 | 0.034 | 0.058 | not run | 1 | 0.381 | 0.1 |
-| ss, wire = 2 | 0.071 | 0.087 | 0.045 | 0.071 | not run | 2 | 0.362 | 0.1 |
-| ff, wire = 2 | 0.057 | 0.072 | 0.025 | 0.057 | not run | 0 | 0.400 | 0.1 |
-| ss, rscale and cscale 0.8 | 0.063 | 0.094 | 0.036 | 0.063 | 0.060 | 2 | 0.362, 0.365 | 0.1 |
+| tt | 0.048 | 0.065 | 0.016 | 0.033 | 0.048 | 4 | 0.381, 0.384 | 0.1 |
+| ss | 0.064 | 0.092 | 0.016 | 0.039 | 0.064 | 5 | 0.362, 0.365 | 0.1 |
+| ff | 0.044 | 0.058 | 0.024 | 0.033 | 0.044 | 2 | 0.400, 0.403 | 0.1 |
+| tt, wire = 2 | 0.048 | 0.061 | 0.019 | 0.048 | not run | 4 | 0.381 | 0.1 |
+| ss, wire = 2 | 0.051 | 0.068 | 0.025 | 0.051 | not run | 5 | 0.362 | 0.1 |
+| ff, wire = 2 | 0.043 | 0.056 | 0.016 | 0.043 | not run | 3 | 0.400 | 0.1 |
+| ss, rscale and cscale 0.8 (by hand, without the idle sinks) | 0.064 | 0.095 | 0.036 | 0.064 | 0.056 | 6 | 0.362, 0.365 | 0.1 |
+| ss, rscale and cscale 0.8 (CI, with the idle sinks) | 0.072 | 0.159 | 0.022 | 0.039 | 0.072 | 6 | 0.362, 0.365 | 0.1 |
 
 Phase errors are in UI. The least margin is on the 3 sigma row at ss with rscale and cscale 0.8 (0.0936 UI), and
 at tt (0.0913 UI). The pump's larger sources (design C, doc/notes/pump_common_mode.md) carry more current mismatch
@@ -338,7 +339,7 @@ ring and pump, and has not been run on the present ones.
 
 ## Filter common mode
 
-From the pump_cm bench of the CI run of CIRUN (transistors). The pump runs at icp 5, the largest code that the
+From the pump_cm bench by hand on the present pump, at tt at 8125791 and at the other points at e4c384f (transistors). The pump runs at icp 5, the largest code that the
 training chooses at the CI's lane points, driven by pulse trains at the XOR's own levels and output resistance
 over the lane's 30 µm route, at transition densities 1/8, 1/4, 1/2 and 1, with the filter nodes held at each point
 of the window that the drawn filter gives. The common mode is the level at which the common-mode sources match
@@ -356,15 +357,16 @@ stays within 2 mV of its final level (the mean of the last 60 ns), and the drift
 
 | Figure | tt | ss | ff | ss, rscale and cscale 0.8 | Limit |
 |---|---|---|---|---|---|
-| common mode over densities and window points, V | 0.379 to 0.384 | 0.359 to 0.366 | 0.398 to 0.403 | 0.359 to 0.366 | |
-| spread, mV | 4.5 | 6.5 | 4.3 | 6.8 | at most 20 |
-| largest distance from 0.545 of vdd, mV | 2.4 | 3.4 | 2.2 | 3.5 | at most 15 |
-| compliance, V | 0.256 to 0.510 | 0.249 to 0.471 | 0.280 to 0.514 | 0.265 to 0.456 | |
-| least headroom with the offset, mV | 33.7 | 15.6 | 24.1 | 3.5 | at least 0 |
-| least headroom without the offset, mV | 69.4 | 51.3 | 59.8 | 39.3 | |
-| settling after the hand-off, µs | 0.0043 | 0.0084 | 0.0031 | 0.0070 | at most 0.05 |
-| drift over the last 60 ns, mV/µs | 0.54 | 0.27 | 0.25 | 0.73 | at most 2 |
-| closed loop against the held level, mV | 0.087 | 0.110 | 0.003 | 0.061 | at most 2 |
+| spread, mV | 4.5 | 6.5 | 4.3 | 6.7 | at most 20 |
+| largest distance from 0.545 of vdd, mV | 2.4 | 3.3 | 2.2 | 3.5 | at most 15 |
+| compliance, V | 0.257 to 0.511 | 0.248 to 0.472 | 0.280 to 0.514 | 0.264 to 0.457 | |
+| least headroom with the offset, mV | 33.2 | 16.1 | 24.6 | 5.1 | at least 0 |
+| least headroom without the offset, mV | 68.9 | 51.8 | 60.3 | 40.8 | |
+| settling after the hand-off from the window's middle, µs | 0.0043 | 0.0085 | 0.0031 | 0.0071 | at most 0.05 |
+| settling after the hand-off from the low or high hold, µs | 0.059 | 0.028 | 0.023 | 0.081 | at most 0.05 at ss, rscale and cscale 0.8 (pending) |
+| least headroom after the hand-off from either hold, mV | 44.5 | 31.3 | 28.2 | 17.5 | at least 0 at ss, rscale and cscale 0.8 |
+| drift over the last 60 ns, mV/µs | 0.59 | 0.16 | 0.22 | 0.74 | at most 2 |
+| closed loop against the held level, mV | 0.103 | 0.112 | 0.001 | 0.049 | at most 2 |
 
 While enable is low the legs are off, so the common-mode sources have nothing to balance and cm_gate rises to
 its top. From the window's ends the common mode therefore takes about 80 ns to settle at ss with rscale and cscale
@@ -372,7 +374,7 @@ its top. From the window's ends the common mode therefore takes about 80 ns to s
 low settled it in 0.0032 µs but raised pdcp's 3 sigma phase error at that crossing to 0.159 UI, and were taken out
 (doc/notes/pump_common_mode.md). The planted fault pump_cmfb_mirror_two_fins draws the feedback's
 load mirror with 2 fins where its diode has 4, which raises the common mode, and the headroom at ss with rscale
-and cscale 0.8 falls to FAULTMV mV in the same CI run (doc/notes/pump_common_mode.md).
+and cscale 0.8 falls to -75.9 mV (pump_cm by hand at 8125791) (doc/notes/pump_common_mode.md).
 
 ## Demultiplexer timing
 
@@ -450,14 +452,14 @@ change a quarter of the period plus 25 to 183 ps after each clk_word edge at the
 demultiplexer bench measures at ff and ss (doc/notes/logic_flow.md), and its byte registers each get half a
 cycle.
 
-| Figure (flow bench of the CI run of cba8139, routed layout) | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) | Limit |
+| Figure (flow bench of the CI run of ae66d4e, routed layout) | Slow library (SS, 0.63 V, 100 °C) | Fast library (FF, 0.77 V, 25 °C) | Limit |
 |---|---|---|---|
-| worst setup slack, ps | +71.7 | +197.2 | at least 0 |
-| worst hold slack, ps | +47.7 | +17.4 | at least 0 |
+| worst setup slack, ps | +94.4 | +198.3 | at least 0 |
+| worst hold slack, ps | +45.2 | +17.5 | at least 0 |
 | detailed-route violations | 0 | | 0 |
 | derate read back from the timing run, % | 5 | | at least 5 |
 | clk_word period read back from the timing run, ns | 1.342 | | at most 1.342 |
-| instances without fill, cell area | 10031, 1297 µm² | | |
+| instances without fill, cell area | 10134, 1310 µm² | | |
 
 The flow bench prints no slack for din's own paths. A run of the same bench by hand (`signoff sim` on 07c581e with
 the global routing of 6303890) gave din +215.9 ps of setup and +206.3 ps of hold at the slow library and +199.5 and
@@ -551,7 +553,8 @@ CI run of cba8139 unless the item names another source.
 | Item | Best figure | Target | Reason |
 |---|---|---|---|
 | drift_box_wire2, vco_drift_window | -0.41% at ss with doubled wire loads (also in the CI run of 6cf0f12, -0.42% by hand) | at least 0 | A lock at 0.735 V and 0 °C at the top of its search error loses the window at 0.665 V and 100 °C, where the ring runs slower on both counts and the varactor flattens at the window's top. The temperature and supply moves hold everywhere, and so does the box at every other point (Drift of a locked band). A regulated ring supply is estimated in doc/notes/vco_drift.md with every attempt, and is not built. |
-| ci_wall_time | 57.8 minutes on 8 cores for the CI run of cba8139 (44 for the specification's benches, 11.7 for five planted faults, 321 CPU minutes for the benches), on a machine to itself; the landing runs of earlier commits took from 55.5 to 71.9 minutes | at most 60 minutes | Met on this machine by 2.2 minutes, inside the spread between this machine and the landing machine, so it stays open until a landing run holds it. The benches' CPU minutes over eight cores take about 40, and the faults' 11.7 minutes are the flow's rerun beside the model bench's three points of one fault, run one after another. The attempts are in doc/notes/ci_wall_time.md. |
+| ci_wall_time | 95 minutes on 8 cores for the CI run of ae66d4e (64 for the specification's benches, 29 for five planted faults), on a machine to itself | at most 60 | pump_cm's two 560 ns runs from the window's ends, and its planted slip's rerun of one such point, raised its CPU from 4.7 to 13 to 18 minutes a point, and every bench took more CPU minutes while more of them overlapped (doc/notes/ci_wall_time.md). |
+| pump_cm_settle_ends_small_passives | 0.081 µs from the low hold and 0.078 µs from the high one at ss with rscale and cscale 0.8 (pump_cm by hand at 8125791 and e4c384f) | at most 0.05 µs | With the legs off the common-mode sources have nothing to balance and cm_gate sits at its top. Idle sinks settled it in 0.0032 µs but raised pdcp's 3 sigma phase error there to 0.159 UI (CI run of ae66d4e), and 0.114 UI with their sources gated off (doc/notes/pump_common_mode.md). |
 | crossed_front_end_budgets | CTLE 1.08 dB at code 0 at ss with rscale 0.8 (1.09 dB at ff, 0.665 V and 100 °C), 12.2 dB at code 7 at ff with rscale 1.2, limiting amplifier 0.31 V a side at ss with rscale 0.8 | the block budgets (2 to 10 dB for the CTLE) | The CML loads follow rscale, so low R costs gain and swing and high R adds peaking. No limit row is missed at the four crossings (doc/crossed_corners.md, `make crossed-corners` at 84580ee). |
 | vco_band_step_ff | 1.96% at ff, 1.84% at ff with doubled wire loads | at most 1.9% (plan) | The ring's fixed capacitor went from 280 to 200 fins and its tail to 48 fins, so the band varactors are a larger share of its capacitance. Every band still tunes at least 15.6% over the window at ff, the frequency detector rests on the smallest step, and the drift margins carry the half step that the search can leave (doc/notes/band_step_ff.md). |
 | block_current_budgets | latch 0.83 and 1.11 mA, XOR 0.81 and 1.08 mA, limiting amplifier 3.05 and 4.05 mA, clock buffer 3.22 and 4.28 mA, at tt and ff | 0.8, 0.8, 3.0 and 3.5 mA (Blocks) | Each CML stage's tail follows the constant-swing bias, vdd over 15 kΩ·rscale, so that its swing holds, and at ff every stage draws 1.33 times its tt current. The energy per bit stays within its limit at every corner (doc/notes/block_margins.md). |

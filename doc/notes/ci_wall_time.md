@@ -341,3 +341,14 @@ The run is 2.2 minutes inside the limit of 60 on this machine, and the landing m
 slower: 55.5 minutes for 481a213 against 62 here for the same benches, and 71.9 for a64c9d1 against 69 here with
 another job on the machine. The margin is inside that spread, so ci_wall_time stays on the pending list until a
 landing run holds it.
+
+## The pump's window ends
+
+The CI run of ae66d4e took 95 minutes on 8 cores with the machine to itself: 2 for set-up and tests, 64 for the
+specification's benches and 29 for the five planted faults. pump_cm now runs two more closed runs of 560 ns, from
+the low and the high hold after a 200 ns frequency pulse, and took 17 to 21 CPU minutes a point against 4.7. Its
+planted slip, pump_cmfb_mirror_two_fins, reruns one such point after the main run. Every other bench also took
+more CPU minutes than in the CI run of cba8139 (lane at tt 35.6 against 25.1, pdcp at tt 26.8 against 17.9) while
+more of them overlapped, and the last benches to start (pump_cm and the crossings of ss with small passives)
+ended about 64 minutes in. No attempt to shorten the new runs was made: a shorter tail would time settling on a
+drift window closer to the hand-off.
