@@ -344,8 +344,9 @@ landing run holds it.
 
 ## The pump's window ends
 
-The CI run of ae66d4e took 95 minutes on 8 cores with the machine to itself: 2 for set-up and tests, 64 for the
-specification's benches and 29 for the five planted faults. pump_cm now runs two more closed runs of 560 ns, from
+The CI run of ae66d4e took 95 minutes on 8 cores: 2 for set-up and tests, 64 for the specification's benches
+with the machine to itself, and 29 for the five planted faults, whose last 23 minutes three benches run by hand
+shared (two pdcp points and one pump_cm point, three workers each). pump_cm now runs two more closed runs of 560 ns, from
 the low and the high hold after a 200 ns frequency pulse, and took 17 to 21 CPU minutes a point against 4.7. Its
 planted slip, pump_cmfb_mirror_two_fins, reruns one such point after the main run. Every other bench also took
 more CPU minutes than in the CI run of cba8139 (lane at tt 35.6 against 25.1, pdcp at tt 26.8 against 17.9) while
