@@ -114,20 +114,27 @@ def ac_deck(corner=None):
             f"echo {spice.DONE}\n.endc\n"), round(decades * AC_POINTS_A_DECADE) + 1
 
 
-def read_ac(path, points=None):
-    """(frequency, vctrl over the current, outp - outn over the current) from the AC run's wrdata file."""
+def read_sweep(path, vectors, points, what):
+    """(frequency, data) of an AC wrdata file of vectors columns, each beside its own frequency column; a missing,
+    garbled or short file, another count of columns or frequencies that are not one rising sweep fail."""
     path = Path(path)
     if not path.is_file():
-        raise spice.SimulationError(f"{path}: no AC output")
+        raise spice.SimulationError(f"{path}: no {what} output")
     try:
         data = numpy.loadtxt(path, ndmin=2)
     except ValueError as error:
-        raise spice.SimulationError(f"{path}: garbled AC output ({error})") from None
-    if data.shape[1] != 8 or data.shape[0] < 2 or (points and data.shape[0] != points) or not numpy.all(numpy.isfinite(data)):
-        raise spice.SimulationError(f"{path}: AC output of {data.shape} is not the four columns of the run")
+        raise spice.SimulationError(f"{path}: garbled {what} output ({error})") from None
+    if data.shape[1] != 2 * vectors or data.shape[0] < 2 or (points and data.shape[0] != points) or not numpy.all(numpy.isfinite(data)):
+        raise spice.SimulationError(f"{path}: {what} output of {data.shape} is not the {vectors} columns of the run")
     frequency = data[:, 0]
     if not numpy.all(numpy.diff(frequency) > 0) or numpy.any(data[:, 2::2] != frequency[:, None]):
-        raise spice.SimulationError(f"{path}: AC frequencies are not one rising sweep")
+        raise spice.SimulationError(f"{path}: {what} frequencies are not one rising sweep")
+    return frequency, data
+
+
+def read_ac(path, points=None):
+    """(frequency, vctrl over the current, outp - outn over the current) from the AC run's wrdata file."""
+    frequency, data = read_sweep(path, 4, points, "AC")
     return frequency, data[:, 1] + 1j * data[:, 3], data[:, 5] + 1j * data[:, 7]
 
 
@@ -183,18 +190,7 @@ def loop_deck(corner=None):
 
 def read_loop(path, points=None):
     """(frequency, complex loop gain) from the loop-gain run's wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimulationError(f"{path}: no loop-gain output")
-    try:
-        data = numpy.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise spice.SimulationError(f"{path}: garbled loop-gain output ({error})") from None
-    if data.shape[1] != 4 or data.shape[0] < 2 or (points and data.shape[0] != points) or not numpy.all(numpy.isfinite(data)):
-        raise spice.SimulationError(f"{path}: loop-gain output of {data.shape} is not the two columns of the run")
-    frequency = data[:, 0]
-    if not numpy.all(numpy.diff(frequency) > 0) or numpy.any(data[:, 2] != frequency):
-        raise spice.SimulationError(f"{path}: loop-gain frequencies are not one rising sweep")
+    frequency, data = read_sweep(path, 2, points, "loop-gain")
     return frequency, data[:, 1] + 1j * data[:, 3]
 
 
