@@ -75,6 +75,9 @@ def filter_state(vctrl, corner=None, wire=None, folder=None, instance="xlf", por
     return {f"{instance}.integral_p": plus, f"{instance}.integral_n": minus, outside[0]: plus, outside[1]: minus}
 
 
+HOLD_CODES = {"low": 1, "middle": 2, "high": 3}
+
+
 def held(corner=None, folder=None):
     """vctrl at the operating point with the filter held at hold codes 1, 2 and 3."""
     steps = "".join(f"alter vhold0 dc={'{vdd}' if code & 1 else 0}\nalter vhold1 dc={'{vdd}' if code & 2 else 0}\n"
@@ -89,6 +92,11 @@ def held(corner=None, folder=None):
     if any(f"hold{code}" not in found for code in (1, 2, 3)):
         raise spice.SimulationError("held vctrl not measured")
     return found
+
+
+def hold_levels(found):
+    """{"low", "middle", "high"} vctrl from held()'s hold1, hold2 and hold3."""
+    return {level: float(found[f"hold{code}"]) for level, code in HOLD_CODES.items()}
 
 
 def ac_deck(corner=None):

@@ -1,14 +1,16 @@
 """Static phase error and gain of the Hogge detector and rotating charge pump, clocked by the ring and clock buffer.
 
-The ring (vco with its stages, fed by the bias block as in the lane) runs at the band nearest 4 GHz with vctrl held
-at the window point, and the clock buffer drives the four latches. The data reach the latches through the limiting
-amplifier, biased from the bias block as in the lane and driven at the ctle's output level and swing. A pilot run
-with the data idle gives the latch clock edges, and every run after it places the centre of each bit on one of
-those edges, less the amplifier's delay from a short run of its own, so the data stay synchronous with the ring.
-The filter nodes are held by ideal sources at the window point and the closed-loop common mode, and the pump's
-charge into them is integrated over three clk_word cycles (48 ring UIs, one whole rotation), with a 1 ps step, a
-4 ps maximum step, Gear integration, a relative tolerance of 3e-3 and 1e12 ohm from every node to ground. A run
-that stalls with a time step too small is run again with a 3 ps maximum step.
+The ring (vco with its stages, fed by the bias block as in the lane) runs at the band that the training's search
+keeps at the filter's middle hold, with vctrl held at the window point, and the pump at the icp code that the
+training's rule gives for its KVCO estimate (the frequency between the hold levels over their span in whole mV).
+The clock buffer drives the four latches. The data reach the latches through the limiting amplifier, biased from
+the bias block as in the lane and driven at the ctle's output level and swing. A pilot run with the data idle gives
+the latch clock edges, and every run after it places the centre of each bit on one of those edges, less the
+amplifier's delay from a short run of its own, so the data stay synchronous with the ring. The filter nodes are
+held by ideal sources at the window point and the closed-loop common mode, and the pump's charge into them is
+integrated over three clk_word cycles (48 ring UIs, one whole rotation), with a 1 ps step, a 4 ps maximum step,
+Gear integration, a relative tolerance of 3e-3 and 1e12 ohm from every node to ground. A run that stalls with a
+time step too small is run again with a 3 ps maximum step.
 
 The ring and the detector carry the lane's loads, with its wiring and route capacitance. The ring's Q outputs drive
 the clock converter (clock_to_cmos), whose qclk clocks the first divider and the L3 retimer, and L3 and L4 drive the
@@ -490,19 +492,28 @@ def control_window(folder):
 
 
 def ring_setup(folder, wire=None, levels=None):
-    """Band nearest 4 GHz at the window's middle and KVCO there, from the vco bench's loaded ring, with the window's
-    levels (control_window() unless given)."""
+    """Band and KVCO as the training finds them on the vco bench's loaded ring, with the window's levels
+    (control_window() unless given) for the runs.
+
+    The band is the search's at the filter's middle hold, and KVCO is the training's own estimate, the frequency
+    between hold low and hold high over their span in whole millivolts, as the hold_span register takes it, so
+    that the icp rule sees the input that the training gives it.
+    """
     if wire:
         vco.CHANGES["wire"] = wire
     levels = dict(levels or control_window(folder))
     if set(levels) != set(WINDOW) or not levels["low"] < levels["middle"] < levels["high"]:
         raise ValueError(f"window levels {levels} are not a low, middle and high vctrl")
-    band = vco.middle_band(folder=Path(folder) / "band")
-    low, high = vco.simulate([(band, levels["low"]), (band, levels["high"])], Path(folder) / "kvco")
-    kvco = (high - low) / (levels["high"] - levels["low"])
+    holds = loop_filter.hold_levels(loop_filter.held(folder=Path(folder) / "hold"))
+    span = round(1e3 * (holds["high"] - holds["low"])) / 1e3
+    if not span > 0:
+        raise ValueError(f"hold levels {holds} do not rise from low to high")
+    band = vco.middle_band(folder=Path(folder) / "band", level=holds["middle"])
+    low, high = vco.simulate([(band, holds["low"]), (band, holds["high"])], Path(folder) / "kvco")
+    kvco = (high - low) / span
     if not kvco > 0:
-        raise spice.SimulationError(f"band {band}: the ring does not speed up with vctrl")
-    return {"band": band, "kvco_hz_per_v": kvco, "wire": wire, "levels": levels}
+        raise spice.SimulationError(f"band {band}: the ring does not speed up from hold low to hold high")
+    return {"band": band, "kvco_hz_per_v": kvco, "wire": wire, "levels": levels, "holds": holds}
 
 
 def differences(folder, wire=None, levels=WINDOW):

@@ -332,15 +332,16 @@ def band_frequencies(levels=None, folder=None, workers=None, pool=None, timing=N
     return [tuple(found[band, vctrl] for vctrl in levels) for band in range(BANDS)]
 
 
-def middle_band(target_hz=TARGET_HZ, folder=None, behavioural=()):
-    """Band nearest the target at the window's middle, found by a binary search as the sequencer makes it."""
+def middle_band(target_hz=TARGET_HZ, folder=None, behavioural=(), level=MIDDLE):
+    """Band nearest the target at vctrl level (the window's middle unless given), found by a binary search as the
+    sequencer makes it."""
     place = Path(folder or base_folder() / "band")
     os.environ["SPICE_USERINIT_DIR"] = spice.spiceinit()
     measured = {}
 
     def frequency(band):
         if band not in measured:
-            measured[band] = simulate([(band, MIDDLE)], place / f"band{band}", behavioural=behavioural)[0]
+            measured[band] = simulate([(band, level)], place / f"band{band}", behavioural=behavioural)[0]
         return measured[band]
 
     low, high = 0, BANDS - 1

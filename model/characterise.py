@@ -32,7 +32,6 @@ from model import parameters  # noqa: E402
 
 UI = transmitter.UI
 VCTRL = (0.25, 0.35, 0.45)
-HOLD_CODES = {"low": 1, "middle": 2, "high": 3}
 # Band runs: 0.75 ns measured after 0.15 ns of settling, two rising crossings or more (one period of a ring down to
 # 2.67 GHz). On the band runs of the CI run of d196242 at tt, ss, ff and ss with doubled wire loads, these windows
 # gave every case within 0.008 % of the vco bench's 1 ns after 0.25 ns, for 0.9 ns a case in place of 1.25.
@@ -421,11 +420,6 @@ def fit_filter(frequency, transimpedance, filter_voltage, upper_hz=None):
             "buffer_fit_upper_hz": float(upper)}
 
 
-def hold_levels(found):
-    """{"low", "middle", "high"} vctrl from loop_filter.held's hold1, hold2 and hold3."""
-    return {level: float(found[f"hold{code}"]) for level, code in HOLD_CODES.items()}
-
-
 # pump
 def pump(folder, jobs, bands):
     """Unit currents and detector gains of the codes, on the ring at the band nearest 4 GHz at the window's middle."""
@@ -489,7 +483,7 @@ def run(folder, jobs=None, channel=transmitter.CHANNEL):
         def filter_and_hold():
             ac = pool.submit(loop_filter.transimpedance, None, folder / "filter")
             held = pool.submit(loop_filter.held, None, folder / "hold")
-            return ac.result(), hold_levels(held.result())
+            return ac.result(), loop_filter.hold_levels(held.result())
 
         def bands_and_pump():
             bands = clock("bands", vco.band_frequencies, VCTRL, folder / "vco", pool=pool, timing=VCO_TIMING)

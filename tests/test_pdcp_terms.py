@@ -152,6 +152,46 @@ def test_ring_setup_refuses_a_window_that_is_not_low_middle_high(tmp_path, level
         pdcp.ring_setup(tmp_path, levels=levels)
 
 
+def ring_stand_ins(monkeypatch, holds, frequencies):
+    calls = {}
+    monkeypatch.setattr(pdcp.loop_filter, "held", lambda folder=None: {"hold1": holds[0], "hold2": holds[1], "hold3": holds[2]})
+
+    def middle_band(folder=None, level=None):
+        calls["search_level"] = level
+        return 13
+
+    def simulate(cases, place):
+        calls["cases"] = list(cases)
+        return [frequencies[vctrl] for _, vctrl in cases]
+
+    monkeypatch.setattr(pdcp.vco, "middle_band", middle_band)
+    monkeypatch.setattr(pdcp.vco, "simulate", simulate)
+    return calls
+
+
+def test_ring_setup_takes_the_trainings_band_level_and_hold_span(monkeypatch, tmp_path):
+    # 120.4 mV between the holds is written as 120 mV, so 0.36 GHz over it is 3.0 GHz/V
+    calls = ring_stand_ins(monkeypatch, (0.3, 0.36, 0.4204), {0.3: 3.8e9, 0.4204: 4.16e9})
+    found = pdcp.ring_setup(tmp_path, levels=pdcp.WINDOW)
+    assert calls["search_level"] == 0.36
+    assert calls["cases"] == [(13, 0.3), (13, 0.4204)]
+    assert found["band"] == 13 and found["kvco_hz_per_v"] == pytest.approx(3.0e9, rel=1e-9)
+    assert found["levels"] == pdcp.WINDOW
+
+
+def test_ring_setup_refuses_a_ring_that_slows_between_the_holds(monkeypatch, tmp_path):
+    ring_stand_ins(monkeypatch, (0.3, 0.36, 0.42), {0.3: 4.16e9, 0.42: 3.8e9})
+    with pytest.raises(spice.SimulationError):
+        pdcp.ring_setup(tmp_path, levels=pdcp.WINDOW)
+
+
+@pytest.mark.parametrize("holds", [(0.42, 0.36, 0.3), (0.3, 0.36, 0.3002), (0.3, 0.36, float("nan"))])
+def test_ring_setup_refuses_holds_that_do_not_rise(monkeypatch, tmp_path, holds):
+    ring_stand_ins(monkeypatch, holds, {0.3: 3.8e9, 0.42: 4.16e9, 0.3002: 3.81e9})
+    with pytest.raises(ValueError):
+        pdcp.ring_setup(tmp_path, levels=pdcp.WINDOW)
+
+
 # clock buffer mismatch
 
 def test_clock_buffer_takes_its_own_draws_after_the_pump(monkeypatch):
