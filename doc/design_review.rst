@@ -493,8 +493,12 @@ the training code. No serious fault was found. Every row below is mended, except
        between the two rules' boundaries.
      - moderate (verification)
      - One rule, training_icp_code in training.c, which pdcp and the sequencer's bench call through
-       training/host.py. The RTL sequencer computes the same distances in counts.
-     - tests/test_pdcp.py on every code boundary; tests/test_sequencer.py against the C rule
+       training/host.py. The RTL sequencer computes the same distances in counts. pdcp feeds it the training's
+       own estimate, the ring's frequency between the hold levels over their span in whole mV, on the band that
+       the search keeps at the middle hold. At ss the training's counts can still give the code next to pdcp's,
+       listed as icp_rule_inputs in signoff/pending.
+     - tests/test_pdcp.py on every code boundary; tests/test_sequencer.py against the C rule;
+       tests/test_pdcp_terms.py on the estimate's levels and span
    * - R38
      - pump_cm timed settling from one hand-off in the window's middle after 16 ns of frequency pulses, where
        the sequencer's pulses last up to 2 µs and the hand-off can fall at either end of the window.
