@@ -106,7 +106,7 @@ the reference returning after a failure in the lock check lock_busy reads 0, and
 pulses div_reset once after START.
 
 Every block's margins at tt, ss and ff with wire loads 1 and 2, the Hogge latches and XORs first, are in the
-datasheet's section Margins with doubled wire loads and in doc/margins.md (`make margins` at 26e8ddb,
+datasheet's section Margins with doubled wire loads and in doc/margins.md (`make margins` at 30dbfdc,
 transistors): the latch's skew stays within 1.92 ps, the XOR's rise and fall within 0.001 ps, the detector's
 phase of zero net charge within 0.021 UI without mismatch, and every demultiplexer stage keeps at least 68 ps.
 

@@ -185,7 +185,7 @@ tail was cut to 48 fins and its fixed capacitor to 200 fins, and have not been t
 No analog block is drawn, so every block is also run with its wire loads doubled (wire = 2), which stands in for
 the layout. `make margins` (benches/margins.py) runs the block benches at tt, ss and ff with wire = 1 and 2 and
 the lane at tt and ff with wire = 2, and writes every figure with its bench and limit to doc/margins.md. The table
-below gives the figures that bound the margins, from its run at 26e8ddb (transistors, 161.5 CPU minutes). The
+below gives the figures that bound the margins, from its run at 30dbfdc (transistors, 173.3 CPU minutes; every block figure as in its run at 26e8ddb). The
 circuits are those of the present design. The lane at tt, ss, ff and ss with wire = 2, the VCO bands and the
 static phase error with mismatch at all six points are the CI's (sections above).
 
