@@ -11,6 +11,13 @@ the lane with the transmitter idle to find the latch clock edges; and the lane r
 start placed so that those edges sample the middle of the bits at the latch inputs. The model's eye of the same
 bits, built by superposition of the characterised pulses, is compared with the transistor eye at the CTLE output.
 Each step's start and, at the end, the training's choice go to stderr.
+
+--segments N splits the lane run into N runs side by side. Each sends the PRBS7 sequence from its own preamble
+through its share of the 127 checked bits and its own tail, from the same start, state and operating point, and
+the figures are taken over the union of the checked bits. `make lane` runs four segments, so that the bench alone
+keeps more of an idle machine busy. signoff runs one, because it already runs benches side by side and every
+segment repeats the pilot's span, the preamble, the tail, the clearance and the operating point (about 14 CPU
+minutes a lane at tt), which the CI's 60 minutes do not leave at its five lane points.
 """
 
 import argparse
@@ -133,9 +140,17 @@ def lane_deck(settings, state, bits, neighbours, start, stop, behavioural):
             f"echo {spice.DONE}\n.endc\n")
 
 
-def run_lane(folder, *arguments):
-    spice.run(lane_deck(*arguments), folder, "lane", minutes=60, beside=True)
-    time, columns = spice.read_table(folder / "lane.txt")
+def run_lane(folder, *arguments, beside=True):
+    spice.run(lane_deck(*arguments), folder, "lane", minutes=60, beside=beside)
+    table = folder / "lane.txt"
+    if not table.is_file():
+        raise spice.SimulationError(f"{table}: ngspice wrote no waveforms")
+    try:
+        time, columns = spice.read_table(table)
+    except ValueError as error:
+        raise spice.SimulationError(f"{table}: {error}") from None
+    if columns.shape[1] != len(SAVES):
+        raise spice.SimulationError(f"{table}: {columns.shape[1]} waveforms where the deck saves {len(SAVES)}")
     return time, {name: columns[:, i] for i, name in enumerate(SAVES)}
 
 
@@ -225,57 +240,168 @@ def isolated_pulse(folder, settings, parameters, behavioural, pulse=None):
     return reached, pulse_centre(settings.code, folder / "pulse", behavioural, reached)
 
 
-def prbs(folder, settings, parameters, behavioural, loop_gain=False, pulse=None):
+class Segment(NamedTuple):
+    first: int
+    count: int
+    sent: list
+    neighbours: tuple
+
+
+def shares(count, segments):
+    """(first, count) of each segment's share of count checked bits in order, the earlier shares one bit longer
+    where count does not divide evenly."""
+    if isinstance(segments, bool) or not isinstance(segments, int) or not 1 <= segments <= count:
+        raise ValueError(f"the {count} checked bits split into 1 to {count} segments, not {segments!r}")
+    size, extra = divmod(count, segments)
+    found, first = [], 0
+    for index in range(segments):
+        length = size + (index < extra)
+        found.append((first, length))
+        first += length
+    return found
+
+
+def split(sent, neighbours, preamble, tail, segments):
+    """The lane run's bits as segments: each sends the sequence from its own preamble through its share of the
+    checked bits and its own tail, with the aggressors' bits of the same span, so that every checked bit has
+    the history that it has in the one run."""
+    if len(sent) != preamble + CHECKED + tail or any(len(bits) != len(sent) for bits in neighbours):
+        raise ValueError(f"{len(sent)} bits sent, where the preamble, the checked bits and the tail are "
+                         f"{preamble + CHECKED + tail}, with aggressors of {[len(bits) for bits in neighbours]}")
+    found = []
+    for first, count in shares(CHECKED, segments):
+        span = slice(first, first + preamble + count + tail)
+        found.append(Segment(first, count, sent[span], tuple(bits[span] for bits in neighbours)))
+    return found
+
+
+class Union(NamedTuple):
+    bit_errors: int
+    bits_checked: int
+    alignment: int
+    marginal_samples: int
+    eye: measure.EyeProfile
+    energy_pj: float
+    vctrl_mean: float
+    plotted: list
+    segments: list
+
+
+def union_figures(segments, runs, start, centre, preamble, vdd):
+    """Bit errors, the CTLE-output eye and the energy over the union of the segments' checked bits.
+
+    runs holds each segment's (time, wave) in order. Every segment's transmitter starts at start, so the checked
+    bits of all of them lie on one bit grid, the transmitter's, and the eye labels each segment by its own bits.
+    """
+    if len(runs) != len(segments):
+        raise ValueError(f"{len(segments)} segments of the lane run gave {len(runs)} results")
+    delay = centre - UI / 2
+    eye_pieces, energy_pieces, plotted, vctrl, rows = [], [], [], [], []
+    for index, (segment, run) in enumerate(zip(segments, runs)):
+        try:
+            if run is None:
+                raise ValueError("the run gave no result")
+            time, wave = run
+            missing = [name for name in SAVES if name not in wave]
+            if missing:
+                raise ValueError(f"the run holds no {', '.join(missing)}")
+            din = numpy.column_stack([wave[f"v(din{i})"] for i in range(8)])
+            words, marginal = measure.sample_words(time, din, wave["v(clk_word)"], vdd / 2,
+                                                   start=RESET_RELEASE + 2e-9)
+            errors, checked, alignment = measure.compare_bits(segment.sent, words, preamble, segment.count)
+
+            ctle = wave["v(xlane.cp)"] - wave["v(xlane.cn)"]
+            if not numpy.all(numpy.isfinite(ctle)):
+                raise ValueError("the CTLE output holds NaN or infinity")
+            window = (start + delay + preamble * UI, start + delay + (preamble + segment.count) * UI)
+            current = measure.drawn_current(wave["i(vdd)"])
+            energy = measure.energy(time, current, vdd, *window, 1 / UI)
+        except ValueError as error:
+            raise ValueError(f"segment {index} of the lane run (checked bits {segment.first} to "
+                             f"{segment.first + segment.count - 1}): {error}") from None
+        eye_pieces.append((time, ctle, *window, segment.sent))
+        energy_pieces.append((time, current, *window))
+        # a two-UI trace needs three bits, so a shorter share is drawn with the bit either side of it
+        plotted.append((time, ctle, *window) if segment.count >= 3 else (time, ctle, window[0] - UI, window[1] + UI))
+        vctrl.append(wave["v(xlane.vctrl)"][time > start])
+        rows.append({"first_bit": segment.first, "bits_sent": len(segment.sent), "bit_errors": errors,
+                     "bits_checked": checked, "alignment": alignment, "marginal_samples": len(marginal),
+                     "energy_pj": energy})
+
+    # one lane keeps one word alignment, so a segment aligned apart has slipped
+    alignments = [row["alignment"] for row in rows]
+    if len(set(alignments)) > 1:
+        raise ValueError(f"the segments of the lane run align their words at {alignments} bits, not at one")
+    eye = measure.joint_eye_profile(eye_pieces, UI)
+    energy = measure.joint_energy(energy_pieces, vdd, 1 / UI)
+    return Union(sum(row["bit_errors"] for row in rows), sum(row["bits_checked"] for row in rows), alignments[0],
+                 sum(row["marginal_samples"] for row in rows), eye, energy,
+                 float(numpy.mean(numpy.concatenate(vctrl))), plotted, rows)
+
+
+def prbs(folder, settings, parameters, behavioural, loop_gain=False, pulse=None, segments=1):
     """PRBS7 through the channel with both aggressors: bit errors, the CTLE-output eye and the energy.
 
     With loop_gain the same bench also measures the loop's gain (see feedback), and its run serves as the centre run,
     because the centre run's deck is this run's up to the end of the feedback window. pulse, where given, is the
-    channel's reach with the future of the isolated pulse's pulse_centre, run ahead beside the tuning.
+    channel's reach with the future of the isolated pulse's pulse_centre, run ahead beside the tuning. segments
+    above 1 split the run into that many runs side by side (see split), each started as the one run would be.
     """
     state = initial_state(settings.vctrl, folder, behavioural)
     reached, (centre, swing) = isolated_pulse(folder, settings, parameters, behavioural, pulse)
     preamble, tail = bit_counts(reached)
     sent = transmitter.prbs7(preamble + CHECKED + tail)
     neighbours = transmitter.aggressors(len(sent))
+    parts = split(sent, neighbours, preamble, tail, segments)
     start, half = aligned_start(folder, settings, state, len(sent), centre, behavioural)
 
-    stop = start + len(sent) * UI + CLEARANCE
+    names = ["run"] if segments == 1 else [f"segment{index}" for index in range(segments)]
+    cases = {name: (part.sent, part.neighbours, start, start + len(part.sent) * UI + CLEARANCE)
+             for name, part in zip(names, parts)}
     window = feedback_window(start, centre)
-    cases = {"run": (start, stop)}
+    middle = names[0]
     if loop_gain:
-        cases |= {"early": (start - SHIFT * UI, window[1]), "late": (start + SHIFT * UI, window[1])}
+        # the first segment's deck is the one run's up to its last bit, which must come after the window
+        if start + len(parts[0].sent) * UI < window[1]:
+            middle = "centre"
+            cases[middle] = (sent, neighbours, start, window[1])
+        cases |= {"early": (sent, neighbours, start - SHIFT * UI, window[1]),
+                  "late": (sent, neighbours, start + SHIFT * UI, window[1])}
     beside = ", with the runs started early and late beside it" if loop_gain else ""
-    corner_model.announce(f"lane, {len(sent)} PRBS7 bits with both aggressors{beside}, in {folder}")
+    if segments == 1:
+        corner_model.announce(f"lane, {len(sent)} PRBS7 bits with both aggressors{beside}, in {folder}")
+    else:
+        lengths = ", ".join(str(len(part.sent)) for part in parts)
+        corner_model.announce(f"lane in {segments} segments side by side, {lengths} PRBS7 bits with both "
+                              f"aggressors{beside}, in {folder}")
+
+    # split, every run waits for the bench's share, so that CAHRINGCDR_JOBS bounds the whole pool
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        runs = dict(zip(cases, pool.map(lambda name: run_lane(folder / name, settings, state, sent, neighbours,
-                                                                *cases[name], behavioural), cases)))
-    time, wave = runs["run"]
+        runs = dict(zip(cases, pool.map(lambda name: run_lane(folder / name, settings, state, *cases[name],
+                                                                behavioural, beside=segments == 1), cases)))
 
     vdd = spice.parameters()["vdd"]
-    din = numpy.column_stack([wave[f"v(din{i})"] for i in range(8)])
-    words, marginal = measure.sample_words(time, din, wave["v(clk_word)"], vdd / 2, start=RESET_RELEASE + 2e-9)
-    errors, checked, alignment = measure.compare_bits(sent, words, preamble, CHECKED)
-
-    ctle = wave["v(xlane.cp)"] - wave["v(xlane.cn)"]
-    delay = centre - UI / 2
-    eye_window = (start + delay + preamble * UI, start + delay + (preamble + CHECKED) * UI)
-    eye = measure.eye_profile(time, ctle, UI, *eye_window, bits=sent)
-    energy = measure.energy(time, measure.drawn_current(wave["i(vdd)"]), vdd, *eye_window, 1 / UI)
-    measure.eye_plot(folder / "eye.png", time, ctle, UI, *eye_window,
-                     f"CTLE output, transistors, {spice.corner_name()}, {CHECKED} PRBS7 bits", eye)
-    figures = {"bit_errors": errors, "bits_checked": checked, "eye_height_mv": eye.height_mv,
-               "eye_width_ui": eye.width_ui, "energy_pj": energy}
+    found = union_figures(parts, [runs[name] for name in names], start, centre, preamble, vdd)
+    eye = found.eye
+    runs_named = f" in {segments} runs" if segments > 1 else ""
+    measure.joint_eye_plot(folder / "eye.png", found.plotted, UI,
+                           f"CTLE output, transistors, {spice.corner_name()}, {CHECKED} PRBS7 bits{runs_named}", eye)
+    figures = {"bit_errors": found.bit_errors, "bits_checked": found.bits_checked, "eye_height_mv": eye.height_mv,
+               "eye_width_ui": eye.width_ui, "energy_pj": found.energy_pj}
     if parameters is not None:
         figures |= agreement(parameters, settings, sent, neighbours, eye, folder, preamble)
     if loop_gain:
-        figures |= gain_figures(runs, window, settings, parameters, sent, folder)
+        figures |= gain_figures({"run": runs[middle], "early": runs["early"], "late": runs["late"]}, window,
+                                settings, parameters, sent, folder)
 
     report = {"corner": spice.corner_name(), **settings._asdict(), "start_ns": start * 1e9,
               "half_period_ps": half * 1e12, "pulse_centre_ps": centre * 1e12, "limited_swing_v": swing,
               "channel_delay_ps": reached.delay * 1e12, "channel_settled_ps": reached.settled * 1e12,
               "preamble_bits": preamble, "tail_bits": tail,
-              "alignment": int(alignment), "marginal_samples": len(marginal), "eye_phase_ps": eye.phase * 1e12,
-              "vctrl_mean": float(numpy.mean(wave["v(xlane.vctrl)"][time > start])), **figures}
+              "alignment": int(found.alignment), "marginal_samples": found.marginal_samples,
+              "eye_phase_ps": eye.phase * 1e12, "vctrl_mean": found.vctrl_mean, **figures}
+    if segments > 1:
+        report["segments"] = found.segments
     (folder / "lane.json").write_text(json.dumps(report, indent=1) + "\n")
     return figures
 
@@ -378,7 +504,12 @@ def main():
     parser.add_argument("--feedback", action="store_true", help="the loop's gain alone, from runs started early and late")
     parser.add_argument("--gain-corner", help="at this corner, with wire 1 and nominal passives, the lane also measures the loop's gain")
     parser.add_argument("--behavioural", default="", help="bring-up only: blocks taken from benches/behavioural")
+    parser.add_argument("--segments", type=int, default=1,
+                        help="runs side by side that share the checked bits (make lane runs 4, signoff 1)")
     arguments = parser.parse_args()
+    shares(CHECKED, arguments.segments)
+    if arguments.feedback and arguments.segments != 1:
+        raise ValueError("--segments splits the PRBS run, and --feedback runs none")
     if arguments.corner and "SIGNOFF_HEADER" not in os.environ:
         os.environ["SIGNOFF_CORNER"] = arguments.corner
     behavioural = [name for name in arguments.behavioural.split(",") if name]
@@ -401,7 +532,7 @@ def main():
             found = spice.parameters()
             nominal = all(found[key] == 1.0 for key in ("rscale", "cscale", "wire"))
             figures = prbs(folder, settings, parameters, behavioural,
-                           nominal and spice.corner_name() == arguments.gain_corner, pulses[0])
+                           nominal and spice.corner_name() == arguments.gain_corner, pulses[0], arguments.segments)
     corner_model.announce(f"lane at {spice.corner_name()} ran band {settings.band}, CTLE code {settings.code}, "
                           f"icp {settings.icp}, vctrl {settings.vctrl:.4f} V")
     return figures

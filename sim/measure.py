@@ -225,28 +225,32 @@ def compare_bits(sent, words, checked_from, checked_count=127):
 
 # eye
 
-def _opening(folded, ones, shift, complete):
-    """Inner opening at each phase with UI k labelled ones[k + shift], NaN where it is undefined."""
-    count, steps = folded.shape
-    index = np.arange(count) + shift
-    valid = (index >= 0) & (index < ones.size)
-    if complete and not valid.all():
-        return np.full(steps, np.nan)
-    label = np.zeros(count, dtype=bool)
-    label[valid] = ones[index[valid]]
-    high = np.where((valid & label)[:, None], folded, np.inf).min(axis=0)
-    low = np.where((valid & ~label)[:, None], folded, -np.inf).max(axis=0)
+def _opening(pieces, shift, complete):
+    """Inner opening at each phase over every piece (folded, ones), UI k of each labelled ones[k + shift], NaN where
+    it is undefined. The lowest one and the highest zero are taken over all the pieces together."""
+    steps = pieces[0][0].shape[1]
+    high, low = np.full(steps, np.inf), np.full(steps, -np.inf)
+    for folded, ones in pieces:
+        count = folded.shape[0]
+        index = np.arange(count) + shift
+        valid = (index >= 0) & (index < ones.size)
+        if complete and not valid.all():
+            return np.full(steps, np.nan)
+        label = np.zeros(count, dtype=bool)
+        label[valid] = ones[index[valid]]
+        high = np.minimum(high, np.where((valid & label)[:, None], folded, np.inf).min(axis=0))
+        low = np.maximum(low, np.where((valid & ~label)[:, None], folded, -np.inf).max(axis=0))
     opening = high - low
     opening[~np.isfinite(opening)] = np.nan
     return opening
 
 
-def _profile(folded, ones, shift, edge, complete):
+def _profile(pieces, shift, edge, complete):
     """Opening over the UI grid when the labels step from ones[k + shift - 1] to ones[k + shift] at edge."""
-    after = _opening(folded, ones, shift, complete)
+    after = _opening(pieces, shift, complete)
     if edge == 0:
         return after
-    before = _opening(folded, ones, shift - 1, complete)
+    before = _opening(pieces, shift - 1, complete)
     return np.concatenate((before[:edge], after[edge:]))
 
 
@@ -287,6 +291,39 @@ def eye(time, vdiff, ui, bits_start, bits_stop, bits=None, latency=None, resolut
     return Eye(profile.height_mv, profile.width_ui)
 
 
+def _fold(time, vdiff, ui, bits_start, bits_stop, resolution, least=2):
+    """The whole UIs from bits_start to bits_stop resampled on a uniform grid and folded, one row a UI, with the
+    grid's steps a UI and its step."""
+    time, vdiff = _trace(time, vdiff)
+    if not ui > 0:
+        raise ValueError("ui must be positive")
+    steps = max(int(np.ceil(ui / resolution - 1e-9)), 8)
+    step = ui / steps
+    count = int(np.floor((bits_stop - bits_start) / ui + 1e-9))
+    if count < least:
+        raise ValueError(f"the eye window holds fewer than {'two UIs' if least == 2 else 'one UI'}")
+    _window(time, vdiff, bits_start, bits_start + count * ui)
+    grid = bits_start + step * np.arange(count * steps)
+    return np.interp(grid, time, vdiff).reshape(count, steps), steps, step
+
+
+def _choose(candidates, ui, bits_start, steps, step, threshold):
+    """The widest, then highest, of the candidate labellings (pieces, shift, edge, complete, latency)."""
+    choice = None
+    for pieces, shift, edge, complete, start in candidates:
+        opening = _profile(pieces, shift, edge, complete)
+        grade = _grade(opening, threshold)
+        if grade is not None and (choice is None or grade[:2] > choice[0][:2]):
+            choice = (grade, opening, start)
+    if choice is None:
+        raise ValueError("the bits do not cover the eye window or it lacks one bit value")
+
+    (width, height, centre), opening, found_latency = choice
+    phases = np.mod(bits_start + step * np.arange(steps), ui)
+    phase = float(np.mod(bits_start + step * centre, ui))
+    return EyeProfile(1e3 * height, width / steps, phase, float(found_latency), phases, 1e3 * opening)
+
+
 def eye_profile(time, vdiff, ui, bits_start, bits_stop, bits=None, latency=None, resolution=1e-12, threshold=0.0):
     """Inner eye of a differential waveform over the whole UIs from bits_start to bits_stop.
 
@@ -300,60 +337,59 @@ def eye_profile(time, vdiff, ui, bits_start, bits_stop, bits=None, latency=None,
     to peak. The height is its largest value. The width is the fraction of the UI around that phase over which
     the opening stays above threshold, and phase (time modulo ui) is the middle of that span.
     """
-    time, vdiff = _trace(time, vdiff)
-    if not ui > 0:
-        raise ValueError("ui must be positive")
-    steps = max(int(np.ceil(ui / resolution - 1e-9)), 8)
-    step = ui / steps
-    count = int(np.floor((bits_stop - bits_start) / ui + 1e-9))
-    if count < 2:
-        raise ValueError("the eye window holds fewer than two UIs")
-    _window(time, vdiff, bits_start, bits_start + count * ui)
-
-    # fold at the UI
-    grid = bits_start + step * np.arange(count * steps)
-    folded = np.interp(grid, time, vdiff).reshape(count, steps)
-
-    # candidate labellings as (ones, shift, edge, complete, latency)
     if bits is not None:
-        ones = _bits(bits, "bits", 1).astype(bool)
-        if latency is not None:
-            offset = int(np.round((latency - bits_start) / step))
-            wholes, edges = [offset // steps], [offset % steps]
-        else:
-            # whole bits from the highest eye, then every edge on both sides of it
-            heights = {}
-            for whole in range(count - ones.size, 1):
-                opening = _opening(folded, ones, -whole, True)
-                heights[whole] = -np.inf if np.all(np.isnan(opening)) else np.nanmax(opening)
-            if not heights:
-                raise ValueError("the bits are fewer than the UIs of the eye window")
-            found = max(heights, key=heights.get)
-            wholes, edges = [found, found - 1], range(steps)
-        candidates = [(ones, -whole, edge, True, bits_start + (whole * steps + edge) * step)
-                      for whole in wholes for edge in edges]
+        return joint_eye_profile([(time, vdiff, bits_start, bits_stop, bits)], ui, latency, resolution, threshold)
+    folded, steps, step = _fold(time, vdiff, ui, bits_start, bits_stop, resolution)
+
+    # a sample belongs to the UI of its nearest decision
+    half = steps // 2
+    candidates = []
+    for decision in range(steps):
+        shift, edge = (1, decision + half) if decision < half else (0, decision - half)
+        candidates.append(([(folded, folded[:, decision] > 0)], shift, edge, False, np.nan))
+    return _choose(candidates, ui, bits_start, steps, step, threshold)
+
+
+def joint_eye_profile(pieces, ui, latency=None, resolution=1e-12, threshold=0.0):
+    """Inner eye of several waveforms of known bits taken as one, each piece (time, vdiff, bits_start, bits_stop,
+    bits) as eye_profile takes it.
+
+    Every piece's window must start at the same phase of the UI, and bit n of every piece lies at the same offset
+    from its own bits_start, which latency gives for the first piece or the search finds. The inner opening at a
+    phase is the lowest one of all the pieces minus the highest zero of all of them, so the worst one and the worst
+    zero may come from different pieces. phase and latency are given for the first piece.
+    """
+    if not pieces:
+        raise ValueError("the eye needs at least one waveform")
+    folds = []
+    for time, vdiff, bits_start, bits_stop, bits in pieces:
+        folded, steps, step = _fold(time, vdiff, ui, bits_start, bits_stop, resolution, 2 if len(pieces) == 1 else 1)
+        folds.append((folded, _bits(bits, "bits", 1).astype(bool)))
+    if sum(folded.shape[0] for folded, _ in folds) < 2:
+        raise ValueError("the eye windows hold fewer than two UIs")
+    bits_start = pieces[0][2]
+    for piece in pieces[1:]:
+        if abs(np.mod(piece[2] - bits_start + ui / 2, ui) - ui / 2) > step / 2:
+            raise ValueError(f"eye windows that start at {bits_start:g} and {piece[2]:g} s do not share a phase of "
+                             f"the {ui:g} s UI")
+
+    # candidate labellings as (pieces, shift, edge, complete, latency)
+    if latency is not None:
+        offset = int(np.round((latency - bits_start) / step))
+        wholes, edges = [offset // steps], [offset % steps]
     else:
-        # a sample belongs to the UI of its nearest decision
-        half = steps // 2
-        candidates = []
-        for decision in range(steps):
-            shift, edge = (1, decision + half) if decision < half else (0, decision - half)
-            candidates.append((folded[:, decision] > 0, shift, edge, False, np.nan))
-
-    # widest, then highest
-    choice = None
-    for ones, shift, edge, complete, start in candidates:
-        opening = _profile(folded, ones, shift, edge, complete)
-        grade = _grade(opening, threshold)
-        if grade is not None and (choice is None or grade[:2] > choice[0][:2]):
-            choice = (grade, opening, start)
-    if choice is None:
-        raise ValueError("the bits do not cover the eye window or it lacks one bit value")
-
-    (width, height, centre), opening, found_latency = choice
-    phases = np.mod(bits_start + step * np.arange(steps), ui)
-    phase = float(np.mod(bits_start + step * centre, ui))
-    return EyeProfile(1e3 * height, width / steps, phase, float(found_latency), phases, 1e3 * opening)
+        # whole bits from the highest eye, then every edge on both sides of it
+        heights = {}
+        for whole in range(max(folded.shape[0] - ones.size for folded, ones in folds), 1):
+            opening = _opening(folds, -whole, True)
+            heights[whole] = -np.inf if np.all(np.isnan(opening)) else np.nanmax(opening)
+        if not heights:
+            raise ValueError("the bits are fewer than the UIs of the eye window")
+        found = max(heights, key=heights.get)
+        wholes, edges = [found, found - 1], range(steps)
+    candidates = [(folds, -whole, edge, True, bits_start + (whole * steps + edge) * step)
+                  for whole in wholes for edge in edges]
+    return _choose(candidates, ui, bits_start, steps, step, threshold)
 
 
 # energy
@@ -369,14 +405,26 @@ def drawn_current(branch_current):
 
 def energy(time, supply_current, vdd, start, stop, bitrate):
     """Energy per bit in pJ from the mean supply power over start to stop (current drawn as positive)."""
-    time, current = _trace(time, supply_current)
-    voltage = np.broadcast_to(np.asarray(vdd, dtype=float), time.shape)
-    _, voltage = _trace(time, voltage)
-    if not bitrate > 0:
-        raise ValueError("bitrate must be positive")
+    return joint_energy([(time, supply_current, start, stop)], vdd, bitrate)
 
-    window, power = _window(time, voltage * current, start, stop)
-    mean_power = np.trapezoid(power, window) / (stop - start)
+
+def joint_energy(pieces, vdd, bitrate):
+    """Energy per bit in pJ over the windows of several runs taken as one, each piece (time, current drawn, start,
+    stop): their energy over the sum of their windows, so that each window counts by its length."""
+    if not pieces:
+        raise ValueError("the energy needs at least one run")
+    total, duration = 0.0, 0.0
+    for time, supply_current, start, stop in pieces:
+        time, current = _trace(time, supply_current)
+        voltage = np.broadcast_to(np.asarray(vdd, dtype=float), time.shape)
+        _, voltage = _trace(time, voltage)
+        if not bitrate > 0:
+            raise ValueError("bitrate must be positive")
+        window, power = _window(time, voltage * current, start, stop)
+        total += np.trapezoid(power, window)
+        duration += stop - start
+
+    mean_power = total / duration
     if mean_power <= 0:
         raise ValueError(f"mean supply power {mean_power:g} W is not positive, check the sign of the current")
     return 1e12 * mean_power / bitrate
@@ -386,23 +434,33 @@ def energy(time, supply_current, vdd, start, stop, bitrate):
 
 def eye_plot(path, time, vdiff, ui, bits_start, bits_stop, caption, result=None, resolution=1e-12):
     """Folded eye over two UIs as a small PNG, centred on the eye of result (an EyeProfile) when one is given."""
+    joint_eye_plot(path, [(time, vdiff, bits_start, bits_stop)], ui, caption, result, resolution)
+
+
+def joint_eye_plot(path, pieces, ui, caption, result=None, resolution=1e-12):
+    """eye_plot of several waveforms on one set of axes, each piece (time, vdiff, bits_start, bits_stop)."""
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
-    time, vdiff = _trace(time, vdiff)
     centre = result.phase if result is not None else 0.0
     steps = max(int(np.ceil(ui / resolution)), 8)
     step = ui / steps
+    offsets = step * np.arange(2 * steps + 1)
 
     # two-UI traces around the centre
-    first = bits_start + np.mod(centre - ui - bits_start, ui)
-    traces = int(np.floor((bits_stop - first) / ui)) - 1
-    if traces < 1:
-        raise ValueError("the eye window holds too few UIs to plot")
-    _window(time, vdiff, first, first + (traces + 1) * ui)
-    offsets = step * np.arange(2 * steps + 1)
-    starts = first + ui * np.arange(traces)
-    folded = np.interp(starts[:, None] + offsets[None, :], time, vdiff)
+    folds = []
+    for time, vdiff, bits_start, bits_stop in pieces:
+        time, vdiff = _trace(time, vdiff)
+        first = bits_start + np.mod(centre - ui - bits_start, ui)
+        traces = int(np.floor((bits_stop - first) / ui)) - 1
+        if traces < 1:
+            raise ValueError("the eye window holds too few UIs to plot")
+        _window(time, vdiff, first, first + (traces + 1) * ui)
+        starts = first + ui * np.arange(traces)
+        folds.append(np.interp(starts[:, None] + offsets[None, :], time, vdiff))
+    if not folds:
+        raise ValueError("the eye plot needs at least one waveform")
+    folded = np.concatenate(folds)
 
     figure = Figure(figsize=(4, 3), dpi=100)
     FigureCanvasAgg(figure)

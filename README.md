@@ -134,7 +134,7 @@ that are missing. Debian's ngspice is older than 45 and its Yosys has no read_sl
 on PATH. Then two commands do the rest of the set-up (a Python environment in build/venv, with the packages from
 PyPI):
 
-    make lane    # the lane at the typical corner, transistors, PRBS7 through the channel
+    make lane    # the lane at the typical corner, transistors, PRBS7 through the channel in four runs
     make test    # the unit tests
 
 `make logic` runs the logic bench by hand, `make flow` takes the logic through the OpenROAD flow and times the
@@ -147,8 +147,12 @@ crosstalk pulses with the victim held at either rail of the worst-case pattern, 
 an AC run of the loop filter), runs the C training code on the model built from them, tunes the loaded VCO
 bench to 4 GHz at the band that the training chose, and then runs the transistor lane on the training's CTLE
 code, band and icp, with the lanes started early and late beside it that measure the loop's gain, as the
-sign-off's lane at tt does. It prints bit_errors, bits_checked, eye_height_mv, eye_width_ui, energy_pj, the
-model's agreement with the transistor eye (height_error_pct, width_error_pct) and the loop's move (early_mv,
+sign-off's lane at tt does. Its lane run is split into four runs side by side (lane.py --segments 4). Each sends
+its own preamble, a quarter of the 127 checked bits and its own tail from the same start and operating point,
+and the figures are taken over all 127 bits. signoff runs the lane as one run, because it already runs benches
+side by side and each split lane repeats the preamble, tail and operating point three more times, which the CI's
+60 minutes do not leave at its five lane points. It prints bit_errors, bits_checked, eye_height_mv,
+eye_width_ui, energy_pj, the model's agreement with the transistor eye (height_error_pct, width_error_pct) and the loop's move (early_mv,
 late_mv, move_error_pct). Each step's start goes to standard error, and at the end so do the band, CTLE code and
 icp that it ran. Its run folder is build/lane/tt. A bench's own pool of ngspice runs takes every core when it
 runs alone. Under signoff it keeps a quarter of them going and starts a run beyond that only while the machine
