@@ -28,3 +28,39 @@ ngspice run of one thread, then took 8.5 minutes, with the runs started early an
 first 4. It gave 0 errors in 127 bits, an eye of 384.7 mVppd and 0.942 UI at the CTLE output and 1.528 pJ/bit
 (transistors), the figures of the CI run. The figure is a benchmark and not a timed test. At 1ba320d the same
 target took 13.4 minutes for 1516 CPU seconds (188 %).
+
+### The lane run in four segments
+
+The figures above are those of the lane run as one ngspice run. Since 1c665c5, `make lane` splits it into four
+runs side by side (lane.py --segments 4), each with its own 32-bit preamble, a quarter of the 127 checked bits
+and its own 16-bit tail, all from the one pilot's start. Both forms were run at 1c665c5 on one 8-core machine,
+one after the other and with CAHRINGCDR_JOBS=4, while other benches run by hand (pump_cm, about three cores) shared
+the machine. Neither cores figure is therefore the idle-machine benchmark, which has not been repeated for the
+split.
+
+| Command, with CAHRINGCDR_JOBS=4 under /usr/bin/time | Wall | CPU | Cores | Lane runs |
+|---|---|---|---|---|
+| `make lane` (four segments) | 14.2 min | 2359 s | 2.77 | 9.2 min |
+| `build/venv/bin/python benches/lane.py --corner tt --gain-corner tt --out build/lane/tt_single` (one run) | 15.3 min | 1805 s | 1.97 | 10.3 min |
+
+The CPU column is user and system time, and the lane runs column is the time from the pilot's end to the last
+run's end. The steps before the lane runs took 4.9 minutes in both. With four workers the split runs went in two
+rounds: the runs started early and late (3.9 minutes each) beside two segments, then the other two. Each segment
+took 5.0 to 5.2 minutes for 13.0 ns, against 10.3 minutes for the one run's 24.9 ns, and the split cost 9.2 CPU
+minutes more (39.3 against 30.1 CPU minutes as the bench printed them). With a free core for each of its six
+runs the split would go in one round, but that was not measured.
+
+| Figure (tt, transistors) | Four segments | One run |
+|---|---|---|
+| Bit errors in bits checked | 0 in 127 | 0 in 127 |
+| Eye height at the CTLE output (mVppd) | 383.7 | 384.7 |
+| Eye width at the CTLE output (UI) | 0.942 | 0.942 |
+| Energy (pJ/bit) | 1.528 | 1.528 |
+| Model's eye height error (%) | 0.58 | 0.85 |
+| Loop move early and late (mV) | 0.316 and 0.305 | 0.316 and 0.305 |
+
+The one run gave the figures of the CI run. The first segment's CTLE output matches the one run's over its 32
+checked bits, and the loop's moves, taken against it, agree to the last digit. The later segments keep the 32
+bits before each checked bit but not the history beyond them (the idle line and the operating point in place of
+the earlier sequence). Their CTLE output differs from the one run's at the same bits by up to 2.7 mV peak and
+1.4 mV rms, so the eye over the union is 1.0 mV (0.27 %) lower.
