@@ -99,6 +99,10 @@ END_RELEASE = 4e-9
 END_PULSE = (8e-9, 208e-9)
 END_HANDOFF = 0.22e-6
 END_STOP = 0.56e-6
+# with gear these runs stall on the first clk edge from 8 ps at ff and from 15 ps at ss. Trapezoidal integration
+# at 10 ps gives the settling and headroom of gear at 5 ps within 0.01 ns and 0.002 mV in 60 % of the CPU time
+END_MAX_STEP = 10e-12
+END_METHOD = "trap"
 
 # 10 mV sigma a pair at the feedback's first sizes, falling as the square root of the fins. The two input pairs
 # average, and the load mirror and the tails reach the level through 0.87 and 0.57 of their threshold difference
@@ -441,12 +445,13 @@ def closed_deck(state, corner, every, xor, filter_path=None, start="middle"):
     vdd = spice.parameters(corner)["vdd"]
     code, release, _, _, stop = sequence(start)
     ic = {**state, **ring_state(vdd)} if start == "middle" else ring_state(vdd)
+    method, maximum_step = ("gear", MAX_STEP) if start == "middle" else (END_METHOD, END_MAX_STEP)
     return (spice.header(corner) + pump_cell() + filter_cell(filter_path) + detector(xor, every, stop) + SUPPLIES + FILTER_BIAS +
             "Vclk clk_source 0 pulse(0 {vdd} 1n 20p 20p 0.98n 2n)\nRclk clk_source clk 200\n" +
             controls(vdd, acquisition=start) + hold_sources(code, release, vdd) + PUMP +
             "xlf outp outn hold0 hold1 bias_filter vctrl vdd 0 loop_filter\n" + VCO_LOAD +
-            initial(ic) + ".option method=gear\n.control\n"
-            f"tran {STEP * 1e12:.0f}p {stop * 1e6:.3f}u 0 {MAX_STEP * 1e12:.0f}p\n"
+            initial(ic) + f".option method={method}\n.control\n"
+            f"tran {STEP * 1e12:.0f}p {stop * 1e6:.3f}u 0 {maximum_step * 1e12:.0f}p\n"
             "wrdata common.txt v(outp) v(outn) v(xcp.cm_gate)\n"
             f"echo {spice.DONE}\n.endc\n")
 

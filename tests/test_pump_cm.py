@@ -208,7 +208,7 @@ def test_closed_deck_from_a_hold_end(start, code, pulse, idle):
     assert lines[pulse].endswith("pwl(0.000n 0.0000 8.000n 0.0000 8.200n 0.7000 208.000n 0.7000 208.200n 0.0000)")
     assert lines[idle] == f"{idle} {idle[1:].lower()} 0 0"
     assert lines["Venable"].endswith("pwl(0.000n 0.0000 220.000n 0.0000 220.200n 0.7000)")
-    assert "tran 1p 0.560u 0 5p" in text
+    assert "tran 1p 0.560u 0 10p" in text and ".option method=trap" in text
 
 
 def test_hold_end_sequences():

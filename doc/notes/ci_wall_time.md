@@ -353,3 +353,27 @@ more CPU minutes than in the CI run of cba8139 (lane at tt 35.6 against 25.1, pd
 more of them overlapped, and the last benches to start (pump_cm and the crossings of ss with small passives)
 ended about 64 minutes in. No attempt to shorten the new runs was made: a shorter tail would time settling on a
 drift window closer to the hand-off.
+
+## A longer step for the runs from the hold ends
+
+pump_cm's two runs from the hold ends now take a maximum step of 10 ps with trapezoidal integration, in place of
+5 ps with gear. With gear they stall on the first clk edge at ff from 8 ps and at ss with rscale and cscale 0.8
+from 15 ps. The runs below are the ends decks of the pump of 5197d8f, run one at a time by hand on this machine
+with one ngspice thread each while other work shared it, with the figures that the bench takes from them.
+
+| Point | Hold | Settling, gear 5 ps (µs) | Settling, trapezoidal 10 ps (µs) | Headroom, gear 5 ps (mV) | Headroom, trapezoidal 10 ps (mV) | CPU, gear 5 ps (min) | CPU, trapezoidal 10 ps (min) |
+|---|---|---|---|---|---|---|---|
+| ss, R and C 0.8 | low | 0.081043 | 0.081040 | 17.5212 | 17.5208 | 5.75 | 3.52 |
+| ss, R and C 0.8 | high | 0.078043 | 0.078041 | 20.3965 | 20.3967 | 5.34 | 2.99 |
+| ff | low | 0.023047 | 0.023047 | | | 5.80 | 3.08 |
+| tt | low | 0.059032 | 0.059035 | | | 5.26 | 2.72 |
+
+Settling moves by under 0.01 ns and headroom by 0.0011 mV or less. The ff and tt runs were judged against the
+compliance of the crossing, so their headroom is left out of the table, and it moves by 0.0011 mV at ff and
+0.0001 mV at tt. On the pump that turns both frequency sinks on while idle (doc/notes/pump_common_mode.md), the runs at ss settle at 0 with either
+setting and give 34.9260 and 38.1243 mV of headroom with gear at 5 ps, 34.9264 and 38.1247 mV at 10 ps.
+
+The whole bench at ss with rscale and cscale 0.8 on that pump (`signoff sim signoff/cahringcdr.toml pump_cm
+--corner ss --at rscale=0.8 --at cscale=0.8`, three workers, one after the other) printed every figure of the
+run with gear at 5 ps to its last digit, apart from the least headroom of the ends runs (17.4958 mV against
+17.4962), and took 9.62 CPU minutes and 3.5 minutes of wall time against 16.54 and 6.0.
