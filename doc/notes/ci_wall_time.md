@@ -370,10 +370,11 @@ with one ngspice thread each while other work shared it, with the figures that t
 
 Settling moves by under 0.01 ns and headroom by 0.0011 mV or less. The ff and tt runs were judged against the
 compliance of the crossing, so their headroom is left out of the table, and it moves by 0.0011 mV at ff and
-0.0001 mV at tt. On the pump that turns both frequency sinks on while idle (doc/notes/pump_common_mode.md), the runs at ss settle at 0 with either
-setting and give 34.9260 and 38.1243 mV of headroom with gear at 5 ps, 34.9264 and 38.1247 mV at 10 ps.
+0.0001 mV at tt. On the pump of attempt 3 in doc/notes/pump_common_mode.md (both frequency sinks on while idle, not
+adopted), the runs at ss settle at 0 with either setting and give 34.9260 and 38.1243 mV of headroom with gear at
+5 ps, 34.9264 and 38.1247 mV at 10 ps.
 
-The whole bench at ss with rscale and cscale 0.8 on that pump (`signoff sim signoff/cahringcdr.toml pump_cm
+The whole bench at ss with rscale and cscale 0.8 on the pump of 5197d8f (`signoff sim signoff/cahringcdr.toml pump_cm
 --corner ss --at rscale=0.8 --at cscale=0.8`, three workers, one after the other) printed every figure of the
 run with gear at 5 ps to its last digit, apart from the least headroom of the ends runs (17.4958 mV against
 17.4962), and took 9.62 CPU minutes and 3.5 minutes of wall time against 16.54 and 6.0.
