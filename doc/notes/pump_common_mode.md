@@ -461,7 +461,40 @@ off switch leaks nA at 100 °C. Attempt 2 also turned the sinks' sources off whi
 0.114 UI there. The pump without the sinks gave 0.095 UI in the same session (pdcp by hand on copies of ae66d4e,
 three workers each). With eight seeds the 3 sigma figure also moves with the mismatch drawn for every other device
 of the pump, which added devices shift, so the two attempts do not show how much of the rise is the sinks' own.
-The sinks were taken out, and the row pump_cm_settle_ends_small_passives stays in signoff/pending with 0.081 µs.
+The sinks were taken out, and the row pump_cm_settle_ends_small_passives stayed in signoff/pending with 0.081 µs.
+
+### Attempt 3, both frequency sinks while idle (not adopted)
+
+cm_gate does not slew after the hand-off. In the run of 5197d8f it falls by about 0.37 mV/ns, which is under 0.1 µA
+into Ccm_gate, because the amplifier sees only a few mV. What is slow is the filter's common mode. With the legs
+off and no frequency request nothing sinks from the filter, so the feedback can only turn its sources down, and
+the common mode stays where the hold leaves it: 0.3692 V at the operating point and 0.3667 V at the hand-off,
+against 0.3595 V at the end of the run. The legs at density 1 need about 300 ns to take 7 mV off both C1 nodes,
+so no change at cm_gate alone can settle the run within 0.05 µs. Two checks on the ends decks at ss with rscale
+and cscale 0.8, low hold, by hand, bear this out. Idle sinks of half a unit on cm_a and cm_b gave 0.055 µs. The
+filter's hold ladder with a bottom switch of 56 fins in place of 48, which brings the held common mode from 0.3692
+to 0.3644 V, gave 0.0053 µs with the pump unchanged.
+
+The pump was then drawn with both frequency sinks on while enable is low and neither fup nor fdn is requested
+(four logic devices that turn each sink's nor into an and-or-invert gate, last in the pump, so that pdcp's seeds
+keep their draws for the rest of it). The two sinks take two units, as the legs do at density 1, so the feedback
+balances them while the legs are off. By hand on that pump (`signoff sim signoff/cahringcdr.toml pump_cm`,
+transistors) the runs from both holds settled at once (0 µs) at ss with rscale and cscale 0.8, at ss, at ff and
+at tt, with 22.9 and 25.8 mV of headroom after the hand-off at the crossing, and every other pump_cm row was met.
+pdcp at the crossing gave 0.0632 UI at the worst seed and 0.0953 UI at 3 sigma, as before, since its runs keep
+enable high.
+
+It was not adopted. The two sinks do not swap sides as the common-mode sources do, so their mismatch becomes a
+differential current into C1 whenever the training reads the frequency with the hold released. At about 3.25 µA
+in weak inversion a few mV of threshold mismatch give some tenths of a µA, which on 216 pF moves vctrl by about
+2 mV/µs and the ring by several counts over a double window (an estimate, not simulated; no bench runs the
+frequency pump's reads with mismatch). Before, only leakage of nA reached the filter there. The common mode after
+the hand-off also stays within 1.92 mV of its final level, under 0.1 mV inside the 2 mV band, and hand-offs below
+density 1 start below the final level, which no row runs.
+
+The lead left is the hold ladder: with its held common mode at the pump's reference there is nothing to settle.
+Its bottom switch moves every tap, so the hold levels, the window's ends and the drift margins, which at ff hold
+the box by 0.19 %, would all have to be run again. The row stays in signoff/pending with 0.081 µs.
 
 The planted fault that added a resistor to the feedback was replaced by a slip, pump_cmfb_mirror_two_fins: the
 load mirror drawn with 2 fins where its diode has 4. It raises the common mode, and the headroom at the same
