@@ -505,9 +505,11 @@ the training code. No serious fault was found. Every row below is mended, except
      - moderate (verification)
      - pump_cm also starts from the low and the high hold, from the operating point with enable low, with one
        200 ns pulse outward. Those runs settle in 0.081 and 0.078 µs at ss with R and C 0.8, because with
-       the legs off the common-mode sources have nothing to balance and cm_gate rises to its top. Idle sinks
-       while enable is low settled them in 0.0032 µs but raised pdcp's 3 sigma phase error there to 0.159 UI,
-       and were taken out (doc/notes/pump_common_mode.md).
+       the legs off nothing sinks from the filter and its common mode waits where the hold leaves it, about
+       7 mV above the reference. Idle sinks while enable is low settled them in 0.0032 µs but raised pdcp's
+       3 sigma phase error there to 0.159 UI, and both frequency sinks on while idle settled them at once but
+       would drift vctrl by their mismatch during the frequency reads; neither was adopted
+       (doc/notes/pump_common_mode.md).
      - rows pump_cm_settle_ends_small_passives (in signoff/pending, 0.081 µs) and
        pump_cm_headroom_ends_small_passives
    * - R39

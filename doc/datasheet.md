@@ -554,7 +554,7 @@ CI run of cba8139 unless the item names another source.
 |---|---|---|---|
 | drift_box_wire2, vco_drift_window | -0.41% at ss with doubled wire loads (also in the CI run of 6cf0f12, -0.42% by hand) | at least 0 | A lock at 0.735 V and 0 °C at the top of its search error loses the window at 0.665 V and 100 °C, where the ring runs slower on both counts and the varactor flattens at the window's top. The temperature and supply moves hold everywhere, and so does the box at every other point (Drift of a locked band). A regulated ring supply is estimated in doc/notes/vco_drift.md with every attempt, and is not built. |
 | ci_wall_time | 95 minutes on 8 cores for the CI run of ae66d4e (64 for the specification's benches, 29 for five planted faults, whose last 23 minutes three benches run by hand shared) | at most 60 | pump_cm's two 560 ns runs from the window's ends, and its planted slip's rerun of one such point, raised its CPU from 4.7 to 13 to 18 minutes a point, and every bench took more CPU minutes while more of them overlapped (doc/notes/ci_wall_time.md). |
-| pump_cm_settle_ends_small_passives | 0.081 µs from the low hold and 0.078 µs from the high one at ss with rscale and cscale 0.8 (pump_cm by hand at 8125791 and e4c384f) | at most 0.05 µs | With the legs off the common-mode sources have nothing to balance and cm_gate sits at its top. Idle sinks settled it in 0.0032 µs but raised pdcp's 3 sigma phase error there to 0.159 UI (CI run of ae66d4e), and 0.114 UI with their sources gated off (doc/notes/pump_common_mode.md). |
+| pump_cm_settle_ends_small_passives | 0.081 µs from the low hold and 0.078 µs from the high one at ss with rscale and cscale 0.8 (pump_cm by hand at 8125791 and 5197d8f) | at most 0.05 µs | With the legs off nothing sinks from the filter, so its common mode waits where the hold leaves it, about 7 mV above the reference, and the legs take about 300 ns to pull it down. Three attempts were not adopted: idle sinks of half a unit a side settled in 0.0032 µs but raised pdcp's 3 sigma phase error at the crossing to 0.159 UI, the same sinks gated gave 0.114 UI, and both frequency sinks on while idle settled at once but their mismatch, which no swap cancels, would drift vctrl during the training's frequency reads. A hold ladder whose held common mode meets the reference settled in 0.0053 µs by hand and moves the window's ends (doc/notes/pump_common_mode.md). |
 | crossed_front_end_budgets | CTLE 1.08 dB at code 0 at ss with rscale 0.8 (1.09 dB at ff, 0.665 V and 100 °C), 12.2 dB at code 7 at ff with rscale 1.2, limiting amplifier 0.31 V a side at ss with rscale 0.8 | the block budgets (2 to 10 dB for the CTLE) | The CML loads follow rscale, so low R costs gain and swing and high R adds peaking. No limit row is missed at the four crossings (doc/crossed_corners.md, `make crossed-corners` at 84580ee). |
 | vco_band_step_ff | 1.96% at ff, 1.84% at ff with doubled wire loads | at most 1.9% (plan) | The ring's fixed capacitor went from 280 to 200 fins and its tail to 48 fins, so the band varactors are a larger share of its capacitance. Every band still tunes at least 15.6% over the window at ff, the frequency detector rests on the smallest step, and the drift margins carry the half step that the search can leave (doc/notes/band_step_ff.md). |
 | block_current_budgets | latch 0.83 and 1.11 mA, XOR 0.81 and 1.08 mA, limiting amplifier 3.05 and 4.05 mA, clock buffer 3.22 and 4.28 mA, at tt and ff | 0.8, 0.8, 3.0 and 3.5 mA (Blocks) | Each CML stage's tail follows the constant-swing bias, vdd over 15 kΩ·rscale, so that its swing holds, and at ff every stage draws 1.33 times its tt current. The energy per bit stays within its limit at every corner (doc/notes/block_margins.md). |
