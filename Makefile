@@ -24,7 +24,7 @@ $(TRAINING): training/training.c training/training.h
 	gcc -std=c11 -O2 -Wall -Wextra -Werror -shared -fPIC -o $@ training/training.c -lm
 
 lane: setup training
-	$(PYTHON) benches/lane.py --corner tt --gain-corner tt --segments 4 --out build/lane/tt
+	$(PYTHON) benches/lane.py --corner tt --gain-corner tt --segments 6 --out build/lane/tt
 
 model: setup training
 	$(PYTHON) benches/model_bench.py --corner tt --out build/model/tt

@@ -26,21 +26,15 @@ its register bus or from its own sequencer.
 ## Results
 
 Every figure comes from the sign-off run of `bash .ci/run` (`signoff run signoff/cahringcdr.toml`) on a clean
-clone of commit ae66d4e, by the bench named beside it, except those marked (a) and (b), and says whether it comes from transistors (ngspice on the
+clone of commit 0b56f12, by the bench named beside it, and says whether it comes from transistors (ngspice on the
 schematic, ASAP7 BSIM-CMG models) or from the model (model/, on the block simulations that the same bench made at
 that corner). The lane carries 32 preamble bits and 127 checked PRBS7 bits at 8 Gb/s through the channel with both
 aggressors sending, with the loop closed, on the CTLE code, band and icp that the C training code chose on the
 model. A run of 127 bits shows that the lane works, and says nothing about a low error rate. Error rates and the
 jitter tolerance from the model are estimates that assume 1 ps rms of random jitter and 2 mV rms of noise. The
 column "ss, R and C 0.8" is the crossing of slow transistors (0.665 V, 100 °C) with resistors and capacitors 20%
-low, which the project's own rows hold.
-
-The pump of ae66d4e carried idle sinks, half a unit from each side of the filter while enable is low, which were
-taken out after that run because pdcp's 3 sigma phase error at ss with R and C 0.8 rose to 0.159 UI there. The
-other pdcp points and every lane, model and vco figure were taken with the sinks present but off. (a) is pdcp by
-hand at that crossing on the pump without the sinks (`signoff sim` on a copy of ae66d4e with the pump of 465b427).
-(b) is pump_cm by hand on the present pump and bench, at tt at 8125791 and at the other points at e4c384f. The settling from the window's ends
-misses its row at ss with R and C 0.8 and is in signoff/pending.
+low, which the project's own rows hold. The settling from the window's ends misses its row at that crossing and
+is in signoff/pending.
 
 | Figure | From | tt | ss | ff | ss, wire = 2 | ss, R and C 0.8 | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -49,20 +43,20 @@ misses its row at ss with R and C 0.8 and is in signoff/pending.
 | eye width at the CTLE output, UI | transistors | 0.94 | 0.95 | 0.93 | 0.95 | 0.93 | at least 0.5 (ss) | lane |
 | model against transistors, eye height / width, % | both | 0.8 / 2.2 | 0.7 / 2.3 | 0.1 / 1.3 | 0.7 / 2.3 | 0.3 / 1.6 | at most 20 | lane |
 | energy, pJ/bit | transistors | 1.53 | 1.16 | 2.07 | 1.16 | 1.51 | at most 3 (tt) | lane |
-| static phase error, worst of 8 seeds over densities 1/2 and 1/8, UI | transistors | 0.048 | 0.064 | 0.044 | 0.051 | 0.064 (a) | at most 0.1 | pdcp |
-| static phase error, mean's magnitude plus 3 sigma of the 8 seeds, UI | transistors | 0.065 | 0.092 | 0.058 | 0.068 | 0.095 (a) | at most 0.1 | pdcp |
-| filter common mode over transition densities 1/8 to 1, spread, mV | transistors | 4.5 (b) | 6.5 (b) | 4.3 (b) | | 6.7 (b) | at most 20 | pump_cm |
-| pump headroom with the feedback's 3 sigma offset, densities 1/8 to 1, mV | transistors | 33.2 (b) | 16.1 (b) | 24.6 (b) | | 5.1 (b) | at least 0 | pump_cm |
-| common-mode settling after the hand-off to the legs, from the window's middle, µs | transistors | 0.0043 (b) | 0.0085 (b) | 0.0031 (b) | | 0.0071 (b) | at most 0.05 | pump_cm |
-| the same from the low and the high hold after a 200 ns pulse, µs | transistors | 0.059 (b) | 0.028 (b) | 0.023 (b) | | 0.081 (b) | at most 0.05 (ss, R and C 0.8), pending | pump_cm |
-| jitter-transfer bandwidth, MHz | model | 6.55 | 6.56 | 6.99 | | | 3 to 8 | model |
-| jitter peaking, dB | model | 1.23 | 1.06 | 1.53 | | | at most 2 | model |
+| static phase error, worst of 8 seeds over densities 1/2 and 1/8, UI | transistors | 0.064 | 0.076 | 0.054 | 0.069 | 0.061 | at most 0.1 | pdcp |
+| static phase error, mean's magnitude plus 3 sigma of the 8 seeds, UI | transistors | 0.093 | 0.096 | 0.077 | 0.085 | 0.075 | at most 0.1 | pdcp |
+| filter common mode over transition densities 1/8 to 1, spread, mV | transistors | 4.5 | 6.5 | 4.3 | | 6.7 | at most 20 | pump_cm |
+| pump headroom with the feedback's 3 sigma offset, densities 1/8 to 1, mV | transistors | 33.2 | 16.1 | 24.6 | | 5.1 | at least 0 | pump_cm |
+| common-mode settling after the hand-off to the legs, from the window's middle, µs | transistors | 0.0043 | 0.0085 | 0.0031 | | 0.0071 | at most 0.05 | pump_cm |
+| the same from the low and the high hold after a 200 ns pulse, µs | transistors | 0.059 | 0.028 | 0.023 | | 0.081 | at most 0.05 (ss, R and C 0.8), pending | pump_cm |
+| jitter-transfer bandwidth, MHz | model | 6.56 | 6.57 | 7.00 | | | 3 to 8 | model |
+| jitter peaking, dB | model | 1.22 | 1.06 | 1.53 | | | at most 2 | model |
 | lock time, reset to checker pass, worst of 41 points with every band scaled by 0.99 to 1.01, µs | model | 17.0 | 17.0 | 16.2 | | | at most 20 | model |
 | points of that sweep that do not lock | model | 0 | 0 | 0 | | | 0 | model |
 | jitter tolerance at 10 MHz, UIpp, estimate | model | 0.63 | 0.64 | 0.59 | | | at least 0.3 (stretch) | model |
 | eye-height loss to the aggressors, % | model | 12.7 | 8.9 | 16.4 | | | at most 25 (stretch) | model |
-| detector and pump gain over the ideal Icp/2π | model | 1.01 | 1.03 | 1.05 | | | 0.8 to 1.2 (tt) | model |
-| Icp·R·KVCO from its nominal value, % | model | 1.0 | 4.4 | 3.3 | | | at most 15 | model |
+| detector and pump gain over the ideal Icp/2π | model | 1.01 | 1.03 | 1.06 | | | 0.8 to 1.2 (tt) | model |
+| Icp·R·KVCO from its nominal value, % | model | 1.1 | 4.4 | 3.3 | | | at most 15 | model |
 | worst-case pattern's eye height, model against transistors, % | both | 3.1 | 1.8 | 2.0 | | | at most 20 | model |
 | crosstalk term in that height, model against transistors, % | both | 10.9 | 13.7 | 1.5 | | | at most 20 | model |
 | lowest band, GHz | transistors | 3.24 | 3.18 | 3.12 | 2.96 | | at most 3.6 | vco |
@@ -81,7 +75,7 @@ the planted ripple adders only the PRBS error count misses at the top band's 160
 lock's 2 ns (doc/notes/logic_flow.md).
 
 At tt the lane bench also starts the lane with its data 0.3 UI early and late, beside its own run, which serves
-as the centre run, at the training's icp. The filter's differential voltage moved 1.05 mV per UI of offset
+as the centre run, at the training's icp. The filter's differential voltage moved 1.04 mV per UI of offset
 towards the centre from both sides (0.316 mV early and 0.305 mV late), against 1.21 mV per UI that the model
 predicts from the same bench's block runs (14.4% apart).
 
@@ -134,7 +128,7 @@ that are missing. Debian's ngspice is older than 45 and its Yosys has no read_sl
 on PATH. Then two commands do the rest of the set-up (a Python environment in build/venv, with the packages from
 PyPI):
 
-    make lane    # the lane at the typical corner, transistors, PRBS7 through the channel in four runs
+    make lane    # the lane at the typical corner, transistors, PRBS7 through the channel in six runs
     make test    # the unit tests
 
 `make logic` runs the logic bench by hand, `make flow` takes the logic through the OpenROAD flow and times the
@@ -147,8 +141,8 @@ crosstalk pulses with the victim held at either rail of the worst-case pattern, 
 an AC run of the loop filter), runs the C training code on the model built from them, tunes the loaded VCO
 bench to 4 GHz at the band that the training chose, and then runs the transistor lane on the training's CTLE
 code, band and icp, with the lanes started early and late beside it that measure the loop's gain, as the
-sign-off's lane at tt does. Its lane run is split into four runs side by side (lane.py --segments 4). Each sends
-its own preamble, a quarter of the 127 checked bits and its own tail from the same start and operating point,
+sign-off's lane at tt does. Its lane run is split into six runs side by side (lane.py --segments 6). Each sends
+its own preamble, a sixth of the 127 checked bits and its own tail from the same start and operating point,
 and the figures are taken over all 127 bits. signoff runs the lane as one run, because it already runs benches
 side by side and each split lane repeats the preamble, tail and operating point three more times, which the CI's
 60 minutes do not leave at its five lane points. It prints bit_errors, bits_checked, eye_height_mv,

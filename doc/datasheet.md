@@ -5,14 +5,14 @@ cahringcdr receives 8 Gb/s NRZ from the pads and delivers eight retimed bits (di
 models, ideal resistors and capacitors scaled by rscale and cscale, wire loads scaled by wire). Figures marked
 model are from the Python model (model/) on the block simulations that the same bench made at that corner
 (model/characterise.py). Each figure names the bench that made it. No analog block is drawn, and the logic's
-layout is the OpenROAD flow's (flow bench). The CI run of cba8139 is the sign-off run of `bash .ci/run` on a
-clean clone of commit cba8139, whose circuits and benches are those described here. Its figures are the same, figure for
-figure, as those of the CI run of 37b2f10, since the commits between them change the benches only in the order in
-which their runs go, and the flow in two settings that leave the routed layout as it was. Figures from runs by hand say so and name their source.
+layout is the OpenROAD flow's (flow bench). The CI run of 0b56f12 is the sign-off run of `bash .ci/run` on a
+clean clone of commit 0b56f12, whose circuits and benches are those described here, and most sections give its
+figures. Sections that cite the CI run of cba8139 give figures of circuits that have not changed since, apart from
+the pump, whose unit current was re-centred after it. Figures from runs by hand say so and name their source.
 
 ## Lane
 
-From the lane bench of the CI run of ae66d4e (transistors): 32 preamble and 127 checked PRBS7 bits at 8 Gb/s
+From the lane bench of the CI run of 0b56f12 (transistors): 32 preamble and 127 checked PRBS7 bits at 8 Gb/s
 through the channel with both aggressors, loop closed, every block of the data path and the loop on transistors.
 The 127 bits show that the lane works and prove no error rate. Energy is taken from the slice's supply over the
 checked bits, clock buffers and the bias block included, the 20 µA bench reference excluded. The model's eye is
@@ -42,7 +42,7 @@ aggressors at every corner, so the training's sweep keeps the middle of the run 
 
 ![Eye at the CTLE output, ss, transistors](eye_ctle_ss.png) ![Eye of the same bits, ss, model](eye_model_ss.png)
 
-Both eyes are from the ss run of the lane bench in the CI run of cba8139, the first from the transistor lane and
+Both eyes are from the ss run of the lane bench in the CI run of 0b56f12, the first from the transistor lane and
 the second from the model's superposition of the same bits (benches/lane.py, measure.eye_plot).
 
 ![Eye at the CTLE output, tt, transistors](eye_ctle_tt.png)
@@ -51,7 +51,7 @@ The tt eye is from the tt run of the lane bench in the same CI run (transistors)
 
 ## Loop and acquisition
 
-From the model bench of the CI run of ae66d4e (model, on the block simulations that the bench made at the
+From the model bench of the CI run of 0b56f12 (model, on the block simulations that the bench made at the
 corner): the closed-loop jitter transfer at the band, icp and vctrl that the training chose, with the detector and
 pump gain measured on the ring's clock (pdcp.detector_gain), the local KVCO of that band and the filter fitted to
 an AC run of loop_filter with its buffer. The lock time runs from reset to the checker's pass at the default CTLE
@@ -65,15 +65,15 @@ worst-case pattern (benches/peak_run.py).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| jitter-transfer bandwidth, MHz | 6.55 | 6.56 | 6.99 | 3 to 8 |
-| jitter peaking, dB | 1.23 | 1.06 | 1.53 | at most 2 |
+| jitter-transfer bandwidth, MHz | 6.56 | 6.57 | 7.00 | 3 to 8 |
+| jitter peaking, dB | 1.22 | 1.06 | 1.53 | at most 2 |
 | lock time, worst of the 41 points, µs | 17.0 | 17.0 | 16.2 | at most 20 |
 | points of the sweep that do not lock | 0 | 0 | 0 | 0 |
 | CTLE code sweep, worst of the 41 points, µs | 34.0 | 34.0 | 34.0 | reported |
 | sinusoidal jitter tolerance at 10 MHz, UIpp, estimate | 0.63 | 0.64 | 0.59 | at least 0.3 (stretch) |
 | eye-height loss to the aggressors, % | 12.7 | 8.9 | 16.4 | at most 25 (stretch) |
-| Icp·R·KVCO from its nominal value, % | 1.0 | 4.4 | 3.3 | at most 15 |
-| detector and pump gain over the ideal Icp/2π at the training's icp | 1.008 | 1.027 | 1.054 | 0.8 to 1.2 at tt |
+| Icp·R·KVCO from its nominal value, % | 1.1 | 4.4 | 3.3 | at most 15 |
+| detector and pump gain over the ideal Icp/2π at the training's icp | 1.010 | 1.028 | 1.056 | 0.8 to 1.2 at tt |
 | worst-case pattern's eye height, model against transistors, % | 3.1 | 1.8 | 2.0 | at most 20 |
 | crosstalk term in that height, model against transistors, % | 10.9 | 13.7 | 1.5 | at most 20 |
 | aggressors' share of that height on transistors, mV | 54.8 | 41.2 | 50.1 | |
@@ -89,7 +89,8 @@ at ff). The training's KVCO at every end of the box of supply and temperature li
 ss and ff with both wire loads, on codes 2 to 4, which leaves at least two codes on either side (vco rows
 icp_spare_codes). Swept from 2.8 to 4.0 GHz/V on the corner files of tt, ss and ff, the product stays within
 -6.4 and +13.9% and the bandwidth within 6.36 and 7.79 MHz (tests/test_icp_sweep.py, model). pdcp and the
-sequencer's bench take their code from the training's own rule (training_icp_code). The frequency pump
+sequencer's bench take their code from the training's own rule (training_icp_code), and pdcp feeds it the
+training's own estimate on its ring (section Static phase error). The frequency pump
 takes its rate from its own readings and ends within three double windows (doc/notes/frequency_pump_rate.md).
 The detector gain ratio is the measured gain over Icp/(2π), the ideal Hogge detector's at transition density 1/2
 with the pump's own unit current (model/loop.py detector_gain_ratio).
@@ -101,15 +102,15 @@ passes less of them there. With the victim idle the crosstalk term was 27.9% bel
 
 The lane bench at tt (transistors) also starts the lane with its data 0.3 UI early and late, beside its own run,
 which serves as the run at the eye centre, at the training's icp. Over one pump rotation the filter's
-differential voltage rose 0.319 mV for early data and fell 0.308 mV for late data, 1.045 mV per UI of offset.
-The model predicts 1.219 mV per UI from the same bench's block runs, with the detector's charge placed at the
-transitions of the bits sent, so the transistor loop gain is 14.3% below the model's, within the 20% that the
+differential voltage rose 0.316 mV for early data and fell 0.305 mV for late data, 1.035 mV per UI of offset.
+The model predicts 1.210 mV per UI from the same bench's block runs, with the detector's charge placed at the
+transitions of the bits sent, so the transistor loop gain is 14.4% below the model's, within the 20% that the
 model's loop rows allow. The filter's capacitors are three times those of the first loop, so the offset is
 0.3 UI rather than the first bench's 0.15.
 
 ![Bathtub at tt, model](bathtub_tt.png) ![Jitter transfer at tt, model](jitter_transfer_tt.png)
 
-The bathtub and the jitter transfer are from the tt run of the model bench in the CI run of cba8139
+The bathtub and the jitter transfer are from the tt run of the model bench in the CI run of 0b56f12
 (benches/model_bench.py, model on that run's block simulations). The training trace below was drawn by
 training/plot_trace.py from the register trace and plant log of the training in the tt run of the lane bench in
 the same CI run (model). That training locked at 15.7 µs, at the nominal band frequencies.
@@ -163,7 +164,7 @@ bench's characterisation at tt).
 | la_stage | 6 dB, 8 GHz, 0.3 V swing, 1.5 mA | 6.9 dB, 28 GHz for two stages, 0.379 V, 1.52 mA | frontend.py ac, tran |
 | hogge_latch | CK-to-Q and D-to-Q within 30 ps and 3 ps of each other, 0.8 mA | 5.2 and 6.1 ps, skew 0.97 ps, 0.423 V a side, 0.83 mA | hogge.py latch |
 | hogge_xor | rise and fall within 1.5 ps, 0.8 mA | 3.19 ps, skew under 0.01 ps, 0.401 V a side, 0.81 mA | hogge.py xor |
-| charge_pump | unit (8 + n)/8 of 4.3 µA at icp = n, I·R held over rscale, common mode held over transition density | 4.40 to 7.98 µA over codes 0 to 7, detector gain 1.008 of I/2π at the training's icp 1, common mode within 4.5 mV over densities 1/8 to 1 and the window | lane bench's characterisation (model/characterise.py), model bench detector_gain, pump_cm.py |
+| charge_pump | unit (8 + n)/8 of 3.25 µA at icp = n, I·R held over rscale, common mode held over transition density | 3.31 to 6.03 µA over codes 0 to 7, detector gain 1.010 of I/2π at the training's icp 4, common mode within 4.5 mV over densities 1/8 to 1 and the window | lane bench's characterisation (model/characterise.py), model bench detector_gain, pump_cm.py |
 | loop_filter | R 867 Ω, C1 270 pF, C2 9 pF a side | fitted to its AC run: 867 Ω, 270.0 pF, 9.00 pF, buffer gain 0.989 with a pole at 25.4 MHz | lane bench's characterisation (model/characterise.py fit_filter) |
 | vco (4 x vco_stage) | 3.6 to 4.4 GHz, steps ≤ 1.9%, tuning ≥ 2.5%, 4.0 mA | 3.24 to 5.55 GHz, steps 0.88 to 1.59%, tuning ≥ 14.7%, KVCO 3.08 GHz/V at band 12 over 0.25 to 0.45 V, 3.44 mA at band 16 and 0.35 V (by hand) | vco.py, the lane bench's characterisation, vco.py clocks |
 | clock_buffer | 0.3 V swing, duty error < 2%, 3.5 mA | two stages, 0.445 V a side (0.406 at ss, 0.473 at ff), differential duty error under 0.01%, 0.005% on ckp about its own middle (0.064% at ss), 3.22 mA | vco.py clocks at the bands and control voltages of make blocks |
@@ -174,8 +175,8 @@ bench's characterisation at tt).
 | bias | 20 µA to each block at tt, the resistor-loaded CML stages' outputs as 0.43 vdd over 15 kΩ·rscale, 0.45 mA | 19.2 to 20.4 µA (constant swing) and 19.3 to 20.5 µA (fixed) over a pin at 0.25 to 0.45 V, 0.439 mA | frontend.py bias |
 
 The pump's currents and common mode, the filter's fit, the ring's bands and KVCO and the divider's toggling are
-from transistor runs of the CI run of cba8139, and the detector gain ratio is the model bench's on that run's
-block simulations. The ring's current is from `benches/vco.py --clocks 16,0.35` by hand on the present ring
+from transistor runs of the CI run of cba8139, except the pump's currents, which are from the characterisation of
+the lane bench at tt in the CI run of 0b56f12, and the detector gain ratio is the model bench's in that run. The ring's current is from `benches/vco.py --clocks 16,0.35` by hand on the present ring
 (doc/notes/vco_drift.md). The other block figures are from runs by hand of the benches named (`make blocks`),
 which the CI does not repeat. The clock buffer's and clock_to_cmos's figures were taken on the ring before its
 tail was cut to 48 fins and its fixed capacitor to 200 fins, and have not been taken again.
@@ -297,11 +298,13 @@ the box.
 
 ## Static phase error
 
-From the pdcp bench of the CI run of ae66d4e (transistors), whose pump carried idle sinks that are off with enable high and were taken out after it; the crossing of ss with small passives is also given by hand on the pump without them (`signoff sim` on a copy of ae66d4e with the pump of 465b427). hogge_pd is clocked by the ring and the clock buffer
+From the pdcp bench of the CI run of 0b56f12 (transistors). hogge_pd is clocked by the ring and the clock buffer
 as in the lane and driven through the limiting amplifier at the CTLE's output levels. The ring and the detector
 carry the lane's loads: qclk clocks the first divider and the L3 retimer, and L3 and L4 drive the converters that
-end the reference pulses (doc/notes/pdcp_lane_loads.md). The charge pump runs at the icp that the bench's measured
-KVCO selects (pdcp.chosen_code). Eight fixed seeds of delvtrand at 10 mV sigma a device pair draw mismatch in the
+end the reference pulses (doc/notes/pdcp_lane_loads.md). The ring runs at the band that the training's search
+keeps at the filter's middle hold, and the charge pump at the icp that the training's rule gives for the
+training's own estimate of KVCO, the ring's frequency between the hold levels over their span in whole mV
+(pdcp.ring_setup, pdcp.chosen_code). Eight fixed seeds of delvtrand at 10 mV sigma a device pair draw mismatch in the
 latches, the XORs, the pump and the clock buffer's pairs, and each run covers one whole rotation (three clk_word
 cycles). Transition density 1/2 runs at the low end, middle and high end of the window that the drawn filter
 gives at the corner. Density 1/8 (runs of seven and nine) runs at the end where the drawn circuit's error is
@@ -317,19 +320,21 @@ standard deviations of the seeds.
 
 | Point | Worst seed | Mean plus 3 sigma | Worst at the middle | Worst at the ends | Worst at density 1/8 | icp | Common mode at densities 1/2 and 1/8 (V) | Limit |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.048 | 0.065 | 0.016 | 0.033 | 0.048 | 4 | 0.381, 0.384 | 0.1 |
-| ss | 0.064 | 0.092 | 0.016 | 0.039 | 0.064 | 5 | 0.362, 0.365 | 0.1 |
-| ff | 0.044 | 0.058 | 0.024 | 0.033 | 0.044 | 2 | 0.400, 0.403 | 0.1 |
-| tt, wire = 2 | 0.048 | 0.061 | 0.019 | 0.048 | not run | 4 | 0.381 | 0.1 |
-| ss, wire = 2 | 0.051 | 0.068 | 0.025 | 0.051 | not run | 5 | 0.362 | 0.1 |
-| ff, wire = 2 | 0.043 | 0.056 | 0.016 | 0.043 | not run | 3 | 0.400 | 0.1 |
-| ss, rscale and cscale 0.8 (by hand, without the idle sinks) | 0.064 | 0.095 | 0.036 | 0.064 | 0.056 | 6 | 0.362, 0.365 | 0.1 |
-| ss, rscale and cscale 0.8 (CI, with the idle sinks) | 0.072 | 0.159 | 0.022 | 0.039 | 0.072 | 6 | 0.362, 0.365 | 0.1 |
+| tt | 0.064 | 0.093 | 0.023 | 0.047 | 0.064 | 4 | 0.381, 0.384 | 0.1 |
+| ss | 0.076 | 0.096 | 0.034 | 0.059 | 0.076 | 4 | 0.362, 0.365 | 0.1 |
+| ff | 0.054 | 0.077 | 0.026 | 0.044 | 0.054 | 2 | 0.400, 0.403 | 0.1 |
+| tt, wire = 2 | 0.058 | 0.077 | 0.035 | 0.058 | not run | 4 | 0.381 | 0.1 |
+| ss, wire = 2 | 0.069 | 0.085 | 0.044 | 0.069 | not run | 5 | 0.362 | 0.1 |
+| ff, wire = 2 | 0.065 | 0.083 | 0.028 | 0.065 | not run | 2 | 0.400 | 0.1 |
+| ss, rscale and cscale 0.8 | 0.061 | 0.075 | 0.036 | 0.061 | 0.048 | 4 | 0.362, 0.365 | 0.1 |
 
-Phase errors are in UI. The least margin is on the 3 sigma row at ss with rscale and cscale 0.8 (0.0936 UI), and
-at tt (0.0913 UI). The pump's larger sources (design C, doc/notes/pump_common_mode.md) carry more current mismatch
+Phase errors are in UI. The least margin is on the 3 sigma row at ss (0.0963 UI) and at tt (0.0926 UI). Before
+pdcp took the training's KVCO estimate it judged KVCO between the window's ends, where the varactor flattens, and
+ran a higher icp at some points; the CI run of ae66d4e gave 0.065 UI at tt and 0.092 UI at ss at 3 sigma, and at
+ss with rscale and cscale 0.8 pdcp by hand gave 0.095 UI at icp 6 (on a copy of ae66d4e with the pump of 465b427).
+At ss the training chose icp 5 in the lane, one code above pdcp's (signoff/pending, icp_rule_inputs). The pump's larger sources (design C, doc/notes/pump_common_mode.md) carry more current mismatch
 at half their current density. With the first source sizes and an offset of 37.7 mV the same bench gave 0.048 and
-0.074 UI at tt on a copy of commit c9143b2, against 0.062 and 0.091 UI now.
+0.074 UI at tt on a copy of commit c9143b2.
 
 With the fixed 20 µA bias of the CML stages the crossing of ss with rscale and cscale 0.8 gave 0.44 UI, because
 every swing fell to about two thirds of its locked-corner level (doc/notes/constant_swing_bias.md).
@@ -339,7 +344,7 @@ ring and pump, and has not been run on the present ones.
 
 ## Filter common mode
 
-From the pump_cm bench by hand on the present pump, at tt at 8125791 and at the other points at e4c384f (transistors). The pump runs at icp 5, the largest code that the
+From the pump_cm bench of the CI run of 0b56f12 (transistors). The pump runs at icp 5, the largest code that the
 training chooses at the CI's lane points, driven by pulse trains at the XOR's own levels and output resistance
 over the lane's 30 µm route, at transition densities 1/8, 1/4, 1/2 and 1, with the filter nodes held at each point
 of the window that the drawn filter gives. The common mode is the level at which the common-mode sources match
@@ -368,11 +373,10 @@ stays within 2 mV of its final level (the mean of the last 60 ns), and the drift
 | drift over the last 60 ns, mV/µs | 0.59 | 0.16 | 0.22 | 0.74 | at most 2 |
 | closed loop against the held level, mV | 0.103 | 0.112 | 0.001 | 0.049 | at most 2 |
 
-While enable is low the legs are off, so the common-mode sources have nothing to balance and cm_gate rises to
-its top. From the window's ends the common mode therefore takes about 80 ns to settle at ss with rscale and cscale
-0.8, against the limit of 0.05 µs, which signoff/pending lists. Idle sinks of half a unit a side while enable was
-low settled it in 0.0032 µs but raised pdcp's 3 sigma phase error at that crossing to 0.159 UI, and were taken out
-(doc/notes/pump_common_mode.md). The planted fault pump_cmfb_mirror_two_fins draws the feedback's
+While enable is low the legs are off and nothing sinks from the filter, so its common mode waits where the hold
+leaves it, about 7 mV above the reference at ss with rscale and cscale 0.8, and the legs take about 80 ns to bring
+it within 2 mV after the hand-off, against the limit of 0.05 µs, which signoff/pending lists with three attempts
+that were not adopted (doc/notes/pump_common_mode.md). The planted fault pump_cmfb_mirror_two_fins draws the feedback's
 load mirror with 2 fins where its diode has 4, which raises the common mode, and the headroom at ss with rscale
 and cscale 0.8 falls to -75.9 mV (pump_cm by hand at 8125791) (doc/notes/pump_common_mode.md).
 
@@ -548,12 +552,12 @@ restoring divider, one bit a cycle.
 
 The items below stay open in signoff/pending, which `bash .ci/run` prints. drift_box_wire2 is a locked row,
 which the sign-off reports as missed, and the others are the project's own. Figures are from the
-CI run of cba8139 unless the item names another source.
+CI run of 0b56f12 unless the item names another source.
 
 | Item | Best figure | Target | Reason |
 |---|---|---|---|
 | drift_box_wire2, vco_drift_window | -0.41% at ss with doubled wire loads (also in the CI run of 6cf0f12, -0.42% by hand) | at least 0 | A lock at 0.735 V and 0 °C at the top of its search error loses the window at 0.665 V and 100 °C, where the ring runs slower on both counts and the varactor flattens at the window's top. The temperature and supply moves hold everywhere, and so does the box at every other point (Drift of a locked band). A regulated ring supply is estimated in doc/notes/vco_drift.md with every attempt, and is not built. |
-| ci_wall_time | 95 minutes on 8 cores for the CI run of ae66d4e (64 for the specification's benches, 29 for five planted faults, whose last 23 minutes three benches run by hand shared) | at most 60 | pump_cm's two 560 ns runs from the window's ends, and its planted slip's rerun of one such point, raised its CPU from 4.7 to 13 to 18 minutes a point, and every bench took more CPU minutes while more of them overlapped (doc/notes/ci_wall_time.md). |
+| ci_wall_time | 66 minutes on 8 cores for the CI run of 0b56f12 (51 for the specification's benches, 13 for five planted faults, 2 for set-up and tests) | at most 60 | The benches print 381 CPU minutes, which alone need 48 minutes of 8 cores, and the faults rerun four benches at seven points. pump_cm's runs from the window's ends at a 10 ps step with trapezoidal integration took it from 17 to 21 CPU minutes a point to 10 to 11 with the same figures (doc/notes/ci_wall_time.md). |
 | pump_cm_settle_ends_small_passives | 0.081 µs from the low hold and 0.078 µs from the high one at ss with rscale and cscale 0.8 (pump_cm by hand at 8125791 and 5197d8f) | at most 0.05 µs | With the legs off nothing sinks from the filter, so its common mode waits where the hold leaves it, about 7 mV above the reference, and the legs take about 300 ns to pull it down. Three attempts were not adopted: idle sinks of half a unit a side settled in 0.0032 µs but raised pdcp's 3 sigma phase error at the crossing to 0.159 UI, the same sinks gated gave 0.114 UI, and both frequency sinks on while idle settled at once but their mismatch, which no swap cancels, would drift vctrl during the training's frequency reads. A hold ladder whose held common mode meets the reference settled in 0.0053 µs by hand and moves the window's ends (doc/notes/pump_common_mode.md). |
 | crossed_front_end_budgets | CTLE 1.08 dB at code 0 at ss with rscale 0.8 (1.09 dB at ff, 0.665 V and 100 °C), 12.2 dB at code 7 at ff with rscale 1.2, limiting amplifier 0.31 V a side at ss with rscale 0.8 | the block budgets (2 to 10 dB for the CTLE) | The CML loads follow rscale, so low R costs gain and swing and high R adds peaking. No limit row is missed at the four crossings (doc/crossed_corners.md, `make crossed-corners` at 84580ee). |
 | vco_band_step_ff | 1.96% at ff, 1.84% at ff with doubled wire loads | at most 1.9% (plan) | The ring's fixed capacitor went from 280 to 200 fins and its tail to 48 fins, so the band varactors are a larger share of its capacitance. Every band still tunes at least 15.6% over the window at ff, the frequency detector rests on the smallest step, and the drift margins carry the half step that the search can leave (doc/notes/band_step_ff.md). |

@@ -378,3 +378,17 @@ The whole bench at ss with rscale and cscale 0.8 on the pump of 5197d8f (`signof
 --corner ss --at rscale=0.8 --at cscale=0.8`, three workers, one after the other) printed every figure of the
 run with gear at 5 ps to its last digit, apart from the least headroom of the ends runs (17.4958 mV against
 17.4962), and took 9.62 CPU minutes and 3.5 minutes of wall time against 16.54 and 6.0.
+
+## The CI run of 0b56f12
+
+The sign-off run of `bash .ci/run` on a clean clone of 0b56f12 (8 cores, HOME empty, nothing else on the machine)
+took 66 minutes: 51 for the specification's benches side by side (3054 s), 13 for the five planted faults after
+them (764 s) and 2 for the set-up and tests. It passed every check that is not on the pending list and caught all
+five faults. The benches printed 381 CPU minutes against 488 in the CI run of ae66d4e (doc/bench_minutes.md).
+pump_cm took 10.3 to 11.3 CPU minutes a point against 17.2 to 20.6 with the longer step of its runs from the hold
+ends. Every other bench also took fewer CPU minutes than in that run (pdcp 128.6 against 161.7, lane 109.0 against
+131.2), on the same circuits apart from the pump's idle sinks, because nothing run by hand shared the machine.
+The landing run of 5197d8f, whose pump_cm still took the shorter step, passed in 77 minutes.
+
+The run is 6 minutes over the limit of 60. The benches' CPU minutes alone need 48 minutes of 8 cores, and the
+faults rerun four benches at seven points (the model bench at four, the flow, pump_cm and the logic at one each). No further attempt was made in this run.
