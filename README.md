@@ -144,7 +144,7 @@ code, band and icp, with the lanes started early and late beside it that measure
 sign-off's lane at tt does. Its lane run is split into six runs side by side (lane.py --segments 6). Each sends
 its own preamble, a sixth of the 127 checked bits and its own tail from the same start and operating point,
 and the figures are taken over all 127 bits. signoff runs the lane as one run, because it already runs benches
-side by side and each split lane repeats the preamble, tail and operating point three more times, which the CI's
+side by side and each further segment repeats the preamble, tail and operating point, which the CI's
 60 minutes do not leave at its five lane points. It prints bit_errors, bits_checked, eye_height_mv,
 eye_width_ui, energy_pj, the model's agreement with the transistor eye (height_error_pct, width_error_pct) and the loop's move (early_mv,
 late_mv, move_error_pct). Each step's start goes to standard error, and at the end so do the band, CTLE code and
