@@ -13,11 +13,11 @@ bits, built by superposition of the characterised pulses, is compared with the t
 Each step's start and, at the end, the training's choice go to stderr.
 
 --segments N splits the lane run into N runs side by side. Each sends the PRBS7 sequence from its own preamble
-through its share of the 127 checked bits and its own tail, from the same start, state and operating point, and
-the figures are taken over the union of the checked bits. `make lane` runs six segments, so that the bench alone
-keeps more of an idle machine busy. signoff runs one, because it already runs benches side by side and every
-segment repeats the pilot's span, the preamble, the tail, the clearance and the operating point (about 30 % more
-CPU time for the bench at tt), which the CI's 60 minutes do not leave at its five lane points.
+through its share of the 127 checked bits and its own tail, from the same start, state and operating point, and the
+figures are taken over the union of the checked bits. `make lane` runs six segments, so that the bench alone keeps
+more of an idle machine busy. signoff runs one, because it already runs benches side by side and every segment
+repeats the pilot's span, the preamble, the tail, the clearance and the operating point (about 55 % more with six
+segments, 47.6 against 30.8 CPU minutes at tt), which the CI's 60 minutes do not leave at its five lane points.
 """
 
 import argparse

@@ -104,13 +104,14 @@ datasheet's section Margins with doubled wire loads and in doc/margins.md (`make
 transistors): the latch's skew stays within 1.92 ps, the XOR's rise and fall within 0.001 ps, the detector's
 phase of zero net charge within 0.021 UI without mismatch, and every demultiplexer stage keeps at least 68 ps.
 
-Not met: a locked band does not hold the whole box of supply and temperature together at ss with doubled
-wire loads (0.41% short); the pump's common mode takes 0.081 µs against 0.05 to settle after a hand-off from the
-window's ends at ss with R and C 0.8; the CI run of ae66d4e took 95 minutes on 8 cores against the 60 that it must
-end within; `make lane` alone keeps 2.02 of 8 cores busy on average against at least four (doc/bench_minutes.md);
-and three of the plan's block budgets are left: the top band's step at ff (1.96% against 1.9%), the CML stages'
-currents at tt and ff, and the CTLE's peaking range at the crossings. Every open item, with its best figure and reason, is in signoff/pending, which
-`bash .ci/run` prints, and in the datasheet's section Not met.
+Not met: a locked band does not hold the whole box of supply and temperature together at ss with doubled wire loads
+(0.41% short); the pump's common mode takes 0.081 µs against 0.05 to settle after a hand-off from the window's ends
+at ss with R and C 0.8; the CI run of 0b56f12 took 66 minutes on 8 cores against the 60 that it must end within; at
+ss pdcp judges icp 4 where the training chose 5, from KVCO estimates that lie within two frequency-detector counts
+of the boundary between them; and three of the plan's block budgets are left: the top band's step at ff (1.96%
+against 1.9%), the CML stages' currents at tt and ff, and the CTLE's peaking range at the crossings. `make lane`
+alone keeps 4.99 of 8 cores busy on average on an idle machine (doc/bench_minutes.md). Every open item, with its
+best figure and reason, is in signoff/pending, which `bash .ci/run` prints, and in the datasheet's section Not met.
 
 ![Eye at the CTLE output, tt, transistors](doc/eye_ctle_tt.png)
 

@@ -563,4 +563,3 @@ CI run of 0b56f12 unless the item names another source.
 | vco_band_step_ff | 1.96% at ff, 1.84% at ff with doubled wire loads | at most 1.9% (plan) | The ring's fixed capacitor went from 280 to 200 fins and its tail to 48 fins, so the band varactors are a larger share of its capacitance. Every band still tunes at least 15.6% over the window at ff, the frequency detector rests on the smallest step, and the drift margins carry the half step that the search can leave (doc/notes/band_step_ff.md). |
 | block_current_budgets | latch 0.83 and 1.11 mA, XOR 0.81 and 1.08 mA, limiting amplifier 3.05 and 4.05 mA, clock buffer 3.22 and 4.28 mA, at tt and ff | 0.8, 0.8, 3.0 and 3.5 mA (Blocks) | Each CML stage's tail follows the constant-swing bias, vdd over 15 kΩ·rscale, so that its swing holds, and at ff every stage draws 1.33 times its tt current. The energy per bit stays within its limit at every corner (doc/notes/block_margins.md). |
 | icp_rule_inputs | icp 4 in pdcp against 5 in the training's lane at ss and at ss with rscale and cscale 0.8 (2.955 and 2.992 GHz/V in pdcp, by hand at 0e3227a) | the training's code | pdcp takes the training's band search level and KVCO estimate, the ring's frequency between the hold levels over their span in whole mV, and agrees at tt, ff and ss with doubled wire loads. At ss both estimates lie within two frequency-detector counts (3.6% of KVCO) of the 4/5 boundary at 2.954 GHz/V, and a window reads a count more or less by the word clock's phase. pdcp gave 0.075 UI of 3 sigma phase error at icp 4 at the crossing and 0.095 UI at icp 6, on either side of 5. |
-| lane_cores | 2.02 of 8 cores busy on average for `make lane` on an idle machine (1586 CPU seconds over 13.1 minutes, /usr/bin/time at cba8139) | at least 4 | The lane's own transient is one ngspice run of one thread and takes 8.5 of those minutes. Splitting the 127 checked bits over four runs side by side would add about 70 CPU minutes to the CI, which its limit of 60 minutes does not leave (doc/bench_minutes.md). |
