@@ -505,7 +505,7 @@ def main():
     parser.add_argument("--gain-corner", help="at this corner, with wire 1 and nominal passives, the lane also measures the loop's gain")
     parser.add_argument("--behavioural", default="", help="bring-up only: blocks taken from benches/behavioural")
     parser.add_argument("--segments", type=int, default=1,
-                        help="runs side by side that share the checked bits (make lane runs 4, signoff 1)")
+                        help="runs side by side that share the checked bits (make lane runs 6, signoff 1)")
     arguments = parser.parse_args()
     shares(CHECKED, arguments.segments)
     if arguments.feedback and arguments.segments != 1:

@@ -413,13 +413,13 @@ def joint_energy(pieces, vdd, bitrate):
     stop): their energy over the sum of their windows, so that each window counts by its length."""
     if not pieces:
         raise ValueError("the energy needs at least one run")
+    if not bitrate > 0:
+        raise ValueError("bitrate must be positive")
     total, duration = 0.0, 0.0
     for time, supply_current, start, stop in pieces:
         time, current = _trace(time, supply_current)
         voltage = np.broadcast_to(np.asarray(vdd, dtype=float), time.shape)
         _, voltage = _trace(time, voltage)
-        if not bitrate > 0:
-            raise ValueError("bitrate must be positive")
         window, power = _window(time, voltage * current, start, stop)
         total += np.trapezoid(power, window)
         duration += stop - start
